@@ -1,0 +1,96 @@
+Design review
+=============
+
+Before design work started, the plan and the requirements went to reviewers who had no part in the plan. They worked concrete cases through it with real loads, parasitics, limits and budgets, and reported only faults they could show with numbers. Every finding was fixed in the plan, no requirement was eased, and later changes to the architecture get the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The ebufn_2 disable bench uses a 10 kohm pull. Before TE_B moves, the enabled Z already sits at 1.03 V (or 0.25 V), so the end point 10 % from the rail is never crossed. Timed from the driven level, the bench measures the RC of the pull (about 250 ps at 128 fF, against a kit table that is flat near 45 ps).
+     - high
+     - Z is held at mid-rail by a voltage source. The disable delay runs from 50 % of TE_B to the point where the current in that source falls to 10 % of its enabled value.
+     - Pending row ``item1:cell:ebufn_2``. The planned tests named in it are a unit test of the current measurement and a one-point second bench with a switched 500 ohm pull at the smallest load.
+   * - 2
+     - The kit indexes three-state tables by total net load, which includes the capacitance of Z itself (first index 0.0005 + 0.0027537 pF). Putting the index value on the bench while our Liberty also gives Z its capacitance counts it twice, and the delay comes out about 31 % high at the smallest load.
+     - high
+     - The bench load of a three-state output is the index value minus the measured driver-off capacitance of Z.
+     - Pending row ``item1:cell:ebufn_2``. The planned tests named in it are a unit test that reproduces the kit offset from our own Z capacitance and the sign-off arc check on ebufn_2.
+   * - 3
+     - A SPEF written in kilohms under an ohm header passes all checks. The pi and Elmore checks read the network held in memory, OpenSTA reads the bad file without a warning, and the AOCV derate and its check divide and multiply by the same lowered OpenSTA delay.
+     - high
+     - OpenSTA reads each held-back SPEF, and its wire delay from driver to receiver must be within 10 % of ngspice on the full RC. The nominal depth 1 delay from OpenSTA is compared with ngspice within 5 %.
+     - Pending rows ``item3:spef`` and ``fault:spef-kilohm``. The fault must fail the wire delay check.
+   * - 4
+     - Magic ``extresist`` can return a straight 1500 um met2 wire as one resistor with its capacitance at the two ends. That network is already a pi, so the pi check cannot fail, and the full RC is no distributed line (far-end slew off by about 30 ps).
+     - high
+     - Each extracted wire resistor is split into sections of at most 10 um (at least 20 on the check lengths) that share its capacitance by length. This ladder is the full RC, and one length is compared with the analytic distributed line.
+     - Pending rows ``item3:pi-check`` and ``fault:ladder-far-half-dropped``. The fault must fail the pi check at 1500 um.
+   * - 5
+     - AOCV derates placed at mean plus 3 sigma on a log-depth interpolation keep a margin of about 1.5 % of the 3 sigma term, while the 200-sample estimate of the check has a standard error near 7 % of it. Each early and late bound at depths 3 and 12 then fails a correct build about 40 % of the time, and the fixed seed makes a failure permanent.
+     - high
+     - Mean and sigma are fitted over all five depths, and each derate is set at the confidence limit mean ± (3 sigma + 2.5 SE).
+     - Pending rows ``item5:derate-check`` and ``fault:derate-columns-swapped``. The fault must fail the depth 3 and 12 bound check.
+   * - 6
+     - The POCV limit of 10 % is two standard errors of a 200-sample sigma, so a correct sensitivity misses about one comparison in twenty. Over the full build this drops tens of arcs with no physical cause, and the reason for each miss is unknown.
+     - high
+     - The gate keeps the specification's limit of 10 % or 0.5 ps. The drawn deviations of each sample are read back, the sensitivity model is evaluated on the same draws, and both figures are reported for each arc. The limit is not widened and the seed is not changed to rescue an arc.
+     - Pending row ``item4:mc-check``.
+   * - 7
+     - A Monte Carlo deck for each sample pays the 9 s model load each time. AOCV alone is 6 depths by 200 samples by 9 s, which is 90 min on two CI cores and about 42 CPU-hours of loading in the full build.
+     - high
+     - Monte Carlo runs in fixed blocks of 25 samples per ngspice process (``setseed`` of the base seed plus k, then ``mc_source``). All chains of one cell and corner share one deck.
+     - Pending row ``item4:pocv``. The runner of this issue already shares one ngspice start across all points of a deck.
+   * - 8
+     - The CI budget priced the six cells at 15 min. Counted by side state they need 4,900 transients plus 1,300 to 7,000 for constraints, which is 34 to 55 min on two cores. The budget also left out the AOCV fit depths, the wire stage and the 27 C nominal library.
+     - high
+     - Side states are screened at five grid points before the full grid. The CI sample is clkinv_8, a221oi_2 and ebufn_2 at 25 C and clkinv_8 at 27 C, and the budget counts the jobs of each gate that CI needs.
+     - CI prints the job count and time of each stage (``sard run --sample``). The README records the measured CI times on 8 and on 2 cores.
+   * - 9
+     - The 7-point geometric grid misses the bound between points. For clkinv_8 at 1.5 ns slew, interpolation at the middle of a load interval is 5.7 % (31 ps) low.
+     - medium
+     - A refinement pass in the full build runs the centre of each table cell and adds axis points until all centres are within 5 % or 2 ps (3 passes at most). The refined axes are committed in ``cells/CELL.toml``, and CI runs on them.
+     - Pending row ``item1:refinement``.
+   * - 10
+     - ngspice accepts a model bin within 1 nm of a device size and takes the first one listed, and the 1.0 um pfets sit on a bin edge. A ``toxe`` card copy taken from the other bin would perturb a model that is not the one simulated.
+     - medium
+     - The card reader selects bins by the ngspice rule. A test compares its choice with the model name that ``showmod`` prints for a device on a bin edge.
+     - Pending row ``item2:cards``.
+   * - 11
+     - From measurements made while the plan was written. The BSIM3v3 Manual (Appendix A.3) prints CGS1 and CGD1, but ngspice spells them ``cgsl`` and ``cgdl`` and ignores ``cgs1`` with a warning. For a card without ``vth0``, ``showmod`` prints the 0.7 V default instead of the computed value, so it cannot referee that rule.
+     - medium
+     - Both spellings are read as ``cgsl`` and ``cgdl``. For ``vth0`` and ``phi_s`` the reference is the operating-point ``vth`` of a 10 um by 10 um device on a card with the other threshold terms set to zero. Each rule has a project-written card in ``tests/cases/cards/``.
+     - Pending row ``item2:cards``.
+   * - 12
+     - From measurements made while the plan was written. The kit defines ``sw_mm_tox_lv``, but its 1.8 V models leave the ``deltox`` line commented out, so the kit Monte Carlo varies no oxide and a tox sensitivity has nothing to match. The tox share of sigma is also too small for the 10 % comparison to notice a tox sensitivity applied to NMOS only.
+     - medium
+     - We apply ``toxe`` mismatch on both device types through per-device card copies, in the sensitivity and in the Monte Carlo. A common-shift check holds the sum of the per-device sensitivities within 5 % of the delay change when all devices shift together.
+     - Pending rows ``item4:common-shift`` and ``fault:tox-nmos-only``. The fault must fail the common-shift check.
+   * - 13
+     - From measurements made while the plan was written. a221oi_2 A1 to Y on the Magic RC netlist was compared with the kit typical tables at 16 points. Fall is +13 to +45 % (median +18.5 %) and rise is -10 to -2 % (median -4 %). The C-only extraction gives a fall median of +9.4 % and the plain kit SPICE netlist a median magnitude of 5.8 %. The kit median of an RC-extracted cell may miss the 10 % limit.
+     - high
+     - None that changes the limit, which is the specification's. The first cells are characterised on the RC netlist before anything is built on them, the sign-off reference figure is read, and the capacitance of each net is compared with the C-only extraction to find any double count. A cell that misses is left out of the Liberty and listed with its measured error.
+     - Sign-off reference check in CI (``signoff run signoff/sample.toml``), the extraction report ``doc/reports/extraction.md``, and the net capacitance of the RC against the C-only extraction written by ``sard extract`` (``build/extract/CELL.caps.csv``).
+   * - 14
+     - Found by reading the plan against the specification, with no simulation. The derate script gives each instance the depth of the longest path through it, which is optimistic on its shorter paths. With a stage sigma of 5 % of delay, the late derate before margin is about 1.11 at depth 2 and 1.04 at depth 16. If one clkinv_8 feeds a 2-stage and a 16-stage path and the other cell of the short path is shared as well, the short path is timed at 1.04, about 6 % under its 3-sigma late delay. The early side fails the same way and hides hold violations. The depth 3 and 12 check chains have one path through each instance, so they pass.
+     - high
+     - The derate of each instance is set by the depth of the shortest path through it. A check netlist in which one cell is shared by a short and a long path must bound both paths.
+     - Pending row ``item5:shared-instance-derate``.
+   * - 15
+     - Found by reading the plan against the specification, with no simulation. An arc that misses the sigma check loses its LVF tables but keeps its delay tables, and OpenSTA in POCV mode takes an arc without ``ocv_sigma`` as having no variation and gives no warning. A sensitivity sigma of 3.0 ps against a Monte Carlo sigma of 3.4 ps (a 12 % miss) thus ships as zero. Misses will be common, because a correct sensitivity misses about one comparison in twenty and each arc has four tables.
+     - high
+     - The POCV Liberty is written as a file of its own, and a cell with any arc that lacks accepted sigma tables is left out of it. A test holds that each delay arc in that file carries sigma.
+     - Pending row ``item4:pocv-liberty-complete``.
+   * - 16
+     - Found by reading the plan against the specification, with no simulation. A 4 by 4 sigma table is accepted on its middle point alone. If the middle point agrees but the largest slew and load give 6 ps from the sensitivity against 8 ps from Monte Carlo, the 25 % miss goes into the LVF tables and nothing fails. Four points across the range are much coarser than the 7-point delay grid.
+     - high
+     - The limit of 10 % or 0.5 ps applies at the smallest and largest points and at one off-grid point read through the table. Sigma points are added where the off-grid point misses.
+     - Pending row ``item4:sigma-table-ends``.
+
+A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

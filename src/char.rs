@@ -1,0 +1,667 @@
+use crate::function::{Sense, SideState, TruthTable};
+use crate::liberty_read::{Axes, Header};
+use crate::runner::{Job, Measurements, Runner};
+use crate::template::{self, Values};
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// An operating corner: model section, supply and temperature.
+#[derive(Debug, Clone)]
+pub struct Corner {
+    pub name: String,
+    pub section: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+/// Our own description of a cell, from `cells/CELL.toml`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellTable {
+    pub cell: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+}
+
+/// What a bench needs to know of one cell.
+#[derive(Debug, Clone)]
+pub struct CellSetup {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub netlist: PathBuf,
+    pub axes: Axes,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    fn word(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
+    fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+}
+
+/// A table in library units: `values[slew][load]`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// Delay and transition of one output edge of one arc.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeTables {
+    pub delay: Table,
+    pub transition: Table,
+    /// side state (and input edge) that set each point
+    pub states: Vec<Vec<String>>,
+}
+
+#[derive(Debug, Clone)]
+pub struct ArcModel {
+    pub input: String,
+    pub output: String,
+    pub sense: Sense,
+    pub rise: EdgeTables,
+    pub fall: EdgeTables,
+}
+
+#[derive(Debug, Clone)]
+pub struct PinCap {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellModel {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub functions: BTreeMap<String, String>,
+    pub capacitance: BTreeMap<String, PinCap>,
+    pub arcs: Vec<ArcModel>,
+    pub axes: Axes,
+    pub jobs: usize,
+}
+
+pub struct Bench<'a> {
+    pub templates: &'a Path,
+    pub model_library: PathBuf,
+    pub header: &'a Header,
+    pub corner: &'a Corner,
+}
+
+const INPUT_DELAY_S: f64 = 20e-12;
+const FIRST_ESTIMATE_S: f64 = 0.2e-9;
+
+// ngspice number text, exact enough to round-trip the grid
+fn num(value: f64) -> String {
+    format!("{value:.9e}")
+}
+
+/// Rail-to-rail time of a straight ramp whose slew, between the library's thresholds, is `slew`.
+pub fn ramp_time(slew: f64, lower_pct: f64, upper_pct: f64, derate: f64) -> Result<f64> {
+    if !(0.0..100.0).contains(&lower_pct) || !(0.0..=100.0).contains(&upper_pct) || upper_pct <= lower_pct {
+        bail!("slew thresholds {lower_pct} % to {upper_pct} % are not a rising pair inside 0 to 100 %");
+    }
+    if !(derate > 0.0 && derate <= 1.0) {
+        bail!("slew derate {derate} is outside (0, 1]");
+    }
+    Ok(slew * derate / ((upper_pct - lower_pct) / 100.0))
+}
+
+/// Indices of the five screening points: the four corners and the centre.
+pub fn screen_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
+    let mut points = vec![(0, 0), (slews - 1, 0), (slews / 2, loads / 2), (0, loads - 1), (slews - 1, loads - 1)];
+    points.dedup();
+    points
+}
+
+/// Side states that are the slowest at one or more points; ties keep the first listed.
+pub fn slowest_states(delays: &[(String, Vec<f64>)]) -> Result<Vec<String>> {
+    let Some(first) = delays.first() else { bail!("no side state to choose from") };
+    let points = first.1.len();
+    if delays.iter().any(|(_, values)| values.len() != points) {
+        bail!("side states were screened at different numbers of points");
+    }
+    let mut chosen: Vec<String> = Vec::new();
+    for point in 0..points {
+        let mut best = 0;
+        for (index, (_, values)) in delays.iter().enumerate() {
+            if !values[point].is_finite() {
+                bail!("side state {} has no delay at screen point {point}", delays[index].0);
+            }
+            if values[point] > delays[best].1[point] {
+                best = index;
+            }
+        }
+        if !chosen.contains(&delays[best].0) {
+            chosen.push(delays[best].0.clone());
+        }
+    }
+    Ok(chosen)
+}
+
+/// Per point, the slowest delay over the candidates, with that candidate's transition.
+pub fn slowest_per_point(candidates: &[(String, Table, Table)]) -> Result<EdgeTables> {
+    let Some((_, first_delay, first_transition)) = candidates.first() else { bail!("no table to merge") };
+    let mut delay = first_delay.clone();
+    let mut transition = first_transition.clone();
+    let mut states = vec![vec![candidates[0].0.clone(); delay.loads.len()]; delay.slews.len()];
+    for (label, candidate_delay, candidate_transition) in &candidates[1..] {
+        if candidate_delay.slews != delay.slews || candidate_delay.loads != delay.loads {
+            bail!("side state {label} was run on another grid");
+        }
+        for i in 0..delay.slews.len() {
+            for j in 0..delay.loads.len() {
+                if candidate_delay.values[i][j] > delay.values[i][j] {
+                    delay.values[i][j] = candidate_delay.values[i][j];
+                    transition.values[i][j] = candidate_transition.values[i][j];
+                    states[i][j] = label.clone();
+                }
+            }
+        }
+    }
+    Ok(EdgeTables { delay, transition, states })
+}
+
+fn supplies(ports: &[String], vdd: f64) -> Result<(String, Vec<String>)> {
+    let mut lines = Vec::new();
+    let mut signals = Vec::new();
+    for port in ports {
+        match port.as_str() {
+            "VPWR" | "VPB" => lines.push(format!("v{} {port} 0 {}", port.to_lowercase(), num(vdd))),
+            "VGND" | "VNB" => lines.push(format!("v{} {port} 0 0", port.to_lowercase())),
+            _ => signals.push(port.clone()),
+        }
+    }
+    Ok((lines.join("\n"), signals))
+}
+
+/// One arc job: one input edge under one side state, over a list of grid points.
+struct ArcJob {
+    input: String,
+    output: String,
+    state: SideState,
+    input_edge: Edge,
+    output_edge: Edge,
+    points: Vec<(usize, usize)>,
+}
+
+impl<'a> Bench<'a> {
+    fn header_values(&self, cell: &CellSetup) -> Result<Values> {
+        let (supply_lines, signals) = supplies(&cell.ports, self.corner.vdd)?;
+        for signal in &signals {
+            if !cell.inputs.contains(signal) && !cell.outputs.contains(signal) {
+                bail!("port {signal} of {} is neither an input nor an output in its cell table", cell.name);
+            }
+        }
+        Ok(Values::from([
+            ("cell", cell.name.clone()),
+            ("model_library", self.model_library.display().to_string()),
+            ("section", self.corner.section.clone()),
+            ("netlist", cell.netlist.display().to_string()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("supplies", supply_lines),
+            ("ports", cell.ports.join(" ")),
+        ]))
+    }
+
+    pub fn truth_job(&self, cell: &CellSetup) -> Result<Job> {
+        let mut values = self.header_values(cell)?;
+        let inputs: Vec<String> =
+            cell.inputs.iter().map(|pin| format!("v_{} {pin} 0 0", pin.to_lowercase())).collect();
+        let mut vectors = Vec::new();
+        let mut measures = Vec::new();
+        for vector in 0..1usize << cell.inputs.len() {
+            for (bit, pin) in cell.inputs.iter().enumerate() {
+                let level = if vector & (1 << bit) != 0 { self.corner.vdd } else { 0.0 };
+                vectors.push(format!("alter v_{} = {}", pin.to_lowercase(), num(level)));
+            }
+            vectors.push("op".to_string());
+            for output in &cell.outputs {
+                let name = format!("o_{}_{vector}", output.to_lowercase());
+                vectors.push(format!("let {name} = v({output})"));
+                vectors.push(format!("print {name}"));
+                measures.push(name);
+            }
+        }
+        values.insert("inputs", inputs.join("\n"));
+        values.insert("vectors", vectors.join("\n"));
+        let deck = template::render(&template::load(self.templates, "spice/truth.sp")?, &values)?;
+        Ok(Job { name: format!("{}/truth", cell.name), deck, measures })
+    }
+
+    /// Logic levels from the truth-table run; a level between the rails is an error.
+    pub fn truth_tables(&self, cell: &CellSetup, values: &Measurements) -> Result<BTreeMap<String, TruthTable>> {
+        let mut tables = BTreeMap::new();
+        for output in &cell.outputs {
+            let mut bits = Vec::new();
+            for vector in 0..1usize << cell.inputs.len() {
+                let name = format!("o_{}_{vector}", output.to_lowercase());
+                let level = *values.get(&name).with_context(|| format!("truth table lacks {name}"))?;
+                bits.push(logic_level(level, self.corner.vdd).with_context(|| format!("{} vector {vector}", cell.name))?);
+            }
+            tables.insert(output.clone(), TruthTable::new(cell.inputs.clone(), bits)?);
+        }
+        Ok(tables)
+    }
+
+    fn arc_job(&self, cell: &CellSetup, arc: &ArcJob, label: &str) -> Result<Job> {
+        let header = self.header;
+        let vdd = self.corner.vdd;
+        let mut values = self.header_values(cell)?;
+        let (from, to) = match arc.input_edge {
+            Edge::Rise => (0.0, vdd),
+            Edge::Fall => (vdd, 0.0),
+        };
+        let sides: Vec<String> = arc
+            .state
+            .levels
+            .iter()
+            .map(|(pin, high)| format!("v_{} {pin} 0 {}", pin.to_lowercase(), num(if *high { vdd } else { 0.0 })))
+            .collect();
+        let (input_pct, lower, upper) = match arc.input_edge {
+            Edge::Rise => (
+                header.input_threshold_pct_rise,
+                header.slew_lower_threshold_pct_rise,
+                header.slew_upper_threshold_pct_rise,
+            ),
+            Edge::Fall => (
+                header.input_threshold_pct_fall,
+                header.slew_lower_threshold_pct_fall,
+                header.slew_upper_threshold_pct_fall,
+            ),
+        };
+        let (output_pct, slew_start, slew_end) = match arc.output_edge {
+            Edge::Rise => (
+                header.output_threshold_pct_rise,
+                header.slew_lower_threshold_pct_rise,
+                header.slew_upper_threshold_pct_rise,
+            ),
+            Edge::Fall => (
+                header.output_threshold_pct_fall,
+                header.slew_upper_threshold_pct_fall,
+                header.slew_lower_threshold_pct_fall,
+            ),
+        };
+
+        let stanza = template::load(self.templates, "spice/arc_point.sp")?;
+        let mut points = Vec::new();
+        let mut measures = Vec::new();
+        for (index, &(i, j)) in arc.points.iter().enumerate() {
+            let slew = cell.axes.slews[i] * header.time_unit_s;
+            let load = cell.axes.loads[j] * header.capacitance_unit_f;
+            let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
+            let (reference, load_ratio) = match estimate_reference(&arc.points[..index], (i, j)) {
+                Some((ri, rj)) => (format!("est_{ri}_{rj}"), cell.axes.loads[j] / cell.axes.loads[rj]),
+                None => ("est_first".to_string(), cell.axes.loads[j] / cell.axes.loads[0]),
+            };
+            let id = format!("{i}_{j}");
+            let point = Values::from([
+                ("id", id.clone()),
+                ("slew", num(slew)),
+                ("load", num(load)),
+                ("v_from", num(from)),
+                ("v_to", num(to)),
+                ("delay", num(INPUT_DELAY_S)),
+                ("ramp", num(ramp)),
+                ("load_ratio", num(load_ratio)),
+                ("reference", reference),
+                ("input", arc.input.clone()),
+                ("output", arc.output.clone()),
+                ("input_level", num(input_pct / 100.0 * vdd)),
+                ("output_level", num(output_pct / 100.0 * vdd)),
+                ("input_edge", arc.input_edge.word().to_string()),
+                ("output_edge", arc.output_edge.word().to_string()),
+                ("slew_start", num(slew_start / 100.0 * vdd)),
+                ("slew_end", num(slew_end / 100.0 * vdd)),
+            ]);
+            points.push(template::render(&stanza, &point)?);
+            for kind in ["d", "t", "q"] {
+                measures.push(format!("{kind}_{id}"));
+            }
+        }
+        values.insert("input", arc.input.clone());
+        values.insert("output", arc.output.clone());
+        values.insert("edge", arc.input_edge.word().to_string());
+        values.insert("state", arc.state.label());
+        values.insert("sides", sides.join("\n"));
+        values.insert("v_from", num(from));
+        values.insert("v_to", num(to));
+        values.insert("delay", num(INPUT_DELAY_S));
+        values.insert("first_estimate", num(FIRST_ESTIMATE_S));
+        values.insert("points", points.join("\n"));
+        let deck = template::render(&template::load(self.templates, "spice/arc.sp")?, &values)?;
+        let name = format!(
+            "{}/{}->{}/{}/{}/{label}",
+            cell.name,
+            arc.input,
+            arc.output,
+            arc.input_edge.word(),
+            arc.state.label()
+        );
+        Ok(Job { name, deck, measures })
+    }
+
+    /// Every arc job of a cell for the given points, grouped by output edge.
+    fn plan_arcs(&self, truth: &BTreeMap<String, TruthTable>, cell: &CellSetup) -> Result<Vec<ArcJob>> {
+        let mut jobs = Vec::new();
+        for output in &cell.outputs {
+            let table = &truth[output];
+            for input in &cell.inputs {
+                let states = table.sensitizing(input)?;
+                if states.is_empty() {
+                    continue;
+                }
+                for (state, sense) in states {
+                    for input_edge in [Edge::Rise, Edge::Fall] {
+                        let output_edge = if sense == Sense::Positive { input_edge } else { input_edge.opposite() };
+                        jobs.push(ArcJob {
+                            input: input.clone(),
+                            output: output.clone(),
+                            state: state.clone(),
+                            input_edge,
+                            output_edge,
+                            points: Vec::new(),
+                        });
+                    }
+                }
+            }
+        }
+        Ok(jobs)
+    }
+
+    /// Characterises one cell: truth table, screening, full grid, pin capacitance.
+    pub fn characterise(&self, runner: &Runner, cell: &CellSetup) -> Result<CellModel> {
+        let header = self.header;
+        let truth_job = self.truth_job(cell)?;
+        let truth_values = runner.run(&truth_job)?;
+        let truth = self.truth_tables(cell, &truth_values)?;
+        let mut functions = BTreeMap::new();
+        for (output, table) in &truth {
+            functions.insert(output.clone(), table.sum_of_products()?);
+        }
+
+        // SCREENING
+        let slews = cell.axes.slews.len();
+        let loads = cell.axes.loads.len();
+        let screen = screen_points(slews, loads);
+        let mut planned = self.plan_arcs(&truth, cell)?;
+        for arc in &mut planned {
+            arc.points = screen.clone();
+        }
+        let screen_jobs: Vec<Job> =
+            planned.iter().map(|arc| self.arc_job(cell, arc, "screen")).collect::<Result<_>>()?;
+        let screen_results = runner.run_all("screen", &screen_jobs);
+        let mut screened = Vec::new();
+        for (job, result) in screen_jobs.iter().zip(screen_results) {
+            screened.push(result.with_context(|| format!("screening job {}", job.name))?);
+        }
+
+        // pin capacitance: charge over swing at the centre point, largest over side states
+        let centre = format!("q_{}_{}", slews / 2, loads / 2);
+        let mut capacitance: BTreeMap<String, PinCap> = BTreeMap::new();
+        for (arc, values) in planned.iter().zip(&screened) {
+            let charge = values[&centre].abs();
+            let farads = charge / self.corner.vdd / header.capacitance_unit_f;
+            let entry = capacitance.entry(arc.input.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
+            match arc.input_edge {
+                Edge::Rise => entry.rise = entry.rise.max(farads),
+                Edge::Fall => entry.fall = entry.fall.max(farads),
+            }
+        }
+
+        // choose the slowest states per (input, output, output edge)
+        let mut groups: BTreeMap<(String, String, Edge), Vec<usize>> = BTreeMap::new();
+        for (index, arc) in planned.iter().enumerate() {
+            groups.entry((arc.input.clone(), arc.output.clone(), arc.output_edge)).or_default().push(index);
+        }
+        let mut full: Vec<ArcJob> = Vec::new();
+        let mut full_keys: Vec<(String, String, Edge, String)> = Vec::new();
+        for ((input, output, output_edge), members) in &groups {
+            let delays: Vec<(String, Vec<f64>)> = members
+                .iter()
+                .map(|&index| {
+                    let label = candidate_label(&planned[index]);
+                    let values = screen.iter().map(|(i, j)| screened[index][&format!("d_{i}_{j}")]).collect();
+                    (label, values)
+                })
+                .collect();
+            for label in slowest_states(&delays)? {
+                let index = members.iter().copied().find(|&index| candidate_label(&planned[index]) == label).unwrap();
+                let arc = &planned[index];
+                full.push(ArcJob {
+                    input: arc.input.clone(),
+                    output: arc.output.clone(),
+                    state: arc.state.clone(),
+                    input_edge: arc.input_edge,
+                    output_edge: arc.output_edge,
+                    points: grid_order(slews, loads),
+                });
+                full_keys.push((input.clone(), output.clone(), *output_edge, label));
+            }
+        }
+
+        // FULL GRID
+        let full_jobs: Vec<Job> = full.iter().map(|arc| self.arc_job(cell, arc, "grid")).collect::<Result<_>>()?;
+        let full_results = runner.run_all("grid", &full_jobs);
+        let mut candidates: BTreeMap<(String, String, Edge), Vec<(String, Table, Table)>> = BTreeMap::new();
+        for ((job, result), key) in full_jobs.iter().zip(full_results).zip(&full_keys) {
+            let values = result.with_context(|| format!("grid job {}", job.name))?;
+            let (delay, transition) = self.tables(cell, &values)?;
+            candidates.entry((key.0.clone(), key.1.clone(), key.2)).or_default().push((key.3.clone(), delay, transition));
+        }
+
+        let mut arcs = Vec::new();
+        for output in &cell.outputs {
+            for input in &cell.inputs {
+                let rise = candidates.get(&(input.clone(), output.clone(), Edge::Rise));
+                let fall = candidates.get(&(input.clone(), output.clone(), Edge::Fall));
+                match (rise, fall) {
+                    (None, None) => continue,
+                    (Some(rise), Some(fall)) => arcs.push(ArcModel {
+                        input: input.clone(),
+                        output: output.clone(),
+                        sense: truth[output].sense(input)?,
+                        rise: slowest_per_point(rise)?,
+                        fall: slowest_per_point(fall)?,
+                    }),
+                    _ => bail!("arc {input} to {output} of {} has only one output edge", cell.name),
+                }
+            }
+        }
+
+        Ok(CellModel {
+            name: cell.name.clone(),
+            inputs: cell.inputs.clone(),
+            outputs: cell.outputs.clone(),
+            functions,
+            capacitance,
+            arcs,
+            axes: cell.axes.clone(),
+            jobs: 1 + screen_jobs.len() + full_jobs.len(),
+        })
+    }
+
+    fn tables(&self, cell: &CellSetup, values: &Measurements) -> Result<(Table, Table)> {
+        let header = self.header;
+        let mut delay = vec![vec![0.0; cell.axes.loads.len()]; cell.axes.slews.len()];
+        let mut transition = delay.clone();
+        for i in 0..cell.axes.slews.len() {
+            for j in 0..cell.axes.loads.len() {
+                let d = values.get(&format!("d_{i}_{j}")).with_context(|| format!("no delay at point {i},{j}"))?;
+                let t = values.get(&format!("t_{i}_{j}")).with_context(|| format!("no transition at point {i},{j}"))?;
+                delay[i][j] = d / header.time_unit_s;
+                transition[i][j] = t / header.slew_derate_from_library / header.time_unit_s;
+            }
+        }
+        let table = |values| Table { slews: cell.axes.slews.clone(), loads: cell.axes.loads.clone(), values };
+        Ok((table(delay), table(transition)))
+    }
+}
+
+fn candidate_label(arc: &ArcJob) -> String {
+    format!("{} input {}", arc.state.label(), arc.input_edge.word())
+}
+
+/// The earlier point whose delay and transition bound this point's stop time: no larger in
+/// slew or load, largest load first, then largest slew.
+pub fn estimate_reference(earlier: &[(usize, usize)], point: (usize, usize)) -> Option<(usize, usize)> {
+    earlier
+        .iter()
+        .filter(|(i, j)| *i <= point.0 && *j <= point.1)
+        .max_by_key(|(i, j)| (*j, *i))
+        .copied()
+}
+
+/// Grid points load by load, slew ascending, so each point's stop time follows from the last.
+pub fn grid_order(slews: usize, loads: usize) -> Vec<(usize, usize)> {
+    (0..loads).flat_map(|j| (0..slews).map(move |i| (i, j))).collect()
+}
+
+pub fn logic_level(volts: f64, vdd: f64) -> Result<bool> {
+    if volts >= 0.9 * vdd {
+        Ok(true)
+    } else if volts <= 0.1 * vdd {
+        Ok(false)
+    } else {
+        bail!("output settles at {volts:.3} V, between the rails")
+    }
+}
+
+pub fn read_cell_table(path: &Path) -> Result<CellTable> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(values: Vec<Vec<f64>>) -> Table {
+        Table { slews: vec![0.01, 0.1], loads: vec![0.001, 0.01], values }
+    }
+
+    #[test]
+    fn ramp_of_100ps_at_20_80_is_166_7ps() {
+        let ramp = ramp_time(100e-12, 20.0, 80.0, 1.0).unwrap();
+        assert!((ramp - 166.667e-12).abs() < 0.01e-12, "{ramp}");
+    }
+
+    #[test]
+    fn ramp_follows_derate_and_thresholds() {
+        let ramp = ramp_time(100e-12, 10.0, 90.0, 0.5).unwrap();
+        assert!((ramp - 62.5e-12).abs() < 0.01e-12);
+    }
+
+    #[test]
+    fn ramp_rejects_bad_thresholds() {
+        assert!(ramp_time(1e-10, 80.0, 20.0, 1.0).is_err());
+        assert!(ramp_time(1e-10, 20.0, 100.5, 1.0).is_err());
+        assert!(ramp_time(1e-10, 20.0, 80.0, 0.0).is_err());
+        assert!(ramp_time(1e-10, 20.0, 80.0, 1.01).is_err());
+    }
+
+    #[test]
+    fn screen_points_are_corners_and_centre() {
+        assert_eq!(screen_points(7, 7), vec![(0, 0), (6, 0), (3, 3), (0, 6), (6, 6)]);
+    }
+
+    #[test]
+    fn slowest_state_in_both_orders() {
+        let a = ("a".to_string(), vec![1.0, 5.0, 1.0, 1.0, 1.0]);
+        let b = ("b".to_string(), vec![2.0, 4.0, 2.0, 2.0, 2.0]);
+        assert_eq!(slowest_states(&[a.clone(), b.clone()]).unwrap(), vec!["b", "a"]);
+        assert_eq!(slowest_states(&[b, a]).unwrap(), vec!["b", "a"]);
+    }
+
+    #[test]
+    fn one_state_slowest_everywhere_is_alone() {
+        let a = ("a".to_string(), vec![1.0; 5]);
+        let b = ("b".to_string(), vec![1.5; 5]);
+        assert_eq!(slowest_states(&[a, b]).unwrap(), vec!["b"]);
+    }
+
+    #[test]
+    fn missing_or_garbled_screen_fails() {
+        assert!(slowest_states(&[]).is_err());
+        let a = ("a".to_string(), vec![1.0; 5]);
+        let short = ("b".to_string(), vec![1.0; 4]);
+        assert!(slowest_states(&[a.clone(), short]).is_err());
+        let nan = ("c".to_string(), vec![f64::NAN; 5]);
+        assert!(slowest_states(&[a, nan]).is_err());
+    }
+
+    #[test]
+    fn slowest_per_point_in_both_orders() {
+        let a = ("a".to_string(), table(vec![vec![1.0, 4.0], vec![3.0, 2.0]]), table(vec![vec![10.0, 40.0], vec![30.0, 20.0]]));
+        let b = ("b".to_string(), table(vec![vec![2.0, 3.0], vec![1.0, 5.0]]), table(vec![vec![20.0, 30.0], vec![10.0, 50.0]]));
+        for order in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let merged = slowest_per_point(&order).unwrap();
+            assert_eq!(merged.delay.values, vec![vec![2.0, 4.0], vec![3.0, 5.0]]);
+            assert_eq!(merged.transition.values, vec![vec![20.0, 40.0], vec![30.0, 50.0]]);
+            assert_eq!(merged.states, vec![vec!["b", "a"], vec!["a", "b"]]);
+        }
+    }
+
+    #[test]
+    fn merge_on_other_grid_fails() {
+        let a = ("a".to_string(), table(vec![vec![1.0, 1.0], vec![1.0, 1.0]]), table(vec![vec![1.0, 1.0], vec![1.0, 1.0]]));
+        let mut other = a.clone();
+        other.0 = "b".into();
+        other.1.loads = vec![0.001, 0.02];
+        assert!(slowest_per_point(&[a, other]).is_err());
+        assert!(slowest_per_point(&[]).is_err());
+    }
+
+    #[test]
+    fn logic_levels_at_the_limits() {
+        assert!(logic_level(1.63, 1.8).unwrap());
+        assert!(logic_level(1.61, 1.8).is_err());
+        assert!(!logic_level(0.17, 1.8).unwrap());
+        assert!(logic_level(0.19, 1.8).is_err());
+    }
+
+    #[test]
+    fn stop_time_reference_is_the_nearest_smaller_point() {
+        let screen = screen_points(7, 7);
+        assert_eq!(estimate_reference(&screen[..0], (0, 0)), None);
+        assert_eq!(estimate_reference(&screen[..1], (6, 0)), Some((0, 0)));
+        assert_eq!(estimate_reference(&screen[..2], (3, 3)), Some((0, 0)));
+        assert_eq!(estimate_reference(&screen[..3], (0, 6)), Some((0, 0)));
+        assert_eq!(estimate_reference(&screen[..4], (6, 6)), Some((0, 6)));
+        let grid = grid_order(3, 3);
+        assert_eq!(estimate_reference(&grid[..4], (1, 1)), Some((0, 1)));
+        assert_eq!(estimate_reference(&grid[..3], (0, 1)), Some((0, 0)));
+    }
+
+    #[test]
+    fn grid_order_walks_loads_outer() {
+        assert_eq!(grid_order(2, 2), vec![(0, 0), (1, 0), (0, 1), (1, 1)]);
+    }
+
+    #[test]
+    fn cell_table_with_unknown_key_fails() {
+        let text = "cell = \"x\"\ninputs = [\"A\"]\noutputs = [\"Y\"]\nextra = 1\n";
+        assert!(toml::from_str::<CellTable>(text).is_err());
+    }
+}

@@ -1,0 +1,1508 @@
+use anyhow::{Context, Result, anyhow, bail};
+use nom::IResult;
+use nom::bytes::complete::{take_till, take_till1, take_while1};
+use nom::character::complete::char;
+use nom::error::{ErrorKind, ParseError};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+const SLEW_VARIABLE: &str = "input_net_transition";
+const LOAD_VARIABLE: &str = "total_output_net_capacitance";
+
+/// One Liberty group: `kind (args) { attributes; groups }`.
+#[derive(Debug, Clone, Default)]
+pub struct Group {
+    pub kind: String,
+    pub args: Vec<String>,
+    pub simple: Vec<(String, String)>,
+    pub complex: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+    pub line: usize,
+    pub simple_lines: Vec<usize>,  // line of each entry in `simple`
+    pub complex_lines: Vec<usize>, // line of each entry in `complex`
+}
+
+/// Units, thresholds and operating point read from a library header.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Header {
+    pub library: String,
+    pub time_unit: String,
+    pub time_unit_s: f64,
+    pub voltage_unit: String,
+    pub voltage_unit_v: f64,
+    pub capacitive_load_unit: (f64, String),
+    pub capacitance_unit_f: f64,
+    pub current_unit: String,
+    pub pulling_resistance_unit: String,
+    pub leakage_power_unit: String,
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub nom_voltage: f64,
+    pub nom_temperature: f64,
+    pub nom_process: f64,
+}
+
+/// Slew and load axes of a cell's delay tables, in library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Axes {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinCapacitance {
+    pub capacitance: f64,
+    pub rise: Option<f64>,
+    pub fall: Option<f64>,
+}
+
+// GROUP ACCESS
+
+impl Group {
+    /// First argument, which names most groups.
+    pub fn name(&self) -> &str {
+        self.args.first().map_or("", String::as_str)
+    }
+
+    /// The simple attribute `name` and its line, or None when absent; an error when given twice.
+    pub fn simple_attribute(&self, name: &str) -> Result<Option<(&str, usize)>> {
+        let mut found: Option<(&str, usize)> = None;
+        for (index, (key, value)) in self.simple.iter().enumerate() {
+            if key != name {
+                continue;
+            }
+            let line = self.simple_lines.get(index).copied().unwrap_or(self.line);
+            if let Some((_, first)) = found {
+                bail!(
+                    "line {line}: {} gives `{name}` a second time (first at line {first})",
+                    self.describe()
+                );
+            }
+            found = Some((value, line));
+        }
+        Ok(found)
+    }
+
+    /// The complex attribute `name` and its line, or None when absent; an error when given twice.
+    pub fn complex_attribute(&self, name: &str) -> Result<Option<(&[String], usize)>> {
+        let mut found: Option<(&[String], usize)> = None;
+        for (index, (key, args)) in self.complex.iter().enumerate() {
+            if key != name {
+                continue;
+            }
+            let line = self.complex_lines.get(index).copied().unwrap_or(self.line);
+            if let Some((_, first)) = found {
+                bail!(
+                    "line {line}: {} gives `{name}` a second time (first at line {first})",
+                    self.describe()
+                );
+            }
+            found = Some((args, line));
+        }
+        Ok(found)
+    }
+
+    pub fn children<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |group| group.kind == kind)
+    }
+
+    /// The group as written, for messages: `cell (name) at line N`.
+    pub fn describe(&self) -> String {
+        format!(
+            "{} ({}) at line {}",
+            self.kind,
+            self.args.join(", "),
+            self.line
+        )
+    }
+
+    fn required(&self, name: &str) -> Result<(&str, usize)> {
+        self.simple_attribute(name)?
+            .ok_or_else(|| anyhow!("{} has no `{name}` attribute", self.describe()))
+    }
+
+    fn required_number(&self, name: &str) -> Result<(f64, usize)> {
+        let (text, line) = self.required(name)?;
+        Ok((number(text, name, line)?, line))
+    }
+
+    fn optional_number(&self, name: &str) -> Result<Option<f64>> {
+        self.simple_attribute(name)?
+            .map(|(text, line)| number(text, name, line))
+            .transpose()
+    }
+}
+
+fn number(text: &str, name: &str, line: usize) -> Result<f64> {
+    text.trim()
+        .parse::<f64>()
+        .ok()
+        .filter(|value| value.is_finite())
+        .ok_or_else(|| anyhow!("line {line}: `{name}` is not a number (\"{text}\")"))
+}
+
+// SYNTAX
+
+enum Statement {
+    Simple(String, String, usize),
+    Complex(String, Vec<String>, usize),
+    Group(Group),
+}
+
+impl Group {
+    fn add(&mut self, statement: Statement) {
+        match statement {
+            Statement::Simple(name, value, line) => {
+                self.simple.push((name, value));
+                self.simple_lines.push(line);
+            }
+            Statement::Complex(name, args, line) => {
+                self.complex.push((name, args));
+                self.complex_lines.push(line);
+            }
+            Statement::Group(group) => self.groups.push(group),
+        }
+    }
+}
+
+#[derive(Debug)]
+struct SyntaxError<'a> {
+    at: &'a str,
+    expected: String,
+}
+
+impl<'a> ParseError<&'a str> for SyntaxError<'a> {
+    fn from_error_kind(at: &'a str, _kind: ErrorKind) -> Self {
+        SyntaxError {
+            at,
+            expected: String::new(),
+        }
+    }
+
+    fn append(_at: &'a str, _kind: ErrorKind, other: Self) -> Self {
+        other
+    }
+}
+
+type Parsed<'a, T> = IResult<&'a str, T, SyntaxError<'a>>;
+
+fn failure<'a, T>(at: &'a str, expected: impl Into<String>) -> Parsed<'a, T> {
+    Err(nom::Err::Failure(SyntaxError {
+        at,
+        expected: expected.into(),
+    }))
+}
+
+/// Turns a recoverable nom error into a failure that says what was expected.
+fn expect<'a, T>(result: Parsed<'a, T>, at: &'a str, expected: &str) -> Parsed<'a, T> {
+    match result {
+        Err(nom::Err::Error(_)) => failure(at, expected),
+        other => other,
+    }
+}
+
+/// Skips white space, both comment styles and backslash-newline continuations.
+fn blank(mut input: &str) -> Parsed<'_, ()> {
+    loop {
+        input = input.trim_start();
+        if let Some(rest) = input.strip_prefix("/*") {
+            match rest.find("*/") {
+                Some(end) => input = &rest[end + 2..],
+                None => return failure(input, "'*/' closing the comment"),
+            }
+        } else if let Some(rest) = input.strip_prefix("//") {
+            input = &rest[rest.find('\n').unwrap_or(rest.len())..];
+        } else if let Some(rest) = input.strip_prefix('\\') {
+            match rest
+                .trim_start_matches([' ', '\t', '\r'])
+                .strip_prefix('\n')
+            {
+                Some(rest) => input = rest,
+                None => return failure(input, "a line break after '\\'"),
+            }
+        } else {
+            return Ok((input, ()));
+        }
+    }
+}
+
+fn identifier(input: &str) -> Parsed<'_, &str> {
+    take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_' || c == '.')(input)
+}
+
+fn quoted(input: &str) -> Parsed<'_, String> {
+    let (rest, _) = char('"')(input)?;
+    let (rest, body) = take_till(|c| c == '"')(rest)?;
+    let (rest, _) = expect(char('"')(rest), input, "'\"' closing the string")?;
+    Ok((rest, join_continued_lines(body)))
+}
+
+fn join_continued_lines(body: &str) -> String {
+    if !body.contains('\\') {
+        return body.to_string();
+    }
+    body.replace("\\\r\n", "").replace("\\\n", "")
+}
+
+fn simple_value(input: &str) -> Parsed<'_, String> {
+    if input.starts_with('"') {
+        return quoted(input);
+    }
+    let (rest, bare) = expect(
+        take_till1(|c| matches!(c, ';' | '\n' | '{' | '}' | '"'))(input),
+        input,
+        "a value after ':'",
+    )?;
+    let value = bare.trim_end();
+    if value.is_empty() {
+        return failure(input, "a value after ':'");
+    }
+    Ok((rest, value.to_string()))
+}
+
+fn argument(input: &str) -> Parsed<'_, String> {
+    if input.starts_with('"') {
+        return quoted(input);
+    }
+    let mut bare = take_while1(|c: char| {
+        !c.is_whitespace() && !matches!(c, ',' | '(' | ')' | '"' | '{' | '}' | ';' | '\\')
+    });
+    let (rest, text) = expect(bare(input), input, "an argument")?;
+    Ok((rest, text.to_string()))
+}
+
+struct Reader<'a> {
+    text: &'a str,
+    newlines: Vec<usize>,
+}
+
+impl<'a> Reader<'a> {
+    fn new(text: &'a str) -> Self {
+        let newlines = text
+            .bytes()
+            .enumerate()
+            .filter(|(_, byte)| *byte == b'\n')
+            .map(|(offset, _)| offset)
+            .collect();
+        Reader { text, newlines }
+    }
+
+    /// 1-based line of a position given as the input left from there.
+    fn line(&self, at: &str) -> usize {
+        let offset = self.text.len() - at.len();
+        self.newlines.partition_point(|&newline| newline < offset) + 1
+    }
+
+    fn library(&self) -> Parsed<'a, Group> {
+        let (input, ()) = blank(self.text)?;
+        let start = input;
+        let (input, statement) = self.statement(input)?;
+        let Statement::Group(group) = statement else {
+            return failure(start, "a group such as library (name) { ... }");
+        };
+        let (input, ()) = blank(input)?;
+        if !input.is_empty() {
+            return failure(input, format!("end of file after {}", group.describe()));
+        }
+        Ok((input, group))
+    }
+
+    fn statement(&self, input: &'a str) -> Parsed<'a, Statement> {
+        let start = input;
+        let (input, name) = expect(identifier(input), input, "an attribute or group name")?;
+        let (input, ()) = blank(input)?;
+
+        // Simple attribute
+        if let Some(input) = input.strip_prefix(':') {
+            let (input, ()) = blank(input)?;
+            let (input, value) = simple_value(input)?;
+            let (input, ()) = blank(input)?;
+            let (input, _) = expect(char(';')(input), input, "';' after the value")?;
+            return Ok((
+                input,
+                Statement::Simple(name.to_string(), value, self.line(start)),
+            ));
+        }
+
+        let (input, _) = expect(char('(')(input), input, "':' or '(' after the name")?;
+        let (input, args) = self.arguments(input)?;
+        let (input, ()) = blank(input)?;
+
+        // Group body
+        if let Some(mut input) = input.strip_prefix('{') {
+            let mut group = Group {
+                kind: name.to_string(),
+                args,
+                line: self.line(start),
+                ..Group::default()
+            };
+            loop {
+                let (rest, ()) = blank(input)?;
+                if let Some(rest) = rest.strip_prefix('}') {
+                    return Ok((rest, Statement::Group(group)));
+                }
+                if rest.is_empty() {
+                    return failure(rest, format!("'}}' closing {}", group.describe()));
+                }
+                let (rest, statement) = self.statement(rest)?;
+                group.add(statement);
+                input = rest;
+            }
+        }
+
+        // Complex attribute
+        let (input, _) = expect(char(';')(input), input, "';' or '{' after the arguments")?;
+        Ok((
+            input,
+            Statement::Complex(name.to_string(), args, self.line(start)),
+        ))
+    }
+
+    fn arguments(&self, input: &'a str) -> Parsed<'a, Vec<String>> {
+        let mut args = Vec::new();
+        let (mut input, ()) = blank(input)?;
+        if let Some(rest) = input.strip_prefix(')') {
+            return Ok((rest, args));
+        }
+        loop {
+            let (rest, arg) = argument(input)?;
+            args.push(arg);
+            let (rest, ()) = blank(rest)?;
+            if let Some(rest) = rest.strip_prefix(')') {
+                return Ok((rest, args));
+            }
+            let Some(rest) = rest.strip_prefix(',') else {
+                return failure(rest, "',' or ')' in the argument list");
+            };
+            input = blank(rest)?.0;
+        }
+    }
+
+    fn error(&self, error: SyntaxError) -> anyhow::Error {
+        let excerpt: String = error
+            .at
+            .lines()
+            .next()
+            .unwrap_or("")
+            .trim_end()
+            .chars()
+            .take(40)
+            .collect();
+        let found = if error.at.is_empty() {
+            "end of file".to_string()
+        } else {
+            format!("\"{excerpt}\"")
+        };
+        let expected = if error.expected.is_empty() {
+            "Liberty syntax"
+        } else {
+            &error.expected
+        };
+        anyhow!(
+            "line {}: expected {expected}, found {found}",
+            self.line(error.at)
+        )
+    }
+}
+
+/// Parses Liberty text into its top group (normally `library`).
+pub fn parse(text: &str) -> Result<Group> {
+    let reader = Reader::new(text);
+    match reader.library() {
+        Ok((_, group)) => Ok(group),
+        Err(nom::Err::Error(error) | nom::Err::Failure(error)) => Err(reader.error(error)),
+        Err(nom::Err::Incomplete(_)) => bail!("Liberty text ends early"),
+    }
+}
+
+pub fn read_file(path: &Path) -> Result<Group> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("reading Liberty file {}", path.display()))?;
+    parse(&text).with_context(|| format!("parsing Liberty file {}", path.display()))
+}
+
+// HEADER
+
+/// Value of a unit string such as "10ps" given the scale of each suffix.
+fn scaled_unit(text: &str, suffixes: &[(&str, f64)]) -> Option<f64> {
+    let suffix = text.trim_start_matches(|c: char| c.is_ascii_digit());
+    let multiplier = match &text[..text.len() - suffix.len()] {
+        "1" => 1.0,
+        "10" => 10.0,
+        "100" => 100.0,
+        _ => return None,
+    };
+    suffixes
+        .iter()
+        .find(|(name, _)| *name == suffix)
+        .map(|(_, scale)| multiplier * scale)
+}
+
+fn unit(library: &Group, name: &str, suffixes: &[(&str, f64)]) -> Result<(String, f64)> {
+    let (text, line) = library.required(name)?;
+    let scale = scaled_unit(text, suffixes).ok_or_else(|| {
+        let known: Vec<&str> = suffixes.iter().map(|(suffix, _)| *suffix).collect();
+        anyhow!(
+            "line {line}: `{name}` is \"{text}\", not 1, 10 or 100 followed by one of {}",
+            known.join(", ")
+        )
+    })?;
+    Ok((text.to_string(), scale))
+}
+
+fn percent(library: &Group, name: &str) -> Result<f64> {
+    let (value, line) = library.required_number(name)?;
+    if !(0.0..=100.0).contains(&value) {
+        bail!("line {line}: `{name}` is {value} %, outside 0 to 100 %");
+    }
+    Ok(value)
+}
+
+fn capacitive_load_unit(library: &Group) -> Result<(f64, String, f64)> {
+    let name = "capacitive_load_unit";
+    let (args, line) = library
+        .complex_attribute(name)?
+        .ok_or_else(|| anyhow!("{} has no `{name}` attribute", library.describe()))?;
+    let [multiplier, suffix] = args else {
+        bail!(
+            "line {line}: `{name}` takes a number and pf or ff, not ({})",
+            args.join(", ")
+        );
+    };
+    let multiplier_value = number(multiplier, name, line)?;
+    if multiplier_value <= 0.0 {
+        bail!("line {line}: `{name}` multiplier {multiplier_value} is not positive");
+    }
+    let scale = match suffix.to_ascii_lowercase().as_str() {
+        "pf" => 1e-12,
+        "ff" => 1e-15,
+        _ => bail!("line {line}: `{name}` unit is \"{suffix}\", not pf or ff"),
+    };
+    Ok((multiplier_value, suffix.clone(), multiplier_value * scale))
+}
+
+/// Units, thresholds and operating point of the library; every one must be given.
+pub fn header(library: &Group) -> Result<Header> {
+    if library.kind != "library" {
+        bail!("expected a library group, found {}", library.describe());
+    }
+
+    // Units
+    let (time_unit, time_unit_s) = unit(
+        library,
+        "time_unit",
+        &[("ps", 1e-12), ("ns", 1e-9), ("us", 1e-6)],
+    )?;
+    let (voltage_unit, voltage_unit_v) =
+        unit(library, "voltage_unit", &[("V", 1.0), ("mV", 1e-3)])?;
+    let (current_unit, _) = unit(
+        library,
+        "current_unit",
+        &[("A", 1.0), ("mA", 1e-3), ("uA", 1e-6)],
+    )?;
+    let (pulling_resistance_unit, _) = unit(
+        library,
+        "pulling_resistance_unit",
+        &[("ohm", 1.0), ("kohm", 1e3)],
+    )?;
+    let power_suffixes = [
+        ("W", 1.0),
+        ("mW", 1e-3),
+        ("uW", 1e-6),
+        ("nW", 1e-9),
+        ("pW", 1e-12),
+        ("fW", 1e-15),
+    ];
+    let (leakage_power_unit, _) = unit(library, "leakage_power_unit", &power_suffixes)?;
+    let (load_multiplier, load_suffix, capacitance_unit_f) = capacitive_load_unit(library)?;
+
+    // Thresholds
+    let input_threshold_pct_rise = percent(library, "input_threshold_pct_rise")?;
+    let input_threshold_pct_fall = percent(library, "input_threshold_pct_fall")?;
+    let output_threshold_pct_rise = percent(library, "output_threshold_pct_rise")?;
+    let output_threshold_pct_fall = percent(library, "output_threshold_pct_fall")?;
+    let slew_lower_threshold_pct_rise = percent(library, "slew_lower_threshold_pct_rise")?;
+    let slew_lower_threshold_pct_fall = percent(library, "slew_lower_threshold_pct_fall")?;
+    let slew_upper_threshold_pct_rise = percent(library, "slew_upper_threshold_pct_rise")?;
+    let slew_upper_threshold_pct_fall = percent(library, "slew_upper_threshold_pct_fall")?;
+    for (edge, lower, upper) in [
+        (
+            "rise",
+            slew_lower_threshold_pct_rise,
+            slew_upper_threshold_pct_rise,
+        ),
+        (
+            "fall",
+            slew_lower_threshold_pct_fall,
+            slew_upper_threshold_pct_fall,
+        ),
+    ] {
+        if lower >= upper {
+            bail!(
+                "{}: slew_lower_threshold_pct_{edge} ({lower} %) is not below slew_upper_threshold_pct_{edge} ({upper} %)",
+                library.describe()
+            );
+        }
+    }
+    let (slew_derate_from_library, line) = library.required_number("slew_derate_from_library")?;
+    if slew_derate_from_library <= 0.0 || slew_derate_from_library > 1.0 {
+        bail!(
+            "line {line}: `slew_derate_from_library` is {slew_derate_from_library}, outside (0, 1]"
+        );
+    }
+
+    // Operating point
+    let (nom_voltage, line) = library.required_number("nom_voltage")?;
+    if nom_voltage <= 0.0 {
+        bail!("line {line}: `nom_voltage` is {nom_voltage}, not positive");
+    }
+    let (nom_temperature, line) = library.required_number("nom_temperature")?;
+    if nom_temperature <= -273.15 {
+        bail!("line {line}: `nom_temperature` is {nom_temperature} C, at or below absolute zero");
+    }
+    let (nom_process, line) = library.required_number("nom_process")?;
+    if nom_process <= 0.0 {
+        bail!("line {line}: `nom_process` is {nom_process}, not positive");
+    }
+
+    Ok(Header {
+        library: library.name().to_string(),
+        time_unit,
+        time_unit_s,
+        voltage_unit,
+        voltage_unit_v,
+        capacitive_load_unit: (load_multiplier, load_suffix),
+        capacitance_unit_f,
+        current_unit,
+        pulling_resistance_unit,
+        leakage_power_unit,
+        input_threshold_pct_rise,
+        input_threshold_pct_fall,
+        output_threshold_pct_rise,
+        output_threshold_pct_fall,
+        slew_lower_threshold_pct_rise,
+        slew_lower_threshold_pct_fall,
+        slew_upper_threshold_pct_rise,
+        slew_upper_threshold_pct_fall,
+        slew_derate_from_library,
+        nom_voltage,
+        nom_temperature,
+        nom_process,
+    })
+}
+
+// CELLS
+
+fn find_cell<'a>(library: &'a Group, cell: &str) -> Result<&'a Group> {
+    library
+        .children("cell")
+        .find(|group| group.name() == cell)
+        .ok_or_else(|| anyhow!("library {} has no cell {cell}", library.name()))
+}
+
+fn collect_delay_tables<'a>(group: &'a Group, tables: &mut Vec<&'a Group>) {
+    for child in &group.groups {
+        match child.kind.as_str() {
+            "pin" | "bus" | "bundle" | "timing" => collect_delay_tables(child, tables),
+            "cell_rise" | "cell_fall" if group.kind == "timing" => tables.push(child),
+            _ => {}
+        }
+    }
+}
+
+/// One index of a table, from the table itself or else from its template.
+fn table_index(table: &Group, template: &Group, name: &str) -> Result<Vec<f64>> {
+    let (args, line) = match table.complex_attribute(name)? {
+        Some(found) => found,
+        None => template.complex_attribute(name)?.ok_or_else(|| {
+            anyhow!(
+                "{} has no {name}, and neither has {}",
+                table.describe(),
+                template.describe()
+            )
+        })?,
+    };
+    let values = args
+        .iter()
+        .flat_map(|arg| arg.split(','))
+        .map(|text| number(text, name, line))
+        .collect::<Result<Vec<f64>>>()?;
+    if values.is_empty() {
+        bail!("line {line}: {name} is empty");
+    }
+    if let Some(pair) = values.windows(2).find(|pair| pair[1] <= pair[0]) {
+        bail!(
+            "line {line}: {name} is not strictly increasing ({} then {})",
+            pair[0],
+            pair[1]
+        );
+    }
+    Ok(values)
+}
+
+fn table_axes(library: &Group, table: &Group) -> Result<Axes> {
+    let template_name = table
+        .args
+        .first()
+        .ok_or_else(|| anyhow!("{} names no template", table.describe()))?;
+    let template = library
+        .children("lu_table_template")
+        .find(|group| group.name() == template_name)
+        .ok_or_else(|| {
+            anyhow!(
+                "{} uses template {template_name}, which the library does not define",
+                table.describe()
+            )
+        })?;
+    let (variable_1, _) = template.required("variable_1")?;
+    let (variable_2, _) = template.required("variable_2")?;
+    let index_1 = table_index(table, template, "index_1")?;
+    let index_2 = table_index(table, template, "index_2")?;
+    match (variable_1, variable_2) {
+        (SLEW_VARIABLE, LOAD_VARIABLE) => Ok(Axes {
+            slews: index_1,
+            loads: index_2,
+        }),
+        (LOAD_VARIABLE, SLEW_VARIABLE) => Ok(Axes {
+            slews: index_2,
+            loads: index_1,
+        }),
+        _ => bail!(
+            "{} has variables {variable_1} and {variable_2}, not {SLEW_VARIABLE} and {LOAD_VARIABLE}",
+            template.describe()
+        ),
+    }
+}
+
+// Q and Q_N (or SUM and COUT) have load axes of their own, so the one spanning all others is taken.
+fn widest_axis(cell: &str, quantity: &str, axes: Vec<Vec<f64>>) -> Result<Vec<f64>> {
+    let low = axes
+        .iter()
+        .map(|axis| axis[0])
+        .fold(f64::INFINITY, f64::min);
+    let high = axes
+        .iter()
+        .map(|axis| axis[axis.len() - 1])
+        .fold(f64::NEG_INFINITY, f64::max);
+    let mut spanning = axes
+        .into_iter()
+        .filter(|axis| axis[0] == low && axis[axis.len() - 1] == high);
+    let chosen = spanning
+        .next()
+        .ok_or_else(|| anyhow!("cell {cell}: no delay table has a {quantity} axis from {low} to {high}, the span of all its tables"))?;
+    if spanning.any(|axis| axis != chosen) {
+        bail!(
+            "cell {cell}: delay tables have different {quantity} axes over the same span {low} to {high}"
+        );
+    }
+    Ok(chosen)
+}
+
+/// Slew and load axes of the cell's cell_rise and cell_fall tables.
+pub fn cell_axes(library: &Group, cell: &str) -> Result<Axes> {
+    let cell_group = find_cell(library, cell)?;
+    let mut tables = Vec::new();
+    collect_delay_tables(cell_group, &mut tables);
+    if tables.is_empty() {
+        bail!("cell {cell} has no cell_rise or cell_fall table");
+    }
+
+    let mut slews = Vec::new();
+    let mut loads = Vec::new();
+    for table in tables {
+        let axes = table_axes(library, table).with_context(|| format!("cell {cell}"))?;
+        slews.push(axes.slews);
+        loads.push(axes.loads);
+    }
+    Ok(Axes {
+        slews: widest_axis(cell, "slew", slews)?,
+        loads: widest_axis(cell, "load", loads)?,
+    })
+}
+
+/// Capacitance of every pin that loads its net: inputs, inouts and three-state outputs.
+pub fn pin_capacitances(library: &Group, cell: &str) -> Result<BTreeMap<String, PinCapacitance>> {
+    let cell_group = find_cell(library, cell)?;
+    if let Some(bus) = cell_group
+        .groups
+        .iter()
+        .find(|group| group.kind == "bus" || group.kind == "bundle")
+    {
+        bail!(
+            "cell {cell}: {} is not read (bus and bundle pins are not supported)",
+            bus.describe()
+        );
+    }
+
+    let mut pins = BTreeMap::new();
+    for pin in cell_group.children("pin") {
+        if pin.args.is_empty() {
+            bail!("cell {cell}: {} has no name", pin.describe());
+        }
+        let (direction, line) = pin.required("direction")?;
+        let three_state = pin.simple_attribute("three_state")?.is_some();
+        let capacitance = pin.optional_number("capacitance")?;
+        let capacitance = match (direction, capacitance) {
+            ("output", _) if !three_state => continue,
+            ("internal", None) => continue,
+            ("input" | "inout" | "output" | "internal", Some(value)) => value,
+            ("input" | "inout" | "output", None) => {
+                bail!(
+                    "cell {cell}: {} has no `capacitance` attribute",
+                    pin.describe()
+                )
+            }
+            (other, _) => bail!(
+                "line {line}: pin direction \"{other}\" is not input, output, inout or internal"
+            ),
+        };
+        let rise = pin.optional_number("rise_capacitance")?;
+        let fall = pin.optional_number("fall_capacitance")?;
+        for value in [Some(capacitance), rise, fall].into_iter().flatten() {
+            if value < 0.0 {
+                bail!(
+                    "cell {cell}: {} has a negative capacitance ({value})",
+                    pin.describe()
+                );
+            }
+        }
+        for name in &pin.args {
+            let entry = PinCapacitance {
+                capacitance,
+                rise,
+                fall,
+            };
+            if pins.insert(name.clone(), entry).is_some() {
+                bail!("cell {cell}: pin {name} is described twice");
+            }
+        }
+    }
+    Ok(pins)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Kit;
+    use std::path::PathBuf;
+    use std::time::Instant;
+
+    const KIT_HEADER: &str = include_str!("../tests/fixtures/kit_tt_header.lib");
+    const MADE_UP_CELL: &str = include_str!("../tests/cases/liberty/made_up_cell.lib");
+    const TEMPLATE_INDEX: &str = include_str!("../tests/cases/liberty/template_index.lib");
+    const TWO_OUTPUTS: &str = include_str!("../tests/cases/liberty/two_outputs.lib");
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/liberty")
+            .join(name)
+    }
+
+    fn edited(text: &str, from: &str, to: &str) -> String {
+        assert!(text.contains(from), "test text has no \"{from}\"");
+        text.replacen(from, to, 1)
+    }
+
+    fn header_error(text: &str) -> String {
+        format!("{:#}", header(&parse(text).unwrap()).unwrap_err())
+    }
+
+    // SYNTAX
+
+    #[test]
+    fn parses_groups_attributes_and_lines() {
+        let text = r#"library (demo) {
+  /* units
+  here */ time_unit : "1ns" ;
+  define(made_up, cell, string); // note
+  wire_load("Small") { fanout_length( 1, 23.5); }
+  cell (x) {
+    leakage_power () { value : 0.5; }
+    t ("t1") {
+      index_1("0.01, 0.02");
+      values("1, 2", \
+        "3, 4");
+    }
+    mode : top;
+  }
+}
+"#;
+        let library = parse(text).unwrap();
+        assert_eq!(
+            (library.kind.as_str(), library.name(), library.line),
+            ("library", "demo", 1)
+        );
+        assert_eq!(
+            library.simple,
+            vec![("time_unit".to_string(), "1ns".to_string())]
+        );
+        assert_eq!(library.simple_lines, vec![3]);
+        assert_eq!(
+            library.complex[0],
+            (
+                "define".to_string(),
+                vec!["made_up".into(), "cell".into(), "string".into()]
+            )
+        );
+        assert_eq!(library.complex_lines, vec![4]);
+
+        let wire_load = &library.groups[0];
+        assert_eq!((wire_load.name(), wire_load.line), ("Small", 5));
+        assert_eq!(
+            wire_load.complex[0].1,
+            vec!["1".to_string(), "23.5".to_string()]
+        );
+
+        let cell = &library.groups[1];
+        assert_eq!((cell.name(), cell.line), ("x", 6));
+        assert!(cell.groups[0].args.is_empty());
+        let table = &cell.groups[1];
+        assert_eq!(table.line, 8);
+        assert_eq!(table.complex[0].1, vec!["0.01, 0.02".to_string()]);
+        assert_eq!(
+            table.complex[1].1,
+            vec!["1, 2".to_string(), "3, 4".to_string()]
+        );
+        assert_eq!(cell.simple_attribute("mode").unwrap(), Some(("top", 13)));
+    }
+
+    #[test]
+    fn syntax_error_names_line_and_excerpt() {
+        let message = parse(
+            "library (demo) {\n  time_unit : \"1ns\";\n  cell (x) {\n    area 4.5;\n  }\n}\n",
+        )
+        .unwrap_err()
+        .to_string();
+        assert!(message.starts_with("line 4:"), "{message}");
+        assert!(message.contains("4.5;"), "{message}");
+
+        let message = parse("library (demo) {\n  a : 1;\n  b : ;\n}\n")
+            .unwrap_err()
+            .to_string();
+        assert!(message.starts_with("line 3:"), "{message}");
+        assert!(parse("library (demo) { a : 1 }").is_err());
+        assert!(parse("library (demo) { /* open comment }").is_err());
+        assert!(parse("").unwrap_err().to_string().contains("end of file"));
+    }
+
+    #[test]
+    fn unbalanced_brace_fails() {
+        let message = format!(
+            "{:#}",
+            read_file(&case("unbalanced_brace.lib")).unwrap_err()
+        );
+        assert!(message.contains("unbalanced_brace.lib"), "{message}");
+        assert!(
+            message.contains("'}' closing library (made_up_lib) at line 1"),
+            "{message}"
+        );
+        assert!(message.contains("found end of file"), "{message}");
+
+        let message = parse(&format!("{MADE_UP_CELL}}}\n"))
+            .unwrap_err()
+            .to_string();
+        assert!(message.contains("expected end of file"), "{message}");
+    }
+
+    #[test]
+    fn read_file_names_missing_path() {
+        let missing = std::env::temp_dir().join("sard-no-such-liberty.lib");
+        let message = format!("{:#}", read_file(&missing).unwrap_err());
+        assert!(message.contains("sard-no-such-liberty.lib"), "{message}");
+    }
+
+    // HEADER
+
+    #[test]
+    fn kit_header_fixture_gives_kit_values() {
+        let library = parse(KIT_HEADER).unwrap();
+        let expected = Header {
+            library: "sky130_fd_sc_hd__tt_025C_1v80".into(),
+            time_unit: "1ns".into(),
+            time_unit_s: 1e-9,
+            voltage_unit: "1V".into(),
+            voltage_unit_v: 1.0,
+            capacitive_load_unit: (1.0, "pf".into()),
+            capacitance_unit_f: 1e-12,
+            current_unit: "1mA".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            leakage_power_unit: "1nW".into(),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            nom_voltage: 1.8,
+            nom_temperature: 25.0,
+            nom_process: 1.0,
+        };
+        assert_eq!(header(&library).unwrap(), expected);
+    }
+
+    #[test]
+    fn made_up_header_reads_its_own_units() {
+        let found = header(&read_file(&case("made_up_cell.lib")).unwrap()).unwrap();
+        assert_eq!(found.library, "made_up_lib");
+        assert_eq!(
+            (found.time_unit.as_str(), found.time_unit_s),
+            ("1ps", 1e-12)
+        );
+        assert_eq!(found.capacitive_load_unit, (1.0, "ff".to_string()));
+        assert_eq!(found.capacitance_unit_f, 1e-15);
+        assert_eq!(
+            (
+                found.input_threshold_pct_rise,
+                found.input_threshold_pct_fall
+            ),
+            (45.0, 55.0)
+        );
+        assert_eq!(
+            (
+                found.output_threshold_pct_rise,
+                found.output_threshold_pct_fall
+            ),
+            (48.0, 52.0)
+        );
+        assert_eq!(
+            (
+                found.slew_lower_threshold_pct_rise,
+                found.slew_lower_threshold_pct_fall
+            ),
+            (10.0, 15.0)
+        );
+        assert_eq!(
+            (
+                found.slew_upper_threshold_pct_rise,
+                found.slew_upper_threshold_pct_fall
+            ),
+            (90.0, 85.0)
+        );
+        assert_eq!(found.slew_derate_from_library, 0.5);
+        assert_eq!(
+            (found.nom_voltage, found.nom_temperature, found.nom_process),
+            (1.2, -40.0, 1.0)
+        );
+    }
+
+    #[test]
+    fn missing_header_attribute_fails() {
+        let message = format!(
+            "{:#}",
+            header(&read_file(&case("missing_derate.lib")).unwrap()).unwrap_err()
+        );
+        assert!(message.contains("slew_derate_from_library"), "{message}");
+        assert!(
+            header_error(&edited(KIT_HEADER, "time_unit : \"1ns\";", "")).contains("time_unit")
+        );
+        let message = header_error(&edited(
+            KIT_HEADER,
+            "capacitive_load_unit(1.0000000000, \"pf\");",
+            "",
+        ));
+        assert!(message.contains("capacitive_load_unit"), "{message}");
+    }
+
+    #[test]
+    fn garbled_header_number_fails() {
+        let message = format!(
+            "{:#}",
+            header(&read_file(&case("garbled_number.lib")).unwrap()).unwrap_err()
+        );
+        assert!(message.contains("input_threshold_pct_rise"), "{message}");
+        assert!(message.contains("line 15"), "{message}");
+        for garbled in ["5O.0", "\"\"", "abc", "nan", "inf"] {
+            let text = edited(
+                KIT_HEADER,
+                "nom_voltage : 1.8000000000;",
+                &format!("nom_voltage : {garbled};"),
+            );
+            let message = header_error(&text);
+            assert!(
+                message.contains("nom_voltage") && message.contains("line 152"),
+                "{garbled}: {message}"
+            );
+        }
+    }
+
+    #[test]
+    fn unit_strings_are_checked() {
+        for (unit, seconds) in [
+            ("1ps", 1e-12),
+            ("10ps", 1e-11),
+            ("100ps", 1e-10),
+            ("1ns", 1e-9),
+            ("1us", 1e-6),
+        ] {
+            let text = edited(
+                KIT_HEADER,
+                "time_unit : \"1ns\"",
+                &format!("time_unit : \"{unit}\""),
+            );
+            let found = header(&parse(&text).unwrap()).unwrap();
+            assert!(
+                (found.time_unit_s - seconds).abs() < seconds * 1e-12,
+                "{unit}"
+            );
+        }
+        for unit in ["2ns", "1ms", "ns", "1 ns", "1000ps"] {
+            let text = edited(
+                KIT_HEADER,
+                "time_unit : \"1ns\"",
+                &format!("time_unit : \"{unit}\""),
+            );
+            assert!(header_error(&text).contains("time_unit"), "{unit}");
+        }
+        let text = edited(
+            KIT_HEADER,
+            "voltage_unit : \"1V\"",
+            "voltage_unit : \"1mV\"",
+        );
+        assert_eq!(header(&parse(&text).unwrap()).unwrap().voltage_unit_v, 1e-3);
+        let text = edited(
+            KIT_HEADER,
+            "current_unit : \"1mA\"",
+            "current_unit : \"1mV\"",
+        );
+        assert!(header_error(&text).contains("current_unit"));
+        let text = edited(
+            KIT_HEADER,
+            "leakage_power_unit : \"1nW\"",
+            "leakage_power_unit : \"\"",
+        );
+        assert!(header_error(&text).contains("leakage_power_unit"));
+    }
+
+    #[test]
+    fn capacitive_load_unit_is_checked() {
+        let text = edited(
+            KIT_HEADER,
+            "capacitive_load_unit(1.0000000000, \"pf\")",
+            "capacitive_load_unit(10, \"ff\")",
+        );
+        let found = header(&parse(&text).unwrap()).unwrap();
+        assert_eq!(found.capacitive_load_unit, (10.0, "ff".to_string()));
+        assert!((found.capacitance_unit_f - 1e-14).abs() < 1e-26);
+        for garbled in [
+            "(1.0, \"nf\")",
+            "(1.O, \"pf\")",
+            "(0, \"pf\")",
+            "(\"pf\")",
+            "(1.0, \"pf\", 2)",
+        ] {
+            let text = edited(KIT_HEADER, "(1.0000000000, \"pf\")", garbled);
+            let message = header_error(&text);
+            assert!(
+                message.contains("capacitive_load_unit") && message.contains("line 20"),
+                "{garbled}: {message}"
+            );
+        }
+    }
+
+    #[test]
+    fn threshold_just_past_a_limit_fails() {
+        let at_limit = edited(
+            KIT_HEADER,
+            "slew_upper_threshold_pct_rise :  80.00000000",
+            "slew_upper_threshold_pct_rise : 100.0",
+        );
+        assert_eq!(
+            header(&parse(&at_limit).unwrap())
+                .unwrap()
+                .slew_upper_threshold_pct_rise,
+            100.0
+        );
+        let past = edited(
+            KIT_HEADER,
+            "slew_upper_threshold_pct_rise :  80.00000000",
+            "slew_upper_threshold_pct_rise : 100.5",
+        );
+        assert!(header_error(&past).contains("slew_upper_threshold_pct_rise"));
+
+        let at_limit = edited(
+            KIT_HEADER,
+            "input_threshold_pct_fall : 50.000000000",
+            "input_threshold_pct_fall : 0.0",
+        );
+        assert_eq!(
+            header(&parse(&at_limit).unwrap())
+                .unwrap()
+                .input_threshold_pct_fall,
+            0.0
+        );
+        let past = edited(
+            KIT_HEADER,
+            "input_threshold_pct_fall : 50.000000000",
+            "input_threshold_pct_fall : -0.5",
+        );
+        assert!(header_error(&past).contains("input_threshold_pct_fall"));
+    }
+
+    #[test]
+    fn slew_lower_threshold_must_be_below_upper() {
+        let equal = edited(
+            KIT_HEADER,
+            "slew_lower_threshold_pct_fall : 20.000000000",
+            "slew_lower_threshold_pct_fall : 80.0",
+        );
+        assert!(header_error(&equal).contains("slew_lower_threshold_pct_fall"));
+        let crossed = edited(
+            KIT_HEADER,
+            "slew_lower_threshold_pct_rise : 20.000000000",
+            "slew_lower_threshold_pct_rise : 80.5",
+        );
+        assert!(header_error(&crossed).contains("slew_lower_threshold_pct_rise"));
+        let just_below = edited(
+            KIT_HEADER,
+            "slew_lower_threshold_pct_rise : 20.000000000",
+            "slew_lower_threshold_pct_rise : 79.5",
+        );
+        assert!(header(&parse(&just_below).unwrap()).is_ok());
+    }
+
+    #[test]
+    fn derate_outside_zero_to_one_fails() {
+        for (derate, valid) in [
+            ("0.0", false),
+            ("-0.1", false),
+            ("0.001", true),
+            ("1.0", true),
+            ("1.001", false),
+        ] {
+            let text = edited(
+                KIT_HEADER,
+                "slew_derate_from_library : 1.0000000000",
+                &format!("slew_derate_from_library : {derate}"),
+            );
+            let result = header(&parse(&text).unwrap());
+            assert_eq!(result.is_ok(), valid, "{derate}: {result:?}");
+        }
+    }
+
+    #[test]
+    fn operating_point_limits() {
+        for (from, to, valid) in [
+            ("nom_voltage : 1.8000000000", "nom_voltage : 0.0", false),
+            ("nom_voltage : 1.8000000000", "nom_voltage : 0.001", true),
+            (
+                "nom_temperature : 25.000000000",
+                "nom_temperature : -273.15",
+                false,
+            ),
+            (
+                "nom_temperature : 25.000000000",
+                "nom_temperature : -273.0",
+                true,
+            ),
+            ("nom_process : 1.0000000000", "nom_process : 0.0", false),
+            ("nom_process : 1.0000000000", "nom_process : 0.5", true),
+        ] {
+            let result = header(&parse(&edited(KIT_HEADER, from, to)).unwrap());
+            assert_eq!(result.is_ok(), valid, "{to}: {result:?}");
+        }
+    }
+
+    #[test]
+    fn header_attribute_given_twice_fails() {
+        let text = edited(
+            KIT_HEADER,
+            "nom_voltage : 1.8000000000;",
+            "nom_voltage : 1.8;\n    nom_voltage : 1.6;",
+        );
+        assert!(header_error(&text).contains("nom_voltage"));
+    }
+
+    // AXES
+
+    #[test]
+    fn made_up_cell_axes_come_from_its_tables() {
+        let library = parse(MADE_UP_CELL).unwrap();
+        let axes = cell_axes(&library, "made_up_nand2").unwrap();
+        assert_eq!(
+            axes,
+            Axes {
+                slews: vec![5.0, 20.0, 80.0],
+                loads: vec![0.5, 4.0, 30.0]
+            }
+        );
+    }
+
+    #[test]
+    fn template_only_index_is_resolved() {
+        let library = parse(TEMPLATE_INDEX).unwrap();
+        let axes = cell_axes(&library, "made_up_inv").unwrap();
+        assert_eq!(
+            axes,
+            Axes {
+                slews: vec![5.0, 20.0, 80.0],
+                loads: vec![0.5, 4.0, 30.0]
+            }
+        );
+        let axes = cell_axes(&library, "made_up_inv_own_loads").unwrap();
+        assert_eq!(
+            axes,
+            Axes {
+                slews: vec![5.0, 20.0, 80.0],
+                loads: vec![0.25, 2.0, 15.0]
+            }
+        );
+    }
+
+    #[test]
+    fn swapped_template_variables_are_swapped() {
+        let library = parse(TEMPLATE_INDEX).unwrap();
+        let axes = cell_axes(&library, "made_up_buf").unwrap();
+        assert_eq!(
+            axes,
+            Axes {
+                slews: vec![10.0, 40.0, 160.0],
+                loads: vec![1.0, 8.0, 60.0]
+            }
+        );
+    }
+
+    #[test]
+    fn wrong_or_missing_template_fails() {
+        let library = parse(TEMPLATE_INDEX).unwrap();
+        let message = format!(
+            "{:#}",
+            cell_axes(&library, "made_up_latch_check").unwrap_err()
+        );
+        assert!(message.contains("related_pin_transition"), "{message}");
+        let message = format!(
+            "{:#}",
+            cell_axes(&library, "made_up_undefined_template").unwrap_err()
+        );
+        assert!(message.contains("made_up_missing"), "{message}");
+    }
+
+    #[test]
+    fn widest_axis_is_taken_in_either_order() {
+        let library = parse(TWO_OUTPUTS).unwrap();
+        for cell in ["made_up_ha_wide_first", "made_up_ha_wide_second"] {
+            let axes = cell_axes(&library, cell).unwrap();
+            assert_eq!(axes.loads, vec![0.5, 4.0, 60.0], "{cell}");
+            assert_eq!(axes.slews, vec![5.0, 20.0, 80.0], "{cell}");
+        }
+    }
+
+    #[test]
+    fn axes_that_do_not_nest_fail() {
+        let library = parse(TWO_OUTPUTS).unwrap();
+        for cell in ["made_up_crossed", "made_up_same_span"] {
+            let message = cell_axes(&library, cell).unwrap_err().to_string();
+            assert!(
+                message.contains(cell) && message.contains("load"),
+                "{message}"
+            );
+        }
+    }
+
+    #[test]
+    fn unknown_cell_fails() {
+        let library = parse(MADE_UP_CELL).unwrap();
+        assert!(
+            cell_axes(&library, "made_up_nor2")
+                .unwrap_err()
+                .to_string()
+                .contains("made_up_nor2")
+        );
+        assert!(
+            pin_capacitances(&library, "made_up_nor2")
+                .unwrap_err()
+                .to_string()
+                .contains("made_up_nor2")
+        );
+    }
+
+    #[test]
+    fn cell_without_delay_tables_fails() {
+        let library = parse(&edited(
+            MADE_UP_CELL,
+            "cell (\"made_up_tbuf\")",
+            "cell (\"made_up_decap\") { area : 1.0; }\n    cell (\"made_up_tbuf\")",
+        ))
+        .unwrap();
+        assert!(
+            cell_axes(&library, "made_up_decap")
+                .unwrap_err()
+                .to_string()
+                .contains("no cell_rise")
+        );
+    }
+
+    #[test]
+    fn axis_not_increasing_fails() {
+        let cases = [
+            ("0.5, 4.0, 30.0", "0.5, 4.0, 4.0", "line 57"),
+            ("5.0, 20.0, 80.0", "20.0, 5.0, 80.0", "line 56"),
+            ("0.5, 4.0, 30.0", "0.5, 4.O, 30.0", "line 57"),
+        ];
+        for (from, to, line) in cases {
+            let library = parse(&edited(MADE_UP_CELL, from, to)).unwrap();
+            let message = format!("{:#}", cell_axes(&library, "made_up_nand2").unwrap_err());
+            assert!(message.contains(line), "{to}: {message}");
+        }
+        let library = parse(&edited(
+            MADE_UP_CELL,
+            "index_2 (\"0.5, 4.0, 30.0\");",
+            "index_2 ();",
+        ))
+        .unwrap();
+        let message = format!("{:#}", cell_axes(&library, "made_up_nand2").unwrap_err());
+        assert!(message.contains("index_2 is empty"), "{message}");
+    }
+
+    // PINS
+
+    #[test]
+    fn pin_capacitances_of_made_up_cells() {
+        let library = parse(MADE_UP_CELL).unwrap();
+        let pins = pin_capacitances(&library, "made_up_nand2").unwrap();
+        assert_eq!(pins.keys().collect::<Vec<_>>(), ["A", "B"]);
+        assert_eq!(
+            pins["A"],
+            PinCapacitance {
+                capacitance: 2.1,
+                rise: Some(2.2),
+                fall: Some(2.0)
+            }
+        );
+        assert_eq!(
+            pins["B"],
+            PinCapacitance {
+                capacitance: 2.3,
+                rise: None,
+                fall: None
+            }
+        );
+
+        let pins = pin_capacitances(&library, "made_up_tbuf").unwrap();
+        assert_eq!(pins.keys().collect::<Vec<_>>(), ["A", "TE_B", "Z"]);
+        assert_eq!(
+            pins["TE_B"],
+            PinCapacitance {
+                capacitance: 3.4,
+                rise: Some(3.5),
+                fall: Some(3.3)
+            }
+        );
+        assert_eq!(
+            pins["Z"],
+            PinCapacitance {
+                capacitance: 1.7,
+                rise: None,
+                fall: None
+            }
+        );
+    }
+
+    #[test]
+    fn missing_or_garbled_pin_capacitance_fails() {
+        let cases = [
+            ("capacitance : 2.3;", "", "capacitance"),
+            ("capacitance : 2.3;", "capacitance : 2..3;", "line 48"),
+            (
+                "rise_capacitance : 2.2;",
+                "rise_capacitance : x;",
+                "rise_capacitance",
+            ),
+            ("capacitance : 2.3;", "capacitance : -0.001;", "negative"),
+            ("direction : input;", "", "direction"),
+            ("direction : input;", "direction : sideways;", "sideways"),
+            ("pin (\"B\")", "pin ()", "no name"),
+        ];
+        for (from, to, expected) in cases {
+            let library = parse(&edited(MADE_UP_CELL, from, to)).unwrap();
+            let message = format!(
+                "{:#}",
+                pin_capacitances(&library, "made_up_nand2").unwrap_err()
+            );
+            assert!(message.contains(expected), "{to}: {message}");
+        }
+        let library = parse(&edited(
+            MADE_UP_CELL,
+            "capacitance : 2.3;",
+            "capacitance : 0.0;",
+        ))
+        .unwrap();
+        assert_eq!(
+            pin_capacitances(&library, "made_up_nand2").unwrap()["B"].capacitance,
+            0.0
+        );
+        let library = parse(&edited(MADE_UP_CELL, "capacitance : 1.7;", "")).unwrap();
+        assert!(
+            pin_capacitances(&library, "made_up_tbuf")
+                .unwrap_err()
+                .to_string()
+                .contains("capacitance")
+        );
+    }
+
+    // KIT
+
+    #[test]
+    fn kit_liberty_axes_and_capacitances() {
+        let kit = Kit::from_env("sky130A").unwrap();
+        let start = Instant::now();
+        let library = read_file(&kit.liberty("tt_025C_1v80")).unwrap();
+        eprintln!(
+            "parsed the tt_025C_1v80 Liberty in {:.2} s",
+            start.elapsed().as_secs_f64()
+        );
+
+        let kit_header = header(&library).unwrap();
+        assert_eq!(kit_header, header(&parse(KIT_HEADER).unwrap()).unwrap());
+
+        for short in ["clkinv_8", "a221oi_2"] {
+            let axes = cell_axes(&library, &kit.cell_name(short)).unwrap();
+            assert_eq!(axes.slews.len(), 7, "{short}");
+            assert_eq!((axes.slews[0], axes.slews[6]), (0.01, 1.5), "{short}");
+            assert_eq!(axes.loads.len(), 7, "{short}");
+        }
+
+        // The delay tables end their load axis at 0.0961403 pF, the power tables of the same pin at 0.09614034 pF.
+        let loads = cell_axes(&library, &kit.cell_name("a221oi_2"))
+            .unwrap()
+            .loads;
+        assert_eq!((loads[0], loads[6]), (0.0005, 0.0961403));
+
+        let pins = pin_capacitances(&library, &kit.cell_name("a221oi_2")).unwrap();
+        assert_eq!(
+            pins.keys().collect::<Vec<_>>(),
+            ["A1", "A2", "B1", "B2", "C1"]
+        );
+        assert_eq!(
+            pins["A1"],
+            PinCapacitance {
+                capacitance: 0.004306,
+                rise: Some(0.004479),
+                fall: Some(0.004132)
+            }
+        );
+
+        // Every cell either has axes or has no delay table at all (decaps, diode, tie and spare cells).
+        let mut without_tables = 0;
+        for cell in library.children("cell") {
+            if let Err(error) = cell_axes(&library, cell.name()) {
+                assert!(error.to_string().contains("no cell_rise"), "{error:#}");
+                without_tables += 1;
+            }
+            pin_capacitances(&library, cell.name()).unwrap();
+        }
+        assert_eq!(
+            (library.children("cell").count(), without_tables),
+            (428, 14)
+        );
+    }
+}

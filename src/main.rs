@@ -1,0 +1,226 @@
+mod char;
+mod extract;
+mod function;
+mod kit;
+mod lef;
+mod liberty_read;
+mod liberty_write;
+mod map;
+mod pending;
+mod report;
+mod runner;
+mod template;
+
+use anyhow::{Context, Result, bail};
+use char::{Bench, CellModel, CellSetup, Corner};
+use clap::{Parser, Subcommand};
+use kit::Kit;
+use rayon::prelude::*;
+use runner::Runner;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::Ordering;
+use std::time::Instant;
+
+/// Sigma-aware on-chip variation derates from transistor models and extracted wiring.
+#[derive(Parser)]
+#[command(name = "sard", version)]
+struct Cli {
+    /// Process kit under $PDK_ROOT
+    #[arg(long, default_value = "sky130A", global = true)]
+    kit: String,
+    /// Build folder
+    #[arg(long, default_value = "build", global = true)]
+    build: PathBuf,
+    /// Worker threads (default: one per core)
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract, characterise and write the Liberty of every built cell
+    Run {
+        /// Only the fixed CI sample
+        #[arg(long)]
+        sample: bool,
+    },
+    /// Extract cells from the kit layout and run LVS
+    Extract {
+        /// Cells by short name (default: every table in cells/)
+        cells: Vec<String>,
+    },
+    /// Write doc/reports/extraction.md from a sign-off run
+    Report {
+        /// Sign-off output folder
+        #[arg(long, default_value = "build/signoff/sample")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+    },
+    /// Map a small design onto a written Liberty with Yosys and check the netlist
+    Map {
+        /// Liberty to map onto
+        liberty: PathBuf,
+        #[arg(long, default_value = "tests/cases/map/aoi_sample.v")]
+        design: PathBuf,
+        #[arg(long, default_value = "aoi_sample")]
+        top: String,
+    },
+    /// Print signoff/pending, failing on a garbled row or an accuracy gate
+    Pending {
+        #[arg(long, default_value = "signoff/pending")]
+        file: PathBuf,
+    },
+    /// Characterise cells at a corner and write the Liberty
+    Char {
+        /// Cells by short name (default: every table in cells/)
+        cells: Vec<String>,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+    },
+}
+
+/// The fixed CI sample: cells and corner.
+const SAMPLE_CELLS: [&str; 2] = ["clkinv_8", "a221oi_2"];
+const SAMPLE_CORNER: &str = "tt_025C_1v80";
+
+fn corner(name: &str) -> Result<Corner> {
+    match name {
+        "tt_025C_1v80" => Ok(Corner { name: name.into(), section: "tt".into(), vdd: 1.8, temp: 25.0 }),
+        _ => bail!("corner {name} is not built yet"),
+    }
+}
+
+fn all_cells(root: &Path) -> Result<Vec<String>> {
+    let mut cells = Vec::new();
+    for entry in std::fs::read_dir(root.join("cells")).context("reading cells/")? {
+        let path = entry?.path();
+        if path.extension().is_some_and(|ext| ext == "toml") {
+            cells.push(path.file_stem().unwrap().to_string_lossy().to_string());
+        }
+    }
+    cells.sort();
+    Ok(cells)
+}
+
+fn extract(kit: &Kit, build: &Path, cells: &[String]) -> Result<Vec<extract::Extraction>> {
+    let start = Instant::now();
+    let results: Vec<Result<extract::Extraction>> =
+        cells.par_iter().map(|cell| extract::extract_cell(kit, &kit.cell_name(cell), build)).collect();
+    let mut done = Vec::new();
+    for (cell, result) in cells.iter().zip(results) {
+        let extraction = result.with_context(|| format!("extracting {cell}"))?;
+        println!("extract {cell}: LVS unique match, {}", extraction.rc_netlist.display());
+        done.push(extraction);
+    }
+    println!("stage extract: {} Magic and netgen runs in {:.1} s", cells.len(), start.elapsed().as_secs_f64());
+    Ok(done)
+}
+
+fn characterise(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str) -> Result<PathBuf> {
+    let corner = corner(corner_name)?;
+    let kit_liberty = liberty_read::read_file(&kit.liberty(corner_name))?;
+    let header = liberty_read::header(&kit_liberty)?;
+    let lef_text = std::fs::read_to_string(kit.lef()).context("reading the kit LEF")?;
+    let runner = Runner::new(build)?;
+    println!("ngspice: {}", runner.version());
+    let bench = Bench {
+        templates: &root,
+        model_library: kit.model_library(),
+        header: &header,
+        corner: &corner,
+    };
+
+    let mut models: Vec<(CellModel, f64)> = Vec::new();
+    for short in cells {
+        let table = char::read_cell_table(&root.join("cells").join(format!("{short}.toml")))?;
+        let name = kit.cell_name(short);
+        if table.cell != name {
+            bail!("cells/{short}.toml describes {}, not {name}", table.cell);
+        }
+        let netlist = build.join("extract").join(format!("{name}.spice"));
+        let netlist_text = std::fs::read_to_string(&netlist)
+            .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
+        let setup = CellSetup {
+            ports: extract::subckt_ports(&netlist_text, &name)?,
+            netlist: std::fs::canonicalize(&netlist)?,
+            inputs: table.inputs,
+            outputs: table.outputs,
+            axes: liberty_read::cell_axes(&kit_liberty, &name)?,
+            name: name.clone(),
+        };
+        let start = Instant::now();
+        let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
+        let model = bench.characterise(&runner, &setup).with_context(|| format!("characterising {name}"))?;
+        runner::report_stage(&format!("char {short} {corner_name}"), &runner, model.jobs, start, before);
+        let area = lef::cell_area(&lef_text, &name)?;
+        models.push((model, area));
+    }
+
+    let library_name = format!("sard_{corner_name}");
+    let comment = format!(
+        "Written by sard from its own ngspice runs ({}) on Magic RC extractions of the {} layouts, corner {corner_name}.",
+        runner.version(),
+        kit.name
+    );
+    let library = liberty_write::LibraryModel {
+        name: library_name.clone(),
+        header: &header,
+        corner: &corner,
+        cells: models.iter().map(|(model, area)| (model, *area)).collect(),
+        comment,
+    };
+    let text = liberty_write::write(&library);
+    let folder = build.join("lib").join(corner_name);
+    std::fs::create_dir_all(&folder)?;
+    let path = folder.join(format!("{library_name}.lib"));
+    let temporary = folder.join(format!(".{library_name}.lib.tmp"));
+    std::fs::write(&temporary, text)?;
+    std::fs::rename(&temporary, &path)?;
+    println!("wrote {}", path.display());
+    Ok(path)
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    if let Some(jobs) = cli.jobs {
+        rayon::ThreadPoolBuilder::new().num_threads(jobs).build_global()?;
+    }
+    let root = std::env::current_dir()?;
+    let kit = Kit::from_env(&cli.kit)?;
+    let start = Instant::now();
+    match cli.command {
+        Command::Run { sample } => {
+            let cells: Vec<String> =
+                if sample { SAMPLE_CELLS.iter().map(|s| s.to_string()).collect() } else { all_cells(&root)? };
+            extract(&kit, &cli.build, &cells)?;
+            characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER)?;
+        }
+        Command::Extract { cells } => {
+            let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
+            extract(&kit, &cli.build, &cells)?;
+        }
+        Command::Report { signoff, corner } => {
+            report::run(&root, &kit, &cli.build, &signoff, &corner)?;
+        }
+        Command::Map { liberty, design, top } => {
+            let summary = map::map_design(&liberty, &design, &top, &cli.build.join("map"))?;
+            println!("{summary}");
+        }
+        Command::Pending { file } => {
+            let rows = pending::read(&file)?;
+            println!("{} open items in {}:", rows.len(), file.display());
+            for row in rows {
+                println!("  {:<36} {}", row.key, row.reason);
+            }
+        }
+        Command::Char { cells, corner } => {
+            let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
+            characterise(&root, &kit, &cli.build, &cells, &corner)?;
+        }
+    }
+    println!("sard finished in {:.1} s", start.elapsed().as_secs_f64());
+    Ok(())
+}

@@ -1,0 +1,360 @@
+use anyhow::{Context, Result, bail};
+use indicatif::{ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+use sha2::{Digest, Sha256};
+use std::collections::{BTreeMap, HashMap};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
+
+pub type Measurements = BTreeMap<String, f64>;
+
+/// One ngspice run: a final deck and the measurements it must print.
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub name: String,
+    pub deck: String,
+    pub measures: Vec<String>,
+}
+
+pub struct Runner {
+    cache: PathBuf,
+    runs: PathBuf,
+    version: String,
+    file_hashes: Mutex<HashMap<PathBuf, String>>,
+    pub simulated: AtomicUsize,
+    pub cached: AtomicUsize,
+}
+
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\n";
+
+impl Runner {
+    pub fn new(build: &Path) -> Result<Runner> {
+        let output = Command::new("ngspice")
+            .arg("--version")
+            .output()
+            .context("ngspice is not on PATH")?;
+        let text = String::from_utf8_lossy(&output.stdout);
+        let version = text
+            .lines()
+            .find(|line| line.contains("ngspice-"))
+            .map(|line| line.trim().to_string())
+            .context("ngspice --version printed no version line")?;
+        let cache = build.join("cache");
+        let runs = build.join("run");
+        std::fs::create_dir_all(&cache)?;
+        std::fs::create_dir_all(&runs)?;
+        Ok(Runner {
+            cache,
+            runs,
+            version,
+            file_hashes: Mutex::new(HashMap::new()),
+            simulated: AtomicUsize::new(0),
+            cached: AtomicUsize::new(0),
+        })
+    }
+
+    pub fn version(&self) -> &str {
+        &self.version
+    }
+
+    /// SHA-256 of the deck, the ngspice version line and every file the deck pulls in.
+    pub fn key(&self, job: &Job) -> Result<String> {
+        let mut hasher = Sha256::new();
+        hasher.update(job.deck.as_bytes());
+        hasher.update(self.version.as_bytes());
+        for path in included_files(&job.deck, Path::new("."))? {
+            hasher.update(path.to_string_lossy().as_bytes());
+            hasher.update(self.file_hash(&path)?.as_bytes());
+        }
+        Ok(hex(&hasher.finalize()))
+    }
+
+    fn file_hash(&self, path: &Path) -> Result<String> {
+        if let Some(hash) = self.file_hashes.lock().unwrap().get(path) {
+            return Ok(hash.clone());
+        }
+        let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+        let hash = hex(&Sha256::digest(&bytes));
+        self.file_hashes.lock().unwrap().insert(path.to_path_buf(), hash.clone());
+        Ok(hash)
+    }
+
+    pub fn run(&self, job: &Job) -> Result<Measurements> {
+        let key = self.key(job)?;
+        let cached = self.cache.join(format!("{key}.json"));
+        if let Ok(text) = std::fs::read_to_string(&cached) {
+            if let Ok(values) = serde_json::from_str::<Measurements>(&text) {
+                if job.measures.iter().all(|name| values.get(name).is_some_and(|v| v.is_finite())) {
+                    self.cached.fetch_add(1, Ordering::Relaxed);
+                    return Ok(values);
+                }
+            }
+        }
+
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let folder = self.runs.join(format!("w{worker:02}"));
+        std::fs::create_dir_all(&folder)?;
+        std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
+        std::fs::write(folder.join("deck.sp"), &job.deck)?;
+        let output = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .with_context(|| format!("starting ngspice for {}", job.name))?;
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        std::fs::write(folder.join("deck.log"), format!("{stdout}\n{stderr}"))?;
+        self.simulated.fetch_add(1, Ordering::Relaxed);
+
+        let values = judge(&job.measures, output.status.success(), &stdout, &stderr)
+            .with_context(|| format!("job {} (deck kept in {})", job.name, folder.display()))?;
+        let temporary = self.cache.join(format!("{key}.json.tmp{worker}"));
+        std::fs::write(&temporary, serde_json::to_string(&values)?)?;
+        std::fs::rename(&temporary, &cached)?;
+        Ok(values)
+    }
+
+    /// Runs every job on the pool; each result stands for its own job.
+    pub fn run_all(&self, label: &str, jobs: &[Job]) -> Vec<Result<Measurements>> {
+        let bar = ProgressBar::new(jobs.len() as u64);
+        bar.set_style(
+            ProgressStyle::with_template("{prefix:>12} [{bar:30}] {pos}/{len} jobs {elapsed}")
+                .unwrap()
+                .progress_chars("=> "),
+        );
+        bar.set_prefix(label.to_string());
+        let results = jobs
+            .par_iter()
+            .map(|job| {
+                let result = self.run(job);
+                bar.inc(1);
+                result
+            })
+            .collect();
+        bar.finish_and_clear();
+        results
+    }
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+/// A job passes only on exit 0, no error text, and every expected measurement finite.
+pub fn judge(expected: &[String], exited_ok: bool, stdout: &str, stderr: &str) -> Result<Measurements> {
+    if !exited_ok {
+        bail!("ngspice exited with an error: {}", first_error(stdout, stderr));
+    }
+    if let Some(line) = [stdout, stderr].iter().flat_map(|text| text.lines()).find(|line| is_error_line(line)) {
+        bail!("ngspice reported an error: {}", line.trim());
+    }
+    let printed = parse_measurements(stdout);
+    let mut values = Measurements::new();
+    for name in expected {
+        match printed.get(name) {
+            None => bail!("measurement {name} is missing"),
+            Some(value) if !value.is_finite() => bail!("measurement {name} is not finite ({value})"),
+            Some(value) => {
+                values.insert(name.clone(), *value);
+            }
+        }
+    }
+    Ok(values)
+}
+
+fn is_error_line(line: &str) -> bool {
+    let lower = line.to_ascii_lowercase();
+    lower.contains("error") || lower.contains("failed") || lower.contains("out of interval")
+}
+
+fn first_error(stdout: &str, stderr: &str) -> String {
+    stderr
+        .lines()
+        .chain(stdout.lines())
+        .find(|line| is_error_line(line))
+        .unwrap_or("no error text")
+        .trim()
+        .to_string()
+}
+
+/// Reads `name = value` lines, as `meas` and `print` write them.
+pub fn parse_measurements(text: &str) -> Measurements {
+    let mut values = Measurements::new();
+    for line in text.lines() {
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            continue;
+        }
+        let Some(number) = rest.split_whitespace().next() else { continue };
+        if let Ok(value) = number.parse::<f64>() {
+            values.insert(name.to_ascii_lowercase(), value);
+        } else if matches!(number.to_ascii_lowercase().as_str(), "nan" | "-nan" | "inf" | "-inf") {
+            values.insert(name.to_ascii_lowercase(), f64::NAN);
+        }
+    }
+    values
+}
+
+/// Every file that `.include` and `.lib` lines pull in, followed through the included files.
+pub fn included_files(deck: &str, base: &Path) -> Result<Vec<PathBuf>> {
+    let mut found = Vec::new();
+    let mut pending: Vec<(String, PathBuf)> = vec![(deck.to_string(), base.to_path_buf())];
+    while let Some((text, dir)) = pending.pop() {
+        for line in text.lines() {
+            let trimmed = line.trim_start();
+            let lower = trimmed.to_ascii_lowercase();
+            let rest = if let Some(rest) = lower.strip_prefix(".include") {
+                &trimmed[trimmed.len() - rest.len()..]
+            } else if let Some(rest) = lower.strip_prefix(".lib") {
+                &trimmed[trimmed.len() - rest.len()..]
+            } else {
+                continue;
+            };
+            let Some(name) = rest.split_whitespace().next().map(|word| word.trim_matches(['"', '\''])) else {
+                continue;
+            };
+            if name.is_empty() {
+                continue;
+            }
+            let path = dir.join(name);
+            if lower.starts_with(".lib") && rest.split_whitespace().count() < 2 && !path.is_file() {
+                // a section marker inside a library file (`.lib tt`)
+                continue;
+            }
+            if found.contains(&path) {
+                continue;
+            }
+            let included = std::fs::read_to_string(&path)
+                .with_context(|| format!("included file {} is missing", path.display()))?;
+            found.push(path.clone());
+            pending.push((included, path.parent().unwrap_or(Path::new(".")).to_path_buf()));
+        }
+    }
+    found.sort();
+    Ok(found)
+}
+
+pub fn report_stage(label: &str, runner: &Runner, jobs: usize, start: Instant, before: (usize, usize)) {
+    let simulated = runner.simulated.load(Ordering::Relaxed) - before.0;
+    let cached = runner.cached.load(Ordering::Relaxed) - before.1;
+    println!(
+        "stage {label}: {jobs} jobs ({simulated} simulated, {cached} from cache) in {:.1} s",
+        start.elapsed().as_secs_f64()
+    );
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|s| s.to_string()).collect()
+    }
+
+    const GOOD: &str = "d_0                 =  2.751156e-11 targ=  8.751156e-11 trig=  6.000000e-11\n\
+                        t_0                 =  1.576374e-11 targ=  9.475600e-11 trig=  7.899226e-11\n";
+
+    #[test]
+    fn measurements_are_read() {
+        let values = judge(&names(&["d_0", "t_0"]), true, GOOD, "").unwrap();
+        assert_eq!(values["d_0"], 2.751156e-11);
+        assert_eq!(values["t_0"], 1.576374e-11);
+    }
+
+    #[test]
+    fn missing_measurement_fails() {
+        let error = judge(&names(&["d_0", "d_1"]), true, GOOD, "").unwrap_err();
+        assert!(error.to_string().contains("d_1"));
+    }
+
+    #[test]
+    fn error_text_fails() {
+        let stderr = "Error: measure  d_1  (TRIG) : out of interval\n";
+        assert!(judge(&names(&["d_0"]), true, GOOD, stderr).is_err());
+        let stdout = format!("{GOOD}Error on line 4 : cload y 0 1q\n");
+        assert!(judge(&names(&["d_0"]), true, &stdout, "").is_err());
+    }
+
+    #[test]
+    fn failed_meas_fails() {
+        let stdout = format!("{GOOD}meas tran d_2 failed!\n");
+        assert!(judge(&names(&["d_0"]), true, &stdout, "").is_err());
+    }
+
+    #[test]
+    fn non_zero_exit_fails() {
+        assert!(judge(&names(&["d_0"]), false, GOOD, "").is_err());
+    }
+
+    #[test]
+    fn non_finite_measurement_fails() {
+        let stdout = "d_0 = nan\n";
+        assert!(judge(&names(&["d_0"]), true, stdout, "").is_err());
+        let stdout = "d_0 = inf\n";
+        assert!(judge(&names(&["d_0"]), true, stdout, "").is_err());
+    }
+
+    #[test]
+    fn garbled_number_is_missing() {
+        let stdout = "d_0 = 2.7x-11\n";
+        assert!(judge(&names(&["d_0"]), true, stdout, "").is_err());
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("sard-runner-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    #[test]
+    fn included_files_are_followed() {
+        let dir = scratch("includes");
+        std::fs::write(dir.join("top.lib"), ".lib tt\n.include \"sub/models.spice\"\n.endl tt\n").unwrap();
+        std::fs::create_dir_all(dir.join("sub")).unwrap();
+        std::fs::write(dir.join("sub/models.spice"), ".include 'more.spice'\n").unwrap();
+        std::fs::write(dir.join("sub/more.spice"), "* nothing\n").unwrap();
+        let deck = format!(".lib \"{}\" tt\n", dir.join("top.lib").display());
+        let files = included_files(&deck, &dir).unwrap();
+        assert_eq!(files.len(), 3);
+        assert!(files.iter().any(|p| p.ends_with("sub/more.spice")));
+    }
+
+    #[test]
+    fn missing_include_fails() {
+        let dir = scratch("missing");
+        let deck = format!(".include \"{}\"\n", dir.join("absent.spice").display());
+        assert!(included_files(&deck, &dir).is_err());
+    }
+
+    #[test]
+    fn cache_key_follows_included_file() {
+        let dir = scratch("key");
+        let build = dir.join("build");
+        let runner = Runner::new(&build).unwrap();
+        let netlist = dir.join("cell.spice");
+        std::fs::write(&netlist, "* first\n").unwrap();
+        let job = Job { name: "key".into(), deck: format!(".include \"{}\"\n", netlist.display()), measures: vec![] };
+        let first = runner.key(&job).unwrap();
+        assert_eq!(first, runner.key(&job).unwrap());
+
+        // hashes are kept for the life of the process, so a second runner sees the change
+        std::fs::write(&netlist, "* second\n").unwrap();
+        let fresh = Runner::new(&build).unwrap();
+        assert_ne!(first, fresh.key(&job).unwrap());
+    }
+
+    #[test]
+    fn cache_key_follows_deck_text() {
+        let dir = scratch("deck");
+        let runner = Runner::new(&dir).unwrap();
+        let a = Job { name: "a".into(), deck: "* a\ncload y 0 1f\n".into(), measures: vec![] };
+        let b = Job { name: "b".into(), deck: "* a\ncload y 0 2f\n".into(), measures: vec![] };
+        assert_ne!(runner.key(&a).unwrap(), runner.key(&b).unwrap());
+    }
+}

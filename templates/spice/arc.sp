@@ -1,0 +1,19 @@
+* sard arc bench: {{cell}} {{input}} to {{output}}, input {{edge}}, side state {{state}}
+.lib "{{model_library}}" {{section}}
+.include "{{netlist}}"
+.temp {{temp}}
+
+* SUPPLIES AND INPUTS
+{{supplies}}
+{{sides}}
+vin {{input}} 0 pulse({{v_from}} {{v_to}} {{delay}} 10p 10p 1 2)
+
+* CELL AND LOAD
+xdut {{ports}} {{cell}}
+cload {{output}} 0 1f
+
+.control
+set est_first = {{first_estimate}}
+{{points}}
+.endc
+.end
