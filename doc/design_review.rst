@@ -26,22 +26,22 @@ Before design work started, the plan and the requirements went to reviewers who 
      - A SPEF written in kilohms under an ohm header passes all checks. The pi and Elmore checks read the network held in memory, OpenSTA reads the bad file without a warning, and the AOCV derate and its check divide and multiply by the same lowered OpenSTA delay.
      - high
      - OpenSTA reads each held-back SPEF, and its wire delay from driver to receiver must be within 10 % of ngspice on the full RC. The nominal depth 1 delay from OpenSTA is compared with ngspice within 5 %.
-     - Pending rows ``item3:spef`` and ``fault:spef-kilohm``. The fault must fail the wire delay check.
+     - Pending rows ``item3:spef-opensta`` and ``fault:spef-kilohm``. The fault must fail the wire delay check.
    * - 4
      - Magic ``extresist`` can return a straight 1500 um met2 wire as one resistor with its capacitance at the two ends. That network is already a pi, so the pi check cannot fail, and the full RC is no distributed line (far-end slew off by about 30 ps).
      - high
      - Each extracted wire resistor is split into sections of at most 10 um (at least 20 on the check lengths) that share its capacitance by length. This ladder is the full RC, and one length is compared with the analytic distributed line.
-     - Pending rows ``item3:pi-check`` and ``fault:ladder-far-half-dropped``. The fault must fail the pi check at 1500 um.
+     - Pending rows ``item3:wires`` and ``fault:ladder-far-half-dropped``. The fault must fail the pi check at 1500 um.
    * - 5
      - AOCV derates placed at mean plus 3 sigma on a log-depth interpolation keep a margin of about 1.5 % of the 3 sigma term, while the 200-sample estimate of the check has a standard error near 7 % of it. Each early and late bound at depths 3 and 12 then fails a correct build about 40 % of the time, and the fixed seed makes a failure permanent.
      - high
      - Mean and sigma are fitted over all five depths, and each derate is set at the confidence limit mean ± (3 sigma + 2.5 SE).
-     - Pending rows ``item5:derate-check`` and ``fault:derate-columns-swapped``. The fault must fail the depth 3 and 12 bound check.
+     - Pending rows ``item5:aocv`` and ``fault:derate-columns-swapped``. The fault must fail the depth 3 and 12 bound check.
    * - 6
      - The POCV limit of 10 % is two standard errors of a 200-sample sigma, so a correct sensitivity misses about one comparison in twenty. Over the full build this drops tens of arcs with no physical cause, and the reason for each miss is unknown.
      - high
      - The gate keeps the specification's limit of 10 % or 0.5 ps. The drawn deviations of each sample are read back, the sensitivity model is evaluated on the same draws, and both figures are reported for each arc. The limit is not widened and the seed is not changed to rescue an arc.
-     - Pending row ``item4:mc-check``.
+     - Pending row ``item4:pocv``.
    * - 7
      - A Monte Carlo deck for each sample pays the 9 s model load each time. AOCV alone is 6 depths by 200 samples by 9 s, which is 90 min on two CI cores and about 42 CPU-hours of loading in the full build.
      - high
@@ -71,26 +71,26 @@ Before design work started, the plan and the requirements went to reviewers who 
      - From measurements made while the plan was written. The kit defines ``sw_mm_tox_lv``, but its 1.8 V models leave the ``deltox`` line commented out, so the kit Monte Carlo varies no oxide and a tox sensitivity has nothing to match. The tox share of sigma is also too small for the 10 % comparison to notice a tox sensitivity applied to NMOS only.
      - medium
      - We apply ``toxe`` mismatch on both device types through per-device card copies, in the sensitivity and in the Monte Carlo. A common-shift check holds the sum of the per-device sensitivities within 5 % of the delay change when all devices shift together.
-     - Pending rows ``item4:common-shift`` and ``fault:tox-nmos-only``. The fault must fail the common-shift check.
+     - Pending rows ``item4:pocv`` and ``fault:tox-nmos-only``. The fault must fail the common-shift check.
    * - 13
      - From measurements made while the plan was written. a221oi_2 A1 to Y on the Magic RC netlist was compared with the kit typical tables at 16 points. Fall is +13 to +45 % (median +18.5 %) and rise is -10 to -2 % (median -4 %). The C-only extraction gives a fall median of +9.4 % and the plain kit SPICE netlist a median magnitude of 5.8 %. The kit median of an RC-extracted cell may miss the 10 % limit.
      - high
-     - None that changes the limit, which is the specification's. The first cells are characterised on the RC netlist before anything is built on them, the sign-off reference figure is read, and the capacitance of each net is compared with the C-only extraction to find any double count. A cell that misses is left out of the Liberty and listed with its measured error.
-     - Sign-off reference check in CI (``signoff run signoff/sample.toml``), the extraction report ``doc/reports/extraction.md``, and the net capacitance of the RC against the C-only extraction written by ``sard extract`` (``build/extract/CELL.caps.csv``).
+     - None that changes the limit, which is the specification's. The first cells are characterised on the RC netlist before anything is built on them, the sign-off reference figure is read, and the capacitance of each net is compared with the C-only extraction to find any double count. A cell that misses is left out of the Liberty and listed with its measured error. The comparison found a double count in Magic's RC netlist (each coupling capacitor also added to the substrate capacitance of both nets, Y of clkinv_8 at 6.01 fF against 3.08 fF C-only), so ``sard extract`` scales each net's substrate capacitance until the net totals its C-only capacitance.
+     - Sign-off reference check in CI (``signoff run signoff/sample.toml``), the extraction report ``doc/reports/extraction.md``, the per-net totals of the corrected, uncorrected and C-only netlists written by ``sard extract`` (``build/extract/CELL.caps.csv``), and the unit tests of the correction in ``src/extract.rs``.
    * - 14
      - Found by reading the plan against the specification, with no simulation. The derate script gives each instance the depth of the longest path through it, which is optimistic on its shorter paths. With a stage sigma of 5 % of delay, the late derate before margin is about 1.11 at depth 2 and 1.04 at depth 16. If one clkinv_8 feeds a 2-stage and a 16-stage path and the other cell of the short path is shared as well, the short path is timed at 1.04, about 6 % under its 3-sigma late delay. The early side fails the same way and hides hold violations. The depth 3 and 12 check chains have one path through each instance, so they pass.
      - high
      - The derate of each instance is set by the depth of the shortest path through it. A check netlist in which one cell is shared by a short and a long path must bound both paths.
-     - Pending row ``item5:shared-instance-derate``.
+     - Pending row ``item5:aocv:shared-instance-derate``.
    * - 15
      - Found by reading the plan against the specification, with no simulation. An arc that misses the sigma check loses its LVF tables but keeps its delay tables, and OpenSTA in POCV mode takes an arc without ``ocv_sigma`` as having no variation and gives no warning. A sensitivity sigma of 3.0 ps against a Monte Carlo sigma of 3.4 ps (a 12 % miss) thus ships as zero. Misses will be common, because a correct sensitivity misses about one comparison in twenty and each arc has four tables.
      - high
      - The POCV Liberty is written as a file of its own, and a cell with any arc that lacks accepted sigma tables is left out of it. A test holds that each delay arc in that file carries sigma.
-     - Pending row ``item4:pocv-liberty-complete``.
+     - Pending row ``item4:pocv:incomplete-cells``.
    * - 16
      - Found by reading the plan against the specification, with no simulation. A 4 by 4 sigma table is accepted on its middle point alone. If the middle point agrees but the largest slew and load give 6 ps from the sensitivity against 8 ps from Monte Carlo, the 25 % miss goes into the LVF tables and nothing fails. Four points across the range are much coarser than the 7-point delay grid.
      - high
      - The limit of 10 % or 0.5 ps applies at the smallest and largest points and at one off-grid point read through the table. Sigma points are added where the off-grid point misses.
-     - Pending row ``item4:sigma-table-ends``.
+     - Pending row ``item4:pocv:sigma-table-ends``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

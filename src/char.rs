@@ -23,6 +23,8 @@ pub struct CellTable {
     pub cell: String,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// why the cell is left out of the written Liberty, with its measured error
+    pub left_out: Option<String>,
 }
 
 /// What a bench needs to know of one cell.
@@ -111,6 +113,12 @@ pub struct Bench<'a> {
 
 const INPUT_DELAY_S: f64 = 20e-12;
 const FIRST_ESTIMATE_S: f64 = 0.2e-9;
+
+// The two measures of pin capacitance differ by the charge that flows after the swing, which the
+// constant-current bench cannot see (11 % on clkinv_8), so they must agree within 25 %.
+pub const CROSS_CHECK_RATIO: f64 = 1.25;
+// The current equals the ramp bench's charge over its ramp time, so the swing takes about one ramp.
+const CROSS_CHECK_WINDOW: f64 = 4.0;
 
 // ngspice number text, exact enough to round-trip the grid
 fn num(value: f64) -> String {
@@ -362,6 +370,43 @@ impl<'a> Bench<'a> {
         Ok(Job { name, deck, measures })
     }
 
+    /// A second measure of pin capacitance: a constant current charges the input over its swing,
+    /// with the same side state and load as the centre point of the arc bench.
+    fn capacitance_job(&self, cell: &CellSetup, arc: &ArcJob, current: f64, ramp: f64) -> Result<Job> {
+        let vdd = self.corner.vdd;
+        let mut values = self.header_values(cell)?;
+        let sides: Vec<String> = arc
+            .state
+            .levels
+            .iter()
+            .map(|(pin, high)| format!("v_{} {pin} 0 {}", pin.to_lowercase(), num(if *high { vdd } else { 0.0 })))
+            .collect();
+        let (v_from, current_from, current_to, start, end) = match arc.input_edge {
+            Edge::Rise => (0.0, "0".to_string(), arc.input.clone(), 0.001 * vdd, 0.999 * vdd),
+            Edge::Fall => (vdd, arc.input.clone(), "0".to_string(), 0.999 * vdd, 0.001 * vdd),
+        };
+        let load = cell.axes.loads[cell.axes.loads.len() / 2] * self.header.capacitance_unit_f;
+        values.insert("input", arc.input.clone());
+        values.insert("output", arc.output.clone());
+        values.insert("edge", arc.input_edge.word().to_string());
+        values.insert("state", arc.state.label());
+        values.insert("sides", sides.join("\n"));
+        values.insert("v_from", num(v_from));
+        values.insert("current_from", current_from);
+        values.insert("current_to", current_to);
+        values.insert("delay", num(INPUT_DELAY_S));
+        values.insert("delay_end", num(INPUT_DELAY_S + 1e-12));
+        values.insert("current", num(current));
+        values.insert("load", num(load));
+        values.insert("step", num(ramp / 500.0));
+        values.insert("stop", num(INPUT_DELAY_S + CROSS_CHECK_WINDOW * ramp));
+        values.insert("level_start", num(start));
+        values.insert("level_end", num(end));
+        let deck = template::render(&template::load(self.templates, "spice/capacitance.sp")?, &values)?;
+        let name = format!("{}/{}/{}/{}/capacitance", cell.name, arc.input, arc.input_edge.word(), arc.state.label());
+        Ok(Job { name, deck, measures: vec!["cap_start".into(), "cap_end".into()] })
+    }
+
     /// Every arc job of a cell for the given points, grouped by output edge.
     fn plan_arcs(&self, truth: &BTreeMap<String, TruthTable>, cell: &CellSetup) -> Result<Vec<ArcJob>> {
         let mut jobs = Vec::new();
@@ -428,6 +473,33 @@ impl<'a> Bench<'a> {
                 Edge::Rise => entry.rise = entry.rise.max(farads),
                 Edge::Fall => entry.fall = entry.fall.max(farads),
             }
+        }
+
+        // second measure of capacitance on the first input, both edges, first side state
+        let mut checks = Vec::new();
+        let mut check_jobs = Vec::new();
+        for (arc, values) in planned.iter().zip(&screened) {
+            if arc.input != cell.inputs[0] || checks.iter().any(|(edge, _)| *edge == arc.input_edge) {
+                continue;
+            }
+            let (i, j) = (slews / 2, loads / 2);
+            let slew = cell.axes.slews[i] * header.time_unit_s;
+            let (lower, upper) = match arc.input_edge {
+                Edge::Rise => (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
+                Edge::Fall => (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
+            };
+            let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
+            let charge = values[&format!("q_{i}_{j}")].abs();
+            checks.push((arc.input_edge, charge / self.corner.vdd));
+            check_jobs.push(self.capacitance_job(cell, arc, charge / ramp, ramp)?);
+        }
+        let check_results = runner.run_all("capacitance", &check_jobs);
+        for ((job, result), (edge, by_charge)) in check_jobs.iter().zip(check_results).zip(&checks) {
+            let values = result.with_context(|| format!("capacitance job {}", job.name))?;
+            let current = charge_current(&job.deck)?;
+            let by_current = current * (values["cap_end"] - values["cap_start"]) / self.corner.vdd;
+            capacitance_agrees(*by_charge, by_current)
+                .with_context(|| format!("{} pin {} {}", cell.name, cell.inputs[0], edge.word()))?;
         }
 
         // choose the slowest states per (input, output, output edge)
@@ -498,7 +570,7 @@ impl<'a> Bench<'a> {
             capacitance,
             arcs,
             axes: cell.axes.clone(),
-            jobs: 1 + screen_jobs.len() + full_jobs.len(),
+            jobs: 1 + screen_jobs.len() + check_jobs.len() + full_jobs.len(),
         })
     }
 
@@ -519,6 +591,13 @@ impl<'a> Bench<'a> {
     }
 }
 
+/// The current of a capacitance deck, read back from the deck itself.
+fn charge_current(deck: &str) -> Result<f64> {
+    let line = deck.lines().find(|line| line.starts_with("iin ")).context("capacitance deck has no current source")?;
+    let inside = line.rsplit_once(' ').map(|(_, last)| last.trim_end_matches(')')).context("garbled current source")?;
+    inside.parse::<f64>().with_context(|| format!("garbled current in '{line}'"))
+}
+
 fn candidate_label(arc: &ArcJob) -> String {
     format!("{} input {}", arc.state.label(), arc.input_edge.word())
 }
@@ -531,6 +610,22 @@ pub fn estimate_reference(earlier: &[(usize, usize)], point: (usize, usize)) -> 
         .filter(|(i, j)| *i <= point.0 && *j <= point.1)
         .max_by_key(|(i, j)| (*j, *i))
         .copied()
+}
+
+/// Pin capacitance by charge over swing against the constant-current figure.
+pub fn capacitance_agrees(charge_farads: f64, current_farads: f64) -> Result<()> {
+    if !(charge_farads > 0.0 && current_farads > 0.0) {
+        bail!("pin capacitance must be positive (charge {charge_farads:e} F, current bench {current_farads:e} F)");
+    }
+    let ratio = charge_farads / current_farads;
+    if ratio > CROSS_CHECK_RATIO || ratio < 1.0 / CROSS_CHECK_RATIO {
+        bail!(
+            "pin capacitance {:.3} fF by charge over swing and {:.3} fF by constant current differ by a factor {ratio:.3}",
+            charge_farads * 1e15,
+            current_farads * 1e15
+        );
+    }
+    Ok(())
 }
 
 /// Grid points load by load, slew ascending, so each point's stop time follows from the last.
@@ -652,6 +747,26 @@ mod tests {
         let grid = grid_order(3, 3);
         assert_eq!(estimate_reference(&grid[..4], (1, 1)), Some((0, 1)));
         assert_eq!(estimate_reference(&grid[..3], (0, 1)), Some((0, 0)));
+    }
+
+    #[test]
+    fn capacitance_cross_check_limits_in_both_orders() {
+        assert!(capacitance_agrees(24.2e-15, 21.5e-15).is_ok());
+        assert!(capacitance_agrees(21.5e-15, 24.2e-15).is_ok());
+        assert!(capacitance_agrees(12.6e-15, 10.0e-15).is_err());
+        assert!(capacitance_agrees(10.0e-15, 12.6e-15).is_err());
+        assert!(capacitance_agrees(12.4e-15, 10.0e-15).is_ok());
+        assert!(capacitance_agrees(48.4e-15, 24.2e-15).is_err());
+        assert!(capacitance_agrees(0.0, 24.2e-15).is_err());
+        assert!(capacitance_agrees(f64::NAN, 24.2e-15).is_err());
+    }
+
+    #[test]
+    fn current_is_read_back_from_the_deck() {
+        let deck = "vbias bias 0 0\niin 0 A pwl(0 0 2.0e-11 0 2.1e-11 2.100000000e-4)\n";
+        assert_eq!(charge_current(deck).unwrap(), 2.1e-4);
+        assert!(charge_current("iin 0 A pwl(0 0 1 x)\n").is_err());
+        assert!(charge_current("vin A 0 1\n").is_err());
     }
 
     #[test]

@@ -108,7 +108,7 @@ pub fn extract_cell(kit: &Kit, cell: &str, build: &Path) -> Result<Extraction> {
     let mut rc_header = format!("{title} (RC, ports in CDL order)\n");
     for correction in &corrections {
         rc_header.push_str(&format!(
-            "* Substrate capacitance of {} scaled by {:.6} to remove the coupling capacitance Magic counts twice\n",
+            "* Substrate capacitance of {} scaled by {:.6} so the net totals its C-only capacitance (extresist counts coupling twice)\n",
             correction.net, correction.factor
         ));
     }
@@ -501,6 +501,8 @@ pub struct Correction {
 /// a net on one side only, a net with substrate capacitors on one side only, an RC
 /// substrate capacitance below the C-only one, a coupling total that differs by more
 /// than the tolerance, or a capacitor within one net.
+const MAXIMUM_FACTOR: f64 = 1.1;
+
 pub fn remove_double_count(rc_text: &str, conly_text: &str, substrate: &str) -> Result<(String, Vec<Correction>)> {
     let rc_capacitors = capacitors(rc_text).context("in the RC netlist")?;
     let conly_capacitors = capacitors(conly_text).context("in the C-only netlist")?;
@@ -530,14 +532,16 @@ pub fn remove_double_count(rc_text: &str, conly_text: &str, substrate: &str) -> 
                 rc_net.coupling, conly_net.coupling
             ));
         }
+        // A net that extresist rebuilt keeps only its coupling in the substrate capacitance, a few
+        // percent short of its C-only total, so a small factor above 1 is allowed.
         let target = conly_net.ground + (conly_net.coupling - rc_net.coupling).max(0.0);
-        if rc_net.ground < target && !agrees(rc_net.ground, target) {
+        if rc_net.ground * MAXIMUM_FACTOR < target {
             problems.push(format!(
-                "net {net} has {:.5} fF to {substrate} in RC, less than the {:.5} fF its C-only total leaves",
+                "net {net} has {:.5} fF to {substrate} in RC, more than {MAXIMUM_FACTOR} times short of the {:.5} fF its C-only total leaves",
                 rc_net.ground, target
             ));
         }
-        let factor = if rc_net.ground > 0.0 { (target / rc_net.ground).min(1.0) } else { 1.0 };
+        let factor = if rc_net.ground > 0.0 { target / rc_net.ground } else { 1.0 };
         corrections.push(Correction {
             net: net.clone(),
             conly_ground_ff: conly_net.ground,
@@ -891,13 +895,15 @@ mod tests {
     }
 
     #[test]
-    fn factor_above_one_fails() {
-        let (rc, conly) = double_count_pair(1.9, 1.0, 2.0, 1.0);
+    fn factor_just_past_the_limit_fails() {
+        let (rc, conly) = double_count_pair(1.8, 1.0, 2.0, 1.0);
         let error = remove_double_count(&rc, &conly, "VNB").unwrap_err();
-        assert!(error.to_string().contains("net Y has 1.90000 fF to VNB in RC, less than the 2.00000 fF"), "{error:#}");
+        assert!(error.to_string().contains("net Y has 1.80000 fF to VNB in RC, more than 1.1 times short of the 2.00000 fF"), "{error:#}");
 
-        let (rc, conly) = double_count_pair(2.0, 1.0, 2.0, 1.0);
-        assert!(remove_double_count(&rc, &conly, "VNB").is_ok());
+        let (rc, conly) = double_count_pair(1.85, 1.0, 2.0, 1.0);
+        let (corrected, _) = remove_double_count(&rc, &conly, "VNB").unwrap();
+        let totals = net_capacitance_totals(&corrected).unwrap();
+        assert!((totals["Y"] - 3.0).abs() < 1e-4, "{totals:?}");
     }
 
     #[test]

@@ -45,14 +45,20 @@ enum Command {
         /// Only the fixed CI sample
         #[arg(long)]
         sample: bool,
+        /// Also characterise and write cells whose table marks them as left out, to measure them again
+        #[arg(long)]
+        with_left_out: bool,
     },
     /// Extract cells from the kit layout and run LVS
     Extract {
         /// Cells by short name (default: every table in cells/)
         cells: Vec<String>,
     },
-    /// Write doc/reports/extraction.md from a sign-off run
+    /// Write the extraction report from a sign-off run
     Report {
+        /// Report file
+        #[arg(long, default_value = "build/reports/extraction.md")]
+        out: PathBuf,
         /// Sign-off output folder
         #[arg(long, default_value = "build/signoff/sample")]
         signoff: PathBuf,
@@ -79,6 +85,9 @@ enum Command {
         cells: Vec<String>,
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
+        /// Also characterise and write cells whose table marks them as left out
+        #[arg(long)]
+        with_left_out: bool,
     },
 }
 
@@ -119,7 +128,14 @@ fn extract(kit: &Kit, build: &Path, cells: &[String]) -> Result<Vec<extract::Ext
     Ok(done)
 }
 
-fn characterise(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str) -> Result<PathBuf> {
+fn characterise(
+    root: &Path,
+    kit: &Kit,
+    build: &Path,
+    cells: &[String],
+    corner_name: &str,
+    with_left_out: bool,
+) -> Result<PathBuf> {
     let corner = corner(corner_name)?;
     let kit_liberty = liberty_read::read_file(&kit.liberty(corner_name))?;
     let header = liberty_read::header(&kit_liberty)?;
@@ -140,6 +156,13 @@ fn characterise(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_n
         if table.cell != name {
             bail!("cells/{short}.toml describes {}, not {name}", table.cell);
         }
+        if let Some(reason) = &table.left_out {
+            if !with_left_out {
+                println!("char {short}: left out of the Liberty ({reason})");
+                continue;
+            }
+            println!("char {short}: characterised although left out ({reason})");
+        }
         let netlist = build.join("extract").join(format!("{name}.spice"));
         let netlist_text = std::fs::read_to_string(&netlist)
             .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
@@ -159,6 +182,9 @@ fn characterise(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_n
         models.push((model, area));
     }
 
+    if models.is_empty() {
+        bail!("every cell is left out, so no Liberty is written for {corner_name}");
+    }
     let library_name = format!("sard_{corner_name}");
     let comment = format!(
         "Written by sard from its own ngspice runs ({}) on Magic RC extractions of the {} layouts, corner {corner_name}.",
@@ -192,18 +218,18 @@ fn main() -> Result<()> {
     let kit = Kit::from_env(&cli.kit)?;
     let start = Instant::now();
     match cli.command {
-        Command::Run { sample } => {
+        Command::Run { sample, with_left_out } => {
             let cells: Vec<String> =
                 if sample { SAMPLE_CELLS.iter().map(|s| s.to_string()).collect() } else { all_cells(&root)? };
             extract(&kit, &cli.build, &cells)?;
-            characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER)?;
+            characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER, with_left_out)?;
         }
         Command::Extract { cells } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
             extract(&kit, &cli.build, &cells)?;
         }
-        Command::Report { signoff, corner } => {
-            report::run(&root, &kit, &cli.build, &signoff, &corner)?;
+        Command::Report { out, signoff, corner } => {
+            report::run(&root, &kit, &cli.build, &signoff, &corner, &out)?;
         }
         Command::Map { liberty, design, top } => {
             let summary = map::map_design(&liberty, &design, &top, &cli.build.join("map"))?;
@@ -216,9 +242,9 @@ fn main() -> Result<()> {
                 println!("  {:<36} {}", row.key, row.reason);
             }
         }
-        Command::Char { cells, corner } => {
+        Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
-            characterise(&root, &kit, &cli.build, &cells, &corner)?;
+            characterise(&root, &kit, &cli.build, &cells, &corner, with_left_out)?;
         }
     }
     println!("sard finished in {:.1} s", start.elapsed().as_secs_f64());

@@ -793,7 +793,7 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
 
 // ENTRY
 
-pub fn run(root: &Path, kit: &Kit, build: &Path, signoff: &Path, corner: &str) -> Result<()> {
+pub fn run(root: &Path, kit: &Kit, build: &Path, signoff: &Path, corner: &str, path: &Path) -> Result<()> {
     let sources = Sources {
         signoff: signoff.to_path_buf(),
         corner: corner.to_string(),
@@ -804,10 +804,10 @@ pub fn run(root: &Path, kit: &Kit, build: &Path, signoff: &Path, corner: &str) -
     let commit = working_tree_commit(root)?;
     let text = render(&findings, &sources, &commit)?;
 
-    let folder = root.join("doc").join("reports");
-    std::fs::create_dir_all(&folder)?;
-    let path = folder.join("extraction.md");
-    std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))?;
     println!("wrote {} (text histograms, no picture)", path.display());
     Ok(())
 }

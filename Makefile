@@ -1,0 +1,21 @@
+SARD = target/release/sard
+CORNER = tt_025C_1v80
+LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
+
+.PHONY: build run test
+
+build:
+	cargo build --release --locked
+
+# main job: every built cell on the default kit
+run: build
+	$(SARD) run
+
+# CI: unit tests, the fixed sample written afresh, mapping, sign-off, report and open items
+test: build
+	cargo test --release --locked
+	$(SARD) run --sample
+	$(SARD) map $(LIBERTY)
+	signoff run signoff/sample.toml
+	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
+	$(SARD) pending
