@@ -15,7 +15,7 @@ run: build
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
-	$(SARD) map $(LIBERTY)
+	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	signoff run signoff/sample.toml
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending

@@ -75,7 +75,7 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 13
      - From measurements made while the plan was written. a221oi_2 A1 to Y on the Magic RC netlist was compared with the kit typical tables at 16 points. Fall is +13 to +45 % (median +18.5 %) and rise is -10 to -2 % (median -4 %). The C-only extraction gives a fall median of +9.4 % and the plain kit SPICE netlist a median magnitude of 5.8 %. The kit median of an RC-extracted cell may miss the 10 % limit.
      - high
-     - None that changes the limit, which is the specification's. The first cells are characterised on the RC netlist before anything is built on them, the sign-off reference figure is read, and the capacitance of each net is compared with the C-only extraction to find any double count. A cell that misses is left out of the Liberty and listed with its measured error. The comparison found a double count in Magic's RC netlist (each coupling capacitor also added to the substrate capacitance of both nets, Y of clkinv_8 at 6.01 fF against 3.08 fF C-only), so ``sard extract`` scales each net's substrate capacitance until the net totals its C-only capacitance.
+     - None that changes the limit, which is the specification's. The first cells are characterised on the RC netlist before anything is built on them, the sign-off reference figure is read, and the capacitance of each net is compared with the C-only extraction to find any double count. A cell that misses is left out of the Liberty and listed with its measured error. The comparison found a double count in Magic's RC netlist (each coupling capacitor also added to the substrate capacitance of both nets, Y of clkinv_8 at 6.01 fF against 3.08 fF C-only), so ``sard extract`` scales each net's substrate capacitance until the net totals its C-only capacitance. On the corrected RC netlist a221oi_2 still misses (15.7 %), so it is left out of the Liberty and listed in ``signoff/pending`` with that error.
      - Sign-off reference check in CI (``signoff run signoff/sample.toml``), the extraction report ``doc/reports/extraction.md``, the per-net totals of the corrected, uncorrected and C-only netlists written by ``sard extract`` (``build/extract/CELL.caps.csv``), and the unit tests of the correction in ``src/extract.rs``.
    * - 14
      - Found by reading the plan against the specification, with no simulation. The derate script gives each instance the depth of the longest path through it, which is optimistic on its shorter paths. With a stage sigma of 5 % of delay, the late derate before margin is about 1.11 at depth 2 and 1.04 at depth 16. If one clkinv_8 feeds a 2-stage and a 16-stage path and the other cell of the short path is shared as well, the short path is timed at 1.04, about 6 % under its 3-sigma late delay. The early side fails the same way and hides hold violations. The depth 3 and 12 check chains have one path through each instance, so they pass.

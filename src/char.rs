@@ -102,6 +102,7 @@ pub struct CellModel {
     pub arcs: Vec<ArcModel>,
     pub axes: Axes,
     pub jobs: usize,
+    pub notes: Vec<String>,
 }
 
 pub struct Bench<'a> {
@@ -189,6 +190,15 @@ pub fn slowest_per_point(candidates: &[(String, Table, Table)]) -> Result<EdgeTa
         }
     }
     Ok(EdgeTables { delay, transition, states })
+}
+
+fn side_sources(state: &SideState, vdd: f64) -> String {
+    state
+        .levels
+        .iter()
+        .map(|(pin, high)| format!("v_{} {pin} 0 {}", pin.to_lowercase(), num(if *high { vdd } else { 0.0 })))
+        .collect::<Vec<_>>()
+        .join("\n")
 }
 
 fn supplies(ports: &[String], vdd: f64) -> Result<(String, Vec<String>)> {
@@ -281,12 +291,7 @@ impl<'a> Bench<'a> {
             Edge::Rise => (0.0, vdd),
             Edge::Fall => (vdd, 0.0),
         };
-        let sides: Vec<String> = arc
-            .state
-            .levels
-            .iter()
-            .map(|(pin, high)| format!("v_{} {pin} 0 {}", pin.to_lowercase(), num(if *high { vdd } else { 0.0 })))
-            .collect();
+        let sides = side_sources(&arc.state, vdd);
         let (input_pct, lower, upper) = match arc.input_edge {
             Edge::Rise => (
                 header.input_threshold_pct_rise,
@@ -352,7 +357,7 @@ impl<'a> Bench<'a> {
         values.insert("output", arc.output.clone());
         values.insert("edge", arc.input_edge.word().to_string());
         values.insert("state", arc.state.label());
-        values.insert("sides", sides.join("\n"));
+        values.insert("sides", sides);
         values.insert("v_from", num(from));
         values.insert("v_to", num(to));
         values.insert("delay", num(INPUT_DELAY_S));
@@ -375,12 +380,7 @@ impl<'a> Bench<'a> {
     fn capacitance_job(&self, cell: &CellSetup, arc: &ArcJob, current: f64, ramp: f64) -> Result<Job> {
         let vdd = self.corner.vdd;
         let mut values = self.header_values(cell)?;
-        let sides: Vec<String> = arc
-            .state
-            .levels
-            .iter()
-            .map(|(pin, high)| format!("v_{} {pin} 0 {}", pin.to_lowercase(), num(if *high { vdd } else { 0.0 })))
-            .collect();
+        let sides = side_sources(&arc.state, vdd);
         let (v_from, current_from, current_to, start, end) = match arc.input_edge {
             Edge::Rise => (0.0, "0".to_string(), arc.input.clone(), 0.001 * vdd, 0.999 * vdd),
             Edge::Fall => (vdd, arc.input.clone(), "0".to_string(), 0.999 * vdd, 0.001 * vdd),
@@ -390,7 +390,7 @@ impl<'a> Bench<'a> {
         values.insert("output", arc.output.clone());
         values.insert("edge", arc.input_edge.word().to_string());
         values.insert("state", arc.state.label());
-        values.insert("sides", sides.join("\n"));
+        values.insert("sides", sides);
         values.insert("v_from", num(v_from));
         values.insert("current_from", current_from);
         values.insert("current_to", current_to);
@@ -494,12 +494,20 @@ impl<'a> Bench<'a> {
             check_jobs.push(self.capacitance_job(cell, arc, charge / ramp, ramp)?);
         }
         let check_results = runner.run_all("capacitance", &check_jobs);
+        let mut notes = Vec::new();
         for ((job, result), (edge, by_charge)) in check_jobs.iter().zip(check_results).zip(&checks) {
             let values = result.with_context(|| format!("capacitance job {}", job.name))?;
             let current = charge_current(&job.deck)?;
             let by_current = current * (values["cap_end"] - values["cap_start"]) / self.corner.vdd;
             capacitance_agrees(*by_charge, by_current)
                 .with_context(|| format!("{} pin {} {}", cell.name, cell.inputs[0], edge.word()))?;
+            notes.push(format!(
+                "pin {} {} capacitance {:.3} fF by charge over swing, {:.3} fF by constant current",
+                cell.inputs[0],
+                edge.word(),
+                by_charge * 1e15,
+                by_current * 1e15
+            ));
         }
 
         // choose the slowest states per (input, output, output edge)
@@ -571,6 +579,7 @@ impl<'a> Bench<'a> {
             arcs,
             axes: cell.axes.clone(),
             jobs: 1 + screen_jobs.len() + check_jobs.len() + full_jobs.len(),
+            notes,
         })
     }
 
@@ -772,6 +781,71 @@ mod tests {
     #[test]
     fn grid_order_walks_loads_outer() {
         assert_eq!(grid_order(2, 2), vec![(0, 0), (1, 0), (0, 1), (1, 1)]);
+    }
+
+    fn kit_header() -> Header {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(root.join("tests/fixtures/kit_tt_header.lib")).unwrap();
+        crate::liberty_read::header(&crate::liberty_read::parse(&text).unwrap()).unwrap()
+    }
+
+    fn demo_cell(ports: &[&str], inputs: &[&str]) -> CellSetup {
+        CellSetup {
+            name: "sky130_fd_sc_hd__demo_1".into(),
+            ports: ports.iter().map(|s| s.to_string()).collect(),
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            outputs: vec!["Y".into()],
+            netlist: "demo.spice".into(),
+            axes: Axes { slews: vec![0.01, 0.1], loads: vec![0.001, 0.01] },
+        }
+    }
+
+    fn typical() -> Corner {
+        Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 }
+    }
+
+    #[test]
+    fn arc_deck_follows_the_header() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (header, corner) = (kit_header(), typical());
+        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
+        let arc = ArcJob {
+            input: "A".into(),
+            output: "Y".into(),
+            state: SideState { levels: vec![("B".into(), true)] },
+            input_edge: Edge::Rise,
+            output_edge: Edge::Fall,
+            points: vec![(0, 0), (1, 1)],
+        };
+        let job = bench.arc_job(&cell, &arc, "test").unwrap();
+        let deck = &job.deck;
+
+        // 100 ps between 20 and 80 % is a 166.7 ps ramp, the load is 10 fF
+        assert!(deck.contains("alter @vin[pulse] = [ 0.000000000e0 1.800000000e0 2.000000000e-11 1.666666667e-10"), "{deck}");
+        assert!(deck.contains("alter cload = 1.000000000e-14"), "{deck}");
+        assert!(deck.contains("v_b B 0 1.800000000e0"), "{deck}");
+        assert!(deck.contains("vvpwr VPWR 0 1.800000000e0") && deck.contains("vvgnd VGND 0 0"), "{deck}");
+        assert!(deck.contains("xdut A B VGND VNB VPB VPWR Y sky130_fd_sc_hd__demo_1"), "{deck}");
+        assert!(deck.contains(
+            "meas tran d_1_1 trig v(A) val=9.000000000e-1 rise=1 targ v(Y) val=9.000000000e-1 fall=1"
+        ));
+        // a falling output is timed from 80 % down to 20 %
+        assert!(deck.contains(
+            "meas tran t_1_1 trig v(Y) val=1.440000000e0 fall=1 targ v(Y) val=3.600000000e-1 fall=1"
+        ));
+        // the second point's stop time scales the first point's estimate by the load ratio
+        assert!(deck.contains("4 * 1.000000000e1 * $est_0_0"), "{deck}");
+        assert_eq!(job.measures, ["d_0_0", "t_0_0", "q_0_0", "d_1_1", "t_1_1", "q_1_1"]);
+    }
+
+    #[test]
+    fn port_outside_the_cell_table_fails() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (header, corner) = (kit_header(), typical());
+        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let cell = demo_cell(&["A", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A"]);
+        assert!(bench.truth_job(&cell).is_err());
     }
 
     #[test]

@@ -149,3 +149,77 @@ fn max_slew(library: &LibraryModel) -> f64 {
         .filter_map(|(cell, _)| cell.axes.slews.last().copied())
         .fold(0.0, f64::max)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::char::{ArcModel, EdgeTables, PinCap};
+    use crate::function::Sense;
+    use crate::liberty_read::{self, Axes};
+    use std::collections::BTreeMap;
+
+    fn table(base: f64) -> Table {
+        Table {
+            slews: vec![0.01, 0.1, 1.0],
+            loads: vec![0.001, 0.01, 0.1],
+            values: (0..3).map(|i| (0..3).map(|j| base + i as f64 * 0.1 + j as f64 * 0.01).collect()).collect(),
+        }
+    }
+
+    fn edge(base: f64) -> EdgeTables {
+        EdgeTables { delay: table(base), transition: table(base + 1.0), states: vec![] }
+    }
+
+    #[test]
+    fn written_library_reads_back() {
+        let header_text = std::fs::read_to_string(
+            std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit_tt_header.lib"),
+        )
+        .unwrap();
+        let header = liberty_read::header(&liberty_read::parse(&header_text).unwrap()).unwrap();
+        let corner = Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let cell = CellModel {
+            name: "sky130_fd_sc_hd__demo_1".into(),
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+            functions: BTreeMap::from([("Y".to_string(), "(!A)".to_string())]),
+            capacitance: BTreeMap::from([("A".to_string(), PinCap { rise: 0.0021, fall: 0.0019 })]),
+            arcs: vec![ArcModel {
+                input: "A".into(),
+                output: "Y".into(),
+                sense: Sense::Negative,
+                rise: edge(0.2),
+                fall: edge(0.5),
+            }],
+            axes: Axes { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] },
+            jobs: 0,
+            notes: vec![],
+        };
+        let library = LibraryModel {
+            name: "sard_test".into(),
+            header: &header,
+            corner: &corner,
+            cells: vec![(&cell, 3.75)],
+            comment: "made up for a test".into(),
+        };
+        let text = write(&library);
+        let parsed = liberty_read::parse(&text).unwrap();
+        let read_back = liberty_read::header(&parsed).unwrap();
+        assert_eq!(read_back.library, "sard_test");
+        assert_eq!(liberty_read::Header { library: header.library.clone(), ..read_back }, header);
+        let axes = liberty_read::cell_axes(&parsed, "sky130_fd_sc_hd__demo_1").unwrap();
+        assert_eq!(axes, cell.axes);
+        let pins = liberty_read::pin_capacitances(&parsed, "sky130_fd_sc_hd__demo_1").unwrap();
+        assert_eq!(pins["A"].rise, Some(0.0021));
+        assert_eq!(pins["A"].fall, Some(0.0019));
+        assert_eq!(pins["A"].capacitance, 0.002);
+
+        // the rise table holds the rise values, and its last row and column are in place
+        let rise = text.split("cell_rise").nth(1).unwrap();
+        assert!(rise.contains("\"0.4000000, 0.4100000, 0.4200000\" );"), "{rise}");
+        let fall = text.split("cell_fall").nth(1).unwrap();
+        assert!(fall.contains("\"0.5000000, 0.5100000, 0.5200000\""), "{fall}");
+        assert!(text.contains("timing_sense : \"negative_unate\";"));
+        assert!(text.contains("area : 3.7500000;"));
+    }
+}

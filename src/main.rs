@@ -64,6 +64,9 @@ enum Command {
         signoff: PathBuf,
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
+        /// The command that built what the sign-off judged, named in the report
+        #[arg(long, default_value = "sard run --sample")]
+        built_by: String,
     },
     /// Map a small design onto a written Liberty with Yosys and check the netlist
     Map {
@@ -178,6 +181,9 @@ fn characterise(
         let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
         let model = bench.characterise(&runner, &setup).with_context(|| format!("characterising {name}"))?;
         runner::report_stage(&format!("char {short} {corner_name}"), &runner, model.jobs, start, before);
+        for note in &model.notes {
+            println!("char {short}: {note}");
+        }
         let area = lef::cell_area(&lef_text, &name)?;
         models.push((model, area));
     }
@@ -228,8 +234,8 @@ fn main() -> Result<()> {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
             extract(&kit, &cli.build, &cells)?;
         }
-        Command::Report { out, signoff, corner } => {
-            report::run(&root, &kit, &cli.build, &signoff, &corner, &out)?;
+        Command::Report { out, signoff, corner, built_by } => {
+            report::run(&root, &kit, &cli.build, &signoff, &corner, &out, &built_by)?;
         }
         Command::Map { liberty, design, top } => {
             let summary = map::map_design(&liberty, &design, &top, &cli.build.join("map"))?;

@@ -198,10 +198,13 @@ struct ReportJson {
 #[derive(Deserialize)]
 struct ChecksJson {
     arcs: ArcsJson,
+    #[serde(flatten)]
+    others: BTreeMap<String, serde_json::Value>,
 }
 
 #[derive(Deserialize)]
 struct ArcsJson {
+    status: Option<String>,
     items: Vec<ItemJson>,
 }
 
@@ -244,13 +247,22 @@ pub struct SignoffRun {
     pub kit_median_pct: f64,
     pub inputs: BTreeMap<String, String>,
     pub points: Vec<SpicePoint>,
+    /// checks whose status is "fail"
+    pub failed: Vec<String>,
 }
 
-/// The ngspice value furthest from the table value, the first one winning a tie.
-pub fn furthest(table_ps: f64, ngspice_ps: &[f64]) -> Option<f64> {
+/// The slowest of the ngspice values, which the sign-off lists over the side states that the
+/// arc allows; a table must hold the slowest one.
+pub fn slowest(ngspice_ps: &[f64]) -> Option<f64> {
+    ngspice_ps.iter().copied().fold(None, |best: Option<f64>, value| Some(best.map_or(value, |best| best.max(value))))
+}
+
+/// The ngspice value nearest the table: a slew table holds the slew of the side state whose
+/// delay is the slowest, which need not be the largest slew.
+pub fn nearest(table_ps: f64, ngspice_ps: &[f64]) -> Option<f64> {
     let mut found: Option<f64> = None;
     for &value in ngspice_ps {
-        if found.is_none_or(|best| (value - table_ps).abs() > (best - table_ps).abs()) {
+        if found.is_none_or(|best| (value - table_ps).abs() < (best - table_ps).abs()) {
             found = Some(value);
         }
     }
@@ -306,7 +318,11 @@ pub fn parse_signoff(text: &str, file: &Path, corner: &str) -> Result<SignoffRun
         if !(point == "grid" || point == "between" || bend) {
             bail!("{at}: point \"{point}\" is neither between nor bendN");
         }
-        let Some(ngspice_ps) = furthest(table_ps, ngspice_ps) else {
+        let chosen = match quantity {
+            Quantity::Delay => slowest(ngspice_ps),
+            Quantity::Slew => nearest(table_ps, ngspice_ps),
+        };
+        let Some(ngspice_ps) = chosen else {
             bail!("{at}: ngspice_ps is empty");
         };
         if ngspice_ps == 0.0 {
@@ -326,7 +342,20 @@ pub fn parse_signoff(text: &str, file: &Path, corner: &str) -> Result<SignoffRun
         bail!("{}: checks.arcs has no item with table_ps and ngspice_ps for corner {corner}", file.display());
     }
 
+    let mut failed: Vec<String> = report
+        .checks
+        .others
+        .iter()
+        .filter(|(_, check)| check.get("status").and_then(|status| status.as_str()) == Some("fail"))
+        .map(|(name, _)| name.clone())
+        .collect();
+    if report.checks.arcs.status.as_deref() == Some("fail") {
+        failed.push("arcs".into());
+    }
+    failed.sort();
+
     Ok(SignoffRun {
+        failed,
         name: report.name,
         version: report.version,
         verdict: report.verdict,
@@ -483,6 +512,8 @@ pub fn working_tree_commit(root: &Path) -> Result<String> {
 // GATHERING
 
 pub struct Sources {
+    /// the command that built what the sign-off judged
+    pub build_command: String,
     pub signoff: PathBuf,
     pub corner: String,
     pub own_liberty: PathBuf,
@@ -513,9 +544,13 @@ fn sha256_hex(bytes: &[u8]) -> String {
 fn check_liberty_hash(run: &SignoffRun, report_json: &Path, liberty: &Path) -> Result<()> {
     let bytes = std::fs::read(liberty).with_context(|| format!("reading {}", liberty.display()))?;
     let hash = sha256_hex(&bytes);
-    let file_name = liberty.file_name();
-    let recorded: Vec<(&String, &String)> =
-        run.inputs.iter().filter(|(path, _)| Path::new(path).file_name() == file_name).collect();
+    // the path the sign-off recorded, else the one input of that file name
+    let mut recorded: Vec<(&String, &String)> =
+        run.inputs.iter().filter(|(path, _)| liberty.ends_with(Path::new(path))).collect();
+    if recorded.is_empty() {
+        let file_name = liberty.file_name();
+        recorded = run.inputs.iter().filter(|(path, _)| Path::new(path).file_name() == file_name).collect();
+    }
     match recorded[..] {
         [] => bail!("{} lists no input named like {}", report_json.display(), liberty.display()),
         [(_, recorded_hash)] if *recorded_hash == hash => Ok(()),
@@ -653,7 +688,7 @@ fn spice_section(text: &mut String, points: &[SpicePoint]) -> Result<()> {
         "The sign-off simulated {} points of our tables in its own ngspice runs (check `arcs` of report.json). \
          It chose the points itself: {grid} grid points (items without a suffix), {between} points between grid points \
          (`between`) and {bends} bend points (`bend1`, `bend2` and so on). \
-         Where an item lists more than one ngspice value, the one furthest from the table is taken. \
+         Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. \
          The median error magnitude over all points is {:.3} %.\n",
         points.len(),
         median(&errors)?
@@ -720,17 +755,19 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
         text,
         "We compare the delay and transition tables of our Liberty for {corner} with the kit's {kit_file} \
          and with ngspice runs of the sign-off on our extracted netlists, and our pin capacitances with the kit's. \
-         An error is (ours - reference) / reference in percent.\n"
+         An error is (ours - reference) / reference in percent. \
+         This file is written by `sard report` from the sign-off's report.json and reference CSV of the run below.\n"
     )
     .unwrap();
 
     writeln!(text, "## Run\n").unwrap();
     writeln!(text, "| Item | Value |\n| --- | --- |").unwrap();
     writeln!(text, "| Sign-off configuration | {}, version {} |", run.name, run.version).unwrap();
-    writeln!(text, "| Sign-off verdict | {} |", run.verdict).unwrap();
+    let failed = if run.failed.is_empty() { "none".to_string() } else { run.failed.join(", ") };
+    writeln!(text, "| Sign-off verdict | {} (failed checks: {failed}) |", run.verdict).unwrap();
     writeln!(text, "| Corner | {corner} |").unwrap();
     writeln!(text, "| Working tree | {commit} |").unwrap();
-    writeln!(text, "| Commands | `sard run --sample`, then `signoff run signoff/{}.toml` |\n", run.name).unwrap();
+    writeln!(text, "| Commands | `{}`, then `signoff run signoff/{}.toml` |\n", sources.build_command, run.name).unwrap();
     writeln!(
         text,
         "The sign-off recorded these inputs, and {} still has the SHA-256 recorded for it.\n",
@@ -793,8 +830,17 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
 
 // ENTRY
 
-pub fn run(root: &Path, kit: &Kit, build: &Path, signoff: &Path, corner: &str, path: &Path) -> Result<()> {
+pub fn run(
+    root: &Path,
+    kit: &Kit,
+    build: &Path,
+    signoff: &Path,
+    corner: &str,
+    path: &Path,
+    build_command: &str,
+) -> Result<()> {
     let sources = Sources {
+        build_command: build_command.to_string(),
         signoff: signoff.to_path_buf(),
         corner: corner.to_string(),
         own_liberty: build.join("lib").join(corner).join(format!("sard_{corner}.lib")),
@@ -891,13 +937,22 @@ mod tests {
     }
 
     #[test]
-    fn furthest_ngspice_value_in_either_order() {
-        assert_eq!(furthest(10.0, &[9.0, 12.0]), Some(12.0));
-        assert_eq!(furthest(10.0, &[12.0, 9.0]), Some(12.0));
-        assert_eq!(furthest(10.0, &[11.0, 7.5]), Some(7.5));
-        assert_eq!(furthest(10.0, &[7.5, 11.0]), Some(7.5));
-        assert_eq!(furthest(10.0, &[10.5]), Some(10.5));
-        assert_eq!(furthest(10.0, &[]), None);
+    fn slowest_ngspice_value_in_either_order() {
+        assert_eq!(slowest(&[9.0, 12.0]), Some(12.0));
+        assert_eq!(slowest(&[12.0, 9.0]), Some(12.0));
+        assert_eq!(slowest(&[-3.0, -7.5]), Some(-3.0));
+        assert_eq!(slowest(&[-7.5, -3.0]), Some(-3.0));
+        assert_eq!(slowest(&[10.5]), Some(10.5));
+        assert_eq!(slowest(&[]), None);
+    }
+
+    #[test]
+    fn nearest_ngspice_value_in_either_order() {
+        assert_eq!(nearest(10.0, &[9.0, 12.0]), Some(9.0));
+        assert_eq!(nearest(10.0, &[12.0, 9.0]), Some(9.0));
+        assert_eq!(nearest(10.0, &[10.5, 7.5]), Some(10.5));
+        assert_eq!(nearest(10.0, &[7.5, 10.5]), Some(10.5));
+        assert_eq!(nearest(10.0, &[]), None);
     }
 
     // KIT REFERENCE TABLE
@@ -1050,6 +1105,32 @@ mod tests {
     }
 
     #[test]
+    fn recorded_path_wins_over_a_committed_copy_of_the_same_name() {
+        let folder = std::env::temp_dir().join(format!("sard-report-paths-{}", std::process::id()));
+        let built = folder.join("build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib");
+        std::fs::create_dir_all(built.parent().unwrap()).unwrap();
+        std::fs::write(&built, "library (x) { }\n").unwrap();
+        let hash = sha256_hex(b"library (x) { }\n");
+        let mut run = parse_signoff(&fixture_json(), Path::new("report.json"), "tt_025C_1v80").unwrap();
+        for order in [["build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib", "lib/sard_tt_025C_1v80.lib"], [
+            "lib/sard_tt_025C_1v80.lib",
+            "build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib",
+        ]] {
+            run.inputs = BTreeMap::from([
+                (order[0].to_string(), if order[0].starts_with("build") { hash.clone() } else { "0".repeat(64) }),
+                (order[1].to_string(), if order[1].starts_with("build") { hash.clone() } else { "0".repeat(64) }),
+            ]);
+            check_liberty_hash(&run, Path::new("report.json"), &built).unwrap();
+        }
+        run.inputs = BTreeMap::from([
+            ("lib/sard_tt_025C_1v80.lib".to_string(), hash.clone()),
+            ("other/sard_tt_025C_1v80.lib".to_string(), hash),
+        ]);
+        assert!(check_liberty_hash(&run, Path::new("report.json"), &built).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
     fn changed_liberty_fails_the_hash_check() {
         let run = parse_signoff(&fixture_json(), Path::new("report.json"), "tt_025C_1v80").unwrap();
         check_liberty_hash(&run, Path::new("report.json"), &own_liberty()).unwrap();
@@ -1162,6 +1243,7 @@ mod tests {
     fn fixture_report_against_the_kit() {
         let kit = Kit::from_env("sky130A").unwrap();
         let sources = Sources {
+            build_command: "sard run --sample".into(),
             signoff: fixtures(),
             corner: "tt_025C_1v80".into(),
             own_liberty: own_liberty(),

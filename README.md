@@ -2,7 +2,7 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built: extraction and characterisation of clkinv_8 and a221oi_2 at `tt_025C_1v80`. Everything of the requirements that is not built yet stands in `signoff/pending`, which CI prints.
+The first stage is built: extraction and characterisation of clkinv_8 and a221oi_2 at `tt_025C_1v80`. clkinv_8 is in the written Liberty. a221oi_2 misses the kit median bar on its RC netlist, so it is left out of the Liberty and stands in `signoff/pending` with its measured error (see `doc/reports/extraction.md`). Everything of the requirements that is not built yet stands in `signoff/pending` too, which CI prints.
 
 ## Commands on a fresh machine
 
@@ -30,7 +30,11 @@ The first stage is built: extraction and characterisation of clkinv_8 and a221oi
 
 | configuration | cells | corner |
 |---|---|---|
-| `signoff/sample.toml` | clkinv_8, a221oi_2 | `tt_025C_1v80` |
+| `signoff/sample.toml` | clkinv_8 (in the Liberty), a221oi_2 (listed, left out) | `tt_025C_1v80` |
+
+A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `sard run --sample --with-left-out` characterises and writes it again, so the sign-off can measure it anew.
+
+The committed `doc/reports/extraction.md` comes from such a run, with a221oi_2 in the Liberty, so its sign-off verdict is FAIL on three checks: reference (a221oi_2 at 15.7 %), rebuilt (the committed sample holds clkinv_8 only) and liberty (the pending row of a221oi_2 then has nothing to hold). CI writes its own report of the sample to `build/reports/extraction.md`.
 
 ## Method
 
