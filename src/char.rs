@@ -243,6 +243,16 @@ impl<'a> Bench<'a> {
         ]))
     }
 
+    fn arc_values(&self, cell: &CellSetup, arc: &ArcJob) -> Result<Values> {
+        let mut values = self.header_values(cell)?;
+        values.insert("input", arc.input.clone());
+        values.insert("output", arc.output.clone());
+        values.insert("edge", arc.input_edge.word().to_string());
+        values.insert("state", arc.state.label());
+        values.insert("sides", side_sources(&arc.state, self.corner.vdd));
+        Ok(values)
+    }
+
     pub fn truth_job(&self, cell: &CellSetup) -> Result<Job> {
         let mut values = self.header_values(cell)?;
         let inputs: Vec<String> =
@@ -286,12 +296,11 @@ impl<'a> Bench<'a> {
     fn arc_job(&self, cell: &CellSetup, arc: &ArcJob, label: &str) -> Result<Job> {
         let header = self.header;
         let vdd = self.corner.vdd;
-        let mut values = self.header_values(cell)?;
+        let mut values = self.arc_values(cell, arc)?;
         let (from, to) = match arc.input_edge {
             Edge::Rise => (0.0, vdd),
             Edge::Fall => (vdd, 0.0),
         };
-        let sides = side_sources(&arc.state, vdd);
         let (input_pct, lower, upper) = match arc.input_edge {
             Edge::Rise => (
                 header.input_threshold_pct_rise,
@@ -353,11 +362,6 @@ impl<'a> Bench<'a> {
                 measures.push(format!("{kind}_{id}"));
             }
         }
-        values.insert("input", arc.input.clone());
-        values.insert("output", arc.output.clone());
-        values.insert("edge", arc.input_edge.word().to_string());
-        values.insert("state", arc.state.label());
-        values.insert("sides", sides);
         values.insert("v_from", num(from));
         values.insert("v_to", num(to));
         values.insert("delay", num(INPUT_DELAY_S));
@@ -379,18 +383,12 @@ impl<'a> Bench<'a> {
     /// with the same side state and load as the centre point of the arc bench.
     fn capacitance_job(&self, cell: &CellSetup, arc: &ArcJob, current: f64, ramp: f64) -> Result<Job> {
         let vdd = self.corner.vdd;
-        let mut values = self.header_values(cell)?;
-        let sides = side_sources(&arc.state, vdd);
+        let mut values = self.arc_values(cell, arc)?;
         let (v_from, current_from, current_to, start, end) = match arc.input_edge {
             Edge::Rise => (0.0, "0".to_string(), arc.input.clone(), 0.001 * vdd, 0.999 * vdd),
             Edge::Fall => (vdd, arc.input.clone(), "0".to_string(), 0.999 * vdd, 0.001 * vdd),
         };
         let load = cell.axes.loads[cell.axes.loads.len() / 2] * self.header.capacitance_unit_f;
-        values.insert("input", arc.input.clone());
-        values.insert("output", arc.output.clone());
-        values.insert("edge", arc.input_edge.word().to_string());
-        values.insert("state", arc.state.label());
-        values.insert("sides", sides);
         values.insert("v_from", num(v_from));
         values.insert("current_from", current_from);
         values.insert("current_to", current_to);

@@ -71,6 +71,7 @@ pub fn extract_cell(kit: &Kit, cell: &str, build: &Path) -> Result<Extraction> {
     fs::write(work.join("extract.tcl"), script)?;
     let mut magic = Command::new("magic");
     magic.args(["-dnull", "-noconsole", "-rcfile"]).arg(kit.magicrc()).arg("extract.tcl");
+    magic.env("PDK_ROOT", kit.pdk_root());
     run_tool(&mut magic, &work, "magic.log")?;
     let lvs_text = tool_output(&work, "lvs.spice", "magic.log")?;
     let conly_text = tool_output(&work, "conly.spice", "magic.log")?;
@@ -78,6 +79,7 @@ pub fn extract_cell(kit: &Kit, cell: &str, build: &Path) -> Result<Extraction> {
 
     // LVS
     let mut netgen = Command::new("netgen");
+    netgen.env("PDK_ROOT", kit.pdk_root());
     netgen
         .args(["-batch", "lvs"])
         .arg(format!("lvs.spice {cell}"))

@@ -170,7 +170,8 @@ impl TruthTable {
         Ok(terms.join(" | "))
     }
 
-    /// Evaluates a sum of products written by `sum_of_products`, for tests and checks.
+    /// Evaluates a sum of products written by `sum_of_products`.
+    #[cfg(test)]
     pub fn evaluate_sop(sop: &str, inputs: &[String], vector: usize) -> Result<bool> {
         let mut any = false;
         for term in sop.split('|') {

@@ -31,6 +31,11 @@ impl Kit {
         Kit::open(&pdk_root, name).with_context(|| format!("opening kit {name} under {}", pdk_root.display()))
     }
 
+    /// The folder that holds the kit, which the kit's tool set-up files find through `$PDK_ROOT`.
+    pub fn pdk_root(&self) -> &Path {
+        self.root.parent().unwrap_or(Path::new("."))
+    }
+
     pub fn cell_name(&self, short: &str) -> String {
         if short.starts_with(LIBRARY) { short.to_string() } else { format!("{LIBRARY}__{short}") }
     }
@@ -53,10 +58,6 @@ impl Kit {
 
     pub fn lef(&self) -> PathBuf {
         self.library_dir().join(format!("lef/{LIBRARY}.lef"))
-    }
-
-    pub fn cell_spice(&self) -> PathBuf {
-        self.library_dir().join(format!("spice/{LIBRARY}.spice"))
     }
 
     pub fn liberty(&self, corner: &str) -> PathBuf {

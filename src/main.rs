@@ -124,7 +124,27 @@ fn extract(kit: &Kit, build: &Path, cells: &[String]) -> Result<Vec<extract::Ext
     let mut done = Vec::new();
     for (cell, result) in cells.iter().zip(results) {
         let extraction = result.with_context(|| format!("extracting {cell}"))?;
-        println!("extract {cell}: LVS unique match, {}", extraction.rc_netlist.display());
+        println!(
+            "extract {}: LVS unique match ({}), RC netlist {} with ports {} (Magic wrote {})",
+            extraction.cell,
+            extraction.lvs_report.display(),
+            extraction.rc_netlist.display(),
+            extraction.ports.join(" "),
+            extraction.magic_order.join(" ")
+        );
+        println!(
+            "extract {cell}: also {}, {} and {}; substrate capacitance of {} nets scaled",
+            extraction.lvs_netlist.display(),
+            extraction.conly_netlist.display(),
+            extraction.magic_rc_netlist.display(),
+            extraction.corrections.len()
+        );
+        for net in extraction.net_capacitance.iter().filter(|net| extraction.ports.contains(&net.net)) {
+            println!(
+                "extract {cell}: net {} {:.3} fF (Magic RC {:.3} fF, C-only {:.3} fF)",
+                net.net, net.rc_ff, net.magic_rc_ff, net.conly_ff
+            );
+        }
         done.push(extraction);
     }
     println!("stage extract: {} Magic and netgen runs in {:.1} s", cells.len(), start.elapsed().as_secs_f64());
