@@ -28,7 +28,9 @@ pub struct Runner {
     pub cached: AtomicUsize,
 }
 
-const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\n";
+// ngspice starts two OpenMP threads for device evaluation unless told otherwise, whatever
+// OMP_NUM_THREADS says, and two runs on two cores then spin against each other (14 times slower).
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 
 impl Runner {
     pub fn new(build: &Path) -> Result<Runner> {
