@@ -46,3 +46,12 @@ A deck holds every point of one arc, side state and input edge, so the model lib
 
 ## CI times
 
+Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at the commit that set ngspice to one thread a run, with an empty cargo cache:
+
+| cores | whole `.ci/run` | of which `sard run --sample` characterises clkinv_8 |
+|---|---|---|
+| 8 | 120 s | 56 s (7 jobs) |
+| 2 (`taskset -c 0,1`) | 183 s | 53 s (7 jobs) |
+
+The sign-off run of the sample takes a few seconds of that. a221oi_2, which CI does not characterise while it is left out, took 410 s on 8 cores in the run of the extraction report (61 jobs, ngspice then with two OpenMP threads a run, which made runs on a full machine several times slower).
+
