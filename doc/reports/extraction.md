@@ -9,7 +9,7 @@ We compare the delay and transition tables of our Liberty for tt_025C_1v80 with 
 | Sign-off configuration | sample, version 1.6c |
 | Sign-off verdict | FAIL (failed checks: liberty, rebuilt, reference) |
 | Corner | tt_025C_1v80 |
-| Working tree | 181581c |
+| Working tree | 2e42423 |
 | Commands | `sard run --sample --with-left-out`, then `signoff run signoff/sample.toml` |
 
 The sign-off recorded these inputs, and build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib still has the SHA-256 recorded for it.
@@ -17,7 +17,7 @@ The sign-off recorded these inputs, and build/lib/tt_025C_1v80/sard_tt_025C_1v80
 | Input | SHA-256 (first 12 digits) |
 | --- | --- |
 | build/extract/sky130_fd_sc_hd__a221oi_2.spice | f1c724dbdbad |
-| build/extract/sky130_fd_sc_hd__clkinv_8.spice | 1efa66f14b70 |
+| build/extract/sky130_fd_sc_hd__clkinv_8.spice | b60e9eab8bc0 |
 | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | f1ea6bc4cf34 |
 | lib/sard_tt_025C_1v80.lib | 51d339858264 |
 
