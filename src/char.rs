@@ -116,7 +116,8 @@ const INPUT_DELAY_S: f64 = 20e-12;
 const FIRST_ESTIMATE_S: f64 = 0.2e-9;
 
 // The two measures of pin capacitance differ by the charge that flows after the swing, which the
-// constant-current bench cannot see (11 % on clkinv_8), so they must agree within 25 %.
+// constant-current bench cannot see (3 to 6 % on clkinv_8, 15 to 17 % on a221oi_2 A1), so they
+// must agree within 25 %.
 pub const CROSS_CHECK_RATIO: f64 = 1.25;
 // The current equals the ramp bench's charge over its ramp time, so the swing takes about one ramp.
 const CROSS_CHECK_WINDOW: f64 = 4.0;

@@ -25,9 +25,9 @@ impl Kit {
         Ok(kit)
     }
 
-    /// Kit from `$PDK_ROOT`, or `/opt/pdk` where that is unset.
+    /// Kit from `$PDK_ROOT`.
     pub fn from_env(name: &str) -> Result<Kit> {
-        let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| PathBuf::from("/opt/pdk"));
+        let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).context("PDK_ROOT is not set")?;
         Kit::open(&pdk_root, name).with_context(|| format!("opening kit {name} under {}", pdk_root.display()))
     }
 
@@ -84,7 +84,8 @@ mod tests {
 
     #[test]
     fn unknown_kit_name_fails() {
-        let error = Kit::open(Path::new("/opt/pdk"), "nokit").unwrap_err();
+        let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT names the kits' folder");
+        let error = Kit::open(&pdk_root, "nokit").unwrap_err();
         assert!(error.to_string().contains("nokit"));
     }
 

@@ -11,7 +11,7 @@ The first stage is built: extraction and characterisation of clkinv_8 and a221oi
 | main job: every built cell on the default kit (sky130A) | `make run` |
 | tests: unit tests, the CI sample built afresh, mapping, sign-off, report, open items | `make test` |
 
-`.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` (it sets `RUSTUP_HOME=/root/.rustup` where that is unset).
+`sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
 `sard --help` lists the stages (`run`, `extract`, `char`, `map`, `report`, `pending`).
 
@@ -23,6 +23,7 @@ The first stage is built: extraction and characterisation of clkinv_8 and a221oi
 | Magic 8.3 | extraction: an LVS netlist, a C-only netlist and an RC netlist with coupling capacitance and `extresist` |
 | netgen 1.5 | LVS of each extraction against the kit CDL |
 | Yosys | maps a small design of ours (`tests/cases/map/`) onto each written Liberty |
+| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check |
 | `signoff` | the project's sign-off, installed on the machine |
 | Rust (cargo) | clap, nom, nalgebra, rayon, serde, toml, sha2, indicatif, anyhow; every named crate was served |
 
@@ -40,7 +41,7 @@ The committed `doc/reports/extraction.md` comes from such a run, with a221oi_2 i
 
 Each cell is extracted from the kit GDS three ways from one `.ext`. The RC netlist is the one we characterise and the one the sign-off simulates, with its ports rewritten into the kit CDL's order. After `extresist`, Magic keeps every coupling capacitor and also adds it to the substrate capacitance of both nets, so the RC netlist carried about twice the capacitance of the C-only one (Y of clkinv_8: 6.01 fF against 3.08 fF). `sard extract` therefore scales each net's substrate capacitors so that the net's total equals its C-only total, keeping the coupling capacitors as they are. Coupling to an internal net that `extresist` rebuilt from split nodes is lost from the RC netlist, and that part stays as capacitance to the substrate. The factors are written at the top of each netlist, and `build/extract/CELL.caps.csv` lists each net's total in the corrected, the uncorrected and the C-only netlist.
 
-Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them. Pin capacitance is the charge drawn from the input source over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Area is the `SIZE` of the kit LEF.
+Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them. Pin capacitance is the charge drawn from the input source over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 % (clkinv_8 A: 22.16 fF and 21.51 fF rising, 22.14 fF and 20.89 fF falling, in the CI runs of the table below). The gap is the charge that flows after the swing, which the constant-current bench does not see. Area is the `SIZE` of the kit LEF.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
