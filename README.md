@@ -39,7 +39,7 @@ The committed `doc/reports/extraction.md` comes from such a run, with a221oi_2 i
 
 ## Method
 
-Each cell is extracted from the kit GDS three ways from one `.ext`. The RC netlist is the one we characterise and the one the sign-off simulates, with its ports rewritten into the kit CDL's order. After `extresist`, Magic keeps every coupling capacitor and also adds it to the substrate capacitance of both nets, so the RC netlist carried about twice the capacitance of the C-only one (Y of clkinv_8: 6.01 fF against 3.08 fF). `sard extract` therefore scales each net's substrate capacitors so that the net's total equals its C-only total, keeping the coupling capacitors as they are. Coupling to an internal net that `extresist` rebuilt from split nodes is lost from the RC netlist, and that part stays as capacitance to the substrate. The factors are written at the top of each netlist, and `build/extract/CELL.caps.csv` lists each net's total in the corrected, the uncorrected and the C-only netlist.
+Each cell is extracted from the kit GDS three ways from one `.ext`. The RC netlist is the one we characterise and the one the sign-off simulates, with its ports rewritten into the kit CDL's order. After `extresist`, Magic keeps every coupling capacitor and also adds it to the substrate capacitance of both nets, so the RC netlist carried about twice the capacitance of the C-only one (Y of clkinv_8: 6.01 fF against 3.08 fF, as every `sard extract` run writes them to `build/extract/CELL.caps.csv`). `sard extract` therefore scales each net's substrate capacitors so that the net's total equals its C-only total, keeping the coupling capacitors as they are. Coupling to an internal net that `extresist` rebuilt from split nodes is lost from the RC netlist, and that part stays as capacitance to the substrate. The factors are written at the top of each netlist, and `build/extract/CELL.caps.csv` lists each net's total in the corrected, the uncorrected and the C-only netlist.
 
 Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them. Pin capacitance is the charge drawn from the input source over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 % (clkinv_8 A: 22.16 fF and 21.51 fF rising, 22.14 fF and 20.89 fF falling, in the CI runs of the table below). The gap is the charge that flows after the swing, which the constant-current bench does not see. Area is the `SIZE` of the kit LEF.
 
@@ -54,5 +54,6 @@ Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash 
 | 8 | 120 s | 56 s (7 jobs) |
 | 2 (`taskset -c 0,1`) | 183 s | 53 s (7 jobs) |
 
-The sign-off run of the sample takes a few seconds of that. a221oi_2, which CI does not characterise while it is left out, took 410 s on 8 cores in the run of the extraction report (61 jobs, ngspice then with two OpenMP threads a run, which made runs on a full machine several times slower).
+The sign-off run of the sample takes a few seconds of that. a221oi_2, which CI does not characterise while it is left out, took 123 s on 8 cores (61 jobs) in the run of the extraction report (`sard run --sample --with-left-out` at commit 2e42423).
 
+Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
