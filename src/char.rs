@@ -193,6 +193,22 @@ pub fn slowest_per_point(candidates: &[(String, Table, Table)]) -> Result<EdgeTa
     Ok(EdgeTables { delay, transition, states })
 }
 
+/// Name of a grid point of one input edge in measurement and variable names.
+fn point_id(edge: Edge, i: usize, j: usize) -> String {
+    let letter = match edge {
+        Edge::Rise => 'r',
+        Edge::Fall => 'f',
+    };
+    format!("{letter}_{i}_{j}")
+}
+
+fn edge_levels(edge: Edge, vdd: f64) -> (f64, f64) {
+    match edge {
+        Edge::Rise => (0.0, vdd),
+        Edge::Fall => (vdd, 0.0),
+    }
+}
+
 fn side_sources(state: &SideState, vdd: f64) -> String {
     state
         .levels
@@ -215,7 +231,8 @@ fn supplies(ports: &[String], vdd: f64) -> Result<(String, Vec<String>)> {
     Ok((lines.join("\n"), signals))
 }
 
-/// One arc job: one input edge under one side state, over a list of grid points.
+/// One input edge under one side state, over a list of grid points.
+#[derive(Clone)]
 struct ArcJob {
     input: String,
     output: String,
@@ -294,14 +311,44 @@ impl<'a> Bench<'a> {
         Ok(tables)
     }
 
-    fn arc_job(&self, cell: &CellSetup, arc: &ArcJob, label: &str) -> Result<Job> {
+    /// One deck for the segments of one input, output and side state, each an input edge.
+    fn arc_job(&self, cell: &CellSetup, segments: &[&ArcJob], label: &str) -> Result<Job> {
+        let Some(first) = segments.first() else { bail!("an arc deck needs at least one input edge") };
+        if segments.iter().any(|arc| arc.input != first.input || arc.output != first.output || arc.state != first.state) {
+            bail!("segments of one deck must share input, output and side state");
+        }
+        let mut values = self.arc_values(cell, first)?;
+        let stanza = template::load(self.templates, "spice/arc_point.sp")?;
+        let mut points = Vec::new();
+        let mut measures = Vec::new();
+        for arc in segments {
+            self.arc_points(cell, arc, &stanza, &mut points, &mut measures)?;
+        }
+        let edges: Vec<&str> = segments.iter().map(|arc| arc.input_edge.word()).collect();
+        let (from, to) = edge_levels(first.input_edge, self.corner.vdd);
+        values.insert("edge", edges.join(" and "));
+        values.insert("v_from", num(from));
+        values.insert("v_to", num(to));
+        values.insert("delay", num(INPUT_DELAY_S));
+        values.insert("first_estimate", num(FIRST_ESTIMATE_S));
+        values.insert("points", points.join("\n"));
+        let deck = template::render(&template::load(self.templates, "spice/arc.sp")?, &values)?;
+        let name = format!("{}/{}->{}/{}/{}/{label}", cell.name, first.input, first.output, edges.join("+"), first.state.label());
+        Ok(Job { name, deck, measures })
+    }
+
+    /// Control stanzas of one input edge, each point's stop time bounded by an earlier point.
+    fn arc_points(
+        &self,
+        cell: &CellSetup,
+        arc: &ArcJob,
+        stanza: &str,
+        points: &mut Vec<String>,
+        measures: &mut Vec<String>,
+    ) -> Result<()> {
         let header = self.header;
         let vdd = self.corner.vdd;
-        let mut values = self.arc_values(cell, arc)?;
-        let (from, to) = match arc.input_edge {
-            Edge::Rise => (0.0, vdd),
-            Edge::Fall => (vdd, 0.0),
-        };
+        let (from, to) = edge_levels(arc.input_edge, vdd);
         let (input_pct, lower, upper) = match arc.input_edge {
             Edge::Rise => (
                 header.input_threshold_pct_rise,
@@ -327,18 +374,17 @@ impl<'a> Bench<'a> {
             ),
         };
 
-        let stanza = template::load(self.templates, "spice/arc_point.sp")?;
-        let mut points = Vec::new();
-        let mut measures = Vec::new();
         for (index, &(i, j)) in arc.points.iter().enumerate() {
             let slew = cell.axes.slews[i] * header.time_unit_s;
             let load = cell.axes.loads[j] * header.capacitance_unit_f;
             let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
             let (reference, load_ratio) = match estimate_reference(&arc.points[..index], (i, j)) {
-                Some((ri, rj)) => (format!("est_{ri}_{rj}"), cell.axes.loads[j] / cell.axes.loads[rj]),
+                Some((ri, rj)) => {
+                    (format!("est_{}", point_id(arc.input_edge, ri, rj)), cell.axes.loads[j] / cell.axes.loads[rj])
+                }
                 None => ("est_first".to_string(), cell.axes.loads[j] / cell.axes.loads[0]),
             };
-            let id = format!("{i}_{j}");
+            let id = point_id(arc.input_edge, i, j);
             let point = Values::from([
                 ("id", id.clone()),
                 ("slew", num(slew)),
@@ -358,26 +404,43 @@ impl<'a> Bench<'a> {
                 ("slew_start", num(slew_start / 100.0 * vdd)),
                 ("slew_end", num(slew_end / 100.0 * vdd)),
             ]);
-            points.push(template::render(&stanza, &point)?);
+            points.push(template::render(stanza, &point)?);
             for kind in ["d", "t", "q"] {
                 measures.push(format!("{kind}_{id}"));
             }
         }
-        values.insert("v_from", num(from));
-        values.insert("v_to", num(to));
-        values.insert("delay", num(INPUT_DELAY_S));
-        values.insert("first_estimate", num(FIRST_ESTIMATE_S));
-        values.insert("points", points.join("\n"));
-        let deck = template::render(&template::load(self.templates, "spice/arc.sp")?, &values)?;
-        let name = format!(
-            "{}/{}->{}/{}/{}/{label}",
-            cell.name,
-            arc.input,
-            arc.output,
-            arc.input_edge.word(),
-            arc.state.label()
-        );
-        Ok(Job { name, deck, measures })
+        Ok(())
+    }
+
+    /// Runs the arcs in one deck for each input, output and side state; each arc gets its deck's values.
+    fn run_arcs(&self, runner: &Runner, cell: &CellSetup, arcs: &[ArcJob], label: &str) -> Result<(Vec<Measurements>, usize)> {
+        let mut decks: Vec<Vec<usize>> = Vec::new();
+        for (index, arc) in arcs.iter().enumerate() {
+            let shared = decks.iter_mut().find(|members| {
+                let other = &arcs[members[0]];
+                other.input == arc.input && other.output == arc.output && other.state == arc.state
+            });
+            match shared {
+                Some(members) => members.push(index),
+                None => decks.push(vec![index]),
+            }
+        }
+        let jobs: Vec<Job> = decks
+            .iter()
+            .map(|members| {
+                let segments: Vec<&ArcJob> = members.iter().map(|&index| &arcs[index]).collect();
+                self.arc_job(cell, &segments, label)
+            })
+            .collect::<Result<_>>()?;
+        let results = runner.run_all(label, &jobs);
+        let mut values = vec![Measurements::new(); arcs.len()];
+        for ((job, result), members) in jobs.iter().zip(results).zip(&decks) {
+            let measured = result.with_context(|| format!("{label} job {}", job.name))?;
+            for &index in members {
+                values[index] = measured.clone();
+            }
+        }
+        Ok((values, jobs.len()))
     }
 
     /// A second measure of pin capacitance: a constant current charges the input over its swing,
@@ -453,19 +516,12 @@ impl<'a> Bench<'a> {
         for arc in &mut planned {
             arc.points = screen.clone();
         }
-        let screen_jobs: Vec<Job> =
-            planned.iter().map(|arc| self.arc_job(cell, arc, "screen")).collect::<Result<_>>()?;
-        let screen_results = runner.run_all("screen", &screen_jobs);
-        let mut screened = Vec::new();
-        for (job, result) in screen_jobs.iter().zip(screen_results) {
-            screened.push(result.with_context(|| format!("screening job {}", job.name))?);
-        }
+        let (screened, screen_jobs) = self.run_arcs(runner, cell, &planned, "screen")?;
 
         // pin capacitance: charge over swing at the centre point, largest over side states
-        let centre = format!("q_{}_{}", slews / 2, loads / 2);
         let mut capacitance: BTreeMap<String, PinCap> = BTreeMap::new();
         for (arc, values) in planned.iter().zip(&screened) {
-            let charge = values[&centre].abs();
+            let charge = values[&format!("q_{}", point_id(arc.input_edge, slews / 2, loads / 2))].abs();
             let farads = charge / self.corner.vdd / header.capacitance_unit_f;
             let entry = capacitance.entry(arc.input.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
             match arc.input_edge {
@@ -488,7 +544,7 @@ impl<'a> Bench<'a> {
                 Edge::Fall => (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
             };
             let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
-            let charge = values[&format!("q_{i}_{j}")].abs();
+            let charge = values[&format!("q_{}", point_id(arc.input_edge, i, j))].abs();
             checks.push((arc.input_edge, charge / self.corner.vdd));
             check_jobs.push(self.capacitance_job(cell, arc, charge / ramp, ramp)?);
         }
@@ -521,7 +577,9 @@ impl<'a> Bench<'a> {
                 .iter()
                 .map(|&index| {
                     let label = candidate_label(&planned[index]);
-                    let values = screen.iter().map(|(i, j)| screened[index][&format!("d_{i}_{j}")]).collect();
+                    let edge = planned[index].input_edge;
+                    let values =
+                        screen.iter().map(|&(i, j)| screened[index][&format!("d_{}", point_id(edge, i, j))]).collect();
                     (label, values)
                 })
                 .collect();
@@ -541,12 +599,10 @@ impl<'a> Bench<'a> {
         }
 
         // FULL GRID
-        let full_jobs: Vec<Job> = full.iter().map(|arc| self.arc_job(cell, arc, "grid")).collect::<Result<_>>()?;
-        let full_results = runner.run_all("grid", &full_jobs);
+        let (full_values, full_jobs) = self.run_arcs(runner, cell, &full, "grid")?;
         let mut candidates: BTreeMap<(String, String, Edge), Vec<(String, Table, Table)>> = BTreeMap::new();
-        for ((job, result), key) in full_jobs.iter().zip(full_results).zip(&full_keys) {
-            let values = result.with_context(|| format!("grid job {}", job.name))?;
-            let (delay, transition) = self.tables(cell, &values)?;
+        for ((arc, values), key) in full.iter().zip(&full_values).zip(&full_keys) {
+            let (delay, transition) = self.tables(cell, values, arc.input_edge)?;
             candidates.entry((key.0.clone(), key.1.clone(), key.2)).or_default().push((key.3.clone(), delay, transition));
         }
 
@@ -577,19 +633,20 @@ impl<'a> Bench<'a> {
             capacitance,
             arcs,
             axes: cell.axes.clone(),
-            jobs: 1 + screen_jobs.len() + check_jobs.len() + full_jobs.len(),
+            jobs: 1 + screen_jobs + check_jobs.len() + full_jobs,
             notes,
         })
     }
 
-    fn tables(&self, cell: &CellSetup, values: &Measurements) -> Result<(Table, Table)> {
+    fn tables(&self, cell: &CellSetup, values: &Measurements, edge: Edge) -> Result<(Table, Table)> {
         let header = self.header;
         let mut delay = vec![vec![0.0; cell.axes.loads.len()]; cell.axes.slews.len()];
         let mut transition = delay.clone();
         for i in 0..cell.axes.slews.len() {
             for j in 0..cell.axes.loads.len() {
-                let d = values.get(&format!("d_{i}_{j}")).with_context(|| format!("no delay at point {i},{j}"))?;
-                let t = values.get(&format!("t_{i}_{j}")).with_context(|| format!("no transition at point {i},{j}"))?;
+                let id = point_id(edge, i, j);
+                let d = values.get(&format!("d_{id}")).with_context(|| format!("no delay at point {id}"))?;
+                let t = values.get(&format!("t_{id}")).with_context(|| format!("no transition at point {id}"))?;
                 delay[i][j] = d / header.time_unit_s;
                 transition[i][j] = t / header.slew_derate_from_library / header.time_unit_s;
             }
@@ -817,7 +874,7 @@ mod tests {
             output_edge: Edge::Fall,
             points: vec![(0, 0), (1, 1)],
         };
-        let job = bench.arc_job(&cell, &arc, "test").unwrap();
+        let job = bench.arc_job(&cell, &[&arc], "test").unwrap();
         let deck = &job.deck;
 
         // 100 ps between 20 and 80 % is a 166.7 ps ramp, the load is 10 fF
@@ -827,15 +884,28 @@ mod tests {
         assert!(deck.contains("vvpwr VPWR 0 1.800000000e0") && deck.contains("vvgnd VGND 0 0"), "{deck}");
         assert!(deck.contains("xdut A B VGND VNB VPB VPWR Y sky130_fd_sc_hd__demo_1"), "{deck}");
         assert!(deck.contains(
-            "meas tran d_1_1 trig v(A) val=9.000000000e-1 rise=1 targ v(Y) val=9.000000000e-1 fall=1"
+            "meas tran d_r_1_1 trig v(A) val=9.000000000e-1 rise=1 targ v(Y) val=9.000000000e-1 fall=1"
         ));
         // a falling output is timed from 80 % down to 20 %
         assert!(deck.contains(
-            "meas tran t_1_1 trig v(Y) val=1.440000000e0 fall=1 targ v(Y) val=3.600000000e-1 fall=1"
+            "meas tran t_r_1_1 trig v(Y) val=1.440000000e0 fall=1 targ v(Y) val=3.600000000e-1 fall=1"
         ));
         // the second point's stop time scales the first point's estimate by the load ratio
-        assert!(deck.contains("4 * 1.000000000e1 * $est_0_0"), "{deck}");
-        assert_eq!(job.measures, ["d_0_0", "t_0_0", "q_0_0", "d_1_1", "t_1_1", "q_1_1"]);
+        assert!(deck.contains("4 * 1.000000000e1 * $est_r_0_0"), "{deck}");
+        assert_eq!(job.measures, ["d_r_0_0", "t_r_0_0", "q_r_0_0", "d_r_1_1", "t_r_1_1", "q_r_1_1"]);
+
+        // both input edges share one deck, each edge with its own stop-time chain
+        let falling = ArcJob { input_edge: Edge::Fall, output_edge: Edge::Rise, ..arc.clone() };
+        let both = bench.arc_job(&cell, &[&arc, &falling], "test").unwrap();
+        assert_eq!(both.measures.len(), 12);
+        assert!(both.deck.contains("alter @vin[pulse] = [ 1.800000000e0 0.000000000e0"), "{}", both.deck);
+        assert!(both.deck.contains("4 * 1.000000000e1 * $est_f_0_0"), "{}", both.deck);
+        assert!(both.deck.contains(
+            "meas tran t_f_1_1 trig v(Y) val=3.600000000e-1 rise=1 targ v(Y) val=1.440000000e0 rise=1"
+        ));
+        let other_state = ArcJob { state: SideState { levels: vec![("B".into(), false)] }, ..falling };
+        assert!(bench.arc_job(&cell, &[&arc, &other_state], "test").is_err());
+        assert!(bench.arc_job(&cell, &[], "test").is_err());
     }
 
     #[test]
