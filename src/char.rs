@@ -444,29 +444,50 @@ impl<'a> Bench<'a> {
     }
 
     /// A second measure of pin capacitance: a constant current charges the input over its swing,
-    /// with the same side state and load as the centre point of the arc bench.
-    fn capacitance_job(&self, cell: &CellSetup, arc: &ArcJob, current: f64, ramp: f64) -> Result<Job> {
+    /// with the same side state and load as the centre point of the arc bench. Each segment is an
+    /// input edge with its current (A) and its ramp bench's ramp time (s); all share one deck.
+    fn capacitance_job(&self, cell: &CellSetup, segments: &[(&ArcJob, f64, f64)]) -> Result<Job> {
+        let Some((first, _, _)) = segments.first() else { bail!("a capacitance deck needs at least one input edge") };
+        if segments.iter().any(|(arc, _, _)| arc.input != first.input || arc.state != first.state) {
+            bail!("segments of one capacitance deck must share input and side state");
+        }
         let vdd = self.corner.vdd;
-        let mut values = self.arc_values(cell, arc)?;
-        let (v_from, current_from, current_to, start, end) = match arc.input_edge {
-            Edge::Rise => (0.0, "0".to_string(), arc.input.clone(), 0.001 * vdd, 0.999 * vdd),
-            Edge::Fall => (vdd, arc.input.clone(), "0".to_string(), 0.999 * vdd, 0.001 * vdd),
-        };
+        let mut values = self.arc_values(cell, first)?;
+        let stanza = template::load(self.templates, "spice/capacitance_edge.sp")?;
+        let mut edges = Vec::new();
+        let mut measures = Vec::new();
+        for (arc, current, ramp) in segments {
+            let (v_from, signed, start, end) = match arc.input_edge {
+                Edge::Rise => (0.0, *current, 0.001 * vdd, 0.999 * vdd),
+                Edge::Fall => (vdd, -*current, 0.999 * vdd, 0.001 * vdd),
+            };
+            let edge = arc.input_edge.word().to_string();
+            edges.push(template::render(
+                &stanza,
+                &Values::from([
+                    ("edge", edge.clone()),
+                    ("input", arc.input.clone()),
+                    ("v_from", num(v_from)),
+                    ("delay", num(INPUT_DELAY_S)),
+                    ("delay_end", num(INPUT_DELAY_S + 1e-12)),
+                    ("current", num(signed)),
+                    ("step", num(ramp / 500.0)),
+                    ("stop", num(INPUT_DELAY_S + CROSS_CHECK_WINDOW * ramp)),
+                    ("level_start", num(start)),
+                    ("level_end", num(end)),
+                ]),
+            )?);
+            measures.push(format!("cap_{edge}_start"));
+            measures.push(format!("cap_{edge}_end"));
+        }
+        let words: Vec<&str> = segments.iter().map(|(arc, _, _)| arc.input_edge.word()).collect();
         let load = cell.axes.loads[cell.axes.loads.len() / 2] * self.header.capacitance_unit_f;
-        values.insert("v_from", num(v_from));
-        values.insert("current_from", current_from);
-        values.insert("current_to", current_to);
-        values.insert("delay", num(INPUT_DELAY_S));
-        values.insert("delay_end", num(INPUT_DELAY_S + 1e-12));
-        values.insert("current", num(current));
+        values.insert("edge", words.join(" and "));
         values.insert("load", num(load));
-        values.insert("step", num(ramp / 500.0));
-        values.insert("stop", num(INPUT_DELAY_S + CROSS_CHECK_WINDOW * ramp));
-        values.insert("level_start", num(start));
-        values.insert("level_end", num(end));
+        values.insert("edges", edges.join("\n"));
         let deck = template::render(&template::load(self.templates, "spice/capacitance.sp")?, &values)?;
-        let name = format!("{}/{}/{}/{}/capacitance", cell.name, arc.input, arc.input_edge.word(), arc.state.label());
-        Ok(Job { name, deck, measures: vec!["cap_start".into(), "cap_end".into()] })
+        let name = format!("{}/{}/{}/{}/capacitance", cell.name, first.input, words.join("+"), first.state.label());
+        Ok(Job { name, deck, measures })
     }
 
     /// Every arc job of a cell for the given points, grouped by output edge.
@@ -530,11 +551,12 @@ impl<'a> Bench<'a> {
             }
         }
 
-        // second measure of capacitance on the first input, both edges, first side state
-        let mut checks = Vec::new();
-        let mut check_jobs = Vec::new();
+        // second measure of capacitance on the first input, both edges, first side state, one deck
+        let mut checks: Vec<(&ArcJob, f64, f64, f64)> = Vec::new();
         for (arc, values) in planned.iter().zip(&screened) {
-            if arc.input != cell.inputs[0] || checks.iter().any(|(edge, _)| *edge == arc.input_edge) {
+            if arc.input != cell.inputs[0]
+                || checks.iter().any(|(other, ..)| other.input_edge == arc.input_edge || other.state != arc.state)
+            {
                 continue;
             }
             let (i, j) = (slews / 2, loads / 2);
@@ -545,21 +567,21 @@ impl<'a> Bench<'a> {
             };
             let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
             let charge = values[&format!("q_{}", point_id(arc.input_edge, i, j))].abs();
-            checks.push((arc.input_edge, charge / self.corner.vdd));
-            check_jobs.push(self.capacitance_job(cell, arc, charge / ramp, ramp)?);
+            checks.push((arc, charge / self.corner.vdd, charge / ramp, ramp));
         }
-        let check_results = runner.run_all("capacitance", &check_jobs);
+        let segments: Vec<(&ArcJob, f64, f64)> = checks.iter().map(|&(arc, _, current, ramp)| (arc, current, ramp)).collect();
+        let check_job = self.capacitance_job(cell, &segments)?;
+        let check_values = runner.run(&check_job).with_context(|| format!("capacitance job {}", check_job.name))?;
         let mut notes = Vec::new();
-        for ((job, result), (edge, by_charge)) in check_jobs.iter().zip(check_results).zip(&checks) {
-            let values = result.with_context(|| format!("capacitance job {}", job.name))?;
-            let current = charge_current(&job.deck)?;
-            let by_current = current * (values["cap_end"] - values["cap_start"]) / self.corner.vdd;
+        for (arc, by_charge, current, _) in &checks {
+            let edge = arc.input_edge.word();
+            let swing = check_values[&format!("cap_{edge}_end")] - check_values[&format!("cap_{edge}_start")];
+            let by_current = current * swing / self.corner.vdd;
             capacitance_agrees(*by_charge, by_current)
-                .with_context(|| format!("{} pin {} {}", cell.name, cell.inputs[0], edge.word()))?;
+                .with_context(|| format!("{} pin {} {edge}", cell.name, arc.input))?;
             notes.push(format!(
-                "pin {} {} capacitance {:.3} fF by charge over swing, {:.3} fF by constant current",
-                cell.inputs[0],
-                edge.word(),
+                "pin {} {edge} capacitance {:.3} fF by charge over swing, {:.3} fF by constant current",
+                arc.input,
                 by_charge * 1e15,
                 by_current * 1e15
             ));
@@ -633,7 +655,7 @@ impl<'a> Bench<'a> {
             capacitance,
             arcs,
             axes: cell.axes.clone(),
-            jobs: 1 + screen_jobs + check_jobs.len() + full_jobs,
+            jobs: 2 + screen_jobs + full_jobs,
             notes,
         })
     }
@@ -654,13 +676,6 @@ impl<'a> Bench<'a> {
         let table = |values| Table { slews: cell.axes.slews.clone(), loads: cell.axes.loads.clone(), values };
         Ok((table(delay), table(transition)))
     }
-}
-
-/// The current of a capacitance deck, read back from the deck itself.
-fn charge_current(deck: &str) -> Result<f64> {
-    let line = deck.lines().find(|line| line.starts_with("iin ")).context("capacitance deck has no current source")?;
-    let inside = line.rsplit_once(' ').map(|(_, last)| last.trim_end_matches(')')).context("garbled current source")?;
-    inside.parse::<f64>().with_context(|| format!("garbled current in '{line}'"))
 }
 
 fn candidate_label(arc: &ArcJob) -> String {
@@ -827,14 +842,6 @@ mod tests {
     }
 
     #[test]
-    fn current_is_read_back_from_the_deck() {
-        let deck = "vbias bias 0 0\niin 0 A pwl(0 0 2.0e-11 0 2.1e-11 2.100000000e-4)\n";
-        assert_eq!(charge_current(deck).unwrap(), 2.1e-4);
-        assert!(charge_current("iin 0 A pwl(0 0 1 x)\n").is_err());
-        assert!(charge_current("vin A 0 1\n").is_err());
-    }
-
-    #[test]
     fn grid_order_walks_loads_outer() {
         assert_eq!(grid_order(2, 2), vec![(0, 0), (1, 0), (0, 1), (1, 1)]);
     }
@@ -906,6 +913,36 @@ mod tests {
         let other_state = ArcJob { state: SideState { levels: vec![("B".into(), false)] }, ..falling };
         assert!(bench.arc_job(&cell, &[&arc, &other_state], "test").is_err());
         assert!(bench.arc_job(&cell, &[], "test").is_err());
+    }
+
+    #[test]
+    fn capacitance_deck_holds_both_edges() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (header, corner) = (kit_header(), typical());
+        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
+        let rising = ArcJob {
+            input: "A".into(),
+            output: "Y".into(),
+            state: SideState { levels: vec![("B".into(), true)] },
+            input_edge: Edge::Rise,
+            output_edge: Edge::Fall,
+            points: vec![],
+        };
+        let falling = ArcJob { input_edge: Edge::Fall, output_edge: Edge::Rise, ..rising.clone() };
+        let job = bench.capacitance_job(&cell, &[(&rising, 2e-4, 1e-10), (&falling, 1e-4, 1e-10)]).unwrap();
+        let deck = &job.deck;
+
+        // a falling input is discharged by a negative current from the upper rail
+        assert!(deck.contains("alter @iin[pwl] = [ 0 0 2.000000000e-11 0 2.100000000e-11 2.000000000e-4 ]"), "{deck}");
+        assert!(deck.contains("alter vbias = 1.800000000e0\nalter @iin[pwl] = [ 0 0 2.000000000e-11 0 2.100000000e-11 -1.000000000e-4 ]"), "{deck}");
+        assert!(deck.contains("meas tran cap_fall_end when v(A)=1.800000000e-3 fall=1"), "{deck}");
+        assert!(deck.contains("cload Y 0 1.000000000e-14"), "{deck}");
+        assert_eq!(job.measures, ["cap_rise_start", "cap_rise_end", "cap_fall_start", "cap_fall_end"]);
+
+        let other_state = ArcJob { state: SideState { levels: vec![("B".into(), false)] }, ..falling };
+        assert!(bench.capacitance_job(&cell, &[(&rising, 2e-4, 1e-10), (&other_state, 1e-4, 1e-10)]).is_err());
+        assert!(bench.capacitance_job(&cell, &[]).is_err());
     }
 
     #[test]
