@@ -17,7 +17,7 @@ impl Kit {
         }
         let root = pdk_root.join(name);
         let kit = Kit { name: name.to_string(), root };
-        for path in [kit.model_library(), kit.gds(), kit.cdl(), kit.lef(), kit.magicrc(), kit.netgen_setup()] {
+        for path in [kit.model_library(), kit.gds(), kit.cdl(), kit.lef(), kit.magicrc(), kit.magic_tech(), kit.spice(), kit.netgen_setup()] {
             if !path.is_file() {
                 bail!("kit '{name}' has no {}", path.display());
             }
@@ -66,6 +66,20 @@ impl Kit {
 
     pub fn magicrc(&self) -> PathBuf {
         self.root.join(format!("libs.tech/magic/{}.magicrc", self.name))
+    }
+
+    pub fn magic_tech(&self) -> PathBuf {
+        self.root.join(format!("libs.tech/magic/{}.tech", self.name))
+    }
+
+    /// How the kit's magicrc names its technology file.
+    pub fn magic_tech_reference(&self) -> String {
+        format!("$PDK_ROOT/{0}/libs.tech/magic/{0}.tech", self.name)
+    }
+
+    /// The kit's SPICE netlists of the cells, without parasitics.
+    pub fn spice(&self) -> PathBuf {
+        self.library_dir().join(format!("spice/{LIBRARY}.spice"))
     }
 
     pub fn netgen_setup(&self) -> PathBuf {

@@ -48,11 +48,25 @@ enum Command {
         /// Also characterise and write cells whose table marks them as left out, to measure them again
         #[arg(long)]
         with_left_out: bool,
+        /// Netlist variant to characterise: interconnect, all, no-diffusion, no-wells, c-only or kit-plain
+        #[arg(long, default_value = extract::tech::CHOSEN)]
+        variant: String,
+        /// Instead of a named variant, an RC netlist without these classes of resistance:
+        /// diffusion, diffusion-contacts, wells, poly, li, metal, vias
+        #[arg(long, value_delimiter = ',', conflicts_with = "variant")]
+        drop: Vec<String>,
     },
     /// Extract cells from the kit layout and run LVS
     Extract {
         /// Cells by short name (default: every table in cells/)
         cells: Vec<String>,
+        /// Netlist variant to characterise: interconnect, all, no-diffusion, no-wells, c-only or kit-plain
+        #[arg(long, default_value = extract::tech::CHOSEN)]
+        variant: String,
+        /// Instead of a named variant, an RC netlist without these classes of resistance:
+        /// diffusion, diffusion-contacts, wells, poly, li, metal, vias
+        #[arg(long, value_delimiter = ',', conflicts_with = "variant")]
+        drop: Vec<String>,
     },
     /// Write the extraction report from a sign-off run
     Report {
@@ -117,23 +131,29 @@ fn all_cells(root: &Path) -> Result<Vec<String>> {
     Ok(cells)
 }
 
-fn extract(kit: &Kit, build: &Path, cells: &[String]) -> Result<Vec<extract::Extraction>> {
+fn extract(kit: &Kit, build: &Path, cells: &[String], variant: &str, drop: &[String]) -> Result<Vec<extract::Extraction>> {
     let start = Instant::now();
-    let results: Vec<Result<extract::Extraction>> =
-        cells.par_iter().map(|cell| extract::extract_cell(kit, &kit.cell_name(cell), build)).collect();
+    let variant = if drop.is_empty() { extract::tech::variant(variant)? } else { extract::tech::dropping(drop)? };
+    let magicrc = extract::prepare_technology(kit, build, &variant)?;
+    println!("extract: netlist variant {} ({}), Magic start-up file {}", variant.name, variant.description, magicrc.display());
+    let results: Vec<Result<extract::Extraction>> = cells
+        .par_iter()
+        .map(|cell| extract::extract_cell(kit, &kit.cell_name(cell), build, &variant, &magicrc))
+        .collect();
     let mut done = Vec::new();
     for (cell, result) in cells.iter().zip(results) {
         let extraction = result.with_context(|| format!("extracting {cell}"))?;
         println!(
-            "extract {}: LVS unique match ({}), RC netlist {} with ports {} (Magic wrote {})",
+            "extract {}: LVS unique match ({}), netlist {} with ports {} (Magic wrote {})",
             extraction.cell,
             extraction.lvs_report.display(),
-            extraction.rc_netlist.display(),
+            extraction.netlist.display(),
             extraction.ports.join(" "),
             extraction.magic_order.join(" ")
         );
         println!(
-            "extract {cell}: also {}, {} and {}; substrate capacitance of {} nets scaled",
+            "extract {cell}: also {}, {}, {} and {}; substrate capacitance of {} nets scaled",
+            extraction.rc_netlist.display(),
             extraction.lvs_netlist.display(),
             extraction.conly_netlist.display(),
             extraction.magic_rc_netlist.display(),
@@ -244,15 +264,15 @@ fn main() -> Result<()> {
     let kit = Kit::from_env(&cli.kit)?;
     let start = Instant::now();
     match cli.command {
-        Command::Run { sample, with_left_out } => {
+        Command::Run { sample, with_left_out, variant, drop } => {
             let cells: Vec<String> =
                 if sample { SAMPLE_CELLS.iter().map(|s| s.to_string()).collect() } else { all_cells(&root)? };
-            extract(&kit, &cli.build, &cells)?;
+            extract(&kit, &cli.build, &cells, &variant, &drop)?;
             characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER, with_left_out)?;
         }
-        Command::Extract { cells } => {
+        Command::Extract { cells, variant, drop } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
-            extract(&kit, &cli.build, &cells)?;
+            extract(&kit, &cli.build, &cells, &variant, &drop)?;
         }
         Command::Report { out, signoff, corner, built_by } => {
             report::run(&root, &kit, &cli.build, &signoff, &corner, &out, &built_by)?;
