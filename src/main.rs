@@ -81,6 +81,12 @@ enum Command {
         /// The command that built what the sign-off judged, named in the report
         #[arg(long, default_value = "sard run --sample")]
         built_by: String,
+        /// Netlist variants of the resistance study to tabulate (default: none, no variant section)
+        #[arg(long, value_delimiter = ',')]
+        variants: Vec<String>,
+        /// Sign-off output folder of each variant, with {variant} standing for its name
+        #[arg(long, default_value = "build/signoff/variants-{variant}")]
+        variant_signoff: String,
     },
     /// Map a small design onto a written Liberty with Yosys and check the netlist
     Map {
@@ -193,6 +199,7 @@ fn characterise(
     };
 
     let mut models: Vec<(CellModel, f64)> = Vec::new();
+    let mut variants: Vec<(String, String)> = Vec::new();
     for short in cells {
         let table = char::read_cell_table(&root.join("cells").join(format!("{short}.toml")))?;
         let name = kit.cell_name(short);
@@ -209,6 +216,11 @@ fn characterise(
         let netlist = build.join("extract").join(format!("{name}.spice"));
         let netlist_text = std::fs::read_to_string(&netlist)
             .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
+        let variant = extract::netlist_variant(&netlist_text).with_context(|| format!("in {}", netlist.display()))?;
+        if let Some((first, other)) = variants.first().filter(|(_, other)| *other != variant) {
+            bail!("{} is of netlist variant '{variant}', but {first} is of '{other}'", netlist.display());
+        }
+        variants.push((netlist.display().to_string(), variant.to_string()));
         let setup = CellSetup {
             ports: extract::subckt_ports(&netlist_text, &name)?,
             netlist: std::fs::canonicalize(&netlist)?,
@@ -233,9 +245,10 @@ fn characterise(
     }
     let library_name = format!("sard_{corner_name}");
     let comment = format!(
-        "Written by sard from its own ngspice runs ({}) on Magic RC extractions of the {} layouts, corner {corner_name}.",
+        "Written by sard from its own ngspice runs ({}) on netlists of the {} cells, variant {}, corner {corner_name}.",
         runner.version(),
-        kit.name
+        kit.name,
+        variants[0].1
     );
     let library = liberty_write::LibraryModel {
         name: library_name.clone(),
@@ -274,8 +287,9 @@ fn main() -> Result<()> {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
             extract(&kit, &cli.build, &cells, &variant, &drop)?;
         }
-        Command::Report { out, signoff, corner, built_by } => {
-            report::run(&root, &kit, &cli.build, &signoff, &corner, &out, &built_by)?;
+        Command::Report { out, signoff, corner, built_by, variants, variant_signoff } => {
+            let request = report::Request { signoff, corner, out, built_by, variants, variant_signoff };
+            report::run(&root, &kit, &cli.build, &request)?;
         }
         Command::Map { liberty, design, top } => {
             let summary = map::map_design(&liberty, &design, &top, &cli.build.join("map"))?;

@@ -221,6 +221,14 @@ pub fn extract_cell(kit: &Kit, cell: &str, build: &Path, variant: &Variant, magi
     })
 }
 
+/// `NAME: DESCRIPTION` from the first line that `extract_cell` writes into every netlist.
+pub fn netlist_variant(text: &str) -> Result<&str> {
+    let first = text.lines().next().unwrap_or_default();
+    let variant = first.strip_prefix("* Netlist variant ").with_context(|| format!("the netlist does not begin with its variant: '{first}'"))?;
+    ensure!(variant.contains(": ") && !variant.starts_with(':'), "garbled netlist variant line '{first}'");
+    Ok(variant)
+}
+
 // TOOLS
 
 fn run_tool(command: &mut Command, work: &Path, log_name: &str) -> Result<()> {
@@ -284,6 +292,14 @@ mod tests {
             assert!(extract_cell(&kit, cell, &build, &chosen, &kit.magicrc()).is_err(), "{cell}");
         }
         assert!(!build.exists());
+    }
+
+    #[test]
+    fn variant_line_is_read_or_refused() {
+        assert_eq!(netlist_variant("* Netlist variant c-only: no resistance\n.subckt a\n").unwrap(), "c-only: no resistance");
+        for text in ["", ".subckt a\n", "* Netlist variant \n", "* Netlist variant : x\n", "* Netlist variant c-only\n"] {
+            assert!(netlist_variant(text).is_err(), "{text}");
+        }
     }
 
     #[test]

@@ -420,4 +420,60 @@ mod tests {
         assert_eq!(text.lines().count(), tech.lines().count() + 1);
         assert_eq!(sheet_resistance(&tech, "(allli)/locali").unwrap(), 12.8);
     }
+
+    // SERIES RESISTANCE IN THE DEVICE CARDS
+
+    /// `A` and `B` of the wrapper's `swx_nrds = {A*nf/w+B}`, the sheet resistance it passes as `rsh`.
+    fn wrapper_sheet_resistance(models: &str, device: &str) -> (f64, f64) {
+        let header = format!(".subckt  {device}  d g s b");
+        let start = models.find(&header).unwrap_or_else(|| panic!("no '{header}' in the kit's models"));
+        let rest = &models[start..];
+        let field = rest.find("swx_nrds = {").unwrap_or_else(|| panic!("{device} sets no swx_nrds"));
+        let expression = &rest[field + "swx_nrds = {".len()..];
+        let expression = &expression[..expression.find('}').expect("swx_nrds is not closed")];
+        let (slope, offset) = expression.split_once("*nf/w+").unwrap_or_else(|| panic!("swx_nrds of {device} is '{expression}'"));
+        (slope.parse().expect("swx_nrds slope"), offset.parse().expect("swx_nrds offset"))
+    }
+
+    #[test]
+    fn device_cards_hold_source_and_drain_resistance() {
+        let kit = crate::kit::Kit::from_env("sky130A").unwrap();
+        let models_path = kit.model_library().parent().unwrap().join("continuous/models_fet.spice");
+        let models = std::fs::read_to_string(&models_path).unwrap();
+        let (width_n, width_p) = (0.65, 1.0);
+
+        // nrd = nrs = 0.14/w squares on each side, at the wrapper's sheet resistance, one finger
+        let expected = |device: &str, width: f64| {
+            let (slope, offset) = wrapper_sheet_resistance(&models, device);
+            2.0 * 0.14 / width * (slope / width + offset)
+        };
+        let expected_n = expected("sky130_fd_pr__nfet_01v8", width_n);
+        let expected_p = expected("sky130_fd_pr__pfet_01v8_hvt", width_p);
+
+        let template = std::fs::read_to_string(
+            std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/extract/series_resistance.sp"),
+        )
+        .unwrap();
+        let values = crate::template::Values::from([
+            ("model_library", kit.model_library().display().to_string()),
+            ("wn", width_n.to_string()),
+            ("wp", width_p.to_string()),
+        ]);
+        let deck = crate::template::render(&template, &values).unwrap();
+        let build = std::env::temp_dir().join(format!("sard-series-resistance-{}", std::process::id()));
+        let runner = crate::runner::Runner::new(&build).unwrap();
+        let job = crate::runner::Job {
+            name: "series resistance".into(),
+            deck,
+            measures: vec!["n_added".into(), "p_added".into()],
+        };
+        let measured = runner.run(&job).unwrap();
+        std::fs::remove_dir_all(&build).unwrap();
+
+        for (name, expected) in [("n_added", expected_n), ("p_added", expected_p)] {
+            let value = measured[name];
+            assert!((value - expected).abs() <= 0.02 * expected, "{name}: {value:.1} ohm against {expected:.1} ohm");
+        }
+        assert!(expected_n > 240.0 && expected_n < 260.0 && expected_p > 510.0 && expected_p < 530.0, "{expected_n} {expected_p}");
+    }
 }
