@@ -2,7 +2,7 @@ SARD = target/release/sard
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 
-.PHONY: build run test variants
+.PHONY: build run test variants extraction-report
 
 build:
 	cargo build --release --locked
@@ -20,11 +20,16 @@ test: build
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending
 
-# resistance study: every netlist variant characterised and signed off, then the variant table
-VARIANTS = interconnect all no-diffusion no-wells c-only kit-plain
+# resistance study: every netlist variant characterised and signed off
+VARIANTS = interconnect,all,no-diffusion,no-wells,c-only,kit-plain
 
 variants: build
-	for variant in $(VARIANTS); do \
+	for variant in $$(echo $(VARIANTS) | tr , ' '); do \
 	    $(SARD) --build build/variants/$$variant run --sample --with-left-out --variant $$variant || exit 1; \
 	    signoff run signoff/variants.toml -D variant=$$variant || echo "variants: sign-off of $$variant did not pass, see build/signoff/variants-$$variant/report.json"; \
 	done
+
+# committed extraction report: the sample run of make test, with the variant table of make variants
+extraction-report: build
+	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out doc/reports/extraction.md \
+	    --built-by "sard run --sample" --variants $(VARIANTS)

@@ -1,4 +1,4 @@
-/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on Magic RC extractions of the sky130A layouts, corner tt_025C_1v80. */
+/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. */
 library ("sard_tt_025C_1v80") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -37,6 +37,12 @@ library ("sard_tt_025C_1v80") {
     index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
     index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0984538, 0.3688060, 1.3815400");
   }
+  lu_table_template ("delay_a221oi_2") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+    index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+  }
   cell ("sky130_fd_sc_hd__clkinv_8") {
     area : 16.2656000;
     pg_pin ("VGND") {
@@ -59,9 +65,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0221498;
-      rise_capacitance : 0.0221637;
-      fall_capacitance : 0.0221359;
+      capacitance : 0.0221496;
+      rise_capacitance : 0.0221603;
+      fall_capacitance : 0.0221389;
       max_transition : 1.5000000;
     }
     pin ("Y") {
@@ -78,49 +84,385 @@ library ("sard_tt_025C_1v80") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0984538, 0.3688060, 1.3815400");
           values ( \
-            "0.0164598, 0.0177288, 0.0221578, 0.0370336, 0.0897969, 0.2847394, 1.0135870", \
-            "0.0224052, 0.0235550, 0.0277723, 0.0427273, 0.0958176, 0.2909673, 1.0196160", \
-            "0.0336742, 0.0354635, 0.0411551, 0.0563291, 0.1095397, 0.3049483, 1.0339940", \
-            "0.0509693, 0.0537695, 0.0626655, 0.0858433, 0.1411638, 0.3367917, 1.0661220", \
-            "0.0784390, 0.0828062, 0.0968684, 0.1338735, 0.2128995, 0.4101643, 1.1397180", \
-            "0.1237121, 0.1302340, 0.1516534, 0.2100793, 0.3367539, 0.5799849, 1.3093850", \
-            "0.2028783, 0.2123131, 0.2437603, 0.3324858, 0.5340713, 0.9194657, 1.7013190" );
+            "0.0161949, 0.0172794, 0.0210963, 0.0340852, 0.0802986, 0.2517464, 0.8930783", \
+            "0.0219938, 0.0230020, 0.0266803, 0.0397125, 0.0861708, 0.2577997, 0.8994152", \
+            "0.0328981, 0.0344829, 0.0395790, 0.0532696, 0.0998355, 0.2716910, 0.9135883", \
+            "0.0497277, 0.0522834, 0.0604635, 0.0819443, 0.1317519, 0.3037676, 0.9459017", \
+            "0.0761113, 0.0802496, 0.0935723, 0.1285642, 0.2027418, 0.3779937, 1.0202720", \
+            "0.1190502, 0.1254446, 0.1463343, 0.2026812, 0.3231301, 0.5500021, 1.1918920", \
+            "0.1943292, 0.2037710, 0.2350049, 0.3218499, 0.5157220, 0.8804971, 1.5885620" );
         }
         rise_transition ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0984538, 0.3688060, 1.3815400");
           values ( \
-            "0.0097747, 0.0112924, 0.0170130, 0.0382470, 0.1161271, 0.4044557, 1.4832290", \
-            "0.0103806, 0.0116269, 0.0171227, 0.0383695, 0.1161678, 0.4044572, 1.4832330", \
-            "0.0180470, 0.0190517, 0.0221739, 0.0393683, 0.1161675, 0.4044564, 1.4832250", \
-            "0.0289616, 0.0306208, 0.0361772, 0.0519560, 0.1173256, 0.4044535, 1.4832330", \
-            "0.0492113, 0.0517738, 0.0600620, 0.0826665, 0.1405895, 0.4043822, 1.4832340", \
-            "0.0834724, 0.0875163, 0.1008505, 0.1366495, 0.2155745, 0.4355872, 1.4832360", \
-            "0.1443660, 0.1502963, 0.1704612, 0.2276554, 0.3521589, 0.6021595, 1.5016460" );
+            "0.0094514, 0.0107113, 0.0154835, 0.0333580, 0.1001690, 0.3502639, 1.2870380", \
+            "0.0100489, 0.0110928, 0.0155074, 0.0333568, 0.1001682, 0.3502641, 1.2870370", \
+            "0.0165415, 0.0176536, 0.0205730, 0.0347187, 0.1001680, 0.3502623, 1.2870300", \
+            "0.0271889, 0.0286934, 0.0336749, 0.0480227, 0.1022877, 0.3502622, 1.2870390", \
+            "0.0467002, 0.0491333, 0.0569247, 0.0776832, 0.1280362, 0.3505616, 1.2870290", \
+            "0.0796134, 0.0836209, 0.0966058, 0.1305398, 0.2026907, 0.3883990, 1.2870420", \
+            "0.1380761, 0.1440861, 0.1641695, 0.2196076, 0.3367039, 0.5618298, 1.3161160" );
         }
         cell_fall ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0984538, 0.3688060, 1.3815400");
           values ( \
-            "0.0172669, 0.0185526, 0.0230610, 0.0381203, 0.0911002, 0.2867925, 1.0178920", \
-            "0.0215778, 0.0227773, 0.0271523, 0.0424225, 0.0958714, 0.2918115, 1.0229740", \
-            "0.0292104, 0.0310448, 0.0370046, 0.0531390, 0.1069021, 0.3032164, 1.0347000", \
-            "0.0385613, 0.0413337, 0.0503442, 0.0748305, 0.1325682, 0.3292224, 1.0610230", \
-            "0.0476158, 0.0518265, 0.0655768, 0.1031777, 0.1878547, 0.3891453, 1.1211600", \
-            "0.0494086, 0.0557091, 0.0764786, 0.1341514, 0.2652185, 0.5286147, 1.2599180", \
-            "0.0268793, 0.0361092, 0.0668177, 0.1536883, 0.3555947, 0.7631514, 1.5818780" );
+            "0.0174332, 0.0185622, 0.0225679, 0.0361976, 0.0843122, 0.2624502, 0.9287731", \
+            "0.0214433, 0.0225371, 0.0265109, 0.0403800, 0.0889208, 0.2673024, 0.9338207", \
+            "0.0286783, 0.0303388, 0.0358011, 0.0508551, 0.0997376, 0.2784841, 0.9453294", \
+            "0.0372153, 0.0397755, 0.0481804, 0.0713138, 0.1253105, 0.3043698, 0.9715056", \
+            "0.0446241, 0.0486187, 0.0617296, 0.0977209, 0.1787420, 0.3645462, 1.0318190", \
+            "0.0436508, 0.0497846, 0.0699909, 0.1258753, 0.2519807, 0.5037526, 1.1713240", \
+            "0.0170964, 0.0262552, 0.0565685, 0.1414563, 0.3366541, 0.7274098, 1.4954420" );
         }
         fall_transition ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0984538, 0.3688060, 1.3815400");
           values ( \
-            "0.0092516, 0.0106314, 0.0159066, 0.0357438, 0.1093862, 0.3820720, 1.4014630", \
-            "0.0097181, 0.0108923, 0.0158604, 0.0357783, 0.1094237, 0.3820727, 1.4014560", \
-            "0.0162097, 0.0174836, 0.0213993, 0.0371621, 0.1094068, 0.3820703, 1.4014650", \
-            "0.0270779, 0.0288552, 0.0347044, 0.0517060, 0.1117817, 0.3820622, 1.4014640", \
-            "0.0462004, 0.0489141, 0.0576999, 0.0817871, 0.1414929, 0.3825729, 1.4014610", \
-            "0.0789507, 0.0831218, 0.0967765, 0.1338432, 0.2181847, 0.4296644, 1.4014710", \
-            "0.1380658, 0.1442203, 0.1646509, 0.2218297, 0.3505581, 0.6189071, 1.4431540" );
+            "0.0087458, 0.0099494, 0.0145166, 0.0317034, 0.0962235, 0.3379968, 1.2437060", \
+            "0.0092079, 0.0102562, 0.0145198, 0.0317021, 0.0962221, 0.3379964, 1.2437010", \
+            "0.0148319, 0.0159888, 0.0198064, 0.0333462, 0.0962217, 0.3379957, 1.2437010", \
+            "0.0248059, 0.0265103, 0.0320848, 0.0478031, 0.0995867, 0.3379975, 1.2437040", \
+            "0.0423662, 0.0450533, 0.0536962, 0.0768730, 0.1315371, 0.3396266, 1.2437110", \
+            "0.0729718, 0.0771701, 0.0907412, 0.1268972, 0.2067962, 0.3925706, 1.2437070", \
+            "0.1291374, 0.1353532, 0.1558195, 0.2118635, 0.3355713, 0.5850289, 1.2974140" );
+        }
+      }
+    }
+  }
+  cell ("sky130_fd_sc_hd__a221oi_2") {
+    area : 15.0144000;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
+    pin ("A1") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.0046192;
+      rise_capacitance : 0.0046032;
+      fall_capacitance : 0.0046352;
+      max_transition : 1.5000000;
+    }
+    pin ("A2") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.0049319;
+      rise_capacitance : 0.0049344;
+      fall_capacitance : 0.0049293;
+      max_transition : 1.5000000;
+    }
+    pin ("B1") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.0046406;
+      rise_capacitance : 0.0046263;
+      fall_capacitance : 0.0046550;
+      max_transition : 1.5000000;
+    }
+    pin ("B2") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.0049971;
+      rise_capacitance : 0.0050001;
+      fall_capacitance : 0.0049941;
+      max_transition : 1.5000000;
+    }
+    pin ("C1") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.0047682;
+      rise_capacitance : 0.0047662;
+      fall_capacitance : 0.0047701;
+      max_transition : 1.5000000;
+    }
+    pin ("Y") {
+      direction : "output";
+      function : "(!A1&!B1&!C1) | (!A2&!B2&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1)";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.0961403;
+      timing () {
+        related_pin : "A1";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1853298, 0.1940535, 0.2149392, 0.2641583, 0.3804007, 0.6571824, 1.3204360", \
+            "0.1891382, 0.1980398, 0.2191383, 0.2688197, 0.3857810, 0.6632417, 1.3265000", \
+            "0.2001110, 0.2090103, 0.2301588, 0.2801140, 0.3977953, 0.6762644, 1.3404540", \
+            "0.2278055, 0.2365913, 0.2575206, 0.3071956, 0.4249340, 0.7042401, 1.3697600", \
+            "0.2872863, 0.2960022, 0.3167368, 0.3659478, 0.4829600, 0.7619696, 1.4282670", \
+            "0.3976873, 0.4077964, 0.4313646, 0.4851781, 0.6050897, 0.8831807, 1.5489950", \
+            "0.5816233, 0.5952548, 0.6264572, 0.6951829, 0.8410745, 1.1465040, 1.8150410" );
+        }
+        rise_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1186223, 0.1300461, 0.1573748, 0.2227460, 0.3788924, 0.7524124, 1.6479990", \
+            "0.1186725, 0.1300693, 0.1573902, 0.2227374, 0.3788842, 0.7524172, 1.6479980", \
+            "0.1187368, 0.1301253, 0.1574208, 0.2227507, 0.3788834, 0.7524158, 1.6480000", \
+            "0.1188283, 0.1302006, 0.1574725, 0.2227680, 0.3788865, 0.7524130, 1.6479990", \
+            "0.1208052, 0.1318332, 0.1585452, 0.2231421, 0.3789122, 0.7524137, 1.6479980", \
+            "0.1441888, 0.1551554, 0.1811721, 0.2412400, 0.3884385, 0.7530985, 1.6479980", \
+            "0.2052298, 0.2171758, 0.2452416, 0.3100073, 0.4571709, 0.7966135, 1.6552140" );
+        }
+        cell_fall ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0312325, 0.0340961, 0.0406677, 0.0552979, 0.0871263, 0.1568378, 0.3149171", \
+            "0.0360565, 0.0388450, 0.0452977, 0.0597889, 0.0915106, 0.1611793, 0.3192925", \
+            "0.0484569, 0.0509205, 0.0568413, 0.0707117, 0.1020020, 0.1715135, 0.3296162", \
+            "0.0734275, 0.0765321, 0.0834027, 0.0976486, 0.1271763, 0.1958731, 0.3538617", \
+            "0.1072888, 0.1117234, 0.1215848, 0.1421648, 0.1818291, 0.2535789, 0.4104715", \
+            "0.1450259, 0.1514896, 0.1659566, 0.1964381, 0.2557533, 0.3622708, 0.5431201", \
+            "0.1667038, 0.1762565, 0.1977500, 0.2434567, 0.3334721, 0.4963932, 0.7711990" );
+        }
+        fall_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0393531, 0.0425560, 0.0500458, 0.0671115, 0.1054660, 0.1934761, 0.4026843", \
+            "0.0382344, 0.0415696, 0.0492635, 0.0665586, 0.1051273, 0.1933270, 0.4026504", \
+            "0.0386738, 0.0415657, 0.0485170, 0.0651207, 0.1042691, 0.1930445, 0.4026077", \
+            "0.0500188, 0.0526615, 0.0581805, 0.0714322, 0.1053469, 0.1920957, 0.4025080", \
+            "0.0736477, 0.0771338, 0.0848018, 0.1007195, 0.1322774, 0.2040435, 0.4020912", \
+            "0.1168362, 0.1219312, 0.1330323, 0.1555974, 0.1984234, 0.2776413, 0.4427499", \
+            "0.1919567, 0.1998960, 0.2171817, 0.2520193, 0.3163861, 0.4283581, 0.6231957" );
+        }
+      }
+      timing () {
+        related_pin : "A2";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.2185298, 0.2269276, 0.2473643, 0.2960870, 0.4114414, 0.6875584, 1.3483490", \
+            "0.2231308, 0.2317706, 0.2523644, 0.3012285, 0.4171265, 0.6931710, 1.3535070", \
+            "0.2354895, 0.2441595, 0.2648347, 0.3138968, 0.4301628, 0.7067019, 1.3679260", \
+            "0.2642391, 0.2728910, 0.2935351, 0.3425956, 0.4590389, 0.7360550, 1.3980010", \
+            "0.3242945, 0.3329167, 0.3534864, 0.4024011, 0.5186536, 0.7956993, 1.4580650", \
+            "0.4405779, 0.4501159, 0.4725518, 0.5244112, 0.6417806, 0.9185535, 1.5808770", \
+            "0.6396246, 0.6518913, 0.6804054, 0.7447423, 0.8849743, 1.1844090, 1.8488890" );
+        }
+        rise_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1462778, 0.1577822, 0.1852051, 0.2506576, 0.4066804, 0.7794550, 1.6725420", \
+            "0.1463091, 0.1577704, 0.1852013, 0.2506461, 0.4066720, 0.7794498, 1.6725210", \
+            "0.1463261, 0.1577868, 0.1852067, 0.2506491, 0.4066732, 0.7794492, 1.6725260", \
+            "0.1463537, 0.1578081, 0.1852225, 0.2506554, 0.4066718, 0.7794465, 1.6725360", \
+            "0.1471686, 0.1584891, 0.1856651, 0.2508072, 0.4066861, 0.7794517, 1.6725320", \
+            "0.1679524, 0.1788787, 0.2045646, 0.2653989, 0.4141835, 0.7797869, 1.6725360", \
+            "0.2282688, 0.2401466, 0.2680498, 0.3325320, 0.4793458, 0.8199987, 1.6788550" );
+        }
+        cell_fall ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0365787, 0.0394065, 0.0459190, 0.0604740, 0.0922397, 0.1619243, 0.3200219", \
+            "0.0412326, 0.0440349, 0.0505044, 0.0650010, 0.0967079, 0.1663627, 0.3244901", \
+            "0.0514425, 0.0540758, 0.0602638, 0.0744445, 0.1059421, 0.1755229, 0.3336482", \
+            "0.0722046, 0.0751500, 0.0818073, 0.0962730, 0.1270188, 0.1962589, 0.3544253", \
+            "0.1048886, 0.1087710, 0.1174232, 0.1356162, 0.1719178, 0.2440895, 0.4022845", \
+            "0.1449287, 0.1505985, 0.1632777, 0.1899108, 0.2416333, 0.3358460, 0.5110775", \
+            "0.1735493, 0.1821458, 0.2014657, 0.2423809, 0.3222660, 0.4653703, 0.7072784" );
+        }
+        fall_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0388302, 0.0420617, 0.0496058, 0.0667666, 0.1052486, 0.1933817, 0.4026669", \
+            "0.0383852, 0.0416341, 0.0492118, 0.0664348, 0.1050080, 0.1932640, 0.4026411", \
+            "0.0385343, 0.0415910, 0.0488301, 0.0656881, 0.1045013, 0.1930808, 0.4026087", \
+            "0.0457036, 0.0482701, 0.0542213, 0.0688810, 0.1050247, 0.1924674, 0.4025434", \
+            "0.0646199, 0.0674182, 0.0738763, 0.0884052, 0.1208465, 0.1992446, 0.4025849", \
+            "0.1016481, 0.1053752, 0.1137881, 0.1318849, 0.1691140, 0.2465795, 0.4267164", \
+            "0.1696349, 0.1752331, 0.1877792, 0.2141317, 0.2654400, 0.3611724, 0.5479581" );
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1567878, 0.1656209, 0.1865930, 0.2360140, 0.3524865, 0.6295001, 1.2930030", \
+            "0.1597866, 0.1687348, 0.1899319, 0.2397952, 0.3570098, 0.6347347, 1.2982770", \
+            "0.1693828, 0.1783110, 0.1995212, 0.2496096, 0.3675336, 0.6463299, 1.3109060", \
+            "0.1954866, 0.2042885, 0.2252542, 0.2750034, 0.3928957, 0.6724966, 1.3383620", \
+            "0.2551082, 0.2639634, 0.2848778, 0.3342394, 0.4513894, 0.7306127, 1.3972920", \
+            "0.3668134, 0.3783761, 0.4048483, 0.4632846, 0.5874894, 0.8663488, 1.5327340", \
+            "0.5499631, 0.5675538, 0.6071992, 0.6914676, 0.8581099, 1.1783930, 1.8488190" );
+        }
+        rise_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1194244, 0.1308340, 0.1581529, 0.2234937, 0.3796293, 0.7532279, 1.6489960", \
+            "0.1194662, 0.1308562, 0.1581589, 0.2234888, 0.3796260, 0.7532175, 1.6489910", \
+            "0.1195094, 0.1308910, 0.1581803, 0.2234946, 0.3796247, 0.7532210, 1.6489990", \
+            "0.1196032, 0.1309694, 0.1582314, 0.2235134, 0.3796285, 0.7532158, 1.6490000", \
+            "0.1264584, 0.1370956, 0.1628126, 0.2253424, 0.3797461, 0.7532181, 1.6490050", \
+            "0.1659073, 0.1766948, 0.2019445, 0.2586021, 0.3975033, 0.7548990, 1.6489960", \
+            "0.2572771, 0.2702066, 0.2997414, 0.3646536, 0.5038480, 0.8182540, 1.6570560" );
+        }
+        cell_fall ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0313697, 0.0336843, 0.0390374, 0.0512305, 0.0790228, 0.1436062, 0.2965878", \
+            "0.0358382, 0.0381483, 0.0435024, 0.0557080, 0.0835249, 0.1481411, 0.3011740", \
+            "0.0467232, 0.0489008, 0.0540918, 0.0662040, 0.0940451, 0.1587162, 0.3117923", \
+            "0.0662607, 0.0693581, 0.0762213, 0.0904539, 0.1185850, 0.1832120, 0.3363228", \
+            "0.0891189, 0.0938239, 0.1042763, 0.1259722, 0.1672916, 0.2403681, 0.3931368", \
+            "0.1076427, 0.1148331, 0.1308740, 0.1643578, 0.2282705, 0.3400674, 0.5253167", \
+            "0.0980194, 0.1090180, 0.1336463, 0.1853085, 0.2844942, 0.4582427, 0.7426031" );
+        }
+        fall_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0388986, 0.0413223, 0.0472224, 0.0616150, 0.0966907, 0.1818487, 0.3872735", \
+            "0.0384572, 0.0409663, 0.0469887, 0.0615047, 0.0966593, 0.1818442, 0.3872762", \
+            "0.0393885, 0.0416257, 0.0471810, 0.0611915, 0.0965591, 0.1818406, 0.3872770", \
+            "0.0520511, 0.0541355, 0.0587416, 0.0699839, 0.1001253, 0.1817675, 0.3872774", \
+            "0.0797208, 0.0824530, 0.0887315, 0.1025775, 0.1316362, 0.1981910, 0.3879160", \
+            "0.1307467, 0.1347927, 0.1439579, 0.1636171, 0.2029632, 0.2780394, 0.4344135", \
+            "0.2199447, 0.2263233, 0.2406834, 0.2710346, 0.3299329, 0.4359150, 0.6228703" );
+        }
+      }
+      timing () {
+        related_pin : "B2";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1902078, 0.1987115, 0.2191838, 0.2678842, 0.3834669, 0.6595621, 1.3202530", \
+            "0.1940100, 0.2026773, 0.2233233, 0.2722871, 0.3883122, 0.6644583, 1.3248550", \
+            "0.2049112, 0.2136060, 0.2343276, 0.2834899, 0.3999179, 0.6766442, 1.3380200", \
+            "0.2319115, 0.2405766, 0.2612511, 0.3103801, 0.4269586, 0.7041800, 1.3662770", \
+            "0.2922289, 0.3008807, 0.3214935, 0.3704817, 0.4868464, 0.7640775, 1.4266770", \
+            "0.4145052, 0.4249560, 0.4492277, 0.5041197, 0.6238157, 0.9011775, 1.5639550", \
+            "0.6224755, 0.6376486, 0.6724324, 0.7483751, 0.9044909, 1.2154850, 1.8813780" );
+        }
+        rise_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1462571, 0.1577537, 0.1851979, 0.2506402, 0.4066838, 0.7794578, 1.6725390", \
+            "0.1462854, 0.1577518, 0.1851880, 0.2506407, 0.4066701, 0.7794445, 1.6725360", \
+            "0.1462908, 0.1577611, 0.1851923, 0.2506408, 0.4066717, 0.7794465, 1.6725360", \
+            "0.1463242, 0.1577866, 0.1852075, 0.2506492, 0.4066725, 0.7794431, 1.6725390", \
+            "0.1501920, 0.1611428, 0.1874786, 0.2512815, 0.4067244, 0.7794508, 1.6725390", \
+            "0.1863348, 0.1969818, 0.2219461, 0.2785902, 0.4208481, 0.7803189, 1.6725390", \
+            "0.2783072, 0.2906714, 0.3191524, 0.3826600, 0.5210889, 0.8385326, 1.6794670" );
+        }
+        cell_fall ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0364561, 0.0387623, 0.0441015, 0.0562811, 0.0840658, 0.1486522, 0.3016503", \
+            "0.0410258, 0.0433339, 0.0486811, 0.0608725, 0.0886734, 0.1532822, 0.3063320", \
+            "0.0504320, 0.0526969, 0.0579921, 0.0701778, 0.0980353, 0.1627015, 0.3157825", \
+            "0.0678536, 0.0705925, 0.0767787, 0.0902269, 0.1187350, 0.1836297, 0.3368732", \
+            "0.0920856, 0.0960581, 0.1049056, 0.1234198, 0.1597708, 0.2308941, 0.3849458", \
+            "0.1152372, 0.1214447, 0.1352817, 0.1641437, 0.2192487, 0.3168598, 0.4929718", \
+            "0.1138848, 0.1237959, 0.1459872, 0.1922718, 0.2803083, 0.4328244, 0.6824357" );
+        }
+        fall_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0387026, 0.0411454, 0.0470808, 0.0615284, 0.0966620, 0.1818457, 0.3872756", \
+            "0.0385683, 0.0410321, 0.0470002, 0.0614860, 0.0966456, 0.1818414, 0.3872758", \
+            "0.0389082, 0.0412755, 0.0470652, 0.0613300, 0.0965955, 0.1818396, 0.3872769", \
+            "0.0461758, 0.0482891, 0.0533015, 0.0659162, 0.0986018, 0.1818566, 0.3872733", \
+            "0.0669343, 0.0692826, 0.0748357, 0.0877563, 0.1176723, 0.1914416, 0.3880763", \
+            "0.1095926, 0.1127213, 0.1199735, 0.1361225, 0.1705443, 0.2438363, 0.4159821", \
+            "0.1893269, 0.1939763, 0.2046191, 0.2278186, 0.2748381, 0.3651089, 0.5436593" );
+        }
+      }
+      timing () {
+        related_pin : "C1";
+        timing_sense : "negative_unate";
+        timing_type : "combinational";
+        cell_rise ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1351091, 0.1438825, 0.1648422, 0.2143590, 0.3310213, 0.6076805, 1.2688700", \
+            "0.1379773, 0.1468047, 0.1678130, 0.2175031, 0.3346492, 0.6119892, 1.2733980", \
+            "0.1473762, 0.1561546, 0.1770863, 0.2267462, 0.3441776, 0.6223245, 1.2849590", \
+            "0.1734196, 0.1820751, 0.2027710, 0.2520567, 0.3691191, 0.6474498, 1.3110970", \
+            "0.2393837, 0.2472933, 0.2670717, 0.3154484, 0.4315139, 0.7088146, 1.3723280", \
+            "0.3715675, 0.3828820, 0.4087465, 0.4650896, 0.5813779, 0.8561777, 1.5174710", \
+            "0.5838948, 0.6005978, 0.6388172, 0.7221352, 0.8906252, 1.2051820, 1.8604460" );
+        }
+        rise_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.1450720, 0.1567641, 0.1845480, 0.2504249, 0.4066604, 0.7794461, 1.6725300", \
+            "0.1448311, 0.1565394, 0.1844000, 0.2503624, 0.4066471, 0.7794481, 1.6725310", \
+            "0.1441595, 0.1559666, 0.1840154, 0.2502244, 0.4066363, 0.7794453, 1.6725210", \
+            "0.1409348, 0.1532414, 0.1821516, 0.2494796, 0.4065690, 0.7794490, 1.6725220", \
+            "0.1501082, 0.1605783, 0.1859837, 0.2484370, 0.4047593, 0.7794396, 1.6725250", \
+            "0.2010525, 0.2127522, 0.2393612, 0.2947848, 0.4271853, 0.7787828, 1.6725310", \
+            "0.2950609, 0.3108312, 0.3460772, 0.4204084, 0.5674906, 0.8664171, 1.6794510" );
+        }
+        cell_fall ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0160751, 0.0173228, 0.0202362, 0.0270145, 0.0429621, 0.0809496, 0.1719877", \
+            "0.0208460, 0.0221137, 0.0250688, 0.0319216, 0.0479507, 0.0860007, 0.1770849", \
+            "0.0288900, 0.0308653, 0.0350702, 0.0432801, 0.0594396, 0.0975484, 0.1886779", \
+            "0.0382214, 0.0413699, 0.0480795, 0.0611303, 0.0842108, 0.1241558, 0.2152386", \
+            "0.0453213, 0.0503516, 0.0611011, 0.0820463, 0.1188608, 0.1789081, 0.2766792", \
+            "0.0395889, 0.0475988, 0.0647594, 0.0982944, 0.1573476, 0.2529274, 0.4012847", \
+            "-0.0069773, 0.0055241, 0.0326548, 0.0860291, 0.1804591, 0.3334296, 0.5688210" );
+        }
+        fall_transition ("delay_a221oi_2") {
+          index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
+          index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0961403");
+          values ( \
+            "0.0191400, 0.0207480, 0.0245844, 0.0336650, 0.0549059, 0.1050120, 0.2248553", \
+            "0.0200081, 0.0213893, 0.0248638, 0.0336724, 0.0549043, 0.1050108, 0.2248548", \
+            "0.0271657, 0.0279676, 0.0303536, 0.0371194, 0.0557151, 0.1050108, 0.2248550", \
+            "0.0455355, 0.0464255, 0.0487126, 0.0544060, 0.0679412, 0.1087627, 0.2248549", \
+            "0.0783520, 0.0794430, 0.0823392, 0.0897696, 0.1068693, 0.1413548, 0.2354886", \
+            "0.1373031, 0.1387163, 0.1426067, 0.1529239, 0.1770732, 0.2257436, 0.3140787", \
+            "0.2436061, 0.2455411, 0.2510254, 0.2660065, 0.3016884, 0.3736046, 0.5019773" );
         }
       }
     }

@@ -2,7 +2,7 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built: extraction and characterisation of clkinv_8 and a221oi_2 at `tt_025C_1v80`. clkinv_8 is in the written Liberty. a221oi_2 misses the kit median bar on its RC netlist, so it is left out of the Liberty and stands in `signoff/pending` with its measured error (see `doc/reports/extraction.md`). Everything of the requirements that is not built yet stands in `signoff/pending` too, which CI prints.
+The first stage is built: extraction and characterisation of clkinv_8 and a221oi_2 at `tt_025C_1v80`, both in the written Liberty. Everything of the requirements that is not built yet stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
@@ -10,6 +10,8 @@ The first stage is built: extraction and characterisation of clkinv_8 and a221oi
 |---|---|
 | main job: every built cell on the default kit (sky130A) | `make run` |
 | tests: unit tests, the CI sample built afresh, mapping, sign-off, report, open items | `make test` |
+
+`make variants` runs the resistance study described under Method. It is not part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
@@ -31,15 +33,36 @@ The first stage is built: extraction and characterisation of clkinv_8 and a221oi
 
 | configuration | cells | corner |
 |---|---|---|
-| `signoff/sample.toml` | clkinv_8 (in the Liberty), a221oi_2 (listed, left out) | `tt_025C_1v80` |
+| `signoff/sample.toml` | clkinv_8, a221oi_2 | `tt_025C_1v80` |
+| `signoff/variants.toml` | the same cells, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
-A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `sard run --sample --with-left-out` characterises and writes it again, so the sign-off can measure it anew.
+A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `sard run --sample --with-left-out` characterises and writes it again, so the sign-off can measure it anew. No cell is left out at present.
 
-The committed `doc/reports/extraction.md` comes from such a run, with a221oi_2 in the Liberty, so its sign-off verdict is FAIL on three checks: reference (a221oi_2 at 15.7 %), rebuilt (the committed sample holds clkinv_8 only) and liberty (the pending row of a221oi_2 then has nothing to hold). CI writes its own report of the sample to `build/reports/extraction.md`.
+The committed `doc/reports/extraction.md` is written by `sard report --variants ...` from the sample run of `make test` and the six runs of `make variants`, at the commit it names. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
 
 ## Method
 
-Each cell is extracted from the kit GDS three ways from one `.ext`. The RC netlist is the one we characterise and the one the sign-off simulates, with its ports rewritten into the kit CDL's order. After `extresist`, Magic keeps every coupling capacitor and also adds it to the substrate capacitance of both nets, so the RC netlist carried about twice the capacitance of the C-only one (Y of clkinv_8: 6.01 fF against 3.08 fF, as every `sard extract` run writes them to `build/extract/CELL.caps.csv`). `sard extract` therefore scales each net's substrate capacitors so that the net's total equals its C-only total, keeping the coupling capacitors as they are. Coupling to an internal net that `extresist` rebuilt from split nodes is lost from the RC netlist, and that part stays as capacitance to the substrate. The factors are written at the top of each netlist, and `build/extract/CELL.caps.csv` lists each net's total in the corrected, the uncorrected and the C-only netlist.
+Each cell is extracted from the kit GDS three ways from one `.ext`. The RC netlist is the one we characterise and the one the sign-off simulates, with its ports rewritten into the kit CDL's order and its capacitor cards sorted, so two extractions of a cell give the same text and the same cache keys.
+
+### Resistance rule
+
+The RC netlist keeps the resistance of poly, local interconnect, metal, and the contacts and vias between them. It drops the resistance of diffusion, of the contacts to diffusion and of the wells, because the device models already hold it:
+
+- Each 1.8 V device of the kit is a wrapper subcircuit that passes `nrd = nrs = 0.14/w` squares to its BSIM4 card. The kit's model file notes that these are the distance from the middle of the contact to the gate, and that `rsh` was calculated from the original models. That sheet resistance includes the contact (`89.1 nf/w + 443.5` ohm a square for `nfet_01v8`, `361 nf/w + 1489` for `pfet_01v8_hvt`, against 120 and 197 ohm a square of bare diffusion in Magic's technology). With `rdsmod = 0` the cards add their own `rdsw` (65.97 and 531.92 ohm um) inside the device.
+- The cards carry a body network (`rbodymod = 1`, 50 ohm in each of `rbpb`, `rbpd`, `rbps`, `rbdb` and `rbsb`) between the device and its body terminal, so well resistance from Magic would be a second body resistance in series.
+- The cards have no gate resistance (`rgatemod = 0`), so poly resistance stays in the netlist, as do local interconnect, metal and vias, which no model holds.
+
+The unit test `device_cards_hold_source_and_drain_resistance` measures the wrappers' part in ngspice: removing `nrd` and `nrs` lowers the linear-region resistance by 248 ohm for a 0.65 um nfet and 516 ohm for a 1 um pfet, within 2 % of the wrappers' formula. The rule holds for every cell and corner. It was set from the cards, and the study below only shows its effect.
+
+The kit's files are not edited. `sard extract` writes a copy of the kit's Magic technology under `build/extract/tech/`, with the dropped classes at zero resistance in the default extraction style, and a copy of the kit's magicrc that loads it. It fails when a line that it changes is not in the kit's file exactly once. At zero resistance `extresist` merges the nodes of those classes, so every device body sits on the cell's VNB or VPB pin. `sard extract --drop CLASS,...` writes other combinations (diffusion, diffusion-contacts, wells, poly, li, metal, vias) for study.
+
+`make variants` characterises both CI cells on six netlists and signs off each: the chosen rule (`interconnect`), every class Magic extracts (`all`), every class but diffusion and diffusion contacts, every class but wells, C only, and the kit's plain SPICE netlist. The variant table in `doc/reports/extraction.md` gives the kit median of each, per cell, rise and fall apart.
+
+### Capacitance
+
+After `extresist`, Magic keeps every coupling capacitor and also adds it to the substrate capacitance of both nets, so the RC netlist carried about twice the capacitance of the C-only one (Y of clkinv_8: 6.01 fF against 3.08 fF, as every `sard extract` run writes them to `build/extract/CELL.caps.csv`). `sard extract` therefore scales each net's substrate capacitors so that the net's total equals its C-only total, keeping the coupling capacitors as they are. Coupling to an internal net that `extresist` rebuilt from split nodes is lost from the RC netlist, and that part stays as capacitance to the substrate. The factors are written at the top of each netlist, and `build/extract/CELL.caps.csv` lists each net's total in the corrected, the uncorrected and the C-only netlist.
+
+### Characterisation
 
 Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them. Pin capacitance is the charge drawn from the input source over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 % (clkinv_8 A: 22.16 fF and 21.51 fF rising, 22.14 fF and 20.89 fF falling, in the CI runs of the table below; a221oi_2 A1: 4.60 fF and 4.02 fF rising, 4.63 fF and 3.95 fF falling, in the run of the extraction report). The gap is the charge that flows after the swing, which the constant-current bench does not see. Area is the `SIZE` of the kit LEF.
 
