@@ -274,17 +274,11 @@ fn net_sums(capacitors: &[Capacitor], substrate: &str) -> Result<BTreeMap<String
     Ok(sums)
 }
 
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::fs;
-    use std::path::PathBuf;
+    use crate::extract::case;
 
-    fn case(name: &str) -> String {
-        let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/extract").join(name);
-        fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
-    }
 
     // CAPACITANCE
 

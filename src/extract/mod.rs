@@ -270,6 +270,12 @@ fn log_tail(path: &Path) -> String {
 mod hand_check;
 
 #[cfg(test)]
+fn case(name: &str) -> String {
+    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/extract").join(name);
+    fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+#[cfg(test)]
 mod tests {
     use super::*;
     use lvs::check_lvs_report;
