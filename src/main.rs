@@ -217,9 +217,6 @@ fn characterise(
         let netlist_text = std::fs::read_to_string(&netlist)
             .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
         let variant = extract::netlist_variant(&netlist_text).with_context(|| format!("in {}", netlist.display()))?;
-        if let Some((first, other)) = variants.first().filter(|(_, other)| *other != variant) {
-            bail!("{} is of netlist variant '{variant}', but {first} is of '{other}'", netlist.display());
-        }
         variants.push((netlist.display().to_string(), variant.to_string()));
         let setup = CellSetup {
             ports: extract::subckt_ports(&netlist_text, &name)?,
@@ -248,7 +245,7 @@ fn characterise(
         "Written by sard from its own ngspice runs ({}) on netlists of the {} cells, variant {}, corner {corner_name}.",
         runner.version(),
         kit.name,
-        variants[0].1
+        extract::common_variant(&variants)?
     );
     let library = liberty_write::LibraryModel {
         name: library_name.clone(),

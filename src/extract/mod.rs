@@ -229,6 +229,17 @@ pub fn netlist_variant(text: &str) -> Result<&str> {
     Ok(variant)
 }
 
+/// The one variant that every (netlist, variant) pair names; a library is never written from a mix.
+pub fn common_variant(netlists: &[(String, String)]) -> Result<&str> {
+    let Some((first, variant)) = netlists.first() else {
+        bail!("no netlist to take the variant from");
+    };
+    if let Some((other, its)) = netlists.iter().find(|(_, its)| its != variant) {
+        bail!("{other} is of netlist variant '{its}', but {first} is of '{variant}'");
+    }
+    Ok(variant)
+}
+
 // TOOLS
 
 fn run_tool(command: &mut Command, work: &Path, log_name: &str) -> Result<()> {
@@ -306,6 +317,20 @@ mod tests {
         for text in ["", ".subckt a\n", "* Netlist variant \n", "* Netlist variant : x\n", "* Netlist variant c-only\n"] {
             assert!(netlist_variant(text).is_err(), "{text}");
         }
+    }
+
+    #[test]
+    fn mixed_variants_fail_in_either_order() {
+        let pair = |path: &str, variant: &str| (path.to_string(), variant.to_string());
+        let same = [pair("a.spice", "interconnect: x"), pair("b.spice", "interconnect: x")];
+        assert_eq!(common_variant(&same).unwrap(), "interconnect: x");
+        let mixed = [pair("a.spice", "interconnect: x"), pair("b.spice", "all: y")];
+        let reversed = [mixed[1].clone(), mixed[0].clone()];
+        for netlists in [&mixed[..], &reversed[..]] {
+            let error = common_variant(netlists).unwrap_err();
+            assert!(error.to_string().contains("is of netlist variant"), "{error:#}");
+        }
+        assert!(common_variant(&[]).is_err());
     }
 
     #[test]

@@ -64,19 +64,19 @@ After `extresist`, Magic keeps every coupling capacitor and also adds it to the 
 
 ### Characterisation
 
-Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them. Pin capacitance is the charge drawn from the input source over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 % (clkinv_8 A: 22.16 fF and 21.51 fF rising, 22.14 fF and 20.89 fF falling, in the CI runs of the table below; a221oi_2 A1: 4.60 fF and 4.02 fF rising, 4.63 fF and 3.95 fF falling, in the run of the extraction report). The gap is the charge that flows after the swing, which the constant-current bench does not see. Area is the `SIZE` of the kit LEF.
+Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them. Pin capacitance is the charge drawn from the input source over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 % (clkinv_8 A: 22.16 fF and 21.67 fF rising, 22.14 fF and 21.25 fF falling; a221oi_2 A1: 4.60 fF and 4.00 fF rising, 4.63 fF and 3.98 fF falling; both in the CI runs of the table below). The gap is the charge that flows after the swing, which the constant-current bench does not see. Area is the `SIZE` of the kit LEF.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
 ## CI times
 
-Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit 74d988c, with an empty cargo cache:
+Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit 4521dc2, with an empty cargo cache:
 
-| cores | whole `.ci/run` | of which `sard run --sample` characterises clkinv_8 |
-|---|---|---|
-| 8 | 120 s | 64 s (5 jobs) |
-| 2 (`taskset -c 0,1`) | 176 s | 61 s (5 jobs) |
+| cores | whole `.ci/run` | `sard run --sample` | of which clkinv_8 | of which a221oi_2 |
+|---|---|---|---|---|
+| 8 | 156 s | 97 s | 42 s (4 jobs) | 53 s (30 jobs) |
+| 2 (`taskset -c 0,1`) | 356 s | 240 s | 55 s (4 jobs) | 182 s (30 jobs) |
 
-The sign-off run of the sample takes a few seconds of that. a221oi_2, which CI does not characterise while it is left out, took 123 s on 8 cores (61 jobs) in the run of the extraction report (`sard run --sample --with-left-out` at commit 2e42423), and 103 s (35 jobs) at commit 74d988c, which puts both input edges of an arc and side state into one deck.
+The sign-off run of the sample takes a few seconds of that. `make variants` is not part of CI. In its first run, with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
