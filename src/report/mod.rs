@@ -453,10 +453,10 @@ mod tests {
             "| interconnect | poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well \
              resistance | PASS | 12 | 5.50 | -0.50 |",
             "| kit-plain | the kit's SPICE netlist, no parasitics | FAIL (failed checks: reference) | 4 | 22.50 | +17.50 |",
-            "| interconnect | sky130_fd_sc_hd__a221oi_2 | 4 | 5.00 | +0.50 | 3 | 8.00 | -5.00 |",
-            "| interconnect | sky130_fd_sc_hd__clkinv_8 | 3 | 4.00 | +1.00 | 2 | 4.50 | +1.50 |",
-            "| kit-plain | sky130_fd_sc_hd__a221oi_2 | 1 | 10.00 | +10.00 | 1 | 25.00 | +25.00 |",
-            "| kit-plain | sky130_fd_sc_hd__clkinv_8 | 1 | 30.00 | +30.00 | 1 | 20.00 | -20.00 |",
+            "| interconnect | sky130_fd_sc_hd__a221oi_2 | 7 | 7.00 | -2.00 | 4 | 5.00 | +0.50 | 3 | 8.00 | -5.00 |",
+            "| interconnect | sky130_fd_sc_hd__clkinv_8 | 5 | 4.00 | +1.00 | 3 | 4.00 | +1.00 | 2 | 4.50 | +1.50 |",
+            "| kit-plain | sky130_fd_sc_hd__a221oi_2 | 2 | 17.50 | +17.50 | 1 | 10.00 | +10.00 | 1 | 25.00 | +25.00 |",
+            "| kit-plain | sky130_fd_sc_hd__clkinv_8 | 2 | 25.00 | +5.00 | 1 | 30.00 | +30.00 | 1 | 20.00 | -20.00 |",
         ] {
             assert!(text.contains(expected), "{expected}\n{text}");
         }

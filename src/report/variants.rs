@@ -85,6 +85,7 @@ struct EdgeErrors {
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellEdges {
     pub cell: String,
+    pub both: Summary,
     pub rise: Summary,
     pub fall: Summary,
 }
@@ -156,8 +157,10 @@ pub fn study(run: &VariantRun, signoff: &SignoffRun, entries: &[KitEntry], corne
         let edge = |errors: &[(f64, String)], name: &str| {
             summarise(errors).with_context(|| format!("{}: cell {cell} has no {name} entry", csv.display()))
         };
+        let both: Vec<(f64, String)> = errors.rise.iter().chain(&errors.fall).cloned().collect();
         edges.push(CellEdges {
             cell: cell.to_string(),
+            both: summarise(&both)?,
             rise: edge(&errors.rise, "rise")?,
             fall: edge(&errors.fall, "fall")?,
         });
@@ -256,18 +259,22 @@ pub fn render_section(text: &mut String, findings: &[VariantFindings], corner: &
     writeln!(text, "\n### Per variant and cell\n").unwrap();
     writeln!(
         text,
-        "| Variant | Cell | Rise entries | Rise median magnitude (%) | Rise signed median (%) \
+        "| Variant | Cell | Entries | Median magnitude (%) | Signed median (%) \
+         | Rise entries | Rise median magnitude (%) | Rise signed median (%) \
          | Fall entries | Fall median magnitude (%) | Fall signed median (%) |"
     )
     .unwrap();
-    writeln!(text, "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |").unwrap();
+    writeln!(text, "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |").unwrap();
     for variant in findings {
         for cell in &variant.cells {
             writeln!(
                 text,
-                "| {} | {} | {} | {:.2} | {:+.2} | {} | {:.2} | {:+.2} |",
+                "| {} | {} | {} | {:.2} | {:+.2} | {} | {:.2} | {:+.2} | {} | {:.2} | {:+.2} |",
                 variant.run.name,
                 cell.cell,
+                cell.both.count,
+                cell.both.median_magnitude,
+                cell.both.signed_median,
                 cell.rise.count,
                 cell.rise.median_magnitude,
                 cell.rise.signed_median,
@@ -322,6 +329,8 @@ mod tests {
         assert_eq!(clkinv.cell, "sky130_fd_sc_hd__clkinv_8");
         let medians = |summary: &Summary| (summary.count, summary.median_magnitude, summary.signed_median);
         for (summary, (count, magnitude, signed)) in [
+            (&clkinv.both, (5, 4.0, 1.0)),
+            (&a221oi.both, (7, 7.0, -2.0)),
             (&clkinv.rise, (3, 4.0, 1.0)),
             (&clkinv.fall, (2, 4.5, 1.5)),
             (&a221oi.fall, (3, 8.0, -5.0)),
