@@ -9,7 +9,7 @@ We compare the delay and transition tables of our Liberty for tt_025C_1v80 with 
 | Sign-off configuration | sample, version 1.6c |
 | Sign-off verdict | PASS (failed checks: none) |
 | Corner | tt_025C_1v80 |
-| Working tree | b4ecf3e |
+| Working tree | ed8a1bd |
 | Commands | `sard run --sample`, then `signoff run signoff/sample.toml` |
 
 The sign-off recorded these inputs, and build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib still has the SHA-256 recorded for it.
@@ -70,7 +70,7 @@ The sign-off wrote every entry of our tables next to the kit's value at the same
 
 ## Netlist variants
 
-The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at b4ecf3e when the report was written. report.json does not record the commit of its own run.
+The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at ed8a1bd when the report was written. report.json does not record the commit of its own run.
 
 | Variant | Commands | Files read |
 | --- | --- | --- |
@@ -94,20 +94,20 @@ The resistance study characterises the sample cells once for each way of writing
 
 ### Per variant and cell
 
-| Variant | Cell | Rise entries | Rise median magnitude (%) | Rise signed median (%) | Fall entries | Fall median magnitude (%) | Fall signed median (%) |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| interconnect | sky130_fd_sc_hd__a221oi_2 | 490 | 3.77 | +3.19 | 490 | 10.77 | +10.73 |
-| interconnect | sky130_fd_sc_hd__clkinv_8 | 98 | 6.69 | -6.69 | 98 | 6.46 | -6.22 |
-| all | sky130_fd_sc_hd__a221oi_2 | 490 | 16.29 | +16.29 | 490 | 14.84 | +14.78 |
-| all | sky130_fd_sc_hd__clkinv_8 | 98 | 1.56 | -0.10 | 98 | 2.42 | -0.44 |
-| no-diffusion | sky130_fd_sc_hd__a221oi_2 | 490 | 3.64 | +3.17 | 490 | 9.22 | +9.16 |
-| no-diffusion | sky130_fd_sc_hd__clkinv_8 | 98 | 8.42 | -8.42 | 98 | 8.28 | -7.37 |
-| no-wells | sky130_fd_sc_hd__a221oi_2 | 490 | 16.58 | +16.58 | 490 | 15.99 | +15.91 |
-| no-wells | sky130_fd_sc_hd__clkinv_8 | 98 | 1.22 | +0.06 | 98 | 1.65 | -0.44 |
-| c-only | sky130_fd_sc_hd__a221oi_2 | 490 | 2.63 | -0.90 | 490 | 6.38 | +6.34 |
-| c-only | sky130_fd_sc_hd__clkinv_8 | 98 | 9.34 | -9.34 | 98 | 8.25 | -8.25 |
-| kit-plain | sky130_fd_sc_hd__a221oi_2 | 490 | 14.07 | -14.07 | 490 | 7.29 | -5.84 |
-| kit-plain | sky130_fd_sc_hd__clkinv_8 | 98 | 18.37 | -18.37 | 98 | 17.79 | -17.79 |
+| Variant | Cell | Entries | Median magnitude (%) | Signed median (%) | Rise entries | Rise median magnitude (%) | Rise signed median (%) | Fall entries | Fall median magnitude (%) | Fall signed median (%) |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| interconnect | sky130_fd_sc_hd__a221oi_2 | 980 | 5.38 | +5.34 | 490 | 3.77 | +3.19 | 490 | 10.77 | +10.73 |
+| interconnect | sky130_fd_sc_hd__clkinv_8 | 196 | 6.55 | -6.51 | 98 | 6.69 | -6.69 | 98 | 6.46 | -6.22 |
+| all | sky130_fd_sc_hd__a221oi_2 | 980 | 15.68 | +15.64 | 490 | 16.29 | +16.29 | 490 | 14.84 | +14.78 |
+| all | sky130_fd_sc_hd__clkinv_8 | 196 | 1.83 | -0.23 | 98 | 1.56 | -0.10 | 98 | 2.42 | -0.44 |
+| no-diffusion | sky130_fd_sc_hd__a221oi_2 | 980 | 5.06 | +5.06 | 490 | 3.64 | +3.17 | 490 | 9.22 | +9.16 |
+| no-diffusion | sky130_fd_sc_hd__clkinv_8 | 196 | 8.28 | -8.08 | 98 | 8.42 | -8.42 | 98 | 8.28 | -7.37 |
+| no-wells | sky130_fd_sc_hd__a221oi_2 | 980 | 16.27 | +16.24 | 490 | 16.58 | +16.58 | 490 | 15.99 | +15.91 |
+| no-wells | sky130_fd_sc_hd__clkinv_8 | 196 | 1.36 | -0.12 | 98 | 1.22 | +0.06 | 98 | 1.65 | -0.44 |
+| c-only | sky130_fd_sc_hd__a221oi_2 | 980 | 4.52 | +1.71 | 490 | 2.63 | -0.90 | 490 | 6.38 | +6.34 |
+| c-only | sky130_fd_sc_hd__clkinv_8 | 196 | 8.72 | -8.72 | 98 | 9.34 | -9.34 | 98 | 8.25 | -8.25 |
+| kit-plain | sky130_fd_sc_hd__a221oi_2 | 980 | 9.86 | -9.74 | 490 | 14.07 | -14.07 | 490 | 7.29 | -5.84 |
+| kit-plain | sky130_fd_sc_hd__clkinv_8 | 196 | 18.32 | -18.32 | 98 | 18.37 | -18.37 | 98 | 17.79 | -17.79 |
 
 ## Against ngspice
 
