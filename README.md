@@ -77,6 +77,6 @@ Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash 
 | 8 | 156 s | 97 s | 42 s (4 jobs) | 53 s (30 jobs) |
 | 2 (`taskset -c 0,1`) | 356 s | 240 s | 55 s (4 jobs) | 182 s (30 jobs) |
 
-The sign-off run of the sample takes a few seconds of that. `make variants` is not part of CI. In its first run, with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+The sign-off run of the sample takes a few seconds of that. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
