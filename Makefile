@@ -2,14 +2,15 @@ SARD = target/release/sard
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 
-.PHONY: build run test variants extraction-report
+.PHONY: build run test variants three-state extraction-report
 
 build:
 	cargo build --release --locked
 
-# main job: every built cell on the default kit
+# main job: every built cell on the default kit, signed off
 run: build
 	$(SARD) run
+	signoff run signoff/sard.toml
 
 # CI: unit tests, the fixed sample written afresh, mapping, sign-off, report and open items
 test: build
@@ -29,7 +30,14 @@ variants: build
 	    signoff run signoff/variants.toml -D variant=$$variant || echo "variants: sign-off of $$variant did not pass, see build/signoff/variants-$$variant/report.json"; \
 	done
 
-# committed extraction report: the sample run of make test, with the variant table of make variants
+# the three-state cell, which is left out of the Liberty, characterised and judged again
+three-state: build
+	$(SARD) --build build/three-state extract ebufn_2
+	$(SARD) --build build/three-state char ebufn_2 --with-left-out
+	signoff run signoff/three_state.toml || echo "three-state: sign-off of ebufn_2 did not pass, see build/signoff/three_state/report.json"
+
+# committed extraction report: the sign-off runs of make run and make three-state, with the
+# variant table of make variants
 extraction-report: build
-	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out doc/reports/extraction.md \
-	    --built-by "sard run --sample" --variants $(VARIANTS)
+	$(SARD) report --signoff build/signoff/sard --signoff build/signoff/three_state --corner $(CORNER) \
+	    --out doc/reports/extraction.md --built-by "make run, make three-state" --variants $(VARIANTS)

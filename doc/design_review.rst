@@ -16,12 +16,12 @@ Before design work started, the plan and the requirements went to reviewers who 
      - The ebufn_2 disable bench uses a 10 kohm pull. Before TE_B moves, the enabled Z already sits at 1.03 V (or 0.25 V), so the end point 10 % from the rail is never crossed. Timed from the driven level, the bench measures the RC of the pull (about 250 ps at 128 fF, against a kit table that is flat near 45 ps).
      - high
      - Z is held at mid-rail by a voltage source. The disable delay runs from 50 % of TE_B to the point where the current in that source falls to 10 % of its enabled value.
-     - Pending row ``item1:cell:ebufn_2``. The planned tests named in it are a unit test of the current measurement and a one-point second bench with a switched 500 ohm pull at the smallest load.
+     - Unit test ``disable_delay_of_a_made_up_driver_against_its_formula``, in which made-up drivers whose current falls to nothing, to 9 % and to 11 % are timed in ngspice against a hand calculation, and the one at 11 % must fail. Every characterisation of ebufn_2 runs the second bench, with a 500 ohm pull to mid-rail switched in before TE_B moves, at the smallest slew and load, and it must agree within 10 % or 2 ps (42.67 and 45.26 ps for 0 to Z, 53.50 and 56.08 ps for 1 to Z in ``make three-state``). Unit tests ``disable_benches_agree_at_the_limits_in_both_orders`` and ``enabled_current_fits_the_output_level``. ebufn_2 is left out on the kit median (row 21).
    * - 2
      - The kit indexes three-state tables by total net load, which includes the capacitance of Z itself (first index 0.0005 + 0.0027537 pF). Putting the index value on the bench while our Liberty also gives Z its capacitance counts it twice, and the delay comes out about 31 % high at the smallest load.
      - high
-     - The bench load of a three-state output is the index value minus the measured driver-off capacitance of Z.
-     - Pending row ``item1:cell:ebufn_2``. The planned tests named in it are a unit test that reproduces the kit offset from our own Z capacitance and the sign-off arc check on ebufn_2.
+     - The bench load of a three-state output is the index value minus the measured driver-off capacitance of Z, and our index is the kit's external loads plus that capacitance. The Liberty gives Z that one figure.
+     - Unit test ``opensta_adds_the_three_state_pin_to_the_net_load`` (OpenSTA times a made-up three-state cell with a 0.0005 pF ``set_load`` at 0.0055 pF). Unit test ``our_output_capacitance_against_the_kit_offset`` misses, 4.9626 fF against 2.7537 fF (+80.2 %), and is listed as ``case:three-state-offset``. The sign-off arc check cannot judge these tables (row 20).
    * - 3
      - A SPEF written in kilohms under an ohm header passes all checks. The pi and Elmore checks read the network held in memory, OpenSTA reads the bad file without a warning, and the AOCV derate and its check divide and multiply by the same lowered OpenSTA delay.
      - high
@@ -50,7 +50,7 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 8
      - The CI budget priced the six cells at 15 min. Counted by side state they need 4,900 transients plus 1,300 to 7,000 for constraints, which is 34 to 55 min on two cores. The budget also left out the AOCV fit depths, the wire stage and the 27 C nominal library.
      - high
-     - Side states are screened at five grid points before the full grid. The CI sample is clkinv_8, a221oi_2 and ebufn_2 at 25 C and clkinv_8 at 27 C, and the budget counts the jobs of each gate that CI needs.
+     - Side states are screened at five grid points before the full grid. The CI sample was to be clkinv_8, a221oi_2 and ebufn_2 at 25 C and clkinv_8 at 27 C, and the budget counts the jobs of each gate that CI needs. ebufn_2 is left out (row 21), so the sample at 25 C is clkinv_8 and a221oi_2, and mux2i_1 and fa_1 are in the full build (``signoff/sard.toml``).
      - CI prints the job count and time of each stage (``sard run --sample``). The README records the measured CI times on 8 and on 2 cores.
    * - 9
      - The 7-point geometric grid misses the bound between points. For clkinv_8 at 1.5 ns slew, interpolation at the middle of a load interval is 5.7 % (31 ps) low.
@@ -97,5 +97,26 @@ Before design work started, the plan and the requirements went to reviewers who 
      - high
      - One rule, from the cards and the kit's notes in its model file, for every cell and corner and never chosen per cell or by which variant passes. The RC netlist drops diffusion, diffusion contact and well resistance, which the wrappers and the body network already hold, and keeps poly (``rgatemod = 0``, so the cards hold no gate resistance), local interconnect, metal and via resistance. ``sard extract`` writes a copy of the kit's Magic technology with those classes at zero, and fails when a line it changes is not in the kit's file exactly once. The wrappers' part was measured in ngspice by the unit test ``device_cards_hold_source_and_drain_resistance`` at 248 ohm for a 0.65 um nfet and 516 ohm for a 1 um pfet, within 2 % of their formula. Every variant stays in the extraction report.
      - The variant table of ``doc/reports/extraction.md`` (every class, without diffusion and diffusion contacts, without wells, the chosen rule, C only, the kit's plain netlist), the sign-off reference check in CI on the chosen netlist, the unit test ``device_cards_hold_source_and_drain_resistance`` (the wrappers' series resistance in ngspice against their formula), the hand check ``clkinv_8_y_bar_resistor_is_sheet_resistance_times_squares`` (one local interconnect resistor of the chosen netlist against sheet resistance times squares from the kit's layout, within 2 %), and the technology substitution tests in ``src/extract/tech.rs``.
+
+   * - 18
+     - Found by extracting mux2i_1. The guard of the substrate correction stopped the extraction. Net a_283_205, which ``extresist`` rebuilt, had 0.846 fF to VNB in the RC netlist against 0.965 fF of C-only substrate and coupling (a factor of 1.14, and the guard allowed 1.1), and net a_204_297 had substrate capacitance in the RC netlist and none in the C-only one. Both fit the double count: Magic writes a kept net's substrate capacitance plus all its coupling, and a rebuilt net's coupling alone, having lost its own substrate part (0.120 fF for a_283_205).
+     - medium
+     - The guard no longer bounds the factor. It requires each net's substrate capacitance in the RC netlist to equal, within 1 % or 0.01 fF, one of three sums from the C-only netlist (substrate and coupling, coupling alone, substrate alone), and the totals after the fix must still match the C-only netlist as before. The 1.1 bound had been set from clkinv_8 and a221oi_2 alone. The netlists of clkinv_8 and a221oi_2 are unchanged.
+     - Unit tests ``substrate_just_past_each_picture_fails`` and ``rebuilt_net_gets_its_substrate_part_back`` in ``src/extract/capacitance.rs``, and the extraction of all five cells in ``make run``.
+   * - 19
+     - Found by characterising mux2i_1. Pin capacitance was the charge over the whole transient, which counts the Miller charge that flows after the input has finished its swing, while the constant-current bench sees only the swing. For mux2i_1 A0 falling the two gave 2.443 and 1.937 fF (a factor of 1.261, and the cross-check allows 1.25).
+     - medium
+     - Pin capacitance is the charge drawn while the input swings, from the start to the end of its ramp, in every bench that measures it. The two measures now agree within 7 % on every cell (mux2i_1 A0 falling 1.949 and 1.949 fF), and the limit of 25 % is unchanged. Against the kit, clkinv_8 A falling moved from +17.5 % to +7.2 %.
+     - The cross-check in every characterisation (``sard run`` prints both figures), and the unit test ``capacitance_cross_check_limits_in_both_orders``.
+   * - 20
+     - Found by signing off ebufn_2. The sign-off's arcs check loads a three-state output with the whole load index (A to Z at index 4.009 fF is simulated with 4.009 fF on Z), while OpenSTA adds the pin's own capacitance to the net. Tables built for OpenSTA's load (row 2) are therefore below the sign-off's ngspice at small loads (delays by 11 to 21 %, slews by 5 to 52 % in ``make three-state``), and tables built for the sign-off's bench would be timed with Z's capacitance counted twice by OpenSTA.
+     - high
+     - None in the sign-off, which is not the project's to change. Our tables follow OpenSTA, the cell is left out (row 21), and the row ``item1:arcs-class:three-state`` of ``signoff/pending`` starts with ``tool:``. No own check stands in yet, because no three-state cell is in a Liberty.
+     - ``make three-state`` (``signoff/three_state.toml``), and the unit test ``opensta_adds_the_three_state_pin_to_the_net_load``.
+   * - 21
+     - Found by characterising ebufn_2. Our driver-off capacitance of Z is 5.13 fF rising and 4.80 fF falling, against the kit's 2.7537 fF. The output transistor next to Z that is on (PMOS with A high, NMOS with A low) charges the series node behind it with Z. The kit's index includes its own figure, so at one index our external load is 2.2 fF below the kit's, and the kit median of ebufn_2 is 12.52 %.
+     - high
+     - None that changes the limit, which is the specification's. ebufn_2 is left out of the Liberty, with its figure in ``cells/ebufn_2.toml`` and in the row ``item1:cell:ebufn_2``.
+     - ``make three-state``, and the unit test ``our_output_capacitance_against_the_kit_offset`` (listed miss ``case:three-state-offset``).
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

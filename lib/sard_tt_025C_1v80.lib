@@ -65,9 +65,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0221496;
-      rise_capacitance : 0.0221603;
-      fall_capacitance : 0.0221389;
+      capacitance : 0.0209155;
+      rise_capacitance : 0.0216414;
+      fall_capacitance : 0.0201896;
       max_transition : 1.5000000;
     }
     pin ("Y") {
@@ -153,45 +153,45 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0046192;
-      rise_capacitance : 0.0046032;
-      fall_capacitance : 0.0046352;
+      capacitance : 0.0040465;
+      rise_capacitance : 0.0040740;
+      fall_capacitance : 0.0040189;
       max_transition : 1.5000000;
     }
     pin ("A2") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0049319;
-      rise_capacitance : 0.0049344;
-      fall_capacitance : 0.0049293;
+      capacitance : 0.0045644;
+      rise_capacitance : 0.0047069;
+      fall_capacitance : 0.0044219;
       max_transition : 1.5000000;
     }
     pin ("B1") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0046406;
-      rise_capacitance : 0.0046263;
-      fall_capacitance : 0.0046550;
+      capacitance : 0.0040229;
+      rise_capacitance : 0.0041511;
+      fall_capacitance : 0.0038946;
       max_transition : 1.5000000;
     }
     pin ("B2") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0049971;
-      rise_capacitance : 0.0050001;
-      fall_capacitance : 0.0049941;
+      capacitance : 0.0045298;
+      rise_capacitance : 0.0047806;
+      fall_capacitance : 0.0042791;
       max_transition : 1.5000000;
     }
     pin ("C1") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0047682;
-      rise_capacitance : 0.0047662;
-      fall_capacitance : 0.0047701;
+      capacitance : 0.0042725;
+      rise_capacitance : 0.0047192;
+      fall_capacitance : 0.0038257;
       max_transition : 1.5000000;
     }
     pin ("Y") {

@@ -3,8 +3,7 @@ mod extract;
 mod function;
 mod kit;
 mod lef;
-mod liberty_read;
-mod liberty_write;
+mod liberty;
 mod map;
 mod pending;
 mod report;
@@ -73,9 +72,9 @@ enum Command {
         /// Report file
         #[arg(long, default_value = "build/reports/extraction.md")]
         out: PathBuf,
-        /// Sign-off output folder
+        /// Sign-off output folder, once for each run
         #[arg(long, default_value = "build/signoff/sample")]
-        signoff: PathBuf,
+        signoff: Vec<PathBuf>,
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
         /// The command that built what the sign-off judged, named in the report
@@ -186,8 +185,8 @@ fn characterise(
     with_left_out: bool,
 ) -> Result<PathBuf> {
     let corner = corner(corner_name)?;
-    let kit_liberty = liberty_read::read_file(&kit.liberty(corner_name))?;
-    let header = liberty_read::header(&kit_liberty)?;
+    let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
+    let header = liberty::read::header(&kit_liberty)?;
     let lef_text = std::fs::read_to_string(kit.lef()).context("reading the kit LEF")?;
     let runner = Runner::new(build)?;
     println!("ngspice: {}", runner.version());
@@ -218,12 +217,22 @@ fn characterise(
             .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
         let variant = extract::netlist_variant(&netlist_text).with_context(|| format!("in {}", netlist.display()))?;
         variants.push((netlist.display().to_string(), variant.to_string()));
+        let three_state = table.three_state_conditions()?;
+        let kit_pins = liberty::read::pin_capacitances(&kit_liberty, &name)?;
+        let mut kit_output_capacitance = std::collections::BTreeMap::new();
+        for output in three_state.keys() {
+            let pin = kit_pins.get(output).with_context(|| format!("the kit Liberty gives no capacitance of {name} {output}"))?;
+            kit_output_capacitance.insert(output.clone(), pin.capacitance);
+        }
         let setup = CellSetup {
+            three_state,
+            kit_output_capacitance,
+            load_offsets: Default::default(),
             ports: extract::subckt_ports(&netlist_text, &name)?,
             netlist: std::fs::canonicalize(&netlist)?,
             inputs: table.inputs,
             outputs: table.outputs,
-            axes: liberty_read::cell_axes(&kit_liberty, &name)?,
+            axes: liberty::read::cell_axes(&kit_liberty, &name)?,
             name: name.clone(),
         };
         let start = Instant::now();
@@ -247,14 +256,14 @@ fn characterise(
         kit.name,
         extract::common_variant(&variants)?
     );
-    let library = liberty_write::LibraryModel {
+    let library = liberty::write::LibraryModel {
         name: library_name.clone(),
         header: &header,
         corner: &corner,
         cells: models.iter().map(|(model, area)| (model, *area)).collect(),
         comment,
     };
-    let text = liberty_write::write(&library);
+    let text = liberty::write::write(&library);
     let folder = build.join("lib").join(corner_name);
     std::fs::create_dir_all(&folder)?;
     let path = folder.join(format!("{library_name}.lib"));
@@ -286,7 +295,7 @@ fn main() -> Result<()> {
         }
         Command::Report { out, signoff, corner, built_by, variants, variant_signoff } => {
             let request = report::Request { signoff, corner, out, built_by, variants, variant_signoff };
-            report::run(&root, &kit, &cli.build, &request)?;
+            report::run(&root, &kit, &request)?;
         }
         Command::Map { liberty, design, top } => {
             let summary = map::map_design(&liberty, &design, &top, &cli.build.join("map"))?;

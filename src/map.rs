@@ -1,4 +1,4 @@
-use crate::liberty_read;
+use crate::liberty;
 use anyhow::{Context, Result, bail, ensure};
 use serde_json::Value;
 use std::collections::BTreeMap;
@@ -183,7 +183,7 @@ fn first_error(log: &str) -> String {
 // LIBERTY
 
 pub fn liberty_cells(path: &Path) -> Result<Vec<String>> {
-    let library = liberty_read::read_file(path)?;
+    let library = liberty::read::read_file(path)?;
     let cells: Vec<String> = library.children("cell").map(|cell| cell.name().to_string()).collect();
     ensure!(!cells.is_empty(), "{} holds no cell", path.display());
     if let Some(cell) = cells.iter().find(|cell| cell.starts_with(PADDING_PREFIX)) {
@@ -450,7 +450,7 @@ mod tests {
 
     #[test]
     fn padding_liberty_parses_with_four_cells() {
-        let library = liberty_read::parse(&padding_liberty()).unwrap();
+        let library = liberty::read::parse(&padding_liberty()).unwrap();
         let names: Vec<&str> = library.children("cell").map(|cell| cell.name()).collect();
         assert_eq!(names.len(), 4);
         assert!(names.iter().all(|name| name.starts_with(PADDING_PREFIX)), "{names:?}");

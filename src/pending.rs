@@ -84,3 +84,17 @@ mod tests {
         assert!(parse("reference:wires a part named like a gate is not a gate\n").is_ok());
     }
 }
+
+/// A test case that misses stays in as a listed miss. While it misses, signoff/pending must hold
+/// its row, and once it passes, the row must go.
+#[cfg(test)]
+pub fn check_listed_miss(key: &str, passed: bool, figure: &str) {
+    let rows = read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+    let listed = rows.iter().any(|row| row.key == key);
+    match (passed, listed) {
+        (true, true) => panic!("{key} passes now ({figure}), so its row must leave signoff/pending"),
+        (false, false) => panic!("{key} misses ({figure}) and has no row in signoff/pending"),
+        (false, true) => println!("listed miss {key}: {figure}"),
+        (true, false) => {}
+    }
+}

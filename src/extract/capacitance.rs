@@ -90,11 +90,9 @@ pub struct Correction {
 /// are. Only the value fields of the scaled capacitor lines change.
 ///
 /// Fails without changing anything when the two netlists do not fit that picture:
-/// a net on one side only, a net with substrate capacitors on one side only, an RC
-/// substrate capacitance below the C-only one, a coupling total that differs by more
-/// than the tolerance, or a capacitor within one net.
-const MAXIMUM_FACTOR: f64 = 1.1;
-
+/// a net on one side only, an RC substrate capacitance that is none of the three
+/// sums below, a coupling total in RC above the C-only one by more than the
+/// tolerance, or a capacitor within one net.
 pub fn remove_double_count(rc_text: &str, conly_text: &str, substrate: &str) -> Result<(String, Vec<Correction>)> {
     let rc_capacitors = capacitors(rc_text).context("in the RC netlist")?;
     let conly_capacitors = capacitors(conly_text).context("in the C-only netlist")?;
@@ -111,11 +109,6 @@ pub fn remove_double_count(rc_text: &str, conly_text: &str, substrate: &str) -> 
             problems.push(format!("net {net} has capacitors in the {side} netlist only"));
             continue;
         };
-        if (rc_net.grounded > 0) != (conly_net.grounded > 0) {
-            let side = if rc_net.grounded > 0 { "RC" } else { "C-only" };
-            problems.push(format!("net {net} has capacitors to {substrate} in the {side} netlist only"));
-            continue;
-        }
         // Coupling to a net that extresist rebuilt from split nodes is dropped from the RC netlist
         // and survives only in the substrate capacitance, so it stays there as ground capacitance.
         if rc_net.coupling > conly_net.coupling && !agrees(rc_net.coupling, conly_net.coupling) {
@@ -124,15 +117,17 @@ pub fn remove_double_count(rc_text: &str, conly_text: &str, substrate: &str) -> 
                 rc_net.coupling, conly_net.coupling
             ));
         }
-        // A net that extresist rebuilt keeps only its coupling in the substrate capacitance, a few
-        // percent short of its C-only total, so a small factor above 1 is allowed.
-        let target = conly_net.ground + (conly_net.coupling - rc_net.coupling).max(0.0);
-        if rc_net.ground * MAXIMUM_FACTOR < target {
+        // Magic writes a kept net's substrate capacitance plus all its coupling, and a net that
+        // extresist rebuilt with its coupling alone, having lost its own substrate part.
+        let pictures = [conly_net.ground + conly_net.coupling, conly_net.coupling, conly_net.ground];
+        if !pictures.iter().any(|&sum| agrees(rc_net.ground, sum)) {
             problems.push(format!(
-                "net {net} has {:.5} fF to {substrate} in RC, more than {MAXIMUM_FACTOR} times short of the {:.5} fF its C-only total leaves",
-                rc_net.ground, target
+                "net {net} has {:.5} fF to {substrate} in RC, which is neither its C-only substrate and coupling ({:.5} fF), its coupling ({:.5} fF) nor its substrate ({:.5} fF)",
+                rc_net.ground, pictures[0], pictures[1], pictures[2]
             ));
+            continue;
         }
+        let target = conly_net.ground + (conly_net.coupling - rc_net.coupling).max(0.0);
         let factor = if rc_net.ground > 0.0 { target / rc_net.ground } else { 1.0 };
         corrections.push(Correction {
             net: net.clone(),
@@ -322,13 +317,13 @@ mod tests {
 
     // SUBSTRATE CORRECTION
 
-    /// Net Y couples to A. Y has its substrate capacitance on two nodes in RC, and A its own plus the coupling.
+    /// Net Y couples to A. Y has its substrate capacitance on two nodes in RC, and A its own plus the C-only coupling.
     fn double_count_pair(rc_ground: f64, rc_coupling: f64, conly_ground: f64, conly_coupling: f64) -> (String, String) {
         let rc = format!(
             ".subckt demo A Y VNB\nC0 Y A {rc_coupling}f\nC1 Y.n1 VNB {}f\nC2 Y VNB {}f\nC3 A VNB {}f\n.ends\n",
             rc_ground / 2.0,
             rc_ground / 2.0,
-            1.0 + rc_coupling
+            1.0 + conly_coupling
         );
         let conly = format!(".subckt demo A Y VNB\nC0 A Y {conly_coupling}f\nC1 Y VNB {conly_ground}f\nC2 A VNB 1.0f\n.ends\n");
         (rc, conly)
@@ -408,15 +403,35 @@ mod tests {
     }
 
     #[test]
-    fn factor_just_past_the_limit_fails() {
-        let (rc, conly) = double_count_pair(1.8, 1.0, 2.0, 1.0);
-        let error = remove_double_count(&rc, &conly, "VNB").unwrap_err();
-        assert!(error.to_string().contains("net Y has 1.80000 fF to VNB in RC, more than 1.1 times short of the 2.00000 fF"), "{error:#}");
+    fn substrate_just_past_each_picture_fails() {
+        // Y has 2 fF of its own to the substrate and 1 fF of coupling in C-only, so Magic may write
+        // 3 fF (kept net), 1 fF (rebuilt net) or 2 fF (no double count); each allows 1 %
+        for (sum, passes) in [(3.025, true), (3.035, false), (2.965, false), (2.015, true), (2.025, false), (1.975, false)] {
+            let (rc, conly) = double_count_pair(sum, 1.0, 2.0, 1.0);
+            let result = remove_double_count(&rc, &conly, "VNB");
+            assert_eq!(result.is_ok(), passes, "{sum}: {result:?}");
+            if let Err(error) = result {
+                assert!(error.to_string().contains("net Y has"), "{error:#}");
+            }
+        }
 
-        let (rc, conly) = double_count_pair(1.85, 1.0, 2.0, 1.0);
-        let (corrected, _) = remove_double_count(&rc, &conly, "VNB").unwrap();
+        // a rebuilt net: 0.01 fF absolute below 1 fF, both sides
+        for (sum, passes) in [(1.009, true), (0.991, true), (1.011, false), (0.989, false)] {
+            let (rc, conly) = double_count_pair(sum, 0.0, 2.0, 1.0);
+            assert_eq!(remove_double_count(&rc, &conly, "VNB").is_ok(), passes, "{sum}");
+        }
+    }
+
+    #[test]
+    fn rebuilt_net_gets_its_substrate_part_back() {
+        // measured on mux2i_1: a_283_205 has 0.1196 fF to VNB and 0.8458 fF of coupling in C-only;
+        // extresist rebuilt it with 0.8462 fF to VNB and no coupling
+        let (rc, conly) = double_count_pair(0.8462, 0.0, 0.1196, 0.8458);
+        let (corrected, corrections) = remove_double_count(&rc, &conly, "VNB").unwrap();
+        let y = corrections.iter().find(|correction| correction.net == "Y").unwrap();
+        assert!((y.factor - 0.9654 / 0.8462).abs() < 1e-6, "{y:?}");
         let totals = net_capacitance_totals(&corrected).unwrap();
-        assert!((totals["Y"] - 3.0).abs() < 1e-4, "{totals:?}");
+        assert!((totals["Y"] - 0.9654).abs() < 1e-4, "{totals:?}");
     }
 
     #[test]
@@ -436,7 +451,7 @@ mod tests {
         let grounded = |text: &str| text.replace(".ends", "C8 B A 0.2f\nC9 B VNB 0.3f\n.ends");
         for (rc, conly) in [(grounded(&rc), coupled(&conly)), (coupled(&rc), grounded(&conly))] {
             let error = remove_double_count(&rc, &conly, "VNB").unwrap_err();
-            assert!(error.to_string().contains("net B has capacitors to VNB in the"), "{error:#}");
+            assert!(error.to_string().contains("net B has") && error.to_string().contains("which is neither"), "{error:#}");
         }
     }
 

@@ -25,3 +25,17 @@ pub fn edited_json(edit: impl FnOnce(&mut serde_json::Value)) -> String {
     edit(&mut value);
     serde_json::to_string_pretty(&value).unwrap()
 }
+
+pub fn three_state() -> PathBuf {
+    cases().join("three_state")
+}
+
+/// A fresh folder under the system's temporary folder, unique to this test process.
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("sard-report-{name}-{}", std::process::id()));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(folder.join("models")).unwrap();
+    folder
+}

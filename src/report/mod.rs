@@ -9,7 +9,7 @@ mod variants;
 mod fixtures;
 
 use crate::kit::Kit;
-use crate::liberty_read;
+use crate::liberty;
 use anyhow::{Context, Result, bail};
 use histogram::{BAR_WIDTH, BIN_WIDTH_PCT, histogram_limit, render_histogram};
 use pins::{PinRow, compare_pins, femtofarads_per_unit};
@@ -53,55 +53,130 @@ pub fn working_tree_commit(root: &Path) -> Result<String> {
 pub struct Sources {
     /// the command that built what the sign-off judged
     pub build_command: String,
-    pub signoff: PathBuf,
+    /// the output folder of each sign-off run
+    pub signoff: Vec<PathBuf>,
     pub corner: String,
-    pub own_liberty: PathBuf,
+    /// where the Liberty files that the runs recorded are read; none reads each at the path it recorded
+    pub liberty_folder: Option<PathBuf>,
     pub kit_liberty: PathBuf,
     pub variants: Vec<VariantRun>,
 }
 
-impl Sources {
-    pub fn report_json(&self) -> PathBuf {
-        self.signoff.join("report.json")
-    }
+pub fn report_json(folder: &Path) -> PathBuf {
+    folder.join("report.json")
+}
 
-    pub fn reference_csv(&self) -> PathBuf {
-        self.signoff.join("models").join(format!("reference.{}.csv", self.corner))
-    }
+pub fn reference_csv(folder: &Path, corner: &str) -> PathBuf {
+    folder.join("models").join(format!("reference.{corner}.csv"))
+}
+
+/// One sign-off run with its own Liberty and reference file.
+pub struct RunFindings {
+    pub folder: PathBuf,
+    pub run: SignoffRun,
+    /// the Liberty input as report.json records it
+    pub liberty_input: String,
+    pub cells: Vec<String>,
+    pub kit_entries: Vec<KitEntry>,
+    pub kit_median_pct: f64,
 }
 
 pub struct Findings {
-    pub run: SignoffRun,
+    pub runs: Vec<RunFindings>,
+    /// the entries of every run's reference file
     pub kit_entries: Vec<KitEntry>,
     pub pins: Vec<PinRow>,
     pub variants: Vec<VariantFindings>,
 }
 
-pub fn gather(sources: &Sources) -> Result<Findings> {
-    let report_json = sources.report_json();
-    let run = read_signoff(&report_json, &sources.corner)?;
-    let kit_entries = read_reference(&sources.reference_csv())?;
-    check_liberty_hash(&run, &report_json, &sources.own_liberty)?;
+struct KitLibrary<'a> {
+    file: &'a Path,
+    library: liberty::read::Group,
+    scale: f64,
+}
 
-    let own_library = liberty_read::read_file(&sources.own_liberty)?;
-    let kit_library = liberty_read::read_file(&sources.kit_liberty)?;
-    let own_scale = femtofarads_per_unit(&own_library, &sources.own_liberty)?;
-    let kit_scale = femtofarads_per_unit(&kit_library, &sources.kit_liberty)?;
+fn gather_run(sources: &Sources, folder: &Path, kit: &KitLibrary) -> Result<(RunFindings, Vec<PinRow>)> {
+    let corner = &sources.corner;
+    let report_json = report_json(folder);
+    let csv = reference_csv(folder, corner);
+    let run = read_signoff(&report_json, corner)?;
+    let kit_entries = read_reference(&csv)?;
+    let kit_median_pct = agreed_kit_median(&kit_entries, &csv, &run, &report_json)?;
+
+    let liberty_input = run.liberty_input(&report_json, corner)?.to_string();
+    let file_name = Path::new(&liberty_input)
+        .file_name()
+        .with_context(|| format!("{}: the Liberty input {liberty_input} has no file name", report_json.display()))?;
+    let own_liberty = match &sources.liberty_folder {
+        Some(folder) => folder.join(file_name),
+        None => PathBuf::from(&liberty_input),
+    };
+    check_liberty_hash(&run, &report_json, &own_liberty)?;
+
+    let own_library = liberty::read::read_file(&own_liberty)?;
+    let own_scale = femtofarads_per_unit(&own_library, &own_liberty)?;
+    let mut cells = Vec::new();
     let mut pins = Vec::new();
     for cell in own_library.children("cell") {
-        let own = liberty_read::pin_capacitances(&own_library, cell.name())
-            .with_context(|| format!("reading {}", sources.own_liberty.display()))?;
-        let kit = liberty_read::pin_capacitances(&kit_library, cell.name())
-            .with_context(|| format!("reading {}", sources.kit_liberty.display()))?;
-        pins.extend(compare_pins(cell.name(), &own, own_scale, &kit, kit_scale)?);
+        let own = liberty::read::pin_capacitances(&own_library, cell.name())
+            .with_context(|| format!("reading {}", own_liberty.display()))?;
+        let theirs = liberty::read::pin_capacitances(&kit.library, cell.name())
+            .with_context(|| format!("reading {}", kit.file.display()))?;
+        pins.extend(compare_pins(cell.name(), &own, own_scale, &theirs, kit.scale)?);
+        cells.push(cell.name().to_string());
     }
     if pins.is_empty() {
-        bail!("{} has no pin with a capacitance", sources.own_liberty.display());
+        bail!("{} has no pin with a capacitance", own_liberty.display());
+    }
+    if let Some(entry) = kit_entries.iter().find(|entry| !cells.contains(&entry.cell)) {
+        bail!("{} holds cell {}, which {} does not", csv.display(), entry.cell, own_liberty.display());
     }
 
-    agreed_kit_median(&kit_entries, &sources.reference_csv(), &run, &report_json)?;
+    let found = RunFindings { folder: folder.to_path_buf(), run, liberty_input, cells, kit_entries, kit_median_pct };
+    Ok((found, pins))
+}
+
+pub fn gather(sources: &Sources) -> Result<Findings> {
+    if sources.signoff.is_empty() {
+        bail!("no sign-off run was given, so there is nothing to report");
+    }
+    for (position, folder) in sources.signoff.iter().enumerate() {
+        if sources.signoff[..position].contains(folder) {
+            bail!("sign-off run {} is named twice", folder.display());
+        }
+    }
+
+    let library = liberty::read::read_file(&sources.kit_liberty)?;
+    let scale = femtofarads_per_unit(&library, &sources.kit_liberty)?;
+    let kit = KitLibrary { file: &sources.kit_liberty, library, scale };
+    let mut runs = Vec::new();
+    let mut pins = Vec::new();
+    for folder in &sources.signoff {
+        let (found, run_pins) =
+            gather_run(sources, folder, &kit).with_context(|| format!("sign-off run {}", folder.display()))?;
+        runs.push(found);
+        pins.extend(run_pins);
+    }
+
+    // One run per cell
+    let mut owners: BTreeMap<&str, &RunFindings> = BTreeMap::new();
+    for found in &runs {
+        for cell in &found.cells {
+            if let Some(other) = owners.insert(cell, found) {
+                bail!(
+                    "cell {cell} is in the Liberty of both {} ({}) and {} ({}), so its entries would be counted twice",
+                    other.folder.display(),
+                    other.liberty_input,
+                    found.folder.display(),
+                    found.liberty_input
+                );
+            }
+        }
+    }
+
+    let kit_entries = runs.iter().flat_map(|found| found.kit_entries.iter().cloned()).collect();
     let variants = variants::gather(&sources.variants, &sources.corner)?;
-    Ok(Findings { run, kit_entries, pins, variants })
+    Ok(Findings { runs, kit_entries, pins, variants })
 }
 
 // RENDERING
@@ -120,6 +195,24 @@ fn shown(path: &Path) -> String {
         path.file_name().map_or_else(|| path.display().to_string(), |name| name.to_string_lossy().into_owned())
     } else {
         path.display().to_string()
+    }
+}
+
+/// Names joined as in a sentence: "a", "a and b", "a, b and c".
+pub fn listed<S: AsRef<str>>(names: &[S]) -> String {
+    let names: Vec<&str> = names.iter().map(AsRef::as_ref).collect();
+    match &names[..] {
+        [] => String::new(),
+        [only] => only.to_string(),
+        [first @ .., last] => format!("{} and {last}", first.join(", ")),
+    }
+}
+
+fn signoff_command(run: &SignoffRun) -> String {
+    if run.is_whole() {
+        format!("signoff run signoff/{}.toml", run.name)
+    } else {
+        format!("signoff run signoff/{}.toml --only {}", run.name, run.checks.join(","))
     }
 }
 
@@ -180,19 +273,38 @@ fn kit_sections(text: &mut String, entries: &[KitEntry]) -> Result<()> {
     Ok(())
 }
 
-fn spice_section(text: &mut String, points: &[SpicePoint]) -> Result<()> {
+fn spice_section(text: &mut String, runs: &[RunFindings]) -> Result<()> {
+    for found in runs.iter().filter(|found| found.run.points.is_none()) {
+        writeln!(
+            text,
+            "The sign-off run {} left check `arcs` out, so nothing of its cells ({}) was simulated again \
+             in ngspice by the sign-off, and none of their values is counted in this section.\n",
+            found.run.name,
+            listed(&found.cells)
+        )
+        .unwrap();
+    }
+    let compared: Vec<&RunFindings> = runs.iter().filter(|found| found.run.points.is_some()).collect();
+    if compared.is_empty() {
+        writeln!(text, "No run compared a table value with ngspice.").unwrap();
+        return Ok(());
+    }
+    let names: Vec<&str> = compared.iter().map(|found| found.run.name.as_str()).collect();
+    let points: Vec<&SpicePoint> = compared.iter().flat_map(|found| found.run.points.iter().flatten()).collect();
+
     let grid = points.iter().filter(|point| point.point == "grid").count();
     let between = points.iter().filter(|point| point.point == "between").count();
     let bends = points.len() - grid - between;
     let errors: Vec<f64> = points.iter().map(|point| point.error_pct().abs()).collect();
     writeln!(
         text,
-        "The sign-off simulated {} points of our tables in its own ngspice runs (check `arcs` of report.json). \
+        "The sign-off simulated {} points of our tables in its own ngspice runs (check `arcs` of report.json of {}). \
          It chose the points itself: {grid} grid points (items without a suffix), {between} points between grid points \
          (`between`) and {bends} bend points (`bend1`, `bend2` and so on). \
          Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. \
          The median error magnitude over all points is {:.3} %.\n",
         points.len(),
+        listed(&names),
         median(&errors)?
     )
     .unwrap();
@@ -221,7 +333,8 @@ fn spice_section(text: &mut String, points: &[SpicePoint]) -> Result<()> {
 fn pin_section(text: &mut String, pins: &[PinRow]) {
     writeln!(
         text,
-        "The sign-off compares pin capacitance with ngspice only roughly, so we compare ours with the kit's Liberty here.\n"
+        "The sign-off compares pin capacitance with ngspice only roughly, so we compare ours with the kit's Liberty here, \
+         for every cell of the runs' Liberty files.\n"
     )
     .unwrap();
     writeln!(text, "| Cell | Pin | Attribute | Ours (fF) | Kit (fF) | Error (%) |").unwrap();
@@ -247,7 +360,6 @@ fn pin_section(text: &mut String, pins: &[PinRow]) {
 }
 
 pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<String> {
-    let run = &findings.run;
     let corner = &sources.corner;
     let kit_file = shown(Path::new(sources.kit_liberty.file_name().unwrap_or_default()));
     let mut text = String::new();
@@ -255,45 +367,84 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
     writeln!(text, "# Extraction report\n").unwrap();
     writeln!(
         text,
-        "We compare the delay and transition tables of our Liberty for {corner} with the kit's {kit_file} \
+        "We compare the delay and transition tables of our Liberty files for {corner} with the kit's {kit_file} \
          and with ngspice runs of the sign-off on our extracted netlists, and our pin capacitances with the kit's. \
          An error is (ours - reference) / reference in percent. \
-         This file is written by `sard report` from the sign-off's report.json and reference CSV of the run below.\n"
+         This file is written by `sard report` from the report.json and reference CSV of each sign-off run below.\n"
     )
     .unwrap();
 
+    // Runs and their inputs
     writeln!(text, "## Run\n").unwrap();
     writeln!(text, "| Item | Value |\n| --- | --- |").unwrap();
-    writeln!(text, "| Sign-off configuration | {}, version {} |", run.name, run.version).unwrap();
-    let failed = if run.failed.is_empty() { "none".to_string() } else { run.failed.join(", ") };
-    writeln!(text, "| Sign-off verdict | {} (failed checks: {failed}) |", run.verdict).unwrap();
     writeln!(text, "| Corner | {corner} |").unwrap();
     writeln!(text, "| Working tree | {commit} |").unwrap();
-    writeln!(text, "| Commands | `{}`, then `signoff run signoff/{}.toml` |\n", sources.build_command, run.name).unwrap();
+    writeln!(text, "| Build command | `{}` |\n", sources.build_command).unwrap();
     writeln!(
         text,
-        "The sign-off recorded these inputs, and {} still has the SHA-256 recorded for it.\n",
-        shown(&sources.own_liberty)
+        "Each sign-off run judged one Liberty of ours, and each Liberty still has the SHA-256 that its run recorded. \
+         A run with `--only` is no sign-off, and its verdict is PARTIAL.\n"
     )
     .unwrap();
-    writeln!(text, "| Input | SHA-256 (first 12 digits) |\n| --- | --- |").unwrap();
-    for (path, hash) in &run.inputs {
-        writeln!(text, "| {} | {} |", shown(Path::new(path)), &hash[..hash.len().min(12)]).unwrap();
+    writeln!(text, "| Configuration | Version | Verdict | Failed checks | Checks run | Command | Liberty |").unwrap();
+    writeln!(text, "| --- | --- | --- | --- | --- | --- | --- |").unwrap();
+    for found in &findings.runs {
+        let run = &found.run;
+        let failed = if run.failed.is_empty() { "none".to_string() } else { run.failed.join(", ") };
+        let ran = if run.is_whole() { "all".to_string() } else { run.checks.join(", ") };
+        writeln!(
+            text,
+            "| {} | {} | {} | {failed} | {ran} | `{}` | {} |",
+            run.name,
+            run.version,
+            run.verdict,
+            signoff_command(run),
+            found.liberty_input
+        )
+        .unwrap();
+    }
+    writeln!(text, "\nThe runs recorded these inputs.\n").unwrap();
+    writeln!(text, "| Run | Input | SHA-256 (first 12 digits) |\n| --- | --- | --- |").unwrap();
+    for found in &findings.runs {
+        for (path, hash) in &found.run.inputs {
+            writeln!(text, "| {} | {} | {} |", found.run.name, shown(Path::new(path)), &hash[..hash.len().min(12)])
+                .unwrap();
+        }
     }
 
+    // Median of each run
     writeln!(text, "\n## Against the kit\n").unwrap();
     writeln!(
         text,
-        "The sign-off wrote every entry of our tables next to the kit's value at the same slew and load to {}. \
-         Over its {} entries the median error magnitude is {:.3} %, and report.json gives {:.3} % \
-         (`{}`). The file holds rounded values, so the two can differ \
-         by up to {MEDIAN_TOLERANCE_PCT} %, and a larger difference stops the report. \
+        "The sign-off wrote every entry of our tables next to the kit's value at the same slew and load \
+         to the reference file of each run. \
+         The median error magnitude over each file is compared with the figure that the run's report.json gives. \
+         The file holds rounded values, so the two can differ by up to {MEDIAN_TOLERANCE_PCT} %, \
+         and a larger difference stops the report.\n"
+    )
+    .unwrap();
+    writeln!(text, "| Run | Reference file | Entries | Median magnitude (%) | report.json (%) | Figure |").unwrap();
+    writeln!(text, "| --- | --- | ---: | ---: | ---: | --- |").unwrap();
+    for found in &findings.runs {
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.3} | {:.3} | `{}` |",
+            found.run.name,
+            shown(&reference_csv(&found.folder, corner)),
+            found.kit_entries.len(),
+            found.kit_median_pct,
+            found.run.kit_median_pct,
+            found.run.kit_median_figure
+        )
+        .unwrap();
+    }
+    writeln!(
+        text,
+        "\nThe tables below and the error histograms take the entries of all runs together, {} in all, \
+         with a median error magnitude of {:.3} %. \
          A grid position such as `1 2` counts from 0 along index_1 (input transition) and then index_2 (output load).\n",
-        shown(&sources.reference_csv()),
         findings.kit_entries.len(),
-        overall_kit_median(&findings.kit_entries)?,
-        run.kit_median_pct,
-        run.kit_median_figure
+        overall_kit_median(&findings.kit_entries)?
     )
     .unwrap();
     kit_sections(&mut text, &findings.kit_entries)?;
@@ -304,7 +455,7 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
     }
 
     writeln!(text, "\n## Against ngspice\n").unwrap();
-    spice_section(&mut text, &run.points)?;
+    spice_section(&mut text, &findings.runs)?;
 
     writeln!(text, "\n## Pin capacitance\n").unwrap();
     pin_section(&mut text, &findings.pins);
@@ -340,7 +491,8 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
 
 /// What `sard report` was asked for. No variant names means no variant section.
 pub struct Request {
-    pub signoff: PathBuf,
+    /// the output folder of each sign-off run, at least one
+    pub signoff: Vec<PathBuf>,
     pub corner: String,
     pub out: PathBuf,
     /// the command that built what the sign-off judged
@@ -350,13 +502,13 @@ pub struct Request {
     pub variant_signoff: String,
 }
 
-pub fn run(root: &Path, kit: &Kit, build: &Path, request: &Request) -> Result<()> {
+pub fn run(root: &Path, kit: &Kit, request: &Request) -> Result<()> {
     let corner = &request.corner;
     let sources = Sources {
         build_command: request.built_by.clone(),
         signoff: request.signoff.clone(),
         corner: corner.clone(),
-        own_liberty: build.join("lib").join(corner).join(format!("sard_{corner}.lib")),
+        liberty_folder: None,
         kit_liberty: kit.liberty(corner),
         variants: variants::variant_runs(&request.variants, &request.variant_signoff)?,
     };
@@ -376,20 +528,42 @@ pub fn run(root: &Path, kit: &Kit, build: &Path, request: &Request) -> Result<()
 #[cfg(test)]
 mod tests {
     use super::*;
-    use fixtures::{cases, fixtures, own_liberty};
+    use fixtures::{cases, fixtures, scratch, three_state};
 
-    fn fixture_sources(variants: &[&str]) -> Sources {
+    const CORNER: &str = "tt_025C_1v80";
+
+    fn sources(signoff: Vec<PathBuf>, variants: &[&str]) -> Sources {
         let kit = Kit::from_env("sky130A").unwrap();
         let names: Vec<String> = variants.iter().map(|name| name.to_string()).collect();
         let pattern = cases().join("variants/variants-{variant}");
         Sources {
             build_command: "sard run --sample".into(),
-            signoff: fixtures(),
-            corner: "tt_025C_1v80".into(),
-            own_liberty: own_liberty(),
-            kit_liberty: kit.liberty("tt_025C_1v80"),
+            signoff,
+            corner: CORNER.into(),
+            liberty_folder: Some(cases()),
+            kit_liberty: kit.liberty(CORNER),
             variants: variants::variant_runs(&names, pattern.to_str().unwrap()).unwrap(),
         }
+    }
+
+    fn fixture_sources(variants: &[&str]) -> Sources {
+        sources(vec![fixtures()], variants)
+    }
+
+    fn error(sources: &Sources) -> String {
+        format!("{:#}", gather(sources).err().unwrap())
+    }
+
+    /// A copy of a run folder, its report.json edited.
+    fn copied_run(from: &Path, name: &str, edit: impl FnOnce(&mut serde_json::Value)) -> PathBuf {
+        let folder = scratch(name);
+        let csv = reference_csv(from, CORNER);
+        std::fs::copy(&csv, reference_csv(&folder, CORNER)).unwrap();
+        let mut value: serde_json::Value =
+            serde_json::from_str(&std::fs::read_to_string(report_json(from)).unwrap()).unwrap();
+        edit(&mut value);
+        std::fs::write(report_json(&folder), serde_json::to_string_pretty(&value).unwrap()).unwrap();
+        folder
     }
 
     // WORKING TREE
@@ -416,10 +590,12 @@ mod tests {
 
         let text = render(&findings, &sources, "0123abc-dirty").unwrap();
         for expected in [
-            "| Sign-off configuration | sample, version 1.6c |",
+            "| sample | 1.6c | PASS | none | all | `signoff run signoff/sample.toml` \
+             | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib |",
             "| Working tree | 0123abc-dirty |",
-            "median error magnitude is 3.590 %, and report.json gives 3.590 %",
-            "(`kit_median_error_tt_025C_1v80_extracted_pct`)",
+            "| sample | reference.tt_025C_1v80.csv | 196 | 3.590 | 3.590 \
+             | `kit_median_error_tt_025C_1v80_extracted_pct` |",
+            "196 in all, with a median error magnitude of 3.590 %",
             "| sky130_fd_sc_hd__clkinv_8 | 196 |",
             "| combinational delay | 98 |",
             "| transition | 98 |",
@@ -428,8 +604,124 @@ mod tests {
         ] {
             assert!(text.contains(expected), "{expected}\n{text}");
         }
-        assert!(!text.contains("## Netlist variants"), "{text}");
+        assert!(!text.contains("## Netlist variants") && !text.contains("left check `arcs` out"), "{text}");
         assert!(!text.contains(&kit.root.display().to_string()) && !text.contains(env!("CARGO_MANIFEST_DIR")));
+    }
+
+    // SEVERAL RUNS
+
+    #[test]
+    fn two_runs_one_of_them_partial() {
+        let sources = sources(vec![fixtures(), three_state()], &[]);
+        let findings = gather(&sources).unwrap();
+        assert_eq!(findings.runs.len(), 2);
+        let partial = &findings.runs[1];
+        assert_eq!((partial.run.verdict.as_str(), partial.run.points.is_none()), ("PARTIAL", true));
+        assert_eq!(partial.cells, ["sky130_fd_sc_hd__ebufn_2"]);
+        assert_eq!(findings.kit_entries.len(), 196 + 6);
+        let three_state_entries = findings.kit_entries.iter().filter(|entry| entry.class == ArcClass::ThreeState);
+        assert_eq!(three_state_entries.count(), 2);
+
+        // ebufn_2 errors +4 -2 -3 +10 -6 +8, so the median magnitude of its file is (4 + 6) / 2
+        assert_eq!(partial.kit_median_pct, 5.0);
+        let ebufn_pins: Vec<&PinRow> = findings.pins.iter().filter(|row| row.cell.ends_with("ebufn_2")).collect();
+        let [a, ..] = &ebufn_pins[..] else { panic!("{:?}", findings.pins) };
+        assert_eq!((a.pin.as_str(), a.attribute), ("A", "capacitance"));
+        // (1.900 - 1.818) / 1.818
+        assert!((a.error_pct().unwrap() - 4.510451).abs() < 1e-6, "{:?}", a.error_pct());
+        let compared = findings.pins.iter().filter(|row| row.error_pct().is_some()).count();
+
+        let union_median = overall_kit_median(&findings.kit_entries).unwrap();
+        let text = render(&findings, &sources, "0123abc").unwrap();
+        for expected in [
+            "| sample | 1.6c | PASS | none | all | `signoff run signoff/sample.toml` \
+             | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib |",
+            "| three_state | 1.6c | PARTIAL | none | liberty, logic, reference \
+             | `signoff run signoff/three_state.toml --only liberty,logic,reference` \
+             | build/lib/tt_025C_1v80/sard_tt_025C_1v80_three_state.lib |",
+            "| three_state | build/lib/tt_025C_1v80/sard_tt_025C_1v80_three_state.lib | ",
+            "| sample | reference.tt_025C_1v80.csv | 196 | 3.590 | 3.590 |",
+            "| three_state | reference.tt_025C_1v80.csv | 6 | 5.000 | 5.000 \
+             | `kit_median_error_tt_025C_1v80_extracted_pct` |",
+            &format!("202 in all, with a median error magnitude of {union_median:.3} %"),
+            "| sky130_fd_sc_hd__clkinv_8 | 196 |",
+            "| sky130_fd_sc_hd__ebufn_2 | 6 | 5.00 | +1.00 | +10.00 | TE_B-Z cell_fall 0 0 |",
+            "| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | three_state_disable | cell_rise | 1 | 8.00 | +8.00 | +8.00 | 1 0 |",
+            "| combinational delay | 100 |",
+            "| transition | 100 |",
+            "| three-state | 2 | 9.00 | +9.00 | +10.00 | sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_fall 0 0 |",
+            "The sign-off run three_state left check `arcs` out, so nothing of its cells (sky130_fd_sc_hd__ebufn_2) \
+             was simulated again in ngspice by the sign-off",
+            "The sign-off simulated 20 points of our tables in its own ngspice runs (check `arcs` of report.json of sample).",
+            "| sky130_fd_sc_hd__ebufn_2 | A | capacitance | 1.900 | 1.818 | +4.51 |",
+            "| sky130_fd_sc_hd__ebufn_2 | Z | capacitance | 2.800 | 2.754 | +1.67 |",
+            "Error of three-state, 2 values",
+            "Error of combinational delay, 100 values",
+            &format!("Error of pin capacitance, {compared} values"),
+        ] {
+            assert!(text.contains(expected), "{expected}\n{text}");
+        }
+        assert!(!text.contains("| sky130_fd_sc_hd__ebufn_2 | A-Z | delay"), "{text}");
+        assert!(!text.contains(env!("CARGO_MANIFEST_DIR")), "{text}");
+    }
+
+    #[test]
+    fn no_run_with_arcs_gives_no_ngspice_table() {
+        let sources = sources(vec![three_state()], &[]);
+        let text = render(&gather(&sources).unwrap(), &sources, "0123abc").unwrap();
+        let section = &text[text.find("## Against ngspice").unwrap()..text.find("## Pin capacitance").unwrap()];
+        assert!(section.contains("No run compared a table value with ngspice."), "{section}");
+        assert!(!section.contains("| Cell |") && !section.contains("median error magnitude"), "{section}");
+    }
+
+    #[test]
+    fn runs_missing_or_named_twice_stop_the_report() {
+        assert!(error(&sources(Vec::new(), &[])).contains("no sign-off run was given"));
+        assert!(error(&sources(vec![fixtures(), fixtures()], &[])).contains("named twice"));
+
+        let without_json = scratch("no-json");
+        std::fs::copy(reference_csv(&three_state(), CORNER), reference_csv(&without_json, CORNER)).unwrap();
+        let message = error(&sources(vec![fixtures(), without_json.clone()], &[]));
+        let run = format!("sign-off run {}", without_json.display());
+        let file = format!("reading {}", report_json(&without_json).display());
+        assert!(message.contains(&run) && message.contains(&file), "{message}");
+        std::fs::remove_dir_all(&without_json).unwrap();
+
+        let without_csv = scratch("no-csv");
+        std::fs::copy(report_json(&three_state()), report_json(&without_csv)).unwrap();
+        let message = error(&sources(vec![fixtures(), without_csv.clone()], &[]));
+        let expected = format!("reading {}", reference_csv(&without_csv, CORNER).display());
+        assert!(message.contains(&expected), "{message}");
+        std::fs::remove_dir_all(&without_csv).unwrap();
+    }
+
+    #[test]
+    fn a_run_whose_median_disagrees_with_its_csv_stops_the_report() {
+        let folder = copied_run(&three_state(), "median", |value| {
+            value["figures"]["kit_median_error_tt_025C_1v80_extracted_pct"] = serde_json::json!(5.5);
+        });
+        let message = error(&sources(vec![fixtures(), folder.clone()], &[]));
+        assert!(message.contains("sard-report-median") && message.contains("is 5.0000 %, but"), "{message}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_run_with_another_liberty_hash_stops_the_report() {
+        let folder = copied_run(&three_state(), "recorded-hash", |value| {
+            value["inputs"]["build/lib/tt_025C_1v80/sard_tt_025C_1v80_three_state.lib"] =
+                serde_json::json!("3".repeat(64));
+        });
+        let message = error(&sources(vec![fixtures(), folder.clone()], &[]));
+        assert!(message.contains("sard-report-recorded-hash") && message.contains("changed after"), "{message}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_cell_of_two_runs_stops_the_report() {
+        let folder = copied_run(&fixtures(), "twice", |value| value["name"] = serde_json::json!("sample-again"));
+        let message = error(&sources(vec![fixtures(), folder.clone()], &[]));
+        assert!(message.contains("sky130_fd_sc_hd__clkinv_8") && message.contains("counted twice"), "{message}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     // NETLIST VARIANTS

@@ -1,4 +1,4 @@
-use crate::liberty_read::{self, PinCapacitance};
+use crate::liberty::{self, read::PinCapacitance};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -59,8 +59,8 @@ pub fn compare_pins(
     Ok(rows)
 }
 
-pub fn femtofarads_per_unit(library: &liberty_read::Group, file: &Path) -> Result<f64> {
-    let header = liberty_read::header(library).with_context(|| format!("reading the header of {}", file.display()))?;
+pub fn femtofarads_per_unit(library: &liberty::read::Group, file: &Path) -> Result<f64> {
+    let header = liberty::read::header(library).with_context(|| format!("reading the header of {}", file.display()))?;
     Ok(header.capacitance_unit_f * 1e15)
 }
 

@@ -9,6 +9,10 @@ struct ReportJson {
     name: String,
     version: String,
     verdict: String,
+    // A cut-down report.json may leave not_run out. It is then read as empty, so a missing arcs
+    // check still fails.
+    #[serde(default)]
+    not_run: Vec<String>,
     figures: serde_json::Map<String, serde_json::Value>,
     checks: ChecksJson,
     inputs: BTreeMap<String, String>,
@@ -16,7 +20,7 @@ struct ReportJson {
 
 #[derive(Deserialize)]
 struct ChecksJson {
-    arcs: ArcsJson,
+    arcs: Option<ArcsJson>,
     #[serde(flatten)]
     others: BTreeMap<String, serde_json::Value>,
 }
@@ -67,9 +71,46 @@ pub struct SignoffRun {
     pub kit_median_figure: String,
     pub kit_median_pct: f64,
     pub inputs: BTreeMap<String, String>,
-    pub points: Vec<SpicePoint>,
+    /// the ngspice comparisons of check `arcs`, none when the run left that check out
+    pub points: Option<Vec<SpicePoint>>,
     /// checks whose status is "fail"
     pub failed: Vec<String>,
+    /// every check that report.json holds, which for a run with `--only` is the ones it ran
+    pub checks: Vec<String>,
+    /// checks that `--only` left out
+    pub not_run: Vec<String>,
+}
+
+impl SignoffRun {
+    pub fn is_whole(&self) -> bool {
+        self.not_run.is_empty()
+    }
+
+    /// The one input in a folder `lib/CORNER`, which is the Liberty the run judged. A committed
+    /// copy of it, recorded by check `rebuilt`, lies elsewhere and is not taken.
+    pub fn liberty_input(&self, report_json: &Path, corner: &str) -> Result<&str> {
+        let folder = Path::new("lib").join(corner);
+        let found: Vec<&str> = self
+            .inputs
+            .keys()
+            .filter(|path| {
+                let path = Path::new(path.as_str());
+                path.extension().is_some_and(|extension| extension == "lib")
+                    && path.parent().is_some_and(|parent| parent.ends_with(&folder))
+            })
+            .map(String::as_str)
+            .collect();
+        match found[..] {
+            [only] => Ok(only),
+            [] => bail!("{} lists no Liberty input in a folder {}", report_json.display(), folder.display()),
+            _ => bail!(
+                "{} lists several Liberty inputs in a folder {} ({}), so the run's own cells cannot be told apart",
+                report_json.display(),
+                folder.display(),
+                found.join(", ")
+            ),
+        }
+    }
 }
 
 // NGSPICE VALUE
@@ -127,8 +168,52 @@ pub fn parse_signoff(text: &str, file: &Path, corner: &str) -> Result<SignoffRun
     let report: ReportJson = serde_json::from_str(text).with_context(|| format!("parsing {}", file.display()))?;
     let (kit_median_figure, kit_median_pct) = kit_median_figure(&report.figures, file, corner)?;
 
+    if report.verdict == "PARTIAL" && report.not_run.is_empty() {
+        bail!("{}: the verdict is PARTIAL, but not_run lists no check", file.display());
+    }
+    let arcs_left_out = report.not_run.iter().any(|check| check == "arcs");
+    let points = match (&report.checks.arcs, arcs_left_out) {
+        (Some(arcs), false) => Some(spice_points(text, file, corner, arcs)?),
+        (None, true) => None,
+        (None, false) => bail!("{}: checks has no arcs, and not_run does not list it", file.display()),
+        (Some(_), true) => bail!("{}: not_run lists arcs, but checks holds it", file.display()),
+    };
+
+    let mut failed: Vec<String> = report
+        .checks
+        .others
+        .iter()
+        .filter(|(_, check)| check.get("status").and_then(|status| status.as_str()) == Some("fail"))
+        .map(|(name, _)| name.clone())
+        .collect();
+    if report.checks.arcs.as_ref().is_some_and(|arcs| arcs.status.as_deref() == Some("fail")) {
+        failed.push("arcs".into());
+    }
+    failed.sort();
+
+    let mut checks: Vec<String> = report.checks.others.keys().cloned().collect();
+    if report.checks.arcs.is_some() {
+        checks.push("arcs".into());
+    }
+    checks.sort();
+
+    Ok(SignoffRun {
+        failed,
+        checks,
+        not_run: report.not_run,
+        name: report.name,
+        version: report.version,
+        verdict: report.verdict,
+        kit_median_figure,
+        kit_median_pct,
+        inputs: report.inputs,
+        points,
+    })
+}
+
+fn spice_points(text: &str, file: &Path, corner: &str, arcs: &ArcsJson) -> Result<Vec<SpicePoint>> {
     let mut points = Vec::new();
-    for item in &report.checks.arcs.items {
+    for item in &arcs.items {
         let at = match line_of(text, &format!("\"{}\"", item.name)) {
             Some(line) => format!("{}, line {line}, arcs item {}", file.display(), item.name),
             None => format!("{}, arcs item {}", file.display(), item.name),
@@ -184,29 +269,7 @@ pub fn parse_signoff(text: &str, file: &Path, corner: &str) -> Result<SignoffRun
     if points.is_empty() {
         bail!("{}: checks.arcs has no item with table_ps and ngspice_ps for corner {corner}", file.display());
     }
-
-    let mut failed: Vec<String> = report
-        .checks
-        .others
-        .iter()
-        .filter(|(_, check)| check.get("status").and_then(|status| status.as_str()) == Some("fail"))
-        .map(|(name, _)| name.clone())
-        .collect();
-    if report.checks.arcs.status.as_deref() == Some("fail") {
-        failed.push("arcs".into());
-    }
-    failed.sort();
-
-    Ok(SignoffRun {
-        failed,
-        name: report.name,
-        version: report.version,
-        verdict: report.verdict,
-        kit_median_figure,
-        kit_median_pct,
-        inputs: report.inputs,
-        points,
-    })
+    Ok(points)
 }
 
 pub fn read_signoff(path: &Path, corner: &str) -> Result<SignoffRun> {
@@ -246,7 +309,7 @@ pub fn check_liberty_hash(run: &SignoffRun, report_json: &Path, liberty: &Path) 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::report::fixtures::{edited_json, fixture_json, own_liberty};
+    use crate::report::fixtures::{edited_json, fixture_json, own_liberty, three_state};
     use crate::report::reference::read_reference;
 
     fn json_error(text: &str) -> String {
@@ -281,11 +344,12 @@ mod tests {
         let run = parse_signoff(&fixture_json(), Path::new("report.json"), "tt_025C_1v80").unwrap();
         assert_eq!((run.name.as_str(), run.version.as_str(), run.verdict.as_str()), ("sample", "1.6c", "PASS"));
         assert_eq!(run.kit_median_figure, "kit_median_error_tt_025C_1v80_extracted_pct");
-        assert_eq!(run.points.len(), 20);
-        assert_eq!(run.points.iter().filter(|point| point.point == "grid").count(), 4);
-        assert_eq!(run.points.iter().filter(|point| point.point == "between").count(), 4);
+        let points = run.points.unwrap();
+        assert_eq!(points.len(), 20);
+        assert_eq!(points.iter().filter(|point| point.point == "grid").count(), 4);
+        assert_eq!(points.iter().filter(|point| point.point == "between").count(), 4);
 
-        let first = &run.points[0];
+        let first = &points[0];
         assert_eq!(
             (first.cell.as_str(), first.arc.as_str(), first.quantity, first.edge.as_str(), first.point.as_str()),
             ("sky130_fd_sc_hd__clkinv_8", "A-Y", Quantity::Delay, "fall", "grid")
@@ -332,7 +396,7 @@ mod tests {
         let no_arcs = edited_json(|value| {
             value["checks"].as_object_mut().unwrap().remove("arcs");
         });
-        assert!(json_error(&no_arcs).contains("missing field `arcs`"));
+        assert!(json_error(&no_arcs).contains("checks has no arcs, and not_run does not list it"));
 
         let no_figure = edited_json(|value| {
             value["figures"].as_object_mut().unwrap().clear();
@@ -372,6 +436,54 @@ mod tests {
         assert!(message.contains("made_up.json") && message.contains("line 23"), "{message}");
 
         assert!(json_error("").contains("made_up.json"));
+    }
+
+    #[test]
+    fn partial_run_without_arcs() {
+        let path = three_state().join("report.json");
+        let run = read_signoff(&path, "tt_025C_1v80").unwrap();
+        assert_eq!((run.name.as_str(), run.verdict.as_str()), ("three_state", "PARTIAL"));
+        assert!(run.points.is_none() && run.failed.is_empty() && !run.is_whole());
+        assert_eq!(run.checks, ["liberty", "logic", "reference"]);
+        assert!(run.not_run.contains(&"arcs".to_string()));
+        assert_eq!(run.kit_median_pct, 5.0);
+
+        let whole = parse_signoff(&fixture_json(), Path::new("report.json"), "tt_025C_1v80").unwrap();
+        assert!(whole.is_whole() && whole.points.is_some());
+        assert_eq!(whole.checks, ["arcs"]);
+    }
+
+    #[test]
+    fn arcs_and_not_run_must_agree() {
+        let text = std::fs::read_to_string(three_state().join("report.json")).unwrap();
+        let mut value: serde_json::Value = serde_json::from_str(&text).unwrap();
+        value["not_run"] = serde_json::json!(["lock", "spec"]);
+        let message = json_error(&serde_json::to_string_pretty(&value).unwrap());
+        assert!(message.contains("checks has no arcs, and not_run does not list it"), "{message}");
+
+        value["not_run"] = serde_json::json!([]);
+        let message = json_error(&serde_json::to_string_pretty(&value).unwrap());
+        assert!(message.contains("the verdict is PARTIAL, but not_run lists no check"), "{message}");
+
+        let listed_but_run = edited_json(|value| value["not_run"] = serde_json::json!(["arcs"]));
+        assert!(json_error(&listed_but_run).contains("not_run lists arcs, but checks holds it"));
+    }
+
+    #[test]
+    fn liberty_input_is_the_one_in_a_corner_folder() {
+        let mut run = parse_signoff(&fixture_json(), Path::new("report.json"), "tt_025C_1v80").unwrap();
+        let built = "build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib";
+        assert_eq!(run.liberty_input(Path::new("report.json"), "tt_025C_1v80").unwrap(), built);
+
+        run.inputs.insert("lib/sard_tt_025C_1v80.lib".into(), "0".repeat(64));
+        assert_eq!(run.liberty_input(Path::new("report.json"), "tt_025C_1v80").unwrap(), built);
+
+        let message = run.liberty_input(Path::new("report.json"), "ss_100C_1v60").unwrap_err().to_string();
+        assert!(message.contains("lists no Liberty input in a folder lib/ss_100C_1v60"), "{message}");
+
+        run.inputs.insert("build/lib/tt_025C_1v80/sard_tt_025C_1v80_three_state.lib".into(), "0".repeat(64));
+        let message = run.liberty_input(Path::new("report.json"), "tt_025C_1v80").unwrap_err().to_string();
+        assert!(message.contains("several Liberty inputs") && message.contains("_three_state.lib"), "{message}");
     }
 
     #[test]

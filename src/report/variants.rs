@@ -1,7 +1,7 @@
 use super::reference::{KitEntry, MEDIAN_TOLERANCE_PCT, agreed_kit_median, read_reference};
-use super::shown;
 use super::signoff::{SignoffRun, read_signoff};
 use super::statistics::{Summary, summarise};
+use super::{listed, shown};
 use crate::extract::tech;
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
@@ -186,14 +186,6 @@ pub fn gather(runs: &[VariantRun], corner: &str) -> Result<Vec<VariantFindings>>
 }
 
 // VARIANT TABLES
-
-fn listed(names: &[&str]) -> String {
-    match names {
-        [] => String::new(),
-        [only] => only.to_string(),
-        [first @ .., last] => format!("{} and {last}", first.join(", ")),
-    }
-}
 
 pub fn render_section(text: &mut String, findings: &[VariantFindings], corner: &str, commit: &str) {
     let mut figures: BTreeMap<&str, Vec<&str>> = BTreeMap::new();

@@ -11,6 +11,7 @@ vin {{input}} 0 pulse({{v_from}} {{v_to}} {{delay}} 10p 10p 1 2)
 * CELL AND LOAD
 xdut {{ports}} {{cell}}
 cload {{output}} 0 1f
+{{initial}}
 
 .control
 set est_first = {{first_estimate}}

@@ -794,10 +794,10 @@ mod tests {
     use std::path::PathBuf;
     use std::time::Instant;
 
-    const KIT_HEADER: &str = include_str!("../tests/fixtures/kit_tt_header.lib");
-    const MADE_UP_CELL: &str = include_str!("../tests/cases/liberty/made_up_cell.lib");
-    const TEMPLATE_INDEX: &str = include_str!("../tests/cases/liberty/template_index.lib");
-    const TWO_OUTPUTS: &str = include_str!("../tests/cases/liberty/two_outputs.lib");
+    const KIT_HEADER: &str = include_str!("../../tests/fixtures/kit_tt_header.lib");
+    const MADE_UP_CELL: &str = include_str!("../../tests/cases/liberty/made_up_cell.lib");
+    const TEMPLATE_INDEX: &str = include_str!("../../tests/cases/liberty/template_index.lib");
+    const TWO_OUTPUTS: &str = include_str!("../../tests/cases/liberty/two_outputs.lib");
 
     fn case(name: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR"))

@@ -1,5 +1,5 @@
 use crate::char::{CellModel, Corner, Table};
-use crate::liberty_read::Header;
+use crate::liberty::read::Header;
 use std::fmt::Write;
 
 /// Cell area and the written models of one corner.
@@ -120,6 +120,12 @@ pub fn write(library: &LibraryModel) -> String {
             let _ = writeln!(out, "    pin (\"{output}\") {{");
             let _ = writeln!(out, "      direction : \"output\";");
             let _ = writeln!(out, "      function : \"{}\";", cell.functions[output]);
+            if let Some(condition) = cell.three_state.get(output) {
+                let cap = &cell.output_capacitance[output];
+                let _ = writeln!(out, "      three_state : \"{condition}\";");
+                // one figure, because OpenSTA adds it to the net load and the tables were run so
+                let _ = writeln!(out, "      capacitance : {};", number((cap.rise + cap.fall) / 2.0));
+            }
             let _ = writeln!(out, "      related_power_pin : \"VPWR\";");
             let _ = writeln!(out, "      related_ground_pin : \"VGND\";");
             let _ = writeln!(out, "      max_capacitance : {};", number(*cell.axes.loads.last().unwrap()));
@@ -127,7 +133,7 @@ pub fn write(library: &LibraryModel) -> String {
                 let _ = writeln!(out, "      timing () {{");
                 let _ = writeln!(out, "        related_pin : \"{}\";", arc.input);
                 let _ = writeln!(out, "        timing_sense : \"{}\";", arc.sense.liberty());
-                let _ = writeln!(out, "        timing_type : \"combinational\";");
+                let _ = writeln!(out, "        timing_type : \"{}\";", arc.kind.liberty());
                 write_table(&mut out, "cell_rise", &template, &arc.rise.delay);
                 write_table(&mut out, "rise_transition", &template, &arc.rise.transition);
                 write_table(&mut out, "cell_fall", &template, &arc.fall.delay);
@@ -153,9 +159,9 @@ fn max_slew(library: &LibraryModel) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::char::{ArcModel, EdgeTables, PinCap};
+    use crate::char::{ArcKind, ArcModel, EdgeTables, PinCap};
     use crate::function::Sense;
-    use crate::liberty_read::{self, Axes};
+    use crate::liberty::{self, read::Axes};
     use std::collections::BTreeMap;
 
     fn table(base: f64) -> Table {
@@ -176,17 +182,20 @@ mod tests {
             std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit_tt_header.lib"),
         )
         .unwrap();
-        let header = liberty_read::header(&liberty_read::parse(&header_text).unwrap()).unwrap();
+        let header = liberty::read::header(&liberty::read::parse(&header_text).unwrap()).unwrap();
         let corner = Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
         let cell = CellModel {
             name: "sky130_fd_sc_hd__demo_1".into(),
             inputs: vec!["A".into()],
             outputs: vec!["Y".into()],
             functions: BTreeMap::from([("Y".to_string(), "(!A)".to_string())]),
+            three_state: BTreeMap::new(),
+            output_capacitance: BTreeMap::new(),
             capacitance: BTreeMap::from([("A".to_string(), PinCap { rise: 0.0021, fall: 0.0019 })]),
             arcs: vec![ArcModel {
                 input: "A".into(),
                 output: "Y".into(),
+                kind: ArcKind::Combinational,
                 sense: Sense::Negative,
                 rise: edge(0.2),
                 fall: edge(0.5),
@@ -203,13 +212,13 @@ mod tests {
             comment: "made up for a test".into(),
         };
         let text = write(&library);
-        let parsed = liberty_read::parse(&text).unwrap();
-        let read_back = liberty_read::header(&parsed).unwrap();
+        let parsed = liberty::read::parse(&text).unwrap();
+        let read_back = liberty::read::header(&parsed).unwrap();
         assert_eq!(read_back.library, "sard_test");
-        assert_eq!(liberty_read::Header { library: header.library.clone(), ..read_back }, header);
-        let axes = liberty_read::cell_axes(&parsed, "sky130_fd_sc_hd__demo_1").unwrap();
+        assert_eq!(liberty::read::Header { library: header.library.clone(), ..read_back }, header);
+        let axes = liberty::read::cell_axes(&parsed, "sky130_fd_sc_hd__demo_1").unwrap();
         assert_eq!(axes, cell.axes);
-        let pins = liberty_read::pin_capacitances(&parsed, "sky130_fd_sc_hd__demo_1").unwrap();
+        let pins = liberty::read::pin_capacitances(&parsed, "sky130_fd_sc_hd__demo_1").unwrap();
         assert_eq!(pins["A"].rise, Some(0.0021));
         assert_eq!(pins["A"].fall, Some(0.0019));
         assert_eq!(pins["A"].capacitance, 0.002);
@@ -221,5 +230,114 @@ mod tests {
         assert!(fall.contains("\"0.5000000, 0.5100000, 0.5200000\""), "{fall}");
         assert!(text.contains("timing_sense : \"negative_unate\";"));
         assert!(text.contains("area : 3.7500000;"));
+    }
+
+    fn three_state_cell() -> CellModel {
+        let arc = |input: &str, kind, sense, base| ArcModel {
+            input: input.into(),
+            output: "Z".into(),
+            kind,
+            sense,
+            rise: edge(base),
+            fall: edge(base + 0.25),
+        };
+        CellModel {
+            name: "sky130_fd_sc_hd__demo_2".into(),
+            inputs: vec!["A".into(), "TE_B".into()],
+            outputs: vec!["Z".into()],
+            functions: BTreeMap::from([("Z".to_string(), "(A)".to_string())]),
+            three_state: BTreeMap::from([("Z".to_string(), "TE_B".to_string())]),
+            capacitance: BTreeMap::from([
+                ("A".to_string(), PinCap { rise: 0.0018, fall: 0.0017 }),
+                ("TE_B".to_string(), PinCap { rise: 0.0044, fall: 0.0038 }),
+            ]),
+            output_capacitance: BTreeMap::from([("Z".to_string(), PinCap { rise: 0.0052, fall: 0.0048 })]),
+            arcs: vec![
+                arc("A", ArcKind::Combinational, Sense::Positive, 0.1),
+                arc("TE_B", ArcKind::Enable, Sense::Negative, 0.2),
+                arc("TE_B", ArcKind::Disable, Sense::Positive, 0.3),
+            ],
+            axes: Axes { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] },
+            jobs: 0,
+            notes: vec![],
+        }
+    }
+
+    #[test]
+    fn three_state_cell_reads_back() {
+        let header_text = std::fs::read_to_string(
+            std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit_tt_header.lib"),
+        )
+        .unwrap();
+        let header = liberty::read::header(&liberty::read::parse(&header_text).unwrap()).unwrap();
+        let corner = Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let cell = three_state_cell();
+        let library = LibraryModel {
+            name: "sard_test".into(),
+            header: &header,
+            corner: &corner,
+            cells: vec![(&cell, 11.26)],
+            comment: "made up for a test".into(),
+        };
+        let text = write(&library);
+        let parsed = liberty::read::parse(&text).unwrap();
+        let pins = liberty::read::pin_capacitances(&parsed, "sky130_fd_sc_hd__demo_2").unwrap();
+        assert_eq!(pins["Z"].capacitance, 0.005);
+        assert_eq!((pins["Z"].rise, pins["Z"].fall), (None, None));
+        assert_eq!(pins["TE_B"].rise, Some(0.0044));
+
+        let z = text.split("pin (\"Z\")").nth(1).unwrap();
+        assert!(z.contains("three_state : \"TE_B\";"), "{z}");
+        let timing: Vec<&str> = z.split("timing () {").skip(1).collect();
+        assert_eq!(timing.len(), 3);
+        assert!(timing[0].contains("timing_type : \"combinational\";") && timing[0].contains("\"positive_unate\""));
+        assert!(timing[1].contains("timing_type : \"three_state_enable\";") && timing[1].contains("\"negative_unate\""));
+        assert!(timing[2].contains("timing_type : \"three_state_disable\";") && timing[2].contains("\"positive_unate\""));
+        assert!(timing[2].split("cell_fall").nth(1).unwrap().contains("\"0.5500000, 0.5600000, 0.5700000\""));
+    }
+
+    #[test]
+    fn opensta_adds_the_three_state_pin_to_the_net_load() {
+        let header_text = std::fs::read_to_string(
+            std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit_tt_header.lib"),
+        )
+        .unwrap();
+        let header = liberty::read::header(&liberty::read::parse(&header_text).unwrap()).unwrap();
+        let corner = Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let cell = three_state_cell();
+        let library = LibraryModel {
+            name: "sard_test".into(),
+            header: &header,
+            corner: &corner,
+            cells: vec![(&cell, 11.26)],
+            comment: "made up for a test".into(),
+        };
+        let folder = std::env::temp_dir().join(format!("sard-opensta-load-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("demo.lib"), write(&library)).unwrap();
+        std::fs::write(
+            folder.join("demo.v"),
+            "module demo (a, te, z);\n  input a, te;\n  output z;\n  sky130_fd_sc_hd__demo_2 u1 (.A(a), .TE_B(te), .Z(z));\nendmodule\n",
+        )
+        .unwrap();
+        std::fs::write(
+            folder.join("load.tcl"),
+            "read_liberty demo.lib\nread_verilog demo.v\nlink_design demo\nset_load 0.0005 [get_ports z]\nreport_net -digits 6 z\nexit\n",
+        )
+        .unwrap();
+        let output = std::process::Command::new("sta")
+            .args(["-no_init", "-no_splash", "-exit", "load.tcl"])
+            .current_dir(&folder)
+            .output()
+            .expect("OpenSTA (sta) is on PATH");
+        std::fs::remove_dir_all(&folder).unwrap();
+        let text = String::from_utf8_lossy(&output.stdout);
+
+        // 0.0005 pF of set_load plus the 0.005 pF of Z itself
+        let line = text.lines().find(|line| line.trim_start().starts_with("Total capacitance:")).expect(&text);
+        let values: Vec<f64> =
+            line.split(':').nth(1).unwrap().trim().split('-').map(|value| value.trim().parse().unwrap()).collect();
+        assert!(matches!(values.len(), 1 | 2), "{line}");
+        assert!(values.iter().all(|value| (value - 0.0055).abs() < 1e-9), "{line}");
     }
 }

@@ -1,0 +1,479 @@
+mod arcs;
+mod capacitance;
+mod three_state;
+mod truth;
+
+use crate::function::Sense;
+use crate::liberty::read::{Axes, Header};
+use crate::runner::{Measurements, Runner};
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use arcs::{ArcJob, candidate_label, grid_order, point_id, screen_points, slowest_per_point, slowest_states};
+use capacitance::capacitance_agrees;
+pub use three_state::ThreeState;
+
+/// An operating corner: model section, supply and temperature.
+#[derive(Debug, Clone)]
+pub struct Corner {
+    pub name: String,
+    pub section: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+/// Our own description of a cell, from `cells/CELL.toml`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellTable {
+    pub cell: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    /// three-state outputs, each with the input that turns its driver off (`PIN` when high, `!PIN` when low)
+    #[serde(default)]
+    pub three_state: BTreeMap<String, String>,
+    /// why the cell is left out of the written Liberty, with its measured error
+    pub left_out: Option<String>,
+}
+
+impl CellTable {
+    pub fn three_state_conditions(&self) -> Result<BTreeMap<String, ThreeState>> {
+        let mut conditions = BTreeMap::new();
+        for (output, text) in &self.three_state {
+            if !self.outputs.contains(output) {
+                bail!("{}: three-state output {output} is not an output", self.cell);
+            }
+            let condition = ThreeState::parse(text, &self.inputs).with_context(|| format!("{} output {output}", self.cell))?;
+            conditions.insert(output.clone(), condition);
+        }
+        Ok(conditions)
+    }
+}
+
+/// What a bench needs to know of one cell.
+#[derive(Debug, Clone)]
+pub struct CellSetup {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub netlist: PathBuf,
+    pub axes: Axes,
+    pub three_state: BTreeMap<String, ThreeState>,
+    /// driver-off capacitance of an output by output edge, taken off its bench load (library units)
+    pub load_offsets: BTreeMap<(String, Edge), f64>,
+    /// the kit's capacitance of each three-state output, which its load index includes
+    pub kit_output_capacitance: BTreeMap<String, f64>,
+}
+
+impl CellSetup {
+    /// Bench load of an output edge at load index `j`, in farads.
+    fn bench_load(&self, output: &str, edge: Edge, j: usize, unit_f: f64) -> Result<f64> {
+        let offset = self.load_offsets.get(&(output.to_string(), edge)).copied().unwrap_or(0.0);
+        Ok(three_state::bench_load(self.axes.loads[j], offset)? * unit_f)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum ArcKind {
+    Combinational,
+    Enable,
+    Disable,
+}
+
+impl ArcKind {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::Enable => "three_state_enable",
+            ArcKind::Disable => "three_state_disable",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub(crate) fn word(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
+    pub(crate) fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+}
+
+/// A table in library units: `values[slew][load]`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// Delay and transition of one output edge of one arc.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeTables {
+    pub delay: Table,
+    pub transition: Table,
+    /// side state (and input edge) that set each point
+    pub states: Vec<Vec<String>>,
+}
+
+#[derive(Debug, Clone)]
+pub struct ArcModel {
+    pub input: String,
+    pub output: String,
+    pub kind: ArcKind,
+    pub sense: Sense,
+    pub rise: EdgeTables,
+    pub fall: EdgeTables,
+}
+
+#[derive(Debug, Clone)]
+pub struct PinCap {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellModel {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub functions: BTreeMap<String, String>,
+    /// Liberty `three_state` condition of each three-state output
+    pub three_state: BTreeMap<String, String>,
+    pub capacitance: BTreeMap<String, PinCap>,
+    /// driver-off capacitance of each three-state output
+    pub output_capacitance: BTreeMap<String, PinCap>,
+    pub arcs: Vec<ArcModel>,
+    pub axes: Axes,
+    pub jobs: usize,
+    pub notes: Vec<String>,
+}
+
+pub struct Bench<'a> {
+    pub templates: &'a Path,
+    pub model_library: PathBuf,
+    pub header: &'a Header,
+    pub corner: &'a Corner,
+}
+
+const INPUT_DELAY_S: f64 = 20e-12;
+const FIRST_ESTIMATE_S: f64 = 0.2e-9;
+
+// ngspice number text, exact enough to round-trip the grid
+fn num(value: f64) -> String {
+    format!("{value:.9e}")
+}
+
+/// Rail-to-rail time of a straight ramp whose slew, between the library's thresholds, is `slew`.
+pub fn ramp_time(slew: f64, lower_pct: f64, upper_pct: f64, derate: f64) -> Result<f64> {
+    if !(0.0..100.0).contains(&lower_pct) || !(0.0..=100.0).contains(&upper_pct) || upper_pct <= lower_pct {
+        bail!("slew thresholds {lower_pct} % to {upper_pct} % are not a rising pair inside 0 to 100 %");
+    }
+    if !(derate > 0.0 && derate <= 1.0) {
+        bail!("slew derate {derate} is outside (0, 1]");
+    }
+    Ok(slew * derate / ((upper_pct - lower_pct) / 100.0))
+}
+
+impl<'a> Bench<'a> {
+    /// Characterises one cell: truth table, driver-off capacitance, screening, full grid, disable arcs.
+    pub fn characterise(&self, runner: &Runner, cell: &CellSetup) -> Result<CellModel> {
+        let header = self.header;
+        let truth_job = self.truth_job(cell)?;
+        let truth_values = runner.run(&truth_job)?;
+        let truth = self.truth_tables(cell, &truth_values)?;
+        let mut functions = BTreeMap::new();
+        for (output, table) in &truth {
+            functions.insert(output.clone(), table.sum_of_products()?);
+        }
+        let mut notes = Vec::new();
+        let mut jobs = 2;
+
+        // DRIVER-OFF CAPACITANCE
+        let mut cell = cell.clone();
+        let mut capacitance: BTreeMap<String, PinCap> = BTreeMap::new();
+        let mut output_capacitance: BTreeMap<String, PinCap> = BTreeMap::new();
+        if !cell.three_state.is_empty() {
+            let measured = self.driver_off_capacitance(runner, &cell)?;
+            jobs += measured.jobs;
+            for (pin, cap) in measured.pins {
+                notes.push(format!(
+                    "pin {pin} driver-off capacitance {:.3} fF rising, {:.3} fF falling",
+                    cap.rise * header.capacitance_unit_f * 1e15,
+                    cap.fall * header.capacitance_unit_f * 1e15
+                ));
+                if cell.three_state.contains_key(&pin) {
+                    output_capacitance.insert(pin, cap);
+                } else {
+                    capacitance.insert(pin, cap);
+                }
+            }
+            let (loads, offset) = three_state::own_load_index(&cell, &output_capacitance)?;
+            notes.push(format!(
+                "load index of the three-state output: the kit's less its output capacitance, plus our own {:.4} fF",
+                offset * header.capacitance_unit_f * 1e15
+            ));
+            cell.axes.loads = loads;
+            for output in cell.three_state.keys() {
+                cell.load_offsets.insert((output.clone(), Edge::Rise), offset);
+                cell.load_offsets.insert((output.clone(), Edge::Fall), offset);
+            }
+        }
+        let driver_off: Vec<String> = capacitance.keys().cloned().collect();
+        let cell = &cell;
+
+        // SCREENING
+        let slews = cell.axes.slews.len();
+        let loads = cell.axes.loads.len();
+        let screen = screen_points(slews, loads);
+        let mut planned = self.plan_arcs(&truth, cell)?;
+        for arc in &mut planned {
+            arc.points = screen.clone();
+        }
+        let (screened, screen_jobs) = self.run_arcs(runner, cell, &planned, "screen")?;
+        jobs += screen_jobs;
+
+        // pin capacitance: charge over swing at the centre point, largest over side states
+        for (arc, values) in planned.iter().zip(&screened) {
+            if driver_off.contains(&arc.input) {
+                continue;
+            }
+            let charge = values[&format!("q_{}", point_id(arc.input_edge, slews / 2, loads / 2))].abs();
+            let farads = charge / self.corner.vdd / header.capacitance_unit_f;
+            let entry = capacitance.entry(arc.input.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
+            match arc.input_edge {
+                Edge::Rise => entry.rise = entry.rise.max(farads),
+                Edge::Fall => entry.fall = entry.fall.max(farads),
+            }
+        }
+
+        // second measure of capacitance on the first input, both edges, first side state, one deck
+        let mut checks: Vec<(&ArcJob, f64, f64, f64)> = Vec::new();
+        for (arc, values) in planned.iter().zip(&screened) {
+            if arc.input != cell.inputs[0]
+                || checks.iter().any(|(other, ..)| other.input_edge == arc.input_edge || other.state != arc.state)
+            {
+                continue;
+            }
+            let (i, j) = (slews / 2, loads / 2);
+            let slew = cell.axes.slews[i] * header.time_unit_s;
+            let (lower, upper) = match arc.input_edge {
+                Edge::Rise => (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
+                Edge::Fall => (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
+            };
+            let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
+            let charge = values[&format!("q_{}", point_id(arc.input_edge, i, j))].abs();
+            checks.push((arc, charge / self.corner.vdd, charge / ramp, ramp));
+        }
+        let segments: Vec<(&ArcJob, f64, f64)> = checks.iter().map(|&(arc, _, current, ramp)| (arc, current, ramp)).collect();
+        let check_job = self.capacitance_job(cell, &segments)?;
+        let check_values = runner.run(&check_job).with_context(|| format!("capacitance job {}", check_job.name))?;
+        for (arc, by_charge, current, _) in &checks {
+            let edge = arc.input_edge.word();
+            let swing = check_values[&format!("cap_{edge}_end")] - check_values[&format!("cap_{edge}_start")];
+            let by_current = current * swing / self.corner.vdd;
+            capacitance_agrees(*by_charge, by_current)
+                .with_context(|| format!("{} pin {} {edge}", cell.name, arc.input))?;
+            notes.push(format!(
+                "pin {} {edge} capacitance {:.3} fF by charge over swing, {:.3} fF by constant current (side state {})",
+                arc.input,
+                by_charge * 1e15,
+                by_current * 1e15,
+                arc.state.label()
+            ));
+        }
+
+        // choose the slowest states per arc and output edge
+        type ArcKey = (String, String, ArcKind, Edge);
+        let mut groups: BTreeMap<ArcKey, Vec<usize>> = BTreeMap::new();
+        for (index, arc) in planned.iter().enumerate() {
+            groups.entry((arc.input.clone(), arc.output.clone(), arc.kind, arc.output_edge)).or_default().push(index);
+        }
+        let mut full: Vec<ArcJob> = Vec::new();
+        let mut full_keys: Vec<(ArcKey, String)> = Vec::new();
+        for (key, members) in &groups {
+            let delays: Vec<(String, Vec<f64>)> = members
+                .iter()
+                .map(|&index| {
+                    let label = candidate_label(&planned[index]);
+                    let edge = planned[index].input_edge;
+                    let values =
+                        screen.iter().map(|&(i, j)| screened[index][&format!("d_{}", point_id(edge, i, j))]).collect();
+                    (label, values)
+                })
+                .collect();
+            let expected: Vec<String> = members.iter().map(|&index| candidate_label(&planned[index])).collect();
+            let table = truth.get(&key.1).with_context(|| format!("no truth table for {}", key.1))?;
+            arcs::all_candidates_screened(table, cell, key.0.as_str(), key.1.as_str(), key.2, key.3, &expected)?;
+            for label in slowest_states(&delays)? {
+                let index = members.iter().copied().find(|&index| candidate_label(&planned[index]) == label).unwrap();
+                full.push(ArcJob { points: grid_order(slews, loads), ..planned[index].clone() });
+                full_keys.push((key.clone(), label));
+            }
+        }
+
+        // FULL GRID
+        let (full_values, full_jobs) = self.run_arcs(runner, cell, &full, "grid")?;
+        jobs += full_jobs;
+        let mut candidates: BTreeMap<ArcKey, Vec<(String, Table, Table)>> = BTreeMap::new();
+        for ((arc, values), (key, label)) in full.iter().zip(&full_values).zip(&full_keys) {
+            let (delay, transition) = self.tables(cell, values, arc.input_edge)?;
+            candidates.entry(key.clone()).or_default().push((label.clone(), delay, transition));
+        }
+
+        let mut arcs = Vec::new();
+        for output in &cell.outputs {
+            for input in &cell.inputs {
+                for kind in [ArcKind::Combinational, ArcKind::Enable] {
+                    let rise = candidates.get(&(input.clone(), output.clone(), kind, Edge::Rise));
+                    let fall = candidates.get(&(input.clone(), output.clone(), kind, Edge::Fall));
+                    let (rise, fall) = match (rise, fall) {
+                        (None, None) => continue,
+                        (Some(rise), Some(fall)) => (rise, fall),
+                        _ => bail!("arc {input} to {output} of {} has only one output edge", cell.name),
+                    };
+                    let sense = match kind {
+                        ArcKind::Enable => cell.three_state[output].enable_sense(),
+                        _ => truth[output].sense(input)?,
+                    };
+                    arcs.push(ArcModel {
+                        input: input.clone(),
+                        output: output.clone(),
+                        kind,
+                        sense,
+                        rise: slowest_per_point(rise)?,
+                        fall: slowest_per_point(fall)?,
+                    });
+                }
+            }
+        }
+
+        // DISABLE ARCS
+        let mut three_state = BTreeMap::new();
+        for (output, condition) in &cell.three_state {
+            let disable = self.disable_arc(runner, cell, &truth[output], output, condition)?;
+            jobs += disable.jobs;
+            notes.extend(disable.notes);
+            let entry = capacitance.entry(condition.pin.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
+            match condition.enabling_edge().opposite() {
+                Edge::Rise => entry.rise = entry.rise.max(disable.capacitance),
+                Edge::Fall => entry.fall = entry.fall.max(disable.capacitance),
+            }
+            arcs.push(disable.arc);
+            three_state.insert(output.clone(), condition.liberty());
+        }
+
+        Ok(CellModel {
+            name: cell.name.clone(),
+            inputs: cell.inputs.clone(),
+            outputs: cell.outputs.clone(),
+            functions,
+            three_state,
+            capacitance,
+            output_capacitance,
+            arcs,
+            axes: cell.axes.clone(),
+            jobs,
+            notes,
+        })
+    }
+
+    fn tables(&self, cell: &CellSetup, values: &Measurements, edge: Edge) -> Result<(Table, Table)> {
+        let header = self.header;
+        let mut delay = vec![vec![0.0; cell.axes.loads.len()]; cell.axes.slews.len()];
+        let mut transition = delay.clone();
+        for i in 0..cell.axes.slews.len() {
+            for j in 0..cell.axes.loads.len() {
+                let id = point_id(edge, i, j);
+                let d = values.get(&format!("d_{id}")).with_context(|| format!("no delay at point {id}"))?;
+                let t = values.get(&format!("t_{id}")).with_context(|| format!("no transition at point {id}"))?;
+                delay[i][j] = d / header.time_unit_s;
+                transition[i][j] = t / header.slew_derate_from_library / header.time_unit_s;
+            }
+        }
+        let table = |values| Table { slews: cell.axes.slews.clone(), loads: cell.axes.loads.clone(), values };
+        Ok((table(delay), table(transition)))
+    }
+}
+
+pub fn read_cell_table(path: &Path) -> Result<CellTable> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+#[cfg(test)]
+pub(crate) mod testing {
+    use super::*;
+
+    pub fn kit_header() -> Header {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(root.join("tests/fixtures/kit_tt_header.lib")).unwrap();
+        crate::liberty::read::header(&crate::liberty::read::parse(&text).unwrap()).unwrap()
+    }
+
+    pub fn demo_cell(ports: &[&str], inputs: &[&str]) -> CellSetup {
+        CellSetup {
+            name: "sky130_fd_sc_hd__demo_1".into(),
+            ports: ports.iter().map(|s| s.to_string()).collect(),
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            outputs: vec!["Y".into()],
+            netlist: "demo.spice".into(),
+            axes: Axes { slews: vec![0.01, 0.1], loads: vec![0.001, 0.01] },
+            three_state: BTreeMap::new(),
+            load_offsets: BTreeMap::new(),
+            kit_output_capacitance: BTreeMap::new(),
+        }
+    }
+
+    pub fn typical() -> Corner {
+        Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 }
+    }
+
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ramp_of_100ps_at_20_80_is_166_7ps() {
+        let ramp = ramp_time(100e-12, 20.0, 80.0, 1.0).unwrap();
+        assert!((ramp - 166.667e-12).abs() < 0.01e-12, "{ramp}");
+    }
+
+    #[test]
+    fn ramp_follows_derate_and_thresholds() {
+        let ramp = ramp_time(100e-12, 10.0, 90.0, 0.5).unwrap();
+        assert!((ramp - 62.5e-12).abs() < 0.01e-12);
+    }
+
+    #[test]
+    fn ramp_rejects_bad_thresholds() {
+        assert!(ramp_time(1e-10, 80.0, 20.0, 1.0).is_err());
+        assert!(ramp_time(1e-10, 20.0, 100.5, 1.0).is_err());
+        assert!(ramp_time(1e-10, 20.0, 80.0, 0.0).is_err());
+        assert!(ramp_time(1e-10, 20.0, 80.0, 1.01).is_err());
+    }
+
+    #[test]
+    fn cell_table_with_unknown_key_fails() {
+        let text = "cell = \"x\"\ninputs = [\"A\"]\noutputs = [\"Y\"]\nextra = 1\n";
+        assert!(toml::from_str::<CellTable>(text).is_err());
+    }
+}

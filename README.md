@@ -2,16 +2,16 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built: extraction and characterisation of clkinv_8 and a221oi_2 at `tt_025C_1v80`, both in the written Liberty. Everything of the requirements that is not built yet stands in `signoff/pending`, which CI prints.
+The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
 | what | command |
 |---|---|
-| main job: every built cell on the default kit (sky130A) | `make run` |
+| main job: every built cell on the default kit (sky130A), signed off | `make run` |
 | tests: unit tests, the CI sample built afresh, mapping, sign-off, report, open items | `make test` |
 
-`make variants` runs the resistance study described under Method. It is not part of CI.
+`make variants` runs the resistance study described under Method, and `make three-state` characterises ebufn_2 again and judges it. Neither is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
@@ -31,14 +31,18 @@ The first stage is built: extraction and characterisation of clkinv_8 and a221oi
 
 `signoff` is a tool this project needs. CI runs `signoff run signoff/sample.toml` whole on what it has just built and fails when it fails. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-| configuration | cells | corner |
-|---|---|---|
-| `signoff/sample.toml` | clkinv_8, a221oi_2 | `tt_025C_1v80` |
-| `signoff/variants.toml` | the same cells, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
+| configuration | run by | cells | corner |
+|---|---|---|---|
+| `signoff/sample.toml` | CI (`make test`) | clkinv_8, a221oi_2 | `tt_025C_1v80` |
+| `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1 | `tt_025C_1v80` |
+| `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
+| `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
-A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `sard run --sample --with-left-out` characterises and writes it again, so the sign-off can measure it anew. No cell is left out at present.
+mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (`make run` characterises them in 27 s and 134 s on eight cores).
 
-The committed `doc/reports/extraction.md` is written by `sard report --variants ...` from the sample run of `make test` and the six runs of `make variants`, at the commit it names. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
+A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `--with-left-out` characterises and writes it again, so the sign-off can measure it anew. ebufn_2 is left out (see Three-state outputs below), and `make three-state` builds it in `build/three-state/`.
+
+The committed `doc/reports/extraction.md` is written by `sard report` from the sign-off runs of `make run` and `make three-state` and the six runs of `make variants`, at the commit it names. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
 
 ## Method
 
@@ -64,7 +68,25 @@ After `extresist`, Magic keeps every coupling capacitor and also adds it to the 
 
 ### Characterisation
 
-Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them. Pin capacitance is the charge drawn from the input source over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 % (clkinv_8 A: 22.16 fF and 21.67 fF rising, 22.14 fF and 21.25 fF falling; a221oi_2 A1: 4.60 fF and 4.00 fF rising, 4.63 fF and 3.98 fF falling; both in the CI runs of the table below). The gap is the charge that flows after the swing, which the constant-current bench does not see. Area is the `SIZE` of the kit LEF.
+Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them, so the `cell_rise` and `cell_fall` of a non-unate arc (S of mux2i_1, every input to SUM of fa_1) are each the slowest over the side states and input edges that give that output edge. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
+
+Pin capacitance is the charge drawn from the input source while the input swings (from the start to the end of its ramp), over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 %. In the `make run` of the commit that the extraction report names they were 21.64 and 21.72 fF rising and 20.19 and 21.50 fF falling (clkinv_8 A), 4.06 and 4.04 fF, 3.98 and 3.99 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). Area is the `SIZE` of the kit LEF.
+
+### Three-state outputs
+
+The three-state condition comes from our own cell table (`three_state = { Z = "TE_B" }` for ebufn_2), because a DC truth table cannot tell a floating output from a level. The function of Z is read from the vectors with the driver on, and the arcs are written as Liberty names them.
+
+| arc | bench | timed |
+|---|---|---|
+| A to Z, `combinational` | TE_B held low | 50 % of A to 50 % of Z |
+| TE_B to Z, `three_state_enable` | A held, Z starting at the other rail (`.ic`) | 50 % of TE_B to 50 % of Z |
+| TE_B to Z, `three_state_disable` | A held, Z held at mid-rail by a voltage source | 50 % of TE_B to the source current falling to 10 % of its enabled value |
+
+A pull resistor would time its own RC, and a driven Z already sits more than 10 % from the rail, so the disable arc is timed by the driver current. Its `cell_rise` is the low output turning off (0 to Z) and its `cell_fall` the high one (1 to Z), and the source holds Z, so the table is the same at every load. Its transition is the time the current takes to fall between the slew thresholds of its enabled value. The sign-off does not simulate disable arcs, so each characterisation also runs one point (smallest slew, smallest load) on a second bench, in which a 500 ohm pull to mid-rail is switched in before TE_B moves and the current out of Z is timed to 10 %. The two must agree within 10 % or 2 ps, which tells a swapped edge apart (ebufn_2 in `make three-state`: 42.67 and 45.26 ps for 0 to Z, 53.50 and 56.08 ps for 1 to Z).
+
+OpenSTA adds a three-state driver's own pin capacitance to the load of its net, so a table entry at load index L is run with `L - C(Z)` on the bench. C(Z) is the driver-off capacitance of Z, measured like an input's with TE_B high, the largest over the states of A (ebufn_2: 5.13 fF rising, 4.80 fF falling, 4.96 fF written). A and Z capacitances are measured with TE_B high. The kit's index for ebufn_2 is its external loads plus its own 2.7537 fF of Z, so our index is those external loads plus our C(Z). Our C(Z) is 80 % above the kit's, because the series node of the output transistor that is on is charged with Z, and at one index our external load is then 2.2 fF below the kit's. ebufn_2 misses the kit median at 12.52 % and is left out.
+
+The sign-off's arcs check loads a three-state output with the whole load index, so it cannot judge tables built for OpenSTA's load (row `item1:arcs-class:three-state` of `signoff/pending`).
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
