@@ -232,6 +232,18 @@ mod tests {
         assert!(text.contains("area : 3.7500000;"));
     }
 
+    fn written(cell: &CellModel, area: f64) -> String {
+        let (header, corner) = (crate::char::testing::kit_header(), crate::char::testing::typical());
+        let library = LibraryModel {
+            name: "sard_test".into(),
+            header: &header,
+            corner: &corner,
+            cells: vec![(cell, area)],
+            comment: "made up for a test".into(),
+        };
+        write(&library)
+    }
+
     fn three_state_cell() -> CellModel {
         let arc = |input: &str, kind, sense, base| ArcModel {
             input: input.into(),
@@ -265,21 +277,7 @@ mod tests {
 
     #[test]
     fn three_state_cell_reads_back() {
-        let header_text = std::fs::read_to_string(
-            std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit_tt_header.lib"),
-        )
-        .unwrap();
-        let header = liberty::read::header(&liberty::read::parse(&header_text).unwrap()).unwrap();
-        let corner = Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
-        let cell = three_state_cell();
-        let library = LibraryModel {
-            name: "sard_test".into(),
-            header: &header,
-            corner: &corner,
-            cells: vec![(&cell, 11.26)],
-            comment: "made up for a test".into(),
-        };
-        let text = write(&library);
+        let text = written(&three_state_cell(), 11.26);
         let parsed = liberty::read::parse(&text).unwrap();
         let pins = liberty::read::pin_capacitances(&parsed, "sky130_fd_sc_hd__demo_2").unwrap();
         assert_eq!(pins["Z"].capacitance, 0.005);
@@ -298,23 +296,10 @@ mod tests {
 
     #[test]
     fn opensta_adds_the_three_state_pin_to_the_net_load() {
-        let header_text = std::fs::read_to_string(
-            std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit_tt_header.lib"),
-        )
-        .unwrap();
-        let header = liberty::read::header(&liberty::read::parse(&header_text).unwrap()).unwrap();
-        let corner = Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
-        let cell = three_state_cell();
-        let library = LibraryModel {
-            name: "sard_test".into(),
-            header: &header,
-            corner: &corner,
-            cells: vec![(&cell, 11.26)],
-            comment: "made up for a test".into(),
-        };
+        let text = written(&three_state_cell(), 11.26);
         let folder = std::env::temp_dir().join(format!("sard-opensta-load-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        std::fs::write(folder.join("demo.lib"), write(&library)).unwrap();
+        std::fs::write(folder.join("demo.lib"), text).unwrap();
         std::fs::write(
             folder.join("demo.v"),
             "module demo (a, te, z);\n  input a, te;\n  output z;\n  sky130_fd_sc_hd__demo_2 u1 (.A(a), .TE_B(te), .Z(z));\nendmodule\n",
