@@ -25,7 +25,7 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | Magic 8.3 | extraction: an LVS netlist, a C-only netlist and an RC netlist with coupling capacitance and `extresist` |
 | netgen 1.5 | LVS of each extraction against the kit CDL |
 | Yosys | maps a small design of ours (`tests/cases/map/`) onto each written Liberty |
-| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check |
+| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, and in a unit test shows that it adds a three-state pin's capacitance to its net |
 | `signoff` | the project's sign-off, installed on the machine |
 | Rust (cargo) | clap, nom, nalgebra, rayon, serde, toml, sha2, indicatif, anyhow; every named crate was served |
 
