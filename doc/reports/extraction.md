@@ -1,29 +1,44 @@
 # Extraction report
 
-We compare the delay and transition tables of our Liberty for tt_025C_1v80 with the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and with ngspice runs of the sign-off on our extracted netlists, and our pin capacitances with the kit's. An error is (ours - reference) / reference in percent. This file is written by `sard report` from the sign-off's report.json and reference CSV of the run below.
+We compare the delay and transition tables of our Liberty files for tt_025C_1v80 with the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and with ngspice runs of the sign-off on our extracted netlists, and our pin capacitances with the kit's. An error is (ours - reference) / reference in percent. This file is written by `sard report` from the report.json and reference CSV of each sign-off run below.
 
 ## Run
 
 | Item | Value |
 | --- | --- |
-| Sign-off configuration | sample, version 1.6c |
-| Sign-off verdict | PASS (failed checks: none) |
 | Corner | tt_025C_1v80 |
-| Working tree | ed8a1bd |
-| Commands | `sard run --sample`, then `signoff run signoff/sample.toml` |
+| Working tree | 75888e1 |
+| Build command | `make run, make three-state` |
 
-The sign-off recorded these inputs, and build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib still has the SHA-256 recorded for it.
+Each sign-off run judged one Liberty of ours, and each Liberty still has the SHA-256 that its run recorded. A run with `--only` is no sign-off, and its verdict is PARTIAL.
 
-| Input | SHA-256 (first 12 digits) |
-| --- | --- |
-| build/extract/sky130_fd_sc_hd__a221oi_2.spice | 97bfee2d8c45 |
-| build/extract/sky130_fd_sc_hd__clkinv_8.spice | bda707efbe19 |
-| build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | cc412a48d31d |
-| lib/sard_tt_025C_1v80.lib | cc412a48d31d |
+| Configuration | Version | Verdict | Failed checks | Checks run | Command | Liberty |
+| --- | --- | --- | --- | --- | --- | --- |
+| sard | 1.6c | PASS | none | all | `signoff run signoff/sard.toml` | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib |
+| three_state | 1.6c | FAIL | arcs, reference | all | `signoff run signoff/three_state.toml` | build/three-state/lib/tt_025C_1v80/sard_tt_025C_1v80.lib |
+
+The runs recorded these inputs.
+
+| Run | Input | SHA-256 (first 12 digits) |
+| --- | --- | --- |
+| sard | build/extract/sky130_fd_sc_hd__a221oi_2.spice | 97bfee2d8c45 |
+| sard | build/extract/sky130_fd_sc_hd__clkinv_8.spice | bda707efbe19 |
+| sard | build/extract/sky130_fd_sc_hd__fa_1.spice | e7d7dbf1d75f |
+| sard | build/extract/sky130_fd_sc_hd__mux2i_1.spice | 424da666fcfd |
+| sard | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 644b1e5b9b01 |
+| three_state | build/three-state/extract/sky130_fd_sc_hd__ebufn_2.spice | 1aa95b07dc35 |
+| three_state | build/three-state/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 04ea33d0896d |
 
 ## Against the kit
 
-The sign-off wrote every entry of our tables next to the kit's value at the same slew and load to build/signoff/sample/models/reference.tt_025C_1v80.csv. Over its 1176 entries the median error magnitude is 5.606 %, and report.json gives 5.606 % (`kit_median_error_tt_025C_1v80_extracted_pct`). The file holds rounded values, so the two can differ by up to 0.002 %, and a larger difference stops the report. A grid position such as `1 2` counts from 0 along index_1 (input transition) and then index_2 (output load).
+The sign-off wrote every entry of our tables next to the kit's value at the same slew and load to the reference file of each run. The median error magnitude over each file is compared with the figure that the run's report.json gives. The file holds rounded values, so the two can differ by up to 0.002 %, and a larger difference stops the report.
+
+| Run | Reference file | Entries | Median magnitude (%) | report.json (%) | Figure |
+| --- | --- | ---: | ---: | ---: | --- |
+| sard | build/signoff/sard/models/reference.tt_025C_1v80.csv | 2940 | 5.646 | 5.646 | `kit_median_error_tt_025C_1v80_extracted_pct` |
+| three_state | build/signoff/three_state/models/reference.tt_025C_1v80.csv | 336 | 12.522 | 12.522 | `kit_median_error_tt_025C_1v80_extracted_pct` |
+
+The tables below and the error histograms take the entries of all runs together, 3276 in all, with a median error magnitude of 5.970 %. A grid position such as `1 2` counts from 0 along index_1 (input transition) and then index_2 (output load).
 
 ### Per table
 
@@ -53,6 +68,50 @@ The sign-off wrote every entry of our tables next to the kit's value at the same
 | sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | cell_rise | 49 | 6.55 | -6.55 | -13.78 | 0 5 |
 | sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | fall_transition | 49 | 5.73 | -5.73 | -12.78 | 2 5 |
 | sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | rise_transition | 49 | 7.32 | -7.32 | -13.32 | 4 6 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | combinational | cell_fall | 42 | 3.18 | +3.18 | +9.91 | 6 3 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | combinational | cell_rise | 42 | 15.18 | -15.18 | -23.72 | 0 0 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | combinational | fall_transition | 42 | 12.19 | -12.19 | -22.27 | 4 0 |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | combinational | rise_transition | 42 | 22.50 | -22.50 | -41.15 | 1 0 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | three_state_enable | cell_fall | 42 | 1.54 | +0.21 | +11.41 | 6 3 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | three_state_enable | cell_rise | 42 | 11.23 | -11.23 | -27.63 | 0 0 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | three_state_enable | fall_transition | 42 | 17.57 | -17.57 | -33.56 | 1 0 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | three_state_enable | rise_transition | 42 | 21.03 | -21.03 | -40.59 | 1 0 |
+| sky130_fd_sc_hd__fa_1 | A-COUT | combinational | cell_fall | 49 | 0.88 | +0.69 | -3.13 | 0 0 |
+| sky130_fd_sc_hd__fa_1 | A-COUT | combinational | cell_rise | 49 | 5.58 | +5.58 | +11.00 | 0 6 |
+| sky130_fd_sc_hd__fa_1 | A-COUT | combinational | fall_transition | 49 | 4.32 | +4.32 | +9.73 | 0 0 |
+| sky130_fd_sc_hd__fa_1 | A-COUT | combinational | rise_transition | 49 | 12.20 | +12.20 | +14.81 | 0 0 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | cell_fall | 49 | 2.88 | +2.88 | +4.10 | 3 3 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | cell_rise | 49 | 5.82 | +5.82 | +9.45 | 3 6 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | fall_transition | 49 | 2.94 | +2.51 | +8.19 | 5 0 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | rise_transition | 49 | 10.68 | +10.14 | -17.58 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | B-COUT | combinational | cell_fall | 49 | 5.98 | +5.98 | +7.52 | 1 0 |
+| sky130_fd_sc_hd__fa_1 | B-COUT | combinational | cell_rise | 49 | 9.87 | +9.87 | +14.22 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | B-COUT | combinational | fall_transition | 49 | 2.89 | +2.89 | +10.17 | 4 0 |
+| sky130_fd_sc_hd__fa_1 | B-COUT | combinational | rise_transition | 49 | 10.16 | +10.16 | +12.19 | 0 5 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | cell_fall | 49 | 4.90 | +4.90 | +6.09 | 2 0 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | cell_rise | 49 | 11.22 | +11.22 | +12.24 | 1 0 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | fall_transition | 49 | 2.89 | +2.57 | +7.77 | 5 0 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | rise_transition | 49 | 10.60 | +10.28 | -22.39 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | cell_fall | 49 | 3.45 | +3.45 | +4.30 | 3 3 |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | cell_rise | 49 | 7.17 | +7.17 | +12.02 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | fall_transition | 49 | 4.13 | +4.13 | +10.54 | 3 0 |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | rise_transition | 49 | 10.82 | +10.32 | +12.27 | 0 5 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | cell_fall | 49 | 5.80 | +5.80 | +7.47 | 2 1 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | cell_rise | 49 | 8.65 | +8.65 | +10.51 | 2 6 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | fall_transition | 49 | 2.97 | +1.69 | +7.77 | 4 0 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | rise_transition | 49 | 9.85 | +8.65 | -32.84 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | combinational | cell_fall | 49 | 1.05 | -0.75 | -13.11 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | combinational | cell_rise | 49 | 10.42 | +10.42 | +15.60 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | combinational | fall_transition | 49 | 1.36 | -0.32 | +3.07 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | combinational | rise_transition | 49 | 11.06 | +11.06 | +17.73 | 0 0 |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | combinational | cell_fall | 49 | 1.87 | -1.87 | -4.94 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | combinational | cell_rise | 49 | 5.01 | +5.01 | +9.58 | 0 0 |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | combinational | fall_transition | 49 | 1.99 | -1.99 | -3.61 | 5 6 |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | combinational | rise_transition | 49 | 4.96 | +4.96 | +12.08 | 0 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | cell_fall | 49 | 8.96 | +8.96 | +30.59 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | cell_rise | 49 | 3.63 | +3.63 | +23.30 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | fall_transition | 49 | 5.80 | -5.80 | -71.90 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | rise_transition | 49 | 7.03 | +7.03 | +15.54 | 3 0 |
 
 ### Per cell
 
@@ -60,17 +119,21 @@ The sign-off wrote every entry of our tables next to the kit's value at the same
 | --- | ---: | ---: | ---: | ---: | --- |
 | sky130_fd_sc_hd__a221oi_2 | 980 | 5.38 | +5.34 | -376.70 | C1-Y cell_fall 6 1 |
 | sky130_fd_sc_hd__clkinv_8 | 196 | 6.55 | -6.51 | -13.78 | A-Y cell_rise 0 5 |
+| sky130_fd_sc_hd__ebufn_2 | 336 | 12.52 | -12.52 | -41.15 | A-Z rise_transition 1 0 |
+| sky130_fd_sc_hd__fa_1 | 1176 | 5.98 | +5.89 | -32.84 | CIN-SUM rise_transition 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | 588 | 4.50 | +3.12 | -71.90 | S-Y fall_transition 6 0 |
 
 ### Per arc class
 
 | Arc class | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |
 | --- | ---: | ---: | ---: | ---: | --- |
-| combinational delay | 588 | 6.14 | +5.05 | -376.70 | sky130_fd_sc_hd__a221oi_2 C1-Y cell_fall 6 1 |
-| transition | 588 | 4.96 | +3.40 | +17.79 | sky130_fd_sc_hd__a221oi_2 B1-Y fall_transition 1 0 |
+| combinational delay | 1554 | 5.82 | +4.95 | -376.70 | sky130_fd_sc_hd__a221oi_2 C1-Y cell_fall 6 1 |
+| transition | 1638 | 6.24 | +3.38 | -71.90 | sky130_fd_sc_hd__mux2i_1 S-Y fall_transition 6 0 |
+| three-state | 84 | 6.87 | -2.15 | -27.63 | sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_rise 0 0 |
 
 ## Netlist variants
 
-The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at ed8a1bd when the report was written. report.json does not record the commit of its own run.
+The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at 75888e1 when the report was written. report.json does not record the commit of its own run.
 
 | Variant | Commands | Files read |
 | --- | --- | --- |
@@ -111,7 +174,7 @@ The resistance study characterises the sample cells once for each way of writing
 
 ## Against ngspice
 
-The sign-off simulated 60 points of our tables in its own ngspice runs (check `arcs` of report.json). It chose the points itself: 24 grid points (items without a suffix), 24 points between grid points (`between`) and 12 bend points (`bend1`, `bend2` and so on). Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. The median error magnitude over all points is 0.144 %.
+The sign-off simulated 148 points of our tables in its own ngspice runs (check `arcs` of report.json of sard and three_state). It chose the points itself: 68 grid points (items without a suffix), 68 points between grid points (`between`) and 12 bend points (`bend1`, `bend2` and so on). Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. The median error magnitude over all points is 0.292 %.
 
 | Cell | Arc | Quantity | Edge | Points | Median magnitude (%) | Worst (%) | Worst at |
 | --- | --- | --- | --- | ---: | ---: | ---: | --- |
@@ -139,89 +202,158 @@ The sign-off simulated 60 points of our tables in its own ngspice runs (check `a
 | sky130_fd_sc_hd__clkinv_8 | A-Y | delay | rise | 5 | 0.113 | -2.227 | between |
 | sky130_fd_sc_hd__clkinv_8 | A-Y | slew | fall | 5 | 0.394 | -0.765 | bend2 |
 | sky130_fd_sc_hd__clkinv_8 | A-Y | slew | rise | 5 | 0.597 | -2.363 | between |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | delay | fall | 2 | 12.562 | -14.365 | grid |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | delay | rise | 2 | 17.534 | -18.880 | between |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | slew | fall | 2 | 39.274 | -39.400 | grid |
+| sky130_fd_sc_hd__ebufn_2 | A-Z | slew | rise | 2 | 41.584 | -46.690 | grid |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z~neg | delay | fall | 2 | 6.928 | -10.718 | grid |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z~neg | delay | rise | 2 | 18.448 | -20.854 | grid |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z~neg | slew | fall | 2 | 28.661 | -52.211 | grid |
+| sky130_fd_sc_hd__ebufn_2 | TE_B-Z~neg | slew | rise | 2 | 36.279 | -44.057 | grid |
+| sky130_fd_sc_hd__fa_1 | A-COUT | delay | fall | 2 | 0.583 | -1.160 | between |
+| sky130_fd_sc_hd__fa_1 | A-COUT | delay | rise | 2 | 0.155 | -0.254 | between |
+| sky130_fd_sc_hd__fa_1 | A-COUT | slew | fall | 2 | 0.409 | -0.636 | between |
+| sky130_fd_sc_hd__fa_1 | A-COUT | slew | rise | 2 | 0.336 | -0.540 | grid |
+| sky130_fd_sc_hd__fa_1 | A-SUM | delay | fall | 2 | 0.414 | -0.667 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM | delay | rise | 2 | 0.995 | +1.384 | grid |
+| sky130_fd_sc_hd__fa_1 | A-SUM | slew | fall | 2 | 0.987 | -1.393 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM | slew | rise | 2 | 0.058 | +0.078 | grid |
+| sky130_fd_sc_hd__fa_1 | B-COUT | delay | fall | 2 | 0.452 | -0.902 | between |
+| sky130_fd_sc_hd__fa_1 | B-COUT | delay | rise | 2 | 0.130 | -0.177 | between |
+| sky130_fd_sc_hd__fa_1 | B-COUT | slew | fall | 2 | 0.509 | -0.803 | between |
+| sky130_fd_sc_hd__fa_1 | B-COUT | slew | rise | 2 | 0.405 | -0.561 | grid |
+| sky130_fd_sc_hd__fa_1 | B-SUM | delay | fall | 2 | 0.389 | -0.714 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM | delay | rise | 2 | 1.574 | +1.825 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM | slew | fall | 2 | 0.794 | -1.399 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM | slew | rise | 2 | 0.299 | -0.437 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | delay | fall | 2 | 0.377 | -0.735 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | delay | rise | 2 | 0.291 | -0.291 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | slew | fall | 2 | 0.876 | -1.409 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-COUT | slew | rise | 2 | 0.284 | -0.293 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | delay | fall | 2 | 0.131 | +0.245 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | delay | rise | 2 | 0.692 | +0.694 | grid |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | slew | fall | 2 | 0.677 | -0.717 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | slew | rise | 2 | 1.054 | +1.943 | between |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | delay | fall | 2 | 0.091 | +0.116 | grid |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | delay | rise | 2 | 1.000 | -1.966 | between |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | slew | fall | 2 | 0.278 | -0.395 | grid |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | slew | rise | 2 | 1.426 | -2.487 | between |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | delay | fall | 2 | 0.174 | -0.221 | between |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | delay | rise | 2 | 0.101 | -0.192 | between |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | slew | fall | 2 | 0.288 | -0.451 | grid |
+| sky130_fd_sc_hd__mux2i_1 | A1-Y | slew | rise | 2 | 1.267 | +2.191 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | delay | fall | 2 | 0.654 | -1.265 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | delay | rise | 2 | 0.051 | -0.069 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | slew | fall | 2 | 0.204 | -0.267 | grid |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | slew | rise | 2 | 0.092 | -0.122 | between |
 
 ## Pin capacitance
 
-The sign-off compares pin capacitance with ngspice only roughly, so we compare ours with the kit's Liberty here.
+The sign-off compares pin capacitance with ngspice only roughly, so we compare ours with the kit's Liberty here, for every cell of the runs' Liberty files.
 
 | Cell | Pin | Attribute | Ours (fF) | Kit (fF) | Error (%) |
 | --- | --- | --- | ---: | ---: | ---: |
-| sky130_fd_sc_hd__clkinv_8 | A | capacitance | 22.150 | 20.211 | +9.59 |
-| sky130_fd_sc_hd__clkinv_8 | A | rise_capacitance | 22.160 | 21.581 | +2.68 |
-| sky130_fd_sc_hd__clkinv_8 | A | fall_capacitance | 22.139 | 18.840 | +17.51 |
-| sky130_fd_sc_hd__a221oi_2 | A1 | capacitance | 4.619 | 4.306 | +7.27 |
-| sky130_fd_sc_hd__a221oi_2 | A1 | rise_capacitance | 4.603 | 4.479 | +2.77 |
-| sky130_fd_sc_hd__a221oi_2 | A1 | fall_capacitance | 4.635 | 4.132 | +12.18 |
-| sky130_fd_sc_hd__a221oi_2 | A2 | capacitance | 4.932 | 4.766 | +3.48 |
-| sky130_fd_sc_hd__a221oi_2 | A2 | rise_capacitance | 4.934 | 5.000 | -1.31 |
-| sky130_fd_sc_hd__a221oi_2 | A2 | fall_capacitance | 4.929 | 4.532 | +8.77 |
-| sky130_fd_sc_hd__a221oi_2 | B1 | capacitance | 4.641 | 4.276 | +8.53 |
-| sky130_fd_sc_hd__a221oi_2 | B1 | rise_capacitance | 4.626 | 4.527 | +2.19 |
-| sky130_fd_sc_hd__a221oi_2 | B1 | fall_capacitance | 4.655 | 4.025 | +15.65 |
-| sky130_fd_sc_hd__a221oi_2 | B2 | capacitance | 4.997 | 4.758 | +5.03 |
-| sky130_fd_sc_hd__a221oi_2 | B2 | rise_capacitance | 5.000 | 5.071 | -1.40 |
-| sky130_fd_sc_hd__a221oi_2 | B2 | fall_capacitance | 4.994 | 4.445 | +12.35 |
-| sky130_fd_sc_hd__a221oi_2 | C1 | capacitance | 4.768 | 4.293 | +11.07 |
-| sky130_fd_sc_hd__a221oi_2 | C1 | rise_capacitance | 4.766 | 4.647 | +2.57 |
-| sky130_fd_sc_hd__a221oi_2 | C1 | fall_capacitance | 4.770 | 3.938 | +21.13 |
+| sky130_fd_sc_hd__a221oi_2 | A1 | capacitance | 4.046 | 4.306 | -6.03 |
+| sky130_fd_sc_hd__a221oi_2 | A1 | rise_capacitance | 4.074 | 4.479 | -9.04 |
+| sky130_fd_sc_hd__a221oi_2 | A1 | fall_capacitance | 4.019 | 4.132 | -2.74 |
+| sky130_fd_sc_hd__a221oi_2 | A2 | capacitance | 4.564 | 4.766 | -4.23 |
+| sky130_fd_sc_hd__a221oi_2 | A2 | rise_capacitance | 4.707 | 5.000 | -5.86 |
+| sky130_fd_sc_hd__a221oi_2 | A2 | fall_capacitance | 4.422 | 4.532 | -2.43 |
+| sky130_fd_sc_hd__a221oi_2 | B1 | capacitance | 4.023 | 4.276 | -5.92 |
+| sky130_fd_sc_hd__a221oi_2 | B1 | rise_capacitance | 4.151 | 4.527 | -8.30 |
+| sky130_fd_sc_hd__a221oi_2 | B1 | fall_capacitance | 3.895 | 4.025 | -3.24 |
+| sky130_fd_sc_hd__a221oi_2 | B2 | capacitance | 4.530 | 4.758 | -4.80 |
+| sky130_fd_sc_hd__a221oi_2 | B2 | rise_capacitance | 4.781 | 5.071 | -5.73 |
+| sky130_fd_sc_hd__a221oi_2 | B2 | fall_capacitance | 4.279 | 4.445 | -3.73 |
+| sky130_fd_sc_hd__a221oi_2 | C1 | capacitance | 4.272 | 4.293 | -0.48 |
+| sky130_fd_sc_hd__a221oi_2 | C1 | rise_capacitance | 4.719 | 4.647 | +1.55 |
+| sky130_fd_sc_hd__a221oi_2 | C1 | fall_capacitance | 3.826 | 3.938 | -2.85 |
+| sky130_fd_sc_hd__clkinv_8 | A | capacitance | 20.916 | 20.211 | +3.49 |
+| sky130_fd_sc_hd__clkinv_8 | A | rise_capacitance | 21.641 | 21.581 | +0.28 |
+| sky130_fd_sc_hd__clkinv_8 | A | fall_capacitance | 20.190 | 18.840 | +7.16 |
+| sky130_fd_sc_hd__fa_1 | A | capacitance | 6.881 | 6.729 | +2.26 |
+| sky130_fd_sc_hd__fa_1 | A | rise_capacitance | 6.911 | 6.896 | +0.22 |
+| sky130_fd_sc_hd__fa_1 | A | fall_capacitance | 6.851 | 6.561 | +4.42 |
+| sky130_fd_sc_hd__fa_1 | B | capacitance | 6.268 | 6.026 | +4.01 |
+| sky130_fd_sc_hd__fa_1 | B | rise_capacitance | 6.323 | 6.181 | +2.29 |
+| sky130_fd_sc_hd__fa_1 | B | fall_capacitance | 6.213 | 5.872 | +5.80 |
+| sky130_fd_sc_hd__fa_1 | CIN | capacitance | 4.710 | 4.523 | +4.13 |
+| sky130_fd_sc_hd__fa_1 | CIN | rise_capacitance | 4.751 | 4.583 | +3.67 |
+| sky130_fd_sc_hd__fa_1 | CIN | fall_capacitance | 4.668 | 4.463 | +4.60 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | capacitance | 2.053 | 2.207 | -7.00 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | rise_capacitance | 2.156 | 2.315 | -6.87 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | fall_capacitance | 1.949 | 2.099 | -7.14 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | capacitance | 2.204 | 2.260 | -2.48 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | rise_capacitance | 2.326 | 2.364 | -1.59 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | fall_capacitance | 2.081 | 2.155 | -3.42 |
+| sky130_fd_sc_hd__mux2i_1 | S | capacitance | 4.489 | 4.653 | -3.52 |
+| sky130_fd_sc_hd__mux2i_1 | S | rise_capacitance | 4.642 | 4.829 | -3.87 |
+| sky130_fd_sc_hd__mux2i_1 | S | fall_capacitance | 4.336 | 4.476 | -3.12 |
+| sky130_fd_sc_hd__ebufn_2 | A | capacitance | 1.772 | 1.818 | -2.54 |
+| sky130_fd_sc_hd__ebufn_2 | A | rise_capacitance | 1.846 | 1.893 | -2.49 |
+| sky130_fd_sc_hd__ebufn_2 | A | fall_capacitance | 1.698 | 1.744 | -2.65 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B | capacitance | 3.903 | 4.083 | -4.40 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B | rise_capacitance | 3.988 | 4.410 | -9.56 |
+| sky130_fd_sc_hd__ebufn_2 | TE_B | fall_capacitance | 3.819 | 3.755 | +1.69 |
+| sky130_fd_sc_hd__ebufn_2 | Z | capacitance | 4.963 | 2.754 | +80.20 |
 
 ## Error histograms
 
 These are the errors against the kit. The bins are 2.5 % wide from -30 % to +30 %, a value on an edge is counted in the bin above it, and the two outer bins hold everything beyond. No bar is longer than 50 characters, and the count follows each bar. No picture was made.
 
 ```
-Error of combinational delay, 588 values
-     below -30.0 ## 2
+Error of combinational delay, 1554 values
+     below -30.0 # 2
   [-30.0, -27.5)  0
   [-27.5, -25.0)  0
-  [-25.0, -22.5)  0
-  [-22.5, -20.0)  0
-  [-20.0, -17.5)  0
-  [-17.5, -15.0)  0
-  [-15.0, -12.5) #### 7
-  [-12.5, -10.0) ########### 20
-   [-10.0, -7.5) ######### 16
-    [-7.5, -5.0) ################ 28
-    [-5.0, -2.5) ##################### 38
-    [-2.5, +0.0) ############################### 56
-    [+0.0, +2.5) ################# 31
-    [+2.5, +5.0) ################################################## 93
-    [+5.0, +7.5) ######################################### 75
-   [+7.5, +10.0) ############################### 56
-  [+10.0, +12.5) ############################################## 84
-  [+12.5, +15.0) ######################### 45
-  [+15.0, +17.5) ##### 8
-  [+17.5, +20.0) ##### 9
-  [+20.0, +22.5) ## 3
-  [+22.5, +25.0) ## 2
-  [+25.0, +27.5) ## 3
-  [+27.5, +30.0) ## 2
- +30.0 and above ###### 10
+  [-25.0, -22.5) # 2
+  [-22.5, -20.0) # 5
+  [-20.0, -17.5) # 4
+  [-17.5, -15.0) ## 10
+  [-15.0, -12.5) #### 19
+  [-12.5, -10.0) ##### 28
+   [-10.0, -7.5) #### 20
+    [-7.5, -5.0) ##### 28
+    [-5.0, -2.5) ########## 57
+    [-2.5, +0.0) ###################### 134
+    [+0.0, +2.5) ########################## 161
+    [+2.5, +5.0) ################################################## 313
+    [+5.0, +7.5) ############################################ 273
+   [+7.5, +10.0) ############################### 188
+  [+10.0, +12.5) ############################### 191
+  [+12.5, +15.0) ########## 60
+  [+15.0, +17.5) ### 15
+  [+17.5, +20.0) ### 15
+  [+20.0, +22.5) # 6
+  [+22.5, +25.0) # 4
+  [+25.0, +27.5) # 3
+  [+27.5, +30.0) # 4
+ +30.0 and above ## 12
 ```
 
 ```
-Error of transition, 588 values
-     below -30.0  0
-  [-30.0, -27.5)  0
-  [-27.5, -25.0)  0
-  [-25.0, -22.5)  0
-  [-22.5, -20.0)  0
-  [-20.0, -17.5)  0
-  [-17.5, -15.0)  0
-  [-15.0, -12.5) ###### 13
-  [-12.5, -10.0) ########## 23
-   [-10.0, -7.5) #### 8
-    [-7.5, -5.0) ######## 18
-    [-5.0, -2.5) ########################## 63
-    [-2.5, +0.0) ############################ 68
-    [+0.0, +2.5) ################### 46
-    [+2.5, +5.0) ################################################## 122
-    [+5.0, +7.5) ##################################### 89
-   [+7.5, +10.0) ############ 29
-  [+10.0, +12.5) ################# 41
-  [+12.5, +15.0) ################ 38
-  [+15.0, +17.5) ############ 28
-  [+17.5, +20.0) # 2
+Error of transition, 1638 values
+     below -30.0 ########## 48
+  [-30.0, -27.5) ## 10
+  [-27.5, -25.0) ## 6
+  [-25.0, -22.5) ## 10
+  [-22.5, -20.0) ##### 23
+  [-20.0, -17.5) ### 13
+  [-17.5, -15.0) #### 19
+  [-15.0, -12.5) ####### 33
+  [-12.5, -10.0) ########### 54
+   [-10.0, -7.5) #### 20
+    [-7.5, -5.0) ######## 40
+    [-5.0, -2.5) ######################## 118
+    [-2.5, +0.0) ################################### 175
+    [+0.0, +2.5) ############################## 151
+    [+2.5, +5.0) ################################################## 253
+    [+5.0, +7.5) ########################################### 213
+   [+7.5, +10.0) ########################## 127
+  [+10.0, +12.5) ############################################ 220
+  [+12.5, +15.0) ############## 67
+  [+15.0, +17.5) ####### 33
+  [+17.5, +20.0) # 5
   [+20.0, +22.5)  0
   [+22.5, +25.0)  0
   [+25.0, +27.5)  0
@@ -230,7 +362,37 @@ Error of transition, 588 values
 ```
 
 ```
-Error of pin capacitance, 18 values
+Error of three-state, 84 values
+     below -30.0  0
+  [-30.0, -27.5) # 1
+  [-27.5, -25.0) ## 2
+  [-25.0, -22.5) # 1
+  [-22.5, -20.0) #### 4
+  [-20.0, -17.5) ## 2
+  [-17.5, -15.0) #### 4
+  [-15.0, -12.5) ##### 5
+  [-12.5, -10.0) ###### 6
+   [-10.0, -7.5) ######### 9
+    [-7.5, -5.0) ### 3
+    [-5.0, -2.5) ### 3
+    [-2.5, +0.0) #################### 20
+    [+0.0, +2.5) ######## 8
+    [+2.5, +5.0) ##### 5
+    [+5.0, +7.5) ##### 5
+   [+7.5, +10.0) # 1
+  [+10.0, +12.5) ##### 5
+  [+12.5, +15.0)  0
+  [+15.0, +17.5)  0
+  [+17.5, +20.0)  0
+  [+20.0, +22.5)  0
+  [+22.5, +25.0)  0
+  [+25.0, +27.5)  0
+  [+27.5, +30.0)  0
+ +30.0 and above  0
+```
+
+```
+Error of pin capacitance, 43 values
      below -30.0  0
   [-30.0, -27.5)  0
   [-27.5, -25.0)  0
@@ -240,21 +402,21 @@ Error of pin capacitance, 18 values
   [-17.5, -15.0)  0
   [-15.0, -12.5)  0
   [-12.5, -10.0)  0
-   [-10.0, -7.5)  0
-    [-7.5, -5.0)  0
-    [-5.0, -2.5)  0
-    [-2.5, +0.0) ## 2
-    [+0.0, +2.5) # 1
-    [+2.5, +5.0) #### 4
+   [-10.0, -7.5) ### 3
+    [-7.5, -5.0) ####### 7
+    [-5.0, -2.5) ############# 13
+    [-2.5, +0.0) ##### 5
+    [+0.0, +2.5) ###### 6
+    [+2.5, +5.0) ###### 6
     [+5.0, +7.5) ## 2
-   [+7.5, +10.0) ### 3
-  [+10.0, +12.5) ### 3
+   [+7.5, +10.0)  0
+  [+10.0, +12.5)  0
   [+12.5, +15.0)  0
-  [+15.0, +17.5) # 1
-  [+17.5, +20.0) # 1
-  [+20.0, +22.5) # 1
+  [+15.0, +17.5)  0
+  [+17.5, +20.0)  0
+  [+20.0, +22.5)  0
   [+22.5, +25.0)  0
   [+25.0, +27.5)  0
   [+27.5, +30.0)  0
- +30.0 and above  0
+ +30.0 and above # 1
 ```
