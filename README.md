@@ -38,7 +38,7 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
-mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (`make run` characterises them in 27 s and 134 s on eight cores).
+mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (in their first `make run` they took 27 s and 134 s on eight cores).
 
 A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `--with-left-out` characterises and writes it again, so the sign-off can measure it anew. ebufn_2 is left out (see Three-state outputs below), and `make three-state` builds it in `build/three-state/`.
 
@@ -92,12 +92,12 @@ A deck holds every point of one arc, side state and input edge, so the model lib
 
 ## CI times
 
-Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit 4521dc2, with an empty cargo cache:
+Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit 54ec38a, with an empty cargo cache:
 
 | cores | whole `.ci/run` | `sard run --sample` | of which clkinv_8 | of which a221oi_2 |
 |---|---|---|---|---|
-| 8 | 156 s | 97 s | 42 s (4 jobs) | 53 s (30 jobs) |
-| 2 (`taskset -c 0,1`) | 356 s | 240 s | 55 s (4 jobs) | 182 s (30 jobs) |
+| 8 | 193 s | 114 s | 52 s (4 jobs) | 58 s (30 jobs) |
+| 2 (`taskset -c 0,1`) | 377 s | 223 s | 48 s (4 jobs) | 172 s (30 jobs) |
 
 The sign-off run of the sample takes a few seconds of that. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
