@@ -1,2 +1,3 @@
 pub mod read;
+mod syntax;
 pub mod write;
