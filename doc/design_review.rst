@@ -109,12 +109,12 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Pin capacitance is the charge drawn while the input swings, from the start to the end of its ramp, in every bench that measures it. The two measures now agree within 7 % on every cell (mux2i_1 A0 falling 1.949 and 1.949 fF), and the limit of 25 % is unchanged. Against the kit, clkinv_8 A falling moved from +17.5 % to +7.2 %.
      - The cross-check in every characterisation (``sard run`` prints both figures), and the unit test ``capacitance_cross_check_limits_in_both_orders``.
    * - 20
-     - Found by signing off ebufn_2. The sign-off's arcs check loads a three-state output with the whole load index (A to Z at index 4.009 fF is simulated with 4.009 fF on Z), while OpenSTA adds the pin's own capacitance to the net. Tables built for OpenSTA's load (row 2) are therefore below the sign-off's ngspice at small loads (delays by 11 to 21 %, slews by 5 to 52 % in ``make three-state``), and tables built for the sign-off's bench would be timed with Z's capacitance counted twice by OpenSTA.
+     - Found by signing off ebufn_2. The sign-off's arcs check loads a three-state output with the whole load index (in ``make three-state``, A to Z at index 6.218 fF is simulated with 6.218 fF on Z, where our bench had 6.218 less 4.963 fF), while OpenSTA adds the pin's own capacitance to the net. Tables built for OpenSTA's load (row 2) are therefore below the sign-off's ngspice at small loads (delays by 11 to 21 %, slews by 5 to 52 % in ``make three-state``), and tables built for the sign-off's bench would be timed with Z's capacitance counted twice by OpenSTA.
      - high
      - None in the sign-off, which is not the project's to change. Our tables follow OpenSTA, the cell is left out (row 21), and the row ``item1:arcs-class:three-state`` of ``signoff/pending`` starts with ``tool:``. No own check stands in yet, because no three-state cell is in a Liberty.
      - ``make three-state`` (``signoff/three_state.toml``), and the unit test ``opensta_adds_the_three_state_pin_to_the_net_load``.
    * - 21
-     - Found by characterising ebufn_2. Our driver-off capacitance of Z is 5.13 fF rising and 4.80 fF falling, against the kit's 2.7537 fF. The output transistor next to Z that is on (PMOS with A high, NMOS with A low) charges the series node behind it with Z. The kit's index includes its own figure, so at one index our external load is 2.2 fF below the kit's, and the kit median of ebufn_2 is 12.52 %.
+     - Found by characterising ebufn_2. Our driver-off capacitance of Z is 5.13 fF rising and 4.80 fF falling, against the kit's 2.7537 fF. The kit's index includes its own figure, so at one index our external load is 2.2 fF below the kit's, and the kit median of ebufn_2 is 12.52 %. The same bench on the kit's plain SPICE netlist, whose devices carry no drain or source areas and so no junction capacitance, gives 2.89 fF, 5 % above the kit's figure (``--variant kit-plain`` in a build folder of its own, at commit 0af599a). The difference is the junction capacitance of Z and of the nodes behind its output transistors, and the 0.77 fF of wiring on Z, that the extraction adds.
      - high
      - None that changes the limit, which is the specification's. ebufn_2 is left out of the Liberty, with its figure in ``cells/ebufn_2.toml`` and in the row ``item1:cell:ebufn_2``.
      - ``make three-state``, and the unit test ``our_output_capacitance_against_the_kit_offset`` (listed miss ``case:three-state-offset``).

@@ -497,6 +497,7 @@ mod tests {
     fn grid_order_walks_loads_outer() {
         assert_eq!(grid_order(2, 2), vec![(0, 0), (1, 0), (0, 1), (1, 1)]);
     }
+
     #[test]
     fn arc_deck_follows_the_header() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
