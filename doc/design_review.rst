@@ -16,12 +16,12 @@ Before design work started, the plan and the requirements went to reviewers who 
      - The ebufn_2 disable bench uses a 10 kohm pull. Before TE_B moves, the enabled Z already sits at 1.03 V (or 0.25 V), so the end point 10 % from the rail is never crossed. Timed from the driven level, the bench measures the RC of the pull (about 250 ps at 128 fF, against a kit table that is flat near 45 ps).
      - high
      - Z is held at mid-rail by a voltage source. The disable delay runs from 50 % of TE_B to the point where the current in that source falls to 10 % of its enabled value.
-     - Unit test ``disable_delay_of_a_made_up_driver_against_its_formula``, in which made-up drivers whose current falls to nothing, to 9 % and to 11 % are timed in ngspice against a hand calculation, and the one at 11 % must fail. Every characterisation of ebufn_2 runs the second bench, with a 500 ohm pull to mid-rail switched in before TE_B moves, at the smallest slew and load, and it must agree within 10 % or 2 ps (42.67 and 45.26 ps for 0 to Z, 53.50 and 56.08 ps for 1 to Z in ``make three-state``). Unit tests ``disable_benches_agree_at_the_limits_in_both_orders`` and ``enabled_current_fits_the_output_level``. ebufn_2 is left out on the kit median (row 21).
+     - Unit test ``disable_delay_of_a_made_up_driver_against_its_formula``, in which made-up drivers whose current falls to nothing, to 9 % and to 11 % are timed in ngspice against a hand calculation, and the one at 11 % must fail. Every characterisation of ebufn_2 runs the second bench, with a 500 ohm pull to mid-rail switched in before TE_B moves, at the smallest slew and load, and it must agree within 10 % or 2 ps (42.67 and 45.26 ps for 0 to Z, 53.50 and 56.08 ps for 1 to Z in ``make three-state``). The second bench times the same side state, so it catches a factor of 2 but not a swap of the edges, which the unit test ``disable_tables_put_each_level_on_its_edge`` catches (a made-up driver that sinks and sources, turning off at different voltages, must land on ``cell_rise`` and ``cell_fall`` by its formula). Unit tests ``disable_benches_agree_at_the_limits_in_both_orders``, ``disable_edges_follow_opensta`` and ``enabled_current_fits_the_output_level``. ebufn_2 is left out on the kit median (row 21).
    * - 2
      - The kit indexes three-state tables by total net load, which includes the capacitance of Z itself (first index 0.0005 + 0.0027537 pF). Putting the index value on the bench while our Liberty also gives Z its capacitance counts it twice, and the delay comes out about 31 % high at the smallest load.
      - high
      - The bench load of a three-state output is the index value minus the measured driver-off capacitance of Z, and our index is the kit's external loads plus that capacitance. The Liberty gives Z that one figure.
-     - Unit test ``opensta_adds_the_three_state_pin_to_the_net_load`` (OpenSTA times a made-up three-state cell with a 0.0005 pF ``set_load`` at 0.0055 pF). Unit test ``our_output_capacitance_against_the_kit_offset`` misses, 4.9626 fF against 2.7537 fF (+80.2 %), and is listed as ``case:three-state-offset``. The sign-off arc check cannot judge these tables (row 20).
+     - Unit test ``opensta_adds_the_three_state_pin_to_the_net_load`` (OpenSTA's ``report_net`` gives the net of a made-up three-state pin of 0.005 pF with a 0.0005 pF ``set_load`` as 0.0055 pF). Unit test ``our_output_capacitance_against_the_kit_offset`` misses, 4.9626 fF against 2.7537 fF (+80.2 %), and is listed as ``case:three-state-offset``. The sign-off arc check cannot judge these tables (row 20).
    * - 3
      - A SPEF written in kilohms under an ohm header passes all checks. The pi and Elmore checks read the network held in memory, OpenSTA reads the bad file without a warning, and the AOCV derate and its check divide and multiply by the same lowered OpenSTA delay.
      - high

@@ -342,7 +342,8 @@ pub(super) fn every_state(table: &TruthTable) -> Vec<(SideState, bool)> {
 }
 
 /// The screened candidates of one arc and output edge must be every side state and input edge
-/// that gives that edge, so that the slowest is taken over all of them.
+/// that gives that edge, so that the slowest is taken over all of them. The expected set is read
+/// from the truth table's vector pairs, apart from the planning that made the candidates.
 pub(super) fn all_candidates_screened(
     table: &TruthTable,
     cell: &CellSetup,
@@ -356,13 +357,27 @@ pub(super) fn all_candidates_screened(
     let mut expected = Vec::new();
     match kind {
         ArcKind::Combinational => {
-            for (state, sense) in table.sensitizing(input)? {
-                let state = match condition {
-                    Some(condition) => condition.held_on(&state, &cell.inputs),
-                    None => state,
-                };
-                for input_edge in [Edge::Rise, Edge::Fall] {
-                    let edge = if sense == Sense::Positive { input_edge } else { input_edge.opposite() };
+            let Some(bit) = table.inputs.iter().position(|pin| pin == input) else {
+                bail!("{input} is not an input of the function of {output}");
+            };
+            for vector in (0..table.outputs.len()).filter(|vector| vector & (1 << bit) == 0) {
+                let (low, high) = (table.outputs[vector], table.outputs[vector | (1 << bit)]);
+                if low == high {
+                    continue;
+                }
+                let levels = table
+                    .inputs
+                    .iter()
+                    .enumerate()
+                    .filter(|(index, _)| *index != bit)
+                    .map(|(index, pin)| (pin.clone(), vector & (1 << index) != 0))
+                    .collect();
+                let mut state = SideState { levels };
+                if let Some(condition) = condition {
+                    state = condition.held_on(&state, &cell.inputs);
+                }
+                let on_rise = if high { Edge::Rise } else { Edge::Fall };
+                for (input_edge, edge) in [(Edge::Rise, on_rise), (Edge::Fall, on_rise.opposite())] {
                     if edge == output_edge {
                         expected.push(format!("{} input {}", state.label(), input_edge.word()));
                     }
@@ -634,5 +649,38 @@ mod tests {
         assert!(all_candidates_screened(&buffer, &cell, "TE_B", "Z", ArcKind::Enable, Edge::Fall, &rise).is_err());
         let disable_rise = ["!A input rise".to_string()];
         all_candidates_screened(&buffer, &cell, "TE_B", "Z", ArcKind::Disable, Edge::Rise, &disable_rise).unwrap();
+    }
+
+    #[test]
+    fn planned_screen_of_a_full_adder_covers_every_state_and_a_dropped_one_fails() {
+        let (header, corner) = (kit_header(), typical());
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let mut cell = demo_cell(&["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"], &["A", "B", "CIN"]);
+        cell.outputs = vec!["COUT".into(), "SUM".into()];
+        let inputs: Vec<String> = cell.inputs.clone();
+        let ones = |vector: usize| (vector & 1) + (vector >> 1 & 1) + (vector >> 2 & 1);
+        let carry = TruthTable::new(inputs.clone(), (0..8).map(|vector| ones(vector) >= 2).collect()).unwrap();
+        let sum = TruthTable::new(inputs, (0..8).map(|vector| ones(vector) % 2 == 1).collect()).unwrap();
+        let truth = BTreeMap::from([("COUT".to_string(), carry), ("SUM".to_string(), sum)]);
+        let planned = bench.plan_arcs(&truth, &cell).unwrap();
+        assert_eq!(planned.len(), 3 * 2 * 2 + 3 * 4 * 2);
+
+        let mut groups: BTreeMap<(String, String, Edge), Vec<String>> = BTreeMap::new();
+        for arc in &planned {
+            groups.entry((arc.input.clone(), arc.output.clone(), arc.output_edge)).or_default().push(candidate_label(arc));
+        }
+        assert_eq!(groups.len(), 12);
+        for ((input, output, edge), labels) in &groups {
+            let table = &truth[output];
+            all_candidates_screened(table, &cell, input, output, ArcKind::Combinational, *edge, labels).unwrap();
+            for dropped in 0..labels.len() {
+                let mut fewer = labels.clone();
+                fewer.remove(dropped);
+                assert!(all_candidates_screened(table, &cell, input, output, ArcKind::Combinational, *edge, &fewer).is_err());
+            }
+        }
+        // SUM rises on A rising with B and CIN equal, and on A falling with them apart
+        assert_eq!(groups[&("A".to_string(), "SUM".to_string(), Edge::Rise)].len(), 4);
     }
 }

@@ -13,9 +13,10 @@ const CROSS_CHECK_WINDOW: f64 = 4.0;
 impl<'a> Bench<'a> {
 
     /// A second measure of pin capacitance: a constant current charges the input over its swing,
-    /// with the same side state and load as the centre point of the arc bench. Each segment is an
-    /// input edge with its current (A) and its ramp bench's ramp time (s); all share one deck.
-    pub(super) fn capacitance_job(&self, cell: &CellSetup, segments: &[(&ArcJob, f64, f64)]) -> Result<Job> {
+    /// with the same side state and load as the centre point of the arc bench, or with no load
+    /// where the bench holds every driver off. Each segment is an input edge with its current (A)
+    /// and its ramp bench's ramp time (s); all share one deck.
+    pub(super) fn capacitance_job(&self, cell: &CellSetup, segments: &[(&ArcJob, f64, f64)], loaded: bool) -> Result<Job> {
         let Some((first, _, _)) = segments.first() else { bail!("a capacitance deck needs at least one input edge") };
         if segments.iter().any(|(arc, _, _)| arc.input != first.input || arc.state != first.state) {
             bail!("segments of one capacitance deck must share input and side state");
@@ -50,9 +51,18 @@ impl<'a> Bench<'a> {
             measures.push(format!("cap_{edge}_end"));
         }
         let words: Vec<&str> = segments.iter().map(|(arc, _, _)| arc.input_edge.word()).collect();
-        let load = cell.bench_load(&first.output, first.output_edge, cell.axes.loads.len() / 2, self.header.capacitance_unit_f)?;
+        // An output with its driver off leaks a few pA, which 1 Gohm of bias would turn into
+        // millivolts at the start of the swing, so it gets 10 Mohm.
+        let (load, bias) = if loaded {
+            let farads = cell.bench_load(&first.output, first.output_edge, cell.axes.loads.len() / 2, self.header.capacitance_unit_f)?;
+            (format!("cload {} 0 {}", first.output, num(farads)), "1g")
+        } else {
+            ("* no load, every three-state driver is off".to_string(), "10meg")
+        };
+        values.insert("bias", bias.to_string());
+        values.remove("output");
         values.insert("edge", words.join(" and "));
-        values.insert("load", num(load));
+        values.insert("load", load);
         values.insert("edges", edges.join("\n"));
         let deck = template::render(&template::load(self.templates, "spice/capacitance.sp")?, &values)?;
         let name = format!("{}/{}/{}/{}/capacitance", cell.name, first.input, words.join("+"), first.state.label());
@@ -113,7 +123,7 @@ mod tests {
             points: vec![],
         };
         let falling = ArcJob { input_edge: Edge::Fall, output_edge: Edge::Rise, ..rising.clone() };
-        let job = bench.capacitance_job(&cell, &[(&rising, 2e-4, 1e-10), (&falling, 1e-4, 1e-10)]).unwrap();
+        let job = bench.capacitance_job(&cell, &[(&rising, 2e-4, 1e-10), (&falling, 1e-4, 1e-10)], true).unwrap();
         let deck = &job.deck;
 
         // a falling input is discharged by a negative current from the upper rail
@@ -124,8 +134,8 @@ mod tests {
         assert_eq!(job.measures, ["cap_rise_start", "cap_rise_end", "cap_fall_start", "cap_fall_end"]);
 
         let other_state = ArcJob { state: SideState { levels: vec![("B".into(), false)] }, ..falling };
-        assert!(bench.capacitance_job(&cell, &[(&rising, 2e-4, 1e-10), (&other_state, 1e-4, 1e-10)]).is_err());
-        assert!(bench.capacitance_job(&cell, &[]).is_err());
+        assert!(bench.capacitance_job(&cell, &[(&rising, 2e-4, 1e-10), (&other_state, 1e-4, 1e-10)], true).is_err());
+        assert!(bench.capacitance_job(&cell, &[], true).is_err());
     }
 
 }

@@ -212,6 +212,7 @@ impl<'a> Bench<'a> {
         if !cell.three_state.is_empty() {
             let measured = self.driver_off_capacitance(runner, &cell)?;
             jobs += measured.jobs;
+            notes.extend(measured.notes);
             for (pin, cap) in measured.pins {
                 notes.push(format!(
                     "pin {pin} driver-off capacitance {:.3} fF rising, {:.3} fF falling",
@@ -282,7 +283,7 @@ impl<'a> Bench<'a> {
             checks.push((arc, charge / self.corner.vdd, charge / ramp, ramp));
         }
         let segments: Vec<(&ArcJob, f64, f64)> = checks.iter().map(|&(arc, _, current, ramp)| (arc, current, ramp)).collect();
-        let check_job = self.capacitance_job(cell, &segments)?;
+        let check_job = self.capacitance_job(cell, &segments, true)?;
         let check_values = runner.run(&check_job).with_context(|| format!("capacitance job {}", check_job.name))?;
         for (arc, by_charge, current, _) in &checks {
             let edge = arc.input_edge.word();
@@ -318,9 +319,13 @@ impl<'a> Bench<'a> {
                     (label, values)
                 })
                 .collect();
-            let expected: Vec<String> = members.iter().map(|&index| candidate_label(&planned[index])).collect();
+            let screened_labels: Vec<String> = delays
+                .iter()
+                .filter(|(_, values)| values.iter().all(|value| value.is_finite()))
+                .map(|(label, _)| label.clone())
+                .collect();
             let table = truth.get(&key.1).with_context(|| format!("no truth table for {}", key.1))?;
-            arcs::all_candidates_screened(table, cell, key.0.as_str(), key.1.as_str(), key.2, key.3, &expected)?;
+            arcs::all_candidates_screened(table, cell, key.0.as_str(), key.1.as_str(), key.2, key.3, &screened_labels)?;
             for label in slowest_states(&delays)? {
                 let index = members.iter().copied().find(|&index| candidate_label(&planned[index]) == label).unwrap();
                 full.push(ArcJob { points: grid_order(slews, loads), ..planned[index].clone() });

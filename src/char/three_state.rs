@@ -1,4 +1,5 @@
-use super::arcs::{edge_levels, every_state, side_sources};
+use super::arcs::{ArcJob, edge_levels, every_state, side_sources};
+use super::capacitance::capacitance_agrees;
 use super::{ArcKind, ArcModel, Bench, CellSetup, Edge, EdgeTables, PinCap, Table, num, ramp_time};
 use crate::function::{Sense, SideState, TruthTable};
 use crate::runner::{Job, Measurements, Runner};
@@ -18,7 +19,7 @@ const PULL_OHMS: f64 = 500.0;
 const PULL_INPUT_DELAY_S: f64 = 100e-12;
 const PULL_SWITCH_S: f64 = 20e-12;
 // The two disable benches see the driver at different output voltages, so they must agree within
-// 10 % or 2 ps, which still tells a swapped edge or a factor of 2 apart.
+// 10 % or 2 ps, which still tells a factor of 2 apart.
 pub const DISABLE_CROSS_CHECK: f64 = 0.1;
 pub const DISABLE_CROSS_CHECK_S: f64 = 2e-12;
 const DRIVER_OFF_DELAY_S: f64 = 20e-12;
@@ -102,6 +103,12 @@ pub fn own_load_index(cell: &CellSetup, measured: &BTreeMap<String, PinCap>) -> 
     Ok((loads, own))
 }
 
+/// Liberty's edge of a disable arc: `cell_rise` is the low output turning off (0 to Z) and
+/// `cell_fall` the high one (1 to Z), as OpenSTA reads them.
+pub fn disable_edge(high: bool) -> Edge {
+    if high { Edge::Fall } else { Edge::Rise }
+}
+
 /// Disable delays of the mid-rail current bench and the pull bench must agree.
 pub fn disable_benches_agree(current_s: f64, pull_s: f64) -> Result<()> {
     if !(current_s.is_finite() && pull_s.is_finite()) {
@@ -132,6 +139,7 @@ pub fn enabled_current_direction(current_a: f64, high: bool) -> Result<()> {
 pub(super) struct DriverOff {
     pub pins: BTreeMap<String, PinCap>,
     pub jobs: usize,
+    pub notes: Vec<String>,
 }
 
 pub(super) struct Disable {
@@ -172,7 +180,7 @@ impl<'a> Bench<'a> {
         let deck_template = template::load(self.templates, "spice/pin_charge.sp")?;
         let slew_index = cell.axes.slews.len() / 2;
         let mut jobs = Vec::new();
-        let mut owners = Vec::new();
+        let mut owners: Vec<(String, SideState, [f64; 2])> = Vec::new();
         for pin in &pins {
             let others: Vec<String> = cell.inputs.iter().filter(|other| *other != pin && !is_enable(other)).cloned().collect();
             let free = TruthTable::new(others.clone(), vec![false; 1 << others.len()])?;
@@ -183,8 +191,10 @@ impl<'a> Bench<'a> {
                 }
                 let mut values = self.header_values(cell)?;
                 let mut edges = Vec::new();
-                for edge in [Edge::Rise, Edge::Fall] {
+                let mut ramps = [0.0; 2];
+                for (index, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
                     let ramp = self.centre_ramp(cell, slew_index, edge)?;
+                    ramps[index] = ramp;
                     let (from, to) = edge_levels(edge, self.corner.vdd);
                     edges.push(template::render(
                         &edge_stanza,
@@ -207,20 +217,66 @@ impl<'a> Bench<'a> {
                 let deck = template::render(&deck_template, &values)?;
                 let name = format!("{}/{pin}/rise+fall/{}/driver-off", cell.name, held.label());
                 jobs.push(Job { name, deck, measures: vec!["q_rise".into(), "q_fall".into()] });
-                owners.push(pin.clone());
+                owners.push((pin.clone(), held, ramps));
             }
         }
 
         let results = runner.run_all("driver-off", &jobs);
         let unit = self.header.capacitance_unit_f;
         let mut measured: BTreeMap<String, PinCap> = BTreeMap::new();
-        for ((job, result), pin) in jobs.iter().zip(results).zip(&owners) {
+        let mut charges: Vec<Measurements> = Vec::new();
+        for ((job, result), (pin, _, _)) in jobs.iter().zip(results).zip(&owners) {
             let values = result.with_context(|| format!("driver-off job {}", job.name))?;
             let entry = measured.entry(pin.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
             entry.rise = entry.rise.max(values["q_rise"].abs() / self.corner.vdd / unit);
             entry.fall = entry.fall.max(values["q_fall"].abs() / self.corner.vdd / unit);
+            charges.push(values);
         }
-        Ok(DriverOff { pins: measured, jobs: jobs.len() })
+
+        // second measure: a constant current into each pin, in the first side state, both edges
+        let mut checks = Vec::new();
+        let mut checked = Vec::new();
+        for ((pin, held, ramps), values) in owners.iter().zip(&charges) {
+            if checked.iter().any(|(other, ..): &(String, String, Vec<(Edge, f64, f64)>)| other == pin) {
+                continue;
+            }
+            let mut segments = Vec::new();
+            let mut figures = Vec::new();
+            for (index, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+                let charge = values[&format!("q_{}", edge.word())].abs();
+                let arc = ArcJob {
+                    input: pin.clone(),
+                    output: pin.clone(),
+                    state: held.clone(),
+                    input_edge: edge,
+                    output_edge: edge,
+                    kind: ArcKind::Combinational,
+                    points: Vec::new(),
+                };
+                segments.push((arc, charge / ramps[index], ramps[index]));
+                figures.push((edge, charge / self.corner.vdd, charge / ramps[index]));
+            }
+            let borrowed: Vec<(&ArcJob, f64, f64)> = segments.iter().map(|(arc, current, ramp)| (arc, *current, *ramp)).collect();
+            checks.push(self.capacitance_job(cell, &borrowed, false)?);
+            checked.push((pin.clone(), held.label(), figures));
+        }
+        let results = runner.run_all("driver-off-check", &checks);
+        let mut notes = Vec::new();
+        for ((job, result), (pin, state, figures)) in checks.iter().zip(results).zip(&checked) {
+            let values = result.with_context(|| format!("capacitance job {}", job.name))?;
+            for (edge, by_charge, current) in figures {
+                let word = edge.word();
+                let swing = values[&format!("cap_{word}_end")] - values[&format!("cap_{word}_start")];
+                let by_current = current * swing / self.corner.vdd;
+                capacitance_agrees(*by_charge, by_current).with_context(|| format!("{} pin {pin} {word}, driver off", cell.name))?;
+                notes.push(format!(
+                    "pin {pin} {word} driver-off capacitance {:.3} fF by charge over swing, {:.3} fF by constant current (side state {state})",
+                    by_charge * 1e15,
+                    by_current * 1e15
+                ));
+            }
+        }
+        Ok(DriverOff { pins: measured, jobs: jobs.len() + checks.len(), notes })
     }
 
     /// One disable deck: the output held at mid-rail, the enable pin turning the driver off at
@@ -315,9 +371,8 @@ impl<'a> Bench<'a> {
         Ok(Job { name, deck, measures: vec!["driven".into(), "on_pull".into(), "d_pull".into()] })
     }
 
-    /// The disable arc of one three-state output. Liberty's `cell_rise` of a disable arc is the
-    /// low output turning off (0 to Z) and `cell_fall` the high one (1 to Z). A mid-rail source
-    /// holds the output, so the delay does not depend on the load. The transition is the time the
+    /// The disable arc of one three-state output. A mid-rail source holds the output, so the
+    /// delay does not depend on the load. The transition is the time the
     /// driver current takes to fall between the library's slew thresholds of its enabled value.
     pub(super) fn disable_arc(
         &self,
@@ -353,8 +408,7 @@ impl<'a> Bench<'a> {
                 transition.push(values[&format!("t_{i}")] / header.slew_derate_from_library / header.time_unit_s);
             }
             capacitance = capacitance.max(values[&format!("q_{centre}")].abs() / self.corner.vdd / header.capacitance_unit_f);
-            let liberty_edge = if *high { Edge::Fall } else { Edge::Rise };
-            delays.entry(liberty_edge).or_default().push((state.label(), delay, transition));
+            delays.entry(disable_edge(*high)).or_default().push((state.label(), delay, transition));
         }
 
         // the slowest state per slew, the same at every load
@@ -389,8 +443,7 @@ impl<'a> Bench<'a> {
             if pull_owners.iter().any(|&other: &usize| states[other].1 == *high) {
                 continue;
             }
-            let liberty_edge = if *high { Edge::Fall } else { Edge::Rise };
-            pull_jobs.push(self.pull_job(cell, output, condition, state, liberty_edge)?);
+            pull_jobs.push(self.pull_job(cell, output, condition, state, disable_edge(*high))?);
             pull_owners.push(index);
         }
         let results = runner.run_all("disable-pull", &pull_jobs);
@@ -528,9 +581,12 @@ mod tests {
         }
         assert!(disable_benches_agree(f64::NAN, 50e-12).is_err());
 
-        // ebufn_2 at the smallest slew: the mid-rail bench against the pull bench of the other edge
-        assert!(disable_benches_agree(42.66e-12, 56.08e-12).is_err());
-        assert!(disable_benches_agree(53.47e-12, 45.26e-12).is_err());
+    }
+
+    #[test]
+    fn disable_edges_follow_opensta() {
+        assert_eq!(disable_edge(false), Edge::Rise);
+        assert_eq!(disable_edge(true), Edge::Fall);
     }
 
     #[test]
@@ -649,5 +705,44 @@ mod tests {
         let figure = format!("our Z capacitance {:.4} fF against the kit's offset {:.4} fF, {:+.1} %", own * 1e3, kit_offset * 1e3, error * 100.0);
         crate::pending::check_listed_miss("case:three-state-offset", error.abs() <= 0.1, &figure);
         assert!(measured.pins.contains_key("A") && !measured.pins.contains_key("TE_B"));
+    }
+
+    #[test]
+    fn disable_tables_put_each_level_on_its_edge() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (header, corner) = (kit_header(), typical());
+        let bench = Bench { templates: root, model_library: root.join("tests/cases/char/no_models.lib"), header: &header, corner: &corner };
+        let condition = ThreeState { pin: "TE_B".into(), off_high: true };
+        let cell = made_up_cell("made_up_ebuf_both");
+        let buffer = TruthTable::new(vec!["A".into()], vec![false, true]).unwrap();
+        let build = std::env::temp_dir().join(format!("sard-disable-edges-{}", std::process::id()));
+        let runner = Runner::new(&build).unwrap();
+        let disable = bench.disable_arc(&runner, &cell, &buffer, "Z", &condition);
+        std::fs::remove_dir_all(&build).unwrap();
+        let disable = disable.unwrap();
+        assert_eq!((disable.arc.kind, disable.arc.sense, disable.arc.input.as_str()), (ArcKind::Disable, Sense::Positive, "TE_B"));
+        assert_eq!(disable.jobs, 4);
+
+        // the sinking driver (A low) is off at 10 % when TE_B reaches 0.87 V, before the 50 % point,
+        // and falls from 80 to 20 % between 0.66 and 0.84 V; the sourcing one (A high) as in the
+        // test above
+        for (i, slew) in cell.axes.slews.iter().enumerate() {
+            let ramp = ramp_time(slew * header.time_unit_s, 20.0, 80.0, 1.0).unwrap();
+            let unit = header.time_unit_s;
+            let expected = [
+                (&disable.arc.rise, ramp * (0.87 / 1.8 - 0.5), 0.1 * ramp),
+                (&disable.arc.fall, ramp * (1.14 / 1.8 - 0.5), 0.2 * ramp),
+            ];
+            for (tables, delay, transition) in expected {
+                for j in 0..cell.axes.loads.len() {
+                    let got = tables.delay.values[i][j] * unit;
+                    assert!((got - delay).abs() < 0.01 * delay.abs().max(1e-12), "slew {slew}: {got:e} against {delay:e}");
+                    let got = tables.transition.values[i][j] * unit;
+                    assert!((got - transition).abs() < 0.01 * transition, "slew {slew}: {got:e} against {transition:e}");
+                }
+            }
+        }
+        assert_eq!(disable.arc.rise.states[0][0], "!A");
+        assert_eq!(disable.arc.fall.states[0][0], "A");
     }
 }

@@ -423,6 +423,26 @@ mod tests {
     }
 
     #[test]
+    fn rebuilt_net_without_substrate_in_c_only_passes() {
+        // measured on mux2i_1: a_204_297 has only coupling in C-only, and extresist rebuilt it with
+        // that coupling as substrate capacitance; 0.01 fF either side is the limit
+        let pair = |substrate: f64| {
+            let rc = format!(".subckt demo A B VNB\nC0 A VNB 1.2f\nC1 B.n0 VNB {substrate}f\n.ends\n");
+            let conly = ".subckt demo A B VNB\nC0 A B 0.2f\nC1 A VNB 1.0f\n.ends\n".to_string();
+            (rc, conly)
+        };
+        for (substrate, passes) in [(0.2, true), (0.209, true), (0.191, true), (0.211, false), (0.189, false)] {
+            let (rc, conly) = pair(substrate);
+            let result = remove_double_count(&rc, &conly, "VNB");
+            assert_eq!(result.is_ok(), passes, "{substrate}: {result:?}");
+        }
+        let (rc, conly) = pair(0.2);
+        let (corrected, _) = remove_double_count(&rc, &conly, "VNB").unwrap();
+        let totals = net_capacitance_totals(&corrected).unwrap();
+        assert!((totals["B"] - 0.2).abs() < 1e-6 && (totals["A"] - 1.2).abs() < 1e-6, "{totals:?}");
+    }
+
+    #[test]
     fn rebuilt_net_gets_its_substrate_part_back() {
         // measured on mux2i_1: a_283_205 has 0.1196 fF to VNB and 0.8458 fF of coupling in C-only;
         // extresist rebuilt it with 0.8462 fF to VNB and no coupling

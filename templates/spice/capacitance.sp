@@ -7,12 +7,12 @@
 {{supplies}}
 {{sides}}
 vbias bias 0 0
-rbias {{input}} bias 1g
+rbias {{input}} bias {{bias}}
 iin 0 {{input}} pwl(0 0 1 0)
 
 * CELL AND LOAD
 xdut {{ports}} {{cell}}
-cload {{output}} 0 {{load}}
+{{load}}
 
 .control
 {{edges}}

@@ -82,9 +82,9 @@ The three-state condition comes from our own cell table (`three_state = { Z = "T
 | TE_B to Z, `three_state_enable` | A held, Z starting at the other rail (`.ic`) | 50 % of TE_B to 50 % of Z |
 | TE_B to Z, `three_state_disable` | A held, Z held at mid-rail by a voltage source | 50 % of TE_B to the source current falling to 10 % of its enabled value |
 
-A pull resistor would time its own RC, and a driven Z already sits more than 10 % from the rail, so the disable arc is timed by the driver current. Its `cell_rise` is the low output turning off (0 to Z) and its `cell_fall` the high one (1 to Z), and the source holds Z, so the table is the same at every load. Its transition is the time the current takes to fall between the slew thresholds of its enabled value. The sign-off does not simulate disable arcs, so each characterisation also runs one point (smallest slew, smallest load) on a second bench, in which a 500 ohm pull to mid-rail is switched in before TE_B moves and the current out of Z is timed to 10 %. The two must agree within 10 % or 2 ps, which tells a swapped edge apart (ebufn_2 in `make three-state`: 42.67 and 45.26 ps for 0 to Z, 53.50 and 56.08 ps for 1 to Z).
+A pull resistor would time its own RC, and a driven Z already sits more than 10 % from the rail, so the disable arc is timed by the driver current. Its `cell_rise` is the low output turning off (0 to Z) and its `cell_fall` the high one (1 to Z), and the source holds Z, so the table is the same at every load. Its transition is the time the current takes to fall between the slew thresholds of its enabled value. The sign-off does not simulate disable arcs, so each characterisation also runs one point (smallest slew, smallest load) on a second bench, in which a 500 ohm pull to mid-rail is switched in before TE_B moves and the current out of Z is timed to 10 %. The two must agree within 10 % or 2 ps, which catches a factor of 2 in either bench (ebufn_2 in `make three-state`: 42.67 and 45.26 ps for 0 to Z, 53.50 and 56.08 ps for 1 to Z). Both benches time the same side state, so they cannot tell the edges apart. The unit test `disable_tables_put_each_level_on_its_edge` does, with a made-up driver that sinks and sources and turns off at different voltages of TE_B, whose tables must match its formula on each edge.
 
-OpenSTA adds a three-state driver's own pin capacitance to the load of its net, so a table entry at load index L is run with `L - C(Z)` on the bench. C(Z) is the driver-off capacitance of Z, measured like an input's with TE_B high, the largest over the states of A (ebufn_2: 5.13 fF rising, 4.80 fF falling, 4.96 fF written). A and Z capacitances are measured with TE_B high. The kit's index for ebufn_2 is its external loads plus its own 2.7537 fF of Z, so our index is those external loads plus our C(Z). Our C(Z) is 80 % above the kit's, and at one index our external load is then 2.2 fF below the kit's. ebufn_2 misses the kit median at 12.52 % and is left out. The same bench on the kit's plain SPICE netlist, whose devices carry no drain or source areas and so no junction capacitance, gives 2.96 fF rising and 2.83 fF falling, 2.89 fF written, 5 % above the kit's figure (`sard extract ebufn_2 --variant kit-plain` and `sard char ebufn_2 --with-left-out` in a build folder of their own, at commit 0af599a). The difference is the junction capacitance of Z and of the nodes behind its output transistors, and the 0.77 fF of wiring on Z, that the extraction adds.
+OpenSTA adds a three-state driver's own pin capacitance to the load of its net, so a table entry at load index L is run with `L - C(Z)` on the bench. C(Z) is the driver-off capacitance of Z, measured like an input's with TE_B high, the largest over the states of A (ebufn_2: 5.13 fF rising, 4.80 fF falling, 4.96 fF written). A and Z capacitances are measured with TE_B high. The kit's index for ebufn_2 is its external loads plus its own 2.7537 fF of Z, so our index is those external loads plus our C(Z). We take the kit's figure from its Liberty, which rounds it to 0.002754 pF, so our first external load is 0.4997 fF instead of 0.5 fF. The driver-off capacitances get the same constant-current check as the inputs, in the first state of A (ebufn_2 in `make three-state`: Z with A low 4.37 and 4.35 fF rising, 4.68 and 4.75 fF falling, A 1.85 and 1.87 fF rising, 1.70 and 1.71 fF falling). Our C(Z) is 80 % above the kit's, and at one index our external load is then 2.2 fF below the kit's. ebufn_2 misses the kit median at 12.52 % and is left out. The same bench on the kit's plain SPICE netlist, whose devices carry no drain or source areas and so no junction capacitance, gives 2.96 fF rising and 2.83 fF falling, 2.89 fF written, 5 % above the kit's figure (`sard extract ebufn_2 --variant kit-plain` and `sard char ebufn_2 --with-left-out` in a build folder of their own, at commit 0af599a). The difference is the junction capacitance of Z and of the nodes behind its output transistors, and the 0.77 fF of wiring on Z, that the extraction adds.
 
 The sign-off's arcs check loads a three-state output with the whole load index, so it cannot judge tables built for OpenSTA's load (row `item1:arcs-class:three-state` of `signoff/pending`).
 
