@@ -7,7 +7,7 @@ We compare the delay and transition tables of our Liberty files for tt_025C_1v80
 | Item | Value |
 | --- | --- |
 | Corner | tt_025C_1v80 |
-| Working tree | 75888e1 |
+| Working tree | 1af4e37 |
 | Build command | `make run, make three-state` |
 
 Each sign-off run judged one Liberty of ours, and each Liberty still has the SHA-256 that its run recorded. A run with `--only` is no sign-off, and its verdict is PARTIAL.
@@ -133,7 +133,7 @@ The tables below and the error histograms take the entries of all runs together,
 
 ## Netlist variants
 
-The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at 75888e1 when the report was written. report.json does not record the commit of its own run.
+The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at 1af4e37 when the report was written. report.json does not record the commit of its own run.
 
 | Variant | Commands | Files read |
 | --- | --- | --- |
