@@ -436,7 +436,7 @@ pub fn grid_order(slews: usize, loads: usize) -> Vec<(usize, usize)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::char::testing::{demo_cell, kit_header, typical};
+    use crate::char::testing::{demo_arc, demo_cell, kit_header, typical};
     use std::path::Path;
 
     fn table(values: Vec<Vec<f64>>) -> Table {
@@ -519,15 +519,7 @@ mod tests {
         let (header, corner) = (kit_header(), typical());
         let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
         let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
-        let arc = ArcJob {
-            input: "A".into(),
-            output: "Y".into(),
-            state: SideState { levels: vec![("B".into(), true)] },
-            input_edge: Edge::Rise,
-            output_edge: Edge::Fall,
-            kind: ArcKind::Combinational,
-            points: vec![(0, 0), (1, 1)],
-        };
+        let arc = demo_arc(vec![(0, 0), (1, 1)]);
         let job = bench.arc_job(&cell, &[&arc], "test").unwrap();
         let deck = &job.deck;
 

@@ -90,8 +90,7 @@ pub fn capacitance_agrees(charge_farads: f64, current_farads: f64) -> Result<()>
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::char::testing::{demo_cell, kit_header, typical};
-    use crate::char::ArcKind;
+    use crate::char::testing::{demo_arc, demo_cell, kit_header, typical};
     use crate::function::SideState;
     use std::path::Path;
 
@@ -113,15 +112,7 @@ mod tests {
         let (header, corner) = (kit_header(), typical());
         let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
         let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
-        let rising = ArcJob {
-            input: "A".into(),
-            output: "Y".into(),
-            state: SideState { levels: vec![("B".into(), true)] },
-            input_edge: Edge::Rise,
-            output_edge: Edge::Fall,
-            kind: ArcKind::Combinational,
-            points: vec![],
-        };
+        let rising = demo_arc(vec![]);
         let falling = ArcJob { input_edge: Edge::Fall, output_edge: Edge::Rise, ..rising.clone() };
         let job = bench.capacitance_job(&cell, &[(&rising, 2e-4, 1e-10), (&falling, 1e-4, 1e-10)], true).unwrap();
         let deck = &job.deck;

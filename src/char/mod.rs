@@ -446,6 +446,19 @@ pub(crate) mod testing {
         }
     }
 
+    /// A rising on a demo cell's input A with B high, Y falling.
+    pub(in crate::char) fn demo_arc(points: Vec<(usize, usize)>) -> ArcJob {
+        ArcJob {
+            input: "A".into(),
+            output: "Y".into(),
+            state: crate::function::SideState { levels: vec![("B".into(), true)] },
+            input_edge: Edge::Rise,
+            output_edge: Edge::Fall,
+            kind: ArcKind::Combinational,
+            points,
+        }
+    }
+
     pub fn typical() -> Corner {
         Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 }
     }
