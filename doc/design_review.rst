@@ -104,9 +104,9 @@ Before design work started, the plan and the requirements went to reviewers who 
      - The guard no longer bounds the factor. It requires each net's substrate capacitance in the RC netlist to equal, within 1 % or 0.01 fF, one of three sums from the C-only netlist (substrate and coupling, coupling alone, substrate alone), and the totals after the fix must still match the C-only netlist as before. The 1.1 bound had been set from clkinv_8 and a221oi_2 alone. The netlists of clkinv_8 and a221oi_2 are unchanged.
      - Unit tests ``substrate_just_past_each_picture_fails`` and ``rebuilt_net_gets_its_substrate_part_back`` in ``src/extract/capacitance.rs``, and the extraction of all five cells in ``make run``.
    * - 19
-     - Found by characterising mux2i_1. Pin capacitance was the charge over the whole transient, which counts the Miller charge that flows after the input has finished its swing, while the constant-current bench sees only the swing. For mux2i_1 A0 falling the two gave 2.443 and 1.937 fF (a factor of 1.261, and the cross-check allows 1.25).
+     - Found by characterising mux2i_1. Pin capacitance was the charge over the whole transient, which counts the Miller charge that flows after the input has finished its swing, while the constant-current bench sees only the swing. For mux2i_1 A0 falling the two gave 2.443 and 1.937 fF (a factor of 1.261, and the cross-check allows 1.25), in a run of the code before the fix, which was not committed.
      - medium
-     - Pin capacitance is the charge drawn while the input swings, from the start to the end of its ramp, in every bench that measures it. The two measures now agree within 7 % on every cell (mux2i_1 A0 falling 1.949 and 1.949 fF), and the limit of 25 % is unchanged. Against the kit, clkinv_8 A falling moved from +17.5 % to +7.2 %.
+     - Pin capacitance is the charge drawn while the input swings, from the start to the end of its ramp, in every bench that measures it. The two measures now agree within 7 % on every cell (mux2i_1 A0 falling 1.949 and 1.949 fF in ``make run`` at 1af4e37), and the limit of 25 % is unchanged. Against the kit, clkinv_8 A falling moved from +17.5 % (extraction report at ed8a1bd) to +7.2 % (extraction report at 1af4e37).
      - The cross-check in every characterisation (``sard run`` prints both figures), and the unit test ``capacitance_cross_check_limits_in_both_orders``.
    * - 20
      - Found by signing off ebufn_2. The sign-off's arcs check loads a three-state output with the whole load index (in ``make three-state``, A to Z at index 6.218 fF is simulated with 6.218 fF on Z, where our bench had 6.218 less 4.963 fF), while OpenSTA adds the pin's own capacitance to the net. Tables built for OpenSTA's load (row 2) are therefore below the sign-off's ngspice at small loads (delays by 11 to 21 %, slews by 5 to 52 % in ``make three-state``), and tables built for the sign-off's bench would be timed with Z's capacitance counted twice by OpenSTA.

@@ -1,4 +1,4 @@
-use super::{ArcKind, Bench, CellSetup, Edge, EdgeTables, FIRST_ESTIMATE_S, INPUT_DELAY_S, Table, num, ramp_time};
+use super::{ArcKind, Bench, CellSetup, Edge, EdgeTables, FIRST_ESTIMATE_S, INPUT_DELAY_S, Table, num};
 use crate::function::{Sense, SideState, TruthTable};
 use crate::runner::{Job, Measurements, Runner};
 use crate::template::{self, Values};
@@ -187,18 +187,6 @@ impl<'a> Bench<'a> {
         let header = self.header;
         let vdd = self.corner.vdd;
         let (from, to) = edge_levels(arc.input_edge, vdd);
-        let (input_pct, lower, upper) = match arc.input_edge {
-            Edge::Rise => (
-                header.input_threshold_pct_rise,
-                header.slew_lower_threshold_pct_rise,
-                header.slew_upper_threshold_pct_rise,
-            ),
-            Edge::Fall => (
-                header.input_threshold_pct_fall,
-                header.slew_lower_threshold_pct_fall,
-                header.slew_upper_threshold_pct_fall,
-            ),
-        };
         let (output_pct, slew_start, slew_end) = match arc.output_edge {
             Edge::Rise => (
                 header.output_threshold_pct_rise,
@@ -214,8 +202,8 @@ impl<'a> Bench<'a> {
 
         for (index, &(i, j)) in arc.points.iter().enumerate() {
             let slew = cell.axes.slews[i] * header.time_unit_s;
-            let load = cell.bench_load(&arc.output, arc.output_edge, j, header.capacitance_unit_f)?;
-            let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
+            let load = cell.bench_load(&arc.output, j, header.capacitance_unit_f)?;
+            let ramp = self.input_ramp(cell, i, arc.input_edge)?;
             let (reference, load_ratio) = match estimate_reference(&arc.points[..index], (i, j)) {
                 Some((ri, rj)) => {
                     (format!("est_{}", point_id(arc.input_edge, ri, rj)), cell.axes.loads[j] / cell.axes.loads[rj])
@@ -236,7 +224,7 @@ impl<'a> Bench<'a> {
                 ("reference", reference),
                 ("input", arc.input.clone()),
                 ("output", arc.output.clone()),
-                ("input_level", num(input_pct / 100.0 * vdd)),
+                ("input_level", num(self.input_level(arc.input_edge))),
                 ("output_level", num(output_pct / 100.0 * vdd)),
                 ("input_edge", arc.input_edge.word().to_string()),
                 ("output_edge", arc.output_edge.word().to_string()),

@@ -54,7 +54,7 @@ impl<'a> Bench<'a> {
         // An output with its driver off leaks a few pA, which 1 Gohm of bias would turn into
         // millivolts at the start of the swing, so it gets 10 Mohm.
         let (load, bias) = if loaded {
-            let farads = cell.bench_load(&first.output, first.output_edge, cell.axes.loads.len() / 2, self.header.capacitance_unit_f)?;
+            let farads = cell.bench_load(&first.output, cell.axes.loads.len() / 2, self.header.capacitance_unit_f)?;
             (format!("cload {} 0 {}", first.output, num(farads)), "1g")
         } else {
             ("* no load, every three-state driver is off".to_string(), "10meg")

@@ -62,16 +62,16 @@ pub struct CellSetup {
     pub netlist: PathBuf,
     pub axes: Axes,
     pub three_state: BTreeMap<String, ThreeState>,
-    /// driver-off capacitance of an output by output edge, taken off its bench load (library units)
-    pub load_offsets: BTreeMap<(String, Edge), f64>,
+    /// driver-off capacitance of an output, taken off its bench load (library units)
+    pub load_offsets: BTreeMap<String, f64>,
     /// the kit's capacitance of each three-state output, which its load index includes
     pub kit_output_capacitance: BTreeMap<String, f64>,
 }
 
 impl CellSetup {
-    /// Bench load of an output edge at load index `j`, in farads.
-    fn bench_load(&self, output: &str, edge: Edge, j: usize, unit_f: f64) -> Result<f64> {
-        let offset = self.load_offsets.get(&(output.to_string(), edge)).copied().unwrap_or(0.0);
+    /// Bench load of an output at load index `j`, in farads.
+    fn bench_load(&self, output: &str, j: usize, unit_f: f64) -> Result<f64> {
+        let offset = self.load_offsets.get(output).copied().unwrap_or(0.0);
         Ok(three_state::bench_load(self.axes.loads[j], offset)? * unit_f)
     }
 }
@@ -192,6 +192,25 @@ pub fn ramp_time(slew: f64, lower_pct: f64, upper_pct: f64, derate: f64) -> Resu
 }
 
 impl<'a> Bench<'a> {
+    /// Rail-to-rail time of an input edge at slew index `i`.
+    fn input_ramp(&self, cell: &CellSetup, i: usize, edge: Edge) -> Result<f64> {
+        let header = self.header;
+        let (lower, upper) = match edge {
+            Edge::Rise => (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
+            Edge::Fall => (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
+        };
+        ramp_time(cell.axes.slews[i] * header.time_unit_s, lower, upper, header.slew_derate_from_library)
+    }
+
+    /// Voltage at which an input edge is timed.
+    fn input_level(&self, edge: Edge) -> f64 {
+        let pct = match edge {
+            Edge::Rise => self.header.input_threshold_pct_rise,
+            Edge::Fall => self.header.input_threshold_pct_fall,
+        };
+        pct / 100.0 * self.corner.vdd
+    }
+
     /// Characterises one cell: truth table, driver-off capacitance, screening, full grid, disable arcs.
     pub fn characterise(&self, runner: &Runner, cell: &CellSetup) -> Result<CellModel> {
         let header = self.header;
@@ -232,8 +251,7 @@ impl<'a> Bench<'a> {
             ));
             cell.axes.loads = loads;
             for output in cell.three_state.keys() {
-                cell.load_offsets.insert((output.clone(), Edge::Rise), offset);
-                cell.load_offsets.insert((output.clone(), Edge::Fall), offset);
+                cell.load_offsets.insert(output.clone(), offset);
             }
         }
         let driver_off: Vec<String> = capacitance.keys().cloned().collect();
@@ -273,12 +291,7 @@ impl<'a> Bench<'a> {
                 continue;
             }
             let (i, j) = (slews / 2, loads / 2);
-            let slew = cell.axes.slews[i] * header.time_unit_s;
-            let (lower, upper) = match arc.input_edge {
-                Edge::Rise => (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
-                Edge::Fall => (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
-            };
-            let ramp = ramp_time(slew, lower, upper, header.slew_derate_from_library)?;
+            let ramp = self.input_ramp(cell, i, arc.input_edge)?;
             let charge = values[&format!("q_{}", point_id(arc.input_edge, i, j))].abs();
             checks.push((arc, charge / self.corner.vdd, charge / ramp, ramp));
         }

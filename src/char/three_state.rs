@@ -1,6 +1,6 @@
 use super::arcs::{ArcJob, edge_levels, every_state, side_sources};
 use super::capacitance::capacitance_agrees;
-use super::{ArcKind, ArcModel, Bench, CellSetup, Edge, EdgeTables, PinCap, Table, num, ramp_time};
+use super::{ArcKind, ArcModel, Bench, CellSetup, Edge, EdgeTables, PinCap, Table, num};
 use crate::function::{Sense, SideState, TruthTable};
 use crate::runner::{Job, Measurements, Runner};
 use crate::template::{self, Values};
@@ -151,23 +151,6 @@ pub(super) struct Disable {
 }
 
 impl<'a> Bench<'a> {
-    fn centre_ramp(&self, cell: &CellSetup, slew_index: usize, edge: Edge) -> Result<f64> {
-        let header = self.header;
-        let (lower, upper) = match edge {
-            Edge::Rise => (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
-            Edge::Fall => (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
-        };
-        ramp_time(cell.axes.slews[slew_index] * header.time_unit_s, lower, upper, header.slew_derate_from_library)
-    }
-
-    fn input_level(&self, edge: Edge) -> f64 {
-        let pct = match edge {
-            Edge::Rise => self.header.input_threshold_pct_rise,
-            Edge::Fall => self.header.input_threshold_pct_fall,
-        };
-        pct / 100.0 * self.corner.vdd
-    }
-
     /// Capacitance of every input but the enable pins, and of every three-state output, with all
     /// three-state drivers off: charge over swing at the centre slew, largest over side states.
     pub(super) fn driver_off_capacitance(&self, runner: &Runner, cell: &CellSetup) -> Result<DriverOff> {
@@ -193,7 +176,7 @@ impl<'a> Bench<'a> {
                 let mut edges = Vec::new();
                 let mut ramps = [0.0; 2];
                 for (index, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-                    let ramp = self.centre_ramp(cell, slew_index, edge)?;
+                    let ramp = self.input_ramp(cell, slew_index, edge)?;
                     ramps[index] = ramp;
                     let (from, to) = edge_levels(edge, self.corner.vdd);
                     edges.push(template::render(
@@ -289,7 +272,7 @@ impl<'a> Bench<'a> {
         let mut points = Vec::new();
         let mut measures = Vec::new();
         for i in 0..cell.axes.slews.len() {
-            let ramp = self.centre_ramp(cell, i, input_edge)?;
+            let ramp = self.input_ramp(cell, i, input_edge)?;
             let stop = DRIVER_OFF_DELAY_S + ramp + DISABLE_SETTLE_S;
             let id = format!("{i}");
             points.push(template::render(
@@ -341,12 +324,11 @@ impl<'a> Bench<'a> {
         output: &str,
         condition: &ThreeState,
         state: &SideState,
-        liberty_edge: Edge,
     ) -> Result<Job> {
         let vdd = self.corner.vdd;
         let input_edge = condition.enabling_edge().opposite();
         let (from, to) = edge_levels(input_edge, vdd);
-        let ramp = self.centre_ramp(cell, 0, input_edge)?;
+        let ramp = self.input_ramp(cell, 0, input_edge)?;
         let stop = PULL_INPUT_DELAY_S + ramp + DISABLE_SETTLE_S;
         let mut values = self.header_values(cell)?;
         values.insert("input", condition.pin.clone());
@@ -357,7 +339,7 @@ impl<'a> Bench<'a> {
         values.insert("v_to", num(to));
         values.insert("delay", num(PULL_INPUT_DELAY_S));
         values.insert("ramp", num(ramp));
-        values.insert("load", num(cell.bench_load(output, liberty_edge, 0, self.header.capacitance_unit_f)?));
+        values.insert("load", num(cell.bench_load(output, 0, self.header.capacitance_unit_f)?));
         values.insert("mid", num(vdd / 2.0));
         values.insert("switch_at", num(PULL_SWITCH_S));
         values.insert("resistance", num(PULL_OHMS));
@@ -443,7 +425,7 @@ impl<'a> Bench<'a> {
             if pull_owners.iter().any(|&other: &usize| states[other].1 == *high) {
                 continue;
             }
-            pull_jobs.push(self.pull_job(cell, output, condition, state, disable_edge(*high))?);
+            pull_jobs.push(self.pull_job(cell, output, condition, state)?);
             pull_owners.push(index);
         }
         let results = runner.run_all("disable-pull", &pull_jobs);
@@ -513,6 +495,7 @@ pub fn slowest_per_slew(candidates: &[StateRows]) -> Result<(Vec<f64>, Vec<f64>,
 mod tests {
     use super::*;
     use crate::char::testing::{demo_cell, kit_header, typical};
+    use crate::char::ramp_time;
     use std::path::Path;
 
     fn pins(list: &[&str]) -> Vec<String> {

@@ -38,7 +38,7 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
-mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (in their first `make run` they took 27 s and 134 s on eight cores).
+mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (27 s and 134 s on eight cores in the `make run` just before commit f0ab9cc, whose decks that commit runs unchanged).
 
 A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `--with-left-out` characterises and writes it again, so the sign-off can measure it anew. ebufn_2 is left out (see Three-state outputs below), and `make three-state` builds it in `build/three-state/`.
 
