@@ -2,7 +2,7 @@ SARD = target/release/sard
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 
-.PHONY: build run test variants three-state extraction-report
+.PHONY: build run test variants three-state refine extraction-report
 
 build:
 	cargo build --release --locked
@@ -35,6 +35,11 @@ three-state: build
 	$(SARD) --build build/three-state extract ebufn_2
 	$(SARD) --build build/three-state char ebufn_2 --with-left-out
 	signoff run signoff/three_state.toml || echo "three-state: sign-off of ebufn_2 did not pass, see build/signoff/three_state/report.json"
+
+# grid refinement of every cell that is not left out: rewrites the axes in cells/ and the pass report
+refine: build
+	$(SARD) --build build/refine extract
+	$(SARD) --build build/refine refine --from-kit --out doc/reports/refinement.md
 
 # committed extraction report: the sign-off runs of make run and make three-state, with the
 # variant table of make variants

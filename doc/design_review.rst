@@ -55,8 +55,8 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 9
      - The 7-point geometric grid misses the bound between points. For clkinv_8 at 1.5 ns slew, interpolation at the middle of a load interval is 5.7 % (31 ps) low.
      - medium
-     - A refinement pass in the full build runs the centre of each table cell and adds axis points until all centres are within 5 % or 2 ps (3 passes at most). The refined axes are committed in ``cells/CELL.toml``, and CI runs on them.
-     - Pending row ``item1:refinement``.
+     - A refinement pass (``make refine``) runs the centre of each table cell and the middle of each cell edge, and adds axis points until all centres are within 5 % or 2 ps (3 passes at most). The refined axes are committed in ``cells/CELL.toml``, and CI runs on them. On the kit's axes, 12 centres of clkinv_8 missed (worst ``cell_fall`` -7.70 %) and 6 of a221oi_2 (worst -9.98 %). One pass took them to 9 by 9 and 8 by 8 points, where no centre misses (worst -4.49 % and -4.85 %). mux2i_1 and fa_1 pass on the kit's axes. The constraint tables stay on the kit's 3 by 3 axes, and their centres are judged only.
+     - ``doc/reports/refinement.md`` (``make refine``), the sign-off's arcs check between grid points, and the unit tests of ``src/char/refine.rs`` (bilinear interpolation off the grid in both axes and in the last interval on a table whose corners all differ, the split rule, the worst centre in both orders).
    * - 10
      - ngspice accepts a model bin within 1 nm of a device size and takes the first one listed, and the 1.0 um pfets sit on a bin edge. A ``toxe`` card copy taken from the other bin would perturb a model that is not the one simulated.
      - medium
@@ -118,5 +118,15 @@ Before design work started, the plan and the requirements went to reviewers who 
      - high
      - None that changes the limit, which is the specification's. ebufn_2 is left out of the Liberty, with its figure in ``cells/ebufn_2.toml`` and in the row ``item1:cell:ebufn_2``.
      - ``make three-state``, and the unit test ``our_output_capacitance_against_the_kit_offset`` (listed miss ``case:three-state-offset``).
+   * - 22
+     - Found by characterising sdfxtp_1. The first constraint bench drove CLK from one periodic source, so at the smallest slews a third rising edge came 0.44 ns before the end of the run. A hold bench whose data changes back to the new level after the measured edge then stored the new level at that third edge. Hold of SCD rising read +0.263 and +0.446 ns at the first two data slews, where the kit gives -0.094 and -0.218 ns (in a run of the code before the fix, which was not committed).
+     - high
+     - The clock of every constraint bench is the sum of a loading pulse and a single measured edge, so no third edge follows. Hold of SCD rising now reads -0.099 and -0.215 ns there (``sard char sdfxtp_1`` in a build folder of its own, with the code of the commit that adds this row).
+     - Unit tests ``constraint_window_fits_between_the_clock_edges`` (every slew pair of the axes keeps the data window clear of the loading pulse) and ``hold_deck_stores_the_old_value_and_moves_the_second_data_edge``, and the sign-off's arcs check of each setup and hold (the cell works at the table's value and is disturbed 30 % short of it).
+   * - 23
+     - Found by characterising sdfxtp_1. ngspice reads a pulse width of 0 as the whole run, so the shortest pulse of the pulse-width bisection, meant to have no flat top, stayed high to the end and always passed. The high pulse width of CLK came out as one ramp (16.7 ps at the smallest slew) against the kit's 167.6 ps.
+     - high
+     - The shortest pulse has a flat top of 1 ps. The high and low pulse widths at the smallest slew are now 160.6 and 234.9 ps against the kit's 167.6 and 240.1 ps.
+     - Unit test ``pulse_decks_of_both_levels``, and the sign-off's arcs check of both pulse widths.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

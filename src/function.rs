@@ -194,12 +194,122 @@ impl TruthTable {
     }
 }
 
+// EXPRESSIONS
+
+enum Expr {
+    Pin(usize),
+    Not(Box<Expr>),
+    And(Box<Expr>, Box<Expr>),
+    Or(Box<Expr>, Box<Expr>),
+}
+
+impl Expr {
+    fn value(&self, vector: usize) -> bool {
+        match self {
+            Expr::Pin(bit) => vector & (1 << bit) != 0,
+            Expr::Not(inner) => !inner.value(vector),
+            Expr::And(left, right) => left.value(vector) && right.value(vector),
+            Expr::Or(left, right) => left.value(vector) || right.value(vector),
+        }
+    }
+}
+
+struct ExprParser<'a> {
+    tokens: Vec<String>,
+    at: usize,
+    inputs: &'a [String],
+}
+
+impl ExprParser<'_> {
+    fn peek(&self) -> Option<&str> {
+        self.tokens.get(self.at).map(String::as_str)
+    }
+
+    fn or(&mut self) -> Result<Expr> {
+        let mut left = self.and()?;
+        while self.peek() == Some("|") {
+            self.at += 1;
+            left = Expr::Or(Box::new(left), Box::new(self.and()?));
+        }
+        Ok(left)
+    }
+
+    fn and(&mut self) -> Result<Expr> {
+        let mut left = self.unary()?;
+        while self.peek() == Some("&") {
+            self.at += 1;
+            left = Expr::And(Box::new(left), Box::new(self.unary()?));
+        }
+        Ok(left)
+    }
+
+    fn unary(&mut self) -> Result<Expr> {
+        match self.peek() {
+            Some("!") => {
+                self.at += 1;
+                Ok(Expr::Not(Box::new(self.unary()?)))
+            }
+            Some("(") => {
+                self.at += 1;
+                let inner = self.or()?;
+                if self.peek() != Some(")") {
+                    bail!("a parenthesis is not closed");
+                }
+                self.at += 1;
+                Ok(inner)
+            }
+            Some(name) if name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') => {
+                let Some(bit) = self.inputs.iter().position(|pin| pin == name) else {
+                    bail!("{name} is not one of the pins {}", self.inputs.join(", "))
+                };
+                self.at += 1;
+                Ok(Expr::Pin(bit))
+            }
+            Some(other) => bail!("unexpected {other}"),
+            None => bail!("the expression ends early"),
+        }
+    }
+}
+
+/// Truth table of a Boolean expression in `!`, `&`, `|` and parentheses over `inputs`.
+pub fn truth_of(expression: &str, inputs: &[String]) -> Result<TruthTable> {
+    let mut tokens = Vec::new();
+    let mut name = String::new();
+    for c in expression.chars() {
+        if c.is_ascii_alphanumeric() || c == '_' {
+            name.push(c);
+            continue;
+        }
+        if !name.is_empty() {
+            tokens.push(std::mem::take(&mut name));
+        }
+        match c {
+            '!' | '&' | '|' | '(' | ')' => tokens.push(c.to_string()),
+            c if c.is_whitespace() => {}
+            other => bail!("expression {expression}: character {other} is not read"),
+        }
+    }
+    if !name.is_empty() {
+        tokens.push(name);
+    }
+    let mut parser = ExprParser { tokens, at: 0, inputs };
+    let expr = parser.or().map_err(|error| anyhow::anyhow!("expression {expression}: {error}"))?;
+    if parser.at != parser.tokens.len() {
+        bail!("expression {expression}: {} follows a whole expression", parser.tokens[parser.at]);
+    }
+    TruthTable::new(inputs.to_vec(), (0..1usize << inputs.len()).map(|vector| expr.value(vector)).collect())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     fn pins(list: &[&str]) -> Vec<String> {
         list.iter().map(|s| s.to_string()).collect()
+    }
+
+    fn table_of(inputs: &[&str], f: impl Fn(&dyn Fn(&str) -> bool) -> bool) -> TruthTable {
+        table(inputs, f)
     }
 
     fn table(inputs: &[&str], f: impl Fn(&dyn Fn(&str) -> bool) -> bool) -> TruthTable {
@@ -264,5 +374,32 @@ mod tests {
     #[test]
     fn wrong_row_count_fails() {
         assert!(TruthTable::new(pins(&["A", "B"]), vec![true, false, true]).is_err());
+    }
+
+    #[test]
+    fn scan_flip_flop_next_state() {
+        let inputs = pins(&["D", "SCD", "SCE"]);
+        let table = truth_of("(D&!SCE)|(SCD&SCE)", &inputs).unwrap();
+        let expected = table_of(&["D", "SCD", "SCE"], |x| if x("SCE") { x("SCD") } else { x("D") });
+        assert_eq!(table, expected);
+        assert_eq!(table.sensitizing("SCE").unwrap().len(), 2);
+        assert_eq!(table.sense("SCE").unwrap(), Sense::NonUnate);
+    }
+
+    #[test]
+    fn and_binds_tighter_than_or() {
+        let inputs = pins(&["A", "B", "C"]);
+        let table = truth_of("A | B & !C", &inputs).unwrap();
+        assert_eq!(table, table_of(&["A", "B", "C"], |x| x("A") || (x("B") && !x("C"))));
+        let grouped = truth_of("(A | B) & !C", &inputs).unwrap();
+        assert_eq!(grouped, table_of(&["A", "B", "C"], |x| (x("A") || x("B")) && !x("C")));
+    }
+
+    #[test]
+    fn garbled_expressions_fail() {
+        let inputs = pins(&["D", "SCE"]);
+        for text in ["", "D &", "(D & SCE", "D SCE", "D & X", "D ^ SCE", ")D", "!"] {
+            assert!(truth_of(text, &inputs).is_err(), "{text}");
+        }
     }
 }

@@ -101,6 +101,17 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         file: PathBuf,
     },
+    /// Refine the axes of cells until every table centre interpolates within 5 % or 2 ps, and write
+    /// them to cells/CELL.toml and the pass report
+    Refine {
+        /// Cells by short name (default: every table in cells/ that is not left out)
+        cells: Vec<String>,
+        #[arg(long, default_value = "build/reports/refinement.md")]
+        out: PathBuf,
+        /// Start from the kit's axes instead of those in cells/
+        #[arg(long)]
+        from_kit: bool,
+    },
     /// Characterise cells at a corner and write the Liberty
     Char {
         /// Cells by short name (default: every table in cells/)
@@ -176,6 +187,47 @@ fn extract(kit: &Kit, build: &Path, cells: &[String], variant: &str, drop: &[Str
     Ok(done)
 }
 
+/// What the benches need of one cell: its extracted netlist, ports and axes.
+fn cell_setup(
+    build: &Path,
+    kit_liberty: &liberty::read::Group,
+    name: &str,
+    table: char::CellTable,
+) -> Result<(CellSetup, (String, String))> {
+    let netlist = build.join("extract").join(format!("{name}.spice"));
+    let netlist_text = std::fs::read_to_string(&netlist)
+        .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
+    let variant = extract::netlist_variant(&netlist_text).with_context(|| format!("in {}", netlist.display()))?;
+    let three_state = table.three_state_conditions()?;
+    let kit_pins = liberty::read::pin_capacitances(kit_liberty, name)?;
+    let mut kit_output_capacitance = std::collections::BTreeMap::new();
+    for output in three_state.keys() {
+        let pin = kit_pins.get(output).with_context(|| format!("the kit Liberty gives no capacitance of {name} {output}"))?;
+        kit_output_capacitance.insert(output.clone(), pin.capacitance);
+    }
+    let axes = table.axes(&liberty::read::cell_axes(kit_liberty, name)?)?;
+    let constraint_axes = match table.ff {
+        Some(_) => Some(table.constraint_axes(&liberty::read::constraint_axes(kit_liberty, name)?)?),
+        None => None,
+    };
+    let setup = CellSetup {
+        three_state,
+        kit_output_capacitance,
+        load_offsets: Default::default(),
+        ports: extract::subckt_ports(&netlist_text, &name)?,
+        netlist: std::fs::canonicalize(&netlist)?,
+        inputs: table.inputs,
+        outputs: table.outputs,
+        axes,
+        constraint_axes,
+        ff: table.ff,
+        probes: Vec::new(),
+        constraint_probes: Vec::new(),
+        name: name.to_string(),
+    };
+    Ok((setup, (netlist.display().to_string(), variant.to_string())))
+}
+
 fn characterise(
     root: &Path,
     kit: &Kit,
@@ -212,29 +264,8 @@ fn characterise(
             }
             println!("char {short}: characterised although left out ({reason})");
         }
-        let netlist = build.join("extract").join(format!("{name}.spice"));
-        let netlist_text = std::fs::read_to_string(&netlist)
-            .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
-        let variant = extract::netlist_variant(&netlist_text).with_context(|| format!("in {}", netlist.display()))?;
-        variants.push((netlist.display().to_string(), variant.to_string()));
-        let three_state = table.three_state_conditions()?;
-        let kit_pins = liberty::read::pin_capacitances(&kit_liberty, &name)?;
-        let mut kit_output_capacitance = std::collections::BTreeMap::new();
-        for output in three_state.keys() {
-            let pin = kit_pins.get(output).with_context(|| format!("the kit Liberty gives no capacitance of {name} {output}"))?;
-            kit_output_capacitance.insert(output.clone(), pin.capacitance);
-        }
-        let setup = CellSetup {
-            three_state,
-            kit_output_capacitance,
-            load_offsets: Default::default(),
-            ports: extract::subckt_ports(&netlist_text, &name)?,
-            netlist: std::fs::canonicalize(&netlist)?,
-            inputs: table.inputs,
-            outputs: table.outputs,
-            axes: liberty::read::cell_axes(&kit_liberty, &name)?,
-            name: name.clone(),
-        };
+        let (setup, variant) = cell_setup(build, &kit_liberty, &name, table)?;
+        variants.push(variant);
         let start = Instant::now();
         let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
         let model = bench.characterise(&runner, &setup).with_context(|| format!("characterising {name}"))?;
@@ -250,12 +281,16 @@ fn characterise(
         bail!("every cell is left out, so no Liberty is written for {corner_name}");
     }
     let library_name = format!("sard_{corner_name}");
-    let comment = format!(
+    let mut comment = format!(
         "Written by sard from its own ngspice runs ({}) on netlists of the {} cells, variant {}, corner {corner_name}.",
         runner.version(),
         kit.name,
         extract::common_variant(&variants)?
     );
+    if models.iter().any(|(model, _)| !model.constraints.is_empty()) {
+        comment.push(' ');
+        comment.push_str(&char::criterion());
+    }
     let library = liberty::write::LibraryModel {
         name: library_name.clone(),
         header: &header,
@@ -272,6 +307,171 @@ fn characterise(
     std::fs::rename(&temporary, &path)?;
     println!("wrote {}", path.display());
     Ok(path)
+}
+
+/// The refinement pass of each cell: run the tables and their three probe grids, split the
+/// intervals whose centres miss, at most three times, and judge the last axes once more.
+fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, from_kit: bool) -> Result<()> {
+    let corner = corner(SAMPLE_CORNER)?;
+    let kit_liberty = liberty::read::read_file(&kit.liberty(SAMPLE_CORNER))?;
+    let header = liberty::read::header(&kit_liberty)?;
+    if header.time_unit_s != 1e-9 {
+        bail!("the refinement bound of 2 ps is written for a time unit of 1 ns, not {}", header.time_unit);
+    }
+    let runner = Runner::new(build)?;
+    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
+    let commit = report::working_tree_commit(root)?;
+    let version = runner.version().trim_start_matches('*').trim().to_string();
+    let mut report = vec![
+        "# Grid refinement".to_string(),
+        String::new(),
+        format!(
+            "Written by `sard refine{}` at commit {commit}, with {version}, at {SAMPLE_CORNER}. Each pass runs every table \
+             again at the centre of each table cell and at the middle of each cell edge. A centre misses when the \
+             direct run is off the bilinear interpolation of its table cell by more than {:.0} % and more than {:.0} ps. \
+             The delay and transition tables of a cell share their axes, and so do the constraint tables of a \
+             flip-flop, while its pulse widths have an axis of their own. Each set of axes gains a point where a centre \
+             misses, for at most {} passes, and the last axes are judged once more. Cell (i, j) is the interval from \
+             point i of index_1 and point j of index_2, counting from 0.",
+            if from_kit { " --from-kit" } else { "" },
+            char::refine::RELATIVE_BOUND * 100.0,
+            char::refine::ABSOLUTE_BOUND_NS * 1000.0,
+            char::refine::MAX_PASSES
+        ),
+        String::new(),
+        "| cell | pass | tables | grid | centres missing | worst centre | direct ns | interpolated ns | error |".to_string(),
+        "|---|---|---|---|---|---|---|---|---|".to_string(),
+    ];
+    let mut missing_rows = Vec::new();
+    for short in cells {
+        let path = root.join("cells").join(format!("{short}.toml"));
+        let mut table = char::read_cell_table(&path)?;
+        if from_kit {
+            table.slews = None;
+            table.loads = None;
+            table.constraint_related = None;
+            table.constraint_constrained = None;
+            table.pulse_slews = None;
+        }
+        if let Some(reason) = &table.left_out {
+            println!("refine {short}: left out ({reason})");
+            report.push(format!("| {short} | none | | | | left out of the Liberty, not refined | | | |"));
+            continue;
+        }
+        let name = kit.cell_name(short);
+        let (mut setup, _) = cell_setup(build, &kit_liberty, &name, table)?;
+        let mut last: Vec<(&str, char::refine::Pass)> = Vec::new();
+        for pass in 1..=char::refine::MAX_PASSES + 1 {
+            setup.probes = char::refine::probe_axes(&setup.axes);
+            if let Some(axes) = &setup.constraint_axes {
+                setup.constraint_probes = char::refine::constraint_probe_axes(axes);
+            }
+            let start = Instant::now();
+            let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
+            let model = bench.characterise(&runner, &setup).with_context(|| format!("refining {name}, pass {pass}"))?;
+            runner::report_stage(&format!("refine {short} pass {pass}"), &runner, model.jobs, start, before);
+            last.clear();
+            for group in char::refine::model_runs(&model)? {
+                let constraint_axes = setup.constraint_axes.as_ref();
+                let axes = match group.name {
+                    "delay" => setup.axes.clone(),
+                    "constraint" => {
+                        let axes = constraint_axes.context("constraint tables without constraint axes")?;
+                        liberty::read::Axes { slews: axes.related.clone(), loads: axes.constrained.clone() }
+                    }
+                    _ => {
+                        let axes = constraint_axes.context("pulse widths without constraint axes")?;
+                        liberty::read::Axes { slews: axes.pulse.clone(), loads: vec![0.0, 1.0] }
+                    }
+                };
+                let judged = char::refine::judge_pass(&axes, &group.runs)?;
+                let (label, worst) = &judged.worst;
+                let error_pct = (worst.interpolated - worst.direct) / worst.direct * 100.0;
+                println!(
+                    "refine {short} pass {pass} {} tables: {} by {} points, {} centres miss, worst {label} in cell ({}, {}): {:.4} ns direct, {:.4} ns interpolated ({error_pct:+.2} %)",
+                    group.name,
+                    axes.slews.len(),
+                    axes.loads.len(),
+                    judged.misses.len(),
+                    worst.slew,
+                    worst.load,
+                    worst.direct,
+                    worst.interpolated
+                );
+                report.push(format!(
+                    "| {short} | {pass} | {} | {} by {} | {} | {label}, cell ({}, {}) | {:.4} | {:.4} | {error_pct:+.2} % |",
+                    group.name,
+                    axes.slews.len(),
+                    if group.name == "pulse" { 1 } else { axes.loads.len() },
+                    judged.misses.len(),
+                    worst.slew,
+                    worst.load,
+                    worst.direct,
+                    worst.interpolated
+                ));
+                last.push((group.name, judged));
+            }
+            if last.iter().all(|(_, judged)| judged.done()) || pass > char::refine::MAX_PASSES {
+                break;
+            }
+            for (group, judged) in &last {
+                let refined = judged.refined()?;
+                match *group {
+                    "delay" => setup.axes = refined,
+                    "constraint" => {
+                        let axes = setup.constraint_axes.as_mut().context("constraint tables without axes")?;
+                        axes.related = refined.slews;
+                        axes.constrained = refined.loads;
+                    }
+                    _ => setup.constraint_axes.as_mut().context("pulse widths without axes")?.pulse = refined.slews,
+                }
+            }
+        }
+        for (group, judged) in &last {
+            for (label, miss) in &judged.misses {
+                missing_rows.push(format!(
+                    "| {short} | {group} | {label} | ({}, {}) | {:.4} | {:.4} | {:+.2} % |",
+                    miss.slew,
+                    miss.load,
+                    miss.direct,
+                    miss.interpolated,
+                    (miss.interpolated - miss.direct) / miss.direct * 100.0
+                ));
+                println!(
+                    "refine {short}: {group} table {label} misses in cell ({}, {}): {:.4} ns direct, {:.4} ns interpolated",
+                    miss.slew,
+                    miss.load,
+                    miss.direct,
+                    miss.interpolated
+                );
+            }
+        }
+        let mut axes: Vec<(&str, &[f64])> = vec![("slews", &setup.axes.slews), ("loads", &setup.axes.loads)];
+        if let Some(constraint) = &setup.constraint_axes {
+            axes.push(("constraint_related", &constraint.related));
+            axes.push(("constraint_constrained", &constraint.constrained));
+            axes.push(("pulse_slews", &constraint.pulse));
+        }
+        let text = std::fs::read_to_string(&path)?;
+        std::fs::write(&path, char::refine::write_axes(&text, &axes)?)?;
+        println!("refine {short}: wrote its axes to {}", path.display());
+    }
+    report.push(String::new());
+    if missing_rows.is_empty() {
+        report.push("No centre misses at the last pass of any cell.".to_string());
+    } else {
+        report.push("These centres miss at the last pass.".to_string());
+        report.push(String::new());
+        report.push("| cell | tables | table | cell | direct ns | interpolated ns | error |".to_string());
+        report.push("|---|---|---|---|---|---|---|".to_string());
+        report.extend(missing_rows);
+    }
+    if let Some(folder) = out.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(out, report.join("\n") + "\n")?;
+    println!("wrote {}", out.display());
+    Ok(())
 }
 
 fn main() -> Result<()> {
@@ -307,6 +507,10 @@ fn main() -> Result<()> {
             for row in rows {
                 println!("  {:<36} {}", row.key, row.reason);
             }
+        }
+        Command::Refine { cells, out, from_kit } => {
+            let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
+            refine(&root, &kit, &cli.build, &cells, &out, from_kit)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

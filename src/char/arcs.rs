@@ -372,6 +372,7 @@ pub(super) fn all_candidates_screened(
                 }
             }
         }
+        ArcKind::RisingEdge => bail!("clock-to-output arcs are screened by the flip-flop benches"),
         ArcKind::Enable | ArcKind::Disable => {
             let Some(condition) = condition else { bail!("{output} has no three-state condition") };
             let input_edge = match kind {

@@ -1,10 +1,12 @@
 mod arcs;
 mod capacitance;
+pub mod refine;
+mod sequential;
 mod three_state;
 mod truth;
 
 use crate::function::Sense;
-use crate::liberty::read::{Axes, Header};
+use crate::liberty::read::{Axes, ConstraintAxes, Header};
 use crate::runner::{Measurements, Runner};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
@@ -13,6 +15,9 @@ use std::path::{Path, PathBuf};
 
 use arcs::{ArcJob, candidate_label, grid_order, point_id, screen_points, slowest_per_point, slowest_states};
 use capacitance::capacitance_agrees;
+#[cfg(test)]
+pub use sequential::ConstraintKind;
+pub use sequential::{ConstraintModel, criterion, FlipFlopModel, FlipFlopTable, PulseWidthModel};
 pub use three_state::ThreeState;
 
 /// An operating corner: model section, supply and temperature.
@@ -36,9 +41,33 @@ pub struct CellTable {
     pub three_state: BTreeMap<String, String>,
     /// why the cell is left out of the written Liberty, with its measured error
     pub left_out: Option<String>,
+    /// the state of a flip-flop
+    pub ff: Option<FlipFlopTable>,
+    /// axes of the refinement pass, each holding every point of the kit's
+    pub slews: Option<Vec<f64>>,
+    pub loads: Option<Vec<f64>>,
+    pub constraint_related: Option<Vec<f64>>,
+    pub constraint_constrained: Option<Vec<f64>>,
+    pub pulse_slews: Option<Vec<f64>>,
 }
 
 impl CellTable {
+    /// The refined axes where the table has them, else the kit's.
+    pub fn axes(&self, kit: &Axes) -> Result<Axes> {
+        Ok(Axes {
+            slews: refined_or_kit(&self.cell, &self.slews, &kit.slews, "slew")?,
+            loads: refined_or_kit(&self.cell, &self.loads, &kit.loads, "load")?,
+        })
+    }
+
+    pub fn constraint_axes(&self, kit: &ConstraintAxes) -> Result<ConstraintAxes> {
+        Ok(ConstraintAxes {
+            related: refined_or_kit(&self.cell, &self.constraint_related, &kit.related, "constraint clock")?,
+            constrained: refined_or_kit(&self.cell, &self.constraint_constrained, &kit.constrained, "constraint data")?,
+            pulse: refined_or_kit(&self.cell, &self.pulse_slews, &kit.pulse, "pulse-width")?,
+        })
+    }
+
     pub fn three_state_conditions(&self) -> Result<BTreeMap<String, ThreeState>> {
         let mut conditions = BTreeMap::new();
         for (output, text) in &self.three_state {
@@ -66,6 +95,12 @@ pub struct CellSetup {
     pub load_offsets: BTreeMap<String, f64>,
     /// the kit's capacitance of each three-state output, which its load index includes
     pub kit_output_capacitance: BTreeMap<String, f64>,
+    pub ff: Option<FlipFlopTable>,
+    pub constraint_axes: Option<ConstraintAxes>,
+    /// other grids on which every delay arc is run again, for the refinement pass
+    pub probes: Vec<Axes>,
+    /// the same for the constraint and pulse-width tables of a flip-flop
+    pub constraint_probes: Vec<ConstraintAxes>,
 }
 
 impl CellSetup {
@@ -81,6 +116,7 @@ pub enum ArcKind {
     Combinational,
     Enable,
     Disable,
+    RisingEdge,
 }
 
 impl ArcKind {
@@ -89,6 +125,7 @@ impl ArcKind {
             ArcKind::Combinational => "combinational",
             ArcKind::Enable => "three_state_enable",
             ArcKind::Disable => "three_state_disable",
+            ArcKind::RisingEdge => "rising_edge",
         }
     }
 }
@@ -148,7 +185,7 @@ pub struct PinCap {
     pub fall: f64,
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, Default)]
 pub struct CellModel {
     pub name: String,
     pub inputs: Vec<String>,
@@ -163,6 +200,13 @@ pub struct CellModel {
     pub axes: Axes,
     pub jobs: usize,
     pub notes: Vec<String>,
+    pub ff: Option<FlipFlopModel>,
+    pub constraints: Vec<ConstraintModel>,
+    pub pulse_width: Option<PulseWidthModel>,
+    /// the delay arcs on each probe grid, in the order of `arcs`
+    pub probes: Vec<Vec<ArcModel>>,
+    /// the constraints and pulse widths on each constraint probe grid
+    pub constraint_probes: Vec<(Vec<ConstraintModel>, PulseWidthModel)>,
 }
 
 pub struct Bench<'a> {
@@ -213,6 +257,12 @@ impl<'a> Bench<'a> {
 
     /// Characterises one cell: truth table, driver-off capacitance, screening, full grid, disable arcs.
     pub fn characterise(&self, runner: &Runner, cell: &CellSetup) -> Result<CellModel> {
+        if let Some(ff) = &cell.ff {
+            return self.characterise_flip_flop(runner, cell, ff);
+        }
+        if !cell.probes.is_empty() && !cell.three_state.is_empty() {
+            bail!("{}: the refinement pass does not probe three-state cells", cell.name);
+        }
         let header = self.header;
         let truth_job = self.truth_job(cell)?;
         let truth_values = runner.run(&truth_job)?;
@@ -347,39 +397,13 @@ impl<'a> Bench<'a> {
         }
 
         // FULL GRID
-        let (full_values, full_jobs) = self.run_arcs(runner, cell, &full, "grid")?;
+        let (mut arcs, full_jobs) = self.grid_arcs(runner, cell, &truth, &full, &full_keys, &cell.axes, "grid")?;
         jobs += full_jobs;
-        let mut candidates: BTreeMap<ArcKey, Vec<(String, Table, Table)>> = BTreeMap::new();
-        for ((arc, values), (key, label)) in full.iter().zip(&full_values).zip(&full_keys) {
-            let (delay, transition) = self.tables(cell, values, arc.input_edge)?;
-            candidates.entry(key.clone()).or_default().push((label.clone(), delay, transition));
-        }
-
-        let mut arcs = Vec::new();
-        for output in &cell.outputs {
-            for input in &cell.inputs {
-                for kind in [ArcKind::Combinational, ArcKind::Enable] {
-                    let rise = candidates.get(&(input.clone(), output.clone(), kind, Edge::Rise));
-                    let fall = candidates.get(&(input.clone(), output.clone(), kind, Edge::Fall));
-                    let (rise, fall) = match (rise, fall) {
-                        (None, None) => continue,
-                        (Some(rise), Some(fall)) => (rise, fall),
-                        _ => bail!("arc {input} to {output} of {} has only one output edge", cell.name),
-                    };
-                    let sense = match kind {
-                        ArcKind::Enable => cell.three_state[output].enable_sense(),
-                        _ => truth[output].sense(input)?,
-                    };
-                    arcs.push(ArcModel {
-                        input: input.clone(),
-                        output: output.clone(),
-                        kind,
-                        sense,
-                        rise: slowest_per_point(rise)?,
-                        fall: slowest_per_point(fall)?,
-                    });
-                }
-            }
+        let mut probes = Vec::new();
+        for (index, axes) in cell.probes.iter().enumerate() {
+            let (probed, probe_jobs) = self.grid_arcs(runner, cell, &truth, &full, &full_keys, axes, &format!("probe {index}"))?;
+            jobs += probe_jobs;
+            probes.push(probed);
         }
 
         // DISABLE ARCS
@@ -409,7 +433,63 @@ impl<'a> Bench<'a> {
             axes: cell.axes.clone(),
             jobs,
             notes,
+            probes,
+            ..Default::default()
         })
+    }
+
+    /// Runs the chosen side states of every arc on a grid and keeps the slowest at each point.
+    fn grid_arcs(
+        &self,
+        runner: &Runner,
+        cell: &CellSetup,
+        truth: &BTreeMap<String, crate::function::TruthTable>,
+        full: &[ArcJob],
+        full_keys: &[((String, String, ArcKind, Edge), String)],
+        axes: &Axes,
+        label: &str,
+    ) -> Result<(Vec<ArcModel>, usize)> {
+        let mut cell = cell.clone();
+        cell.axes = axes.clone();
+        let cell = &cell;
+        let full: Vec<ArcJob> = full
+            .iter()
+            .map(|arc| ArcJob { points: grid_order(axes.slews.len(), axes.loads.len()), ..arc.clone() })
+            .collect();
+        let (full_values, jobs) = self.run_arcs(runner, cell, &full, label)?;
+        let mut candidates: BTreeMap<(String, String, ArcKind, Edge), Vec<(String, Table, Table)>> = BTreeMap::new();
+        for ((arc, values), (key, state)) in full.iter().zip(&full_values).zip(full_keys) {
+            let (delay, transition) = self.tables(cell, values, arc.input_edge)?;
+            candidates.entry(key.clone()).or_default().push((state.clone(), delay, transition));
+        }
+
+        let mut arcs = Vec::new();
+        for output in &cell.outputs {
+            for input in &cell.inputs {
+                for kind in [ArcKind::Combinational, ArcKind::Enable] {
+                    let rise = candidates.get(&(input.clone(), output.clone(), kind, Edge::Rise));
+                    let fall = candidates.get(&(input.clone(), output.clone(), kind, Edge::Fall));
+                    let (rise, fall) = match (rise, fall) {
+                        (None, None) => continue,
+                        (Some(rise), Some(fall)) => (rise, fall),
+                        _ => bail!("arc {input} to {output} of {} has only one output edge", cell.name),
+                    };
+                    let sense = match kind {
+                        ArcKind::Enable => cell.three_state[output].enable_sense(),
+                        _ => truth[output].sense(input)?,
+                    };
+                    arcs.push(ArcModel {
+                        input: input.clone(),
+                        output: output.clone(),
+                        kind,
+                        sense,
+                        rise: slowest_per_point(rise)?,
+                        fall: slowest_per_point(fall)?,
+                    });
+                }
+            }
+        }
+        Ok((arcs, jobs))
     }
 
     fn tables(&self, cell: &CellSetup, values: &Measurements, edge: Edge) -> Result<(Table, Table)> {
@@ -428,6 +508,18 @@ impl<'a> Bench<'a> {
         let table = |values| Table { slews: cell.axes.slews.clone(), loads: cell.axes.loads.clone(), values };
         Ok((table(delay), table(transition)))
     }
+}
+
+/// A refined axis must rise and hold every point of the kit's axis.
+fn refined_or_kit(cell: &str, own: &Option<Vec<f64>>, kit: &[f64], what: &str) -> Result<Vec<f64>> {
+    let Some(own) = own else { return Ok(kit.to_vec()) };
+    if own.windows(2).any(|pair| !(pair[1] > pair[0])) {
+        bail!("{cell}: the {what} axis of the cell table is not strictly rising");
+    }
+    if let Some(missing) = kit.iter().find(|point| !own.iter().any(|value| (value - *point).abs() <= 1e-9 * point.abs())) {
+        bail!("{cell}: the {what} axis of the cell table lacks the kit's point {missing}");
+    }
+    Ok(own.clone())
 }
 
 pub fn read_cell_table(path: &Path) -> Result<CellTable> {
@@ -456,6 +548,10 @@ pub(crate) mod testing {
             three_state: BTreeMap::new(),
             load_offsets: BTreeMap::new(),
             kit_output_capacitance: BTreeMap::new(),
+            ff: None,
+            constraint_axes: None,
+            probes: Vec::new(),
+            constraint_probes: Vec::new(),
         }
     }
 
@@ -500,6 +596,23 @@ mod tests {
         assert!(ramp_time(1e-10, 20.0, 100.5, 1.0).is_err());
         assert!(ramp_time(1e-10, 20.0, 80.0, 0.0).is_err());
         assert!(ramp_time(1e-10, 20.0, 80.0, 1.01).is_err());
+    }
+
+    #[test]
+    fn refined_axes_keep_the_kit_points() {
+        let kit = Axes { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01] };
+        let text = "cell = \"x\"\ninputs = [\"A\"]\noutputs = [\"Y\"]\n";
+        let plain: CellTable = toml::from_str(text).unwrap();
+        assert_eq!(plain.axes(&kit).unwrap(), kit);
+
+        let refined: CellTable = toml::from_str(&format!("{text}slews = [0.01, 0.1, 0.55, 1.0]\n")).unwrap();
+        assert_eq!(refined.axes(&kit).unwrap().slews, vec![0.01, 0.1, 0.55, 1.0]);
+        assert_eq!(refined.axes(&kit).unwrap().loads, kit.loads);
+
+        let lacking: CellTable = toml::from_str(&format!("{text}loads = [0.001, 0.005]\n")).unwrap();
+        assert!(lacking.axes(&kit).is_err());
+        let falling: CellTable = toml::from_str(&format!("{text}slews = [0.01, 0.1, 1.0, 0.55]\n")).unwrap();
+        assert!(falling.axes(&kit).is_err());
     }
 
     #[test]

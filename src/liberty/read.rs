@@ -39,10 +39,18 @@ pub struct Header {
 }
 
 /// Slew and load axes of a cell's delay tables, in library units.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Default)]
 pub struct Axes {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+}
+
+/// Axes of a sequential cell's constraint tables, in library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintAxes {
+    pub related: Vec<f64>,     // clock transition
+    pub constrained: Vec<f64>, // data transition
+    pub pulse: Vec<f64>,       // clock transition of min_pulse_width
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -348,6 +356,64 @@ pub fn cell_axes(library: &Group, cell: &str) -> Result<Axes> {
     Ok(Axes {
         slews: widest_axis(cell, "slew", slews)?,
         loads: widest_axis(cell, "load", loads)?,
+    })
+}
+
+const RELATED_VARIABLE: &str = "related_pin_transition";
+const CONSTRAINED_VARIABLE: &str = "constrained_pin_transition";
+
+/// Index of one constraint table by template variable, from the table or its template.
+fn constraint_index(library: &Group, table: &Group, variable: &str) -> Result<Vec<f64>> {
+    let template_name = table.args.first().ok_or_else(|| anyhow!("{} names no template", table.describe()))?;
+    let template = library
+        .children("lu_table_template")
+        .find(|group| group.name() == template_name)
+        .ok_or_else(|| anyhow!("{} uses template {template_name}, which the library does not define", table.describe()))?;
+    for (key, index) in [("variable_1", "index_1"), ("variable_2", "index_2")] {
+        if let Some((name, _)) = template.simple_attribute(key)?
+            && name == variable
+        {
+            return table_index(table, template, index);
+        }
+    }
+    bail!("{} has no variable {variable}", template.describe())
+}
+
+/// Clock and data transition axes of the setup and hold tables of a cell, and the clock axis of
+/// its min_pulse_width tables; every table of a kind must agree.
+pub fn constraint_axes(library: &Group, cell: &str) -> Result<ConstraintAxes> {
+    let cell_group = find_cell(library, cell)?;
+    let mut related: Vec<Vec<f64>> = Vec::new();
+    let mut constrained: Vec<Vec<f64>> = Vec::new();
+    let mut pulse: Vec<Vec<f64>> = Vec::new();
+    for pin in cell_group.children("pin") {
+        for timing in pin.children("timing") {
+            let Some((timing_type, _)) = timing.simple_attribute("timing_type")? else { continue };
+            for table in timing.groups.iter().filter(|group| group.kind == "rise_constraint" || group.kind == "fall_constraint") {
+                match timing_type {
+                    "setup_rising" | "hold_rising" => {
+                        related.push(constraint_index(library, table, RELATED_VARIABLE).with_context(|| format!("cell {cell}"))?);
+                        constrained.push(constraint_index(library, table, CONSTRAINED_VARIABLE).with_context(|| format!("cell {cell}"))?);
+                    }
+                    "min_pulse_width" => {
+                        pulse.push(constraint_index(library, table, RELATED_VARIABLE).with_context(|| format!("cell {cell}"))?);
+                    }
+                    _ => {}
+                }
+            }
+        }
+    }
+    let one = |axes: Vec<Vec<f64>>, what: &str| -> Result<Vec<f64>> {
+        let Some(first) = axes.first() else { bail!("cell {cell} has no {what} table") };
+        if axes.iter().any(|axis| axis != first) {
+            bail!("cell {cell}: {what} tables have different axes");
+        }
+        Ok(first.clone())
+    };
+    Ok(ConstraintAxes {
+        related: one(related, "setup or hold")?,
+        constrained: one(constrained, "setup or hold")?,
+        pulse: one(pulse, "min_pulse_width")?,
     })
 }
 

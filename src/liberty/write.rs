@@ -27,6 +27,14 @@ fn template_name(cell: &str) -> String {
     format!("delay_{}", short_name(cell))
 }
 
+fn constraint_template(cell: &str) -> String {
+    format!("constraint_{}", short_name(cell))
+}
+
+fn pulse_template(cell: &str) -> String {
+    format!("pulse_{}", short_name(cell))
+}
+
 fn write_table(out: &mut String, kind: &str, template: &str, table: &Table) {
     let _ = writeln!(out, "        {kind} (\"{template}\") {{");
     let _ = writeln!(out, "          index_1 (\"{}\");", list(&table.slews));
@@ -91,6 +99,20 @@ pub fn write(library: &LibraryModel) -> String {
         let _ = writeln!(out, "    index_1 (\"{}\");", list(&cell.axes.slews));
         let _ = writeln!(out, "    index_2 (\"{}\");", list(&cell.axes.loads));
         let _ = writeln!(out, "  }}");
+        if let Some(first) = cell.constraints.first() {
+            let _ = writeln!(out, "  lu_table_template (\"{}\") {{", constraint_template(&cell.name));
+            let _ = writeln!(out, "    variable_1 : related_pin_transition;");
+            let _ = writeln!(out, "    variable_2 : constrained_pin_transition;");
+            let _ = writeln!(out, "    index_1 (\"{}\");", list(&first.rise.slews));
+            let _ = writeln!(out, "    index_2 (\"{}\");", list(&first.rise.loads));
+            let _ = writeln!(out, "  }}");
+        }
+        if let Some(pulse) = &cell.pulse_width {
+            let _ = writeln!(out, "  lu_table_template (\"{}\") {{", pulse_template(&cell.name));
+            let _ = writeln!(out, "    variable_1 : related_pin_transition;");
+            let _ = writeln!(out, "    index_1 (\"{}\");", list(&pulse.slews));
+            let _ = writeln!(out, "  }}");
+        }
     }
 
     // CELLS
@@ -104,16 +126,47 @@ pub fn write(library: &LibraryModel) -> String {
             let _ = writeln!(out, "      voltage_name : \"{rail}\";");
             let _ = writeln!(out, "    }}");
         }
+        if let Some(ff) = &cell.ff {
+            let _ = writeln!(out, "    ff (\"{}\", \"{}\") {{", ff.state, ff.state_inverse);
+            let _ = writeln!(out, "      clocked_on : \"{}\";", ff.clocked_on);
+            let _ = writeln!(out, "      next_state : \"{}\";", ff.next_state);
+            let _ = writeln!(out, "    }}");
+        }
         for input in &cell.inputs {
             let cap = &cell.capacitance[input];
             let _ = writeln!(out, "    pin (\"{input}\") {{");
             let _ = writeln!(out, "      direction : \"input\";");
+            if cell.ff.as_ref().is_some_and(|ff| &ff.clocked_on == input) {
+                let _ = writeln!(out, "      clock : true;");
+            }
             let _ = writeln!(out, "      related_power_pin : \"VPWR\";");
             let _ = writeln!(out, "      related_ground_pin : \"VGND\";");
             let _ = writeln!(out, "      capacitance : {};", number((cap.rise + cap.fall) / 2.0));
             let _ = writeln!(out, "      rise_capacitance : {};", number(cap.rise));
             let _ = writeln!(out, "      fall_capacitance : {};", number(cap.fall));
             let _ = writeln!(out, "      max_transition : {};", number(*cell.axes.slews.last().unwrap()));
+            if let Some(pulse) = cell.pulse_width.as_ref().filter(|pulse| &pulse.clock == input) {
+                let template = pulse_template(&cell.name);
+                let _ = writeln!(out, "      timing () {{");
+                let _ = writeln!(out, "        related_pin : \"{input}\";");
+                let _ = writeln!(out, "        timing_type : \"min_pulse_width\";");
+                for (kind, values) in [("rise_constraint", &pulse.high), ("fall_constraint", &pulse.low)] {
+                    let _ = writeln!(out, "        {kind} (\"{template}\") {{");
+                    let _ = writeln!(out, "          index_1 (\"{}\");", list(&pulse.slews));
+                    let _ = writeln!(out, "          values (\"{}\");", list(values));
+                    let _ = writeln!(out, "        }}");
+                }
+                let _ = writeln!(out, "      }}");
+            }
+            for constraint in cell.constraints.iter().filter(|constraint| &constraint.pin == input) {
+                let template = constraint_template(&cell.name);
+                let _ = writeln!(out, "      timing () {{");
+                let _ = writeln!(out, "        related_pin : \"{}\";", constraint.related);
+                let _ = writeln!(out, "        timing_type : \"{}\";", constraint.kind.liberty());
+                write_table(&mut out, "rise_constraint", &template, &constraint.rise);
+                write_table(&mut out, "fall_constraint", &template, &constraint.fall);
+                let _ = writeln!(out, "      }}");
+            }
             let _ = writeln!(out, "    }}");
         }
         for output in &cell.outputs {
@@ -203,6 +256,7 @@ mod tests {
             axes: Axes { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] },
             jobs: 0,
             notes: vec![],
+            ..Default::default()
         };
         let library = LibraryModel {
             name: "sard_test".into(),
@@ -272,6 +326,7 @@ mod tests {
             axes: Axes { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] },
             jobs: 0,
             notes: vec![],
+            ..Default::default()
         }
     }
 
@@ -324,5 +379,92 @@ mod tests {
             line.split(':').nth(1).unwrap().trim().split('-').map(|value| value.trim().parse().unwrap()).collect();
         assert!(matches!(values.len(), 1 | 2), "{line}");
         assert!(values.iter().all(|value| (value - 0.0055).abs() < 1e-9), "{line}");
+    }
+
+    fn flip_flop_cell() -> CellModel {
+        use crate::char::{ConstraintKind, ConstraintModel, FlipFlopModel, PulseWidthModel};
+        let constraint = |base: f64| Table {
+            slews: vec![0.01, 0.5],
+            loads: vec![0.01, 1.5],
+            values: vec![vec![base + 0.10, base + 0.20], vec![base + 0.30, base + 0.40]],
+        };
+        CellModel {
+            name: "sky130_fd_sc_hd__demo_3".into(),
+            inputs: vec!["CLK".into(), "D".into()],
+            outputs: vec!["Q".into()],
+            functions: BTreeMap::from([("Q".to_string(), "IQ".to_string())]),
+            capacitance: BTreeMap::from([
+                ("CLK".to_string(), PinCap { rise: 0.0018, fall: 0.0017 }),
+                ("D".to_string(), PinCap { rise: 0.0017, fall: 0.0016 }),
+            ]),
+            arcs: vec![ArcModel {
+                input: "CLK".into(),
+                output: "Q".into(),
+                kind: ArcKind::RisingEdge,
+                sense: Sense::NonUnate,
+                rise: edge(0.3),
+                fall: edge(0.35),
+            }],
+            axes: Axes { slews: vec![0.01, 0.1, 1.0], loads: vec![0.001, 0.01, 0.1] },
+            ff: Some(FlipFlopModel {
+                state: "IQ".into(),
+                state_inverse: "IQ_N".into(),
+                clocked_on: "CLK".into(),
+                next_state: "D".into(),
+            }),
+            constraints: vec![
+                ConstraintModel { pin: "D".into(), related: "CLK".into(), kind: ConstraintKind::Setup, rise: constraint(0.0), fall: constraint(1.0) },
+                ConstraintModel { pin: "D".into(), related: "CLK".into(), kind: ConstraintKind::Hold, rise: constraint(-0.5), fall: constraint(-0.45) },
+            ],
+            pulse_width: Some(PulseWidthModel { clock: "CLK".into(), slews: vec![0.01, 0.5], high: vec![0.2, 0.8], low: vec![0.25, 0.85] }),
+            ..Default::default()
+        }
+    }
+
+    fn run_sta(folder: &std::path::Path, script: &str) -> String {
+        std::fs::write(folder.join("run.tcl"), script).unwrap();
+        let output = std::process::Command::new("sta")
+            .args(["-no_init", "-no_splash", "-exit", "run.tcl"])
+            .current_dir(folder)
+            .output()
+            .expect("OpenSTA (sta) is on PATH");
+        format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+    }
+
+    #[test]
+    fn opensta_reads_setup_by_clock_then_data_transition() {
+        let text = written(&flip_flop_cell(), 20.0);
+        assert!(text.contains("ff (\"IQ\", \"IQ_N\") {"), "{text}");
+        assert!(text.contains("clock : true;"));
+        let folder = std::env::temp_dir().join(format!("sard-opensta-setup-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("demo.lib"), &text).unwrap();
+        std::fs::write(
+            folder.join("demo.v"),
+            "module demo (clk, d, q);\n  input clk, d;\n  output q;\n  sky130_fd_sc_hd__demo_3 u1 (.CLK(clk), .D(d), .Q(q));\nendmodule\n",
+        )
+        .unwrap();
+        let setup = |edge: &str| {
+            run_sta(
+                &folder,
+                &format!(
+                    "read_liberty demo.lib\nread_verilog demo.v\nlink_design demo\ncreate_clock -name clk -period 10 [get_ports clk]\n\
+                     set_clock_transition 0.5 [get_clocks clk]\nset_input_transition 0.01 [get_ports d]\n\
+                     set_input_delay 1 -clock clk [get_ports d]\nreport_checks -{edge}_to [get_pins u1/D] -digits 4\nexit\n"
+                ),
+            )
+        };
+        let rise = setup("rise");
+        let fall = setup("fall");
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(!rise.to_lowercase().contains("warning"), "{rise}");
+
+        // clock 0.5 ns and data 0.01 ns: row 1, column 0 of each table
+        let library_setup = |report: &str| -> f64 {
+            let line = report.lines().find(|line| line.contains("library setup time")).expect(report);
+            line.split_whitespace().next().unwrap().parse().unwrap()
+        };
+        assert!((library_setup(&rise) + 0.30).abs() < 1e-4, "{rise}");
+        assert!((library_setup(&fall) + 1.30).abs() < 1e-4, "{fall}");
     }
 }

@@ -30,6 +30,10 @@ pub fn three_state() -> PathBuf {
     cases().join("three_state")
 }
 
+pub fn flip_flop() -> PathBuf {
+    cases().join("flip_flop")
+}
+
 /// A fresh folder under the system's temporary folder, unique to this test process.
 pub fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("sard-report-{name}-{}", std::process::id()));

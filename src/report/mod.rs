@@ -1,3 +1,4 @@
+mod constraints;
 mod histogram;
 mod pins;
 mod reference;
@@ -11,7 +12,7 @@ mod fixtures;
 use crate::kit::Kit;
 use crate::liberty;
 use anyhow::{Context, Result, bail};
-use histogram::{BAR_WIDTH, BIN_WIDTH_PCT, histogram_limit, render_histogram};
+use histogram::{BAR_WIDTH, PERCENT_BINS, PICOSECOND_BINS};
 use pins::{PinRow, compare_pins, femtofarads_per_unit};
 use reference::{ArcClass, KitEntry, MEDIAN_TOLERANCE_PCT, agreed_kit_median, overall_kit_median, read_reference};
 use signoff::{Quantity, SignoffRun, SpicePoint, check_liberty_hash, read_signoff};
@@ -216,7 +217,44 @@ fn signoff_command(run: &SignoffRun) -> String {
     }
 }
 
-fn kit_sections(text: &mut String, entries: &[KitEntry]) -> Result<()> {
+/// Delays and slews only, as in the sign-off's figure of the cell furthest from the kit.
+fn cell_section(text: &mut String, entries: &[KitEntry]) -> Result<()> {
+    let cells = summaries(entries.iter().filter(|entry| !entry.is_constraint()).map(|entry| {
+        let at = format!("{} {} {}", entry.arc, entry.table, entry.index);
+        (entry.cell.clone(), entry.error_pct(), at)
+    }))?;
+    writeln!(text, "\n### Per cell\n").unwrap();
+    writeln!(
+        text,
+        "This table takes the delays and slews of each cell and leaves its constraints out, \
+         as the sign-off does when it names the cell furthest from the kit.\n"
+    )
+    .unwrap();
+    writeln!(text, "| Cell | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |").unwrap();
+    writeln!(text, "| --- | ---: | ---: | ---: | ---: | --- |").unwrap();
+    for (cell, summary) in &cells {
+        writeln!(
+            text,
+            "| {cell} | {} | {:.2} | {:+.2} | {:+.2} | {} |",
+            summary.count, summary.median_magnitude, summary.signed_median, summary.worst, summary.worst_at
+        )
+        .unwrap();
+    }
+
+    let mut constraint_only: Vec<&str> = entries
+        .iter()
+        .filter(|entry| !cells.iter().any(|(cell, _)| *cell == entry.cell))
+        .map(|entry| entry.cell.as_str())
+        .collect();
+    constraint_only.sort();
+    constraint_only.dedup();
+    if !constraint_only.is_empty() {
+        writeln!(text, "\n{} has constraint entries only, so it has no row here.", listed(&constraint_only)).unwrap();
+    }
+    Ok(())
+}
+
+fn kit_sections(text: &mut String, runs: &[RunFindings], entries: &[KitEntry]) -> Result<()> {
     let tables = summaries(entries.iter().map(|entry| {
         let key = (entry.cell.clone(), entry.arc.clone(), entry.timing_type.clone(), entry.table.clone());
         (key, entry.error_pct(), entry.index.clone())
@@ -233,21 +271,7 @@ fn kit_sections(text: &mut String, entries: &[KitEntry]) -> Result<()> {
         .unwrap();
     }
 
-    let cells = summaries(entries.iter().map(|entry| {
-        let at = format!("{} {} {}", entry.arc, entry.table, entry.index);
-        (entry.cell.clone(), entry.error_pct(), at)
-    }))?;
-    writeln!(text, "\n### Per cell\n").unwrap();
-    writeln!(text, "| Cell | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |").unwrap();
-    writeln!(text, "| --- | ---: | ---: | ---: | ---: | --- |").unwrap();
-    for (cell, summary) in &cells {
-        writeln!(
-            text,
-            "| {cell} | {} | {:.2} | {:+.2} | {:+.2} | {} |",
-            summary.count, summary.median_magnitude, summary.signed_median, summary.worst, summary.worst_at
-        )
-        .unwrap();
-    }
+    cell_section(text, entries)?;
 
     let classes = summaries(entries.iter().map(|entry| {
         let at = format!("{} {} {} {}", entry.cell, entry.arc, entry.table, entry.index);
@@ -270,7 +294,8 @@ fn kit_sections(text: &mut String, entries: &[KitEntry]) -> Result<()> {
         )
         .unwrap();
     }
-    Ok(())
+
+    constraints::kit_subsection(text, runs, entries)
 }
 
 fn spice_section(text: &mut String, runs: &[RunFindings]) -> Result<()> {
@@ -367,8 +392,9 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
     writeln!(text, "# Extraction report\n").unwrap();
     writeln!(
         text,
-        "We compare the delay and transition tables of our Liberty files for {corner} with the kit's {kit_file} \
-         and with ngspice runs of the sign-off on our extracted netlists, and our pin capacitances with the kit's. \
+        "We compare the delay, transition and constraint tables of our Liberty files for {corner} with the kit's {kit_file}, \
+         the delay and transition tables with ngspice runs of the sign-off on our extracted netlists as well, \
+         and our pin capacitances with the kit's. \
          An error is (ours - reference) / reference in percent. \
          This file is written by `sard report` from the report.json and reference CSV of each sign-off run below.\n"
     )
@@ -416,14 +442,16 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
     writeln!(text, "\n## Against the kit\n").unwrap();
     writeln!(
         text,
-        "The sign-off wrote every entry of our tables next to the kit's value at the same slew and load \
+        "The sign-off wrote every entry of our tables next to the kit's value at the same grid point \
          to the reference file of each run. \
-         The median error magnitude over each file is compared with the figure that the run's report.json gives. \
+         The median error magnitude over the delays and slews of each file is compared with the figure \
+         that the run's report.json gives. \
          The file holds rounded values, so the two can differ by up to {MEDIAN_TOLERANCE_PCT} %, \
          and a larger difference stops the report.\n"
     )
     .unwrap();
-    writeln!(text, "| Run | Reference file | Entries | Median magnitude (%) | report.json (%) | Figure |").unwrap();
+    writeln!(text, "| Run | Reference file | Delays and slews | Median magnitude (%) | report.json (%) | Figure |")
+        .unwrap();
     writeln!(text, "| --- | --- | ---: | ---: | ---: | --- |").unwrap();
     for found in &findings.runs {
         writeln!(
@@ -431,23 +459,36 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
             "| {} | {} | {} | {:.3} | {:.3} | `{}` |",
             found.run.name,
             shown(&reference_csv(&found.folder, corner)),
-            found.kit_entries.len(),
+            found.kit_entries.iter().filter(|entry| !entry.is_constraint()).count(),
             found.kit_median_pct,
             found.run.kit_median_pct,
             found.run.kit_median_figure
         )
         .unwrap();
     }
+    let constraint_count = findings.kit_entries.iter().filter(|entry| entry.is_constraint()).count();
+    let apart = if constraint_count == 0 {
+        "None of them is a constraint.".to_string()
+    } else {
+        format!(
+            "The {constraint_count} constraints are left out of that median and summarised apart, \
+             in their own arc class and in ps under Constraints."
+        )
+    };
     writeln!(
         text,
-        "\nThe tables below and the error histograms take the entries of all runs together, {} in all, \
-         with a median error magnitude of {:.3} %. \
-         A grid position such as `1 2` counts from 0 along index_1 (input transition) and then index_2 (output load).\n",
+        "\nThe tables below and the error histograms take the entries of all runs together, {} in all. \
+         The median error magnitude over the {} delays and slews among them is {:.3} %. {apart} \
+         A grid position such as `1 2` counts from 0 along index_1 and then index_2. \
+         In a delay or slew table index_1 is the input transition and index_2 the output load, \
+         in a constraint table index_1 is the clock transition and index_2 the data transition, \
+         and a min_pulse_width table has index_1 only.\n",
         findings.kit_entries.len(),
+        findings.kit_entries.len() - constraint_count,
         overall_kit_median(&findings.kit_entries)?
     )
     .unwrap();
-    kit_sections(&mut text, &findings.kit_entries)?;
+    kit_sections(&mut text, &findings.runs, &findings.kit_entries)?;
 
     if !findings.variants.is_empty() {
         writeln!(text, "\n## Netlist variants\n").unwrap();
@@ -457,18 +498,34 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
     writeln!(text, "\n## Against ngspice\n").unwrap();
     spice_section(&mut text, &findings.runs)?;
 
+    writeln!(text, "\n## Constraints in the sign-off's runs\n").unwrap();
+    constraints::signoff_section(&mut text, &findings.runs, corner);
+
     writeln!(text, "\n## Pin capacitance\n").unwrap();
     pin_section(&mut text, &findings.pins);
 
     writeln!(text, "\n## Error histograms\n").unwrap();
+    let differences_ps: Vec<f64> =
+        findings.kit_entries.iter().filter(|entry| entry.is_constraint()).map(KitEntry::difference_ps).collect();
+    let picoseconds = if differences_ps.is_empty() {
+        String::new()
+    } else {
+        format!(
+            " The differences of the constraints are in ps, in bins {} ps wide from {:+.0} ps to {:+.0} ps.",
+            PICOSECOND_BINS.width,
+            -PICOSECOND_BINS.limit(),
+            PICOSECOND_BINS.limit()
+        )
+    };
     writeln!(
         text,
-        "These are the errors against the kit. The bins are {BIN_WIDTH_PCT} % wide from {:+.0} % to {:+.0} %, \
-         a value on an edge is counted in the bin above it, and the two outer bins hold everything beyond. \
+        "These are the errors against the kit. The bins are {} % wide from {:+.0} % to {:+.0} %, \
+         a value on an edge is counted in the bin above it, and the two outer bins hold everything beyond.{picoseconds} \
          No bar is longer than {BAR_WIDTH} characters, and the count follows each bar. \
          No picture was made.\n",
-        -histogram_limit(),
-        histogram_limit()
+        PERCENT_BINS.width,
+        -PERCENT_BINS.limit(),
+        PERCENT_BINS.limit()
     )
     .unwrap();
     let mut classes: BTreeMap<ArcClass, Vec<f64>> = BTreeMap::new();
@@ -477,10 +534,13 @@ pub fn render(findings: &Findings, sources: &Sources, commit: &str) -> Result<St
     }
     let mut blocks: Vec<String> = classes
         .iter()
-        .map(|(class, errors)| render_histogram(&format!("Error of {}", class.title()), errors))
+        .map(|(class, errors)| PERCENT_BINS.render(&format!("Error of {}", class.title()), errors))
         .collect();
+    if !differences_ps.is_empty() {
+        blocks.push(PICOSECOND_BINS.render("Difference of constraints in ps", &differences_ps));
+    }
     let pin_errors: Vec<f64> = findings.pins.iter().filter_map(PinRow::error_pct).collect();
-    blocks.push(render_histogram("Error of pin capacitance", &pin_errors));
+    blocks.push(PERCENT_BINS.render("Error of pin capacitance", &pin_errors));
     for block in blocks {
         writeln!(text, "```\n{block}```\n").unwrap();
     }
@@ -528,7 +588,7 @@ pub fn run(root: &Path, kit: &Kit, request: &Request) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use fixtures::{cases, fixtures, scratch, three_state};
+    use fixtures::{cases, fixtures, flip_flop, scratch, three_state};
 
     const CORNER: &str = "tt_025C_1v80";
 
@@ -595,7 +655,8 @@ mod tests {
             "| Working tree | 0123abc-dirty |",
             "| sample | reference.tt_025C_1v80.csv | 196 | 3.590 | 3.590 \
              | `kit_median_error_tt_025C_1v80_extracted_pct` |",
-            "196 in all, with a median error magnitude of 3.590 %",
+            "196 in all. The median error magnitude over the 196 delays and slews among them is 3.590 %. \
+             None of them is a constraint.",
             "| sky130_fd_sc_hd__clkinv_8 | 196 |",
             "| combinational delay | 98 |",
             "| transition | 98 |",
@@ -643,7 +704,9 @@ mod tests {
             "| sample | reference.tt_025C_1v80.csv | 196 | 3.590 | 3.590 |",
             "| three_state | reference.tt_025C_1v80.csv | 6 | 5.000 | 5.000 \
              | `kit_median_error_tt_025C_1v80_extracted_pct` |",
-            &format!("202 in all, with a median error magnitude of {union_median:.3} %"),
+            &format!(
+                "202 in all. The median error magnitude over the 202 delays and slews among them is {union_median:.3} %."
+            ),
             "| sky130_fd_sc_hd__clkinv_8 | 196 |",
             "| sky130_fd_sc_hd__ebufn_2 | 6 | 5.00 | +1.00 | +10.00 | TE_B-Z cell_fall 0 0 |",
             "| sky130_fd_sc_hd__ebufn_2 | TE_B-Z | three_state_disable | cell_rise | 1 | 8.00 | +8.00 | +8.00 | 1 0 |",
@@ -721,6 +784,170 @@ mod tests {
         let folder = copied_run(&fixtures(), "twice", |value| value["name"] = serde_json::json!("sample-again"));
         let message = error(&sources(vec![fixtures(), folder.clone()], &[]));
         assert!(message.contains("sky130_fd_sc_hd__clkinv_8") && message.contains("counted twice"), "{message}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    // CONSTRAINTS
+
+    fn section<'a>(text: &'a str, title: &str, next: &str) -> &'a str {
+        &text[text.find(title).unwrap()..text.find(next).unwrap()]
+    }
+
+    #[test]
+    fn flip_flop_against_the_kit() {
+        let sources = sources(vec![flip_flop()], &[]);
+        let findings = gather(&sources).unwrap();
+        assert_eq!(findings.kit_entries.len(), 13);
+        let text = render(&findings, &sources, "0123abc").unwrap();
+        for expected in [
+            "| flip_flop | reference.tt_025C_1v80.csv | 5 | 3.000 | 3.000 | `kit_median_error_tt_025C_1v80_extracted_pct` |",
+            "13 in all. The median error magnitude over the 5 delays and slews among them is 3.000 %. \
+             The 8 constraints are left out of that median",
+            "in a constraint table index_1 is the clock transition and index_2 the data transition, \
+             and a min_pulse_width table has index_1 only.",
+            "| constraint | 8 |",
+            "| clock to output | 3 |",
+            "| sky130_fd_sc_hd__sdfxtp_1 | CLK | capacitance | 1.800 | 1.776 | +1.35 |",
+            "Difference of constraints in ps, 8 values",
+            "[-20, -10) # 1\n       [-10, +0) ## 2\n",
+            "[+20, +30) ## 2\n",
+            "[+40, +50) # 1\n",
+            "from -100 ps to +100 ps",
+        ] {
+            assert!(text.contains(expected), "{expected}\n{text}");
+        }
+    }
+
+    #[test]
+    fn per_cell_median_leaves_constraints_out() {
+        let sources = sources(vec![flip_flop()], &[]);
+        let text = render(&gather(&sources).unwrap(), &sources, "0123abc").unwrap();
+        let cells = section(&text, "### Per cell", "### Per arc class");
+        // delays and slews +2 +3 -2 +4 -5 %; with the constraints there would be 13 entries and a worst of -1700 %
+        assert!(
+            cells.contains("| sky130_fd_sc_hd__sdfxtp_1 | 5 | 3.00 | +2.00 | -5.00 | CLK-Q fall_transition 0 0 |"),
+            "{cells}"
+        );
+        assert!(cells.contains("leaves its constraints out"), "{cells}");
+        assert_eq!(cells.matches("| sky130_fd_sc_hd__").count(), 1, "{cells}");
+    }
+
+    #[test]
+    fn a_cell_of_constraints_only_is_named_below_the_cell_table() {
+        let rows = [
+            "sky130_fd_sc_hd__demo_4,CLK-D,setup_rising,rise_constraint,0 0,150,100",
+            "sky130_fd_sc_hd__demo_3,CLK-Q,rising_edge,cell_rise,0 0,110,100",
+            "sky130_fd_sc_hd__demo_3,CLK-D,hold_rising,rise_constraint,0 0,190,100",
+            "sky130_fd_sc_hd__demo_4,CLK-D,hold_rising,fall_constraint,0 0,150,100",
+        ];
+        let csv = format!("{}\n{}\n", reference::CSV_COLUMNS, rows.join("\n"));
+        let entries = reference::parse_reference(&csv, Path::new("made_up.csv")).unwrap();
+        let mut text = String::new();
+        cell_section(&mut text, &entries).unwrap();
+        assert!(
+            text.contains("| sky130_fd_sc_hd__demo_3 | 1 | 10.00 | +10.00 | +10.00 | CLK-Q cell_rise 0 0 |"),
+            "{text}"
+        );
+        assert!(
+            text.contains("\nsky130_fd_sc_hd__demo_4 has constraint entries only, so it has no row here.\n"),
+            "{text}"
+        );
+        assert!(!text.contains("| sky130_fd_sc_hd__demo_4 |"), "{text}");
+    }
+
+    #[test]
+    fn constraint_differences_in_ps_by_hand() {
+        let sources = sources(vec![flip_flop()], &[]);
+        let text = render(&gather(&sources).unwrap(), &sources, "0123abc").unwrap();
+        let constraints = section(&text, "### Constraints", "## Against ngspice");
+        for expected in [
+            // -20 ps
+            "| sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | fall_constraint | 1 | 20.00 | -20.00 | -20.00 | 0 |",
+            // +10 ps
+            "| sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | rise_constraint | 1 | 10.00 | +10.00 | +10.00 | 0 |",
+            // +20 ps at 0 0 first, then -10 ps
+            "| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | rise_constraint | 2 | 15.00 | +5.00 | +20.00 | 0 0 |",
+            // -10 ps, then +42.5 ps at 2 0 against a kit value of -2.5 ps
+            "| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | setup_rising | fall_constraint | 2 | 26.25 | +16.25 | +42.50 | 2 0 |",
+            // +20 ps and +30 ps
+            "| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | setup_rising | rise_constraint | 2 | 25.00 | +25.00 | +30.00 | 0 1 |",
+            // 6.25, 6.67, 8, 15, 20, 20, 20 and 1700 % give (15 + 20) / 2
+            "| flip_flop | 8 | 17.500 | 17.500 | `kit_median_error_tt_025C_1v80_constraints_pct` |",
+        ] {
+            assert!(constraints.contains(expected), "{expected}\n{constraints}");
+        }
+        assert_eq!(constraints.matches("| sky130_fd_sc_hd__sdfxtp_1 |").count(), 5, "{constraints}");
+    }
+
+    #[test]
+    fn signoff_section_lists_exactly_the_constraint_items() {
+        let sources = sources(vec![fixtures(), flip_flop()], &[]);
+        let text = render(&gather(&sources).unwrap(), &sources, "0123abc").unwrap();
+        let spice = text.find("## Against ngspice").unwrap();
+        let items = section(&text, "## Constraints in the sign-off's runs", "## Pin capacitance");
+        assert!(spice < text.find("## Constraints in the sign-off's runs").unwrap());
+
+        let rows: Vec<&str> = items.lines().filter(|line| line.starts_with("| flip_flop |")).collect();
+        assert_eq!(
+            rows,
+            [
+                "| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-D | rise | pass | \"the table gives 120 ps at slews CLK 10 ps, \
+                 D 10 ps; the cell works at 126 ps and is disturbed at 84 ps\" |",
+                "| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-D | fall | pass | \"the table gives 150 ps at slews CLK 10 ps, \
+                 D 10 ps; the cell works at 157.5 ps and is disturbed at 105 ps\" |",
+                "| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | hold | CLK-D | rise | pass | \"the table gives -80 ps at slews CLK 10 ps, \
+                 D 10 ps; the cell works at -76 ps and is disturbed at -104 ps\" |",
+                "| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | pulse | CLK-CLK | rise | pass | \"the table gives 160 ps at slews CLK 10 ps; \
+                 the cell works at 168 ps and is disturbed at 112 ps\" |",
+            ]
+        );
+        assert_eq!(items.lines().filter(|line| line.starts_with("| ")).count(), 2 + rows.len(), "{items}");
+        for expected in [
+            "These are the items of the kinds setup, hold, recovery, removal and pulse in check `arcs` of flip_flop, \
+             for tt_025C_1v80.",
+            "No item of these kinds is in check `arcs` of sample.",
+            "compares these only roughly, and our own tighter check of the bisection is the sweep",
+        ] {
+            assert!(items.contains(expected), "{expected}\n{items}");
+        }
+        assert!(!items.contains("capacitance is") && !items.contains("ngspice"), "{items}");
+    }
+
+    #[test]
+    fn runs_without_constraint_items() {
+        let sources = sources(vec![fixtures(), three_state()], &[]);
+        let text = render(&gather(&sources).unwrap(), &sources, "0123abc").unwrap();
+        let items = section(&text, "## Constraints in the sign-off's runs", "## Pin capacitance");
+        for expected in [
+            "The sign-off run three_state left check `arcs` out, so it judged no constraint of its cells \
+             (sky130_fd_sc_hd__ebufn_2).",
+            "No run's check `arcs` holds an item of any of the kinds setup, hold, recovery, removal and pulse \
+             for tt_025C_1v80.",
+        ] {
+            assert!(items.contains(expected), "{expected}\n{items}");
+        }
+        assert!(!items.contains("| Run |"), "{items}");
+
+        let constraints = section(&text, "### Constraints", "## Against ngspice");
+        for expected in [
+            "No reference file holds a constraint entry.",
+            "| sample | 0 | no entries | not given | `kit_median_error_tt_025C_1v80_constraints_pct` |",
+            "| three_state | 0 | no entries | not given |",
+        ] {
+            assert!(constraints.contains(expected), "{expected}\n{constraints}");
+        }
+        assert!(!text.contains("Difference of constraints") && !text.contains("in ps, in bins"), "{text}");
+    }
+
+    #[test]
+    fn a_garbled_constraint_item_stops_the_report() {
+        let folder = copied_run(&flip_flop(), "garbled-item", |value| {
+            value["checks"]["arcs"]["items"][5]["name"] =
+                serde_json::json!("sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/hold/CLK-D");
+        });
+        let message = error(&sources(vec![folder.clone()], &[]));
+        assert!(message.contains("sard-report-garbled-item"), "{message}");
+        assert!(message.contains("hold/CLK-D") && message.contains("is not CELL/CORNER/hold/ARC/EDGE"), "{message}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

@@ -28,7 +28,9 @@ impl ArcClass {
             "cell_rise" | "cell_fall" if matches!(timing_type, "rising_edge" | "falling_edge") => {
                 Some(ArcClass::ClockToOutput)
             }
-            "rise_constraint" | "fall_constraint" if starts(&["setup_", "hold_", "recovery_", "removal_"]) => {
+            "rise_constraint" | "fall_constraint"
+                if starts(&["setup_", "hold_", "recovery_", "removal_"]) || timing_type == "min_pulse_width" =>
+            {
                 Some(ArcClass::Constraint)
             }
             _ => None,
@@ -62,6 +64,14 @@ pub struct KitEntry {
 impl KitEntry {
     pub fn error_pct(&self) -> f64 {
         (self.own_ps - self.kit_ps) / self.kit_ps * 100.0
+    }
+
+    pub fn difference_ps(&self) -> f64 {
+        self.own_ps - self.kit_ps
+    }
+
+    pub fn is_constraint(&self) -> bool {
+        self.class == ArcClass::Constraint
     }
 }
 
@@ -133,9 +143,21 @@ pub fn read_reference(path: &Path) -> Result<Vec<KitEntry>> {
 
 // MEDIAN AGAINST THE SIGN-OFF
 
+/// The median error magnitude over delays and slews; the sign-off gives constraints a figure of their own.
 pub fn overall_kit_median(entries: &[KitEntry]) -> Result<f64> {
-    let magnitudes: Vec<f64> = entries.iter().map(|entry| entry.error_pct().abs()).collect();
+    let magnitudes: Vec<f64> =
+        entries.iter().filter(|entry| !entry.is_constraint()).map(|entry| entry.error_pct().abs()).collect();
     median(&magnitudes)
+}
+
+/// The median error magnitude over the constraints, none when the file holds no constraint.
+pub fn constraint_kit_median(entries: &[KitEntry]) -> Result<Option<f64>> {
+    let magnitudes: Vec<f64> =
+        entries.iter().filter(|entry| entry.is_constraint()).map(|entry| entry.error_pct().abs()).collect();
+    if magnitudes.is_empty() {
+        return Ok(None);
+    }
+    Ok(Some(median(&magnitudes)?))
 }
 
 /// The median error magnitude over the reference file, failing unless report.json gives the same.
@@ -188,6 +210,27 @@ mod tests {
     }
 
     #[test]
+    fn constraints_stay_out_of_the_delay_median() {
+        let rows = [
+            "sky130_fd_sc_hd__demo_3,CLK-Q,rising_edge,cell_rise,0 0,110,100",
+            "sky130_fd_sc_hd__demo_3,CLK-Q,rising_edge,cell_fall,0 0,102,100",
+            "sky130_fd_sc_hd__demo_3,CLK-Q,rising_edge,rise_transition,0 0,104,100",
+            "sky130_fd_sc_hd__demo_3,CLK-D,setup_rising,rise_constraint,0 0,150,100",
+            "sky130_fd_sc_hd__demo_3,CLK-D,hold_rising,rise_constraint,0 0,190,100",
+            "sky130_fd_sc_hd__demo_3,CLK-CLK,min_pulse_width,fall_constraint,0,170,100",
+        ];
+        let text = format!("{CSV_COLUMNS}\n{}\n", rows.join("\n"));
+        let entries = parse_reference(&text, Path::new("made_up.csv")).unwrap();
+        assert_eq!(entries.iter().filter(|entry| entry.class == ArcClass::Constraint).count(), 3);
+        // 10, 2 and 4 % give a median of 4 %; with the constraints it would be 30 %
+        assert!((overall_kit_median(&entries).unwrap() - 4.0).abs() < 1e-9);
+        // 50, 90 and 70 % give 70 %
+        assert!((constraint_kit_median(&entries).unwrap().unwrap() - 70.0).abs() < 1e-9);
+        assert_eq!(constraint_kit_median(&entries[..3]).unwrap(), None);
+        assert_eq!(entries[4].difference_ps(), 90.0);
+    }
+
+    #[test]
     fn arc_classes() {
         for (timing_type, table, class) in [
             ("combinational", "cell_rise", Some(ArcClass::CombinationalDelay)),
@@ -204,6 +247,8 @@ mod tests {
             ("falling_edge", "cell_fall", Some(ArcClass::ClockToOutput)),
             ("setup_rising", "rise_constraint", Some(ArcClass::Constraint)),
             ("removal_falling", "fall_constraint", Some(ArcClass::Constraint)),
+            ("min_pulse_width", "rise_constraint", Some(ArcClass::Constraint)),
+            ("min_pulse_width", "cell_rise", None),
             ("preset", "cell_fall", None),
             ("combinational", "rise_constraint", None),
             ("combinational", "rise_power", None),

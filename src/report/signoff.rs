@@ -34,6 +34,8 @@ struct ArcsJson {
 #[derive(Deserialize)]
 struct ItemJson {
     name: String,
+    status: Option<String>,
+    text: Option<String>,
     table_ps: Option<f64>,
     ngspice_ps: Option<Vec<f64>>,
 }
@@ -62,6 +64,20 @@ impl SpicePoint {
     }
 }
 
+/// Item kinds of check `arcs` that judge a constraint rather than a delay or slew.
+pub const CONSTRAINT_KINDS: [&str; 5] = ["setup", "hold", "recovery", "removal", "pulse"];
+
+/// One constraint item of check `arcs`, with its text as the sign-off wrote it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintItem {
+    pub cell: String,
+    pub kind: String,
+    pub arc: String,
+    pub edge: String,
+    pub status: String,
+    pub text: String,
+}
+
 #[derive(Debug, Clone)]
 pub struct SignoffRun {
     pub name: String,
@@ -70,9 +86,14 @@ pub struct SignoffRun {
     /// the figure name under which report.json gives the median
     pub kit_median_figure: String,
     pub kit_median_pct: f64,
+    /// the figure name under which report.json would give the median over the constraints
+    pub constraints_figure: String,
+    pub constraints_pct: Option<f64>,
     pub inputs: BTreeMap<String, String>,
     /// the ngspice comparisons of check `arcs`, none when the run left that check out
     pub points: Option<Vec<SpicePoint>>,
+    /// the constraint items of check `arcs`, none when the run left that check out
+    pub constraint_items: Option<Vec<ConstraintItem>>,
     /// checks whose status is "fail"
     pub failed: Vec<String>,
     /// every check that report.json holds, which for a run with `--only` is the ones it ran
@@ -164,17 +185,37 @@ fn kit_median_figure(
     Ok((figure, median_pct))
 }
 
+/// The sign-off's median over the constraints, which it gives without judging it.
+fn constraints_figure(
+    figures: &serde_json::Map<String, serde_json::Value>,
+    file: &Path,
+    corner: &str,
+) -> Result<(String, Option<f64>)> {
+    let figure = format!("kit_median_error_{corner}_constraints_pct");
+    let median_pct = match figures.get(&figure) {
+        None => None,
+        Some(value) => match value.as_f64() {
+            Some(median_pct) => Some(median_pct),
+            None => bail!("{}: figures.{figure} is {value}, not a number", file.display()),
+        },
+    };
+    Ok((figure, median_pct))
+}
+
 pub fn parse_signoff(text: &str, file: &Path, corner: &str) -> Result<SignoffRun> {
     let report: ReportJson = serde_json::from_str(text).with_context(|| format!("parsing {}", file.display()))?;
     let (kit_median_figure, kit_median_pct) = kit_median_figure(&report.figures, file, corner)?;
+    let (constraints_figure, constraints_pct) = constraints_figure(&report.figures, file, corner)?;
 
     if report.verdict == "PARTIAL" && report.not_run.is_empty() {
         bail!("{}: the verdict is PARTIAL, but not_run lists no check", file.display());
     }
     let arcs_left_out = report.not_run.iter().any(|check| check == "arcs");
-    let points = match (&report.checks.arcs, arcs_left_out) {
-        (Some(arcs), false) => Some(spice_points(text, file, corner, arcs)?),
-        (None, true) => None,
+    let (points, constraint_items) = match (&report.checks.arcs, arcs_left_out) {
+        (Some(arcs), false) => {
+            (Some(spice_points(text, file, corner, arcs)?), Some(constraint_items(text, file, corner, arcs)?))
+        }
+        (None, true) => (None, None),
         (None, false) => bail!("{}: checks has no arcs, and not_run does not list it", file.display()),
         (Some(_), true) => bail!("{}: not_run lists arcs, but checks holds it", file.display()),
     };
@@ -206,18 +247,25 @@ pub fn parse_signoff(text: &str, file: &Path, corner: &str) -> Result<SignoffRun
         verdict: report.verdict,
         kit_median_figure,
         kit_median_pct,
+        constraints_figure,
+        constraints_pct,
         inputs: report.inputs,
         points,
+        constraint_items,
     })
+}
+
+fn item_place(text: &str, file: &Path, name: &str) -> String {
+    match line_of(text, &format!("\"{name}\"")) {
+        Some(line) => format!("{}, line {line}, arcs item {name}", file.display()),
+        None => format!("{}, arcs item {name}", file.display()),
+    }
 }
 
 fn spice_points(text: &str, file: &Path, corner: &str, arcs: &ArcsJson) -> Result<Vec<SpicePoint>> {
     let mut points = Vec::new();
     for item in &arcs.items {
-        let at = match line_of(text, &format!("\"{}\"", item.name)) {
-            Some(line) => format!("{}, line {line}, arcs item {}", file.display(), item.name),
-            None => format!("{}, arcs item {}", file.display(), item.name),
-        };
+        let at = item_place(text, file, &item.name);
         let (table_ps, ngspice_ps) = match (item.table_ps, &item.ngspice_ps) {
             (None, None) => continue,
             (Some(table_ps), Some(ngspice_ps)) => (table_ps, ngspice_ps),
@@ -272,6 +320,49 @@ fn spice_points(text: &str, file: &Path, corner: &str, arcs: &ArcsJson) -> Resul
     Ok(points)
 }
 
+/// Every item of a constraint kind must name its cell, corner, kind, arc and edge, and carry a
+/// status and a text. Another kind with fewer than three name parts is garbled as well.
+fn constraint_items(text: &str, file: &Path, corner: &str, arcs: &ArcsJson) -> Result<Vec<ConstraintItem>> {
+    let mut items = Vec::new();
+    for item in &arcs.items {
+        let at = item_place(text, file, &item.name);
+        let parts: Vec<&str> = item.name.split('/').collect();
+        let Some(&kind) = parts.get(2) else {
+            bail!("{at}: the name is not CELL/CORNER/KIND followed by what the kind needs");
+        };
+        if !CONSTRAINT_KINDS.contains(&kind) {
+            continue;
+        }
+        let [cell, item_corner, _, arc, edge] = parts[..] else {
+            bail!("{at}: the name of a {kind} item is not CELL/CORNER/{kind}/ARC/EDGE");
+        };
+        if parts.iter().any(|part| part.trim().is_empty()) {
+            bail!("{at}: the name has an empty part");
+        }
+        if item_corner != corner {
+            continue;
+        }
+        if !matches!(edge, "rise" | "fall") {
+            bail!("{at}: edge \"{edge}\" is neither rise nor fall");
+        }
+        let Some(status) = item.status.as_deref().filter(|status| !status.trim().is_empty()) else {
+            bail!("{at}: the item has no status");
+        };
+        let Some(item_text) = item.text.as_deref().filter(|item_text| !item_text.trim().is_empty()) else {
+            bail!("{at}: the item has no text");
+        };
+        items.push(ConstraintItem {
+            cell: cell.to_string(),
+            kind: kind.to_string(),
+            arc: arc.to_string(),
+            edge: edge.to_string(),
+            status: status.to_string(),
+            text: item_text.to_string(),
+        });
+    }
+    Ok(items)
+}
+
 pub fn read_signoff(path: &Path, corner: &str) -> Result<SignoffRun> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     parse_signoff(&text, path, corner)
@@ -309,7 +400,7 @@ pub fn check_liberty_hash(run: &SignoffRun, report_json: &Path, liberty: &Path) 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::report::fixtures::{edited_json, fixture_json, own_liberty, three_state};
+    use crate::report::fixtures::{edited_json, fixture_json, flip_flop, own_liberty, three_state};
     use crate::report::reference::read_reference;
 
     fn json_error(text: &str) -> String {
@@ -493,6 +584,95 @@ mod tests {
         assert!(message.contains("sard-report-no-signoff/report.json"), "{message}");
         let message = format!("{:#}", read_reference(&missing.join("reference.tt_025C_1v80.csv")).unwrap_err());
         assert!(message.contains("reference.tt_025C_1v80.csv"), "{message}");
+    }
+
+    // CONSTRAINT ITEMS
+
+    fn flip_flop_json(edit: impl FnOnce(&mut serde_json::Value)) -> String {
+        let text = std::fs::read_to_string(flip_flop().join("report.json")).unwrap();
+        let mut value: serde_json::Value = serde_json::from_str(&text).unwrap();
+        edit(&mut value);
+        serde_json::to_string_pretty(&value).unwrap()
+    }
+
+    fn renamed_setup_item(name: &str) -> String {
+        let name = name.to_string();
+        flip_flop_json(move |value| value["checks"]["arcs"]["items"][3]["name"] = serde_json::json!(name))
+    }
+
+    #[test]
+    fn flip_flop_constraint_items() {
+        let run = parse_signoff(&flip_flop_json(|_| {}), Path::new("report.json"), "tt_025C_1v80").unwrap();
+        assert_eq!(run.constraints_figure, "kit_median_error_tt_025C_1v80_constraints_pct");
+        assert_eq!(run.constraints_pct, Some(17.5));
+        assert_eq!(run.points.as_ref().unwrap().len(), 2);
+
+        let items = run.constraint_items.unwrap();
+        let named: Vec<(&str, &str, &str)> =
+            items.iter().map(|item| (item.kind.as_str(), item.arc.as_str(), item.edge.as_str())).collect();
+        assert_eq!(
+            named,
+            [
+                ("setup", "CLK-D", "rise"),
+                ("setup", "CLK-D", "fall"),
+                ("hold", "CLK-D", "rise"),
+                ("pulse", "CLK-CLK", "rise")
+            ]
+        );
+        assert_eq!((items[2].cell.as_str(), items[2].status.as_str()), ("sky130_fd_sc_hd__sdfxtp_1", "pass"));
+        assert_eq!(
+            items[2].text,
+            "the table gives -80 ps at slews CLK 10 ps, D 10 ps; the cell works at -76 ps and is disturbed at -104 ps"
+        );
+
+        let sample = parse_signoff(&fixture_json(), Path::new("report.json"), "tt_025C_1v80").unwrap();
+        assert_eq!((sample.constraint_items, sample.constraints_pct), (Some(Vec::new()), None));
+        let partial = read_signoff(&three_state().join("report.json"), "tt_025C_1v80").unwrap();
+        assert!(partial.constraint_items.is_none());
+    }
+
+    #[test]
+    fn constraint_items_of_another_corner_are_not_taken() {
+        let text = renamed_setup_item("sky130_fd_sc_hd__sdfxtp_1/ss_100C_1v60/setup/CLK-D/rise");
+        let run = parse_signoff(&text, Path::new("report.json"), "tt_025C_1v80").unwrap();
+        let items = run.constraint_items.unwrap();
+        assert_eq!(items.len(), 3);
+        assert!(items.iter().all(|item| !(item.kind == "setup" && item.edge == "rise")), "{items:?}");
+    }
+
+    #[test]
+    fn garbled_constraint_items_fail() {
+        let cases = [
+            ("sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/setup/CLK-D", "is not CELL/CORNER/setup/ARC/EDGE"),
+            ("sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/setup/CLK-D/rise/between", "is not CELL/CORNER/setup/ARC/EDGE"),
+            ("sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/setup", "is not CELL/CORNER/setup/ARC/EDGE"),
+            ("sky130_fd_sc_hd__sdfxtp_1/setup", "is not CELL/CORNER/KIND"),
+            ("sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/setup//rise", "empty part"),
+            ("sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/hold/CLK-D/high", "neither rise nor fall"),
+        ];
+        for (name, expected) in cases {
+            let message = json_error(&renamed_setup_item(name));
+            assert!(message.contains("made_up.json, line ") && message.contains(expected), "{name}: {message}");
+        }
+
+        for (field, value) in [("text", serde_json::json!("")), ("status", serde_json::Value::Null)] {
+            let text = flip_flop_json(|json| json["checks"]["arcs"]["items"][5][field] = value);
+            let message = json_error(&text);
+            assert!(message.contains("hold/CLK-D/rise") && message.contains(&format!("no {field}")), "{message}");
+        }
+        let without_text = flip_flop_json(|json| {
+            json["checks"]["arcs"]["items"][6].as_object_mut().unwrap().remove("text");
+        });
+        assert!(json_error(&without_text).contains("the item has no text"));
+    }
+
+    #[test]
+    fn constraints_figure_must_be_a_number() {
+        let text = flip_flop_json(|value| {
+            value["figures"]["kit_median_error_tt_025C_1v80_constraints_pct"] = serde_json::json!("17.5");
+        });
+        let message = json_error(&text);
+        assert!(message.contains("kit_median_error_tt_025C_1v80_constraints_pct") && message.contains("not a number"));
     }
 
     // LIBERTY HASH

@@ -1,4 +1,4 @@
-* sard driver-off pin capacitance: {{cell}} {{pin}}, side state {{state}}
+* sard pin charge bench: {{cell}} {{pin}}, side state {{state}}
 .lib "{{model_library}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}

@@ -11,11 +11,11 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | main job: every built cell on the default kit (sky130A), signed off | `make run` |
 | tests: unit tests, the CI sample built afresh, mapping, sign-off, report, open items | `make test` |
 
-`make variants` runs the resistance study described under Method, and `make three-state` characterises ebufn_2 again and judges it. Neither is part of CI.
+`make variants` runs the resistance study described under Method, `make three-state` characterises ebufn_2 again and judges it, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
-`sard --help` lists the stages (`run`, `extract`, `char`, `map`, `report`, `pending`).
+`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `map`, `report`, `pending`).
 
 ## Tools
 
@@ -34,7 +34,7 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | configuration | run by | cells | corner |
 |---|---|---|---|
 | `signoff/sample.toml` | CI (`make test`) | clkinv_8, a221oi_2 | `tt_025C_1v80` |
-| `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1 | `tt_025C_1v80` |
+| `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1, sdfxtp_1 | `tt_025C_1v80` |
 | `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
@@ -68,7 +68,7 @@ After `extresist`, Magic keeps every coupling capacitor and also adds it to the 
 
 ### Characterisation
 
-Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid is 7 by 7 over the kit's index range of each cell. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them, so the `cell_rise` and `cell_fall` of a non-unate arc (S of mux2i_1, every input to SUM of fa_1) are each the slowest over the side states and input edges that give that output edge. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
+Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid starts from the kit's 7 by 7 axes of each cell, and the refinement pass (below) adds points where the table misses between them. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them, so the `cell_rise` and `cell_fall` of a non-unate arc (S of mux2i_1, every input to SUM of fa_1) are each the slowest over the side states and input edges that give that output edge. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
 
 Pin capacitance is the charge drawn from the input source while the input swings (from the start to the end of its ramp), over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 %. In the `make run` of the commit that the extraction report names they were 21.64 and 21.72 fF rising and 20.19 and 21.50 fF falling (clkinv_8 A), 4.06 and 4.04 fF, 3.98 and 3.99 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). Area is the `SIZE` of the kit LEF.
 
@@ -87,6 +87,24 @@ A pull resistor would time its own RC, and a driven Z already sits more than 10 
 OpenSTA adds a three-state driver's own pin capacitance to the load of its net, so a table entry at load index L is run with `L - C(Z)` on the bench. C(Z) is the driver-off capacitance of Z, measured like an input's with TE_B high, the largest over the states of A (ebufn_2: 5.13 fF rising, 4.80 fF falling, 4.96 fF written). A and Z capacitances are measured with TE_B high. The kit's index for ebufn_2 is its external loads plus its own 2.7537 fF of Z, so our index is those external loads plus our C(Z). We take the kit's figure from its Liberty, which rounds it to 0.002754 pF, so our first external load is 0.4997 fF instead of 0.5 fF. The driver-off capacitances get the same constant-current check as the inputs, in the first state of A (ebufn_2 in `make three-state`: Z with A low 4.37 and 4.35 fF rising, 4.68 and 4.75 fF falling, A 1.85 and 1.87 fF rising, 1.70 and 1.71 fF falling). Our C(Z) is 80 % above the kit's, and at one index our external load is then 2.2 fF below the kit's. ebufn_2 misses the kit median at 12.52 % and is left out. The same bench on the kit's plain SPICE netlist, whose devices carry no drain or source areas and so no junction capacitance, gives 2.96 fF rising and 2.83 fF falling, 2.89 fF written, 5 % above the kit's figure (`sard extract ebufn_2 --variant kit-plain` and `sard char ebufn_2 --with-left-out` in a build folder of their own, at commit 0af599a). The difference is the junction capacitance of Z and of the nodes behind its output transistors, and the 0.77 fF of wiring on Z, that the extraction adds.
 
 The sign-off's arcs check loads a three-state output with the whole load index, so it cannot judge tables built for OpenSTA's load (row `item1:arcs-class:three-state` of `signoff/pending`).
+
+### Flip-flops
+
+The state of sdfxtp_1 comes from our own cell table (`[ff]` in `cells/sdfxtp_1.toml`: state `IQ`, clocked on CLK, next state `(D&!SCE)|(SCD&SCE)`, Q following `IQ`). A capture bench clocks in every data vector in turn, and the level of Q after each edge must match the next state, or the characterisation stops. Every bench first clocks in the other level with a loading edge and then changes the data well away from both edges.
+
+| table | bench | timed |
+|---|---|---|
+| CLK to Q, `rising_edge` | each data vector after a loading vector that stores the other level, screened at five points like a combinational arc | 50 % of CLK to 50 % of Q |
+| `setup_rising`, `hold_rising` of D, SCD and SCE | each side state in which the pin sets the next state, rise and fall of the pin, from the kit's 3 by 3 axes of clock and data transition | bisection on the data arrival |
+| `min_pulse_width` of CLK | a high and a low pulse clocking in a change of D, both edges of Q, from the kit's three clock transitions | bisection on the pulse width |
+
+A setup or hold point passes when Q ends at the clocked level and its delay from CLK is at most 10 % above its delay with the data a whole window away. The window is 1 ns plus both ramps on either side of the clock edge, its passing end must pass and its other end must fail, and 12 bisection steps narrow it to 0.5 ps at the smallest slews and 2.9 ps at the largest. Q is loaded with the first load of its index. The largest time step of a bisection run is 1/400 of the run. The pulse width is found the same way on the flat top of the pulse, and where a pulse with a 1 ps top already works the width is that pulse's, one ramp wide, which the kit's tables also give at the larger slews. Each table holds the largest value over side states and both Q edges. The Liberty comment of the written library states the criterion.
+
+The sign-off compares constraints only roughly (the cell must work at the table's value and be disturbed 30 % short of it). So each characterisation sweeps the arrival of D in 1 ps steps around the bisection's setup and hold for D rising at the smallest slews, reads the 10 % push-out from the sweep, and the two must agree within 2 ps. The unit test `opensta_reads_setup_by_clock_then_data_transition` shows that OpenSTA reads our constraint tables by clock transition and then data transition, on a made-up table whose corners all differ.
+
+### Grid refinement
+
+`make refine` runs the refinement pass over every cell that is not left out. Each table is run again at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables, and for sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. After at most three passes the axes are judged once more and written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
