@@ -2,7 +2,7 @@ SARD = target/release/sard
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 
-.PHONY: build run test variants three-state refine extraction-report
+.PHONY: build run test variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
@@ -36,13 +36,20 @@ three-state: build
 	$(SARD) --build build/three-state char ebufn_2 --with-left-out
 	signoff run signoff/three_state.toml || echo "three-state: sign-off of ebufn_2 did not pass, see build/signoff/three_state/report.json"
 
+# the scan flip-flop, which is left out of the Liberty, characterised and judged again
+flip-flop: build
+	$(SARD) --build build/flip-flop extract sdfxtp_1
+	$(SARD) --build build/flip-flop char sdfxtp_1 --with-left-out
+	signoff run signoff/flip_flop.toml || echo "flip-flop: sign-off of sdfxtp_1 did not pass, see build/signoff/flip_flop/report.json"
+
 # grid refinement of every cell that is not left out: rewrites the axes in cells/ and the pass report
 refine: build
 	$(SARD) --build build/refine extract
 	$(SARD) --build build/refine refine --from-kit --out doc/reports/refinement.md
 
-# committed extraction report: the sign-off runs of make run and make three-state, with the
-# variant table of make variants
+# committed extraction report: the sign-off runs of make run, make three-state and make flip-flop,
+# with the variant table of make variants
 extraction-report: build
-	$(SARD) report --signoff build/signoff/sard --signoff build/signoff/three_state --corner $(CORNER) \
-	    --out doc/reports/extraction.md --built-by "make run, make three-state" --variants $(VARIANTS)
+	$(SARD) report --signoff build/signoff/sard --signoff build/signoff/three_state --signoff build/signoff/flip_flop \
+	    --corner $(CORNER) --out doc/reports/extraction.md --built-by "make run, make three-state, make flip-flop" \
+	    --variants $(VARIANTS)

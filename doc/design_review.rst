@@ -55,7 +55,7 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 9
      - The 7-point geometric grid misses the bound between points. For clkinv_8 at 1.5 ns slew, interpolation at the middle of a load interval is 5.7 % (31 ps) low.
      - medium
-     - A refinement pass (``make refine``) runs the centre of each table cell and the middle of each cell edge, and adds axis points until all centres are within 5 % or 2 ps (3 passes at most). The refined axes are committed in ``cells/CELL.toml``, and CI runs on them. On the kit's axes, 12 centres of clkinv_8 missed (worst ``cell_fall`` -7.70 %) and 6 of a221oi_2 (worst -9.98 %). One pass took them to 9 by 9 and 8 by 8 points, where no centre misses (worst -4.49 % and -4.85 %). mux2i_1 and fa_1 pass on the kit's axes. The constraint tables stay on the kit's 3 by 3 axes, and their centres are judged only.
+     - A refinement pass (``make refine``) runs the centre of each table cell and the middle of each cell edge, and adds axis points until all centres are within 5 % or 2 ps (3 passes at most). The refined axes are committed in ``cells/CELL.toml``, and CI runs on them. On the kit's axes, 12 centres of clkinv_8 missed (worst ``cell_fall`` -7.70 %) and 6 of a221oi_2 (worst -9.98 %). One pass took them to 9 by 9 and 8 by 8 points, where no centre misses (worst -4.49 % and -4.85 %). mux2i_1 and fa_1 pass on the kit's axes. The constraint tables and pulse widths of sdfxtp_1 are refined the same way (row 24).
      - ``doc/reports/refinement.md`` (``make refine``), the sign-off's arcs check between grid points, and the unit tests of ``src/char/refine.rs`` (bilinear interpolation off the grid in both axes and in the last interval on a table whose corners all differ, the split rule, the worst centre in both orders).
    * - 10
      - ngspice accepts a model bin within 1 nm of a device size and takes the first one listed, and the 1.0 um pfets sit on a bin edge. A ``toxe`` card copy taken from the other bin would perturb a model that is not the one simulated.
@@ -128,5 +128,10 @@ Before design work started, the plan and the requirements went to reviewers who 
      - high
      - The shortest pulse has a flat top of 1 ps. The high and low pulse widths at the smallest slew are now 160.6 and 234.9 ps against the kit's 167.6 and 240.1 ps.
      - Unit test ``pulse_decks_of_both_levels``, and the sign-off's arcs check of both pulse widths.
+   * - 24
+     - Found by the refinement pass on sdfxtp_1. Setup and hold bend most at the smallest slews, and the kit's 3 by 3 axes (0.01, 0.5 and 1.5 ns) leave 15 of 72 table centres more than 5 % and 2 ps off a direct run, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated). One pass to 5 by 5 points leaves 11 of 192 (worst -13.3 %). The pulse widths bend where a pulse of one ramp starts to work (+25.5 %). The passes took 6 and 16 min on 8 cores, and each doubles the points of 24 bisection tables.
+     - high
+     - None in this change. sdfxtp_1 is left out of the Liberty with these figures, although it passes the sign-off, and the refinement of its constraint axes stays built for a run with more time. A bisection's largest time step became 1/400 of the run, which moved one limit by 0.7 ps and cut the time to a third.
+     - ``sard refine sdfxtp_1 --from-kit --with-left-out`` (figures in the README under Grid refinement), ``make flip-flop``, and the row ``item1:cell:sdfxtp_1``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

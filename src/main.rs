@@ -111,6 +111,9 @@ enum Command {
         /// Start from the kit's axes instead of those in cells/
         #[arg(long)]
         from_kit: bool,
+        /// Also refine cells whose table marks them as left out
+        #[arg(long)]
+        with_left_out: bool,
     },
     /// Characterise cells at a corner and write the Liberty
     Char {
@@ -311,7 +314,7 @@ fn characterise(
 
 /// The refinement pass of each cell: run the tables and their three probe grids, split the
 /// intervals whose centres miss, at most three times, and judge the last axes once more.
-fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, from_kit: bool) -> Result<()> {
+fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, from_kit: bool, with_left_out: bool) -> Result<()> {
     let corner = corner(SAMPLE_CORNER)?;
     let kit_liberty = liberty::read::read_file(&kit.liberty(SAMPLE_CORNER))?;
     let header = liberty::read::header(&kit_liberty)?;
@@ -354,9 +357,12 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, fr
             table.pulse_slews = None;
         }
         if let Some(reason) = &table.left_out {
-            println!("refine {short}: left out ({reason})");
-            report.push(format!("| {short} | none | | | | left out of the Liberty, not refined | | | |"));
-            continue;
+            if !with_left_out {
+                println!("refine {short}: left out ({reason})");
+                report.push(format!("| {short} | none | | | | left out of the Liberty, not refined | | | |"));
+                continue;
+            }
+            println!("refine {short}: refined although left out ({reason})");
         }
         let name = kit.cell_name(short);
         let (mut setup, _) = cell_setup(build, &kit_liberty, &name, table)?;
@@ -508,9 +514,9 @@ fn main() -> Result<()> {
                 println!("  {:<36} {}", row.key, row.reason);
             }
         }
-        Command::Refine { cells, out, from_kit } => {
+        Command::Refine { cells, out, from_kit, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
-            refine(&root, &kit, &cli.build, &cells, &out, from_kit)?;
+            refine(&root, &kit, &cli.build, &cells, &out, from_kit, with_left_out)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

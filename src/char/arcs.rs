@@ -187,18 +187,7 @@ impl<'a> Bench<'a> {
         let header = self.header;
         let vdd = self.corner.vdd;
         let (from, to) = edge_levels(arc.input_edge, vdd);
-        let (output_pct, slew_start, slew_end) = match arc.output_edge {
-            Edge::Rise => (
-                header.output_threshold_pct_rise,
-                header.slew_lower_threshold_pct_rise,
-                header.slew_upper_threshold_pct_rise,
-            ),
-            Edge::Fall => (
-                header.output_threshold_pct_fall,
-                header.slew_upper_threshold_pct_fall,
-                header.slew_lower_threshold_pct_fall,
-            ),
-        };
+        let (output_level, slew_start, slew_end) = self.output_levels(arc.output_edge);
 
         for (index, &(i, j)) in arc.points.iter().enumerate() {
             let slew = cell.axes.slews[i] * header.time_unit_s;
@@ -225,11 +214,11 @@ impl<'a> Bench<'a> {
                 ("input", arc.input.clone()),
                 ("output", arc.output.clone()),
                 ("input_level", num(self.input_level(arc.input_edge))),
-                ("output_level", num(output_pct / 100.0 * vdd)),
+                ("output_level", num(output_level)),
                 ("input_edge", arc.input_edge.word().to_string()),
                 ("output_edge", arc.output_edge.word().to_string()),
-                ("slew_start", num(slew_start / 100.0 * vdd)),
-                ("slew_end", num(slew_end / 100.0 * vdd)),
+                ("slew_start", num(slew_start)),
+                ("slew_end", num(slew_end)),
             ]);
             points.push(template::render(stanza, &point)?);
             for kind in ["d", "t", "q"] {

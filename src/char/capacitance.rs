@@ -1,5 +1,6 @@
-use super::arcs::ArcJob;
+use super::arcs::{ArcJob, edge_levels, side_sources};
 use super::{Bench, CellSetup, Edge, INPUT_DELAY_S, num};
+use crate::function::SideState;
 use crate::runner::Job;
 use crate::template::{self, Values};
 use anyhow::{Result, bail};
@@ -11,6 +12,40 @@ pub const CROSS_CHECK_RATIO: f64 = 1.25;
 const CROSS_CHECK_WINDOW: f64 = 4.0;
 
 impl<'a> Bench<'a> {
+
+    /// Charge over swing of one input, both edges, at the centre slew, with the other inputs held.
+    pub(super) fn charge_job(&self, cell: &CellSetup, pin: &str, state: &SideState, label: &str) -> Result<(Job, [f64; 2])> {
+        let edge_stanza = template::load(self.templates, "spice/pin_charge_edge.sp")?;
+        let slew_index = cell.axes.slews.len() / 2;
+        let mut edges = Vec::new();
+        let mut ramps = [0.0; 2];
+        for (index, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+            let ramp = self.input_ramp(cell, slew_index, edge)?;
+            ramps[index] = ramp;
+            let (from, to) = edge_levels(edge, self.corner.vdd);
+            edges.push(template::render(
+                &edge_stanza,
+                &Values::from([
+                    ("edge", edge.word().to_string()),
+                    ("v_from", num(from)),
+                    ("v_to", num(to)),
+                    ("delay", num(INPUT_DELAY_S)),
+                    ("ramp", num(ramp)),
+                    ("swing_end", num(INPUT_DELAY_S + ramp)),
+                    ("step", num(ramp / 200.0)),
+                    ("stop", num(INPUT_DELAY_S + 3.0 * ramp)),
+                ]),
+            )?);
+        }
+        let mut values = self.header_values(cell)?;
+        values.insert("pin", pin.to_string());
+        values.insert("state", state.label());
+        values.insert("sides", side_sources(state, self.corner.vdd));
+        values.insert("edges", edges.join("\n"));
+        let deck = template::render(&template::load(self.templates, "spice/pin_charge.sp")?, &values)?;
+        let name = format!("{}/{pin}/rise+fall/{}/{label}", cell.name, state.label());
+        Ok((Job { name, deck, measures: vec!["q_rise".into(), "q_fall".into()] }, ramps))
+    }
 
     /// A second measure of pin capacitance: a constant current charges the input over its swing,
     /// with the same side state and load as the centre point of the arc bench, or with no load

@@ -255,6 +255,24 @@ impl<'a> Bench<'a> {
         pct / 100.0 * self.corner.vdd
     }
 
+    /// Output threshold and slew thresholds of an output edge, in volts, the slew from its start.
+    pub(crate) fn output_levels(&self, edge: Edge) -> (f64, f64, f64) {
+        let (header, vdd) = (self.header, self.corner.vdd);
+        let (level, start, end) = match edge {
+            Edge::Rise => (
+                header.output_threshold_pct_rise,
+                header.slew_lower_threshold_pct_rise,
+                header.slew_upper_threshold_pct_rise,
+            ),
+            Edge::Fall => (
+                header.output_threshold_pct_fall,
+                header.slew_upper_threshold_pct_fall,
+                header.slew_lower_threshold_pct_fall,
+            ),
+        };
+        (level / 100.0 * vdd, start / 100.0 * vdd, end / 100.0 * vdd)
+    }
+
     /// Characterises one cell: truth table, driver-off capacitance, screening, full grid, disable arcs.
     pub fn characterise(&self, runner: &Runner, cell: &CellSetup) -> Result<CellModel> {
         if let Some(ff) = &cell.ff {

@@ -1,11 +1,11 @@
 use super::arcs::{
-    ArcJob, edge_levels, estimate_reference, every_state, grid_order, point_id, screen_points, side_sources,
+    ArcJob, estimate_reference, every_state, grid_order, point_id, screen_points, side_sources,
     slowest_per_point, slowest_states,
 };
 use super::capacitance::capacitance_agrees;
 use super::truth::logic_level;
 use super::{
-    ArcKind, ArcModel, Bench, CellModel, CellSetup, Edge, FIRST_ESTIMATE_S, INPUT_DELAY_S, PinCap, Table, num,
+    ArcKind, ArcModel, Bench, CellModel, CellSetup, Edge, FIRST_ESTIMATE_S, PinCap, Table, num,
 };
 use crate::function::{Sense, SideState, TruthTable, truth_of};
 use crate::liberty::read::ConstraintAxes;
@@ -248,6 +248,14 @@ pub struct ConstraintCase {
     pub stored: bool,
 }
 
+impl ConstraintCase {
+    /// The pin's level before and after its edge, and the edge of the output.
+    fn levels(&self) -> (bool, bool, Edge) {
+        let output_edge = if self.stored { Edge::Rise } else { Edge::Fall };
+        (self.edge == Edge::Fall, self.edge == Edge::Rise, output_edge)
+    }
+}
+
 fn state_of(inputs: &[String], vector: usize) -> SideState {
     SideState { levels: inputs.iter().enumerate().map(|(bit, pin)| (pin.clone(), vector & (1 << bit) != 0)).collect() }
 }
@@ -368,22 +376,6 @@ impl<'a> Bench<'a> {
         super::ramp_time(slew * header.time_unit_s, lower, upper, header.slew_derate_from_library)
     }
 
-    fn output_thresholds(&self, edge: Edge) -> (f64, f64, f64) {
-        let (header, vdd) = (self.header, self.corner.vdd);
-        let (level, start, end) = match edge {
-            Edge::Rise => (
-                header.output_threshold_pct_rise,
-                header.slew_lower_threshold_pct_rise,
-                header.slew_upper_threshold_pct_rise,
-            ),
-            Edge::Fall => (
-                header.output_threshold_pct_fall,
-                header.slew_upper_threshold_pct_fall,
-                header.slew_lower_threshold_pct_fall,
-            ),
-        };
-        (level / 100.0 * vdd, start / 100.0 * vdd, end / 100.0 * vdd)
-    }
 
     fn level(&self, high: bool) -> String {
         num(if high { self.corner.vdd } else { 0.0 })
@@ -442,7 +434,7 @@ impl<'a> Bench<'a> {
         let (rise_fraction, _) = self.fractions();
         let data_ramp = self.ramp_of(cell.axes.slews[0], Edge::Rise)?;
         let stanza = template::load(self.templates, "spice/clock_arc_point.sp")?;
-        let (output_level, slew_start, slew_end) = self.output_thresholds(arc.output_edge);
+        let (output_level, slew_start, slew_end) = self.output_levels(arc.output_edge);
 
         let mut sources = Vec::new();
         let mut changing = Vec::new();
@@ -530,7 +522,7 @@ impl<'a> Bench<'a> {
     /// The clock-to-output delay of the measured clock edge.
     fn delay_meas(&self, name: &str, clock: &str, output: &str, measured_start: f64, output_edge: Edge) -> String {
         let vdd = self.corner.vdd;
-        let (output_level, _, _) = self.output_thresholds(output_edge);
+        let (output_level, _, _) = self.output_levels(output_edge);
         format!(
             "meas tran {name} trig v({clock}) val={} td={} rise=1 targ v({output}) val={} td={} {}=1",
             num(self.fractions().0 * vdd),
@@ -569,12 +561,8 @@ impl<'a> Bench<'a> {
     ) -> Result<Job> {
         let vdd = self.corner.vdd;
         let (rise_fraction, fall_fraction) = self.fractions();
-        let (old, new) = match case.edge {
-            Edge::Rise => (false, true),
-            Edge::Fall => (true, false),
-        };
-        let output_edge = if case.stored { Edge::Rise } else { Edge::Fall };
-        let (output_level, _, _) = self.output_thresholds(output_edge);
+        let (old, new, output_edge) = case.levels();
+        let (output_level, _, _) = self.output_levels(output_edge);
         let stanza = match search {
             Search::Bisection => template::load(self.templates, "spice/constraint_point.sp")?,
             Search::Sweep(_) => template::load(self.templates, "spice/constraint_sweep_point.sp")?,
@@ -676,12 +664,8 @@ impl<'a> Bench<'a> {
     fn pulse_job(&self, cell: &CellSetup, ff: &FlipFlopTable, high: bool, case: &ConstraintCase, axes: &ConstraintAxes) -> Result<Job> {
         let vdd = self.corner.vdd;
         let (rise_fraction, _) = self.fractions();
-        let (old, new) = match case.edge {
-            Edge::Rise => (false, true),
-            Edge::Fall => (true, false),
-        };
-        let output_edge = if case.stored { Edge::Rise } else { Edge::Fall };
-        let (output_level, _, _) = self.output_thresholds(output_edge);
+        let (old, new, output_edge) = case.levels();
+        let (output_level, _, _) = self.output_levels(output_edge);
         let data_ramp = self.ramp_of(cell.axes.slews[0], case.edge)?;
         let stanza = template::load(self.templates, "spice/pulse_width_point.sp")?;
         let mut stanzas = Vec::new();
@@ -857,40 +841,6 @@ impl<'a> Bench<'a> {
         Ok((constraints, pulse, constraint_values))
     }
 
-    /// Charge over swing of one input, both edges, with the other inputs held.
-    fn charge_job(&self, cell: &CellSetup, pin: &str, state: &SideState) -> Result<(Job, [f64; 2])> {
-        let edge_stanza = template::load(self.templates, "spice/pin_charge_edge.sp")?;
-        let slew = cell.axes.slews[cell.axes.slews.len() / 2];
-        let mut edges = Vec::new();
-        let mut ramps = [0.0; 2];
-        for (index, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-            let ramp = self.ramp_of(slew, edge)?;
-            ramps[index] = ramp;
-            let (from, to) = edge_levels(edge, self.corner.vdd);
-            edges.push(template::render(
-                &edge_stanza,
-                &Values::from([
-                    ("edge", edge.word().to_string()),
-                    ("v_from", num(from)),
-                    ("v_to", num(to)),
-                    ("delay", num(INPUT_DELAY_S)),
-                    ("ramp", num(ramp)),
-                    ("swing_end", num(INPUT_DELAY_S + ramp)),
-                    ("step", num(ramp / 200.0)),
-                    ("stop", num(INPUT_DELAY_S + 3.0 * ramp)),
-                ]),
-            )?);
-        }
-        let mut values = self.header_values(cell)?;
-        values.insert("pin", pin.to_string());
-        values.insert("state", state.label());
-        values.insert("sides", side_sources(state, self.corner.vdd));
-        values.insert("edges", edges.join("\n"));
-        let deck = template::render(&template::load(self.templates, "spice/pin_charge.sp")?, &values)?;
-        let name = format!("{}/{pin}/rise+fall/{}/charge", cell.name, state.label());
-        Ok((Job { name, deck, measures: vec!["q_rise".into(), "q_fall".into()] }, ramps))
-    }
-
     /// Characterises a flip-flop: the next state checked, pin capacitance, clock-to-output arcs,
     /// setup and hold of every data pin, and the clock's pulse widths.
     pub(super) fn characterise_flip_flop(&self, runner: &Runner, cell: &CellSetup, ff: &FlipFlopTable) -> Result<CellModel> {
@@ -943,7 +893,7 @@ impl<'a> Bench<'a> {
             let others: Vec<String> = cell.inputs.iter().filter(|other| *other != pin).cloned().collect();
             let free = TruthTable::new(others.clone(), vec![false; 1 << others.len()])?;
             for (state, _) in every_state(&free) {
-                let (job, ramps) = self.charge_job(cell, pin, &state)?;
+                let (job, ramps) = self.charge_job(cell, pin, &state, "charge")?;
                 jobs.push(job);
                 charge_owners.push((pin.clone(), state, ramps));
             }
@@ -1194,16 +1144,21 @@ mod tests {
         cell
     }
 
-    #[test]
-    fn hold_deck_stores_the_old_value_and_moves_the_second_data_edge() {
+    /// The deck of the first side state of one pin, kind and edge of the made-up scan flip-flop.
+    fn flop_constraint_job(pin: &str, kind: ConstraintKind, edge: Edge, search: &Search) -> Job {
         let (header, corner) = flop_bench();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
         let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
         let (ff, next) = scan_flop();
         let cell = flop_cell();
         let cases = plan_constraints(&ff, &next).unwrap();
-        let hold = cases.iter().find(|c| c.pin == "D" && c.kind == ConstraintKind::Hold && c.edge == Edge::Rise).unwrap();
-        let job = bench.constraint_job(&cell, &ff, hold, cell.constraint_axes.as_ref().unwrap(), &Search::Bisection).unwrap();
+        let case = cases.iter().find(|c| c.pin == pin && c.kind == kind && c.edge == edge).unwrap();
+        bench.constraint_job(&cell, &ff, case, cell.constraint_axes.as_ref().unwrap(), search).unwrap()
+    }
+
+    #[test]
+    fn hold_deck_stores_the_old_value_and_moves_the_second_data_edge() {
+        let job = flop_constraint_job("D", ConstraintKind::Hold, Edge::Rise, &Search::Bisection);
 
         // D starts high, falls before the window and rises again at the clock plus c
         assert!(job.deck.contains("alter @vdata[pulse] = [ 1.800000000e0 0.000000000e0 "), "{}", job.deck);
@@ -1217,14 +1172,7 @@ mod tests {
 
     #[test]
     fn setup_deck_moves_the_data_edge_before_the_clock() {
-        let (header, corner) = flop_bench();
-        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
-        let (ff, next) = scan_flop();
-        let cell = flop_cell();
-        let cases = plan_constraints(&ff, &next).unwrap();
-        let setup = cases.iter().find(|c| c.pin == "SCE" && c.kind == ConstraintKind::Setup && c.edge == Edge::Fall).unwrap();
-        let job = bench.constraint_job(&cell, &ff, setup, cell.constraint_axes.as_ref().unwrap(), &Search::Bisection).unwrap();
+        let job = flop_constraint_job("SCE", ConstraintKind::Setup, Edge::Fall, &Search::Bisection);
         assert!(job.deck.contains("let td = "), "{}", job.deck);
         assert!(job.deck.contains("alter @vdata[pulse] = [ 1.800000000e0 0.000000000e0 $&td"));
         assert!(job.deck.contains("vdata SCE 0"));
@@ -1236,9 +1184,7 @@ mod tests {
         assert!(job.deck.contains(&format!("set c = {}", num(-times.window))));
 
         // the second measure sweeps the same bench over even steps
-        let sweep = bench
-            .constraint_job(&cell, &ff, setup, cell.constraint_axes.as_ref().unwrap(), &Search::Sweep(sweep_arrivals(1e-10)))
-            .unwrap();
+        let sweep = flop_constraint_job("SCE", ConstraintKind::Setup, Edge::Fall, &Search::Sweep(sweep_arrivals(1e-10)));
         assert!(sweep.deck.contains("foreach c 9.600000000e-11 9.700000000e-11 "), "{}", sweep.deck);
         assert!(sweep.deck.contains("alter @vdata[pulse] = [ 1.800000000e0 0.000000000e0 $&td"));
         assert_eq!(sweep.measures.len(), 4 * (1 + 2 * SWEEP_POINTS));

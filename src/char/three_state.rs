@@ -159,9 +159,6 @@ impl<'a> Bench<'a> {
         let mut pins: Vec<String> = cell.inputs.iter().filter(|pin| !is_enable(pin)).cloned().collect();
         pins.extend(cell.outputs.iter().filter(|output| cell.three_state.contains_key(*output)).cloned());
 
-        let edge_stanza = template::load(self.templates, "spice/pin_charge_edge.sp")?;
-        let deck_template = template::load(self.templates, "spice/pin_charge.sp")?;
-        let slew_index = cell.axes.slews.len() / 2;
         let mut jobs = Vec::new();
         let mut owners: Vec<(String, SideState, [f64; 2])> = Vec::new();
         for pin in &pins {
@@ -172,34 +169,8 @@ impl<'a> Bench<'a> {
                 for condition in &enables {
                     held = with_level(&held, &condition.pin, condition.off_high, &cell.inputs);
                 }
-                let mut values = self.header_values(cell)?;
-                let mut edges = Vec::new();
-                let mut ramps = [0.0; 2];
-                for (index, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-                    let ramp = self.input_ramp(cell, slew_index, edge)?;
-                    ramps[index] = ramp;
-                    let (from, to) = edge_levels(edge, self.corner.vdd);
-                    edges.push(template::render(
-                        &edge_stanza,
-                        &Values::from([
-                            ("edge", edge.word().to_string()),
-                            ("v_from", num(from)),
-                            ("v_to", num(to)),
-                            ("delay", num(DRIVER_OFF_DELAY_S)),
-                            ("ramp", num(ramp)),
-                            ("swing_end", num(DRIVER_OFF_DELAY_S + ramp)),
-                            ("step", num(ramp / 200.0)),
-                            ("stop", num(DRIVER_OFF_DELAY_S + 3.0 * ramp)),
-                        ]),
-                    )?);
-                }
-                values.insert("pin", pin.clone());
-                values.insert("state", held.label());
-                values.insert("sides", side_sources(&held, self.corner.vdd));
-                values.insert("edges", edges.join("\n"));
-                let deck = template::render(&deck_template, &values)?;
-                let name = format!("{}/{pin}/rise+fall/{}/driver-off", cell.name, held.label());
-                jobs.push(Job { name, deck, measures: vec!["q_rise".into(), "q_fall".into()] });
+                let (job, ramps) = self.charge_job(cell, pin, &held, "driver-off")?;
+                jobs.push(job);
                 owners.push((pin.clone(), held, ramps));
             }
         }

@@ -1,7 +1,7 @@
 use super::reference::{KitEntry, constraint_kit_median};
 use super::signoff::{CONSTRAINT_KINDS, ConstraintItem};
 use super::statistics::Summary;
-use super::{RunFindings, listed, summaries};
+use super::{RunFindings, listed, summaries, table_summaries};
 use anyhow::Result;
 use std::fmt::Write;
 
@@ -31,20 +31,7 @@ pub fn kit_subsection(text: &mut String, runs: &[RunFindings], entries: &[KitEnt
              The worst difference is the one of largest magnitude.\n"
         )
         .unwrap();
-        writeln!(
-            text,
-            "| Cell | Arc | Timing type | Table | Entries | Median magnitude (ps) | Signed median (ps) | Worst (ps) | Worst at |"
-        )
-        .unwrap();
-        writeln!(text, "| --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |").unwrap();
-        for ((cell, arc, timing_type, table), summary) in &tables {
-            writeln!(
-                text,
-                "| {cell} | {arc} | {timing_type} | {table} | {} | {:.2} | {:+.2} | {:+.2} | {} |",
-                summary.count, summary.median_magnitude, summary.signed_median, summary.worst, summary.worst_at
-            )
-            .unwrap();
-        }
+        table_summaries(text, &tables, "ps");
         writeln!(text).unwrap();
     }
 

@@ -254,15 +254,15 @@ fn cell_section(text: &mut String, entries: &[KitEntry]) -> Result<()> {
     Ok(())
 }
 
-fn kit_sections(text: &mut String, runs: &[RunFindings], entries: &[KitEntry]) -> Result<()> {
-    let tables = summaries(entries.iter().map(|entry| {
-        let key = (entry.cell.clone(), entry.arc.clone(), entry.timing_type.clone(), entry.table.clone());
-        (key, entry.error_pct(), entry.index.clone())
-    }))?;
-    writeln!(text, "### Per table\n").unwrap();
-    writeln!(text, "| Cell | Arc | Timing type | Table | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |").unwrap();
+/// One row for each table, its figures in `unit`.
+fn table_summaries(text: &mut String, tables: &[((String, String, String, String), Summary)], unit: &str) {
+    writeln!(
+        text,
+        "| Cell | Arc | Timing type | Table | Entries | Median magnitude ({unit}) | Signed median ({unit}) | Worst ({unit}) | Worst at |"
+    )
+    .unwrap();
     writeln!(text, "| --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |").unwrap();
-    for ((cell, arc, timing_type, table), summary) in &tables {
+    for ((cell, arc, timing_type, table), summary) in tables {
         writeln!(
             text,
             "| {cell} | {arc} | {timing_type} | {table} | {} | {:.2} | {:+.2} | {:+.2} | {} |",
@@ -270,6 +270,15 @@ fn kit_sections(text: &mut String, runs: &[RunFindings], entries: &[KitEntry]) -
         )
         .unwrap();
     }
+}
+
+fn kit_sections(text: &mut String, runs: &[RunFindings], entries: &[KitEntry]) -> Result<()> {
+    let tables = summaries(entries.iter().map(|entry| {
+        let key = (entry.cell.clone(), entry.arc.clone(), entry.timing_type.clone(), entry.table.clone());
+        (key, entry.error_pct(), entry.index.clone())
+    }))?;
+    writeln!(text, "### Per table\n").unwrap();
+    table_summaries(text, &tables, "%");
 
     cell_section(text, entries)?;
 

@@ -2,7 +2,7 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
+The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
@@ -11,7 +11,7 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | main job: every built cell on the default kit (sky130A), signed off | `make run` |
 | tests: unit tests, the CI sample built afresh, mapping, sign-off, report, open items | `make test` |
 
-`make variants` runs the resistance study described under Method, `make three-state` characterises ebufn_2 again and judges it, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
+`make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
@@ -25,7 +25,7 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | Magic 8.3 | extraction: an LVS netlist, a C-only netlist and an RC netlist with coupling capacitance and `extresist` |
 | netgen 1.5 | LVS of each extraction against the kit CDL |
 | Yosys | maps a small design of ours (`tests/cases/map/`) onto each written Liberty |
-| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, and in a unit test shows that it adds a three-state pin's capacitance to its net |
+| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, and in unit tests shows that it adds a three-state pin's capacitance to its net and reads setup tables by clock and then data transition |
 | `signoff` | the project's sign-off, installed on the machine |
 | Rust (cargo) | clap, nom, nalgebra, rayon, serde, toml, sha2, indicatif, anyhow; every named crate was served |
 
@@ -34,15 +34,16 @@ The first stage is built for five of its six cells at `tt_025C_1v80`. clkinv_8, 
 | configuration | run by | cells | corner |
 |---|---|---|---|
 | `signoff/sample.toml` | CI (`make test`) | clkinv_8, a221oi_2 | `tt_025C_1v80` |
-| `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1, sdfxtp_1 | `tt_025C_1v80` |
+| `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1 | `tt_025C_1v80` |
 | `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
+| `signoff/flip_flop.toml` | `make flip-flop` | sdfxtp_1, which is left out | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
 mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (27 s and 134 s on eight cores in the `make run` just before commit f0ab9cc, whose decks that commit runs unchanged).
 
-A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `--with-left-out` characterises and writes it again, so the sign-off can measure it anew. ebufn_2 is left out (see Three-state outputs below), and `make three-state` builds it in `build/three-state/`.
+A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `--with-left-out` characterises and writes it again, so the sign-off can measure it anew. ebufn_2 is left out (see Three-state outputs below), and `make three-state` builds it in `build/three-state/`. sdfxtp_1 is left out (see Grid refinement below), and `make flip-flop` builds it in `build/flip-flop/`.
 
-The committed `doc/reports/extraction.md` is written by `sard report` from the sign-off runs of `make run` and `make three-state` and the six runs of `make variants`, at the commit it names. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
+The committed `doc/reports/extraction.md` is written by `sard report` from the sign-off runs of `make run`, `make three-state` and `make flip-flop` and the six runs of `make variants`, at the commit it names. The committed `doc/reports/refinement.md` is written by `make refine`. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
 
 ## Method
 
@@ -105,6 +106,8 @@ The sign-off compares constraints only roughly (the cell must work at the table'
 ### Grid refinement
 
 `make refine` runs the refinement pass over every cell that is not left out. Each table is run again at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables, and for sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. After at most three passes the axes are judged once more and written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass.
+
+On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. On the kit's 3 by 3 axes 15 of 72 centres miss, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated), and after one pass to 5 by 5 points 11 of 192 still miss (worst -13.3 %), near the smallest slews, where setup and hold bend most. The pulse widths bend where a pulse of one ramp starts to work (+25.5 %, and +32.2 % after one pass). The first pass took 6 min and the second 16 min on 8 cores, and the third would have run about 8 by 8 points and their probes for 24 side states, so the passes were stopped there and sdfxtp_1 is left out until its tables pass. These figures are from `sard --build build/refine refine sdfxtp_1 --from-kit --with-left-out` at the commit that `doc/reports/refinement.md` names, stopped in its third pass.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
