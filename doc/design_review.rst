@@ -132,6 +132,6 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Found by the refinement pass on sdfxtp_1. Setup and hold bend most at the smallest slews, and the kit's 3 by 3 axes (0.01, 0.5 and 1.5 ns) leave 15 of 48 table centres more than 5 % and 2 ps off a direct run, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated). One pass to 5 by 5 points leaves 11 of 192 (worst -13.3 %). The pulse widths bend where a pulse of one ramp starts to work (+25.5 %). The passes took 6 and 16 min on 8 cores, and each doubles the points of 24 bisection tables.
      - high
      - None in this change. sdfxtp_1 is left out of the Liberty with these figures, although it passes the sign-off, and the refinement of its constraint axes stays built for a run with more time. A bisection's largest time step became 1/400 of the run, which moved one limit by 0.7 ps and cut the time to a third.
-     - ``sard refine sdfxtp_1 --from-kit --with-left-out`` (figures in the README under Grid refinement), ``make flip-flop``, and the row ``item1:cell:sdfxtp_1``.
+     - ``doc/reports/refinement_sdfxtp_1.md`` (``make refine``), ``make flip-flop``, and the row ``item1:cell:sdfxtp_1``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

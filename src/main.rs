@@ -114,6 +114,9 @@ enum Command {
         /// Also refine cells whose table marks them as left out
         #[arg(long)]
         with_left_out: bool,
+        /// Passes that may add points, each followed by a judgement of the new axes
+        #[arg(long, default_value_t = char::refine::MAX_PASSES)]
+        passes: usize,
     },
     /// Characterise cells at a corner and write the Liberty
     Char {
@@ -314,7 +317,17 @@ fn characterise(
 
 /// The refinement pass of each cell: run the tables and their three probe grids, split the
 /// intervals whose centres miss, at most three times, and judge the last axes once more.
-fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, from_kit: bool, with_left_out: bool) -> Result<()> {
+struct RefineOptions {
+    from_kit: bool,
+    with_left_out: bool,
+    passes: usize,
+}
+
+fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, options: &RefineOptions) -> Result<()> {
+    let RefineOptions { from_kit, with_left_out, passes } = *options;
+    if !(1..=char::refine::MAX_PASSES).contains(&passes) {
+        bail!("a refinement may add points in 1 to {} passes, not {passes}", char::refine::MAX_PASSES);
+    }
     let corner = corner(SAMPLE_CORNER)?;
     let kit_liberty = liberty::read::read_file(&kit.liberty(SAMPLE_CORNER))?;
     let header = liberty::read::header(&kit_liberty)?;
@@ -324,22 +337,24 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, fr
     let runner = Runner::new(build)?;
     let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
     let commit = report::working_tree_commit(root)?;
-    let version = runner.version().trim_start_matches('*').trim().to_string();
+    let version = runner.version().trim_start_matches('*').split_whitespace().next().unwrap_or("ngspice").to_string();
     let mut report = vec![
         "# Grid refinement".to_string(),
         String::new(),
         format!(
-            "Written by `sard refine{}` at commit {commit}, with {version}, at {SAMPLE_CORNER}. Each pass runs every table \
+            "Written by `sard refine{}{}` at commit {commit}, with {version}, at {SAMPLE_CORNER}. Each pass runs every table \
              again at the centre of each table cell and at the middle of each cell edge. A centre misses when the \
              direct run is off the bilinear interpolation of its table cell by more than {:.0} % and more than {:.0} ps. \
              The delay and transition tables of a cell share their axes, and so do the constraint tables of a \
              flip-flop, while its pulse widths have an axis of their own. Each set of axes gains a point where a centre \
-             misses, for at most {} passes, and the last axes are judged once more. Cell (i, j) is the interval from \
-             point i of index_1 and point j of index_2, counting from 0.",
+             misses, for at most {} passes, and the last axes are judged once more. A cell's table keeps its axes \
+             unless no centre misses at the last pass. Cell (i, j) is the interval from point i of index_1 and point j \
+             of index_2, counting from 0.",
             if from_kit { " --from-kit" } else { "" },
+            if with_left_out { format!(" --with-left-out --passes {passes}") } else { String::new() },
             char::refine::RELATIVE_BOUND * 100.0,
             char::refine::ABSOLUTE_BOUND_NS * 1000.0,
-            char::refine::MAX_PASSES
+            passes
         ),
         String::new(),
         "| cell | pass | tables | grid | centres missing | worst centre | direct ns | interpolated ns | error |".to_string(),
@@ -367,7 +382,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, fr
         let name = kit.cell_name(short);
         let (mut setup, _) = cell_setup(build, &kit_liberty, &name, table)?;
         let mut last: Vec<(&str, char::refine::Pass)> = Vec::new();
-        for pass in 1..=char::refine::MAX_PASSES + 1 {
+        for pass in 1..=passes + 1 {
             setup.probes = char::refine::probe_axes(&setup.axes);
             if let Some(axes) = &setup.constraint_axes {
                 setup.constraint_probes = char::refine::constraint_probe_axes(axes);
@@ -417,7 +432,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, fr
                 ));
                 last.push((group.name, judged));
             }
-            if last.iter().all(|(_, judged)| judged.done()) || pass > char::refine::MAX_PASSES {
+            if last.iter().all(|(_, judged)| judged.done()) || pass > passes {
                 break;
             }
             for (group, judged) in &last {
@@ -451,6 +466,11 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, fr
                     miss.interpolated
                 );
             }
+        }
+        let still_missing: usize = last.iter().map(|(_, judged)| judged.misses.len()).sum();
+        if still_missing > 0 {
+            println!("refine {short}: {still_missing} centres still miss, so {} keeps its axes", path.display());
+            continue;
         }
         let mut axes: Vec<(&str, &[f64])> = vec![("slews", &setup.axes.slews), ("loads", &setup.axes.loads)];
         if let Some(constraint) = &setup.constraint_axes {
@@ -514,9 +534,10 @@ fn main() -> Result<()> {
                 println!("  {:<36} {}", row.key, row.reason);
             }
         }
-        Command::Refine { cells, out, from_kit, with_left_out } => {
+        Command::Refine { cells, out, from_kit, with_left_out, passes } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
-            refine(&root, &kit, &cli.build, &cells, &out, from_kit, with_left_out)?;
+            let options = RefineOptions { from_kit, with_left_out, passes };
+            refine(&root, &kit, &cli.build, &cells, &out, &options)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

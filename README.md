@@ -107,7 +107,7 @@ The sign-off compares constraints only roughly (the cell must work at the table'
 
 `make refine` runs the refinement pass over every cell that is not left out. Each table is run again at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables, and for sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. After at most three passes the axes are judged once more and written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass.
 
-On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. On the kit's 3 by 3 axes 15 of 48 centres miss, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated), and after one pass to 5 by 5 points 11 of 192 still miss (worst -13.3 %), near the smallest slews, where setup and hold bend most. The pulse widths bend where a pulse of one ramp starts to work (+25.5 %, and +32.2 % after one pass). The first pass took 6 min and the second 16 min on 8 cores, and the third would have run about 8 by 8 points and their probes for 24 side states, so the passes were stopped there and sdfxtp_1 is left out until its tables pass. These figures are from `sard --build build/refine refine sdfxtp_1 --from-kit --with-left-out` at the commit that `doc/reports/refinement.md` names, stopped in its third pass.
+On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. On the kit's 3 by 3 axes 15 of 48 centres miss, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated), and after one pass to 5 by 5 points 11 of 192 still miss (worst -13.3 %), near the smallest slews, where setup and hold bend most. The pulse widths bend where a pulse of one ramp starts to work (+25.5 %, and +32.2 % after one pass). Without a cache, the first pass took 6 min and the second 16 min on 8 cores, in a run whose decks were those of commit 87b728e, and the third would have run about 8 by 8 points and their probes for 24 side states. So sdfxtp_1 is left out until its tables pass, and `make refine` gives it one pass, written to `doc/reports/refinement_sdfxtp_1.md`, where these figures come from. A cell whose centres still miss keeps the axes of its table.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
