@@ -347,14 +347,14 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
              direct run is off the bilinear interpolation of its table cell by more than {:.0} % and more than {:.0} ps. \
              The delay and transition tables of a cell share their axes, and so do the constraint tables of a \
              flip-flop, while its pulse widths have an axis of their own. Each set of axes gains a point where a centre \
-             misses, for at most {} passes, and the last axes are judged once more. A cell's table keeps its axes \
+             misses, in at most {}, and the last axes are judged once more. A cell's table keeps its axes \
              unless no centre misses at the last pass. Cell (i, j) is the interval from point i of index_1 and point j \
              of index_2, counting from 0.",
             if from_kit { " --from-kit" } else { "" },
             if with_left_out { format!(" --with-left-out --passes {passes}") } else { String::new() },
             char::refine::RELATIVE_BOUND * 100.0,
             char::refine::ABSOLUTE_BOUND_NS * 1000.0,
-            passes
+            if passes == 1 { "one pass".to_string() } else { format!("{passes} passes") }
         ),
         String::new(),
         "| cell | pass | tables | grid | centres missing | worst centre | direct ns | interpolated ns | error |".to_string(),
