@@ -1,14 +1,14 @@
 # Extraction report
 
-We compare the delay and transition tables of our Liberty files for tt_025C_1v80 with the kit's sky130_fd_sc_hd__tt_025C_1v80.lib and with ngspice runs of the sign-off on our extracted netlists, and our pin capacitances with the kit's. An error is (ours - reference) / reference in percent. This file is written by `sard report` from the report.json and reference CSV of each sign-off run below.
+We compare the delay, transition and constraint tables of our Liberty files for tt_025C_1v80 with the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, the delay and transition tables with ngspice runs of the sign-off on our extracted netlists as well, and our pin capacitances with the kit's. An error is (ours - reference) / reference in percent. This file is written by `sard report` from the report.json and reference CSV of each sign-off run below.
 
 ## Run
 
 | Item | Value |
 | --- | --- |
 | Corner | tt_025C_1v80 |
-| Working tree | 1af4e37 |
-| Build command | `make run, make three-state` |
+| Working tree | 0a48d4e |
+| Build command | `make run, make three-state, make flip-flop` |
 
 Each sign-off run judged one Liberty of ours, and each Liberty still has the SHA-256 that its run recorded. A run with `--only` is no sign-off, and its verdict is PARTIAL.
 
@@ -16,6 +16,7 @@ Each sign-off run judged one Liberty of ours, and each Liberty still has the SHA
 | --- | --- | --- | --- | --- | --- | --- |
 | sard | 1.6c | PASS | none | all | `signoff run signoff/sard.toml` | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib |
 | three_state | 1.6c | FAIL | arcs, reference | all | `signoff run signoff/three_state.toml` | build/three-state/lib/tt_025C_1v80/sard_tt_025C_1v80.lib |
+| flip_flop | 1.6c | PASS | none | all | `signoff run signoff/flip_flop.toml` | build/flip-flop/lib/tt_025C_1v80/sard_tt_025C_1v80.lib |
 
 The runs recorded these inputs.
 
@@ -25,49 +26,52 @@ The runs recorded these inputs.
 | sard | build/extract/sky130_fd_sc_hd__clkinv_8.spice | bda707efbe19 |
 | sard | build/extract/sky130_fd_sc_hd__fa_1.spice | e7d7dbf1d75f |
 | sard | build/extract/sky130_fd_sc_hd__mux2i_1.spice | 424da666fcfd |
-| sard | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 644b1e5b9b01 |
+| sard | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 325189673c7c |
 | three_state | build/three-state/extract/sky130_fd_sc_hd__ebufn_2.spice | 1aa95b07dc35 |
 | three_state | build/three-state/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 04ea33d0896d |
+| flip_flop | build/flip-flop/extract/sky130_fd_sc_hd__sdfxtp_1.spice | baceb14d80b1 |
+| flip_flop | build/flip-flop/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 10e9d324b9aa |
 
 ## Against the kit
 
-The sign-off wrote every entry of our tables next to the kit's value at the same slew and load to the reference file of each run. The median error magnitude over each file is compared with the figure that the run's report.json gives. The file holds rounded values, so the two can differ by up to 0.002 %, and a larger difference stops the report.
+The sign-off wrote every entry of our tables next to the kit's value at the same grid point to the reference file of each run. The median error magnitude over the delays and slews of each file is compared with the figure that the run's report.json gives. The file holds rounded values, so the two can differ by up to 0.002 %, and a larger difference stops the report.
 
-| Run | Reference file | Entries | Median magnitude (%) | report.json (%) | Figure |
+| Run | Reference file | Delays and slews | Median magnitude (%) | report.json (%) | Figure |
 | --- | --- | ---: | ---: | ---: | --- |
-| sard | build/signoff/sard/models/reference.tt_025C_1v80.csv | 2940 | 5.646 | 5.646 | `kit_median_error_tt_025C_1v80_extracted_pct` |
+| sard | build/signoff/sard/models/reference.tt_025C_1v80.csv | 3368 | 5.556 | 5.556 | `kit_median_error_tt_025C_1v80_extracted_pct` |
 | three_state | build/signoff/three_state/models/reference.tt_025C_1v80.csv | 336 | 12.522 | 12.522 | `kit_median_error_tt_025C_1v80_extracted_pct` |
+| flip_flop | build/signoff/flip_flop/models/reference.tt_025C_1v80.csv | 196 | 2.897 | 2.897 | `kit_median_error_tt_025C_1v80_extracted_pct` |
 
-The tables below and the error histograms take the entries of all runs together, 3276 in all, with a median error magnitude of 5.970 %. A grid position such as `1 2` counts from 0 along index_1 (input transition) and then index_2 (output load).
+The tables below and the error histograms take the entries of all runs together, 4014 in all. The median error magnitude over the 3900 delays and slews among them is 5.734 %. The 114 constraints are left out of that median and summarised apart, in their own arc class and in ps under Constraints. A grid position such as `1 2` counts from 0 along index_1 and then index_2. In a delay or slew table index_1 is the input transition and index_2 the output load, in a constraint table index_1 is the clock transition and index_2 the data transition, and a min_pulse_width table has index_1 only.
 
 ### Per table
 
 | Cell | Arc | Timing type | Table | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
-| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | cell_fall | 49 | 12.65 | +12.65 | +32.61 | 6 0 |
-| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | cell_rise | 49 | 0.55 | +0.03 | -1.58 | 2 6 |
-| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | fall_transition | 49 | 9.12 | +9.12 | +15.79 | 1 0 |
-| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | rise_transition | 49 | 1.77 | -1.77 | -2.60 | 6 0 |
-| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | cell_fall | 49 | 8.89 | +8.89 | +14.95 | 6 0 |
-| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | cell_rise | 49 | 4.05 | +4.05 | +5.82 | 1 0 |
-| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | fall_transition | 49 | 10.18 | +10.18 | +14.48 | 1 0 |
-| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | rise_transition | 49 | 4.04 | +4.04 | +6.48 | 3 0 |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | cell_fall | 49 | 12.93 | +12.93 | +83.93 | 6 0 |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | cell_rise | 49 | 2.34 | -2.34 | -4.26 | 0 6 |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | fall_transition | 49 | 12.00 | +12.00 | +17.79 | 1 0 |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | rise_transition | 49 | 4.13 | -4.13 | -5.12 | 5 6 |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | cell_fall | 49 | 11.35 | +11.35 | +48.50 | 6 0 |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | cell_rise | 49 | 4.43 | +4.43 | +6.12 | 0 0 |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | fall_transition | 49 | 13.14 | +13.14 | +17.10 | 1 0 |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | rise_transition | 49 | 3.99 | +3.99 | +6.44 | 1 0 |
-| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | cell_fall | 49 | 5.75 | +5.61 | -376.70 | 6 1 |
-| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | cell_rise | 49 | 8.06 | +8.06 | +13.34 | 6 0 |
-| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | fall_transition | 49 | 7.06 | +7.06 | +16.59 | 0 0 |
-| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | rise_transition | 49 | 3.84 | +3.84 | +7.40 | 3 0 |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | cell_fall | 49 | 6.61 | -6.55 | -11.29 | 2 6 |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | cell_rise | 49 | 6.55 | -6.55 | -13.78 | 0 5 |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | fall_transition | 49 | 5.73 | -5.73 | -12.78 | 2 5 |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | rise_transition | 49 | 7.32 | -7.32 | -13.32 | 4 6 |
+| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | cell_fall | 64 | 12.89 | +12.89 | +32.61 | 7 0 |
+| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | cell_rise | 64 | 0.79 | -0.14 | +2.19 | 6 0 |
+| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | fall_transition | 64 | 6.90 | +6.90 | +15.79 | 1 0 |
+| sky130_fd_sc_hd__a221oi_2 | A1-Y | combinational | rise_transition | 64 | 1.91 | -1.91 | -3.08 | 6 0 |
+| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | cell_fall | 64 | 9.78 | +9.78 | +16.77 | 6 0 |
+| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | cell_rise | 64 | 4.02 | +4.02 | +5.82 | 6 0 |
+| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | fall_transition | 64 | 8.04 | +8.04 | +14.48 | 1 0 |
+| sky130_fd_sc_hd__a221oi_2 | A2-Y | combinational | rise_transition | 64 | 3.30 | +3.30 | +6.48 | 3 0 |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | cell_fall | 64 | 13.45 | +13.45 | +83.94 | 7 0 |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | cell_rise | 64 | 2.66 | -2.66 | -4.26 | 0 7 |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | fall_transition | 64 | 9.34 | +9.34 | +17.79 | 1 0 |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | combinational | rise_transition | 64 | 4.34 | -4.34 | -5.88 | 6 6 |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | cell_fall | 64 | 11.94 | +11.94 | +48.51 | 7 0 |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | cell_rise | 64 | 4.37 | +4.37 | +6.65 | 6 0 |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | fall_transition | 64 | 10.03 | +10.03 | +17.10 | 1 0 |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | combinational | rise_transition | 64 | 3.39 | +3.39 | +6.44 | 1 0 |
+| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | cell_fall | 64 | 5.87 | +5.79 | -379.20 | 7 1 |
+| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | cell_rise | 64 | 7.91 | +7.91 | +14.83 | 6 0 |
+| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | fall_transition | 64 | 6.76 | +6.76 | +16.59 | 0 0 |
+| sky130_fd_sc_hd__a221oi_2 | C1-Y | combinational | rise_transition | 64 | 3.49 | +3.49 | +7.40 | 3 0 |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | cell_fall | 81 | 5.74 | -5.60 | -11.29 | 2 8 |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | cell_rise | 81 | 5.85 | -5.85 | -13.77 | 0 7 |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | fall_transition | 81 | 5.15 | -5.15 | -13.35 | 4 6 |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | combinational | rise_transition | 81 | 6.94 | -6.94 | -14.64 | 4 6 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | combinational | cell_fall | 42 | 3.18 | +3.18 | +9.91 | 6 3 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | combinational | cell_rise | 42 | 15.18 | -15.18 | -23.72 | 0 0 |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | combinational | fall_transition | 42 | 12.19 | -12.19 | -22.27 | 4 0 |
@@ -112,28 +116,80 @@ The tables below and the error histograms take the entries of all runs together,
 | sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | cell_rise | 49 | 3.63 | +3.63 | +23.30 | 6 0 |
 | sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | fall_transition | 49 | 5.80 | -5.80 | -71.90 | 6 0 |
 | sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | rise_transition | 49 | 7.03 | +7.03 | +15.54 | 3 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | fall_constraint | 3 | 0.12 | +0.04 | -2.15 | 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | rise_constraint | 3 | 0.12 | +0.04 | -4.34 | 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | fall_constraint | 9 | 15.53 | -13.90 | -31.93 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | rise_constraint | 9 | 17.83 | +17.65 | -382.85 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | setup_rising | fall_constraint | 9 | 5.46 | +2.31 | -1642.79 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | setup_rising | rise_constraint | 9 | 31.85 | +31.85 | +601.62 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | rising_edge | cell_fall | 49 | 1.00 | -0.00 | -5.21 | 6 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | rising_edge | cell_rise | 49 | 2.78 | +1.04 | +12.73 | 1 6 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | rising_edge | fall_transition | 49 | 2.49 | -1.34 | +7.21 | 6 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | rising_edge | rise_transition | 49 | 15.05 | +15.05 | +16.43 | 6 5 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | hold_rising | fall_constraint | 9 | 13.08 | -0.98 | +816.43 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | hold_rising | rise_constraint | 9 | 4.27 | +4.27 | +116.60 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | setup_rising | fall_constraint | 9 | 9.28 | +9.28 | +84.23 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | setup_rising | rise_constraint | 9 | 9.04 | +9.04 | +78.05 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | hold_rising | fall_constraint | 9 | 15.66 | -15.66 | -37.41 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | hold_rising | rise_constraint | 9 | 17.33 | +5.93 | +81.29 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 9 | 5.77 | +5.77 | +592.56 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | rise_constraint | 9 | 16.23 | +16.23 | +82.41 | 2 0 |
 
 ### Per cell
 
+This table takes the delays and slews of each cell and leaves its constraints out, as the sign-off does when it names the cell furthest from the kit.
+
 | Cell | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |
 | --- | ---: | ---: | ---: | ---: | --- |
-| sky130_fd_sc_hd__a221oi_2 | 980 | 5.38 | +5.34 | -376.70 | C1-Y cell_fall 6 1 |
-| sky130_fd_sc_hd__clkinv_8 | 196 | 6.55 | -6.51 | -13.78 | A-Y cell_rise 0 5 |
+| sky130_fd_sc_hd__a221oi_2 | 1280 | 5.24 | +5.20 | -379.20 | C1-Y cell_fall 7 1 |
+| sky130_fd_sc_hd__clkinv_8 | 324 | 6.00 | -5.87 | -14.64 | A-Y rise_transition 4 6 |
 | sky130_fd_sc_hd__ebufn_2 | 336 | 12.52 | -12.52 | -41.15 | A-Z rise_transition 1 0 |
 | sky130_fd_sc_hd__fa_1 | 1176 | 5.98 | +5.89 | -32.84 | CIN-SUM rise_transition 6 0 |
 | sky130_fd_sc_hd__mux2i_1 | 588 | 4.50 | +3.12 | -71.90 | S-Y fall_transition 6 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | 196 | 2.90 | +0.98 | +16.43 | CLK-Q rise_transition 6 5 |
 
 ### Per arc class
 
 | Arc class | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |
 | --- | ---: | ---: | ---: | ---: | --- |
-| combinational delay | 1554 | 5.82 | +4.95 | -376.70 | sky130_fd_sc_hd__a221oi_2 C1-Y cell_fall 6 1 |
-| transition | 1638 | 6.24 | +3.38 | -71.90 | sky130_fd_sc_hd__mux2i_1 S-Y fall_transition 6 0 |
+| combinational delay | 1768 | 5.80 | +4.87 | -379.20 | sky130_fd_sc_hd__a221oi_2 C1-Y cell_fall 7 1 |
+| transition | 1950 | 5.83 | +3.25 | -71.90 | sky130_fd_sc_hd__mux2i_1 S-Y fall_transition 6 0 |
 | three-state | 84 | 6.87 | -2.15 | -27.63 | sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_rise 0 0 |
+| clock to output | 98 | 1.48 | +0.49 | +12.73 | sky130_fd_sc_hd__sdfxtp_1 CLK-Q cell_rise 1 6 |
+| constraint | 114 | 13.74 | +5.61 | -1642.79 | sky130_fd_sc_hd__sdfxtp_1 CLK-D fall_constraint 2 0 |
+
+### Constraints
+
+A setup or hold time of the kit can lie near zero, where even a small difference is a large relative error, so each constraint table is summarised here by its difference ours - kit in ps. The worst difference is the one of largest magnitude.
+
+| Cell | Arc | Timing type | Table | Entries | Median magnitude (ps) | Signed median (ps) | Worst (ps) | Worst at |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | fall_constraint | 3 | 1.00 | +1.00 | -5.17 | 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | rise_constraint | 3 | 1.00 | +1.00 | -7.27 | 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | fall_constraint | 9 | 21.52 | +5.55 | +96.93 | 0 2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | rise_constraint | 9 | 30.21 | -30.21 | -52.05 | 2 2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | setup_rising | fall_constraint | 9 | 15.58 | +15.58 | +43.88 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-D | setup_rising | rise_constraint | 9 | 44.10 | +44.10 | +64.41 | 2 2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | hold_rising | fall_constraint | 9 | 27.31 | +2.39 | +54.35 | 0 2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | hold_rising | rise_constraint | 9 | 7.75 | -4.46 | -24.96 | 2 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | setup_rising | fall_constraint | 9 | 37.69 | +37.69 | +77.59 | 2 2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCD | setup_rising | rise_constraint | 9 | 20.46 | +20.46 | +30.28 | 0 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | hold_rising | fall_constraint | 9 | 17.04 | +17.04 | +92.36 | 0 2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | hold_rising | rise_constraint | 9 | 12.43 | -7.63 | +83.21 | 2 2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | fall_constraint | 9 | 18.92 | +18.92 | +102.33 | 2 1 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-SCE | setup_rising | rise_constraint | 9 | 29.50 | +29.50 | +114.70 | 2 2 |
+
+The sign-off gives a median error magnitude over the constraints of each run as well, and does not judge it, because the definitions of constraints vary. Ours over the same reference file stands next to it, and the two were not compared.
+
+| Run | Constraint entries | Median magnitude (%) | report.json (%) | Figure |
+| --- | ---: | ---: | ---: | --- |
+| sard | 0 | no entries | not given | `kit_median_error_tt_025C_1v80_constraints_pct` |
+| three_state | 0 | no entries | not given | `kit_median_error_tt_025C_1v80_constraints_pct` |
+| flip_flop | 114 | 13.743 | 13.743 | `kit_median_error_tt_025C_1v80_constraints_pct` |
 
 ## Netlist variants
 
-The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at 1af4e37 when the report was written. report.json does not record the commit of its own run.
+The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at 0a48d4e when the report was written. report.json does not record the commit of its own run.
 
 | Variant | Commands | Files read |
 | --- | --- | --- |
@@ -174,34 +230,34 @@ The resistance study characterises the sample cells once for each way of writing
 
 ## Against ngspice
 
-The sign-off simulated 148 points of our tables in its own ngspice runs (check `arcs` of report.json of sard and three_state). It chose the points itself: 68 grid points (items without a suffix), 68 points between grid points (`between`) and 12 bend points (`bend1`, `bend2` and so on). Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. The median error magnitude over all points is 0.292 %.
+The sign-off simulated 144 points of our tables in its own ngspice runs (check `arcs` of report.json of sard, three_state and flip_flop). It chose the points itself: 72 grid points (items without a suffix), 72 points between grid points (`between`) and 0 bend points (`bend1`, `bend2` and so on). Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. The median error magnitude over all points is 0.282 %.
 
 | Cell | Arc | Quantity | Edge | Points | Median magnitude (%) | Worst (%) | Worst at |
 | --- | --- | --- | --- | ---: | ---: | ---: | --- |
 | sky130_fd_sc_hd__a221oi_2 | A1-Y | delay | fall | 2 | 1.535 | -3.005 | between |
-| sky130_fd_sc_hd__a221oi_2 | A1-Y | delay | rise | 2 | 0.073 | -0.145 | between |
+| sky130_fd_sc_hd__a221oi_2 | A1-Y | delay | rise | 2 | 0.064 | -0.127 | between |
 | sky130_fd_sc_hd__a221oi_2 | A1-Y | slew | fall | 2 | 5.018 | +9.132 | grid |
-| sky130_fd_sc_hd__a221oi_2 | A1-Y | slew | rise | 2 | 0.115 | -0.133 | between |
-| sky130_fd_sc_hd__a221oi_2 | A2-Y | delay | fall | 2 | 1.907 | -3.791 | between |
+| sky130_fd_sc_hd__a221oi_2 | A1-Y | slew | rise | 2 | 0.109 | -0.120 | between |
+| sky130_fd_sc_hd__a221oi_2 | A2-Y | delay | fall | 2 | 0.670 | -1.330 | between |
 | sky130_fd_sc_hd__a221oi_2 | A2-Y | delay | rise | 2 | 0.525 | -1.028 | between |
-| sky130_fd_sc_hd__a221oi_2 | A2-Y | slew | fall | 2 | 0.670 | +1.020 | grid |
+| sky130_fd_sc_hd__a221oi_2 | A2-Y | slew | fall | 2 | 1.505 | +1.507 | grid |
 | sky130_fd_sc_hd__a221oi_2 | A2-Y | slew | rise | 2 | 0.686 | +1.327 | between |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | delay | fall | 2 | 0.018 | -0.032 | between |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | delay | rise | 2 | 0.005 | +0.009 | between |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | slew | fall | 2 | 0.328 | +0.496 | between |
-| sky130_fd_sc_hd__a221oi_2 | B1-Y | slew | rise | 2 | 0.095 | -0.099 | between |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | delay | fall | 2 | 2.148 | -4.279 | between |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | delay | rise | 2 | 0.058 | -0.101 | between |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | slew | fall | 2 | 0.963 | -1.783 | between |
-| sky130_fd_sc_hd__a221oi_2 | B2-Y | slew | rise | 2 | 0.121 | -0.132 | between |
-| sky130_fd_sc_hd__a221oi_2 | C1-Y | delay | fall | 2 | 0.075 | -0.101 | grid |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | delay | fall | 2 | 0.016 | -0.032 | between |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | delay | rise | 2 | 0.119 | -0.236 | between |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | slew | fall | 2 | 0.312 | +0.496 | between |
+| sky130_fd_sc_hd__a221oi_2 | B1-Y | slew | rise | 2 | 0.277 | -0.461 | between |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | delay | fall | 2 | 0.879 | -1.741 | between |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | delay | rise | 2 | 0.068 | -0.100 | between |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | slew | fall | 2 | 0.527 | -0.912 | between |
+| sky130_fd_sc_hd__a221oi_2 | B2-Y | slew | rise | 2 | 0.219 | -0.325 | grid |
+| sky130_fd_sc_hd__a221oi_2 | C1-Y | delay | fall | 2 | 0.132 | +0.214 | grid |
 | sky130_fd_sc_hd__a221oi_2 | C1-Y | delay | rise | 2 | 0.596 | -1.176 | between |
-| sky130_fd_sc_hd__a221oi_2 | C1-Y | slew | fall | 2 | 0.828 | +1.478 | between |
+| sky130_fd_sc_hd__a221oi_2 | C1-Y | slew | fall | 2 | 1.467 | +1.478 | between |
 | sky130_fd_sc_hd__a221oi_2 | C1-Y | slew | rise | 2 | 0.760 | +1.441 | between |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | delay | fall | 5 | 0.036 | -0.330 | between |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | delay | rise | 5 | 0.113 | -2.227 | between |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | slew | fall | 5 | 0.394 | -0.765 | bend2 |
-| sky130_fd_sc_hd__clkinv_8 | A-Y | slew | rise | 5 | 0.597 | -2.363 | between |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | delay | fall | 2 | 0.105 | -0.175 | between |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | delay | rise | 2 | 0.090 | -0.173 | between |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | slew | fall | 2 | 0.242 | -0.242 | grid |
+| sky130_fd_sc_hd__clkinv_8 | A-Y | slew | rise | 2 | 0.229 | -0.350 | grid |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | delay | fall | 2 | 12.562 | -14.365 | grid |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | delay | rise | 2 | 17.534 | -18.880 | between |
 | sky130_fd_sc_hd__ebufn_2 | A-Z | slew | fall | 2 | 39.274 | -39.400 | grid |
@@ -246,6 +302,35 @@ The sign-off simulated 148 points of our tables in its own ngspice runs (check `
 | sky130_fd_sc_hd__mux2i_1 | S-Y | delay | rise | 2 | 0.051 | -0.069 | between |
 | sky130_fd_sc_hd__mux2i_1 | S-Y | slew | fall | 2 | 0.204 | -0.267 | grid |
 | sky130_fd_sc_hd__mux2i_1 | S-Y | slew | rise | 2 | 0.092 | -0.122 | between |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | delay | fall | 2 | 0.306 | -0.582 | between |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | delay | rise | 2 | 0.505 | -0.742 | between |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | slew | fall | 2 | 0.175 | -0.197 | grid |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | slew | rise | 2 | 0.248 | -0.370 | grid |
+
+## Constraints in the sign-off's runs
+
+These are the items of the kinds setup, hold, recovery, removal and pulse in check `arcs` of flip_flop, for tt_025C_1v80. Each text is quoted as report.json gives it, and no number was read from it.
+
+| Run | Cell | Kind | Arc | Edge | Status | Text |
+| --- | --- | --- | --- | --- | --- | --- |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | pulse | CLK-CLK | fall | pass | "the table gives 234.9 ps at slews CLK 10 ps; the cell works at 246.7 ps and is disturbed at 164.4 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-D | fall | pass | "the table gives 408.3 ps at slews CLK 10 ps, D 500 ps; the cell works at 428.7 ps and is disturbed at 285.8 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-D | rise | pass | "the table gives 270.1 ps at slews CLK 10 ps, D 500 ps; the cell works at 283.6 ps and is disturbed at 189.1 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | hold | CLK-D | fall | pass | "the table gives -277.3 ps at slews CLK 10 ps, D 500 ps; the cell works at -263.5 ps and is disturbed at -360.5 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | hold | CLK-D | rise | pass | "the table gives -206 ps at slews CLK 10 ps, D 500 ps; the cell works at -195.7 ps and is disturbed at -267.7 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-SCD | fall | pass | "the table gives 453.5 ps at slews CLK 10 ps, SCD 500 ps; the cell works at 476.1 ps and is disturbed at 317.4 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-SCD | rise | pass | "the table gives 286.4 ps at slews CLK 10 ps, SCD 500 ps; the cell works at 300.7 ps and is disturbed at 200.4 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | hold | CLK-SCD | rise | pass | "the table gives -215 ps at slews CLK 10 ps, SCD 500 ps; the cell works at -204.2 ps and is disturbed at -279.5 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | pulse | CLK-CLK | rise | pass | "the table gives 160.3 ps at slews CLK 10 ps; the cell works at 168.5 ps and is disturbed at 112.2 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | hold | CLK-SCD | fall | pass | "the table gives -292.7 ps at slews CLK 10 ps, SCD 500 ps; the cell works at -278 ps and is disturbed at -380.5 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-SCE | fall | pass | "the table gives 400.2 ps at slews CLK 10 ps, SCE 500 ps; the cell works at 420.2 ps and is disturbed at 280.1 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | hold | CLK-SCE | fall | pass | "the table gives -273.7 ps at slews CLK 10 ps, SCE 500 ps; the cell works at -260 ps and is disturbed at -355.8 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | hold | CLK-SCE | rise | pass | "the table gives -222.2 ps at slews CLK 10 ps, SCE 500 ps; the cell works at -211.1 ps and is disturbed at -288.9 ps" |
+| flip_flop | sky130_fd_sc_hd__sdfxtp_1 | setup | CLK-SCE | rise | pass | "the table gives 356.8 ps at slews CLK 10 ps, SCE 500 ps; the cell works at 374.7 ps and is disturbed at 249.8 ps" |
+
+No item of these kinds is in check `arcs` of sard and three_state.
+
+The sign-off says that it compares these only roughly, and our own tighter check of the bisection is the sweep that each characterisation runs around its result, whose figures `sard run` prints.
 
 ## Pin capacitance
 
@@ -253,24 +338,24 @@ The sign-off compares pin capacitance with ngspice only roughly, so we compare o
 
 | Cell | Pin | Attribute | Ours (fF) | Kit (fF) | Error (%) |
 | --- | --- | --- | ---: | ---: | ---: |
-| sky130_fd_sc_hd__a221oi_2 | A1 | capacitance | 4.046 | 4.306 | -6.03 |
-| sky130_fd_sc_hd__a221oi_2 | A1 | rise_capacitance | 4.074 | 4.479 | -9.04 |
-| sky130_fd_sc_hd__a221oi_2 | A1 | fall_capacitance | 4.019 | 4.132 | -2.74 |
-| sky130_fd_sc_hd__a221oi_2 | A2 | capacitance | 4.564 | 4.766 | -4.23 |
-| sky130_fd_sc_hd__a221oi_2 | A2 | rise_capacitance | 4.707 | 5.000 | -5.86 |
-| sky130_fd_sc_hd__a221oi_2 | A2 | fall_capacitance | 4.422 | 4.532 | -2.43 |
-| sky130_fd_sc_hd__a221oi_2 | B1 | capacitance | 4.023 | 4.276 | -5.92 |
-| sky130_fd_sc_hd__a221oi_2 | B1 | rise_capacitance | 4.151 | 4.527 | -8.30 |
-| sky130_fd_sc_hd__a221oi_2 | B1 | fall_capacitance | 3.895 | 4.025 | -3.24 |
-| sky130_fd_sc_hd__a221oi_2 | B2 | capacitance | 4.530 | 4.758 | -4.80 |
-| sky130_fd_sc_hd__a221oi_2 | B2 | rise_capacitance | 4.781 | 5.071 | -5.73 |
-| sky130_fd_sc_hd__a221oi_2 | B2 | fall_capacitance | 4.279 | 4.445 | -3.73 |
-| sky130_fd_sc_hd__a221oi_2 | C1 | capacitance | 4.272 | 4.293 | -0.48 |
-| sky130_fd_sc_hd__a221oi_2 | C1 | rise_capacitance | 4.719 | 4.647 | +1.55 |
-| sky130_fd_sc_hd__a221oi_2 | C1 | fall_capacitance | 3.826 | 3.938 | -2.85 |
-| sky130_fd_sc_hd__clkinv_8 | A | capacitance | 20.916 | 20.211 | +3.49 |
-| sky130_fd_sc_hd__clkinv_8 | A | rise_capacitance | 21.641 | 21.581 | +0.28 |
-| sky130_fd_sc_hd__clkinv_8 | A | fall_capacitance | 20.190 | 18.840 | +7.16 |
+| sky130_fd_sc_hd__a221oi_2 | A1 | capacitance | 4.228 | 4.306 | -1.82 |
+| sky130_fd_sc_hd__a221oi_2 | A1 | rise_capacitance | 4.322 | 4.479 | -3.50 |
+| sky130_fd_sc_hd__a221oi_2 | A1 | fall_capacitance | 4.133 | 4.132 | +0.03 |
+| sky130_fd_sc_hd__a221oi_2 | A2 | capacitance | 4.679 | 4.766 | -1.82 |
+| sky130_fd_sc_hd__a221oi_2 | A2 | rise_capacitance | 4.821 | 5.000 | -3.57 |
+| sky130_fd_sc_hd__a221oi_2 | A2 | fall_capacitance | 4.537 | 4.532 | +0.12 |
+| sky130_fd_sc_hd__a221oi_2 | B1 | capacitance | 4.207 | 4.276 | -1.62 |
+| sky130_fd_sc_hd__a221oi_2 | B1 | rise_capacitance | 4.415 | 4.527 | -2.47 |
+| sky130_fd_sc_hd__a221oi_2 | B1 | fall_capacitance | 3.999 | 4.025 | -0.66 |
+| sky130_fd_sc_hd__a221oi_2 | B2 | capacitance | 4.648 | 4.758 | -2.31 |
+| sky130_fd_sc_hd__a221oi_2 | B2 | rise_capacitance | 4.908 | 5.071 | -3.21 |
+| sky130_fd_sc_hd__a221oi_2 | B2 | fall_capacitance | 4.388 | 4.445 | -1.29 |
+| sky130_fd_sc_hd__a221oi_2 | C1 | capacitance | 4.309 | 4.293 | +0.37 |
+| sky130_fd_sc_hd__a221oi_2 | C1 | rise_capacitance | 4.753 | 4.647 | +2.29 |
+| sky130_fd_sc_hd__a221oi_2 | C1 | fall_capacitance | 3.865 | 3.938 | -1.87 |
+| sky130_fd_sc_hd__clkinv_8 | A | capacitance | 21.411 | 20.211 | +5.94 |
+| sky130_fd_sc_hd__clkinv_8 | A | rise_capacitance | 21.910 | 21.581 | +1.52 |
+| sky130_fd_sc_hd__clkinv_8 | A | fall_capacitance | 20.913 | 18.840 | +11.00 |
 | sky130_fd_sc_hd__fa_1 | A | capacitance | 6.881 | 6.729 | +2.26 |
 | sky130_fd_sc_hd__fa_1 | A | rise_capacitance | 6.911 | 6.896 | +0.22 |
 | sky130_fd_sc_hd__fa_1 | A | fall_capacitance | 6.851 | 6.561 | +4.42 |
@@ -296,13 +381,25 @@ The sign-off compares pin capacitance with ngspice only roughly, so we compare o
 | sky130_fd_sc_hd__ebufn_2 | TE_B | rise_capacitance | 3.988 | 4.410 | -9.56 |
 | sky130_fd_sc_hd__ebufn_2 | TE_B | fall_capacitance | 3.819 | 3.755 | +1.69 |
 | sky130_fd_sc_hd__ebufn_2 | Z | capacitance | 4.963 | 2.754 | +80.20 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | capacitance | 1.688 | 1.776 | -4.98 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | rise_capacitance | 1.747 | 1.858 | -5.99 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | fall_capacitance | 1.628 | 1.693 | -3.82 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | capacitance | 1.628 | 1.696 | -3.99 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | rise_capacitance | 1.740 | 1.776 | -2.03 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | fall_capacitance | 1.517 | 1.616 | -6.14 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | capacitance | 1.716 | 1.811 | -5.22 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | rise_capacitance | 1.757 | 1.899 | -7.45 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | fall_capacitance | 1.675 | 1.722 | -2.71 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | capacitance | 3.574 | 3.387 | +5.53 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | rise_capacitance | 3.670 | 3.583 | +2.43 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | fall_capacitance | 3.479 | 3.192 | +8.98 |
 
 ## Error histograms
 
-These are the errors against the kit. The bins are 2.5 % wide from -30 % to +30 %, a value on an edge is counted in the bin above it, and the two outer bins hold everything beyond. No bar is longer than 50 characters, and the count follows each bar. No picture was made.
+These are the errors against the kit. The bins are 2.5 % wide from -30 % to +30 %, a value on an edge is counted in the bin above it, and the two outer bins hold everything beyond. The differences of the constraints are in ps, in bins 10 ps wide from -100 ps to +100 ps. No bar is longer than 50 characters, and the count follows each bar. No picture was made.
 
 ```
-Error of combinational delay, 1554 values
+Error of combinational delay, 1768 values
      below -30.0 # 2
   [-30.0, -27.5)  0
   [-27.5, -25.0)  0
@@ -310,49 +407,49 @@ Error of combinational delay, 1554 values
   [-22.5, -20.0) # 5
   [-20.0, -17.5) # 4
   [-17.5, -15.0) ## 10
-  [-15.0, -12.5) #### 19
-  [-12.5, -10.0) ##### 28
-   [-10.0, -7.5) #### 20
-    [-7.5, -5.0) ##### 28
-    [-5.0, -2.5) ########## 57
-    [-2.5, +0.0) ###################### 134
-    [+0.0, +2.5) ########################## 161
-    [+2.5, +5.0) ################################################## 313
-    [+5.0, +7.5) ############################################ 273
-   [+7.5, +10.0) ############################### 188
-  [+10.0, +12.5) ############################### 191
-  [+12.5, +15.0) ########## 60
-  [+15.0, +17.5) ### 15
-  [+17.5, +20.0) ### 15
-  [+20.0, +22.5) # 6
-  [+22.5, +25.0) # 4
+  [-15.0, -12.5) #### 21
+  [-12.5, -10.0) ###### 37
+   [-10.0, -7.5) #### 27
+    [-7.5, -5.0) ##### 33
+    [-5.0, -2.5) ############ 76
+    [-2.5, +0.0) ######################## 164
+    [+0.0, +2.5) ########################### 180
+    [+2.5, +5.0) ################################################## 343
+    [+5.0, +7.5) ########################################### 292
+   [+7.5, +10.0) ############################## 199
+  [+10.0, +12.5) ############################### 207
+  [+12.5, +15.0) ############ 80
+  [+15.0, +17.5) ### 20
+  [+17.5, +20.0) ### 20
+  [+20.0, +22.5) ## 7
+  [+22.5, +25.0) ## 7
   [+25.0, +27.5) # 3
-  [+27.5, +30.0) # 4
- +30.0 and above ## 12
+  [+27.5, +30.0) # 6
+ +30.0 and above #### 23
 ```
 
 ```
-Error of transition, 1638 values
-     below -30.0 ########## 48
+Error of transition, 1950 values
+     below -30.0 ######## 48
   [-30.0, -27.5) ## 10
-  [-27.5, -25.0) ## 6
+  [-27.5, -25.0) # 6
   [-25.0, -22.5) ## 10
-  [-22.5, -20.0) ##### 23
+  [-22.5, -20.0) #### 23
   [-20.0, -17.5) ### 13
   [-17.5, -15.0) #### 19
-  [-15.0, -12.5) ####### 33
-  [-12.5, -10.0) ########### 54
+  [-15.0, -12.5) ######## 45
+  [-12.5, -10.0) ############ 70
    [-10.0, -7.5) #### 20
-    [-7.5, -5.0) ######## 40
-    [-5.0, -2.5) ######################## 118
-    [-2.5, +0.0) ################################### 175
-    [+0.0, +2.5) ############################## 151
-    [+2.5, +5.0) ################################################## 253
-    [+5.0, +7.5) ########################################### 213
-   [+7.5, +10.0) ########################## 127
-  [+10.0, +12.5) ############################################ 220
-  [+12.5, +15.0) ############## 67
-  [+15.0, +17.5) ####### 33
+    [-7.5, -5.0) ######### 54
+    [-5.0, -2.5) ######################### 153
+    [-2.5, +0.0) ################################### 216
+    [+0.0, +2.5) ############################### 188
+    [+2.5, +5.0) ################################################## 312
+    [+5.0, +7.5) ####################################### 240
+   [+7.5, +10.0) ######################## 144
+  [+10.0, +12.5) ####################################### 238
+  [+12.5, +15.0) ############# 78
+  [+15.0, +17.5) ########## 58
   [+17.5, +20.0) # 5
   [+20.0, +22.5)  0
   [+22.5, +25.0)  0
@@ -392,7 +489,7 @@ Error of three-state, 84 values
 ```
 
 ```
-Error of pin capacitance, 43 values
+Error of clock to output, 98 values
      below -30.0  0
   [-30.0, -27.5)  0
   [-27.5, -25.0)  0
@@ -402,15 +499,101 @@ Error of pin capacitance, 43 values
   [-17.5, -15.0)  0
   [-15.0, -12.5)  0
   [-12.5, -10.0)  0
-   [-10.0, -7.5) ### 3
+   [-10.0, -7.5)  0
+    [-7.5, -5.0) ###### 6
+    [-5.0, -2.5) ####### 7
+    [-2.5, +0.0) ######################## 24
+    [+0.0, +2.5) ######################################## 40
+    [+2.5, +5.0) #### 4
+    [+5.0, +7.5) ##### 5
+   [+7.5, +10.0) ###### 6
+  [+10.0, +12.5) ##### 5
+  [+12.5, +15.0) # 1
+  [+15.0, +17.5)  0
+  [+17.5, +20.0)  0
+  [+20.0, +22.5)  0
+  [+22.5, +25.0)  0
+  [+25.0, +27.5)  0
+  [+27.5, +30.0)  0
+ +30.0 and above  0
+```
+
+```
+Error of constraint, 114 values
+     below -30.0 ###### 6
+  [-30.0, -27.5)  0
+  [-27.5, -25.0) ## 2
+  [-25.0, -22.5) ## 2
+  [-22.5, -20.0) # 1
+  [-20.0, -17.5)  0
+  [-17.5, -15.0) #### 4
+  [-15.0, -12.5) #### 4
+  [-12.5, -10.0)  0
+   [-10.0, -7.5) ## 2
+    [-7.5, -5.0) # 1
+    [-5.0, -2.5) ### 3
+    [-2.5, +0.0) ########## 10
+    [+0.0, +2.5) ############# 13
+    [+2.5, +5.0) ####### 7
+    [+5.0, +7.5) ####### 7
+   [+7.5, +10.0) ########## 10
+  [+10.0, +12.5) # 1
+  [+12.5, +15.0) # 1
+  [+15.0, +17.5) ######## 8
+  [+17.5, +20.0) ####### 7
+  [+20.0, +22.5) ### 3
+  [+22.5, +25.0) ## 2
+  [+25.0, +27.5) # 1
+  [+27.5, +30.0) ### 3
+ +30.0 and above ################ 16
+```
+
+```
+Difference of constraints in ps, 114 values
+      below -100  0
+     [-100, -90)  0
+      [-90, -80)  0
+      [-80, -70)  0
+      [-70, -60)  0
+      [-60, -50) # 1
+      [-50, -40)  0
+      [-40, -30) ##### 5
+      [-30, -20) #### 4
+      [-20, -10) ############ 12
+       [-10, +0) ############# 13
+       [+0, +10) ################ 16
+      [+10, +20) ############## 14
+      [+20, +30) ############## 14
+      [+30, +40) ######### 9
+      [+40, +50) ############# 13
+      [+50, +60) ##### 5
+      [+60, +70) # 1
+      [+70, +80) # 1
+      [+80, +90) # 1
+     [+90, +100) ### 3
+  +100 and above ## 2
+```
+
+```
+Error of pin capacitance, 55 values
+     below -30.0  0
+  [-30.0, -27.5)  0
+  [-27.5, -25.0)  0
+  [-25.0, -22.5)  0
+  [-22.5, -20.0)  0
+  [-20.0, -17.5)  0
+  [-17.5, -15.0)  0
+  [-15.0, -12.5)  0
+  [-12.5, -10.0)  0
+   [-10.0, -7.5) # 1
     [-7.5, -5.0) ####### 7
-    [-5.0, -2.5) ############# 13
-    [-2.5, +0.0) ##### 5
-    [+0.0, +2.5) ###### 6
-    [+2.5, +5.0) ###### 6
-    [+5.0, +7.5) ## 2
-   [+7.5, +10.0)  0
-  [+10.0, +12.5)  0
+    [-5.0, -2.5) ############## 14
+    [-2.5, +0.0) ############ 12
+    [+0.0, +2.5) ########## 10
+    [+2.5, +5.0) ##### 5
+    [+5.0, +7.5) ### 3
+   [+7.5, +10.0) # 1
+  [+10.0, +12.5) # 1
   [+12.5, +15.0)  0
   [+15.0, +17.5)  0
   [+17.5, +20.0)  0
