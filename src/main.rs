@@ -219,7 +219,7 @@ fn cell_setup(
     let setup = CellSetup {
         three_state,
         kit_output_capacitance,
-        load_offsets: Default::default(),
+
         ports: extract::subckt_ports(&netlist_text, &name)?,
         netlist: std::fs::canonicalize(&netlist)?,
         inputs: table.inputs,
@@ -227,9 +227,8 @@ fn cell_setup(
         axes,
         constraint_axes,
         ff: table.ff,
-        probes: Vec::new(),
-        constraint_probes: Vec::new(),
         name: name.to_string(),
+        ..Default::default()
     };
     Ok((setup, (netlist.display().to_string(), variant.to_string())))
 }

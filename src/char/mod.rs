@@ -82,7 +82,7 @@ impl CellTable {
 }
 
 /// What a bench needs to know of one cell.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, Default)]
 pub struct CellSetup {
     pub name: String,
     pub ports: Vec<String>,
@@ -563,13 +563,7 @@ pub(crate) mod testing {
             outputs: vec!["Y".into()],
             netlist: "demo.spice".into(),
             axes: Axes { slews: vec![0.01, 0.1], loads: vec![0.001, 0.01] },
-            three_state: BTreeMap::new(),
-            load_offsets: BTreeMap::new(),
-            kit_output_capacitance: BTreeMap::new(),
-            ff: None,
-            constraint_axes: None,
-            probes: Vec::new(),
-            constraint_probes: Vec::new(),
+            ..Default::default()
         }
     }
 

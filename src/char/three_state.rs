@@ -647,12 +647,7 @@ mod tests {
             netlist: extraction.netlist.clone(),
             axes,
             three_state: BTreeMap::from([("Z".to_string(), condition)]),
-            load_offsets: BTreeMap::new(),
-            kit_output_capacitance: BTreeMap::new(),
-            ff: None,
-            constraint_axes: None,
-            probes: Vec::new(),
-            constraint_probes: Vec::new(),
+            ..Default::default()
         };
         let runner = Runner::new(&build).unwrap();
         let measured = bench.driver_off_capacitance(&runner, &cell).unwrap();

@@ -113,12 +113,12 @@ A deck holds every point of one arc, side state and input edge, so the model lib
 
 ## CI times
 
-Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit 1688958, with an empty cargo cache:
+Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit d76e633, with an empty cargo cache. The CI cells run on their refined axes (9 by 9 points for clkinv_8, 8 by 8 for a221oi_2).
 
-| cores | whole `.ci/run` | `sard run --sample` | of which clkinv_8 | of which a221oi_2 |
+| cores | whole `.ci/run` | `make test` | of which clkinv_8 | of which a221oi_2 |
 |---|---|---|---|---|
-| 8 | 196 s | 119 s | 50 s (4 jobs) | 66 s (30 jobs) |
-| 2 (`taskset -c 0,1`) | 368 s | 215 s | 50 s (4 jobs) | 161 s (30 jobs) |
+| 8 | 206 s | 206 s | 59 s (4 jobs) | 64 s (30 jobs) |
+| 2 (`taskset -c 0,1`) | 414 s | 414 s | 63 s (4 jobs) | 187 s (30 jobs) |
 
 The sign-off run of the sample takes a few seconds of that. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
