@@ -1,8 +1,9 @@
 SARD = target/release/sard
+DEVICES = sky130_fd_pr__nfet_01v8,sky130_fd_pr__pfet_01v8_hvt,sky130_fd_pr__special_nfet_01v8
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 
-.PHONY: build run test variants three-state flip-flop refine extraction-report
+.PHONY: build run test cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
@@ -16,10 +17,17 @@ run: build
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
+	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	signoff run signoff/sample.toml
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending
+
+# model cards of the kit, the devices of the six cells against showmod, and their mismatch;
+# the summary is committed
+cards: build
+	$(SARD) extract
+	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2,mux2i_1,ebufn_2,fa_1,sdfxtp_1 --summary doc/reports/cards.md
 
 # resistance study: every netlist variant characterised and signed off
 VARIANTS = interconnect,all,no-diffusion,no-wells,c-only,kit-plain

@@ -133,5 +133,15 @@ Before design work started, the plan and the requirements went to reviewers who 
      - high
      - None in this change. sdfxtp_1 is left out of the Liberty with these figures, although it passes the sign-off, and the refinement of its constraint axes stays built for a run with more time. A bisection's largest time step became 1/400 of the run, which moved one limit by 0.7 ps and cut the time to a third.
      - ``doc/reports/refinement_sdfxtp_1.md`` (``make refine``), ``make flip-flop``, and the row ``item1:cell:sdfxtp_1``.
+   * - 25
+     - Planned from the review of stage 2: ngspice was said to accept a model bin within 1 nm of a device's size and to take the first listed card, and the 1.0 um pfets sit on a bin edge. Measured in ngspice 45 with ``ngbehavior=hsa``, as every deck of ours runs: a bin holds a size when min <= size < max, compared in single precision with no other tolerance, and of overlapping bins the last listed wins. A device exactly on a 0.65 um edge falls into the bin below, because the product of 0.65 and the scale rounds down in single precision. Without ``hsa`` ngspice accepts about 1 nm and includes the max edge, and ``pfet_01v8_hvt`` at w = 1.0 um, l = 0.165 um takes card 40 instead of 32.
+     - medium
+     - The reader's bin rule is the measured one, and every run keeps the ``hsa`` start-up file.
+     - The unit tests of ``src/cards/showmod.rs`` (edges in both orders of listing, just past the outer edges, single-precision rounding, and a kit ``pfet_01v8_hvt`` at w = 1.0 um against the card ``showmod`` prints), and CI's ``sard cards --check``, where every device size of the CI cells' netlists must take the card the rule picks.
+   * - 26
+     - Planned from the review of stage 2: the BSIM3v3 Manual prints CGS1 and CGD1 where ngspice reads ``cgsl`` and ``cgdl``, and ``showmod`` prints the default 0.7 V for an omitted ``vth0``. Writing the cards for the rules also showed that ngspice 45's BSIM3 does not clamp ``cgso`` and ``cgdo`` at zero as notes nc-1 and nc-2 do (``showmod`` prints -1.32637e-11 and -2.32637e-11 F/m for the clamp card), and that ``showmod`` prints ``u0`` as written, not converted from cm2/V/s.
+     - medium
+     - Both spellings are read as ``cgsl`` and ``cgdl``. A computed ``vth0`` and ``phi_s`` are held to the operating-point ``vth`` of a 10 um by 10 um device at ``tnom`` on a card with the other threshold terms zeroed. The level 49 rule keeps the manual's clamp, and its card is a listed miss. A ``u0`` above 1 is held to the drain current of a second card written with the converted value.
+     - The cards of ``tests/cases/cards/`` and the unit tests of ``src/cards/rules.rs``, and the listed miss ``case:cards-cgso-clamp-level49``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -1,3 +1,4 @@
+mod cards;
 mod char;
 mod extract;
 mod function;
@@ -117,6 +118,23 @@ enum Command {
         /// Passes that may add points, each followed by a judgement of the new axes
         #[arg(long, default_value_t = char::refine::MAX_PASSES)]
         passes: usize,
+    },
+    /// Read the MOS cards of the kit's combined library, write their report, and compare the cards
+    /// of the named devices with ngspice's showmod
+    Cards {
+        #[arg(long, default_value = "tt")]
+        section: String,
+        #[arg(long, default_value = "build/reports/cards.md")]
+        out: PathBuf,
+        /// Summary of the report
+        #[arg(long, default_value = "build/reports/cards-summary.md")]
+        summary: PathBuf,
+        /// Device subcircuits whose every card is compared with showmod
+        #[arg(long, value_delimiter = ',')]
+        check: Vec<String>,
+        /// Cells whose extracted devices get their mismatch sigmas, from section tt_mm
+        #[arg(long, value_delimiter = ',')]
+        mismatch: Vec<String>,
     },
     /// Characterise cells at a corner and write the Liberty
     Char {
@@ -499,6 +517,148 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
     Ok(())
 }
 
+/// The card report, and for each named device every card against ngspice's showmod.
+fn cards_command(kit: &Kit, build: &Path, section: &str, out: &Path, summary: &Path, check: &[String], cells: &[String]) -> Result<()> {
+    let start = Instant::now();
+    let library_path = kit.model_library();
+    let library = cards::library::read(&library_path, section)?;
+    let outcomes = cards::report_cards(&library);
+    let failed: Vec<&cards::Outcome> = outcomes.iter().filter(|outcome| outcome.report.is_err()).collect();
+    println!("cards: {} MOS cards of section {section}, {} of which do not evaluate", outcomes.len(), failed.len());
+    for outcome in &failed {
+        println!("cards: {} ({}) does not evaluate: {}", outcome.card, outcome.at, outcome.report.as_ref().err().unwrap());
+    }
+    let checked = if check.is_empty() {
+        None
+    } else {
+        let sizes = cell_device_sizes(kit, build, cells, check)?;
+        Some(showmod_check(build, &library, &library_path, section, &outcomes, check, &sizes)?)
+    };
+
+    let commit = report::working_tree_commit(&std::env::current_dir()?)?;
+    let source = format!("section {section} of the kit's combined library ({} files) at commit {commit}", library.files.len());
+    let mut summary_text = cards::summary(&outcomes, &source);
+    summary_text.push_str(&match &checked {
+        Some((cards_compared, values, sizes)) => format!(
+            "\nshowmod: the {cards_compared} cards of {} were instantiated inside their bins in one ngspice deck, and {values} \
+             values agree with the reader within {} %. The same deck holds the {sizes} device sizes of the netlists of {}, \
+             and each took the card the reader's bin rule picks.\n",
+            check.join(", "),
+            cards::rules::AGREEMENT * 100.0,
+            if cells.is_empty() { "no cell".to_string() } else { cells.join(", ") }
+        ),
+        None => "\nshowmod: no device was compared in this run.\n".to_string(),
+    });
+    for (path, text) in [(out, cards::render(&outcomes, &source)), (summary, summary_text)] {
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder)?;
+        }
+        std::fs::write(path, text)?;
+    }
+    println!("cards: wrote {} and {} in {:.1} s", out.display(), summary.display(), start.elapsed().as_secs_f64());
+    Ok(())
+}
+
+/// The distinct sizes of the named devices in the extracted netlists of the cells, in metres.
+fn cell_device_sizes(kit: &Kit, build: &Path, cells: &[String], devices: &[String]) -> Result<Vec<cards::showmod::Sized>> {
+    let mut sizes: Vec<cards::showmod::Sized> = Vec::new();
+    for cell in cells {
+        let path = build.join("extract").join(format!("{}.spice", kit.cell_name(cell)));
+        let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
+        for line in netlist.lines() {
+            let Some((instance, device, params)) = cards::mismatch::device_line(line) else { continue };
+            if !devices.iter().any(|name| name.eq_ignore_ascii_case(&device)) {
+                continue;
+            }
+            let get = |name: &str| params.iter().find(|(key, _)| key == name).map(|(_, value)| *value);
+            let (Some(l), Some(w)) = (get("l"), get("w")) else { bail!("{}: {instance} has no l or w", path.display()) };
+            let size = cards::showmod::Sized { device: device.clone(), l: l * cards::showmod::SCALE, w: w * cards::showmod::SCALE };
+            if !sizes.contains(&size) {
+                sizes.push(size);
+            }
+        }
+    }
+    Ok(sizes)
+}
+
+/// Every card of the named devices instantiated inside its bin in one deck, and its reported
+/// values against what showmod prints: the number of cards and of values compared.
+fn showmod_check(
+    build: &Path,
+    library: &cards::library::Library,
+    library_path: &Path,
+    section: &str,
+    outcomes: &[cards::Outcome],
+    check: &[String],
+    sizes: &[cards::showmod::Sized],
+) -> Result<(usize, usize, usize)> {
+    let mut bins = Vec::new();
+    for device in check {
+        let device_cards = library.device_cards(device);
+        if device_cards.is_empty() {
+            bail!("device {device} has no MOS card in section {section}");
+        }
+        for card in device_cards {
+            let outcome = outcomes
+                .iter()
+                .find(|outcome| outcome.card == card.name && outcome.device == card.subckt)
+                .context("a card without its report")?;
+            let report = outcome.report.as_ref().map_err(|error| anyhow::anyhow!("card {} of {device}: {error}", card.name))?;
+            let [lmin, lmax, wmin, wmax] = report.bin.with_context(|| format!("card {} of {device} has no bin", card.name))?;
+            bins.push(cards::showmod::Bin { device: device.to_lowercase(), model: card.name.clone(), lmin, lmax, wmin, wmax });
+        }
+    }
+    let folder = build.join("cards");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")?;
+    let (deck, expected) = cards::showmod::showmod_deck_with(&bins, sizes, library_path, section)?;
+    std::fs::write(folder.join("showmod.sp"), deck)?;
+    let output = std::process::Command::new("ngspice")
+        .args(["-b", "showmod.sp"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .context("starting ngspice for the showmod deck")?;
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    std::fs::write(folder.join("showmod.log"), format!("{stdout}\n{}", String::from_utf8_lossy(&output.stderr)))?;
+    if !output.status.success() {
+        bail!("ngspice failed on {}", folder.join("showmod.sp").display());
+    }
+    let shown = cards::showmod::parse_showmod(&stdout).with_context(|| format!("reading {}", folder.join("showmod.log").display()))?;
+    let reports: Vec<&cards::CardReport> = outcomes.iter().filter_map(|outcome| outcome.report.as_ref().ok()).collect();
+    let values = cards::compare_showmod(&reports, &bins, &shown)?;
+    cards::compare_bins(bins.len(), sizes, &expected, &shown)?;
+    println!(
+        "cards: {} cards of {} compared with showmod, {values} values within {} %, and {} device sizes in the cards the bin rule picks",
+        bins.len(),
+        check.join(", "),
+        cards::rules::AGREEMENT * 100.0,
+        sizes.len()
+    );
+    Ok((bins.len(), values, sizes.len()))
+}
+
+/// The vth0 and toxe sigmas of every device of the cells' extracted netlists.
+fn mismatch_command(kit: &Kit, build: &Path, cells: &[String]) -> Result<()> {
+    let library = cards::library::read(&kit.model_library(), "tt_mm")?;
+    let mut text = String::from("# Device mismatch\n\nWritten by `sard cards --mismatch` from section tt_mm of the kit's combined library. \
+        The sigma of vth0 is the kit's delvto with the normal variate of AGAUSS at 1 less the same at 0, and the sigma of toxe is \
+        sw_mm_tox_lv / sqrt(l w mult) in the unit of the kit's deltox line.\n");
+    for cell in cells {
+        let name = kit.cell_name(cell);
+        let path = build.join("extract").join(format!("{name}.spice"));
+        let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
+        let sigmas = cards::mismatch::device_sigmas(&library, &netlist).with_context(|| format!("in {}", path.display()))?;
+        println!("mismatch {cell}: {} devices", sigmas.len());
+        text.push_str(&cards::mismatch::render(cell, &sigmas));
+    }
+    let out = build.join("reports/mismatch.md");
+    std::fs::create_dir_all(out.parent().unwrap())?;
+    std::fs::write(&out, text)?;
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
     if let Some(jobs) = cli.jobs {
@@ -537,6 +697,12 @@ fn main() -> Result<()> {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
             let options = RefineOptions { from_kit, with_left_out, passes };
             refine(&root, &kit, &cli.build, &cells, &out, &options)?;
+        }
+        Command::Cards { section, out, summary, check, mismatch } => {
+            cards_command(&kit, &cli.build, &section, &out, &summary, &check, &mismatch)?;
+            if !mismatch.is_empty() {
+                mismatch_command(&kit, &cli.build, &mismatch)?;
+            }
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

@@ -1,0 +1,2 @@
+.param good = 1
+.param bad = {good + (2 * 3}

@@ -1,0 +1,4 @@
+* negative channel doping: phi_s has no logarithm to take
+.model nch_negative_level49 nmos
++ level = 49 version = 3.3.0
++ tox = 9e-9 nch = -2.4e17 k1 = 0.6 k2 = 0

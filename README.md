@@ -9,13 +9,13 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | what | command |
 |---|---|
 | main job: every built cell on the default kit (sky130A), signed off | `make run` |
-| tests: unit tests, the CI sample built afresh, mapping, sign-off, report, open items | `make test` |
+| tests: unit tests, the CI sample built afresh, the model cards against showmod, mapping, sign-off, report, open items | `make test` |
 
-`make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
+`make cards` writes the model-card summary, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
-`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `map`, `report`, `pending`).
+`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `map`, `report`, `pending`).
 
 ## Tools
 
@@ -108,6 +108,14 @@ The sign-off compares constraints only roughly (the cell must work at the table'
 `make refine` runs the refinement pass over every cell that is not left out. Each table is run again at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables, and for sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. After at most three passes the axes are judged once more and written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass.
 
 On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. On the kit's 3 by 3 axes 15 of 48 centres miss, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated), and after one pass to 5 by 5 points 11 of 192 still miss (worst -13.3 %), near the smallest slews, where setup and hold bend most. The pulse widths bend where a pulse of one ramp starts to work (+25.5 %, and +32.2 % after one pass). Without a cache, the first pass took 6 min and the second 16 min on 8 cores, in a run whose decks were those of commit 87b728e, and the third would have run about 8 by 8 points and their probes for 24 side states. So sdfxtp_1 is left out until its tables pass, and `make refine` gives it one pass, written to `doc/reports/refinement_sdfxtp_1.md`, where these figures come from. A cell whose centres still miss keeps the axes of its table.
+
+### Model cards
+
+`sard cards` reads section `tt` of the kit's combined library with our own parser: `.lib` and `.endl` sections, `.include`, `.param` in the global, section and subcircuit scopes, `.subckt`, `.model` over continuation lines, and the `*`, `;` and ` $` comment forms. A value runs to the next `name =`, because the kit writes some as a braced part with an unbraced tail. Values are evaluated on demand, so a parameter may use one defined after it, and an expression that does not evaluate is an error naming its file and line. The evaluator takes SPICE suffixes, braces and quotes, `+ - * / ** ^`, `sqrt`, `exp`, `log`, `ln`, `log10`, `pow`, `pwr`, `min`, `max`, `abs`, `tanh`, `floor`, `cosh`, and `agauss`, `gauss`, `aunif` and `unif` at their mean. Each MOS card is reported with its level, version and bin, and with `vth0`, `u0`, `toxe`, `lint`, `wint`, `cgso`, `cgdo`, `cjs`, `tnom`, `kt1`, `kt2`, `ute` and `at` under their BSIM4 names, each given, a default or computed (`build/reports/cards.md`, summary in `doc/reports/cards.md`). BSIM3v3 names are mapped to BSIM4 ones (`tox` to `toxe`, `nch` to `ndep`, `cj` to `cjs`, and `cgs1` and `cgd1` to `cgsl` and `cgdl`). The default rules are those of Appendix A.10 of the BSIM3v3 Manual for level 8 and 49 cards, and BSIM4's as ngspice 45 applies them for level 54. Every card in `tests/cases/cards/` omits the value one rule computes and is held to a hand calculation and to ngspice within 0.1 %. ngspice prints the model default for an omitted `vth0`, so there the operating-point `vth` of a 10 um by 10 um device on a card with the other threshold terms zeroed is the referee. At level 49, ngspice does not clamp `cgso` and `cgdo` at zero as notes nc-1 and nc-2 do, and that card is a listed miss.
+
+The kit's cards give every reported value. CI instantiates every card of `nfet_01v8`, `pfet_01v8_hvt` and `special_nfet_01v8`, the devices of the six cells, inside its bin in one ngspice deck, and each value that `showmod` prints must agree with the reader within 0.1 %. The same deck holds every device size of the CI cells' netlists, and each must take the card that the reader's bin rule picks. Measured in ngspice 45 with `ngbehavior=hsa`, a bin holds a size when min <= size < max, compared in single precision with no other tolerance, and the last listed bin that holds it wins. One card of section `tt`, of the vpp capacitor, uses a parameter the section does not define, and it is listed with that error.
+
+`sard cards --mismatch CELLS` reads section `tt_mm` and writes, for every device of the cells' netlists, the sigma of `vth0` (the kit's `delvto` with the normal variate of its AGAUSS at 1 less the same at 0, which keeps the kit's geometry factors) and of `toxe` (`sw_mm_tox_lv / sqrt(l w mult)`), to `build/reports/mismatch.md`. For a 0.65 by 0.15 um `nfet_01v8` the `vth0` sigma is 32.19 mV, a hand calculation in the unit test `kit_nfet_vth0_sigma_by_hand`.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
