@@ -1,4 +1,5 @@
 use super::library::{Library, Values};
+use super::showmod::{Bin, SCALE, pick_bin};
 use anyhow::{Context, Result, bail};
 use std::fmt::Write;
 
@@ -33,20 +34,35 @@ pub fn device_line(line: &str) -> Option<(String, String, Vec<(String, f64)>)> {
     Some((first.to_string(), words[model_at].to_lowercase(), params))
 }
 
-/// The kit's `delvto` of one device, with the normal variate of AGAUSS at `variate`.
-fn delvto(library: &Library, device: &str, params: &[(String, f64)], variate: f64) -> Result<f64> {
+/// The kit's threshold shift of one device with the normal variate of AGAUSS at `variate`: its
+/// `delvto`, or where the device sets none (special_nfet_01v8 writes its mismatch into the card),
+/// the `vth0` of the card the bin rule picks for its size.
+fn threshold(library: &Library, device: &str, params: &[(String, f64)], variate: f64) -> Result<f64> {
     let subckt = library.subckt(device).with_context(|| format!("the library has no device {device}"))?;
     let instance = subckt.instances.first().with_context(|| format!("device {device} holds no instance"))?;
-    let line = instance.params.iter().find(|param| param.name == "delvto").with_context(|| format!("device {device} sets no delvto"))?;
     let mut values = Values::new(library, Some(subckt)).with_variate(variate);
     for (name, value) in params {
         values = values.with(name, *value);
     }
-    values.evaluate(&line.value, &line.at)
+    if let Some(line) = instance.params.iter().find(|param| param.name == "delvto") {
+        return values.evaluate(&line.value, &line.at);
+    }
+    let mut bins = Vec::new();
+    for card in library.device_cards(device) {
+        let limits = ["lmin", "lmax", "wmin", "wmax"].map(|name| card.params.iter().find(|param| param.name == name));
+        let [Some(lmin), Some(lmax), Some(wmin), Some(wmax)] = limits else { continue };
+        let limit = |param: &super::library::Param| values.evaluate(&param.value, &param.at);
+        bins.push(Bin { device: device.to_string(), model: card.name.clone(), lmin: limit(lmin)?, lmax: limit(lmax)?, wmin: limit(wmin)?, wmax: limit(wmax)? });
+    }
+    let size = |name: &str| params.iter().find(|(key, _)| key == name).map(|(_, value)| *value * SCALE).with_context(|| format!("no {name}"));
+    let bin = pick_bin(&bins, device, size("l")?, size("w")?).with_context(|| format!("device {device} sets no delvto and has no card for its size"))?;
+    let card = library.device_cards(device).into_iter().find(|card| card.name == bin.model).unwrap();
+    let vth0 = card.params.iter().find(|param| param.name == "vth0").with_context(|| format!("card {} gives no vth0", card.name))?;
+    values.evaluate(&vth0.value, &vth0.at)
 }
 
 /// Every device of the netlist text that the library holds, with its sigma of `vth0` (the
-/// kit's `delvto` at a variate of 1 less the same at 0, which keeps the kit's geometry factors)
+/// kit's threshold shift at a variate of 1 less the same at 0, which keeps the kit's geometry factors)
 /// and of `toxe` (`sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines but its 1.8 V devices
 /// leave commented out).
 pub fn device_sigmas(library: &Library, netlist: &str) -> Result<Vec<DeviceSigma>> {
@@ -65,7 +81,7 @@ pub fn device_sigmas(library: &Library, netlist: &str) -> Result<Vec<DeviceSigma
         if !(l > 0.0 && w > 0.0 && mult > 0.0) {
             bail!("{instance}: l, w and mult must be positive");
         }
-        let vth0 = delvto(library, &device, &params, 1.0)? - delvto(library, &device, &params, 0.0)?;
+        let vth0 = threshold(library, &device, &params, 1.0)? - threshold(library, &device, &params, 0.0)?;
         sigmas.push(DeviceSigma { instance, device, l, w, mult, vth0, toxe: tox / (l * w * mult).sqrt() });
     }
     if sigmas.is_empty() {
@@ -118,6 +134,17 @@ mod tests {
         assert!((sigmas[0].vth0 * 1e3 - 32.193).abs() < 0.01, "{:?}", sigmas[0]);
         let tox = Values::new(&library, None).get("sw_mm_tox_lv").unwrap();
         assert!((sigmas[0].toxe - tox / 0.0975f64.sqrt()).abs() < 1e-15);
+    }
+
+    #[test]
+    fn special_nfet_mismatch_is_read_from_its_card() {
+        let kit = crate::kit::Kit::from_env("sky130A").unwrap();
+        let library = library::read(&kit.model_library(), "tt_mm").unwrap();
+        let netlist = "X0 d g s VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n";
+        let sigmas = device_sigmas(&library, netlist).unwrap();
+
+        // its card writes vth0 with AGAUSS(0,1.0,1) times 3.356e-3 / sqrt(0.15 * 0.36) = 14.442 mV
+        assert!((sigmas[0].vth0 * 1e3 - 14.442).abs() < 0.01, "{:?}", sigmas[0]);
     }
 
     #[test]
