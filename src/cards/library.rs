@@ -1,5 +1,11 @@
 use super::expr;
 use anyhow::{Context, Result, anyhow, bail};
+use nom::branch::alt;
+use nom::bytes::complete::{take_while, take_while1};
+use nom::character::complete::{char, multispace0, multispace1};
+use nom::combinator::{map, not, peek};
+use nom::multi::{many0, many1};
+use nom::{IResult, Parser};
 use std::cell::RefCell;
 use std::collections::BTreeMap;
 use std::fmt;
@@ -123,74 +129,55 @@ pub fn statements(text: &str, file: &Path) -> Result<Vec<Statement>> {
 
 // PARAMETERS
 
+fn is_name_char(c: char) -> bool {
+    c.is_ascii_alphanumeric() || c == '_' || c == '.'
+}
+
+/// `name =` that opens an assignment, and not a comparison `==`.
+fn assignment_head(input: &str) -> IResult<&str, &str> {
+    let (rest, (name, _, _, _)) = (take_while1(is_name_char), multispace0, char('='), not(char('='))).parse(input)?;
+    Ok((rest, name))
+}
+
+/// Braces, parentheses or quotes with all they hold, nested.
+fn group(input: &str) -> IResult<&str, ()> {
+    let braced = |open: char, close: char| {
+        move |input| -> IResult<&str, ()> {
+            let (rest, _) = (char(open), many0(alt((group, map(take_while1(|c: char| !"{}()'".contains(c)), |_| ())))), char(close)).parse(input)?;
+            Ok((rest, ()))
+        }
+    };
+    let quoted = map((char('\''), take_while(|c| c != '\''), char('\'')), |_| ());
+    alt((braced('{', '}'), braced('(', ')'), quoted)).parse(input)
+}
+
+/// One piece of a value: a group, a run of plain characters, or white space that does not
+/// lead to the next `name =`.
+fn piece(input: &str) -> IResult<&str, ()> {
+    alt((
+        group,
+        map(take_while1(|c: char| !c.is_whitespace() && !"{}()'".contains(c)), |_| ()),
+        map((multispace1, not(peek(assignment_head))), |_| ()),
+    ))
+    .parse(input)
+}
+
 /// Splits `a = 1 b={x + 1} + y c = '2*y'` into names and value texts. A value runs to the next
 /// `name =` outside braces, quotes and parentheses, because the kit writes some values as a
 /// braced part with an unbraced tail.
 pub fn assignments(text: &str, at: &Source) -> Result<Vec<Param>> {
-    let chars: Vec<char> = text.chars().collect();
-    let is_name = |c: char| c.is_ascii_alphanumeric() || c == '_' || c == '.';
-    let mut starts: Vec<(usize, usize, String)> = Vec::new(); // name start, value start, name
-    let mut depth = 0i32;
-    let mut quote = false;
-    let mut i = 0;
-    while i < chars.len() {
-        let c = chars[i];
-        if quote {
-            quote = c != '\'';
-            i += 1;
-            continue;
-        }
-        match c {
-            '\'' => quote = true,
-            '{' | '(' => depth += 1,
-            '}' | ')' => depth -= 1,
-            _ if depth == 0 && is_name(c) && (i == 0 || !is_name(chars[i - 1])) => {
-                let mut end = i;
-                while end < chars.len() && is_name(chars[end]) {
-                    end += 1;
-                }
-                let mut next = end;
-                while next < chars.len() && chars[next].is_whitespace() {
-                    next += 1;
-                }
-                let before = if i == 0 { ' ' } else { chars[i - 1] };
-                if next < chars.len()
-                    && chars[next] == '='
-                    && chars.get(next + 1) != Some(&'=')
-                    && (before.is_whitespace() || i == 0)
-                {
-                    starts.push((i, next + 1, chars[i..end].iter().collect()));
-                    i = next + 1;
-                    continue;
-                }
-                i = end;
-                continue;
-            }
-            _ => {}
-        }
-        if depth < 0 {
-            bail!("{at}: a closing brace or parenthesis has no opening one");
-        }
-        i += 1;
-    }
-    if quote {
-        bail!("{at}: a value has an unclosed quote");
-    }
-    if depth != 0 {
-        bail!("{at}: a value has an unbalanced brace or parenthesis");
-    }
-    let lead: String = chars[..starts.first().map(|start| start.0).unwrap_or(chars.len())].iter().collect();
-    if !lead.trim().is_empty() {
-        bail!("{at}: expected name = value at '{}'", lead.trim());
-    }
     let mut params = Vec::new();
-    for (index, (_, value_start, name)) in starts.iter().enumerate() {
-        let value_end = starts.get(index + 1).map(|next| next.0).unwrap_or(chars.len());
-        let value: String = chars[*value_start..value_end].iter().collect::<String>().trim().to_string();
-        if value.is_empty() {
-            bail!("{at}: {name} has no value");
-        }
-        params.push(Param { name: name.to_lowercase(), value, at: at.clone() });
+    let mut input = text.trim_start();
+    while !input.is_empty() {
+        let parsed: IResult<&str, (&str, &str)> = (assignment_head, multispace0).parse(input).and_then(|(rest, (name, _))| {
+            let (after, _) = many1(piece).parse(rest)?;
+            Ok((after, (name, rest[..rest.len() - after.len()].trim())))
+        });
+        let Ok((rest, (name, value))) = parsed else {
+            bail!("{at}: cannot read '{}' as name = value (or a brace, parenthesis or quote is unbalanced)", input.trim());
+        };
+        params.push(Param { name: name.to_lowercase(), value: value.to_string(), at: at.clone() });
+        input = rest.trim_start();
     }
     Ok(params)
 }

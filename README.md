@@ -111,7 +111,7 @@ On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 %
 
 ### Model cards
 
-`sard cards` reads section `tt` of the kit's combined library with our own parser: `.lib` and `.endl` sections, `.include`, `.param` in the global, section and subcircuit scopes, `.subckt`, `.model` over continuation lines, and the `*`, `;` and ` $` comment forms. A value runs to the next `name =`, because the kit writes some as a braced part with an unbraced tail. Values are evaluated on demand, so a parameter may use one defined after it, and an expression that does not evaluate is an error naming its file and line. The evaluator takes SPICE suffixes, braces and quotes, `+ - * / ** ^`, `sqrt`, `exp`, `log`, `ln`, `log10`, `pow`, `pwr`, `min`, `max`, `abs`, `tanh`, `floor`, `cosh`, and `agauss`, `gauss`, `aunif` and `unif` at their mean. Each MOS card is reported with its level, version and bin, and with `vth0`, `u0`, `toxe`, `lint`, `wint`, `cgso`, `cgdo`, `cjs`, `tnom`, `kt1`, `kt2`, `ute` and `at` under their BSIM4 names, each given, a default or computed (`build/reports/cards.md`, summary in `doc/reports/cards.md`). BSIM3v3 names are mapped to BSIM4 ones (`tox` to `toxe`, `nch` to `ndep`, `cj` to `cjs`, and `cgs1` and `cgd1` to `cgsl` and `cgdl`). The default rules are those of Appendix A.10 of the BSIM3v3 Manual for level 8 and 49 cards, and BSIM4's as ngspice 45 applies them for level 54. Every card in `tests/cases/cards/` omits the value one rule computes and is held to a hand calculation and to ngspice within 0.1 %. ngspice prints the model default for an omitted `vth0`, so there the operating-point `vth` of a 10 um by 10 um device on a card with the other threshold terms zeroed is the referee. At level 49, ngspice does not clamp `cgso` and `cgdo` at zero as notes nc-1 and nc-2 do, and that card is a listed miss.
+`sard cards` reads section `tt` of the kit's combined library with our own nom parser: `.lib` and `.endl` sections, `.include`, `.param` in the global, section and subcircuit scopes, `.subckt`, `.model` over continuation lines, and the `*`, `;` and ` $` comment forms. A value runs to the next `name =`, because the kit writes some as a braced part with an unbraced tail. Values are evaluated on demand, so a parameter may use one defined after it, and an expression that does not evaluate is an error naming its file and line. The evaluator takes SPICE suffixes, braces and quotes, `+ - * / ** ^`, `sqrt`, `exp`, `log`, `ln`, `log10`, `pow`, `pwr`, `min`, `max`, `abs`, `tanh`, `floor`, `cosh`, and `agauss`, `gauss`, `aunif` and `unif` at their mean. Each MOS card is reported with its level, version and bin, and with `vth0`, `u0`, `toxe`, `lint`, `wint`, `cgso`, `cgdo`, `cjs`, `tnom`, `kt1`, `kt2`, `ute` and `at` under their BSIM4 names, each given, a default or computed (`build/reports/cards.md`, summary in `doc/reports/cards.md`). BSIM3v3 names are mapped to BSIM4 ones (`tox` to `toxe`, `nch` to `ndep`, `cj` to `cjs`, and `cgs1` and `cgd1` to `cgsl` and `cgdl`). The default rules are those of Appendix A.10 of the BSIM3v3 Manual for level 8 and 49 cards, and BSIM4's as ngspice 45 applies them for level 54. Every card in `tests/cases/cards/` omits the value one rule computes and is held to a hand calculation and to ngspice within 0.1 %. ngspice prints the model default for an omitted `vth0`, so there the operating-point `vth` of a 10 um by 10 um device on a card with the other threshold terms zeroed is the referee. At level 49, ngspice does not clamp `cgso` and `cgdo` at zero as notes nc-1 and nc-2 do, and that card is a listed miss.
 
 The kit's cards give every reported value. CI instantiates every card of `nfet_01v8`, `pfet_01v8_hvt` and `special_nfet_01v8`, the devices of the six cells, inside its bin in one ngspice deck, and each value that `showmod` prints must agree with the reader within 0.1 %. The same deck holds every device size of the CI cells' netlists, and each must take the card that the reader's bin rule picks. Measured in ngspice 45 with `ngbehavior=hsa`, a bin holds a size when min <= size < max, compared in single precision with no other tolerance, and the last listed bin that holds it wins. One card of section `tt`, of the vpp capacitor, uses a parameter the section does not define, and it is listed with that error.
 
@@ -128,6 +128,6 @@ Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash 
 | 8 | 206 s | 206 s | 59 s (4 jobs) | 64 s (30 jobs) |
 | 2 (`taskset -c 0,1`) | 414 s | 414 s | 63 s (4 jobs) | 187 s (30 jobs) |
 
-The sign-off run of the sample takes a few seconds of that. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+The sign-off run of the sample takes a few seconds of that. With the model-card check added, `.ci/run` took 248 s on 8 cores at commit ab2398c, of which `sard cards` took 7 s. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
