@@ -3,25 +3,35 @@ DEVICES = sky130_fd_pr__nfet_01v8,sky130_fd_pr__pfet_01v8_hvt,sky130_fd_pr__spec
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 
-.PHONY: build run test cards variants three-state flip-flop refine extraction-report
+.PHONY: build run test check-wires wires cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
 
-# main job: every built cell on the default kit, signed off
+# main job: every built cell on the default kit, signed off, and every wire of the table
 run: build
 	$(SARD) run
 	signoff run signoff/sard.toml
+	$(SARD) wires --liberty $(LIBERTY) --out build/reports/wires.md
 
 # CI: unit tests, the fixed sample written afresh, mapping, sign-off, report and open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
+	$(MAKE) check-wires
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	signoff run signoff/sample.toml
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending
+
+# the held-back wires: extraction, ladder, SPEF read by OpenSTA, and OpenSTA's wire delay against ngspice
+check-wires: build
+	$(SARD) wires --check-only --liberty $(LIBERTY) --out build/reports/wires.md
+
+# committed wire report, from the wires of make run
+wires: build
+	cp build/reports/wires.md doc/reports/wires.md
 
 # model cards of the kit, the devices of the six cells against showmod, and their mismatch;
 # the summary is committed

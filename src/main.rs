@@ -10,6 +10,7 @@ mod pending;
 mod report;
 mod runner;
 mod template;
+mod wires;
 
 use anyhow::{Context, Result, bail};
 use char::{Bench, CellModel, CellSetup, Corner};
@@ -135,6 +136,20 @@ enum Command {
         /// Cells whose extracted devices get their mismatch sigmas, from section tt_mm
         #[arg(long, value_delimiter = ',')]
         mismatch: Vec<String>,
+    },
+    /// Build, extract and check the wires of the table: ladder, SPEF read by OpenSTA, and
+    /// OpenSTA's wire delay against ngspice
+    Wires {
+        #[arg(long, default_value = "wires/wires.toml")]
+        table: PathBuf,
+        /// Only the wires held back for the check
+        #[arg(long)]
+        check_only: bool,
+        /// Liberty with the driver and receiver cells
+        #[arg(long)]
+        liberty: PathBuf,
+        #[arg(long, default_value = "build/reports/wires.md")]
+        out: PathBuf,
     },
     /// Characterise cells at a corner and write the Liberty
     Char {
@@ -703,6 +718,13 @@ fn main() -> Result<()> {
             if !mismatch.is_empty() {
                 mismatch_command(&kit, &cli.build, &mismatch)?;
             }
+        }
+        Command::Wires { table, check_only, liberty, out } => {
+            if let Some(folder) = out.parent() {
+                std::fs::create_dir_all(folder)?;
+            }
+            let request = wires::Request { table, check_only, liberty, out };
+            wires::run(&kit, &cli.build, &root, &request)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

@@ -1,0 +1,194 @@
+use super::network::Network;
+use anyhow::{Result, bail};
+use std::fmt::Write;
+
+/// SPICE lines of a network between the named nodes of its driver and receiver pins: each
+/// resistor, each grounded capacitor, and each coupling capacitor to ground, because the other
+/// nets of a wire layout are rails held by sources.
+pub fn network_lines(network: &Network, driver_node: &str, receiver_node: &str) -> Result<String> {
+    let (Some(driver), Some(receiver)) = (&network.driver, network.receivers.first()) else {
+        bail!("net {} has no driver or no receiver pin", network.net);
+    };
+    let node = |index: usize| -> Result<String> {
+        if index >= network.nodes.len() {
+            bail!("net {}: node {index} is out of range", network.net);
+        }
+        Ok(if index == driver.node {
+            driver_node.to_string()
+        } else if index == receiver.node {
+            receiver_node.to_string()
+        } else {
+            format!("w{index}")
+        })
+    };
+    let mut text = String::new();
+    for (index, resistor) in network.resistors.iter().enumerate() {
+        if !(resistor.ohms > 0.0) {
+            bail!("net {}: resistor {index} has {} ohm", network.net, resistor.ohms);
+        }
+        writeln!(text, "rw{index} {} {} {:.9e}", node(resistor.a)?, node(resistor.b)?, resistor.ohms).unwrap();
+    }
+    let capacitors = network.grounded.iter().map(|(index, farads)| (*index, *farads)).chain(network.coupling.iter().map(|(index, _, farads)| (*index, *farads)));
+    for (count, (index, farads)) in capacitors.enumerate() {
+        if !(farads >= 0.0) {
+            bail!("net {}: a capacitor of {farads} F", network.net);
+        }
+        writeln!(text, "cw{count} {} 0 {farads:.9e}", node(index)?).unwrap();
+    }
+    Ok(text)
+}
+
+/// A driver and a receiver cell from their extracted netlists, on either side of a wire.
+pub struct WireBench<'a> {
+    pub model_library: &'a std::path::Path,
+    pub section: &'a str,
+    pub temp: f64,
+    pub vdd: f64,
+    /// cell name, netlist and ports in the order of its subcircuit
+    pub driver: (&'a str, &'a std::path::Path, &'a [String]),
+    pub receiver: (&'a str, &'a std::path::Path, &'a [String]),
+}
+
+fn connections(ports: &[String], input: &str, output: &str, input_node: &str, output_node: &str) -> Result<String> {
+    ports
+        .iter()
+        .map(|port| match port.as_str() {
+            "VPWR" | "VPB" => Ok("vdd".to_string()),
+            "VGND" | "VNB" => Ok("0".to_string()),
+            _ if port == input => Ok(input_node.to_string()),
+            _ if port == output => Ok(output_node.to_string()),
+            other => bail!("port {other} is neither a rail nor the wire's input or output"),
+        })
+        .collect::<Result<Vec<_>>>()
+        .map(|nodes| nodes.join(" "))
+}
+
+/// The driver cell, from its input ramp of `ramp_s` rising and then falling, driving the network
+/// into the receiver's input; measures the 50 % delay from driver output to receiver input for the
+/// falling and the rising wire edge (`wire_fall`, `wire_rise`, seconds).
+pub fn wire_delay_deck(bench: &WireBench, network: &Network, ramp_s: f64) -> Result<String> {
+    let (driver_cell, driver_netlist, driver_ports) = bench.driver;
+    let (receiver_cell, receiver_netlist, receiver_ports) = bench.receiver;
+    let (Some(driver), Some(receiver)) = (&network.driver, network.receivers.first()) else {
+        bail!("net {} has no driver or no receiver pin", network.net);
+    };
+    let mid = bench.vdd / 2.0;
+    let width = 5e-9;
+    let stop = 0.1e-9 + 2.0 * ramp_s + 2.0 * width;
+    let mut includes = format!(".include \"{}\"\n", driver_netlist.display());
+    if receiver_netlist != driver_netlist {
+        includes.push_str(&format!(".include \"{}\"\n", receiver_netlist.display()));
+    }
+    Ok(format!(
+        "* sard wire bench: net {net}, {driver_cell} {driver_pin} to {receiver_cell} {receiver_pin}\n\
+         .lib \"{library}\" {section}\n{includes}.temp {temp}\n.option noinit\n\n\
+         vsupply vdd 0 {vdd}\nvin in 0 pulse(0 {vdd} 0.1n {ramp:.9e} {ramp:.9e} {width:.9e} 1)\n\
+         xdriver {driver_nodes} {driver_cell}\n{lines}xreceiver {receiver_nodes} {receiver_cell}\n\n\
+         .control\ntran {step:.9e} {stop:.9e} 0 {step:.9e}\n\
+         meas tran wire_fall trig v(drv) val={mid} fall=1 targ v(rcv) val={mid} fall=1\n\
+         meas tran wire_rise trig v(drv) val={mid} rise=1 targ v(rcv) val={mid} rise=1\n.endc\n.end\n",
+        net = network.net,
+        driver_pin = driver.pin,
+        receiver_pin = receiver.pin,
+        library = bench.model_library.display(),
+        section = bench.section,
+        temp = bench.temp,
+        vdd = bench.vdd,
+        ramp = ramp_s,
+        driver_nodes = connections(driver_ports, "A", &driver.pin, "in", "drv")?,
+        lines = network_lines(network, "drv", "rcv")?,
+        receiver_nodes = connections(receiver_ports, &receiver.pin, "Y", "rcv", "out")?,
+        step = stop / 4000.0,
+    ))
+}
+
+/// The 50 % delay of a distributed line driven by a step, with a load at its far end.
+pub fn distributed_delay(ohms: f64, farads: f64, load_farads: f64) -> f64 {
+    0.377 * ohms * farads + 0.693 * ohms * load_farads
+}
+
+/// A deck that drives the network with a near-ideal step and times it to the far end under a
+/// load capacitor.
+pub fn step_deck(network: &Network, load_farads: f64) -> Result<String> {
+    let lines = network_lines(network, "near", "far")?;
+    let elmore = network.total_resistance() * (network.total_capacitance() + load_farads);
+    let stop = 20.0 * elmore.max(1e-12);
+    Ok(format!(
+        "* sard step bench: net {}\nvstep near 0 pwl(0 0 1p 0 2p 1)\n{lines}cload far 0 {load_farads:.9e}\n\
+         .control\ntran {:.9e} {:.9e} 0 {:.9e}\nmeas tran step_delay trig v(near) val=0.5 rise=1 targ v(far) val=0.5 rise=1\n.endc\n.end\n",
+        network.net,
+        stop / 4000.0,
+        stop,
+        stop / 4000.0
+    ))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::wires::network::{Pin, Resistor};
+
+    /// A uniform line of `sections` sections, its capacitance spread as a ladder.
+    fn line(sections: usize, ohms: f64, farads: f64) -> Network {
+        let nodes = (0..=sections).map(|index| format!("n{index}")).collect();
+        let resistors = (0..sections).map(|index| Resistor { a: index, b: index + 1, ohms: ohms / sections as f64, length_um: None }).collect();
+        let share = farads / sections as f64;
+        let grounded = (0..=sections).map(|index| (index, if index == 0 || index == sections { share / 2.0 } else { share })).collect();
+        Network {
+            net: "w".into(),
+            nodes,
+            driver: Some(Pin { instance: "u1".into(), pin: "Y".into(), node: 0, output: true }),
+            receivers: vec![Pin { instance: "u2".into(), pin: "A".into(), node: sections, output: false }],
+            resistors,
+            grounded,
+            coupling: vec![],
+        }
+    }
+
+    fn run(deck: &str) -> f64 {
+        let folder = std::env::temp_dir().join(format!("sard-step-{}-{}", std::process::id(), deck.len()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+        let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().expect("ngspice is on PATH");
+        std::fs::remove_dir_all(&folder).unwrap();
+        let text = String::from_utf8_lossy(&output.stdout);
+        crate::runner::parse_measurements(&text)["step_delay"]
+    }
+
+    #[test]
+    fn a_fine_ladder_against_the_distributed_line() {
+        // 1340 ohm and 300 fF, about a 1500 um met2 wire, into 20 fF: 0.377 R C + 0.693 R Cload
+        // = 151.5 + 18.6 = 170.1 ps
+        let network = line(100, 1340.0, 300e-15);
+        let expected = distributed_delay(1340.0, 300e-15, 20e-15);
+        assert!((expected - 170.13e-12).abs() < 0.1e-12, "{expected}");
+        let measured = run(&step_deck(&network, 20e-15).unwrap());
+        assert!(((measured - expected) / expected).abs() < 0.05, "{measured} against {expected}");
+
+        // twice the resistance is far outside 5 %
+        let doubled = run(&step_deck(&line(100, 2680.0, 300e-15), 20e-15).unwrap());
+        assert!(((doubled - expected) / expected).abs() > 0.5);
+    }
+
+    #[test]
+    fn one_resistor_is_no_distributed_line() {
+        // the same totals as a single pi section time 0.693 R (C/2 + Cload) = 157.1 ps, 7.6 % off
+        let measured = run(&step_deck(&line(1, 1340.0, 300e-15), 20e-15).unwrap());
+        let expected = distributed_delay(1340.0, 300e-15, 20e-15);
+        assert!(((measured - expected) / expected).abs() > 0.05, "{measured}");
+    }
+
+    #[test]
+    fn garbled_networks_fail() {
+        let mut network = line(3, 300.0, 30e-15);
+        network.driver = None;
+        assert!(network_lines(&network, "a", "b").is_err());
+        let mut network = line(3, 300.0, 30e-15);
+        network.resistors[1].ohms = f64::NAN;
+        assert!(network_lines(&network, "a", "b").is_err());
+        let mut network = line(3, 300.0, 30e-15);
+        network.grounded.push((9, 1e-15));
+        assert!(network_lines(&network, "a", "b").is_err());
+    }
+}

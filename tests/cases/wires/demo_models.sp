@@ -1,0 +1,1 @@
+* No device models: the made-up cells are empty subcircuits

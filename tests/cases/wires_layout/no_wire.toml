@@ -1,0 +1,2 @@
+# every wire taken out
+wire = []

@@ -1,0 +1,7 @@
+[[wire]]
+name = "met1_100"
+layer = "met1"
+length_um = 100.0
+driver = "clkinv_8"
+use = "fit"
+width_um = 0.14
