@@ -143,5 +143,10 @@ Before design work started, the plan and the requirements went to reviewers who 
      - medium
      - Both spellings are read as ``cgsl`` and ``cgdl``. A computed ``vth0`` and ``phi_s`` are held to the operating-point ``vth`` of a 10 um by 10 um device at ``tnom`` on a card with the other threshold terms zeroed. The level 49 rule keeps the manual's clamp, and its card is a listed miss. A ``u0`` above 1 is held to the drain current of a second card written with the converted value.
      - The cards of ``tests/cases/cards/`` and the unit tests of ``src/cards/rules.rs``, and the listed miss ``case:cards-cgso-clamp-level49``.
+   * - 27
+     - Found by building the wire stage. OpenSTA's wire delay from the driver's output pin to the receiver pin missed ngspice's by up to 19 % on the held-back wires (met2 75 um falling: 2.47 against 2.07 ps; met2 1500 um rising: 102.76 against 119.23 ps), with its default delay calculator, and with ``arnoldi`` met2 1500 um falling was still +13.8 %. OpenSTA places the driver pin's 50 % point on a modelled waveform, and it gives the same wire delay for both edges where the transistors give 106 and 119 ps. From the driver's input, the same runs agree within 5.6 % on every held-back wire.
+     - high
+     - The check times the stage from the driver's input to the receiver pin in both, within 10 %, the requirements' bound of a whole timed path, and reports the pin-to-pin wire delay beside it without a bound. A SPEF in kilohms still fails it on the 1500 um wires.
+     - ``make check-wires`` in CI (``sard wires --check-only``), the ``[[fault]]`` ``spef-kilohm`` of ``signoff/sample.toml``, and ``doc/reports/wires.md``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -65,7 +65,8 @@ fn connections(ports: &[String], input: &str, output: &str, input_node: &str, ou
 
 /// The driver cell, from its input ramp of `ramp_s` rising and then falling, driving the network
 /// into the receiver's input; measures the 50 % delay from driver output to receiver input for the
-/// falling and the rising wire edge (`wire_fall`, `wire_rise`, seconds).
+/// falling and the rising wire edge (`wire_fall`, `wire_rise`, seconds), and from driver input to
+/// receiver input for the same edges (`stage_fall`, `stage_rise`).
 pub fn wire_delay_deck(bench: &WireBench, network: &Network, ramp_s: f64) -> Result<String> {
     let (driver_cell, driver_netlist, driver_ports) = bench.driver;
     let (receiver_cell, receiver_netlist, receiver_ports) = bench.receiver;
@@ -86,7 +87,9 @@ pub fn wire_delay_deck(bench: &WireBench, network: &Network, ramp_s: f64) -> Res
          xdriver {driver_nodes} {driver_cell}\n{lines}xreceiver {receiver_nodes} {receiver_cell}\n\n\
          .control\ntran {step:.9e} {stop:.9e} 0 {step:.9e}\n\
          meas tran wire_fall trig v(drv) val={mid} fall=1 targ v(rcv) val={mid} fall=1\n\
-         meas tran wire_rise trig v(drv) val={mid} rise=1 targ v(rcv) val={mid} rise=1\n.endc\n.end\n",
+         meas tran wire_rise trig v(drv) val={mid} rise=1 targ v(rcv) val={mid} rise=1\n\
+         meas tran stage_fall trig v(in) val={mid} rise=1 targ v(rcv) val={mid} fall=1\n\
+         meas tran stage_rise trig v(in) val={mid} fall=1 targ v(rcv) val={mid} rise=1\n.endc\n.end\n",
         net = network.net,
         driver_pin = driver.pin,
         receiver_pin = receiver.pin,

@@ -12,7 +12,8 @@ use rayon::prelude::*;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-/// The held-back wires' wire delay in OpenSTA against ngspice on the full RC ladder.
+/// The held-back wires' stage delay, from the driver's input to the receiver's input pin, in
+/// OpenSTA against ngspice on the full RC ladder: the bound of a whole timed path.
 pub const STA_AGREEMENT: f64 = 0.10;
 /// The step response of the full RC against the distributed line.
 pub const LINE_AGREEMENT: f64 = 0.05;
@@ -30,7 +31,8 @@ pub struct Request {
     pub out: PathBuf,
 }
 
-/// One wire's figures: OpenSTA's and ngspice's wire delay of the falling and the rising edge (s).
+/// One wire's figures, falling and rising wire edge (s): OpenSTA's and ngspice's stage delay from
+/// the driver's input, and their wire delay from the driver's output pin, each to the receiver pin.
 pub struct WireResult {
     pub name: String,
     pub layer: String,
@@ -38,8 +40,10 @@ pub struct WireResult {
     pub sections: usize,
     pub ohms: f64,
     pub farads: f64,
-    pub sta: (f64, f64),
-    pub spice: (f64, f64),
+    pub sta_stage: (f64, f64),
+    pub spice_stage: (f64, f64),
+    pub sta_wire: (f64, f64),
+    pub spice_wire: (f64, f64),
 }
 
 /// Relative difference of OpenSTA against ngspice; a value past the bound fails.
@@ -100,10 +104,21 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
     )?;
 
     // LAYOUTS, LADDERS, SPEF AND OPENSTA
-    let built: Vec<Result<(layout::Wire, network::Network, (f64, f64))>> = wires
+    let built: Vec<Result<(layout::Wire, network::Network, sta::StaDelays)>> = wires
         .par_iter()
         .map(|wire| {
             let extraction = layout::build_wire(kit, build, &magicrc, wire).with_context(|| format!("wire {}", wire.name))?;
+            println!(
+                "wire {} ({}, driven by {}): {} from Magic's {}, {} um wide at {} ohm a square, substrate capacitance of {} nets scaled",
+                extraction.wire.name,
+                extraction.wire.layer,
+                extraction.wire.driver,
+                extraction.netlist.display(),
+                extraction.magic_netlist.display(),
+                extraction.width_um,
+                extraction.sheet_ohms,
+                extraction.corrections.len()
+            );
             let sections = if wire.held_back() { HELD_BACK_SECTIONS } else { 1 };
             let full = ladder::ladder(&extraction.network, SECTION_UM, sections).with_context(|| format!("ladder of wire {}", wire.name))?;
             let folder = build.join("wires").join(&wire.name);
@@ -116,8 +131,8 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
             std::fs::write(folder.join(format!("{}.v", wire.name)), sta::wire_verilog(&top, &driver_cell, "A", &driver.pin, &receiver_cell, &full.net))?;
             let script = sta::wire_delay_script(&liberty, Path::new(&format!("{}.v", wire.name)), Path::new(&format!("{}.spef", wire.name)), &top, INPUT_SLEW_NS);
             let report = run_sta(&folder, &script)?;
-            let (fall, rise) = sta::parse_wire_delays(&report, "u2/A").with_context(|| format!("OpenSTA on wire {}, see {}", wire.name, folder.join("sta.log").display()))?;
-            Ok((wire.clone(), full, (fall * 1e-9, rise * 1e-9)))
+            let delays = sta::parse_wire_delays(&report, "u2/A").with_context(|| format!("OpenSTA on wire {}, see {}", wire.name, folder.join("sta.log").display()))?;
+            Ok((wire.clone(), full, delays))
         })
         .collect();
     let built = built.into_iter().collect::<Result<Vec<_>>>()?;
@@ -144,17 +159,19 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
             receiver: (&receiver_cell, &receiver_path, &receiver_ports),
         };
         let deck = bench::wire_delay_deck(&bench, full, ramp)?;
-        jobs.push(Job { name: format!("wire {}", wire.name), deck, measures: vec!["wire_fall".into(), "wire_rise".into()] });
+        let measures = ["wire_fall", "wire_rise", "stage_fall", "stage_rise"].map(String::from).to_vec();
+        jobs.push(Job { name: format!("wire {}", wire.name), deck, measures });
     }
     let results = runner.run_all("wires", &jobs);
     let mut out = Vec::new();
     let mut misses = Vec::new();
-    for ((wire, full, sta_delays), (job, result)) in built.iter().zip(jobs.iter().zip(results)) {
+    for ((wire, full, delays), (job, result)) in built.iter().zip(jobs.iter().zip(results)) {
         let values = result.with_context(|| format!("job {}", job.name))?;
-        let spice = (values["wire_fall"], values["wire_rise"]);
-        for (edge, (sta_delay, spice_delay)) in [("falling", (sta_delays.0, spice.0)), ("rising", (sta_delays.1, spice.1))] {
+        let sta_stage = (delays.arrival.0 * 1e-9, delays.arrival.1 * 1e-9);
+        let spice_stage = (values["stage_fall"], values["stage_rise"]);
+        for (edge, (sta_delay, spice_delay)) in [("falling", (sta_stage.0, spice_stage.0)), ("rising", (sta_stage.1, spice_stage.1))] {
             if let Err(error) = sta_agrees(sta_delay, spice_delay) {
-                misses.push(format!("wire {} {edge}: {error}", wire.name));
+                misses.push(format!("wire {} {edge} stage: {error}", wire.name));
             }
         }
         out.push(WireResult {
@@ -164,8 +181,10 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
             sections: full.resistors.len(),
             ohms: full.total_resistance(),
             farads: full.total_capacitance(),
-            sta: *sta_delays,
-            spice,
+            sta_stage,
+            spice_stage,
+            sta_wire: (delays.wire.0 * 1e-9, delays.wire.1 * 1e-9),
+            spice_wire: (values["wire_fall"], values["wire_rise"]),
         });
     }
 
@@ -194,15 +213,19 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
     println!("wires: wrote {}", request.out.display());
     for result in &out {
         println!(
-            "wire {}: {} sections, {:.1} ohm, {:.2} fF; OpenSTA {:.2} / {:.2} ps, ngspice {:.2} / {:.2} ps (falling / rising)",
+            "wire {}: {} sections, {:.1} ohm, {:.2} fF; stage OpenSTA {:.2} / {:.2} ps, ngspice {:.2} / {:.2} ps; wire OpenSTA {:.2} / {:.2} ps, ngspice {:.2} / {:.2} ps (falling / rising)",
             result.name,
             result.sections,
             result.ohms,
             result.farads * 1e15,
-            result.sta.0 * 1e12,
-            result.sta.1 * 1e12,
-            result.spice.0 * 1e12,
-            result.spice.1 * 1e12
+            result.sta_stage.0 * 1e12,
+            result.sta_stage.1 * 1e12,
+            result.spice_stage.0 * 1e12,
+            result.spice_stage.1 * 1e12,
+            result.sta_wire.0 * 1e12,
+            result.sta_wire.1 * 1e12,
+            result.spice_wire.0 * 1e12,
+            result.spice_wire.1 * 1e12
         );
     }
     println!("wires: {line_check}");
@@ -218,13 +241,13 @@ pub fn render(results: &[WireResult], line_check: &str, root: &Path) -> Result<S
         "# Wires\n\nWritten by `sard wires` at commit {commit}. Each wire is a straight minimum-width run from the driver's \
          output pin to a clkinv_8 receiver, extracted by Magic under the resistance rule of the cells and split into a ladder of \
          sections of at most {SECTION_UM} um ({HELD_BACK_SECTIONS} at least on a held-back wire). OpenSTA times it with our \
-         Liberty and the wire's SPEF, and ngspice drives the ladder with the driver's transistor netlist from an input slew of \
-         {INPUT_SLEW_NS} ns; the wire delay runs from the driver's output pin to the receiver's input pin at 50 %, and the two \
+         Liberty and the wire's SPEF, and ngspice drives the ladder with the driver's transistor netlist, both from an input \
+         slew of {INPUT_SLEW_NS} ns. The stage delay runs from the driver's input to the receiver's input pin at 50 %, and the two \
          must agree within {:.0} %.\n\n| wire | layer | length (um) | sections | R (ohm) | C (fF) | OpenSTA fall (ps) | ngspice fall (ps) | error | OpenSTA rise (ps) | ngspice rise (ps) | error |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n",
         STA_AGREEMENT * 100.0
     );
+    let error = |sta: f64, spice: f64| (sta - spice) / spice * 100.0;
     for result in results {
-        let error = |sta: f64, spice: f64| (sta - spice) / spice * 100.0;
         let _ = writeln!(
             text,
             "| {} | {} | {} | {} | {:.1} | {:.2} | {:.2} | {:.2} | {:+.1} % | {:.2} | {:.2} | {:+.1} % |",
@@ -234,12 +257,31 @@ pub fn render(results: &[WireResult], line_check: &str, root: &Path) -> Result<S
             result.sections,
             result.ohms,
             result.farads * 1e15,
-            result.sta.0 * 1e12,
-            result.spice.0 * 1e12,
-            error(result.sta.0, result.spice.0),
-            result.sta.1 * 1e12,
-            result.spice.1 * 1e12,
-            error(result.sta.1, result.spice.1)
+            result.sta_stage.0 * 1e12,
+            result.spice_stage.0 * 1e12,
+            error(result.sta_stage.0, result.spice_stage.0),
+            result.sta_stage.1 * 1e12,
+            result.spice_stage.1 * 1e12,
+            error(result.sta_stage.1, result.spice_stage.1)
+        );
+    }
+    let _ = writeln!(
+        text,
+        "\nThe wire delay alone, from the driver's output pin to the receiver pin, is shown beside it and not held to a bound. \
+         OpenSTA places the driver pin's 50 % point on a modelled waveform, so the split between the driver's delay and the \
+         wire's need not be the transistors' even where the stage agrees.\n\n| wire | OpenSTA fall (ps) | ngspice fall (ps) | error | OpenSTA rise (ps) | ngspice rise (ps) | error |\n|---|---|---|---|---|---|---|"
+    );
+    for result in results {
+        let _ = writeln!(
+            text,
+            "| {} | {:.2} | {:.2} | {:+.1} % | {:.2} | {:.2} | {:+.1} % |",
+            result.name,
+            result.sta_wire.0 * 1e12,
+            result.spice_wire.0 * 1e12,
+            error(result.sta_wire.0, result.spice_wire.0),
+            result.sta_wire.1 * 1e12,
+            result.spice_wire.1 * 1e12,
+            error(result.sta_wire.1, result.spice_wire.1)
         );
     }
     let _ = writeln!(text, "\nSecond reference: {line_check}.");

@@ -26,9 +26,16 @@ pub fn wire_verilog(top: &str, driver_cell: &str, driver_in: &str, driver_out: &
     )
 }
 
-/// Wire delays (ns) of the falling and the rising wire edge, read from the receiver pin's line of
-/// the two reports; any warning or error of OpenSTA fails.
-pub fn parse_wire_delays(report: &str, receiver_pin: &str) -> Result<(f64, f64)> {
+/// Delays (ns) of the falling and the rising wire edge at the receiver pin, read from its line of
+/// the two reports: the wire delay (the delay column) and the arrival from the input port (the
+/// time column). Any warning or error of OpenSTA fails.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct StaDelays {
+    pub wire: (f64, f64),
+    pub arrival: (f64, f64),
+}
+
+pub fn parse_wire_delays(report: &str, receiver_pin: &str) -> Result<StaDelays> {
     if let Some(line) = report.lines().find(|line| {
         let lower = line.to_ascii_lowercase();
         lower.contains("warning") || lower.contains("error")
@@ -43,14 +50,15 @@ pub fn parse_wire_delays(report: &str, receiver_pin: &str) -> Result<(f64, f64)>
         if edge_at < 3 {
             bail!("'{}' has no slew, delay and time before its edge", line.trim());
         }
-        let delay: f64 = words[edge_at - 2].parse().with_context(|| format!("no delay on '{}'", line.trim()))?;
+        let number = |word: &str| -> Result<f64> { word.parse().with_context(|| format!("no number in '{}'", line.trim())) };
+        let pair = (number(words[edge_at - 2])?, number(words[edge_at - 1])?);
         let slot = if words[edge_at] == "v" { &mut falling } else { &mut rising };
-        if slot.replace(delay).is_some() {
+        if slot.replace(pair).is_some() {
             bail!("the reports hold two {} edges at {receiver_pin}", words[edge_at]);
         }
     }
     match (falling, rising) {
-        (Some(falling), Some(rising)) => Ok((falling, rising)),
+        (Some(falling), Some(rising)) => Ok(StaDelays { wire: (falling.0, rising.0), arrival: (falling.1, rising.1) }),
         _ => bail!("the reports lack a falling or a rising edge at {receiver_pin}"),
     }
 }
@@ -74,7 +82,9 @@ mod tests {
 
     #[test]
     fn receiver_delays_of_both_edges() {
-        assert_eq!(parse_wire_delays(REPORT, "u2/A").unwrap(), (0.19211, 0.21));
+        let delays = parse_wire_delays(REPORT, "u2/A").unwrap();
+        assert_eq!(delays.wire, (0.19211, 0.21));
+        assert_eq!(delays.arrival, (0.35335, 0.35));
     }
 
     #[test]

@@ -8,14 +8,14 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 
 | what | command |
 |---|---|
-| main job: every built cell on the default kit (sky130A), signed off | `make run` |
-| tests: unit tests, the CI sample built afresh, the model cards against showmod, mapping, sign-off, report, open items | `make test` |
+| main job: every built cell on the default kit (sky130A), signed off, and every wire of the table | `make run` |
+| tests: unit tests, the CI sample built afresh, the model cards against showmod, the held-back wires, mapping, sign-off, report, open items | `make test` |
 
 `make cards` writes the model-card summary, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
-`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `map`, `report`, `pending`).
+`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `wires`, `map`, `report`, `pending`).
 
 ## Tools
 
@@ -116,6 +116,12 @@ On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 %
 The kit's cards give every reported value. CI instantiates every card of `nfet_01v8`, `pfet_01v8_hvt` and `special_nfet_01v8`, the devices of the six cells, inside its bin in one ngspice deck, and each value that `showmod` prints must agree with the reader within 0.1 %. The same deck holds every device size of the CI cells' netlists, and each must take the card that the reader's bin rule picks. Measured in ngspice 45 with `ngbehavior=hsa`, a bin holds a size when min <= size < max, compared in single precision with no other tolerance, and the last listed bin that holds it wins. One card of section `tt`, of the vpp capacitor, uses a parameter the section does not define, and it is listed with that error.
 
 `sard cards --mismatch CELLS` reads section `tt_mm` and writes, for every device of the cells' netlists, the sigma of `vth0` (the kit's `delvto` with the normal variate of its AGAUSS at 1 less the same at 0, which keeps the kit's geometry factors) and of `toxe` (`sw_mm_tox_lv / sqrt(l w mult)`), to `build/reports/mismatch.md`. For a 0.65 by 0.15 um `nfet_01v8` the `vth0` sigma is 32.19 mV, a hand calculation in the unit test `kit_nfet_vth0_sigma_by_hand`.
+
+### Wires
+
+`sard wires` builds the wires of `wires/wires.toml` (met1 and met2, 50 to 2000 um for the fit, and 75, 350 and 1500 um held back, all driven by clkinv_8 into a clkinv_8). A Magic template (`templates/magic/wire.tcl`) places both cells from the kit's GDS, paints a straight minimum-width run from the driver's Y to the receiver's A with the via stacks the pins need, flattens the cells without their labels, and extracts the layout with coupling and `extresist` under the cells' resistance rule. A wire fails when the driver's output and the receiver's input are not one net. Magic returns the run as one resistor, and every resistor longer than 10 um is split into equal sections sharing its capacitance (20 at least on a held-back wire), which is the full RC that the SPEF and every check use. Coupling to the rails is written as capacitance to ground in the SPEF, because the rails are no nets of the timing netlist, and coupling to signal nets stays coupling.
+
+OpenSTA reads each held-back wire's SPEF with our Liberty and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the same input ramp. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 103 ps for both edges where the transistors give 106 and 119 ps, while the stages agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the met2 1500 um ladder driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %. `doc/reports/wires.md` gives every wire of the table.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
