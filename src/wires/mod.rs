@@ -209,7 +209,7 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
         }
     }
 
-    std::fs::write(&request.out, render(&out, &line_check, root)?)?;
+    std::fs::write(&request.out, render(&out, &line_check, &request.liberty, root)?)?;
     println!("wires: wrote {}", request.out.display());
     for result in &out {
         println!(
@@ -235,15 +235,16 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
     Ok(out)
 }
 
-pub fn render(results: &[WireResult], line_check: &str, root: &Path) -> Result<String> {
+pub fn render(results: &[WireResult], line_check: &str, liberty: &Path, root: &Path) -> Result<String> {
     let commit = crate::report::working_tree_commit(root)?;
     let mut text = format!(
-        "# Wires\n\nWritten by `sard wires` at commit {commit}. Each wire is a straight minimum-width run from the driver's \
+        "# Wires\n\nWritten by `sard wires` at commit {commit}, with the Liberty {}. Each wire is a straight minimum-width run from the driver's \
          output pin to a clkinv_8 receiver, extracted by Magic under the resistance rule of the cells and split into a ladder of \
          sections of at most {SECTION_UM} um ({HELD_BACK_SECTIONS} at least on a held-back wire). OpenSTA times it with our \
          Liberty and the wire's SPEF, and ngspice drives the ladder with the driver's transistor netlist, both from an input \
          slew of {INPUT_SLEW_NS} ns. The stage delay runs from the driver's input to the receiver's input pin at 50 %, and the two \
          must agree within {:.0} %.\n\n| wire | layer | length (um) | sections | R (ohm) | C (fF) | OpenSTA fall (ps) | ngspice fall (ps) | error | OpenSTA rise (ps) | ngspice rise (ps) | error |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+        liberty.display(),
         STA_AGREEMENT * 100.0
     );
     let error = |sta: f64, spice: f64| (sta - spice) / spice * 100.0;
