@@ -47,9 +47,19 @@ pub struct WireBench<'a> {
     /// cell name, netlist and ports in the order of its subcircuit
     pub driver: (&'a str, &'a std::path::Path, &'a [String]),
     pub receiver: (&'a str, &'a std::path::Path, &'a [String]),
+    /// the driver input that switches, and the level of each other input
+    pub input: &'a str,
+    pub sides: &'a std::collections::BTreeMap<String, bool>,
 }
 
-fn connections(ports: &[String], input: &str, output: &str, input_node: &str, output_node: &str) -> Result<String> {
+fn connections(
+    ports: &[String],
+    input: &str,
+    output: &str,
+    input_node: &str,
+    output_node: &str,
+    sides: &std::collections::BTreeMap<String, bool>,
+) -> Result<String> {
     ports
         .iter()
         .map(|port| match port.as_str() {
@@ -57,7 +67,11 @@ fn connections(ports: &[String], input: &str, output: &str, input_node: &str, ou
             "VGND" | "VNB" => Ok("0".to_string()),
             _ if port == input => Ok(input_node.to_string()),
             _ if port == output => Ok(output_node.to_string()),
-            other => bail!("port {other} is neither a rail nor the wire's input or output"),
+            _ => match sides.get(port) {
+                Some(true) => Ok("vdd".to_string()),
+                Some(false) => Ok("0".to_string()),
+                None => bail!("port {port} is neither a rail, a held side input nor the wire's input or output"),
+            },
         })
         .collect::<Result<Vec<_>>>()
         .map(|nodes| nodes.join(" "))
@@ -98,9 +112,9 @@ pub fn wire_delay_deck(bench: &WireBench, network: &Network, ramp_s: f64) -> Res
         temp = bench.temp,
         vdd = bench.vdd,
         ramp = ramp_s,
-        driver_nodes = connections(driver_ports, "A", &driver.pin, "in", "drv")?,
+        driver_nodes = connections(driver_ports, bench.input, &driver.pin, "in", "drv", bench.sides)?,
         lines = network_lines(network, "drv", "rcv")?,
-        receiver_nodes = connections(receiver_ports, &receiver.pin, "Y", "rcv", "out")?,
+        receiver_nodes = connections(receiver_ports, &receiver.pin, "Y", "rcv", "out", &Default::default())?,
         step = stop / 4000.0,
     ))
 }
@@ -180,6 +194,15 @@ mod tests {
         let measured = run(&step_deck(&line(1, 1340.0, 300e-15), 20e-15).unwrap());
         let expected = distributed_delay(1340.0, 300e-15, 20e-15);
         assert!(((measured - expected) / expected).abs() > 0.05, "{measured}");
+    }
+
+    #[test]
+    fn side_inputs_are_tied_to_their_levels() {
+        let ports: Vec<String> = ["A1", "A2", "B1", "VGND", "VPWR", "Y"].iter().map(|s| s.to_string()).collect();
+        let sides = std::collections::BTreeMap::from([("A2".to_string(), true), ("B1".to_string(), false)]);
+        assert_eq!(connections(&ports, "A1", "Y", "in", "drv", &sides).unwrap(), "in vdd 0 0 vdd drv");
+        let short = std::collections::BTreeMap::from([("A2".to_string(), true)]);
+        assert!(connections(&ports, "A1", "Y", "in", "drv", &short).is_err());
     }
 
     #[test]

@@ -38,6 +38,12 @@ pub struct Wire {
     pub driver: String, // short cell name
     #[serde(rename = "use")]
     pub role: Role,
+    /// the driver input that switches, where the driver has more than one
+    #[serde(default)]
+    pub input: Option<String>,
+    /// the level of each other driver input, so that `input` switches the output
+    #[serde(default)]
+    pub sides: BTreeMap<String, bool>,
 }
 
 impl Wire {
@@ -68,6 +74,11 @@ fn parse_table(text: &str) -> Result<Vec<Wire>> {
         Metal::from_name(&wire.layer).with_context(|| format!("wire {}", wire.name))?;
         ensure!(wire.length_um > 0.0 && wire.length_um.is_finite(), "wire {}: length {} um is not positive", wire.name, wire.length_um);
         ensure!(plain(&wire.driver), "wire {}: driver '{}' is not a plain cell name", wire.name, wire.driver);
+        if let Some(input) = &wire.input {
+            ensure!(!wire.sides.contains_key(input), "wire {}: input {input} is also held as a side input", wire.name);
+        } else {
+            ensure!(wire.sides.is_empty(), "wire {}: side inputs without the input that switches", wire.name);
+        }
     }
     Ok(table.wire)
 }
@@ -463,7 +474,18 @@ fn plan(wire: &Wire, driver: &Macro, receiver: &Macro, rules: &Rules) -> Result<
 
     // LANDINGS
     let output = driver.signal("OUTPUT")?;
-    let input = driver.signal("INPUT")?;
+    let input = match &wire.input {
+        Some(name) => {
+            let pin = driver.pin(name)?;
+            ensure!(pin.direction == "INPUT", "pin {name} of {} is no input", driver.name);
+            let others: BTreeSet<&str> =
+                driver.pins.iter().filter(|other| other.direction == "INPUT" && other.role == "SIGNAL" && other.name != *name).map(|other| other.name.as_str()).collect();
+            let held: BTreeSet<&str> = wire.sides.keys().map(String::as_str).collect();
+            ensure!(others == held, "wire {}: the side inputs {held:?} are not the other inputs {others:?} of {}", wire.name, driver.name);
+            pin
+        }
+        None => driver.signal("INPUT")?,
+    };
     let target_pin = receiver.pin(RECEIVER_INPUT)?;
     ensure!(target_pin.direction == "INPUT", "pin {RECEIVER_INPUT} of {} is no input", receiver.name);
     let fits = |rect: &Rect| rect.width() >= cut && rect.height() >= cut;
@@ -1102,7 +1124,7 @@ mod tests {
     }
 
     fn wire(name: &str, layer: &str, length_um: f64) -> Wire {
-        Wire { name: name.into(), layer: layer.into(), length_um, driver: "clkinv_8".into(), role: Role::Fit }
+        Wire { name: name.into(), layer: layer.into(), length_um, driver: "clkinv_8".into(), role: Role::Fit, input: None, sides: BTreeMap::new() }
     }
 
     fn kit() -> Kit {
@@ -1124,16 +1146,29 @@ mod tests {
     #[test]
     fn committed_table_holds_the_fitted_and_held_back_wires() {
         let wires = read_table(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("wires/wires.toml")).unwrap();
-        assert_eq!(wires.len(), 18);
+        assert_eq!(wires.len(), 19);
+        let (inverters, others): (Vec<&Wire>, Vec<&Wire>) = wires.iter().partition(|wire| wire.driver == "clkinv_8");
         for layer in ["met1", "met2"] {
             let lengths = |held_back: bool| -> Vec<f64> {
-                wires.iter().filter(|wire| wire.layer == layer && wire.held_back() == held_back).map(|wire| wire.length_um).collect()
+                inverters.iter().filter(|wire| wire.layer == layer && wire.held_back() == held_back).map(|wire| wire.length_um).collect()
             };
             assert_eq!(lengths(false), [50.0, 100.0, 200.0, 500.0, 1000.0, 2000.0]);
             assert_eq!(lengths(true), [75.0, 350.0, 1500.0]);
         }
-        assert!(wires.iter().all(|wire| wire.driver == "clkinv_8"));
-        assert!(wires.iter().all(|wire| wire.name == format!("{}_{}", wire.layer, wire.length_um)));
+        assert!(inverters.iter().all(|wire| wire.name == format!("{}_{}", wire.layer, wire.length_um) && wire.input.is_none()));
+
+        // one held-back wire driven by a221oi_2 from A1, its other inputs in a side state that lets A1 through
+        let [other] = others[..] else { panic!("{others:?}") };
+        assert_eq!((other.driver.as_str(), other.input.as_deref(), other.held_back()), ("a221oi_2", Some("A1"), true));
+        assert_eq!(other.sides.iter().filter(|(_, high)| **high).map(|(pin, _)| pin.as_str()).collect::<Vec<_>>(), ["A2", "B1"]);
+    }
+
+    #[test]
+    fn side_inputs_need_the_input_that_switches() {
+        let base = "[[wire]]\nname = \"x\"\nlayer = \"met1\"\nlength_um = 100.0\ndriver = \"a221oi_2\"\nuse = \"check\"\n";
+        assert!(parse_table(&format!("{base}input = \"A1\"\nsides = {{ A2 = true }}\n")).is_ok());
+        assert!(parse_table(&format!("{base}sides = {{ A2 = true }}\n")).is_err());
+        assert!(parse_table(&format!("{base}input = \"A1\"\nsides = {{ A1 = true }}\n")).is_err());
     }
 
     #[test]

@@ -58,13 +58,14 @@ pub fn sta_agrees(sta: f64, spice: f64) -> Result<()> {
     Ok(())
 }
 
-/// The network with its coupling to the rails written as capacitance to ground, because a rail is
-/// no net of the timing netlist and holds still; coupling to signal nets stays coupling.
-pub fn fold_rails(network: &network::Network) -> network::Network {
-    let is_rail = |name: &str| ["vpwr", "vgnd", "vpb", "vnb"].contains(&name.to_ascii_lowercase().as_str());
+/// The network with its coupling to nets outside the timing netlist written as capacitance to
+/// ground: the rails, which hold still, and the cells' inner nets, which OpenSTA does not know.
+/// Coupling to the netlist's own nets stays coupling.
+pub fn fold_outside(network: &network::Network, kept: &[&str]) -> network::Network {
+    let outside = |name: &str| !kept.contains(&name);
     let mut folded = network.clone();
-    folded.coupling.retain(|(_, other, _)| !is_rail(other));
-    folded.grounded.extend(network.coupling.iter().filter(|(_, other, _)| is_rail(other)).map(|(node, _, farads)| (*node, *farads)));
+    folded.coupling.retain(|(_, other, _)| !outside(other));
+    folded.grounded.extend(network.coupling.iter().filter(|(_, other, _)| outside(other)).map(|(node, _, farads)| (*node, *farads)));
     folded
 }
 
@@ -126,9 +127,11 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
             let receiver_cell = kit.cell_name("clkinv_8");
             let cells = vec![("u1".to_string(), driver_cell.clone()), ("u2".to_string(), receiver_cell.clone())];
             let top = format!("wire_{}", wire.name);
-            std::fs::write(folder.join(format!("{}.spef", wire.name)), spef::write(&fold_rails(&full), &top, &cells)?)?;
+            std::fs::write(folder.join(format!("{}.spef", wire.name)), spef::write(&fold_outside(&full, &["in", "out"]), &top, &cells)?)?;
             let driver = full.driver.as_ref().context("no driver pin")?;
-            std::fs::write(folder.join(format!("{}.v", wire.name)), sta::wire_verilog(&top, &driver_cell, "A", &driver.pin, &receiver_cell, &full.net))?;
+            let input = wire.input.as_deref().unwrap_or("A");
+            let verilog = sta::wire_verilog(&top, &driver_cell, input, &driver.pin, &wire.sides, &receiver_cell, &full.net);
+            std::fs::write(folder.join(format!("{}.v", wire.name)), verilog)?;
             let script = sta::wire_delay_script(&liberty, Path::new(&format!("{}.v", wire.name)), Path::new(&format!("{}.spef", wire.name)), &top, INPUT_SLEW_NS);
             let report = run_sta(&folder, &script)?;
             let delays = sta::parse_wire_delays(&report, "u2/A").with_context(|| format!("OpenSTA on wire {}, see {}", wire.name, folder.join("sta.log").display()))?;
@@ -157,6 +160,8 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
             vdd: 1.8,
             driver: (&driver_cell, &driver_path, &driver_ports),
             receiver: (&receiver_cell, &receiver_path, &receiver_ports),
+            input: wire.input.as_deref().unwrap_or("A"),
+            sides: &wire.sides,
         };
         let deck = bench::wire_delay_deck(&bench, full, ramp)?;
         let measures = ["wire_fall", "wire_rise", "stage_fall", "stage_rise"].map(String::from).to_vec();
@@ -294,15 +299,15 @@ mod tests {
     use super::*;
 
     #[test]
-    fn rail_coupling_goes_to_ground_and_signal_coupling_stays() {
+    fn coupling_outside_the_netlist_goes_to_ground() {
         let network = network::Network {
             net: "w".into(),
             nodes: vec!["a".into(), "b".into()],
             grounded: vec![(0, 1e-15)],
-            coupling: vec![(0, "VGND".into(), 2e-15), (1, "in".into(), 3e-15), (1, "vpb".into(), 4e-15)],
+            coupling: vec![(0, "VGND".into(), 2e-15), (1, "in".into(), 3e-15), (1, "a_341_199#".into(), 4e-15)],
             ..Default::default()
         };
-        let folded = fold_rails(&network);
+        let folded = fold_outside(&network, &["in", "out"]);
         assert_eq!(folded.coupling, vec![(1, "in".to_string(), 3e-15)]);
         assert_eq!(folded.grounded, vec![(0, 1e-15), (0, 2e-15), (1, 4e-15)]);
         assert!((folded.total_capacitance() - network.total_capacitance()).abs() < 1e-27);

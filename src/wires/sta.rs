@@ -18,10 +18,20 @@ pub fn wire_delay_script(liberty: &Path, verilog: &Path, spef: &Path, top: &str,
         + "\n"
 }
 
-/// The two cells and the wire between them as a Verilog netlist.
-pub fn wire_verilog(top: &str, driver_cell: &str, driver_in: &str, driver_out: &str, receiver_cell: &str, net: &str) -> String {
+/// The two cells and the wire between them as a Verilog netlist, the driver's side inputs tied
+/// to constants.
+pub fn wire_verilog(
+    top: &str,
+    driver_cell: &str,
+    driver_in: &str,
+    driver_out: &str,
+    sides: &std::collections::BTreeMap<String, bool>,
+    receiver_cell: &str,
+    net: &str,
+) -> String {
+    let tied: String = sides.iter().map(|(pin, high)| format!(", .{pin}(1'b{})", if *high { 1 } else { 0 })).collect();
     format!(
-        "module {top} (in, out);\n  input in;\n  output out;\n  wire {net};\n  {driver_cell} u1 (.{driver_in}(in), .{driver_out}({net}));\n  \
+        "module {top} (in, out);\n  input in;\n  output out;\n  wire {net};\n  {driver_cell} u1 (.{driver_in}(in){tied}, .{driver_out}({net}));\n  \
          {receiver_cell} u2 (.A({net}), .Y(out));\nendmodule\n"
     )
 }
@@ -100,8 +110,9 @@ mod tests {
 
     #[test]
     fn netlist_of_the_two_cells() {
-        let text = wire_verilog("wire_demo", "sky130_fd_sc_hd__a221oi_2", "A1", "Y", "sky130_fd_sc_hd__clkinv_8", "w");
-        assert!(text.contains("sky130_fd_sc_hd__a221oi_2 u1 (.A1(in), .Y(w));"), "{text}");
+        let sides = std::collections::BTreeMap::from([("A2".to_string(), true), ("C1".to_string(), false)]);
+        let text = wire_verilog("wire_demo", "sky130_fd_sc_hd__a221oi_2", "A1", "Y", &sides, "sky130_fd_sc_hd__clkinv_8", "w");
+        assert!(text.contains("sky130_fd_sc_hd__a221oi_2 u1 (.A1(in), .A2(1'b1), .C1(1'b0), .Y(w));"), "{text}");
         assert!(text.contains("sky130_fd_sc_hd__clkinv_8 u2 (.A(w), .Y(out));"));
     }
 }

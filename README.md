@@ -119,7 +119,7 @@ The kit's cards give every reported value. CI instantiates every card of `nfet_0
 
 ### Wires
 
-`sard wires` builds the wires of `wires/wires.toml` (met1 and met2, 50 to 2000 um for the fit, and 75, 350 and 1500 um held back, all driven by clkinv_8 into a clkinv_8). A Magic template (`templates/magic/wire.tcl`) places both cells from the kit's GDS, paints a straight minimum-width run from the driver's Y to the receiver's A with the via stacks the pins need, flattens the cells without their labels, and extracts the layout with coupling and `extresist` under the cells' resistance rule. A wire fails when the driver's output and the receiver's input are not one net. Magic returns the run as one resistor, and every resistor longer than 10 um is split into equal sections sharing its capacitance (20 at least on a held-back wire), which is the full RC that the SPEF and every check use. Coupling to the rails is written as capacitance to ground in the SPEF, because the rails are no nets of the timing netlist, and coupling to signal nets stays coupling.
+`sard wires` builds the wires of `wires/wires.toml` (met1 and met2, 50 to 2000 um for the fit, and 75, 350 and 1500 um held back, driven by clkinv_8 into a clkinv_8, and one held-back met1 wire of 350 um driven by a221oi_2 from A1 in the side state that its Liberty table holds for Y rising (A2 and B1 high, B2 and C1 low)). A Magic template (`templates/magic/wire.tcl`) places both cells from the kit's GDS, paints a straight minimum-width run from the driver's Y to the receiver's A with the via stacks the pins need, flattens the cells without their labels, and extracts the layout with coupling and `extresist` under the cells' resistance rule. A wire fails when the driver's output and the receiver's input are not one net. Magic returns the run as one resistor, and every resistor longer than 10 um is split into equal sections sharing its capacitance (20 at least on a held-back wire), which is the full RC that the SPEF and every check use. Coupling to the rails is written as capacitance to ground in the SPEF, because the rails are no nets of the timing netlist, and coupling to signal nets stays coupling.
 
 OpenSTA reads each held-back wire's SPEF with our Liberty and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the same input ramp. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 103 ps for both edges where the transistors give 106 and 119 ps, while the stages agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the met2 1500 um ladder driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %. `doc/reports/wires.md` gives every wire of the table, written with the Liberty of the `make run` made at 6d5190f.
 
