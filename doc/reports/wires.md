@@ -1,6 +1,6 @@
 # Wires
 
-Written by `sard wires` at commit 682ccc9, with the Liberty build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib. Each wire is a straight minimum-width run from the driver's output pin to a clkinv_8 receiver, extracted by Magic under the resistance rule of the cells and split into a ladder of sections of at most 10 um (20 at least on a held-back wire). OpenSTA times it with our Liberty and the wire's SPEF, and ngspice drives the ladder with the driver's transistor netlist, both from an input slew of 0.1 ns. The stage delay runs from the driver's input to the receiver's input pin at 50 %, and the two must agree within 10 %.
+Written by `sard wires` at commit 2ae7a11, with the Liberty build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib. Each wire is a straight minimum-width run from the driver's output pin to a clkinv_8 receiver, extracted by Magic under the resistance rule of the cells and split into a ladder of sections of at most 10 um (20 at least on a held-back wire). OpenSTA times it with our Liberty and the wire's SPEF, and ngspice drives the ladder with the driver's transistor netlist, both from an input slew of 0.1 ns. The stage delay runs from the driver's input to the receiver's input pin at 50 %, and the two must agree within 10 %.
 
 | wire | layer | length (um) | sections | R (ohm) | C (fF) | OpenSTA fall (ps) | ngspice fall (ps) | error | OpenSTA rise (ps) | ngspice rise (ps) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -22,6 +22,7 @@ Written by `sard wires` at commit 682ccc9, with the Liberty build/lib/tt_025C_1v
 | met2_75 | met2 | 75 | 24 | 108.6 | 10.61 | 70.16 | 66.41 | +5.7 % | 78.66 | 77.96 | +0.9 % |
 | met2_350 | met2 | 350 | 39 | 354.2 | 32.71 | 91.63 | 88.05 | +4.1 % | 99.43 | 98.20 | +1.3 % |
 | met2_1500 | met2 | 1500 | 154 | 1381.0 | 122.95 | 198.36 | 196.23 | +1.1 % | 204.42 | 214.58 | -4.7 % |
+| a221oi_2_met1_350 | met1 | 350 | 38 | 341.5 | 33.47 | 235.09 | 217.73 | +8.0 % | 883.45 | 900.14 | -1.9 % |
 
 The wire delay alone, from the driver's output pin to the receiver pin, is shown beside it and not held to a bound. OpenSTA places the driver pin's 50 % point on a modelled waveform, so the split between the driver's delay and the wire's need not be the transistors' even where the stage agrees.
 
@@ -45,5 +46,6 @@ The wire delay alone, from the driver's output pin to the receiver pin, is shown
 | met2_75 | 2.47 | 2.07 | +19.1 % | 2.56 | 2.28 | +12.4 % |
 | met2_350 | 12.22 | 10.96 | +11.4 % | 12.57 | 12.56 | +0.1 % |
 | met2_1500 | 103.06 | 106.25 | -3.0 % | 102.76 | 119.23 | -13.8 % |
+| a221oi_2_met1_350 | 12.41 | 12.19 | +1.7 % | 12.80 | 22.53 | -43.2 % |
 
 Second reference: wire met2_1500 driven by a step into 2 fF: 65.70 ps in ngspice on its ladder against 65.92 ps for the distributed line (0.377 R C + 0.693 R Cload), -0.34 %.
