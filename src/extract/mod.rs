@@ -242,7 +242,7 @@ pub fn common_variant(netlists: &[(String, String)]) -> Result<&str> {
 
 // TOOLS
 
-fn run_tool(command: &mut Command, work: &Path, log_name: &str) -> Result<()> {
+pub(crate) fn run_tool(command: &mut Command, work: &Path, log_name: &str) -> Result<()> {
     let program = command.get_program().to_string_lossy().into_owned();
     let log_path = work.join(log_name);
     let log = fs::File::create(&log_path)?;
@@ -259,7 +259,7 @@ fn run_tool(command: &mut Command, work: &Path, log_name: &str) -> Result<()> {
     Ok(())
 }
 
-fn tool_output(work: &Path, name: &str, log_name: &str) -> Result<String> {
+pub(crate) fn tool_output(work: &Path, name: &str, log_name: &str) -> Result<String> {
     let path = work.join(name);
     fs::read_to_string(&path)
         .with_context(|| format!("{} was not written\n{}", path.display(), log_tail(&work.join(log_name))))

@@ -7,7 +7,7 @@ use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::Command;
 
 const TEMPLATE: &str = include_str!("../../templates/magic/wire.tcl");
 
@@ -735,37 +735,13 @@ fn extract_layout(kit: &Kit, build: &Path, magicrc: &Path, wire: &Wire, layout: 
 }
 
 fn run_magic(kit: &Kit, work: &Path, magicrc: &Path) -> Result<()> {
-    let log_path = work.join("magic.log");
-    let log = fs::File::create(&log_path)?;
-    let status = Command::new("magic")
-        .args(["-dnull", "-noconsole", "-rcfile"])
-        .arg(magicrc)
-        .arg("wire.tcl")
-        .env("PDK_ROOT", kit.pdk_root())
-        .current_dir(work)
-        .stdin(Stdio::null())
-        .stdout(log.try_clone()?)
-        .stderr(log)
-        .status()
-        .context("could not start magic")?;
-    ensure!(status.success(), "magic failed ({status}) in {}\n{}", work.display(), log_tail(&log_path));
-    Ok(())
+    let mut magic = Command::new("magic");
+    magic.args(["-dnull", "-noconsole", "-rcfile"]).arg(magicrc).arg("wire.tcl").env("PDK_ROOT", kit.pdk_root());
+    crate::extract::run_tool(&mut magic, work, "magic.log")
 }
 
 fn magic_output(work: &Path, name: &str) -> Result<String> {
-    let path = work.join(name);
-    fs::read_to_string(&path).with_context(|| format!("{} was not written\n{}", path.display(), log_tail(&work.join("magic.log"))))
-}
-
-fn log_tail(path: &Path) -> String {
-    match fs::read_to_string(path) {
-        Ok(text) => {
-            let lines: Vec<&str> = text.lines().collect();
-            let start = lines.len().saturating_sub(15);
-            format!("last lines of {}:\n{}", path.display(), lines[start..].join("\n"))
-        }
-        Err(error) => format!("no log at {}: {error}", path.display()),
-    }
+    crate::extract::tool_output(work, name, "magic.log")
 }
 
 // NETLIST CARDS
