@@ -127,13 +127,13 @@ A deck holds every point of one arc, side state and input edge, so the model lib
 
 ## CI times
 
-Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit d76e633, with an empty cargo cache. The CI cells run on their refined axes (9 by 9 points for clkinv_8, 8 by 8 for a221oi_2).
+Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit 6553fae, with an empty cargo cache. The CI cells run on their refined axes (9 by 9 points for clkinv_8, 8 by 8 for a221oi_2), and CI also checks the model cards against `showmod` and builds and checks the seven held-back wires.
 
-| cores | whole `.ci/run` | `make test` | of which clkinv_8 | of which a221oi_2 |
-|---|---|---|---|---|
-| 8 | 206 s | 206 s | 59 s (4 jobs) | 64 s (30 jobs) |
-| 2 (`taskset -c 0,1`) | 414 s | 414 s | 63 s (4 jobs) | 187 s (30 jobs) |
+| cores | whole `.ci/run` | `make test` |
+|---|---|---|
+| 8 | 296 s | 296 s |
+| 2 (`taskset -c 0,1`) | 704 s | 704 s |
 
-The sign-off run of the sample takes a few seconds of that. With the model-card check added, `.ci/run` took 248 s on 8 cores at commit ab2398c, of which `sard cards` took 7 s. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+On two cores the sign-off's fault run, which rebuilds a patched copy, took 126 s of that. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
