@@ -3,7 +3,7 @@ DEVICES = sky130_fd_pr__nfet_01v8,sky130_fd_pr__pfet_01v8_hvt,sky130_fd_pr__spec
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 
-.PHONY: build run test check-wires wires cards variants three-state flip-flop refine extraction-report
+.PHONY: build run test check-wires check-wire-pi check-wire-spef wires cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
@@ -12,22 +12,31 @@ build:
 run: build
 	$(SARD) run
 	signoff run signoff/sard.toml
-	$(SARD) wires --liberty $(LIBERTY) --out build/reports/wires.md
+	$(MAKE) check-wires
 
 # CI: unit tests, the fixed sample written afresh, mapping, sign-off, report and open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
-	$(MAKE) check-wires
+	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	signoff run signoff/sample.toml
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending
 
-# the held-back wires: extraction, ladder, SPEF read by OpenSTA, and OpenSTA's wire delay against ngspice
+# every wire of the table: extraction, ladder, SPEF read by OpenSTA, OpenSTA's stage delay against
+# ngspice, the fit, and the pi of each held-back wire against its own ladder
 check-wires: build
-	$(SARD) wires --check-only --liberty $(LIBERTY) --out build/reports/wires.md
+	$(SARD) wires --liberty $(LIBERTY) --out build/reports/wires.md
+
+# the narrowest checks of the two wire faults, on the networks that the last wire build kept: the
+# fit and the 1500 um pi, and the 1500 um SPEF in OpenSTA
+check-wire-pi: build
+	$(SARD) wires --stored --check pi --only met1_1500,met2_1500 --liberty $(LIBERTY) --out build/reports/wires-pi.md
+
+check-wire-spef: build
+	$(SARD) wires --stored --check stage --only met1_1500,met2_1500 --liberty $(LIBERTY) --out build/reports/wires-spef.md
 
 # committed wire report, from the wires of make run
 wires: build

@@ -137,14 +137,23 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         mismatch: Vec<String>,
     },
-    /// Build, extract and check the wires of the table: ladder, SPEF read by OpenSTA, and
-    /// OpenSTA's wire delay against ngspice
+    /// Build, extract and check the wires of the table: ladder, SPEF read by OpenSTA, OpenSTA's
+    /// stage delay against ngspice, the fit, and the pi of each held-back wire against its ladder
     Wires {
         #[arg(long, default_value = "wires/wires.toml")]
         table: PathBuf,
-        /// Only the wires held back for the check
+        /// Only the CI sample: the held-back wires that the table marks, and the fit wires of their layers
         #[arg(long)]
-        check_only: bool,
+        sample: bool,
+        /// Read each wire's network as its last extraction kept it, instead of running Magic
+        #[arg(long)]
+        stored: bool,
+        /// Check only these wires (the fit wires of their layers are still read)
+        #[arg(long, value_delimiter = ',')]
+        only: Vec<String>,
+        /// Checks to make: stage, pi
+        #[arg(long, value_delimiter = ',', default_value = "stage,pi")]
+        check: Vec<String>,
         /// Liberty with the driver and receiver cells
         #[arg(long)]
         liberty: PathBuf,
@@ -229,6 +238,7 @@ fn extract(kit: &Kit, build: &Path, cells: &[String], variant: &str, drop: &[Str
 /// What the benches need of one cell: its extracted netlist, ports and axes.
 fn cell_setup(
     build: &Path,
+    runner: &Runner,
     kit_liberty: &liberty::read::Group,
     name: &str,
     table: char::CellTable,
@@ -254,7 +264,7 @@ fn cell_setup(
         kit_output_capacitance,
 
         ports: extract::subckt_ports(&netlist_text, &name)?,
-        netlist: std::fs::canonicalize(&netlist)?,
+        netlist: PathBuf::from(runner.deck_path(&netlist)?),
         inputs: table.inputs,
         outputs: table.outputs,
         axes,
@@ -302,7 +312,7 @@ fn characterise(
             }
             println!("char {short}: characterised although left out ({reason})");
         }
-        let (setup, variant) = cell_setup(build, &kit_liberty, &name, table)?;
+        let (setup, variant) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
         variants.push(variant);
         let start = Instant::now();
         let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
@@ -412,7 +422,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
             println!("refine {short}: refined although left out ({reason})");
         }
         let name = kit.cell_name(short);
-        let (mut setup, _) = cell_setup(build, &kit_liberty, &name, table)?;
+        let (mut setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
         let mut last: Vec<(&str, char::refine::Pass)> = Vec::new();
         for pass in 1..=passes + 1 {
             setup.probes = char::refine::probe_axes(&setup.axes);
@@ -719,11 +729,23 @@ fn main() -> Result<()> {
                 mismatch_command(&kit, &cli.build, &mismatch)?;
             }
         }
-        Command::Wires { table, check_only, liberty, out } => {
+        Command::Wires { table, sample, stored, only, check, liberty, out } => {
             if let Some(folder) = out.parent() {
                 std::fs::create_dir_all(folder)?;
             }
-            let request = wires::Request { table, check_only, liberty, out };
+            let mut command = String::from("sard wires");
+            for (flag, given) in [(" --sample", sample), (" --stored", stored)] {
+                if given {
+                    command.push_str(flag);
+                }
+            }
+            if !only.is_empty() {
+                command.push_str(&format!(" --only {}", only.join(",")));
+            }
+            command.push_str(&format!(" --check {}", check.join(",")));
+            let checks = wires::Checks::parse(&check)?;
+            let corner = corner(SAMPLE_CORNER)?;
+            let request = wires::Request { table, sample, stored, only, checks, liberty, corner, out, command };
             wires::run(&kit, &cli.build, &root, &request)?;
         }
         Command::Char { cells, corner, with_left_out } => {

@@ -47,7 +47,7 @@ impl Runner {
         let cache = build.join("cache");
         let runs = build.join("run");
         std::fs::create_dir_all(&cache)?;
-        std::fs::create_dir_all(&runs)?;
+        std::fs::create_dir_all(run_folder(&runs, 0))?;
         Ok(Runner {
             cache,
             runs,
@@ -62,13 +62,34 @@ impl Runner {
         &self.version
     }
 
+    /// The path by which a deck in any run folder names the file.
+    pub fn deck_path(&self, path: &Path) -> Result<String> {
+        let runs = std::fs::canonicalize(&self.runs).with_context(|| format!("no run folder {}", self.runs.display()))?;
+        let target = std::fs::canonicalize(path).with_context(|| format!("no file {}", path.display()))?;
+        let shared = runs.components().zip(target.components()).take_while(|(run, file)| run == file).count();
+
+        // out of wNN, then up to the shared ancestor
+        let mut relative = PathBuf::from("..");
+        for _ in shared..runs.components().count() {
+            relative.push("..");
+        }
+        for component in target.components().skip(shared) {
+            relative.push(component);
+        }
+        relative.to_str().map(str::to_string).with_context(|| format!("{} is not UTF-8", target.display()))
+    }
+
     /// SHA-256 of the deck, the ngspice version line and every file the deck pulls in.
     pub fn key(&self, job: &Job) -> Result<String> {
         let mut hasher = Sha256::new();
         hasher.update(job.deck.as_bytes());
         hasher.update(self.version.as_bytes());
-        for path in included_files(&job.deck, Path::new("."))? {
-            hasher.update(path.to_string_lossy().as_bytes());
+        let base = run_folder(&self.runs, 0);
+        for path in included_files(&job.deck, &base)? {
+            // Hash a relative include by the name the deck gives it, not by the run folder's
+            // place, so that a copy of the project at another root finds the same key.
+            let name = path.strip_prefix(&base).unwrap_or(&path);
+            hasher.update(name.to_string_lossy().as_bytes());
             hasher.update(self.file_hash(&path)?.as_bytes());
         }
         Ok(hex(&hasher.finalize()))
@@ -97,7 +118,7 @@ impl Runner {
         }
 
         let worker = rayon::current_thread_index().unwrap_or(0);
-        let folder = self.runs.join(format!("w{worker:02}"));
+        let folder = run_folder(&self.runs, worker);
         std::fs::create_dir_all(&folder)?;
         std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
         std::fs::write(folder.join("deck.sp"), &job.deck)?;
@@ -140,6 +161,10 @@ impl Runner {
         bar.finish_and_clear();
         results
     }
+}
+
+fn run_folder(runs: &Path, worker: usize) -> PathBuf {
+    runs.join(format!("w{worker:02}"))
 }
 
 fn hex(bytes: &[u8]) -> String {
@@ -349,6 +374,50 @@ mod tests {
         std::fs::write(&netlist, "* second\n").unwrap();
         let fresh = Runner::new(&build).unwrap();
         assert_ne!(first, fresh.key(&job).unwrap());
+    }
+
+    fn divider_job(runner: &Runner, root: &Path) -> Job {
+        let netlist = runner.deck_path(&root.join("build/extract/cell.spice")).unwrap();
+        assert_eq!(netlist, "../../extract/cell.spice");
+        let deck = format!(
+            "* divider\n.include \"{netlist}\"\nv1 top 0 1\nx1 top middle 0 divider\n\
+             .control\nop\nlet ratio = v(middle)\nprint ratio\n.endc\n.end\n"
+        );
+        Job { name: "divider".into(), deck, measures: names(&["ratio"]) }
+    }
+
+    #[test]
+    fn copied_project_takes_its_jobs_from_the_cache() {
+        let dir = scratch("copy");
+        let first = dir.join("first");
+        std::fs::create_dir_all(first.join("build/extract")).unwrap();
+        std::fs::create_dir_all(first.join("cells")).unwrap();
+        std::fs::write(first.join("build/extract/cell.spice"), ".subckt divider top middle bottom\nr1 top middle 1k\nr2 middle bottom 3k\n.ends\n").unwrap();
+        std::fs::write(first.join("cells/notes.txt"), "outside the build folder\n").unwrap();
+
+        let runner = Runner::new(&first.join("build")).unwrap();
+        assert_eq!(runner.deck_path(&first.join("cells/notes.txt")).unwrap(), "../../../cells/notes.txt");
+        let measured = runner.run(&divider_job(&runner, &first)).unwrap();
+        assert_eq!(measured["ratio"], 0.75);
+        assert_eq!(runner.simulated.load(Ordering::Relaxed), 1);
+
+        // same deck, another root
+        let second = dir.join("second");
+        let status = Command::new("cp").arg("-r").arg(&first).arg(&second).status().unwrap();
+        assert!(status.success());
+        let copy = Runner::new(&second.join("build")).unwrap();
+        assert_eq!(copy.run(&divider_job(&copy, &second)).unwrap(), measured);
+        assert_eq!((copy.simulated.load(Ordering::Relaxed), copy.cached.load(Ordering::Relaxed)), (0, 1));
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn deck_path_of_a_missing_file_fails() {
+        let dir = scratch("absent");
+        let runner = Runner::new(&dir.join("build")).unwrap();
+        let error = runner.deck_path(&dir.join("build/extract/absent.spice")).unwrap_err();
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert!(error.to_string().contains("absent.spice"), "{error:#}");
     }
 
     #[test]

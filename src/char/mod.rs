@@ -88,6 +88,7 @@ pub struct CellSetup {
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// the extracted netlist as decks include it, from `Runner::deck_path` or absolute
     pub netlist: PathBuf,
     pub axes: Axes,
     pub three_state: BTreeMap<String, ThreeState>,

@@ -38,18 +38,23 @@ pub fn network_lines(network: &Network, driver_node: &str, receiver_node: &str) 
     Ok(text)
 }
 
+/// A cell's extracted netlist as a deck names it, and its ports in subcircuit order.
+#[derive(Debug, Clone)]
+pub struct CellNetlist {
+    pub cell: String,
+    pub path: String,
+    pub ports: Vec<String>,
+}
+
 /// A driver and a receiver cell from their extracted netlists, on either side of a wire.
 pub struct WireBench<'a> {
     pub model_library: &'a std::path::Path,
-    pub section: &'a str,
-    pub temp: f64,
-    pub vdd: f64,
-    /// cell name, netlist and ports in the order of its subcircuit
-    pub driver: (&'a str, &'a std::path::Path, &'a [String]),
-    pub receiver: (&'a str, &'a std::path::Path, &'a [String]),
+    pub corner: &'a crate::char::Corner,
+    pub driver: CellNetlist,
+    pub receiver: CellNetlist,
     /// the driver input that switches, and the level of each other input
-    pub input: &'a str,
-    pub sides: &'a std::collections::BTreeMap<String, bool>,
+    pub input: String,
+    pub sides: std::collections::BTreeMap<String, bool>,
 }
 
 fn connections(
@@ -77,46 +82,109 @@ fn connections(
         .map(|nodes| nodes.join(" "))
 }
 
+/// Input pulse width of the wire benches, long enough for the slowest edge to settle.
+const PULSE_WIDTH_S: f64 = 10e-9;
+
+/// Everything of a wire bench but its control block: models, netlists, supplies, the input
+/// pulse rising over `ramp_s` and falling again, the driver on node `drv`, the load between
+/// `drv` and `rcv`, and the receiver on `rcv`.
+fn circuit(bench: &WireBench, title: &str, driver_output: &str, load: &str, ramp_s: f64) -> Result<String> {
+    let (driver, receiver) = (&bench.driver, &bench.receiver);
+    let mut includes = format!(".include \"{}\"\n", driver.path);
+    if receiver.path != driver.path {
+        includes.push_str(&format!(".include \"{}\"\n", receiver.path));
+    }
+    Ok(format!(
+        "* {title}\n.lib \"{library}\" {section}\n{includes}.temp {temp}\n.option noinit\n\n\
+         vsupply vdd 0 {vdd}\nvin in 0 pulse(0 {vdd} 0.1n {ramp_s:.9e} {ramp_s:.9e} {PULSE_WIDTH_S:.9e} 1)\n\
+         xdriver {driver_nodes} {driver_cell}\n{load}xreceiver {receiver_nodes} {receiver_cell}\n\n",
+        library = bench.model_library.display(),
+        section = bench.corner.section,
+        temp = bench.corner.temp,
+        vdd = bench.corner.vdd,
+        driver_nodes = connections(&driver.ports, &bench.input, driver_output, "in", "drv", &bench.sides)?,
+        driver_cell = driver.cell,
+        receiver_nodes = connections(&receiver.ports, "A", "Y", "rcv", "out", &Default::default())?,
+        receiver_cell = receiver.cell,
+    ))
+}
+
+/// Stop time of one input pulse of the wire benches.
+fn stop_time(ramp_s: f64) -> f64 {
+    0.1e-9 + 2.0 * ramp_s + 2.0 * PULSE_WIDTH_S
+}
+
 /// The driver cell, from its input ramp of `ramp_s` rising and then falling, driving the network
 /// into the receiver's input; measures the 50 % delay from driver output to receiver input for the
 /// falling and the rising wire edge (`wire_fall`, `wire_rise`, seconds), and from driver input to
 /// receiver input for the same edges (`stage_fall`, `stage_rise`).
 pub fn wire_delay_deck(bench: &WireBench, network: &Network, ramp_s: f64) -> Result<String> {
-    let (driver_cell, driver_netlist, driver_ports) = bench.driver;
-    let (receiver_cell, receiver_netlist, receiver_ports) = bench.receiver;
     let (Some(driver), Some(receiver)) = (&network.driver, network.receivers.first()) else {
         bail!("net {} has no driver or no receiver pin", network.net);
     };
-    let mid = bench.vdd / 2.0;
-    let width = 5e-9;
-    let stop = 0.1e-9 + 2.0 * ramp_s + 2.0 * width;
-    let mut includes = format!(".include \"{}\"\n", driver_netlist.display());
-    if receiver_netlist != driver_netlist {
-        includes.push_str(&format!(".include \"{}\"\n", receiver_netlist.display()));
-    }
-    Ok(format!(
-        "* sard wire bench: net {net}, {driver_cell} {driver_pin} to {receiver_cell} {receiver_pin}\n\
-         .lib \"{library}\" {section}\n{includes}.temp {temp}\n.option noinit\n\n\
-         vsupply vdd 0 {vdd}\nvin in 0 pulse(0 {vdd} 0.1n {ramp:.9e} {ramp:.9e} {width:.9e} 1)\n\
-         xdriver {driver_nodes} {driver_cell}\n{lines}xreceiver {receiver_nodes} {receiver_cell}\n\n\
-         .control\ntran {step:.9e} {stop:.9e} 0 {step:.9e}\n\
+    let title = format!("sard wire bench: net {}, {} {} to {} {}", network.net, bench.driver.cell, driver.pin, bench.receiver.cell, receiver.pin);
+    let mid = bench.corner.vdd / 2.0;
+    let stop = stop_time(ramp_s);
+    let mut deck = circuit(bench, &title, &driver.pin, &network_lines(network, "drv", "rcv")?, ramp_s)?;
+    write!(
+        deck,
+        ".control\ntran {step:.9e} {stop:.9e} 0 {step:.9e}\n\
          meas tran wire_fall trig v(drv) val={mid} fall=1 targ v(rcv) val={mid} fall=1\n\
          meas tran wire_rise trig v(drv) val={mid} rise=1 targ v(rcv) val={mid} rise=1\n\
          meas tran stage_fall trig v(in) val={mid} rise=1 targ v(rcv) val={mid} fall=1\n\
          meas tran stage_rise trig v(in) val={mid} fall=1 targ v(rcv) val={mid} rise=1\n.endc\n.end\n",
-        net = network.net,
-        driver_pin = driver.pin,
-        receiver_pin = receiver.pin,
-        library = bench.model_library.display(),
-        section = bench.section,
-        temp = bench.temp,
-        vdd = bench.vdd,
-        ramp = ramp_s,
-        driver_nodes = connections(driver_ports, bench.input, &driver.pin, "in", "drv", bench.sides)?,
-        lines = network_lines(network, "drv", "rcv")?,
-        receiver_nodes = connections(receiver_ports, &receiver.pin, "Y", "rcv", "out", &Default::default())?,
-        step = stop / 4000.0,
+        step = stop / 8000.0,
+    )
+    .unwrap();
+    Ok(deck)
+}
+
+/// SPICE lines of a pi between the driver node and the receiver node.
+pub fn pi_lines(model: &super::reduce::Pi, driver_node: &str, receiver_node: &str) -> Result<String> {
+    if !(model.ohms > 0.0 && model.near >= 0.0 && model.far >= 0.0) {
+        bail!("a pi of {} ohm, {} F and {} F", model.ohms, model.near, model.far);
+    }
+    Ok(format!(
+        "cnear {driver_node} 0 {:.9e}\nrpi {driver_node} {receiver_node} {:.9e}\ncfar {receiver_node} 0 {:.9e}\n",
+        model.near, model.ohms, model.far
     ))
+}
+
+/// Names of the four figures of the driver output deck at ramp `index`.
+pub fn output_measures(index: usize) -> [String; 4] {
+    ["out_fall", "out_rise", "slew_fall", "slew_rise"].map(|name| format!("{name}_{index}"))
+}
+
+/// The driver into `load` (SPICE lines between the nodes `drv` and `rcv`) and the receiver, once
+/// for each input ramp of `ramps_s`, rising and then falling, in one ngspice run: the delay from
+/// driver input to driver output and the output's transition between `slew_low` and `slew_high`
+/// volts, all in seconds, named by `output_measures` of the ramp's index.
+pub fn driver_output_deck(bench: &WireBench, load: &str, ramps_s: &[f64], slew_low: f64, slew_high: f64, title: &str) -> Result<String> {
+    let Some(first) = ramps_s.first() else { bail!("a driver output deck without an input ramp") };
+    let mid = bench.corner.vdd / 2.0;
+    let mut deck = circuit(bench, &format!("sard pi bench: {title}"), "Y", load, *first)?;
+    deck.push_str(".control\n");
+    for (index, ramp) in ramps_s.iter().enumerate() {
+        if !(*ramp > 0.0 && ramp.is_finite()) {
+            bail!("input ramp {ramp} s is not a positive time");
+        }
+        let stop = stop_time(*ramp);
+        let [out_fall, out_rise, slew_fall, slew_rise] = output_measures(index);
+        write!(
+            deck,
+            "alter @vin[pulse] = [ 0 {vdd} 0.1n {ramp:.9e} {ramp:.9e} {PULSE_WIDTH_S:.9e} 1 ]\n\
+             tran {step:.9e} {stop:.9e} 0 {step:.9e}\n\
+             meas tran {out_fall} trig v(in) val={mid} rise=1 targ v(drv) val={mid} fall=1\n\
+             meas tran {out_rise} trig v(in) val={mid} fall=1 targ v(drv) val={mid} rise=1\n\
+             meas tran {slew_fall} trig v(drv) val={slew_high} fall=1 targ v(drv) val={slew_low} fall=1\n\
+             meas tran {slew_rise} trig v(drv) val={slew_low} rise=1 targ v(drv) val={slew_high} rise=1\n",
+            vdd = bench.corner.vdd,
+            step = stop / 8000.0,
+        )
+        .unwrap();
+    }
+    deck.push_str(".endc\n.end\n");
+    Ok(deck)
 }
 
 /// The 50 % delay of a distributed line driven by a step, with a load at its far end.

@@ -44,6 +44,9 @@ pub struct Wire {
     /// the level of each other driver input, so that `input` switches the output
     #[serde(default)]
     pub sides: BTreeMap<String, bool>,
+    /// a held-back wire that CI checks
+    #[serde(default)]
+    pub sample: bool,
 }
 
 impl Wire {
@@ -74,6 +77,7 @@ fn parse_table(text: &str) -> Result<Vec<Wire>> {
         Metal::from_name(&wire.layer).with_context(|| format!("wire {}", wire.name))?;
         ensure!(wire.length_um > 0.0 && wire.length_um.is_finite(), "wire {}: length {} um is not positive", wire.name, wire.length_um);
         ensure!(plain(&wire.driver), "wire {}: driver '{}' is not a plain cell name", wire.name, wire.driver);
+        ensure!(!wire.sample || wire.held_back(), "wire {}: only a held-back wire can be in the CI sample", wire.name);
         if let Some(input) = &wire.input {
             ensure!(!wire.sides.contains_key(input), "wire {}: input {input} is also held as a side input", wire.name);
         } else {
@@ -722,6 +726,8 @@ fn extract_layout(kit: &Kit, build: &Path, magicrc: &Path, wire: &Wire, layout: 
         sheet_ohms: sheet,
     };
     let network = read_network(&written, &positions, &reading).with_context(|| format!("reading the network of {}", netlist.display()))?;
+    check_run(wire, &network).with_context(|| format!("wire {name}, see {}", netlist.display()))?;
+    fs::write(work.join(NETWORK_FILE), serde_json::to_string(&network)?)?;
 
     Ok(WireExtraction {
         wire: wire.clone(),
@@ -732,6 +738,31 @@ fn extract_layout(kit: &Kit, build: &Path, magicrc: &Path, wire: &Wire, layout: 
         width_um: layout.width as f64 / 1000.0,
         corrections,
     })
+}
+
+/// The extracted network of each wire, kept so that later checks can run without Magic.
+const NETWORK_FILE: &str = "network.json";
+
+/// The network that the last extraction of a wire under `build` kept.
+pub fn stored_network(build: &Path, wire: &Wire) -> Result<Network> {
+    let path = build.join("wires").join(&wire.name).join(NETWORK_FILE);
+    let text = fs::read_to_string(&path).with_context(|| format!("no stored network {} (run sard wires without --stored first)", path.display()))?;
+    let network: Network = serde_json::from_str(&text).with_context(|| format!("garbled network in {}", path.display()))?;
+    ensure!(network.net == wire.name, "{} holds net {}, not {}", path.display(), network.net, wire.name);
+    Ok(network)
+}
+
+/// Run length within 2 % of the drawn wire, and exactly one straight run: a contact below the
+/// driver's run and one below each receiver stack, and a via over each on metal2.
+pub fn check_run(wire: &Wire, network: &Network) -> Result<()> {
+    let runs: Vec<f64> = network.resistors.iter().filter_map(|resistor| resistor.length_um).collect();
+    let [length] = runs[..] else { bail!("the net has {} straight resistors, not one", runs.len()) };
+    ensure!((length - wire.length_um).abs() <= 0.02 * wire.length_um, "a run of {length:.2} um for a wire of {} um", wire.length_um);
+    let stacked = if Metal::from_name(&wire.layer)? == Metal::One { 3 } else { 4 };
+    let vias = network.resistors.len() - runs.len();
+    ensure!(vias == stacked, "{vias} contact and via resistors, where a {} wire has {stacked}", wire.layer);
+    ensure!(network.driver.is_some() && network.receivers.len() == 1, "the net needs one driver and one receiver pin");
+    Ok(())
 }
 
 fn run_magic(kit: &Kit, work: &Path, magicrc: &Path) -> Result<()> {
@@ -1100,7 +1131,7 @@ mod tests {
     }
 
     fn wire(name: &str, layer: &str, length_um: f64) -> Wire {
-        Wire { name: name.into(), layer: layer.into(), length_um, driver: "clkinv_8".into(), role: Role::Fit, input: None, sides: BTreeMap::new() }
+        Wire { name: name.into(), layer: layer.into(), length_um, driver: "clkinv_8".into(), role: Role::Fit, input: None, sides: BTreeMap::new(), sample: false }
     }
 
     fn kit() -> Kit {
@@ -1646,28 +1677,31 @@ mod tests {
     }
 
     #[test]
-    fn every_wire_of_the_table_extracts_with_its_length() {
-        let build = scratch("table");
-        let wires = read_table(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("wires/wires.toml")).unwrap();
-        for extraction in extracted(&build, &wires) {
-            let (wire, network) = (&extraction.wire, &extraction.network);
-            let run = the_run(network);
-            let length = run.length_um.unwrap();
-            println!(
-                "{}: {:.2} ohm, {length:.2} um, {:.3} fF in {} nodes, {:.4} ohm/um, {:.2} aF/um",
-                wire.name,
-                network.total_resistance(),
-                network.total_capacitance() * 1e15,
-                network.nodes.len(),
-                run.ohms / wire.length_um,
-                network.total_capacitance() / wire.length_um * 1e18
-            );
-            assert!((length - wire.length_um).abs() <= 0.02 * wire.length_um, "{}: run of {length} um", wire.name);
-            // one contact below the driver's run and one below each receiver stack, and a via over each on metal2
-            let stacked = if wire.layer == "met1" { 3 } else { 4 };
-            assert_eq!(network.resistors.iter().filter(|resistor| resistor.length_um.is_none()).count(), stacked, "{}", wire.name);
-            assert_eq!((network.driver.iter().count(), network.receivers.len()), (1, 1));
+    fn run_length_and_stacks_at_their_limits() {
+        let build = scratch("run");
+        let extraction = extracted(&build, &[wire("met2_100", "met2", 100.0)]).pop().unwrap();
+        let network = extraction.network.clone();
+        let length = the_run(&network).length_um.unwrap();
+        println!("met2_100: {:.2} ohm, {length:.2} um, {:.3} fF", network.total_resistance(), network.total_capacitance() * 1e15);
+        assert!(check_run(&extraction.wire, &network).is_ok());
+
+        // 2 % of the drawn length either way
+        for (drawn, passes) in [(length / 1.019, true), (length / 1.021, false), (length / 0.981, true), (length / 0.979, false)] {
+            let drawn_wire = wire("met2_100", "met2", drawn);
+            assert_eq!(check_run(&drawn_wire, &network).is_ok(), passes, "{drawn}");
         }
+        assert!(check_run(&wire("met2_100", "met1", 100.0), &network).is_err());
+        let mut cut = network.clone();
+        cut.resistors.retain(|resistor| resistor.length_um.is_none());
+        assert!(check_run(&extraction.wire, &cut).is_err());
+
+        // the kept network reads back, and a garbled or missing one fails
+        let stored = stored_network(&build, &extraction.wire).unwrap();
+        assert_eq!((stored.nodes.len(), stored.resistors.len(), stored.driver.clone()), (network.nodes.len(), network.resistors.len(), network.driver.clone()));
+        assert!(close(stored.total_resistance(), network.total_resistance()) && close(stored.total_capacitance(), network.total_capacitance()));
+        assert!(stored_network(&build, &wire("met1_100", "met1", 100.0)).is_err());
+        fs::write(build.join("wires/met2_100").join(NETWORK_FILE), "{ \"net\": ").unwrap();
+        assert!(stored_network(&build, &extraction.wire).is_err());
         fs::remove_dir_all(&build).unwrap();
     }
 

@@ -1,5 +1,7 @@
+use serde::{Deserialize, Serialize};
+
 /// A pin of a cell instance on a wire's net, and the node of the network it sits on.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Pin {
     pub instance: String,
     pub pin: String,
@@ -7,7 +9,7 @@ pub struct Pin {
     pub output: bool,
 }
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Resistor {
     pub a: usize,
     pub b: usize,
@@ -18,7 +20,7 @@ pub struct Resistor {
 
 /// The extracted RC network of one wire's net: resistors between its nodes, capacitance from
 /// nodes to ground, and coupling capacitance to other nets.
-#[derive(Debug, Clone, PartialEq, Default)]
+#[derive(Debug, Clone, PartialEq, Default, Serialize, Deserialize)]
 pub struct Network {
     pub net: String,
     pub nodes: Vec<String>,

@@ -121,19 +121,24 @@ The kit's cards give every reported value. CI instantiates every card of `nfet_0
 
 `sard wires` builds the wires of `wires/wires.toml` (met1 and met2, 50 to 2000 um for the fit, and 75, 350 and 1500 um held back, driven by clkinv_8 into a clkinv_8, and one held-back met1 wire of 350 um driven by a221oi_2 from A1 in the side state that its Liberty table holds for Y rising (A2 and B1 high, B2 and C1 low)). A Magic template (`templates/magic/wire.tcl`) places both cells from the kit's GDS, paints a straight minimum-width run from the driver's Y to the receiver's A with the via stacks the pins need, flattens the cells without their labels, and extracts the layout with coupling and `extresist` under the cells' resistance rule. A wire fails when the driver's output and the receiver's input are not one net. Magic returns the run as one resistor, and every resistor longer than 10 um is split into equal sections sharing its capacitance (20 at least on a held-back wire), which is the full RC that the SPEF and every check use. Coupling to the rails is written as capacitance to ground in the SPEF, because the rails are no nets of the timing netlist, and coupling to signal nets stays coupling.
 
-OpenSTA reads each held-back wire's SPEF with our Liberty and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the same input ramp. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 103 ps for both edges where the transistors give 106 and 119 ps, while the stages agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the met2 1500 um ladder driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %. `doc/reports/wires.md` gives every wire of the table, written with the Liberty of the `make run` made at 6d5190f.
+OpenSTA reads each held-back wire's SPEF with our Liberty and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the same input ramp. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 103 ps for both edges where the transistors give 106 and 119 ps, while the stages agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the longest held-back ladder (met2 1500 um) driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %.
 
-A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
+Each ladder is reduced by nodal analysis, with coupling to ground, to the Elmore delay of every node and the first three moments of its driving-point admittance. Nodal analysis is used instead of a tree walk because the receiver's two via stacks form a parallel path. A straight line in length, with its intercept, is fitted by least squares to the uniform line with the same first two moments (C = y1, R = -3 y2 / y1^2) over the wires of the fit for each layer (0.8932 ohm/um and 0.0854 fF/um on met1, 0.8933 ohm/um and 0.0786 fF/um on met2). The pi of a held-back length is the moment-matched pi of the fitted line (C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3). No tool reads these pi models, so ngspice plays them back. The driver's transistor netlist drives the pi and the wire's own ladder at the smallest, middle and largest input slew of its index, the three slews in one deck for each model, and the delay and slew at its output must agree within 5 % or 2 ps. This is an accuracy gate, and a miss fails the run. A copy that drops the far half of each fit ladder before its moments are taken (`tests/faults/ladder_far_half.patch`) fails it on the 1500 um wires. `doc/reports/wires.md` gives every wire of the table with the run that wrote it.
+
+CI builds only what its checks need (`sard wires --sample`): the held-back wires that `wires/wires.toml` marks `sample` (met1 and met2 at 1500 um, met2 at 75 um, and the a221oi_2 wire) and the fit wires of their layers. `make run` builds every wire of the table. Every extraction keeps the wire's network in `build/wires/NAME/network.json`, and every run reads it back from there, so a later run with `--stored` writes the same decks without running Magic. The sign-off runs each `[[fault]]` in a copy of the project that carries the clean `build/`, so each fault's command remakes everything from the first file its patch changes down to the narrowest check that catches it. `make check-wire-pi` reduces and fits the kept fit ladders again and checks the 1500 um pis, and `make check-wire-spef` writes the 1500 um SPEF again and times its stage in OpenSTA, each in seconds when the jobs of the clean build are cached.
+
+A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. Decks name the project's files relative to the run folders `build/run/wNN/`, and the kit's model library by its absolute path, so a copy of the project at another root takes its jobs from the cache (unit test `copied_project_takes_its_jobs_from_the_cache`). A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
 ## CI times
 
-Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone at commit 6553fae, with an empty cargo cache. The CI cells run on their refined axes (9 by 9 points for clkinv_8, 8 by 8 for a221oi_2), and CI also checks the model cards against `showmod` and builds and checks the seven held-back wires.
+Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone, with an empty cargo cache. The CI cells run on their refined axes (9 by 9 points for clkinv_8, 8 by 8 for a221oi_2), and CI also checks the model cards against `showmod` and builds every wire of the table with its checks.
 
-| cores | whole `.ci/run` | `make test` |
-|---|---|---|
-| 8 | 296 s | 296 s |
-| 2 (`taskset -c 0,1`) | 704 s | 704 s |
+| commit | what CI held | cores | whole `.ci/run` |
+|---|---|---|---|
+| e7dec7a | every wire, the pi check, two faults | 8 | 730 s |
+| 6553fae | the seven held-back wires, one fault | 8 | 296 s |
+| 6553fae | the seven held-back wires, one fault | 2 (`taskset -c 0,1`) | 704 s |
 
-On two cores the sign-off's fault run, which rebuilds a patched copy, took 126 s of that. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+At e7dec7a the sign-off's two fault runs, each of which rebuilds a patched copy and runs `make check-wires`, took 334 s of the 730 s. The time on two cores at e7dec7a was not measured. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.

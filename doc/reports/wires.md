@@ -1,6 +1,6 @@
 # Wires
 
-Written by `sard wires` at commit 2ae7a11, with the Liberty build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib. Each wire is a straight minimum-width run from the driver's output pin to a clkinv_8 receiver, extracted by Magic under the resistance rule of the cells and split into a ladder of sections of at most 10 um (20 at least on a held-back wire). OpenSTA times it with our Liberty and the wire's SPEF, and ngspice drives the ladder with the driver's transistor netlist, both from an input slew of 0.1 ns. The stage delay runs from the driver's input to the receiver's input pin at 50 %, and the two must agree within 10 %.
+Written by `sard wires` at commit f091071, with the Liberty build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib. Each wire is a straight minimum-width run from the driver's output pin to a clkinv_8 receiver, extracted by Magic under the resistance rule of the cells and split into a ladder of sections of at most 10 um (20 at least on a held-back wire). OpenSTA times it with our Liberty and the wire's SPEF, and ngspice drives the ladder with the driver's transistor netlist, both from an input slew of 0.1 ns. The stage delay runs from the driver's input to the receiver's input pin at 50 %, and the two must agree within 10 %.
 
 | wire | layer | length (um) | sections | R (ohm) | C (fF) | OpenSTA fall (ps) | ngspice fall (ps) | error | OpenSTA rise (ps) | ngspice rise (ps) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -49,3 +49,109 @@ The wire delay alone, from the driver's output pin to the receiver pin, is shown
 | a221oi_2_met1_350 | 12.41 | 12.19 | +1.7 % | 12.80 | 22.53 | -43.2 % |
 
 Second reference: wire met2_1500 driven by a step into 2 fF: 65.70 ps in ngspice on its ladder against 65.92 ps for the distributed line (0.377 R C + 0.693 R Cload), -0.34 %.
+
+## Pi models
+
+Each ladder is reduced to the first three moments of its driving-point admittance, with coupling to ground, and to the uniform line with the same first two moments (C = y1, R = -3 y2 / y1^2). A straight line in length is fitted to those values over the wires of the fit, and the pi of a held-back length is the pi of the fitted line (C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3). ngspice drives that pi and the wire's own ladder with the driver's transistor netlist at the smallest, middle and largest input slew of the driver's index, and the delay and slew at the driver's output must agree within 5 % or 2 ps, whichever is larger.
+
+| layer | R (ohm/um) | R at 0 um (ohm) | C (fF/um) | C at 0 um (fF) |
+|---|---|---|---|---|
+| met1 | 0.8932 | 27.11 | 0.08543 | 4.787 |
+| met2 | 0.8933 | 40.39 | 0.07862 | 4.950 |
+
+| wire | Elmore delay of its ladder to the receiver pin (ps) | pi near (fF) | pi R (ohm) | pi far (fF) |
+|---|---|---|---|---|
+| met1_75 | 0.47 | 1.866 | 45.17 | 9.328 |
+| met1_350 | 5.78 | 5.781 | 163.07 | 28.907 |
+| met1_1500 | 90.29 | 22.156 | 656.12 | 110.780 |
+| met2_75 | 0.50 | 1.808 | 51.54 | 9.039 |
+| met2_350 | 5.56 | 5.411 | 169.46 | 27.056 |
+| met2_1500 | 84.02 | 20.480 | 662.57 | 102.401 |
+| a221oi_2_met1_350 | 5.54 | 5.781 | 163.07 | 28.907 |
+
+| wire | input slew (ns) | figure | pi (ps) | full RC (ps) | error |
+|---|---|---|---|---|---|
+| met1_75 | 0.01 | delay falling | 35.35 | 34.82 | +1.51 % |
+| met1_75 | 0.01 | delay rising | 35.93 | 35.39 | +1.52 % |
+| met1_75 | 0.01 | slew falling | 36.18 | 35.81 | +1.03 % |
+| met1_75 | 0.01 | slew rising | 41.58 | 41.50 | +0.21 % |
+| met1_75 | 0.282311 | delay falling | 97.95 | 97.24 | +0.73 % |
+| met1_75 | 0.282311 | delay rising | 135.79 | 135.05 | +0.55 % |
+| met1_75 | 0.282311 | slew falling | 86.58 | 85.94 | +0.74 % |
+| met1_75 | 0.282311 | slew rising | 88.10 | 87.85 | +0.29 % |
+| met1_75 | 1.5 | delay falling | 144.78 | 143.54 | +0.87 % |
+| met1_75 | 1.5 | delay rising | 346.92 | 345.51 | +0.41 % |
+| met1_75 | 1.5 | slew falling | 249.56 | 248.93 | +0.25 % |
+| met1_75 | 1.5 | slew rising | 245.80 | 245.59 | +0.08 % |
+| met1_350 | 0.01 | delay falling | 46.73 | 45.68 | +2.30 % |
+| met1_350 | 0.01 | delay rising | 47.08 | 45.67 | +3.09 % |
+| met1_350 | 0.01 | slew falling | 59.29 | 58.84 | +0.78 % |
+| met1_350 | 0.01 | slew rising | 67.98 | 68.20 | -0.32 % |
+| met1_350 | 0.282311 | delay falling | 125.36 | 124.48 | +0.70 % |
+| met1_350 | 0.282311 | delay rising | 159.26 | 158.11 | +0.73 % |
+| met1_350 | 0.282311 | slew falling | 105.51 | 104.31 | +1.15 % |
+| met1_350 | 0.282311 | slew rising | 107.61 | 107.33 | +0.26 % |
+| met1_350 | 1.5 | delay falling | 216.24 | 215.71 | +0.24 % |
+| met1_350 | 1.5 | delay rising | 413.59 | 412.37 | +0.29 % |
+| met1_350 | 1.5 | slew falling | 289.71 | 289.22 | +0.17 % |
+| met1_350 | 1.5 | slew rising | 288.78 | 290.31 | -0.53 % |
+| met1_1500 | 0.01 | delay falling | 57.34 | 57.08 | +0.45 % |
+| met1_1500 | 0.01 | delay rising | 55.35 | 54.90 | +0.82 % |
+| met1_1500 | 0.01 | slew falling | 136.89 | 133.75 | +2.35 % |
+| met1_1500 | 0.01 | slew rising | 158.22 | 153.48 | +3.09 % |
+| met1_1500 | 0.282311 | delay falling | 169.16 | 167.11 | +1.22 % |
+| met1_1500 | 0.282311 | delay rising | 193.50 | 190.88 | +1.37 % |
+| met1_1500 | 0.282311 | slew falling | 167.85 | 165.54 | +1.39 % |
+| met1_1500 | 0.282311 | slew rising | 180.35 | 175.67 | +2.67 % |
+| met1_1500 | 1.5 | delay falling | 381.09 | 377.99 | +0.82 % |
+| met1_1500 | 1.5 | delay rising | 564.84 | 560.66 | +0.75 % |
+| met1_1500 | 1.5 | slew falling | 409.12 | 403.61 | +1.36 % |
+| met1_1500 | 1.5 | slew rising | 417.25 | 413.36 | +0.94 % |
+| met2_75 | 0.01 | delay falling | 34.99 | 34.49 | +1.44 % |
+| met2_75 | 0.01 | delay rising | 35.58 | 35.05 | +1.50 % |
+| met2_75 | 0.01 | slew falling | 35.85 | 35.48 | +1.06 % |
+| met2_75 | 0.01 | slew rising | 41.30 | 41.22 | +0.21 % |
+| met2_75 | 0.282311 | delay falling | 97.31 | 96.63 | +0.71 % |
+| met2_75 | 0.282311 | delay rising | 135.20 | 134.49 | +0.53 % |
+| met2_75 | 0.282311 | slew falling | 86.18 | 85.57 | +0.71 % |
+| met2_75 | 0.282311 | slew rising | 87.83 | 87.57 | +0.29 % |
+| met2_75 | 1.5 | delay falling | 143.41 | 142.23 | +0.83 % |
+| met2_75 | 1.5 | delay rising | 345.58 | 344.24 | +0.39 % |
+| met2_75 | 1.5 | slew falling | 248.87 | 248.28 | +0.24 % |
+| met2_75 | 1.5 | slew rising | 245.18 | 244.99 | +0.08 % |
+| met2_350 | 0.01 | delay falling | 45.26 | 44.21 | +2.38 % |
+| met2_350 | 0.01 | delay rising | 45.63 | 44.20 | +3.23 % |
+| met2_350 | 0.01 | slew falling | 57.14 | 56.69 | +0.80 % |
+| met2_350 | 0.01 | slew rising | 65.74 | 65.95 | -0.32 % |
+| met2_350 | 0.282311 | delay falling | 122.72 | 121.84 | +0.73 % |
+| met2_350 | 0.282311 | delay rising | 156.93 | 155.77 | +0.74 % |
+| met2_350 | 0.282311 | slew falling | 103.68 | 102.49 | +1.16 % |
+| met2_350 | 0.282311 | slew rising | 105.94 | 105.66 | +0.27 % |
+| met2_350 | 1.5 | delay falling | 209.87 | 209.31 | +0.27 % |
+| met2_350 | 1.5 | delay rising | 407.50 | 406.26 | +0.31 % |
+| met2_350 | 1.5 | slew falling | 286.13 | 285.59 | +0.19 % |
+| met2_350 | 1.5 | slew rising | 285.32 | 286.83 | -0.53 % |
+| met2_1500 | 0.01 | delay falling | 54.36 | 53.95 | +0.76 % |
+| met2_1500 | 0.01 | delay rising | 52.41 | 51.84 | +1.10 % |
+| met2_1500 | 0.01 | slew falling | 127.96 | 124.86 | +2.49 % |
+| met2_1500 | 0.01 | slew rising | 148.32 | 143.72 | +3.20 % |
+| met2_1500 | 0.282311 | delay falling | 164.53 | 162.41 | +1.31 % |
+| met2_1500 | 0.282311 | delay rising | 189.57 | 186.83 | +1.47 % |
+| met2_1500 | 0.282311 | slew falling | 160.85 | 158.88 | +1.24 % |
+| met2_1500 | 0.282311 | slew rising | 171.79 | 167.49 | +2.57 % |
+| met2_1500 | 1.5 | delay falling | 366.52 | 363.39 | +0.86 % |
+| met2_1500 | 1.5 | delay rising | 551.36 | 547.13 | +0.77 % |
+| met2_1500 | 1.5 | slew falling | 398.18 | 392.55 | +1.44 % |
+| met2_1500 | 1.5 | slew rising | 406.89 | 403.17 | +0.92 % |
+| a221oi_2_met1_350 | 0.01 | delay falling | 179.43 | 174.66 | +2.73 % |
+| a221oi_2_met1_350 | 0.01 | delay rising | 861.81 | 842.17 | +2.33 % |
+| a221oi_2_met1_350 | 0.01 | slew falling | 277.06 | 273.26 | +1.39 % |
+| a221oi_2_met1_350 | 0.01 | slew rising | 1055.58 | 1038.02 | +1.69 % |
+| a221oi_2_met1_350 | 0.282311 | delay falling | 275.29 | 270.53 | +1.76 % |
+| a221oi_2_met1_350 | 0.282311 | delay rising | 964.06 | 944.38 | +2.08 % |
+| a221oi_2_met1_350 | 0.282311 | slew falling | 284.84 | 281.42 | +1.22 % |
+| a221oi_2_met1_350 | 0.282311 | slew rising | 1055.59 | 1038.05 | +1.69 % |
+| a221oi_2_met1_350 | 1.5 | delay falling | 546.27 | 538.15 | +1.51 % |
+| a221oi_2_met1_350 | 1.5 | delay rising | 1347.94 | 1328.40 | +1.47 % |
+| a221oi_2_met1_350 | 1.5 | slew falling | 535.97 | 531.70 | +0.80 % |
+| a221oi_2_met1_350 | 1.5 | slew rising | 1086.87 | 1070.49 | +1.53 % |
