@@ -25,13 +25,13 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 3
      - A SPEF written in kilohms under an ohm header passes all checks. The pi and Elmore checks read the network held in memory, OpenSTA reads the bad file without a warning, and the AOCV derate and its check divide and multiply by the same lowered OpenSTA delay.
      - high
-     - OpenSTA reads each held-back SPEF, and its wire delay from driver to receiver must be within 10 % of ngspice on the full RC. The nominal depth 1 delay from OpenSTA is compared with ngspice within 5 %.
-     - Pending rows ``item3:spef-opensta`` and ``fault:spef-kilohm``. The fault must fail the wire delay check.
+     - OpenSTA reads each held-back SPEF with our Liberty and times the stage from the driver's input to the receiver pin, which must be within 10 % of ngspice on the full RC (the pin-to-pin wire delay is reported beside it, row 27). The nominal depth 1 delay from OpenSTA is to be compared with ngspice within 5 % when AOCV is built.
+     - The stage check of ``sard wires`` (``make check-wires`` in ``make run``, ``sard wires --sample`` in CI), and the ``[[fault]]`` ``spef-kilohm`` of ``signoff/sample.toml``, whose command ``make check-wire-spef`` writes the 1500 um SPEF again in the patched copy and fails the stage check on both layers. The depth 1 comparison stands with ``item5:aocv``.
    * - 4
      - Magic ``extresist`` can return a straight 1500 um met2 wire as one resistor with its capacitance at the two ends. That network is already a pi, so the pi check cannot fail, and the full RC is no distributed line (far-end slew off by about 30 ps).
      - high
-     - Each extracted wire resistor is split into sections of at most 10 um (at least 20 on the check lengths) that share its capacitance by length. This ladder is the full RC, and one length is compared with the analytic distributed line.
-     - Pending rows ``item3:wires`` and ``fault:ladder-far-half-dropped``. The fault must fail the pi check at 1500 um.
+     - Each extracted wire resistor is split into sections of at most 10 um (at least 20 on the check lengths) that share its capacitance by length. This ladder is the full RC, and the longest held-back length is compared with the analytic distributed line.
+     - The pi check of ``sard wires``: the pi from the fit against each held-back wire's own ladder, driven by the driver's transistor netlist at the smallest, middle and largest slew, within 5 % or 2 ps (every figure within -0.53 to +3.23 % in ``doc/reports/wires.md``). The distributed-line check on met2 1500 um (-0.34 %). The ``[[fault]]`` ``ladder-far-half-dropped`` of ``signoff/sample.toml``, whose command ``make check-wire-pi`` fits the kept fit ladders again in the patched copy and fails the pi check at 1500 um. Unit tests of ``src/wires/reduce.rs`` and ``src/wires/fit.rs``.
    * - 5
      - AOCV derates placed at mean plus 3 sigma on a log-depth interpolation keep a margin of about 1.5 % of the 3 sigma term, while the 200-sample estimate of the check has a standard error near 7 % of it. Each early and late bound at depths 3 and 12 then fails a correct build about 40 % of the time, and the fixed seed makes a failure permanent.
      - high
@@ -147,6 +147,21 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Found by building the wire stage. OpenSTA's wire delay from the driver's output pin to the receiver pin missed ngspice's by up to 19 % on the held-back wires (met2 75 um falling: 2.47 against 2.07 ps; met2 1500 um rising: 102.76 against 119.23 ps), with its default delay calculator, and with ``arnoldi`` met2 1500 um falling was still +13.8 %. OpenSTA places the driver pin's 50 % point on a modelled waveform, and it gives the same wire delay for both edges where the transistors give 106 and 119 ps. From the driver's input, the same runs agree within 5.6 % on every held-back wire.
      - high
      - The check times the stage from the driver's input to the receiver pin in both, within 10 %, the requirements' bound of a whole timed path, and reports the pin-to-pin wire delay beside it without a bound. A SPEF in kilohms still fails it on the 1500 um wires.
-     - ``make check-wires`` in CI (``sard wires --check-only``), the ``[[fault]]`` ``spef-kilohm`` of ``signoff/sample.toml``, and ``doc/reports/wires.md``.
+     - The stage check of ``sard wires`` in CI (``--sample``) and in ``make run``, the ``[[fault]]`` ``spef-kilohm`` of ``signoff/sample.toml``, and ``doc/reports/wires.md``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.
+   * - 28
+     - From the third review of the plan. The sign-off runs a fault's command in a copy of the project that carries the clean ``build/``. A command that reads the stored fit never runs the patched reduction, so the far-half fault passes, and a command that runs the whole wire build costs minutes of ngspice (in the CI run of commit e7dec7a, an earlier build of the wire stage that never reached main, the two fault runs took 334 s of 730 s on 8 cores).
+     - high
+     - Every wire extraction keeps its network in ``build/wires/NAME/network.json``, and every run reads the network back from there. A fault's command remakes everything from the first file its patch changes, on those kept networks: ``make check-wire-pi`` ladders, reduces and fits the fit wires again and checks the 1500 um pis, and ``make check-wire-spef`` writes the 1500 um SPEF again and times the stage in OpenSTA.
+     - The ``[[fault]]`` entries of ``signoff/sample.toml`` in CI, both caught. The unit test ``run_length_and_stacks_at_their_limits`` (the kept network reads back, and a missing or garbled one fails).
+   * - 29
+     - From the third review of the plan. Decks named project files by their absolute paths, so a copy of the project at another root missed the cache and ran every job again.
+     - high
+     - Decks name project files relative to the run folders ``build/run/wNN/`` (``Runner::deck_path``), and the cache key hashes a relative include by the name the deck gives it. The kit's model library stays absolute, because it is the same file for every copy.
+     - Unit test ``copied_project_takes_its_jobs_from_the_cache``, and the clean fault runs of CI's sign-off, which take every job from the cache.
+   * - 30
+     - From the third review of the plan. CI's hour on two cores did not add up once POCV, AOCV and the further corners were counted on top of the wire stage and its faults.
+     - high
+     - CI builds only the wires its checks need (the held-back wires marked ``sample`` and the fit wires of their layers), the fault commands run the narrowest check, and the pi check holds its three slews in one deck. The 2-core CI time is measured at every landing and recorded in the README.
+     - The CI time table of the README, on 8 cores and on 2 (``taskset -c 0,1``), from a fresh clone with an empty HOME.

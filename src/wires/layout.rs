@@ -729,6 +729,10 @@ fn extract_layout(kit: &Kit, build: &Path, magicrc: &Path, wire: &Wire, layout: 
     check_run(wire, &network).with_context(|| format!("wire {name}, see {}", netlist.display()))?;
     fs::write(work.join(NETWORK_FILE), serde_json::to_string(&network)?)?;
 
+    // The network is read back from its file, because the JSON round trip can move the last bit
+    // of a value, and a later run on the kept network must write the same decks.
+    let network = stored_network(build, wire)?;
+
     Ok(WireExtraction {
         wire: wire.clone(),
         netlist,

@@ -222,10 +222,7 @@ fn build_one(kit: &Kit, build: &Path, magicrc: Option<&Path>, wire: &layout::Wir
                 extraction.sheet_ohms,
                 extraction.corrections.len()
             );
-            // The kept network is read back even after a fresh extraction, because the JSON
-            // round trip can move the last bit of a value, and a later stored run must write
-            // the same decks.
-            layout::stored_network(build, &extraction.wire)?
+            extraction.network
         }
         None => layout::stored_network(build, wire)?,
     };
