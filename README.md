@@ -9,7 +9,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | what | command |
 |---|---|
 | main job: every built cell on the default kit (sky130A), signed off, and every wire of the table | `make run` |
-| tests: unit tests, the CI sample built afresh, the model cards against showmod, the held-back wires, mapping, sign-off, report, open items | `make test` |
+| tests: unit tests, the CI sample built afresh, the model cards against showmod, the sample wires with their stage and pi checks, mapping, sign-off with the wire faults, report, open items | `make test` |
 
 `make cards` writes the model-card summary, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
@@ -131,14 +131,14 @@ A deck holds every point of one arc, side state and input edge, so the model lib
 
 ## CI times
 
-Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone, with an empty cargo cache. The CI cells run on their refined axes (9 by 9 points for clkinv_8, 8 by 8 for a221oi_2), and CI also checks the model cards against `showmod` and builds every wire of the table with its checks.
+Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run` in a fresh clone, with an empty cargo cache. The CI cells run on their refined axes (9 by 9 points for clkinv_8, 8 by 8 for a221oi_2), and CI also checks the model cards against `showmod`.
 
 | commit | what CI held | cores | whole `.ci/run` |
 |---|---|---|---|
-| e7dec7a | every wire, the pi check, two faults | 8 | 730 s |
 | 6553fae | the seven held-back wires, one fault | 8 | 296 s |
 | 6553fae | the seven held-back wires, one fault | 2 (`taskset -c 0,1`) | 704 s |
+| 54efe50 | the four sample wires and the fit wires, the pi check, two faults on kept networks | 2 (`taskset -c 0,1`) | 1006 s |
 
-At e7dec7a the sign-off's two fault runs, each of which rebuilds a patched copy and runs `make check-wires`, took 334 s of the 730 s. The time on two cores at e7dec7a was not measured. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
