@@ -70,11 +70,11 @@ flip-flop: build
 	signoff run signoff/flip_flop.toml || echo "flip-flop: sign-off of sdfxtp_1 did not pass, see build/signoff/flip_flop/report.json"
 
 # grid refinement of every cell that is not left out: rewrites the axes in cells/ and the pass report;
-# sdfxtp_1 is left out, and one pass on it gives the figures it is listed with
+# sdfxtp_1 has a report of its own, with up to five passes on its constraint and pulse axes
 refine: build
 	$(SARD) --build build/refine extract
 	$(SARD) --build build/refine refine --from-kit --out doc/reports/refinement.md
-	$(SARD) --build build/refine refine sdfxtp_1 --from-kit --with-left-out --passes 1 --out doc/reports/refinement_sdfxtp_1.md
+	$(SARD) --build build/refine refine sdfxtp_1 --from-kit --with-left-out --out doc/reports/refinement_sdfxtp_1.md
 
 # committed extraction report: the sign-off runs of make run, make three-state and make flip-flop,
 # with the variant table of make variants

@@ -116,9 +116,10 @@ enum Command {
         /// Also refine cells whose table marks them as left out
         #[arg(long)]
         with_left_out: bool,
-        /// Passes that may add points, each followed by a judgement of the new axes
-        #[arg(long, default_value_t = char::refine::MAX_PASSES)]
-        passes: usize,
+        /// Passes that may add points, each followed by a judgement of the new axes (default: 3 for
+        /// delay and transition axes, 5 for the constraint and pulse axes of a flip-flop)
+        #[arg(long)]
+        passes: Option<usize>,
     },
     /// Read the MOS cards of the kit's combined library, write their report, and compare the cards
     /// of the named devices with ngspice's showmod
@@ -357,19 +358,40 @@ fn characterise(
     Ok(path)
 }
 
-/// The refinement pass of each cell: run the tables and their three probe grids, split the
-/// intervals whose centres miss, at most three times, and judge the last axes once more.
+/// The refinement of each cell: run the tables and their three probe grids, add points where the
+/// centres miss, within the pass limit of each set of axes, and judge the last axes once more.
 struct RefineOptions {
     from_kit: bool,
     with_left_out: bool,
-    passes: usize,
+    passes: Option<usize>,
+}
+
+/// One cell through its passes.
+struct CellRefinement {
+    setup: CellSetup,
+    rows: Vec<String>,
+    times: Vec<PassTime>,
+    record: Option<char::search::ConstraintRecord>,
+}
+
+struct PassTime {
+    pass: usize,
+    simulated: usize,
+    cached: usize,
+    constraint_runs: usize,
+    seconds: f64,
 }
 
 fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, options: &RefineOptions) -> Result<()> {
+    use char::refine::{MAX_CONSTRAINT_PASSES, MAX_PASSES};
     let RefineOptions { from_kit, with_left_out, passes } = *options;
-    if !(1..=char::refine::MAX_PASSES).contains(&passes) {
-        bail!("a refinement may add points in 1 to {} passes, not {passes}", char::refine::MAX_PASSES);
-    }
+    let limits: Vec<(&str, usize)> = match passes {
+        None => vec![("delay", MAX_PASSES), ("constraint", MAX_CONSTRAINT_PASSES), ("pulse", MAX_CONSTRAINT_PASSES)],
+        Some(passes) if (1..=MAX_CONSTRAINT_PASSES).contains(&passes) => {
+            vec![("delay", passes.min(MAX_PASSES)), ("constraint", passes), ("pulse", passes)]
+        }
+        Some(passes) => bail!("a refinement may add points in 1 to {MAX_CONSTRAINT_PASSES} passes, not {passes}"),
+    };
     let corner = corner(SAMPLE_CORNER)?;
     let kit_liberty = liberty::read::read_file(&kit.liberty(SAMPLE_CORNER))?;
     let header = liberty::read::header(&kit_liberty)?;
@@ -380,29 +402,36 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
     let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
     let commit = report::working_tree_commit(root)?;
     let version = runner.version().trim_start_matches('*').split_whitespace().next().unwrap_or("ngspice").to_string();
+    let workers = rayon::current_num_threads();
+    let limit_words = match passes {
+        None => format!("{MAX_PASSES} passes for delay and transition axes and {MAX_CONSTRAINT_PASSES} for the constraint and pulse axes of a flip-flop"),
+        Some(1) => "one pass".to_string(),
+        Some(passes) => format!("{} passes for delay and transition axes and {passes} for the constraint and pulse axes of a flip-flop", passes.min(MAX_PASSES)),
+    };
     let mut report = vec![
         "# Grid refinement".to_string(),
         String::new(),
         format!(
-            "Written by `sard refine{}{}` at commit {commit}, with {version}, at {SAMPLE_CORNER}. Each pass runs every table \
-             again at the centre of each table cell and at the middle of each cell edge. A centre misses when the \
+            "Written by `sard refine{}{}{}` at commit {commit}, with {version}, at {SAMPLE_CORNER}, on {workers} workers. Each pass runs \
+             every table again at the centre of each table cell and at the middle of each cell edge. A centre misses when the \
              direct run is off the bilinear interpolation of its table cell by more than {:.0} % and more than {:.0} ps. \
              The delay and transition tables of a cell share their axes, and so do the constraint tables of a \
-             flip-flop, while its pulse widths have an axis of their own. Each set of axes gains a point where a centre \
-             misses, in at most {}, and the last axes are judged once more. A cell's table keeps its axes \
+             flip-flop, while its pulse widths have an axis of their own. Each set of axes gains points where a centre \
+             misses, in at most {limit_words}, and the last axes are judged once more. A cell's table keeps its axes \
              unless no centre misses at the last pass. Cell (i, j) is the interval from point i of index_1 and point j \
              of index_2, counting from 0.",
             if from_kit { " --from-kit" } else { "" },
-            if with_left_out { format!(" --with-left-out --passes {passes}") } else { String::new() },
+            if with_left_out { " --with-left-out" } else { "" },
+            passes.map(|passes| format!(" --passes {passes}")).unwrap_or_default(),
             char::refine::RELATIVE_BOUND * 100.0,
             char::refine::ABSOLUTE_BOUND_NS * 1000.0,
-            if passes == 1 { "one pass".to_string() } else { format!("{passes} passes") }
         ),
         String::new(),
         "| cell | pass | tables | grid | centres missing | worst centre | direct ns | interpolated ns | error |".to_string(),
         "|---|---|---|---|---|---|---|---|---|".to_string(),
     ];
     let mut missing_rows = Vec::new();
+    let mut time_rows = Vec::new();
     for short in cells {
         let path = root.join("cells").join(format!("{short}.toml"));
         let mut table = char::read_cell_table(&path)?;
@@ -422,75 +451,24 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
             println!("refine {short}: refined although left out ({reason})");
         }
         let name = kit.cell_name(short);
-        let (mut setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
-        let mut last: Vec<(&str, char::refine::Pass)> = Vec::new();
-        for pass in 1..=passes + 1 {
-            setup.probes = char::refine::probe_axes(&setup.axes);
-            if let Some(axes) = &setup.constraint_axes {
-                setup.constraint_probes = char::refine::constraint_probe_axes(axes);
-            }
-            let start = Instant::now();
-            let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
-            let model = bench.characterise(&runner, &setup).with_context(|| format!("refining {name}, pass {pass}"))?;
-            runner::report_stage(&format!("refine {short} pass {pass}"), &runner, model.jobs, start, before);
-            last.clear();
-            for group in char::refine::model_runs(&model)? {
-                let constraint_axes = setup.constraint_axes.as_ref();
-                let axes = match group.name {
-                    "delay" => setup.axes.clone(),
-                    "constraint" => {
-                        let axes = constraint_axes.context("constraint tables without constraint axes")?;
-                        liberty::read::Axes { slews: axes.related.clone(), loads: axes.constrained.clone() }
-                    }
-                    _ => {
-                        let axes = constraint_axes.context("pulse widths without constraint axes")?;
-                        liberty::read::Axes { slews: axes.pulse.clone(), loads: vec![0.0, 1.0] }
-                    }
-                };
-                let judged = char::refine::judge_pass(&axes, &group.runs)?;
-                let (label, worst) = &judged.worst;
-                let error_pct = (worst.interpolated - worst.direct) / worst.direct * 100.0;
-                println!(
-                    "refine {short} pass {pass} {} tables: {} by {} points, {} centres miss, worst {label} in cell ({}, {}): {:.4} ns direct, {:.4} ns interpolated ({error_pct:+.2} %)",
-                    group.name,
-                    axes.slews.len(),
-                    axes.loads.len(),
-                    judged.misses.len(),
-                    worst.slew,
-                    worst.load,
-                    worst.direct,
-                    worst.interpolated
-                );
-                report.push(format!(
-                    "| {short} | {pass} | {} | {} by {} | {} | {label}, cell ({}, {}) | {:.4} | {:.4} | {error_pct:+.2} % |",
-                    group.name,
-                    axes.slews.len(),
-                    if group.name == "pulse" { 1 } else { axes.loads.len() },
-                    judged.misses.len(),
-                    worst.slew,
-                    worst.load,
-                    worst.direct,
-                    worst.interpolated
-                ));
-                last.push((group.name, judged));
-            }
-            if last.iter().all(|(_, judged)| judged.done()) || pass > passes {
-                break;
-            }
-            for (group, judged) in &last {
-                let refined = judged.refined()?;
-                match *group {
-                    "delay" => setup.axes = refined,
-                    "constraint" => {
-                        let axes = setup.constraint_axes.as_mut().context("constraint tables without axes")?;
-                        axes.related = refined.slews;
-                        axes.constrained = refined.loads;
-                    }
-                    _ => setup.constraint_axes.as_mut().context("pulse widths without axes")?.pulse = refined.slews,
-                }
-            }
+        let (setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
+        let mut state = CellRefinement { setup, rows: Vec::new(), times: Vec::new(), record: None };
+        let passes = char::refine::run_passes(
+            &mut state,
+            &limits,
+            |state, pass| refine_pass(&bench, &runner, short, state, pass),
+            |state, judged, growing| grow_axes(&bench, &runner, short, state, judged, growing),
+        )?;
+        report.append(&mut state.rows);
+        for time in &state.times {
+            time_rows.push(format!(
+                "| {short} | {} | {} | {} | {} | {:.0} |",
+                time.pass, time.simulated, time.cached, time.constraint_runs, time.seconds
+            ));
         }
-        for (group, judged) in &last {
+
+        let last = passes.last().context("no pass ran")?;
+        for (group, judged) in last {
             for (label, miss) in &judged.misses {
                 missing_rows.push(format!(
                     "| {short} | {group} | {label} | ({}, {}) | {:.4} | {:.4} | {:+.2} % |",
@@ -514,6 +492,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
             println!("refine {short}: {still_missing} centres still miss, so {} keeps its axes", path.display());
             continue;
         }
+        let setup = &state.setup;
         let mut axes: Vec<(&str, &[f64])> = vec![("slews", &setup.axes.slews), ("loads", &setup.axes.loads)];
         if let Some(constraint) = &setup.constraint_axes {
             axes.push(("constraint_related", &constraint.related));
@@ -534,11 +513,162 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
         report.push("|---|---|---|---|---|---|---|".to_string());
         report.extend(missing_rows);
     }
+    report.push(String::new());
+    report.push(format!(
+        "Time of each pass on {workers} workers, each ngspice run on one thread. A deck already in the cache costs nothing, and \
+         the searches of a pass count every transient of its constraint and pulse decks, the reference of each point included."
+    ));
+    report.push(String::new());
+    report.push("| cell | pass | decks run | decks from the cache | constraint and pulse transients | time s |".to_string());
+    report.push("|---|---|---|---|---|---|".to_string());
+    report.extend(time_rows);
     if let Some(folder) = out.parent() {
         std::fs::create_dir_all(folder)?;
     }
     std::fs::write(out, report.join("\n") + "\n")?;
     println!("wrote {}", out.display());
+    Ok(())
+}
+
+/// One pass of a refinement: the cell on its axes and probe grids, each set of axes judged.
+fn refine_pass(bench: &Bench, runner: &Runner, short: &str, state: &mut CellRefinement, pass: usize) -> Result<char::refine::Judged> {
+    let setup = &mut state.setup;
+    setup.probes = char::refine::probe_axes(&setup.axes);
+    if let Some(axes) = &setup.constraint_axes {
+        setup.constraint_probes = char::refine::constraint_probe_axes(axes);
+    }
+    let start = Instant::now();
+    let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
+    let model = bench.characterise(runner, setup).with_context(|| format!("refining {}, pass {pass}", setup.name))?;
+    runner::report_stage(&format!("refine {short} pass {pass}"), runner, model.jobs, start, before);
+    state.times.push(PassTime {
+        pass,
+        simulated: runner.simulated.load(Ordering::Relaxed) - before.0,
+        cached: runner.cached.load(Ordering::Relaxed) - before.1,
+        constraint_runs: model.constraint_runs,
+        seconds: start.elapsed().as_secs_f64(),
+    });
+
+    // Screening runs once, on the first pass, and later passes start from every value found so far.
+    if let Some(record) = &model.constraint_record {
+        let carried = match setup.constraint_seed.as_ref().and_then(|seed| seed.carried.clone()) {
+            Some(carried) => carried,
+            None => record.slowest_cases()?,
+        };
+        setup.constraint_seed =
+            Some(char::search::ConstraintSeed { record: record.clone(), axes: setup.constraint_axes.clone(), carried: Some(carried) });
+        state.record = Some(record.clone());
+    }
+
+    let mut judged_groups = Vec::new();
+    for group in char::refine::model_runs(&model)? {
+        let constraint_axes = setup.constraint_axes.as_ref();
+        let axes = match group.name {
+            "delay" => setup.axes.clone(),
+            "constraint" => {
+                let axes = constraint_axes.context("constraint tables without constraint axes")?;
+                liberty::read::Axes { slews: axes.related.clone(), loads: axes.constrained.clone() }
+            }
+            _ => {
+                let axes = constraint_axes.context("pulse widths without constraint axes")?;
+                liberty::read::Axes { slews: axes.pulse.clone(), loads: vec![0.0, 1.0] }
+            }
+        };
+        let judged = char::refine::judge_pass(&axes, &group.runs)?;
+        let (label, worst) = &judged.worst;
+        let error_pct = (worst.interpolated - worst.direct) / worst.direct * 100.0;
+        println!(
+            "refine {short} pass {pass} {} tables: {} by {} points, {} centres miss, worst {label} in cell ({}, {}): {:.4} ns direct, {:.4} ns interpolated ({error_pct:+.2} %)",
+            group.name,
+            axes.slews.len(),
+            axes.loads.len(),
+            judged.misses.len(),
+            worst.slew,
+            worst.load,
+            worst.direct,
+            worst.interpolated
+        );
+        state.rows.push(format!(
+            "| {short} | {pass} | {} | {} by {} | {} | {label}, cell ({}, {}) | {:.4} | {:.4} | {error_pct:+.2} % |",
+            group.name,
+            axes.slews.len(),
+            if group.name == "pulse" { 1 } else { axes.loads.len() },
+            judged.misses.len(),
+            worst.slew,
+            worst.load,
+            worst.direct,
+            worst.interpolated
+        ));
+        judged_groups.push((group.name, judged));
+    }
+    Ok(judged_groups)
+}
+
+/// Points added to each listed set of axes after a pass: the middle of each interval to split,
+/// except that a pulse-width interval in which a pulse one ramp wide starts to work is split
+/// where it does, found by bisection on the clock slew.
+fn grow_axes(bench: &Bench, runner: &Runner, short: &str, state: &mut CellRefinement, judged: &char::refine::Judged, growing: &[&str]) -> Result<()> {
+    let start = Instant::now();
+    for (group, pass) in judged.iter().filter(|(group, _)| growing.contains(group)) {
+        match *group {
+            "delay" => state.setup.axes = pass.refined()?,
+            "constraint" => {
+                let refined = pass.refined()?;
+                let axes = state.setup.constraint_axes.as_mut().context("constraint tables without axes")?;
+                axes.related = refined.slews;
+                axes.constrained = refined.loads;
+            }
+            _ => {
+                let record = state.record.as_ref().context("pulse widths without a record")?;
+                let carried = state.setup.constraint_seed.as_ref().and_then(|seed| seed.carried.as_ref()).context("pulse widths without screening")?;
+                let axis = &pass.axes.slews;
+                let one_ramp = |high: bool, slew: f64| -> Result<bool> {
+                    let mut all = true;
+                    for key in carried.pulses.iter().filter(|key| key.0 == high) {
+                        all &= record.pulse(key, slew).with_context(|| format!("{key:?} has no pulse width at {slew}"))?.shortest;
+                    }
+                    Ok(all)
+                };
+                let mut requests = Vec::new();
+                let mut halved = Vec::new();
+                for &interval in &pass.slew_splits {
+                    let (below, above) = (axis[interval], axis[interval + 1]);
+                    let mut bends = false;
+                    for high in [true, false] {
+                        if !one_ramp(high, below)? && one_ramp(high, above)? {
+                            requests.push((high, below, above));
+                            bends = true;
+                        }
+                    }
+                    if !bends {
+                        halved.push(interval);
+                    }
+                }
+                let found = bench.shortest_pulse_bends(runner, &state.setup, &requests)?;
+                let mut bends = Vec::new();
+                for (&(high, below, above), bend) in requests.iter().zip(found) {
+                    let polarity = if high { "high" } else { "low" };
+                    if bend < above {
+                        println!("refine {short}: a {polarity} pulse one ramp wide starts to work at clock slew {bend:.5} ns, between {below} and {above}");
+                        bends.push(bend);
+                    } else {
+                        // no slew of the bisection worked, so the interval is halved as any other
+                        println!("refine {short}: a {polarity} pulse one ramp wide works only at {above} in its interval from {below}");
+                        halved.push(axis.iter().position(|point| *point == below).context("a bend interval off the axis")?);
+                    }
+                }
+                bends.sort_by(f64::total_cmp);
+                bends.dedup();
+                halved.sort();
+                halved.dedup();
+                let axes = state.setup.constraint_axes.as_mut().context("pulse widths without axes")?;
+                axes.pulse = char::refine::axis_with(axis, &halved, &bends)?;
+            }
+        }
+    }
+    // the bisection of a pulse bend belongs to the pass that asked for it
+    let time = state.times.last_mut().context("points added before any pass ran")?;
+    time.seconds += start.elapsed().as_secs_f64();
     Ok(())
 }
 

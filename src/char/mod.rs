@@ -1,6 +1,7 @@
 mod arcs;
 mod capacitance;
 pub mod refine;
+pub mod search;
 mod sequential;
 mod three_state;
 mod truth;
@@ -102,6 +103,8 @@ pub struct CellSetup {
     pub probes: Vec<Axes>,
     /// the same for the constraint and pulse-width tables of a flip-flop
     pub constraint_probes: Vec<ConstraintAxes>,
+    /// what the earlier passes of a refinement found for the constraints of a flip-flop
+    pub constraint_seed: Option<search::ConstraintSeed>,
 }
 
 impl CellSetup {
@@ -208,6 +211,10 @@ pub struct CellModel {
     pub probes: Vec<Vec<ArcModel>>,
     /// the constraints and pulse widths on each constraint probe grid
     pub constraint_probes: Vec<(Vec<ConstraintModel>, PulseWidthModel)>,
+    /// every direct constraint value of this run and of the passes before it
+    pub constraint_record: Option<search::ConstraintRecord>,
+    /// transients of the constraint and pulse searches of this run
+    pub constraint_runs: usize,
 }
 
 pub struct Bench<'a> {

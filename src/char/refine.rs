@@ -282,9 +282,64 @@ pub fn refined_axis(axis: &[f64], intervals: &[usize]) -> Result<Vec<f64>> {
     Ok(refined)
 }
 
+/// The axis with the midpoint of each listed interval added, and the given points inside it.
+pub fn axis_with(axis: &[f64], intervals: &[usize], points: &[f64]) -> Result<Vec<f64>> {
+    let mut refined = refined_axis(axis, intervals)?;
+    for point in points {
+        if !(*point > axis[0] && *point < axis[axis.len() - 1]) {
+            bail!("point {point} is not inside the axis {} to {}", axis[0], axis[axis.len() - 1]);
+        }
+        if refined.contains(point) {
+            bail!("point {point} is on the axis already");
+        }
+        refined.push(*point);
+    }
+    refined.sort_by(f64::total_cmp);
+    check_axis(&refined, "refined")?;
+    Ok(refined)
+}
+
 // PASSES
 
+/// Passes that may add points to the axes of delay and transition tables.
 pub const MAX_PASSES: usize = 3;
+/// Passes that may add points to the constraint and pulse-width axes of a flip-flop.
+pub const MAX_CONSTRAINT_PASSES: usize = 5;
+
+/// Each set of shared axes with the judgement of one pass.
+pub type Judged = Vec<(&'static str, Pass)>;
+
+/// Runs passes until no centre misses, or until every set of axes whose centres still miss has
+/// added points in as many passes as its limit allows. `run` characterises and judges pass k on
+/// the axes of the state, and `grow` adds points to the listed sets of axes after it; the last
+/// pass judges the last axes. Every judgement is returned in order.
+pub fn run_passes<S>(
+    state: &mut S,
+    limits: &[(&str, usize)],
+    mut run: impl FnMut(&mut S, usize) -> Result<Judged>,
+    mut grow: impl FnMut(&mut S, &Judged, &[&'static str]) -> Result<()>,
+) -> Result<Vec<Judged>> {
+    let most = limits.iter().map(|(_, limit)| *limit).max().context("no set of axes has a pass limit")?;
+    let mut passes = Vec::new();
+    for pass in 1..=most + 1 {
+        let judged = run(state, pass)?;
+        let mut growing = Vec::new();
+        for (name, judgement) in &judged {
+            let limit = limits.iter().find(|(group, _)| group == name).with_context(|| format!("no pass limit for the {name} axes"))?.1;
+            if !judgement.done() && pass <= limit {
+                growing.push(*name);
+            }
+        }
+        if !growing.is_empty() {
+            grow(state, &judged, &growing)?;
+        }
+        passes.push(judged);
+        if growing.is_empty() {
+            break;
+        }
+    }
+    Ok(passes)
+}
 
 /// The grids a pass runs besides the table's own: cell centres, then the midpoints of the cell
 /// edges along slew, then along load.
@@ -798,6 +853,92 @@ mod tests {
     #[test]
     fn refined_axis_between_adjacent_floats_fails() {
         assert!(refined_axis(&[1.0, f64::from_bits(1.0f64.to_bits() + 1)], &[0]).is_err());
+    }
+
+    #[test]
+    fn axis_with_points_inside() {
+        assert_eq!(axis_with(&[0.01, 0.5, 1.5], &[1], &[0.12]).unwrap(), vec![0.01, 0.12, 0.5, 1.0, 1.5]);
+        assert_eq!(axis_with(&[0.01, 0.5, 1.5], &[], &[0.3, 0.12]).unwrap(), vec![0.01, 0.12, 0.3, 0.5, 1.5]);
+        assert!(axis_with(&[0.01, 0.5, 1.5], &[], &[0.5]).is_err());
+        assert!(axis_with(&[0.01, 0.5, 1.5], &[0], &[0.255]).is_err());
+        assert!(axis_with(&[0.01, 0.5, 1.5], &[], &[1.5]).is_err());
+        assert!(axis_with(&[0.01, 0.5, 1.5], &[], &[0.001]).is_err());
+        assert!(axis_with(&[0.01, 0.5, 1.5], &[], &[f64::NAN]).is_err());
+    }
+
+    // RUNS OF PASSES
+
+    // Two sets of axes on made-up tables: s * s + l bends along slew, and each halving of an
+    // interval quarters its centre error.
+    struct Made {
+        delay: Axes,
+        constraint: Axes,
+        runs: usize,
+    }
+
+    fn judged_made_up(made: &mut Made, _pass: usize) -> Result<Judged> {
+        made.runs += 1;
+        let f = |s: f64, l: f64| s * s + l;
+        let delay = judge_pass(&made.delay, &[("delay".to_string(), runs(&made.delay.slews, &made.delay.loads, f))])?;
+        let constraint =
+            judge_pass(&made.constraint, &[("constraint".to_string(), runs(&made.constraint.slews, &made.constraint.loads, |s, l| 4.0 * f(s, l)))])?;
+        Ok(vec![("delay", delay), ("constraint", constraint)])
+    }
+
+    fn grow_made_up(made: &mut Made, judged: &Judged, growing: &[&str]) -> Result<()> {
+        for (name, pass) in judged.iter().filter(|(name, _)| growing.contains(name)) {
+            match *name {
+                "delay" => made.delay = pass.refined()?,
+                _ => made.constraint = pass.refined()?,
+            }
+        }
+        Ok(())
+    }
+
+    fn made_up() -> Made {
+        let axes = Axes { slews: vec![0.0, 1.0, 2.0], loads: vec![0.0, 1.0, 2.0] };
+        Made { delay: axes.clone(), constraint: Axes { slews: vec![0.0, 4.0, 8.0], ..axes }, runs: 0 }
+    }
+
+    #[test]
+    fn passes_stop_early_when_no_centre_misses() {
+        let mut made = made_up();
+        let passes = run_passes(&mut made, &[("delay", 5), ("constraint", 5)], judged_made_up, grow_made_up).unwrap();
+        let last = passes.last().unwrap();
+        assert!(last.iter().all(|(_, pass)| pass.done() && pass.misses.is_empty()), "{last:?}");
+        assert!(passes.len() < 6, "{} passes", passes.len());
+        assert_eq!(made.runs, passes.len());
+        // the first pass misses on both sets of axes
+        assert!(passes[0].iter().all(|(_, pass)| !pass.misses.is_empty()));
+    }
+
+    #[test]
+    fn passes_stop_at_the_limit_with_the_misses_listed() {
+        let mut made = made_up();
+        let passes = run_passes(&mut made, &[("delay", 1), ("constraint", 1)], judged_made_up, grow_made_up).unwrap();
+        assert_eq!(passes.len(), 2);
+        let (name, last) = &passes[1][1];
+        assert_eq!(*name, "constraint");
+        assert!(!last.misses.is_empty() && !last.done());
+        assert_eq!(made.constraint.slews.len(), 5);
+    }
+
+    #[test]
+    fn each_set_of_axes_keeps_its_own_limit() {
+        let mut made = made_up();
+        let passes = run_passes(&mut made, &[("delay", 1), ("constraint", 5)], judged_made_up, grow_made_up).unwrap();
+        // the delay axes grow once and stay, the constraint axes go on until they pass
+        assert_eq!(made.delay.slews.len(), 5);
+        assert!(passes.len() > 2);
+        let last = passes.last().unwrap();
+        assert!(last[1].1.misses.is_empty());
+        assert!(!last[0].1.misses.is_empty());
+    }
+
+    #[test]
+    fn passes_without_a_limit_fail() {
+        assert!(run_passes(&mut made_up(), &[], judged_made_up, grow_made_up).is_err());
+        assert!(run_passes(&mut made_up(), &[("delay", 3)], judged_made_up, grow_made_up).is_err());
     }
 
     #[test]

@@ -3,6 +3,10 @@ use super::arcs::{
     slowest_per_point, slowest_states,
 };
 use super::capacitance::capacitance_agrees;
+use super::search::{
+    CaseKey, ConstraintRecord, ConstraintSeed, Outcome, PulseKey, PulseValue, SearchWindow, Start, interpolate_axis,
+    search_measures, search_outcome,
+};
 use super::truth::logic_level;
 use super::{
     ArcKind, ArcModel, Bench, CellModel, CellSetup, Edge, FIRST_ESTIMATE_S, PinCap, Table, num,
@@ -89,8 +93,6 @@ pub struct FlipFlopModel {
     pub clocked_on: String,
     pub next_state: String,
 }
-
-type ConstraintValues = BTreeMap<(String, ConstraintKind, Edge), Vec<(String, Vec<Vec<f64>>)>>;
 
 /// How a constraint bench moves the data: a bisection to the push-out limit, or a plain sweep of
 /// arrivals (seconds) for the second measure.
@@ -336,29 +338,136 @@ pub fn plan_constraints(ff: &FlipFlopTable, next: &TruthTable) -> Result<Vec<Con
     Ok(cases)
 }
 
-/// Per point, the largest constraint over side states.
-pub fn largest_per_point(candidates: &[(String, Vec<Vec<f64>>)]) -> Result<(Vec<Vec<f64>>, Vec<Vec<String>>)> {
-    let Some((first_label, first)) = candidates.first() else { bail!("no constraint to merge") };
-    let mut values = first.clone();
-    let mut labels: Vec<Vec<String>> = first.iter().map(|row| vec![first_label.clone(); row.len()]).collect();
-    for (label, candidate) in &candidates[1..] {
-        if candidate.len() != values.len() || candidate.iter().zip(&values).any(|(a, b)| a.len() != b.len()) {
-            bail!("side state {label} was run on another grid");
-        }
-        for (i, row) in candidate.iter().enumerate() {
-            for (j, value) in row.iter().enumerate() {
-                if !value.is_finite() {
-                    bail!("side state {label} has no constraint at point {i}, {j}");
-                }
-                if *value > values[i][j] {
-                    values[i][j] = *value;
-                    labels[i][j] = label.clone();
-                }
+/// The data pins of a flip-flop and every constraint case of them.
+fn constraint_plan(cell: &CellSetup, ff: &FlipFlopTable) -> Result<(Vec<String>, Vec<ConstraintCase>)> {
+    let data_pins: Vec<String> = cell.inputs.iter().filter(|pin| **pin != ff.clocked_on).cloned().collect();
+    let next = truth_of(&ff.next_state, &data_pins)?;
+    let cases = plan_constraints(ff, &next)?;
+    Ok((data_pins, cases))
+}
+
+pub(super) fn case_key(case: &ConstraintCase) -> CaseKey {
+    (case.pin.clone(), case.kind, case.edge, case.state.label())
+}
+
+pub(super) fn pulse_key(high: bool, case: &ConstraintCase) -> PulseKey {
+    (high, format!("{} {} {}", case.pin, case.edge.word(), case.state.label()))
+}
+
+/// Every constraint and pulse case of a flip-flop, and those that run: all of them, or the side
+/// states that screening carried.
+pub(super) struct RunPlan<'c> {
+    all: Vec<&'c ConstraintCase>,
+    /// setup cases of the first data pin, one for each stored level, which the clock pulses clock in
+    all_pulses: Vec<&'c ConstraintCase>,
+    constraints: Vec<&'c ConstraintCase>,
+    pulses: Vec<(bool, &'c ConstraintCase)>,
+}
+
+impl<'c> RunPlan<'c> {
+    pub(super) fn new(cases: &'c [ConstraintCase], seed: Option<&ConstraintSeed>) -> Result<RunPlan<'c>> {
+        let first = &cases.first().context("a flip-flop without constraint cases")?.pin;
+        let mut all_pulses: Vec<&ConstraintCase> = Vec::new();
+        for case in cases.iter().filter(|case| &case.pin == first && case.kind == ConstraintKind::Setup) {
+            if !all_pulses.iter().any(|other| other.stored == case.stored) {
+                all_pulses.push(case);
             }
         }
+        let all: Vec<&ConstraintCase> = cases.iter().collect();
+        let every_pulse: Vec<(bool, &ConstraintCase)> =
+            [true, false].into_iter().flat_map(|high| all_pulses.iter().map(move |case| (high, *case))).collect();
+        let Some(carried) = seed.and_then(|seed| seed.carried.as_ref()) else {
+            return Ok(RunPlan { constraints: all.clone(), pulses: every_pulse, all, all_pulses });
+        };
+
+        for key in &carried.constraints {
+            if !all.iter().any(|case| &case_key(case) == key) {
+                bail!("carried side state {key:?} is no constraint case of this flip-flop");
+            }
+        }
+        for key in &carried.pulses {
+            if !every_pulse.iter().any(|(high, case)| &pulse_key(*high, case) == key) {
+                bail!("carried side state {key:?} is no pulse case of this flip-flop");
+            }
+        }
+        let constraints: Vec<&ConstraintCase> = all.iter().copied().filter(|case| carried.constraints.contains(&case_key(case))).collect();
+        let pulses: Vec<(bool, &ConstraintCase)> =
+            every_pulse.iter().copied().filter(|(high, case)| carried.pulses.contains(&pulse_key(*high, case))).collect();
+        for case in &all {
+            if !constraints.iter().any(|run| run.pin == case.pin && run.kind == case.kind && run.edge == case.edge) {
+                bail!("screening carried no side state of {} {} {}", case.pin, case.kind.word(), case.edge.word());
+            }
+        }
+        for high in [true, false] {
+            if !pulses.iter().any(|(polarity, _)| *polarity == high) {
+                bail!("screening carried no case of the {} pulse", if high { "high" } else { "low" });
+            }
+        }
+        Ok(RunPlan { all, all_pulses, constraints, pulses })
     }
-    Ok((values, labels))
+
+    fn runs(&self, case: &ConstraintCase) -> bool {
+        self.constraints.iter().any(|run| std::ptr::eq(*run, case))
+    }
 }
+
+/// The largest recorded value of a table at one point, with the side state that sets it. Equal
+/// values keep the first case. A case that runs must have a value there.
+fn largest_recorded(members: &[&ConstraintCase], plan: &RunPlan, record: &ConstraintRecord, related: f64, constrained: f64) -> Result<(String, f64)> {
+    let mut largest: Option<(String, f64)> = None;
+    for case in members {
+        match record.constraint(&case_key(case), related, constrained) {
+            None if plan.runs(case) => {
+                bail!("{} {} {}, data {}, has no value at {related}, {constrained}", case.pin, case.kind.word(), case.edge.word(), case.state.label())
+            }
+            None => {}
+            Some(value) if largest.as_ref().is_none_or(|(_, best)| value > *best) => largest = Some((case.state.label(), value)),
+            Some(_) => {}
+        }
+    }
+    largest.with_context(|| format!("no side state has a constraint at {related}, {constrained}"))
+}
+
+/// One point of a constraint or pulse deck: clock slew, data slew (0 for a pulse), both in
+/// library units, and where its search starts.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SearchPoint {
+    pub id: String,
+    pub related: f64,
+    pub constrained: f64,
+    pub start: Start,
+}
+
+#[derive(Debug, Clone, Copy)]
+enum Owner<'c> {
+    Constraint(&'c ConstraintCase),
+    Pulse(bool, &'c ConstraintCase),
+}
+
+/// A constraint or pulse deck with the points it searches.
+struct SearchJob<'c> {
+    owner: Owner<'c>,
+    points: Vec<SearchPoint>,
+    job: Job,
+}
+
+#[derive(Debug, Clone, Copy, Default)]
+struct SearchCount {
+    decks: usize,
+    points: usize,
+    runs: usize, // transients, one reference for each point included
+}
+
+impl SearchCount {
+    fn add(&mut self, other: &SearchCount) {
+        self.decks += other.decks;
+        self.points += other.points;
+        self.runs += other.runs;
+    }
+}
+
+/// Bisection steps on the clock slew of a pulse bend.
+pub const BEND_STEPS: usize = 8;
 
 // BENCHES
 
@@ -550,15 +659,8 @@ impl<'a> Bench<'a> {
         .join("\n")
     }
 
-    /// One constraint deck: the bisection at every clock and data slew of the table.
-    fn constraint_job(
-        &self,
-        cell: &CellSetup,
-        ff: &FlipFlopTable,
-        case: &ConstraintCase,
-        axes: &ConstraintAxes,
-        search: &Search,
-    ) -> Result<Job> {
+    /// One constraint deck: a search, or a sweep, at each of its points.
+    fn constraint_job(&self, cell: &CellSetup, ff: &FlipFlopTable, case: &ConstraintCase, points: &[SearchPoint], search: &Search) -> Result<Job> {
         let vdd = self.corner.vdd;
         let (rise_fraction, fall_fraction) = self.fractions();
         let (old, new, output_edge) = case.levels();
@@ -569,80 +671,78 @@ impl<'a> Bench<'a> {
         };
         let mut stanzas = Vec::new();
         let mut measures = Vec::new();
-        for (i, clock_slew) in axes.related.iter().enumerate() {
-            for (j, data_slew) in axes.constrained.iter().enumerate() {
-                let clock_ramp = self.ramp_of(*clock_slew, Edge::Rise)?;
-                let data_ramp = self.ramp_of(*data_slew, case.edge)?;
-                let times = constraint_timeline(clock_ramp, data_ramp, rise_fraction);
-                let offset = crossing(case.edge, data_ramp, rise_fraction, fall_fraction);
-                let data_alter = match case.kind {
-                    ConstraintKind::Setup => format!(
-                        "let td = {} - $c - {}\nalter @vdata[pulse] = [ {} {} $&td {} {} 100 200 ]",
-                        num(times.clock_cross),
-                        num(offset),
-                        self.level(old),
-                        self.level(new),
-                        num(data_ramp),
-                        num(data_ramp)
-                    ),
-                    ConstraintKind::Hold => format!(
-                        "let pw = {} + $c - {} - {} - {}\nalter @vdata[pulse] = [ {} {} {} {} {} $&pw 200 ]",
-                        num(times.clock_cross),
-                        num(offset),
-                        num(times.prepare),
-                        num(data_ramp),
-                        self.level(new),
-                        self.level(old),
-                        num(times.prepare),
-                        num(data_ramp),
-                        num(data_ramp)
-                    ),
-                };
-                let id = format!("{i}_{j}");
-                let mut values = Values::from([
-                    ("id", id.clone()),
-                    ("clock_slew", num(clock_slew * self.header.time_unit_s)),
-                    ("data_slew", num(data_slew * self.header.time_unit_s)),
-                    ("window", num(times.window)),
-                    ("vdd", num(vdd)),
-                    ("start", num(START_S)),
-                    ("clock_ramp", num(clock_ramp)),
-                    ("high", num(times.high)),
-                    ("hi", num(times.window)),
-                    ("data_alter", data_alter),
-                    ("step", num(times.stop / 2000.0)),
-                    ("max_step", num(times.stop * BISECTION_MAX_STEP)),
-                    ("stop", num(times.stop)),
-                    ("output", case.output.clone()),
-                    ("measured_start", num(times.measured_start)),
-                    ("clock", ff.clocked_on.clone()),
-                    ("clock_level", num(rise_fraction * vdd)),
-                    ("output_level", num(output_level)),
-                    ("output_edge", output_edge.word().to_string()),
-                ]);
-                match search {
-                    Search::Bisection => {
-                        values.insert("lo", num(-times.window));
-                        values.insert("judge", self.judge(&ff.clocked_on, &case.output, case.stored, times.measured_start, output_edge));
-                        values.insert("steps", BISECTION_STEPS.to_string());
-                        for kind in ["end", "pre", "ref", "low", "c"] {
-                            measures.push(format!("{kind}_{id}"));
-                        }
+        for point in points {
+            let clock_ramp = self.ramp_of(point.related, Edge::Rise)?;
+            let data_ramp = self.ramp_of(point.constrained, case.edge)?;
+            let times = constraint_timeline(clock_ramp, data_ramp, rise_fraction);
+            let offset = crossing(case.edge, data_ramp, rise_fraction, fall_fraction);
+            let data_alter = match case.kind {
+                ConstraintKind::Setup => format!(
+                    "let td = {} - $c - {}\nalter @vdata[pulse] = [ {} {} $&td {} {} 100 200 ]",
+                    num(times.clock_cross),
+                    num(offset),
+                    self.level(old),
+                    self.level(new),
+                    num(data_ramp),
+                    num(data_ramp)
+                ),
+                ConstraintKind::Hold => format!(
+                    "let pw = {} + $c - {} - {} - {}\nalter @vdata[pulse] = [ {} {} {} {} {} $&pw 200 ]",
+                    num(times.clock_cross),
+                    num(offset),
+                    num(times.prepare),
+                    num(data_ramp),
+                    self.level(new),
+                    self.level(old),
+                    num(times.prepare),
+                    num(data_ramp),
+                    num(data_ramp)
+                ),
+            };
+            let transient = format!("tran {} {} 0 {}", num(times.stop / 2000.0), num(times.stop), num(times.stop * BISECTION_MAX_STEP));
+            let id = point.id.clone();
+            let mut values = Values::from([
+                ("id", id.clone()),
+                ("clock_slew", num(point.related * self.header.time_unit_s)),
+                ("data_slew", num(point.constrained * self.header.time_unit_s)),
+                ("window", num(times.window)),
+                ("vdd", num(vdd)),
+                ("start", num(START_S)),
+                ("clock_ramp", num(clock_ramp)),
+                ("high", num(times.high)),
+                ("reference", num(times.window)),
+                ("data_alter", data_alter.clone()),
+                ("transient", transient.clone()),
+                ("output", case.output.clone()),
+                ("measured_start", num(times.measured_start)),
+                ("clock", ff.clocked_on.clone()),
+                ("clock_level", num(rise_fraction * vdd)),
+                ("output_level", num(output_level)),
+                ("output_edge", output_edge.word().to_string()),
+            ]);
+            match search {
+                Search::Bisection => {
+                    let window = SearchWindow::new(point.start, -times.window, times.window)?;
+                    let judge = self.judge(&ff.clocked_on, &case.output, case.stored, times.measured_start, output_edge);
+                    values.insert("search", window.render(self.templates, &id, &format!("{data_alter}\n{transient}"), &judge)?);
+                    for kind in ["end", "pre", "ref"] {
+                        measures.push(format!("{kind}_{id}"));
                     }
-                    Search::Sweep(arrivals) => {
-                        let vdd_share = if case.stored { format!("> {}", num(0.9 * vdd)) } else { format!("< {}", num(0.1 * vdd)) };
-                        values.insert("arrivals", arrivals.iter().map(|arrival| num(*arrival)).collect::<Vec<_>>().join(" "));
-                        values.insert("compare", vdd_share);
-                        values.insert("delay", self.delay_meas("dd", &ff.clocked_on, &case.output, times.measured_start, output_edge));
-                        measures.push(format!("ref_{id}"));
-                        for k in 0..arrivals.len() {
-                            measures.push(format!("end_{id}_{k}"));
-                            measures.push(format!("delay_{id}_{k}"));
-                        }
+                    measures.extend(search_measures(&id));
+                }
+                Search::Sweep(arrivals) => {
+                    let vdd_share = if case.stored { format!("> {}", num(0.9 * vdd)) } else { format!("< {}", num(0.1 * vdd)) };
+                    values.insert("arrivals", arrivals.iter().map(|arrival| num(*arrival)).collect::<Vec<_>>().join(" "));
+                    values.insert("compare", vdd_share);
+                    values.insert("delay", self.delay_meas("dd", &ff.clocked_on, &case.output, times.measured_start, output_edge));
+                    measures.push(format!("ref_{id}"));
+                    for k in 0..arrivals.len() {
+                        measures.push(format!("end_{id}_{k}"));
+                        measures.push(format!("delay_{id}_{k}"));
                     }
                 }
-                stanzas.push(template::render(&stanza, &values)?);
             }
+            stanzas.push(template::render(&stanza, &values)?);
         }
         let mut values = self.header_values(cell)?;
         values.insert("kind", case.kind.word().to_string());
@@ -659,9 +759,9 @@ impl<'a> Bench<'a> {
         Ok(Job { name, deck, measures })
     }
 
-    /// One pulse-width deck: a clock pulse of either level clocking a data change in, at every
-    /// clock slew of the table.
-    fn pulse_job(&self, cell: &CellSetup, ff: &FlipFlopTable, high: bool, case: &ConstraintCase, axes: &ConstraintAxes) -> Result<Job> {
+    /// One pulse-width deck: a clock pulse of either level clocking a data change in, searched on
+    /// the flat top of the pulse at each clock slew of its points.
+    fn pulse_job(&self, cell: &CellSetup, ff: &FlipFlopTable, high: bool, case: &ConstraintCase, points: &[SearchPoint]) -> Result<Job> {
         let vdd = self.corner.vdd;
         let (rise_fraction, _) = self.fractions();
         let (old, new, output_edge) = case.levels();
@@ -670,8 +770,9 @@ impl<'a> Bench<'a> {
         let stanza = template::load(self.templates, "spice/pulse_width_point.sp")?;
         let mut stanzas = Vec::new();
         let mut measures = Vec::new();
-        for (i, slew) in axes.pulse.iter().enumerate() {
-            let ramp = self.ramp_of(*slew, Edge::Rise)?;
+        for point in points {
+            let slew = point.related;
+            let ramp = self.ramp_of(slew, Edge::Rise)?;
             let window = 1e-9 + 2.0 * ramp;
             let (loading_high, data_start, measured_start, pulse_alter, stop) = if high {
                 let data_start = START_S + 2.0 * ramp + 1.5e-9;
@@ -691,7 +792,10 @@ impl<'a> Bench<'a> {
                 );
                 (100.0, data_start, measured_start, alter, measured_start + ramp + 3e-9)
             };
-            let id = format!("{i}");
+            let transient = format!("tran {} {} 0 {}", num(stop / 2000.0), num(stop), num(stop * BISECTION_MAX_STEP));
+            let id = point.id.clone();
+            let search = SearchWindow::new(point.start, SHORTEST_FLAT_S, window)?;
+            let judge = self.judge(&ff.clocked_on, &case.output, case.stored, measured_start, output_edge);
             stanzas.push(template::render(
                 &stanza,
                 &Values::from([
@@ -706,25 +810,22 @@ impl<'a> Bench<'a> {
                     ("new", self.level(new)),
                     ("data_start", num(data_start)),
                     ("data_ramp", num(data_ramp)),
-                    ("hi", num(window)),
-                    ("lo", num(SHORTEST_FLAT_S)),
-                    ("pulse_alter", pulse_alter),
-                    ("step", num(stop / 2000.0)),
-                    ("max_step", num(stop * BISECTION_MAX_STEP)),
-                    ("stop", num(stop)),
+                    ("reference", num(window)),
+                    ("pulse_alter", pulse_alter.clone()),
+                    ("transient", transient.clone()),
                     ("output", case.output.clone()),
                     ("measured_start", num(measured_start)),
                     ("clock", ff.clocked_on.clone()),
                     ("clock_level", num(rise_fraction * vdd)),
                     ("output_level", num(output_level)),
                     ("output_edge", output_edge.word().to_string()),
-                    ("judge", self.judge(&ff.clocked_on, &case.output, case.stored, measured_start, output_edge)),
-                    ("steps", BISECTION_STEPS.to_string()),
+                    ("search", search.render(self.templates, &id, &format!("{pulse_alter}\n{transient}"), &judge)?),
                 ]),
             )?);
-            for kind in ["end", "pre", "ref", "low", "c"] {
+            for kind in ["end", "pre", "ref"] {
                 measures.push(format!("{kind}_{id}"));
             }
+            measures.extend(search_measures(&id));
         }
         let polarity = if high { "high" } else { "low" };
         let mut values = self.header_values(cell)?;
@@ -742,68 +843,172 @@ impl<'a> Bench<'a> {
         Ok(Job { name, deck, measures })
     }
 
-    /// The constraint and pulse-width decks of one set of axes, constraints first.
-    fn constraint_jobs(
+    /// Constraint and pulse-width decks for every point of `axes` that the record lacks, one deck
+    /// for each case. A search starts from the case's table on the `guide` axes where given, and
+    /// from the whole window otherwise.
+    #[allow(clippy::too_many_arguments)]
+    fn search_jobs<'c>(
         &self,
         cell: &CellSetup,
         ff: &FlipFlopTable,
-        cases: &[ConstraintCase],
-        pulse_cases: &[&ConstraintCase],
+        plan: &RunPlan<'c>,
         axes: &ConstraintAxes,
-    ) -> Result<Vec<Job>> {
+        record: &ConstraintRecord,
+        guide: Option<&ConstraintAxes>,
+    ) -> Result<Vec<SearchJob<'c>>> {
+        let unit_t = self.header.time_unit_s;
         let mut jobs = Vec::new();
-        for case in cases {
-            jobs.push(self.constraint_job(cell, ff, case, axes, &Search::Bisection)?);
+        for case in &plan.constraints {
+            let key = case_key(case);
+            let table = match guide {
+                Some(guide) => Some(
+                    record
+                        .case_table(&key, &guide.related, &guide.constrained)
+                        .with_context(|| format!("{} {key:?} has no table to start its searches from", cell.name))?,
+                ),
+                None => None,
+            };
+            let mut points = Vec::new();
+            for (i, related) in axes.related.iter().enumerate() {
+                for (j, constrained) in axes.constrained.iter().enumerate() {
+                    if record.constraint(&key, *related, *constrained).is_some() {
+                        continue;
+                    }
+                    let start = match &table {
+                        Some(table) => Start::Near(super::refine::interpolate(table, *related, *constrained)? * unit_t),
+                        None => Start::Whole,
+                    };
+                    points.push(SearchPoint { id: format!("{i}_{j}"), related: *related, constrained: *constrained, start });
+                }
+            }
+            if !points.is_empty() {
+                let job = self.constraint_job(cell, ff, case, &points, &Search::Bisection)?;
+                jobs.push(SearchJob { owner: Owner::Constraint(case), points, job });
+            }
         }
-        for high in [true, false] {
-            for case in pulse_cases {
-                jobs.push(self.pulse_job(cell, ff, high, case, axes)?);
+        for &(high, case) in &plan.pulses {
+            let key = pulse_key(high, case);
+            let flats = match guide {
+                Some(guide) => Some((
+                    guide.pulse.clone(),
+                    record
+                        .pulse_axis(&key, &guide.pulse)
+                        .with_context(|| format!("{} {key:?} has no pulse widths to start its searches from", cell.name))?
+                        .iter()
+                        .map(|value| value.flat)
+                        .collect::<Vec<f64>>(),
+                )),
+                None => None,
+            };
+            let mut points = Vec::new();
+            for (i, slew) in axes.pulse.iter().enumerate() {
+                if record.pulse(&key, *slew).is_some() {
+                    continue;
+                }
+                let start = match &flats {
+                    Some((slews, flats)) => Start::Near(interpolate_axis(slews, flats, *slew)?),
+                    None => Start::Whole,
+                };
+                points.push(SearchPoint { id: format!("{i}"), related: *slew, constrained: 0.0, start });
+            }
+            if !points.is_empty() {
+                let job = self.pulse_job(cell, ff, high, case, &points)?;
+                jobs.push(SearchJob { owner: Owner::Pulse(high, case), points, job });
             }
         }
         Ok(jobs)
     }
 
-    /// Setup, hold and pulse-width tables from the results of `constraint_jobs`, in its order;
-    /// each table holds the largest value over side states.
-    #[allow(clippy::too_many_arguments)]
-    fn constraint_models(
-        &self,
-        cell: &CellSetup,
-        ff: &FlipFlopTable,
-        data_pins: &[String],
-        cases: &[ConstraintCase],
-        pulse_cases: &[&ConstraintCase],
-        axes: &ConstraintAxes,
-        next_result: &mut dyn FnMut() -> Result<Measurements>,
-        notes: &mut Vec<String>,
-    ) -> Result<(Vec<ConstraintModel>, PulseWidthModel, ConstraintValues)> {
+    /// Reads the searches of one deck into the record.
+    fn absorb(&self, cell: &CellSetup, ff: &FlipFlopTable, search: &SearchJob, values: &Measurements, record: &mut ConstraintRecord) -> Result<SearchCount> {
         let vdd = self.corner.vdd;
         let unit_t = self.header.time_unit_s;
-        let mut constraint_values: ConstraintValues = BTreeMap::new();
-        for case in cases {
-            let values = next_result()?;
-            let what = format!("{} {} {} of {}, data {}", cell.name, case.pin, case.edge.word(), case.kind.word(), case.state.label());
-            let mut grid = vec![vec![0.0; axes.constrained.len()]; axes.related.len()];
-            for (i, row) in grid.iter_mut().enumerate() {
-                for (j, value) in row.iter_mut().enumerate() {
-                    let id = format!("{i}_{j}");
-                    stored(values[&format!("pre_{id}")], vdd, !case.stored, &format!("{what} at point {id}, before the clock edge"))?;
-                    stored(values[&format!("end_{id}")], vdd, case.stored, &format!("{what} at point {id}, with the data a window away"))?;
-                    if values[&format!("low_{id}")] != 0.0 {
-                        bail!("{what} at point {id}: the flip-flop still works with the data a whole window on the wrong side");
-                    }
-                    *value = values[&format!("c_{id}")] / unit_t;
+        let (rise_fraction, fall_fraction) = self.fractions();
+        let mut count = SearchCount::default();
+        for point in &search.points {
+            let id = &point.id;
+            let (case, what) = match search.owner {
+                Owner::Constraint(case) => (
+                    case,
+                    format!("{} {} {} of {}, data {}, at point {id}", cell.name, case.pin, case.edge.word(), case.kind.word(), case.state.label()),
+                ),
+                Owner::Pulse(high, case) => (
+                    case,
+                    format!("{} {} pulse of {} at clock slew {}", cell.name, if high { "high" } else { "low" }, ff.clocked_on, point.related),
+                ),
+            };
+            let read = |name: &str| -> Result<f64> {
+                values.get(&format!("{name}_{id}")).copied().with_context(|| format!("{what}: no {name}_{id}"))
+            };
+            stored(read("pre")?, vdd, !case.stored, &format!("{what}, before the clock edge"))?;
+            stored(read("end")?, vdd, case.stored, &format!("{what}, with the data a whole window away"))?;
+            let (outcome, judged) = search_outcome(values, id).with_context(|| what.clone())?;
+            count.points += 1;
+            count.runs += judged + 1;
+            match search.owner {
+                Owner::Constraint(case) => match outcome {
+                    Outcome::FloorPasses => bail!("{what}: the flip-flop still works with the data a whole window on the wrong side"),
+                    Outcome::Found(arrival) => record.insert_constraint(&case_key(case), point.related, point.constrained, arrival / unit_t)?,
+                },
+                Owner::Pulse(high, case) => {
+                    let (flat, shortest) = match outcome {
+                        Outcome::FloorPasses => (SHORTEST_FLAT_S, true),
+                        Outcome::Found(flat) => (flat, false),
+                    };
+                    let ramp = self.ramp_of(point.related, Edge::Rise)?;
+                    let width = pulse_width(high, flat, ramp, rise_fraction, fall_fraction) / unit_t;
+                    record.insert_pulse(&pulse_key(high, case), point.related, PulseValue { flat, width, shortest })?;
                 }
             }
-            constraint_values.entry((case.pin.clone(), case.kind, case.edge)).or_default().push((case.state.label(), grid));
         }
+        Ok(count)
+    }
+
+    /// Runs the searches of every probe grid in one batch, skipping a deck that another probe
+    /// grid already holds (the pulse axis of the centres is also that of the clock-slew edges).
+    fn run_searches(&self, runner: &Runner, cell: &CellSetup, ff: &FlipFlopTable, label: &str, searches: Vec<SearchJob>, record: &mut ConstraintRecord) -> Result<SearchCount> {
+        let mut unique: Vec<SearchJob> = Vec::new();
+        for search in searches {
+            if !unique.iter().any(|other| other.job.deck == search.job.deck) {
+                unique.push(search);
+            }
+        }
+        let jobs: Vec<Job> = unique.iter().map(|search| search.job.clone()).collect();
+        let mut count = SearchCount { decks: jobs.len(), ..Default::default() };
+        for (search, result) in unique.iter().zip(runner.run_all(label, &jobs)) {
+            let values = result.with_context(|| format!("job {}", search.job.name))?;
+            count.add(&self.absorb(cell, ff, search, &values, record)?);
+        }
+        Ok(count)
+    }
+
+    /// Setup, hold and pulse-width tables on `axes` from the record, each the largest over the
+    /// side states that ran at each point. Every case of the plan must have run at every point.
+    fn recorded_tables(
+        &self,
+        ff: &FlipFlopTable,
+        data_pins: &[String],
+        plan: &RunPlan,
+        axes: &ConstraintAxes,
+        record: &ConstraintRecord,
+        notes: &mut Vec<String>,
+    ) -> Result<(Vec<ConstraintModel>, PulseWidthModel)> {
         let mut constraints = Vec::new();
         for pin in data_pins {
             for kind in [ConstraintKind::Setup, ConstraintKind::Hold] {
                 let mut tables = Vec::new();
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let candidates = constraint_values.get(&(pin.clone(), kind, edge)).context("a constraint was not run")?;
-                    let (values, labels) = largest_per_point(candidates)?;
+                    let members: Vec<&ConstraintCase> =
+                        plan.all.iter().copied().filter(|case| &case.pin == pin && case.kind == kind && case.edge == edge).collect();
+                    let mut values = vec![vec![0.0; axes.constrained.len()]; axes.related.len()];
+                    let mut labels = vec![vec![String::new(); axes.constrained.len()]; axes.related.len()];
+                    for (i, related) in axes.related.iter().enumerate() {
+                        for (j, constrained) in axes.constrained.iter().enumerate() {
+                            let (label, value) = largest_recorded(&members, plan, record, *related, *constrained)?;
+                            values[i][j] = value;
+                            labels[i][j] = label;
+                        }
+                    }
                     notes.push(format!("{pin} {} {}: side state per point {:?}", kind.word(), edge.word(), labels));
                     tables.push(Table { slews: axes.related.clone(), loads: axes.constrained.clone(), values });
                 }
@@ -813,34 +1018,77 @@ impl<'a> Bench<'a> {
             }
         }
 
-        // PULSE WIDTHS
-        let (rise_fraction, fall_fraction) = self.fractions();
         let mut widths = [vec![0.0f64; axes.pulse.len()], vec![0.0f64; axes.pulse.len()]];
         for (index, high) in [true, false].into_iter().enumerate() {
-            for case in pulse_cases {
-                let values = next_result()?;
-                let polarity = if high { "high" } else { "low" };
-                for (i, slew) in axes.pulse.iter().enumerate() {
-                    let what = format!("{} {polarity} pulse of {} at clock slew {slew}", cell.name, ff.clocked_on);
-                    stored(values[&format!("pre_{i}")], vdd, !case.stored, &format!("{what}, before the pulse"))?;
-                    stored(values[&format!("end_{i}")], vdd, case.stored, &format!("{what}, after a wide pulse"))?;
-                    let ramp = self.ramp_of(*slew, Edge::Rise)?;
-                    let flat = if values[&format!("low_{i}")] != 0.0 {
-                        notes.push(format!("{what}: a pulse with a flat top of 1 ps works, so the width is that pulse's"));
-                        SHORTEST_FLAT_S
-                    } else {
-                        values[&format!("c_{i}")]
-                    };
-                    let width = pulse_width(high, flat, ramp, rise_fraction, fall_fraction) / unit_t;
-                    widths[index][i] = widths[index][i].max(width);
+            for (i, slew) in axes.pulse.iter().enumerate() {
+                let mut widest: Option<PulseValue> = None;
+                for case in &plan.all_pulses {
+                    let key = pulse_key(high, case);
+                    let value = record.pulse(&key, *slew);
+                    if value.is_none() && plan.pulses.iter().any(|(h, run)| *h == high && std::ptr::eq(*run, *case)) {
+                        bail!("{key:?} did not run at clock slew {slew}");
+                    }
+                    if let Some(value) = value {
+                        if widest.is_none_or(|best| value.width > best.width) {
+                            widest = Some(value);
+                        }
+                    }
                 }
+                let widest = widest.with_context(|| format!("no pulse width at clock slew {slew}"))?;
+                if widest.shortest {
+                    notes.push(format!("{} pulse of {} at clock slew {slew}: a pulse with a flat top of 1 ps works, so the width is that pulse's", if high { "high" } else { "low" }, ff.clocked_on));
+                }
+                widths[index][i] = widest.width;
             }
         }
         let [high, low] = widths;
-        let pulse = PulseWidthModel { clock: ff.clocked_on.clone(), slews: axes.pulse.clone(), high, low };
-        Ok((constraints, pulse, constraint_values))
+        Ok((constraints, PulseWidthModel { clock: ff.clocked_on.clone(), slews: axes.pulse.clone(), high, low }))
     }
 
+    /// The clock slew inside (`below`, `above`) at which a pulse with the shortest flat top starts
+    /// to work for every carried case of its polarity, for each request, by bisection on the clock
+    /// slew. The slew returned is the upper end of the last interval, where that pulse works.
+    pub fn shortest_pulse_bends(&self, runner: &Runner, cell: &CellSetup, requests: &[(bool, f64, f64)]) -> Result<Vec<f64>> {
+        let ff = cell.ff.as_ref().context("only a flip-flop has pulse widths")?;
+        let (_, all) = constraint_plan(cell, ff)?;
+        let plan = RunPlan::new(&all, cell.constraint_seed.as_ref())?;
+        let mut intervals: Vec<(f64, f64)> = Vec::new();
+        for &(_, below, above) in requests {
+            if !(below.is_finite() && above.is_finite() && below < above) {
+                bail!("a pulse bend is searched between two rising clock slews, not {below} and {above}");
+            }
+            intervals.push((below, above));
+        }
+        for step in 0..BEND_STEPS {
+            let mut searches = Vec::new();
+            for (request, &(high, _, _)) in requests.iter().enumerate() {
+                let (below, above) = intervals[request];
+                let point = SearchPoint { id: "0".into(), related: (below + above) / 2.0, constrained: 0.0, start: Start::Floor };
+                for &(polarity, case) in plan.pulses.iter().filter(|(polarity, _)| *polarity == high) {
+                    let job = self.pulse_job(cell, ff, polarity, case, std::slice::from_ref(&point))?;
+                    searches.push((request, SearchJob { owner: Owner::Pulse(polarity, case), points: vec![point.clone()], job }));
+                }
+            }
+            let jobs: Vec<Job> = searches.iter().map(|(_, search)| search.job.clone()).collect();
+            let mut works = vec![true; requests.len()];
+            for ((request, search), result) in searches.iter().zip(runner.run_all(&format!("pulse bend {step}"), &jobs)) {
+                let values = result.with_context(|| format!("job {}", search.job.name))?;
+                let mut record = ConstraintRecord::default();
+                self.absorb(cell, ff, search, &values, &mut record)?;
+                let Owner::Pulse(high, case) = search.owner else { unreachable!() };
+                works[*request] &= record.pulse(&pulse_key(high, case), search.points[0].related).context("no pulse was read")?.shortest;
+            }
+            for (request, interval) in intervals.iter_mut().enumerate() {
+                let middle = (interval.0 + interval.1) / 2.0;
+                if works[request] {
+                    interval.1 = middle;
+                } else {
+                    interval.0 = middle;
+                }
+            }
+        }
+        Ok(intervals.iter().map(|interval| interval.1).collect())
+    }
     /// Characterises a flip-flop: the next state checked, pin capacitance, clock-to-output arcs,
     /// setup and hold of every data pin, and the clock's pulse widths.
     pub(super) fn characterise_flip_flop(&self, runner: &Runner, cell: &CellSetup, ff: &FlipFlopTable) -> Result<CellModel> {
@@ -853,7 +1101,7 @@ impl<'a> Bench<'a> {
         if ff.outputs.keys().collect::<Vec<_>>() != cell.outputs.iter().collect::<Vec<_>>() {
             bail!("{}: ff.outputs must list exactly the outputs {}", cell.name, cell.outputs.join(", "));
         }
-        let data_pins: Vec<String> = cell.inputs.iter().filter(|pin| **pin != ff.clocked_on).cloned().collect();
+        let (data_pins, cases) = constraint_plan(cell, ff)?;
         let next = truth_of(&ff.next_state, &data_pins)?;
         let mut notes = Vec::new();
 
@@ -870,24 +1118,17 @@ impl<'a> Bench<'a> {
 
         // PLANS
         let clock_arcs = plan_clock_arcs(ff, &next)?;
-        let cases = plan_constraints(ff, &next)?;
         let screen = screen_points(cell.axes.slews.len(), cell.axes.loads.len());
-        let pulse_cases: Vec<&ConstraintCase> = {
-            let first = &data_pins[0];
-            let mut chosen: Vec<&ConstraintCase> = Vec::new();
-            for case in cases.iter().filter(|case| &case.pin == first && case.kind == ConstraintKind::Setup) {
-                if !chosen.iter().any(|other| other.stored == case.stored) {
-                    chosen.push(case);
-                }
-            }
-            chosen
-        };
+        let seed = cell.constraint_seed.as_ref();
+        let plan = RunPlan::new(&cases, seed)?;
+        let mut record = seed.map(|seed| seed.record.clone()).unwrap_or_default();
+        let grid_searches = self.search_jobs(cell, ff, &plan, axes, &record, seed.and_then(|seed| seed.axes.as_ref()))?;
 
         let mut jobs = Vec::new();
         for arc in &clock_arcs {
             jobs.push(self.clock_arc_job(cell, ff, arc, &screen, "screen")?);
         }
-        jobs.extend(self.constraint_jobs(cell, ff, &cases, &pulse_cases, axes)?);
+        jobs.extend(grid_searches.iter().map(|search| search.job.clone()));
         let mut charge_owners = Vec::new();
         for pin in &cell.inputs {
             let others: Vec<String> = cell.inputs.iter().filter(|other| *other != pin).cloned().collect();
@@ -927,26 +1168,25 @@ impl<'a> Bench<'a> {
         }
 
         // CONSTRAINTS
-        let (constraints, pulse, constraint_values) =
-            self.constraint_models(cell, ff, &data_pins, &cases, &pulse_cases, axes, &mut next_result, &mut notes)?;
+        let mut searched = SearchCount { decks: grid_searches.len(), ..Default::default() };
+        for search in &grid_searches {
+            let values = next_result()?;
+            searched.add(&self.absorb(cell, ff, search, &values, &mut record)?);
+        }
+        let (constraints, pulse) = self.recorded_tables(ff, &data_pins, &plan, axes, &record, &mut notes)?;
 
         // SECOND MEASURE OF ONE SETUP AND ONE HOLD
         let first_pin = &data_pins[0];
-        let corner_axes = ConstraintAxes {
-            related: vec![axes.related[0]],
-            constrained: vec![axes.constrained[0]],
-            pulse: axes.pulse.clone(),
-        };
+        let (related, constrained) = (axes.related[0], axes.constrained[0]);
+        let corner = [SearchPoint { id: "0_0".into(), related, constrained, start: Start::Whole }];
         let mut sweeps = Vec::new();
         for kind in [ConstraintKind::Setup, ConstraintKind::Hold] {
-            let candidates = &constraint_values[&(first_pin.clone(), kind, Edge::Rise)];
-            let (values, labels) = largest_per_point(candidates)?;
-            let case = cases
-                .iter()
-                .find(|case| &case.pin == first_pin && case.kind == kind && case.edge == Edge::Rise && case.state.label() == labels[0][0])
-                .context("no case for the second measure")?;
-            let bisection = values[0][0] * unit_t;
-            sweeps.push((case, bisection, self.constraint_job(cell, ff, case, &corner_axes, &Search::Sweep(sweep_arrivals(bisection)))?));
+            let members: Vec<&ConstraintCase> =
+                plan.all.iter().copied().filter(|case| &case.pin == first_pin && case.kind == kind && case.edge == Edge::Rise).collect();
+            let (label, value) = largest_recorded(&members, &plan, &record, related, constrained)?;
+            let case = members.iter().find(|case| case.state.label() == label).context("no case for the second measure")?;
+            let bisection = value * unit_t;
+            sweeps.push((*case, bisection, self.constraint_job(cell, ff, case, &corner, &Search::Sweep(sweep_arrivals(bisection)))?));
         }
         let sweep_jobs: Vec<Job> = sweeps.iter().map(|(_, _, job)| job.clone()).collect();
         for ((case, bisection, job), result) in sweeps.iter().zip(runner.run_all("sweep", &sweep_jobs)) {
@@ -1025,18 +1265,22 @@ impl<'a> Bench<'a> {
             probe_jobs += count;
         }
         let mut constraint_probes = Vec::new();
-        for (index, probe) in cell.constraint_probes.iter().enumerate() {
-            let probe_jobs_list = self.constraint_jobs(cell, ff, &cases, &pulse_cases, probe)?;
-            let results = runner.run_all(&format!("constraint probe {index}"), &probe_jobs_list);
-            let mut results =
-                probe_jobs_list.iter().zip(results).map(|(job, result)| result.with_context(|| format!("job {}", job.name)));
-            let mut next_probe = || -> Result<Measurements> { results.next().context("a job has no result")? };
-            let mut probe_notes = Vec::new();
-            let (probed, probed_pulse, _) =
-                self.constraint_models(cell, ff, &data_pins, &cases, &pulse_cases, probe, &mut next_probe, &mut probe_notes)?;
-            constraint_probes.push((probed, probed_pulse));
-            probe_jobs += probe_jobs_list.len();
+        if !cell.constraint_probes.is_empty() {
+            let mut probe_searches = Vec::new();
+            for probe in &cell.constraint_probes {
+                probe_searches.extend(self.search_jobs(cell, ff, &plan, probe, &record, Some(axes))?);
+            }
+            let count = self.run_searches(runner, cell, ff, "constraint probes", probe_searches, &mut record)?;
+            probe_jobs += count.decks;
+            searched.add(&count);
+            for probe in &cell.constraint_probes {
+                constraint_probes.push(self.recorded_tables(ff, &data_pins, &plan, probe, &record, &mut Vec::new())?);
+            }
         }
+        notes.push(format!(
+            "constraint searches: {} points in {} decks, {} transients with their references",
+            searched.points, searched.decks, searched.runs
+        ));
 
         let functions = ff.outputs.iter().map(|(output, state)| (output.clone(), state.clone())).collect();
         Ok(CellModel {
@@ -1059,6 +1303,8 @@ impl<'a> Bench<'a> {
             pulse_width: Some(pulse),
             probes,
             constraint_probes,
+            constraint_record: Some(record),
+            constraint_runs: searched.runs,
             ..Default::default()
         })
     }
@@ -1153,7 +1399,21 @@ mod tests {
         let cell = flop_cell();
         let cases = plan_constraints(&ff, &next).unwrap();
         let case = cases.iter().find(|c| c.pin == pin && c.kind == kind && c.edge == edge).unwrap();
-        bench.constraint_job(&cell, &ff, case, cell.constraint_axes.as_ref().unwrap(), search).unwrap()
+        bench.constraint_job(&cell, &ff, case, &whole_grid(cell.constraint_axes.as_ref().unwrap()), search).unwrap()
+    }
+
+    fn whole_grid(axes: &ConstraintAxes) -> Vec<SearchPoint> {
+        let mut points = Vec::new();
+        for (i, related) in axes.related.iter().enumerate() {
+            for (j, constrained) in axes.constrained.iter().enumerate() {
+                points.push(SearchPoint { id: format!("{i}_{j}"), related: *related, constrained: *constrained, start: Start::Whole });
+            }
+        }
+        points
+    }
+
+    fn whole_axis(axes: &ConstraintAxes) -> Vec<SearchPoint> {
+        axes.pulse.iter().enumerate().map(|(i, slew)| SearchPoint { id: format!("{i}"), related: *slew, constrained: 0.0, start: Start::Whole }).collect()
     }
 
     #[test]
@@ -1166,7 +1426,7 @@ mod tests {
         // Q stores the old low level, so it falls and ends low
         assert!(job.deck.contains("fall=1") && job.deck.contains("if qend < 1.800000000e-1"));
         assert_eq!(job.deck.matches("* point ").count(), 4);
-        assert_eq!(job.measures.len(), 4 * 5);
+        assert_eq!(job.measures.len(), 4 * 8);
         assert!(job.deck.contains(&format!("while $k < {BISECTION_STEPS}")));
     }
 
@@ -1181,7 +1441,8 @@ mod tests {
         // the first point's window is 1 ns plus both 16.7 ps ramps
         let times = constraint_timeline(1e-11 / 0.6, 1e-11 / 0.6, 0.5);
         assert!(job.deck.contains(&format!("set c = {}", num(times.window))));
-        assert!(job.deck.contains(&format!("set c = {}", num(-times.window))));
+        assert!(job.deck.contains(&format!("set lo = {}", num(-times.window))));
+        assert!(job.deck.contains(&format!("set hi = {}", num(times.window))));
 
         // the second measure sweeps the same bench over even steps
         let sweep = flop_constraint_job("SCE", ConstraintKind::Setup, Edge::Fall, &Search::Sweep(sweep_arrivals(1e-10)));
@@ -1200,17 +1461,143 @@ mod tests {
         let cases = plan_constraints(&ff, &next).unwrap();
         let case = cases.iter().find(|c| c.pin == "D" && c.kind == ConstraintKind::Setup).unwrap();
         let axes = cell.constraint_axes.as_ref().unwrap();
-        let high = bench.pulse_job(&cell, &ff, true, case, axes).unwrap();
-        let low = bench.pulse_job(&cell, &ff, false, case, axes).unwrap();
+        let high = bench.pulse_job(&cell, &ff, true, case, &whole_axis(axes)).unwrap();
+        let low = bench.pulse_job(&cell, &ff, false, case, &whole_axis(axes)).unwrap();
         assert!(high.deck.contains("CLK high pulse") && low.deck.contains("CLK low pulse"));
         assert!(low.deck.contains("let tdip = ") && !high.deck.contains("tdip"));
         assert!(low.deck.contains("$&tdip 1.666666667e-11 1.666666667e-11 $c 100 200 ]"), "{}", low.deck);
         assert!(low.deck.contains("[ 0 -1.800000000e0 "));
 
         // ngspice reads a pulse width of 0 as the whole run, so the shortest pulse has a 1 ps top
-        assert!(high.deck.contains("set c = 1.000000000e-12") && low.deck.contains("set lo = 1.000000000e-12"));
-        assert!(!high.deck.contains("set c = 0.0"));
-        assert_eq!(high.measures.len(), 2 * 5);
+        assert!(high.deck.contains("set lo = 1.000000000e-12") && low.deck.contains("set lo = 1.000000000e-12"));
+        assert!(!high.deck.contains("set c = 0.0") && !high.deck.contains("set lo = 0.0"));
+        assert_eq!(high.measures.len(), 2 * 8);
+
+        // a search from a guess starts from a 40 ps window about it
+        let near = [SearchPoint { id: "0".into(), related: 0.01, constrained: 0.0, start: Start::Near(0.2e-9) }];
+        let guessed = bench.pulse_job(&cell, &ff, true, case, &near).unwrap();
+        assert!(guessed.deck.contains("set lo = 1.800000000e-10") && guessed.deck.contains("set hi = 2.200000000e-10"), "{}", guessed.deck);
+        assert!(guessed.deck.contains("set hi_passes = 0"));
+    }
+
+    /// The hold of SCE rising on the extracted sdfxtp_1, where its table misses most, at the
+    /// smallest and at the largest slews: searched from the whole window, and from guesses 30 ps
+    /// off on either side, which must widen once.
+    #[test]
+    fn search_from_a_guess_on_sdfxtp_1_matches_the_whole_window() {
+        let kit = crate::kit::Kit::from_env("sky130A").unwrap();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let build = std::env::temp_dir().join(format!("sard-sdfxtp-search-{}", std::process::id()));
+        let variant = crate::extract::tech::variant(crate::extract::tech::CHOSEN).unwrap();
+        let magicrc = crate::extract::prepare_technology(&kit, &build, &variant).unwrap();
+        let name = kit.cell_name("sdfxtp_1");
+        crate::extract::extract_cell(&kit, &name, &build, &variant, &magicrc).unwrap();
+        let runner = Runner::new(&build).unwrap();
+        let kit_liberty = crate::liberty::read::read_file(&kit.liberty("tt_025C_1v80")).unwrap();
+        let header = crate::liberty::read::header(&kit_liberty).unwrap();
+        let corner = crate::char::testing::typical();
+        let table = crate::char::read_cell_table(&root.join("cells/sdfxtp_1.toml")).unwrap();
+        let (mut cell, _) = crate::cell_setup(&build, &runner, &kit_liberty, &name, table).unwrap();
+        cell.constraint_axes = Some(crate::liberty::read::constraint_axes(&kit_liberty, &name).unwrap());
+        let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
+        let ff = cell.ff.clone().unwrap();
+        let (_, cases) = constraint_plan(&cell, &ff).unwrap();
+        let case = cases.iter().find(|c| c.pin == "SCE" && c.kind == ConstraintKind::Hold && c.edge == Edge::Rise).unwrap();
+        let axes = cell.constraint_axes.clone().unwrap();
+        let ends = [
+            ("0_0", axes.related[0], axes.constrained[0], 30e-12),
+            ("1_1", *axes.related.last().unwrap(), *axes.constrained.last().unwrap(), -30e-12),
+        ];
+
+        let whole: Vec<SearchPoint> =
+            ends.iter().map(|(id, related, constrained, _)| SearchPoint { id: id.to_string(), related: *related, constrained: *constrained, start: Start::Whole }).collect();
+        let whole_job = bench.constraint_job(&cell, &ff, case, &whole, &Search::Bisection).unwrap();
+        let whole_values = runner.run(&whole_job).unwrap();
+        let mut near = Vec::new();
+        for (id, related, constrained, offset) in ends {
+            let (Outcome::Found(arrival), _) = search_outcome(&whole_values, id).unwrap() else { panic!("the floor passes at {id}") };
+            near.push(SearchPoint { id: id.to_string(), related, constrained, start: Start::Near(arrival + offset) });
+        }
+        let near_values = runner.run(&bench.constraint_job(&cell, &ff, case, &near, &Search::Bisection).unwrap()).unwrap();
+        std::fs::remove_dir_all(&build).unwrap();
+
+        for point in &near {
+            let Start::Near(guess) = point.start else { unreachable!() };
+            let times = constraint_timeline(bench.ramp_of(point.related, Edge::Rise).unwrap(), bench.ramp_of(point.constrained, Edge::Rise).unwrap(), bench.fractions().0);
+            let resolution = SearchWindow::new(Start::Whole, -times.window, times.window).unwrap().resolution();
+            let (Outcome::Found(by_whole), whole_runs) = search_outcome(&whole_values, &point.id).unwrap() else { unreachable!() };
+            let (Outcome::Found(by_guess), guess_runs) = search_outcome(&near_values, &point.id).unwrap() else { unreachable!() };
+            println!(
+                "sdfxtp_1 SCE hold rise at {} and {}: {:.2} ps from the whole window in {whole_runs} runs, {:.2} ps from {:.2} ps in {guess_runs} runs, resolution {:.2} ps",
+                point.related,
+                point.constrained,
+                by_whole * 1e12,
+                by_guess * 1e12,
+                guess * 1e12,
+                resolution * 1e12
+            );
+            assert!((by_whole - by_guess).abs() <= resolution, "{by_whole} against {by_guess}");
+            assert_eq!(near_values[&format!("widened_{}", point.id)], 1.0);
+            assert!(guess_runs < whole_runs);
+        }
+    }
+
+    #[test]
+    fn searches_read_fail_on_a_missing_or_garbled_measurement() {
+        let (header, corner) = flop_bench();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let (ff, next) = scan_flop();
+        let cell = flop_cell();
+        let cases = plan_constraints(&ff, &next).unwrap();
+        let case = cases.iter().find(|c| c.pin == "D" && c.kind == ConstraintKind::Setup && c.edge == Edge::Rise).unwrap();
+        let points = vec![SearchPoint { id: "0_0".into(), related: 0.01, constrained: 0.01, start: Start::Whole }];
+        let job = bench.constraint_job(&cell, &ff, case, &points, &Search::Bisection).unwrap();
+        let search = SearchJob { owner: Owner::Constraint(case), points, job };
+        let good = Measurements::from([
+            ("pre_0_0".to_string(), 0.0),
+            ("end_0_0".to_string(), 1.8),
+            ("ref_0_0".to_string(), 300e-12),
+            ("c_0_0".to_string(), 52e-12),
+            ("low_0_0".to_string(), 0.0),
+            ("bracketed_0_0".to_string(), 1.0),
+            ("widened_0_0".to_string(), 0.0),
+            ("judged_0_0".to_string(), 13.0),
+        ]);
+        let mut record = ConstraintRecord::default();
+        let count = bench.absorb(&cell, &ff, &search, &good, &mut record).unwrap();
+        assert_eq!((count.points, count.runs), (1, 14));
+        assert!((record.constraint(&case_key(case), 0.01, 0.01).unwrap() - 0.052).abs() < 1e-12);
+
+        for name in ["pre_0_0", "end_0_0", "c_0_0", "bracketed_0_0"] {
+            let mut missing = good.clone();
+            missing.remove(name);
+            assert!(bench.absorb(&cell, &ff, &search, &missing, &mut ConstraintRecord::default()).is_err(), "{name}");
+        }
+        let mut garbled = good.clone();
+        garbled.insert("c_0_0".into(), f64::NAN);
+        assert!(bench.absorb(&cell, &ff, &search, &garbled, &mut ConstraintRecord::default()).is_err());
+        let mut wrong_level = good.clone();
+        wrong_level.insert("end_0_0".into(), 0.0);
+        assert!(bench.absorb(&cell, &ff, &search, &wrong_level, &mut ConstraintRecord::default()).is_err());
+        let mut floor = good.clone();
+        floor.insert("low_0_0".into(), 1.0);
+        assert!(bench.absorb(&cell, &ff, &search, &floor, &mut ConstraintRecord::default()).is_err());
+    }
+
+    #[test]
+    fn pulse_bends_need_a_rising_interval() {
+        let (header, corner) = flop_bench();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let mut cell = flop_cell();
+        cell.ff = Some(scan_flop().0);
+        let build = std::env::temp_dir().join(format!("sard-bends-{}", std::process::id()));
+        let runner = Runner::new(&build).unwrap();
+        assert!(bench.shortest_pulse_bends(&runner, &cell, &[(true, 0.5, 0.1)]).is_err());
+        assert!(bench.shortest_pulse_bends(&runner, &cell, &[(false, f64::NAN, 0.1)]).is_err());
+        assert_eq!(bench.shortest_pulse_bends(&runner, &cell, &[]).unwrap(), Vec::<f64>::new());
+        std::fs::remove_dir_all(&build).unwrap();
     }
 
     #[test]
@@ -1271,19 +1658,54 @@ mod tests {
     }
 
     #[test]
-    fn largest_per_point_in_both_orders() {
-        let a = ("a".to_string(), vec![vec![0.10, -0.20]]);
-        let b = ("b".to_string(), vec![vec![0.12, -0.25]]);
-        for pair in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
-            let (values, labels) = largest_per_point(&pair).unwrap();
-            assert_eq!(values, vec![vec![0.12, -0.20]]);
-            assert_eq!(labels, vec![vec!["b".to_string(), "a".to_string()]]);
+    fn largest_recorded_in_both_orders() {
+        let (ff, next) = scan_flop();
+        let cases = plan_constraints(&ff, &next).unwrap();
+        let members: Vec<&ConstraintCase> =
+            cases.iter().filter(|c| c.pin == "D" && c.kind == ConstraintKind::Setup && c.edge == Edge::Rise).collect();
+        assert_eq!(members.len(), 2);
+        let plan = RunPlan::new(&cases, None).unwrap();
+        for (first, second) in [(0.10, 0.12), (0.12, 0.10)] {
+            let mut record = ConstraintRecord::default();
+            record.insert_constraint(&case_key(members[0]), 0.01, 0.01, first).unwrap();
+            record.insert_constraint(&case_key(members[1]), 0.01, 0.01, second).unwrap();
+            let (label, value) = largest_recorded(&members, &plan, &record, 0.01, 0.01).unwrap();
+            assert_eq!(value, 0.12);
+            let widest = if first > second { members[0] } else { members[1] };
+            assert_eq!(label, widest.state.label());
         }
-        let short = ("c".to_string(), vec![vec![0.1]]);
-        assert!(largest_per_point(&[a.clone(), short]).is_err());
-        let missing = ("d".to_string(), vec![vec![f64::NAN, 0.0]]);
-        assert!(largest_per_point(&[a, missing]).is_err());
-        assert!(largest_per_point(&[]).is_err());
+
+        // a case that runs must have a value, one that screening dropped need not
+        let mut record = ConstraintRecord::default();
+        record.insert_constraint(&case_key(members[0]), 0.01, 0.01, 0.1).unwrap();
+        assert!(largest_recorded(&members, &plan, &record, 0.01, 0.01).is_err());
+        let carried = super::super::search::Carried {
+            constraints: cases.iter().filter(|c| c.state.label() != members[1].state.label() || c.pin != "D").map(case_key).collect(),
+            pulses: plan.pulses.iter().map(|(high, case)| pulse_key(*high, case)).collect(),
+        };
+        let seed = ConstraintSeed { carried: Some(carried), ..Default::default() };
+        let screened = RunPlan::new(&cases, Some(&seed)).unwrap();
+        assert_eq!(largest_recorded(&members, &screened, &record, 0.01, 0.01).unwrap().1, 0.1);
+        assert!(largest_recorded(&members, &screened, &record, 0.5, 0.01).is_err());
+    }
+
+    #[test]
+    fn screening_that_drops_a_whole_table_fails() {
+        let (ff, next) = scan_flop();
+        let cases = plan_constraints(&ff, &next).unwrap();
+        let plan = RunPlan::new(&cases, None).unwrap();
+        let pulses: std::collections::BTreeSet<PulseKey> = plan.pulses.iter().map(|(high, case)| pulse_key(*high, case)).collect();
+        let without_d_setup_rise = super::super::search::Carried {
+            constraints: cases.iter().filter(|c| !(c.pin == "D" && c.kind == ConstraintKind::Setup && c.edge == Edge::Rise)).map(case_key).collect(),
+            pulses: pulses.clone(),
+        };
+        let seed = ConstraintSeed { carried: Some(without_d_setup_rise), ..Default::default() };
+        assert!(RunPlan::new(&cases, Some(&seed)).is_err());
+
+        let mut unknown = super::super::search::Carried { constraints: cases.iter().map(case_key).collect(), pulses };
+        unknown.constraints.insert(("D".into(), ConstraintKind::Setup, Edge::Rise, "nokit".into()));
+        let seed = ConstraintSeed { carried: Some(unknown), ..Default::default() };
+        assert!(RunPlan::new(&cases, Some(&seed)).is_err());
     }
 
     #[test]

@@ -3,38 +3,13 @@ alter @vclk[pulse] = [ 0 {{vdd}} {{start}} {{clock_ramp}} {{clock_ramp}} {{high}
 alter @vmeasured[pulse] = [ 0 {{vdd}} {{measured_start}} {{clock_ramp}} {{clock_ramp}} 100 200 400 ]
 
 * reference, the data a whole window away
-set c = {{hi}}
+set c = {{reference}}
 {{data_alter}}
-tran {{step}} {{stop}} 0 {{max_step}}
+{{transient}}
 let qend = v({{output}})[length(time) - 1]
 echo end_{{id}} = $&qend
 meas tran pre_{{id}} find v({{output}}) at={{measured_start}}
 meas tran ref_{{id}} trig v({{clock}}) val={{clock_level}} td={{measured_start}} rise=1 targ v({{output}}) val={{output_level}} td={{measured_start}} {{output_edge}}=1
 set ref = "$&ref_{{id}}"
 
-* the other end of the window must fail
-set c = {{lo}}
-{{data_alter}}
-tran {{step}} {{stop}} 0 {{max_step}}
-{{judge}}
-echo low_{{id}} = $ok
-
-* bisection
-set lo = {{lo}}
-set hi = {{hi}}
-set k = 0
-while $k < {{steps}}
-  let mid = ($lo + $hi) / 2
-  set c = "$&mid"
-  {{data_alter}}
-  tran {{step}} {{stop}} 0 {{max_step}}
-  {{judge}}
-  if $ok = 1
-    set hi = "$c"
-  else
-    set lo = "$c"
-  end
-  let next = $k + 1
-  set k = "$&next"
-end
-echo c_{{id}} = $hi
+{{search}}
