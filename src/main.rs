@@ -256,8 +256,12 @@ fn cell_setup(
         kit_output_capacitance.insert(output.clone(), pin.capacitance);
     }
     let axes = table.axes(&liberty::read::cell_axes(kit_liberty, name)?)?;
-    let constraint_axes = match table.ff {
-        Some(_) => Some(table.constraint_axes(&liberty::read::constraint_axes(kit_liberty, name)?)?),
+    let kit_constraint_axes = match table.ff {
+        Some(_) => Some(liberty::read::constraint_axes(kit_liberty, name)?),
+        None => None,
+    };
+    let constraint_axes = match &kit_constraint_axes {
+        Some(kit) => Some(table.constraint_axes(kit)?),
         None => None,
     };
     let setup = CellSetup {
@@ -270,6 +274,7 @@ fn cell_setup(
         outputs: table.outputs,
         axes,
         constraint_axes,
+        kit_constraint_axes,
         ff: table.ff,
         name: name.to_string(),
         ..Default::default()

@@ -99,6 +99,9 @@ pub struct CellSetup {
     pub kit_output_capacitance: BTreeMap<String, f64>,
     pub ff: Option<FlipFlopTable>,
     pub constraint_axes: Option<ConstraintAxes>,
+    /// the kit's constraint axes, whose points refined axes hold: they are searched over the whole
+    /// window first, and their tables guide the search of the other points
+    pub kit_constraint_axes: Option<ConstraintAxes>,
     /// other grids on which every delay arc is run again, for the refinement pass
     pub probes: Vec<Axes>,
     /// the same for the constraint and pulse-width tables of a flip-flop

@@ -1122,7 +1122,17 @@ impl<'a> Bench<'a> {
         let seed = cell.constraint_seed.as_ref();
         let plan = RunPlan::new(&cases, seed)?;
         let mut record = seed.map(|seed| seed.record.clone()).unwrap_or_default();
-        let grid_searches = self.search_jobs(cell, ff, &plan, axes, &record, seed.and_then(|seed| seed.axes.as_ref()))?;
+
+        // Without an earlier pass, the kit's points of refined axes are searched first, over the
+        // whole window, and the other points start from their tables.
+        let coarse = match (seed, &cell.kit_constraint_axes) {
+            (None, Some(kit)) if kit != axes => Some(kit),
+            _ => None,
+        };
+        let grid_searches = match coarse {
+            Some(kit) => self.search_jobs(cell, ff, &plan, kit, &record, None)?,
+            None => self.search_jobs(cell, ff, &plan, axes, &record, seed.and_then(|seed| seed.axes.as_ref()))?,
+        };
 
         let mut jobs = Vec::new();
         for arc in &clock_arcs {
@@ -1172,6 +1182,13 @@ impl<'a> Bench<'a> {
         for search in &grid_searches {
             let values = next_result()?;
             searched.add(&self.absorb(cell, ff, search, &values, &mut record)?);
+        }
+        let mut grid_jobs = 0;
+        if let Some(kit) = coarse {
+            let searches = self.search_jobs(cell, ff, &plan, axes, &record, Some(kit))?;
+            let count = self.run_searches(runner, cell, ff, "constraint grid", searches, &mut record)?;
+            grid_jobs = count.decks;
+            searched.add(&count);
         }
         let (constraints, pulse) = self.recorded_tables(ff, &data_pins, &plan, axes, &record, &mut notes)?;
 
@@ -1291,7 +1308,7 @@ impl<'a> Bench<'a> {
             capacitance,
             arcs,
             axes: cell.axes.clone(),
-            jobs: 2 + jobs.len() + sweep_jobs.len() + full_jobs + probe_jobs,
+            jobs: 2 + jobs.len() + grid_jobs + sweep_jobs.len() + full_jobs + probe_jobs,
             notes,
             ff: Some(FlipFlopModel {
                 state: ff.state.clone(),
@@ -1583,6 +1600,59 @@ mod tests {
         let mut floor = good.clone();
         floor.insert("low_0_0".into(), 1.0);
         assert!(bench.absorb(&cell, &ff, &search, &floor, &mut ConstraintRecord::default()).is_err());
+    }
+
+    #[test]
+    fn points_off_the_kit_grid_start_from_its_tables() {
+        let (header, corner) = flop_bench();
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let (ff, next) = scan_flop();
+        let cell = flop_cell();
+        let cases = plan_constraints(&ff, &next).unwrap();
+        let plan = RunPlan::new(&cases, None).unwrap();
+        let kit = cell.constraint_axes.clone().unwrap();
+        let refined = ConstraintAxes { related: vec![0.01, 0.255, 0.5], constrained: vec![0.01, 1.5], pulse: vec![0.01, 0.1, 0.5] };
+
+        // every case at the kit's points, its corners all different
+        let mut record = ConstraintRecord::default();
+        for case in &cases {
+            for related in &kit.related {
+                for constrained in &kit.constrained {
+                    record.insert_constraint(&case_key(case), *related, *constrained, 0.1 + 0.2 * related + 0.05 * constrained).unwrap();
+                }
+            }
+        }
+        for (high, case) in &plan.pulses {
+            for slew in &kit.pulse {
+                record.insert_pulse(&pulse_key(*high, case), *slew, PulseValue { flat: 100e-12 + 0.2e-9 * slew, width: 0.3, shortest: false }).unwrap();
+            }
+        }
+        let searches = bench.search_jobs(&cell, &ff, &plan, &refined, &record, Some(&kit)).unwrap();
+        assert_eq!(searches.len(), cases.len() + plan.pulses.len());
+        for search in &searches {
+            match search.owner {
+                Owner::Constraint(_) => {
+                    // only the clock slew 0.255 is new, halfway between the kit's first two
+                    assert_eq!(search.points.len(), 2);
+                    let expected = (0.1 + 0.2 * 0.255 + 0.05 * search.points[1].constrained) * 1e-9;
+                    let Start::Near(guess) = search.points[1].start else { panic!("{:?}", search.points[1]) };
+                    assert!((guess - expected).abs() < 1e-18, "{guess} against {expected}");
+                    assert_eq!(search.points[0].id, "1_0");
+                }
+                Owner::Pulse(..) => {
+                    assert_eq!(search.points.len(), 1);
+                    let Start::Near(guess) = search.points[0].start else { panic!() };
+                    assert!((guess - (100e-12 + 0.2e-9 * 0.1)).abs() < 1e-18, "{guess}");
+                }
+            }
+        }
+
+        // without a record to guide them the searches fail
+        assert!(bench.search_jobs(&cell, &ff, &plan, &refined, &ConstraintRecord::default(), Some(&kit)).is_err());
+        // with the whole grid known, nothing runs
+        let known = bench.search_jobs(&cell, &ff, &plan, &kit, &record, None).unwrap();
+        assert!(known.is_empty());
     }
 
     #[test]
