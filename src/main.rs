@@ -417,14 +417,18 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
         "# Grid refinement".to_string(),
         String::new(),
         format!(
-            "Written by `sard refine{}{}{}` at commit {commit}, with {version}, at {SAMPLE_CORNER}, on {workers} workers. Each pass runs \
-             every table again at the centre of each table cell and at the middle of each cell edge. A centre misses when the \
+            "Written by `sard refine{}{}{}` at commit {commit}, with {version}, at {SAMPLE_CORNER}, on {workers} workers. Each pass judges \
+             every table against direct runs at the centre of each table cell and at the middle of each cell edge. A centre misses when the \
              direct run is off the bilinear interpolation of its table cell by more than {:.0} % and more than {:.0} ps. \
              The delay and transition tables of a cell share their axes, and so do the constraint tables of a \
              flip-flop, while its pulse widths have an axis of their own. Each set of axes gains points where a centre \
-             misses, in at most {limit_words}, and the last axes are judged once more. A cell's table keeps its axes \
-             unless no centre misses at the last pass. Cell (i, j) is the interval from point i of index_1 and point j \
-             of index_2, counting from 0.",
+             misses, in at most {limit_words}, and the last axes are judged once more. A pulse-width interval in which a \
+             pulse one ramp wide starts to work gains the clock slew where it does, found by bisection, instead of its \
+             middle. A flip-flop's side states are screened on the first pass, and later passes run only those that set a \
+             table at one of its points. A constraint point that an earlier pass ran is taken over, and a new one is \
+             searched from the value that the table interpolates there. A cell's table keeps its axes unless no centre \
+             misses at the last pass. Cell (i, j) is the interval from point i of index_1 and point j of index_2, \
+             counting from 0.",
             if from_kit { " --from-kit" } else { "" },
             if with_left_out { " --with-left-out" } else { "" },
             passes.map(|passes| format!(" --passes {passes}")).unwrap_or_default(),
@@ -437,6 +441,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
     ];
     let mut missing_rows = Vec::new();
     let mut time_rows = Vec::new();
+    let mut axis_rows = Vec::new();
     for short in cells {
         let path = root.join("cells").join(format!("{short}.toml"));
         let mut table = char::read_cell_table(&path)?;
@@ -473,6 +478,11 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
         }
 
         let last = passes.last().context("no pass ran")?;
+        for (group, judged) in last {
+            let axes = &judged.axes;
+            let text = if *group == "pulse" { format!("{:?}", axes.slews) } else { format!("{:?} by {:?}", axes.slews, axes.loads) };
+            axis_rows.push(format!("| {short} | {group} | {text} |"));
+        }
         for (group, judged) in last {
             for (label, miss) in &judged.misses {
                 missing_rows.push(format!(
@@ -518,6 +528,12 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
         report.push("|---|---|---|---|---|---|---|".to_string());
         report.extend(missing_rows);
     }
+    report.push(String::new());
+    report.push("Axes of the last pass, index_1 by index_2, in ns and pF.".to_string());
+    report.push(String::new());
+    report.push("| cell | tables | axes |".to_string());
+    report.push("|---|---|---|".to_string());
+    report.extend(axis_rows);
     report.push(String::new());
     report.push(format!(
         "Time of each pass on {workers} workers, each ngspice run on one thread. A deck already in the cache costs nothing, and \
@@ -580,6 +596,7 @@ fn refine_pass(bench: &Bench, runner: &Runner, short: &str, state: &mut CellRefi
             }
         };
         let judged = char::refine::judge_pass(&axes, &group.runs)?;
+        println!("refine {short} pass {pass} {} axes: {:?} by {:?}", group.name, axes.slews, axes.loads);
         let (label, worst) = &judged.worst;
         let error_pct = (worst.interpolated - worst.direct) / worst.direct * 100.0;
         println!(
