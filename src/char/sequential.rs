@@ -108,9 +108,12 @@ pub fn criterion() -> String {
          of 1 ns plus both ramps on either side of the clock edge, at which the flip-flop stores the clocked value \
          with a clock-to-output delay at most {:.0} % above its delay with the data a whole window away, \
          the output loaded by the first load of its index. \
+         A point between the kit's index values starts instead from a window of {:.0} ps about the value that the \
+         table interpolates there, widened until it brackets the limit and bisected to the same resolution. \
          min_pulse_width is found the same way on the width of the clock pulse, and a pulse with a flat top \
          of 1 ps is the shortest run.",
-        PUSH_OUT * 100.0
+        PUSH_OUT * 100.0,
+        super::search::NARROW_WINDOW_S * 1e12
     )
 }
 
