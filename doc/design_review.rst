@@ -131,8 +131,8 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 24
      - Found by the refinement pass on sdfxtp_1. Setup and hold bend most at the smallest slews, and the kit's 3 by 3 axes (0.01, 0.5 and 1.5 ns) leave 15 of 48 table centres more than 5 % and 2 ps off a direct run, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated). One pass to 5 by 5 points leaves 11 of 192 (worst -13.3 %). The pulse widths bend where a pulse of one ramp starts to work (+25.5 %). The passes took 6 and 16 min on 8 cores, and each doubles the points of 24 bisection tables.
      - high
-     - None in this change. sdfxtp_1 is left out of the Liberty with these figures, although it passes the sign-off, and the refinement of its constraint axes stays built for a run with more time. A bisection's largest time step became 1/400 of the run, which moved one limit by 0.7 ps and cut the time to a third.
-     - ``doc/reports/refinement_sdfxtp_1.md`` (``make refine``), ``make flip-flop``, and the row ``item1:cell:sdfxtp_1``.
+     - A constraint point with known neighbours (a probe, or a point added to the axes) is searched from a 40 ps window about the value its table interpolates there, doubled towards the answer at most 8 times and bisected to the whole window's resolution, in the same control-language template as the whole-window search. Each pass takes over the points that earlier passes ran, the side states are screened on the first pass, the constraint and pulse axes of a flip-flop gain points in up to five passes, and a pulse-width interval is split where a pulse one ramp wide starts to work. Passes 1 to 4 ran 6,319, 8,498, 12,672 and 22,918 search transients, against 8,680, 27,608, 55,440 and 105,840 for whole-window searches at every point and side state. The pulse widths pass from pass 2 on. The constraint tables still miss at pass 4 (16 of 840 centres, worst +11.7 %), 13 of them at clock transitions of 0.75 ns and above by 2.2 to 3.8 ps, the time-step error of the constraint runs: a largest step of 1/400 of the run moves one such cell's points by up to 3.3 ps against 1/4000, at 3.7 times the ngspice time. sdfxtp_1 stays out of the Liberty, and a refinement with a smaller time step has not been run. A bisection's largest time step became 1/400 of the run earlier, which moved one limit at the smallest slews by 0.7 ps and cut the time to a third.
+     - Unit tests ``search_from_a_guess_matches_the_whole_window``, ``search_widens_once_for_an_answer_just_outside``, ``search_whose_both_ends_pass_widens_to_its_limit_and_fails`` and ``floor_start_judges_the_floor_only`` (the search template in ngspice with a made-up judge), ``search_from_a_guess_on_sdfxtp_1_matches_the_whole_window`` (the extracted sdfxtp_1 at the smallest and largest slews), ``passes_stop_early_when_no_centre_misses``, ``passes_stop_at_the_limit_with_the_misses_listed`` and ``each_set_of_axes_keeps_its_own_limit``; ``doc/reports/refinement_sdfxtp_1.md`` (``make refine``), the time-step comparison in the README, ``make flip-flop``, and the row ``item1:cell:sdfxtp_1``.
    * - 25
      - Planned from the review of stage 2: ngspice was said to accept a model bin within 1 nm of a device's size and to take the first listed card, and the 1.0 um pfets sit on a bin edge. Measured in ngspice 45 with ``ngbehavior=hsa``, as every deck of ours runs: a bin holds a size when min <= size < max, compared in single precision with no other tolerance, and of overlapping bins the last listed wins. A device exactly on a 0.65 um edge falls into the bin below, because the product of 0.65 and the scale rounds down in single precision. Without ``hsa`` ngspice accepts about 1 nm and includes the max edge, and ``pfet_01v8_hvt`` at w = 1.0 um, l = 0.165 um takes card 40 instead of 32.
      - medium

@@ -101,13 +101,43 @@ The state of sdfxtp_1 comes from our own cell table (`[ff]` in `cells/sdfxtp_1.t
 
 A setup or hold point passes when Q ends at the clocked level and its delay from CLK is at most 10 % above its delay with the data a whole window away. The window is 1 ns plus both ramps on either side of the clock edge, its passing end must pass and its other end must fail, and 12 bisection steps narrow it to 0.5 ps at the smallest slews and 2.9 ps at the largest. Q is loaded with the first load of its index. The largest time step of a bisection run is 1/400 of the run. The pulse width is found the same way on the flat top of the pulse, and where a pulse with a 1 ps top already works the width is that pulse's, one ramp wide, which the kit's tables also give at the larger slews. Each table holds the largest value over side states and both Q edges. The Liberty comment of the written library states the criterion.
 
+A point whose neighbours are already known (a probe of the refinement, or a point added to its axes) starts instead from a 40 ps window about the value interpolated from them. The window is doubled towards the side on which the answer lies until its passing end passes and its other end fails, at most 8 times, which reaches the whole window from any guess on the kit's axes, and a search that has not bracketed its answer by then fails. It is then bisected to the resolution of the whole window. Both searches are one control-language template (`templates/spice/window_search.sp`), and a point whose answer lies within 20 ps of its guess costs 10 transients at the smallest slews and 7 at the largest, its reference included, against 14. The unit tests run that template in ngspice. With a made-up judge on a bench without transistors, an answer inside the window, just outside it on either side, a window whose both ends pass and which widens to its floor or to its limit, and the whole window all behave as above. On the sdfxtp_1 extracted in the test, the hold of SCE rising (the worst table) searched from guesses 30 ps off lands within the whole window's resolution of its result: -136.54 against -136.23 ps at the smallest slews (resolution 0.50 ps, 11 judged runs instead of 13), and -143.12 against -140.62 ps at the largest (resolution 2.93 ps, 7 instead of 13), in the test `search_from_a_guess_on_sdfxtp_1_matches_the_whole_window` at commit 5445a06.
+
 The sign-off compares constraints only roughly (the cell must work at the table's value and be disturbed 30 % short of it). So each characterisation sweeps the arrival of D in 1 ps steps around the bisection's setup and hold for D rising at the smallest slews, reads the 10 % push-out from the sweep, and the two must agree within 2 ps. The unit test `opensta_reads_setup_by_clock_then_data_transition` shows that OpenSTA reads our constraint tables by clock transition and then data transition, on a made-up table whose corners all differ.
 
 ### Grid refinement
 
-`make refine` runs the refinement pass over every cell that is not left out. Each table is run again at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables, and for sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. After at most three passes the axes are judged once more and written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass.
+`make refine` runs the refinement pass over every cell that is not left out. Each table is judged against direct runs at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables, and for sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. The delay and transition axes gain points in at most three passes, and the constraint and pulse axes of a flip-flop in at most five. The axes of the last pass are judged once more and, where no centre misses, written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass, and `make refine` writes the passes of sdfxtp_1 to `doc/reports/refinement_sdfxtp_1.md`.
 
-On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. On the kit's 3 by 3 axes 15 of 48 centres miss, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated), and after one pass to 5 by 5 points 11 of 192 still miss (worst -13.3 %), near the smallest slews, where setup and hold bend most. The pulse widths bend where a pulse of one ramp starts to work (+25.5 %, and +32.2 % after one pass). Without a cache, the first pass took 6 min and the second 16 min on 8 cores, in a run whose decks were those of commit 87b728e, and the third would have run about 8 by 8 points and their probes for 24 side states. So sdfxtp_1 is left out until its tables pass, and `make refine` gives it one pass, written to `doc/reports/refinement_sdfxtp_1.md`, where these figures come from. A cell whose centres still miss keeps the axes of its table.
+A midpoint is computed the same way in every pass, so every point of a refined grid is a centre or an edge midpoint that the pass before it ran. A flip-flop's pass therefore takes over every constraint point that an earlier pass ran and searches only the new probes, each from the value that its table interpolates there (see Flip-flops). The side states of the constraint tables and pulse widths are screened on the first pass, and later passes run only the states that set a table at one of its points. A pulse-width interval in which a pulse one ramp wide starts to work (the width leaves its flat top there and bends) gains that clock slew instead of its middle, found by 8 bisection steps on the clock slew with the shortest pulse. `sard char` on refined axes searches the kit's points of a flip-flop over the whole window first and starts the others from their tables, which no run has used yet, because sdfxtp_1 has no refined axes.
+
+On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes. Their axes were not refined again in this change. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. The passes of sdfxtp_1 below come from two runs of `sard --build build/refine refine sdfxtp_1 --from-kit --with-left-out`, both with the decks of commit 5445a06, and the committed report was written from their cache at commit 84cad09 with `--passes 3`.
+
+| pass | constraint grid | centres missing | worst centre | pulse points | pulse centres missing |
+|---|---|---|---|---|---|
+| 1 | 3 by 3 | 15 of 48 | SCE hold rising, rise, cell (1, 0), -105.0 ps direct, -81.2 ps interpolated, -22.7 % | 3 | 2 of 4, +25.5 % |
+| 2 | 5 by 5 | 9 of 192 | SCE hold rising, rise, cell (3, 0), -67.8 and -59.0 ps, -13.0 % | 5 | 0 of 8, worst +2.8 % |
+| 3 | 8 by 6 | 6 of 420 | SCD hold rising, fall, cell (5, 0), -56.9 and -51.9 ps, -8.8 % | 5 | 0 of 8 |
+| 4 | 11 by 8 | 16 of 840 | SCE hold rising, fall, cell (9, 2), -32.1 and -35.9 ps, +11.7 % | 5 | 0 of 8 |
+
+The bends of the pulse widths lie at clock transitions of 0.0999 ns (high pulse) and 0.1765 ns (low pulse), and with them the pulse widths pass. The constraint tables do not. At pass 4, 13 of the 16 misses sit at clock transitions of 0.75 ns and above, off by 2.2 to 3.8 ps, which is the time-step error of the constraint runs. Their largest time step is 1/400 of the run, 22 to 30 ps at those slews and small data transitions. The other three are D hold rising fall in cell (3, 0), off by 2.5 ps, and SCE hold rising rise in cells (3, 6) and (5, 4), off by 11.3 and 7.4 ps at data transitions of 0.5 ns and above, where the runs and their time steps are longer still. These three were not run again. One of those cells (D setup rising, rise, cell (8, 0), clock 1.25 to 1.375 ns, data 0.01 to 0.07125 ns) was run again at its corners and centre over the whole window, in a copy of the code at 7a64e66 whose largest time step and bisection steps were set by hand. That copy is not committed.
+
+| largest time step | bisection steps | corners ps | centre ps | interpolated ps | centre error ps | ngspice time of the two side states |
+|---|---|---|---|---|---|---|
+| 1/400 of the run | 12 | 37.84, 60.98, 42.00, 58.28 | 47.68 | 49.78 | -2.09 | 108 s |
+| 1/4000 of the run | 12 | 39.36, 60.98, 40.39, 61.61 | 50.86 | 50.58 | +0.28 | 400 s |
+| 1/4000 of the run | 16 | 39.07, 59.90, 39.88, 60.68 | 49.97 | 49.88 | +0.09 | 453 s |
+
+So the constraint values at large clock transitions move by up to 3.3 ps with the time step, more than the 2 ps that the bound allows, and further passes would split intervals on that error. The fifth pass was started and stopped, and sdfxtp_1 stays out of the Liberty, listed with the figures of pass 4. A smaller time step for the constraint runs costs about 3.7 times the ngspice time at these slews, and a refinement with it has not been run.
+
+The table below compares the transients of the constraint and pulse searches of each pass, counted by the runs, with those of the whole-window bisection at every point and side state, which are counted from the decks (14 transients a point) because that bisection was not run beyond pass 2. The times are ngspice times of each pass without a cache. The earlier ones come from a run whose decks were those of commit 87b728e, on 8 cores. The later ones come from the two runs above, on a machine that other jobs loaded (the first run had 6 workers on cores 2 to 7, which another refinement of 6 workers and our builds shared, and the second 8 workers at a load average of 11 to 17), so they are not comparable with the earlier times, and the transient counts are.
+
+| pass | transients before | transients after | time before | time after |
+|---|---|---|---|---|
+| 1 | 8,680 | 6,319 | 6 min | 26.5 min (first run) |
+| 2 | 27,608 | 8,498 | 16 min | 20.5 min (first run) |
+| 3 | 55,440, constraints only | 12,672 | not run | 31.0 min (second run) |
+| 4 | 105,840, constraints only | 22,918 | not run | 52.6 min (second run) |
 
 ### Model cards
 
