@@ -2,26 +2,34 @@ SARD = target/release/sard
 DEVICES = sky130_fd_pr__nfet_01v8,sky130_fd_pr__pfet_01v8_hvt,sky130_fd_pr__special_nfet_01v8
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
+CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional.lib
 
 .PHONY: build run test check-wires check-wire-pi check-wire-spef wires cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
 
-# main job: every built cell on the default kit, signed off, and every wire of the table
+# main job: every built cell on the default kit, its nominal and conditional Liberty signed off,
+# OpenSTA's early and late delays of the split pins, and every wire of the table
 run: build
 	$(SARD) run
+	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell mux2i_1 --pin S --output Y
+	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell fa_1 --pin B --output SUM
 	signoff run signoff/sard.toml
+	signoff run signoff/conditional.toml
 	$(MAKE) check-wires
 
-# CI: unit tests, the fixed sample written afresh, mapping, sign-off, report and open items
+# CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, mapping,
+# sign-off of both libraries, report and open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
+	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell a221oi_2 --pin A1 --output Y
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	signoff run signoff/sample.toml
+	signoff run signoff/conditional_sample.toml
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending
 

@@ -85,6 +85,7 @@ impl TruthTable {
         Ok(states)
     }
 
+    #[cfg(test)]
     pub fn sense(&self, pin: &str) -> Result<Sense> {
         let states = self.sensitizing(pin)?;
         if states.is_empty() {

@@ -160,6 +160,20 @@ enum Command {
         #[arg(long, default_value = "build/reports/wires.md")]
         out: PathBuf,
     },
+    /// Time one pin of a cell of each written Liberty in OpenSTA, with no case analysis, and hold
+    /// its least and greatest delay of each output edge to a lookup of the pin's timing groups
+    Groups {
+        /// Written Liberty files
+        #[arg(required = true)]
+        liberty: Vec<PathBuf>,
+        /// Cell by short name
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        pin: String,
+        #[arg(long)]
+        output: String,
+    },
     /// Characterise cells at a corner and write the Liberty
     Char {
         /// Cells by short name (default: every table in cells/)
@@ -172,8 +186,9 @@ enum Command {
     },
 }
 
-/// The fixed CI sample: cells and corner.
+/// The fixed CI sample: cells, the one pin whose side states get conditional groups, and corner.
 const SAMPLE_CELLS: [&str; 2] = ["clkinv_8", "a221oi_2"];
+const SAMPLE_CONDITIONAL: [(&str, &str); 1] = [("a221oi_2", "A1")];
 const SAMPLE_CORNER: &str = "tt_025C_1v80";
 
 fn corner(name: &str) -> Result<Corner> {
@@ -255,6 +270,7 @@ fn cell_setup(
         kit_output_capacitance.insert(output.clone(), pin.capacitance);
     }
     let axes = table.axes(&liberty::read::cell_axes(kit_liberty, name)?)?;
+    let output_loads = table.output_loads(&liberty::read::output_axes(kit_liberty, name)?)?;
     let constraint_axes = match table.ff {
         Some(_) => Some(table.constraint_axes(&liberty::read::constraint_axes(kit_liberty, name)?)?),
         None => None,
@@ -268,6 +284,7 @@ fn cell_setup(
         inputs: table.inputs,
         outputs: table.outputs,
         axes,
+        output_loads,
         constraint_axes,
         ff: table.ff,
         name: name.to_string(),
@@ -283,6 +300,7 @@ fn characterise(
     cells: &[String],
     corner_name: &str,
     with_left_out: bool,
+    conditional: Option<&[(&str, &str)]>,
 ) -> Result<PathBuf> {
     let corner = corner(corner_name)?;
     let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
@@ -312,7 +330,11 @@ fn characterise(
             }
             println!("char {short}: characterised although left out ({reason})");
         }
-        let (setup, variant) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
+        let (mut setup, variant) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
+        setup.conditional_inputs = match conditional {
+            Some(pins) => pins.iter().filter(|(cell, _)| cell == short).map(|(_, pin)| pin.to_string()).collect(),
+            None => setup.inputs.clone(),
+        };
         variants.push(variant);
         let start = Instant::now();
         let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
@@ -320,6 +342,14 @@ fn characterise(
         runner::report_stage(&format!("char {short} {corner_name}"), &runner, model.jobs, start, before);
         for note in &model.notes {
             println!("char {short}: {note}");
+        }
+        if !model.conditional.is_empty() {
+            char::groups::check_model(&model).with_context(|| format!("the conditional groups of {name}"))?;
+            println!(
+                "char {short}: {} conditional groups, every condition sensitising its pin in its sense, and every \
+                 unconditional delay the largest of its conditions",
+                model.conditional.len()
+            );
         }
         let area = lef::cell_area(&lef_text, &name)?;
         models.push((model, area));
@@ -339,18 +369,46 @@ fn characterise(
         comment.push(' ');
         comment.push_str(&char::criterion());
     }
-    let library = liberty::write::LibraryModel {
+    let folder = build.join("lib").join(corner_name);
+    std::fs::create_dir_all(&folder)?;
+    let nominal = liberty::write::LibraryModel {
         name: library_name.clone(),
         header: &header,
         corner: &corner,
         cells: models.iter().map(|(model, area)| (model, *area)).collect(),
-        comment,
+        comment: comment.clone(),
+        conditional: false,
     };
-    let text = liberty::write::write(&library);
-    let folder = build.join("lib").join(corner_name);
-    std::fs::create_dir_all(&folder)?;
-    let path = folder.join(format!("{library_name}.lib"));
-    let temporary = folder.join(format!(".{library_name}.lib.tmp"));
+    let path = write_library(&folder, &nominal)?;
+
+    // the cells with conditional groups, whole, in a library of their own
+    let conditional_name = format!("{library_name}_conditional");
+    let conditional_path = folder.join(format!("{conditional_name}.lib"));
+    let with_groups: Vec<(&CellModel, f64)> =
+        models.iter().filter(|(model, _)| !model.conditional.is_empty()).map(|(model, area)| (model, *area)).collect();
+    if with_groups.is_empty() {
+        if conditional_path.exists() {
+            std::fs::remove_file(&conditional_path)?;
+        }
+        println!("no cell of this run has conditional groups, so no {} is written", conditional_path.display());
+    } else {
+        let library = liberty::write::LibraryModel {
+            name: conditional_name,
+            header: &header,
+            corner: &corner,
+            cells: with_groups,
+            comment: format!("{comment} Each pin run in every side state has a group for each state, with when and sdf_cond, beside its unconditional groups."),
+            conditional: true,
+        };
+        write_library(&folder, &library)?;
+    }
+    Ok(path)
+}
+
+fn write_library(folder: &Path, library: &liberty::write::LibraryModel) -> Result<PathBuf> {
+    let text = liberty::write::write(library);
+    let path = folder.join(format!("{}.lib", library.name));
+    let temporary = folder.join(format!(".{}.lib.tmp", library.name));
     std::fs::write(&temporary, text)?;
     std::fs::rename(&temporary, &path)?;
     println!("wrote {}", path.display());
@@ -409,6 +467,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
         if from_kit {
             table.slews = None;
             table.loads = None;
+            table.output_loads = None;
             table.constraint_related = None;
             table.constraint_constrained = None;
             table.pulse_slews = None;
@@ -423,71 +482,110 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
         }
         let name = kit.cell_name(short);
         let (mut setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
-        let mut last: Vec<(&str, char::refine::Pass)> = Vec::new();
+        let mut last: Vec<(String, char::refine::Pass)> = Vec::new();
         for pass in 1..=passes + 1 {
-            setup.probes = char::refine::probe_axes(&setup.axes);
-            if let Some(axes) = &setup.constraint_axes {
-                setup.constraint_probes = char::refine::constraint_probe_axes(axes);
-            }
-            let start = Instant::now();
-            let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
-            let model = bench.characterise(&runner, &setup).with_context(|| format!("refining {name}, pass {pass}"))?;
-            runner::report_stage(&format!("refine {short} pass {pass}"), &runner, model.jobs, start, before);
+            // An output with loads of its own is probed on its own, as a cell of that one output.
+            let views: Vec<(Option<String>, CellSetup)> = if setup.output_loads.is_empty() {
+                vec![(None, setup.clone())]
+            } else {
+                setup
+                    .outputs
+                    .iter()
+                    .map(|output| {
+                        let view = CellSetup {
+                            outputs: vec![output.clone()],
+                            axes: setup.output_axes(output),
+                            output_loads: Default::default(),
+                            ..setup.clone()
+                        };
+                        (Some(output.clone()), view)
+                    })
+                    .collect()
+            };
             last.clear();
-            for group in char::refine::model_runs(&model)? {
-                let constraint_axes = setup.constraint_axes.as_ref();
-                let axes = match group.name {
-                    "delay" => setup.axes.clone(),
-                    "constraint" => {
-                        let axes = constraint_axes.context("constraint tables without constraint axes")?;
-                        liberty::read::Axes { slews: axes.related.clone(), loads: axes.constrained.clone() }
-                    }
-                    _ => {
-                        let axes = constraint_axes.context("pulse widths without constraint axes")?;
-                        liberty::read::Axes { slews: axes.pulse.clone(), loads: vec![0.0, 1.0] }
-                    }
+            for (output, mut view) in views {
+                view.probes = char::refine::probe_axes(&view.axes);
+                if let Some(axes) = &view.constraint_axes {
+                    view.constraint_probes = char::refine::constraint_probe_axes(axes);
+                }
+                let start = Instant::now();
+                let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
+                let model = bench.characterise(&runner, &view).with_context(|| format!("refining {name}, pass {pass}"))?;
+                let stage = match &output {
+                    Some(output) => format!("refine {short} {output} pass {pass}"),
+                    None => format!("refine {short} pass {pass}"),
                 };
-                let judged = char::refine::judge_pass(&axes, &group.runs)?;
-                let (label, worst) = &judged.worst;
-                let error_pct = (worst.interpolated - worst.direct) / worst.direct * 100.0;
-                println!(
-                    "refine {short} pass {pass} {} tables: {} by {} points, {} centres miss, worst {label} in cell ({}, {}): {:.4} ns direct, {:.4} ns interpolated ({error_pct:+.2} %)",
-                    group.name,
-                    axes.slews.len(),
-                    axes.loads.len(),
-                    judged.misses.len(),
-                    worst.slew,
-                    worst.load,
-                    worst.direct,
-                    worst.interpolated
-                );
-                report.push(format!(
-                    "| {short} | {pass} | {} | {} by {} | {} | {label}, cell ({}, {}) | {:.4} | {:.4} | {error_pct:+.2} % |",
-                    group.name,
-                    axes.slews.len(),
-                    if group.name == "pulse" { 1 } else { axes.loads.len() },
-                    judged.misses.len(),
-                    worst.slew,
-                    worst.load,
-                    worst.direct,
-                    worst.interpolated
-                ));
-                last.push((group.name, judged));
+                runner::report_stage(&stage, &runner, model.jobs, start, before);
+                for group in char::refine::model_runs(&model)? {
+                    let constraint_axes = view.constraint_axes.as_ref();
+                    let axes = match group.name {
+                        "delay" => view.axes.clone(),
+                        "constraint" => {
+                            let axes = constraint_axes.context("constraint tables without constraint axes")?;
+                            liberty::read::Axes { slews: axes.related.clone(), loads: axes.constrained.clone() }
+                        }
+                        _ => {
+                            let axes = constraint_axes.context("pulse widths without constraint axes")?;
+                            liberty::read::Axes { slews: axes.pulse.clone(), loads: vec![0.0, 1.0] }
+                        }
+                    };
+                    let tables = match &output {
+                        Some(output) => format!("{} {output}", group.name),
+                        None => group.name.to_string(),
+                    };
+                    let judged = char::refine::judge_pass(&axes, &group.runs)?;
+                    let (label, worst) = &judged.worst;
+                    let error_pct = (worst.interpolated - worst.direct) / worst.direct * 100.0;
+                    println!(
+                        "refine {short} pass {pass} {tables} tables: {} by {} points, {} centres miss, worst {label} in cell ({}, {}): {:.4} ns direct, {:.4} ns interpolated ({error_pct:+.2} %)",
+                        axes.slews.len(),
+                        axes.loads.len(),
+                        judged.misses.len(),
+                        worst.slew,
+                        worst.load,
+                        worst.direct,
+                        worst.interpolated
+                    );
+                    report.push(format!(
+                        "| {short} | {pass} | {tables} | {} by {} | {} | {label}, cell ({}, {}) | {:.4} | {:.4} | {error_pct:+.2} % |",
+                        axes.slews.len(),
+                        if group.name == "pulse" { 1 } else { axes.loads.len() },
+                        judged.misses.len(),
+                        worst.slew,
+                        worst.load,
+                        worst.direct,
+                        worst.interpolated
+                    ));
+                    last.push((tables, judged));
+                }
             }
             if last.iter().all(|(_, judged)| judged.done()) || pass > passes {
                 break;
             }
-            for (group, judged) in &last {
+
+            // the slews are shared by every output, so each gets the splits of all of them
+            let mut slew_splits: Vec<usize> =
+                last.iter().filter(|(tables, _)| tables.starts_with("delay")).flat_map(|(_, judged)| judged.slew_splits.clone()).collect();
+            slew_splits.sort();
+            slew_splits.dedup();
+            for (tables, judged) in &last {
                 let refined = judged.refined()?;
-                match *group {
-                    "delay" => setup.axes = refined,
-                    "constraint" => {
+                match tables.split_once(' ') {
+                    _ if tables == "delay" => setup.axes = refined,
+                    Some(("delay", output)) => {
+                        let loads = setup.output_loads.get_mut(output).with_context(|| format!("{output} has no load axis of its own"))?;
+                        *loads = refined.loads;
+                    }
+                    _ if tables == "constraint" => {
                         let axes = setup.constraint_axes.as_mut().context("constraint tables without axes")?;
                         axes.related = refined.slews;
                         axes.constrained = refined.loads;
                     }
                     _ => setup.constraint_axes.as_mut().context("pulse widths without axes")?.pulse = refined.slews,
                 }
+            }
+            if !setup.output_loads.is_empty() {
+                setup.axes.slews = char::refine::refined_axis(&setup.axes.slews, &slew_splits)?;
             }
         }
         for (group, judged) in &last {
@@ -514,7 +612,14 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
             println!("refine {short}: {still_missing} centres still miss, so {} keeps its axes", path.display());
             continue;
         }
-        let mut axes: Vec<(&str, &[f64])> = vec![("slews", &setup.axes.slews), ("loads", &setup.axes.loads)];
+        let names: Vec<String> = setup.output_loads.keys().map(|output| format!("output_loads.{output}")).collect();
+        let mut axes: Vec<(&str, &[f64])> = vec![("slews", &setup.axes.slews)];
+        if setup.output_loads.is_empty() {
+            axes.push(("loads", &setup.axes.loads));
+        }
+        for (name, loads) in names.iter().zip(setup.output_loads.values()) {
+            axes.push((name, loads));
+        }
         if let Some(constraint) = &setup.constraint_axes {
             axes.push(("constraint_related", &constraint.related));
             axes.push(("constraint_constrained", &constraint.constrained));
@@ -697,7 +802,8 @@ fn main() -> Result<()> {
             let cells: Vec<String> =
                 if sample { SAMPLE_CELLS.iter().map(|s| s.to_string()).collect() } else { all_cells(&root)? };
             extract(&kit, &cli.build, &cells, &variant, &drop)?;
-            characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER, with_left_out)?;
+            let conditional = if sample { Some(&SAMPLE_CONDITIONAL[..]) } else { None };
+            characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER, with_left_out, conditional)?;
         }
         Command::Extract { cells, variant, drop } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
@@ -750,7 +856,40 @@ fn main() -> Result<()> {
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
-            characterise(&root, &kit, &cli.build, &cells, &corner, with_left_out)?;
+            characterise(&root, &kit, &cli.build, &cells, &corner, with_left_out, None)?;
+        }
+        Command::Groups { liberty, cell, pin, output } => {
+            let name = kit.cell_name(&cell);
+            for path in &liberty {
+                let stem = path.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+                let folder = cli.build.join("groups").join(format!("{stem}-{cell}-{pin}"));
+                let checked = liberty::groups::check_pin(path, &name, &pin, &output, &folder)?;
+                let senses: Vec<String> = checked
+                    .groups
+                    .iter()
+                    .map(|group| match &group.when {
+                        Some(when) => format!("{} when {when}", group.timing_sense),
+                        None => group.timing_sense.clone(),
+                    })
+                    .collect();
+                let (slew, load) = checked.point;
+                let spread = checked.timed;
+                let count = match checked.groups.len() {
+                    1 => "one group".to_string(),
+                    count => format!("{count} groups"),
+                };
+                println!(
+                    "groups {}: {cell} {pin} to {output} has {count} ({}); at {slew:.6} ns and {load:.6} pF OpenSTA gives {output} \
+                     rising {:.6} to {:.6} ns and falling {:.6} to {:.6} ns, as the tables give within {} ns, with no warning",
+                    path.display(),
+                    senses.join(", "),
+                    spread.rise.0,
+                    spread.rise.1,
+                    spread.fall.0,
+                    spread.fall.1,
+                    liberty::groups::AGREEMENT_NS
+                );
+            }
         }
     }
     println!("sard finished in {:.1} s", start.elapsed().as_secs_f64());

@@ -147,6 +147,7 @@ impl<'a> Bench<'a> {
         }) {
             bail!("segments of one deck must share input, output, side state and arc kind");
         }
+        let cell = &cell.for_output(&first.output);
         let mut values = self.arc_values(cell, first)?;
         let stanza = template::load(self.templates, "spice/arc_point.sp")?;
         let mut points = Vec::new();

@@ -56,6 +56,7 @@ impl<'a> Bench<'a> {
         if segments.iter().any(|(arc, _, _)| arc.input != first.input || arc.state != first.state) {
             bail!("segments of one capacitance deck must share input and side state");
         }
+        let cell = &cell.for_output(&first.output);
         let vdd = self.corner.vdd;
         let mut values = self.arc_values(cell, first)?;
         let stanza = template::load(self.templates, "spice/capacitance_edge.sp")?;

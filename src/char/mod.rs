@@ -1,12 +1,14 @@
 mod arcs;
 mod capacitance;
+pub mod groups;
 pub mod refine;
 mod sequential;
 mod three_state;
 mod truth;
 
-use crate::function::Sense;
+use crate::function::{Sense, SideState};
 use crate::liberty::read::{Axes, ConstraintAxes, Header};
+use crate::function::TruthTable;
 use crate::runner::{Measurements, Runner};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
@@ -14,6 +16,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use arcs::{ArcJob, candidate_label, grid_order, point_id, screen_points, slowest_per_point, slowest_states};
+use groups::{Candidate, conditional_groups, sense_groups, unconditional_groups};
 use capacitance::capacitance_agrees;
 #[cfg(test)]
 pub use sequential::ConstraintKind;
@@ -46,6 +49,8 @@ pub struct CellTable {
     /// axes of the refinement pass, each holding every point of the kit's
     pub slews: Option<Vec<f64>>,
     pub loads: Option<Vec<f64>>,
+    /// load axis of each output, for a cell whose outputs have load axes of their own in the kit
+    pub output_loads: Option<BTreeMap<String, Vec<f64>>>,
     pub constraint_related: Option<Vec<f64>>,
     pub constraint_constrained: Option<Vec<f64>>,
     pub pulse_slews: Option<Vec<f64>>,
@@ -58,6 +63,39 @@ impl CellTable {
             slews: refined_or_kit(&self.cell, &self.slews, &kit.slews, "slew")?,
             loads: refined_or_kit(&self.cell, &self.loads, &kit.loads, "load")?,
         })
+    }
+
+    /// The load axis of each output, where the kit gives the outputs load axes of their own:
+    /// refined where the table has it, else the kit's. Empty where the outputs share one axis.
+    pub fn output_loads(&self, kit: &BTreeMap<String, Axes>) -> Result<BTreeMap<String, Vec<f64>>> {
+        let mut kit_outputs = Vec::new();
+        for output in &self.outputs {
+            let axes = kit.get(output).with_context(|| format!("{}: the kit has no delay table of {output}", self.cell))?;
+            kit_outputs.push((output, axes));
+        }
+        let Some((_, first)) = kit_outputs.first() else { bail!("{} has no output", self.cell) };
+        if kit_outputs.iter().any(|(_, axes)| axes.slews != first.slews) {
+            bail!("{}: the kit's outputs have slew axes of their own, and a cell shares one", self.cell);
+        }
+        let own = self.output_loads.clone().unwrap_or_default();
+        if let Some(stray) = own.keys().find(|output| !self.outputs.contains(output)) {
+            bail!("{}: the cell table gives a load axis of {stray}, which is not an output", self.cell);
+        }
+        if kit_outputs.iter().all(|(_, axes)| axes.loads == first.loads) {
+            if !own.is_empty() {
+                bail!("{}: the kit's outputs share one load axis, so the cell table gives loads, not output_loads", self.cell);
+            }
+            return Ok(BTreeMap::new());
+        }
+        if self.loads.is_some() {
+            bail!("{}: the kit's outputs have load axes of their own, so the cell table gives output_loads, not loads", self.cell);
+        }
+        let mut loads = BTreeMap::new();
+        for (output, axes) in kit_outputs {
+            let what = format!("{output} load");
+            loads.insert(output.clone(), refined_or_kit(&self.cell, &own.get(output).cloned(), &axes.loads, &what)?);
+        }
+        Ok(loads)
     }
 
     pub fn constraint_axes(&self, kit: &ConstraintAxes) -> Result<ConstraintAxes> {
@@ -90,7 +128,12 @@ pub struct CellSetup {
     pub outputs: Vec<String>,
     /// the extracted netlist as decks include it, from `Runner::deck_path` or absolute
     pub netlist: PathBuf,
+    /// the slews, and the loads of every output that has no load axis of its own
     pub axes: Axes,
+    /// load axis of each output that has its own
+    pub output_loads: BTreeMap<String, Vec<f64>>,
+    /// inputs whose every side state is run on the full grid and written as a conditional group
+    pub conditional_inputs: Vec<String>,
     pub three_state: BTreeMap<String, ThreeState>,
     /// driver-off capacitance of an output, taken off its bench load (library units)
     pub load_offsets: BTreeMap<String, f64>,
@@ -105,6 +148,19 @@ pub struct CellSetup {
 }
 
 impl CellSetup {
+    /// The grid of one output.
+    pub fn output_axes(&self, output: &str) -> Axes {
+        match self.output_loads.get(output) {
+            Some(loads) => Axes { slews: self.axes.slews.clone(), loads: loads.clone() },
+            None => self.axes.clone(),
+        }
+    }
+
+    /// The setup as the benches of one output see it, with that output's loads on `axes`.
+    fn for_output(&self, output: &str) -> CellSetup {
+        CellSetup { axes: self.output_axes(output), output_loads: BTreeMap::new(), ..self.clone() }
+    }
+
     /// Bench load of an output at load index `j`, in farads.
     fn bench_load(&self, output: &str, j: usize, unit_f: f64) -> Result<f64> {
         let offset = self.load_offsets.get(output).copied().unwrap_or(0.0);
@@ -180,6 +236,13 @@ pub struct ArcModel {
     pub fall: EdgeTables,
 }
 
+/// A timing group that holds under one side state, written with `when` and `sdf_cond`.
+#[derive(Debug, Clone)]
+pub struct Conditional {
+    pub state: SideState,
+    pub arc: ArcModel,
+}
+
 #[derive(Debug, Clone)]
 pub struct PinCap {
     pub rise: f64,
@@ -197,8 +260,13 @@ pub struct CellModel {
     pub capacitance: BTreeMap<String, PinCap>,
     /// driver-off capacitance of each three-state output
     pub output_capacitance: BTreeMap<String, PinCap>,
+    /// unconditional timing groups
     pub arcs: Vec<ArcModel>,
+    /// one group for each side state of the pins that were run in every state
+    pub conditional: Vec<Conditional>,
     pub axes: Axes,
+    /// load axis of each output that has its own
+    pub output_loads: BTreeMap<String, Vec<f64>>,
     pub jobs: usize,
     pub notes: Vec<String>,
     pub ff: Option<FlipFlopModel>,
@@ -215,6 +283,15 @@ pub struct Bench<'a> {
     pub model_library: PathBuf,
     pub header: &'a Header,
     pub corner: &'a Corner,
+}
+
+type ArcKey = (String, String, ArcKind, Edge);
+
+/// The groups of one grid and the jobs they took.
+struct GridArcs {
+    arcs: Vec<ArcModel>,
+    conditional: Vec<Conditional>,
+    jobs: usize,
 }
 
 const INPUT_DELAY_S: f64 = 20e-12;
@@ -327,12 +404,14 @@ impl<'a> Bench<'a> {
         let cell = &cell;
 
         // SCREENING
+        if !cell.probes.is_empty() && !cell.output_loads.is_empty() {
+            bail!("{}: the refinement pass probes one output's loads at a time", cell.name);
+        }
         let slews = cell.axes.slews.len();
-        let loads = cell.axes.loads.len();
-        let screen = screen_points(slews, loads);
+        let loads_of = |output: &str| cell.output_axes(output).loads.len();
         let mut planned = self.plan_arcs(&truth, cell)?;
         for arc in &mut planned {
-            arc.points = screen.clone();
+            arc.points = screen_points(slews, loads_of(&arc.output));
         }
         let (screened, screen_jobs) = self.run_arcs(runner, cell, &planned, "screen")?;
         jobs += screen_jobs;
@@ -342,7 +421,7 @@ impl<'a> Bench<'a> {
             if driver_off.contains(&arc.input) {
                 continue;
             }
-            let charge = values[&format!("q_{}", point_id(arc.input_edge, slews / 2, loads / 2))].abs();
+            let charge = values[&format!("q_{}", point_id(arc.input_edge, slews / 2, loads_of(&arc.output) / 2))].abs();
             let farads = charge / self.corner.vdd / header.capacitance_unit_f;
             let entry = capacitance.entry(arc.input.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
             match arc.input_edge {
@@ -359,7 +438,7 @@ impl<'a> Bench<'a> {
             {
                 continue;
             }
-            let (i, j) = (slews / 2, loads / 2);
+            let (i, j) = (slews / 2, loads_of(&arc.output) / 2);
             let ramp = self.input_ramp(cell, i, arc.input_edge)?;
             let charge = values[&format!("q_{}", point_id(arc.input_edge, i, j))].abs();
             checks.push((arc, charge / self.corner.vdd, charge / ramp, ramp));
@@ -382,8 +461,8 @@ impl<'a> Bench<'a> {
             ));
         }
 
-        // choose the slowest states per arc and output edge
-        type ArcKey = (String, String, ArcKind, Edge);
+        // choose the slowest states of each sense per arc and output edge, or every state of a
+        // conditional pin
         let mut groups: BTreeMap<ArcKey, Vec<usize>> = BTreeMap::new();
         for (index, arc) in planned.iter().enumerate() {
             groups.entry((arc.input.clone(), arc.output.clone(), arc.kind, arc.output_edge)).or_default().push(index);
@@ -396,8 +475,11 @@ impl<'a> Bench<'a> {
                 .map(|&index| {
                     let label = candidate_label(&planned[index]);
                     let edge = planned[index].input_edge;
-                    let values =
-                        screen.iter().map(|&(i, j)| screened[index][&format!("d_{}", point_id(edge, i, j))]).collect();
+                    let values = planned[index]
+                        .points
+                        .iter()
+                        .map(|&(i, j)| screened[index][&format!("d_{}", point_id(edge, i, j))])
+                        .collect();
                     (label, values)
                 })
                 .collect();
@@ -408,21 +490,40 @@ impl<'a> Bench<'a> {
                 .collect();
             let table = truth.get(&key.1).with_context(|| format!("no truth table for {}", key.1))?;
             arcs::all_candidates_screened(table, cell, key.0.as_str(), key.1.as_str(), key.2, key.3, &screened_labels)?;
-            for label in slowest_states(&delays)? {
+            let chosen: Vec<String> = if self.conditional_pin(cell, &truth, &key.0, &key.1, key.2)? {
+                delays.iter().map(|(label, _)| label.clone()).collect()
+            } else {
+                let mut chosen = Vec::new();
+                for sense in [Sense::Positive, Sense::Negative] {
+                    let of_sense: Vec<(String, Vec<f64>)> = members
+                        .iter()
+                        .zip(&delays)
+                        .filter(|(index, _)| (planned[**index].input_edge == planned[**index].output_edge) == (sense == Sense::Positive))
+                        .map(|(_, delay)| delay.clone())
+                        .collect();
+                    if !of_sense.is_empty() {
+                        chosen.extend(slowest_states(&of_sense)?);
+                    }
+                }
+                chosen
+            };
+            for label in chosen {
                 let index = members.iter().copied().find(|&index| candidate_label(&planned[index]) == label).unwrap();
-                full.push(ArcJob { points: grid_order(slews, loads), ..planned[index].clone() });
+                let axes = cell.output_axes(&key.1);
+                full.push(ArcJob { points: grid_order(slews, axes.loads.len()), ..planned[index].clone() });
                 full_keys.push((key.clone(), label));
             }
         }
 
         // FULL GRID
-        let (mut arcs, full_jobs) = self.grid_arcs(runner, cell, &truth, &full, &full_keys, &cell.axes, "grid")?;
-        jobs += full_jobs;
+        let grid = self.grid_arcs(runner, cell, &truth, &full, &full_keys, &cell.axes, "grid")?;
+        jobs += grid.jobs;
+        let mut arcs = grid.arcs;
         let mut probes = Vec::new();
         for (index, axes) in cell.probes.iter().enumerate() {
-            let (probed, probe_jobs) = self.grid_arcs(runner, cell, &truth, &full, &full_keys, axes, &format!("probe {index}"))?;
-            jobs += probe_jobs;
-            probes.push(probed);
+            let probed = self.grid_arcs(runner, cell, &truth, &full, &full_keys, axes, &format!("probe {index}"))?;
+            jobs += probed.jobs;
+            probes.push(probed.arcs);
         }
 
         // DISABLE ARCS
@@ -449,7 +550,9 @@ impl<'a> Bench<'a> {
             capacitance,
             output_capacitance,
             arcs,
+            conditional: grid.conditional,
             axes: cell.axes.clone(),
+            output_loads: cell.output_loads.clone(),
             jobs,
             notes,
             probes,
@@ -457,32 +560,49 @@ impl<'a> Bench<'a> {
         })
     }
 
-    /// Runs the chosen side states of every arc on a grid and keeps the slowest at each point.
+    /// Whether every side state of an input and output is run on the full grid and written as a
+    /// group of its own: a combinational arc of a listed input with more than one state, into an
+    /// output that is not three-state.
+    fn conditional_pin(&self, cell: &CellSetup, truth: &BTreeMap<String, TruthTable>, input: &str, output: &str, kind: ArcKind) -> Result<bool> {
+        if kind != ArcKind::Combinational || !cell.conditional_inputs.iter().any(|pin| pin == input) || cell.three_state.contains_key(output) {
+            return Ok(false);
+        }
+        let table = truth.get(output).with_context(|| format!("no truth table for {output}"))?;
+        Ok(table.sensitizing(input)?.len() > 1)
+    }
+
+    /// Runs the chosen side states of every arc on a grid: the unconditional groups, each the
+    /// slowest of its states at each point, and the groups of the conditional pins.
     fn grid_arcs(
         &self,
         runner: &Runner,
         cell: &CellSetup,
-        truth: &BTreeMap<String, crate::function::TruthTable>,
+        truth: &BTreeMap<String, TruthTable>,
         full: &[ArcJob],
-        full_keys: &[((String, String, ArcKind, Edge), String)],
+        full_keys: &[(ArcKey, String)],
         axes: &Axes,
         label: &str,
-    ) -> Result<(Vec<ArcModel>, usize)> {
+    ) -> Result<GridArcs> {
         let mut cell = cell.clone();
         cell.axes = axes.clone();
         let cell = &cell;
         let full: Vec<ArcJob> = full
             .iter()
-            .map(|arc| ArcJob { points: grid_order(axes.slews.len(), axes.loads.len()), ..arc.clone() })
+            .map(|arc| {
+                let output_axes = cell.output_axes(&arc.output);
+                ArcJob { points: grid_order(output_axes.slews.len(), output_axes.loads.len()), ..arc.clone() }
+            })
             .collect();
         let (full_values, jobs) = self.run_arcs(runner, cell, &full, label)?;
-        let mut candidates: BTreeMap<(String, String, ArcKind, Edge), Vec<(String, Table, Table)>> = BTreeMap::new();
+        let mut candidates: BTreeMap<ArcKey, Vec<Candidate>> = BTreeMap::new();
         for ((arc, values), (key, state)) in full.iter().zip(&full_values).zip(full_keys) {
-            let (delay, transition) = self.tables(cell, values, arc.input_edge)?;
-            candidates.entry(key.clone()).or_default().push((state.clone(), delay, transition));
+            let (delay, transition) = self.tables(&cell.for_output(&arc.output), values, arc.input_edge)?;
+            let candidate = Candidate { label: state.clone(), state: arc.state.clone(), input_edge: arc.input_edge, delay, transition };
+            candidates.entry(key.clone()).or_default().push(candidate);
         }
 
         let mut arcs = Vec::new();
+        let mut conditional = Vec::new();
         for output in &cell.outputs {
             for input in &cell.inputs {
                 for kind in [ArcKind::Combinational, ArcKind::Enable] {
@@ -493,22 +613,42 @@ impl<'a> Bench<'a> {
                         (Some(rise), Some(fall)) => (rise, fall),
                         _ => bail!("arc {input} to {output} of {} has only one output edge", cell.name),
                     };
-                    let sense = match kind {
-                        ArcKind::Enable => cell.three_state[output].enable_sense(),
-                        _ => truth[output].sense(input)?,
+                    if kind == ArcKind::Enable {
+                        let merge = |candidates: &[Candidate]| {
+                            let tables: Vec<(String, Table, Table)> =
+                                candidates.iter().map(|c| (c.label.clone(), c.delay.clone(), c.transition.clone())).collect();
+                            slowest_per_point(&tables)
+                        };
+                        arcs.push(ArcModel {
+                            input: input.clone(),
+                            output: output.clone(),
+                            kind,
+                            sense: cell.three_state[output].enable_sense(),
+                            rise: merge(rise)?,
+                            fall: merge(fall)?,
+                        });
+                        continue;
+                    }
+                    let (positive, negative) = sense_groups(&truth[output], input)?;
+                    let held = |states: Vec<SideState>| -> Vec<SideState> {
+                        match cell.three_state.get(output) {
+                            Some(condition) => states.iter().map(|state| condition.held_on(state, &cell.inputs)).collect(),
+                            None => states,
+                        }
                     };
-                    arcs.push(ArcModel {
-                        input: input.clone(),
-                        output: output.clone(),
-                        kind,
-                        sense,
-                        rise: slowest_per_point(rise)?,
-                        fall: slowest_per_point(fall)?,
-                    });
+                    let senses = (held(positive), held(negative));
+                    let unconditional = unconditional_groups(input, output, &senses, rise, fall)
+                        .with_context(|| format!("{} {input} to {output}", cell.name))?;
+                    arcs.extend(unconditional);
+                    if self.conditional_pin(cell, truth, input, output, kind)? {
+                        conditional.extend(
+                            conditional_groups(input, output, &senses, rise, fall).with_context(|| format!("{} {input} to {output}", cell.name))?,
+                        );
+                    }
                 }
             }
         }
-        Ok((arcs, jobs))
+        Ok(GridArcs { arcs, conditional, jobs })
     }
 
     fn tables(&self, cell: &CellSetup, values: &Measurements, edge: Edge) -> Result<(Table, Table)> {
@@ -626,6 +766,52 @@ mod tests {
         assert!(lacking.axes(&kit).is_err());
         let falling: CellTable = toml::from_str(&format!("{text}slews = [0.01, 0.1, 1.0, 0.55]\n")).unwrap();
         assert!(falling.axes(&kit).is_err());
+    }
+
+    #[test]
+    fn outputs_with_load_axes_of_their_own_keep_them() {
+        let axes = |loads: Vec<f64>| Axes { slews: vec![0.01, 1.5], loads };
+        let own = BTreeMap::from([("COUT".to_string(), axes(vec![0.0005, 0.15])), ("SUM".to_string(), axes(vec![0.0005, 0.16]))]);
+        let text = "cell = \"x\"\ninputs = [\"A\"]\noutputs = [\"COUT\", \"SUM\"]\n";
+        let plain: CellTable = toml::from_str(text).unwrap();
+        let loads = plain.output_loads(&own).unwrap();
+        assert_eq!(loads["COUT"], vec![0.0005, 0.15]);
+        assert_eq!(loads["SUM"], vec![0.0005, 0.16]);
+
+        let refined: CellTable = toml::from_str(&format!("{text}output_loads.SUM = [0.0005, 0.08, 0.16]\n")).unwrap();
+        let loads = refined.output_loads(&own).unwrap();
+        assert_eq!(loads["SUM"], vec![0.0005, 0.08, 0.16]);
+        assert_eq!(loads["COUT"], vec![0.0005, 0.15]);
+
+        // one axis for both, an axis of no output, and one that drops a kit point fail
+        let shared: CellTable = toml::from_str(&format!("{text}loads = [0.0005, 0.15]\n")).unwrap();
+        assert!(shared.output_loads(&own).is_err());
+        let stray: CellTable = toml::from_str(&format!("{text}output_loads.CARRY = [0.0005, 0.15]\n")).unwrap();
+        assert!(stray.output_loads(&own).is_err());
+        let lacking: CellTable = toml::from_str(&format!("{text}output_loads.SUM = [0.0005, 0.15]\n")).unwrap();
+        assert!(lacking.output_loads(&own).is_err());
+
+        // outputs that share the kit's axis have none of their own, and may not be given one
+        let same = BTreeMap::from([("COUT".to_string(), axes(vec![0.0005, 0.15])), ("SUM".to_string(), axes(vec![0.0005, 0.15]))]);
+        assert!(plain.output_loads(&same).unwrap().is_empty());
+        assert!(refined.output_loads(&same).is_err());
+        let other_slews = BTreeMap::from([("COUT".to_string(), axes(vec![0.0005, 0.15])), ("SUM".to_string(), Axes { slews: vec![0.01, 1.0], loads: vec![0.0005, 0.16] })]);
+        assert!(plain.output_loads(&other_slews).is_err());
+        assert!(plain.output_loads(&BTreeMap::from([("COUT".to_string(), axes(vec![0.0005, 0.15]))])).is_err());
+    }
+
+    #[test]
+    fn each_output_is_benched_on_its_own_loads() {
+        let mut cell = testing::demo_cell(&["A", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"], &["A"]);
+        cell.outputs = vec!["COUT".into(), "SUM".into()];
+        cell.output_loads = BTreeMap::from([("SUM".to_string(), vec![0.002, 0.02, 0.2])]);
+        assert_eq!(cell.output_axes("SUM").loads, vec![0.002, 0.02, 0.2]);
+        assert_eq!(cell.output_axes("COUT").loads, cell.axes.loads);
+        let sum = cell.for_output("SUM");
+        assert_eq!(sum.axes.loads, vec![0.002, 0.02, 0.2]);
+        assert_eq!(sum.axes.slews, cell.axes.slews);
+        assert!(sum.output_loads.is_empty());
+        assert!((sum.bench_load("SUM", 2, 1e-12).unwrap() - 0.2e-12).abs() < 1e-24);
     }
 
     #[test]

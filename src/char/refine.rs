@@ -447,6 +447,12 @@ impl Pass {
 const AXES_NOTE: &str = "# the axes below are written by sard refine";
 pub const AXIS_KEYS: [&str; 5] = ["slews", "loads", "constraint_related", "constraint_constrained", "pulse_slews"];
 
+/// Load axes of an output of their own are written as `output_loads.PIN`.
+pub fn output_loads_pin(name: &str) -> Option<&str> {
+    let pin = name.strip_prefix("output_loads.")?;
+    (!pin.is_empty() && pin.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')).then_some(pin)
+}
+
 // Every digit is kept, so the axes read back are the very values the refinement ran.
 fn axis_line(name: &str, axis: &[f64]) -> String {
     let values: Vec<String> = axis.iter().map(|value| format!("{value:?}")).collect();
@@ -455,10 +461,13 @@ fn axis_line(name: &str, axis: &[f64]) -> String {
 
 /// The cell table's text with its refined axes replaced, kept ahead of its first section.
 pub fn write_axes(text: &str, axes: &[(&str, &[f64])]) -> Result<String> {
-    if let Some((name, _)) = axes.iter().find(|(name, _)| !AXIS_KEYS.contains(name)) {
+    if let Some((name, _)) = axes.iter().find(|(name, _)| !AXIS_KEYS.contains(name) && output_loads_pin(name).is_none()) {
         bail!("{name} is not an axis of the cell table");
     }
-    let is_axis = |line: &str| AXIS_KEYS.iter().any(|key| line.starts_with(&format!("{key} = ")));
+    let is_axis = |line: &str| {
+        AXIS_KEYS.iter().any(|key| line.starts_with(&format!("{key} = ")))
+            || line.split_once(" = ").is_some_and(|(name, _)| output_loads_pin(name).is_some())
+    };
     let lines: Vec<&str> = text.lines().filter(|line| *line != AXES_NOTE && !is_axis(line)).collect();
     let section = lines.iter().position(|line| line.trim_start().starts_with('[')).unwrap_or(lines.len());
     let mut head: Vec<String> = lines[..section].iter().map(|line| line.to_string()).collect();
@@ -823,6 +832,24 @@ mod tests {
         let exact = write_axes(text, &[("loads", &[0.00187299, midpoint])]).unwrap();
         let value: toml::Value = toml::from_str(&exact).unwrap();
         assert_eq!(value["loads"][1].as_float(), Some(midpoint));
+    }
+
+    #[test]
+    fn load_axes_of_each_output_are_written_and_read_back() {
+        let text = "cell = \"x\"\ninputs = [\"A\"]\noutputs = [\"COUT\", \"SUM\"]\nloads = [0.0005, 0.1]\n";
+        let written = write_axes(text, &[("slews", &[0.01, 1.5]), ("output_loads.COUT", &[0.0005, 0.15]), ("output_loads.SUM", &[0.0005, 0.16])]).unwrap();
+        assert!(!written.contains("loads = [0.0005, 0.1]"), "{written}");
+        let value: toml::Value = toml::from_str(&written).unwrap();
+        assert_eq!(value["output_loads"]["SUM"][1].as_float(), Some(0.16));
+        assert_eq!(value["output_loads"]["COUT"][1].as_float(), Some(0.15));
+
+        // writing again replaces them, and a garbled name fails
+        let again = write_axes(&written, &[("output_loads.SUM", &[0.0005, 0.17])]).unwrap();
+        assert_eq!(again.matches("output_loads.").count(), 1, "{again}");
+        assert!(again.contains("output_loads.SUM = [0.0005, 0.17]"));
+        for garbled in ["output_loads.", "output_loads.S M", "output_load.SUM"] {
+            assert!(write_axes(text, &[(garbled, &[0.0005, 0.1])]).is_err(), "{garbled}");
+        }
     }
 
     #[test]

@@ -1,3 +1,4 @@
+pub mod groups;
 pub mod read;
 mod syntax;
 pub mod write;

@@ -359,6 +359,101 @@ pub fn cell_axes(library: &Group, cell: &str) -> Result<Axes> {
     })
 }
 
+/// Slew and load axes of the delay tables of each output of a cell, which may differ between
+/// outputs (SUM and COUT of a full adder).
+pub fn output_axes(library: &Group, cell: &str) -> Result<BTreeMap<String, Axes>> {
+    let cell_group = find_cell(library, cell)?;
+    let mut outputs = BTreeMap::new();
+    for pin in cell_group.children("pin") {
+        let mut tables = Vec::new();
+        collect_delay_tables(pin, &mut tables);
+        if tables.is_empty() {
+            continue;
+        }
+        let mut slews = Vec::new();
+        let mut loads = Vec::new();
+        for table in tables {
+            let axes = table_axes(library, table).with_context(|| format!("cell {cell} pin {}", pin.name()))?;
+            slews.push(axes.slews);
+            loads.push(axes.loads);
+        }
+        let name = format!("{cell} pin {}", pin.name());
+        let axes = Axes { slews: widest_axis(&name, "slew", slews)?, loads: widest_axis(&name, "load", loads)? };
+        for output in &pin.args {
+            outputs.insert(output.clone(), axes.clone());
+        }
+    }
+    if outputs.is_empty() {
+        bail!("cell {cell} has no cell_rise or cell_fall table");
+    }
+    Ok(outputs)
+}
+
+// TIMING GROUPS
+
+/// The delay tables of one timing group of an output, with its sense and condition.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingGroup {
+    pub related_pin: String,
+    pub timing_sense: String,
+    pub when: Option<String>,
+    pub cell_rise: crate::char::Table,
+    pub cell_fall: crate::char::Table,
+}
+
+fn table_values(library: &Group, table: &Group) -> Result<crate::char::Table> {
+    let axes = table_axes(library, table)?;
+    let (rows, line) = table.complex_attribute("values")?.ok_or_else(|| anyhow!("{} has no values", table.describe()))?;
+    let values = rows
+        .iter()
+        .map(|row| row.split(',').map(|text| number(text, "values", line)).collect::<Result<Vec<f64>>>())
+        .collect::<Result<Vec<Vec<f64>>>>()?;
+    if values.len() != axes.slews.len() || values.iter().any(|row| row.len() != axes.loads.len()) {
+        bail!("line {line}: {} holds {} rows where its index needs {} of {}", table.describe(), values.len(), axes.slews.len(), axes.loads.len());
+    }
+    Ok(crate::char::Table { slews: axes.slews, loads: axes.loads, values })
+}
+
+/// Every combinational timing group of an output that is related to one pin.
+pub fn timing_groups(library: &Group, cell: &str, output: &str, related_pin: &str) -> Result<Vec<TimingGroup>> {
+    let cell_group = find_cell(library, cell)?;
+    let pin = cell_group
+        .children("pin")
+        .find(|pin| pin.args.iter().any(|name| name == output))
+        .ok_or_else(|| anyhow!("cell {cell} has no pin {output}"))?;
+    let mut groups = Vec::new();
+    for timing in pin.children("timing") {
+        let (related, _) = timing.required("related_pin")?;
+        if related != related_pin {
+            continue;
+        }
+        let timing_type = timing.simple_attribute("timing_type")?.map_or("combinational", |(value, _)| value);
+        if timing_type != "combinational" {
+            continue;
+        }
+        let (timing_sense, _) = timing.required("timing_sense")?;
+        let table = |kind: &str| -> Result<crate::char::Table> {
+            let mut found = timing.children(kind);
+            let table = found.next().ok_or_else(|| anyhow!("{} has no {kind}", timing.describe()))?;
+            if found.next().is_some() {
+                bail!("{} has two {kind} tables", timing.describe());
+            }
+            table_values(library, table).with_context(|| format!("cell {cell} pin {output}"))
+        };
+        groups.push(TimingGroup {
+            related_pin: related.to_string(),
+            timing_sense: timing_sense.to_string(),
+            when: timing.simple_attribute("when")?.map(|(value, _)| value.to_string()),
+            cell_rise: table("cell_rise")?,
+            cell_fall: table("cell_fall")?,
+        });
+    }
+    if groups.is_empty() {
+        bail!("cell {cell} has no combinational timing group from {related_pin} to {output}");
+    }
+    Ok(groups)
+}
+
 const RELATED_VARIABLE: &str = "related_pin_transition";
 const CONSTRAINED_VARIABLE: &str = "constrained_pin_transition";
 
@@ -880,6 +975,54 @@ mod tests {
             assert_eq!(axes.loads, vec![0.5, 4.0, 60.0], "{cell}");
             assert_eq!(axes.slews, vec![5.0, 20.0, 80.0], "{cell}");
         }
+    }
+
+    #[test]
+    fn each_output_keeps_its_own_load_axis() {
+        let library = parse(TWO_OUTPUTS).unwrap();
+        for (cell, cout, sum) in [("made_up_ha_wide_first", 60.0, 30.0), ("made_up_ha_wide_second", 30.0, 60.0)] {
+            let outputs = output_axes(&library, cell).unwrap();
+            assert_eq!(outputs.keys().collect::<Vec<_>>(), ["COUT", "SUM"]);
+            assert_eq!(outputs["COUT"].loads, vec![0.5, 4.0, cout], "{cell}");
+            assert_eq!(outputs["SUM"].loads, vec![0.5, 4.0, sum], "{cell}");
+            assert_eq!(outputs["SUM"].slews, vec![5.0, 20.0, 80.0]);
+        }
+        // the crossed cell's outputs are read apart, where one axis for both fails
+        let crossed = output_axes(&library, "made_up_crossed").unwrap();
+        assert_eq!(crossed["SUM"].loads, vec![1.0, 8.0, 60.0]);
+        assert!(output_axes(&library, "made_up_missing").is_err());
+        let made_up = parse(MADE_UP_CELL).unwrap();
+        assert!(output_axes(&made_up, "made_up_decap").is_err());
+    }
+
+    #[test]
+    fn timing_groups_of_one_pin_with_their_tables() {
+        let library = parse(TWO_OUTPUTS).unwrap();
+        // these made-up groups have no timing_sense, which a group to look up must have
+        assert!(timing_groups(&library, "made_up_ha_wide_first", "SUM", "A").is_err());
+        let text = TWO_OUTPUTS.replacen("related_pin : \"A\";", "related_pin : \"A\";\n timing_sense : \"positive_unate\";", 2);
+        let library = parse(&text).unwrap();
+        assert!(timing_groups(&library, "made_up_ha_wide_first", "SUM", "A").is_err(), "a group without cell_fall");
+        let text = text.replace(
+            "                    values (\"13.0, 25.0, 120.0\", \\\n                            \"17.0, 30.0, 127.0\", \\\n                            \"34.0, 49.0, 151.0\");\n                }",
+            "                    values (\"13.0, 25.0, 120.0\", \\\n                            \"17.0, 30.0, 127.0\", \\\n                            \"34.0, 49.0, 151.0\");\n                }\n                cell_fall (\"made_up_delay\") {\n                    index_1 (\"5.0, 20.0, 80.0\");\n                    index_2 (\"0.5, 4.0, 30.0\");\n                    values (\"1, 2, 3\", \"4, 5, 6\", \"7, 8, 9\");\n                }",
+        );
+        let library = parse(&text).unwrap();
+        let groups = timing_groups(&library, "made_up_ha_wide_first", "SUM", "A").unwrap();
+        assert_eq!(groups.len(), 1);
+        assert_eq!(groups[0].timing_sense, "positive_unate");
+        assert_eq!(groups[0].when, None);
+        assert_eq!(groups[0].cell_rise.values[2], vec![34.0, 49.0, 151.0]);
+        assert_eq!(groups[0].cell_fall.loads, vec![0.5, 4.0, 30.0]);
+        assert_eq!(groups[0].cell_fall.values[1], vec![4.0, 5.0, 6.0]);
+        assert!(timing_groups(&library, "made_up_ha_wide_first", "SUM", "B").is_err());
+        assert!(timing_groups(&library, "made_up_ha_wide_first", "CARRY", "A").is_err());
+
+        // a row short of its index, and a garbled number
+        let short = parse(&text.replace("\"4, 5, 6\"", "\"4, 5\"")).unwrap();
+        assert!(timing_groups(&short, "made_up_ha_wide_first", "SUM", "A").is_err());
+        let garbled = parse(&text.replace("\"4, 5, 6\"", "\"4, x, 6\"")).unwrap();
+        assert!(timing_groups(&garbled, "made_up_ha_wide_first", "SUM", "A").is_err());
     }
 
     #[test]

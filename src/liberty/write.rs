@@ -1,4 +1,6 @@
-use crate::char::{CellModel, Corner, Table};
+use crate::char::groups::{sdf_cond, when};
+use crate::char::{ArcModel, CellModel, Corner, Table};
+use crate::function::SideState;
 use crate::liberty::read::Header;
 use std::fmt::Write;
 
@@ -9,6 +11,8 @@ pub struct LibraryModel<'a> {
     pub corner: &'a Corner,
     pub cells: Vec<(&'a CellModel, f64)>,
     pub comment: String,
+    /// also write each cell's groups with `when` and `sdf_cond`
+    pub conditional: bool,
 }
 
 fn number(value: f64) -> String {
@@ -25,6 +29,40 @@ fn short_name(cell: &str) -> &str {
 
 fn template_name(cell: &str) -> String {
     format!("delay_{}", short_name(cell))
+}
+
+// An output with a load axis of its own has a template of its own.
+fn output_template(cell: &CellModel, output: &str) -> String {
+    if cell.output_loads.contains_key(output) {
+        format!("{}_{output}", template_name(&cell.name))
+    } else {
+        template_name(&cell.name)
+    }
+}
+
+fn write_template(out: &mut String, name: &str, slews: &[f64], loads: &[f64]) {
+    let _ = writeln!(out, "  lu_table_template (\"{name}\") {{");
+    let _ = writeln!(out, "    variable_1 : input_net_transition;");
+    let _ = writeln!(out, "    variable_2 : total_output_net_capacitance;");
+    let _ = writeln!(out, "    index_1 (\"{}\");", list(slews));
+    let _ = writeln!(out, "    index_2 (\"{}\");", list(loads));
+    let _ = writeln!(out, "  }}");
+}
+
+fn write_group(out: &mut String, template: &str, arc: &ArcModel, state: Option<&SideState>) {
+    let _ = writeln!(out, "      timing () {{");
+    let _ = writeln!(out, "        related_pin : \"{}\";", arc.input);
+    let _ = writeln!(out, "        timing_sense : \"{}\";", arc.sense.liberty());
+    let _ = writeln!(out, "        timing_type : \"{}\";", arc.kind.liberty());
+    if let Some(state) = state {
+        let _ = writeln!(out, "        when : \"{}\";", when(state));
+        let _ = writeln!(out, "        sdf_cond : \"{}\";", sdf_cond(state));
+    }
+    write_table(out, "cell_rise", template, &arc.rise.delay);
+    write_table(out, "rise_transition", template, &arc.rise.transition);
+    write_table(out, "cell_fall", template, &arc.fall.delay);
+    write_table(out, "fall_transition", template, &arc.fall.transition);
+    let _ = writeln!(out, "      }}");
 }
 
 fn constraint_template(cell: &str) -> String {
@@ -93,12 +131,12 @@ pub fn write(library: &LibraryModel) -> String {
 
     // TEMPLATES
     for (cell, _) in &library.cells {
-        let _ = writeln!(out, "  lu_table_template (\"{}\") {{", template_name(&cell.name));
-        let _ = writeln!(out, "    variable_1 : input_net_transition;");
-        let _ = writeln!(out, "    variable_2 : total_output_net_capacitance;");
-        let _ = writeln!(out, "    index_1 (\"{}\");", list(&cell.axes.slews));
-        let _ = writeln!(out, "    index_2 (\"{}\");", list(&cell.axes.loads));
-        let _ = writeln!(out, "  }}");
+        if cell.output_loads.is_empty() {
+            write_template(&mut out, &template_name(&cell.name), &cell.axes.slews, &cell.axes.loads);
+        }
+        for (output, loads) in &cell.output_loads {
+            write_template(&mut out, &output_template(cell, output), &cell.axes.slews, loads);
+        }
         if let Some(first) = cell.constraints.first() {
             let _ = writeln!(out, "  lu_table_template (\"{}\") {{", constraint_template(&cell.name));
             let _ = writeln!(out, "    variable_1 : related_pin_transition;");
@@ -117,7 +155,6 @@ pub fn write(library: &LibraryModel) -> String {
 
     // CELLS
     for (cell, area) in &library.cells {
-        let template = template_name(&cell.name);
         let _ = writeln!(out, "  cell (\"{}\") {{", cell.name);
         let _ = writeln!(out, "    area : {};", number(*area));
         for (rail, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
@@ -181,17 +218,16 @@ pub fn write(library: &LibraryModel) -> String {
             }
             let _ = writeln!(out, "      related_power_pin : \"VPWR\";");
             let _ = writeln!(out, "      related_ground_pin : \"VGND\";");
-            let _ = writeln!(out, "      max_capacitance : {};", number(*cell.axes.loads.last().unwrap()));
+            let loads = cell.output_loads.get(output).unwrap_or(&cell.axes.loads);
+            let _ = writeln!(out, "      max_capacitance : {};", number(*loads.last().unwrap()));
+            let template = output_template(cell, output);
             for arc in cell.arcs.iter().filter(|arc| &arc.output == output) {
-                let _ = writeln!(out, "      timing () {{");
-                let _ = writeln!(out, "        related_pin : \"{}\";", arc.input);
-                let _ = writeln!(out, "        timing_sense : \"{}\";", arc.sense.liberty());
-                let _ = writeln!(out, "        timing_type : \"{}\";", arc.kind.liberty());
-                write_table(&mut out, "cell_rise", &template, &arc.rise.delay);
-                write_table(&mut out, "rise_transition", &template, &arc.rise.transition);
-                write_table(&mut out, "cell_fall", &template, &arc.fall.delay);
-                write_table(&mut out, "fall_transition", &template, &arc.fall.transition);
-                let _ = writeln!(out, "      }}");
+                write_group(&mut out, &template, arc, None);
+            }
+            if library.conditional {
+                for group in cell.conditional.iter().filter(|group| &group.arc.output == output) {
+                    write_group(&mut out, &template, &group.arc, Some(&group.state));
+                }
             }
             let _ = writeln!(out, "    }}");
         }
@@ -264,6 +300,7 @@ mod tests {
             corner: &corner,
             cells: vec![(&cell, 3.75)],
             comment: "made up for a test".into(),
+            conditional: false,
         };
         let text = write(&library);
         let parsed = liberty::read::parse(&text).unwrap();
@@ -294,6 +331,7 @@ mod tests {
             corner: &corner,
             cells: vec![(cell, area)],
             comment: "made up for a test".into(),
+            conditional: false,
         };
         write(&library)
     }
@@ -379,6 +417,70 @@ mod tests {
             line.split(':').nth(1).unwrap().trim().split('-').map(|value| value.trim().parse().unwrap()).collect();
         assert!(matches!(values.len(), 1 | 2), "{line}");
         assert!(values.iter().all(|value| (value - 0.0055).abs() < 1e-9), "{line}");
+    }
+
+    #[test]
+    fn outputs_with_their_own_loads_get_their_own_templates() {
+        let arc = |output: &str, loads: &[f64]| {
+            let table = Table { slews: vec![0.01, 0.1], loads: loads.to_vec(), values: vec![vec![0.1, 0.2], vec![0.3, 0.4]] };
+            let edge = EdgeTables { delay: table.clone(), transition: table, states: vec![] };
+            ArcModel { input: "A".into(), output: output.into(), kind: ArcKind::Combinational, sense: Sense::Positive, rise: edge.clone(), fall: edge }
+        };
+        let cell = CellModel {
+            name: "sky130_fd_sc_hd__demo_4".into(),
+            inputs: vec!["A".into()],
+            outputs: vec!["COUT".into(), "SUM".into()],
+            functions: BTreeMap::from([("COUT".to_string(), "(A)".to_string()), ("SUM".to_string(), "(A)".to_string())]),
+            capacitance: BTreeMap::from([("A".to_string(), PinCap { rise: 0.002, fall: 0.002 })]),
+            arcs: vec![arc("COUT", &[0.001, 0.15]), arc("SUM", &[0.001, 0.16])],
+            axes: Axes { slews: vec![0.01, 0.1], loads: vec![0.001, 0.15] },
+            output_loads: BTreeMap::from([("COUT".to_string(), vec![0.001, 0.15]), ("SUM".to_string(), vec![0.001, 0.16])]),
+            ..Default::default()
+        };
+        let text = written(&cell, 16.27);
+        assert!(!text.contains("lu_table_template (\"delay_demo_4\")"), "{text}");
+        let sum = text.split("pin (\"SUM\")").nth(1).unwrap();
+        assert!(sum.contains("max_capacitance : 0.1600000;") && sum.contains("cell_rise (\"delay_demo_4_SUM\")"), "{sum}");
+        let cout = text.split("pin (\"COUT\")").nth(1).unwrap().split("pin (\"SUM\")").next().unwrap();
+        assert!(cout.contains("max_capacitance : 0.1500000;") && cout.contains("cell_rise (\"delay_demo_4_COUT\")"), "{cout}");
+
+        // each template holds its own output's loads, as the kit's reader finds them
+        let parsed = liberty::read::parse(&text).unwrap();
+        let outputs = liberty::read::output_axes(&parsed, "sky130_fd_sc_hd__demo_4").unwrap();
+        assert_eq!(outputs["SUM"].loads, vec![0.001, 0.16]);
+        assert_eq!(outputs["COUT"].loads, vec![0.001, 0.15]);
+        let template = text.split("lu_table_template (\"delay_demo_4_SUM\")").nth(1).unwrap();
+        assert!(template.contains("index_2 (\"0.0010000, 0.1600000\");"), "{template}");
+    }
+
+    #[test]
+    fn conditional_groups_are_written_only_in_the_conditional_library() {
+        use crate::char::Conditional;
+        use crate::function::SideState;
+        let mut cell = three_state_cell();
+        cell.three_state.clear();
+        cell.output_capacitance.clear();
+        cell.arcs.truncate(1);
+        let state = SideState { levels: vec![("TE_B".into(), false)] };
+        cell.conditional = vec![Conditional { state, arc: cell.arcs[0].clone() }];
+        let nominal = written(&cell, 11.26);
+        assert!(!nominal.contains("when") && !nominal.contains("sdf_cond"));
+        assert_eq!(nominal.matches("timing () {").count(), 1);
+
+        let (header, corner) = (crate::char::testing::kit_header(), crate::char::testing::typical());
+        let library = LibraryModel {
+            name: "sard_test_conditional".into(),
+            header: &header,
+            corner: &corner,
+            cells: vec![(&cell, 11.26)],
+            comment: "made up for a test".into(),
+            conditional: true,
+        };
+        let text = write(&library);
+        assert_eq!(text.matches("timing () {").count(), 2);
+        let group = text.split("timing () {").nth(2).unwrap();
+        assert!(group.contains("when : \"!TE_B\";") && group.contains("sdf_cond : \"TE_B==1'b0\";"), "{group}");
+        assert!(group.find("when").unwrap() < group.find("cell_rise").unwrap());
     }
 
     fn flip_flop_cell() -> CellModel {
