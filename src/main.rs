@@ -494,6 +494,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
                     .map(|output| {
                         let view = CellSetup {
                             outputs: vec![output.clone()],
+                            idle_outputs: setup.outputs.iter().filter(|other| *other != output).cloned().collect(),
                             axes: setup.output_axes(output),
                             output_loads: Default::default(),
                             ..setup.clone()

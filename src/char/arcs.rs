@@ -114,7 +114,7 @@ impl<'a> Bench<'a> {
     pub(super) fn header_values(&self, cell: &CellSetup) -> Result<Values> {
         let (supply_lines, signals) = supplies(&cell.ports, self.corner.vdd)?;
         for signal in &signals {
-            if !cell.inputs.contains(signal) && !cell.outputs.contains(signal) {
+            if !cell.inputs.contains(signal) && !cell.outputs.contains(signal) && !cell.idle_outputs.contains(signal) {
                 bail!("port {signal} of {} is neither an input nor an output in its cell table", cell.name);
             }
         }

@@ -132,6 +132,8 @@ pub struct CellSetup {
     pub axes: Axes,
     /// load axis of each output that has its own
     pub output_loads: BTreeMap<String, Vec<f64>>,
+    /// outputs of the netlist that this setup leaves unloaded and untimed
+    pub idle_outputs: Vec<String>,
     /// inputs whose every side state is run on the full grid and written as a conditional group
     pub conditional_inputs: Vec<String>,
     pub three_state: BTreeMap<String, ThreeState>,

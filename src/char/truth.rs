@@ -97,8 +97,13 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (kit_header(), typical());
         let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
-        let cell = demo_cell(&["A", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A"]);
+        let mut cell = demo_cell(&["A", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A"]);
         assert!(bench.truth_job(&cell).is_err());
+
+        // an output left idle, as the refinement of one output of two leaves the other, is not read
+        cell.idle_outputs = vec!["C".into()];
+        let job = bench.truth_job(&cell).unwrap();
+        assert!(job.measures.iter().all(|name| name.starts_with("o_y_")), "{:?}", job.measures);
     }
 
     #[test]
