@@ -28,6 +28,7 @@ test: build
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
+	$(SARD) map $(CONDITIONAL) --design tests/cases/map/aoi_sample.v --top aoi221
 	signoff run signoff/sample.toml
 	signoff run signoff/conditional_sample.toml
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md

@@ -148,5 +148,15 @@ Before design work started, the plan and the requirements went to reviewers who 
      - high
      - The check times the stage from the driver's input to the receiver pin in both, within 10 %, the requirements' bound of a whole timed path, and reports the pin-to-pin wire delay beside it without a bound. A SPEF in kilohms still fails it on the 1500 um wires.
      - ``make check-wires`` in CI (``sard wires --check-only``), the ``[[fault]]`` ``spef-kilohm`` of ``signoff/sample.toml``, and ``doc/reports/wires.md``.
+   * - 28
+     - Found by reviewing the change that splits non-unate pins by sense and adds conditional (``when``) groups. The sign-off compares every delay and slew table with the kit's matching table, conditional ones too, and the kit has no ``when`` groups. In CI the three states of a221oi_2 A1 would add about 588 of about 2,156 gated entries, and a correct fast state (two parallel PMOS in the stack, about 17 % faster) would count as error against the kit's slowest. Once a ``when`` twin exists, the arcs check also stops asking that the unconditional group be the slowest.
+     - high
+     - The nominal Liberty holds only unconditional groups, a ``positive_unate`` and a ``negative_unate`` group where a pin's states give both senses, and is judged against the kit as before. The conditional groups go into ``sard_tt_025C_1v80_conditional.lib`` with the whole cells that carry them, signed off by ``signoff/conditional_sample.toml`` in CI (a221oi_2 A1) and ``signoff/conditional.toml`` in ``make run``, whose corner gives the sign-off's ``unlike_kit`` reason. Their arcs check still simulates every group, each conditional one in its own state. Our own check holds every unconditional delay to the largest of its states and every ``when`` to the function before the library is written.
+     - Unit tests ``unconditional_table_is_the_pointwise_maximum_of_its_conditions_in_both_orders`` and ``unconditional_just_below_a_condition_fails_in_both_orders`` (the check that ``sard run`` applies to every cell with conditional groups), ``conditions_are_held_to_the_function`` and ``mux_conditions_follow_their_sense``, the sense grouping tests ``exclusive_or_splits_into_one_state_of_each_sense`` and ``mux_select_splits_and_equal_data_goes_in_neither``, the OpenSTA tests ``opensta_times_a_split_select_pin_by_both_groups_in_both_libraries`` and ``opensta_takes_conditional_groups_by_case_analysis``, ``sard groups`` on a221oi_2 A1 in CI and on mux2i_1 S and fa_1 B to SUM in ``make run``, and the sign-off runs of both conditional configurations.
+   * - 29
+     - Found by reviewing the same change. In POCV mode OpenSTA takes the largest mean plus 3 sigma over all groups of an arc (0.27 ns from a conditional group against 0.23 ns from the unconditional one in the review's made-up library), so every conditional group would need accepted sigma, about 50 groups instead of 23, and the full build would double to 5 or 6 hours.
+     - medium
+     - The POCV Liberty will cover the nominal, unconditional groups only. Sigma for the conditional groups stays on the list of open items until it is built.
+     - Pending rows ``item4:pocv`` and ``item4:pocv:conditional-groups``, and the unit test ``conditional_groups_are_written_only_in_the_conditional_library`` (the nominal file, on which POCV will be built, holds no ``when``).
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -8,14 +8,14 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 
 | what | command |
 |---|---|
-| main job: every built cell on the default kit (sky130A), signed off, and every wire of the table | `make run` |
-| tests: unit tests, the CI sample built afresh, the model cards against showmod, the held-back wires, mapping, sign-off, report, open items | `make test` |
+| main job: every built cell on the default kit (sky130A), its nominal and its conditional Liberty signed off, and every wire of the table | `make run` |
+| tests: unit tests, the CI sample built afresh with the conditional groups of one pin, the model cards against showmod, the held-back wires, mapping, sign-off of both libraries, report, open items | `make test` |
 
 `make cards` writes the model-card summary, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
-`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `wires`, `map`, `report`, `pending`).
+`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `wires`, `groups`, `map`, `report`, `pending`).
 
 ## Tools
 
@@ -34,7 +34,9 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | configuration | run by | cells | corner |
 |---|---|---|---|
 | `signoff/sample.toml` | CI (`make test`) | clkinv_8, a221oi_2 | `tt_025C_1v80` |
+| `signoff/conditional_sample.toml` | CI (`make test`) | a221oi_2, with the conditional groups of A1 | `tt_025C_1v80` |
 | `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1 | `tt_025C_1v80` |
+| `signoff/conditional.toml` | `make run` | a221oi_2, mux2i_1, fa_1, with the conditional groups of every pin | `tt_025C_1v80` |
 | `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
 | `signoff/flip_flop.toml` | `make flip-flop` | sdfxtp_1, which is left out | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
@@ -69,9 +71,44 @@ After `extresist`, Magic keeps every coupling capacitor and also adds it to the 
 
 ### Characterisation
 
-Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid starts from the kit's 7 by 7 axes of each cell, and the refinement pass (below) adds points where the table misses between them. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. Each table holds, at each point, the slowest of them, so the `cell_rise` and `cell_fall` of a non-unate arc (S of mux2i_1, every input to SUM of fa_1) are each the slowest over the side states and input edges that give that output edge. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
+Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid starts from the kit's 7 by 7 axes of each cell, and the refinement pass (below) adds points where the table misses between them. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. A pin whose side states give both senses (S of mux2i_1, every input to SUM of fa_1) is written as two timing groups, `positive_unate` and `negative_unate`, as the kit's Liberty writes it, and each table of a group holds at each point the slowest of that group's own states. Screening picks the slowest states of each sense apart. Unate pins have one group, as before. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
 
-Pin capacitance is the charge drawn from the input source while the input swings (from the start to the end of its ramp), over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 %. In the `make run` of the commit that the extraction report names they were 21.64 and 21.72 fF rising and 20.19 and 21.50 fF falling (clkinv_8 A), 4.06 and 4.04 fF, 3.98 and 3.99 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). Area is the `SIZE` of the kit LEF.
+Pin capacitance is the charge drawn from the input source while the input swings (from the start to the end of its ramp), over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 %. In the `make run` of commit 5fd8fc2, on the axes now in `cells/` and the run that the extraction report reads, they were 21.91 and 21.92 fF rising and 20.91 and 21.83 fF falling (clkinv_8 A), 4.30 and 4.35 fF, 4.11 and 4.13 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). Area is the `SIZE` of the kit LEF.
+
+### Early delays and conditional groups
+
+A timing group without `when` holds the slowest side state of its pin, which serves a late analysis and leaves an early one pessimistic. So `sard run` writes, beside the nominal Liberty, a conditional Liberty (`build/lib/CORNER/sard_CORNER_conditional.lib`). It holds every cell that has a pin with more than one sensitising side state, whole, and after the unconditional groups of such a pin it writes one group for each of the pin's states, with `when` (`A2&!B1&!B2&!C1`) and `sdf_cond` (`A2==1'b1 & B1==1'b0 & B2==1'b0 & C1==1'b0`, the form of the kit's I/O libraries). A conditional group needs the full grid of its state, not the five screening points, so every state of such a pin runs the full grid, and the unconditional groups of that pin are then the slowest over all of its states, in both libraries. A three-state output gets no conditional group.
+
+Before the conditional library is written, each cell's groups are held to its function and to each other. The `when` of a group must allow at least one side state and must not depend on the pin itself, and every state it allows must let the pin switch the output in the group's sense. Each delay of an unconditional group must be the largest of its conditional groups at that point, with the transition of the state that gives it. A cell that fails either stops the run.
+
+The nominal Liberty holds only unconditional groups and is judged against the kit as before. The kit ships no conditional groups, so both configurations of the conditional Liberty set the sign-off's `unlike_kit` on their corner with that reason, and its reference check compares no table with the kit. Its arcs check still simulates every group, each conditional group in its own state and each unconditional group over the states it covers. CI builds the conditional groups of one pin, a221oi_2 A1 with its three states, and signs them off with `signoff/conditional_sample.toml`. `make run` builds them for every pin with more than one sensitising state (21 states of a221oi_2, 6 of mux2i_1, 18 of fa_1) and signs them off with `signoff/conditional.toml`. The committed `lib/sard_tt_025C_1v80_conditional.lib` is CI's, and CI's sign-off compares it with the one just built, as it does the nominal one.
+
+OpenSTA 3.1 reads both kinds of group together. The unit test `opensta_takes_conditional_groups_by_case_analysis` writes a made-up cell with the function of a221oi_2 whose A1 groups lie apart (its three states at 0.1, 0.3 and 0.2 ns, the unconditional group at 0.5 ns) and times A1 to Y on a one-cell netlist:
+
+| case analysis on the side inputs | late (max) delay | early (min) delay |
+|---|---|---|
+| none | the greatest of all groups, the unconditional one | the least of all groups, the fastest state |
+| every side input, naming one state | that state's group | that state's group |
+| some side inputs | the unconditional group | the least of the groups whose `when` the case still allows |
+
+A group whose `when` the case makes false drops out, and the unconditional group drops out only once a `when` is true. With our unconditional groups at the largest of their states, a late analysis therefore reads the same delay from either library until every side input is set, and an early analysis reads the fastest state that the case analysis leaves open. Under partial case analysis the early delay is thus not the unconditional group's, as the design review had expected, but that of the fastest state still allowed.
+
+`sard groups` times one pin of each written library in OpenSTA on a one-cell netlist without case analysis, and holds the least and greatest delay of each output edge to our own lookup of the pin's groups at a point between grid values of both axes, within 0.01 ps. Any warning of OpenSTA fails it. `make test` runs it on a221oi_2 A1 in both libraries of the sample, and `make run` on mux2i_1 S and fa_1 B to SUM.
+
+In the `make run` of commit 5fd8fc2 and the `make test` sample, `sard groups` gave these delays at its point of each pin, and OpenSTA agreed with our lookup within 0.01 ps with no warning. A single group of the slowest state, as the Liberty held before, gives the greatest delay for both the early and the late analysis.
+
+| pin | library | groups | point (ns, fF) | output rising, least to greatest (ns) | output falling, least to greatest (ns) |
+|---|---|---|---|---|---|
+| mux2i_1 S to Y | nominal | 2 | 0.0878, 4.22 | 0.2009 to 0.2039 | 0.0868 to 0.1490 |
+| mux2i_1 S to Y | conditional | 4 | 0.0878, 4.22 | 0.2009 to 0.2039 | 0.0868 to 0.1490 |
+| fa_1 B to SUM | nominal | 2 | 0.0878, 6.11 | 0.2088 to 0.5964 | 0.4530 to 0.5148 |
+| fa_1 B to SUM | conditional | 6 | 0.0878, 6.11 | 0.1780 to 0.5964 | 0.3549 to 0.5148 |
+| a221oi_2 A1 to Y | nominal | 1 | 0.2024, 11.80 | 0.3953 | 0.1372 |
+| a221oi_2 A1 to Y | conditional | 4 | 0.2024, 11.80 | 0.3271 to 0.3953 | 0.1336 to 0.1372 |
+
+Running every state on the full grid costs jobs. CI's `sard run --sample` ran 35 jobs at 1aa30bb, one more than the 34 of 54efe50: A1 of a221oi_2 runs its three states, where screening had chosen two, and all three decks were simulated anew because each now holds both input edges. In `make run` a221oi_2 took 44 jobs instead of 30 and fa_1 38 instead of 31, and mux2i_1 stayed at 14.
+
+Sigma for the conditional groups is not built. The POCV Liberty will cover the nominal groups, because OpenSTA in POCV mode takes the largest mean plus 3 sigma over every group of an arc (row `item4:pocv:conditional-groups` of `signoff/pending`).
 
 ### Three-state outputs
 
@@ -105,9 +142,9 @@ The sign-off compares constraints only roughly (the cell must work at the table'
 
 ### Grid refinement
 
-`make refine` runs the refinement pass over every cell that is not left out. Each table is run again at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables, and for sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. After at most three passes the axes are judged once more and written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass.
+`make refine` runs the refinement pass over every cell that is not left out. Each table is run again at the centre of every table cell and at the middle of every cell edge, along each axis. Where a centre is further than 5 % and 2 ps from the bilinear interpolation of its cell, as OpenSTA reads the table, a point is added in the middle of the interval whose edge midpoints miss more, or of both intervals where both miss. The axes of one cell are shared by its delay and transition tables. An output whose tables in the kit have a load axis of their own keeps that axis (SUM and COUT of fa_1, `output_loads` in `cells/fa_1.toml`), its tables are judged and refined on their own as a cell of that one output, and the slew splits of every output go into the one slew axis of the cell. For sdfxtp_1 the constraint tables share axes of their own, as do the two pulse widths, which are judged along their one axis. After at most three passes the axes are judged once more and written to `cells/CELL.toml`, which `sard run` and CI read. A refined axis must hold every point of the kit's. `doc/reports/refinement.md` gives each pass.
 
-On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. On the kit's 3 by 3 axes 15 of 48 centres miss, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated), and after one pass to 5 by 5 points 11 of 192 still miss (worst -13.3 %), near the smallest slews, where setup and hold bend most. The pulse widths bend where a pulse of one ramp starts to work (+25.5 %, and +32.2 % after one pass). Without a cache, the first pass took 6 min and the second 16 min on 8 cores, in a run whose decks were those of commit 87b728e, and the third would have run about 8 by 8 points and their probes for 24 side states. So sdfxtp_1 is left out until its tables pass, and `make refine` gives it one pass, written to `doc/reports/refinement_sdfxtp_1.md`, where these figures come from. A cell whose centres still miss keeps the axes of its table.
+On the kit's axes, clkinv_8 and a221oi_2 miss at 12 and 6 centres (worst -7.70 % and -9.98 %), and one pass takes them to 9 by 9 and 8 by 8 points, where none misses. mux2i_1 and fa_1 pass on the kit's axes with S of mux2i_1 and every input of SUM written as two groups (worst -4.83 % and -2.86 %), and fa_1 keeps the kit's loads of each output, to 0.156565 pF for COUT and 0.15565 pF for SUM. These figures come from the first command of `make refine` at 4100fb3 (`sard --build build/refine refine --from-kit`, which the report names), run in 18 min on 4 jobs of cores 2 to 7 with the decks of clkinv_8 and a221oi_2 in its cache from an earlier attempt; its second command, the one pass on sdfxtp_1, was not run again, and `doc/reports/refinement_sdfxtp_1.md` is unchanged. The clock-to-output tables of sdfxtp_1 pass on the kit's axes (worst -1.69 %), but its constraint tables do not. On the kit's 3 by 3 axes 15 of 48 centres miss, the worst SCE hold rising at -22.1 % (-104.2 ps direct, -81.2 ps interpolated), and after one pass to 5 by 5 points 11 of 192 still miss (worst -13.3 %), near the smallest slews, where setup and hold bend most. The pulse widths bend where a pulse of one ramp starts to work (+25.5 %, and +32.2 % after one pass). Without a cache, the first pass took 6 min and the second 16 min on 8 cores, in a run whose decks were those of commit 87b728e, and the third would have run about 8 by 8 points and their probes for 24 side states. So sdfxtp_1 is left out until its tables pass, and `make refine` gives it one pass, written to `doc/reports/refinement_sdfxtp_1.md`, where these figures come from. A cell whose centres still miss keeps the axes of its table.
 
 ### Model cards
 
