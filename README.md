@@ -45,7 +45,7 @@ mux2i_1 and fa_1 are in the full build and not in the CI sample, because the lat
 
 A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `--with-left-out` characterises and writes it again, so the sign-off can measure it anew. ebufn_2 is left out (see Three-state outputs below), and `make three-state` builds it in `build/three-state/`. sdfxtp_1 is left out (see Grid refinement below), and `make flip-flop` builds it in `build/flip-flop/`.
 
-The committed `doc/reports/extraction.md` is written by `sard report` from the sign-off runs of `make run`, `make three-state` and `make flip-flop` and the six runs of `make variants`, at the commit it names. Those runs can come from an earlier commit, and the SHA-256 of each Liberty ties them to what they judged (the report at 0a48d4e reads runs of `make run`, `make three-state` and `make flip-flop` made at 6d5190f). The committed `doc/reports/refinement.md` is written by `make refine`. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
+The committed `doc/reports/extraction.md` is written by `sard report` from the sign-off runs of `make run`, `make three-state` and `make flip-flop` and the six runs of `make variants`, at the commit it names. Those runs can come from an earlier commit, and the SHA-256 of each Liberty ties them to what they judged (the report at 568c3e3 reads runs of `make run`, `make three-state`, `make flip-flop` and `make variants` made with the code and cell tables of 5fd8fc2, which 568c3e3 leaves unchanged). Those runs of 5fd8fc2 ran on 4 jobs on cores 2 to 7 of this 8-core machine: `make run` in 974 s (its decks partly cached by the refinement), `make three-state` in 120 s, `make flip-flop` in 642 s and `make variants` in 1970 s, the last three without a cache. The committed `doc/reports/refinement.md` is written by `make refine`. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
 
 ## Method
 

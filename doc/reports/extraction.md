@@ -7,7 +7,7 @@ We compare the delay, transition and constraint tables of our Liberty files for 
 | Item | Value |
 | --- | --- |
 | Corner | tt_025C_1v80 |
-| Working tree | 0a48d4e |
+| Working tree | 568c3e3 |
 | Build command | `make run, make three-state, make flip-flop` |
 
 Each sign-off run judged one Liberty of ours, and each Liberty still has the SHA-256 that its run recorded. A run with `--only` is no sign-off, and its verdict is PARTIAL.
@@ -26,7 +26,7 @@ The runs recorded these inputs.
 | sard | build/extract/sky130_fd_sc_hd__clkinv_8.spice | bda707efbe19 |
 | sard | build/extract/sky130_fd_sc_hd__fa_1.spice | e7d7dbf1d75f |
 | sard | build/extract/sky130_fd_sc_hd__mux2i_1.spice | 424da666fcfd |
-| sard | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 325189673c7c |
+| sard | build/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 3be23241d02a |
 | three_state | build/three-state/extract/sky130_fd_sc_hd__ebufn_2.spice | 1aa95b07dc35 |
 | three_state | build/three-state/lib/tt_025C_1v80/sard_tt_025C_1v80.lib | 04ea33d0896d |
 | flip_flop | build/flip-flop/extract/sky130_fd_sc_hd__sdfxtp_1.spice | baceb14d80b1 |
@@ -38,11 +38,11 @@ The sign-off wrote every entry of our tables next to the kit's value at the same
 
 | Run | Reference file | Delays and slews | Median magnitude (%) | report.json (%) | Figure |
 | --- | --- | ---: | ---: | ---: | --- |
-| sard | build/signoff/sard/models/reference.tt_025C_1v80.csv | 3368 | 5.556 | 5.556 | `kit_median_error_tt_025C_1v80_extracted_pct` |
+| sard | build/signoff/sard/models/reference.tt_025C_1v80.csv | 4152 | 5.398 | 5.397 | `kit_median_error_tt_025C_1v80_extracted_pct` |
 | three_state | build/signoff/three_state/models/reference.tt_025C_1v80.csv | 336 | 12.522 | 12.522 | `kit_median_error_tt_025C_1v80_extracted_pct` |
 | flip_flop | build/signoff/flip_flop/models/reference.tt_025C_1v80.csv | 196 | 2.897 | 2.897 | `kit_median_error_tt_025C_1v80_extracted_pct` |
 
-The tables below and the error histograms take the entries of all runs together, 4014 in all. The median error magnitude over the 3900 delays and slews among them is 5.734 %. The 114 constraints are left out of that median and summarised apart, in their own arc class and in ps under Constraints. A grid position such as `1 2` counts from 0 along index_1 and then index_2. In a delay or slew table index_1 is the input transition and index_2 the output load, in a constraint table index_1 is the clock transition and index_2 the data transition, and a min_pulse_width table has index_1 only.
+The tables below and the error histograms take the entries of all runs together, 4798 in all. The median error magnitude over the 4684 delays and slews among them is 5.608 %. The 114 constraints are left out of that median and summarised apart, in their own arc class and in ps under Constraints. A grid position such as `1 2` counts from 0 along index_1 and then index_2. In a delay or slew table index_1 is the input transition and index_2 the output load, in a constraint table index_1 is the clock transition and index_2 the data transition, and a min_pulse_width table has index_1 only.
 
 ### Per table
 
@@ -84,26 +84,26 @@ The tables below and the error histograms take the entries of all runs together,
 | sky130_fd_sc_hd__fa_1 | A-COUT | combinational | cell_rise | 49 | 5.58 | +5.58 | +11.00 | 0 6 |
 | sky130_fd_sc_hd__fa_1 | A-COUT | combinational | fall_transition | 49 | 4.32 | +4.32 | +9.73 | 0 0 |
 | sky130_fd_sc_hd__fa_1 | A-COUT | combinational | rise_transition | 49 | 12.20 | +12.20 | +14.81 | 0 0 |
-| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | cell_fall | 49 | 2.88 | +2.88 | +4.10 | 3 3 |
-| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | cell_rise | 49 | 5.82 | +5.82 | +9.45 | 3 6 |
-| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | fall_transition | 49 | 2.94 | +2.51 | +8.19 | 5 0 |
-| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | rise_transition | 49 | 10.68 | +10.14 | -17.58 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | cell_fall | 98 | 2.70 | +2.70 | +4.09 | 3 3 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | cell_rise | 98 | 7.90 | +7.90 | +12.27 | 0 4 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | fall_transition | 98 | 2.49 | +1.08 | +8.19 | 5 0 |
+| sky130_fd_sc_hd__fa_1 | A-SUM | combinational | rise_transition | 98 | 11.24 | +11.24 | +15.90 | 1 0 |
 | sky130_fd_sc_hd__fa_1 | B-COUT | combinational | cell_fall | 49 | 5.98 | +5.98 | +7.52 | 1 0 |
 | sky130_fd_sc_hd__fa_1 | B-COUT | combinational | cell_rise | 49 | 9.87 | +9.87 | +14.22 | 6 0 |
 | sky130_fd_sc_hd__fa_1 | B-COUT | combinational | fall_transition | 49 | 2.89 | +2.89 | +10.17 | 4 0 |
 | sky130_fd_sc_hd__fa_1 | B-COUT | combinational | rise_transition | 49 | 10.16 | +10.16 | +12.19 | 0 5 |
-| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | cell_fall | 49 | 4.90 | +4.90 | +6.09 | 2 0 |
-| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | cell_rise | 49 | 11.22 | +11.22 | +12.24 | 1 0 |
-| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | fall_transition | 49 | 2.89 | +2.57 | +7.77 | 5 0 |
-| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | rise_transition | 49 | 10.60 | +10.28 | -22.39 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | cell_fall | 98 | 3.09 | +3.09 | +6.09 | 2 0 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | cell_rise | 98 | 11.38 | +11.38 | +14.62 | 0 0 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | fall_transition | 98 | 2.82 | +1.38 | +7.77 | 5 0 |
+| sky130_fd_sc_hd__fa_1 | B-SUM | combinational | rise_transition | 98 | 11.29 | +11.29 | +16.07 | 3 0 |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | cell_fall | 49 | 3.45 | +3.45 | +4.30 | 3 3 |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | cell_rise | 49 | 7.17 | +7.17 | +12.02 | 6 0 |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | fall_transition | 49 | 4.13 | +4.13 | +10.54 | 3 0 |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | combinational | rise_transition | 49 | 10.82 | +10.32 | +12.27 | 0 5 |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | cell_fall | 49 | 5.80 | +5.80 | +7.47 | 2 1 |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | cell_rise | 49 | 8.65 | +8.65 | +10.51 | 2 6 |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | fall_transition | 49 | 2.97 | +1.69 | +7.77 | 4 0 |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | rise_transition | 49 | 9.85 | +8.65 | -32.84 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | cell_fall | 98 | 3.54 | +3.54 | +7.46 | 2 1 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | cell_rise | 98 | 10.81 | +10.81 | +17.71 | 6 0 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | fall_transition | 98 | 2.90 | +1.44 | +7.77 | 4 0 |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM | combinational | rise_transition | 98 | 11.20 | +11.20 | +16.47 | 0 0 |
 | sky130_fd_sc_hd__mux2i_1 | A0-Y | combinational | cell_fall | 49 | 1.05 | -0.75 | -13.11 | 6 0 |
 | sky130_fd_sc_hd__mux2i_1 | A0-Y | combinational | cell_rise | 49 | 10.42 | +10.42 | +15.60 | 6 0 |
 | sky130_fd_sc_hd__mux2i_1 | A0-Y | combinational | fall_transition | 49 | 1.36 | -0.32 | +3.07 | 6 0 |
@@ -112,10 +112,10 @@ The tables below and the error histograms take the entries of all runs together,
 | sky130_fd_sc_hd__mux2i_1 | A1-Y | combinational | cell_rise | 49 | 5.01 | +5.01 | +9.58 | 0 0 |
 | sky130_fd_sc_hd__mux2i_1 | A1-Y | combinational | fall_transition | 49 | 1.99 | -1.99 | -3.61 | 5 6 |
 | sky130_fd_sc_hd__mux2i_1 | A1-Y | combinational | rise_transition | 49 | 4.96 | +4.96 | +12.08 | 0 0 |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | cell_fall | 49 | 8.96 | +8.96 | +30.59 | 6 0 |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | cell_rise | 49 | 3.63 | +3.63 | +23.30 | 6 0 |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | fall_transition | 49 | 5.80 | -5.80 | -71.90 | 6 0 |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | rise_transition | 49 | 7.03 | +7.03 | +15.54 | 3 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | cell_fall | 98 | 3.03 | +3.03 | +30.59 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | cell_rise | 98 | 10.43 | +6.14 | +23.30 | 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | fall_transition | 98 | 2.05 | -0.23 | +6.77 | 0 0 |
+| sky130_fd_sc_hd__mux2i_1 | S-Y | combinational | rise_transition | 98 | 9.40 | +9.40 | +20.64 | 1 0 |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | fall_constraint | 3 | 0.12 | +0.04 | -2.15 | 0 |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK-CLK | min_pulse_width | rise_constraint | 3 | 0.12 | +0.04 | -4.34 | 0 |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK-D | hold_rising | fall_constraint | 9 | 15.53 | -13.90 | -31.93 | 2 0 |
@@ -144,16 +144,16 @@ This table takes the delays and slews of each cell and leaves its constraints ou
 | sky130_fd_sc_hd__a221oi_2 | 1280 | 5.24 | +5.20 | -379.20 | C1-Y cell_fall 7 1 |
 | sky130_fd_sc_hd__clkinv_8 | 324 | 6.00 | -5.87 | -14.64 | A-Y rise_transition 4 6 |
 | sky130_fd_sc_hd__ebufn_2 | 336 | 12.52 | -12.52 | -41.15 | A-Z rise_transition 1 0 |
-| sky130_fd_sc_hd__fa_1 | 1176 | 5.98 | +5.89 | -32.84 | CIN-SUM rise_transition 6 0 |
-| sky130_fd_sc_hd__mux2i_1 | 588 | 4.50 | +3.12 | -71.90 | S-Y fall_transition 6 0 |
+| sky130_fd_sc_hd__fa_1 | 1764 | 5.98 | +5.96 | +17.71 | CIN-SUM cell_rise 6 0 |
+| sky130_fd_sc_hd__mux2i_1 | 784 | 3.55 | +3.09 | +30.59 | S-Y cell_fall 6 0 |
 | sky130_fd_sc_hd__sdfxtp_1 | 196 | 2.90 | +0.98 | +16.43 | CLK-Q rise_transition 6 5 |
 
 ### Per arc class
 
 | Arc class | Entries | Median magnitude (%) | Signed median (%) | Worst (%) | Worst at |
 | --- | ---: | ---: | ---: | ---: | --- |
-| combinational delay | 1768 | 5.80 | +4.87 | -379.20 | sky130_fd_sc_hd__a221oi_2 C1-Y cell_fall 7 1 |
-| transition | 1950 | 5.83 | +3.25 | -71.90 | sky130_fd_sc_hd__mux2i_1 S-Y fall_transition 6 0 |
+| combinational delay | 2160 | 5.76 | +4.76 | -379.20 | sky130_fd_sc_hd__a221oi_2 C1-Y cell_fall 7 1 |
+| transition | 2342 | 5.64 | +3.58 | -41.15 | sky130_fd_sc_hd__ebufn_2 A-Z rise_transition 1 0 |
 | three-state | 84 | 6.87 | -2.15 | -27.63 | sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_rise 0 0 |
 | clock to output | 98 | 1.48 | +0.49 | +12.73 | sky130_fd_sc_hd__sdfxtp_1 CLK-Q cell_rise 1 6 |
 | constraint | 114 | 13.74 | +5.61 | -1642.79 | sky130_fd_sc_hd__sdfxtp_1 CLK-D fall_constraint 2 0 |
@@ -189,7 +189,7 @@ The sign-off gives a median error magnitude over the constraints of each run as 
 
 ## Netlist variants
 
-The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at 0a48d4e when the report was written. report.json does not record the commit of its own run.
+The resistance study characterises the sample cells once for each way of writing their netlists, and each resulting Liberty is signed off on its own. For every variant the report read the report.json and the reference CSV of its run, and nothing else, so the variant Liberty files and netlists were not read here and their hashes were not checked. report.json gives the median error magnitude as `kit_median_error_tt_025C_1v80_extracted_pct` for interconnect, all, no-diffusion, no-wells and c-only, and as `kit_median_error_tt_025C_1v80_plain_pct` for kit-plain. The median over each CSV was compared with that figure, and a difference above 0.002 % stops the report. Rise entries come from the `cell_rise` and `rise_transition` tables and fall entries from `cell_fall` and `fall_transition`. The working tree was at 568c3e3 when the report was written. report.json does not record the commit of its own run.
 
 | Variant | Commands | Files read |
 | --- | --- | --- |
@@ -204,33 +204,33 @@ The resistance study characterises the sample cells once for each way of writing
 
 | Variant | Netlist | Sign-off verdict | Entries | Median magnitude (%) | Signed median (%) |
 | --- | --- | --- | ---: | ---: | ---: |
-| interconnect | poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance | PASS | 1176 | 5.61 | +4.27 |
-| all | every resistance Magic extracts | FAIL (failed checks: reference) | 1176 | 14.18 | +14.16 |
-| no-diffusion | every resistance but diffusion and diffusion contacts | PASS | 1176 | 5.53 | +4.00 |
-| no-wells | every resistance but wells | FAIL (failed checks: reference) | 1176 | 14.98 | +14.97 |
-| c-only | Magic's capacitance, no resistance | PASS | 1176 | 4.99 | +0.77 |
-| kit-plain | the kit's SPICE netlist, no parasitics | PASS | 1176 | 11.88 | -11.85 |
+| interconnect | poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance | PASS | 1604 | 5.41 | +3.84 |
+| all | every resistance Magic extracts | FAIL (failed checks: reference) | 1604 | 13.66 | +13.65 |
+| no-diffusion | every resistance but diffusion and diffusion contacts | PASS | 1604 | 5.46 | +3.90 |
+| no-wells | every resistance but wells | FAIL (failed checks: reference) | 1604 | 14.05 | +14.03 |
+| c-only | Magic's capacitance, no resistance | PASS | 1604 | 4.90 | +0.76 |
+| kit-plain | the kit's SPICE netlist, no parasitics | PASS | 1604 | 10.03 | -9.86 |
 
 ### Per variant and cell
 
 | Variant | Cell | Entries | Median magnitude (%) | Signed median (%) | Rise entries | Rise median magnitude (%) | Rise signed median (%) | Fall entries | Fall median magnitude (%) | Fall signed median (%) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| interconnect | sky130_fd_sc_hd__a221oi_2 | 980 | 5.38 | +5.34 | 490 | 3.77 | +3.19 | 490 | 10.77 | +10.73 |
-| interconnect | sky130_fd_sc_hd__clkinv_8 | 196 | 6.55 | -6.51 | 98 | 6.69 | -6.69 | 98 | 6.46 | -6.22 |
-| all | sky130_fd_sc_hd__a221oi_2 | 980 | 15.68 | +15.64 | 490 | 16.29 | +16.29 | 490 | 14.84 | +14.78 |
-| all | sky130_fd_sc_hd__clkinv_8 | 196 | 1.83 | -0.23 | 98 | 1.56 | -0.10 | 98 | 2.42 | -0.44 |
-| no-diffusion | sky130_fd_sc_hd__a221oi_2 | 980 | 5.06 | +5.06 | 490 | 3.64 | +3.17 | 490 | 9.22 | +9.16 |
-| no-diffusion | sky130_fd_sc_hd__clkinv_8 | 196 | 8.28 | -8.08 | 98 | 8.42 | -8.42 | 98 | 8.28 | -7.37 |
-| no-wells | sky130_fd_sc_hd__a221oi_2 | 980 | 16.27 | +16.24 | 490 | 16.58 | +16.58 | 490 | 15.99 | +15.91 |
-| no-wells | sky130_fd_sc_hd__clkinv_8 | 196 | 1.36 | -0.12 | 98 | 1.22 | +0.06 | 98 | 1.65 | -0.44 |
-| c-only | sky130_fd_sc_hd__a221oi_2 | 980 | 4.52 | +1.71 | 490 | 2.63 | -0.90 | 490 | 6.38 | +6.34 |
-| c-only | sky130_fd_sc_hd__clkinv_8 | 196 | 8.72 | -8.72 | 98 | 9.34 | -9.34 | 98 | 8.25 | -8.25 |
-| kit-plain | sky130_fd_sc_hd__a221oi_2 | 980 | 9.86 | -9.74 | 490 | 14.07 | -14.07 | 490 | 7.29 | -5.84 |
-| kit-plain | sky130_fd_sc_hd__clkinv_8 | 196 | 18.32 | -18.32 | 98 | 18.37 | -18.37 | 98 | 17.79 | -17.79 |
+| interconnect | sky130_fd_sc_hd__a221oi_2 | 1280 | 5.24 | +5.20 | 640 | 3.66 | +3.01 | 640 | 10.73 | +10.58 |
+| interconnect | sky130_fd_sc_hd__clkinv_8 | 324 | 6.00 | -5.87 | 162 | 6.15 | -6.15 | 162 | 5.70 | -5.60 |
+| all | sky130_fd_sc_hd__a221oi_2 | 1280 | 15.44 | +15.42 | 640 | 15.80 | +15.80 | 640 | 14.97 | +14.94 |
+| all | sky130_fd_sc_hd__clkinv_8 | 324 | 1.98 | +0.38 | 162 | 1.65 | +0.30 | 162 | 2.72 | +0.62 |
+| no-diffusion | sky130_fd_sc_hd__a221oi_2 | 1280 | 5.11 | +5.07 | 640 | 3.56 | +3.10 | 640 | 9.44 | +9.40 |
+| no-diffusion | sky130_fd_sc_hd__clkinv_8 | 324 | 7.58 | -6.35 | 162 | 7.54 | -7.54 | 162 | 7.58 | -5.75 |
+| no-wells | sky130_fd_sc_hd__a221oi_2 | 1280 | 15.95 | +15.91 | 640 | 15.98 | +15.98 | 640 | 15.81 | +15.79 |
+| no-wells | sky130_fd_sc_hd__clkinv_8 | 324 | 1.55 | +0.15 | 162 | 1.30 | +0.25 | 162 | 1.96 | -0.03 |
+| c-only | sky130_fd_sc_hd__a221oi_2 | 1280 | 4.55 | +2.02 | 640 | 2.64 | -0.83 | 640 | 6.43 | +6.41 |
+| c-only | sky130_fd_sc_hd__clkinv_8 | 324 | 7.76 | -7.76 | 162 | 8.28 | -8.28 | 162 | 7.35 | -7.35 |
+| kit-plain | sky130_fd_sc_hd__a221oi_2 | 1280 | 8.67 | -8.10 | 640 | 11.49 | -11.49 | 640 | 6.64 | -3.30 |
+| kit-plain | sky130_fd_sc_hd__clkinv_8 | 324 | 17.22 | -17.22 | 162 | 17.75 | -17.75 | 162 | 17.13 | -17.13 |
 
 ## Against ngspice
 
-The sign-off simulated 144 points of our tables in its own ngspice runs (check `arcs` of report.json of sard, three_state and flip_flop). It chose the points itself: 72 grid points (items without a suffix), 72 points between grid points (`between`) and 0 bend points (`bend1`, `bend2` and so on). Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. The median error magnitude over all points is 0.282 %.
+The sign-off simulated 176 points of our tables in its own ngspice runs (check `arcs` of report.json of sard, three_state and flip_flop). It chose the points itself: 88 grid points (items without a suffix), 88 points between grid points (`between`) and 0 bend points (`bend1`, `bend2` and so on). Where an item lists more than one ngspice value (one for each side state its arc allows), a delay is compared with the slowest, because the table must hold the slowest side state, and a slew with the nearest, because the table holds the slew of the state whose delay is the slowest. The median error magnitude over all points is 0.292 %.
 
 | Cell | Arc | Quantity | Edge | Points | Median magnitude (%) | Worst (%) | Worst at |
 | --- | --- | --- | --- | ---: | ---: | ---: | --- |
@@ -270,38 +270,54 @@ The sign-off simulated 144 points of our tables in its own ngspice runs (check `
 | sky130_fd_sc_hd__fa_1 | A-COUT | delay | rise | 2 | 0.155 | -0.254 | between |
 | sky130_fd_sc_hd__fa_1 | A-COUT | slew | fall | 2 | 0.409 | -0.636 | between |
 | sky130_fd_sc_hd__fa_1 | A-COUT | slew | rise | 2 | 0.336 | -0.540 | grid |
-| sky130_fd_sc_hd__fa_1 | A-SUM | delay | fall | 2 | 0.414 | -0.667 | between |
-| sky130_fd_sc_hd__fa_1 | A-SUM | delay | rise | 2 | 0.995 | +1.384 | grid |
-| sky130_fd_sc_hd__fa_1 | A-SUM | slew | fall | 2 | 0.987 | -1.393 | between |
-| sky130_fd_sc_hd__fa_1 | A-SUM | slew | rise | 2 | 0.058 | +0.078 | grid |
+| sky130_fd_sc_hd__fa_1 | A-SUM~neg | delay | fall | 2 | 0.099 | -0.196 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM~neg | delay | rise | 2 | 0.582 | +0.626 | grid |
+| sky130_fd_sc_hd__fa_1 | A-SUM~neg | slew | fall | 2 | 0.685 | -1.045 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM~neg | slew | rise | 2 | 1.185 | -1.229 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM~pos | delay | fall | 2 | 0.415 | -0.783 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM~pos | delay | rise | 2 | 0.211 | -0.378 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM~pos | slew | fall | 2 | 0.462 | -0.717 | between |
+| sky130_fd_sc_hd__fa_1 | A-SUM~pos | slew | rise | 2 | 0.156 | +0.225 | between |
 | sky130_fd_sc_hd__fa_1 | B-COUT | delay | fall | 2 | 0.452 | -0.902 | between |
 | sky130_fd_sc_hd__fa_1 | B-COUT | delay | rise | 2 | 0.130 | -0.177 | between |
 | sky130_fd_sc_hd__fa_1 | B-COUT | slew | fall | 2 | 0.509 | -0.803 | between |
-| sky130_fd_sc_hd__fa_1 | B-COUT | slew | rise | 2 | 0.405 | -0.561 | grid |
-| sky130_fd_sc_hd__fa_1 | B-SUM | delay | fall | 2 | 0.389 | -0.714 | between |
-| sky130_fd_sc_hd__fa_1 | B-SUM | delay | rise | 2 | 1.574 | +1.825 | between |
-| sky130_fd_sc_hd__fa_1 | B-SUM | slew | fall | 2 | 0.794 | -1.399 | between |
-| sky130_fd_sc_hd__fa_1 | B-SUM | slew | rise | 2 | 0.299 | -0.437 | between |
+| sky130_fd_sc_hd__fa_1 | B-COUT | slew | rise | 2 | 0.406 | -0.561 | grid |
+| sky130_fd_sc_hd__fa_1 | B-SUM~neg | delay | fall | 2 | 0.275 | +0.350 | grid |
+| sky130_fd_sc_hd__fa_1 | B-SUM~neg | delay | rise | 2 | 0.527 | -0.883 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM~neg | slew | fall | 2 | 0.358 | -0.408 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM~neg | slew | rise | 2 | 0.576 | -0.812 | grid |
+| sky130_fd_sc_hd__fa_1 | B-SUM~pos | delay | fall | 2 | 0.411 | -0.762 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM~pos | delay | rise | 2 | 0.474 | -0.875 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM~pos | slew | fall | 2 | 0.590 | -0.705 | between |
+| sky130_fd_sc_hd__fa_1 | B-SUM~pos | slew | rise | 2 | 0.380 | -0.512 | grid |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | delay | fall | 2 | 0.377 | -0.735 | between |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | delay | rise | 2 | 0.291 | -0.291 | between |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | slew | fall | 2 | 0.876 | -1.409 | between |
 | sky130_fd_sc_hd__fa_1 | CIN-COUT | slew | rise | 2 | 0.284 | -0.293 | between |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | delay | fall | 2 | 0.131 | +0.245 | between |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | delay | rise | 2 | 0.692 | +0.694 | grid |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | slew | fall | 2 | 0.677 | -0.717 | between |
-| sky130_fd_sc_hd__fa_1 | CIN-SUM | slew | rise | 2 | 1.054 | +1.943 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~neg | delay | fall | 2 | 0.724 | -1.082 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~neg | delay | rise | 2 | 1.030 | +1.129 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~neg | slew | fall | 2 | 0.761 | -1.406 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~neg | slew | rise | 2 | 0.544 | -1.004 | grid |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~pos | delay | fall | 2 | 0.726 | -1.431 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~pos | delay | rise | 2 | 0.120 | -0.198 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~pos | slew | fall | 2 | 0.908 | +1.162 | between |
+| sky130_fd_sc_hd__fa_1 | CIN-SUM~pos | slew | rise | 2 | 0.320 | -0.562 | grid |
 | sky130_fd_sc_hd__mux2i_1 | A0-Y | delay | fall | 2 | 0.091 | +0.116 | grid |
 | sky130_fd_sc_hd__mux2i_1 | A0-Y | delay | rise | 2 | 1.000 | -1.966 | between |
-| sky130_fd_sc_hd__mux2i_1 | A0-Y | slew | fall | 2 | 0.278 | -0.395 | grid |
+| sky130_fd_sc_hd__mux2i_1 | A0-Y | slew | fall | 2 | 0.277 | -0.395 | grid |
 | sky130_fd_sc_hd__mux2i_1 | A0-Y | slew | rise | 2 | 1.426 | -2.487 | between |
 | sky130_fd_sc_hd__mux2i_1 | A1-Y | delay | fall | 2 | 0.174 | -0.221 | between |
 | sky130_fd_sc_hd__mux2i_1 | A1-Y | delay | rise | 2 | 0.101 | -0.192 | between |
 | sky130_fd_sc_hd__mux2i_1 | A1-Y | slew | fall | 2 | 0.288 | -0.451 | grid |
 | sky130_fd_sc_hd__mux2i_1 | A1-Y | slew | rise | 2 | 1.267 | +2.191 | between |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | delay | fall | 2 | 0.654 | -1.265 | between |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | delay | rise | 2 | 0.051 | -0.069 | between |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | slew | fall | 2 | 0.204 | -0.267 | grid |
-| sky130_fd_sc_hd__mux2i_1 | S-Y | slew | rise | 2 | 0.092 | -0.122 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~neg | delay | fall | 2 | 1.077 | -2.132 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~neg | delay | rise | 2 | 0.304 | -0.593 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~neg | slew | fall | 2 | 0.218 | -0.233 | grid |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~neg | slew | rise | 2 | 0.825 | +1.529 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~pos | delay | fall | 2 | 0.805 | -1.576 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~pos | delay | rise | 2 | 0.051 | -0.070 | between |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~pos | slew | fall | 2 | 0.157 | -0.227 | grid |
+| sky130_fd_sc_hd__mux2i_1 | S-Y~pos | slew | rise | 2 | 0.189 | -0.206 | between |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | delay | fall | 2 | 0.306 | -0.582 | between |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | delay | rise | 2 | 0.505 | -0.742 | between |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK-Q | slew | fall | 2 | 0.175 | -0.197 | grid |
@@ -361,10 +377,10 @@ The sign-off compares pin capacitance with ngspice only roughly, so we compare o
 | sky130_fd_sc_hd__fa_1 | A | fall_capacitance | 6.851 | 6.561 | +4.42 |
 | sky130_fd_sc_hd__fa_1 | B | capacitance | 6.268 | 6.026 | +4.01 |
 | sky130_fd_sc_hd__fa_1 | B | rise_capacitance | 6.323 | 6.181 | +2.29 |
-| sky130_fd_sc_hd__fa_1 | B | fall_capacitance | 6.213 | 5.872 | +5.80 |
+| sky130_fd_sc_hd__fa_1 | B | fall_capacitance | 6.212 | 5.872 | +5.80 |
 | sky130_fd_sc_hd__fa_1 | CIN | capacitance | 4.710 | 4.523 | +4.13 |
-| sky130_fd_sc_hd__fa_1 | CIN | rise_capacitance | 4.751 | 4.583 | +3.67 |
-| sky130_fd_sc_hd__fa_1 | CIN | fall_capacitance | 4.668 | 4.463 | +4.60 |
+| sky130_fd_sc_hd__fa_1 | CIN | rise_capacitance | 4.752 | 4.583 | +3.68 |
+| sky130_fd_sc_hd__fa_1 | CIN | fall_capacitance | 4.668 | 4.463 | +4.59 |
 | sky130_fd_sc_hd__mux2i_1 | A0 | capacitance | 2.053 | 2.207 | -7.00 |
 | sky130_fd_sc_hd__mux2i_1 | A0 | rise_capacitance | 2.156 | 2.315 | -6.87 |
 | sky130_fd_sc_hd__mux2i_1 | A0 | fall_capacitance | 1.949 | 2.099 | -7.14 |
@@ -399,59 +415,59 @@ The sign-off compares pin capacitance with ngspice only roughly, so we compare o
 These are the errors against the kit. The bins are 2.5 % wide from -30 % to +30 %, a value on an edge is counted in the bin above it, and the two outer bins hold everything beyond. The differences of the constraints are in ps, in bins 10 ps wide from -100 ps to +100 ps. No bar is longer than 50 characters, and the count follows each bar. No picture was made.
 
 ```
-Error of combinational delay, 1768 values
+Error of combinational delay, 2160 values
      below -30.0 # 2
   [-30.0, -27.5)  0
   [-27.5, -25.0)  0
   [-25.0, -22.5) # 2
   [-22.5, -20.0) # 5
-  [-20.0, -17.5) # 4
-  [-17.5, -15.0) ## 10
-  [-15.0, -12.5) #### 21
-  [-12.5, -10.0) ###### 37
-   [-10.0, -7.5) #### 27
-    [-7.5, -5.0) ##### 33
-    [-5.0, -2.5) ############ 76
-    [-2.5, +0.0) ######################## 164
-    [+0.0, +2.5) ########################### 180
-    [+2.5, +5.0) ################################################## 343
-    [+5.0, +7.5) ########################################### 292
-   [+7.5, +10.0) ############################## 199
-  [+10.0, +12.5) ############################### 207
-  [+12.5, +15.0) ############ 80
-  [+15.0, +17.5) ### 20
-  [+17.5, +20.0) ### 20
-  [+20.0, +22.5) ## 7
-  [+22.5, +25.0) ## 7
+  [-20.0, -17.5) # 6
+  [-17.5, -15.0) ## 11
+  [-15.0, -12.5) ### 22
+  [-12.5, -10.0) ##### 37
+   [-10.0, -7.5) #### 29
+    [-7.5, -5.0) ##### 36
+    [-5.0, -2.5) ######### 80
+    [-2.5, +0.0) ###################### 192
+    [+0.0, +2.5) ############################# 251
+    [+2.5, +5.0) ################################################## 445
+    [+5.0, +7.5) ################################## 296
+   [+7.5, +10.0) ######################### 218
+  [+10.0, +12.5) ################################## 299
+  [+12.5, +15.0) ############### 125
+  [+15.0, +17.5) #### 29
+  [+17.5, +20.0) ### 25
+  [+20.0, +22.5) ## 10
+  [+22.5, +25.0) # 8
   [+25.0, +27.5) # 3
   [+27.5, +30.0) # 6
- +30.0 and above #### 23
+ +30.0 and above ### 23
 ```
 
 ```
-Error of transition, 1950 values
-     below -30.0 ######## 48
-  [-30.0, -27.5) ## 10
-  [-27.5, -25.0) # 6
+Error of transition, 2342 values
+     below -30.0 ##### 33
+  [-30.0, -27.5) ## 9
+  [-27.5, -25.0) # 5
   [-25.0, -22.5) ## 10
-  [-22.5, -20.0) #### 23
-  [-20.0, -17.5) ### 13
-  [-17.5, -15.0) #### 19
-  [-15.0, -12.5) ######## 45
-  [-12.5, -10.0) ############ 70
-   [-10.0, -7.5) #### 20
-    [-7.5, -5.0) ######### 54
-    [-5.0, -2.5) ######################### 153
-    [-2.5, +0.0) ################################### 216
-    [+0.0, +2.5) ############################### 188
-    [+2.5, +5.0) ################################################## 312
-    [+5.0, +7.5) ####################################### 240
-   [+7.5, +10.0) ######################## 144
-  [+10.0, +12.5) ####################################### 238
-  [+12.5, +15.0) ############# 78
-  [+15.0, +17.5) ########## 58
-  [+17.5, +20.0) # 5
-  [+20.0, +22.5)  0
+  [-22.5, -20.0) ### 19
+  [-20.0, -17.5) ## 10
+  [-17.5, -15.0) ### 16
+  [-15.0, -12.5) ###### 41
+  [-12.5, -10.0) ########## 69
+   [-10.0, -7.5) ### 19
+    [-7.5, -5.0) ####### 46
+    [-5.0, -2.5) ######################## 179
+    [-2.5, +0.0) ##################################### 283
+    [+0.0, +2.5) ################################# 248
+    [+2.5, +5.0) ################################################## 383
+    [+5.0, +7.5) ################################### 263
+   [+7.5, +10.0) #################### 153
+  [+10.0, +12.5) ############################################## 349
+  [+12.5, +15.0) ################ 120
+  [+15.0, +17.5) ########## 74
+  [+17.5, +20.0) ## 10
+  [+20.0, +22.5) # 3
   [+22.5, +25.0)  0
   [+25.0, +27.5)  0
   [+27.5, +30.0)  0
