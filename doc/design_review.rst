@@ -75,7 +75,7 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 13
      - From measurements made while the plan was written. a221oi_2 A1 to Y on the Magic RC netlist was compared with the kit typical tables at 16 points. Fall is +13 to +45 % (median +18.5 %) and rise is -10 to -2 % (median -4 %). The C-only extraction gives a fall median of +9.4 % and the plain kit SPICE netlist a median magnitude of 5.8 %. The kit median of an RC-extracted cell may miss the 10 % limit.
      - high
-     - None that changes the limit, which is the specification's. The first cells were characterised on the RC netlist before anything was built on them, the sign-off reference figure was read, and the capacitance of each net was compared with the C-only extraction. That comparison found a double count in Magic's RC netlist (each coupling capacitor also added to the substrate capacitance of both nets, Y of clkinv_8 at 6.01 fF against 3.08 fF C-only), so ``sard extract`` scales each net's substrate capacitance until the net totals its C-only capacitance. a221oi_2 still missed on that netlist (15.7 %), and the cause was resistance counted twice (row 17). Under the resistance rule of row 17 the RC netlist keeps poly, local interconnect, metal and via resistance and drops diffusion, diffusion contact and well resistance. On it the kit median of both cells is 5.61 %, a221oi_2 5.38 % and clkinv_8 6.55 % (variant ``interconnect`` in the variant table of the extraction report, and the sample run that report is written from), so a221oi_2 is back in the Liberty. The variant table of the extraction report gives every variant per cell, rise and fall apart.
+     - None that changes the limit, which is the specification's. The first cells were characterised on the RC netlist before anything was built on them, the sign-off reference figure was read, and the capacitance of each net was compared with the C-only extraction. That comparison found a double count in Magic's RC netlist (each coupling capacitor also added to the substrate capacitance of both nets, Y of clkinv_8 at 6.01 fF against 3.08 fF C-only), so ``sard extract`` scales each net's substrate capacitance until the net totals its C-only capacitance. a221oi_2 still missed on that netlist (15.7 %), and the cause was resistance counted twice (row 17). Under the resistance rule of row 17 the RC netlist keeps poly, local interconnect, metal and via resistance and drops diffusion, diffusion contact and well resistance. On it the kit median of both cells was 5.61 %, a221oi_2 5.38 % and clkinv_8 6.55 %, on the kit's 7 by 7 axes (variant ``interconnect`` in the variant table of the extraction report at 0a48d4e), so a221oi_2 is back in the Liberty. On the refined axes of ``cells/`` they are 5.41 %, 5.24 % and 6.00 % (the extraction report at 568c3e3). The variant table of the extraction report gives every variant per cell, rise and fall apart.
      - Sign-off reference check in CI (``signoff run signoff/sample.toml``), the variant table of ``doc/reports/extraction.md`` (``make variants``, one run of ``signoff/variants.toml`` for each variant, at the commit the report names), the per-net totals of the corrected, uncorrected and C-only netlists written by ``sard extract`` (``build/extract/CELL.caps.csv``), and the unit tests of the correction in ``src/extract/capacitance.rs``.
    * - 14
      - Found by reading the plan against the specification, with no simulation. The derate script gives each instance the depth of the longest path through it, which is optimistic on its shorter paths. With a stage sigma of 5 % of delay, the late derate before margin is about 1.11 at depth 2 and 1.04 at depth 16. If one clkinv_8 feeds a 2-stage and a 16-stage path and the other cell of the short path is shared as well, the short path is timed at 1.04, about 6 % under its 3-sigma late delay. The early side fails the same way and hides hold violations. The depth 3 and 12 check chains have one path through each instance, so they pass.
@@ -93,7 +93,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - The limit of 10 % or 0.5 ps applies at the smallest and largest points and at one off-grid point read through the table. Sigma points are added where the off-grid point misses.
      - Pending row ``item4:pocv:sigma-table-ends``.
    * - 17
-     - Found by characterising both CI cells on the RC netlist. Resistance is counted twice, by the extraction and by the device models. The kit's 1.8 V device wrappers pass ``nrd = nrs = 0.14/w`` squares at a sheet resistance fitted with the contact (``rsh`` of ``89.1 nf/w + 443.5`` ohm for ``nfet_01v8``, ``361 nf/w + 1489`` for ``pfet_01v8_hvt``), the BSIM4 cards add ``rdsw`` with ``rdsmod = 0``, and they carry a body network (``rbodymod = 1``). Magic adds diffusion sheet resistance (197 ohm a square p+, 120 n+), diffusion contacts (585 ohm a p+ contact, 185 n+) and well resistance on top. In a221oi_2 this puts 585 to 877 ohm into the internal nodes of the PMOS stack and 1.2 to 2.7 kohm chains onto VNB. With every class Magic extracts, a221oi_2 misses the kit median at 15.68 % and clkinv_8 sits at 1.83 % (variant ``all`` in the variant table of the extraction report).
+     - Found by characterising both CI cells on the RC netlist. Resistance is counted twice, by the extraction and by the device models. The kit's 1.8 V device wrappers pass ``nrd = nrs = 0.14/w`` squares at a sheet resistance fitted with the contact (``rsh`` of ``89.1 nf/w + 443.5`` ohm for ``nfet_01v8``, ``361 nf/w + 1489`` for ``pfet_01v8_hvt``), the BSIM4 cards add ``rdsw`` with ``rdsmod = 0``, and they carry a body network (``rbodymod = 1``). Magic adds diffusion sheet resistance (197 ohm a square p+, 120 n+), diffusion contacts (585 ohm a p+ contact, 185 n+) and well resistance on top. In a221oi_2 this puts 585 to 877 ohm into the internal nodes of the PMOS stack and 1.2 to 2.7 kohm chains onto VNB. With every class Magic extracts, a221oi_2 misses the kit median at 15.68 % and clkinv_8 sits at 1.83 % on the kit's 7 by 7 axes (variant ``all`` in the variant table of the extraction report at 0a48d4e), and at 15.44 % and 1.98 % on the refined axes (the report at 568c3e3).
      - high
      - One rule, from the cards and the kit's notes in its model file, for every cell and corner and never chosen per cell or by which variant passes. The RC netlist drops diffusion, diffusion contact and well resistance, which the wrappers and the body network already hold, and keeps poly (``rgatemod = 0``, so the cards hold no gate resistance), local interconnect, metal and via resistance. ``sard extract`` writes a copy of the kit's Magic technology with those classes at zero, and fails when a line it changes is not in the kit's file exactly once. The wrappers' part was measured in ngspice by the unit test ``device_cards_hold_source_and_drain_resistance`` at 248 ohm for a 0.65 um nfet and 516 ohm for a 1 um pfet, within 2 % of their formula. Every variant stays in the extraction report.
      - The variant table of ``doc/reports/extraction.md`` (every class, without diffusion and diffusion contacts, without wells, the chosen rule, C only, the kit's plain netlist), the sign-off reference check in CI on the chosen netlist, the unit test ``device_cards_hold_source_and_drain_resistance`` (the wrappers' series resistance in ngspice against their formula), the hand check ``clkinv_8_y_bar_resistor_is_sheet_resistance_times_squares`` (one local interconnect resistor of the chosen netlist against sheet resistance times squares from the kit's layout, within 2 %), and the technology substitution tests in ``src/extract/tech.rs``.
