@@ -4,33 +4,36 @@ CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional.lib
 
-.PHONY: build run test check-wires check-wire-pi check-wire-spef wires cards variants three-state flip-flop refine extraction-report
+.PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv pocv wires cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
 
 # main job: every built cell on the default kit, its nominal and conditional Liberty signed off,
-# OpenSTA's early and late delays of the split pins, and every wire of the table
+# OpenSTA's early and late delays of the split pins, the POCV of clkinv_8, and every wire of the table
 run: build
 	$(SARD) run
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell mux2i_1 --pin S --output Y
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell fa_1 --pin B --output SUM
+	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
 	signoff run signoff/sard.toml
 	signoff run signoff/conditional.toml
 	$(MAKE) check-wires
 
-# CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, mapping,
-# sign-off of both libraries, report and open items
+# CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, the POCV
+# of clkinv_8, mapping, sign-off of the three libraries, report and open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell a221oi_2 --pin A1 --output Y
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
+	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	$(SARD) map $(CONDITIONAL) --design tests/cases/map/aoi_sample.v --top aoi221
 	signoff run signoff/sample.toml
 	signoff run signoff/conditional_sample.toml
+	signoff run signoff/pocv_sample.toml
 	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending
 
@@ -46,6 +49,16 @@ check-wire-pi: build
 
 check-wire-spef: build
 	$(SARD) wires --stored --check stage --only met1_1500,met2_1500 --liberty $(LIBERTY) --out build/reports/wires-spef.md
+
+# the POCV run again, for the fault that gives only NMOS devices a toxe sensitivity: every deck is
+# cached by the build it runs after, so only the analysis runs
+check-pocv: build
+	$(SARD) pocv clkinv_8 --report build/reports/pocv-check.md
+
+# committed POCV report and sample Liberty, from the POCV run of clkinv_8
+pocv: build
+	$(SARD) pocv clkinv_8 --report doc/reports/pocv.md
+	cp build/lib/$(CORNER)/sard_$(CORNER)_pocv.lib lib/
 
 # committed wire report, from the wires of make run
 wires: build

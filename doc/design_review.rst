@@ -41,12 +41,12 @@ Before design work started, the plan and the requirements went to reviewers who 
      - The POCV limit of 10 % is two standard errors of a 200-sample sigma, so a correct sensitivity misses about one comparison in twenty. Over the full build this drops tens of arcs with no physical cause, and the reason for each miss is unknown.
      - high
      - The gate keeps the specification's limit of 10 % or 0.5 ps. The drawn deviations of each sample are read back, the sensitivity model is evaluated on the same draws, and both figures are reported for each arc. The limit is not widened and the seed is not changed to rescue an arc.
-     - Pending row ``item4:pocv``.
+     - ``doc/reports/pocv.md`` gives, at each compared point of each table, the sensitivity sigma, the Monte Carlo sigma, the paired sigma and their ratio (written by ``sard pocv clkinv_8``, which CI runs). On clkinv_8 the sensitivity sigma is 5 % to 9.5 % above the Monte Carlo at the delays, with ratios of Monte Carlo to paired of 0.99 to 1.0, so the difference is the draw of the fixed seed and not the model.
    * - 7
      - A Monte Carlo deck for each sample pays the 9 s model load each time. AOCV alone is 6 depths by 200 samples by 9 s, which is 90 min on two CI cores and about 42 CPU-hours of loading in the full build.
      - high
      - Monte Carlo runs in fixed blocks of 25 samples per ngspice process (``setseed`` of the base seed plus k, then ``mc_source``). All chains of one cell and corner share one deck.
-     - Pending row ``item4:pocv``. The runner of this issue already shares one ngspice start across all points of a deck.
+     - ``sard pocv`` runs 200 samples in 8 ngspice processes and prints the ngspice seconds of the Monte Carlo and of the sensitivity (row 33).
    * - 8
      - The CI budget priced the six cells at 15 min. Counted by side state they need 4,900 transients plus 1,300 to 7,000 for constraints, which is 34 to 55 min on two cores. The budget also left out the AOCV fit depths, the wire stage and the 27 C nominal library.
      - high
@@ -61,7 +61,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - ngspice accepts a model bin within 1 nm of a device size and takes the first one listed, and the 1.0 um pfets sit on a bin edge. A ``toxe`` card copy taken from the other bin would perturb a model that is not the one simulated.
      - medium
      - The card reader selects bins by the ngspice rule. A test compares its choice with the model name that ``showmod`` prints for a device on a bin edge.
-     - Pending row ``item2:cards``.
+     - Rows 25 and 36: the bin rule was measured, and the sensitivity perturbs ngspice's own copy of the card each device takes.
    * - 11
      - From measurements made while the plan was written. The BSIM3v3 Manual (Appendix A.3) prints CGS1 and CGD1, but ngspice spells them ``cgsl`` and ``cgdl`` and ignores ``cgs1`` with a warning. For a card without ``vth0``, ``showmod`` prints the 0.7 V default instead of the computed value, so it cannot referee that rule.
      - medium
@@ -71,7 +71,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - From measurements made while the plan was written. The kit defines ``sw_mm_tox_lv``, but its 1.8 V models leave the ``deltox`` line commented out, so the kit Monte Carlo varies no oxide and a tox sensitivity has nothing to match. The tox share of sigma is also too small for the 10 % comparison to notice a tox sensitivity applied to NMOS only.
      - medium
      - We apply ``toxe`` mismatch on both device types through per-device card copies, in the sensitivity and in the Monte Carlo. A common-shift check holds the sum of the per-device sensitivities within 5 % of the delay change when all devices shift together.
-     - Pending rows ``item4:pocv`` and ``fault:tox-nmos-only``. The fault must fail the common-shift check.
+     - ``sard pocv``: ``toxe`` is varied on both device types in the sensitivity and in the Monte Carlo, and the common-shift check of row 38 catches the ``[[fault]]`` ``tox-nmos-only`` of ``signoff/pocv_sample.toml``.
    * - 13
      - From measurements made while the plan was written. a221oi_2 A1 to Y on the Magic RC netlist was compared with the kit typical tables at 16 points. Fall is +13 to +45 % (median +18.5 %) and rise is -10 to -2 % (median -4 %). The C-only extraction gives a fall median of +9.4 % and the plain kit SPICE netlist a median magnitude of 5.8 %. The kit median of an RC-extracted cell may miss the 10 % limit.
      - high
@@ -86,12 +86,12 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Found by reading the plan against the specification, with no simulation. An arc that misses the sigma check loses its LVF tables but keeps its delay tables, and OpenSTA in POCV mode takes an arc without ``ocv_sigma`` as having no variation and gives no warning. A sensitivity sigma of 3.0 ps against a Monte Carlo sigma of 3.4 ps (a 12 % miss) thus ships as zero. Misses will be common, because a correct sensitivity misses about one comparison in twenty and each arc has four tables.
      - high
      - The POCV Liberty is written as a file of its own, and a cell with any arc that lacks accepted sigma tables is left out of it. A test holds that each delay arc in that file carries sigma.
-     - Pending row ``item4:pocv:incomplete-cells``.
+     - ``sard pocv`` writes the POCV Liberty as a file of its own and checks it (``liberty::lvf::check``: every delay and transition table carries its sigma table, and every cell of the run is in the file or listed), with the unit tests ``kept_cells_get_their_tables_and_others_go`` and ``a_missing_table_or_an_unlisted_cell_fails``.
    * - 16
      - Found by reading the plan against the specification, with no simulation. A 4 by 4 sigma table is accepted on its middle point alone. If the middle point agrees but the largest slew and load give 6 ps from the sensitivity against 8 ps from Monte Carlo, the 25 % miss goes into the LVF tables and nothing fails. Four points across the range are much coarser than the 7-point delay grid.
      - high
      - The limit of 10 % or 0.5 ps applies at the smallest and largest points and at one off-grid point read through the table. Sigma points are added where the off-grid point misses.
-     - Pending row ``item4:pocv:sigma-table-ends``.
+     - ``sard pocv`` holds the smallest, middle and largest point and the middle of the last interval in both axes to the Monte Carlo, and adds sigma points around the last where it misses (row 34).
    * - 17
      - Found by characterising both CI cells on the RC netlist. Resistance is counted twice, by the extraction and by the device models. The kit's 1.8 V device wrappers pass ``nrd = nrs = 0.14/w`` squares at a sheet resistance fitted with the contact (``rsh`` of ``89.1 nf/w + 443.5`` ohm for ``nfet_01v8``, ``361 nf/w + 1489`` for ``pfet_01v8_hvt``), the BSIM4 cards add ``rdsw`` with ``rdsmod = 0``, and they carry a body network (``rbodymod = 1``). Magic adds diffusion sheet resistance (197 ohm a square p+, 120 n+), diffusion contacts (585 ohm a p+ contact, 185 n+) and well resistance on top. In a221oi_2 this puts 585 to 877 ohm into the internal nodes of the PMOS stack and 1.2 to 2.7 kohm chains onto VNB. With every class Magic extracts, a221oi_2 misses the kit median at 15.68 % and clkinv_8 sits at 1.83 % on the kit's 7 by 7 axes (variant ``all`` in the variant table of the extraction report at 0a48d4e), and at 15.44 % and 1.98 % on the refined axes (the report at 568c3e3).
      - high
@@ -173,5 +173,36 @@ Before design work started, the plan and the requirements went to reviewers who 
      - medium
      - The POCV Liberty will cover the nominal, unconditional groups only. Sigma for the conditional groups stays on the list of open items until it is built.
      - Pending rows ``item4:pocv`` and ``item4:pocv:conditional-groups``, and the unit test ``conditional_groups_are_written_only_in_the_conditional_library`` (the nominal file, on which POCV will be built, holds no ``when``).
+
+   * - 33
+     - From the third review of the plan (its row 19). The CI budget: a 4 by 4 sigma table of clkinv_8 needs about 1,300 sensitivity transients, and one deck per sample would pay the 9 s model load 200 times.
+     - high
+     - The Monte Carlo runs in blocks of 25 samples per ngspice process, and the sensitivity holds several sigma points in one deck. Measured while this was built, each ``altermod`` sets the model up again, so a run writes only the parameters that differ from the run before it. That and a largest time step of a 2000th of the run instead of a 4000th took the 17 decks of a 4 by 4 table from 3969 to 2717 ngspice seconds, both on a machine with about 13 other processes. The largest time step is now a 500th of the run, which moved one device's swing by 0.02 % against a 2000th.
+     - ``sard pocv`` prints the ngspice seconds of the sensitivity and of the Monte Carlo, and ``doc/reports/pocv.md`` gives them with their ratio. The CI time table of the README.
+   * - 34
+     - From the third review of the plan (its row 20). Monte Carlo only at the middle point leaves the other three compared points unjudged, an empty POCV file passes a test that only asks every arc in it to carry sigma, and a sigma point added on a missed point between grid values passes by construction.
+     - high
+     - Every sample measures all four compared points from its one draw. The file check also requires every cell of the run to be in the file or listed as left out, and fails on a file with no cell. Points are added at a third and two thirds of the interval holding the point between (``split_around``), never on it, and the same point is compared again, at most twice. On clkinv_8 the 4 by 4 table missed the point between in all four tables, and the 6 by 6 table still in cell_fall (+15.3 %) and fall_transition (+28.7 %), in a run whose code stopped after one round. After two rounds the 8 by 8 table is within 10 % there.
+     - ``sard pocv`` in CI on clkinv_8, the unit tests ``points_go_around_the_point_between_and_never_on_it``, ``kept_cells_get_their_tables_and_others_go`` and ``a_missing_table_or_an_unlisted_cell_fails``.
+   * - 35
+     - From the third review of the plan (its row 22). The sign-off judges every listed cell at every corner of a configuration, and a ``*.lib`` glob would pick up the POCV Liberty as a second library.
+     - medium
+     - The POCV Liberty has a configuration of its own (``signoff/pocv_sample.toml``), and every configuration names its Liberty files one by one.
+     - ``signoff run signoff/pocv_sample.toml`` in CI.
+   * - 36
+     - Found by building POCV. ngspice expands a device subcircuit of the kit with its own copy of the card of the bin it picks (``xdut.x0:nshort_model.1``), so ``altermod`` on one instance moves that device's ``toxe`` alone, and the card copies that the plan wrote out ourselves are not needed. The nominal ``delvto`` of ``pfet_01v8_hvt`` in section tt is -14 mV, not 0, so a bench that restored 0 after a perturbation would have shifted every PMOS device.
+     - medium
+     - Each device is perturbed through ngspice's own copy of its card. The nominal ``delvto`` comes from the card reader, each sensitivity deck prints the ``delvto`` that ngspice loaded, and the run fails where they differ by more than 1 uV. The Monte Carlo's oxide draws come from our own seeded stream (SplitMix64 with the Box-Muller transform), because ngspice's ``sgauss`` after ``setseed`` and ``mc_source`` gave a different value each time.
+     - Unit tests ``an_altered_threshold_against_the_same_shift_in_the_netlist`` (the shift applied by ``alter`` against the same shift written into the netlist through the kit's corner parameter, within 1 % of the swing) and ``normal_draws_are_fixed_by_the_seed_and_standard``.
+   * - 37
+     - Found by building POCV. With ``set sta_pocv_mode normal`` OpenSTA 3.1 crashes at the next ``report_checks`` (``free(): invalid pointer``), while ``sta::set_pocv_mode normal`` works. In POCV mode the slew that ``report_checks`` prints carries its own 3 sigma, and the stage sigma is read at the nominal slew.
+     - medium
+     - The POCV check uses ``sta::set_pocv_mode normal`` and reads each stage's slew and load from the report at quantile 0. Each stage sigma must be our table read at that slew and load within 1 %, and the path sigma the root sum of squares of the stages.
+     - Unit tests ``opensta_reads_our_lvf_tables_in_pocv_mode`` (made-up sigma tables whose corners all differ, read between grid values in both axes and in the last interval, and swapped edges fail) and ``path_sigma_by_hand``, and the OpenSTA check of every ``sard pocv`` run.
+   * - 38
+     - Found by building POCV. The common-shift check over every device fails on a correct build: at a slow input edge the two device types cancel (``toxe`` on cell_rise of clkinv_8 at 1.5 ns and 7 fF: -5.28 ps NMOS, +5.37 ps PMOS, 0.093 ps summed against 0.103 ps together, -9.8 %), and per type the type that does not drive an edge has swings of a few femtoseconds.
+     - medium
+     - Each delay is checked over the device type that drives its edge, PMOS on cell_rise and NMOS on cell_fall, against every device of that type moved together, within the 5 % of the plan. On clkinv_8 the worst of 256 cases is +2.39 %. A ``toxe`` sensitivity on NMOS only leaves the PMOS sum at zero against 5.25 ps together.
+     - The ``[[fault]]`` ``tox-nmos-only`` of ``signoff/pocv_sample.toml``, and the unit test ``common_shift_just_inside_and_past_in_both_directions``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

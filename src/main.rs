@@ -7,6 +7,7 @@ mod lef;
 mod liberty;
 mod map;
 mod pending;
+mod pocv;
 mod report;
 mod runner;
 mod template;
@@ -174,6 +175,20 @@ enum Command {
         pin: String,
         #[arg(long)]
         output: String,
+    },
+    /// Sensitivity sigma of every timing group of the cells against a Monte Carlo, and the POCV
+    /// Liberty with LVF tables of the cells whose every group is accepted
+    Pocv {
+        /// Cells by short name
+        #[arg(required = true)]
+        cells: Vec<String>,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// Monte Carlo samples, in blocks of 25
+        #[arg(long, default_value_t = pocv::SAMPLES)]
+        samples: usize,
+        #[arg(long, default_value = "build/reports/pocv.md")]
+        report: PathBuf,
     },
     /// Characterise cells at a corner and write the Liberty
     Char {
@@ -800,6 +815,55 @@ fn grow_axes(bench: &Bench, runner: &Runner, short: &str, state: &mut CellRefine
     Ok(())
 }
 
+/// POCV of the cells at a corner, from the nominal Liberty of that corner under `build`.
+fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str, samples: usize, report_path: &Path) -> Result<()> {
+    let start = Instant::now();
+    let corner = corner(corner_name)?;
+    let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
+    let header = liberty::read::header(&kit_liberty)?;
+    let runner = Runner::new(build)?;
+    let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
+    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
+    let library_path = kit.model_library();
+    let nominal = cards::library::read(&library_path, &corner.section)?;
+    let mismatch = cards::library::read(&library_path, &format!("{}_mm", corner.section))?;
+    let mut setups = Vec::new();
+    for short in cells {
+        let table = char::read_cell_table(&root.join("cells").join(format!("{short}.toml")))?;
+        let name = kit.cell_name(short);
+        let (setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
+        let path = build.join("extract").join(format!("{name}.spice"));
+        let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
+        setups.push((setup, netlist));
+    }
+    let runs: Vec<pocv::CellRun> = setups.iter().map(|(setup, netlist)| pocv::CellRun { setup, netlist: netlist.clone() }).collect();
+    let folder = build.join("lib").join(corner_name);
+    let nominal_liberty = folder.join(format!("sard_{corner_name}.lib"));
+    let pocv_liberty = folder.join(format!("sard_{corner_name}_pocv.lib"));
+    let mut command = format!("sard pocv {}", cells.join(" "));
+    if corner_name != SAMPLE_CORNER {
+        command.push_str(&format!(" --corner {corner_name}"));
+    }
+    if samples != pocv::SAMPLES {
+        command.push_str(&format!(" --samples {samples}"));
+    }
+    let request = pocv::Request {
+        bench: &bench,
+        nominal_liberty: &nominal_liberty,
+        pocv_liberty: &pocv_liberty,
+        report: report_path,
+        pending: &root.join("signoff/pending"),
+        samples,
+        command,
+        commit: report::working_tree_commit(root)?,
+        sta_folder: &build.join("pocv").join(corner_name),
+    };
+    let result = pocv::run(&runner, &nominal, &mismatch, &runs, &request);
+    let jobs = runner.simulated.load(Ordering::Relaxed) - before.0 + runner.cached.load(Ordering::Relaxed) - before.1;
+    runner::report_stage("pocv", &runner, jobs, start, before);
+    result
+}
+
 /// The card report, and for each named device every card against ngspice's showmod.
 fn cards_command(kit: &Kit, build: &Path, section: &str, out: &Path, summary: &Path, check: &[String], cells: &[String]) -> Result<()> {
     let start = Instant::now();
@@ -1006,6 +1070,9 @@ fn main() -> Result<()> {
             let corner = corner(SAMPLE_CORNER)?;
             let request = wires::Request { table, sample, stored, only, checks, liberty, corner, out, command };
             wires::run(&kit, &cli.build, &root, &request)?;
+        }
+        Command::Pocv { cells, corner, samples, report } => {
+            pocv_command(&root, &kit, &cli.build, &cells, &corner, samples, &report)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

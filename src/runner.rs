@@ -28,6 +28,9 @@ pub struct Runner {
     pub cached: AtomicUsize,
 }
 
+/// The ngspice seconds of a job, kept with its measurements, so a cached job still tells its cost.
+pub const SECONDS: &str = "ngspice_seconds";
+
 // ngspice starts two OpenMP threads for device evaluation unless told otherwise, whatever
 // OMP_NUM_THREADS says, and two runs on two cores then spin against each other (14 times slower).
 const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
@@ -122,6 +125,7 @@ impl Runner {
         std::fs::create_dir_all(&folder)?;
         std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
         std::fs::write(folder.join("deck.sp"), &job.deck)?;
+        let start = Instant::now();
         let output = Command::new("ngspice")
             .args(["-b", "deck.sp"])
             .current_dir(&folder)
@@ -133,8 +137,9 @@ impl Runner {
         std::fs::write(folder.join("deck.log"), format!("{stdout}\n{stderr}"))?;
         self.simulated.fetch_add(1, Ordering::Relaxed);
 
-        let values = judge(&job.measures, output.status.success(), &stdout, &stderr)
+        let mut values = judge(&job.measures, output.status.success(), &stdout, &stderr)
             .with_context(|| format!("job {} (deck kept in {})", job.name, folder.display()))?;
+        values.insert(SECONDS.to_string(), start.elapsed().as_secs_f64());
         let temporary = self.cache.join(format!("{key}.json.tmp{worker}"));
         std::fs::write(&temporary, serde_json::to_string(&values)?)?;
         std::fs::rename(&temporary, &cached)?;

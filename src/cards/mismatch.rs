@@ -34,6 +34,25 @@ pub fn device_line(line: &str) -> Option<(String, String, Vec<(String, f64)>)> {
     Some((first.to_string(), words[model_at].to_lowercase(), params))
 }
 
+/// The card that ngspice gives a device of this size: the bin rule over the device's cards.
+pub fn sized_card<'a>(library: &'a Library, device: &str, params: &[(String, f64)]) -> Result<&'a super::library::Card> {
+    let subckt = library.subckt(device).with_context(|| format!("the library has no device {device}"))?;
+    let mut values = Values::new(library, Some(subckt));
+    for (name, value) in params {
+        values = values.with(name, *value);
+    }
+    let mut bins = Vec::new();
+    for card in library.device_cards(device) {
+        let limits = ["lmin", "lmax", "wmin", "wmax"].map(|name| card.params.iter().find(|param| param.name == name));
+        let [Some(lmin), Some(lmax), Some(wmin), Some(wmax)] = limits else { continue };
+        let limit = |param: &super::library::Param| values.evaluate(&param.value, &param.at);
+        bins.push(Bin { device: device.to_string(), model: card.name.clone(), lmin: limit(lmin)?, lmax: limit(lmax)?, wmin: limit(wmin)?, wmax: limit(wmax)? });
+    }
+    let size = |name: &str| params.iter().find(|(key, _)| key == name).map(|(_, value)| *value * SCALE).with_context(|| format!("no {name}"));
+    let bin = pick_bin(&bins, device, size("l")?, size("w")?).with_context(|| format!("device {device} has no card for its size"))?;
+    Ok(library.device_cards(device).into_iter().find(|card| card.name == bin.model).unwrap())
+}
+
 /// The kit's threshold shift of one device with the normal variate of AGAUSS at `variate`: its
 /// `delvto`, or where the device sets none (special_nfet_01v8 writes its mismatch into the card),
 /// the `vth0` of the card the bin rule picks for its size.
@@ -47,18 +66,20 @@ fn threshold(library: &Library, device: &str, params: &[(String, f64)], variate:
     if let Some(line) = instance.params.iter().find(|param| param.name == "delvto") {
         return values.evaluate(&line.value, &line.at);
     }
-    let mut bins = Vec::new();
-    for card in library.device_cards(device) {
-        let limits = ["lmin", "lmax", "wmin", "wmax"].map(|name| card.params.iter().find(|param| param.name == name));
-        let [Some(lmin), Some(lmax), Some(wmin), Some(wmax)] = limits else { continue };
-        let limit = |param: &super::library::Param| values.evaluate(&param.value, &param.at);
-        bins.push(Bin { device: device.to_string(), model: card.name.clone(), lmin: limit(lmin)?, lmax: limit(lmax)?, wmin: limit(wmin)?, wmax: limit(wmax)? });
-    }
-    let size = |name: &str| params.iter().find(|(key, _)| key == name).map(|(_, value)| *value * SCALE).with_context(|| format!("no {name}"));
-    let bin = pick_bin(&bins, device, size("l")?, size("w")?).with_context(|| format!("device {device} sets no delvto and has no card for its size"))?;
-    let card = library.device_cards(device).into_iter().find(|card| card.name == bin.model).unwrap();
+    let card = sized_card(library, device, params)?;
     let vth0 = card.params.iter().find(|param| param.name == "vth0").with_context(|| format!("card {} gives no vth0", card.name))?;
     values.evaluate(&vth0.value, &vth0.at)
+}
+
+/// The nominal `delvto` of one device of the netlist, with the variate of AGAUSS at 0; none
+/// where the device sets no `delvto`.
+pub fn nominal_delvto(library: &Library, device: &str, params: &[(String, f64)]) -> Result<Option<f64>> {
+    let subckt = library.subckt(device).with_context(|| format!("the library has no device {device}"))?;
+    let instance = subckt.instances.first().with_context(|| format!("device {device} holds no instance"))?;
+    if !instance.params.iter().any(|param| param.name == "delvto") {
+        return Ok(None);
+    }
+    threshold(library, device, params, 0.0).map(Some)
 }
 
 /// Every device of the netlist text that the library holds, with its sigma of `vth0` (the

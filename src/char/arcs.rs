@@ -76,7 +76,7 @@ pub(super) fn edge_levels(edge: Edge, vdd: f64) -> (f64, f64) {
     }
 }
 
-pub(super) fn side_sources(state: &SideState, vdd: f64) -> String {
+pub(crate) fn side_sources(state: &SideState, vdd: f64) -> String {
     state
         .levels
         .iter()
@@ -111,7 +111,7 @@ pub(super) struct ArcJob {
 }
 
 impl<'a> Bench<'a> {
-    pub(super) fn header_values(&self, cell: &CellSetup) -> Result<Values> {
+    pub(crate) fn header_values(&self, cell: &CellSetup) -> Result<Values> {
         let (supply_lines, signals) = supplies(&cell.ports, self.corner.vdd)?;
         for signal in &signals {
             if !cell.inputs.contains(signal) && !cell.outputs.contains(signal) && !cell.idle_outputs.contains(signal) {

@@ -16,6 +16,7 @@ use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+pub(crate) use arcs::side_sources;
 use arcs::{ArcJob, candidate_label, grid_order, point_id, screen_points, slowest_per_point, slowest_states};
 use groups::{Candidate, conditional_groups, sense_groups, unconditional_groups};
 use capacitance::capacitance_agrees;

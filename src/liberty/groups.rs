@@ -193,7 +193,7 @@ mod tests {
     }
 
     fn group(sense: &str, rise: f64, fall: f64) -> TimingGroup {
-        TimingGroup { related_pin: "S".into(), timing_sense: sense.into(), when: None, cell_rise: table(rise), cell_fall: table(fall) }
+        TimingGroup { related_pin: "S".into(), timing_sense: sense.into(), when: None, cell_rise: table(rise), cell_fall: table(fall), rise_transition: None, fall_transition: None }
     }
 
     #[test]

@@ -1,4 +1,5 @@
 pub mod groups;
+pub mod lvf;
 pub mod read;
 mod syntax;
 pub mod write;

@@ -399,6 +399,9 @@ pub struct TimingGroup {
     pub when: Option<String>,
     pub cell_rise: crate::char::Table,
     pub cell_fall: crate::char::Table,
+    /// absent in a group that times no transition, such as a three-state disable
+    pub rise_transition: Option<crate::char::Table>,
+    pub fall_transition: Option<crate::char::Table>,
 }
 
 fn table_values(library: &Group, table: &Group) -> Result<crate::char::Table> {
@@ -446,6 +449,8 @@ pub fn timing_groups(library: &Group, cell: &str, output: &str, related_pin: &st
             when: timing.simple_attribute("when")?.map(|(value, _)| value.to_string()),
             cell_rise: table("cell_rise")?,
             cell_fall: table("cell_fall")?,
+            rise_transition: if timing.children("rise_transition").next().is_some() { Some(table("rise_transition")?) } else { None },
+            fall_transition: if timing.children("fall_transition").next().is_some() { Some(table("fall_transition")?) } else { None },
         });
     }
     if groups.is_empty() {

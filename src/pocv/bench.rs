@@ -1,0 +1,424 @@
+use crate::char::{Bench, CellSetup, Edge};
+use crate::function::SideState;
+use crate::runner::Job;
+use crate::template::{self, Values};
+use anyhow::{Context, Result, bail, ensure};
+
+/// The four figures of one transient, in the order of Liberty's tables.
+pub const FIGURES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// One device of the cell under variation: where ngspice keeps it, its standard deviations and
+/// the oxide thickness of the card its size takes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub instance: String,
+    pub device: String,
+    /// the instance as ngspice names it for `alter` and `altermod`
+    pub path: String,
+    pub nmos: bool,
+    /// the kit's nominal `delvto` of the device, volts
+    pub delvto: f64,
+    /// volts
+    pub vth_sigma: f64,
+    /// metres
+    pub tox_sigma: f64,
+    /// metres
+    pub tox: f64,
+}
+
+/// One arc under one side state, sensitised in both directions by a rising and then a falling
+/// input.
+#[derive(Debug, Clone)]
+pub struct Arc {
+    pub input: String,
+    pub output: String,
+    pub state: SideState,
+    /// output edge of the rising input
+    pub first: Edge,
+}
+
+/// A grid point with the nominal figures the stop time is set from, in seconds and farads.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub slew: f64,
+    pub load: f64,
+    /// the nominal figures at the point, in `FIGURES` order, for the run length
+    pub estimate: [f64; 4],
+}
+
+/// A change applied before a run: `alter` of a threshold shift or `altermod` of an oxide.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Change {
+    Threshold(usize, f64),
+    Oxide(usize, f64),
+}
+
+/// The names of the four figures of a run, in `FIGURES` order.
+pub fn measures(tag: &str) -> [String; 4] {
+    ["drise", "dfall", "trise", "tfall"].map(|name| format!("{tag}_{name}"))
+}
+
+fn number(value: f64) -> String {
+    format!("{value:.9e}")
+}
+
+fn change_lines(devices: &[Device], changes: &[Change]) -> Result<String> {
+    let mut lines = Vec::new();
+    for change in changes {
+        let (index, value, line) = match change {
+            Change::Threshold(index, value) => (*index, *value, "alter"),
+            Change::Oxide(index, value) => (*index, *value, "altermod"),
+        };
+        let device = devices.get(index).with_context(|| format!("no device {index}"))?;
+        ensure!(value.is_finite(), "a change of {} to {value}", device.instance);
+        let parameter = if matches!(change, Change::Threshold(..)) { "delvto" } else { "toxe" };
+        lines.push(format!("{line} @{}[{parameter}] = {}", device.path, number(value)));
+    }
+    Ok(lines.join("\n"))
+}
+
+impl Arc {
+    fn second(&self) -> Edge {
+        self.first.opposite()
+    }
+}
+
+/// One transient at one point after `changes`, measured under `tag`.
+pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, changes: &[Change], tag: &str, label: &str) -> Result<String> {
+    let header = bench.header;
+    let vdd = bench.corner.vdd;
+    ensure!(point.slew > 0.0 && point.load >= 0.0, "a point at slew {} s and load {} F", point.slew, point.load);
+    ensure!(point.estimate.iter().all(|value| value.is_finite() && *value > 0.0), "a point without its nominal figures");
+    let rise_ramp = crate::char::ramp_time(point.slew, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)?;
+    let fall_ramp = crate::char::ramp_time(point.slew, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, header.slew_derate_from_library)?;
+
+    // each edge gets three times its nominal delay and transition to settle
+    let [cell_rise, cell_fall, rise_transition, fall_transition] = point.estimate;
+    let settle = |edge: Edge| match edge {
+        Edge::Rise => 3.0 * (cell_rise + rise_transition),
+        Edge::Fall => 3.0 * (cell_fall + fall_transition),
+    };
+    let delay = 10e-12;
+    let width = settle(arc.first) + fall_ramp;
+    let stop = delay + rise_ramp + width + fall_ramp + settle(arc.second());
+    let (first_level, first_start, first_end) = bench.output_levels(arc.first);
+    let (second_level, second_start, second_end) = bench.output_levels(arc.second());
+    let values = Values::from([
+        ("label", label.to_string()),
+        ("changes", change_lines(devices, changes)?),
+        ("vdd", number(vdd)),
+        ("delay", number(delay)),
+        ("rise_ramp", number(rise_ramp)),
+        ("fall_ramp", number(fall_ramp)),
+        ("width", number(width)),
+        ("period", number(2.0 * stop)),
+        ("load", number(point.load)),
+        ("step", number(stop / 1000.0)),
+        ("stop", number(stop)),
+        ("max_step", number(stop / 500.0)),
+        ("tag", tag.to_string()),
+        ("input", arc.input.clone()),
+        ("output", arc.output.clone()),
+        ("first", arc.first.word().to_string()),
+        ("second", arc.second().word().to_string()),
+        ("input_rise_level", number(header.input_threshold_pct_rise / 100.0 * vdd)),
+        ("input_fall_level", number(header.input_threshold_pct_fall / 100.0 * vdd)),
+        ("first_level", number(first_level)),
+        ("first_slew_start", number(first_start)),
+        ("first_slew_end", number(first_end)),
+        ("second_level", number(second_level)),
+        ("second_slew_start", number(second_start)),
+        ("second_slew_end", number(second_end)),
+    ]);
+    template::render(&template::load(bench.templates, "spice/pocv_run.sp")?, &values)
+}
+
+fn deck(bench: &Bench, cell: &CellSetup, arc: &Arc, section: &str, kind: &str, label: &str, runs: &[String]) -> Result<String> {
+    let mut values = bench.header_values(cell)?;
+    values.insert("section", section.to_string());
+    values.insert("kind", kind.to_string());
+    values.insert("label", label.to_string());
+    values.insert("input", arc.input.clone());
+    values.insert("output", arc.output.clone());
+    values.insert("state", arc.state.label());
+    values.insert("sides", crate::char::side_sources(&arc.state, bench.corner.vdd));
+    values.insert("vdd", number(bench.corner.vdd));
+    values.insert("runs", runs.join("\n"));
+    template::render(&template::load(bench.templates, "spice/pocv.sp")?, &values)
+}
+
+/// Tags of the runs of one sensitivity point: the nominal run, each device's threshold and oxide
+/// at plus and minus one standard deviation, and every device of a type (`n` or `p`) moved
+/// together both ways.
+pub fn sensitivity_tags(devices: usize) -> Vec<String> {
+    let mut tags = vec!["n".to_string()];
+    for index in 0..devices {
+        for parameter in ["v", "t"] {
+            for sign in ["p", "m"] {
+                tags.push(format!("{parameter}{index}{sign}"));
+            }
+        }
+    }
+    for parameter in ["v", "t"] {
+        for kind in ["n", "p"] {
+            for sign in ["p", "m"] {
+                tags.push(format!("{parameter}{kind}{sign}"));
+            }
+        }
+    }
+    tags
+}
+
+/// The threshold shift and oxide of every device under one tag of `sensitivity_tags`.
+fn tag_state(devices: &[Device], tag: &str) -> Result<Vec<(f64, f64)>> {
+    let mut state: Vec<(f64, f64)> = devices.iter().map(|device| (device.delvto, device.tox)).collect();
+    if tag == "n" {
+        return Ok(state);
+    }
+    let (parameter, rest) = tag.split_at(1);
+    let sign = match rest.chars().last() {
+        Some('p') => 1.0,
+        Some('m') => -1.0,
+        _ => bail!("tag {tag} has no sign"),
+    };
+    let which = &rest[..rest.len() - 1];
+    let chosen: Vec<usize> = match which {
+        "n" | "p" => (0..devices.len()).filter(|index| devices[*index].nmos == (which == "n")).collect(),
+        _ => vec![which.parse().with_context(|| format!("tag {tag}"))?],
+    };
+    for index in chosen {
+        let device = devices.get(index).with_context(|| format!("tag {tag} names no device"))?;
+        match parameter {
+            "v" => state[index].0 = device.delvto + sign * device.vth_sigma,
+            "t" => state[index].1 = device.tox + sign * device.tox_sigma,
+            _ => bail!("tag {tag} names no parameter"),
+        }
+    }
+    Ok(state)
+}
+
+/// The changes that take every device from one state to the next. Only what differs is
+/// written, because each `altermod` sets the model up again and dominates a short transient.
+fn state_changes(from: &[(f64, f64)], to: &[(f64, f64)]) -> Vec<Change> {
+    let mut changes = Vec::new();
+    for (index, (before, after)) in from.iter().zip(to).enumerate() {
+        if before.0 != after.0 {
+            changes.push(Change::Threshold(index, after.0));
+        }
+        if before.1 != after.1 {
+            changes.push(Change::Oxide(index, after.1));
+        }
+    }
+    changes
+}
+
+/// The threshold shift each device was loaded with, printed as `n_xK_dv`, so that the nominal
+/// shift the benches restore can be checked against ngspice's.
+pub fn loaded_shifts(devices: &[Device]) -> (String, Vec<String>) {
+    let mut lines = Vec::new();
+    let mut names = Vec::new();
+    for (index, device) in devices.iter().enumerate() {
+        lines.push(format!("let loaded = @{}[delvto]", device.path));
+        lines.push(format!("echo n_x{index}_dv = $&loaded"));
+        names.push(format!("n_x{index}_dv"));
+    }
+    (lines.join("\n"), names)
+}
+
+/// Every perturbation of each point in one deck of the corner's nominal section, the runs of a
+/// point tagged with its own prefix.
+pub fn sensitivity_job(bench: &Bench, cell: &CellSetup, devices: &[Device], arc: &Arc, points: &[(String, Point)], label: &str) -> Result<Job> {
+    ensure!(!points.is_empty(), "a sensitivity deck without a point");
+    let (loaded, mut expected) = loaded_shifts(devices);
+    let mut runs = vec![loaded];
+    let mut state = tag_state(devices, "n")?;
+    for (prefix, point) in points {
+        for tag in sensitivity_tags(devices.len()) {
+            let next = tag_state(devices, &tag)?;
+            let full = format!("{prefix}_{tag}");
+            runs.push(run_stanza(bench, devices, arc, point, &state_changes(&state, &next), &full, &full)?);
+            expected.extend(measures(&full));
+            state = next;
+        }
+    }
+    let name = format!("{} {} to {} {label}, sensitivity", cell.name, arc.input, arc.output);
+    let deck = deck(bench, cell, arc, &bench.corner.section, "sensitivity", label, &runs)?;
+    Ok(Job { name, deck, measures: expected })
+}
+
+// MONTE CARLO
+
+/// A fixed stream of standard normal draws: SplitMix64 and the Box-Muller transform.
+pub struct Normal {
+    state: u64,
+    spare: Option<f64>,
+}
+
+impl Normal {
+    pub fn new(seed: u64) -> Normal {
+        Normal { state: seed, spare: None }
+    }
+
+    fn uniform(&mut self) -> f64 {
+        self.state = self.state.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut z = self.state;
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        z ^= z >> 31;
+        ((z >> 11) as f64 + 0.5) / (1u64 << 53) as f64
+    }
+
+    pub fn next(&mut self) -> f64 {
+        if let Some(spare) = self.spare.take() {
+            return spare;
+        }
+        let (first, second) = (self.uniform(), self.uniform());
+        let radius = (-2.0 * first.ln()).sqrt();
+        let angle = 2.0 * std::f64::consts::PI * second;
+        self.spare = Some(radius * angle.sin());
+        radius * angle.cos()
+    }
+}
+
+/// The oxide draws of one sample, one a device, from the sample's own seed.
+pub fn oxide_draws(devices: &[Device], seed: u64) -> Vec<f64> {
+    let mut normal = Normal::new(seed);
+    devices.iter().map(|device| device.tox + device.tox_sigma * normal.next()).collect()
+}
+
+/// Samples `first` to `first + count - 1` of a Monte Carlo run in one deck of the mismatch
+/// section: for each, `setseed` of the base seed plus the sample number, `mc_source` for the
+/// kit's threshold draw, our oxide draw on every device, the drawn values printed, and a
+/// transient at every point.
+pub fn monte_carlo_job(bench: &Bench, cell: &CellSetup, devices: &[Device], arc: &Arc, points: &[Point], section: &str, base_seed: u64, first: usize, count: usize) -> Result<Job> {
+    ensure!(base_seed > 0, "ngspice takes no seed of 0");
+    ensure!(count > 0 && !points.is_empty(), "a Monte Carlo block of {count} samples at {} points", points.len());
+    let mut runs = Vec::new();
+    let mut expected = Vec::new();
+    for sample in first..first + count {
+        let seed = base_seed + sample as u64;
+        let oxides = oxide_draws(devices, seed);
+        let mut lines = vec![format!("* sample {sample}"), format!("setseed {seed}"), "mc_source".to_string()];
+        for (index, (device, oxide)) in devices.iter().zip(&oxides).enumerate() {
+            lines.push(format!("altermod @{}[toxe] = {}", device.path, number(*oxide)));
+            lines.push(format!("let drawn = @{}[delvto]", device.path));
+            lines.push(format!("echo s{sample}_x{index}_dv = $&drawn"));
+            lines.push(format!("echo s{sample}_x{index}_tox = {}", number(*oxide)));
+            expected.push(format!("s{sample}_x{index}_dv"));
+            expected.push(format!("s{sample}_x{index}_tox"));
+        }
+        runs.push(lines.join("\n"));
+        for (index, point) in points.iter().enumerate() {
+            let tag = format!("s{sample}_p{index}");
+            runs.push(run_stanza(bench, devices, arc, point, &[], &tag, &tag)?);
+            expected.extend(measures(&tag));
+        }
+    }
+    let label = format!("samples {first} to {}", first + count - 1);
+    let name = format!("{} {} to {} Monte Carlo {label}", cell.name, arc.input, arc.output);
+    let deck = deck(bench, cell, arc, section, "Monte Carlo", &label, &runs)?;
+    Ok(Job { name, deck, measures: expected })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn devices() -> Vec<Device> {
+        (0..2)
+            .map(|index| Device {
+                instance: format!("X{index}"),
+                device: "sky130_fd_pr__nfet_01v8".into(),
+                path: format!("m.xdut.x{index}.msky130_fd_pr__nfet_01v8"),
+                nmos: true,
+                delvto: -0.01,
+                vth_sigma: 0.05,
+                tox_sigma: 5e-11,
+                tox: 4.148e-9,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn tags_cover_each_device_both_ways_and_the_common_shifts() {
+        let tags = sensitivity_tags(2);
+        assert_eq!(tags.len(), 1 + 2 * 4 + 8);
+        assert_eq!(tags[..5], ["n", "v0p", "v0m", "t0p", "t0m"]);
+        assert_eq!(tags[tags.len() - 8..], ["vnp", "vnm", "vpp", "vpm", "tnp", "tnm", "tpp", "tpm"]);
+        let nominal = tag_state(&devices(), "n").unwrap();
+        assert_eq!(nominal, [(-0.01, 4.148e-9), (-0.01, 4.148e-9)]);
+        let down = tag_state(&devices(), "t1m").unwrap();
+        assert_eq!(state_changes(&nominal, &down), [Change::Oxide(1, 4.148e-9 - 5e-11)]);
+        let common = tag_state(&devices(), "vnp").unwrap();
+        assert_eq!(state_changes(&down, &common), [Change::Threshold(0, 0.04), Change::Threshold(1, 0.04), Change::Oxide(1, 4.148e-9)]);
+        assert!(state_changes(&common, &common).is_empty());
+        assert_eq!(tag_state(&devices(), "tpm").unwrap(), nominal);
+        assert!(tag_state(&devices(), "v7p").is_err() && tag_state(&devices(), "x0p").is_err() && tag_state(&devices(), "v0").is_err());
+    }
+
+    #[test]
+    fn changes_are_written_for_alter_and_altermod() {
+        let text = change_lines(&devices(), &[Change::Threshold(1, -0.05), Change::Oxide(0, 4.2e-9)]).unwrap();
+        assert_eq!(
+            text,
+            "alter @m.xdut.x1.msky130_fd_pr__nfet_01v8[delvto] = -5.000000000e-2\naltermod @m.xdut.x0.msky130_fd_pr__nfet_01v8[toxe] = 4.200000000e-9"
+        );
+        assert!(change_lines(&devices(), &[Change::Oxide(2, 4.2e-9)]).is_err());
+        assert!(change_lines(&devices(), &[Change::Threshold(0, f64::NAN)]).is_err());
+    }
+
+    fn inverter_run(changes: &[Change], nfet_shift: Option<f64>) -> (f64, f64) {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let kit = crate::kit::Kit::from_env("sky130A").unwrap();
+        let header = crate::char::testing::kit_header();
+        let corner = crate::char::Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let bench = Bench { templates: &root, model_library: kit.model_library(), header: &header, corner: &corner };
+        let mut devices = devices();
+        devices[0].path = "m.xdut.x0.msky130_fd_pr__nfet_01v8".into();
+        let arc = Arc { input: "A".into(), output: "Y".into(), state: SideState { levels: Vec::new() }, first: Edge::Fall };
+        let point = Point { slew: 0.1e-9, load: 10e-15, estimate: [50e-12, 50e-12, 60e-12, 60e-12] };
+        let run = run_stanza(&bench, &devices, &arc, &point, changes, "r", "second simulation").unwrap();
+        let shift = nfet_shift.map(|value| format!(".param sw_vth0_sky130_fd_pr__nfet_01v8 = {value}\n")).unwrap_or_default();
+        let deck = format!(
+            "* second simulation\n.lib \"{}\" tt\n{shift}.include \"{}\"\n.temp 25\n.option noinit\nvvgnd VGND 0 0\nvvnb VNB 0 0\nvvpb VPB 0 1.8\nvvpwr VPWR 0 1.8\n\
+             vin A 0 pulse(0 1.8 10p 10p 10p 1n 2n)\nxdut A VGND VNB VPB VPWR Y sard_inverter\ncload Y 0 1f\n.control\nlet loaded = @{}[delvto]\necho loaded = $&loaded\n{run}.endc\n.end\n",
+            kit.model_library().display(),
+            root.join("tests/cases/pocv/inverter.spice").display(),
+            devices[0].path
+        );
+        let folder = std::env::temp_dir().join(format!("sard-pocv-second-{}-{}", std::process::id(), deck.len()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+        std::fs::write(folder.join("deck.sp"), &deck).unwrap();
+        let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(&folder).output().unwrap();
+        std::fs::remove_dir_all(&folder).unwrap();
+        let values = crate::runner::judge(&["r_dfall".to_string(), "loaded".to_string()], output.status.success(), &String::from_utf8_lossy(&output.stdout), &String::from_utf8_lossy(&output.stderr)).unwrap();
+        (values["r_dfall"], values["loaded"])
+    }
+
+    /// The threshold perturbation that `alter` applies against the same shift written into the
+    /// netlist: the kit's corner parameter of the nfet moves its delvto, and the alter run sets the
+    /// delvto that the netlist run was loaded with.
+    #[test]
+    fn an_altered_threshold_against_the_same_shift_in_the_netlist() {
+        let (nominal, nominal_shift) = inverter_run(&[], None);
+        let (written, written_shift) = inverter_run(&[], Some(0.04));
+        assert_eq!(nominal_shift, 0.0);
+        assert!(written_shift > 0.04, "{written_shift}");
+        let (altered, _) = inverter_run(&[Change::Threshold(0, written_shift)], None);
+        assert!(((altered - written) / (written - nominal)).abs() < 0.01, "{nominal} {written} {altered}");
+        assert!((written - nominal) / nominal > 0.02, "{nominal} {written}");
+    }
+
+    #[test]
+    fn normal_draws_are_fixed_by_the_seed_and_standard() {
+        let mut first = Normal::new(7);
+        let mut again = Normal::new(7);
+        let draws: Vec<f64> = (0..20000).map(|_| first.next()).collect();
+        assert!(draws.iter().take(10).all(|draw| *draw == again.next()));
+        assert_ne!(Normal::new(8).next(), draws[0]);
+        let mean = draws.iter().sum::<f64>() / draws.len() as f64;
+        let sigma = crate::pocv::sigma::sample_sigma(&draws).unwrap();
+        assert!(mean.abs() < 0.03 && (sigma - 1.0).abs() < 0.02, "{mean} {sigma}");
+    }
+}

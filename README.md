@@ -39,6 +39,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | `signoff/conditional.toml` | `make run` | a221oi_2, mux2i_1, fa_1, with the conditional groups of every pin | `tt_025C_1v80` |
 | `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
 | `signoff/flip_flop.toml` | `make flip-flop` | sdfxtp_1, which is left out | `tt_025C_1v80` |
+| `signoff/pocv_sample.toml` | CI (`make test`) | clkinv_8 in the POCV Liberty | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
 mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (27 s and 134 s on eight cores in the `make run` just before commit f0ab9cc, whose decks that commit runs unchanged).
@@ -193,6 +194,18 @@ OpenSTA reads each held-back wire's SPEF with our Liberty and a Verilog netlist 
 Each ladder is reduced by nodal analysis, with coupling to ground, to the Elmore delay of every node and the first three moments of its driving-point admittance. Nodal analysis is used instead of a tree walk because the receiver's two via stacks form a parallel path. A straight line in length, with its intercept, is fitted by least squares to the uniform line with the same first two moments (C = y1, R = -3 y2 / y1^2) over the wires of the fit for each layer (0.8932 ohm/um and 0.0854 fF/um on met1, 0.8933 ohm/um and 0.0786 fF/um on met2). The pi of a held-back length is the moment-matched pi of the fitted line (C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3). No tool reads these pi models, so ngspice plays them back. The driver's transistor netlist drives the pi and the wire's own ladder at the smallest, middle and largest input slew of its index, the three slews in one deck for each model, and the delay and slew at its output must agree within 5 % or 2 ps. This is an accuracy gate, and a miss fails the run. A copy that drops the far half of each fit ladder before its moments are taken (`tests/faults/ladder_far_half.patch`) fails it on the 1500 um wires. `doc/reports/wires.md` gives every wire of the table with the run that wrote it.
 
 CI builds only what its checks need (`sard wires --sample`): the held-back wires that `wires/wires.toml` marks `sample` (met1 and met2 at 1500 um, met2 at 75 um, and the a221oi_2 wire) and the fit wires of their layers. `make run` builds every wire of the table. Every extraction keeps the wire's network in `build/wires/NAME/network.json`, and every run reads it back from there, so a later run with `--stored` writes the same decks without running Magic. The sign-off runs each `[[fault]]` in a copy of the project that carries the clean `build/`, so each fault's command remakes everything from the first file its patch changes down to the narrowest check that catches it. `make check-wire-pi` reduces and fits the kept fit ladders again and checks the 1500 um pis, and `make check-wire-spef` writes the 1500 um SPEF again and times its stage in OpenSTA, each in seconds when the jobs of the clean build are cached.
+
+### POCV
+
+`sard pocv CELLS` gives each timing group of a cell a sigma for `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`: the root sum of squares over the cell's devices of the change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The standard deviations are those of `sard cards --mismatch` (the kit's `delvto` at a variate of 1 less at 0, and `sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines and its 1.8 V models leave commented out). A threshold is moved with `alter` on the device's `delvto` and an oxide with `altermod` on its `toxe`. ngspice expands each device subcircuit of the kit with its own copy of the card that its size takes, so `altermod` on one instance moves that device alone. One transient times both edges of the arc from a rising and then a falling input, and one deck holds every run of up to four points, each run writing only the parameters that differ from the run before it. Each deck also prints the `delvto` that ngspice loaded for every device, which must be the card reader's nominal shift (-14 mV for `pfet_01v8_hvt`).
+
+The Monte Carlo runs 200 samples of section tt_mm in blocks of 25 per ngspice process. Sample k is drawn with `setseed` 4001 + k and `mc_source`, which is the kit's own threshold draw, and each device's oxide is drawn from a SplitMix64 stream seeded with the same number (ngspice's `sgauss` gave another value each time it was asked after the same seed). Every sample measures all four compared points from its one draw and prints every device's drawn `delvto` and `toxe`. The paired sigma evaluates the sensitivity model on those same draws, so the ratio of the Monte Carlo sigma to it shows whether a difference is the model or the draw.
+
+The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, and at the middle of the last interval of both axes, read through the table. Where that last point misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
+
+The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the nominal Liberty's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and the sigma index. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` by name. OpenSTA then reads it with no warning and times two of the cell in a row in POCV mode (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma.
+
+In the run that `doc/reports/pocv.md` gives, clkinv_8 A to Y needed both rounds of added points, to 8 by 8. The 4 by 4 table missed at the point between the grid values in all four tables, and the 6 by 6 table still read 15.0 ps for `cell_fall` there against a Monte Carlo of 13.0 ps (+15.3 %, in a run whose code stopped after one round). On the 8 by 8 table every compared point is within the bound. The delays are 5 % to 9.5 % above the Monte Carlo at every point, with a ratio of Monte Carlo to paired of 0.99 to 1.0, so the difference is this seed's draw. The transitions at the middle point are within the bound only by its 0.5 ps (0.172 against 0.197 ps, and 0.489 against 0.604 ps), and there the Monte Carlo is 1.2 and 1.3 times the paired sigma, which is the sensitivity model's own error where the transition's sigma is smallest. The sensitivity took 2551 ngspice seconds and the Monte Carlo 518, on 8 cores that other jobs loaded at a load average of 10 to 15.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. Decks name the project's files relative to the run folders `build/run/wNN/`, and the kit's model library by its absolute path, so a copy of the project at another root takes its jobs from the cache (unit test `copied_project_takes_its_jobs_from_the_cache`). A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
