@@ -6,6 +6,7 @@ mod kit;
 mod lef;
 mod liberty;
 mod map;
+mod opensta;
 mod pending;
 mod pocv;
 mod report;

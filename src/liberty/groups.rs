@@ -163,17 +163,7 @@ pub fn check_pin(liberty: &Path, cell: &str, pin: &str, output: &str, folder: &P
     std::fs::create_dir_all(folder)?;
     let liberty = std::fs::canonicalize(liberty)?;
     std::fs::write(folder.join("one_cell.v"), one_cell_verilog(cell, &inputs, &[output.to_string()]))?;
-    std::fs::write(folder.join("groups.tcl"), script(&liberty, Path::new("one_cell.v"), pin, output, point.0, point.1, &[]))?;
-    let run = std::process::Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit", "groups.tcl"])
-        .current_dir(folder)
-        .output()
-        .context("starting OpenSTA (sta)")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
-    std::fs::write(folder.join("groups.log"), &text)?;
-    if !run.status.success() {
-        bail!("OpenSTA failed, see {}", folder.join("groups.log").display());
-    }
+    let text = crate::opensta::run(folder, "groups", &script(&liberty, Path::new("one_cell.v"), pin, output, point.0, point.1, &[]))?;
     let timed = parse_reports(&text, output).with_context(|| format!("reading {}", folder.join("groups.log").display()))?;
     compare(&looked_up, &timed).with_context(|| format!("{cell} {pin} to {output} in {}", liberty.display()))?;
     Ok(PinCheck { groups, point, timed })

@@ -131,15 +131,7 @@ pub fn run(folder: &Path, liberty: &Path, cell: &str, input: &str, output: &str,
     std::fs::create_dir_all(folder)?;
     std::fs::write(folder.join("pocv_pair.v"), chain_verilog(cell, input, output))?;
     let liberty = liberty.canonicalize().with_context(|| format!("no Liberty {}", liberty.display()))?;
-    std::fs::write(folder.join("pocv.tcl"), pocv_script(&liberty, 0.1, 0.01))?;
-    let result = std::process::Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit", "pocv.tcl"])
-        .current_dir(folder)
-        .output()
-        .context("OpenSTA (sta) is not on PATH")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
-    std::fs::write(folder.join("pocv.log"), &text)?;
-    ensure!(result.status.success(), "OpenSTA failed, see {}", folder.join("pocv.log").display());
+    let text = crate::opensta::run(folder, "pocv", &pocv_script(&liberty, 0.1, 0.01))?;
     check(&parse(&text).with_context(|| format!("in {}", folder.join("pocv.log").display()))?, rise, fall)
 }
 

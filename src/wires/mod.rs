@@ -189,21 +189,6 @@ fn wire_bench<'a>(kit: &Kit, runner: &Runner, build: &Path, model_library: &'a P
     })
 }
 
-fn run_sta(folder: &Path, script: &str) -> Result<String> {
-    std::fs::write(folder.join("sta.tcl"), script)?;
-    let output = std::process::Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit", "sta.tcl"])
-        .current_dir(folder)
-        .output()
-        .context("OpenSTA (sta) is not on PATH")?;
-    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(folder.join("sta.log"), &text)?;
-    if !output.status.success() {
-        bail!("OpenSTA failed in {}", folder.display());
-    }
-    Ok(text)
-}
-
 // STAGES
 
 /// The layout, extraction and ladder of one wire, or its ladder from the network kept before.
@@ -250,7 +235,7 @@ fn stage_check(kit: &Kit, build: &Path, runner: &Runner, request: &Request, ramp
             let verilog = sta::wire_verilog(&top, &driver_cell, input, &driver.pin, &wire.sides, &receiver_cell, &full.net);
             std::fs::write(folder.join(format!("{}.v", wire.name)), verilog)?;
             let script = sta::wire_delay_script(&liberty, Path::new(&format!("{}.v", wire.name)), Path::new(&format!("{}.spef", wire.name)), &top, INPUT_SLEW_NS);
-            let report = run_sta(&folder, &script)?;
+            let report = crate::opensta::run(&folder, "sta", &script)?;
             sta::parse_wire_delays(&report, "u2/A").with_context(|| format!("OpenSTA on wire {}, see {}", wire.name, folder.join("sta.log").display()))
         })
         .collect();
