@@ -2,20 +2,20 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
+The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. POCV is built for clkinv_8, whose sigma tables go into a POCV Liberty of their own. AOCV and the further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
 | what | command |
 |---|---|
-| main job: every built cell on the default kit (sky130A), its nominal and its conditional Liberty signed off, and every wire of the table | `make run` |
-| tests: unit tests, the CI sample built afresh with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, mapping, sign-off of both libraries with the wire faults, report, open items | `make test` |
+| main job: every built cell on the default kit (sky130A), its nominal and its conditional Liberty signed off, the POCV of clkinv_8, and every wire of the table | `make run` |
+| tests: unit tests, the CI sample built afresh with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, the POCV of clkinv_8, mapping, sign-off of the three libraries with the wire and POCV faults, report, open items | `make test` |
 
-`make cards` writes the model-card summary, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
+`make cards` writes the model-card summary, `make pocv` writes the committed POCV report and sample Liberty, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
-`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `wires`, `groups`, `map`, `report`, `pending`).
+`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `wires`, `pocv`, `groups`, `map`, `report`, `pending`).
 
 ## Tools
 
@@ -25,7 +25,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | Magic 8.3 | extraction: an LVS netlist, a C-only netlist and an RC netlist with coupling capacitance and `extresist` |
 | netgen 1.5 | LVS of each extraction against the kit CDL |
 | Yosys | maps a small design of ours (`tests/cases/map/`) onto each written Liberty |
-| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, and in unit tests shows that it adds a three-state pin's capacitance to its net and reads setup tables by clock and then data transition |
+| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, times each wire's stage on its SPEF, times two cells in a row in POCV mode on the POCV Liberty, and in unit tests shows that it adds a three-state pin's capacitance to its net and reads setup tables by clock and then data transition |
 | `signoff` | the project's sign-off, installed on the machine |
 | Rust (cargo) | clap, nom, nalgebra, rayon, serde, toml, sha2, indicatif, anyhow; every named crate was served |
 
