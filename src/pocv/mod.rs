@@ -518,6 +518,35 @@ pub fn arc_sigma(runner: &Runner, request: &ArcRequest) -> Result<ArcSigma> {
 mod tests {
     use super::*;
 
+    /// One block of made-up Monte Carlo output: `count` samples of two devices at one point.
+    fn block(count: usize) -> Measurements {
+        let mut values = Measurements::new();
+        for sample in 0..count {
+            for device in 0..2 {
+                values.insert(format!("s{sample}_x{device}_dv"), 0.001 * sample as f64);
+                values.insert(format!("s{sample}_x{device}_tox"), 4.1e-9);
+            }
+            for name in bench::measures(&format!("s{sample}_p0")) {
+                values.insert(name, 1e-11 + 1e-13 * sample as f64);
+            }
+        }
+        values
+    }
+
+    #[test]
+    fn a_short_block_a_lost_draw_or_a_non_finite_sample_fails() {
+        let gathered = samples(&[block(BLOCK)], 1, 2, BLOCK).unwrap();
+        assert_eq!((gathered.values[0][0].len(), gathered.shifts.len()), (BLOCK, BLOCK));
+        assert!(samples(&[block(BLOCK - 1)], 1, 2, BLOCK).is_err());
+        assert!(samples(&[block(BLOCK)], 1, 2, 2 * BLOCK).is_err());
+        let mut lost = block(BLOCK);
+        lost.remove("s7_x1_dv");
+        assert!(samples(&[lost], 1, 2, BLOCK).is_err());
+        let mut garbled = block(BLOCK);
+        garbled.insert("s3_p0_dfall".into(), f64::NAN);
+        assert!(samples(&[garbled], 1, 2, BLOCK).is_err());
+    }
+
     #[test]
     fn points_go_around_the_point_between_and_never_on_it() {
         let axis = [0.01, 0.1, 1.0, 8.0];
