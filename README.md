@@ -221,7 +221,10 @@ Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash 
 | 21350b6 | the same | 2 (`taskset -c 0,1`), with about twelve other ngspice and compiler processes on the other six cores | 1374 s |
 | ab6a668 | the same, with the conditional groups of a221oi_2 A1, their sign-off and `sard groups` | 4 (`taskset -c 2-5`), with other jobs on the machine | 728 s |
 | bd7dd83 | the same | 2 (`taskset -c 0,1`), with other jobs on the machine | 1162 s |
+| b314c0f | the same, with the search from a guess of the flip-flop | 2 (`taskset -c 0,1`), with a cargo test of another tree on the other cores for part of it | 1214 s |
+| 0d926de | the same, with the POCV of clkinv_8, its sign-off and its fault | 2 (`taskset -c 0,1`), nothing else running | 2359 s |
+| 0d926de | the same | 8, nothing else running | 1090 s |
 
-At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+At 0d926de on two cores, the characterisation of the sample took 371 s, `sard wires --sample` 162 s, `sard pocv clkinv_8` 1219 s (25 decks, 1932 ngspice seconds of sensitivity and 246 of Monte Carlo) and the sign-off's fault runs 159 s for the two wire faults and 81 s for the POCV fault. On eight cores `sard pocv` took 508 s. At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
