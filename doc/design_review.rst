@@ -177,7 +177,7 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 33
      - From the third review of the plan (its row 19). The CI budget: a 4 by 4 sigma table of clkinv_8 needs about 1,300 sensitivity transients, and one deck per sample would pay the 9 s model load 200 times.
      - high
-     - The Monte Carlo runs in blocks of 25 samples per ngspice process, and the sensitivity holds several sigma points in one deck. Measured while this was built, each ``altermod`` sets the model up again, so a run writes only the parameters that differ from the run before it. That and a largest time step of a 2000th of the run instead of a 4000th took the 17 decks of a 4 by 4 table from 3969 to 2717 ngspice seconds, both on a machine with about 13 other processes. The largest time step is now a 500th of the run, which moved one device's swing by 0.02 % against a 2000th.
+     - The Monte Carlo runs in blocks of 25 samples per ngspice process, and the sensitivity holds several sigma points in one deck. Measured while this was built, each ``altermod`` sets the model up again, so a run writes only the parameters that differ from the run before it. That and a largest time step of a 2000th of the run instead of a 4000th took the 17 decks of a 4 by 4 table from 3969 to 2717 ngspice seconds, in two runs of ``sard pocv clkinv_8 --samples 25`` with the uncommitted code of the POCV branch, both on a machine with about 13 other processes. The largest time step is now a 500th of the run, which moved one device's swing by 0.02 % against a 2000th.
      - ``sard pocv`` prints the ngspice seconds of the sensitivity and of the Monte Carlo, and ``doc/reports/pocv.md`` gives them with their ratio. The CI time table of the README.
    * - 34
      - From the third review of the plan (its row 20). Monte Carlo only at the middle point leaves the other three compared points unjudged, an empty POCV file passes a test that only asks every arc in it to carry sigma, and a sigma point added on a missed point between grid values passes by construction.
@@ -200,7 +200,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - The POCV check uses ``sta::set_pocv_mode normal`` and reads each stage's slew and load from the report at quantile 0. Each stage sigma must be our table read at that slew and load within 1 %, and the path sigma the root sum of squares of the stages.
      - Unit tests ``opensta_reads_our_lvf_tables_in_pocv_mode`` (made-up sigma tables whose corners all differ, read between grid values in both axes and in the last interval, and swapped edges fail) and ``path_sigma_by_hand``, and the OpenSTA check of every ``sard pocv`` run.
    * - 38
-     - Found by building POCV. The common-shift check over every device fails on a correct build: at a slow input edge the two device types cancel (``toxe`` on cell_rise of clkinv_8 at 1.5 ns and 7 fF: -5.28 ps NMOS, +5.37 ps PMOS, 0.093 ps summed against 0.103 ps together, -9.8 %), and per type the type that does not drive an edge has swings of a few femtoseconds.
+     - Found by building POCV. The common-shift check over every device fails on a correct build: at a slow input edge the two device types cancel (``toxe`` on cell_rise of clkinv_8 at 1.5 ns and 7 fF: -5.28 ps NMOS, +5.37 ps PMOS, 0.093 ps summed against 0.103 ps together, -9.8 %, in the decks that ``doc/reports/pocv.md`` replays from the cache), and per type the type that does not drive an edge has swings of a few femtoseconds.
      - medium
      - Each delay is checked over the device type that drives its edge, PMOS on cell_rise and NMOS on cell_fall, against every device of that type moved together, within the 5 % of the plan. On clkinv_8 the worst of 256 cases is +2.39 %. A ``toxe`` sensitivity on NMOS only leaves the PMOS sum at zero against 5.25 ps together.
      - The ``[[fault]]`` ``tox-nmos-only`` of ``signoff/pocv_sample.toml``, and the unit test ``common_shift_just_inside_and_past_in_both_directions``.

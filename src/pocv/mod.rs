@@ -343,6 +343,13 @@ impl Grid {
     }
 }
 
+/// The threshold shift ngspice loaded a device with against the card reader's, within 1 uV.
+pub fn loaded_shift_agrees(loaded: f64, reader: f64) -> Result<()> {
+    ensure!(loaded.is_finite() && reader.is_finite(), "a threshold shift of {loaded} V against {reader} V");
+    ensure!((loaded - reader).abs() <= 1e-6, "ngspice loaded delvto {loaded} V where the card reader gives {reader} V");
+    Ok(())
+}
+
 /// Two points that split the interval holding `value` in three equal ratios, so that `value`, at
 /// the interval's geometric middle, falls between them and on neither.
 pub fn split_around(axis: &[f64], value: f64) -> Result<Vec<f64>> {
@@ -428,7 +435,7 @@ pub fn arc_sigma(runner: &Runner, request: &ArcRequest) -> Result<ArcSigma> {
             for (index, device) in devices.iter().enumerate() {
                 let name = format!("n_x{index}_dv");
                 let loaded = *found.get(&name).with_context(|| format!("measurement {name} is missing"))?;
-                ensure!((loaded - device.delvto).abs() <= 1e-6, "{} was loaded with delvto {loaded} V, where the card reader gives {} V", device.instance, device.delvto);
+                loaded_shift_agrees(loaded, device.delvto).with_context(|| format!("{} of {}", device.instance, cell.name))?;
             }
             let share = seconds(&found) / chunk.len() as f64;
             for (index, (slew, load)) in chunk.iter().enumerate() {
@@ -545,6 +552,13 @@ mod tests {
         let mut garbled = block(BLOCK);
         garbled.insert("s3_p0_dfall".into(), f64::NAN);
         assert!(samples(&[garbled], 1, 2, BLOCK).is_err());
+    }
+
+    #[test]
+    fn loaded_shift_just_inside_and_past_in_both_directions() {
+        assert!(loaded_shift_agrees(-0.014 + 0.9e-6, -0.014).is_ok() && loaded_shift_agrees(-0.014 - 0.9e-6, -0.014).is_ok());
+        assert!(loaded_shift_agrees(-0.014 + 1.1e-6, -0.014).is_err() && loaded_shift_agrees(-0.014 - 1.1e-6, -0.014).is_err());
+        assert!(loaded_shift_agrees(0.0, -0.014).is_err() && loaded_shift_agrees(f64::NAN, 0.0).is_err());
     }
 
     #[test]

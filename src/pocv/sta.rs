@@ -6,6 +6,14 @@ use std::path::Path;
 /// the root sum of squares of its stages.
 pub const AGREEMENT: f64 = 0.01;
 
+/// OpenSTA's figure within 1 % of ours; a figure that is not positive fails.
+pub fn agrees(opensta: f64, ours: f64) -> Result<()> {
+    ensure!(opensta.is_finite() && ours.is_finite() && ours > 0.0 && opensta > 0.0, "cannot compare OpenSTA's {opensta} ns with our {ours} ns");
+    let error = (opensta - ours) / ours;
+    ensure!(error.abs() <= AGREEMENT, "OpenSTA gives {opensta} ns and we give {ours} ns, {:+.2} % (at most 1 %)", error * 100.0);
+    Ok(())
+}
+
 /// One stage of OpenSTA's POCV path report.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Stage {
@@ -106,21 +114,13 @@ pub fn check(reports: &[(Vec<Stage>, f64)], rise: &Table, fall: &Table) -> Resul
             ensure!(shifted.sigma == stage.sigma && shifted.rising == stage.rising, "a stage's sigma moved with the quantile");
             let table = if stage.rising { rise } else { fall };
             let ours = crate::char::refine::interpolate(table, stage.input_slew, stage.load)?;
-            ensure!(
-                ((stage.sigma - ours) / ours).abs() <= AGREEMENT,
-                "OpenSTA gives a stage sigma of {} ns at slew {} ns and load {} pF where our table gives {ours} ns",
-                stage.sigma,
-                stage.input_slew,
-                stage.load
-            );
+            agrees(stage.sigma, ours)
+                .with_context(|| format!("OpenSTA's stage sigma at slew {} ns and load {} pF against our table", stage.input_slew, stage.load))?;
             square += stage.sigma * stage.sigma;
         }
         let path = (late - nominal) / 3.0;
         let expected = square.sqrt();
-        ensure!(
-            path > 0.0 && ((path - expected) / expected).abs() <= AGREEMENT,
-            "OpenSTA's path sigma is {path} ns where its stages add up to {expected} ns"
-        );
+        agrees(path, expected).context("OpenSTA's path sigma against the root sum of squares of its stages")?;
         path_sigmas[edge] = path;
     }
     Ok(path_sigmas)
@@ -160,6 +160,13 @@ mod tests {
     fn table() -> Table {
         let row = vec![0.001, 0.002, 0.003, 0.004];
         Table { slews: vec![0.01, 0.05, 0.3, 1.5], loads: vec![0.0005, 0.01, 0.1, 1.38], values: vec![row; 4] }
+    }
+
+    #[test]
+    fn agreement_just_inside_and_past_in_both_directions() {
+        assert!(agrees(1.0099, 1.0).is_ok() && agrees(0.9901, 1.0).is_ok());
+        assert!(agrees(1.0101, 1.0).is_err() && agrees(0.9899, 1.0).is_err());
+        assert!(agrees(0.0, 1.0).is_err() && agrees(f64::NAN, 1.0).is_err() && agrees(1.0, 0.0).is_err());
     }
 
     #[test]
