@@ -9,15 +9,18 @@ CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional.lib
 build:
 	cargo build --release --locked
 
-# main job: every built cell on the default kit, its nominal and conditional Liberty signed off,
-# OpenSTA's early and late delays of the split pins, the POCV of clkinv_8, and every wire of the table
+POCV_CELLS = clkinv_8 a221oi_2 mux2i_1 fa_1
+
+# main job: every built cell on the default kit, its nominal, conditional and POCV Liberty signed
+# off, OpenSTA's early and late delays of the split pins, and every wire of the table
 run: build
 	$(SARD) run
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell mux2i_1 --pin S --output Y
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell fa_1 --pin B --output SUM
-	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
+	$(SARD) pocv $(POCV_CELLS) --report build/reports/pocv.md
 	signoff run signoff/sard.toml
 	signoff run signoff/conditional.toml
+	signoff run signoff/pocv.toml
 	$(MAKE) check-wires
 
 # CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, the POCV
@@ -55,9 +58,11 @@ check-wire-spef: build
 check-pocv: build
 	$(SARD) pocv clkinv_8 --report build/reports/pocv-check.md
 
-# committed POCV report and sample Liberty, from the POCV run of clkinv_8
+# committed POCV report of the library after make run, and CI's sample Liberty, whose decks the
+# library run has cached
 pocv: build
-	$(SARD) pocv clkinv_8 --report doc/reports/pocv.md
+	$(SARD) pocv $(POCV_CELLS) --report doc/reports/pocv.md
+	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
 	cp build/lib/$(CORNER)/sard_$(CORNER)_pocv.lib lib/
 
 # committed wire report, from the wires of make run

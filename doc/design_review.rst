@@ -172,7 +172,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - From the third review of the plan, on the same change. In POCV mode OpenSTA takes the largest mean plus 3 sigma over all groups of an arc (0.27 ns from a conditional group against 0.23 ns from the unconditional one in the review's made-up library), so every conditional group would need accepted sigma, about 50 groups instead of 23, and the full build would double to 5 or 6 hours.
      - medium
      - The POCV Liberty will cover the nominal, unconditional groups only. Sigma for the conditional groups stays on the list of open items until it is built.
-     - Pending rows ``item4:pocv`` and ``item4:pocv:conditional-groups``, and the unit test ``conditional_groups_are_written_only_in_the_conditional_library`` (the nominal file, on which POCV will be built, holds no ``when``).
+     - Pending row ``item4:pocv:conditional-groups``, and the unit test ``conditional_groups_are_written_only_in_the_conditional_library`` (the nominal file, on which POCV is built, holds no ``when``).
 
    * - 33
      - From the third review of the plan (its row 19). The CI budget: a 4 by 4 sigma table of clkinv_8 needs about 1,300 sensitivity transients, and one deck per sample would pay the 9 s model load 200 times.
@@ -204,5 +204,25 @@ Before design work started, the plan and the requirements went to reviewers who 
      - medium
      - Each delay is checked over the device type that drives its edge, PMOS on cell_rise and NMOS on cell_fall, against every device of that type moved together, within the 5 % of the plan. On clkinv_8 the worst of 256 cases is +2.39 %. A ``toxe`` sensitivity on NMOS only leaves the PMOS sum at zero against 5.25 ps together.
      - The ``[[fault]]`` ``tox-nmos-only`` of ``signoff/pocv_sample.toml``, and the unit test ``common_shift_just_inside_and_past_in_both_directions``.
+   * - 39
+     - Found by building POCV on the library. Where several side states sensitise a group (three of a221oi_2 A1, nine of C1, two of mux2i_1 A0), the unconditional table holds at each point the slowest state, and the slowest state changes across the grid. A sigma from one fixed state would describe another state's delay at some points, and a sigma taken over every state would cost as many runs as there are states.
+     - high
+     - Each sigma entry, and each compared point, is taken from the state whose delay of that output edge is the greatest at the point in the conditional Liberty, the state the unconditional table holds there. Only those runs are made. The report gives for each group how many table entries each state supplied. Sigma of the conditional groups themselves stays open.
+     - Unit tests ``the_slowest_state_is_taken_per_edge_in_both_orders`` (a crossing of two states whose corners all differ, in both orders, and a lost condition fails) and ``plans_take_the_side_states_and_their_conditions``, and the run of ``doc/reports/pocv.md``.
+   * - 40
+     - From the requirement that each sample's measurements share one deck. A deck per group would draw the same sample once for every arc that shares a state (fa_1 A to SUM and to COUT share the states where B and CIN differ), and the arcs would not be measured on one draw.
+     - medium
+     - One Monte Carlo deck for each input and side state holds every transient that any group needs in that state, each with its own output loaded and the others at 0 F, as the nominal benches leave them unloaded. Every cell uses the base seed 4001.
+     - The run of ``doc/reports/pocv.md``, whose Monte Carlo decks are named by input and state.
+   * - 41
+     - Found by building POCV on the library. A pin split into a positive and a negative group gives OpenSTA two arcs, so the path sigma of two such cells in a row is not one group's table, and groups of one cell may have sigma indices of different lengths after points are added around their points between.
+     - medium
+     - The OpenSTA check times every group that is the only one of its pin. Each sigma table gives its own index, and each distinct index of a cell has its own template (``sigma_CELL``, ``sigma_CELL_1`` and so on).
+     - Unit tests ``each_index_of_a_cell_gets_its_template`` and ``opensta_reads_our_lvf_tables_in_pocv_mode`` (a table written with its index order exchanged fails), and the OpenSTA check of the run of ``doc/reports/pocv.md``.
+   * - 42
+     - Found by building POCV on the library. With one base seed for the library, every deck of a cell draws the same samples, so a device drawn narrow or wide moves the Monte Carlo sigma of every arc it drives. On a221oi_2 every rising-output figure that misses is 13 to 19 % above the Monte Carlo while the Monte Carlo is 0.93 to 1.01 of the paired sigma, and the PMOS pair of C1, through which each rising output passes, is drawn at 0.946 and 0.873 of its model spread. On fa_1 one figure is 10.4 % below with a paired ratio of 0.999.
+     - medium
+     - None in the method: the bound, the seed and the sample count stay as the requirement gives them, and the two cells are left out of the POCV Liberty with their figures. The report gives every device's drawn spread against the model's, beside the paired ratio, so a miss that is the draw can be told from one that is the model.
+     - Pending rows ``item4:pocv:cell:a221oi_2`` and ``item4:pocv:cell:fa_1``, the run of ``doc/reports/pocv.md``, and the unit test ``a_short_block_a_lost_draw_or_a_non_finite_sample_fails`` (the drawn spread by hand).
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -848,9 +848,11 @@ fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_n
     if samples != pocv::SAMPLES {
         command.push_str(&format!(" --samples {samples}"));
     }
+    let conditional_liberty = folder.join(format!("sard_{corner_name}_conditional.lib"));
     let request = pocv::Request {
         bench: &bench,
         nominal_liberty: &nominal_liberty,
+        conditional_liberty: conditional_liberty.exists().then_some(conditional_liberty.as_path()),
         pocv_liberty: &pocv_liberty,
         report: report_path,
         pending: &root.join("signoff/pending"),

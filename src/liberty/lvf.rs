@@ -27,8 +27,21 @@ fn numbers(values: &[f64]) -> String {
     values.iter().map(|value| format!("{value:.7}")).collect::<Vec<_>>().join(", ")
 }
 
-fn template_name(cell: &str) -> String {
-    format!("sigma_{}", cell.rsplit("__").next().unwrap_or(cell))
+/// The sigma template of a cell's `index`th index, in the order its groups first give them.
+fn template_name(cell: &str, index: usize) -> String {
+    let short = cell.rsplit("__").next().unwrap_or(cell);
+    if index == 0 { format!("sigma_{short}") } else { format!("sigma_{short}_{index}") }
+}
+
+/// The distinct indices of a cell's sigma groups, in the order they first appear.
+fn template_indices(sigmas: &[GroupSigma]) -> Vec<(Vec<f64>, Vec<f64>)> {
+    let mut indices: Vec<(Vec<f64>, Vec<f64>)> = Vec::new();
+    for sigma in sigmas {
+        if !indices.iter().any(|(slews, loads)| *slews == sigma.slews && *loads == sigma.loads) {
+            indices.push((sigma.slews.clone(), sigma.loads.clone()));
+        }
+    }
+    indices
 }
 
 /// The line after the closing brace of the group that opens on line `start` (0-based).
@@ -80,8 +93,9 @@ fn sigma_text(sigma: &GroupSigma, template: &str, indent: &str) -> Result<String
 }
 
 /// The POCV Liberty: the nominal Liberty's text with only the named cells, each timing group of
-/// theirs carrying the sigma tables given for it, and a sigma template for each cell. Every
-/// other line is the nominal one. A kept cell with a delay group that no sigma is given for
+/// theirs carrying the sigma tables given for it. Every
+/// other line is the nominal one. Each table gives its own index, and each distinct index of a
+/// cell has its template. A kept cell with a delay group that no sigma is given for
 /// fails, because OpenSTA would take that arc as having no variation.
 pub fn write(nominal: &str, name: &str, cells: &BTreeMap<String, Vec<GroupSigma>>) -> Result<String> {
     ensure!(!cells.is_empty(), "no cell has accepted sigma tables, so no POCV Liberty is written");
@@ -97,7 +111,7 @@ pub fn write(nominal: &str, name: &str, cells: &BTreeMap<String, Vec<GroupSigma>
             removed.push((start, group_end(&lines, start)?));
             continue;
         };
-        let template = template_name(cell.name());
+        let indices = template_indices(sigmas);
         let mut used = 0;
         for pin in cell.children("pin") {
             for timing in pin.children("timing") {
@@ -111,7 +125,8 @@ pub fn write(nominal: &str, name: &str, cells: &BTreeMap<String, Vec<GroupSigma>
                     .find(|sigma| sigma.pin == pin.name() && sigma.related_pin == related && sigma.timing_sense == sense)
                     .with_context(|| format!("cell {}: no sigma is given for pin {} from {related} ({sense})", cell.name(), pin.name()))?;
                 let indent: String = lines[first_table.line - 1].chars().take_while(|character| character.is_whitespace()).collect();
-                insert.entry(first_table.line - 1).or_default().push_str(&sigma_text(sigma, &template, &indent)?);
+                let index = indices.iter().position(|(slews, loads)| *slews == sigma.slews && *loads == sigma.loads).context("a sigma group without its template")?;
+                insert.entry(first_table.line - 1).or_default().push_str(&sigma_text(sigma, &template_name(cell.name(), index), &indent)?);
                 used += 1;
             }
         }
@@ -125,26 +140,28 @@ pub fn write(nominal: &str, name: &str, cells: &BTreeMap<String, Vec<GroupSigma>
     // TEMPLATES
     let mut templates = String::new();
     for (cell, sigmas) in cells {
-        let first = sigmas.first().with_context(|| format!("cell {cell} has no sigma group"))?;
-        ensure!(sigmas.iter().all(|sigma| sigma.slews == first.slews && sigma.loads == first.loads), "cell {cell}: its sigma tables have different indices");
-        let _ = write!(
-            templates,
-            "  lu_table_template (\"{}\") {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}\n",
-            template_name(cell),
-            numbers(&first.slews),
-            numbers(&first.loads)
-        );
+        let _ = sigmas.first().with_context(|| format!("cell {cell} has no sigma group"))?;
+        for (index, (slews, loads)) in template_indices(sigmas).iter().enumerate() {
+            let _ = write!(
+                templates,
+                "  lu_table_template (\"{}\") {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}\n",
+                template_name(cell, index),
+                numbers(slews),
+                numbers(loads)
+            );
+        }
     }
     insert.entry(first_cell).or_default().insert_str(0, &templates);
 
     // TEXT
     let mut text = String::new();
     for (index, line) in lines.iter().enumerate() {
-        if removed.iter().any(|(start, end)| (*start..*end).contains(&index)) {
-            continue;
-        }
+        // the templates go before the first cell, which may be one that is left out
         if let Some(added) = insert.get(&index) {
             text.push_str(added);
+        }
+        if removed.iter().any(|(start, end)| (*start..*end).contains(&index)) {
+            continue;
         }
         text.push_str(line);
         text.push('\n');
@@ -249,6 +266,35 @@ mod tests {
         assert_eq!(text.matches("sigma_type : \"early_and_late\"").count(), 4);
         assert!(text.contains("lu_table_template (\"sigma_inv\")"));
         check(&text, &["demo__inv".to_string(), "demo__buf".to_string()], &["demo__buf".to_string()]).unwrap();
+    }
+
+    #[test]
+    fn templates_stay_when_the_first_cell_is_left_out() {
+        let swapped = NOMINAL.replace("demo__inv", "demo__first").replace("demo__buf", "demo__inv").replace("demo__first", "demo__buf");
+        let buffer_first = swapped.replacen("  cell (\"demo__inv\") {\n    pin (\"Y\") {\n      direction : \"output\";\n    }\n  }\n", "", 1);
+        let inverter_last = buffer_first.replacen("  cell (\"demo__buf\")", "  cell (\"demo__inv\") {\n    pin (\"Y\") {\n      direction : \"output\";\n    }\n  }\n  cell (\"demo__buf\")", 1);
+        let cells = BTreeMap::from([("demo__buf".to_string(), vec![sigma()])]);
+        let text = write(&inverter_last, "demo_pocv", &cells).unwrap();
+        assert!(!text.contains("demo__inv") && text.contains("lu_table_template (\"sigma_buf\")"), "{text}");
+        check(&text, &["demo__buf".to_string(), "demo__inv".to_string()], &["demo__inv".to_string()]).unwrap();
+    }
+
+    #[test]
+    fn each_index_of_a_cell_gets_its_template() {
+        let tables: String = SIGMA_TABLES.iter().map(|(nominal, _)| format!("        {nominal} (\"delay_inv\") {{\n          values (\"0.1, 0.2\", \"0.3, 0.4\");\n        }}\n")).collect();
+        let second = NOMINAL.replacen("      timing () {", &format!("      timing () {{\n        related_pin : \"B\";\n        timing_sense : \"negative_unate\";\n{tables}      }}\n      timing () {{"), 1);
+        let mut other = sigma();
+        other.related_pin = "B".into();
+        other.loads = vec![0.002, 0.1];
+        let text = write(&second, "demo_pocv", &BTreeMap::from([("demo__inv".to_string(), vec![sigma(), other.clone()])])).unwrap();
+        assert!(text.contains("lu_table_template (\"sigma_inv\")") && text.contains("lu_table_template (\"sigma_inv_1\")"));
+        assert!(text.contains("ocv_sigma_cell_rise (\"sigma_inv_1\")") && text.contains("index_2 (\"0.0020000, 0.1000000\")"));
+        check(&text, &["demo__inv".to_string()], &[]).unwrap();
+
+        // a group of the same index shares the template
+        other.loads = vec![0.001, 0.1];
+        let shared = write(&second, "demo_pocv", &BTreeMap::from([("demo__inv".to_string(), vec![sigma(), other])])).unwrap();
+        assert!(!shared.contains("sigma_inv_1"));
     }
 
     #[test]

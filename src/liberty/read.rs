@@ -239,6 +239,17 @@ fn find_cell<'a>(library: &'a Group, cell: &str) -> Result<&'a Group> {
         .ok_or_else(|| anyhow!("library {} has no cell {cell}", library.name()))
 }
 
+/// The `function` of an output pin of a cell.
+pub fn pin_function(library: &Group, cell: &str, output: &str) -> Result<String> {
+    let cell_group = find_cell(library, cell)?;
+    let pin = cell_group
+        .children("pin")
+        .find(|pin| pin.args.iter().any(|name| name == output))
+        .ok_or_else(|| anyhow!("cell {cell} has no pin {output}"))?;
+    let (function, _) = pin.simple_attribute("function")?.ok_or_else(|| anyhow!("cell {cell} pin {output} has no function"))?;
+    Ok(function.to_string())
+}
+
 fn collect_delay_tables<'a>(group: &'a Group, tables: &mut Vec<&'a Group>) {
     for child in &group.groups {
         match child.kind.as_str() {

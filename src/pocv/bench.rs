@@ -83,17 +83,27 @@ impl Arc {
     }
 }
 
-/// One transient at one point after `changes`, measured under `tag`.
-pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, changes: &[Change], tag: &str, label: &str) -> Result<String> {
+/// The load capacitor of an output in the POCV decks.
+fn load_name(output: &str) -> String {
+    format!("cload_{}", output.to_ascii_lowercase())
+}
+
+/// One transient at one point after `changes`, measured under `tag`. The arc's output carries
+/// the point's load and every other output of the deck none, as in the nominal benches.
+pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, changes: &[Change], tag: &str, label: &str, outputs: &[String]) -> Result<String> {
+    ensure!(outputs.contains(&arc.output), "a deck of outputs {} cannot time {}", outputs.join(", "), arc.output);
     let header = bench.header;
     let vdd = bench.corner.vdd;
     ensure!(point.slew > 0.0 && point.load >= 0.0, "a point at slew {} s and load {} F", point.slew, point.load);
-    ensure!(point.estimate.iter().all(|value| value.is_finite() && *value > 0.0), "a point without its nominal figures");
+    ensure!(point.estimate.iter().all(|value| value.is_finite()), "a point without its nominal figures");
+    ensure!(point.estimate[2] > 0.0 && point.estimate[3] > 0.0, "a point whose nominal transitions are {} and {} s", point.estimate[2], point.estimate[3]);
     let rise_ramp = crate::char::ramp_time(point.slew, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)?;
     let fall_ramp = crate::char::ramp_time(point.slew, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, header.slew_derate_from_library)?;
 
-    // each edge gets three times its nominal delay and transition to settle
+    // each edge gets three times its nominal delay and transition to settle; a slow input edge
+    // into a small load can give a negative delay, which counts as none
     let [cell_rise, cell_fall, rise_transition, fall_transition] = point.estimate;
+    let (cell_rise, cell_fall) = (cell_rise.max(0.0), cell_fall.max(0.0));
     let settle = |edge: Edge| match edge {
         Edge::Rise => 3.0 * (cell_rise + rise_transition),
         Edge::Fall => 3.0 * (cell_fall + fall_transition),
@@ -112,7 +122,7 @@ pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, c
         ("fall_ramp", number(fall_ramp)),
         ("width", number(width)),
         ("period", number(2.0 * stop)),
-        ("load", number(point.load)),
+        ("loads", outputs.iter().map(|output| format!("alter {} = {}", load_name(output), number(if *output == arc.output { point.load } else { 0.0 }))).collect::<Vec<_>>().join("\n")),
         ("step", number(stop / 1000.0)),
         ("stop", number(stop)),
         ("max_step", number(stop / 500.0)),
@@ -133,15 +143,16 @@ pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, c
     template::render(&template::load(bench.templates, "spice/pocv_run.sp")?, &values)
 }
 
-fn deck(bench: &Bench, cell: &CellSetup, arc: &Arc, section: &str, kind: &str, label: &str, runs: &[String]) -> Result<String> {
+fn deck(bench: &Bench, cell: &CellSetup, input: &str, state: &SideState, outputs: &[String], section: &str, kind: &str, label: &str, runs: &[String]) -> Result<String> {
     let mut values = bench.header_values(cell)?;
     values.insert("section", section.to_string());
     values.insert("kind", kind.to_string());
     values.insert("label", label.to_string());
-    values.insert("input", arc.input.clone());
-    values.insert("output", arc.output.clone());
-    values.insert("state", arc.state.label());
-    values.insert("sides", crate::char::side_sources(&arc.state, bench.corner.vdd));
+    values.insert("input", input.to_string());
+    values.insert("output", outputs.join(" and "));
+    values.insert("loads", outputs.iter().map(|output| format!("{} {output} 0 1f", load_name(output))).collect::<Vec<_>>().join("\n"));
+    values.insert("state", state.label());
+    values.insert("sides", crate::char::side_sources(state, bench.corner.vdd));
     values.insert("vdd", number(bench.corner.vdd));
     values.insert("runs", runs.join("\n"));
     template::render(&template::load(bench.templates, "spice/pocv.sp")?, &values)
@@ -236,13 +247,13 @@ pub fn sensitivity_job(bench: &Bench, cell: &CellSetup, devices: &[Device], arc:
         for tag in sensitivity_tags(devices.len()) {
             let next = tag_state(devices, &tag)?;
             let full = format!("{prefix}_{tag}");
-            runs.push(run_stanza(bench, devices, arc, point, &state_changes(&state, &next), &full, &full)?);
+            runs.push(run_stanza(bench, devices, arc, point, &state_changes(&state, &next), &full, &full, std::slice::from_ref(&arc.output))?);
             expected.extend(measures(&full));
             state = next;
         }
     }
-    let name = format!("{} {} to {} {label}, sensitivity", cell.name, arc.input, arc.output);
-    let deck = deck(bench, cell, arc, &bench.corner.section, "sensitivity", label, &runs)?;
+    let name = format!("{} {} to {} ({}) {label}, sensitivity", cell.name, arc.input, arc.output, arc.state.label());
+    let deck = deck(bench, cell, &arc.input, &arc.state, std::slice::from_ref(&arc.output), &bench.corner.section, "sensitivity", label, &runs)?;
     Ok(Job { name, deck, measures: expected })
 }
 
@@ -286,13 +297,24 @@ pub fn oxide_draws(devices: &[Device], seed: u64) -> Vec<f64> {
     devices.iter().map(|device| device.tox + device.tox_sigma * normal.next()).collect()
 }
 
-/// Samples `first` to `first + count - 1` of a Monte Carlo run in one deck of the mismatch
-/// section: for each, `setseed` of the base seed plus the sample number, `mc_source` for the
-/// kit's threshold draw, our oxide draw on every device, the drawn values printed, and a
-/// transient at every point.
-pub fn monte_carlo_job(bench: &Bench, cell: &CellSetup, devices: &[Device], arc: &Arc, points: &[Point], section: &str, base_seed: u64, first: usize, count: usize) -> Result<Job> {
+/// Samples `first` to `first + count - 1` of a Monte Carlo run of one input and side state in
+/// one deck of the mismatch section: for each, `setseed` of the base seed plus the sample number,
+/// `mc_source` for the kit's threshold draw, our oxide draw on every device, the drawn values
+/// printed, and every transient of the deck, each timing its own arc at its own point.
+pub fn monte_carlo_job(bench: &Bench, cell: &CellSetup, devices: &[Device], transients: &[(Arc, Point)], section: &str, base_seed: u64, first: usize, count: usize) -> Result<Job> {
     ensure!(base_seed > 0, "ngspice takes no seed of 0");
-    ensure!(count > 0 && !points.is_empty(), "a Monte Carlo block of {count} samples at {} points", points.len());
+    let Some((first_arc, _)) = transients.first() else { bail!("a Monte Carlo deck without a transient") };
+    ensure!(count > 0, "a Monte Carlo block of no sample");
+    ensure!(
+        transients.iter().all(|(arc, _)| arc.input == first_arc.input && arc.state == first_arc.state),
+        "a Monte Carlo deck holds one input and side state"
+    );
+    let mut outputs: Vec<String> = Vec::new();
+    for (arc, _) in transients {
+        if !outputs.contains(&arc.output) {
+            outputs.push(arc.output.clone());
+        }
+    }
     let mut runs = Vec::new();
     let mut expected = Vec::new();
     for sample in first..first + count {
@@ -308,15 +330,15 @@ pub fn monte_carlo_job(bench: &Bench, cell: &CellSetup, devices: &[Device], arc:
             expected.push(format!("s{sample}_x{index}_tox"));
         }
         runs.push(lines.join("\n"));
-        for (index, point) in points.iter().enumerate() {
+        for (index, (arc, point)) in transients.iter().enumerate() {
             let tag = format!("s{sample}_p{index}");
-            runs.push(run_stanza(bench, devices, arc, point, &[], &tag, &tag)?);
+            runs.push(run_stanza(bench, devices, arc, point, &[], &tag, &tag, &outputs)?);
             expected.extend(measures(&tag));
         }
     }
     let label = format!("samples {first} to {}", first + count - 1);
-    let name = format!("{} {} to {} Monte Carlo {label}", cell.name, arc.input, arc.output);
-    let deck = deck(bench, cell, arc, section, "Monte Carlo", &label, &runs)?;
+    let name = format!("{} {} to {} ({}) Monte Carlo {label}", cell.name, first_arc.input, outputs.join(" and "), first_arc.state.label());
+    let deck = deck(bench, cell, &first_arc.input, &first_arc.state, &outputs, section, "Monte Carlo", &label, &runs)?;
     Ok(Job { name, deck, measures: expected })
 }
 
@@ -377,11 +399,11 @@ mod tests {
         devices[0].path = "m.xdut.x0.msky130_fd_pr__nfet_01v8".into();
         let arc = Arc { input: "A".into(), output: "Y".into(), state: SideState { levels: Vec::new() }, first: Edge::Fall };
         let point = Point { slew: 0.1e-9, load: 10e-15, estimate: [50e-12, 50e-12, 60e-12, 60e-12] };
-        let run = run_stanza(&bench, &devices, &arc, &point, changes, "r", "second simulation").unwrap();
+        let run = run_stanza(&bench, &devices, &arc, &point, changes, "r", "second simulation", &["Y".to_string()]).unwrap();
         let shift = nfet_shift.map(|value| format!(".param sw_vth0_sky130_fd_pr__nfet_01v8 = {value}\n")).unwrap_or_default();
         let deck = format!(
             "* second simulation\n.lib \"{}\" tt\n{shift}.include \"{}\"\n.temp 25\n.option noinit\nvvgnd VGND 0 0\nvvnb VNB 0 0\nvvpb VPB 0 1.8\nvvpwr VPWR 0 1.8\n\
-             vin A 0 pulse(0 1.8 10p 10p 10p 1n 2n)\nxdut A VGND VNB VPB VPWR Y sard_inverter\ncload Y 0 1f\n.control\nlet loaded = @{}[delvto]\necho loaded = $&loaded\n{run}.endc\n.end\n",
+             vin A 0 pulse(0 1.8 10p 10p 10p 1n 2n)\nxdut A VGND VNB VPB VPWR Y sard_inverter\ncload_y Y 0 1f\n.control\nlet loaded = @{}[delvto]\necho loaded = $&loaded\n{run}.endc\n.end\n",
             kit.model_library().display(),
             root.join("tests/cases/pocv/inverter.spice").display(),
             devices[0].path
@@ -408,6 +430,21 @@ mod tests {
         let (altered, _) = inverter_run(&[Change::Threshold(0, written_shift)], None);
         assert!(((altered - written) / (written - nominal)).abs() < 0.01, "{nominal} {written} {altered}");
         assert!((written - nominal) / nominal > 0.02, "{nominal} {written}");
+    }
+
+    #[test]
+    fn a_negative_delay_settles_as_none_and_a_lost_figure_fails() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let header = crate::char::testing::kit_header();
+        let corner = crate::char::Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let bench = Bench { templates: &root, model_library: root.join("nokit.spice"), header: &header, corner: &corner };
+        let arc = Arc { input: "A".into(), output: "Y".into(), state: SideState { levels: Vec::new() }, first: Edge::Fall };
+        let outputs = ["Y".to_string()];
+        let run = |estimate: [f64; 4]| run_stanza(&bench, &devices(), &arc, &Point { slew: 1.5e-9, load: 0.5e-15, estimate }, &[], "r", "r", &outputs);
+        assert_eq!(run([50e-12, -4e-12, 60e-12, 60e-12]).unwrap(), run([50e-12, 0.0, 60e-12, 60e-12]).unwrap());
+        assert_ne!(run([50e-12, 4e-12, 60e-12, 60e-12]).unwrap(), run([50e-12, 0.0, 60e-12, 60e-12]).unwrap());
+        assert!(run([50e-12, f64::NAN, 60e-12, 60e-12]).is_err() && run([50e-12, 5e-12, 0.0, 60e-12]).is_err());
+        assert!(run_stanza(&bench, &devices(), &arc, &Point { slew: 1.5e-9, load: 0.5e-15, estimate: [5e-12; 4] }, &[], "r", "r", &["Z".to_string()]).is_err());
     }
 
     #[test]

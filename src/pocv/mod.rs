@@ -34,6 +34,8 @@ pub struct Comparison {
     pub slew: f64,
     pub load: f64,
     pub figure: &'static str,
+    /// the side state slowest at the point for this figure's edge
+    pub state: String,
     pub sensitivity: f64,
     pub monte_carlo: f64,
     pub paired: f64,
@@ -43,6 +45,22 @@ pub struct Comparison {
 impl Comparison {
     pub fn ratio(&self) -> f64 {
         self.monte_carlo / self.paired
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "{} at the {} point ({:.5} ns, {:.6} pF, state {}): sensitivity {:.3} ps, Monte Carlo {:.3} ps ({:+.1} %), paired {:.3} ps (ratio {:.3})",
+            self.figure,
+            self.name,
+            self.slew,
+            self.load,
+            self.state,
+            self.sensitivity * 1e12,
+            self.monte_carlo * 1e12,
+            (self.sensitivity - self.monte_carlo) / self.monte_carlo * 100.0,
+            self.paired * 1e12,
+            self.ratio()
+        )
     }
 }
 
@@ -57,12 +75,60 @@ pub struct Shift {
     pub error: Option<String>,
 }
 
+impl Shift {
+    pub fn describe(&self) -> String {
+        format!(
+            "common shift of {} on {} at point ({}, {}), {:.4} ps summed against {:.4} ps together",
+            self.parameter,
+            self.figure,
+            self.point.0,
+            self.point.1,
+            self.summed * 1e12,
+            self.together * 1e12
+        )
+    }
+}
+
+/// One device's standard deviations in the model and over the Monte Carlo's drawn samples.
+#[derive(Debug, Clone)]
+pub struct DeviceDraw {
+    pub instance: String,
+    pub nmos: bool,
+    /// volts
+    pub vth_sigma: f64,
+    pub drawn_vth_sigma: f64,
+    /// metres
+    pub tox_sigma: f64,
+    pub drawn_tox_sigma: f64,
+}
+
+/// The drawn standard deviation of every device over one deck's samples.
+pub fn device_draws(devices: &[Device], samples: &Samples) -> Result<Vec<DeviceDraw>> {
+    let mut draws = Vec::new();
+    for (index, device) in devices.iter().enumerate() {
+        let shifts: Vec<f64> = samples.shifts.iter().map(|sample| sample[index]).collect();
+        let oxides: Vec<f64> = samples.oxides.iter().map(|sample| sample[index]).collect();
+        draws.push(DeviceDraw {
+            instance: device.instance.clone(),
+            nmos: device.nmos,
+            vth_sigma: device.vth_sigma,
+            drawn_vth_sigma: sigma::sample_sigma(&shifts)?,
+            tox_sigma: device.tox_sigma,
+            drawn_tox_sigma: sigma::sample_sigma(&oxides)?,
+        });
+    }
+    Ok(draws)
+}
+
 /// Everything one arc's POCV run found.
 pub struct ArcSigma {
     pub cell: String,
     pub input: String,
     pub output: String,
     pub timing_sense: String,
+    pub class: &'static str,
+    /// each side state and the number of sigma table entries of a delay edge taken from it
+    pub states: Vec<(String, usize)>,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
     /// in seconds, `tables[figure][slew][load]`
@@ -79,6 +145,10 @@ pub struct ArcSigma {
 }
 
 impl ArcSigma {
+    pub fn label(&self) -> String {
+        format!("{} {} to {} ({})", self.cell, self.input, self.output, self.timing_sense)
+    }
+
     pub fn accepted(&self) -> bool {
         self.comparisons.iter().all(|comparison| comparison.error.is_none()) && self.shifts.iter().all(|shift| shift.error.is_none())
     }
@@ -132,15 +202,19 @@ pub fn sigma_axes(slews: &[f64], loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> 
 }
 
 /// The compared points: the smallest, middle and largest of the sigma grid, and the middle of its
-/// last interval in both axes.
-pub fn compared_points(slews: &[f64], loads: &[f64]) -> Result<Vec<(&'static str, Place, f64, f64)>> {
+/// first or last interval in both axes.
+pub fn compared_points(slews: &[f64], loads: &[f64], interval: Interval) -> Result<Vec<(&'static str, Place, f64, f64)>> {
     let (last, middle) = (slews.len() - 1, slews.len() / 2);
     ensure!(loads.len() == slews.len(), "the sigma grid is not square");
+    let between = |axis: &[f64]| match interval {
+        Interval::First => sigma::first_interval_middle(axis),
+        Interval::Last => sigma::last_interval_middle(axis),
+    };
     Ok(vec![
         ("smallest", Place::Grid(0, 0), slews[0], loads[0]),
         ("middle", Place::Grid(middle, middle), slews[middle], loads[middle]),
         ("largest", Place::Grid(last, last), slews[last], loads[last]),
-        ("between", Place::Between, sigma::last_interval_middle(slews)?, sigma::last_interval_middle(loads)?),
+        ("between", Place::Between, between(slews)?, between(loads)?),
     ])
 }
 
@@ -305,42 +379,114 @@ fn parameter_name(parameter: &str, kind: &str) -> &'static str {
     }
 }
 
-// RUN
+// PLANS
 
-pub struct ArcRequest<'a> {
-    pub bench: &'a Bench<'a>,
-    pub cell: &'a CellSetup,
-    pub group: &'a TimingGroup,
-    pub output: String,
-    pub state: SideState,
-    pub devices: &'a [Device],
-    pub mismatch_section: &'a str,
-    pub samples: usize,
+/// Where the point between grid values lies: the middle of the first or of the last interval of
+/// both axes.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Interval {
+    First,
+    Last,
 }
+
+/// One unconditional timing group of a cell, the side states of its sense, and the conditional
+/// group of each state where there are several.
+#[derive(Debug, Clone)]
+pub struct GroupPlan {
+    pub output: String,
+    pub group: TimingGroup,
+    /// `unate`, or `non-unate` for one sense group of a pin whose output follows it both ways
+    pub class: &'static str,
+    pub states: Vec<SideState>,
+    /// in `states` order; empty for a single state
+    pub conditions: Vec<TimingGroup>,
+    pub interval: Interval,
+}
+
+impl GroupPlan {
+    /// The state whose delay of the output edge (0 rising, 1 falling) is the greatest at a point,
+    /// which is the state the unconditional table holds there. Of equal delays the first state
+    /// is taken.
+    pub fn slowest_state(&self, slew: f64, load: f64, edge: usize) -> Result<usize> {
+        if self.states.len() == 1 {
+            return Ok(0);
+        }
+        ensure!(self.conditions.len() == self.states.len(), "{} states of {} to {} but {} conditional groups", self.states.len(), self.group.related_pin, self.output, self.conditions.len());
+        let mut slowest: Option<(usize, f64)> = None;
+        for (index, condition) in self.conditions.iter().enumerate() {
+            let table = if edge == 0 { &condition.cell_rise } else { &condition.cell_fall };
+            let delay = crate::char::refine::interpolate(table, slew, load)?;
+            ensure!(delay.is_finite(), "the condition {} gives a delay of {delay}", self.states[index].label());
+            if slowest.is_none_or(|(_, greatest)| delay > greatest) {
+                slowest = Some((index, delay));
+            }
+        }
+        Ok(slowest.context("a group without states")?.0)
+    }
+
+    /// The output edge of a rising input.
+    pub fn first_edge(&self) -> Result<Edge> {
+        match self.group.timing_sense.as_str() {
+            "negative_unate" => Ok(Edge::Fall),
+            "positive_unate" => Ok(Edge::Rise),
+            other => bail!("a timing group of sense '{other}' has no POCV bench"),
+        }
+    }
+
+    fn arc(&self, state: usize) -> Result<Arc> {
+        Ok(Arc { input: self.group.related_pin.clone(), output: self.output.clone(), state: self.states[state].clone(), first: self.first_edge()? })
+    }
+}
+
+/// The timing groups of a cell in the nominal Liberty, output by output and input by input, each
+/// with the side states of its sense and, where there are several, their groups of the
+/// conditional Liberty. The point between grid values alternates between the last and the first
+/// interval from one group to the next.
+pub fn plans(nominal: &crate::liberty::read::Group, conditional: Option<&crate::liberty::read::Group>, cell: &CellSetup) -> Result<Vec<GroupPlan>> {
+    let mut plans = Vec::new();
+    for output in &cell.outputs {
+        let function = crate::liberty::read::pin_function(nominal, &cell.name, output)?;
+        let truth = crate::function::truth_of(&function, &cell.inputs).with_context(|| format!("the function of {} pin {output}", cell.name))?;
+        for input in &cell.inputs {
+            let groups = crate::liberty::read::timing_groups(nominal, &cell.name, output, input)?;
+            if groups.iter().any(|group| group.when.is_some()) {
+                bail!("{} pin {output} from {input} has a conditional group in the nominal Liberty, whose sigma is not built", cell.name);
+            }
+            let senses = crate::char::groups::sense_groups(&truth, input)?;
+            for group in &groups {
+                let states = match group.timing_sense.as_str() {
+                    "positive_unate" => senses.0.clone(),
+                    "negative_unate" => senses.1.clone(),
+                    other => bail!("{} pin {output} from {input} is {other}, not split into unate groups", cell.name),
+                };
+                ensure!(!states.is_empty(), "{} pin {output} from {input} has a {} group that no side state gives", cell.name, group.timing_sense);
+                let mut conditions = Vec::new();
+                if states.len() > 1 {
+                    let library = conditional.with_context(|| format!("{} {input} to {output} has {} side states, and no conditional Liberty names the slowest", cell.name, states.len()))?;
+                    let written = crate::liberty::read::timing_groups(library, &cell.name, output, input)?;
+                    for state in &states {
+                        let when = crate::char::groups::when(state);
+                        let condition = written
+                            .iter()
+                            .find(|candidate| candidate.when.as_deref() == Some(when.as_str()) && candidate.timing_sense == group.timing_sense)
+                            .with_context(|| format!("the conditional Liberty has no group of {} {input} to {output} when {when}", cell.name))?;
+                        conditions.push(condition.clone());
+                    }
+                }
+                let interval = if plans.len() % 2 == 0 { Interval::Last } else { Interval::First };
+                let class = if groups.len() > 1 { "non-unate" } else { "unate" };
+                plans.push(GroupPlan { output: output.clone(), group: group.clone(), class, states, conditions, interval });
+            }
+        }
+    }
+    ensure!(!plans.is_empty(), "{} has no timing group in the nominal Liberty", cell.name);
+    Ok(plans)
+}
+
+// RUN
 
 fn seconds(values: &Measurements) -> f64 {
     values.get(crate::runner::SECONDS).copied().unwrap_or(0.0)
-}
-
-/// The sensitivity of every sigma point and of the point between, each from its own deck.
-struct Grid {
-    slews: Vec<f64>,
-    loads: Vec<f64>,
-    /// the run of each point, row by row, then of the point between
-    order: Vec<usize>,
-    tables: BTreeMap<&'static str, Vec<Vec<f64>>>,
-}
-
-impl Grid {
-    fn at(&self, slew: f64, load: f64) -> Option<usize> {
-        let i = self.slews.iter().position(|value| *value == slew)?;
-        let j = self.loads.iter().position(|value| *value == load)?;
-        Some(i * self.loads.len() + j)
-    }
-
-    fn table(&self, figure: &str) -> Table {
-        Table { slews: self.slews.clone(), loads: self.loads.clone(), values: self.tables[figure].clone() }
-    }
 }
 
 /// The threshold shift ngspice loaded a device with against the card reader's, within 1 uV.
@@ -368,157 +514,294 @@ pub const REFINEMENTS: usize = 2;
 /// Sensitivity points in one ngspice run, so the model library is loaded once for several.
 pub const POINTS_PER_DECK: usize = 4;
 
-/// Monte Carlo at the four compared points, then the sensitivity of every sigma point, with
-/// points added around the point between while it misses, and the comparison.
-pub fn arc_sigma(runner: &Runner, request: &ArcRequest) -> Result<ArcSigma> {
-    let ArcRequest { bench, cell, group, devices, .. } = *request;
+/// What a cell's POCV run needs besides its plans.
+pub struct CellRequest<'a> {
+    pub bench: &'a Bench<'a>,
+    pub cell: &'a CellSetup,
+    pub devices: &'a [Device],
+    pub mismatch_section: &'a str,
+    pub samples: usize,
+}
+
+type Key = (usize, usize, u64, u64);
+
+fn key(plan: usize, state: usize, slew: f64, load: f64) -> Key {
+    (plan, state, slew.to_bits(), load.to_bits())
+}
+
+/// The sigma grid of one group as it stands, and whether its point between still needs work.
+struct Progress {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    compared: Vec<(&'static str, Place, f64, f64)>,
+    refinements: Vec<String>,
+    settled: bool,
+}
+
+impl Progress {
+    /// Every sigma point and the point between.
+    fn points(&self) -> Vec<(f64, f64)> {
+        let mut points: Vec<(f64, f64)> = self.slews.iter().flat_map(|slew| self.loads.iter().map(move |load| (*slew, *load))).collect();
+        points.push((self.compared[3].2, self.compared[3].3));
+        points
+    }
+}
+
+/// The Monte Carlo samples of one transient: its deck's draws and its own figures.
+struct Drawn<'a> {
+    samples: &'a Samples,
+    transient: usize,
+}
+
+/// Monte Carlo at the four compared points of every group, then the sensitivity of every sigma
+/// point, each from the side state that is slowest there, with points added around the point
+/// between of each group while it misses, and the comparison.
+pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -> Result<(Vec<ArcSigma>, Vec<DeviceDraw>)> {
+    let CellRequest { bench, cell, devices, .. } = *request;
     ensure!(request.samples >= 2 && request.samples % BLOCK == 0, "{} samples do not fill blocks of {BLOCK}", request.samples);
     let (time_unit, load_unit) = (bench.header.time_unit_s, bench.header.capacitance_unit_f);
-    let first = match group.timing_sense.as_str() {
-        "negative_unate" => Edge::Fall,
-        "positive_unate" => Edge::Rise,
-        other => bail!("a timing group of sense '{other}' has no POCV bench yet"),
+    let point = |plan: &GroupPlan, slew: f64, load: f64| -> Result<Point> {
+        Ok(Point { slew: slew * time_unit, load: load * load_unit, estimate: nominal_at(&plan.group, slew, load, time_unit)? })
     };
-    let arc = Arc { input: group.related_pin.clone(), output: request.output.clone(), state: request.state.clone(), first };
-    let (mut slews, mut loads) = sigma_axes(&group.cell_rise.slews, &group.cell_rise.loads)?;
-    let compared = compared_points(&slews, &loads)?;
-    let (_, _, between_slew, between_load) = compared[3];
-    let point = |slew: f64, load: f64| -> Result<Point> {
-        Ok(Point { slew: slew * time_unit, load: load * load_unit, estimate: nominal_at(group, slew, load, time_unit)? })
-    };
+    let mut progress = Vec::new();
+    for plan in plans {
+        let (slews, loads) = sigma_axes(&plan.group.cell_rise.slews, &plan.group.cell_rise.loads)?;
+        let compared = compared_points(&slews, &loads, plan.interval)?;
+        progress.push(Progress { slews, loads, compared, refinements: Vec::new(), settled: false });
+    }
 
     // MONTE CARLO
-    let points: Vec<Point> = compared.iter().map(|(_, _, slew, load)| point(*slew, *load)).collect::<Result<_>>()?;
-    let mut blocks = Vec::new();
-    for first in (0..request.samples).step_by(BLOCK) {
-        blocks.push(bench::monte_carlo_job(bench, cell, devices, &arc, &points, request.mismatch_section, BASE_SEED, first, BLOCK)?);
-    }
-    let results = runner.run_all("Monte Carlo", &blocks);
-    let mut block_values = Vec::new();
-    for (job, result) in blocks.iter().zip(results) {
-        block_values.push(result.with_context(|| format!("job {}", job.name))?);
-    }
-    let drawn = samples(&block_values, points.len(), devices.len(), request.samples)?;
-    let monte_carlo: Vec<[f64; 4]> = (0..points.len())
-        .map(|index| -> Result<[f64; 4]> {
-            let mut sigmas = [0.0; 4];
-            for (figure, slot) in sigmas.iter_mut().enumerate() {
-                *slot = sigma::sample_sigma(&drawn.values[index][figure])?;
+    // one deck for each input and side state, timing every group and point that takes it
+    let mut decks: Vec<(String, SideState, Vec<(Arc, Point)>)> = Vec::new();
+    let mut transient_of: BTreeMap<(usize, usize, usize), (usize, usize)> = BTreeMap::new();
+    for (index, plan) in plans.iter().enumerate() {
+        for (k, (_, _, slew, load)) in progress[index].compared.iter().enumerate() {
+            for edge in 0..2 {
+                let state = plan.slowest_state(*slew, *load, edge)?;
+                if transient_of.contains_key(&(index, k, state)) {
+                    continue;
+                }
+                let arc = plan.arc(state)?;
+                let deck = match decks.iter().position(|(input, side, _)| *input == arc.input && *side == arc.state) {
+                    Some(deck) => deck,
+                    None => {
+                        decks.push((arc.input.clone(), arc.state.clone(), Vec::new()));
+                        decks.len() - 1
+                    }
+                };
+                decks[deck].2.push((arc, point(plan, *slew, *load)?));
+                transient_of.insert((index, k, state), (deck, decks[deck].2.len() - 1));
             }
-            Ok(sigmas)
-        })
+        }
+    }
+    let mut blocks: Vec<(usize, Job)> = Vec::new();
+    for (deck, (_, _, transients)) in decks.iter().enumerate() {
+        for first in (0..request.samples).step_by(BLOCK) {
+            blocks.push((deck, bench::monte_carlo_job(bench, cell, devices, transients, request.mismatch_section, BASE_SEED, first, BLOCK)?));
+        }
+    }
+    let mut block_values: Vec<Vec<Measurements>> = vec![Vec::new(); decks.len()];
+    let mut deck_seconds = vec![0.0; decks.len()];
+    let jobs: Vec<Job> = blocks.iter().map(|(_, job)| job.clone()).collect();
+    for ((deck, job), result) in blocks.iter().zip(runner.run_all("Monte Carlo", &jobs)) {
+        let values = result.with_context(|| format!("job {}", job.name))?;
+        deck_seconds[*deck] += seconds(&values);
+        block_values[*deck].push(values);
+    }
+    let drawn: Vec<Samples> = decks
+        .iter()
+        .zip(&block_values)
+        .map(|((_, _, transients), values)| samples(values, transients.len(), devices.len(), request.samples))
         .collect::<Result<_>>()?;
+    let draws_of = |plan: usize, k: usize, state: usize| -> Result<Drawn> {
+        let (deck, transient) = *transient_of.get(&(plan, k, state)).context("a compared point without its Monte Carlo transient")?;
+        Ok(Drawn { samples: &drawn[deck], transient })
+    };
+    let monte_carlo = |plan: usize, k: usize, state: usize, figure: usize| -> Result<f64> {
+        let found = draws_of(plan, k, state)?;
+        sigma::sample_sigma(&found.samples.values[found.transient][figure])
+    };
 
     // SENSITIVITY
-    let mut known: Vec<((u64, u64), Swings, f64)> = Vec::new();
-    let key = |slew: f64, load: f64| (slew.to_bits(), load.to_bits());
-    let mut refinements = Vec::new();
-    let grid = loop {
-        let mut wanted: Vec<(f64, f64)> = Vec::new();
-        for slew in &slews {
-            for load in &loads {
-                wanted.push((*slew, *load));
+    let mut known: BTreeMap<Key, (Swings, f64)> = BTreeMap::new();
+    loop {
+        let mut jobs: Vec<(Job, Vec<Key>)> = Vec::new();
+        for (index, plan) in plans.iter().enumerate() {
+            if progress[index].settled {
+                continue;
+            }
+            let mut wanted: Vec<Vec<(f64, f64)>> = vec![Vec::new(); plan.states.len()];
+            for (slew, load) in progress[index].points() {
+                for edge in 0..2 {
+                    let state = plan.slowest_state(slew, load, edge)?;
+                    if !known.contains_key(&key(index, state, slew, load)) && !wanted[state].contains(&(slew, load)) {
+                        wanted[state].push((slew, load));
+                    }
+                }
+            }
+            for (state, points) in wanted.iter().enumerate() {
+                let arc = plan.arc(state)?;
+                for chunk in points.chunks(POINTS_PER_DECK) {
+                    let tagged = chunk.iter().enumerate().map(|(at, (slew, load))| Ok((format!("a{at}"), point(plan, *slew, *load)?))).collect::<Result<Vec<_>>>()?;
+                    let label = chunk.iter().map(|(slew, load)| format!("({slew:.5} ns, {load:.6} pF)")).collect::<Vec<_>>().join(", ");
+                    let keys = chunk.iter().map(|(slew, load)| key(index, state, *slew, *load)).collect();
+                    jobs.push((bench::sensitivity_job(bench, cell, devices, &arc, &tagged, &label)?, keys));
+                }
             }
         }
-        wanted.push((between_slew, between_load));
-        let new: Vec<(f64, f64)> = wanted.iter().copied().filter(|(slew, load)| !known.iter().any(|(at, _, _)| *at == key(*slew, *load))).collect();
-        let mut jobs: Vec<(Job, Vec<(f64, f64)>)> = Vec::new();
-        for chunk in new.chunks(POINTS_PER_DECK) {
-            let points = chunk.iter().enumerate().map(|(index, (slew, load))| Ok((format!("a{index}"), point(*slew, *load)?))).collect::<Result<Vec<_>>>()?;
-            let label = chunk.iter().map(|(slew, load)| format!("({slew:.5} ns, {load:.6} pF)")).collect::<Vec<_>>().join(", ");
-            jobs.push((bench::sensitivity_job(bench, cell, devices, &arc, &points, &label)?, chunk.to_vec()));
-        }
-        let job_list: Vec<Job> = jobs.iter().map(|(job, _)| job.clone()).collect();
-        let results = runner.run_all("sensitivity", &job_list);
-        for ((job, chunk), result) in jobs.iter().zip(results) {
+        let list: Vec<Job> = jobs.iter().map(|(job, _)| job.clone()).collect();
+        for ((job, keys), result) in jobs.iter().zip(runner.run_all("sensitivity", &list)) {
             let found = result.with_context(|| format!("job {}", job.name))?;
             for (index, device) in devices.iter().enumerate() {
                 let name = format!("n_x{index}_dv");
                 let loaded = *found.get(&name).with_context(|| format!("measurement {name} is missing"))?;
                 loaded_shift_agrees(loaded, device.delvto).with_context(|| format!("{} of {}", device.instance, cell.name))?;
             }
-            let share = seconds(&found) / chunk.len() as f64;
-            for (index, (slew, load)) in chunk.iter().enumerate() {
-                known.push((key(*slew, *load), swings(&found, devices, &format!("a{index}"))?, share));
+            let share = seconds(&found) / keys.len() as f64;
+            for (at, key) in keys.iter().enumerate() {
+                known.insert(*key, (swings(&found, devices, &format!("a{at}"))?, share));
             }
         }
-        let find = |slew: f64, load: f64| known.iter().position(|(at, _, _)| *at == key(slew, load)).context("a sigma point without its run");
-        let mut tables: BTreeMap<&'static str, Vec<Vec<f64>>> = FIGURES.iter().map(|figure| (*figure, vec![vec![0.0; loads.len()]; slews.len()])).collect();
-        let mut order = Vec::new();
-        for (i, slew) in slews.iter().enumerate() {
-            for (j, load) in loads.iter().enumerate() {
-                let at = find(*slew, *load)?;
-                for (figure, value) in FIGURES.iter().zip(sensitivity_sigmas(&known[at].1)?) {
-                    tables.get_mut(figure).unwrap()[i][j] = value;
+
+        // each unsettled group's point between against its Monte Carlo
+        let mut open = false;
+        for (index, plan) in plans.iter().enumerate() {
+            if progress[index].settled {
+                continue;
+            }
+            let grid = group_grid(plan, index, &progress[index], &known)?;
+            let (_, _, slew, load) = progress[index].compared[3];
+            let mut missed = Vec::new();
+            for (figure, name) in FIGURES.iter().enumerate() {
+                let state = plan.slowest_state(slew, load, figure % 2)?;
+                let value = crate::char::refine::interpolate(&grid.table(name), slew, load)?;
+                if sigma::sigma_agrees(value, monte_carlo(index, 3, state, figure)?).is_err() {
+                    missed.push(*name);
                 }
-                order.push(at);
             }
+            let current = &mut progress[index];
+            if missed.is_empty() || current.refinements.len() == REFINEMENTS {
+                current.settled = true;
+                continue;
+            }
+            current.refinements.push(format!("the {} by {} table missed there in {}", current.slews.len(), current.loads.len(), missed.join(", ")));
+            current.slews = split_around(&current.slews, slew)?;
+            current.loads = split_around(&current.loads, load)?;
+            open = true;
         }
-        order.push(find(between_slew, between_load)?);
-        let grid = Grid { slews: slews.clone(), loads: loads.clone(), order, tables };
-        let missed: Vec<&str> = FIGURES
-            .iter()
-            .enumerate()
-            .filter(|(figure, name)| {
-                crate::char::refine::interpolate(&grid.table(name), between_slew, between_load)
-                    .map(|value| sigma::sigma_agrees(value, monte_carlo[3][*figure]).is_err())
-                    .unwrap_or(true)
-            })
-            .map(|(_, name)| *name)
-            .collect();
-        if missed.is_empty() || refinements.len() == REFINEMENTS {
-            break grid;
+        if !open {
+            break;
         }
-        refinements.push(format!("the {} by {} table missed there in {}", slews.len(), loads.len(), missed.join(", ")));
-        slews = split_around(&slews, between_slew)?;
-        loads = split_around(&loads, between_load)?;
-    };
+    }
 
     // COMPARISON
-    let run_of = |at: usize| &known[grid.order[at]];
-    let mut comparisons = Vec::new();
-    let mut shifts = Vec::new();
-    for i in 0..grid.slews.len() {
-        for j in 0..grid.loads.len() {
-            shifts.extend(common_shifts(&run_of(i * grid.loads.len() + j).1, devices, (i, j)));
+    let mut found = Vec::new();
+    for (index, plan) in plans.iter().enumerate() {
+        let current = &progress[index];
+        let grid = group_grid(plan, index, current, &known)?;
+        let mut shifts = Vec::new();
+        for (i, slew) in current.slews.iter().enumerate() {
+            for (j, load) in current.loads.iter().enumerate() {
+                for edge in 0..2 {
+                    let state = plan.slowest_state(*slew, *load, edge)?;
+                    let run = &known[&key(index, state, *slew, *load)].0;
+                    shifts.extend(common_shifts(run, devices, (i, j)).into_iter().filter(|shift| shift.figure == FIGURES[edge]));
+                }
+            }
+        }
+        let mut comparisons = Vec::new();
+        let mut compared_seconds = 0.0;
+        for (k, (name, place, slew, load)) in current.compared.iter().enumerate() {
+            let place = match place {
+                Place::Grid(..) => {
+                    let i = current.slews.iter().position(|value| value == slew).context("a compared point left the sigma grid")?;
+                    let j = current.loads.iter().position(|value| value == load).context("a compared point left the sigma grid")?;
+                    Place::Grid(i, j)
+                }
+                Place::Between => Place::Between,
+            };
+            let mut used = Vec::new();
+            for (figure_index, figure) in FIGURES.iter().enumerate() {
+                let state = plan.slowest_state(*slew, *load, figure_index % 2)?;
+                let (run, share) = &known[&key(index, state, *slew, *load)];
+                if !used.contains(&state) {
+                    used.push(state);
+                    compared_seconds += share;
+                }
+                let sensitivity = crate::char::refine::interpolate(&grid.table(figure), *slew, *load)?;
+                let draws = draws_of(index, k, state)?;
+                let paired = paired_sigma(run, devices, draws.samples, figure_index)?;
+                let monte_carlo = monte_carlo(index, k, state, figure_index)?;
+                let error = sigma::sigma_agrees(sensitivity, monte_carlo).err().map(|error| error.to_string());
+                comparisons.push(Comparison { name, place, slew: *slew, load: *load, figure, state: plan.states[state].label(), sensitivity, monte_carlo, paired, error });
+            }
+        }
+
+        // the Monte Carlo seconds of a shared deck go to its transients in equal parts
+        let mut monte_carlo_seconds = 0.0;
+        for ((plan_index, _, _), (deck, _)) in &transient_of {
+            if *plan_index == index {
+                monte_carlo_seconds += deck_seconds[*deck] / decks[*deck].2.len() as f64;
+            }
+        }
+        let mut uses: BTreeMap<String, usize> = BTreeMap::new();
+        for slew in &current.slews {
+            for load in &current.loads {
+                for edge in 0..2 {
+                    *uses.entry(plan.states[plan.slowest_state(*slew, *load, edge)?].label()).or_default() += 1;
+                }
+            }
+        }
+        found.push(ArcSigma {
+            cell: cell.name.clone(),
+            input: plan.group.related_pin.clone(),
+            output: plan.output.clone(),
+            timing_sense: plan.group.timing_sense.clone(),
+            class: plan.class,
+            states: uses.into_iter().collect(),
+            sensitivity_seconds: known.iter().filter(|(at, _)| at.0 == index).map(|(_, (_, seconds))| seconds).sum(),
+            slews: current.slews.clone(),
+            loads: current.loads.clone(),
+            tables: grid.tables,
+            comparisons,
+            shifts,
+            refinements: current.refinements.clone(),
+            devices: devices.len(),
+            sensitivity_runs: bench::sensitivity_tags(devices.len()).len(),
+            compared_sensitivity_seconds: compared_seconds,
+            monte_carlo_seconds,
+        });
+    }
+    // every deck of a cell draws the same samples, so the first one speaks for all
+    let first = drawn.first().context("a cell without a Monte Carlo deck")?;
+    Ok((found, device_draws(devices, first)?))
+}
+
+/// The sigma tables of one group on its current grid, each figure from the state slowest there.
+struct GroupGrid {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    tables: BTreeMap<&'static str, Vec<Vec<f64>>>,
+}
+
+impl GroupGrid {
+    fn table(&self, figure: &str) -> Table {
+        Table { slews: self.slews.clone(), loads: self.loads.clone(), values: self.tables[figure].clone() }
+    }
+}
+
+fn group_grid(plan: &GroupPlan, index: usize, progress: &Progress, known: &BTreeMap<Key, (Swings, f64)>) -> Result<GroupGrid> {
+    let mut tables: BTreeMap<&'static str, Vec<Vec<f64>>> = FIGURES.iter().map(|figure| (*figure, vec![vec![0.0; progress.loads.len()]; progress.slews.len()])).collect();
+    for (i, slew) in progress.slews.iter().enumerate() {
+        for (j, load) in progress.loads.iter().enumerate() {
+            for (figure_index, figure) in FIGURES.iter().enumerate() {
+                let state = plan.slowest_state(*slew, *load, figure_index % 2)?;
+                let (run, _) = known.get(&key(index, state, *slew, *load)).context("a sigma point without its run")?;
+                tables.get_mut(figure).unwrap()[i][j] = sensitivity_sigmas(run)?[figure_index];
+            }
         }
     }
-    let mut compared_seconds = 0.0;
-    for (index, (name, place, slew, load)) in compared.iter().enumerate() {
-        let at = match place {
-            Place::Grid(..) => grid.at(*slew, *load).context("a compared point left the sigma grid")?,
-            Place::Between => grid.order.len() - 1,
-        };
-        compared_seconds += run_of(at).2;
-        let place = match place {
-            Place::Grid(..) => Place::Grid(at / grid.loads.len(), at % grid.loads.len()),
-            Place::Between => Place::Between,
-        };
-        for (figure_index, figure) in FIGURES.iter().enumerate() {
-            let sensitivity = crate::char::refine::interpolate(&grid.table(figure), *slew, *load)?;
-            let paired = paired_sigma(&run_of(at).1, devices, &drawn, figure_index)?;
-            let monte_carlo = monte_carlo[index][figure_index];
-            let error = sigma::sigma_agrees(sensitivity, monte_carlo).err().map(|error| error.to_string());
-            comparisons.push(Comparison { name, place, slew: *slew, load: *load, figure, sensitivity, monte_carlo, paired, error });
-        }
-    }
-    Ok(ArcSigma {
-        cell: cell.name.clone(),
-        input: arc.input,
-        output: arc.output,
-        timing_sense: group.timing_sense.clone(),
-        sensitivity_seconds: known.iter().map(|(_, _, seconds)| seconds).sum(),
-        slews: grid.slews,
-        loads: grid.loads,
-        tables: grid.tables,
-        comparisons,
-        shifts,
-        refinements,
-        devices: devices.len(),
-        sensitivity_runs: bench::sensitivity_tags(devices.len()).len(),
-        compared_sensitivity_seconds: compared_seconds,
-        monte_carlo_seconds: block_values.iter().map(seconds).sum(),
-    })
+    Ok(GroupGrid { slews: progress.slews.clone(), loads: progress.loads.clone(), tables })
 }
 
 #[cfg(test)]
@@ -544,6 +827,13 @@ mod tests {
     fn a_short_block_a_lost_draw_or_a_non_finite_sample_fails() {
         let gathered = samples(&[block(BLOCK)], 1, 2, BLOCK).unwrap();
         assert_eq!((gathered.values[0][0].len(), gathered.shifts.len()), (BLOCK, BLOCK));
+
+        // shifts of 0 to 24 mV have a sample standard deviation of sqrt(25 26 / 12) mV, and a
+        // fixed oxide none
+        let device = Device { instance: "X0".into(), device: "nfet".into(), path: "m.x0".into(), nmos: true, delvto: 0.0, vth_sigma: 0.007, tox_sigma: 4e-11, tox: 4.1e-9 };
+        let draws = device_draws(&[device.clone(), device], &gathered).unwrap();
+        assert!((draws[1].drawn_vth_sigma - 1e-3 * (25.0f64 * 26.0 / 12.0).sqrt()).abs() < 1e-12, "{draws:?}");
+        assert!(draws[0].drawn_tox_sigma.abs() < 1e-20);
         assert!(samples(&[block(BLOCK - 1)], 1, 2, BLOCK).is_err());
         assert!(samples(&[block(BLOCK)], 1, 2, 2 * BLOCK).is_err());
         let mut lost = block(BLOCK);
@@ -575,11 +865,110 @@ mod tests {
     #[test]
     fn compared_points_are_the_ends_the_middle_and_between() {
         let (slews, loads) = sigma_axes(&[0.01, 0.1, 1.5], &[0.0005, 1.3815]).unwrap();
-        let points = compared_points(&slews, &loads).unwrap();
+        let points = compared_points(&slews, &loads, Interval::Last).unwrap();
         assert_eq!(points.iter().map(|point| point.1).collect::<Vec<_>>(), [Place::Grid(0, 0), Place::Grid(2, 2), Place::Grid(3, 3), Place::Between]);
         assert_eq!((points[2].2, points[2].3), (1.5, 1.3815));
         assert!(points[3].2 > slews[2] && points[3].2 < slews[3] && points[3].3 > loads[2] && points[3].3 < loads[3]);
+        let first = compared_points(&slews, &loads, Interval::First).unwrap();
+        assert!(first[3].2 > slews[0] && first[3].2 < slews[1] && first[3].3 > loads[0] && first[3].3 < loads[1], "{first:?}");
+        assert_eq!(first[..3].iter().map(|point| (point.2, point.3)).collect::<Vec<_>>(), points[..3].iter().map(|point| (point.2, point.3)).collect::<Vec<_>>());
         assert!(sigma_axes(&[], &[0.1, 1.0]).is_err());
+    }
+
+    fn state(levels: &[(&str, bool)]) -> SideState {
+        SideState { levels: levels.iter().map(|(pin, high)| (pin.to_string(), *high)).collect() }
+    }
+
+    /// A group whose four delay corners all differ, `offset` added to every value.
+    fn group(when: Option<&str>, rise: f64, fall: f64) -> TimingGroup {
+        let table = |offset: f64| Table { slews: vec![0.01, 1.5], loads: vec![0.001, 0.1], values: vec![vec![0.02 + offset, 0.31 + offset], vec![0.17 + offset, 0.52 + offset]] };
+        TimingGroup {
+            related_pin: "A1".into(),
+            timing_sense: "negative_unate".into(),
+            when: when.map(str::to_string),
+            cell_rise: table(rise),
+            cell_fall: table(fall),
+            rise_transition: Some(table(0.0)),
+            fall_transition: Some(table(0.0)),
+        }
+    }
+
+    #[test]
+    fn the_slowest_state_is_taken_per_edge_in_both_orders() {
+        let states = vec![state(&[("B1", false)]), state(&[("B1", true)])];
+        let mut conditions = vec![group(Some("!B1"), 0.004, 0.0), group(Some("B1"), 0.0, 0.003)];
+        // the first state's rise is slower only where its table crosses the second's
+        conditions[1].cell_rise.values[1][1] += 0.01;
+        let mut plan = GroupPlan { output: "Y".into(), group: group(None, 0.004, 0.003), class: "unate", states, conditions, interval: Interval::Last };
+        assert_eq!(plan.slowest_state(0.02, 0.002, 0).unwrap(), 0);
+        assert_eq!(plan.slowest_state(1.4, 0.09, 0).unwrap(), 1);
+        assert_eq!(plan.slowest_state(0.02, 0.002, 1).unwrap(), 1);
+        plan.states.reverse();
+        plan.conditions.reverse();
+        assert_eq!(plan.slowest_state(0.02, 0.002, 0).unwrap(), 1);
+        assert_eq!(plan.slowest_state(1.4, 0.09, 0).unwrap(), 0);
+        assert_eq!(plan.slowest_state(0.02, 0.002, 1).unwrap(), 0);
+
+        // a lost conditional group or a point off the table fails
+        plan.conditions.pop();
+        assert!(plan.slowest_state(0.02, 0.002, 0).is_err());
+        plan.conditions.push(group(Some("B1"), 0.0, 0.0));
+        assert!(plan.slowest_state(2.0, 0.002, 0).is_err());
+        let single = GroupPlan { states: vec![state(&[])], conditions: Vec::new(), ..plan };
+        assert_eq!(single.slowest_state(2.0, 0.002, 0).unwrap(), 0);
+    }
+
+    /// A timing group of Y from `pin` whose four corners all differ, `offset` added, under `when`.
+    fn timing(pin: &str, when: Option<&str>, offset: f64) -> String {
+        let values = format!("values (\"{}, {}\", \"{}, {}\");", 0.02 + offset, 0.31 + offset, 0.17 + offset, 0.52 + offset);
+        let tables: String = FIGURES.iter().map(|figure| format!("        {figure} (\"delay\") {{ {values} }}\n")).collect();
+        let when = when.map(|condition| format!("        when : \"{condition}\";\n")).unwrap_or_default();
+        format!("      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : \"negative_unate\";\n{when}{tables}      }}\n")
+    }
+
+    /// An AOI whose groups are `groups`, of Y = !((A1 & A2) | B1).
+    fn aoi(groups: &str) -> crate::liberty::read::Group {
+        with_function("(!A1&!B1) | (!A2&!B1)", groups)
+    }
+
+    fn with_function(function: &str, groups: &str) -> crate::liberty::read::Group {
+        let text = format!(
+            "library (\"demo\") {{\n  lu_table_template (\"delay\") {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    \
+             index_1 (\"0.01, 1.5\");\n    index_2 (\"0.001, 0.1\");\n  }}\n  cell (\"demo__a21oi\") {{\n    pin (\"Y\") {{\n      direction : \"output\";\n      \
+             function : \"{function}\";\n{groups}    }}\n  }}\n}}\n"
+        );
+        crate::liberty::read::parse(&text).unwrap()
+    }
+
+    #[test]
+    fn plans_take_the_side_states_and_their_conditions() {
+        let cell = CellSetup { name: "demo__a21oi".into(), inputs: vec!["A1".into(), "A2".into(), "B1".into()], outputs: vec!["Y".into()], ..Default::default() };
+        let unconditional = format!("{}{}{}", timing("A1", None, 0.0), timing("A2", None, 0.0), timing("B1", None, 0.0));
+        let nominal = aoi(&unconditional);
+        let conditions = [("!A1&!A2", 0.0), ("A1&!A2", 0.03), ("!A1&A2", 0.01)];
+        let with = |list: &[(&str, f64)]| {
+            let added: String = list.iter().map(|(when, offset)| timing("B1", Some(when), *offset)).collect();
+            aoi(&format!("{added}{unconditional}"))
+        };
+        let found = plans(&nominal, Some(&with(&conditions)), &cell).unwrap();
+        assert_eq!(found.len(), 3);
+        assert_eq!((found[0].group.related_pin.as_str(), found[0].states.len(), found[0].interval), ("A1", 1, Interval::Last));
+        assert_eq!(found[0].states[0].label(), "A2&!B1");
+        assert_eq!((found[1].group.related_pin.as_str(), found[1].interval, found[1].class), ("A2", Interval::First, "unate"));
+
+        // B1 switches Y under three states of A1 and A2, and the slowest condition names one
+        assert_eq!((found[2].group.related_pin.as_str(), found[2].states.len(), found[2].interval), ("B1", 3, Interval::Last));
+        let slowest = found[2].slowest_state(0.1, 0.01, 0).unwrap();
+        assert_eq!(found[2].states[slowest].label(), "A1&!A2");
+
+        // a lost condition, no conditional Liberty, a conditional group in the nominal Liberty,
+        // or a garbled function fails
+        assert!(plans(&nominal, Some(&with(&conditions[..2])), &cell).is_err());
+        assert!(plans(&nominal, None, &cell).is_err());
+        let conditional_nominal = aoi(&format!("{}{}{}", timing("A1", Some("A2&!B1"), 0.0), timing("A2", None, 0.0), timing("B1", None, 0.0)));
+        assert!(plans(&conditional_nominal, Some(&with(&conditions)), &cell).is_err());
+        let garbled = with_function("(!A1&!) | (!A2&!B1)", &unconditional);
+        assert!(plans(&garbled, Some(&with(&conditions)), &cell).is_err());
     }
 }
 
@@ -594,6 +983,8 @@ pub struct CellRun<'a> {
 pub struct Request<'a> {
     pub bench: &'a Bench<'a>,
     pub nominal_liberty: &'a std::path::Path,
+    /// the conditional groups that name the slowest side state of a group over several
+    pub conditional_liberty: Option<&'a std::path::Path>,
     pub pocv_liberty: &'a std::path::Path,
     pub report: &'a std::path::Path,
     pub pending: &'a std::path::Path,
@@ -603,70 +994,53 @@ pub struct Request<'a> {
     pub sta_folder: &'a std::path::Path,
 }
 
+/// The open item of a cell left out of the POCV Liberty.
+pub fn pending_key(cell: &str) -> String {
+    format!("item4:pocv:cell:{}", cell.rsplit("__").next().unwrap_or(cell))
+}
+
 /// Sigma of every timing group of the cells, the POCV Liberty of the cells whose every group is
-/// accepted, its file check and OpenSTA's reading of it, and the report. Any comparison or
-/// common shift that misses fails the run after the report is written.
+/// accepted, its file check and OpenSTA's reading of it, and the report. A cell that misses is
+/// left out of the POCV Liberty and must have its open item, and a cell that passes must not;
+/// either fault fails the run after the report is written.
 pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[CellRun], request: &Request) -> Result<()> {
     let bench = request.bench;
     let header = bench.header;
     let liberty = crate::liberty::read::read_file(request.nominal_liberty)?;
+    let conditional = match request.conditional_liberty {
+        Some(path) => Some(crate::liberty::read::read_file(path)?),
+        None => None,
+    };
     let mut arcs = Vec::new();
+    let mut cell_draws = Vec::new();
     let mut misses = Vec::new();
     for cell in cells {
         let devices = devices(nominal, mismatch, &cell.netlist).with_context(|| format!("devices of {}", cell.setup.name))?;
-        println!("pocv {}: {} devices, {} runs a sensitivity point", cell.setup.name, devices.len(), bench::sensitivity_tags(devices.len()).len());
-        ensure!(cell.setup.inputs.len() == 1, "{} has side inputs, whose sigma is not built yet", cell.setup.name);
-        let mut groups = Vec::new();
-        for output in &cell.setup.outputs {
-            for group in crate::liberty::read::timing_groups(&liberty, &cell.setup.name, output, &cell.setup.inputs[0])? {
-                ensure!(group.when.is_none(), "{} has a conditional group, whose sigma is not built yet", cell.setup.name);
-                groups.push((output.clone(), group));
-            }
-        }
-        for (output, group) in &groups {
-            let arc_request = ArcRequest {
-                bench,
-                cell: cell.setup,
-                group,
-                output: output.clone(),
-                state: SideState { levels: Vec::new() },
-                devices: &devices,
-                mismatch_section: &format!("{}_mm", bench.corner.section),
-                samples: request.samples,
-            };
-            let found = arc_sigma(runner, &arc_request).with_context(|| format!("{} {} to {output}", cell.setup.name, group.related_pin))?;
-            for comparison in &found.comparisons {
-                println!(
-                    "pocv {} {} to {} {} at {}: sensitivity {:.3} ps, Monte Carlo {:.3} ps, paired {:.3} ps{}",
-                    found.cell,
-                    found.input,
-                    found.output,
-                    comparison.figure,
-                    comparison.name,
-                    comparison.sensitivity * 1e12,
-                    comparison.monte_carlo * 1e12,
-                    comparison.paired * 1e12,
-                    comparison.error.as_ref().map(|error| format!(": {error}")).unwrap_or_default()
-                );
+        let plans = plans(&liberty, conditional.as_ref(), cell.setup)?;
+        println!(
+            "pocv {}: {} devices, {} runs a sensitivity point, {} timing groups, {} of them over several side states",
+            cell.setup.name,
+            devices.len(),
+            bench::sensitivity_tags(devices.len()).len(),
+            plans.len(),
+            plans.iter().filter(|plan| plan.states.len() > 1).count()
+        );
+        let cell_request = CellRequest { bench, cell: cell.setup, devices: &devices, mismatch_section: &format!("{}_mm", bench.corner.section), samples: request.samples };
+        let (found, draws) = cell_sigma(runner, &cell_request, &plans).with_context(|| format!("POCV of {}", cell.setup.name))?;
+        cell_draws.push((cell.setup.name.clone(), draws));
+        for arc in &found {
+            for comparison in &arc.comparisons {
+                let error = comparison.error.as_ref().map(|error| format!(": {error}")).unwrap_or_default();
+                println!("pocv {} {}{error}", arc.label(), comparison.describe());
                 if let Some(error) = &comparison.error {
-                    misses.push(format!("{} {} to {} {} at the {} point: {error}", found.cell, found.input, found.output, comparison.figure, comparison.name));
+                    misses.push((arc.cell.clone(), format!("{} {}: {error}", arc.label(), comparison.describe())));
                 }
             }
-            for shift in found.shifts.iter().filter(|shift| shift.error.is_some()) {
-                misses.push(format!(
-                    "{} {} to {} common shift of {} on {} at point ({}, {}): {}",
-                    found.cell,
-                    found.input,
-                    found.output,
-                    shift.parameter,
-                    shift.figure,
-                    shift.point.0,
-                    shift.point.1,
-                    shift.error.as_ref().unwrap()
-                ));
+            for shift in arc.shifts.iter().filter(|shift| shift.error.is_some()) {
+                misses.push((arc.cell.clone(), format!("{} {}: {}", arc.label(), shift.describe(), shift.error.as_ref().unwrap())));
             }
-            arcs.push(found);
         }
+        arcs.extend(found);
     }
 
     // POCV LIBERTY
@@ -693,10 +1067,17 @@ pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[Cell
         accepted.insert(name.clone(), groups);
     }
     let pending = crate::pending::read(request.pending)?;
-    for name in &left_out {
-        let key = format!("item4:pocv:cell:{}", name.rsplit("__").next().unwrap_or(name));
+    let mut unlisted = Vec::new();
+    for (cell, miss) in &misses {
+        let key = pending_key(cell);
         if !pending.iter().any(|row| row.key == key) {
-            misses.push(format!("{name} misses and is left out of the POCV Liberty, but {} has no row {key}", request.pending.display()));
+            unlisted.push(format!("{miss}, and {} has no row {key}", request.pending.display()));
+        }
+    }
+    for name in accepted.keys() {
+        let key = pending_key(name);
+        if pending.iter().any(|row| row.key == key) {
+            unlisted.push(format!("{name} passed every comparison, but {} still lists {key}", request.pending.display()));
         }
     }
     let mut sta = Vec::new();
@@ -712,7 +1093,8 @@ pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[Cell
         std::fs::write(&temporary, &text)?;
         std::fs::rename(&temporary, request.pocv_liberty)?;
         println!("pocv: wrote {} with {}", request.pocv_liberty.display(), accepted.keys().cloned().collect::<Vec<_>>().join(", "));
-        for arc in arcs.iter().filter(|arc| accepted.contains_key(&arc.cell)) {
+        // a pin split into two unate groups gives OpenSTA two arcs, so only single groups are timed
+        for arc in arcs.iter().filter(|arc| accepted.contains_key(&arc.cell) && arc.class == "unate") {
             let table = |figure: &str| Table {
                 slews: arc.slews.clone(),
                 loads: arc.loads.clone(),
@@ -720,15 +1102,16 @@ pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[Cell
             };
             let path = sta::run(request.sta_folder, request.pocv_liberty, &arc.cell, &arc.input, &arc.output, &table("cell_rise"), &table("cell_fall"))
                 .with_context(|| format!("OpenSTA in POCV mode on two {}", arc.cell))?;
-            println!("pocv: OpenSTA path sigma of two {} in a row: {:.4} ps rising, {:.4} ps falling", arc.cell, path[0] * 1e3, path[1] * 1e3);
-            sta.push((arc.cell.clone(), path));
+            let label = format!("{} {} to {}", arc.cell, arc.input, arc.output);
+            println!("pocv: OpenSTA path sigma of two {label} in a row: {:.4} ps rising, {:.4} ps falling", path[0] * 1e3, path[1] * 1e3);
+            sta.push((label, path));
         }
     } else {
         println!("pocv: no cell has accepted sigma tables, so no POCV Liberty is written");
     }
 
     // REPORT
-    let text = report::render(&arcs, &request.command, &request.commit, &bench.corner.name, request.samples, &sta);
+    let text = report::render(&arcs, &cell_draws, &request.command, &request.commit, &bench.corner.name, request.samples, &sta);
     if let Some(folder) = request.report.parent() {
         std::fs::create_dir_all(folder)?;
     }
@@ -740,8 +1123,11 @@ pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[Cell
             arc.cell, arc.input, arc.output, arc.sensitivity_seconds, arc.compared_sensitivity_seconds, arc.monte_carlo_seconds
         );
     }
-    if !misses.is_empty() {
-        bail!("the POCV checks missed:\n  {}", misses.join("\n  "));
+    for (_, miss) in &misses {
+        println!("pocv: missed, and listed in {}: {miss}", request.pending.display());
+    }
+    if !unlisted.is_empty() {
+        bail!("the POCV checks missed:\n  {}", unlisted.join("\n  "));
     }
     Ok(())
 }

@@ -102,6 +102,13 @@ pub fn last_interval_middle(axis: &[f64]) -> Result<f64> {
     Ok((before * last).sqrt())
 }
 
+/// The geometric middle of the first interval of an axis.
+pub fn first_interval_middle(axis: &[f64]) -> Result<f64> {
+    let [first, second, ..] = axis else { bail!("an axis of {} points has no interval", axis.len()) };
+    ensure!(*first > 0.0 && second > first, "the first interval {first} to {second} is not a rising positive pair");
+    Ok((first * second).sqrt())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -169,5 +176,7 @@ mod tests {
         assert!((last_interval_middle(&axis).unwrap() - (0.2823108f64 * 1.5).sqrt()).abs() < 1e-5);
         assert!(geometric_axis(0.0, 1.0, 4).is_err() && geometric_axis(1.0, 1.0, 4).is_err());
         assert!(last_interval_middle(&[1.0]).is_err() && last_interval_middle(&[2.0, 1.0]).is_err());
+        assert!((first_interval_middle(&axis).unwrap() - (0.01f64 * 0.0531329).sqrt()).abs() < 1e-6);
+        assert!(first_interval_middle(&[1.0]).is_err() && first_interval_middle(&[2.0, 1.0, 3.0]).is_err());
     }
 }

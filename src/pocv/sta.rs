@@ -222,8 +222,10 @@ mod tests {
         assert!(!first.rising && first.load > loads[2] && first.input_slew > slews[1] && first.input_slew < slews[2], "{first:?}");
         assert!(second.rising && second.load > loads[1] && second.load < loads[2] && second.input_slew > slews[0] && second.input_slew < slews[1], "{second:?}");
 
-        // swapped edges fail
+        // swapped edges, or a table written with its index order exchanged, fail
         assert!(check(&reports, &fall, &rise).is_err());
+        let transposed = |table: &Table| Table { values: (0..4).map(|i| (0..4).map(|j| table.values[j][i]).collect()).collect(), ..table.clone() };
+        assert!(check(&reports, &transposed(&rise), &transposed(&fall)).is_err());
     }
 
     #[test]

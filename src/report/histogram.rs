@@ -43,7 +43,7 @@ impl Bins {
         counts
     }
 
-    fn label(&self, bin: usize) -> String {
+    pub fn label(&self, bin: usize) -> String {
         let limit = self.limit();
         let decimals = self.decimals;
         if bin == 0 {

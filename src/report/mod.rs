@@ -1,5 +1,5 @@
 mod constraints;
-mod histogram;
+pub mod histogram;
 mod pins;
 mod reference;
 mod signoff;

@@ -11,7 +11,7 @@ vin {{input}} 0 pulse(0 {{vdd}} 10p 10p 10p 1n 2n)
 
 * CELL AND LOAD
 xdut {{ports}} {{cell}}
-cload {{output}} 0 1f
+{{loads}}
 
 .control
 {{runs}}

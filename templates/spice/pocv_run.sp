@@ -1,7 +1,7 @@
 * {{label}}
 {{changes}}
 alter @vin[pulse] = [ 0 {{vdd}} {{delay}} {{rise_ramp}} {{fall_ramp}} {{width}} {{period}} ]
-alter cload = {{load}}
+{{loads}}
 tran {{step}} {{stop}} 0 {{max_step}}
 meas tran {{tag}}_d{{first}} trig v({{input}}) val={{input_rise_level}} rise=1 targ v({{output}}) val={{first_level}} {{first}}=1
 meas tran {{tag}}_t{{first}} trig v({{output}}) val={{first_slew_start}} {{first}}=1 targ v({{output}}) val={{first_slew_end}} {{first}}=1

@@ -11,7 +11,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | main job: every built cell on the default kit (sky130A), its nominal and its conditional Liberty signed off, the POCV of clkinv_8, and every wire of the table | `make run` |
 | tests: unit tests, the CI sample built afresh with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, the POCV of clkinv_8, mapping, sign-off of the three libraries with the wire and POCV faults, report, open items | `make test` |
 
-`make cards` writes the model-card summary, `make pocv` writes the committed POCV report and sample Liberty, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
+`make cards` writes the model-card summary, `make pocv` writes the committed POCV report of the library after `make run` and CI's sample POCV Liberty, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
@@ -40,6 +40,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
 | `signoff/flip_flop.toml` | `make flip-flop` | sdfxtp_1, which is left out | `tt_025C_1v80` |
 | `signoff/pocv_sample.toml` | CI (`make test`) | clkinv_8 in the POCV Liberty | `tt_025C_1v80` |
+| `signoff/pocv.toml` | `make run` | clkinv_8, the one cell of the POCV Liberty of the library | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
 mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (27 s and 134 s on eight cores in the `make run` just before commit f0ab9cc, whose decks that commit runs unchanged).
@@ -109,7 +110,7 @@ In the `make run` of commit 5fd8fc2 and the `make test` sample, `sard groups` ga
 
 Running every state on the full grid costs jobs. CI's `sard run --sample` ran 35 jobs at 1aa30bb, one more than the 34 of 54efe50: A1 of a221oi_2 runs its three states, where screening had chosen two, and all three decks were simulated anew because each now holds both input edges. In `make run` a221oi_2 took 44 jobs instead of 30 and fa_1 38 instead of 31, and mux2i_1 stayed at 14.
 
-Sigma for the conditional groups is not built. The POCV Liberty will cover the nominal groups, because OpenSTA in POCV mode takes the largest mean plus 3 sigma over every group of an arc (row `item4:pocv:conditional-groups` of `signoff/pending`).
+Sigma for the conditional groups is not built. The POCV Liberty covers the nominal groups, because OpenSTA in POCV mode takes the largest mean plus 3 sigma over every group of an arc (row `item4:pocv:conditional-groups` of `signoff/pending`).
 
 ### Three-state outputs
 
@@ -201,11 +202,17 @@ CI builds only what its checks need (`sard wires --sample`): the held-back wires
 
 The Monte Carlo runs 200 samples of section tt_mm in blocks of 25 per ngspice process. Sample k is drawn with `setseed` 4001 + k and `mc_source`, which is the kit's own threshold draw, and each device's oxide is drawn from a SplitMix64 stream seeded with the same number (ngspice's `sgauss` gave another value each time it was asked after the same seed). Every sample measures all four compared points from its one draw and prints every device's drawn `delvto` and `toxe`. The paired sigma evaluates the sensitivity model on those same draws, so the ratio of the Monte Carlo sigma to it shows whether a difference is the model or the draw.
 
-The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, and at the middle of the last interval of both axes, read through the table. Where that last point misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
+`sard pocv` takes every timing group of the nominal Liberty, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
 
-The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the nominal Liberty's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and the sigma index. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` by name. OpenSTA then reads it with no warning and times two of the cell in a row in POCV mode (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma.
+The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, and at one point between grid values, read through the table. That point is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
 
-In the run that `doc/reports/pocv.md` gives, clkinv_8 A to Y needed both rounds of added points, to 8 by 8. The 4 by 4 table missed at the point between the grid values in all four tables, and the 6 by 6 table still read 15.0 ps for `cell_fall` there against a Monte Carlo of 13.0 ps (+15.3 %, in a run whose code stopped after one round). On the 8 by 8 table every compared point is within the bound. The delays are 5 % to 9.5 % above the Monte Carlo at every point, with a ratio of Monte Carlo to paired of 0.99 to 1.0, so the difference is this seed's draw. The transitions at the middle point are within the bound only by its 0.5 ps (0.172 against 0.197 ps, and 0.489 against 0.604 ps), and there the Monte Carlo is 1.2 and 1.3 times the paired sigma, which is the sensitivity model's own error where the transition's sigma is smallest. The sensitivity took 2551 ngspice seconds and the Monte Carlo 518, on 8 cores that other jobs loaded at a load average of 10 to 15.
+The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the nominal Liberty's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma.
+
+In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run`), only clkinv_8 is accepted, and a221oi_2, mux2i_1 and fa_1 are left out with their figures in `signoff/pending`. Of 304 compared figures, 288 are within the bound, and the Monte Carlo is 0.89 to 1.31 of the paired sigma, with a median of 1.00 in every arc class.
+- a221oi_2 misses on 15 rising-output figures, 13 to 19 % above the Monte Carlo with paired ratios of 0.93 to 1.01. The fixed draw gives the PMOS pair of C1, through which every rising output passes, 0.946 and 0.873 of the model's threshold spread, so these misses are the draw and not the sensitivity model.
+- fa_1 misses once (B to SUM `cell_rise` at the largest point, -10.4 %, paired ratio 0.999).
+- mux2i_1 passes every comparison, and a221oi_2, mux2i_1 and fa_1 miss the common-shift check only at the slowest input slew of 1.5 ns, where the devices' effects on the delay no longer add (fa_1 B to COUT, `vth0` of the NMOS devices on `cell_fall`, 3.24 ps summed against 2.66 ps moved together).
+- The sensitivity runs at the compared points took 0.48 of the Monte Carlo's ngspice seconds at the same points, and the whole sensitivity tables 3.9 times the Monte Carlo.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. Decks name the project's files relative to the run folders `build/run/wNN/`, and the kit's model library by its absolute path, so a copy of the project at another root takes its jobs from the cache (unit test `copied_project_takes_its_jobs_from_the_cache`). A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
