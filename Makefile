@@ -58,12 +58,9 @@ check-wire-spef: build
 check-pocv: build
 	$(SARD) pocv clkinv_8 --report build/reports/pocv-check.md
 
-# committed POCV report of the library after make run, and CI's sample Liberty, whose decks the
-# library run has cached
+# committed POCV report of the library, after make run; the committed POCV Liberty is CI's
 pocv: build
 	$(SARD) pocv $(POCV_CELLS) --report doc/reports/pocv.md
-	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
-	cp build/lib/$(CORNER)/sard_$(CORNER)_pocv.lib lib/
 
 # committed wire report, from the wires of make run
 wires: build
