@@ -8,6 +8,7 @@ mod liberty;
 mod map;
 mod opensta;
 mod pending;
+mod aocv;
 mod pocv;
 mod report;
 mod runner;
