@@ -12,6 +12,17 @@ pub const DEEPEST: usize = 16;
 /// OpenSTA's derated arrival may lie this far outside ngspice's 3-sigma delay, and no further.
 pub const BOUND_MARGIN: f64 = 0.10;
 
+/// OpenSTA's nominal delay of one stage against ngspice's, so that a wrong SPEF or Liberty cannot
+/// hide inside a derate.
+pub const DEPTH_ONE_AGREEMENT: f64 = 0.05;
+
+pub fn depth_one_agrees(sta: f64, spice: f64) -> Result<()> {
+    ensure!(sta.is_finite() && spice.is_finite() && spice > 0.0, "cannot compare OpenSTA's {sta} s with ngspice's {spice} s");
+    let error = (sta - spice) / spice;
+    ensure!(error.abs() <= DEPTH_ONE_AGREEMENT, "OpenSTA gives {:.2} ps at depth 1 and ngspice {:.2} ps, {:+.1} % (at most 5 %)", sta * 1e12, spice * 1e12, error * 100.0);
+    Ok(())
+}
+
 /// Mean and sigma of one depth's Monte Carlo delays, seconds.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct DepthStats {
@@ -196,6 +207,13 @@ mod tests {
         let swapped = derate_table(&[mean[1], mean[0]], &[sigma[1], sigma[0]], 200, &sta).unwrap();
         assert_eq!(swapped, (early, late));
         assert!(derate_table(&mean, &sigma, 200, &[sta[0][..12].to_vec(), sta[1].clone()]).is_err());
+    }
+
+    #[test]
+    fn depth_one_just_inside_and_past_in_both_directions() {
+        assert!(depth_one_agrees(104.9e-12, 100e-12).is_ok() && depth_one_agrees(95.1e-12, 100e-12).is_ok());
+        assert!(depth_one_agrees(105.1e-12, 100e-12).is_err() && depth_one_agrees(94.9e-12, 100e-12).is_err());
+        assert!(depth_one_agrees(100e-12, 0.0).is_err() && depth_one_agrees(f64::NAN, 100e-12).is_err());
     }
 
     #[test]

@@ -1,4 +1,5 @@
 pub mod fit;
+pub mod report;
 
 // NAMES
 
