@@ -1,3 +1,5 @@
+pub mod chain;
+
 // NAMES
 
 /// The two chains of one deck: the fit chain, tapped at the depths the derates are fitted over,

@@ -1,0 +1,4 @@
+* {{label}}
+{{changes}}
+tran {{step}} {{stop}} 0 {{max_step}}
+{{measures}}
