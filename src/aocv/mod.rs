@@ -1,3 +1,4 @@
+pub mod chain;
 pub mod fit;
 pub mod report;
 
