@@ -1,3 +1,7 @@
+pub mod depth;
+pub mod script;
+pub mod sta;
+
 // NAMES
 
 /// The two chains of one deck: the fit chain, tapped at the depths the derates are fitted over,

@@ -19,80 +19,45 @@ use std::fmt::Write;
 /// fails, as do two pins on one node, a node that no resistor path joins to the driver, and an
 /// instance that `cells` does not name.
 pub fn write(network: &Network, design: &str, cells: &[(String, String)]) -> Result<String> {
-    check(network)?;
-    let net = &network.net;
-    if net.is_empty() {
-        bail!("the network has no net name");
+    write_nets(std::slice::from_ref(network), design, cells)
+}
+
+/// Several nets in one SPEF, as `write` writes one: one header, one *NAME_MAP that names each
+/// net and then the instances and ports of its pins not named before, the *PORTS of every net,
+/// and a *D_NET for each net in the order given. Two networks with one net name fail, as does an
+/// empty list, and each net fails as in `write`.
+pub fn write_nets(networks: &[Network], design: &str, cells: &[(String, String)]) -> Result<String> {
+    if networks.is_empty() {
+        bail!("no net to write");
     }
     if design.is_empty() || design.contains('"') {
         bail!("design name '{design}' cannot be written as a SPEF string");
     }
-    let driver = network.driver.as_ref().with_context(|| format!("net {net} has no driver pin"))?;
-    if network.receivers.is_empty() {
-        bail!("net {net} has no receiver pin");
-    }
-    if !driver.instance.is_empty() && !driver.output {
-        bail!("net {net}: driver {}:{} is not an output pin", driver.instance, driver.pin);
-    }
-    if let Some(receiver) = network.receivers.iter().find(|receiver| !receiver.instance.is_empty() && receiver.output) {
-        bail!("net {net}: receiver {}:{} is an output pin", receiver.instance, receiver.pin);
-    }
-    let pins: Vec<&Pin> = std::iter::once(driver).chain(&network.receivers).collect();
-    for (index, pin) in pins.iter().enumerate() {
-        if let Some(other) = pins[..index].iter().find(|other| other.node == pin.node) {
-            bail!("net {net}: pins {} and {} share node {}", pin_label(other), pin_label(pin), network.nodes[pin.node]);
+    let mut all_pins: Vec<Vec<&Pin>> = Vec::new();
+    for (index, network) in networks.iter().enumerate() {
+        if networks[..index].iter().any(|other| other.net == network.net) {
+            bail!("net {} is given twice", network.net);
         }
-    }
-    let cell_of = |instance: &str| -> Result<&str> {
-        let mut named = cells.iter().filter(|(name, _)| name == instance).map(|(_, cell)| cell.as_str());
-        let cell = named.next().with_context(|| format!("net {net}: no cell is given for instance {instance}"))?;
-        if let Some(other) = named.find(|other| *other != cell) {
-            bail!("net {net}: instance {instance} is given as both {cell} and {other}");
-        }
-        Ok(cell)
-    };
-
-    // NODES IN USE
-    let count = network.nodes.len();
-    let mut used = vec![false; count];
-    for pin in &pins {
-        used[pin.node] = true;
-    }
-    for resistor in &network.resistors {
-        used[resistor.a] = true;
-        used[resistor.b] = true;
-    }
-    for node in network.grounded.iter().map(|(node, _)| *node).chain(network.coupling.iter().map(|(node, _, _)| *node)) {
-        used[node] = true;
-    }
-    let reached = reached_from(network, driver.node);
-    if let Some(node) = (0..count).find(|node| used[*node] && !reached[*node]) {
-        bail!("net {net}: no resistor path joins node {} to the driver", network.nodes[node]);
+        all_pins.push(checked_pins(network)?);
     }
 
     // NAME MAP
-    let mut names: Vec<String> = vec![net.clone()];
-    for pin in &pins {
-        let name = if pin.instance.is_empty() { &pin.pin } else { &pin.instance };
-        if !names.contains(name) {
-            names.push(name.clone());
+    let mut names: Vec<String> = Vec::new();
+    for (network, pins) in networks.iter().zip(&all_pins) {
+        if !names.contains(&network.net) {
+            names.push(network.net.clone());
+        }
+        for pin in pins {
+            let name = if pin.instance.is_empty() { &pin.pin } else { &pin.instance };
+            if !names.contains(name) {
+                names.push(name.clone());
+            }
         }
     }
     let mapped = |name: &str| format!("*{}", names.iter().position(|known| known == name).unwrap() + 1);
     let pin_name = |pin: &Pin| {
         if pin.instance.is_empty() { mapped(&pin.pin) } else { format!("{}:{}", mapped(&pin.instance), escape(&pin.pin)) }
     };
-    let mut node_names: Vec<String> = vec![String::new(); count];
-    for pin in &pins {
-        node_names[pin.node] = pin_name(pin);
-    }
-    let mut inner = 0;
-    for node in 0..count {
-        if used[node] && node_names[node].is_empty() {
-            inner += 1;
-            node_names[node] = format!("{}:{inner}", mapped(net));
-        }
-    }
 
     // HEADER
     let mut text = String::new();
@@ -116,16 +81,94 @@ pub fn write(network: &Network, design: &str, cells: &[(String, String)]) -> Res
         writeln!(text, "*{} {}", index + 1, escape(name)).unwrap();
     }
 
-    let ports: Vec<(&Pin, &str)> = pins
+    let ports: Vec<(&Pin, &str)> = all_pins
         .iter()
-        .enumerate()
-        .filter(|(_, pin)| pin.instance.is_empty())
-        .map(|(index, pin)| (*pin, if index == 0 { "I" } else { "O" }))
+        .flat_map(|pins| pins.iter().enumerate().filter(|(_, pin)| pin.instance.is_empty()).map(|(index, pin)| (*pin, if index == 0 { "I" } else { "O" })))
         .collect();
     if !ports.is_empty() {
         writeln!(text, "\n*PORTS").unwrap();
         for (pin, direction) in &ports {
             writeln!(text, "{} {direction}", pin_name(pin)).unwrap();
+        }
+    }
+
+    for (network, pins) in networks.iter().zip(&all_pins) {
+        write_net(&mut text, network, pins, &mapped, &pin_name, cells)?;
+    }
+    Ok(text)
+}
+
+/// The driver and then the receivers of a network that `write` can write.
+fn checked_pins(network: &Network) -> Result<Vec<&Pin>> {
+    check(network)?;
+    let net = &network.net;
+    if net.is_empty() {
+        bail!("the network has no net name");
+    }
+    let driver = network.driver.as_ref().with_context(|| format!("net {net} has no driver pin"))?;
+    if network.receivers.is_empty() {
+        bail!("net {net} has no receiver pin");
+    }
+    if !driver.instance.is_empty() && !driver.output {
+        bail!("net {net}: driver {}:{} is not an output pin", driver.instance, driver.pin);
+    }
+    if let Some(receiver) = network.receivers.iter().find(|receiver| !receiver.instance.is_empty() && receiver.output) {
+        bail!("net {net}: receiver {}:{} is an output pin", receiver.instance, receiver.pin);
+    }
+    let pins: Vec<&Pin> = std::iter::once(driver).chain(&network.receivers).collect();
+    for (index, pin) in pins.iter().enumerate() {
+        if let Some(other) = pins[..index].iter().find(|other| other.node == pin.node) {
+            bail!("net {net}: pins {} and {} share node {}", pin_label(other), pin_label(pin), network.nodes[pin.node]);
+        }
+    }
+    Ok(pins)
+}
+
+/// The *D_NET section of one net.
+fn write_net(
+    text: &mut String,
+    network: &Network,
+    pins: &[&Pin],
+    mapped: &dyn Fn(&str) -> String,
+    pin_name: &dyn Fn(&Pin) -> String,
+    cells: &[(String, String)],
+) -> Result<()> {
+    let net = &network.net;
+    let cell_of = |instance: &str| -> Result<&str> {
+        let mut named = cells.iter().filter(|(name, _)| name == instance).map(|(_, cell)| cell.as_str());
+        let cell = named.next().with_context(|| format!("net {net}: no cell is given for instance {instance}"))?;
+        if let Some(other) = named.find(|other| *other != cell) {
+            bail!("net {net}: instance {instance} is given as both {cell} and {other}");
+        }
+        Ok(cell)
+    };
+
+    // NODES IN USE
+    let count = network.nodes.len();
+    let mut used = vec![false; count];
+    for pin in pins {
+        used[pin.node] = true;
+    }
+    for resistor in &network.resistors {
+        used[resistor.a] = true;
+        used[resistor.b] = true;
+    }
+    for node in network.grounded.iter().map(|(node, _)| *node).chain(network.coupling.iter().map(|(node, _, _)| *node)) {
+        used[node] = true;
+    }
+    let reached = reached_from(network, pins[0].node);
+    if let Some(node) = (0..count).find(|node| used[*node] && !reached[*node]) {
+        bail!("net {net}: no resistor path joins node {} to the driver", network.nodes[node]);
+    }
+    let mut node_names: Vec<String> = vec![String::new(); count];
+    for pin in pins {
+        node_names[pin.node] = pin_name(pin);
+    }
+    let mut inner = 0;
+    for node in 0..count {
+        if used[node] && node_names[node].is_empty() {
+            inner += 1;
+            node_names[node] = format!("{}:{inner}", mapped(net));
         }
     }
 
@@ -166,7 +209,7 @@ pub fn write(network: &Network, design: &str, cells: &[(String, String)]) -> Res
         writeln!(text, "{} {} {} {}", index + 1, node_names[resistor.a], node_names[resistor.b], number(resistor.ohms)).unwrap();
     }
     writeln!(text, "*END").unwrap();
-    Ok(text)
+    Ok(())
 }
 
 fn pin_label(pin: &Pin) -> String {
@@ -362,6 +405,32 @@ mod tests {
         assert!(!write(&chain(), "wire_demo", &cells).unwrap().contains("*PORTS"));
         assert_eq!(escape("a[b]"), "a\\[b\\]");
         assert_eq!(escape("x[]"), "x\\[\\]");
+    }
+
+    #[test]
+    fn several_nets_in_one_file() {
+        let first = chain();
+        let mut second = chain();
+        second.net = "v".into();
+        second.driver = Some(pin("u2", "Y", 0, true));
+        second.receivers = vec![pin("u3", "A", 3, false)];
+        second.coupling.clear();
+        let all = [cells(), vec![("u3".into(), "sky130_fd_sc_hd__demo_inv".into())]].concat();
+        let text = write_nets(&[first.clone(), second.clone()], "wire_demo", &all).unwrap();
+        assert_eq!(text.matches("*SPEF ").count(), 1);
+        assert!(text.contains("*NAME_MAP\n*1 w\n*2 u1\n*3 u2\n*4 v\n*5 u3\n\n*D_NET *1 11.375\n"), "{text}");
+        assert!(text.contains("*END\n\n*D_NET *4 10.875\n*CONN\n*I *3:Y O *D sky130_fd_sc_hd__demo_buf\n*I *5:A I *D sky130_fd_sc_hd__demo_inv\n"), "{text}");
+        assert!(text.contains("\n3 *4:2 *5:A 400\n*END\n"), "{text}");
+        assert!(text.ends_with("*END\n"));
+        // one net written alone is what `write` writes
+        assert_eq!(write_nets(std::slice::from_ref(&first), "wire_demo", &all).unwrap(), write(&first, "wire_demo", &all).unwrap());
+
+        assert!(write_nets(&[], "wire_demo", &all).is_err(), "no net");
+        assert!(write_nets(&[first.clone(), first.clone()], "wire_demo", &all).is_err(), "one net twice");
+        let mut broken = second.clone();
+        broken.resistors.remove(1);
+        assert!(write_nets(&[first.clone(), broken], "wire_demo", &all).is_err(), "a receiver of the second net cut off");
+        assert!(write_nets(&[first, second], "wire_demo", &cells()).is_err(), "no cell for u3");
     }
 
     #[test]
