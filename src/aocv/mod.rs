@@ -1,6 +1,9 @@
 pub mod chain;
+pub mod depth;
 pub mod fit;
 pub mod report;
+pub mod script;
+pub mod sta;
 
 // NAMES
 
