@@ -4,7 +4,7 @@ CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional.lib
 
-.PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv pocv wires cards variants three-state flip-flop refine extraction-report
+.PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv check-aocv pocv aocv wires cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
@@ -12,7 +12,8 @@ build:
 POCV_CELLS = clkinv_8 a221oi_2 mux2i_1 fa_1
 
 # main job: every built cell on the default kit, its nominal, conditional and POCV Liberty signed
-# off, OpenSTA's early and late delays of the split pins, and every wire of the table
+# off, OpenSTA's early and late delays of the split pins, every wire of the table, and the AOCV
+# chains of clkinv_8
 run: build
 	$(SARD) run
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell mux2i_1 --pin S --output Y
@@ -22,9 +23,11 @@ run: build
 	signoff run signoff/conditional.toml
 	signoff run signoff/pocv.toml
 	$(MAKE) check-wires
+	$(SARD) aocv --report build/reports/aocv.md
 
 # CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, the POCV
-# of clkinv_8, mapping, sign-off of the three libraries, report and open items
+# of clkinv_8, the AOCV chains of clkinv_8, mapping, sign-off of the three libraries, report and
+# open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
@@ -32,6 +35,7 @@ test: build
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
 	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
+	$(SARD) aocv --report build/reports/aocv.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	$(SARD) map $(CONDITIONAL) --design tests/cases/map/aoi_sample.v --top aoi221
 	signoff run signoff/sample.toml
@@ -57,6 +61,15 @@ check-wire-spef: build
 # cached by the build it runs after, so only the analysis runs
 check-pocv: build
 	$(SARD) pocv clkinv_8 --report build/reports/pocv-check.md
+
+# the AOCV run again, for the fault that exchanges the early and late derates: every deck is
+# cached by the build it runs after, so only the fit, the script and OpenSTA run
+check-aocv: build
+	$(SARD) aocv --report build/reports/aocv-check.md
+
+# committed AOCV report, from the run of make test
+aocv: build
+	$(SARD) aocv --report doc/reports/aocv.md
 
 # committed POCV report of the library, after make run; the committed POCV Liberty is CI's
 pocv: build

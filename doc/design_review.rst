@@ -224,5 +224,25 @@ Before design work started, the plan and the requirements went to reviewers who 
      - medium
      - None in the method: the bound, the seed and the sample count stay as the requirement gives them, and the two cells are left out of the POCV Liberty with their figures. The report gives every device's drawn spread against the model's, beside the paired ratio, so a miss that is the draw can be told from one that is the model.
      - Pending rows ``item4:pocv:cell:a221oi_2`` and ``item4:pocv:cell:fa_1``, the run of ``doc/reports/pocv.md``, and the unit test ``a_short_block_a_lost_draw_or_a_non_finite_sample_fails`` (the drawn spread by hand).
+   * - 43
+     - From the third review of the plan (its row 18). In OpenSTA 3.1, ``set_timing_derate -late -net_delay 2.0 [get_cells {u1 u2}]`` doubles the cell delays (a clkinv_8 pair from 0.0775 to 0.1550 ns), and both options together on instances are refused, so the wires would go without a net derate.
+     - medium
+     - The script derates cells with ``-cell_delay`` on ``get_cells`` and nets with ``-net_delay`` on ``get_nets``, each option and each of early and late in a command of its own.
+     - The unit test of the script on two inverters and their wire with a cell factor of 1.1 and a net factor of 1.3, against the hand calculation from OpenSTA's underated cell and net delays (a factor swapped between cell and net misses by more than 0.01 ns).
+   * - 44
+     - From the third review of the plan (its row 19). The CI budget: a chain deck of 30 extracted cells loads in about 10 s, and with a fixed largest step of 12 ps each sample's transient took 16.6 s, about 3,100 ngspice seconds for 200 samples, measured while this was built on a machine at a load average of 11.
+     - high
+     - Depths are read from taps of one 16-stage and one 12-stage chain in one deck, one transient per sample times every tap from both input edges, and the deck uses the KLU solver (nominal delays equal to Sparse's to 7 digits). The largest step is half a stage transition, about 24 ps, which puts the nominal depth 16 delay 0.8 % late against a 2 ps step, and each edge settles through 1.25 times the estimated delay of 16 stages.
+     - ``sard aocv`` prints its job count and time, and the README records the CI time on two and eight cores.
+   * - 45
+     - Found by building AOCV. OpenSTA times a stage inside the chains about 8 % faster than ngspice (71.6 ps a stage in ngspice against 65.6 ps in OpenSTA from a rising input, with depth 1 within 5 %), so the ratio of ngspice's delay to OpenSTA's grows with depth and the late derate grows with it (1.057 at depth 3, 1.113 at depth 12). Derated by the shortest path through each instance, the first three stages of the depth 12 path then took the depth 3 value, and the late arrival fell 1.0 % below ngspice's mean plus 3 sigma.
+     - high
+     - Each depth takes the least early and the greatest late derate of itself and every deeper depth, so a shallower depth is always derated at least as far as a deeper one, which the shortest-path rule needs. Where OpenSTA's stage delay in the chain falls short of ngspice's is not found yet.
+     - Unit test ``the_envelope_holds_each_depth_to_every_deeper_one`` (in both orders), and the bound check of ``sard aocv`` in CI (``doc/reports/aocv.md``).
+   * - 46
+     - Found by building AOCV. The first stage is driven by the middle slew of the grid (0.28 ns), slower than the chain's own slews, so its delay varies more than a stage inside the chain (5.2 ps at depth 1 against 8.9 ps at depth 16 from a rising input). The variance model ``a N + b N^2`` has no term for that, and its fit reads 3.1 ps at depth 1.
+     - medium
+     - None in the model, which the requirement gives. The report gives the measured and fitted sigma of every fit depth beside each other, and the check at depths 3 and 12 holds the result.
+     - ``doc/reports/aocv.md``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

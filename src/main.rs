@@ -192,6 +192,17 @@ enum Command {
         #[arg(long, default_value = "build/reports/pocv.md")]
         report: PathBuf,
     },
+    /// Monte Carlo of clkinv_8 chains with met2 wires, derates against depth, their
+    /// set_timing_derate script, and OpenSTA's derated arrivals at depths 3 and 12 against ngspice
+    Aocv {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// Monte Carlo samples, in blocks of 25
+        #[arg(long, default_value_t = aocv::SAMPLES)]
+        samples: usize,
+        #[arg(long, default_value = "build/reports/aocv.md")]
+        report: PathBuf,
+    },
     /// Characterise cells at a corner and write the Liberty
     Char {
         /// Cells by short name (default: every table in cells/)
@@ -868,6 +879,49 @@ fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_n
     result
 }
 
+fn aocv_command(root: &Path, kit: &Kit, build: &Path, corner_name: &str, samples: usize, report_path: &Path) -> Result<()> {
+    let start = Instant::now();
+    let corner = corner(corner_name)?;
+    let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
+    let header = liberty::read::header(&kit_liberty)?;
+    let runner = Runner::new(build)?;
+    let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
+    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
+    let library_path = kit.model_library();
+    let nominal = cards::library::read(&library_path, &corner.section)?;
+    let mismatch = cards::library::read(&library_path, &format!("{}_mm", corner.section))?;
+    let table = char::read_cell_table(&root.join("cells").join(format!("{}.toml", aocv::CELL)))?;
+    let name = kit.cell_name(aocv::CELL);
+    let (setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
+    let path = build.join("extract").join(format!("{name}.spice"));
+    let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
+    let devices = pocv::devices(&nominal, &mismatch, &netlist)?;
+    let network = aocv::sta::wire_ladder(build, &root.join("wires/wires.toml")).context("the wire of the chains (run sard wires first)")?;
+    let mut command = "sard aocv".to_string();
+    if corner_name != SAMPLE_CORNER {
+        command.push_str(&format!(" --corner {corner_name}"));
+    }
+    if samples != aocv::SAMPLES {
+        command.push_str(&format!(" --samples {samples}"));
+    }
+    let request = aocv::Request {
+        bench: &bench,
+        cell: &setup,
+        devices: &devices,
+        network: &network,
+        nominal_liberty: &build.join("lib").join(corner_name).join(format!("sard_{corner_name}.lib")),
+        folder: &build.join("aocv").join(corner_name),
+        report: report_path,
+        samples,
+        command,
+        commit: report::working_tree_commit(root)?,
+    };
+    let result = aocv::run(&runner, &request);
+    let jobs = runner.simulated.load(Ordering::Relaxed) - before.0 + runner.cached.load(Ordering::Relaxed) - before.1;
+    runner::report_stage("aocv", &runner, jobs, start, before);
+    result
+}
+
 /// The card report, and for each named device every card against ngspice's showmod.
 fn cards_command(kit: &Kit, build: &Path, section: &str, out: &Path, summary: &Path, check: &[String], cells: &[String]) -> Result<()> {
     let start = Instant::now();
@@ -1077,6 +1131,9 @@ fn main() -> Result<()> {
         }
         Command::Pocv { cells, corner, samples, report } => {
             pocv_command(&root, &kit, &cli.build, &cells, &corner, samples, &report)?;
+        }
+        Command::Aocv { corner, samples, report } => {
+            aocv_command(&root, &kit, &cli.build, &corner, samples, &report)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

@@ -14,13 +14,15 @@ use std::collections::BTreeMap;
 /// The instance under which `crate::pocv::devices` names the devices of one cell.
 const DEVICE_PREFIX: &str = "m.xdut.";
 /// Each input edge settles through this many times the nominal delay of the longest chain...
-const SETTLE_FACTOR: f64 = 1.5;
+const SETTLE_FACTOR: f64 = 1.25;
 /// ... and this many times the nominal transition of one stage after it.
 const SETTLE_TRANSITIONS: f64 = 3.0;
 /// The largest time step is the nominal transition of one stage over this; the steps are held to
 /// it, because the truncation error control alone moves a depth 1 delay by 7 % (a 2 ps step
-/// against ngspice's own choice on the nominal chains).
-const STEPS_PER_TRANSITION: f64 = 4.0;
+/// against ngspice's own choice on the nominal chains). Against a 2 ps step, this step of about
+/// 24 ps puts the nominal depth 16 delay 0.8 % late and the depth 1 delay 0.3 ps early, and it
+/// takes the Monte Carlo to about two thirds of the time of a 12 ps step.
+const STEPS_PER_TRANSITION: f64 = 2.0;
 /// The print step is the largest step over this.
 const PRINT_STEPS: f64 = 2.0;
 /// Passes of the stage slew through the transition table, from the ramp's slew towards the slew

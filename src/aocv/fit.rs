@@ -102,8 +102,9 @@ pub fn derates(mean: f64, sigma: f64, samples: usize, sta: f64) -> Result<(f64, 
     Ok((early, (mean + spread) / sta))
 }
 
-/// The derates of every depth from 1 to `DEEPEST`, the worse of the two input edges: the
-/// greater late and the smaller early one. `sta[edge][depth - 1]` is OpenSTA's nominal delay.
+/// The derates of every depth from 1 to `DEEPEST`, the worse of the two input edges (the
+/// greater late and the smaller early one), held by `envelope`. `sta[edge][depth - 1]` is
+/// OpenSTA's nominal delay.
 pub fn derate_table(mean: &[Line; 2], sigma: &[SigmaFit; 2], samples: usize, sta: &[Vec<f64>; 2]) -> Result<(Vec<f64>, Vec<f64>)> {
     let mut early = Vec::new();
     let mut late = Vec::new();
@@ -118,7 +119,22 @@ pub fn derate_table(mean: &[Line; 2], sigma: &[SigmaFit; 2], samples: usize, sta
         early.push(pair.0);
         late.push(pair.1);
     }
-    Ok((early, late))
+    Ok(envelope(&early, &late))
+}
+
+/// Each instance is derated by the depth of the shortest path through it, which is safe only
+/// where a shallower depth is derated at least as far as every deeper one. So each depth takes
+/// the least early and the greatest late derate of itself and every deeper depth.
+pub fn envelope(early: &[f64], late: &[f64]) -> (Vec<f64>, Vec<f64>) {
+    let mut held_early = early.to_vec();
+    let mut held_late = late.to_vec();
+    for index in (0..early.len().saturating_sub(1)).rev() {
+        held_early[index] = held_early[index].min(held_early[index + 1]);
+    }
+    for index in (0..late.len().saturating_sub(1)).rev() {
+        held_late[index] = held_late[index].max(held_late[index + 1]);
+    }
+    (held_early, held_late)
 }
 
 /// OpenSTA's derated arrivals against ngspice's 3-sigma delays of the same path: the late one at
@@ -207,6 +223,18 @@ mod tests {
         let swapped = derate_table(&[mean[1], mean[0]], &[sigma[1], sigma[0]], 200, &sta).unwrap();
         assert_eq!(swapped, (early, late));
         assert!(derate_table(&mean, &sigma, 200, &[sta[0][..12].to_vec(), sta[1].clone()]).is_err());
+    }
+
+    #[test]
+    fn the_envelope_holds_each_depth_to_every_deeper_one() {
+        // a late derate that grows with depth and an early one that dips
+        let (early, late) = envelope(&[0.94, 0.88, 0.93, 0.95], &[1.05, 1.03, 1.11, 1.10]);
+        assert_eq!(early, [0.88, 0.88, 0.93, 0.95]);
+        assert_eq!(late, [1.11, 1.11, 1.11, 1.10]);
+        let (early, late) = envelope(&[0.95, 0.93, 0.88, 0.94], &[1.10, 1.11, 1.03, 1.05]);
+        assert_eq!(early, [0.88, 0.88, 0.88, 0.94]);
+        assert_eq!(late, [1.11, 1.11, 1.05, 1.05]);
+        assert_eq!(envelope(&[], &[]), (vec![], vec![]));
     }
 
     #[test]

@@ -214,6 +214,14 @@ In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run
 - mux2i_1 passes every comparison, and a221oi_2, mux2i_1 and fa_1 miss the common-shift check only at the slowest input slew of 1.5 ns, where the devices' effects on the delay no longer add (fa_1 B to COUT, `vth0` of the NMOS devices on `cell_fall`, 3.24 ps summed against 2.66 ps moved together).
 - The sensitivity runs at the compared points took 0.48 of the Monte Carlo's ngspice seconds at the same points, and the whole sensitivity tables 3.9 times the Monte Carlo.
 
+### AOCV
+
+`sard aocv` derives depth-based derates for clkinv_8 driving the met2_200 wire of the wire table. A stage is clkinv_8 and the full RC ladder of the wire to the next stage, and the last stage drives a clkinv_8 receiver. The fit chain has 16 stages, tapped after stages 1, 2, 4, 8 and 16, and the check chain 12, tapped after 3 and 12. A tap is the far end of the wire that stage N drives, so it sees the load of the last stage of a chain of depth N. Both chains sit in one deck, driven by one ramp of the middle slew of clkinv_8's axis, and one transient of each sample times every tap from a rising and a falling input. The 200 samples are drawn as in POCV, in blocks of 25, with `setseed` 4001 + k, `mc_source` and an oxide for each of the 600 devices from the same seed. The deck uses the KLU solver, and the largest time step is half the nominal transition of one stage (about 24 ps), which puts the nominal depth 16 delay 0.8 % late against a 2 ps step.
+
+OpenSTA times the same chains with our nominal Liberty and a SPEF of the 28 wire copies (coupling written as capacitance to ground, as the deck has it), and its depth 1 delay must be within 5 % of ngspice's nominal one, so a wrong SPEF or Liberty cannot hide inside a ratio. The mean is fitted as a line in depth and the variance as `sigma_N^2 = a N + b N^2` over the five fit depths. The late derate at depth N is `(mean + 3 sigma + 2.5 SE) / D_sta(N)` and the early one `(mean - 3 sigma - 2.5 SE) / D_sta(N)`, where SE is the standard error of mean plus 3 sigma from 200 samples and `D_sta(N)` OpenSTA's nominal delay of the same path. Each depth takes the worse of the two input edges, and then the least early and the greatest late derate of itself and every deeper depth, because the shortest-path rule below is safe only where a shallower depth is derated at least as far as a deeper one. OpenSTA times a stage inside the chains about 8 % faster than ngspice, so without this the late derate grows with depth. Beyond 16 the value at 16 holds.
+
+The script (`build/aocv/CORNER/derates.tcl`) derates each instance with `set_timing_derate -early` and `-late` `-cell_delay` on `get_cells`, and each net with `-net_delay` on `get_nets`, in separate commands, by the depth of the shortest path through it. OpenSTA then times the check chain with the script, and at depths 3 and 12 the late arrival must be at least ngspice's mean plus 3 sigma and at most 10 % above it, and the early arrival at most the mean less 3 sigma and at most 10 % below it. A copy that exchanges the early and late derates (`tests/faults/derate_columns_swapped.patch`, a `[[fault]]` of `signoff/sample.toml`) fails this check. CI runs the stage on clkinv_8 at 25 C, and `doc/reports/aocv.md` gives the figures of its run.
+
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. Decks name the project's files relative to the run folders `build/run/wNN/`, and the kit's model library by its absolute path, so a copy of the project at another root takes its jobs from the cache (unit test `copied_project_takes_its_jobs_from_the_cache`). A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
 ## CI times
