@@ -828,26 +828,46 @@ fn grow_axes(bench: &Bench, runner: &Runner, short: &str, state: &mut CellRefine
     Ok(())
 }
 
-/// POCV of the cells at a corner, from the nominal Liberty of that corner under `build`.
-fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str, samples: usize, report_path: &Path) -> Result<()> {
-    let start = Instant::now();
+/// What the variation stages read of a corner: the kit's Liberty and its header, and the
+/// corner's nominal and mismatch sections of the model library.
+struct Variation {
+    corner: Corner,
+    kit_liberty: liberty::read::Group,
+    header: liberty::read::Header,
+    nominal: cards::library::Library,
+    mismatch: cards::library::Library,
+}
+
+fn variation(kit: &Kit, corner_name: &str) -> Result<Variation> {
     let corner = corner(corner_name)?;
     let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
     let header = liberty::read::header(&kit_liberty)?;
-    let runner = Runner::new(build)?;
-    let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
-    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
     let library_path = kit.model_library();
     let nominal = cards::library::read(&library_path, &corner.section)?;
     let mismatch = cards::library::read(&library_path, &format!("{}_mm", corner.section))?;
+    Ok(Variation { corner, kit_liberty, header, nominal, mismatch })
+}
+
+/// A cell's setup from its table in `cells/`, and the text of its extracted netlist.
+fn extracted_cell(root: &Path, build: &Path, runner: &Runner, kit: &Kit, kit_liberty: &liberty::read::Group, short: &str) -> Result<(char::CellSetup, String)> {
+    let table = char::read_cell_table(&root.join("cells").join(format!("{short}.toml")))?;
+    let name = kit.cell_name(short);
+    let (setup, _) = cell_setup(build, runner, kit_liberty, &name, table)?;
+    let path = build.join("extract").join(format!("{name}.spice"));
+    let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
+    Ok((setup, netlist))
+}
+
+/// POCV of the cells at a corner, from the nominal Liberty of that corner under `build`.
+fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str, samples: usize, report_path: &Path) -> Result<()> {
+    let start = Instant::now();
+    let Variation { corner, kit_liberty, header, nominal, mismatch } = variation(kit, corner_name)?;
+    let runner = Runner::new(build)?;
+    let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
+    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
     let mut setups = Vec::new();
     for short in cells {
-        let table = char::read_cell_table(&root.join("cells").join(format!("{short}.toml")))?;
-        let name = kit.cell_name(short);
-        let (setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
-        let path = build.join("extract").join(format!("{name}.spice"));
-        let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
-        setups.push((setup, netlist));
+        setups.push(extracted_cell(root, build, &runner, kit, &kit_liberty, short)?);
     }
     let runs: Vec<pocv::CellRun> = setups.iter().map(|(setup, netlist)| pocv::CellRun { setup, netlist: netlist.clone() }).collect();
     let folder = build.join("lib").join(corner_name);
@@ -881,20 +901,11 @@ fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_n
 
 fn aocv_command(root: &Path, kit: &Kit, build: &Path, corner_name: &str, samples: usize, report_path: &Path) -> Result<()> {
     let start = Instant::now();
-    let corner = corner(corner_name)?;
-    let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
-    let header = liberty::read::header(&kit_liberty)?;
+    let Variation { corner, kit_liberty, header, nominal, mismatch } = variation(kit, corner_name)?;
     let runner = Runner::new(build)?;
     let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
     let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
-    let library_path = kit.model_library();
-    let nominal = cards::library::read(&library_path, &corner.section)?;
-    let mismatch = cards::library::read(&library_path, &format!("{}_mm", corner.section))?;
-    let table = char::read_cell_table(&root.join("cells").join(format!("{}.toml", aocv::CELL)))?;
-    let name = kit.cell_name(aocv::CELL);
-    let (setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
-    let path = build.join("extract").join(format!("{name}.spice"));
-    let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
+    let (setup, netlist) = extracted_cell(root, build, &runner, kit, &kit_liberty, aocv::CELL)?;
     let devices = pocv::devices(&nominal, &mismatch, &netlist)?;
     let network = aocv::sta::wire_ladder(build, &root.join("wires/wires.toml")).context("the wire of the chains (run sard wires first)")?;
     let mut command = "sard aocv".to_string();

@@ -1,6 +1,3 @@
-//! The deck of both AOCV chains, its nominal run and Monte Carlo blocks, and the path delays read
-//! back from them.
-
 use super::{BASE_SEED, BLOCK, CHAINS, Chain, INPUT, INPUT_EDGES, InputEdge, WIRE, measure};
 use crate::char::{Bench, CellSetup, Edge};
 use crate::liberty::read::TimingGroup;
