@@ -228,7 +228,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - From the third review of the plan (its row 18). In OpenSTA 3.1, ``set_timing_derate -late -net_delay 2.0 [get_cells {u1 u2}]`` doubles the cell delays (a clkinv_8 pair from 0.0775 to 0.1550 ns), and both options together on instances are refused, so the wires would go without a net derate.
      - medium
      - The script derates cells with ``-cell_delay`` on ``get_cells`` and nets with ``-net_delay`` on ``get_nets``, each option and each of early and late in a command of its own.
-     - The unit test of the script on two inverters and their wire with a cell factor of 1.1 and a net factor of 1.3, against the hand calculation from OpenSTA's underated cell and net delays (a factor swapped between cell and net misses by more than 0.01 ns).
+     - Unit test ``derates_on_two_inverters_against_a_hand_calculation`` (two inverters and their wire with a cell factor of 1.1 and a net factor of 1.3, against the hand calculation from OpenSTA's underated cell and net delays; a factor swapped between cell and net misses by more than 0.01 ns), and ``each_instance_and_net_by_its_depth``.
    * - 44
      - From the third review of the plan (its row 19). The CI budget: a chain deck of 30 extracted cells loads in about 10 s, and with a fixed largest step of 12 ps each sample's transient took 16.6 s, about 3,100 ngspice seconds for 200 samples, measured while this was built on a machine at a load average of 11.
      - high
