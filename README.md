@@ -240,7 +240,9 @@ Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash 
 | 0d926de | the same, with the POCV of clkinv_8, its sign-off and its fault | 2 (`taskset -c 0,1`), nothing else running | 2359 s |
 | 0d926de | the same | 8, nothing else running | 1090 s |
 | dd3c89d | the same, with the POCV of every timing group in the code (CI still runs clkinv_8) | 8, with two helpers' builds and ngspice runs on the machine | 1449 s |
+| 3659104 | the same, with the AOCV chains of clkinv_8, their bound check and their fault | 8, nothing else running | 1938 s |
+| 3659104 | the same | 2 (`taskset -c 0,1`), nothing else running | 3559 s |
 
-At 0d926de on two cores, the characterisation of the sample took 371 s, `sard wires --sample` 162 s, `sard pocv clkinv_8` 1219 s (25 decks, 1932 ngspice seconds of sensitivity and 246 of Monte Carlo) and the sign-off's fault runs 159 s for the two wire faults and 81 s for the POCV fault. On eight cores `sard pocv` took 508 s. At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+At 3659104 on two cores, the characterisation of the sample took 426 s, `sard wires --sample` 179 s, `sard pocv clkinv_8` 1037 s, `sard aocv` 1107 s (9 jobs, 3,335 ngspice seconds of Monte Carlo when the same decks ran 8 at once) and the sign-off's three fault runs of `signoff/sample.toml` 243 s, so CI ends 41 s inside its hour on two cores. On eight cores `sard aocv` took 436 s. At 0d926de on two cores, the characterisation of the sample took 371 s, `sard wires --sample` 162 s, `sard pocv clkinv_8` 1219 s (25 decks, 1932 ngspice seconds of sensitivity and 246 of Monte Carlo) and the sign-off's fault runs 159 s for the two wire faults and 81 s for the POCV fault. On eight cores `sard pocv` took 508 s. At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
