@@ -4,16 +4,18 @@ CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional.lib
 
-.PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv check-aocv pocv aocv wires cards variants three-state flip-flop refine extraction-report
+.PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv check-aocv pocv aocv aocv-results wires cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
 
 POCV_CELLS = clkinv_8 a221oi_2 mux2i_1 fa_1
+AOCV_CELLS = clkinv_8 a221oi_2 mux2i_1
+SHARED_RESULTS = tests/fixtures/aocv_shared
 
 # main job: every built cell on the default kit, its nominal, conditional and POCV Liberty signed
 # off, OpenSTA's early and late delays of the split pins, every wire of the table, and the AOCV
-# chains of clkinv_8
+# chains of clkinv_8, a221oi_2 and mux2i_1 with the shared-instance and tapped cases
 run: build
 	$(SARD) run
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell mux2i_1 --pin S --output Y
@@ -23,11 +25,11 @@ run: build
 	signoff run signoff/conditional.toml
 	signoff run signoff/pocv.toml
 	$(MAKE) check-wires
-	$(SARD) aocv --report build/reports/aocv.md
+	$(SARD) aocv $(AOCV_CELLS) --paths --shared --report build/reports/aocv.md
 
 # CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, the POCV
-# of clkinv_8, the AOCV chains of clkinv_8, mapping, sign-off of the three libraries, report and
-# open items
+# of clkinv_8, the AOCV chains of clkinv_8 with the shared-instance and tapped cases, mapping,
+# sign-off of the three libraries, report and open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
@@ -35,7 +37,7 @@ test: build
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
 	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
-	$(SARD) aocv --report build/reports/aocv.md
+	$(SARD) aocv --paths --shared --shared-from $(SHARED_RESULTS) --report build/reports/aocv.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	$(SARD) map $(CONDITIONAL) --design tests/cases/map/aoi_sample.v --top aoi221
 	signoff run signoff/sample.toml
@@ -67,9 +69,13 @@ check-pocv: build
 check-aocv: build
 	$(SARD) aocv --report build/reports/aocv-check.md
 
-# committed AOCV report, from the run of make test
+# committed AOCV report of every chained cell, after make run
 aocv: build
-	$(SARD) aocv --report doc/reports/aocv.md
+	$(SARD) aocv $(AOCV_CELLS) --paths --shared --report doc/reports/aocv.md
+
+# the stored results of the shared-instance deck that CI times, after make run
+aocv-results: build
+	$(SARD) aocv --paths --shared --shared-to $(SHARED_RESULTS) --report build/reports/aocv-results.md
 
 # committed POCV report of the library, after make run; the committed POCV Liberty is CI's
 pocv: build

@@ -81,7 +81,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Found by reading the plan against the specification, with no simulation. The derate script gives each instance the depth of the longest path through it, which is optimistic on its shorter paths. With a stage sigma of 5 % of delay, the late derate before margin is about 1.11 at depth 2 and 1.04 at depth 16. If one clkinv_8 feeds a 2-stage and a 16-stage path and the other cell of the short path is shared as well, the short path is timed at 1.04, about 6 % under its 3-sigma late delay. The early side fails the same way and hides hold violations. The depth 3 and 12 check chains have one path through each instance, so they pass.
      - high
      - The derate of each instance is set by the depth of the shortest path through it. A check netlist in which one cell is shared by a short and a long path must bound both paths.
-     - Pending row ``item5:aocv:shared-instance-derate``.
+     - The shared-instance netlist of ``sard aocv --shared`` (``make run``, and in CI from the stored results of row 52), in ``doc/reports/aocv.md``: one clkinv_8 takes depth 2 and drives a 2-stage and a 16-stage path, each over its own met2_200 copy. The long path is within the bound (late +1.4 % and +1.8 %, early -1.9 % and -2.6 %). The short path is within from a rising input and misses by 0.5 % from a falling one (late +10.5 %), the listed case ``case:aocv-shared-instance`` (rows 45, 49 and 50). The depth rule has the unit tests ``the_shortest_path_through_each_instance`` (an instance on paths of 2 and 16 stages takes 2), ``tapped_pins_and_dangling_outputs_end_paths``, ``loops_and_unreached_instances_fail`` and ``depths_of_the_chains``.
    * - 15
      - Found by reading the plan against the specification, with no simulation. An arc that misses the sigma check loses its LVF tables but keeps its delay tables, and OpenSTA in POCV mode takes an arc without ``ocv_sigma`` as having no variation and gives no warning. A sensitivity sigma of 3.0 ps against a Monte Carlo sigma of 3.4 ps (a 12 % miss) thus ships as zero. Misses will be common, because a correct sensitivity misses about one comparison in twenty and each arc has four tables.
      - high
@@ -244,5 +244,35 @@ Before design work started, the plan and the requirements went to reviewers who 
      - medium
      - None in the model, which the requirement gives. The report gives the measured and fitted sigma of every fit depth beside each other, and the check at depths 3 and 12 holds the result.
      - ``doc/reports/aocv.md``.
+   * - 47
+     - From the second review of the plan (its row 21). A 12-stage chain whose every stage output is captured puts each instance on a depth-1 path, so the script derates the long path at the depth-1 value, about 13 % above its 3-sigma late delay.
+     - medium
+     - The tapped chain is a case of its own: the check chain with every stage output captured, each of its 12 taps measured in the same deck. Built, stage k lies on the path of depth k and not 1, because every path to a later capture passes the earlier stages, so the script derates stage k at depth k. With the late derates held flat by row 45, the script's late figure at depth 12 is the one of the depth 12 check. ``sard aocv --paths`` retimes each endpoint's worst path from OpenSTA's nominal report with the derate of that path's own depth, and is held to the bound at depths 3 and 12.
+     - The tapped case of ``sard aocv --paths`` in CI, in ``doc/reports/aocv.md``. The retimed paths are within at depths 3 and 12. The script misses at depth 1 from a rising input (early 10.0 % above mean less 3 sigma) and from a falling input at depths 5 and 7 (early -10.3 % and -10.1 %), the listed case ``case:aocv-tapped-script``, and the retimed path of depth 1 misses the same way, ``case:aocv-paths-tapped``. Unit test ``retimed_arrivals_match_opensta_derated_by_the_endpoint_depth`` holds the retiming to OpenSTA's own derated arrival.
+   * - 48
+     - Found by storing the results of the shared-instance deck. Magic lists an extracted wire's capacitors in no fixed order, so two extractions of met2_200 gave networks that differ in the order of their capacitors, and so decks and cache keys that differ between a full build and CI for the same values.
+     - medium
+     - The capacitors of an extracted wire are sorted by node, other net and value.
+     - Unit test ``magic_capacitor_order_does_not_change_the_network``. The wire report of the full build, run again after the change, equals ``doc/reports/wires.md`` in every figure.
+   * - 49
+     - Found by building AOCV part 2. Derated by the longest path through it (depth 16), the shared instance of row 14 does not leave the short path under its 3-sigma late delay (+7.9 % and +10.4 %), because row 45 holds the late derate of every depth at the deepest one's. The early side shows the hazard: the short path's early arrival lies 11.2 % and 6.5 % above its mean less 3 sigma.
+     - medium
+     - None that changes the rule, which row 14 sets. The longest-path case is timed in every run with the shared-instance netlist and reported on both sides.
+     - ``sard aocv --shared`` in ``doc/reports/aocv.md``, and the listed case ``case:aocv-longest-path-late``.
+   * - 50
+     - Found by measuring the cause of row 45 with benches of one clkinv_8 at stage 8 of the chain (a ramp of the chain's own 20-80 % slew, and the chain's own input waveform as a piecewise-linear source, into the same load), which are not committed. Our tables are measured with linear input ramps. Inside the chain the input waveform matches a ramp between 20 and 80 %, but reaches 90 % 14 to 16 ps and 95 % 33 to 38 ps later, which adds 7.4 ps (11.5 %) and 5.7 ps (9.0 %) to the cell delay at the same slew and load and slows the output slew by about 16 %, which OpenSTA carries into the next stage. The receiver's input capacitance and the wire's shielding are not the cause, because both make the stage in the chain faster than a table lookup. The first stage is driven by an ideal ramp, so depth 1 agrees within 5 %.
+     - high
+     - None yet. An input shaped like a driving cell's output in every characterisation bench would remove it, but moves every table of the library and the kit median with it, so it needs a change of its own. Until then the derates of row 45 carry the gap.
+     - ``doc/reports/aocv.md`` gives OpenSTA's nominal delay beside ngspice's at every fit depth.
+   * - 51
+     - Found by building AOCV part 2. Two causes make the chains of a221oi_2 and mux2i_1 miss. OpenSTA's depth 1 delay is 6.1 % and 7.6 % (a221oi_2) and 5.1 % (mux2i_1, rising input) above ngspice's. And a stage of these cells is much slower with its output rising than falling (a221oi_2 from A1: 197.5 ps and 543.8 ps at depth 1), so the delays of odd and even depths alternate, which the mean line in depth cannot follow: its value at depth 1 is 286.0 ps against 197.5 ps measured, and the depth 3 check of a221oi_2 misses by 12.3 % late.
+     - medium
+     - None yet. Both cells are left out of the derates and listed with their margins. A mean model with a term for each output edge is the candidate, and the depth 1 gap is the one of row 50.
+     - ``sard aocv clkinv_8 a221oi_2 mux2i_1`` in ``make run``, in ``doc/reports/aocv.md``, and the pending rows ``item5:aocv:chain:a221oi_2`` and ``item5:aocv:chain:mux2i_1``.
+   * - 52
+     - Found by building AOCV part 2. The Monte Carlo of the shared-instance deck (19 cells, 200 samples) took 1,780 ngspice seconds against 4,280 for the chains of clkinv_8, six decks at once on cores 2 to 7. Scaled from the 1107 s of ``sard aocv`` on two cores at 3659104, it would add about 460 s to CI, which held its hour on two cores by 41 s.
+     - high
+     - CI does not simulate the shared-instance deck, and the chain decks run in blocks of 50 samples, which saves four loads of about 10 s each a deck against blocks of 25. ``make aocv-results`` stores its five results, as the runner caches them, in ``tests/fixtures/aocv_shared`` after ``make run``, and CI puts them into its cache before ``sard aocv --shared-from``. A result is taken only where the deck that CI writes, the ngspice version and every file the deck includes hash to the stored key, and a deck with no stored result fails the run instead of being simulated.
+     - Unit test ``stored_results_serve_a_fresh_build_of_the_same_decks`` (another netlist has no stored result and fails), and ``.ci/run`` on a clean clone.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

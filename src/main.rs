@@ -192,11 +192,27 @@ enum Command {
         #[arg(long, default_value = "build/reports/pocv.md")]
         report: PathBuf,
     },
-    /// Monte Carlo of clkinv_8 chains with met2 wires, derates against depth, their
-    /// set_timing_derate script, and OpenSTA's derated arrivals at depths 3 and 12 against ngspice
+    /// Monte Carlo of cell chains with met2 wires, derates against depth, their set_timing_derate
+    /// script, and OpenSTA's derated arrivals at depths 3 and 12 against ngspice; on clkinv_8 also
+    /// a shared-instance netlist and a tapped chain
     Aocv {
+        /// Cells by short name: clkinv_8, a221oi_2, mux2i_1
+        #[arg(default_values_t = [aocv::CELL.to_string()])]
+        cells: Vec<String>,
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
+        /// Also retime each endpoint's worst path with the derate of its own depth
+        #[arg(long)]
+        paths: bool,
+        /// Also run the Monte Carlo of the shared-instance netlist on clkinv_8
+        #[arg(long)]
+        shared: bool,
+        /// Take the shared-instance deck's results from this folder of stored results
+        #[arg(long, requires = "shared", conflicts_with = "shared_to")]
+        shared_from: Option<PathBuf>,
+        /// Keep the shared-instance deck's results in this folder
+        #[arg(long, requires = "shared")]
+        shared_to: Option<PathBuf>,
         /// Monte Carlo samples, in blocks of 25
         #[arg(long, default_value_t = aocv::SAMPLES)]
         samples: usize,
@@ -899,38 +915,87 @@ fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_n
     result
 }
 
-fn aocv_command(root: &Path, kit: &Kit, build: &Path, corner_name: &str, samples: usize, report_path: &Path) -> Result<()> {
+/// The AOCV chains of each cell, the cases on `aocv::CELL`, one report, and the misses held to
+/// the pending list: a chain that misses is left out and must be listed, except that of
+/// `aocv::CELL`, which CI gates on.
+#[allow(clippy::too_many_arguments)]
+fn aocv_command(root: &Path, kit: &Kit, build: &Path, corner_name: &str, cells: &[String], samples: usize, (paths, shared, stored): (bool, bool, aocv::Stored), report_path: &Path) -> Result<()> {
     let start = Instant::now();
     let Variation { corner, kit_liberty, header, nominal, mismatch } = variation(kit, corner_name)?;
     let runner = Runner::new(build)?;
     let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
     let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
-    let (setup, netlist) = extracted_cell(root, build, &runner, kit, &kit_liberty, aocv::CELL)?;
-    let devices = pocv::devices(&nominal, &mismatch, &netlist)?;
-    let network = aocv::sta::wire_ladder(build, &root.join("wires/wires.toml")).context("the wire of the chains (run sard wires first)")?;
+    let network = aocv::netlist::wire_ladder(build, &root.join("wires/wires.toml")).context("the wire of the chains (run sard wires first)")?;
+    let library_folder = build.join("lib").join(corner_name);
+    let nominal_liberty = library_folder.join(format!("sard_{corner_name}.lib"));
+    let nominal_library = liberty::read::read_file(&nominal_liberty)?;
+    let conditional_path = library_folder.join(format!("sard_{corner_name}_conditional.lib"));
+    let conditional = if conditional_path.exists() { Some(liberty::read::read_file(&conditional_path)?) } else { None };
     let mut command = "sard aocv".to_string();
+    if cells != [aocv::CELL.to_string()] {
+        command.push_str(&format!(" {}", cells.join(" ")));
+    }
     if corner_name != SAMPLE_CORNER {
         command.push_str(&format!(" --corner {corner_name}"));
     }
     if samples != aocv::SAMPLES {
         command.push_str(&format!(" --samples {samples}"));
     }
-    let request = aocv::Request {
-        bench: &bench,
-        cell: &setup,
-        devices: &devices,
-        network: &network,
-        nominal_liberty: &build.join("lib").join(corner_name).join(format!("sard_{corner_name}.lib")),
-        folder: &build.join("aocv").join(corner_name),
-        report: report_path,
-        samples,
-        command,
-        commit: report::working_tree_commit(root)?,
-    };
-    let result = aocv::run(&runner, &request);
+    if paths {
+        command.push_str(" --paths");
+    }
+    if shared {
+        command.push_str(" --shared");
+    }
+    if let aocv::Stored::From(folder) = stored {
+        command.push_str(&format!(" --shared-from {}", folder.display()));
+    }
+
+    let mut outcomes = Vec::new();
+    for short in cells {
+        let (setup, netlist) = extracted_cell(root, build, &runner, kit, &kit_liberty, short)?;
+        let devices = pocv::devices(&nominal, &mismatch, &netlist)?;
+        let folder = build.join("aocv").join(corner_name).join(short);
+        std::fs::create_dir_all(&folder)?;
+        let request = aocv::Request {
+            bench: &bench,
+            cell: &setup,
+            nominal: &nominal_library,
+            conditional: conditional.as_ref(),
+            devices: &devices,
+            network: &network,
+            nominal_liberty: &nominal_liberty,
+            folder: &folder,
+            samples,
+            tapped: short == aocv::CELL,
+            shared: shared && short == aocv::CELL,
+            stored,
+            paths,
+        };
+        outcomes.push(aocv::run(&runner, &request).with_context(|| format!("AOCV of {short}"))?);
+    }
+
+    // PENDING
+    let pending_path = root.join("signoff/pending");
+    let rows = pending::read(&pending_path)?;
+    let listed: Vec<String> = rows.iter().map(|row| row.key.clone()).collect();
+    let (shown, errors) = aocv::items::judge(&aocv::items::items(&outcomes, paths, shared), &listed);
+
+    // REPORT
+    let commit = report::working_tree_commit(root)?;
+    let run = aocv::report::Run { command: &command, commit: &commit, corner: corner_name };
+    if let Some(folder) = report_path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(report_path, aocv::report::render(&run, &outcomes, &shown))?;
+    println!("aocv: wrote {} and the derate scripts under {}", report_path.display(), build.join("aocv").join(corner_name).display());
+    for line in &shown {
+        println!("aocv: missed, and listed in {}: {line}", pending_path.display());
+    }
     let jobs = runner.simulated.load(Ordering::Relaxed) - before.0 + runner.cached.load(Ordering::Relaxed) - before.1;
     runner::report_stage("aocv", &runner, jobs, start, before);
-    result
+    anyhow::ensure!(errors.is_empty(), "the AOCV bound check missed, or the pending list disagrees with it:\n  {}", errors.join("\n  "));
+    Ok(())
 }
 
 /// The card report, and for each named device every card against ngspice's showmod.
@@ -1143,8 +1208,13 @@ fn main() -> Result<()> {
         Command::Pocv { cells, corner, samples, report } => {
             pocv_command(&root, &kit, &cli.build, &cells, &corner, samples, &report)?;
         }
-        Command::Aocv { corner, samples, report } => {
-            aocv_command(&root, &kit, &cli.build, &corner, samples, &report)?;
+        Command::Aocv { cells, corner, paths, shared, shared_from, shared_to, samples, report } => {
+            let stored = match (&shared_from, &shared_to) {
+                (Some(folder), _) => aocv::Stored::From(folder),
+                (None, Some(folder)) => aocv::Stored::To(folder),
+                (None, None) => aocv::Stored::Simulated,
+            };
+            aocv_command(&root, &kit, &cli.build, &corner, &cells, samples, (paths, shared, stored), &report)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

@@ -1,4 +1,4 @@
-use anyhow::{Context, Result, bail};
+use anyhow::{Context, Result, bail, ensure};
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 use sha2::{Digest, Sha256};
@@ -146,6 +146,30 @@ impl Runner {
         Ok(values)
     }
 
+    /// Copies the cached result of each job into `folder` under its key, so that another
+    /// project can take the jobs from its cache; a job without a cached result fails.
+    pub fn export_results(&self, jobs: &[Job], folder: &Path) -> Result<()> {
+        std::fs::create_dir_all(folder)?;
+        for job in jobs {
+            let name = format!("{}.json", self.key(job)?);
+            std::fs::copy(self.cache.join(&name), folder.join(&name)).with_context(|| format!("job {} has no cached result to store", job.name))?;
+        }
+        Ok(())
+    }
+
+    /// Puts the stored result of each job from `folder` into the cache; a job whose deck, ngspice
+    /// version or included files hash to a key with no stored result fails, so that nothing is
+    /// simulated in its place.
+    pub fn import_results(&self, jobs: &[Job], folder: &Path) -> Result<()> {
+        for job in jobs {
+            let name = format!("{}.json", self.key(job)?);
+            let stored = folder.join(&name);
+            ensure!(stored.exists(), "{} holds no result of job {}: the stored run wrote other decks", folder.display(), job.name);
+            std::fs::copy(&stored, self.cache.join(&name))?;
+        }
+        Ok(())
+    }
+
     /// Runs every job on the pool; each result stands for its own job.
     pub fn run_all(&self, label: &str, jobs: &[Job]) -> Vec<Result<Measurements>> {
         let bar = ProgressBar::new(jobs.len() as u64);
@@ -269,6 +293,17 @@ pub fn included_files(deck: &str, base: &Path) -> Result<Vec<PathBuf>> {
     }
     found.sort();
     Ok(found)
+}
+
+/// The ngspice seconds kept with a job's measurements, 0 where none were kept.
+pub fn job_seconds(values: &Measurements) -> f64 {
+    values.get(SECONDS).copied().unwrap_or(0.0)
+}
+
+/// A Monte Carlo sample count must fill whole blocks, at least two samples in all.
+pub fn fills_blocks(samples: usize, block: usize) -> Result<()> {
+    ensure!(block > 0 && samples >= 2 && samples % block == 0, "{samples} samples do not fill blocks of {block}");
+    Ok(())
 }
 
 pub fn report_stage(label: &str, runner: &Runner, jobs: usize, start: Instant, before: (usize, usize)) {
@@ -414,6 +449,40 @@ mod tests {
         assert_eq!(copy.run(&divider_job(&copy, &second)).unwrap(), measured);
         assert_eq!((copy.simulated.load(Ordering::Relaxed), copy.cached.load(Ordering::Relaxed)), (0, 1));
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn stored_results_serve_a_fresh_build_of_the_same_decks() {
+        let dir = scratch("stored");
+        let first = dir.join("first");
+        std::fs::create_dir_all(first.join("build/extract")).unwrap();
+        let netlist = ".subckt divider top middle bottom\nr1 top middle 1k\nr2 middle bottom 3k\n.ends\n";
+        std::fs::write(first.join("build/extract/cell.spice"), netlist).unwrap();
+        let runner = Runner::new(&first.join("build")).unwrap();
+        let job = divider_job(&runner, &first);
+        let stored = dir.join("stored");
+        assert!(runner.export_results(std::slice::from_ref(&job), &stored).is_err(), "nothing cached yet");
+        let measured = runner.run(&job).unwrap();
+        runner.export_results(std::slice::from_ref(&job), &stored).unwrap();
+
+        // a fresh build of the same netlist takes the job from the stored results
+        let second = dir.join("second");
+        std::fs::create_dir_all(second.join("build/extract")).unwrap();
+        std::fs::write(second.join("build/extract/cell.spice"), netlist).unwrap();
+        let fresh = Runner::new(&second.join("build")).unwrap();
+        let again = divider_job(&fresh, &second);
+        fresh.import_results(std::slice::from_ref(&again), &stored).unwrap();
+        assert_eq!(fresh.run(&again).unwrap(), measured);
+        assert_eq!(fresh.simulated.load(Ordering::Relaxed), 0);
+
+        // another netlist writes another key, which the stored results do not hold
+        let third = dir.join("third");
+        std::fs::create_dir_all(third.join("build/extract")).unwrap();
+        std::fs::write(third.join("build/extract/cell.spice"), netlist.replace("3k", "4k")).unwrap();
+        let other = Runner::new(&third.join("build")).unwrap();
+        let error = other.import_results(&[divider_job(&other, &third)], &stored).unwrap_err();
+        std::fs::remove_dir_all(&dir).unwrap();
+        assert!(error.to_string().contains("other decks"), "{error:#}");
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use super::{BASE_SEED, BLOCK, CHAINS, Chain, INPUT, INPUT_EDGES, InputEdge, WIRE, measure};
+use super::{BLOCK, Chain, Deck, INPUT, INPUT_EDGES, InputEdge, StageCell, WIRE, measure};
 use crate::char::{Bench, CellSetup, Edge};
 use crate::liberty::read::TimingGroup;
 use crate::pocv::bench::Device;
@@ -41,6 +41,8 @@ pub struct ChainBench<'a> {
     pub bench: &'a Bench<'a>,
     /// the stage cell, its netlist as the deck names it and its slew axis in library units
     pub cell: &'a CellSetup,
+    /// the pins of the stage cell
+    pub stage_cell: &'a StageCell,
     /// the RC network of the wire between two stages
     pub network: &'a Network,
     /// the devices of one stage cell, under `xdut` as `crate::pocv::devices` names them
@@ -92,8 +94,9 @@ fn near_node(chain: Chain, stage: usize) -> String {
 }
 
 /// The node of the input of stage k + 1, the far end of net k, where the tap of depth k is read.
+/// The shared net has a far end on each path.
 pub fn far_node(chain: Chain, stage: usize) -> String {
-    format!("{}_far", chain.net(stage))
+    if stage == 1 && chain.shares_first() { format!("{}_far_{}", chain.net(stage), chain.prefix()) } else { format!("{}_far", chain.net(stage)) }
 }
 
 /// The input node of stage k: the driving source for the first stage, the far end of the wire
@@ -106,14 +109,14 @@ pub fn wire_subckt() -> String {
     format!("wire_{WIRE}")
 }
 
-/// The instance of the wire copy that net k is made of.
+/// The instance of the wire copy that net k is made of, one copy on each path of the shared net.
 pub fn wire_instance(chain: Chain, stage: usize) -> String {
-    format!("xw{}", chain.net(stage))
+    if stage == 1 && chain.shares_first() { format!("xw{}_{}", chain.net(stage), chain.prefix()) } else { format!("xw{}", chain.net(stage)) }
 }
 
-/// Every stage of both chains and the receiver of each, in deck order.
-pub fn stages() -> Vec<(Chain, usize)> {
-    CHAINS.iter().flat_map(|chain| (1..=chain.stages() + 1).map(move |stage| (*chain, stage))).collect()
+/// Every stage and receiver of a deck's chains, in deck order, the shared instance once.
+pub fn stages(chains: &[Chain]) -> Vec<(Chain, usize)> {
+    chains.iter().flat_map(|chain| (1..=chain.stages() + 1).filter(|stage| chain.lists(*stage)).map(move |stage| (*chain, stage))).collect()
 }
 
 /// The path of a device of one cell in stage k of a chain.
@@ -123,12 +126,12 @@ pub fn stage_path(device: &Device, chain: Chain, stage: usize) -> Result<String>
     Ok(format!("m.x{}.{inner}", chain.instance(stage)))
 }
 
-/// The devices of every stage and receiver of both chains, in `stages` order, each device in
-/// its cell's order.
-pub fn chain_devices(devices: &[Device]) -> Result<Vec<Device>> {
+/// The devices of every stage and receiver of a deck, in `stages` order, each device in its
+/// cell's order.
+pub fn chain_devices(devices: &[Device], chains: &[Chain]) -> Result<Vec<Device>> {
     ensure!(!devices.is_empty(), "a stage cell without a device under variation");
     let mut all = Vec::new();
-    for (chain, stage) in stages() {
+    for (chain, stage) in stages(chains) {
         for device in devices {
             all.push(Device { path: stage_path(device, chain, stage)?, ..device.clone() });
         }
@@ -136,30 +139,41 @@ pub fn chain_devices(devices: &[Device]) -> Result<Vec<Device>> {
     Ok(all)
 }
 
-/// The cell instance of every stage and receiver, and the wire copy each stage drives.
-fn stage_lines(cell: &CellSetup) -> Result<String> {
-    let [input] = &cell.inputs[..] else { bail!("a chain stage needs one input, and {} has {}", cell.name, cell.inputs.len()) };
-    let [output] = &cell.outputs[..] else { bail!("a chain stage needs one output, and {} has {}", cell.name, cell.outputs.len()) };
+/// The cell instance of every stage and receiver, each side input tied to a rail, and the wire
+/// copy each stage drives.
+fn stage_lines(cell: &CellSetup, stage_cell: &StageCell, chains: &[Chain]) -> Result<String> {
+    let (input, output) = (&stage_cell.input, &stage_cell.output);
+    ensure!(cell.inputs.contains(input) && cell.outputs.contains(output), "{} has no input {input} or output {output}", cell.name);
+    for other in cell.inputs.iter().filter(|pin| *pin != input) {
+        ensure!(stage_cell.ties.iter().filter(|(pin, _)| pin == other).count() == 1, "side input {other} of {} is not held once", cell.name);
+    }
+    ensure!(stage_cell.ties.len() + 1 == cell.inputs.len(), "{} ties on {} with {} inputs", stage_cell.ties.len(), cell.name, cell.inputs.len());
     let mut lines = Vec::new();
-    for (chain, stage) in stages() {
-        let receiver = stage == chain.stages() + 1;
-        let out = if receiver { format!("{}_open", chain.instance(stage)) } else { near_node(chain, stage) };
-        let ports: Vec<String> = cell
-            .ports
-            .iter()
-            .map(|port| {
-                if port == input {
-                    input_node(chain, stage)
-                } else if port == output {
-                    out.clone()
-                } else {
-                    port.clone()
-                }
-            })
-            .collect();
-        lines.push(format!("x{} {} {}", chain.instance(stage), ports.join(" "), cell.name));
-        if !receiver {
-            lines.push(format!("{} {} {} {}", wire_instance(chain, stage), near_node(chain, stage), far_node(chain, stage), wire_subckt()));
+    for chain in chains {
+        for stage in 1..=chain.stages() + 1 {
+            let receiver = stage == chain.stages() + 1;
+            if chain.lists(stage) {
+                let out = if receiver { format!("{}_open", chain.instance(stage)) } else { near_node(*chain, stage) };
+                let ports: Vec<String> = cell
+                    .ports
+                    .iter()
+                    .map(|port| {
+                        if port == input {
+                            input_node(*chain, stage)
+                        } else if port == output {
+                            out.clone()
+                        } else if let Some((_, high)) = stage_cell.ties.iter().find(|(pin, _)| pin == port) {
+                            if *high { "VPWR".to_string() } else { "VGND".to_string() }
+                        } else {
+                            port.clone()
+                        }
+                    })
+                    .collect();
+                lines.push(format!("x{} {} {}", chain.instance(stage), ports.join(" "), cell.name));
+            }
+            if !receiver {
+                lines.push(format!("{} {} {} {}", wire_instance(*chain, stage), near_node(*chain, stage), far_node(*chain, stage), wire_subckt()));
+            }
         }
     }
     Ok(lines.join("\n"))
@@ -171,11 +185,12 @@ pub fn tap_edge(depth: usize, edge: InputEdge) -> Edge {
     if rising { Edge::Rise } else { Edge::Fall }
 }
 
-/// Every measurement of a run tagged `tag`.
-pub fn run_measures(tag: &str) -> Vec<String> {
+/// Every measurement of a run of `deck` tagged `tag`.
+pub fn run_measures(deck: Deck, tag: &str) -> Vec<String> {
     let mut names = Vec::new();
-    for chain in CHAINS {
-        for depth in chain.taps() {
+    for chain in deck.chains() {
+        let chain = *chain;
+        for depth in chain.measured() {
             for edge in INPUT_EDGES {
                 names.push(measure(tag, chain, *depth, edge));
             }
@@ -193,14 +208,14 @@ struct Timing {
     max_step: f64,
 }
 
-fn timing(chains: &ChainBench) -> Result<Timing> {
+fn timing(chains: &ChainBench, deck: Deck) -> Result<Timing> {
     let header = chains.bench.header;
     let slew = middle_slew(&chains.cell.axes.slews)? * header.time_unit_s;
     let rise_ramp = crate::char::ramp_time(slew, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)?;
     let fall_ramp = crate::char::ramp_time(slew, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, header.slew_derate_from_library)?;
     let StageEstimate { delay, transition } = chains.stage;
     ensure!(delay.is_finite() && delay > 0.0 && transition.is_finite() && transition > 0.0, "a stage estimate of {delay} s delay and {transition} s transition");
-    let longest = CHAINS.iter().map(|chain| chain.stages()).max().unwrap_or(0) as f64;
+    let longest = deck.chains().iter().map(|chain| chain.stages()).max().unwrap_or(0) as f64;
     let settle = SETTLE_FACTOR * longest * delay + SETTLE_TRANSITIONS * transition;
     let width = settle + fall_ramp;
     let stop = INPUT_DELAY_S + rise_ramp + width + fall_ramp + settle;
@@ -208,11 +223,12 @@ fn timing(chains: &ChainBench) -> Result<Timing> {
 }
 
 /// One transient after `changes`, with every path delay measured under `tag`.
-fn run_stanza(chains: &ChainBench, timing: &Timing, changes: &str, tag: &str, label: &str) -> Result<String> {
+fn run_stanza(chains: &ChainBench, deck: Deck, timing: &Timing, changes: &str, tag: &str, label: &str) -> Result<String> {
     let (header, vdd) = (chains.bench.header, chains.bench.corner.vdd);
     let mut measures = Vec::new();
-    for chain in CHAINS {
-        for depth in chain.taps() {
+    for chain in deck.chains() {
+        let chain = *chain;
+        for depth in chain.measured() {
             ensure!((1..=chain.stages()).contains(depth), "a tap at depth {depth} of a chain of {} stages", chain.stages());
             for edge in INPUT_EDGES {
                 let (trigger_pct, trigger_word) = match edge {
@@ -247,7 +263,7 @@ fn run_stanza(chains: &ChainBench, timing: &Timing, changes: &str, tag: &str, la
     template::render(&template::load(chains.bench.templates, "spice/aocv_chain_run.sp")?, &values)
 }
 
-fn deck(chains: &ChainBench, timing: &Timing, section: &str, label: &str, runs: &[String]) -> Result<String> {
+fn deck_text(chains: &ChainBench, deck: Deck, timing: &Timing, section: &str, label: &str, runs: &[String]) -> Result<String> {
     let bench = chains.bench;
     let mut values = bench.header_values(chains.cell)?;
     values.remove("ports");
@@ -256,7 +272,7 @@ fn deck(chains: &ChainBench, timing: &Timing, section: &str, label: &str, runs: 
     values.insert("wire", WIRE.to_string());
     values.insert("wire_subckt", wire_subckt());
     values.insert("network", crate::wires::bench::network_lines(chains.network, "near", "far")?);
-    values.insert("stages", stage_lines(chains.cell)?);
+    values.insert("stages", stage_lines(chains.cell, chains.stage_cell, deck.chains())?);
     values.insert("input", INPUT.to_string());
     values.insert("vdd", number(bench.corner.vdd));
     values.insert("delay", number(INPUT_DELAY_S));
@@ -268,12 +284,20 @@ fn deck(chains: &ChainBench, timing: &Timing, section: &str, label: &str, runs: 
     template::render(&template::load(bench.templates, "spice/aocv_chain.sp")?, &values)
 }
 
-/// The nominal run of both chains in the corner's section, tagged `n`.
-pub fn nominal_job(chains: &ChainBench) -> Result<Job> {
-    let timing = timing(chains)?;
-    let run = run_stanza(chains, &timing, "", "n", "nominal")?;
-    let deck = deck(chains, &timing, &chains.bench.corner.section, "nominal", &[run])?;
-    Ok(Job { name: format!("AOCV chains of {} and {WIRE}, nominal", chains.cell.name), deck, measures: run_measures("n") })
+/// The label of a deck's runs: the chains' own as before, the shared-instance netlist's named.
+fn deck_label(deck: Deck, label: &str) -> String {
+    match deck {
+        Deck::Chains => label.to_string(),
+        Deck::Shared => format!("{}, {label}", deck.title()),
+    }
+}
+
+/// The nominal run of a deck in the corner's section, tagged `n`.
+pub fn nominal_job(chains: &ChainBench, deck: Deck) -> Result<Job> {
+    let timing = timing(chains, deck)?;
+    let run = run_stanza(chains, deck, &timing, "", "n", "nominal")?;
+    let text = deck_text(chains, deck, &timing, &chains.bench.corner.section, &deck_label(deck, "nominal"), &[run])?;
+    Ok(Job { name: format!("AOCV {} of {} and {WIRE}, nominal", deck.title(), chains.cell.name), deck: text, measures: run_measures(deck, "n") })
 }
 
 /// The lines that draw sample `sample`: `setseed` of the base seed plus the sample number,
@@ -293,28 +317,28 @@ pub fn sample_changes(all_devices: &[Device], base_seed: u64, sample: usize) -> 
 
 /// Samples `first` to `first + count - 1` in one deck of the corner's mismatch section, sample k
 /// tagged `sK`.
-pub fn monte_carlo_job(chains: &ChainBench, first: usize, count: usize) -> Result<Job> {
+pub fn monte_carlo_job(chains: &ChainBench, deck: Deck, first: usize, count: usize) -> Result<Job> {
     ensure!(count > 0, "a Monte Carlo block of no sample");
-    let timing = timing(chains)?;
-    let all_devices = chain_devices(chains.devices)?;
+    let timing = timing(chains, deck)?;
+    let all_devices = chain_devices(chains.devices, deck.chains())?;
     let mut runs = Vec::new();
     let mut expected = Vec::new();
     for sample in first..first + count {
         let tag = format!("s{sample}");
-        let changes = sample_changes(&all_devices, BASE_SEED, sample)?;
-        runs.push(run_stanza(chains, &timing, &changes, &tag, &format!("sample {sample}"))?);
-        expected.extend(run_measures(&tag));
+        let changes = sample_changes(&all_devices, deck.seed(), sample)?;
+        runs.push(run_stanza(chains, deck, &timing, &changes, &tag, &format!("sample {sample}"))?);
+        expected.extend(run_measures(deck, &tag));
     }
     let label = format!("samples {first} to {}", first + count - 1);
     let section = format!("{}_mm", chains.bench.corner.section);
-    let deck = deck(chains, &timing, &section, &format!("Monte Carlo {label}"), &runs)?;
-    Ok(Job { name: format!("AOCV chains of {} and {WIRE}, Monte Carlo {label}", chains.cell.name), deck, measures: expected })
+    let text = deck_text(chains, deck, &timing, &section, &deck_label(deck, &format!("Monte Carlo {label}")), &runs)?;
+    Ok(Job { name: format!("AOCV {} of {} and {WIRE}, Monte Carlo {label}", deck.title(), chains.cell.name), deck: text, measures: expected })
 }
 
 /// Every block of `samples` samples, `BLOCK` to a deck.
-pub fn monte_carlo_jobs(chains: &ChainBench, samples: usize) -> Result<Vec<Job>> {
-    ensure!(samples >= 2 && samples % BLOCK == 0, "{samples} samples do not fill blocks of {BLOCK}");
-    (0..samples).step_by(BLOCK).map(|first| monte_carlo_job(chains, first, BLOCK)).collect()
+pub fn monte_carlo_jobs(chains: &ChainBench, deck: Deck, samples: usize) -> Result<Vec<Job>> {
+    crate::runner::fills_blocks(samples, BLOCK)?;
+    (0..samples).step_by(BLOCK).map(|first| monte_carlo_job(chains, deck, first, BLOCK)).collect()
 }
 
 fn delay(values: &Measurements, name: &str) -> Result<f64> {
@@ -326,12 +350,13 @@ fn delay(values: &Measurements, name: &str) -> Result<f64> {
 /// The nominal delays from the nominal run and each sample's delays from the blocks of
 /// `monte_carlo_jobs`, block k holding samples `k * BLOCK` on. A missing or non-finite delay,
 /// a block short of its samples or a sample count that does not fill the blocks fails.
-pub fn path_delays(nominal: &Measurements, blocks: &[Measurements], samples: usize) -> Result<PathSamples> {
-    ensure!(samples >= 2 && samples % BLOCK == 0, "{samples} samples do not fill blocks of {BLOCK}");
+pub fn path_delays(deck: Deck, nominal: &Measurements, blocks: &[Measurements], samples: usize) -> Result<PathSamples> {
+    crate::runner::fills_blocks(samples, BLOCK)?;
     ensure!(blocks.len() == samples / BLOCK, "{} blocks of Monte Carlo results for {samples} samples in blocks of {BLOCK}", blocks.len());
     let mut found = PathSamples { samples: BTreeMap::new(), nominal: BTreeMap::new() };
-    for chain in CHAINS {
-        for depth in chain.taps() {
+    for chain in deck.chains() {
+        let chain = *chain;
+        for depth in chain.measured() {
             for edge in INPUT_EDGES {
                 let key = (chain, *depth, edge);
                 found.nominal.insert(key, delay(nominal, &measure("n", chain, *depth, edge))?);
@@ -350,7 +375,7 @@ pub fn path_delays(nominal: &Measurements, blocks: &[Measurements], samples: usi
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::aocv::SAMPLES;
+    use crate::aocv::{BASE_SEED, CHAINS, SAMPLES, SHARED, SHARED_SEED};
     use crate::wires::network::{Pin, Resistor};
 
     fn network() -> Network {
@@ -386,24 +411,29 @@ mod tests {
         cell
     }
 
+    fn inverter_stage() -> StageCell {
+        StageCell { name: "sky130_fd_sc_hd__clkinv_8".into(), input: "A".into(), output: "Y".into(), ties: vec![] }
+    }
+
     fn with_chains<T>(run: impl FnOnce(&ChainBench) -> T) -> T {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let header = crate::char::testing::kit_header();
         let corner = crate::char::testing::typical();
         let bench = Bench { templates: &root, model_library: root.join("nokit.spice"), header: &header, corner: &corner };
         let (cell, network, devices) = (cell(), network(), vec![device(0, true), device(1, false)]);
-        let chains = ChainBench { bench: &bench, cell: &cell, network: &network, devices: &devices, stage: StageEstimate { delay: 50e-12, transition: 80e-12 } };
+        let stage_cell = inverter_stage();
+        let chains = ChainBench { bench: &bench, cell: &cell, stage_cell: &stage_cell, network: &network, devices: &devices, stage: StageEstimate { delay: 50e-12, transition: 80e-12 } };
         run(&chains)
     }
 
     #[test]
     fn the_deck_names_every_stage_and_wire_copy() {
-        let job = with_chains(|chains| nominal_job(chains).unwrap());
+        let job = with_chains(|chains| nominal_job(chains, Deck::Chains).unwrap());
         let lines: Vec<&str> = job.deck.lines().collect();
         let cells = lines.iter().filter(|line| line.starts_with('x') && line.ends_with(" sky130_fd_sc_hd__clkinv_8")).count();
         let wires = lines.iter().filter(|line| line.starts_with("xw") && line.ends_with(" wire_met2_200")).count();
         assert_eq!((cells, wires), (16 + 1 + 12 + 1, 16 + 12));
-        for (chain, stage) in stages() {
+        for (chain, stage) in stages(&CHAINS) {
             let cell = format!("x{} ", chain.instance(stage));
             assert_eq!(lines.iter().filter(|line| line.starts_with(&cell)).count(), 1, "{cell}");
         }
@@ -413,8 +443,9 @@ mod tests {
         assert!(lines.contains(&"xf17 fn16_far VGND VNB VPB VPWR f17_open sky130_fd_sc_hd__clkinv_8"));
         assert!(lines.contains(&"xc13 cn12_far VGND VNB VPB VPWR c13_open sky130_fd_sc_hd__clkinv_8"));
         assert_eq!(lines.iter().filter(|line| line.starts_with(".subckt wire_met2_200 near far")).count(), 1);
-        assert_eq!(lines.iter().filter(|line| line.starts_with("meas tran ")).count(), 14);
-        assert_eq!(job.measures.len(), 14);
+        assert_eq!(lines.iter().filter(|line| line.starts_with("meas tran ")).count(), 34);
+        assert_eq!(job.measures.len(), 34);
+        assert!(lines.contains(&"meas tran n_c7_rise trig v(in) val=9.000000000e-1 rise=1 targ v(cn7_far) val=9.000000000e-1 fall=1"));
         assert!(lines.contains(&"meas tran n_f1_rise trig v(in) val=9.000000000e-1 rise=1 targ v(fn1_far) val=9.000000000e-1 fall=1"));
         assert!(lines.contains(&"meas tran n_c12_fall trig v(in) val=9.000000000e-1 fall=1 targ v(cn12_far) val=9.000000000e-1 fall=1"));
         assert!(job.deck.contains(".lib \"") && job.deck.contains("nokit.spice\" tt\n"));
@@ -427,7 +458,7 @@ mod tests {
         let stray = Device { path: "m.xother.x0.msky130_fd_pr__nfet_01v8".into(), ..device(0, true) };
         assert!(stage_path(&stray, Chain::Fit, 1).is_err());
         assert!(stage_path(&Device { path: "m.xdut.".into(), ..device(0, true) }, Chain::Fit, 1).is_err());
-        let all = chain_devices(&[device(0, true), device(1, false)]).unwrap();
+        let all = chain_devices(&[device(0, true), device(1, false)], &CHAINS).unwrap();
         assert_eq!(all.len(), 2 * 30);
         assert_eq!(all[2].path, "m.xf2.x0.msky130_fd_pr__nfet_01v8");
         assert_eq!(all[59].path, "m.xc13.x1.msky130_fd_pr__pfet_01v8_hvt");
@@ -435,12 +466,12 @@ mod tests {
 
     #[test]
     fn a_sample_draws_every_device_of_every_stage_from_its_seed() {
-        let job = with_chains(|chains| monte_carlo_job(chains, 3, 2).unwrap());
+        let job = with_chains(|chains| monte_carlo_job(chains, Deck::Chains, 3, 2).unwrap());
         assert!(job.deck.contains(".lib \"") && job.deck.contains("nokit.spice\" tt_mm\n"));
         let altered: Vec<&str> = job.deck.lines().filter(|line| line.starts_with("altermod ")).collect();
         assert_eq!(altered.len(), 2 * 2 * 30);
         let devices = [device(0, true), device(1, false)];
-        let all = chain_devices(&devices).unwrap();
+        let all = chain_devices(&devices, &CHAINS).unwrap();
         let draws = crate::pocv::bench::oxide_draws(&all, BASE_SEED + 3);
         // the first stage takes the draws POCV gives one cell of the same seed
         assert_eq!(draws[..2], crate::pocv::bench::oxide_draws(&devices, BASE_SEED + 3)[..]);
@@ -448,10 +479,55 @@ mod tests {
         let setseed = job.deck.find("setseed 4004\nmc_source\naltermod @m.xf1.x0.").unwrap();
         assert!(setseed < job.deck.find("setseed 4005\nmc_source\n").unwrap());
         assert!(job.measures.contains(&"s3_f16_rise".to_string()) && job.measures.contains(&"s4_c3_fall".to_string()));
-        assert_eq!(job.measures.len(), 2 * 14);
-        assert!(with_chains(|chains| monte_carlo_job(chains, 0, 0)).is_err());
-        assert_eq!(with_chains(|chains| monte_carlo_jobs(chains, 50).unwrap().len()), 2);
-        assert!(with_chains(|chains| monte_carlo_jobs(chains, 60)).is_err());
+        assert_eq!(job.measures.len(), 2 * 34);
+        assert!(with_chains(|chains| monte_carlo_job(chains, Deck::Chains, 0, 0)).is_err());
+        assert_eq!(with_chains(|chains| monte_carlo_jobs(chains, Deck::Chains, 100).unwrap().len()), 2);
+        assert!(with_chains(|chains| monte_carlo_jobs(chains, Deck::Chains, 125)).is_err());
+    }
+
+    #[test]
+    fn the_shared_instance_drives_both_paths_once() {
+        let job = with_chains(|chains| monte_carlo_job(chains, Deck::Shared, 0, 1).unwrap());
+        let lines: Vec<&str> = job.deck.lines().collect();
+        let cells = lines.iter().filter(|line| line.starts_with('x') && line.ends_with(" sky130_fd_sc_hd__clkinv_8")).count();
+        let wires = lines.iter().filter(|line| line.starts_with("xw") && line.ends_with(" wire_met2_200")).count();
+        assert_eq!((cells, wires), (1 + 2 + 16, 2 + 16));
+        assert!(lines.contains(&"xs1 in VGND VNB VPB VPWR sn1_near sky130_fd_sc_hd__clkinv_8"));
+        assert!(lines.contains(&"xwsn1_a sn1_near sn1_far_a wire_met2_200"));
+        assert!(lines.contains(&"xwsn1_b sn1_near sn1_far_b wire_met2_200"));
+        assert!(lines.contains(&"xa2 sn1_far_a VGND VNB VPB VPWR an2_near sky130_fd_sc_hd__clkinv_8"));
+        assert!(lines.contains(&"xb2 sn1_far_b VGND VNB VPB VPWR bn2_near sky130_fd_sc_hd__clkinv_8"));
+        assert!(lines.contains(&"xb17 bn16_far VGND VNB VPB VPWR b17_open sky130_fd_sc_hd__clkinv_8"));
+        assert!(lines.contains(&"meas tran s0_a2_fall trig v(in) val=9.000000000e-1 fall=1 targ v(an2_far) val=9.000000000e-1 fall=1"));
+        assert!(lines.contains(&"meas tran s0_b16_rise trig v(in) val=9.000000000e-1 rise=1 targ v(bn16_far) val=9.000000000e-1 rise=1"));
+        assert_eq!(job.measures, ["s0_a2_rise", "s0_a2_fall", "s0_b16_rise", "s0_b16_fall"]);
+        assert!(job.deck.contains(&format!("setseed {SHARED_SEED}\nmc_source\naltermod @m.xs1.x0.")), "its own seeds");
+        assert_eq!(job.deck.matches("altermod @m.xs1.").count(), 2, "the shared instance is drawn once");
+        assert_eq!(chain_devices(&[device(0, true)], &SHARED).unwrap().len(), 19);
+        assert!(job.deck.starts_with("* sard AOCV chains: sky130_fd_sc_hd__clkinv_8 stages joined by copies of wire met2_200, shared-instance netlist, Monte Carlo samples 0 to 0\n"));
+    }
+
+    #[test]
+    fn side_inputs_are_tied_to_the_rails() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let header = crate::char::testing::kit_header();
+        let corner = crate::char::testing::typical();
+        let bench = Bench { templates: &root, model_library: root.join("nokit.spice"), header: &header, corner: &corner };
+        let mut cell = crate::char::testing::demo_cell(&["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A1", "A2", "B1"]);
+        cell.name = "sky130_fd_sc_hd__a21oi_1".into();
+        cell.axes.slews = vec![0.01, 0.1, 0.3];
+        let (network, devices) = (network(), vec![device(0, true)]);
+        let mut stage_cell = StageCell { name: cell.name.clone(), input: "A1".into(), output: "Y".into(), ties: vec![("A2".into(), true), ("B1".into(), false)] };
+        let chains = |stage_cell: &StageCell| {
+            let chains = ChainBench { bench: &bench, cell: &cell, stage_cell, network: &network, devices: &devices, stage: StageEstimate { delay: 50e-12, transition: 80e-12 } };
+            nominal_job(&chains, Deck::Chains)
+        };
+        let job = chains(&stage_cell).unwrap();
+        assert!(job.deck.lines().any(|line| line == "xf2 fn1_far VPWR VGND VGND VNB VPB VPWR fn2_near sky130_fd_sc_hd__a21oi_1"), "{}", job.deck);
+        stage_cell.ties.pop();
+        assert!(chains(&stage_cell).is_err(), "B1 held by nothing");
+        stage_cell.ties.push(("A2".into(), false));
+        assert!(chains(&stage_cell).is_err(), "A2 held twice");
     }
 
     #[test]
@@ -468,7 +544,7 @@ mod tests {
         let value = |depth: usize, sample: usize| depth as f64 * 10e-12 + sample as f64 * 1e-15;
         let fill = |tag: &str, sample: usize, values: &mut Measurements| {
             for chain in CHAINS {
-                for depth in chain.taps() {
+                for depth in chain.measured() {
                     for edge in INPUT_EDGES {
                         values.insert(measure(tag, chain, *depth, edge), value(*depth, sample));
                     }
@@ -487,8 +563,8 @@ mod tests {
     #[test]
     fn path_delays_are_read_for_every_sample_tap_and_edge() {
         let (nominal, blocks) = results(SAMPLES);
-        let found = path_delays(&nominal, &blocks, SAMPLES).unwrap();
-        assert_eq!(found.samples.len(), 2 * 7);
+        let found = path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).unwrap();
+        assert_eq!(found.samples.len(), 2 * (5 + 12));
         assert_eq!(found.nominal[&(Chain::Check, 12, InputEdge::Fall)], 120e-12);
         let list = &found.samples[&(Chain::Fit, 16, InputEdge::Rise)];
         assert_eq!(list.len(), SAMPLES);
@@ -498,33 +574,33 @@ mod tests {
     #[test]
     fn a_missing_measurement_fails() {
         let (mut nominal, mut blocks) = results(SAMPLES);
-        blocks[7].remove("s190_c3_fall");
-        let error = path_delays(&nominal, &blocks, SAMPLES).unwrap_err();
+        blocks[3].remove("s190_c3_fall");
+        let error = path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).unwrap_err();
         assert!(format!("{error:#}").contains("s190_c3_fall is missing"), "{error:#}");
         let (_, mut blocks) = results(SAMPLES);
         nominal.remove("n_f8_rise");
-        assert!(path_delays(&nominal, &blocks, SAMPLES).is_err());
+        assert!(path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).is_err());
         let (nominal, _) = results(SAMPLES);
         blocks[0].insert("s3_f2_fall".into(), f64::NAN);
-        assert!(path_delays(&nominal, &blocks, SAMPLES).is_err());
+        assert!(path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).is_err());
         blocks[0].insert("s3_f2_fall".into(), -1e-12);
-        assert!(path_delays(&nominal, &blocks, SAMPLES).is_err());
+        assert!(path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).is_err());
         blocks[0].insert("s3_f2_fall".into(), 20e-12);
-        assert!(path_delays(&nominal, &blocks, SAMPLES).is_ok());
+        assert!(path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).is_ok());
     }
 
     #[test]
     fn a_sample_count_short_of_200_fails() {
-        let (nominal, blocks) = results(175);
-        assert!(path_delays(&nominal, &blocks, SAMPLES).is_err());
+        let (nominal, blocks) = results(150);
+        assert!(path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).is_err());
         // a last block short of its samples
         let (nominal, blocks) = results(199);
-        let error = path_delays(&nominal, &blocks, SAMPLES).unwrap_err();
+        let error = path_delays(Deck::Chains, &nominal, &blocks, SAMPLES).unwrap_err();
         assert!(format!("{error:#}").contains("sample 199"), "{error:#}");
         // a count that does not fill its blocks
         let (nominal, blocks) = results(SAMPLES);
-        assert!(path_delays(&nominal, &blocks, 190).is_err() && path_delays(&nominal, &blocks, 0).is_err());
-        assert!(path_delays(&nominal, &blocks[..2], 50).is_ok());
+        assert!(path_delays(Deck::Chains, &nominal, &blocks, 190).is_err() && path_delays(Deck::Chains, &nominal, &blocks, 0).is_err());
+        assert!(path_delays(Deck::Chains, &nominal, &blocks[..2], 100).is_ok());
     }
 
     #[test]

@@ -14,6 +14,7 @@ pub struct Derates {
 
 impl Derates {
     /// The same early and late factor at every depth.
+    #[cfg(test)]
     pub fn flat(early: f64, late: f64) -> Derates {
         Derates { early: vec![early; DEPTHS], late: vec![late; DEPTHS] }
     }

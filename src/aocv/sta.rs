@@ -1,14 +1,11 @@
-use super::depth::{Depths, Instance, Netlist, depths};
+use super::depth::Depths;
+use super::netlist::{stem, tap_pin, top, write_chains};
 use super::script::{Derates, derate_script};
-use super::{CHAINS, Chain, INPUT, INPUT_EDGES, InputEdge, WIRE};
-use crate::wires::network::{Network, Pin};
+use super::{Chain, Deck, INPUT, INPUT_EDGES, InputEdge, StageCell};
+use crate::wires::network::Network;
 use anyhow::{Context, Result, bail, ensure};
 use std::collections::BTreeMap;
-use std::fmt::Write;
 use std::path::Path;
-
-/// The module of both chains.
-pub const TOP: &str = "aocv_chains";
 
 /// The side of a timing analysis: early is OpenSTA's `-path_delay min`, late its `-path_delay
 /// max`.
@@ -30,139 +27,6 @@ impl Timing {
 /// Arrivals (ns) at the taps of the chains from the input port, by chain, depth, input edge and
 /// side.
 pub type Arrivals = BTreeMap<(Chain, usize, InputEdge, Timing), f64>;
-
-// NETLIST
-
-/// The tapped pin of `depth`: the input of the stage after it.
-pub fn tap_pin(chain: Chain, depth: usize) -> String {
-    format!("{}/A", chain.instance(depth + 1))
-}
-
-/// Both chains: stages 1 to `stages()` and the receiver of each chain are instances of `cell`
-/// (pins A and Y), stage 1 fed by the input port and stage k driving net `net(k)` to stage k + 1.
-/// The receiver's Y is joined to nothing, so OpenSTA ends each chain's paths there and no port
-/// loads it.
-pub fn chains_netlist(cell: &str) -> Netlist {
-    let mut instances = Vec::new();
-    for chain in CHAINS {
-        for stage in 1..=chain.stages() + 1 {
-            let input = if stage == 1 { INPUT.to_string() } else { chain.net(stage - 1) };
-            let output = (stage <= chain.stages()).then(|| chain.net(stage));
-            instances.push(Instance {
-                name: chain.instance(stage),
-                cell: cell.to_string(),
-                inputs: vec![("A".to_string(), input)],
-                outputs: vec![("Y".to_string(), output)],
-            });
-        }
-    }
-    Netlist { inputs: vec![INPUT.to_string()], outputs: Vec::new(), instances }
-}
-
-/// The depth of each instance and net of the chains, the tapped pins of each chain being its
-/// endpoints besides the receivers' outputs: a stage takes the depth of the first tap at or
-/// after it, and the stages after a chain's last tap the depth of the receiver's output.
-pub fn chain_depths(cell: &str) -> Result<Depths> {
-    let endpoints: Vec<(String, String)> =
-        CHAINS.iter().flat_map(|chain| chain.taps().iter().map(move |depth| (chain.instance(depth + 1), "A".to_string()))).collect();
-    depths(&chains_netlist(cell), &endpoints)
-}
-
-/// Structural Verilog of a netlist: one module, its ports, a wire for every other net, and an
-/// instance for each with its pins by name, a pin joined to no net left open. A name that is not
-/// a plain Verilog identifier fails.
-pub fn verilog(netlist: &Netlist, top: &str) -> Result<String> {
-    let plain = |name: &str| -> Result<()> {
-        let mut chars = name.chars();
-        let first = chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
-        ensure!(first && chars.all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '$'), "'{name}' is not a plain Verilog identifier");
-        Ok(())
-    };
-    plain(top)?;
-    let ports: Vec<&String> = netlist.inputs.iter().chain(&netlist.outputs).collect();
-    let mut wires: Vec<&String> = Vec::new();
-    for instance in &netlist.instances {
-        plain(&instance.name)?;
-        plain(&instance.cell)?;
-        let nets = instance.inputs.iter().map(|(pin, net)| (pin, Some(net))).chain(instance.outputs.iter().map(|(pin, net)| (pin, net.as_ref())));
-        for (pin, net) in nets {
-            plain(pin)?;
-            if let Some(net) = net {
-                plain(net)?;
-                if !ports.contains(&net) && !wires.contains(&net) {
-                    wires.push(net);
-                }
-            }
-        }
-    }
-    for port in &ports {
-        plain(port)?;
-    }
-    let names = |list: &[&String]| list.iter().map(|name| name.as_str()).collect::<Vec<_>>().join(", ");
-    let mut text = String::new();
-    writeln!(text, "module {top} ({});", names(&ports)).unwrap();
-    for input in &netlist.inputs {
-        writeln!(text, "  input {input};").unwrap();
-    }
-    for output in &netlist.outputs {
-        writeln!(text, "  output {output};").unwrap();
-    }
-    for wire in &wires {
-        writeln!(text, "  wire {wire};").unwrap();
-    }
-    for instance in &netlist.instances {
-        let pins: Vec<String> = instance
-            .inputs
-            .iter()
-            .map(|(pin, net)| format!(".{pin}({net})"))
-            .chain(instance.outputs.iter().map(|(pin, net)| format!(".{pin}({})", net.as_deref().unwrap_or(""))))
-            .collect();
-        writeln!(text, "  {} {} ({});", instance.cell, instance.name, pins.join(", ")).unwrap();
-    }
-    writeln!(text, "endmodule").unwrap();
-    Ok(text)
-}
-
-// SPEF
-
-/// The network of `WIRE` from the wire table `table`, stored by `sard wires` under `build`, as
-/// its full RC ladder: sections of at most `SECTION_UM`, as the wire flow times it.
-pub fn wire_ladder(build: &Path, table: &Path) -> Result<Network> {
-    let table = crate::wires::layout::read_table(table)?;
-    let wire = table.iter().find(|wire| wire.name == WIRE).with_context(|| format!("wire {WIRE} is not in the wire table"))?;
-    let network = crate::wires::layout::stored_network(build, wire)?;
-    crate::wires::ladder::ladder(&network, crate::wires::SECTION_UM, 1).with_context(|| format!("ladder of wire {WIRE}"))
-}
-
-/// The wire network as net `net(k)` of `chain`: its driver pin becomes stage k's Y and its one
-/// receiver pin stage k + 1's A. Its coupling capacitance is written as capacitance to ground,
-/// the nets it coupled to in the wire's own bench not being in the chains. A network without
-/// one driver and one receiver pin fails.
-pub fn chain_net(wire: &Network, chain: Chain, stage: usize) -> Result<Network> {
-    ensure!(stage >= 1 && stage <= chain.stages(), "stage {stage} is not a driving stage of the {:?} chain", chain);
-    let driver = wire.driver.as_ref().with_context(|| format!("wire {} has no driver pin", wire.net))?;
-    let [receiver] = &wire.receivers[..] else { bail!("wire {} has {} receiver pins, not one", wire.net, wire.receivers.len()) };
-    let mut net = crate::wires::fold_outside(wire, &[]);
-    net.net = chain.net(stage);
-    net.driver = Some(Pin { instance: chain.instance(stage), pin: "Y".into(), node: driver.node, output: true });
-    net.receivers = vec![Pin { instance: chain.instance(stage + 1), pin: "A".into(), node: receiver.node, output: false }];
-    Ok(net)
-}
-
-/// One SPEF of every wire net of both chains, each a copy of `wire`.
-pub fn chains_spef(wire: &Network, cell: &str) -> Result<String> {
-    let mut nets = Vec::new();
-    let mut cells = Vec::new();
-    for chain in CHAINS {
-        for stage in 1..=chain.stages() {
-            nets.push(chain_net(wire, chain, stage)?);
-        }
-        for stage in 1..=chain.stages() + 1 {
-            cells.push((chain.instance(stage), cell.to_string()));
-        }
-    }
-    crate::wires::spef::write_nets(&nets, TOP, &cells)
-}
 
 // OPENSTA
 
@@ -354,12 +218,12 @@ fn edge_of(word: &str, line: &str) -> Result<bool> {
 
 /// A query through each chain's receiver input, for each input edge and side: its path passes
 /// every tap of the chain.
-pub fn chain_queries(chains: &[Chain], timings: &[Timing]) -> Vec<Query> {
+pub fn chain_queries(chains: &[Chain], timings: &[Timing], input: &str) -> Vec<Query> {
     let mut queries = Vec::new();
     for chain in chains {
         for edge in INPUT_EDGES {
             for timing in timings {
-                queries.push(Query { through: tap_pin(*chain, chain.stages()), edge, timing: *timing });
+                queries.push(Query { through: tap_pin(*chain, chain.stages(), input), edge, timing: *timing });
             }
         }
     }
@@ -368,69 +232,81 @@ pub fn chain_queries(chains: &[Chain], timings: &[Timing]) -> Vec<Query> {
 
 /// The arrival at every depth 1 to `stages()` of each queried chain: the time of the tapped pin on
 /// its path, which must have turned its edge once at each stage before it.
-pub fn chain_arrivals(report: &str, chains: &[Chain], timings: &[Timing]) -> Result<Arrivals> {
-    let queries = chain_queries(chains, timings);
+pub fn chain_arrivals(report: &str, chains: &[Chain], timings: &[Timing], input: &str) -> Result<Arrivals> {
+    let queries = chain_queries(chains, timings, input);
     let paths = parse_paths(report, &queries)?;
     let mut arrivals = Arrivals::new();
     for (query, points) in queries.iter().zip(paths) {
-        let chain = *chains.iter().find(|chain| tap_pin(**chain, chain.stages()) == query.through).context("a query off the chains")?;
+        let chain = *chains.iter().find(|chain| tap_pin(**chain, chain.stages(), input) == query.through).context("a query off the chains")?;
         for depth in 1..=chain.stages() {
-            let pin = tap_pin(chain, depth);
+            let pin = tap_pin(chain, depth, input);
             let mut found = points.iter().filter(|point| point.pin == pin);
             let point = found.next().with_context(|| format!("the path of {} lacks {pin}", query.through))?;
             ensure!(found.next().is_none(), "the path of {} passes {pin} twice", query.through);
             let rising = (query.edge == InputEdge::Rise) == (depth % 2 == 0);
-            ensure!(point.rising == rising, "{pin} {} on a {} input edge after {depth} inverters", if point.rising { "rises" } else { "falls" }, query.edge.word());
+            ensure!(point.rising == rising, "{pin} {} on a {} input edge after {depth} inverting stages", if point.rising { "rises" } else { "falls" }, query.edge.word());
             arrivals.insert((chain, depth, query.edge, query.timing), point.time_ns);
         }
     }
     Ok(arrivals)
 }
 
-/// Writes the chains' Verilog and SPEF into `folder`, as `chains.v` and `chains.spef`.
-pub fn write_chains(folder: &Path, wire: &Network, cell: &str) -> Result<()> {
-    std::fs::create_dir_all(folder)?;
-    std::fs::write(folder.join("chains.v"), verilog(&chains_netlist(cell), TOP)?)?;
-    std::fs::write(folder.join("chains.spef"), chains_spef(wire, cell)?)?;
-    Ok(())
+fn design<'a>(liberty: &'a Path, verilog: &'a Path, spef: &'a Path, deck: Deck, input_slew_ns: f64) -> Design<'a> {
+    Design { liberty, verilog, spef: Some(spef), top: top(deck), input_slew_ns }
 }
 
-/// OpenSTA's nominal arrival at every depth of both chains, for a rising and a falling input
-/// (late side only: without derates the early side is the same), run in `folder` as
-/// `nominal.tcl` with the chains written there.
-pub fn nominal(folder: &Path, liberty: &Path, wire: &Network, cell: &str, input_slew_ns: f64) -> Result<Arrivals> {
-    write_chains(folder, wire, cell)?;
+/// OpenSTA's nominal arrival at every depth of a deck's chains, for a rising and a falling input
+/// (late side only: without derates the early side is the same), run in `folder` with the deck's
+/// netlist written there.
+pub fn nominal(folder: &Path, liberty: &Path, wire: &Network, stage_cell: &StageCell, input_slew_ns: f64, deck: Deck) -> Result<Arrivals> {
+    write_chains(folder, wire, stage_cell, deck)?;
     let liberty = liberty.canonicalize().with_context(|| format!("no Liberty {}", liberty.display()))?;
-    let design = Design { liberty: &liberty, verilog: Path::new("chains.v"), spef: Some(Path::new("chains.spef")), top: TOP, input_slew_ns };
+    let (verilog, spef) = (format!("{}.v", stem(deck)), format!("{}.spef", stem(deck)));
+    let design = design(&liberty, Path::new(&verilog), Path::new(&spef), deck, input_slew_ns);
     let timings = [Timing::Late];
-    let report = crate::opensta::run(folder, "nominal", &sta_script(&design, None, &chain_queries(&CHAINS, &timings)))?;
-    chain_arrivals(&report, &CHAINS, &timings).with_context(|| format!("see {}", folder.join("nominal.log").display()))
+    let name = format!("{}-nominal", stem(deck));
+    let report = crate::opensta::run(folder, &name, &sta_script(&design, None, &chain_queries(deck.chains(), &timings, &stage_cell.input)))?;
+    chain_arrivals(&report, deck.chains(), &timings, &stage_cell.input).with_context(|| format!("see {}", folder.join(format!("{name}.log")).display()))
 }
 
-/// The check: OpenSTA times the check chain with the derate script of `derates` (written to
-/// `folder/derates.tcl`, by `chain_depths`) sourced after reading the design, early and late,
-/// for a rising and a falling input; the arrivals at the check chain's taps.
-pub fn check(folder: &Path, liberty: &Path, wire: &Network, cell: &str, input_slew_ns: f64, derates: &Derates) -> Result<Arrivals> {
-    write_chains(folder, wire, cell)?;
-    std::fs::write(folder.join("derates.tcl"), derate_script(&chain_depths(cell)?, derates)?)?;
+/// One derated OpenSTA run: its name, the file its derate script is written to, the deck and
+/// the chains it reports, and the depths the script derates by.
+pub struct Derated<'a> {
+    pub name: &'a str,
+    pub script: &'a str,
+    pub deck: Deck,
+    pub chains: &'a [Chain],
+    pub depths: &'a Depths,
+}
+
+/// OpenSTA's early and late arrivals at every depth of the run's chains, for a rising and a
+/// falling input, with the derate script of `derates` by the run's depths sourced after reading
+/// the design.
+pub fn check(folder: &Path, liberty: &Path, wire: &Network, stage_cell: &StageCell, input_slew_ns: f64, run: &Derated, derates: &Derates) -> Result<Arrivals> {
+    let Derated { name, script: script_name, deck, chains, depths } = *run;
+    write_chains(folder, wire, stage_cell, deck)?;
+    std::fs::write(folder.join(script_name), derate_script(depths, derates)?)?;
     let liberty = liberty.canonicalize().with_context(|| format!("no Liberty {}", liberty.display()))?;
-    let design = Design { liberty: &liberty, verilog: Path::new("chains.v"), spef: Some(Path::new("chains.spef")), top: TOP, input_slew_ns };
+    let (verilog, spef) = (format!("{}.v", stem(deck)), format!("{}.spef", stem(deck)));
+    let design = design(&liberty, Path::new(&verilog), Path::new(&spef), deck, input_slew_ns);
     let timings = [Timing::Early, Timing::Late];
-    let chains = [Chain::Check];
-    let script = sta_script(&design, Some(Path::new("derates.tcl")), &chain_queries(&chains, &timings));
-    let report = crate::opensta::run(folder, "check", &script)?;
-    let all = chain_arrivals(&report, &chains, &timings).with_context(|| format!("see {}", folder.join("check.log").display()))?;
-    Ok(all.into_iter().filter(|((chain, depth, _, _), _)| chain.taps().contains(depth)).collect())
+    let script = sta_script(&design, Some(Path::new(script_name)), &chain_queries(chains, &timings, &stage_cell.input));
+    let report = crate::opensta::run(folder, name, &script)?;
+    chain_arrivals(&report, chains, &timings, &stage_cell.input).with_context(|| format!("see {}", folder.join(format!("{name}.log")).display()))
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::wires::network::Resistor;
+    use std::fmt::Write;
     use std::path::PathBuf;
 
+    use crate::aocv::CHAINS;
+    use crate::aocv::netlist::testing::{inverter, small_wire};
+    use crate::aocv::netlist::{Endpoints, chain_depths};
+
     const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
-    const FF: f64 = 1e-15;
+
 
     fn root() -> PathBuf {
         PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -446,19 +322,6 @@ mod tests {
         folder
     }
 
-    /// A made-up wire of two 300 ohm resistors from u1:Y to u2:A, 5, 20 and 5 fF to ground, and
-    /// 1 fF to the wire bench's port `in` and 2 fF to VGND, which the chains write to ground.
-    fn small_wire() -> Network {
-        Network {
-            net: "w".into(),
-            nodes: vec!["w.0".into(), "w.1".into(), "w.2".into()],
-            driver: Some(Pin { instance: "u1".into(), pin: "Y".into(), node: 0, output: true }),
-            receivers: vec![Pin { instance: "u2".into(), pin: "A".into(), node: 2, output: false }],
-            resistors: vec![Resistor { a: 0, b: 1, ohms: 300.0, length_um: Some(100.0) }, Resistor { a: 1, b: 2, ohms: 300.0, length_um: Some(100.0) }],
-            grounded: vec![(0, 5.0 * FF), (1, 20.0 * FF), (2, 5.0 * FF)],
-            coupling: vec![(1, "in".into(), 1.0 * FF), (1, "VGND".into(), 2.0 * FF)],
-        }
-    }
 
     /// What OpenSTA printed for one query, as `sta_script` asks for it.
     const UNITS: &str = " time 1ns\n capacitance 1pF\n resistance 1kohm\n voltage 1v\n current 1mA\n power 1nW\n distance 1um\n";
@@ -535,7 +398,7 @@ Path Type: max
         // input: depth k is the time at stage k + 1's A
         let chain = Chain::Check;
         let mut text = UNITS.to_string();
-        let queries = chain_queries(&[chain], &[Timing::Late]);
+        let queries = chain_queries(&[chain], &[Timing::Late], "A");
         assert_eq!(queries.iter().map(Query::marker).collect::<Vec<_>>(), ["sard-path c13/A rise max", "sard-path c13/A fall max"]);
         for query in &queries {
             let rising = query.edge == InputEdge::Rise;
@@ -552,7 +415,7 @@ Path Type: max
             }
             writeln!(text, "            {time:10.6}   data arrival time").unwrap();
         }
-        let arrivals = chain_arrivals(&text, &[chain], &[Timing::Late]).unwrap();
+        let arrivals = chain_arrivals(&text, &[chain], &[Timing::Late], "A").unwrap();
         assert_eq!(arrivals.len(), 2 * chain.stages());
         assert!((arrivals[&(chain, 3, InputEdge::Rise, Timing::Late)] - 0.3).abs() < 1e-9);
         assert!((arrivals[&(chain, 12, InputEdge::Fall, Timing::Late)] - 2.4).abs() < 1e-9);
@@ -560,65 +423,14 @@ Path Type: max
         // c4/A rises after three inverters on a falling input: written falling, it fails
         let swapped = text.replacen("v c4/A", "^ c4/A", 1);
         assert_ne!(swapped, text);
-        assert!(chain_arrivals(&swapped, &[chain], &[Timing::Late]).is_err());
+        assert!(chain_arrivals(&swapped, &[chain], &[Timing::Late], "A").is_err());
         let missing = text.replacen("c7/A (cell)", "c7/B (cell)", 1);
-        assert!(chain_arrivals(&missing, &[chain], &[Timing::Late]).is_err());
-        assert!(chain_arrivals(&text, &[chain], &[Timing::Early]).is_err(), "max paths for a min query");
+        assert!(chain_arrivals(&missing, &[chain], &[Timing::Late], "A").is_err());
+        assert!(chain_arrivals(&text, &[chain], &[Timing::Early], "A").is_err(), "max paths for a min query");
     }
 
-    #[test]
-    fn verilog_of_both_chains() {
-        let text = verilog(&chains_netlist(CELL), TOP).unwrap();
-        assert!(text.starts_with("module aocv_chains (in);\n  input in;\n  wire fn1;\n"), "{text}");
-        assert!(text.contains("\n  sky130_fd_sc_hd__clkinv_8 f1 (.A(in), .Y(fn1));\n"), "{text}");
-        assert!(text.contains("\n  sky130_fd_sc_hd__clkinv_8 f16 (.A(fn15), .Y(fn16));\n"), "{text}");
-        assert!(text.contains("\n  sky130_fd_sc_hd__clkinv_8 f17 (.A(fn16), .Y());\n"), "{text}");
-        assert!(text.contains("\n  sky130_fd_sc_hd__clkinv_8 c1 (.A(in), .Y(cn1));\n"), "{text}");
-        assert!(text.contains("\n  sky130_fd_sc_hd__clkinv_8 c13 (.A(cn12), .Y());\nendmodule\n"), "{text}");
-        assert_eq!(text.matches("  wire ").count(), 28);
-        assert_eq!(text.matches(" (.A(").count(), 30);
-        assert!(verilog(&chains_netlist("sky130 cell"), TOP).is_err());
-        assert!(verilog(&chains_netlist(CELL), "1top").is_err());
-    }
 
-    #[test]
-    fn depths_of_the_chains() {
-        let found = chain_depths(CELL).unwrap();
-        let instance = |name: &str| found.instances[name];
-        for (name, depth) in [("f1", 1), ("f2", 2), ("f3", 4), ("f4", 4), ("f5", 8), ("f8", 8), ("f9", 16), ("f16", 16), ("f17", 17)] {
-            assert_eq!(instance(name), depth, "{name}");
-        }
-        for (name, depth) in [("c1", 3), ("c3", 3), ("c4", 12), ("c12", 12), ("c13", 13)] {
-            assert_eq!(instance(name), depth, "{name}");
-        }
-        assert_eq!(found.instances.len(), 30);
-        assert_eq!(found.nets.len(), 28);
-        assert_eq!((found.nets["fn2"], found.nets["fn3"], found.nets["cn3"], found.nets["cn4"]), (2, 4, 3, 12));
-    }
 
-    #[test]
-    fn each_chain_net_is_a_renamed_copy_of_the_wire() {
-        let net = chain_net(&small_wire(), Chain::Fit, 5).unwrap();
-        assert_eq!(net.net, "fn5");
-        assert_eq!(net.driver, Some(Pin { instance: "f5".into(), pin: "Y".into(), node: 0, output: true }));
-        assert_eq!(net.receivers, [Pin { instance: "f6".into(), pin: "A".into(), node: 2, output: false }]);
-        assert!(net.coupling.is_empty());
-        assert!((net.total_capacitance() / (33.0 * FF) - 1.0).abs() < 1e-12);
-        assert!(chain_net(&small_wire(), Chain::Check, 13).is_err(), "the receiver drives no wire");
-        assert!(chain_net(&small_wire(), Chain::Check, 0).is_err());
-        let mut two = small_wire();
-        two.receivers.push(Pin { instance: "u3".into(), pin: "A".into(), node: 1, output: false });
-        assert!(chain_net(&two, Chain::Fit, 1).is_err());
-        let mut none = small_wire();
-        none.driver = None;
-        assert!(chain_net(&none, Chain::Fit, 1).is_err());
-
-        let spef = chains_spef(&small_wire(), CELL).unwrap();
-        assert_eq!(spef.matches("*D_NET ").count(), 28);
-        assert_eq!(spef.matches("*SPEF ").count(), 1);
-        assert!(spef.contains("\n*D_NET *1 33\n*CONN\n*I *2:Y O *D sky130_fd_sc_hd__clkinv_8\n*I *3:A I *D sky130_fd_sc_hd__clkinv_8\n"), "{spef}");
-        assert!(spef.contains("*NAME_MAP\n*1 fn1\n*2 f1\n*3 f2\n*4 fn2\n*5 f3\n"), "{spef}");
-    }
 
     /// u1 into u2 over a wire; cells at depth 1 and the net at depth 2, whose factors are 1.1 and
     /// 1.3 early and late, so the derated arrival at u2/Y is 1.1 x (u1 + u2) + 1.3 x wire from
@@ -669,11 +481,23 @@ Path Type: max
     #[test]
     fn opensta_reads_the_chains_and_arrival_grows_with_depth() {
         let folder = folder("chains");
-        let arrivals = nominal(&folder, &liberty(), &small_wire(), CELL, 0.1);
+        let arrivals = nominal(&folder, &liberty(), &small_wire(), &inverter(), 0.1, Deck::Chains);
+        let shared = nominal(&folder, &liberty(), &small_wire(), &inverter(), 0.1, Deck::Shared);
+        let shared_annotation = crate::opensta::run(&folder, "shared-annotation", &"read_liberty {LIB}\nread_verilog shared.v\nlink_design aocv_shared\nread_spef shared.spef\nreport_parasitic_annotation -report_unannotated\n".replace("LIB", &liberty().display().to_string()));
         let script = "read_liberty {LIB}\nread_verilog chains.v\nlink_design aocv_chains\nread_spef chains.spef\nreport_parasitic_annotation -report_unannotated\n";
         let annotation = crate::opensta::run(&folder, "annotation", &script.replace("LIB", &liberty().display().to_string()));
         std::fs::remove_dir_all(&folder).unwrap();
-        let (arrivals, annotation) = (arrivals.unwrap(), annotation.unwrap());
+        let (arrivals, annotation, shared, shared_annotation) = (arrivals.unwrap(), annotation.unwrap(), shared.unwrap(), shared_annotation.unwrap());
+        assert!(shared_annotation.contains("Found 0 partially unannotated drivers."), "{shared_annotation}");
+        assert!(!shared_annotation.to_lowercase().contains("warning"), "{shared_annotation}");
+        // the shared instance drives twice the wire, so it is slower than a chain's first stage
+        // and the same on both paths
+        for edge in INPUT_EDGES {
+            let first = arrivals[&(Chain::Fit, 1, edge, Timing::Late)];
+            assert!(shared[&(Chain::Short, 1, edge, Timing::Late)] > first + 0.005, "{edge:?}");
+            assert_eq!(shared[&(Chain::Short, 1, edge, Timing::Late)], shared[&(Chain::Long, 1, edge, Timing::Late)]);
+            assert!(shared[&(Chain::Long, 16, edge, Timing::Late)] > shared[&(Chain::Short, 2, edge, Timing::Late)] + 0.5);
+        }
         assert!(!annotation.to_lowercase().contains("warning") && !annotation.to_lowercase().contains("error"), "{annotation}");
         let unannotated: Vec<&str> =
             annotation.lines().skip_while(|line| !line.contains("unannotated drivers")).skip(1).take_while(|line| line.starts_with(' ')).map(str::trim).collect();
@@ -700,19 +524,20 @@ Path Type: max
     #[test]
     fn the_check_scales_the_nominal_arrival() {
         let folder = folder("check");
-        let plain = nominal(&folder, &liberty(), &small_wire(), CELL, 0.1);
-        let checked = check(&folder, &liberty(), &small_wire(), CELL, 0.1, &Derates::flat(0.9, 1.2));
+        let plain = nominal(&folder, &liberty(), &small_wire(), &inverter(), 0.1, Deck::Chains);
+        let depths = chain_depths(&inverter(), &CHAINS, Endpoints::Taps).unwrap();
+        let run = Derated { name: "check", script: "derates.tcl", deck: Deck::Chains, chains: &[Chain::Check], depths: &depths };
+        let checked = check(&folder, &liberty(), &small_wire(), &inverter(), 0.1, &run, &Derates::flat(0.9, 1.2));
         std::fs::remove_dir_all(&folder).unwrap();
         let (plain, checked) = (plain.unwrap(), checked.unwrap());
-        assert_eq!(checked.len(), 2 * 2 * 2);
+        assert_eq!(checked.len(), 12 * 2 * 2);
         for ((chain, depth, edge, timing), arrival) in &checked {
             assert_eq!(*chain, Chain::Check);
-            assert!([3, 12].contains(depth));
             let factor = if *timing == Timing::Early { 0.9 } else { 1.2 };
             let expected = factor * plain[&(*chain, *depth, *edge, Timing::Late)];
             assert!((arrival - expected).abs() < 2e-5, "{chain:?} {depth} {edge:?} {timing:?}: {arrival} against {expected}");
         }
-        assert!(check(&folder, &root().join("no.lib"), &small_wire(), CELL, 0.1, &Derates::flat(0.9, 1.2)).is_err());
+        assert!(check(&folder, &root().join("no.lib"), &small_wire(), &inverter(), 0.1, &run, &Derates::flat(0.9, 1.2)).is_err());
         let _ = std::fs::remove_dir_all(&folder);
     }
 }

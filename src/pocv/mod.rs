@@ -485,10 +485,6 @@ pub fn plans(nominal: &crate::liberty::read::Group, conditional: Option<&crate::
 
 // RUN
 
-fn seconds(values: &Measurements) -> f64 {
-    values.get(crate::runner::SECONDS).copied().unwrap_or(0.0)
-}
-
 /// The threshold shift ngspice loaded a device with against the card reader's, within 1 uV.
 pub fn loaded_shift_agrees(loaded: f64, reader: f64) -> Result<()> {
     ensure!(loaded.is_finite() && reader.is_finite(), "a threshold shift of {loaded} V against {reader} V");
@@ -558,7 +554,7 @@ struct Drawn<'a> {
 /// between of each group while it misses, and the comparison.
 pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -> Result<(Vec<ArcSigma>, Vec<DeviceDraw>)> {
     let CellRequest { bench, cell, devices, .. } = *request;
-    ensure!(request.samples >= 2 && request.samples % BLOCK == 0, "{} samples do not fill blocks of {BLOCK}", request.samples);
+    crate::runner::fills_blocks(request.samples, BLOCK)?;
     let (time_unit, load_unit) = (bench.header.time_unit_s, bench.header.capacitance_unit_f);
     let point = |plan: &GroupPlan, slew: f64, load: f64| -> Result<Point> {
         Ok(Point { slew: slew * time_unit, load: load * load_unit, estimate: nominal_at(&plan.group, slew, load, time_unit)? })
@@ -605,7 +601,7 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -
     let jobs: Vec<Job> = blocks.iter().map(|(_, job)| job.clone()).collect();
     for ((deck, job), result) in blocks.iter().zip(runner.run_all("Monte Carlo", &jobs)) {
         let values = result.with_context(|| format!("job {}", job.name))?;
-        deck_seconds[*deck] += seconds(&values);
+        deck_seconds[*deck] += crate::runner::job_seconds(&values);
         block_values[*deck].push(values);
     }
     let drawn: Vec<Samples> = decks
@@ -657,7 +653,7 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -
                 let loaded = *found.get(&name).with_context(|| format!("measurement {name} is missing"))?;
                 loaded_shift_agrees(loaded, device.delvto).with_context(|| format!("{} of {}", device.instance, cell.name))?;
             }
-            let share = seconds(&found) / keys.len() as f64;
+            let share = crate::runner::job_seconds(&found) / keys.len() as f64;
             for (at, key) in keys.iter().enumerate() {
                 known.insert(*key, (swings(&found, devices, &format!("a{at}"))?, share));
             }

@@ -1071,6 +1071,11 @@ fn read_network(netlist: &str, positions: &BTreeMap<String, (f64, f64)>, reading
         }
     }
 
+    // Magic lists the capacitors in no fixed order, so they are sorted to give two extractions of
+    // one wire the same network and the same decks.
+    grounded.sort_by(|x: &(usize, f64), y| x.0.cmp(&y.0).then(x.1.total_cmp(&y.1)));
+    coupling.sort_by(|x: &(usize, String, f64), y| (x.0, &x.1).cmp(&(y.0, &y.1)).then(x.2.total_cmp(&y.2)));
+
     // PINS
     let driver_node = index(&driver_landings[0]).expect("a landing node");
     let receiver_node = index(&receiver_landings[0]).expect("a landing node");
@@ -1540,6 +1545,20 @@ mod tests {
         assert_eq!(network.nodes, ["w", "w.n1", "w.n2", "w.n3", "w.n4"]);
         assert_eq!(network.driver.as_ref().unwrap().node, 2);
         assert_eq!(ends(&network)[..2], [("w", "w.n1", 9.3005), ("w.n1", "w.n2", 30.6759)]);
+    }
+
+    #[test]
+    fn magic_capacitor_order_does_not_change_the_network() {
+        let text = case("network.spice");
+        let mut lines: Vec<&str> = text.lines().collect();
+        let places: Vec<usize> = (0..lines.len()).filter(|index| lines[*index].starts_with('C')).collect();
+        let reversed: Vec<&str> = places.iter().rev().map(|index| lines[*index]).collect();
+        for (place, line) in places.iter().zip(reversed) {
+            lines[*place] = line;
+        }
+        let shuffled = lines.join("\n") + "\n";
+        assert_ne!(shuffled, text);
+        assert_eq!(network_of(&shuffled, &case("network.res.ext")).unwrap(), network_of(&text, &case("network.res.ext")).unwrap());
     }
 
     #[test]

@@ -2,20 +2,20 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. POCV is built for clkinv_8, whose sigma tables go into a POCV Liberty of their own. AOCV and the further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
+The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. POCV is built for clkinv_8, whose sigma tables go into a POCV Liberty of their own. AOCV derates are built for clkinv_8, and the chains of a221oi_2 and mux2i_1 are run and left out. The further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
 | what | command |
 |---|---|
-| main job: every built cell on the default kit (sky130A), its nominal and its conditional Liberty signed off, the POCV of clkinv_8, and every wire of the table | `make run` |
-| tests: unit tests, the CI sample built afresh with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, the POCV of clkinv_8, mapping, sign-off of the three libraries with the wire and POCV faults, report, open items | `make test` |
+| main job: every built cell on the default kit (sky130A), its nominal and its conditional Liberty signed off, the POCV of clkinv_8, every wire of the table, and the AOCV chains of clkinv_8, a221oi_2 and mux2i_1 with the tapped and shared-instance cases | `make run` |
+| tests: unit tests, the CI sample built afresh with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, the POCV of clkinv_8, the AOCV of clkinv_8 with its cases, mapping, sign-off of the three libraries with the wire, POCV and AOCV faults, report, open items | `make test` |
 
-`make cards` writes the model-card summary, `make pocv` writes the committed POCV report of the library after `make run`, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
+`make cards` writes the model-card summary, `make pocv` writes the committed POCV report of the library after `make run`, `make aocv` the committed AOCV report and `make aocv-results` the stored results of the shared-instance deck after `make run`, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
-`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `wires`, `pocv`, `groups`, `map`, `report`, `pending`).
+`sard --help` lists the stages (`run`, `extract`, `char`, `refine`, `cards`, `wires`, `pocv`, `aocv`, `groups`, `map`, `report`, `pending`).
 
 ## Tools
 
@@ -216,11 +216,22 @@ In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run
 
 ### AOCV
 
-`sard aocv` derives depth-based derates for clkinv_8 driving the met2_200 wire of the wire table. A stage is clkinv_8 and the full RC ladder of the wire to the next stage, and the last stage drives a clkinv_8 receiver. The fit chain has 16 stages, tapped after stages 1, 2, 4, 8 and 16, and the check chain 12, tapped after 3 and 12. A tap is the far end of the wire that stage N drives, so it sees the load of the last stage of a chain of depth N. Both chains sit in one deck, driven by one ramp of the middle slew of clkinv_8's axis, and one transient of each sample times every tap from a rising and a falling input. The 200 samples are drawn as in POCV, in blocks of 25, with `setseed` 4001 + k, `mc_source` and an oxide for each of the 600 devices from the same seed. The deck uses the KLU solver, and the largest time step is half the nominal transition of one stage (about 24 ps), which puts the nominal depth 16 delay 0.8 % late against a 2 ps step.
+`sard aocv` derives depth-based derates for clkinv_8, a221oi_2 and mux2i_1 driving the met2_200 wire of the wire table. A stage is the cell and the full RC ladder of the wire to the next stage, and the last stage drives a receiver of the same cell. The chain runs through one input of each cell (A of clkinv_8, A1 of a221oi_2, A0 of mux2i_1), and the other inputs are tied to the rails in the side state whose summed rise and fall delay of that input is the greatest at the chain's slew and load in the conditional Liberty (A2=1, B1=1, B2=0, C1=0 for a221oi_2, and A1=1, S=0 for mux2i_1). The fit chain has 16 stages, tapped after stages 1, 2, 4, 8 and 16, and the check chain 12, tapped after every stage. A tap is the far end of the wire that stage N drives, so it sees the load of the last stage of a chain of depth N. Both chains sit in one deck, driven by one ramp of the middle slew of the cell's axis, and one transient of each sample times every tap from a rising and a falling input. The 200 samples are drawn as in POCV, with `setseed` 4001 + k, `mc_source` and an oxide for each device from the same seed, in blocks of 50, because a chain deck takes about 10 s to load. The deck uses the KLU solver, and the largest time step is half the nominal transition of one stage (about 24 ps for clkinv_8), which puts the nominal depth 16 delay 0.8 % late against a 2 ps step in the timing decks run while the chain deck was built, which are not committed.
 
-OpenSTA times the same chains with our nominal Liberty and a SPEF of the 28 wire copies (coupling written as capacitance to ground, as the deck has it), and its depth 1 delay must be within 5 % of ngspice's nominal one, so a wrong SPEF or Liberty cannot hide inside a ratio. The mean is fitted as a line in depth and the variance as `sigma_N^2 = a N + b N^2` over the five fit depths. The late derate at depth N is `(mean + 3 sigma + 2.5 SE) / D_sta(N)` and the early one `(mean - 3 sigma - 2.5 SE) / D_sta(N)`, where SE is the standard error of mean plus 3 sigma from 200 samples and `D_sta(N)` OpenSTA's nominal delay of the same path. Each depth takes the worse of the two input edges, and then the least early and the greatest late derate of itself and every deeper depth, because the shortest-path rule below is safe only where a shallower depth is derated at least as far as a deeper one. OpenSTA times a stage inside the chains about 8 % faster than ngspice, so without this the late derate grows with depth. Beyond 16 the value at 16 holds.
+OpenSTA times the same chains with our nominal Liberty and a SPEF of the wire copies (coupling written as capacitance to ground, as the deck has it), and its depth 1 delay must be within 5 % of ngspice's nominal one, so a wrong SPEF or Liberty cannot hide inside a ratio. The mean is fitted as a line in depth and the variance as `sigma_N^2 = a N + b N^2` over the five fit depths. The late derate at depth N is `(mean + 3 sigma + 2.5 SE) / D_sta(N)` and the early one `(mean - 3 sigma - 2.5 SE) / D_sta(N)`, where SE is the standard error of mean plus 3 sigma from 200 samples and `D_sta(N)` OpenSTA's nominal delay of the same path. Each depth takes the worse of the two input edges, and then the least early and the greatest late derate of itself and every deeper depth, because the shortest-path rule below is safe only where a shallower depth is derated at least as far as a deeper one. Beyond 16 the value at 16 holds.
 
-The script (`build/aocv/CORNER/derates.tcl`) derates each instance with `set_timing_derate -early` and `-late` `-cell_delay` on `get_cells`, and each net with `-net_delay` on `get_nets`, in separate commands, by the depth of the shortest path through it. OpenSTA then times the check chain with the script, and at depths 3 and 12 the late arrival must be at least ngspice's mean plus 3 sigma and at most 10 % above it, and the early arrival at most the mean less 3 sigma and at most 10 % below it. A copy that exchanges the early and late derates (`tests/faults/derate_columns_swapped.patch`, a `[[fault]]` of `signoff/sample.toml`) fails this check. CI runs the stage on clkinv_8 at 25 C, and `doc/reports/aocv.md` gives the figures of its run.
+OpenSTA times a clkinv_8 stage inside the chain about 9 % faster than ngspice (stage 8: 58.2 against 67.6 ps with a falling input, 56.7 against 61.3 ps with a rising one, measured with hand-made benches that are not committed). Our tables are measured with linear input ramps, and inside the chain the input reaches 90 % of its swing 14 to 16 ps later than a ramp of the same 20-80 % slew, which adds 9 to 12 % to the cell delay at the same slew and load (design review row 50). Without the hold over depth the late derate would grow with depth, and with it the late derate of clkinv_8 is 1.116 at depths 1 to 15 (`doc/reports/aocv.md`).
+
+The script (`build/aocv/CORNER/CELL/derates.tcl`) derates each instance with `set_timing_derate -early` and `-late` `-cell_delay` on `get_cells`, and each net with `-net_delay` on `get_nets`, in separate commands, by the depth of the shortest path through it. `derates.csv` beside it holds the table, and is written only for a cell that passes its checks. OpenSTA then times the check chain with the script, and at depths 3 and 12 the late arrival must be at least ngspice's mean plus 3 sigma and at most 10 % above it, and the early arrival at most the mean less 3 sigma and at most 10 % below it. A copy that exchanges the early and late derates (`tests/faults/derate_columns_swapped.patch`, a `[[fault]]` of `signoff/sample.toml`) fails this check.
+
+Two more cases run on clkinv_8:
+
+- The tapped chain is the check chain with every stage output captured, so stage k lies on a path of depth k and the script derates it there. The script's figures are reported at all 12 endpoints. `sard aocv --paths` retimes each endpoint's worst path from OpenSTA's nominal report with the derate of that path's own depth, and is held to the bound at depths 3 and 12.
+- The shared-instance netlist (`--shared`) is one clkinv_8 driving a 2-stage and a 16-stage path, each over its own copy of the wire, in a deck of its own with seeds from 5001. The script gives the shared instance depth 2, and both paths are held to the bound. The same netlist is also timed with the shared instance derated by its longest path.
+
+A miss of a case stands in `signoff/pending` as a `case:aocv-` row with its figures, and a chain of a221oi_2 or mux2i_1 that misses is left out of the derates and listed as `item5:aocv:chain:CELL`. A miss of clkinv_8's own checks fails the run, as does a listed row whose case passes.
+
+CI runs `sard aocv --paths --shared` on clkinv_8 at 25 C, but takes the five results of the shared-instance deck from `tests/fixtures/aocv_shared`, which `make aocv-results` stores after `make run` (design review row 52). A stored result is used only where the deck CI writes, the ngspice version and every file the deck includes hash to its key, as in the runner's cache, and a deck without a stored result fails the run. `make run` runs all three cells and both cases, and `make aocv` writes `doc/reports/aocv.md` from them.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. Decks name the project's files relative to the run folders `build/run/wNN/`, and the kit's model library by its absolute path, so a copy of the project at another root takes its jobs from the cache (unit test `copied_project_takes_its_jobs_from_the_cache`). A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
