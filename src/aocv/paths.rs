@@ -130,17 +130,13 @@ mod tests {
     use super::*;
     use crate::aocv::depth::Depths;
     use crate::aocv::script::{DEPTHS, derate_script};
+    use crate::aocv::netlist::testing::{self, small_wire};
     use crate::aocv::netlist::{Endpoints, chain_depths, chains_netlist, write_chains};
-    use crate::aocv::{CHAINS, Deck, StageCell};
-    use crate::wires::network::{Network, Pin, Resistor};
+    use crate::aocv::{CHAINS, Deck};
     use std::path::PathBuf;
 
     const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
 
-    fn stage_cell() -> StageCell {
-        StageCell { name: CELL.into(), input: "A".into(), output: "Y".into(), ties: vec![] }
-    }
-    const FF: f64 = 1e-15;
     const UNITS: &str = " time 1ns\n capacitance 1pF\n";
 
     /// A max path from a rising input through u1, u2 and u3, after an input external delay of
@@ -275,23 +271,11 @@ Path Type: max
         assert!(retime(&rounded, "u3/A", &netlist, &derates(), Timing::Late).is_ok(), "3e-6 ns over six arcs is rounding");
     }
 
-    /// A made-up wire of two 300 ohm resistors and 5, 20 and 5 fF to ground.
-    fn small_wire() -> Network {
-        Network {
-            net: "w".into(),
-            nodes: vec!["w.0".into(), "w.1".into(), "w.2".into()],
-            driver: Some(Pin { instance: "u1".into(), pin: "Y".into(), node: 0, output: true }),
-            receivers: vec![Pin { instance: "u2".into(), pin: "A".into(), node: 2, output: false }],
-            resistors: vec![Resistor { a: 0, b: 1, ohms: 300.0, length_um: Some(100.0) }, Resistor { a: 1, b: 2, ohms: 300.0, length_um: Some(100.0) }],
-            grounded: vec![(0, 5.0 * FF), (1, 20.0 * FF), (2, 5.0 * FF)],
-            coupling: Vec::new(),
-        }
-    }
 
     /// OpenSTA's arrival at `endpoint`, early and late for each input edge, with every instance
     /// and net of the chains derated by the factors of `depth`.
     fn derated_by_opensta(folder: &Path, design: &Design, endpoint: &str, depth: usize, derates: &Derates) -> Result<Vec<f64>> {
-        let flat = chain_depths(&stage_cell(), &CHAINS, Endpoints::Taps)?;
+        let flat = chain_depths(&testing::inverter(), &CHAINS, Endpoints::Taps)?;
         let every = Depths {
             instances: flat.instances.keys().map(|name| (name.clone(), depth)).collect(),
             nets: flat.nets.keys().map(|name| (name.clone(), depth)).collect(),
@@ -316,8 +300,8 @@ Path Type: max
         let endpoints = ["f2/A".to_string(), "c13/A".to_string()];
         let liberty = root().join("lib/sard_tt_025C_1v80.lib");
         let design = Design { liberty: &liberty, verilog: Path::new("chains.v"), spef: Some(Path::new("chains.spef")), top: crate::aocv::netlist::top(Deck::Chains), input_slew_ns: 0.1 };
-        let retimed = write_chains(&folder, &small_wire(), &stage_cell(), Deck::Chains)
-            .and_then(|_| retime_endpoints(&folder, "paths", &design, &chains_netlist(&stage_cell(), &CHAINS), &endpoints, &derates));
+        let retimed = write_chains(&folder, &small_wire(), &testing::inverter(), Deck::Chains)
+            .and_then(|_| retime_endpoints(&folder, "paths", &design, &chains_netlist(&testing::inverter(), &CHAINS), &endpoints, &derates));
         let by_opensta = [(&endpoints[0], 1), (&endpoints[1], 12)].map(|(endpoint, depth)| derated_by_opensta(&folder, &design, endpoint, depth, &derates));
         std::fs::remove_dir_all(&folder).unwrap();
         let retimed = retimed.unwrap();
