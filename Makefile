@@ -11,7 +11,7 @@ build:
 
 POCV_CELLS = clkinv_8 a221oi_2 mux2i_1 fa_1
 AOCV_CELLS = clkinv_8 a221oi_2 mux2i_1
-SHARED_RESULTS = tests/fixtures/aocv_shared
+AOCV_RESULTS = tests/fixtures/aocv_results
 
 # main job: every built cell on the default kit, its nominal, conditional and POCV Liberty signed
 # off, OpenSTA's early and late delays of the split pins, every wire of the table, and the AOCV
@@ -28,8 +28,8 @@ run: build
 	$(SARD) aocv $(AOCV_CELLS) --paths --shared --report build/reports/aocv.md
 
 # CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, the POCV
-# of clkinv_8, the AOCV chains of clkinv_8 with the shared-instance and tapped cases, mapping,
-# sign-off of the three libraries, report and open items
+# of clkinv_8, the AOCV of clkinv_8 with its cases from the stored Monte Carlo of make run and its
+# nominal runs simulated again, mapping, sign-off of the three libraries, report and open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
@@ -37,7 +37,7 @@ test: build
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
 	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
-	$(SARD) aocv --paths --shared --shared-from $(SHARED_RESULTS) --report build/reports/aocv.md
+	$(SARD) aocv --paths --shared --results-from $(AOCV_RESULTS) --report build/reports/aocv.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	$(SARD) map $(CONDITIONAL) --design tests/cases/map/aoi_sample.v --top aoi221
 	signoff run signoff/sample.toml
@@ -73,9 +73,9 @@ check-aocv: build
 aocv: build
 	$(SARD) aocv $(AOCV_CELLS) --paths --shared --report doc/reports/aocv.md
 
-# the stored results of the shared-instance deck that CI times, after make run
+# the stored results of the chain and shared-instance decks of clkinv_8 that CI takes, after make run
 aocv-results: build
-	$(SARD) aocv --paths --shared --shared-to $(SHARED_RESULTS) --report build/reports/aocv-results.md
+	$(SARD) aocv --paths --shared --results-to $(AOCV_RESULTS) --report build/reports/aocv-results.md
 
 # committed POCV report of the library, after make run; the committed POCV Liberty is CI's
 pocv: build

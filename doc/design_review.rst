@@ -81,7 +81,7 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Found by reading the plan against the specification, with no simulation. The derate script gives each instance the depth of the longest path through it, which is optimistic on its shorter paths. With a stage sigma of 5 % of delay, the late derate before margin is about 1.11 at depth 2 and 1.04 at depth 16. If one clkinv_8 feeds a 2-stage and a 16-stage path and the other cell of the short path is shared as well, the short path is timed at 1.04, about 6 % under its 3-sigma late delay. The early side fails the same way and hides hold violations. The depth 3 and 12 check chains have one path through each instance, so they pass.
      - high
      - The derate of each instance is set by the depth of the shortest path through it. A check netlist in which one cell is shared by a short and a long path must bound both paths.
-     - The shared-instance netlist of ``sard aocv --shared`` (``make run``, and in CI from the stored results of row 52), in ``doc/reports/aocv.md``: one clkinv_8 takes depth 2 and drives a 2-stage and a 16-stage path, each over its own met2_200 copy. The long path is within the bound (late +1.4 % and +1.8 %, early -1.9 % and -2.6 %). The short path is within from a rising input and misses by 0.5 % from a falling one (late +10.5 %), the listed case ``case:aocv-shared-instance`` (rows 45, 49 and 50). The depth rule has the unit tests ``the_shortest_path_through_each_instance`` (an instance on paths of 2 and 16 stages takes 2), ``tapped_pins_and_dangling_outputs_end_paths``, ``loops_and_unreached_instances_fail`` and ``depths_of_the_chains``.
+     - The shared-instance netlist of ``sard aocv --shared`` (``make run``, and in CI from the stored results of row 52), in ``doc/reports/aocv.md``: one clkinv_8 takes depth 2 and drives a 2-stage and a 16-stage path, each over its own met2_200 copy. By the script the long path is within the bound (late +1.4 % and +1.8 %, early -1.9 % and -2.6 %), and the short path is within from a rising input and misses by 0.5 % from a falling one (late +10.5 %). Retimed by its own depth with ``--paths``, the long path's early arrival lies 0.5 % and 0.1 % above its mean less 3 sigma, because the depth 16 derate meets a first stage that drives two wires. Both are the listed case ``case:aocv-shared-instance`` (rows 45, 49 and 50). The depth rule has the unit tests ``the_shortest_path_through_each_instance`` (an instance on paths of 2 and 16 stages takes 2), ``tapped_pins_and_dangling_outputs_end_paths``, ``loops_and_unreached_instances_fail`` and ``depths_of_the_chains``.
    * - 15
      - Found by reading the plan against the specification, with no simulation. An arc that misses the sigma check loses its LVF tables but keeps its delay tables, and OpenSTA in POCV mode takes an arc without ``ocv_sigma`` as having no variation and gives no warning. A sensitivity sigma of 3.0 ps against a Monte Carlo sigma of 3.4 ps (a 12 % miss) thus ships as zero. Misses will be common, because a correct sensitivity misses about one comparison in twenty and each arc has four tables.
      - high
@@ -270,9 +270,8 @@ Before design work started, the plan and the requirements went to reviewers who 
      - None yet. Both cells are left out of the derates and listed with their margins. A mean model with a term for each output edge is the candidate, and the depth 1 gap is the one of row 50.
      - ``sard aocv clkinv_8 a221oi_2 mux2i_1`` in ``make run``, in ``doc/reports/aocv.md``, and the pending rows ``item5:aocv:chain:a221oi_2`` and ``item5:aocv:chain:mux2i_1``.
    * - 52
-     - Found by building AOCV part 2. The Monte Carlo of the shared-instance deck (19 cells, 200 samples) took 1,780 ngspice seconds against 4,280 for the chains of clkinv_8, six decks at once on cores 2 to 7. Scaled from the 1107 s of ``sard aocv`` on two cores at 3659104, it would add about 460 s to CI, which held its hour on two cores by 41 s.
-     - high
-     - CI does not simulate the shared-instance deck, and the chain decks run in blocks of 50 samples, which saves four loads of about 10 s each a deck against blocks of 25. ``make aocv-results`` stores its five results, as the runner caches them, in ``tests/fixtures/aocv_shared`` after ``make run``, and CI puts them into its cache before ``sard aocv --shared-from``. A result is taken only where the deck that CI writes, the ngspice version and every file the deck includes hash to the stored key, and a deck with no stored result fails the run instead of being simulated.
-     - Unit test ``stored_results_serve_a_fresh_build_of_the_same_decks`` (another netlist has no stored result and fails), and ``.ci/run`` on a clean clone.
+     - Found by building AOCV part 2. The Monte Carlo of the shared-instance deck (19 cells, 200 samples) took 1,780 ngspice seconds against 4,280 for the chains of clkinv_8, six decks at once on cores 2 to 7. Scaled from the 1107 s of ``sard aocv`` on two cores at 3659104, it would add about 460 s to CI, which held its hour on two cores by 41 s. A CI run of 164fab5 on two cores, with only the shared deck taken from stored results, spent 459 s on the cargo build and the unit tests against 360 s for the same step of 39dfab0 earlier the same day, and was stopped during ``sard pocv``, because the hour could not hold with the chain Monte Carlo (1107 s at 3659104) on the machine as it ran then.
+     - CI does not simulate the Monte Carlo of the AOCV decks. ``make aocv-results`` stores the results of the chain and shared-instance decks of clkinv_8, as the runner caches them, in ``tests/fixtures/aocv_results`` after ``make run``. CI puts the eight Monte Carlo blocks into its cache before ``sard aocv --results-from``, and a block is taken only where the deck that CI writes, the ngspice version and every file the deck includes hash to the stored key; a deck with no stored result fails the run. The nominal run of each deck is simulated again and must give its stored measurements within a relative 1e-9, so the stored run stands for what ngspice gives on the machine. The fit, the derates, the scripts and every OpenSTA check run in CI. The chain decks also run in blocks of 50 samples, which saves four loads of about 10 s each a deck in the full build.
+     - Unit tests ``stored_results_serve_a_fresh_build_of_the_same_decks`` (another netlist has no stored result and fails) and ``a_fresh_run_must_reproduce_the_stored_one`` (1.1e-9 off in either order fails, 0.9e-9 passes), and ``.ci/run`` on a clean clone.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -207,12 +207,13 @@ enum Command {
         /// Also run the Monte Carlo of the shared-instance netlist on clkinv_8
         #[arg(long)]
         shared: bool,
-        /// Take the shared-instance deck's results from this folder of stored results
-        #[arg(long, requires = "shared", conflicts_with = "shared_to")]
-        shared_from: Option<PathBuf>,
-        /// Keep the shared-instance deck's results in this folder
-        #[arg(long, requires = "shared")]
-        shared_to: Option<PathBuf>,
+        /// Take the Monte Carlo results from this folder of stored results, and hold the nominal
+        /// runs, simulated again, to theirs
+        #[arg(long, conflicts_with = "results_to")]
+        results_from: Option<PathBuf>,
+        /// Keep the results of every deck in this folder
+        #[arg(long)]
+        results_to: Option<PathBuf>,
         /// Monte Carlo samples, in blocks of 25
         #[arg(long, default_value_t = aocv::SAMPLES)]
         samples: usize,
@@ -948,7 +949,7 @@ fn aocv_command(root: &Path, kit: &Kit, build: &Path, corner_name: &str, cells: 
         command.push_str(" --shared");
     }
     if let aocv::Stored::From(folder) = stored {
-        command.push_str(&format!(" --shared-from {}", folder.display()));
+        command.push_str(&format!(" --results-from {}", folder.display()));
     }
 
     let mut outcomes = Vec::new();
@@ -1208,8 +1209,8 @@ fn main() -> Result<()> {
         Command::Pocv { cells, corner, samples, report } => {
             pocv_command(&root, &kit, &cli.build, &cells, &corner, samples, &report)?;
         }
-        Command::Aocv { cells, corner, paths, shared, shared_from, shared_to, samples, report } => {
-            let stored = match (&shared_from, &shared_to) {
+        Command::Aocv { cells, corner, paths, shared, results_from, results_to, samples, report } => {
+            let stored = match (&results_from, &results_to) {
                 (Some(folder), _) => aocv::Stored::From(folder),
                 (None, Some(folder)) => aocv::Stored::To(folder),
                 (None, None) => aocv::Stored::Simulated,

@@ -170,6 +170,13 @@ impl Runner {
         Ok(())
     }
 
+    /// The stored result of a job in `folder`, under the job's key.
+    pub fn stored_result(&self, job: &Job, folder: &Path) -> Result<Measurements> {
+        let stored = folder.join(format!("{}.json", self.key(job)?));
+        let text = std::fs::read_to_string(&stored).with_context(|| format!("{} holds no result of job {}: the stored run wrote other decks", folder.display(), job.name))?;
+        serde_json::from_str(&text).with_context(|| format!("reading {}", stored.display()))
+    }
+
     /// Runs every job on the pool; each result stands for its own job.
     pub fn run_all(&self, label: &str, jobs: &[Job]) -> Vec<Result<Measurements>> {
         let bar = ProgressBar::new(jobs.len() as u64);
@@ -303,6 +310,18 @@ pub fn job_seconds(values: &Measurements) -> f64 {
 /// A Monte Carlo sample count must fill whole blocks, at least two samples in all.
 pub fn fills_blocks(samples: usize, block: usize) -> Result<()> {
     ensure!(block > 0 && samples >= 2 && samples % block == 0, "{samples} samples do not fill blocks of {block}");
+    Ok(())
+}
+
+/// A fresh run of a deck against its stored result: the same measurements, each within a
+/// relative 1e-9, so that a stored run stands for what ngspice gives today.
+pub fn reproduces(stored: &Measurements, fresh: &Measurements) -> Result<()> {
+    let names = |values: &Measurements| -> Vec<String> { values.keys().filter(|name| *name != SECONDS).cloned().collect() };
+    ensure!(names(stored) == names(fresh), "the fresh run measures {:?} where the stored one measures {:?}", names(fresh), names(stored));
+    for name in names(stored) {
+        let (old, new) = (stored[&name], fresh[&name]);
+        ensure!(old.is_finite() && new.is_finite() && (new - old).abs() <= 1e-9 * old.abs().max(new.abs()), "{name} is {new:e} in a fresh run and {old:e} in the stored one");
+    }
     Ok(())
 }
 
@@ -483,6 +502,21 @@ mod tests {
         let error = other.import_results(&[divider_job(&other, &third)], &stored).unwrap_err();
         std::fs::remove_dir_all(&dir).unwrap();
         assert!(error.to_string().contains("other decks"), "{error:#}");
+    }
+
+    #[test]
+    fn a_fresh_run_must_reproduce_the_stored_one() {
+        let values = |pairs: &[(&str, f64)]| -> Measurements { pairs.iter().map(|(name, value)| (name.to_string(), *value)).collect() };
+        let stored = values(&[("d1", 100e-12), ("d2", 200e-12), (SECONDS, 3.0)]);
+        assert!(reproduces(&stored, &values(&[("d1", 100e-12), ("d2", 200e-12 * (1.0 + 0.9e-9)), (SECONDS, 5.0)])).is_ok());
+        for (first, second) in [(100e-12 * (1.0 + 1.1e-9), 200e-12), (100e-12, 200e-12 * (1.0 - 1.1e-9))] {
+            let fresh = values(&[("d1", first), ("d2", second)]);
+            assert!(reproduces(&stored, &fresh).is_err(), "{first} {second}");
+            assert!(reproduces(&fresh, &stored).is_err(), "the other order");
+        }
+        assert!(reproduces(&stored, &values(&[("d1", 100e-12)])).is_err(), "a measurement missing");
+        assert!(reproduces(&stored, &values(&[("d1", 100e-12), ("d2", 200e-12), ("d3", 1.0)])).is_err(), "one too many");
+        assert!(reproduces(&stored, &values(&[("d1", f64::NAN), ("d2", 200e-12)])).is_err());
     }
 
     #[test]

@@ -185,14 +185,15 @@ pub struct Request<'a> {
     pub tapped: bool,
     /// the shared-instance netlist, on the cell of `CELL`
     pub shared: bool,
-    /// where the results of the shared-instance deck come from or are kept
+    /// where the results of the decks come from or are kept
     pub stored: Stored<'a>,
     /// each endpoint of the cases retimed by its own path's depth as well
     pub paths: bool,
 }
 
-/// The results of the shared-instance deck: simulated, taken from a folder of stored results
-/// (each job must be there), or simulated and kept in a folder.
+/// The results of a cell's decks: simulated, or simulated and kept in a folder, or taken from
+/// a folder of stored results. Taken from a folder, every Monte Carlo block must be there, and
+/// the nominal run of each deck is simulated again and must give its stored result.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Stored<'a> {
     Simulated,
@@ -269,15 +270,24 @@ pub fn run(runner: &crate::runner::Runner, request: &Request) -> anyhow::Result<
         jobs.extend(chain::monte_carlo_jobs(&chains, *deck, request.samples)?);
     }
     let per_deck = 1 + request.samples / BLOCK;
-    if let (true, Stored::From(folder)) = (request.shared, request.stored) {
-        runner.import_results(&jobs[per_deck..], folder).context("the stored results of the shared-instance deck")?;
+    let nominal_run = |index: usize| index % per_deck == 0;
+    if let Stored::From(folder) = request.stored {
+        let monte_carlo: Vec<crate::runner::Job> = jobs.iter().enumerate().filter(|(index, _)| !nominal_run(*index)).map(|(_, job)| job.clone()).collect();
+        runner.import_results(&monte_carlo, folder).context("the stored Monte Carlo results")?;
     }
     let mut results = Vec::new();
     for (job, result) in jobs.iter().zip(runner.run_all(&format!("AOCV of {short}"), &jobs)) {
         results.push(result.with_context(|| format!("job {}", job.name))?);
     }
-    if let (true, Stored::To(folder)) = (request.shared, request.stored) {
-        runner.export_results(&jobs[per_deck..], folder)?;
+    match request.stored {
+        Stored::From(folder) => {
+            for index in (0..jobs.len()).filter(|index| nominal_run(*index)) {
+                let stored = runner.stored_result(&jobs[index], folder)?;
+                crate::runner::reproduces(&stored, &results[index]).with_context(|| format!("the nominal run of {} against its stored result", jobs[index].name))?;
+            }
+        }
+        Stored::To(folder) => runner.export_results(&jobs, folder)?,
+        Stored::Simulated => {}
     }
     let monte_carlo_seconds: f64 = results.chunks(per_deck).flat_map(|deck| &deck[1..]).map(crate::runner::job_seconds).sum();
     let paths = chain::path_delays(Deck::Chains, &results[0], &results[1..per_deck], request.samples)?;

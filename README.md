@@ -25,7 +25,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | Magic 8.3 | extraction: an LVS netlist, a C-only netlist and an RC netlist with coupling capacitance and `extresist` |
 | netgen 1.5 | LVS of each extraction against the kit CDL |
 | Yosys | maps a small design of ours (`tests/cases/map/`) onto each written Liberty |
-| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, times each wire's stage on its SPEF, times two cells in a row in POCV mode on the POCV Liberty, and in unit tests shows that it adds a three-state pin's capacitance to its net and reads setup tables by clock and then data transition |
+| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, times each wire's stage on its SPEF, times two cells in a row in POCV mode on the POCV Liberty, times the AOCV chains and their cases with and without the derate scripts, and in unit tests shows that it adds a three-state pin's capacitance to its net and reads setup tables by clock and then data transition |
 | `signoff` | the project's sign-off, installed on the machine |
 | Rust (cargo) | clap, nom, nalgebra, rayon, serde, toml, sha2, indicatif, anyhow; every named crate was served |
 
@@ -231,7 +231,7 @@ Two more cases run on clkinv_8:
 
 A miss of a case stands in `signoff/pending` as a `case:aocv-` row with its figures, and a chain of a221oi_2 or mux2i_1 that misses is left out of the derates and listed as `item5:aocv:chain:CELL`. A miss of clkinv_8's own checks fails the run, as does a listed row whose case passes.
 
-CI runs `sard aocv --paths --shared` on clkinv_8 at 25 C, but takes the five results of the shared-instance deck from `tests/fixtures/aocv_shared`, which `make aocv-results` stores after `make run` (design review row 52). A stored result is used only where the deck CI writes, the ngspice version and every file the deck includes hash to its key, as in the runner's cache, and a deck without a stored result fails the run. `make run` runs all three cells and both cases, and `make aocv` writes `doc/reports/aocv.md` from them. The committed report was written at 7ca5107 from the cache of the decks that ran at 4f00bfe on cores 0 to 7 (2609 s for the three cells, with a build of `make run` whose wires were extracted again at that code), which 7ca5107 writes unchanged.
+CI runs `sard aocv --paths --shared` on clkinv_8 at 25 C, but does not simulate the Monte Carlo of its two decks. It takes the eight Monte Carlo blocks from `tests/fixtures/aocv_results`, which `make aocv-results` stores after `make run` (design review row 52), and simulates the nominal run of each deck again, which must give its stored measurements within a relative 1e-9. A stored block is used only where the deck CI writes, the ngspice version and every file the deck includes hash to its key, as in the runner's cache, and a deck without a stored result fails the run. The fit, the derates, the scripts and every OpenSTA check run in CI on those results. `make run` runs all three cells and both cases, and `make aocv` writes `doc/reports/aocv.md` from them. The committed report was written at 7ca5107 from the cache of the decks that ran at 4f00bfe on cores 0 to 7 (2609 s for the three cells, with a build of `make run` whose wires were extracted again at that code), which 7ca5107 writes unchanged.
 
 A deck holds every point of one arc, side state and input edge, so the model library is loaded once for many transients. Each point's stop time follows from the delay and transition of an earlier point of the same deck. Decks are cached in `build/cache/` by the SHA-256 of the deck, the ngspice version line and every file it includes. Decks name the project's files relative to the run folders `build/run/wNN/`, and the kit's model library by its absolute path, so a copy of the project at another root takes its jobs from the cache (unit test `copied_project_takes_its_jobs_from_the_cache`). A job passes only when ngspice exits 0, prints no error and prints every expected measurement as a finite number.
 
