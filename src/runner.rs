@@ -157,15 +157,18 @@ impl Runner {
         Ok(())
     }
 
-    /// Puts the stored result of each job from `folder` into the cache; a job whose deck, ngspice
-    /// version or included files hash to a key with no stored result fails, so that nothing is
-    /// simulated in its place.
+    /// Puts the stored result of each job from `folder` into the cache. A job whose deck, ngspice
+    /// version or included files hash to a key with no stored result fails, as does a stored
+    /// result that does not hold every measurement of the job as a finite number, because the
+    /// cache would simulate the job in its place.
     pub fn import_results(&self, jobs: &[Job], folder: &Path) -> Result<()> {
         for job in jobs {
+            let values = self.stored_result(job, folder)?;
+            if let Some(name) = job.measures.iter().find(|name| !values.get(*name).is_some_and(|value| value.is_finite())) {
+                bail!("the stored result of job {} in {} has no finite {name}", job.name, folder.display());
+            }
             let name = format!("{}.json", self.key(job)?);
-            let stored = folder.join(&name);
-            ensure!(stored.exists(), "{} holds no result of job {}: the stored run wrote other decks", folder.display(), job.name);
-            std::fs::copy(&stored, self.cache.join(&name))?;
+            std::fs::copy(folder.join(&name), self.cache.join(&name))?;
         }
         Ok(())
     }
@@ -500,8 +503,15 @@ mod tests {
         std::fs::write(third.join("build/extract/cell.spice"), netlist.replace("3k", "4k")).unwrap();
         let other = Runner::new(&third.join("build")).unwrap();
         let error = other.import_results(&[divider_job(&other, &third)], &stored).unwrap_err();
-        std::fs::remove_dir_all(&dir).unwrap();
         assert!(error.to_string().contains("other decks"), "{error:#}");
+
+        // a stored result without the measurement, or garbled, fails rather than being simulated
+        let key = format!("{}.json", fresh.key(&again).unwrap());
+        std::fs::write(stored.join(&key), "{\"ngspice_seconds\": 0.1}").unwrap();
+        assert!(fresh.import_results(std::slice::from_ref(&again), &stored).is_err(), "no ratio");
+        std::fs::write(stored.join(&key), "{\"ratio\": 0.7").unwrap();
+        assert!(fresh.import_results(std::slice::from_ref(&again), &stored).is_err(), "garbled");
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]
