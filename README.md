@@ -79,7 +79,7 @@ Pin capacitance is the charge drawn from the input source while the input swings
 
 ### Early delays and conditional groups
 
-A timing group without `when` holds the slowest side state of its pin, which serves a late analysis and leaves an early one pessimistic. So `sard run` writes, beside the nominal Liberty, a conditional Liberty (`build/lib/CORNER/sard_CORNER_conditional.lib`). It holds every cell that has a pin with more than one sensitising side state, whole, and after the unconditional groups of such a pin it writes one group for each of the pin's states, with `when` (`A2&!B1&!B2&!C1`) and `sdf_cond` (`A2==1'b1 & B1==1'b0 & B2==1'b0 & C1==1'b0`, the form of the kit's I/O libraries). A conditional group needs the full grid of its state, not the five screening points, so every state of such a pin runs the full grid, and the unconditional groups of that pin are then the slowest over all of its states, in both libraries. A three-state output gets no conditional group.
+A timing group without `when` holds the slowest side state of its pin, which serves a late analysis and is optimistic for an early one, because a hold check then reads the slowest state's delay. An early analysis needs the conditional groups, which the committed conditional Liberty holds for A1 of a221oi_2 only. So `sard run` writes, beside the nominal Liberty, a conditional Liberty (`build/lib/CORNER/sard_CORNER_conditional.lib`). It holds every cell that has a pin with more than one sensitising side state, whole, and after the unconditional groups of such a pin it writes one group for each of the pin's states, with `when` (`A2&!B1&!B2&!C1`) and `sdf_cond` (`A2==1'b1 & B1==1'b0 & B2==1'b0 & C1==1'b0`, the form of the kit's I/O libraries). A conditional group needs the full grid of its state, not the five screening points, so every state of such a pin runs the full grid, and the unconditional groups of that pin are then the slowest over all of its states, in both libraries. A three-state output gets no conditional group.
 
 Before the conditional library is written, each cell's groups are held to its function and to each other. The `when` of a group must allow at least one side state and must not depend on the pin itself, and every state it allows must let the pin switch the output in the group's sense. Each delay of an unconditional group must be the largest of its conditional groups at that point, with the transition of the state that gives it. A cell that fails either stops the run.
 
