@@ -74,7 +74,7 @@ pub fn middle_slew(slews: &[f64]) -> Result<f64> {
 pub fn stage_estimate(group: &TimingGroup, slew: f64, load: f64, time_unit_s: f64, wire_delay_s: f64) -> Result<StageEstimate> {
     let transitions = (group.rise_transition.as_ref(), group.fall_transition.as_ref());
     let (Some(rise), Some(fall)) = transitions else { bail!("the timing group of {} has no transition", group.related_pin) };
-    let at = |table: &crate::char::Table, slew: f64| crate::char::refine::interpolate(table, slew, load);
+    let at = |table: &crate::liberty::table::Table, slew: f64| crate::liberty::table::interpolate(table, slew, load);
     let mut stage_slew = slew;
     for _ in 0..SLEW_PASSES {
         stage_slew = at(rise, stage_slew)?.max(at(fall, stage_slew)?);
@@ -605,7 +605,7 @@ mod tests {
 
     #[test]
     fn the_stage_estimate_takes_the_slew_a_stage_gives_the_next() {
-        let table = |values: [[f64; 2]; 2]| crate::char::Table { slews: vec![0.01, 0.21], loads: vec![0.01, 0.11], values: values.iter().map(|row| row.to_vec()).collect() };
+        let table = |values: [[f64; 2]; 2]| crate::liberty::table::Table { slews: vec![0.01, 0.21], loads: vec![0.01, 0.11], values: values.iter().map(|row| row.to_vec()).collect() };
         // transitions of 0.02 + 0.5 slew settle at 0.04 from any start; the larger delay is
         // 0.02 + (slew - 0.01) + (load - 0.01)
         let group = TimingGroup {

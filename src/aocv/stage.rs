@@ -40,7 +40,7 @@ pub fn stage_cell(nominal: &Group, conditional: Option<&Group>, cell: &CellSetup
                 .iter()
                 .find(|group| group.when.as_deref() == Some(when.as_str()) && group.timing_sense == "negative_unate")
                 .with_context(|| format!("the conditional Liberty has no group of {} {input} to {output} when {when}", cell.name))?;
-            let sum = crate::char::refine::interpolate(&group.cell_rise, slew, load)? + crate::char::refine::interpolate(&group.cell_fall, slew, load)?;
+            let sum = crate::liberty::table::interpolate(&group.cell_rise, slew, load)? + crate::liberty::table::interpolate(&group.cell_fall, slew, load)?;
             ensure!(sum.is_finite(), "the state {when} gives a delay of {sum}");
             sums.push(sum);
         }
@@ -94,7 +94,7 @@ mod tests {
         let level = |pin: &str| chosen.ties.iter().find(|(name, _)| name == pin).map(|(_, high)| *high).unwrap();
         assert!(level("A2") && !level("C1") && !(level("B1") && level("B2")), "{chosen:?}");
         assert_eq!(chosen.ties.len(), 4);
-        let sum = |group: &TimingGroup| crate::char::refine::interpolate(&group.cell_rise, slew, load).unwrap() + crate::char::refine::interpolate(&group.cell_fall, slew, load).unwrap();
+        let sum = |group: &TimingGroup| crate::liberty::table::interpolate(&group.cell_rise, slew, load).unwrap() + crate::liberty::table::interpolate(&group.cell_fall, slew, load).unwrap();
         let mut groups = crate::liberty::read::timing_groups(&conditional, &cell.name, "Y", "A1").unwrap();
         groups.retain(|group| group.when.is_some());
         assert_eq!(groups.len(), 3);

@@ -1,4 +1,5 @@
-use super::{ArcKind, Bench, CellSetup, Edge, EdgeTables, FIRST_ESTIMATE_S, INPUT_DELAY_S, Table, num};
+use super::{ArcKind, Bench, CellSetup, Edge, EdgeTables, FIRST_ESTIMATE_S, INPUT_DELAY_S, num};
+use crate::liberty::table::Table;
 use crate::function::{Sense, SideState, TruthTable};
 use crate::runner::{Job, Measurements, Runner};
 use crate::template::{self, Values};

@@ -1,5 +1,6 @@
 use super::arcs::slowest_per_point;
-use super::{ArcKind, ArcModel, CellModel, Conditional, Edge, EdgeTables, Table};
+use crate::liberty::table::Table;
+use super::{ArcKind, ArcModel, CellModel, Conditional, Edge, EdgeTables};
 use crate::function::{Sense, SideState, TruthTable, truth_of};
 use anyhow::{Context, Result, bail};
 

@@ -9,6 +9,7 @@ mod truth;
 
 use crate::function::{Sense, SideState};
 use crate::liberty::read::{Axes, ConstraintAxes, Header};
+use crate::liberty::table::Table;
 use crate::function::TruthTable;
 use crate::runner::{Measurements, Runner};
 use anyhow::{Context, Result, bail};
@@ -216,14 +217,6 @@ impl Edge {
             Edge::Fall => Edge::Rise,
         }
     }
-}
-
-/// A table in library units: `values[slew][load]`.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Table {
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
-    pub values: Vec<Vec<f64>>,
 }
 
 /// Delay and transition of one output edge of one arc.

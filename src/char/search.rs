@@ -1,5 +1,6 @@
 use super::sequential::{BISECTION_STEPS, ConstraintKind};
-use super::{Edge, Table, num};
+use crate::liberty::table::Table;
+use super::{Edge, num};
 use crate::runner::Measurements;
 use crate::template::{self, Values};
 use anyhow::{Context, Result, bail};
@@ -270,15 +271,6 @@ pub struct ConstraintSeed {
     pub carried: Option<Carried>,
 }
 
-/// Linear interpolation along an axis, with no extrapolation.
-pub fn interpolate_axis(axis: &[f64], values: &[f64], at: f64) -> Result<f64> {
-    if axis.len() < 2 || axis.len() != values.len() {
-        bail!("an axis of {} points with {} values cannot be interpolated", axis.len(), values.len());
-    }
-    let table = Table { slews: axis.to_vec(), loads: vec![0.0, 1.0], values: values.iter().map(|value| vec![*value, *value]).collect() };
-    super::refine::interpolate(&table, at, 0.0)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -487,13 +479,5 @@ mod tests {
         let carried = record.slowest_cases().unwrap();
         assert_eq!(carried.pulses, BTreeSet::from([(true, "x".to_string()), (false, "y".to_string())]));
         assert!(ConstraintRecord::default().slowest_cases().is_err());
-    }
-
-    #[test]
-    fn axis_interpolation_inside_and_outside() {
-        assert!((interpolate_axis(&[0.0, 1.0, 3.0], &[1.0, 2.0, 6.0], 2.0).unwrap() - 4.0).abs() < 1e-12);
-        assert!((interpolate_axis(&[0.0, 1.0, 3.0], &[1.0, 2.0, 6.0], 0.25).unwrap() - 1.25).abs() < 1e-12);
-        assert!(interpolate_axis(&[0.0, 1.0, 3.0], &[1.0, 2.0, 6.0], 3.5).is_err());
-        assert!(interpolate_axis(&[0.0, 1.0], &[1.0], 0.5).is_err());
     }
 }

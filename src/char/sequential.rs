@@ -4,12 +4,13 @@ use super::arcs::{
 };
 use super::capacitance::capacitance_agrees;
 use super::search::{
-    CaseKey, ConstraintRecord, ConstraintSeed, Outcome, PulseKey, PulseValue, SearchWindow, Start, interpolate_axis,
+    CaseKey, ConstraintRecord, ConstraintSeed, Outcome, PulseKey, PulseValue, SearchWindow, Start,
     search_measures, search_outcome,
 };
 use super::truth::logic_level;
+use crate::liberty::table::{Table, interpolate_axis};
 use super::{
-    ArcKind, ArcModel, Bench, CellModel, CellSetup, Edge, FIRST_ESTIMATE_S, PinCap, Table, num,
+    ArcKind, ArcModel, Bench, CellModel, CellSetup, Edge, FIRST_ESTIMATE_S, PinCap, num,
 };
 use crate::function::{Sense, SideState, TruthTable, truth_of};
 use crate::liberty::read::ConstraintAxes;
@@ -878,7 +879,7 @@ impl<'a> Bench<'a> {
                         continue;
                     }
                     let start = match &table {
-                        Some(table) => Start::Near(super::refine::interpolate(table, *related, *constrained)? * unit_t),
+                        Some(table) => Start::Near(crate::liberty::table::interpolate(table, *related, *constrained)? * unit_t),
                         None => Start::Whole,
                     };
                     points.push(SearchPoint { id: format!("{i}_{j}"), related: *related, constrained: *constrained, start });

@@ -1,6 +1,7 @@
 use super::arcs::{ArcJob, edge_levels, every_state, side_sources};
+use crate::liberty::table::Table;
 use super::capacitance::capacitance_agrees;
-use super::{ArcKind, ArcModel, Bench, CellSetup, Edge, EdgeTables, PinCap, Table, num};
+use super::{ArcKind, ArcModel, Bench, CellSetup, Edge, EdgeTables, PinCap, num};
 use crate::function::{Sense, SideState, TruthTable};
 use crate::runner::{Job, Measurements, Runner};
 use crate::template::{self, Values};

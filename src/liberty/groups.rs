@@ -1,5 +1,5 @@
 use super::read::{self, TimingGroup};
-use crate::char::refine::interpolate;
+use super::table::interpolate;
 use anyhow::{Context, Result, bail};
 use std::path::Path;
 
@@ -172,7 +172,7 @@ pub fn check_pin(liberty: &Path, cell: &str, pin: &str, output: &str, folder: &P
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::char::Table;
+    use crate::liberty::table::Table;
 
     fn table(base: f64) -> Table {
         Table {

@@ -2,4 +2,5 @@ pub mod groups;
 pub mod lvf;
 pub mod read;
 mod syntax;
+pub mod table;
 pub mod write;

@@ -408,14 +408,14 @@ pub struct TimingGroup {
     pub related_pin: String,
     pub timing_sense: String,
     pub when: Option<String>,
-    pub cell_rise: crate::char::Table,
-    pub cell_fall: crate::char::Table,
+    pub cell_rise: crate::liberty::table::Table,
+    pub cell_fall: crate::liberty::table::Table,
     /// absent in a group that times no transition, such as a three-state disable
-    pub rise_transition: Option<crate::char::Table>,
-    pub fall_transition: Option<crate::char::Table>,
+    pub rise_transition: Option<crate::liberty::table::Table>,
+    pub fall_transition: Option<crate::liberty::table::Table>,
 }
 
-fn table_values(library: &Group, table: &Group) -> Result<crate::char::Table> {
+fn table_values(library: &Group, table: &Group) -> Result<crate::liberty::table::Table> {
     let axes = table_axes(library, table)?;
     let (rows, line) = table.complex_attribute("values")?.ok_or_else(|| anyhow!("{} has no values", table.describe()))?;
     let values = rows
@@ -425,7 +425,7 @@ fn table_values(library: &Group, table: &Group) -> Result<crate::char::Table> {
     if values.len() != axes.slews.len() || values.iter().any(|row| row.len() != axes.loads.len()) {
         bail!("line {line}: {} holds {} rows where its index needs {} of {}", table.describe(), values.len(), axes.slews.len(), axes.loads.len());
     }
-    Ok(crate::char::Table { slews: axes.slews, loads: axes.loads, values })
+    Ok(crate::liberty::table::Table { slews: axes.slews, loads: axes.loads, values })
 }
 
 /// Every combinational timing group of an output that is related to one pin.
@@ -446,7 +446,7 @@ pub fn timing_groups(library: &Group, cell: &str, output: &str, related_pin: &st
             continue;
         }
         let (timing_sense, _) = timing.required("timing_sense")?;
-        let table = |kind: &str| -> Result<crate::char::Table> {
+        let table = |kind: &str| -> Result<crate::liberty::table::Table> {
             let mut found = timing.children(kind);
             let table = found.next().ok_or_else(|| anyhow!("{} has no {kind}", timing.describe()))?;
             if found.next().is_some() {

@@ -1,5 +1,6 @@
 use crate::char::groups::{sdf_cond, when};
-use crate::char::{ArcModel, CellModel, Corner, Table};
+use crate::char::{ArcModel, CellModel, Corner};
+use crate::liberty::table::Table;
 use crate::function::SideState;
 use crate::liberty::read::Header;
 use std::fmt::Write;

@@ -4,7 +4,8 @@ pub mod sigma;
 pub mod sta;
 
 use crate::cards::library::{Kind, Library};
-use crate::char::{Bench, CellSetup, Edge, Table};
+use crate::char::{Bench, CellSetup, Edge};
+use crate::liberty::table::Table;
 use crate::function::SideState;
 use crate::liberty::read::TimingGroup;
 use crate::runner::{Job, Measurements, Runner};
@@ -234,7 +235,7 @@ fn figure_table<'a>(group: &'a TimingGroup, figure: &str) -> Result<&'a Table> {
 fn nominal_at(group: &TimingGroup, slew: f64, load: f64, time_unit: f64) -> Result<[f64; 4]> {
     let mut found = [0.0; 4];
     for (slot, figure) in found.iter_mut().zip(FIGURES) {
-        *slot = crate::char::refine::interpolate(figure_table(group, figure)?, slew, load)? * time_unit;
+        *slot = crate::liberty::table::interpolate(figure_table(group, figure)?, slew, load)? * time_unit;
     }
     Ok(found)
 }
@@ -415,7 +416,7 @@ impl GroupPlan {
         let mut slowest: Option<(usize, f64)> = None;
         for (index, condition) in self.conditions.iter().enumerate() {
             let table = if edge == 0 { &condition.cell_rise } else { &condition.cell_fall };
-            let delay = crate::char::refine::interpolate(table, slew, load)?;
+            let delay = crate::liberty::table::interpolate(table, slew, load)?;
             ensure!(delay.is_finite(), "the condition {} gives a delay of {delay}", self.states[index].label());
             if slowest.is_none_or(|(_, greatest)| delay > greatest) {
                 slowest = Some((index, delay));
@@ -670,7 +671,7 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -
             let mut missed = Vec::new();
             for (figure, name) in FIGURES.iter().enumerate() {
                 let state = plan.slowest_state(slew, load, figure % 2)?;
-                let value = crate::char::refine::interpolate(&grid.table(name), slew, load)?;
+                let value = crate::liberty::table::interpolate(&grid.table(name), slew, load)?;
                 if sigma::sigma_agrees(value, monte_carlo(index, 3, state, figure)?).is_err() {
                     missed.push(*name);
                 }
@@ -724,7 +725,7 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -
                     used.push(state);
                     compared_seconds += share;
                 }
-                let sensitivity = crate::char::refine::interpolate(&grid.table(figure), *slew, *load)?;
+                let sensitivity = crate::liberty::table::interpolate(&grid.table(figure), *slew, *load)?;
                 let draws = draws_of(index, k, state)?;
                 let paired = paired_sigma(run, devices, draws.samples, figure_index)?;
                 let monte_carlo = monte_carlo(index, k, state, figure_index)?;

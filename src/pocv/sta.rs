@@ -1,4 +1,4 @@
-use crate::char::Table;
+use crate::liberty::table::Table;
 use anyhow::{Context, Result, bail, ensure};
 use std::path::Path;
 
@@ -113,7 +113,7 @@ pub fn check(reports: &[(Vec<Stage>, f64)], rise: &Table, fall: &Table) -> Resul
             // the nominal slew, so each stage is read from the nominal report.
             ensure!(shifted.sigma == stage.sigma && shifted.rising == stage.rising, "a stage's sigma moved with the quantile");
             let table = if stage.rising { rise } else { fall };
-            let ours = crate::char::refine::interpolate(table, stage.input_slew, stage.load)?;
+            let ours = crate::liberty::table::interpolate(table, stage.input_slew, stage.load)?;
             agrees(stage.sigma, ours)
                 .with_context(|| format!("OpenSTA's stage sigma at slew {} ns and load {} pF against our table", stage.input_slew, stage.load))?;
             square += stage.sigma * stage.sigma;
