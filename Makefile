@@ -25,6 +25,7 @@ run: build
 	signoff run signoff/conditional.toml
 	signoff run signoff/pocv.toml
 	$(MAKE) check-wires
+	$(SARD) paths --liberty $(LIBERTY) --out build/reports/paths.md
 	$(SARD) aocv $(AOCV_CELLS) --paths --shared --report build/reports/aocv.md
 
 # CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, the POCV
@@ -36,6 +37,7 @@ test: build
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell a221oi_2 --pin A1 --output Y
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
+	$(SARD) paths --liberty $(LIBERTY) --out build/reports/paths.md
 	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
 	$(SARD) aocv --paths --shared --results-from $(AOCV_RESULTS) --report build/reports/aocv.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters

@@ -7,12 +7,14 @@ mod lef;
 mod liberty;
 mod map;
 mod opensta;
+mod paths;
 mod pending;
 mod aocv;
 mod pocv;
 mod report;
 mod runner;
 mod template;
+mod verilog;
 mod wires;
 
 use anyhow::{Context, Result, bail};
@@ -219,6 +221,21 @@ enum Command {
         samples: usize,
         #[arg(long, default_value = "build/reports/aocv.md")]
         report: PathBuf,
+    },
+    /// Whole paths of cells and uniform wire ladders of the fitted lines, timed in OpenSTA on a
+    /// Liberty and in ngspice on the extracted cells, each path end held to the bound of a timed path
+    Paths {
+        #[arg(long, default_value = "tests/cases/paths/paths.toml")]
+        table: PathBuf,
+        /// Wire table whose fit wires, as the last wire build kept them, give each layer's line
+        #[arg(long, default_value = "wires/wires.toml")]
+        wires: PathBuf,
+        #[arg(long)]
+        liberty: PathBuf,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long, default_value = "build/reports/paths.md")]
+        out: PathBuf,
     },
     /// Characterise cells at a corner and write the Liberty
     Char {
@@ -1216,6 +1233,14 @@ fn main() -> Result<()> {
                 (None, None) => aocv::Stored::Simulated,
             };
             aocv_command(&root, &kit, &cli.build, &corner, &cells, samples, (paths, shared, stored), &report)?;
+        }
+        Command::Paths { table, wires, liberty, corner: corner_name, out } => {
+            if let Some(folder) = out.parent() {
+                std::fs::create_dir_all(folder)?;
+            }
+            let command = format!("sard paths --table {} --liberty {}", table.display(), liberty.display());
+            let request = paths::Request { table, wires, liberty, corner: corner(&corner_name)?, out, command };
+            paths::run(&kit, &cli.build, &request)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };

@@ -1,24 +1,7 @@
 use anyhow::{Context, Result, bail};
 use std::collections::{BTreeMap, BTreeSet};
 
-/// A flat gate-level netlist: ports are nets of the same name, and each instance pin is joined
-/// to one net.
-#[derive(Debug, Clone, PartialEq, Default)]
-pub struct Netlist {
-    pub inputs: Vec<String>,
-    pub outputs: Vec<String>,
-    pub instances: Vec<Instance>,
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Instance {
-    pub name: String,
-    pub cell: String,
-    /// input pin and its net
-    pub inputs: Vec<(String, String)>,
-    /// output pin and its net; an output pin joined to no net has `None`
-    pub outputs: Vec<(String, Option<String>)>,
-}
+pub use crate::verilog::{Instance, Netlist};
 
 /// The depth of each instance and of each net an instance drives.
 #[derive(Debug, Clone, PartialEq, Default)]

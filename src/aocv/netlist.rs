@@ -1,8 +1,8 @@
 use super::depth::{Depths, Instance, Netlist, depths};
+use crate::verilog::write as verilog;
 use super::{Chain, Deck, INPUT, StageCell, WIRE};
 use crate::wires::network::{Network, Pin};
 use anyhow::{Context, Result, bail, ensure};
-use std::fmt::Write;
 use std::path::Path;
 
 /// The module of a deck's netlist, and the stem of its Verilog and SPEF.
@@ -73,61 +73,6 @@ pub fn chain_depths(stage_cell: &StageCell, chains: &[Chain], endpoints: Endpoin
         })
         .collect();
     depths(&chains_netlist(stage_cell, chains), &pins)
-}
-
-/// Structural Verilog of a netlist: one module, its ports, a wire for every other net, and an
-/// instance for each with its pins by name, a pin joined to no net left open. A name that is not
-/// a plain Verilog identifier fails.
-pub fn verilog(netlist: &Netlist, top: &str) -> Result<String> {
-    let plain = |name: &str| -> Result<()> {
-        let mut chars = name.chars();
-        let first = chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
-        ensure!(first && chars.all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '$'), "'{name}' is not a plain Verilog identifier");
-        Ok(())
-    };
-    plain(top)?;
-    let ports: Vec<&String> = netlist.inputs.iter().chain(&netlist.outputs).collect();
-    let mut wires: Vec<&String> = Vec::new();
-    for instance in &netlist.instances {
-        plain(&instance.name)?;
-        plain(&instance.cell)?;
-        let nets = instance.inputs.iter().map(|(pin, net)| (pin, Some(net))).chain(instance.outputs.iter().map(|(pin, net)| (pin, net.as_ref())));
-        for (pin, net) in nets {
-            plain(pin)?;
-            if let Some(net) = net {
-                plain(net)?;
-                if !ports.contains(&net) && !wires.contains(&net) {
-                    wires.push(net);
-                }
-            }
-        }
-    }
-    for port in &ports {
-        plain(port)?;
-    }
-    let names = |list: &[&String]| list.iter().map(|name| name.as_str()).collect::<Vec<_>>().join(", ");
-    let mut text = String::new();
-    writeln!(text, "module {top} ({});", names(&ports)).unwrap();
-    for input in &netlist.inputs {
-        writeln!(text, "  input {input};").unwrap();
-    }
-    for output in &netlist.outputs {
-        writeln!(text, "  output {output};").unwrap();
-    }
-    for wire in &wires {
-        writeln!(text, "  wire {wire};").unwrap();
-    }
-    for instance in &netlist.instances {
-        let pins: Vec<String> = instance
-            .inputs
-            .iter()
-            .map(|(pin, net)| format!(".{pin}({net})"))
-            .chain(instance.outputs.iter().map(|(pin, net)| format!(".{pin}({})", net.as_deref().unwrap_or(""))))
-            .collect();
-        writeln!(text, "  {} {} ({});", instance.cell, instance.name, pins.join(", ")).unwrap();
-    }
-    writeln!(text, "endmodule").unwrap();
-    Ok(text)
 }
 
 // SPEF

@@ -301,6 +301,26 @@ pub fn layer_fits(built: &[Built]) -> Result<Vec<fit::LayerFit>> {
     Ok(fits)
 }
 
+/// The fit of each layer whose fit wires the last extraction kept, from their networks. A layer
+/// with some of its fit wires kept and others not fails, because its fit would change.
+pub fn stored_fits(build: &Path, table: &Path) -> Result<Vec<fit::LayerFit>> {
+    let fit_wires: Vec<layout::Wire> = layout::read_table(table)?.into_iter().filter(|wire| !wire.held_back()).collect();
+    let mut built = Vec::new();
+    for layer in ["met1", "met2"] {
+        let wires: Vec<&layout::Wire> = fit_wires.iter().filter(|wire| wire.layer == layer).collect();
+        let kept: Vec<Result<network::Network>> = wires.iter().map(|wire| layout::stored_network(build, wire)).collect();
+        if kept.iter().all(|network| network.is_err()) {
+            continue;
+        }
+        for (wire, network) in wires.into_iter().zip(kept) {
+            let network = network.with_context(|| format!("the {layer} fit lacks wire {}", wire.name))?;
+            let full = ladder::ladder(&network, SECTION_UM, 1).with_context(|| format!("ladder of wire {}", wire.name))?;
+            built.push(Built { wire: wire.clone(), full });
+        }
+    }
+    layer_fits(&built)
+}
+
 /// The pi of each held-back wire from the fit against its own ladder, driven by the driver's
 /// transistor netlist at the smallest, middle and largest slew of the driver's index.
 fn pi_check(

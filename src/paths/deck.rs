@@ -1,0 +1,238 @@
+use super::netlist::{INPUT, OUTPUT, PathCircuit, instance, net};
+use crate::char::{Corner, Edge};
+use crate::liberty::read::Header;
+use crate::runner::Job;
+use anyhow::{Context, Result, bail, ensure};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+/// The rising start edge begins after this delay, seconds.
+const START_S: f64 = 0.1e-9;
+/// Each start edge runs for this many times OpenSTA's longer arrival after its source edge ends,
+/// so a path up to half again as slow as OpenSTA's still settles before the next edge.
+const SETTLE_FACTOR: f64 = 1.5;
+/// Largest time step.
+pub const MAX_STEP_S: f64 = 2e-12;
+
+/// The extracted netlist of the path's cell as the deck includes it, and its ports in order.
+pub struct CellNetlist {
+    pub path: String,
+    pub ports: Vec<String>,
+}
+
+/// Every figure a path deck measures, for one start edge: the arrival at the path end and at the
+/// input pin of each stage and of the last cell, from the 50 % point of the input port.
+pub fn arrival_name(start: Edge) -> String {
+    format!("arrival_{}", start.word())
+}
+
+pub fn pin_arrival_name(stage: usize, start: Edge) -> String {
+    format!("at{stage}_{}", start.word())
+}
+
+/// The edge of a node that lies `inversions` inverting stages after the input port.
+pub fn edge_after(start: Edge, inversions: usize) -> Edge {
+    if inversions % 2 == 0 { start } else { start.opposite() }
+}
+
+fn threshold(header: &Header, edge: Edge, input: bool) -> f64 {
+    match (edge, input) {
+        (Edge::Rise, true) => header.input_threshold_pct_rise,
+        (Edge::Fall, true) => header.input_threshold_pct_fall,
+        (Edge::Rise, false) => header.output_threshold_pct_rise,
+        (Edge::Fall, false) => header.output_threshold_pct_fall,
+    }
+}
+
+/// The SPICE node of each (instance, pin) that sits on a ladder.
+fn ladder_nodes(circuit: &PathCircuit) -> BTreeMap<(String, String), String> {
+    let mut nodes = BTreeMap::new();
+    for network in &circuit.nets {
+        for pin in network.driver.iter().chain(&network.receivers) {
+            nodes.insert((pin.instance.clone(), pin.pin.clone()), network.nodes[pin.node].clone());
+        }
+    }
+    nodes
+}
+
+/// The input port's source: the rising edge from `START_S`, and the falling edge `settle` later,
+/// each the shape `edge` (seconds from its start, share of the swing, rising) scaled to the supply.
+pub fn source(edge: &[(f64, f64)], vdd: f64, settle: f64) -> Result<String> {
+    ensure!(edge.len() >= 2, "an input edge of {} points", edge.len());
+    ensure!(edge[0] == (0.0, 0.0), "an input edge starts at {:?}, not at 0 s and 0 %", edge[0]);
+    ensure!(edge.last().is_some_and(|point| point.1 == 1.0), "an input edge that does not end at the full swing");
+    if let Some(pair) = edge.windows(2).find(|pair| !(pair[1].0 > pair[0].0) || pair[1].1 < pair[0].1) {
+        bail!("an input edge goes from {:?} to {:?}", pair[0], pair[1]);
+    }
+    let length = edge.last().unwrap().0;
+    ensure!(settle > length, "a settling time of {settle} s inside an input edge of {length} s");
+    let mut points = vec!["0 0".to_string()];
+    for (start, rising) in [(START_S, true), (START_S + settle, false)] {
+        for (time, share) in edge {
+            let level = if rising { *share } else { 1.0 - share };
+            points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
+        }
+    }
+    Ok(format!("vin {INPUT} 0 pwl({})", points.join(" ")))
+}
+
+/// The ngspice deck of a path: every cell from its extracted netlist, every ladder, the loads,
+/// and one transient in which the input rises and, `settle` later, falls.
+pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, corner: &Corner, header: &Header, edge: &[(f64, f64)], settle: f64) -> Result<Job> {
+    let case = &circuit.case;
+    let ladders = ladder_nodes(circuit);
+    let node_of = |instance: &str, pin: &str, net_name: &str| ladders.get(&(instance.to_string(), pin.to_string())).cloned().unwrap_or_else(|| net_name.to_string());
+    let mut text = format!(
+        "* sard timed path {}: {} {} stages on {} {} um in {} sections, {} side receivers of {} fF each, end load {} fF\n\
+         .lib \"{}\" {}\n.include \"{}\"\n.temp {}\n.option noinit\n.option klu\n\n* SUPPLIES AND INPUT\nvsupply vdd 0 {}\n{}\n\n* CELLS\n",
+        case.name,
+        case.stages,
+        circuit.cell,
+        case.layer,
+        case.length_um,
+        case.sections,
+        case.side_receivers,
+        case.side_load_ff,
+        case.end_load_ff,
+        model_library.display(),
+        corner.section,
+        cell.path,
+        corner.temp,
+        corner.vdd,
+        source(edge, corner.vdd, settle)?,
+    );
+    for gate in &circuit.netlist.instances {
+        let [(input_pin, input_net)] = &gate.inputs[..] else { bail!("instance {} has {} inputs", gate.name, gate.inputs.len()) };
+        let [(output_pin, Some(output_net))] = &gate.outputs[..] else { bail!("instance {} has no single joined output", gate.name) };
+        let nodes = cell
+            .ports
+            .iter()
+            .map(|port| match port.as_str() {
+                "VPWR" | "VPB" => Ok("vdd".to_string()),
+                "VGND" | "VNB" => Ok("0".to_string()),
+                _ if port == input_pin => Ok(node_of(&gate.name, input_pin, input_net)),
+                _ if port == output_pin => Ok(node_of(&gate.name, output_pin, output_net)),
+                _ => bail!("port {port} of {} is neither a rail nor the path's input or output", circuit.cell),
+            })
+            .collect::<Result<Vec<_>>>()?;
+        writeln!(text, "x{} {} {}", gate.name, nodes.join(" "), circuit.cell).unwrap();
+    }
+
+    // NETS AND LOADS
+    text.push_str("\n* NETS\n");
+    for network in &circuit.nets {
+        for (index, resistor) in network.resistors.iter().enumerate() {
+            writeln!(text, "r{}_{index} {} {} {:.9e}", network.net, network.nodes[resistor.a], network.nodes[resistor.b], resistor.ohms).unwrap();
+        }
+        for (index, (node, farads)) in network.grounded.iter().enumerate() {
+            writeln!(text, "c{}_{index} {} 0 {farads:.9e}", network.net, network.nodes[*node]).unwrap();
+        }
+    }
+    text.push_str("\n* LOADS\n");
+    writeln!(text, "cload_{OUTPUT} {OUTPUT} 0 {:.9e}", case.end_load_ff * 1e-15).unwrap();
+    for port in &circuit.side_ports {
+        writeln!(text, "cload_{port} {port} 0 {:.9e}", case.side_load_ff * 1e-15).unwrap();
+    }
+
+    // RUN AND MEASURES
+    let stop = START_S + 2.0 * settle;
+    write!(text, "\n.control\ntran {MAX_STEP_S:.3e} {stop:.9e} 0 {MAX_STEP_S:.3e}\n").unwrap();
+    let mut measures = Vec::new();
+    for start in [Edge::Rise, Edge::Fall] {
+        let trigger = format!("trig v({INPUT}) val={:.6} {}=1", threshold(header, start, true) / 100.0 * corner.vdd, start.word());
+        let mut targets = Vec::new();
+        for stage in 1..=case.stages + 1 {
+            let node = node_of(&instance(stage), &case.input, &net(stage - 1));
+            targets.push((pin_arrival_name(stage, start), node, edge_after(start, stage), true));
+        }
+        targets.push((arrival_name(start), OUTPUT.to_string(), edge_after(start, case.inversions()), false));
+        for (name, node, edge, input) in targets {
+            writeln!(text, "meas tran {name} {trigger} targ v({node}) val={:.6} {}=1", threshold(header, edge, input) / 100.0 * corner.vdd, edge.word()).unwrap();
+            measures.push(name);
+        }
+    }
+    text.push_str(".endc\n.end\n");
+    Ok(Job { name: format!("path {}", case.name), deck: text, measures })
+}
+
+/// A straight ramp whose slew between the library's thresholds is `slew_s`, as a rising edge.
+pub fn ramp_edge(slew_s: f64, header: &Header) -> Result<Vec<(f64, f64)>> {
+    let full = crate::char::ramp_time(slew_s, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)
+        .context("the input ramp of a path")?;
+    Ok(vec![(0.0, 0.0), (full, 1.0)])
+}
+
+/// Settling time of each start edge from OpenSTA's longer arrival.
+pub fn settle_time(edge: &[(f64, f64)], sta_arrival_s: f64) -> Result<f64> {
+    ensure!(sta_arrival_s > 0.0 && sta_arrival_s.is_finite(), "an OpenSTA arrival of {sta_arrival_s} s");
+    Ok(edge.last().map(|point| point.0).unwrap_or(0.0) + SETTLE_FACTOR * sta_arrival_s)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::paths::netlist::{circuit, tests as netlist_tests};
+
+    fn header() -> Header {
+        let text = std::fs::read_to_string("tests/cases/liberty/made_up_cell.lib").unwrap();
+        crate::liberty::read::header(&crate::liberty::read::parse(&text).unwrap()).unwrap()
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 }
+    }
+
+    fn cell() -> CellNetlist {
+        CellNetlist { path: "cell.spice".into(), ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec() }
+    }
+
+    #[test]
+    fn deck_joins_each_cell_to_its_ladder_node_and_measures_every_pin() {
+        let circuit = circuit(&netlist_tests::case(), "sky130_fd_sc_hd__clkinv_8", &netlist_tests::fit()).unwrap();
+        let edge = [(0.0, 0.0), (0.1e-9, 1.0)];
+        let job = deck(&circuit, &cell(), Path::new("/kit/sky130.lib.spice"), &corner(), &header(), &edge, 2e-9).unwrap();
+        let text = &job.deck;
+        assert!(text.contains("\nxu0 in 0 0 vdd vdd n0 sky130_fd_sc_hd__clkinv_8\n"), "{text}");
+        assert!(text.contains("\nxu1 n0 0 0 vdd vdd n1_0 sky130_fd_sc_hd__clkinv_8\n"), "{text}");
+        assert!(text.contains("\nxu2 n1_4 0 0 vdd vdd n2_0 sky130_fd_sc_hd__clkinv_8\n"), "{text}");
+        assert!(text.contains("\nxs1_2 n1_j2 0 0 vdd vdd y1_2 sky130_fd_sc_hd__clkinv_8\n"), "{text}");
+        assert!(text.contains("\nxu3 n2_4 0 0 vdd vdd out sky130_fd_sc_hd__clkinv_8\n"), "{text}");
+        assert!(text.contains("\ncload_y2_2 y2_2 0 5.000000000e-15\n"), "{text}");
+        // the thresholds of the made-up library differ by edge and by input or output
+        assert!(text.contains("meas tran at1_rise trig v(in) val=0.810000 rise=1 targ v(n0) val=0.990000 fall=1\n"), "{text}");
+        assert!(text.contains("meas tran at3_fall trig v(in) val=0.990000 fall=1 targ v(n2_4) val=0.810000 rise=1\n"), "{text}");
+        assert!(text.contains("meas tran arrival_fall trig v(in) val=0.990000 fall=1 targ v(out) val=0.936000 fall=1\n"), "{text}");
+        assert_eq!(job.measures.len(), 2 * 4);
+        assert!(text.contains("tran 2.000e-12 4.100000000e-9 0 2.000e-12"), "{text}");
+    }
+
+    #[test]
+    fn source_rises_then_falls_with_the_edge_shape() {
+        let text = source(&[(0.0, 0.0), (10e-12, 0.25), (30e-12, 1.0)], 2.0, 1e-9).unwrap();
+        assert_eq!(
+            text,
+            "vin in 0 pwl(0 0 1.000000000e-10 0.000000000e0 1.100000000e-10 5.000000000e-1 1.300000000e-10 2.000000000e0 \
+             1.100000000e-9 2.000000000e0 1.110000000e-9 1.500000000e0 1.130000000e-9 0.000000000e0)"
+        );
+    }
+
+    #[test]
+    fn a_garbled_edge_or_short_settling_fails() {
+        assert!(source(&[(0.0, 0.0)], 1.8, 1e-9).is_err());
+        assert!(source(&[(1e-12, 0.0), (2e-11, 1.0)], 1.8, 1e-9).is_err());
+        assert!(source(&[(0.0, 0.0), (2e-11, 0.9)], 1.8, 1e-9).is_err());
+        assert!(source(&[(0.0, 0.0), (2e-11, 0.6), (2e-11, 1.0)], 1.8, 1e-9).is_err());
+        assert!(source(&[(0.0, 0.0), (2e-11, 0.6), (1e-11, 0.5), (3e-11, 1.0)], 1.8, 1e-9).is_err());
+        assert!(source(&[(0.0, 0.0), (2e-9, 1.0)], 1.8, 1e-9).is_err());
+        assert!(settle_time(&[(0.0, 0.0), (1e-10, 1.0)], f64::NAN).is_err());
+    }
+
+    #[test]
+    fn edges_alternate_with_each_inversion() {
+        assert_eq!(edge_after(Edge::Rise, 0), Edge::Rise);
+        assert_eq!(edge_after(Edge::Rise, 3), Edge::Fall);
+        assert_eq!(edge_after(Edge::Fall, 18), Edge::Fall);
+        assert_eq!(edge_after(Edge::Fall, 1), Edge::Rise);
+    }
+}

@@ -1,0 +1,270 @@
+pub mod deck;
+pub mod netlist;
+pub mod sta;
+pub mod table;
+
+use crate::char::{Corner, Edge};
+use crate::kit::Kit;
+use crate::runner::Runner;
+use anyhow::{Context, Result, bail, ensure};
+use rayon::prelude::*;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+pub struct Request {
+    pub table: PathBuf,
+    /// the wire table whose fit wires give each layer's line
+    pub wires: PathBuf,
+    pub liberty: PathBuf,
+    pub corner: Corner,
+    pub out: PathBuf,
+    /// the command line, as the report names it
+    pub command: String,
+}
+
+/// One start edge of one path: the arrival at the path end and at each stage's input pin
+/// (stage 1 to the last cell), in seconds, OpenSTA's and ngspice's.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeFigures {
+    pub start: Edge,
+    pub sta: f64,
+    pub spice: f64,
+    pub sta_pins: Vec<f64>,
+    pub spice_pins: Vec<f64>,
+}
+
+impl EdgeFigures {
+    pub fn error(&self) -> f64 {
+        (self.sta - self.spice) / self.spice
+    }
+
+    /// Relative error of the delay of each stage, cell and wire, from its input pin to the next
+    /// stage's, with the stage's output edge.
+    pub fn stage_errors(&self) -> Vec<(Edge, f64)> {
+        (1..self.sta_pins.len())
+            .map(|stage| {
+                let sta = self.sta_pins[stage] - self.sta_pins[stage - 1];
+                let spice = self.spice_pins[stage] - self.spice_pins[stage - 1];
+                (deck::edge_after(self.start, stage + 1), (sta - spice) / spice)
+            })
+            .collect()
+    }
+}
+
+pub struct PathResult {
+    pub case: table::PathCase,
+    pub edges: Vec<EdgeFigures>,
+}
+
+/// The arrivals of one start edge from both tools, every pin of the path present in each.
+fn figures(case: &table::PathCase, start: Edge, sta: &sta::Arrivals, spice: &crate::runner::Measurements, time_unit_s: f64) -> Result<EdgeFigures> {
+    ensure!(sta.start == start, "OpenSTA's report of the {} start edge is of the other edge", start.word());
+    let mut sta_pins = Vec::new();
+    let mut spice_pins = Vec::new();
+    for stage in 1..=case.stages + 1 {
+        let pin = format!("{}/{}", netlist::instance(stage), case.input);
+        sta_pins.push(sta.pins.get(&pin).with_context(|| format!("OpenSTA's path misses pin {pin}"))? * time_unit_s);
+        spice_pins.push(spice[&deck::pin_arrival_name(stage, start)]);
+    }
+    let end = sta.pins.get(netlist::OUTPUT).with_context(|| format!("OpenSTA's path misses port {}", netlist::OUTPUT))?;
+    Ok(EdgeFigures { start, sta: end * time_unit_s, spice: spice[&deck::arrival_name(start)], sta_pins, spice_pins })
+}
+
+/// Times every path of the table in OpenSTA on the Liberty and its SPEF, and in ngspice on the
+/// extracted cells and the same ladders; each path end must agree within the bound of a whole
+/// timed path.
+pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>> {
+    let start = Instant::now();
+    let cases = table::read(&request.table)?;
+    let library = crate::liberty::read::read_file(&request.liberty)?;
+    let header = crate::liberty::read::header(&library)?;
+    let liberty = request.liberty.canonicalize().with_context(|| format!("no Liberty {}", request.liberty.display()))?;
+    let fits = crate::wires::stored_fits(build, &request.wires)?;
+    let runner = Runner::new(build)?;
+    let before = (runner.simulated.load(std::sync::atomic::Ordering::Relaxed), runner.cached.load(std::sync::atomic::Ordering::Relaxed));
+
+    // OPENSTA
+    let timed: Vec<Result<(netlist::PathCircuit, [sta::Arrivals; 2])>> = cases
+        .par_iter()
+        .map(|case| {
+            let fit = fits.iter().find(|fit| fit.layer == case.layer).with_context(|| format!("no {} wire of the fit is built", case.layer))?;
+            let cell = kit.cell_name(&case.cell);
+            let groups = crate::liberty::read::timing_groups(&library, &cell, &case.output, &case.input)?;
+            ensure!(
+                groups.len() == 1 && groups[0].timing_sense == "negative_unate",
+                "path {}: {} {} to {} is not one negative unate group, and a path alternates its edges",
+                case.name,
+                cell,
+                case.input,
+                case.output
+            );
+            let circuit = netlist::circuit(case, &cell, fit)?;
+            let folder = build.join("paths").join(&case.name);
+            std::fs::create_dir_all(&folder)?;
+            std::fs::write(folder.join(format!("{}.v", case.name)), crate::verilog::write(&circuit.netlist, &case.name)?)?;
+            let cells: Vec<(String, String)> = circuit.netlist.instances.iter().map(|instance| (instance.name.clone(), cell.clone())).collect();
+            std::fs::write(folder.join(format!("{}.spef", case.name)), crate::wires::spef::write_nets(&circuit.nets, &case.name, &cells)?)?;
+            let unit_f = header.capacitance_unit_f;
+            let script = sta::script(
+                &liberty,
+                &case.name,
+                case.input_slew_ns * 1e-9 / header.time_unit_s,
+                case.end_load_ff * 1e-15 / unit_f,
+                case.side_load_ff * 1e-15 / unit_f,
+                &circuit.side_ports,
+            );
+            let report = crate::opensta::run(&folder, "sta", &script)?;
+            let arrivals = sta::parse(&report).with_context(|| format!("OpenSTA on path {}, see {}", case.name, folder.join("sta.log").display()))?;
+            Ok((circuit, arrivals))
+        })
+        .collect();
+    let timed = timed.into_iter().collect::<Result<Vec<_>>>()?;
+
+    // NGSPICE
+    let model_library = kit.model_library();
+    let mut jobs = Vec::new();
+    for (circuit, arrivals) in &timed {
+        let path = build.join("extract").join(format!("{}.spice", circuit.cell));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
+        let cell = deck::CellNetlist { path: runner.deck_path(&path)?, ports: crate::extract::subckt_ports(&text, &circuit.cell)? };
+        let edge = deck::ramp_edge(circuit.case.input_slew_ns * 1e-9, &header)?;
+        let longest = arrivals.iter().map(|arrival| arrival.pins[netlist::OUTPUT]).fold(0.0, f64::max) * header.time_unit_s;
+        let settle = deck::settle_time(&edge, longest)?;
+        jobs.push(deck::deck(circuit, &cell, &model_library, &request.corner, &header, &edge, settle)?);
+    }
+    let simulated = runner.run_all("paths", &jobs);
+
+    // CHECK
+    let mut results = Vec::new();
+    let mut misses = Vec::new();
+    for ((circuit, arrivals), (job, values)) in timed.iter().zip(jobs.iter().zip(simulated)) {
+        let values = values.with_context(|| format!("job {}", job.name))?;
+        let mut edges = Vec::new();
+        for (arrival, start) in arrivals.iter().zip([Edge::Rise, Edge::Fall]) {
+            let figures = figures(&circuit.case, start, arrival, &values, header.time_unit_s)?;
+            if let Err(error) = crate::wires::sta_agrees(figures.sta, figures.spice) {
+                misses.push(format!("path {} from a {} input: {error}", circuit.case.name, if start == Edge::Rise { "rising" } else { "falling" }));
+            }
+            edges.push(figures);
+        }
+        results.push(PathResult { case: circuit.case.clone(), edges });
+    }
+
+    // REPORT
+    std::fs::write(&request.out, render(&results, &request.liberty, &request.command))?;
+    println!("paths: wrote {}", request.out.display());
+    for result in &results {
+        for figures in &result.edges {
+            println!(
+                "path {} from a {} input: OpenSTA {:.2} ps, ngspice {:.2} ps, {:+.2} %",
+                result.case.name,
+                if figures.start == Edge::Rise { "rising" } else { "falling" },
+                figures.sta * 1e12,
+                figures.spice * 1e12,
+                figures.error() * 100.0
+            );
+        }
+    }
+    crate::runner::report_stage("paths", &runner, jobs.len(), start, before);
+    if !misses.is_empty() {
+        bail!("the timed paths missed:\n  {}", misses.join("\n  "));
+    }
+    Ok(results)
+}
+
+fn mean(values: &[f64]) -> Option<f64> {
+    (!values.is_empty()).then(|| values.iter().sum::<f64>() / values.len() as f64)
+}
+
+fn percent(value: Option<f64>) -> String {
+    value.map(|value| format!("{:+.1} %", value * 100.0)).unwrap_or_else(|| "none".to_string())
+}
+
+pub fn render(results: &[PathResult], liberty: &Path, command: &str) -> String {
+    let mut text = String::from("# Timed paths\n\n");
+    writeln!(
+        text,
+        "Written by `{command}`. OpenSTA times each path on `{}` and its SPEF, and ngspice on the extracted cells and the same ladders. The figure is the arrival at the path end from the input port, and the bound is {:.0} % of ngspice's. A stage is a cell and the wire it drives, from its input pin to the next stage's, and its errors are the means over the stages after the first, by the stage's output edge.\n",
+        liberty.display(),
+        crate::wires::STA_AGREEMENT * 100.0
+    )
+    .unwrap();
+    text.push_str("| path | stages | wire | side receivers | input | OpenSTA ps | ngspice ps | error | stage 1 | stages with a rising output | stages with a falling output |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|\n");
+    for result in results {
+        let case = &result.case;
+        for figures in &result.edges {
+            let stages = figures.stage_errors();
+            let by_edge = |edge: Edge| mean(&stages.iter().skip(1).filter(|(output, _)| *output == edge).map(|(_, error)| *error).collect::<Vec<_>>());
+            writeln!(
+                text,
+                "| {} | {} | {} {} um, {} sections | {} of {} fF | {} | {:.2} | {:.2} | {:+.2} % | {} | {} | {} |",
+                case.name,
+                case.stages,
+                case.layer,
+                case.length_um,
+                case.sections,
+                case.side_receivers,
+                case.side_load_ff,
+                if figures.start == Edge::Rise { "rising" } else { "falling" },
+                figures.sta * 1e12,
+                figures.spice * 1e12,
+                figures.error() * 100.0,
+                percent(stages.first().map(|(_, error)| *error)),
+                percent(by_edge(Edge::Rise)),
+                percent(by_edge(Edge::Fall)),
+            )
+            .unwrap();
+        }
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn figures_of(sta_pins: Vec<f64>, spice_pins: Vec<f64>) -> EdgeFigures {
+        EdgeFigures { start: Edge::Rise, sta: *sta_pins.last().unwrap(), spice: *spice_pins.last().unwrap(), sta_pins, spice_pins }
+    }
+
+    #[test]
+    fn stage_errors_take_each_stage_between_its_pins_with_its_output_edge() {
+        // stage 1 is 10 % slow, stage 2 20 % fast; u1/A falls from a rising port, so stage 1 rises
+        let figures = figures_of(vec![10e-12, 21e-12, 29e-12], vec![10e-12, 20e-12, 30e-12]);
+        let errors = figures.stage_errors();
+        assert_eq!(errors.len(), 2);
+        assert_eq!(errors[0].0, Edge::Rise);
+        assert!((errors[0].1 - 0.1).abs() < 1e-12);
+        assert_eq!(errors[1].0, Edge::Fall);
+        assert!((errors[1].1 + 0.2).abs() < 1e-12);
+        assert!((figures.error() + 1.0 / 30.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn figures_need_every_pin_from_both_tools() {
+        let case = netlist::tests::case();
+        let mut sta = sta::Arrivals { start: Edge::Rise, pins: Default::default() };
+        let mut spice = crate::runner::Measurements::new();
+        for stage in 1..=3 {
+            sta.pins.insert(format!("u{stage}/A"), 0.1 * stage as f64);
+            spice.insert(deck::pin_arrival_name(stage, Edge::Rise), 1e-10 * stage as f64);
+        }
+        spice.insert(deck::arrival_name(Edge::Rise), 4e-10);
+        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9).is_err());
+        sta.pins.insert("out".into(), 0.4);
+        let figures_rise = figures(&case, Edge::Rise, &sta, &spice, 1e-9).unwrap();
+        assert!((figures_rise.sta - 4e-10).abs() < 1e-22 && (figures_rise.spice - 4e-10).abs() < 1e-22);
+        assert!(figures(&case, Edge::Fall, &sta, &spice, 1e-9).is_err());
+        sta.pins.remove("u2/A");
+        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9).is_err());
+    }
+
+    #[test]
+    fn report_gives_each_start_edge_with_its_stage_means() {
+        let result = PathResult { case: netlist::tests::case(), edges: vec![figures_of(vec![10e-12, 21e-12, 29e-12], vec![10e-12, 20e-12, 30e-12])] };
+        let text = render(&[result], Path::new("build/lib/sard.lib"), "sard paths");
+        assert!(text.contains("| demo | 2 | met1 100 um, 4 sections | 2 of 5 fF | rising | 29.00 | 30.00 | -3.33 % | +10.0 % | none | -20.0 % |"), "{text}");
+    }
+}

@@ -1,0 +1,30 @@
+# Whole timed paths of clkinv_8 on the fitted met1 line. Each starts at a port with a 0.1 ns
+# input slew through a pre-driver, and ends at a last clkinv_8 loaded with 0.5 fF.
+
+# sixteen stages, each on 100 um with a fanout of four at its far end
+[[path]]
+name = "fanout4_met1_100"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 16
+layer = "met1"
+length_um = 100.0
+sections = 20
+side_receivers = 3
+side_load_ff = 5.0
+end_load_ff = 0.5
+input_slew_ns = 0.1
+
+# twenty-four stages, each on 500 um with no fanout
+[[path]]
+name = "chain_met1_500"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 24
+layer = "met1"
+length_um = 500.0
+sections = 51
+end_load_ff = 0.5
+input_slew_ns = 0.1
