@@ -3,6 +3,8 @@ DEVICES = sky130_fd_pr__nfet_01v8,sky130_fd_pr__pfet_01v8_hvt,sky130_fd_pr__spec
 CORNER = tt_025C_1v80
 LIBERTY = build/lib/$(CORNER)/sard_$(CORNER).lib
 CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional.lib
+RAMP_LIBERTY = build/lib/$(CORNER)/sard_$(CORNER)_ramp.lib
+RAMP_CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional_ramp.lib
 
 .PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv check-aocv pocv aocv aocv-results wires cards variants three-state flip-flop refine extraction-report
 
@@ -13,39 +15,47 @@ POCV_CELLS = clkinv_8 a221oi_2 mux2i_1 fa_1
 AOCV_CELLS = clkinv_8 a221oi_2 mux2i_1
 AOCV_RESULTS = tests/fixtures/aocv_results
 
-# main job: every built cell on the default kit, its nominal, conditional and POCV Liberty signed
-# off, OpenSTA's early and late delays of the split pins, every wire of the table, and the AOCV
-# chains of clkinv_8, a221oi_2 and mux2i_1 with the shared-instance and tapped cases
+# main job: every built cell on the default kit, its nominal (driver waveform), ramp, conditional
+# and POCV Liberty signed off, OpenSTA's early and late delays of the split pins, every wire of the
+# table, the timed paths, and the AOCV chains of clkinv_8, a221oi_2 and mux2i_1 with the
+# shared-instance and tapped cases
 run: build
 	$(SARD) run
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell mux2i_1 --pin S --output Y
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell fa_1 --pin B --output SUM
+	$(SARD) groups $(RAMP_LIBERTY) $(RAMP_CONDITIONAL) --cell fa_1 --pin B --output SUM
 	$(SARD) pocv $(POCV_CELLS) --report build/reports/pocv.md
 	signoff run signoff/sard.toml
+	signoff run signoff/sard_ramp.toml
 	signoff run signoff/conditional.toml
 	signoff run signoff/pocv.toml
 	$(MAKE) check-wires
 	$(SARD) paths --liberty $(LIBERTY) --out build/reports/paths.md
 	$(SARD) aocv $(AOCV_CELLS) --paths --shared --report build/reports/aocv.md
 
-# CI: unit tests, the fixed sample written afresh with the conditional groups of one pin, the POCV
-# of clkinv_8, the AOCV of clkinv_8 with its cases from the stored Monte Carlo of make run and its
-# nominal runs simulated again, mapping, sign-off of the three libraries, report and open items
+# CI: unit tests, the fixed sample written afresh in both libraries with the conditional groups of
+# one pin, the timed paths, the POCV of clkinv_8, the AOCV of clkinv_8 with its cases from the
+# stored Monte Carlo of make run and its nominal runs simulated again, mapping, sign-off of the four
+# libraries, report and open items
 test: build
 	cargo test --release --locked
 	$(SARD) run --sample
 	$(SARD) groups $(LIBERTY) $(CONDITIONAL) --cell a221oi_2 --pin A1 --output Y
+	$(SARD) groups $(RAMP_LIBERTY) $(RAMP_CONDITIONAL) --cell a221oi_2 --pin A1 --output Y
 	$(SARD) cards --check $(DEVICES) --mismatch clkinv_8,a221oi_2
 	$(SARD) wires --sample --liberty $(LIBERTY) --out build/reports/wires.md
 	$(SARD) paths --liberty $(LIBERTY) --out build/reports/paths.md
 	$(SARD) pocv clkinv_8 --report build/reports/pocv.md
 	$(SARD) aocv --paths --shared --results-from $(AOCV_RESULTS) --report build/reports/aocv.md
 	$(SARD) map $(LIBERTY) --design tests/cases/map/inverters.v --top inverters
+	$(SARD) map $(RAMP_LIBERTY) --design tests/cases/map/inverters.v --top inverters
 	$(SARD) map $(CONDITIONAL) --design tests/cases/map/aoi_sample.v --top aoi221
+	$(SARD) map $(RAMP_CONDITIONAL) --design tests/cases/map/aoi_sample.v --top aoi221
 	signoff run signoff/sample.toml
+	signoff run signoff/sample_ramp.toml
 	signoff run signoff/conditional_sample.toml
 	signoff run signoff/pocv_sample.toml
-	$(SARD) report --signoff build/signoff/sample --corner $(CORNER) --out build/reports/extraction.md
+	$(SARD) report --signoff build/signoff/sample_ramp --corner $(CORNER) --out build/reports/extraction.md
 	$(SARD) pending
 
 # every wire of the table: extraction, ladder, SPEF read by OpenSTA, OpenSTA's stage delay against
@@ -121,9 +131,9 @@ refine: build
 	$(SARD) --build build/refine refine --from-kit --out doc/reports/refinement.md
 	$(SARD) --build build/refine refine sdfxtp_1 --from-kit --with-left-out --out doc/reports/refinement_sdfxtp_1.md
 
-# committed extraction report: the sign-off runs of make run, make three-state and make flip-flop,
-# with the variant table of make variants
+# committed extraction report: the sign-off runs of make run (the ramp library), make three-state and
+# make flip-flop, with the variant table of make variants
 extraction-report: build
-	$(SARD) report --signoff build/signoff/sard --signoff build/signoff/three_state --signoff build/signoff/flip_flop \
+	$(SARD) report --signoff build/signoff/sard_ramp --signoff build/signoff/three_state --signoff build/signoff/flip_flop \
 	    --corner $(CORNER) --out doc/reports/extraction.md --built-by "make run, make three-state, make flip-flop" \
 	    --variants $(VARIANTS)

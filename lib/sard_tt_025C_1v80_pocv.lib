@@ -1,4 +1,4 @@
-/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. */
+/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is a straight ramp, as the kit declares its own inputs. */
 library ("sard_tt_025C_1v80_pocv") {
   technology ("cmos");
   delay_model : "table_lookup";

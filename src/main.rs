@@ -18,7 +18,7 @@ mod verilog;
 mod wires;
 
 use anyhow::{Context, Result, bail};
-use char::{Bench, CellModel, CellSetup, Corner};
+use char::{Bench, CellSetup};
 use clap::{Parser, Subcommand};
 use kit::Kit;
 use rayon::prelude::*;
@@ -252,14 +252,7 @@ enum Command {
 /// The fixed CI sample: cells, the one pin whose side states get conditional groups, and corner.
 const SAMPLE_CELLS: [&str; 2] = ["clkinv_8", "a221oi_2"];
 const SAMPLE_CONDITIONAL: [(&str, &str); 1] = [("a221oi_2", "A1")];
-const SAMPLE_CORNER: &str = "tt_025C_1v80";
-
-fn corner(name: &str) -> Result<Corner> {
-    match name {
-        "tt_025C_1v80" => Ok(Corner { name: name.into(), section: "tt".into(), vdd: 1.8, temp: 25.0 }),
-        _ => bail!("corner {name} is not built yet"),
-    }
-}
+use char::run::SAMPLE_CORNER;
 
 fn all_cells(root: &Path) -> Result<Vec<String>> {
     let mut cells = Vec::new();
@@ -313,176 +306,6 @@ fn extract(kit: &Kit, build: &Path, cells: &[String], variant: &str, drop: &[Str
     Ok(done)
 }
 
-/// What the benches need of one cell: its extracted netlist, ports and axes.
-fn cell_setup(
-    build: &Path,
-    runner: &Runner,
-    kit_liberty: &liberty::read::Group,
-    name: &str,
-    table: char::CellTable,
-) -> Result<(CellSetup, (String, String))> {
-    let netlist = build.join("extract").join(format!("{name}.spice"));
-    let netlist_text = std::fs::read_to_string(&netlist)
-        .with_context(|| format!("reading {} (run sard extract first)", netlist.display()))?;
-    let variant = extract::netlist_variant(&netlist_text).with_context(|| format!("in {}", netlist.display()))?;
-    let three_state = table.three_state_conditions()?;
-    let kit_pins = liberty::read::pin_capacitances(kit_liberty, name)?;
-    let mut kit_output_capacitance = std::collections::BTreeMap::new();
-    for output in three_state.keys() {
-        let pin = kit_pins.get(output).with_context(|| format!("the kit Liberty gives no capacitance of {name} {output}"))?;
-        kit_output_capacitance.insert(output.clone(), pin.capacitance);
-    }
-    let axes = table.axes(&liberty::read::cell_axes(kit_liberty, name)?)?;
-    let output_loads = table.output_loads(&liberty::read::output_axes(kit_liberty, name)?)?;
-    let kit_constraint_axes = match table.ff {
-        Some(_) => Some(liberty::read::constraint_axes(kit_liberty, name)?),
-        None => None,
-    };
-    let constraint_axes = match &kit_constraint_axes {
-        Some(kit) => Some(table.constraint_axes(kit)?),
-        None => None,
-    };
-    let setup = CellSetup {
-        three_state,
-        kit_output_capacitance,
-
-        ports: extract::subckt_ports(&netlist_text, &name)?,
-        netlist: PathBuf::from(runner.deck_path(&netlist)?),
-        inputs: table.inputs,
-        outputs: table.outputs,
-        axes,
-        output_loads,
-        constraint_axes,
-        kit_constraint_axes,
-        ff: table.ff,
-        name: name.to_string(),
-        ..Default::default()
-    };
-    Ok((setup, (netlist.display().to_string(), variant.to_string())))
-}
-
-fn characterise(
-    root: &Path,
-    kit: &Kit,
-    build: &Path,
-    cells: &[String],
-    corner_name: &str,
-    with_left_out: bool,
-    conditional: Option<&[(&str, &str)]>,
-) -> Result<PathBuf> {
-    let corner = corner(corner_name)?;
-    let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
-    let header = liberty::read::header(&kit_liberty)?;
-    let lef_text = std::fs::read_to_string(kit.lef()).context("reading the kit LEF")?;
-    let runner = Runner::new(build)?;
-    println!("ngspice: {}", runner.version());
-    let bench = Bench {
-        templates: &root,
-        model_library: kit.model_library(),
-        header: &header,
-        corner: &corner,
-    };
-
-    let mut models: Vec<(CellModel, f64)> = Vec::new();
-    let mut variants: Vec<(String, String)> = Vec::new();
-    for short in cells {
-        let table = char::read_cell_table(&root.join("cells").join(format!("{short}.toml")))?;
-        let name = kit.cell_name(short);
-        if table.cell != name {
-            bail!("cells/{short}.toml describes {}, not {name}", table.cell);
-        }
-        if let Some(reason) = &table.left_out {
-            if !with_left_out {
-                println!("char {short}: left out of the Liberty ({reason})");
-                continue;
-            }
-            println!("char {short}: characterised although left out ({reason})");
-        }
-        let (mut setup, variant) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
-        setup.conditional_inputs = match conditional {
-            Some(pins) => pins.iter().filter(|(cell, _)| cell == short).map(|(_, pin)| pin.to_string()).collect(),
-            None => setup.inputs.clone(),
-        };
-        variants.push(variant);
-        let start = Instant::now();
-        let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
-        let model = bench.characterise(&runner, &setup).with_context(|| format!("characterising {name}"))?;
-        runner::report_stage(&format!("char {short} {corner_name}"), &runner, model.jobs, start, before);
-        for note in &model.notes {
-            println!("char {short}: {note}");
-        }
-        if !model.conditional.is_empty() {
-            char::groups::check_model(&model).with_context(|| format!("the conditional groups of {name}"))?;
-            println!(
-                "char {short}: {} conditional groups, every condition sensitising its pin in its sense, and every \
-                 unconditional delay the largest of its conditions",
-                model.conditional.len()
-            );
-        }
-        let area = lef::cell_area(&lef_text, &name)?;
-        models.push((model, area));
-    }
-
-    if models.is_empty() {
-        bail!("every cell is left out, so no Liberty is written for {corner_name}");
-    }
-    let library_name = format!("sard_{corner_name}");
-    let mut comment = format!(
-        "Written by sard from its own ngspice runs ({}) on netlists of the {} cells, variant {}, corner {corner_name}.",
-        runner.version(),
-        kit.name,
-        extract::common_variant(&variants)?
-    );
-    if models.iter().any(|(model, _)| !model.constraints.is_empty()) {
-        comment.push(' ');
-        comment.push_str(&char::criterion());
-    }
-    let folder = build.join("lib").join(corner_name);
-    std::fs::create_dir_all(&folder)?;
-    let nominal = liberty::write::LibraryModel {
-        name: library_name.clone(),
-        header: &header,
-        corner: &corner,
-        cells: models.iter().map(|(model, area)| (model, *area)).collect(),
-        comment: comment.clone(),
-        conditional: false,
-    };
-    let path = write_library(&folder, &nominal)?;
-
-    // the cells with conditional groups, whole, in a library of their own
-    let conditional_name = format!("{library_name}_conditional");
-    let conditional_path = folder.join(format!("{conditional_name}.lib"));
-    let with_groups: Vec<(&CellModel, f64)> =
-        models.iter().filter(|(model, _)| !model.conditional.is_empty()).map(|(model, area)| (model, *area)).collect();
-    if with_groups.is_empty() {
-        if conditional_path.exists() {
-            std::fs::remove_file(&conditional_path)?;
-        }
-        println!("no cell of this run has conditional groups, so no {} is written", conditional_path.display());
-    } else {
-        let library = liberty::write::LibraryModel {
-            name: conditional_name,
-            header: &header,
-            corner: &corner,
-            cells: with_groups,
-            comment: format!("{comment} Each pin run in every side state has a group for each state, with when and sdf_cond, beside its unconditional groups."),
-            conditional: true,
-        };
-        write_library(&folder, &library)?;
-    }
-    Ok(path)
-}
-
-fn write_library(folder: &Path, library: &liberty::write::LibraryModel) -> Result<PathBuf> {
-    let text = liberty::write::write(library);
-    let path = folder.join(format!("{}.lib", library.name));
-    let temporary = folder.join(format!(".{}.lib.tmp", library.name));
-    std::fs::write(&temporary, text)?;
-    std::fs::rename(&temporary, &path)?;
-    println!("wrote {}", path.display());
-    Ok(path)
-}
-
 /// The refinement of each cell: run the tables and their three probe grids, add points where the
 /// centres miss, within the pass limit of each set of axes, and judge the last axes once more.
 struct RefineOptions {
@@ -517,14 +340,14 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
         }
         Some(passes) => bail!("a refinement may add points in 1 to {MAX_CONSTRAINT_PASSES} passes, not {passes}"),
     };
-    let corner = corner(SAMPLE_CORNER)?;
+    let corner = char::run::corner(SAMPLE_CORNER)?;
     let kit_liberty = liberty::read::read_file(&kit.liberty(SAMPLE_CORNER))?;
     let header = liberty::read::header(&kit_liberty)?;
     if header.time_unit_s != 1e-9 {
         bail!("the refinement bound of 2 ps is written for a time unit of 1 ns, not {}", header.time_unit);
     }
     let runner = Runner::new(build)?;
-    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
+    let bench = Bench::new(root, kit.model_library(), &header, &corner);
     let commit = report::working_tree_commit(root)?;
     let version = runner.version().trim_start_matches('*').split_whitespace().next().unwrap_or("ngspice").to_string();
     let workers = rayon::current_num_threads();
@@ -582,7 +405,7 @@ fn refine(root: &Path, kit: &Kit, build: &Path, cells: &[String], out: &Path, op
             println!("refine {short}: refined although left out ({reason})");
         }
         let name = kit.cell_name(short);
-        let (setup, _) = cell_setup(build, &runner, &kit_liberty, &name, table)?;
+        let (setup, _) = char::run::cell_setup(build, &runner, &kit_liberty, &name, table)?;
         let mut state = CellRefinement { setup, rows: Vec::new(), times: Vec::new(), record: None };
         let passes = char::refine::run_passes(
             &mut state,
@@ -864,158 +687,6 @@ fn grow_axes(bench: &Bench, runner: &Runner, short: &str, state: &mut CellRefine
 
 /// What the variation stages read of a corner: the kit's Liberty and its header, and the
 /// corner's nominal and mismatch sections of the model library.
-struct Variation {
-    corner: Corner,
-    kit_liberty: liberty::read::Group,
-    header: liberty::read::Header,
-    nominal: cards::library::Library,
-    mismatch: cards::library::Library,
-}
-
-fn variation(kit: &Kit, corner_name: &str) -> Result<Variation> {
-    let corner = corner(corner_name)?;
-    let kit_liberty = liberty::read::read_file(&kit.liberty(corner_name))?;
-    let header = liberty::read::header(&kit_liberty)?;
-    let library_path = kit.model_library();
-    let nominal = cards::library::read(&library_path, &corner.section)?;
-    let mismatch = cards::library::read(&library_path, &format!("{}_mm", corner.section))?;
-    Ok(Variation { corner, kit_liberty, header, nominal, mismatch })
-}
-
-/// A cell's setup from its table in `cells/`, and the text of its extracted netlist.
-fn extracted_cell(root: &Path, build: &Path, runner: &Runner, kit: &Kit, kit_liberty: &liberty::read::Group, short: &str) -> Result<(char::CellSetup, String)> {
-    let table = char::read_cell_table(&root.join("cells").join(format!("{short}.toml")))?;
-    let name = kit.cell_name(short);
-    let (setup, _) = cell_setup(build, runner, kit_liberty, &name, table)?;
-    let path = build.join("extract").join(format!("{name}.spice"));
-    let netlist = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
-    Ok((setup, netlist))
-}
-
-/// POCV of the cells at a corner, from the nominal Liberty of that corner under `build`.
-fn pocv_command(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str, samples: usize, report_path: &Path) -> Result<()> {
-    let start = Instant::now();
-    let Variation { corner, kit_liberty, header, nominal, mismatch } = variation(kit, corner_name)?;
-    let runner = Runner::new(build)?;
-    let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
-    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
-    let mut setups = Vec::new();
-    for short in cells {
-        setups.push(extracted_cell(root, build, &runner, kit, &kit_liberty, short)?);
-    }
-    let runs: Vec<pocv::CellRun> = setups.iter().map(|(setup, netlist)| pocv::CellRun { setup, netlist: netlist.clone() }).collect();
-    let folder = build.join("lib").join(corner_name);
-    let nominal_liberty = folder.join(format!("sard_{corner_name}.lib"));
-    let pocv_liberty = folder.join(format!("sard_{corner_name}_pocv.lib"));
-    let mut command = format!("sard pocv {}", cells.join(" "));
-    if corner_name != SAMPLE_CORNER {
-        command.push_str(&format!(" --corner {corner_name}"));
-    }
-    if samples != pocv::SAMPLES {
-        command.push_str(&format!(" --samples {samples}"));
-    }
-    let conditional_liberty = folder.join(format!("sard_{corner_name}_conditional.lib"));
-    let request = pocv::Request {
-        bench: &bench,
-        nominal_liberty: &nominal_liberty,
-        conditional_liberty: conditional_liberty.exists().then_some(conditional_liberty.as_path()),
-        pocv_liberty: &pocv_liberty,
-        report: report_path,
-        pending: &root.join("signoff/pending"),
-        samples,
-        command,
-        commit: report::working_tree_commit(root)?,
-        sta_folder: &build.join("pocv").join(corner_name),
-    };
-    let result = pocv::run(&runner, &nominal, &mismatch, &runs, &request);
-    let jobs = runner.simulated.load(Ordering::Relaxed) - before.0 + runner.cached.load(Ordering::Relaxed) - before.1;
-    runner::report_stage("pocv", &runner, jobs, start, before);
-    result
-}
-
-/// The AOCV chains of each cell, the cases on `aocv::CELL`, one report, and the misses held to
-/// the pending list: a chain that misses is left out and must be listed, except that of
-/// `aocv::CELL`, which CI gates on.
-#[allow(clippy::too_many_arguments)]
-fn aocv_command(root: &Path, kit: &Kit, build: &Path, corner_name: &str, cells: &[String], samples: usize, (paths, shared, stored): (bool, bool, aocv::Stored), report_path: &Path) -> Result<()> {
-    let start = Instant::now();
-    let Variation { corner, kit_liberty, header, nominal, mismatch } = variation(kit, corner_name)?;
-    let runner = Runner::new(build)?;
-    let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
-    let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
-    let network = aocv::netlist::wire_ladder(build, &root.join("wires/wires.toml")).context("the wire of the chains (run sard wires first)")?;
-    let library_folder = build.join("lib").join(corner_name);
-    let nominal_liberty = library_folder.join(format!("sard_{corner_name}.lib"));
-    let nominal_library = liberty::read::read_file(&nominal_liberty)?;
-    let conditional_path = library_folder.join(format!("sard_{corner_name}_conditional.lib"));
-    let conditional = if conditional_path.exists() { Some(liberty::read::read_file(&conditional_path)?) } else { None };
-    let mut command = "sard aocv".to_string();
-    if cells != [aocv::CELL.to_string()] {
-        command.push_str(&format!(" {}", cells.join(" ")));
-    }
-    if corner_name != SAMPLE_CORNER {
-        command.push_str(&format!(" --corner {corner_name}"));
-    }
-    if samples != aocv::SAMPLES {
-        command.push_str(&format!(" --samples {samples}"));
-    }
-    if paths {
-        command.push_str(" --paths");
-    }
-    if shared {
-        command.push_str(" --shared");
-    }
-    if let aocv::Stored::From(folder) = stored {
-        command.push_str(&format!(" --results-from {}", folder.display()));
-    }
-
-    let mut outcomes = Vec::new();
-    for short in cells {
-        let (setup, netlist) = extracted_cell(root, build, &runner, kit, &kit_liberty, short)?;
-        let devices = pocv::devices(&nominal, &mismatch, &netlist)?;
-        let folder = build.join("aocv").join(corner_name).join(short);
-        std::fs::create_dir_all(&folder)?;
-        let request = aocv::Request {
-            bench: &bench,
-            cell: &setup,
-            nominal: &nominal_library,
-            conditional: conditional.as_ref(),
-            devices: &devices,
-            network: &network,
-            nominal_liberty: &nominal_liberty,
-            folder: &folder,
-            samples,
-            tapped: short == aocv::CELL,
-            shared: shared && short == aocv::CELL,
-            stored,
-            paths,
-        };
-        outcomes.push(aocv::run(&runner, &request).with_context(|| format!("AOCV of {short}"))?);
-    }
-
-    // PENDING
-    let pending_path = root.join("signoff/pending");
-    let rows = pending::read(&pending_path)?;
-    let listed: Vec<String> = rows.iter().map(|row| row.key.clone()).collect();
-    let (shown, errors) = aocv::items::judge(&aocv::items::items(&outcomes, paths, shared), &listed);
-
-    // REPORT
-    let commit = report::working_tree_commit(root)?;
-    let run = aocv::report::Run { command: &command, commit: &commit, corner: corner_name };
-    if let Some(folder) = report_path.parent() {
-        std::fs::create_dir_all(folder)?;
-    }
-    std::fs::write(report_path, aocv::report::render(&run, &outcomes, &shown))?;
-    println!("aocv: wrote {} and the derate scripts under {}", report_path.display(), build.join("aocv").join(corner_name).display());
-    for line in &shown {
-        println!("aocv: missed, and listed in {}: {line}", pending_path.display());
-    }
-    let jobs = runner.simulated.load(Ordering::Relaxed) - before.0 + runner.cached.load(Ordering::Relaxed) - before.1;
-    runner::report_stage("aocv", &runner, jobs, start, before);
-    anyhow::ensure!(errors.is_empty(), "the AOCV bound check missed, or the pending list disagrees with it:\n  {}", errors.join("\n  "));
-    Ok(())
-}
-
 /// The card report, and for each named device every card against ngspice's showmod.
 fn cards_command(kit: &Kit, build: &Path, section: &str, out: &Path, summary: &Path, check: &[String], cells: &[String]) -> Result<()> {
     let start = Instant::now();
@@ -1172,7 +843,7 @@ fn main() -> Result<()> {
                 if sample { SAMPLE_CELLS.iter().map(|s| s.to_string()).collect() } else { all_cells(&root)? };
             extract(&kit, &cli.build, &cells, &variant, &drop)?;
             let conditional = if sample { Some(&SAMPLE_CONDITIONAL[..]) } else { None };
-            characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER, with_left_out, conditional)?;
+            char::run::characterise(&root, &kit, &cli.build, &cells, SAMPLE_CORNER, with_left_out, conditional)?;
         }
         Command::Extract { cells, variant, drop } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
@@ -1219,12 +890,12 @@ fn main() -> Result<()> {
             }
             command.push_str(&format!(" --check {}", check.join(",")));
             let checks = wires::Checks::parse(&check)?;
-            let corner = corner(SAMPLE_CORNER)?;
+            let corner = char::run::corner(SAMPLE_CORNER)?;
             let request = wires::Request { table, sample, stored, only, checks, liberty, corner, out, command };
             wires::run(&kit, &cli.build, &root, &request)?;
         }
         Command::Pocv { cells, corner, samples, report } => {
-            pocv_command(&root, &kit, &cli.build, &cells, &corner, samples, &report)?;
+            pocv::command::run(&root, &kit, &cli.build, &cells, &corner, samples, &report)?;
         }
         Command::Aocv { cells, corner, paths, shared, results_from, results_to, samples, report } => {
             let stored = match (&results_from, &results_to) {
@@ -1232,19 +903,19 @@ fn main() -> Result<()> {
                 (None, Some(folder)) => aocv::Stored::To(folder),
                 (None, None) => aocv::Stored::Simulated,
             };
-            aocv_command(&root, &kit, &cli.build, &corner, &cells, samples, (paths, shared, stored), &report)?;
+            aocv::command::run(&root, &kit, &cli.build, &corner, &cells, samples, (paths, shared, stored), &report)?;
         }
         Command::Paths { table, wires, liberty, corner: corner_name, out } => {
             if let Some(folder) = out.parent() {
                 std::fs::create_dir_all(folder)?;
             }
             let command = format!("sard paths --table {} --liberty {}", table.display(), liberty.display());
-            let request = paths::Request { table, wires, liberty, corner: corner(&corner_name)?, out, command };
+            let request = paths::Request { table, wires, liberty, corner: char::run::corner(&corner_name)?, out, command };
             paths::run(&kit, &cli.build, &request)?;
         }
         Command::Char { cells, corner, with_left_out } => {
             let cells = if cells.is_empty() { all_cells(&root)? } else { cells };
-            characterise(&root, &kit, &cli.build, &cells, &corner, with_left_out, None)?;
+            char::run::characterise(&root, &kit, &cli.build, &cells, &corner, with_left_out, None)?;
         }
         Command::Groups { liberty, cell, pin, output } => {
             let name = kit.cell_name(&cell);

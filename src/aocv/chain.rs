@@ -419,7 +419,7 @@ mod tests {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let header = crate::char::testing::kit_header();
         let corner = crate::char::testing::typical();
-        let bench = Bench { templates: &root, model_library: root.join("nokit.spice"), header: &header, corner: &corner };
+        let bench = Bench::new(&root, root.join("nokit.spice"), &header, &corner);
         let (cell, network, devices) = (cell(), network(), vec![device(0, true), device(1, false)]);
         let stage_cell = inverter_stage();
         let chains = ChainBench { bench: &bench, cell: &cell, stage_cell: &stage_cell, network: &network, devices: &devices, stage: StageEstimate { delay: 50e-12, transition: 80e-12 } };
@@ -512,7 +512,7 @@ mod tests {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let header = crate::char::testing::kit_header();
         let corner = crate::char::testing::typical();
-        let bench = Bench { templates: &root, model_library: root.join("nokit.spice"), header: &header, corner: &corner };
+        let bench = Bench::new(&root, root.join("nokit.spice"), &header, &corner);
         let mut cell = crate::char::testing::demo_cell(&["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A1", "A2", "B1"]);
         cell.name = "sky130_fd_sc_hd__a21oi_1".into();
         cell.axes.slews = vec![0.01, 0.1, 0.3];

@@ -1,4 +1,5 @@
 pub mod chain;
+pub mod command;
 pub mod depth;
 pub mod fit;
 pub mod items;

@@ -298,7 +298,7 @@ Path Type: max
             late: (1..=DEPTHS).map(|depth| 1.05 + 0.015 * depth as f64).collect(),
         };
         let endpoints = ["f2/A".to_string(), "c13/A".to_string()];
-        let liberty = root().join("lib/sard_tt_025C_1v80.lib");
+        let liberty = root().join("lib/sard_tt_025C_1v80_ramp.lib");
         let design = Design { liberty: &liberty, verilog: Path::new("chains.v"), spef: Some(Path::new("chains.spef")), top: crate::aocv::netlist::top(Deck::Chains), input_slew_ns: 0.1 };
         let retimed = write_chains(&folder, &small_wire(), &testing::inverter(), Deck::Chains)
             .and_then(|_| retime_endpoints(&folder, "paths", &design, &chains_netlist(&testing::inverter(), &CHAINS), &endpoints, &derates));

@@ -313,7 +313,7 @@ mod tests {
     }
 
     fn liberty() -> PathBuf {
-        root().join("lib/sard_tt_025C_1v80.lib")
+        root().join("lib/sard_tt_025C_1v80_ramp.lib")
     }
 
     fn folder(name: &str) -> PathBuf {

@@ -86,8 +86,8 @@ mod tests {
     #[test]
     fn the_side_state_of_a221oi_2_from_the_committed_libraries() {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let nominal = crate::liberty::read::read_file(&root.join("lib/sard_tt_025C_1v80.lib")).unwrap();
-        let conditional = crate::liberty::read::read_file(&root.join("lib/sard_tt_025C_1v80_conditional.lib")).unwrap();
+        let nominal = crate::liberty::read::read_file(&root.join("lib/sard_tt_025C_1v80_ramp.lib")).unwrap();
+        let conditional = crate::liberty::read::read_file(&root.join("lib/sard_tt_025C_1v80_conditional_ramp.lib")).unwrap();
         let cell = setup("a221oi_2", &["A1", "A2", "B1", "B2", "C1"]);
         let (slew, load) = (0.05, 0.04);
         let chosen = stage_cell(&nominal, Some(&conditional), &cell, "A1", slew, load).unwrap();

@@ -1,10 +1,18 @@
-use super::{ArcKind, Bench, CellSetup, Edge, EdgeTables, FIRST_ESTIMATE_S, INPUT_DELAY_S, num};
+use super::{ArcKind, Bench, CellSetup, Edge, EdgeTables, FIRST_ESTIMATE_S, INPUT_DELAY_S, Source, num};
 use crate::liberty::table::Table;
 use crate::function::{Sense, SideState, TruthTable};
 use crate::runner::{Job, Measurements, Runner};
 use crate::template::{self, Values};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
+
+/// The points of a PWL source that holds `from` until the edge starts after `INPUT_DELAY_S`, moves
+/// along the edge (seconds, share of the swing) and then holds `to`.
+pub(super) fn source_points(edge: &[(f64, f64)], from: f64, to: f64) -> String {
+    let mut points = vec![format!("0 {}", num(from))];
+    points.extend(edge.iter().map(|(time, share)| format!("{} {}", num(INPUT_DELAY_S + time), num(from + share * (to - from)))));
+    points.join(" ")
+}
 
 /// Indices of the five screening points: the four corners and the centre.
 pub fn screen_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
@@ -157,11 +165,9 @@ impl<'a> Bench<'a> {
             self.arc_points(cell, arc, &stanza, &mut points, &mut measures)?;
         }
         let edges: Vec<&str> = segments.iter().map(|arc| arc.input_edge.word()).collect();
-        let (from, to) = edge_levels(first.input_edge, self.corner.vdd);
+        let (from, _) = edge_levels(first.input_edge, self.corner.vdd);
         values.insert("edge", edges.join(" and "));
         values.insert("v_from", num(from));
-        values.insert("v_to", num(to));
-        values.insert("delay", num(INPUT_DELAY_S));
         values.insert("first_estimate", num(FIRST_ESTIMATE_S));
         values.insert("points", points.join("\n"));
 
@@ -194,37 +200,45 @@ impl<'a> Bench<'a> {
         for (index, &(i, j)) in arc.points.iter().enumerate() {
             let slew = cell.axes.slews[i] * header.time_unit_s;
             let load = cell.bench_load(&arc.output, j, header.capacitance_unit_f)?;
-            let ramp = self.input_ramp(cell, i, arc.input_edge)?;
-            let (reference, load_ratio) = match estimate_reference(&arc.points[..index], (i, j)) {
-                Some((ri, rj)) => {
-                    (format!("est_{}", point_id(arc.input_edge, ri, rj)), cell.axes.loads[j] / cell.axes.loads[rj])
-                }
-                None => ("est_first".to_string(), cell.axes.loads[j] / cell.axes.loads[0]),
-            };
             let id = point_id(arc.input_edge, i, j);
-            let point = Values::from([
-                ("id", id.clone()),
-                ("slew", num(slew)),
-                ("load", num(load)),
-                ("v_from", num(from)),
-                ("v_to", num(to)),
-                ("delay", num(INPUT_DELAY_S)),
-                ("ramp", num(ramp)),
-                ("swing_end", num(INPUT_DELAY_S + ramp)),
-                ("load_ratio", num(load_ratio)),
-                ("reference", reference),
-                ("input", arc.input.clone()),
-                ("output", arc.output.clone()),
-                ("input_level", num(self.input_level(arc.input_edge))),
-                ("output_level", num(output_level)),
-                ("input_edge", arc.input_edge.word().to_string()),
-                ("output_edge", arc.output_edge.word().to_string()),
-                ("slew_start", num(slew_start)),
-                ("slew_end", num(slew_end)),
-            ]);
-            points.push(template::render(stanza, &point)?);
-            for kind in ["d", "t", "q"] {
-                measures.push(format!("{kind}_{id}"));
+            for source in self.sources() {
+                let prefix = source.prefix();
+                let (reference, load_ratio) = match estimate_reference(&arc.points[..index], (i, j)) {
+                    Some((ri, rj)) => {
+                        (format!("est_{prefix}{}", point_id(arc.input_edge, ri, rj)), cell.axes.loads[j] / cell.axes.loads[rj])
+                    }
+                    None => ("est_first".to_string(), cell.axes.loads[j] / cell.axes.loads[0]),
+                };
+                let edge = self.input_edge(cell, i, arc.input_edge, source)?;
+                let length = edge.last().map_or(0.0, |point| point.0);
+                let point = Values::from([
+                    ("id", id.clone()),
+                    ("prefix", prefix.to_string()),
+                    ("source", match source {
+                        Source::Ramp => "ramp".to_string(),
+                        Source::Waveform => "driver waveform".to_string(),
+                    }),
+                    ("slew", num(slew)),
+                    ("load", num(load)),
+                    ("source_points", source_points(&edge, from, to)),
+                    ("delay", num(INPUT_DELAY_S)),
+                    ("edge_length", num(length)),
+                    ("swing_end", num(INPUT_DELAY_S + length)),
+                    ("load_ratio", num(load_ratio)),
+                    ("reference", reference),
+                    ("input", arc.input.clone()),
+                    ("output", arc.output.clone()),
+                    ("input_level", num(self.input_level(arc.input_edge))),
+                    ("output_level", num(output_level)),
+                    ("input_edge", arc.input_edge.word().to_string()),
+                    ("output_edge", arc.output_edge.word().to_string()),
+                    ("slew_start", num(slew_start)),
+                    ("slew_end", num(slew_end)),
+                ]);
+                points.push(template::render(stanza, &point)?);
+                for kind in ["d", "t", "q"] {
+                    measures.push(format!("{prefix}{kind}_{id}"));
+                }
             }
         }
         Ok(())
@@ -497,14 +511,14 @@ mod tests {
     fn arc_deck_follows_the_header() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (kit_header(), typical());
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
         let arc = demo_arc(vec![(0, 0), (1, 1)]);
         let job = bench.arc_job(&cell, &[&arc], "test").unwrap();
         let deck = &job.deck;
 
         // 100 ps between 20 and 80 % is a 166.7 ps ramp, the load is 10 fF
-        assert!(deck.contains("alter @vin[pulse] = [ 0.000000000e0 1.800000000e0 2.000000000e-11 1.666666667e-10"), "{deck}");
+        assert!(deck.contains("alter @vin[pwl] = [ 0 0.000000000e0 2.000000000e-11 0.000000000e0 1.866666667e-10 1.800000000e0 ]"), "{deck}");
         assert!(deck.contains("alter cload = 1.000000000e-14"), "{deck}");
         assert!(deck.contains("v_b B 0 1.800000000e0"), "{deck}");
         assert!(deck.contains("vvpwr VPWR 0 1.800000000e0") && deck.contains("vvgnd VGND 0 0"), "{deck}");
@@ -524,7 +538,7 @@ mod tests {
         let falling = ArcJob { input_edge: Edge::Fall, output_edge: Edge::Rise, ..arc.clone() };
         let both = bench.arc_job(&cell, &[&arc, &falling], "test").unwrap();
         assert_eq!(both.measures.len(), 12);
-        assert!(both.deck.contains("alter @vin[pulse] = [ 1.800000000e0 0.000000000e0"), "{}", both.deck);
+        assert!(both.deck.contains("alter @vin[pwl] = [ 0 1.800000000e0 2.000000000e-11 1.800000000e0 1.866666667e-10 0.000000000e0 ]"), "{}", both.deck);
         assert!(both.deck.contains("4 * 1.000000000e1 * $est_f_0_0"), "{}", both.deck);
         assert!(both.deck.contains(
             "meas tran t_f_1_1 trig v(Y) val=3.600000000e-1 rise=1 targ v(Y) val=1.440000000e0 rise=1"
@@ -532,6 +546,31 @@ mod tests {
         let other_state = ArcJob { state: SideState { levels: vec![("B".into(), false)] }, ..falling };
         assert!(bench.arc_job(&cell, &[&arc, &other_state], "test").is_err());
         assert!(bench.arc_job(&cell, &[], "test").is_err());
+    }
+
+    #[test]
+    fn a_deck_with_a_driver_waveform_runs_each_point_from_both_sources() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (header, corner) = (kit_header(), typical());
+        // a made-up edge whose 20 to 80 % time is one slew, with a tail to 2.5 slews
+        let shares = [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0];
+        let times = [0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.95, 1.1, 1.3, 1.7, 2.5];
+        let shape = crate::liberty::waveform::EdgeShape::new(shares.iter().copied().zip(times).collect()).unwrap();
+        let waveform = crate::liberty::waveform::DriverWaveform { rise: shape.clone(), fall: shape };
+        let bench = Bench { waveform: Some(&waveform), ..Bench::new(root, "models.lib".into(), &header, &corner) };
+        let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
+        let job = bench.arc_job(&cell, &[&demo_arc(vec![(0, 0), (1, 1)])], "test").unwrap();
+        assert_eq!(
+            job.measures,
+            ["d_r_0_0", "t_r_0_0", "q_r_0_0", "wd_r_0_0", "wt_r_0_0", "wq_r_0_0", "d_r_1_1", "t_r_1_1", "q_r_1_1", "wd_r_1_1", "wt_r_1_1", "wq_r_1_1"]
+        );
+        // at 100 ps the edge ends 250 ps after it starts, and its charge is taken until then
+        assert!(job.deck.contains(" 2.700000000e-10 1.800000000e0 ]"), "{}", job.deck);
+        assert!(job.deck.contains("meas tran wq_r_1_1 integ i(vin) from=2.000000000e-11 to=2.700000000e-10"), "{}", job.deck);
+        // each source keeps its own stop-time chain
+        assert!(job.deck.contains("4 * 1.000000000e1 * $est_wr_0_0"), "{}", job.deck);
+        assert!(job.deck.contains("4 * 1.000000000e1 * $est_r_0_0"), "{}", job.deck);
+        assert!(job.deck.contains("set est_wr_1_1 = "), "{}", job.deck);
     }
 
 
@@ -584,7 +623,7 @@ mod tests {
     fn three_state_arcs_are_planned_with_the_driver_held() {
         let (header, corner) = (kit_header(), typical());
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let mut cell = demo_cell(&["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"], &["A", "TE_B"]);
         cell.outputs = vec!["Z".into()];
         let condition = super::super::ThreeState { pin: "TE_B".into(), off_high: true };
@@ -627,7 +666,7 @@ mod tests {
     fn planned_screen_of_a_full_adder_covers_every_state_and_a_dropped_one_fails() {
         let (header, corner) = (kit_header(), typical());
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let mut cell = demo_cell(&["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"], &["A", "B", "CIN"]);
         cell.outputs = vec!["COUT".into(), "SUM".into()];
         let inputs: Vec<String> = cell.inputs.clone();

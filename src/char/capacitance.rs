@@ -146,7 +146,7 @@ mod tests {
     fn capacitance_deck_holds_both_edges() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (kit_header(), typical());
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
         let rising = demo_arc(vec![]);
         let falling = ArcJob { input_edge: Edge::Fall, output_edge: Edge::Rise, ..rising.clone() };

@@ -2,14 +2,17 @@ mod arcs;
 mod capacitance;
 pub mod groups;
 pub mod refine;
+pub mod run;
 pub mod search;
 mod sequential;
 mod three_state;
 mod truth;
+pub mod waveform;
 
 use crate::function::{Sense, SideState};
 use crate::liberty::read::{Axes, ConstraintAxes, Header};
 use crate::liberty::table::Table;
+use crate::liberty::waveform::DriverWaveform;
 use crate::function::TruthTable;
 use crate::runner::{Measurements, Runner};
 use anyhow::{Context, Result, bail};
@@ -289,6 +292,28 @@ pub struct Bench<'a> {
     pub model_library: PathBuf,
     pub header: &'a Header,
     pub corner: &'a Corner,
+    /// with a driver waveform, each point of an arc deck is also run from it
+    pub waveform: Option<&'a DriverWaveform>,
+    /// the input source whose runs a model is built from
+    pub source: Source,
+}
+
+/// The input source of a library's benches: a straight ramp, as the kit declares its own, or the
+/// driver waveform.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Source {
+    Ramp,
+    Waveform,
+}
+
+impl Source {
+    /// Prefix of the measurements of this source's runs in an arc deck.
+    pub(crate) fn prefix(self) -> &'static str {
+        match self {
+            Source::Ramp => "",
+            Source::Waveform => "w",
+        }
+    }
 }
 
 type ArcKey = (String, String, ArcKind, Edge);
@@ -320,6 +345,39 @@ pub fn ramp_time(slew: f64, lower_pct: f64, upper_pct: f64, derate: f64) -> Resu
 }
 
 impl<'a> Bench<'a> {
+    /// Benches driven by a straight ramp alone.
+    pub fn new(templates: &'a Path, model_library: PathBuf, header: &'a Header, corner: &'a Corner) -> Bench<'a> {
+        Bench { templates, model_library, header, corner, waveform: None, source: Source::Ramp }
+    }
+
+    /// The sources that an arc deck runs each point from.
+    pub(crate) fn sources(&self) -> Vec<Source> {
+        match self.waveform {
+            Some(_) => vec![Source::Ramp, Source::Waveform],
+            None => vec![Source::Ramp],
+        }
+    }
+
+    /// Name of a measurement of the model's own source.
+    fn measure(&self, kind: &str, id: &str) -> String {
+        format!("{}{kind}_{id}", self.source.prefix())
+    }
+
+    /// An input edge at slew index `i` from one source: seconds from its start, share of swing.
+    pub(crate) fn input_edge(&self, cell: &CellSetup, i: usize, edge: Edge, source: Source) -> Result<Vec<(f64, f64)>> {
+        match source {
+            Source::Ramp => Ok(vec![(0.0, 0.0), (self.input_ramp(cell, i, edge)?, 1.0)]),
+            Source::Waveform => {
+                let waveform = self.waveform.context("the driver waveform source has no waveform")?;
+                let shape = match edge {
+                    Edge::Rise => &waveform.rise,
+                    Edge::Fall => &waveform.fall,
+                };
+                Ok(shape.scaled(cell.axes.slews[i] * self.header.time_unit_s * self.header.slew_derate_from_library))
+            }
+        }
+    }
+
     /// Rail-to-rail time of an input edge at slew index `i`.
     fn input_ramp(&self, cell: &CellSetup, i: usize, edge: Edge) -> Result<f64> {
         let header = self.header;
@@ -359,6 +417,9 @@ impl<'a> Bench<'a> {
 
     /// Characterises one cell: truth table, driver-off capacitance, screening, full grid, disable arcs.
     pub fn characterise(&self, runner: &Runner, cell: &CellSetup) -> Result<CellModel> {
+        if self.source == Source::Waveform && (cell.ff.is_some() || !cell.three_state.is_empty()) {
+            bail!("{}: the benches of flip-flops and three-state outputs take a straight ramp only", cell.name);
+        }
         if let Some(ff) = &cell.ff {
             return self.characterise_flip_flop(runner, cell, ff);
         }
@@ -427,7 +488,7 @@ impl<'a> Bench<'a> {
             if driver_off.contains(&arc.input) {
                 continue;
             }
-            let charge = values[&format!("q_{}", point_id(arc.input_edge, slews / 2, loads_of(&arc.output) / 2))].abs();
+            let charge = values[&self.measure("q", &point_id(arc.input_edge, slews / 2, loads_of(&arc.output) / 2))].abs();
             let farads = charge / self.corner.vdd / header.capacitance_unit_f;
             let entry = capacitance.entry(arc.input.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
             match arc.input_edge {
@@ -445,9 +506,9 @@ impl<'a> Bench<'a> {
                 continue;
             }
             let (i, j) = (slews / 2, loads_of(&arc.output) / 2);
-            let ramp = self.input_ramp(cell, i, arc.input_edge)?;
-            let charge = values[&format!("q_{}", point_id(arc.input_edge, i, j))].abs();
-            checks.push((arc, charge / self.corner.vdd, charge / ramp, ramp));
+            let length = self.input_edge(cell, i, arc.input_edge, self.source)?.last().map_or(0.0, |point| point.0);
+            let charge = values[&self.measure("q", &point_id(arc.input_edge, i, j))].abs();
+            checks.push((arc, charge / self.corner.vdd, charge / length, length));
         }
         let segments: Vec<(&ArcJob, f64, f64)> = checks.iter().map(|&(arc, _, current, ramp)| (arc, current, ramp)).collect();
         let check_job = self.capacitance_job(cell, &segments, true)?;
@@ -481,10 +542,12 @@ impl<'a> Bench<'a> {
                 .map(|&index| {
                     let label = candidate_label(&planned[index]);
                     let edge = planned[index].input_edge;
-                    let values = planned[index]
-                        .points
+                    // every source's delays, so that both libraries take the same states
+                    let values = self
+                        .sources()
                         .iter()
-                        .map(|&(i, j)| screened[index][&format!("d_{}", point_id(edge, i, j))])
+                        .flat_map(|source| planned[index].points.iter().map(move |&(i, j)| format!("{}d_{}", source.prefix(), point_id(edge, i, j))))
+                        .map(|name| screened[index][&name])
                         .collect();
                     (label, values)
                 })
@@ -664,8 +727,8 @@ impl<'a> Bench<'a> {
         for i in 0..cell.axes.slews.len() {
             for j in 0..cell.axes.loads.len() {
                 let id = point_id(edge, i, j);
-                let d = values.get(&format!("d_{id}")).with_context(|| format!("no delay at point {id}"))?;
-                let t = values.get(&format!("t_{id}")).with_context(|| format!("no transition at point {id}"))?;
+                let d = values.get(&self.measure("d", &id)).with_context(|| format!("no delay at point {id}"))?;
+                let t = values.get(&self.measure("t", &id)).with_context(|| format!("no transition at point {id}"))?;
                 delay[i][j] = d / header.time_unit_s;
                 transition[i][j] = t / header.slew_derate_from_library / header.time_unit_s;
             }

@@ -1415,7 +1415,7 @@ mod tests {
     fn flop_constraint_job(pin: &str, kind: ConstraintKind, edge: Edge, search: &Search) -> Job {
         let (header, corner) = flop_bench();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let (ff, next) = scan_flop();
         let cell = flop_cell();
         let cases = plan_constraints(&ff, &next).unwrap();
@@ -1476,7 +1476,7 @@ mod tests {
     fn pulse_decks_of_both_levels() {
         let (header, corner) = flop_bench();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let (ff, next) = scan_flop();
         let cell = flop_cell();
         let cases = plan_constraints(&ff, &next).unwrap();
@@ -1518,9 +1518,9 @@ mod tests {
         let header = crate::liberty::read::header(&kit_liberty).unwrap();
         let corner = crate::char::testing::typical();
         let table = crate::char::read_cell_table(&root.join("cells/sdfxtp_1.toml")).unwrap();
-        let (mut cell, _) = crate::cell_setup(&build, &runner, &kit_liberty, &name, table).unwrap();
+        let (mut cell, _) = crate::char::run::cell_setup(&build, &runner, &kit_liberty, &name, table).unwrap();
         cell.constraint_axes = Some(crate::liberty::read::constraint_axes(&kit_liberty, &name).unwrap());
-        let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
+        let bench = Bench::new(root, kit.model_library(), &header, &corner);
         let ff = cell.ff.clone().unwrap();
         let (_, cases) = constraint_plan(&cell, &ff).unwrap();
         let case = cases.iter().find(|c| c.pin == "SCE" && c.kind == ConstraintKind::Hold && c.edge == Edge::Rise).unwrap();
@@ -1567,7 +1567,7 @@ mod tests {
     fn searches_read_fail_on_a_missing_or_garbled_measurement() {
         let (header, corner) = flop_bench();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let (ff, next) = scan_flop();
         let cell = flop_cell();
         let cases = plan_constraints(&ff, &next).unwrap();
@@ -1610,7 +1610,7 @@ mod tests {
     fn points_off_the_kit_grid_start_from_its_tables() {
         let (header, corner) = flop_bench();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let (ff, next) = scan_flop();
         let cell = flop_cell();
         let cases = plan_constraints(&ff, &next).unwrap();
@@ -1663,7 +1663,7 @@ mod tests {
     fn pulse_bends_need_a_rising_interval() {
         let (header, corner) = flop_bench();
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let mut cell = flop_cell();
         cell.ff = Some(scan_flop().0);
         let build = std::env::temp_dir().join(format!("sard-bends-{}", std::process::id()));

@@ -582,7 +582,7 @@ mod tests {
     fn disable_delay_of_a_made_up_driver_against_its_formula() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (kit_header(), typical());
-        let bench = Bench { templates: root, model_library: root.join("tests/cases/char/no_models.lib"), header: &header, corner: &corner };
+        let bench = Bench::new(root, root.join("tests/cases/char/no_models.lib"), &header, &corner);
         let condition = ThreeState { pin: "TE_B".into(), off_high: true };
         let state = SideState { levels: vec![("A".into(), true)] };
         let build = std::env::temp_dir().join(format!("sard-disable-{}", std::process::id()));
@@ -638,7 +638,7 @@ mod tests {
 
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (read::header(&library).unwrap(), typical());
-        let bench = Bench { templates: root, model_library: kit.model_library(), header: &header, corner: &corner };
+        let bench = Bench::new(root, kit.model_library(), &header, &corner);
         let condition = ThreeState { pin: "TE_B".into(), off_high: true };
         let cell = CellSetup {
             name: name.clone(),
@@ -665,7 +665,7 @@ mod tests {
     fn disable_tables_put_each_level_on_its_edge() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (kit_header(), typical());
-        let bench = Bench { templates: root, model_library: root.join("tests/cases/char/no_models.lib"), header: &header, corner: &corner };
+        let bench = Bench::new(root, root.join("tests/cases/char/no_models.lib"), &header, &corner);
         let condition = ThreeState { pin: "TE_B".into(), off_high: true };
         let cell = made_up_cell("made_up_ebuf_both");
         let buffer = TruthTable::new(vec!["A".into()], vec![false, true]).unwrap();

@@ -96,7 +96,7 @@ mod tests {
     fn port_outside_the_cell_table_fails() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (kit_header(), typical());
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let mut cell = demo_cell(&["A", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A"]);
         assert!(bench.truth_job(&cell).is_err());
 
@@ -110,7 +110,7 @@ mod tests {
     fn three_state_output_is_read_where_its_driver_is_on() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (header, corner) = (kit_header(), typical());
-        let bench = Bench { templates: root, model_library: "models.lib".into(), header: &header, corner: &corner };
+        let bench = Bench::new(root, "models.lib".into(), &header, &corner);
         let mut cell = demo_cell(&["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"], &["A", "TE_B"]);
         cell.outputs = vec!["Z".into()];
 

@@ -292,6 +292,7 @@ y (output)                                   INF    0.555250         INF (MET)
                 cells: vec![(cell, 5.0)],
                 comment: "made up for a test".into(),
                 conditional,
+                waveform: None,
             };
             let path = folder.join(format!("{name}.lib"));
             std::fs::write(&path, write(&library)).unwrap();

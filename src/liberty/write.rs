@@ -3,6 +3,7 @@ use crate::char::{ArcModel, CellModel, Corner};
 use crate::liberty::table::Table;
 use crate::function::SideState;
 use crate::liberty::read::Header;
+use crate::liberty::waveform::{self, DriverWaveform};
 use std::fmt::Write;
 
 /// Cell area and the written models of one corner.
@@ -14,6 +15,8 @@ pub struct LibraryModel<'a> {
     pub comment: String,
     /// also write each cell's groups with `when` and `sdf_cond`
     pub conditional: bool,
+    /// the driver waveform of every bench, named by every input pin
+    pub waveform: Option<&'a DriverWaveform>,
 }
 
 fn number(value: f64) -> String {
@@ -154,6 +157,13 @@ pub fn write(library: &LibraryModel) -> String {
         }
     }
 
+    if let Some(shape) = library.waveform {
+        let mut slews: Vec<f64> = library.cells.iter().flat_map(|(cell, _)| cell.axes.slews.iter().copied()).collect();
+        slews.sort_by(f64::total_cmp);
+        slews.dedup();
+        waveform::write(&mut out, shape, &slews, header.slew_derate_from_library);
+    }
+
     // CELLS
     for (cell, area) in &library.cells {
         let _ = writeln!(out, "  cell (\"{}\") {{", cell.name);
@@ -183,6 +193,10 @@ pub fn write(library: &LibraryModel) -> String {
             let _ = writeln!(out, "      rise_capacitance : {};", number(cap.rise));
             let _ = writeln!(out, "      fall_capacitance : {};", number(cap.fall));
             let _ = writeln!(out, "      max_transition : {};", number(*cell.axes.slews.last().unwrap()));
+            if library.waveform.is_some() {
+                let _ = writeln!(out, "      driver_waveform_rise : \"{}\";", waveform::RISE_NAME);
+                let _ = writeln!(out, "      driver_waveform_fall : \"{}\";", waveform::FALL_NAME);
+            }
             if let Some(pulse) = cell.pulse_width.as_ref().filter(|pulse| &pulse.clock == input) {
                 let template = pulse_template(&cell.name);
                 let _ = writeln!(out, "      timing () {{");
@@ -302,6 +316,7 @@ mod tests {
             cells: vec![(&cell, 3.75)],
             comment: "made up for a test".into(),
             conditional: false,
+            waveform: None,
         };
         let text = write(&library);
         let parsed = liberty::read::parse(&text).unwrap();
@@ -333,6 +348,7 @@ mod tests {
             cells: vec![(cell, area)],
             comment: "made up for a test".into(),
             conditional: false,
+            waveform: None,
         };
         write(&library)
     }
@@ -476,6 +492,7 @@ mod tests {
             cells: vec![(&cell, 11.26)],
             comment: "made up for a test".into(),
             conditional: true,
+            waveform: None,
         };
         let text = write(&library);
         assert_eq!(text.matches("timing () {").count(), 2);

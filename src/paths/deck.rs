@@ -1,8 +1,9 @@
 use super::netlist::{INPUT, OUTPUT, PathCircuit, instance, net};
 use crate::char::{Corner, Edge};
 use crate::liberty::read::Header;
+use crate::liberty::waveform::InputEdges;
 use crate::runner::Job;
-use anyhow::{Context, Result, bail, ensure};
+use anyhow::{Result, bail, ensure};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
@@ -10,8 +11,11 @@ use std::path::Path;
 /// The rising start edge begins after this delay, seconds.
 const START_S: f64 = 0.1e-9;
 /// Each start edge runs for this many times OpenSTA's longer arrival after its source edge ends,
-/// so a path up to half again as slow as OpenSTA's still settles before the next edge.
+/// so a path up to half again as slow as OpenSTA's still settles before the next edge ...
 const SETTLE_FACTOR: f64 = 1.5;
+/// ... rounded up to a whole number of these, so that a Liberty that moves OpenSTA's arrival a
+/// little leaves the deck, and its cached result, as it was.
+const SETTLE_GRID_S: f64 = 1e-9;
 /// Largest time step.
 pub const MAX_STEP_S: f64 = 2e-12;
 
@@ -56,19 +60,25 @@ fn ladder_nodes(circuit: &PathCircuit) -> BTreeMap<(String, String), String> {
     nodes
 }
 
-/// The input port's source: the rising edge from `START_S`, and the falling edge `settle` later,
-/// each the shape `edge` (seconds from its start, share of the swing, rising) scaled to the supply.
-pub fn source(edge: &[(f64, f64)], vdd: f64, settle: f64) -> Result<String> {
+fn check_edge(edge: &[(f64, f64)]) -> Result<()> {
     ensure!(edge.len() >= 2, "an input edge of {} points", edge.len());
     ensure!(edge[0] == (0.0, 0.0), "an input edge starts at {:?}, not at 0 s and 0 %", edge[0]);
     ensure!(edge.last().is_some_and(|point| point.1 == 1.0), "an input edge that does not end at the full swing");
     if let Some(pair) = edge.windows(2).find(|pair| !(pair[1].0 > pair[0].0) || pair[1].1 < pair[0].1) {
         bail!("an input edge goes from {:?} to {:?}", pair[0], pair[1]);
     }
-    let length = edge.last().unwrap().0;
+    Ok(())
+}
+
+/// The input port's source: the rising edge from `START_S`, and the falling edge `settle` later,
+/// scaled to the supply.
+pub fn source(edges: &InputEdges, vdd: f64, settle: f64) -> Result<String> {
+    check_edge(&edges.rise)?;
+    check_edge(&edges.fall)?;
+    let length = edges.length();
     ensure!(settle > length, "a settling time of {settle} s inside an input edge of {length} s");
     let mut points = vec!["0 0".to_string()];
-    for (start, rising) in [(START_S, true), (START_S + settle, false)] {
+    for (start, edge, rising) in [(START_S, &edges.rise, true), (START_S + settle, &edges.fall, false)] {
         for (time, share) in edge {
             let level = if rising { *share } else { 1.0 - share };
             points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
@@ -79,7 +89,7 @@ pub fn source(edge: &[(f64, f64)], vdd: f64, settle: f64) -> Result<String> {
 
 /// The ngspice deck of a path: every cell from its extracted netlist, every ladder, the loads,
 /// and one transient in which the input rises and, `settle` later, falls.
-pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, corner: &Corner, header: &Header, edge: &[(f64, f64)], settle: f64) -> Result<Job> {
+pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, corner: &Corner, header: &Header, edges: &InputEdges, settle: f64) -> Result<Job> {
     let case = &circuit.case;
     let ladders = ladder_nodes(circuit);
     let node_of = |instance: &str, pin: &str, net_name: &str| ladders.get(&(instance.to_string(), pin.to_string())).cloned().unwrap_or_else(|| net_name.to_string());
@@ -100,7 +110,7 @@ pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, cor
         cell.path,
         corner.temp,
         corner.vdd,
-        source(edge, corner.vdd, settle)?,
+        source(edges, corner.vdd, settle)?,
     );
     for gate in &circuit.netlist.instances {
         let [(input_pin, input_net)] = &gate.inputs[..] else { bail!("instance {} has {} inputs", gate.name, gate.inputs.len()) };
@@ -156,17 +166,11 @@ pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, cor
     Ok(Job { name: format!("path {}", case.name), deck: text, measures })
 }
 
-/// A straight ramp whose slew between the library's thresholds is `slew_s`, as a rising edge.
-pub fn ramp_edge(slew_s: f64, header: &Header) -> Result<Vec<(f64, f64)>> {
-    let full = crate::char::ramp_time(slew_s, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)
-        .context("the input ramp of a path")?;
-    Ok(vec![(0.0, 0.0), (full, 1.0)])
-}
-
 /// Settling time of each start edge from OpenSTA's longer arrival.
-pub fn settle_time(edge: &[(f64, f64)], sta_arrival_s: f64) -> Result<f64> {
+pub fn settle_time(edges: &InputEdges, sta_arrival_s: f64) -> Result<f64> {
     ensure!(sta_arrival_s > 0.0 && sta_arrival_s.is_finite(), "an OpenSTA arrival of {sta_arrival_s} s");
-    Ok(edge.last().map(|point| point.0).unwrap_or(0.0) + SETTLE_FACTOR * sta_arrival_s)
+    let settle = edges.length() + SETTLE_FACTOR * sta_arrival_s;
+    Ok((settle / SETTLE_GRID_S).ceil() * SETTLE_GRID_S)
 }
 
 #[cfg(test)]
@@ -190,8 +194,8 @@ mod tests {
     #[test]
     fn deck_joins_each_cell_to_its_ladder_node_and_measures_every_pin() {
         let circuit = circuit(&netlist_tests::case(), "sky130_fd_sc_hd__clkinv_8", &netlist_tests::fit()).unwrap();
-        let edge = [(0.0, 0.0), (0.1e-9, 1.0)];
-        let job = deck(&circuit, &cell(), Path::new("/kit/sky130.lib.spice"), &corner(), &header(), &edge, 2e-9).unwrap();
+        let edges = InputEdges { rise: vec![(0.0, 0.0), (0.1e-9, 1.0)], fall: vec![(0.0, 0.0), (0.1e-9, 1.0)] };
+        let job = deck(&circuit, &cell(), Path::new("/kit/sky130.lib.spice"), &corner(), &header(), &edges, 2e-9).unwrap();
         let text = &job.deck;
         assert!(text.contains("\nxu0 in 0 0 vdd vdd n0 sky130_fd_sc_hd__clkinv_8\n"), "{text}");
         assert!(text.contains("\nxu1 n0 0 0 vdd vdd n1_0 sky130_fd_sc_hd__clkinv_8\n"), "{text}");
@@ -207,25 +211,35 @@ mod tests {
         assert!(text.contains("tran 2.000e-12 4.100000000e-9 0 2.000e-12"), "{text}");
     }
 
+    fn both(edge: &[(f64, f64)]) -> InputEdges {
+        InputEdges { rise: edge.to_vec(), fall: edge.to_vec() }
+    }
+
     #[test]
-    fn source_rises_then_falls_with_the_edge_shape() {
-        let text = source(&[(0.0, 0.0), (10e-12, 0.25), (30e-12, 1.0)], 2.0, 1e-9).unwrap();
+    fn source_rises_then_falls_with_each_edge_shape() {
+        let edges = InputEdges { rise: vec![(0.0, 0.0), (10e-12, 0.25), (30e-12, 1.0)], fall: vec![(0.0, 0.0), (20e-12, 0.5), (30e-12, 1.0)] };
+        let text = source(&edges, 2.0, 1e-9).unwrap();
         assert_eq!(
             text,
             "vin in 0 pwl(0 0 1.000000000e-10 0.000000000e0 1.100000000e-10 5.000000000e-1 1.300000000e-10 2.000000000e0 \
-             1.100000000e-9 2.000000000e0 1.110000000e-9 1.500000000e0 1.130000000e-9 0.000000000e0)"
+             1.100000000e-9 2.000000000e0 1.120000000e-9 1.000000000e0 1.130000000e-9 0.000000000e0)"
         );
     }
 
     #[test]
     fn a_garbled_edge_or_short_settling_fails() {
-        assert!(source(&[(0.0, 0.0)], 1.8, 1e-9).is_err());
-        assert!(source(&[(1e-12, 0.0), (2e-11, 1.0)], 1.8, 1e-9).is_err());
-        assert!(source(&[(0.0, 0.0), (2e-11, 0.9)], 1.8, 1e-9).is_err());
-        assert!(source(&[(0.0, 0.0), (2e-11, 0.6), (2e-11, 1.0)], 1.8, 1e-9).is_err());
-        assert!(source(&[(0.0, 0.0), (2e-11, 0.6), (1e-11, 0.5), (3e-11, 1.0)], 1.8, 1e-9).is_err());
-        assert!(source(&[(0.0, 0.0), (2e-9, 1.0)], 1.8, 1e-9).is_err());
-        assert!(settle_time(&[(0.0, 0.0), (1e-10, 1.0)], f64::NAN).is_err());
+        assert!(source(&both(&[(0.0, 0.0)]), 1.8, 1e-9).is_err());
+        assert!(source(&both(&[(1e-12, 0.0), (2e-11, 1.0)]), 1.8, 1e-9).is_err());
+        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.9)]), 1.8, 1e-9).is_err());
+        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.6), (2e-11, 1.0)]), 1.8, 1e-9).is_err());
+        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.6), (1e-11, 0.5), (3e-11, 1.0)]), 1.8, 1e-9).is_err());
+        assert!(source(&both(&[(0.0, 0.0), (2e-9, 1.0)]), 1.8, 1e-9).is_err());
+        let bad_fall = InputEdges { rise: vec![(0.0, 0.0), (1e-11, 1.0)], fall: vec![(0.0, 0.0), (1e-11, 0.5)] };
+        assert!(source(&bad_fall, 1.8, 1e-9).is_err());
+        let ramp = both(&[(0.0, 0.0), (1e-10, 1.0)]);
+        assert!(settle_time(&ramp, f64::NAN).is_err());
+        assert!((settle_time(&ramp, 1.9e-9).unwrap() - 3e-9).abs() < 1e-18);
+        assert!((settle_time(&ramp, 2.0e-9).unwrap() - 4e-9).abs() < 1e-18);
     }
 
     #[test]

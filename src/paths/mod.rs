@@ -128,10 +128,12 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
         let path = build.join("extract").join(format!("{}.spice", circuit.cell));
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
         let cell = deck::CellNetlist { path: runner.deck_path(&path)?, ports: crate::extract::subckt_ports(&text, &circuit.cell)? };
-        let edge = deck::ramp_edge(circuit.case.input_slew_ns * 1e-9, &header)?;
+        let slew = circuit.case.input_slew_ns * 1e-9 / header.time_unit_s;
+        // the port drives the path's first pin as the Liberty drives that pin's benches
+        let edges = crate::liberty::waveform::pin_edges(&library, &header, &circuit.cell, &circuit.case.input, slew).context("the input edges of a path")?;
         let longest = arrivals.iter().map(|arrival| arrival.pins[netlist::OUTPUT]).fold(0.0, f64::max) * header.time_unit_s;
-        let settle = deck::settle_time(&edge, longest)?;
-        jobs.push(deck::deck(circuit, &cell, &model_library, &request.corner, &header, &edge, settle)?);
+        let settle = deck::settle_time(&edges, longest)?;
+        jobs.push(deck::deck(circuit, &cell, &model_library, &request.corner, &header, &edges, settle)?);
     }
     let simulated = runner.run_all("paths", &jobs);
 

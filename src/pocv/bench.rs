@@ -394,7 +394,7 @@ mod tests {
         let kit = crate::kit::Kit::from_env("sky130A").unwrap();
         let header = crate::char::testing::kit_header();
         let corner = crate::char::Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
-        let bench = Bench { templates: &root, model_library: kit.model_library(), header: &header, corner: &corner };
+        let bench = Bench::new(&root, kit.model_library(), &header, &corner);
         let mut devices = devices();
         devices[0].path = "m.xdut.x0.msky130_fd_pr__nfet_01v8".into();
         let arc = Arc { input: "A".into(), output: "Y".into(), state: SideState { levels: Vec::new() }, first: Edge::Fall };
@@ -437,7 +437,7 @@ mod tests {
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let header = crate::char::testing::kit_header();
         let corner = crate::char::Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
-        let bench = Bench { templates: &root, model_library: root.join("nokit.spice"), header: &header, corner: &corner };
+        let bench = Bench::new(&root, root.join("nokit.spice"), &header, &corner);
         let arc = Arc { input: "A".into(), output: "Y".into(), state: SideState { levels: Vec::new() }, first: Edge::Fall };
         let outputs = ["Y".to_string()];
         let run = |estimate: [f64; 4]| run_stanza(&bench, &devices(), &arc, &Point { slew: 1.5e-9, load: 0.5e-15, estimate }, &[], "r", "r", &outputs);

@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod command;
 pub mod report;
 pub mod sigma;
 pub mod sta;

@@ -197,7 +197,7 @@ mod tests {
         // made-up sigma tables whose corners all differ, on the committed clkinv_8 tables; OpenSTA
         // reads them between grid points in both axes and in the last load interval
         let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let nominal = std::fs::read_to_string(root.join("lib/sard_tt_025C_1v80.lib")).unwrap();
+        let nominal = std::fs::read_to_string(root.join("lib/sard_tt_025C_1v80_ramp.lib")).unwrap();
         let slews = vec![0.01, 0.05, 0.3, 1.5];
         let loads = vec![0.0005, 0.005, 0.015, 1.38];
         let table = |scale: f64| -> Vec<Vec<f64>> { (0..4).map(|i| (0..4).map(|j| scale * (0.001 + 0.0007 * i as f64 + 0.0003 * j as f64 + 0.0001 * (i * j) as f64)).collect()).collect() };

@@ -34,7 +34,7 @@ impl VariantRun {
     }
 
     fn liberty_input(&self, corner: &str) -> String {
-        format!("build/variants/{}/lib/{corner}/sard_{corner}.lib", self.name)
+        format!("build/variants/{}/lib/{corner}/sard_{corner}_ramp.lib", self.name)
     }
 }
 

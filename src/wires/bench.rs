@@ -1,4 +1,5 @@
 use super::network::Network;
+use crate::liberty::waveform::InputEdges;
 use anyhow::{Result, bail};
 use std::fmt::Write;
 
@@ -82,13 +83,33 @@ fn connections(
         .map(|nodes| nodes.join(" "))
 }
 
-/// Input pulse width of the wire benches, long enough for the slowest edge to settle.
+/// Input pulse width of the wire benches, long enough for the slowest edge to settle, and the
+/// start of the rising edge.
 const PULSE_WIDTH_S: f64 = 10e-9;
+const SOURCE_DELAY_S: f64 = 0.1e-9;
+
+/// The input source of a wire bench: the rising edge from 0.1 ns, and the falling edge a pulse
+/// width after the rising one ends, each as seconds from its start and share of the swing.
+fn source(edges: &InputEdges, vdd: f64) -> String {
+    let mut points = vec!["0 0".to_string()];
+    let fall_start = SOURCE_DELAY_S + edges.rise.last().map_or(0.0, |point| point.0) + PULSE_WIDTH_S;
+    for (start, edge, rising) in [(SOURCE_DELAY_S, &edges.rise, true), (fall_start, &edges.fall, false)] {
+        for (time, share) in edge {
+            let level = if rising { *share } else { 1.0 - share };
+            points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
+        }
+    }
+    format!("vin in 0 pwl({})", points.join(" "))
+}
 
 /// Everything of a wire bench but its control block: models, netlists, supplies, the input
-/// pulse rising over `ramp_s` and falling again, the driver on node `drv`, the load between
-/// `drv` and `rcv`, and the receiver on `rcv`.
-fn circuit(bench: &WireBench, title: &str, driver_output: &str, load: &str, ramp_s: f64) -> Result<String> {
+/// rising and falling again by `edges`, the driver on node `drv`, the load between `drv` and
+/// `rcv`, and the receiver on `rcv`.
+fn circuit_from(bench: &WireBench, title: &str, driver_output: &str, load: &str, edges: &InputEdges) -> Result<String> {
+    circuit_with(bench, title, driver_output, load, &source(edges, bench.corner.vdd))
+}
+
+fn circuit_with(bench: &WireBench, title: &str, driver_output: &str, load: &str, source: &str) -> Result<String> {
     let (driver, receiver) = (&bench.driver, &bench.receiver);
     let mut includes = format!(".include \"{}\"\n", driver.path);
     if receiver.path != driver.path {
@@ -96,7 +117,7 @@ fn circuit(bench: &WireBench, title: &str, driver_output: &str, load: &str, ramp
     }
     Ok(format!(
         "* {title}\n.lib \"{library}\" {section}\n{includes}.temp {temp}\n.option noinit\n\n\
-         vsupply vdd 0 {vdd}\nvin in 0 pulse(0 {vdd} 0.1n {ramp_s:.9e} {ramp_s:.9e} {PULSE_WIDTH_S:.9e} 1)\n\
+         vsupply vdd 0 {vdd}\n{source}\n\
          xdriver {driver_nodes} {driver_cell}\n{load}xreceiver {receiver_nodes} {receiver_cell}\n\n",
         library = bench.model_library.display(),
         section = bench.corner.section,
@@ -109,23 +130,34 @@ fn circuit(bench: &WireBench, title: &str, driver_output: &str, load: &str, ramp
     ))
 }
 
+/// The same with a pulse whose edges are straight ramps of `ramp_s` from rail to rail, which a
+/// deck can alter for each of its runs.
+fn circuit(bench: &WireBench, title: &str, driver_output: &str, load: &str, ramp_s: f64) -> Result<String> {
+    let pulse = format!("vin in 0 pulse(0 {} 0.1n {ramp_s:.9e} {ramp_s:.9e} {PULSE_WIDTH_S:.9e} 1)", bench.corner.vdd);
+    circuit_with(bench, title, driver_output, load, &pulse)
+}
+
 /// Stop time of one input pulse of the wire benches.
-fn stop_time(ramp_s: f64) -> f64 {
-    0.1e-9 + 2.0 * ramp_s + 2.0 * PULSE_WIDTH_S
+fn stop_time(edges: &InputEdges) -> f64 {
+    SOURCE_DELAY_S + 2.0 * edges.length() + 2.0 * PULSE_WIDTH_S
+}
+
+fn ramp_stop_time(ramp_s: f64) -> f64 {
+    SOURCE_DELAY_S + 2.0 * ramp_s + 2.0 * PULSE_WIDTH_S
 }
 
 /// The driver cell, from its input ramp of `ramp_s` rising and then falling, driving the network
 /// into the receiver's input; measures the 50 % delay from driver output to receiver input for the
 /// falling and the rising wire edge (`wire_fall`, `wire_rise`, seconds), and from driver input to
 /// receiver input for the same edges (`stage_fall`, `stage_rise`).
-pub fn wire_delay_deck(bench: &WireBench, network: &Network, ramp_s: f64) -> Result<String> {
+pub fn wire_delay_deck(bench: &WireBench, network: &Network, edges: &InputEdges) -> Result<String> {
     let (Some(driver), Some(receiver)) = (&network.driver, network.receivers.first()) else {
         bail!("net {} has no driver or no receiver pin", network.net);
     };
     let title = format!("sard wire bench: net {}, {} {} to {} {}", network.net, bench.driver.cell, driver.pin, bench.receiver.cell, receiver.pin);
     let mid = bench.corner.vdd / 2.0;
-    let stop = stop_time(ramp_s);
-    let mut deck = circuit(bench, &title, &driver.pin, &network_lines(network, "drv", "rcv")?, ramp_s)?;
+    let stop = stop_time(edges);
+    let mut deck = circuit_from(bench, &title, &driver.pin, &network_lines(network, "drv", "rcv")?, edges)?;
     write!(
         deck,
         ".control\ntran {step:.9e} {stop:.9e} 0 {step:.9e}\n\
@@ -168,7 +200,7 @@ pub fn driver_output_deck(bench: &WireBench, load: &str, ramps_s: &[f64], slew_l
         if !(*ramp > 0.0 && ramp.is_finite()) {
             bail!("input ramp {ramp} s is not a positive time");
         }
-        let stop = stop_time(*ramp);
+        let stop = ramp_stop_time(*ramp);
         let [out_fall, out_rise, slew_fall, slew_rise] = output_measures(index);
         write!(
             deck,

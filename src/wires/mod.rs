@@ -217,7 +217,15 @@ fn build_one(kit: &Kit, build: &Path, magicrc: Option<&Path>, wire: &layout::Wir
 }
 
 /// OpenSTA on each wire's SPEF against ngspice on its ladder, from the driver's input.
-fn stage_check(kit: &Kit, build: &Path, runner: &Runner, request: &Request, ramp: f64, wires: &[&Built], misses: &mut Vec<String>) -> Result<Vec<WireResult>> {
+fn stage_check(
+    kit: &Kit,
+    build: &Path,
+    runner: &Runner,
+    request: &Request,
+    (library, header): (&crate::liberty::read::Group, &crate::liberty::read::Header),
+    wires: &[&Built],
+    misses: &mut Vec<String>,
+) -> Result<Vec<WireResult>> {
     let liberty = request.liberty.canonicalize().with_context(|| format!("no Liberty {}", request.liberty.display()))?;
     let timed: Vec<Result<sta::StaDelays>> = wires
         .par_iter()
@@ -244,7 +252,10 @@ fn stage_check(kit: &Kit, build: &Path, runner: &Runner, request: &Request, ramp
     let mut jobs = Vec::new();
     for built in wires {
         let bench = wire_bench(kit, runner, build, &model_library, &request.corner, &built.wire)?;
-        let deck = bench::wire_delay_deck(&bench, &built.full, ramp)?;
+        // the driver's input as the Liberty drives that pin's benches
+        let (driver_cell, input) = (kit.cell_name(&built.wire.driver), built.wire.input.as_deref().unwrap_or("A"));
+        let edges = crate::liberty::waveform::pin_edges(library, header, &driver_cell, input, INPUT_SLEW_NS * 1e-9 / header.time_unit_s)?;
+        let deck = bench::wire_delay_deck(&bench, &built.full, &edges)?;
         let measures = ["wire_fall", "wire_rise", "stage_fall", "stage_rise"].map(String::from).to_vec();
         jobs.push(Job { name: format!("wire {}", built.wire.name), deck, measures });
     }
@@ -420,12 +431,6 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
     let (wires, targets) = select(&table, request.sample, &request.only)?;
     let liberty = crate::liberty::read::read_file(&request.liberty)?;
     let header = crate::liberty::read::header(&liberty)?;
-    let ramp = crate::char::ramp_time(
-        INPUT_SLEW_NS * 1e-9,
-        header.slew_lower_threshold_pct_rise,
-        header.slew_upper_threshold_pct_rise,
-        header.slew_derate_from_library,
-    )?;
     let runner = Runner::new(build)?;
     let before = (runner.simulated.load(std::sync::atomic::Ordering::Relaxed), runner.cached.load(std::sync::atomic::Ordering::Relaxed));
 
@@ -449,7 +454,7 @@ pub fn run(kit: &Kit, build: &Path, root: &Path, request: &Request) -> Result<Ve
 
     // CHECKS
     let mut misses = Vec::new();
-    let results = if request.checks.stage { stage_check(kit, build, &runner, request, ramp, &checked, &mut misses)? } else { Vec::new() };
+    let results = if request.checks.stage { stage_check(kit, build, &runner, request, (&liberty, &header), &checked, &mut misses)? } else { Vec::new() };
     let fits = layer_fits(&built)?;
     for fitted in &fits {
         println!(

@@ -6,7 +6,7 @@
 * SUPPLIES AND INPUTS
 {{supplies}}
 {{sides}}
-vin {{input}} 0 pulse({{v_from}} {{v_to}} {{delay}} 10p 10p 1 2)
+vin {{input}} 0 pwl(0 {{v_from}} 1 {{v_from}})
 
 * CELL AND LOAD
 xdut {{ports}} {{cell}}

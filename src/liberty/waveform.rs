@@ -1,0 +1,306 @@
+use super::syntax::{Group, number};
+use super::table::interpolate_axis;
+use crate::liberty::read::Header;
+use anyhow::{Context, Result, anyhow, bail, ensure};
+use std::fmt::Write;
+
+pub const TEMPLATE: &str = "driver_waveform_template";
+pub const RISE_NAME: &str = "sard_rise";
+pub const FALL_NAME: &str = "sard_fall";
+/// Liberty asks for at least this many voltage points of a driver waveform.
+pub const LEAST_POINTS: usize = 11;
+
+/// One input edge: the share of its swing against time, in units of the edge's slew. The first
+/// point is the start of the edge (share 0 at time 0) and the last its end (share 1); in between
+/// both rise strictly, so the edge is monotonic and has an end.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeShape {
+    pub points: Vec<(f64, f64)>,
+}
+
+impl EdgeShape {
+    pub fn new(points: Vec<(f64, f64)>) -> Result<EdgeShape> {
+        ensure!(points.len() >= LEAST_POINTS, "a driver waveform of {} points, fewer than {LEAST_POINTS}", points.len());
+        ensure!(points[0] == (0.0, 0.0), "a driver waveform starts at {:?}, not at share 0 and time 0", points[0]);
+        ensure!(points.last().is_some_and(|point| point.0 == 1.0), "a driver waveform does not end at share 1");
+        if let Some(pair) = points.windows(2).find(|pair| !(pair[1].0 > pair[0].0 && pair[1].1 > pair[0].1 && pair[1].1.is_finite())) {
+            bail!("a driver waveform goes from {:?} to {:?}, and must rise in share and in time", pair[0], pair[1]);
+        }
+        Ok(EdgeShape { points })
+    }
+
+    /// A straight edge whose time between the shares `lower` and `upper` is one unit.
+    pub fn ramp(lower: f64, upper: f64) -> Result<EdgeShape> {
+        ensure!(0.0 <= lower && lower < upper && upper <= 1.0, "slew thresholds at {lower} and {upper} of the swing");
+        let full = 1.0 / (upper - lower);
+        let points = (0..LEAST_POINTS).map(|k| k as f64 / (LEAST_POINTS - 1) as f64).map(|share| (share, share * full)).collect();
+        EdgeShape::new(points)
+    }
+
+    /// Time at which the edge reaches a share of its swing, in units of its slew.
+    pub fn time_at(&self, share: f64) -> Result<f64> {
+        let shares: Vec<f64> = self.points.iter().map(|point| point.0).collect();
+        let times: Vec<f64> = self.points.iter().map(|point| point.1).collect();
+        interpolate_axis(&shares, &times, share)
+    }
+
+    /// Time from the start of the edge to its end, in units of its slew.
+    pub fn length(&self) -> f64 {
+        self.points.last().map_or(0.0, |point| point.1)
+    }
+
+    /// The edge at a slew whose time between the library's thresholds is `slew_s`, as a source
+    /// takes it: seconds from its start, share of the swing.
+    pub fn scaled(&self, slew_s: f64) -> Vec<(f64, f64)> {
+        self.points.iter().map(|(share, time)| (time * slew_s, *share)).collect()
+    }
+}
+
+/// The shares of the swing at which a library's slew thresholds lie, on an edge of each sense.
+pub fn threshold_shares(header: &Header, rising: bool) -> (f64, f64) {
+    if rising {
+        (header.slew_lower_threshold_pct_rise / 100.0, header.slew_upper_threshold_pct_rise / 100.0)
+    } else {
+        (1.0 - header.slew_upper_threshold_pct_fall / 100.0, 1.0 - header.slew_lower_threshold_pct_fall / 100.0)
+    }
+}
+
+/// The rising and the falling input edge of every bench of a library.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriverWaveform {
+    pub rise: EdgeShape,
+    pub fall: EdgeShape,
+}
+
+impl DriverWaveform {
+    /// Each edge's time between the thresholds of its own sense must be one unit.
+    pub fn check(&self, header: &Header) -> Result<()> {
+        for (shape, rising) in [(&self.rise, true), (&self.fall, false)] {
+            let (lower, upper) = threshold_shares(header, rising);
+            let unit = shape.time_at(upper)? - shape.time_at(lower)?;
+            ensure!((unit - 1.0).abs() <= 1e-3, "the {} driver waveform takes {unit} slews between its thresholds", if rising { "rising" } else { "falling" });
+        }
+        Ok(())
+    }
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| format!("{value:.7}")).collect::<Vec<_>>().join(", ")
+}
+
+/// The template and both `normalized_driver_waveform` groups, one row for each of `slews`
+/// (library time units), every row the edge scaled to its slew with the library's derate.
+pub fn write(out: &mut String, waveform: &DriverWaveform, slews: &[f64], derate: f64) {
+    let _ = writeln!(out, "  lu_table_template (\"{TEMPLATE}\") {{");
+    let _ = writeln!(out, "    variable_1 : input_net_transition;");
+    let _ = writeln!(out, "    variable_2 : normalized_voltage;");
+    let _ = writeln!(out, "    index_1 (\"1, 2\");");
+    let _ = writeln!(out, "    index_2 (\"1, 2\");");
+    let _ = writeln!(out, "  }}");
+    for (name, shape) in [(RISE_NAME, &waveform.rise), (FALL_NAME, &waveform.fall)] {
+        let shares: Vec<f64> = shape.points.iter().map(|point| point.0).collect();
+        let rows: Vec<String> = slews
+            .iter()
+            .map(|slew| format!("\"{}\"", list(&shape.points.iter().map(|point| point.1 * slew * derate).collect::<Vec<_>>())))
+            .collect();
+        let _ = writeln!(out, "  normalized_driver_waveform (\"{TEMPLATE}\") {{");
+        let _ = writeln!(out, "    driver_waveform_name : \"{name}\";");
+        let _ = writeln!(out, "    index_1 (\"{}\");", list(slews));
+        let _ = writeln!(out, "    index_2 (\"{}\");", list(&shares));
+        let _ = writeln!(out, "    values ( \\\n      {} );", rows.join(", \\\n      "));
+        let _ = writeln!(out, "  }}");
+    }
+}
+
+/// A named `normalized_driver_waveform` of a library: its slews, its shares and, row by slew, the
+/// time of each share, in library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct NamedWaveform {
+    pub name: String,
+    pub slews: Vec<f64>,
+    pub shares: Vec<f64>,
+    pub times: Vec<Vec<f64>>,
+}
+
+fn numbers(text: &str, name: &str, line: usize) -> Result<Vec<f64>> {
+    text.split(',').map(|word| number(word, name, line)).collect()
+}
+
+/// Every `normalized_driver_waveform` of a library. One without a name, a garbled or ragged
+/// table, and two of one name fail.
+pub fn read(library: &Group) -> Result<Vec<NamedWaveform>> {
+    let mut found: Vec<NamedWaveform> = Vec::new();
+    for group in library.children("normalized_driver_waveform") {
+        let (name, _) = group.required("driver_waveform_name")?;
+        let index = |attribute: &str| -> Result<Vec<f64>> {
+            let (args, line) = group.complex_attribute(attribute)?.ok_or_else(|| anyhow!("{} has no {attribute}", group.describe()))?;
+            let [text] = args else { bail!("line {line}: {attribute} of {} is not one list", group.describe()) };
+            numbers(text, attribute, line)
+        };
+        let (slews, shares) = (index("index_1")?, index("index_2")?);
+        let (rows, line) = group.complex_attribute("values")?.ok_or_else(|| anyhow!("{} has no values", group.describe()))?;
+        let times = rows.iter().map(|row| numbers(row, "values", line)).collect::<Result<Vec<_>>>()?;
+        ensure!(
+            times.len() == slews.len() && times.iter().all(|row| row.len() == shares.len()),
+            "line {line}: driver waveform {name} holds {} rows where its index needs {} of {}",
+            times.len(),
+            slews.len(),
+            shares.len()
+        );
+        ensure!(!found.iter().any(|other| other.name == name), "driver waveform {name} is given twice");
+        found.push(NamedWaveform { name: name.to_string(), slews, shares, times });
+    }
+    Ok(found)
+}
+
+/// The input edge of a library's pin at a slew (library time units), as a source takes it:
+/// seconds from its start and share of the swing. A pin that names no driver waveform for that
+/// edge is driven by the library's straight ramp; one that names a waveform the library lacks
+/// fails, as does a slew outside its index or an edge that does not rise in time.
+pub fn pin_edge(library: &Group, header: &Header, cell: &str, pin: &str, rising: bool, slew: f64) -> Result<Vec<(f64, f64)>> {
+    let cell_group = library.children("cell").find(|group| group.name() == cell).with_context(|| format!("library {} has no cell {cell}", library.name()))?;
+    let pin_group = cell_group.children("pin").find(|group| group.args.iter().any(|name| name == pin)).with_context(|| format!("cell {cell} has no pin {pin}"))?;
+    let attribute = if rising { "driver_waveform_rise" } else { "driver_waveform_fall" };
+    let slew_s = slew * header.time_unit_s;
+    let Some((name, _)) = pin_group.simple_attribute(attribute)? else {
+        let (lower, upper) = threshold_shares(header, rising);
+        return Ok(EdgeShape::ramp(lower, upper)?.scaled(slew_s * header.slew_derate_from_library));
+    };
+    let waveforms = read(library)?;
+    let waveform = waveforms.iter().find(|waveform| waveform.name == name).with_context(|| format!("{cell} {pin} names driver waveform {name}, which the library lacks"))?;
+    let mut points = Vec::new();
+    for (column, share) in waveform.shares.iter().enumerate() {
+        let times: Vec<f64> = waveform.times.iter().map(|row| row[column]).collect();
+        let time = interpolate_axis(&waveform.slews, &times, slew).with_context(|| format!("driver waveform {name} at slew {slew}"))?;
+        points.push((time * header.time_unit_s, *share));
+    }
+    let start = points[0].0;
+    let shape = EdgeShape::new(points.iter().map(|(time, share)| (*share, time - start)).collect())?;
+    Ok(shape.points.iter().map(|(share, time)| (*time, *share)).collect())
+}
+
+/// The rising and the falling input edge of a pin, each as seconds from its start and share of
+/// its swing.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputEdges {
+    pub rise: Vec<(f64, f64)>,
+    pub fall: Vec<(f64, f64)>,
+}
+
+impl InputEdges {
+    /// The longer edge's time from its start to its end.
+    pub fn length(&self) -> f64 {
+        self.rise.last().map_or(0.0, |point| point.0).max(self.fall.last().map_or(0.0, |point| point.0))
+    }
+}
+
+/// Both input edges of a pin at a slew, as `pin_edge` gives each.
+pub fn pin_edges(library: &Group, header: &Header, cell: &str, pin: &str, slew: f64) -> Result<InputEdges> {
+    Ok(InputEdges { rise: pin_edge(library, header, cell, pin, true, slew)?, fall: pin_edge(library, header, cell, pin, false, slew)? })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn header() -> Header {
+        let text = std::fs::read_to_string("tests/cases/liberty/made_up_cell.lib").unwrap();
+        crate::liberty::read::header(&crate::liberty::read::parse(&text).unwrap()).unwrap()
+    }
+
+    // a rising edge of eleven points whose 10 to 90 % time is one unit, and a falling one whose
+    // 15 to 85 % time is one unit, as the made-up library's thresholds ask
+    fn waveform() -> DriverWaveform {
+        let shares = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0];
+        let rise_times = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.1, 2.0];
+        let fall_times = [0.0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.25, 2.5];
+        let shape = |times: [f64; 11]| EdgeShape::new(shares.iter().copied().zip(times).collect()).unwrap();
+        DriverWaveform { rise: shape(rise_times), fall: shape(fall_times) }
+    }
+
+    #[test]
+    fn thresholds_of_each_edge_are_one_slew_apart() {
+        let header = header();
+        assert_eq!(threshold_shares(&header, true), (0.1, 0.9));
+        let (lower, upper) = threshold_shares(&header, false);
+        assert!((lower - 0.15).abs() < 1e-12 && (upper - 0.85).abs() < 1e-12);
+        assert!(waveform().check(&header).is_ok());
+        let mut slow = waveform();
+        slow.rise.points[9].1 = 1.2;
+        assert!(slow.check(&header).is_err());
+        let swapped = DriverWaveform { rise: waveform().fall, fall: waveform().rise };
+        assert!(swapped.check(&header).is_err());
+    }
+
+    #[test]
+    fn a_garbled_or_non_monotonic_edge_fails() {
+        let points = waveform().rise.points;
+        assert!(EdgeShape::new(points[..10].to_vec()).is_err());
+        let mut late_start = points.clone();
+        late_start[0].1 = 0.01;
+        assert!(EdgeShape::new(late_start).is_err());
+        let mut back = points.clone();
+        back[5].1 = 0.35;
+        assert!(EdgeShape::new(back).is_err());
+        let mut flat = points.clone();
+        flat[5].0 = 0.4;
+        assert!(EdgeShape::new(flat).is_err());
+        let mut endless = points.clone();
+        endless[10].1 = f64::INFINITY;
+        assert!(EdgeShape::new(endless).is_err());
+    }
+
+    #[test]
+    fn a_ramp_by_hand() {
+        // 20 to 80 % in one unit: the whole swing in 1 / 0.6 units, 50 % at 0.8333
+        let ramp = EdgeShape::ramp(0.2, 0.8).unwrap();
+        assert!((ramp.length() - 1.0 / 0.6).abs() < 1e-12);
+        assert!((ramp.time_at(0.5).unwrap() - 0.5 / 0.6).abs() < 1e-12);
+        assert!((ramp.time_at(0.8).unwrap() - ramp.time_at(0.2).unwrap() - 1.0).abs() < 1e-12);
+        assert!(EdgeShape::ramp(0.8, 0.2).is_err());
+    }
+
+    #[test]
+    fn written_waveform_is_read_back_at_any_slew() {
+        let header = header();
+        let mut text = String::from("library (demo) {\n");
+        write(&mut text, &waveform(), &[0.01, 0.1, 1.0], 0.5);
+        text.push_str("  cell (c) {\n    pin (A) {\n      driver_waveform_rise : \"sard_rise\";\n      driver_waveform_fall : \"sard_fall\";\n    }\n  }\n}\n");
+        let library = crate::liberty::read::parse(&text).unwrap();
+        let named = read(&library).unwrap();
+        assert_eq!(named.len(), 2);
+        assert_eq!(named[0].times[2][10], 1.0);
+        // off the index, in its last interval: 0.4 ps, 0.2 ps between thresholds at derate 0.5
+        let edge = pin_edge(&library, &header, "c", "A", true, 0.4).unwrap();
+        assert_eq!(edge.len(), 11);
+        assert!((edge[9].0 - edge[1].0 - 0.2e-12).abs() < 1e-21, "{edge:?}");
+        assert!((edge[10].0 - 0.4e-12).abs() < 1e-21);
+        let falling = pin_edge(&library, &header, "c", "A", false, 0.4).unwrap();
+        assert!((falling[10].0 - 0.5e-12).abs() < 1e-21);
+        assert!(pin_edge(&library, &header, "c", "A", true, 1.5).is_err());
+        assert!(pin_edge(&library, &header, "c", "B", true, 0.4).is_err());
+    }
+
+    #[test]
+    fn a_pin_without_a_waveform_takes_the_ramp_and_a_missing_name_fails() {
+        let header = header();
+        let library = crate::liberty::read::parse("library (demo) {\n  cell (c) {\n    pin (A) {\n    }\n    pin (B) {\n      driver_waveform_rise : \"lost\";\n    }\n  }\n}\n").unwrap();
+        let edge = pin_edge(&library, &header, "c", "A", true, 0.1).unwrap();
+        // 10 to 90 % in 0.1 ps at derate 0.5: the whole swing in 0.0625 ps
+        assert!((edge.last().unwrap().0 - 0.0625e-12).abs() < 1e-21);
+        assert!(pin_edge(&library, &header, "c", "B", true, 0.1).is_err());
+    }
+
+    #[test]
+    fn a_garbled_table_fails() {
+        let mut text = String::from("library (demo) {\n");
+        write(&mut text, &waveform(), &[0.01, 0.1], 1.0);
+        text.push_str("}\n");
+        let ragged = text.replacen("0.0000000, ", "", 1);
+        assert!(read(&crate::liberty::read::parse(&ragged).unwrap()).is_err());
+        let twice = text.replace(FALL_NAME, RISE_NAME);
+        assert!(read(&crate::liberty::read::parse(&twice).unwrap()).is_err());
+        let garbled = text.replacen("0.0100000", "0.01x", 1);
+        assert!(read(&crate::liberty::read::parse(&garbled).unwrap()).is_err());
+    }
+}
