@@ -6,7 +6,7 @@ CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional.lib
 RAMP_LIBERTY = build/lib/$(CORNER)/sard_$(CORNER)_ramp.lib
 RAMP_CONDITIONAL = build/lib/$(CORNER)/sard_$(CORNER)_conditional_ramp.lib
 
-.PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv check-aocv pocv aocv aocv-results wires cards variants three-state flip-flop refine extraction-report
+.PHONY: build run test check-wires check-wire-pi check-wire-spef check-pocv check-aocv pocv aocv aocv-results paths-report wires cards variants three-state flip-flop refine extraction-report
 
 build:
 	cargo build --release --locked
@@ -92,6 +92,10 @@ aocv-results: build
 # committed POCV report of the library, after make run; the committed POCV Liberty is CI's
 pocv: build
 	$(SARD) pocv $(POCV_CELLS) --report doc/reports/pocv.md
+
+# committed report of the timed paths, after make run
+paths-report: build
+	$(SARD) paths --liberty $(LIBERTY) --out doc/reports/paths.md
 
 # committed wire report, from the wires of make run
 wires: build

@@ -262,7 +262,7 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 50
      - Found by measuring the cause of row 45 with benches of one clkinv_8 at stage 8 of the chain (a ramp of the chain's own 20-80 % slew, and the chain's own input waveform as a piecewise-linear source, into the same load), which are not committed. Our tables are measured with linear input ramps. Inside the chain the input waveform matches a ramp between 20 and 80 %, but reaches 90 % 14 to 16 ps and 95 % 33 to 38 ps later, which adds 7.4 ps (11.5 %) and 5.7 ps (9.0 %) to the cell delay at the same slew and load and slows the output slew by about 16 %, which OpenSTA carries into the next stage. The receiver's input capacitance and the wire's shielding are not the cause, because both make the stage in the chain faster than a table lookup. The first stage is driven by an ideal ramp, so depth 1 agrees within 5 %.
      - high
-     - None yet. An input shaped like a driving cell's output in every characterisation bench would remove it, but moves every table of the library and the kit median with it, so it needs a change of its own. Until then the derates of row 45 carry the gap.
+     - The product library is now characterised from a driver waveform (row 53), but the chain decks and the POCV benches keep straight ramps and are timed on the ramp library, so the derates of row 45 still carry the gap.
      - ``doc/reports/aocv.md`` gives OpenSTA's nominal delay beside ngspice's at every fit depth.
    * - 51
      - Found by building AOCV part 2. Two causes make the chains of a221oi_2 and mux2i_1 miss. OpenSTA's depth 1 delay is 6.1 % and 7.6 % (a221oi_2) and 5.1 % (mux2i_1, rising input) above ngspice's. And a stage of these cells is much slower with its output rising than falling (a221oi_2 from A1: 197.5 ps and 543.8 ps at depth 1), so the delays of odd and even depths alternate, which the mean line in depth cannot follow: its value at depth 1 is 286.0 ps against 197.5 ps measured, and the depth 3 check of a221oi_2 misses by 12.3 % late.
@@ -271,7 +271,18 @@ Before design work started, the plan and the requirements went to reviewers who 
      - ``sard aocv clkinv_8 a221oi_2 mux2i_1`` in ``make run``, in ``doc/reports/aocv.md``, and the pending rows ``item5:aocv:chain:a221oi_2`` and ``item5:aocv:chain:mux2i_1``.
    * - 52
      - Found by building AOCV part 2. The Monte Carlo of the shared-instance deck (19 cells, 200 samples) took 1,780 ngspice seconds against 4,280 for the chains of clkinv_8, six decks at once on cores 2 to 7. Scaled from the 1107 s of ``sard aocv`` on two cores at 3659104, it would add about 460 s to CI, which held its hour on two cores by 41 s. A CI run of 164fab5 on two cores, with only the shared deck taken from stored results, spent 459 s on the cargo build and the unit tests against 360 s for the same step of 39dfab0 earlier the same day, and was stopped during ``sard pocv``, because the hour could not hold with the chain Monte Carlo (1107 s at 3659104) on the machine as it ran then.
+     - high
      - CI does not simulate the Monte Carlo of the AOCV decks. ``make aocv-results`` stores the results of the chain and shared-instance decks of clkinv_8, as the runner caches them, in ``tests/fixtures/aocv_results`` after ``make run``. CI puts the eight Monte Carlo blocks into its cache before ``sard aocv --results-from``, and a block is taken only where the deck that CI writes, the ngspice version and every file the deck includes hash to the stored key; a deck with no stored result fails the run. The nominal run of each deck is simulated again and must give its stored measurements within a relative 1e-9, so the stored run stands for what ngspice gives on the machine. The fit, the derates, the scripts and every OpenSTA check run in CI. The chain decks also run in blocks of 50 samples, which saves four loads of about 10 s each a deck in the full build.
      - Unit tests ``stored_results_serve_a_fresh_build_of_the_same_decks`` (another netlist has no stored result and fails) and ``a_fresh_run_must_reproduce_the_stored_one`` (1.1e-9 off in either order fails, 0.9e-9 passes), and ``.ci/run`` on a clean clone.
+   * - 53
+     - Whole paths of clkinv_8 on met1 (fanout of four on 100 um, 24 stages on 500 um) timed 10.2 to 11.7 % fast in OpenSTA on ramp tables, because each stage's input has a slow tail that a ramp lacks.
+     - high
+     - Every combinational arc bench also runs from a driver waveform, and that product library is what OpenSTA times. Its ramp twin keeps the kit comparison.
+     - ``sard paths`` in CI and ``make run`` on ``tests/cases/paths/paths.toml``, in ``doc/reports/paths.md``.
+   * - 54
+     - From the fourth review of the plan (its row 30). The wire stage check reads a waveform library against a ramp bench. met2_75 falling is +5.7 % on ramp tables, and with the tail's 5 ps in the table and none in the bench it would become +13 %, over the 10 % bound, and the kilohm fault would lose the clean pass it needs.
+     - high
+     - Every ngspice bench compared with OpenSTA on the product library takes the input edges that the Liberty names for the driven pin (``liberty::waveform::pin_edges``): the wire stage check and the timed paths. The pi check compares two ngspice models and keeps straight ramps.
+     - Unit tests ``written_waveform_is_read_back_at_any_slew`` and ``a_pin_without_a_waveform_takes_the_ramp_and_a_missing_name_fails``, and the wire stage check in CI, where met2_75 is +8.3 % falling and +0.9 % rising at commit 11d184d, and the ``spef-kilohm`` fault of ``signoff/sample.toml``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -910,7 +910,8 @@ fn main() -> Result<()> {
                 std::fs::create_dir_all(folder)?;
             }
             let command = format!("sard paths --table {} --liberty {}", table.display(), liberty.display());
-            let request = paths::Request { table, wires, liberty, corner: char::run::corner(&corner_name)?, out, command };
+            let commit = report::working_tree_commit(&root)?;
+            let request = paths::Request { table, wires, liberty, corner: char::run::corner(&corner_name)?, out, command, commit };
             paths::run(&kit, &cli.build, &request)?;
         }
         Command::Char { cells, corner, with_left_out } => {

@@ -19,8 +19,9 @@ pub struct Request {
     pub liberty: PathBuf,
     pub corner: Corner,
     pub out: PathBuf,
-    /// the command line, as the report names it
+    /// the command line and the commit, as the report names them
     pub command: String,
+    pub commit: String,
 }
 
 /// One start edge of one path: the arrival at the path end and at each stage's input pin
@@ -154,7 +155,7 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
     }
 
     // REPORT
-    std::fs::write(&request.out, render(&results, &request.liberty, &request.command))?;
+    std::fs::write(&request.out, render(&results, &request.liberty, &request.command, &request.commit))?;
     println!("paths: wrote {}", request.out.display());
     for result in &results {
         for figures in &result.edges {
@@ -183,11 +184,11 @@ fn percent(value: Option<f64>) -> String {
     value.map(|value| format!("{:+.1} %", value * 100.0)).unwrap_or_else(|| "none".to_string())
 }
 
-pub fn render(results: &[PathResult], liberty: &Path, command: &str) -> String {
+pub fn render(results: &[PathResult], liberty: &Path, command: &str, commit: &str) -> String {
     let mut text = String::from("# Timed paths\n\n");
     writeln!(
         text,
-        "Written by `{command}`. OpenSTA times each path on `{}` and its SPEF, and ngspice on the extracted cells and the same ladders. The figure is the arrival at the path end from the input port, and the bound is {:.0} % of ngspice's. A stage is a cell and the wire it drives, from its input pin to the next stage's, and its errors are the means over the stages after the first, by the stage's output edge.\n",
+        "Written by `{command}` at commit {commit}. OpenSTA times each path on `{}` and its SPEF, and ngspice on the extracted cells and the same ladders. The figure is the arrival at the path end from the input port, and the bound is {:.0} % of ngspice's. A stage is a cell and the wire it drives, from its input pin to the next stage's, and its errors are the means over the stages after the first, by the stage's output edge.\n",
         liberty.display(),
         crate::wires::STA_AGREEMENT * 100.0
     )
@@ -266,7 +267,8 @@ mod tests {
     #[test]
     fn report_gives_each_start_edge_with_its_stage_means() {
         let result = PathResult { case: netlist::tests::case(), edges: vec![figures_of(vec![10e-12, 21e-12, 29e-12], vec![10e-12, 20e-12, 30e-12])] };
-        let text = render(&[result], Path::new("build/lib/sard.lib"), "sard paths");
+        let text = render(&[result], Path::new("build/lib/sard.lib"), "sard paths", "0000000");
+        assert!(text.contains("Written by `sard paths` at commit 0000000."), "{text}");
         assert!(text.contains("| demo | 2 | met1 100 um, 4 sections | 2 of 5 fF | rising | 29.00 | 30.00 | -3.33 % | +10.0 % | none | -20.0 % |"), "{text}");
     }
 }

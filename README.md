@@ -1,17 +1,17 @@
 # SARD
 
-SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
+SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Each library is written twice from the same decks: the product library, whose benches are driven by a driver waveform shaped like a cell's output, and its ramp twin, whose benches are driven by straight ramps as the kit's own tables are. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in the written Liberty. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. POCV is built for clkinv_8, whose sigma tables go into a POCV Liberty of their own. AOCV derates are built for clkinv_8, and the chains of a221oi_2 and mux2i_1 are run and left out. The further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
+The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in both written libraries. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. Whole timed paths of clkinv_8 on met1 are timed in OpenSTA on the product library and in ngspice. POCV is built for clkinv_8 on the ramp library, whose sigma tables go into a POCV Liberty of their own. AOCV derates are built for clkinv_8 on the ramp library, and the chains of a221oi_2 and mux2i_1 are run and left out. The further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
 | what | command |
 |---|---|
-| main job: every built cell on the default kit (sky130A), its nominal and its conditional Liberty signed off, the POCV of clkinv_8, every wire of the table, and the AOCV chains of clkinv_8, a221oi_2 and mux2i_1 with the tapped and shared-instance cases | `make run` |
-| tests: unit tests, the CI sample built afresh with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, the POCV of clkinv_8, the AOCV of clkinv_8 with its cases, mapping, sign-off of the three libraries with the wire, POCV and AOCV faults, report, open items | `make test` |
+| main job: every built cell on the default kit (sky130A), its product, ramp and conditional Liberty signed off, the POCV of clkinv_8, every wire of the table, the timed paths, and the AOCV chains of clkinv_8, a221oi_2 and mux2i_1 with the tapped and shared-instance cases | `make run` |
+| tests: unit tests, the CI sample built afresh in both libraries with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, the timed paths, the POCV of clkinv_8, the AOCV of clkinv_8 with its cases, mapping, sign-off of the four libraries with the wire, POCV and AOCV faults, report, open items | `make test` |
 
-`make cards` writes the model-card summary, `make pocv` writes the committed POCV report of the library after `make run`, `make aocv` the committed AOCV report and `make aocv-results` the stored results of the shared-instance deck after `make run`, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
+`make cards` writes the model-card summary, `make pocv` writes the committed POCV report of the library after `make run`, `make paths-report` the committed report of the timed paths, `make aocv` the committed AOCV report and `make aocv-results` the stored results of the shared-instance deck after `make run`, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
 
 `sard` finds the kit through `$PDK_ROOT`, which the machine sets. `.ci/run` checks the tools, installs `make` and `git` where they are missing, and calls `make test`. It passes with an empty `HOME` and environment (it sets `RUSTUP_HOME=/root/.rustup` and `PDK_ROOT` where they are unset).
 
@@ -33,21 +33,23 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 
 | configuration | run by | cells | corner |
 |---|---|---|---|
-| `signoff/sample.toml` | CI (`make test`) | clkinv_8, a221oi_2 | `tt_025C_1v80` |
+| `signoff/sample.toml` | CI (`make test`) | clkinv_8, a221oi_2 in the product library | `tt_025C_1v80` |
+| `signoff/sample_ramp.toml` | CI (`make test`) | clkinv_8, a221oi_2 in the ramp library, against the kit | `tt_025C_1v80` |
 | `signoff/conditional_sample.toml` | CI (`make test`) | a221oi_2, with the conditional groups of A1 | `tt_025C_1v80` |
-| `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1 | `tt_025C_1v80` |
+| `signoff/sard.toml` | `make run` | clkinv_8, a221oi_2, mux2i_1, fa_1 in the product library | `tt_025C_1v80` |
+| `signoff/sard_ramp.toml` | `make run` | the same in the ramp library, against the kit | `tt_025C_1v80` |
 | `signoff/conditional.toml` | `make run` | a221oi_2, mux2i_1, fa_1, with the conditional groups of every pin | `tt_025C_1v80` |
-| `signoff/three_state.toml` | `make three-state` | ebufn_2, which is left out and does not pass | `tt_025C_1v80` |
-| `signoff/flip_flop.toml` | `make flip-flop` | sdfxtp_1, which is left out | `tt_025C_1v80` |
+| `signoff/three_state.toml` | `make three-state` | ebufn_2 in the ramp library, which is left out and does not pass | `tt_025C_1v80` |
+| `signoff/flip_flop.toml` | `make flip-flop` | sdfxtp_1 in the ramp library, which is left out | `tt_025C_1v80` |
 | `signoff/pocv_sample.toml` | CI (`make test`) | clkinv_8 in the POCV Liberty | `tt_025C_1v80` |
 | `signoff/pocv.toml` | `make run` | clkinv_8, the one cell of the POCV Liberty of the library | `tt_025C_1v80` |
-| `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
+| `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2 in the ramp library, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
 mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (27 s and 134 s on eight cores in the `make run` just before commit f0ab9cc, whose decks that commit runs unchanged).
 
 A cell whose table in `cells/` carries `left_out` is not characterised by `sard run`, and its row in `signoff/pending` gives the measured error. `--with-left-out` characterises and writes it again, so the sign-off can measure it anew. ebufn_2 is left out (see Three-state outputs below), and `make three-state` builds it in `build/three-state/`. sdfxtp_1 is left out (see Grid refinement below), and `make flip-flop` builds it in `build/flip-flop/`.
 
-The committed `doc/reports/extraction.md` is written by `sard report` from the sign-off runs of `make run`, `make three-state` and `make flip-flop` and the six runs of `make variants`, at the commit it names. Those runs can come from an earlier commit, and the SHA-256 of each Liberty ties them to what they judged (the report at 568c3e3 reads runs of `make run`, `make three-state`, `make flip-flop` and `make variants` made with the code and cell tables of 5fd8fc2, which 568c3e3 leaves unchanged). Those runs of 5fd8fc2 ran on 4 jobs on cores 2 to 7 of this 8-core machine: `make run` in 974 s (its decks partly cached by the refinement), `make three-state` in 120 s, `make flip-flop` in 642 s and `make variants` in 1970 s, the last three without a cache. The committed `doc/reports/refinement.md` is written by `make refine`. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
+The committed `doc/reports/extraction.md` is written by `sard report` from the sign-off runs of the ramp library in `make run`, `make three-state` and `make flip-flop` and the six runs of `make variants`, at the commit it names. Those runs can come from an earlier commit, and the SHA-256 of each Liberty ties them to what they judged (the report at 568c3e3 reads runs of `make run`, `make three-state`, `make flip-flop` and `make variants` made with the code and cell tables of 5fd8fc2, which 568c3e3 leaves unchanged). Those runs of 5fd8fc2 ran on 4 jobs on cores 2 to 7 of this 8-core machine: `make run` in 974 s (its decks partly cached by the refinement), `make three-state` in 120 s, `make flip-flop` in 642 s and `make variants` in 1970 s, the last three without a cache. The committed `doc/reports/refinement.md` is written by `make refine`. CI writes its own report of the sample, without the variant section, to `build/reports/extraction.md`.
 
 ## Method
 
@@ -73,17 +75,30 @@ After `extresist`, Magic keeps every coupling capacitor and also adds it to the 
 
 ### Characterisation
 
-Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. An input is a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`. Output transition is the time between the slew thresholds divided by the derate. The grid starts from the kit's 7 by 7 axes of each cell, and the refinement pass (below) adds points where the table misses between them. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. A pin whose side states give both senses (S of mux2i_1, every input to SUM of fa_1) is written as two timing groups, `positive_unate` and `negative_unate`, as the kit's Liberty writes it, and each table of a group holds at each point the slowest of that group's own states. Screening picks the slowest states of each sense apart. Unate pins have one group, as before. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
+Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. Every input edge is run twice, from the driver waveform and from a straight ramp (see Input waveform below). Output transition is the time between the slew thresholds divided by the derate. The grid starts from the kit's 7 by 7 axes of each cell, and the refinement pass (below) adds points where the table misses between them. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. A pin whose side states give both senses (S of mux2i_1, every input to SUM of fa_1) is written as two timing groups, `positive_unate` and `negative_unate`, as the kit's Liberty writes it, and each table of a group holds at each point the slowest of that group's own states. Screening picks the slowest states of each sense apart. Unate pins have one group, as before. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
 
-Pin capacitance is the charge drawn from the input source while the input swings (from the start to the end of its ramp), over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the ramp time, and the two figures must agree within 25 %. In the `make run` of commit 5fd8fc2, on the axes now in `cells/` and the run that the extraction report reads, they were 21.91 and 21.92 fF rising and 20.91 and 21.83 fF falling (clkinv_8 A), 4.30 and 4.35 fF, 4.11 and 4.13 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). Area is the `SIZE` of the kit LEF.
+Pin capacitance is the charge drawn from the input source while the input swings (from the start to the end of its edge), over the swing, at the centre of the grid, for rise and fall apart, the largest over side states. Because the sign-off compares it only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the time of the edge, and the two figures must agree within 25 %. In the ramp library of the `make run` of commit 5fd8fc2, on the axes now in `cells/` and the run that the extraction report reads, they were 21.91 and 21.92 fF rising and 20.91 and 21.83 fF falling (clkinv_8 A), 4.30 and 4.35 fF, 4.11 and 4.13 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). The driver waveform's edge is longer and takes in the charge that a switching input draws late, so clkinv_8 A has 22.15 and 22.10 fF rising and 22.14 and 22.05 fF falling in the product library (`make test` at commit 11d184d). Area is the `SIZE` of the kit LEF.
+
+### Input waveform
+
+A cell inside a netlist is driven by another cell's output, whose edge matches a ramp between 20 and 80 % but nears its rail slowly. That tail makes a stage slower than a ramp of the same slew predicts, in its delay and in its output transition, so tables from straight ramps time whole paths fast. Every combinational arc deck therefore runs each point twice in one ngspice process, and `sard run` writes two libraries from the same netlists, side states and axes.
+
+| library | input of every bench | used by |
+|---|---|---|
+| `sard_CORNER.lib`, `sard_CORNER_conditional.lib` | the driver waveform, named by `normalized_driver_waveform` (`sard_rise`, `sard_fall`) and by `driver_waveform_rise` and `driver_waveform_fall` on every input pin | the sign-off's arcs check, whose direct runs take the library's waveform; the wire stage check; the timed paths; `sard groups`; mapping |
+| `sard_CORNER_ramp.lib`, `sard_CORNER_conditional_ramp.lib` | a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`, as the kit declares its own | the sign-off's reference check against the kit; POCV and AOCV, whose benches take straight ramps |
+
+The driver waveform is the output edge of the extracted clkinv_8, driven by a ramp of 0.1224745 ns (the middle of the kit's slew index of that cell) into the capacitor that gives its output the same slew, found in eight passes. Each edge is read at 14 shares of its swing, from 0.5 % (its start) to 99.5 % (its end), the library's thresholds among them, and is scaled so that its time between the slew thresholds is the index slew. One shape of each edge serves every slew. A rising input takes the rising output, and a falling input the falling one. In `make test` at commit 11d184d the loads were 121.7 fF (rising output) and 126.2 fF (falling), and the edges end 3.26 and 3.09 slews after they start, where a ramp ends after 1.67.
+
+Side states are screened on the delays of both sources, so both libraries take the same states. The ramp library's tables are those that the library had before the driver waveform, to the last printed digit, so its kit median is unchanged and the stored AOCV Monte Carlo stays valid. The product library's sign-off configurations set `unlike_kit`, because its tables are not comparable with the kit's. The benches of flip-flops and three-state outputs take straight ramps only, so ebufn_2 and sdfxtp_1, when built with `--with-left-out`, go into the ramp library alone. The grid refinement judges ramp tables only. Every OpenSTA script keeps OpenSTA's default delay calculator.
 
 ### Early delays and conditional groups
 
-A timing group without `when` holds the slowest side state of its pin, which serves a late analysis and is optimistic for an early one, because a hold check then reads the slowest state's delay. An early analysis needs the conditional groups, which the committed conditional Liberty holds for A1 of a221oi_2 only. So `sard run` writes, beside the nominal Liberty, a conditional Liberty (`build/lib/CORNER/sard_CORNER_conditional.lib`). It holds every cell that has a pin with more than one sensitising side state, whole, and after the unconditional groups of such a pin it writes one group for each of the pin's states, with `when` (`A2&!B1&!B2&!C1`) and `sdf_cond` (`A2==1'b1 & B1==1'b0 & B2==1'b0 & C1==1'b0`, the form of the kit's I/O libraries). A conditional group needs the full grid of its state, not the five screening points, so every state of such a pin runs the full grid, and the unconditional groups of that pin are then the slowest over all of its states, in both libraries. A three-state output gets no conditional group.
+A timing group without `when` holds the slowest side state of its pin, which serves a late analysis and is optimistic for an early one, because a hold check then reads the slowest state's delay. An early analysis needs the conditional groups, which the committed conditional Liberty holds for A1 of a221oi_2 only. So `sard run` writes, beside each library, a conditional Liberty (`build/lib/CORNER/sard_CORNER_conditional.lib`, and `sard_CORNER_conditional_ramp.lib` beside the ramp library). It holds every cell that has a pin with more than one sensitising side state, whole, and after the unconditional groups of such a pin it writes one group for each of the pin's states, with `when` (`A2&!B1&!B2&!C1`) and `sdf_cond` (`A2==1'b1 & B1==1'b0 & B2==1'b0 & C1==1'b0`, the form of the kit's I/O libraries). A conditional group needs the full grid of its state, not the five screening points, so every state of such a pin runs the full grid, and the unconditional groups of that pin are then the slowest over all of its states, in both libraries. A three-state output gets no conditional group.
 
 Before the conditional library is written, each cell's groups are held to its function and to each other. The `when` of a group must allow at least one side state and must not depend on the pin itself, and every state it allows must let the pin switch the output in the group's sense. Each delay of an unconditional group must be the largest of its conditional groups at that point, with the transition of the state that gives it. A cell that fails either stops the run.
 
-The nominal Liberty holds only unconditional groups and is judged against the kit as before. The kit ships no conditional groups, so both configurations of the conditional Liberty set the sign-off's `unlike_kit` on their corner with that reason, and its reference check compares no table with the kit. Its arcs check still simulates every group, each conditional group in its own state and each unconditional group over the states it covers. CI builds the conditional groups of one pin, a221oi_2 A1 with its three states, and signs them off with `signoff/conditional_sample.toml`. `make run` builds them for every pin with more than one sensitising state (21 states of a221oi_2, 6 of mux2i_1, 18 of fa_1) and signs them off with `signoff/conditional.toml`. The committed `lib/sard_tt_025C_1v80_conditional.lib` is CI's, and CI's sign-off compares it with the one just built, as it does the nominal one.
+Each library holds only unconditional groups, and the ramp library is judged against the kit. The kit ships no conditional groups, so both configurations of the conditional Liberty set the sign-off's `unlike_kit` on their corner with that reason, and its reference check compares no table with the kit. Its arcs check still simulates every group, each conditional group in its own state and each unconditional group over the states it covers. CI builds the conditional groups of one pin, a221oi_2 A1 with its three states, and signs them off with `signoff/conditional_sample.toml`. `make run` builds them for every pin with more than one sensitising state (21 states of a221oi_2, 6 of mux2i_1, 18 of fa_1) and signs them off with `signoff/conditional.toml`. The committed `lib/sard_tt_025C_1v80_conditional.lib` and `lib/sard_tt_025C_1v80_conditional_ramp.lib` are CI's, and CI's sign-off compares them with the ones just built, as it does the other libraries.
 
 OpenSTA 3.1 reads both kinds of group together. The unit test `opensta_takes_conditional_groups_by_case_analysis` writes a made-up cell with the function of a221oi_2 whose A1 groups lie apart (its three states at 0.1, 0.3 and 0.2 ns, the unconditional group at 0.5 ns) and times A1 to Y on a one-cell netlist:
 
@@ -190,23 +205,36 @@ The kit's cards give every reported value. CI instantiates every card of `nfet_0
 
 `sard wires` builds the wires of `wires/wires.toml` (met1 and met2, 50 to 2000 um for the fit, and 75, 350 and 1500 um held back, driven by clkinv_8 into a clkinv_8, and one held-back met1 wire of 350 um driven by a221oi_2 from A1 in the side state that its Liberty table holds for Y rising (A2 and B1 high, B2 and C1 low)). A Magic template (`templates/magic/wire.tcl`) places both cells from the kit's GDS, paints a straight minimum-width run from the driver's Y to the receiver's A with the via stacks the pins need, flattens the cells without their labels, and extracts the layout with coupling and `extresist` under the cells' resistance rule. A wire fails when the driver's output and the receiver's input are not one net. Magic returns the run as one resistor, and every resistor longer than 10 um is split into equal sections sharing its capacitance (20 at least on a held-back wire), which is the full RC that the SPEF and every check use. Coupling to the rails is written as capacitance to ground in the SPEF, because the rails are no nets of the timing netlist, and coupling to signal nets stays coupling.
 
-OpenSTA reads each held-back wire's SPEF with our Liberty and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the same input ramp. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 103 ps for both edges where the transistors give 106 and 119 ps, while the stages agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the longest held-back ladder (met2 1500 um) driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %.
+OpenSTA reads each held-back wire's SPEF with the product library and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the input edges that the Liberty names for the driver's input pin at that slew, which are its driver waveform. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 103 and 102 ps where the transistors give 103 and 115 ps (falling and rising wire, `make test` at commit 11d184d), while the stages agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the longest held-back ladder (met2 1500 um) driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %.
 
 Each ladder is reduced by nodal analysis, with coupling to ground, to the Elmore delay of every node and the first three moments of its driving-point admittance. Nodal analysis is used instead of a tree walk because the receiver's two via stacks form a parallel path. A straight line in length, with its intercept, is fitted by least squares to the uniform line with the same first two moments (C = y1, R = -3 y2 / y1^2) over the wires of the fit for each layer (0.8932 ohm/um and 0.0854 fF/um on met1, 0.8933 ohm/um and 0.0786 fF/um on met2). The pi of a held-back length is the moment-matched pi of the fitted line (C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3). No tool reads these pi models, so ngspice plays them back. The driver's transistor netlist drives the pi and the wire's own ladder at the smallest, middle and largest input slew of its index, the three slews in one deck for each model, and the delay and slew at its output must agree within 5 % or 2 ps. This is an accuracy gate, and a miss fails the run. A copy that drops the far half of each fit ladder before its moments are taken (`tests/faults/ladder_far_half.patch`) fails it on the 1500 um wires. `doc/reports/wires.md` gives every wire of the table with the run that wrote it.
 
 CI builds only what its checks need (`sard wires --sample`): the held-back wires that `wires/wires.toml` marks `sample` (met1 and met2 at 1500 um, met2 at 75 um, and the a221oi_2 wire) and the fit wires of their layers. `make run` builds every wire of the table. Every extraction keeps the wire's network in `build/wires/NAME/network.json`, and every run reads it back from there, so a later run with `--stored` writes the same decks without running Magic. The sign-off runs each `[[fault]]` in a copy of the project that carries the clean `build/`, so each fault's command remakes everything from the first file its patch changes down to the narrowest check that catches it. `make check-wire-pi` reduces and fits the kept fit ladders again and checks the 1500 um pis, and `make check-wire-spef` writes the 1500 um SPEF again and times its stage in OpenSTA, each in seconds when the jobs of the clean build are cached.
 
+### Timed paths
+
+`sard paths` times whole paths in OpenSTA on the product library and in ngspice, and holds each path end to the bound of a timed path, 10 % of ngspice's arrival, for both start edges. CI fails when a path misses. The paths are listed in `tests/cases/paths/paths.toml`. Each starts at a port driven with a slew of 0.1 ns into a clkinv_8 pre-driver, whose output goes straight to stage 1. Stage k is a clkinv_8 that drives a uniform ladder of the fitted met1 line (the line of `sard wires`, built from the fit wires of the last wire build) to stage k + 1 and to the side receivers at its far end, each side receiver loaded with its own capacitor. The last ladder ends at a clkinv_8 loaded with 0.5 fF, whose output is the path end. Every side receiver sits on the far end through 1 mohm, so that each pin has a SPEF node of its own.
+
+OpenSTA reads a Verilog netlist and a SPEF of the same ladders and reports every pin of the path. ngspice runs the extracted cells with a largest time step of 2 ps, the rising start edge first and the falling one after the path has settled, from the input edges that the Liberty names for the pre-driver's input. Measured in `make test` at commit 11d184d (`doc/reports/paths.md`):
+
+| path | stages | wire | side receivers | rising start | falling start |
+|---|---|---|---|---|---|
+| `fanout4_met1_100` | 16 | met1 100 um (116.4 ohm, 13.33 fF), 20 sections | three clkinv_8, each driving 5 fF | +3.24 % | +2.59 % |
+| `chain_met1_500` | 24 | met1 500 um (473.7 ohm, 47.50 fF), 51 sections | none | +1.67 % | +1.43 % |
+
+Inside the fanout path the stages with a falling output are 12 % slow in OpenSTA and those with a rising output 5 % fast. Real receivers draw less charge than their pin capacitance before the driver's 50 % point and more after it, which a capacitor in the tables cannot show.
+
 ### POCV
 
-`sard pocv CELLS` gives each timing group of a cell a sigma for `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`: the root sum of squares over the cell's devices of the change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The standard deviations are those of `sard cards --mismatch` (the kit's `delvto` at a variate of 1 less at 0, and `sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines and its 1.8 V models leave commented out). A threshold is moved with `alter` on the device's `delvto` and an oxide with `altermod` on its `toxe`. ngspice expands each device subcircuit of the kit with its own copy of the card that its size takes, so `altermod` on one instance moves that device alone. One transient times both edges of the arc from a rising and then a falling input, and one deck holds every run of up to four points, each run writing only the parameters that differ from the run before it. Each deck also prints the `delvto` that ngspice loaded for every device, which must be the card reader's nominal shift (-14 mV for `pfet_01v8_hvt`).
+`sard pocv CELLS` gives each timing group of a cell of the ramp library a sigma for `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`: the root sum of squares over the cell's devices of the change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The standard deviations are those of `sard cards --mismatch` (the kit's `delvto` at a variate of 1 less at 0, and `sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines and its 1.8 V models leave commented out). A threshold is moved with `alter` on the device's `delvto` and an oxide with `altermod` on its `toxe`. ngspice expands each device subcircuit of the kit with its own copy of the card that its size takes, so `altermod` on one instance moves that device alone. One transient times both edges of the arc from a rising and then a falling input, and one deck holds every run of up to four points, each run writing only the parameters that differ from the run before it. Each deck also prints the `delvto` that ngspice loaded for every device, which must be the card reader's nominal shift (-14 mV for `pfet_01v8_hvt`).
 
 The Monte Carlo runs 200 samples of section tt_mm in blocks of 25 per ngspice process. Sample k is drawn with `setseed` 4001 + k and `mc_source`, which is the kit's own threshold draw, and each device's oxide is drawn from a SplitMix64 stream seeded with the same number (ngspice's `sgauss` gave another value each time it was asked after the same seed). Every sample measures all four compared points from its one draw and prints every device's drawn `delvto` and `toxe`. The paired sigma evaluates the sensitivity model on those same draws, so the ratio of the Monte Carlo sigma to it shows whether a difference is the model or the draw.
 
-`sard pocv` takes every timing group of the nominal Liberty, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
+`sard pocv` takes every timing group of the ramp library, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the ramp library's conditional twin, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
 
 The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, and at one point between grid values, read through the table. That point is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
 
-The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the nominal Liberty's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's nominal Liberty, and CI's sign-off compares it with the one just built.
+The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the ramp library's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's ramp library, and CI's sign-off compares it with the one just built.
 
 In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run`), only clkinv_8 is accepted, and a221oi_2, mux2i_1 and fa_1 are left out with their figures in `signoff/pending`. Of 304 compared figures, 288 are within the bound, and the Monte Carlo is 0.89 to 1.31 of the paired sigma, with a median of 1.00 in every arc class.
 - a221oi_2 misses on 15 rising-output figures, 13 to 19 % above the Monte Carlo with paired ratios of 0.93 to 1.01. The fixed draw gives the PMOS pair of C1, through which every rising output passes, 0.946 and 0.873 of the model's threshold spread, so these misses are the draw and not the sensitivity model.
@@ -216,9 +244,9 @@ In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run
 
 ### AOCV
 
-`sard aocv` derives depth-based derates for clkinv_8, a221oi_2 and mux2i_1 driving the met2_200 wire of the wire table. A stage is the cell and the full RC ladder of the wire to the next stage, and the last stage drives a receiver of the same cell. The chain runs through one input of each cell (A of clkinv_8, A1 of a221oi_2, A0 of mux2i_1), and the other inputs are tied to the rails in the side state whose summed rise and fall delay of that input is the greatest at the chain's slew and load in the conditional Liberty (A2=1, B1=1, B2=0, C1=0 for a221oi_2, and A1=1, S=0 for mux2i_1). The fit chain has 16 stages, tapped after stages 1, 2, 4, 8 and 16, and the check chain 12, tapped after every stage. A tap is the far end of the wire that stage N drives, so it sees the load of the last stage of a chain of depth N. Both chains sit in one deck, driven by one ramp of the middle slew of the cell's axis, and one transient of each sample times every tap from a rising and a falling input. The 200 samples are drawn as in POCV, with `setseed` 4001 + k, `mc_source` and an oxide for each device from the same seed, in blocks of 50, because a chain deck takes about 10 s to load. The deck uses the KLU solver, and the largest time step is half the nominal transition of one stage (about 24 ps for clkinv_8), which puts the nominal depth 16 delay 0.8 % late against a 2 ps step in the timing decks run while the chain deck was built, which are not committed.
+`sard aocv` derives depth-based derates for clkinv_8, a221oi_2 and mux2i_1 driving the met2_200 wire of the wire table. A stage is the cell and the full RC ladder of the wire to the next stage, and the last stage drives a receiver of the same cell. The chain runs through one input of each cell (A of clkinv_8, A1 of a221oi_2, A0 of mux2i_1), and the other inputs are tied to the rails in the side state whose summed rise and fall delay of that input is the greatest at the chain's slew and load in the ramp library's conditional twin (A2=1, B1=1, B2=0, C1=0 for a221oi_2, and A1=1, S=0 for mux2i_1). The fit chain has 16 stages, tapped after stages 1, 2, 4, 8 and 16, and the check chain 12, tapped after every stage. A tap is the far end of the wire that stage N drives, so it sees the load of the last stage of a chain of depth N. Both chains sit in one deck, driven by one ramp of the middle slew of the cell's axis, and one transient of each sample times every tap from a rising and a falling input. The 200 samples are drawn as in POCV, with `setseed` 4001 + k, `mc_source` and an oxide for each device from the same seed, in blocks of 50, because a chain deck takes about 10 s to load. The deck uses the KLU solver, and the largest time step is half the nominal transition of one stage (about 24 ps for clkinv_8), which puts the nominal depth 16 delay 0.8 % late against a 2 ps step in the timing decks run while the chain deck was built, which are not committed.
 
-OpenSTA times the same chains with our nominal Liberty and a SPEF of the wire copies (coupling written as capacitance to ground, as the deck has it), and its depth 1 delay must be within 5 % of ngspice's nominal one, so a wrong SPEF or Liberty cannot hide inside a ratio. The mean is fitted as a line in depth and the variance as `sigma_N^2 = a N + b N^2` over the five fit depths. The late derate at depth N is `(mean + 3 sigma + 2.5 SE) / D_sta(N)` and the early one `(mean - 3 sigma - 2.5 SE) / D_sta(N)`, where SE is the standard error of mean plus 3 sigma from 200 samples and `D_sta(N)` OpenSTA's nominal delay of the same path. Each depth takes the worse of the two input edges, and then the least early and the greatest late derate of itself and every deeper depth, because the shortest-path rule below is safe only where a shallower depth is derated at least as far as a deeper one. Beyond 16 the value at 16 holds.
+OpenSTA times the same chains with the ramp library, whose benches take straight ramps like the chain decks, and a SPEF of the wire copies (coupling written as capacitance to ground, as the deck has it), and its depth 1 delay must be within 5 % of ngspice's nominal one, so a wrong SPEF or Liberty cannot hide inside a ratio. The mean is fitted as a line in depth and the variance as `sigma_N^2 = a N + b N^2` over the five fit depths. The late derate at depth N is `(mean + 3 sigma + 2.5 SE) / D_sta(N)` and the early one `(mean - 3 sigma - 2.5 SE) / D_sta(N)`, where SE is the standard error of mean plus 3 sigma from 200 samples and `D_sta(N)` OpenSTA's nominal delay of the same path. Each depth takes the worse of the two input edges, and then the least early and the greatest late derate of itself and every deeper depth, because the shortest-path rule below is safe only where a shallower depth is derated at least as far as a deeper one. Beyond 16 the value at 16 holds.
 
 OpenSTA times a clkinv_8 stage inside the chain about 9 % faster than ngspice (stage 8: 58.2 against 67.6 ps with a falling input, 56.7 against 61.3 ps with a rising one, measured with hand-made benches that are not committed). Our tables are measured with linear input ramps, and inside the chain the input reaches 90 % of its swing 14 to 16 ps later than a ramp of the same 20-80 % slew, which adds 9 to 12 % to the cell delay at the same slew and load (design review row 50). Without the hold over depth the late derate would grow with depth, and with it the late derate of clkinv_8 is 1.116 at depths 1 to 15 (`doc/reports/aocv.md`).
 
