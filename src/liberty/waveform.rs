@@ -292,6 +292,24 @@ mod tests {
     }
 
     #[test]
+    fn committed_waveforms_take_one_slew_between_thresholds_at_every_index() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let library = crate::liberty::read::read_file(&root.join("lib/sard_tt_025C_1v80.lib")).unwrap();
+        let header = crate::liberty::read::header(&library).unwrap();
+        let named = read(&library).unwrap();
+        assert_eq!(named.iter().map(|waveform| waveform.name.as_str()).collect::<Vec<_>>(), [RISE_NAME, FALL_NAME]);
+        for waveform in &named {
+            assert!(waveform.shares.len() >= LEAST_POINTS);
+            let (lower, upper) = threshold_shares(&header, waveform.name == RISE_NAME);
+            let at = |row: &[f64], share: f64| interpolate_axis(&waveform.shares, row, share).unwrap();
+            for (slew, row) in waveform.slews.iter().zip(&waveform.times) {
+                let between = at(row, upper) - at(row, lower);
+                assert!((between - slew * header.slew_derate_from_library).abs() <= 1e-3 * slew, "{} at {slew}: {between}", waveform.name);
+            }
+        }
+    }
+
+    #[test]
     fn a_garbled_table_fails() {
         let mut text = String::from("library (demo) {\n");
         write(&mut text, &waveform(), &[0.01, 0.1], 1.0);
