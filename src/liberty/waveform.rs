@@ -192,6 +192,30 @@ impl InputEdges {
     pub fn length(&self) -> f64 {
         self.rise.last().map_or(0.0, |point| point.0).max(self.fall.last().map_or(0.0, |point| point.0))
     }
+
+    /// A PWL voltage source on `node` that rises from 0 by the rising edge at `rise_start` and
+    /// falls back by the falling edge at `fall_start` (seconds), swinging `vdd`. An edge that does
+    /// not start at its start, end at the full swing or rise in time fails, as do edges that overlap.
+    pub fn pwl(&self, name: &str, node: &str, vdd: f64, rise_start: f64, fall_start: f64) -> Result<String> {
+        for edge in [&self.rise, &self.fall] {
+            ensure!(edge.len() >= 2, "an input edge of {} points", edge.len());
+            ensure!(edge[0] == (0.0, 0.0), "an input edge starts at {:?}, not at 0 s and 0 %", edge[0]);
+            ensure!(edge.last().is_some_and(|point| point.1 == 1.0), "an input edge that does not end at the full swing");
+            if let Some(pair) = edge.windows(2).find(|pair| !(pair[1].0 > pair[0].0) || pair[1].1 < pair[0].1) {
+                bail!("an input edge goes from {:?} to {:?}", pair[0], pair[1]);
+            }
+        }
+        let rise_end = rise_start + self.rise.last().map_or(0.0, |point| point.0);
+        ensure!(rise_start > 0.0 && fall_start > rise_end, "a falling edge at {fall_start} s inside a rising one from {rise_start} s to {rise_end} s");
+        let mut points = vec!["0 0".to_string()];
+        for (start, edge, rising) in [(rise_start, &self.rise, true), (fall_start, &self.fall, false)] {
+            for (time, share) in edge {
+                let level = if rising { *share } else { 1.0 - share };
+                points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
+            }
+        }
+        Ok(format!("{name} {node} 0 pwl({})", points.join(" ")))
+    }
 }
 
 /// Both input edges of a pin at a slew, as `pin_edge` gives each.

@@ -60,31 +60,10 @@ fn ladder_nodes(circuit: &PathCircuit) -> BTreeMap<(String, String), String> {
     nodes
 }
 
-fn check_edge(edge: &[(f64, f64)]) -> Result<()> {
-    ensure!(edge.len() >= 2, "an input edge of {} points", edge.len());
-    ensure!(edge[0] == (0.0, 0.0), "an input edge starts at {:?}, not at 0 s and 0 %", edge[0]);
-    ensure!(edge.last().is_some_and(|point| point.1 == 1.0), "an input edge that does not end at the full swing");
-    if let Some(pair) = edge.windows(2).find(|pair| !(pair[1].0 > pair[0].0) || pair[1].1 < pair[0].1) {
-        bail!("an input edge goes from {:?} to {:?}", pair[0], pair[1]);
-    }
-    Ok(())
-}
-
 /// The input port's source: the rising edge from `START_S`, and the falling edge `settle` later,
 /// scaled to the supply.
 pub fn source(edges: &InputEdges, vdd: f64, settle: f64) -> Result<String> {
-    check_edge(&edges.rise)?;
-    check_edge(&edges.fall)?;
-    let length = edges.length();
-    ensure!(settle > length, "a settling time of {settle} s inside an input edge of {length} s");
-    let mut points = vec!["0 0".to_string()];
-    for (start, edge, rising) in [(START_S, &edges.rise, true), (START_S + settle, &edges.fall, false)] {
-        for (time, share) in edge {
-            let level = if rising { *share } else { 1.0 - share };
-            points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
-        }
-    }
-    Ok(format!("vin {INPUT} 0 pwl({})", points.join(" ")))
+    edges.pwl("vin", INPUT, vdd, START_S, START_S + settle)
 }
 
 /// The ngspice deck of a path: every cell from its extracted netlist, every ladder, the loads,

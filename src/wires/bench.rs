@@ -88,25 +88,12 @@ fn connections(
 const PULSE_WIDTH_S: f64 = 10e-9;
 const SOURCE_DELAY_S: f64 = 0.1e-9;
 
-/// The input source of a wire bench: the rising edge from 0.1 ns, and the falling edge a pulse
-/// width after the rising one ends, each as seconds from its start and share of the swing.
-fn source(edges: &InputEdges, vdd: f64) -> String {
-    let mut points = vec!["0 0".to_string()];
-    let fall_start = SOURCE_DELAY_S + edges.rise.last().map_or(0.0, |point| point.0) + PULSE_WIDTH_S;
-    for (start, edge, rising) in [(SOURCE_DELAY_S, &edges.rise, true), (fall_start, &edges.fall, false)] {
-        for (time, share) in edge {
-            let level = if rising { *share } else { 1.0 - share };
-            points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
-        }
-    }
-    format!("vin in 0 pwl({})", points.join(" "))
-}
-
 /// Everything of a wire bench but its control block: models, netlists, supplies, the input
 /// rising and falling again by `edges`, the driver on node `drv`, the load between `drv` and
 /// `rcv`, and the receiver on `rcv`.
 fn circuit_from(bench: &WireBench, title: &str, driver_output: &str, load: &str, edges: &InputEdges) -> Result<String> {
-    circuit_with(bench, title, driver_output, load, &source(edges, bench.corner.vdd))
+    let fall_start = SOURCE_DELAY_S + edges.rise.last().map_or(0.0, |point| point.0) + PULSE_WIDTH_S;
+    circuit_with(bench, title, driver_output, load, &edges.pwl("vin", "in", bench.corner.vdd, SOURCE_DELAY_S, fall_start)?)
 }
 
 fn circuit_with(bench: &WireBench, title: &str, driver_output: &str, load: &str, source: &str) -> Result<String> {
