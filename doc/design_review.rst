@@ -284,5 +284,10 @@ Before design work started, the plan and the requirements went to reviewers who 
      - high
      - Every ngspice bench compared with OpenSTA on the product library takes the input edges that the Liberty names for the driven pin (``liberty::waveform::pin_edges``): the wire stage check and the timed paths. The pi check compares two ngspice models and keeps straight ramps.
      - Unit tests ``written_waveform_is_read_back_at_any_slew`` and ``a_pin_without_a_waveform_takes_the_ramp_and_a_missing_name_fails``, and the wire stage check in CI, where met2_75 is +8.3 % falling and +0.9 % rising at commit 11d184d, and the ``spef-kilohm`` fault of ``signoff/sample.toml``.
+   * - 55
+     - From the review of the product library. Where gates make most of a stage's load, OpenSTA on the product library is 12 to 18 % slow on the stages with a falling output, because a falling clkinv_8 input draws 15.7 fF up to its 50 % point against 22.1 fF over its whole edge. A path of twelve a221oi_2 from A1, in the slowest side state, driven straight from a port with the driver waveform, came to +10.29 % from a falling input in the review's own decks.
+     - high
+     - None yet. A Liberty pin has one capacitance an edge. The charge up to the upper slew threshold over that voltage would take out the part of the edge that no delay or transition of the driver sees, and CCS receiver models would carry both halves; neither is built. The review's port-driven case is not in the path table.
+     - ``sard paths`` in CI on the three paths without wire (``chain_fanout1`` +8.90 % and +8.26 %, ``fanout4_no_wire`` +7.11 % and +6.52 %, ``a221oi_2_chain`` behind a pre-driver +2.66 % and +8.12 %), in ``doc/reports/paths.md``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -20,9 +20,13 @@ pub struct Instance {
     pub outputs: Vec<(String, Option<String>)>,
 }
 
+/// Nets that tie an input pin to a constant level.
+pub const LOW: &str = "1'b0";
+pub const HIGH: &str = "1'b1";
+
 /// Structural Verilog of a netlist: one module, its ports, a wire for every other net, and an
-/// instance for each with its pins by name, a pin joined to no net left open. A name that is not
-/// a plain Verilog identifier fails.
+/// instance for each with its pins by name, a pin joined to no net left open and an input pin
+/// tied to a constant by `LOW` or `HIGH`. A name that is not a plain Verilog identifier fails.
 pub fn write(netlist: &Netlist, top: &str) -> Result<String> {
     let plain = |name: &str| -> Result<()> {
         let mut chars = name.chars();
@@ -36,10 +40,18 @@ pub fn write(netlist: &Netlist, top: &str) -> Result<String> {
     for instance in &netlist.instances {
         plain(&instance.name)?;
         plain(&instance.cell)?;
+        ensure!(
+            !instance.outputs.iter().any(|(_, net)| net.as_deref().is_some_and(|net| net == LOW || net == HIGH)),
+            "an output pin of {} is joined to a constant",
+            instance.name
+        );
         let nets = instance.inputs.iter().map(|(pin, net)| (pin, Some(net))).chain(instance.outputs.iter().map(|(pin, net)| (pin, net.as_ref())));
         for (pin, net) in nets {
             plain(pin)?;
             if let Some(net) = net {
+                if net == LOW || net == HIGH {
+                    continue;
+                }
                 plain(net)?;
                 if !ports.contains(&net) && !wires.contains(&net) {
                     wires.push(net);
@@ -97,6 +109,19 @@ mod tests {
             "module pair (in, out);\n  input in;\n  output out;\n  wire n1;\n  sky130_fd_sc_hd__clkinv_8 u1 (.A(in), .Y(n1));\n  \
              sky130_fd_sc_hd__clkinv_8 u2 (.A(n1), .Y(out));\n  sky130_fd_sc_hd__clkinv_8 u3 (.A(n1), .Y());\nendmodule\n"
         );
+    }
+
+    #[test]
+    fn inputs_tied_to_constants_are_no_wires() {
+        let mut netlist = pair();
+        netlist.instances[1].inputs.push(("B".into(), HIGH.into()));
+        netlist.instances[2].inputs.push(("B".into(), LOW.into()));
+        let text = write(&netlist, "pair").unwrap();
+        assert!(text.contains("u2 (.A(n1), .B(1'b1), .Y(out));"), "{text}");
+        assert!(text.contains("u3 (.A(n1), .B(1'b0), .Y());"), "{text}");
+        assert_eq!(text.matches("  wire ").count(), 1);
+        netlist.instances[0].outputs[0].1 = Some(LOW.into());
+        assert!(write(&netlist, "pair").is_err());
     }
 
     #[test]

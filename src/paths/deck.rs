@@ -1,4 +1,5 @@
 use super::netlist::{INPUT, OUTPUT, PathCircuit, instance, net};
+use crate::verilog::{HIGH, LOW};
 use crate::char::{Corner, Edge};
 use crate::liberty::read::Header;
 use crate::liberty::waveform::InputEdges;
@@ -16,8 +17,8 @@ const SETTLE_FACTOR: f64 = 1.5;
 /// ... rounded up to a whole number of these, so that a Liberty that moves OpenSTA's arrival a
 /// little leaves the deck, and its cached result, as it was.
 const SETTLE_GRID_S: f64 = 1e-9;
-/// Largest time step.
-pub const MAX_STEP_S: f64 = 2e-12;
+/// Largest time step. Against 2 ps it moves no path end of the table by more than 0.05 %.
+pub const MAX_STEP_S: f64 = 4e-12;
 
 /// The extracted netlist of the path's cell as the deck includes it, and its ports in order.
 pub struct CellNetlist {
@@ -72,15 +73,16 @@ pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, cor
     let case = &circuit.case;
     let ladders = ladder_nodes(circuit);
     let node_of = |instance: &str, pin: &str, net_name: &str| ladders.get(&(instance.to_string(), pin.to_string())).cloned().unwrap_or_else(|| net_name.to_string());
+    let wire = match case.wire()? {
+        Some(wire) => format!("on {} {} um in {} sections", wire.layer, wire.length_um, wire.sections),
+        None => "with no wire".to_string(),
+    };
     let mut text = format!(
-        "* sard timed path {}: {} {} stages on {} {} um in {} sections, {} side receivers of {} fF each, end load {} fF\n\
+        "* sard timed path {}: {} {} stages {wire}, {} side receivers of {} fF each, end load {} fF\n\
          .lib \"{}\" {}\n.include \"{}\"\n.temp {}\n.option noinit\n.option klu\n\n* SUPPLIES AND INPUT\nvsupply vdd 0 {}\n{}\n\n* CELLS\n",
         case.name,
         case.stages,
         circuit.cell,
-        case.layer,
-        case.length_um,
-        case.sections,
         case.side_receivers,
         case.side_load_ff,
         case.end_load_ff,
@@ -92,8 +94,9 @@ pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, cor
         source(edges, corner.vdd, settle)?,
     );
     for gate in &circuit.netlist.instances {
-        let [(input_pin, input_net)] = &gate.inputs[..] else { bail!("instance {} has {} inputs", gate.name, gate.inputs.len()) };
+        let Some((input_pin, input_net)) = gate.inputs.first() else { bail!("instance {} has no input", gate.name) };
         let [(output_pin, Some(output_net))] = &gate.outputs[..] else { bail!("instance {} has no single joined output", gate.name) };
+        let tied = |port: &str| gate.inputs[1..].iter().find(|(pin, _)| pin == port).map(|(_, net)| net.as_str());
         let nodes = cell
             .ports
             .iter()
@@ -102,7 +105,11 @@ pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, cor
                 "VGND" | "VNB" => Ok("0".to_string()),
                 _ if port == input_pin => Ok(node_of(&gate.name, input_pin, input_net)),
                 _ if port == output_pin => Ok(node_of(&gate.name, output_pin, output_net)),
-                _ => bail!("port {port} of {} is neither a rail nor the path's input or output", circuit.cell),
+                _ => match tied(port) {
+                    Some(HIGH) => Ok("vdd".to_string()),
+                    Some(LOW) => Ok("0".to_string()),
+                    _ => bail!("port {port} of {} is neither a rail, a tied side input nor the path's input or output", circuit.cell),
+                },
             })
             .collect::<Result<Vec<_>>>()?;
         writeln!(text, "x{} {} {}", gate.name, nodes.join(" "), circuit.cell).unwrap();
@@ -172,7 +179,7 @@ mod tests {
 
     #[test]
     fn deck_joins_each_cell_to_its_ladder_node_and_measures_every_pin() {
-        let circuit = circuit(&netlist_tests::case(), "sky130_fd_sc_hd__clkinv_8", &netlist_tests::fit()).unwrap();
+        let circuit = circuit(&netlist_tests::case(), "sky130_fd_sc_hd__clkinv_8", Some(&netlist_tests::fit())).unwrap();
         let edges = InputEdges { rise: vec![(0.0, 0.0), (0.1e-9, 1.0)], fall: vec![(0.0, 0.0), (0.1e-9, 1.0)] };
         let job = deck(&circuit, &cell(), Path::new("/kit/sky130.lib.spice"), &corner(), &header(), &edges, 2e-9).unwrap();
         let text = &job.deck;
@@ -187,7 +194,28 @@ mod tests {
         assert!(text.contains("meas tran at3_fall trig v(in) val=0.990000 fall=1 targ v(n2_4) val=0.810000 rise=1\n"), "{text}");
         assert!(text.contains("meas tran arrival_fall trig v(in) val=0.990000 fall=1 targ v(out) val=0.936000 fall=1\n"), "{text}");
         assert_eq!(job.measures.len(), 2 * 4);
-        assert!(text.contains("tran 2.000e-12 4.100000000e-9 0 2.000e-12"), "{text}");
+        assert!(text.contains("tran 4.000e-12 4.100000000e-9 0 4.000e-12"), "{text}");
+    }
+
+    #[test]
+    fn side_inputs_are_tied_to_their_rails_and_a_path_may_have_no_wire() {
+        let case = crate::paths::table::PathCase {
+            layer: None,
+            length_um: None,
+            sections: None,
+            sides: [("B".to_string(), true), ("C".to_string(), false)].into(),
+            ..netlist_tests::case()
+        };
+        let circuit = circuit(&case, "sky130_fd_sc_hd__demo_1", None).unwrap();
+        let cell = CellNetlist { path: "cell.spice".into(), ports: ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec() };
+        let edges = InputEdges { rise: vec![(0.0, 0.0), (0.1e-9, 1.0)], fall: vec![(0.0, 0.0), (0.1e-9, 1.0)] };
+        let job = deck(&circuit, &cell, Path::new("/kit/sky130.lib.spice"), &corner(), &header(), &edges, 2e-9).unwrap();
+        assert!(job.deck.contains("\nxu1 n0 vdd 0 0 0 vdd vdd n1 sky130_fd_sc_hd__demo_1\n"), "{}", job.deck);
+        assert!(job.deck.contains("\nxs2_1 n2 vdd 0 0 0 vdd vdd y2_1 sky130_fd_sc_hd__demo_1\n"), "{}", job.deck);
+        assert!(!job.deck.contains("rn1_"), "{}", job.deck);
+        let mut untied = circuit.clone();
+        untied.netlist.instances[1].inputs.truncate(2);
+        assert!(deck(&untied, &cell, Path::new("/kit/sky130.lib.spice"), &corner(), &header(), &edges, 2e-9).is_err());
     }
 
     fn both(edge: &[(f64, f64)]) -> InputEdges {

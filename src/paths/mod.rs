@@ -81,7 +81,7 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
     let library = crate::liberty::read::read_file(&request.liberty)?;
     let header = crate::liberty::read::header(&library)?;
     let liberty = request.liberty.canonicalize().with_context(|| format!("no Liberty {}", request.liberty.display()))?;
-    let fits = crate::wires::stored_fits(build, &request.wires)?;
+    let fits = if cases.iter().any(|case| case.layer.is_some()) { crate::wires::stored_fits(build, &request.wires)? } else { Vec::new() };
     let runner = Runner::new(build)?;
     let before = (runner.simulated.load(std::sync::atomic::Ordering::Relaxed), runner.cached.load(std::sync::atomic::Ordering::Relaxed));
 
@@ -89,7 +89,10 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
     let timed: Vec<Result<(netlist::PathCircuit, [sta::Arrivals; 2])>> = cases
         .par_iter()
         .map(|case| {
-            let fit = fits.iter().find(|fit| fit.layer == case.layer).with_context(|| format!("no {} wire of the fit is built", case.layer))?;
+            let fit = match case.wire()? {
+                Some(wire) => Some(fits.iter().find(|fit| fit.layer == wire.layer).with_context(|| format!("no {} wire of the fit is built", wire.layer))?),
+                None => None,
+            };
             let cell = kit.cell_name(&case.cell);
             let groups = crate::liberty::read::timing_groups(&library, &cell, &case.output, &case.input)?;
             ensure!(
@@ -101,15 +104,19 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
                 case.output
             );
             let circuit = netlist::circuit(case, &cell, fit)?;
+            let spef = !circuit.nets.is_empty();
             let folder = build.join("paths").join(&case.name);
             std::fs::create_dir_all(&folder)?;
             std::fs::write(folder.join(format!("{}.v", case.name)), crate::verilog::write(&circuit.netlist, &case.name)?)?;
             let cells: Vec<(String, String)> = circuit.netlist.instances.iter().map(|instance| (instance.name.clone(), cell.clone())).collect();
-            std::fs::write(folder.join(format!("{}.spef", case.name)), crate::wires::spef::write_nets(&circuit.nets, &case.name, &cells)?)?;
+            if spef {
+                std::fs::write(folder.join(format!("{}.spef", case.name)), crate::wires::spef::write_nets(&circuit.nets, &case.name, &cells)?)?;
+            }
             let unit_f = header.capacitance_unit_f;
             let script = sta::script(
                 &liberty,
                 &case.name,
+                spef,
                 case.input_slew_ns * 1e-9 / header.time_unit_s,
                 case.end_load_ff * 1e-15 / unit_f,
                 case.side_load_ff * 1e-15 / unit_f,
@@ -202,12 +209,13 @@ pub fn render(results: &[PathResult], liberty: &Path, command: &str, commit: &st
             let by_edge = |edge: Edge| mean(&stages.iter().skip(1).filter(|(output, _)| *output == edge).map(|(_, error)| *error).collect::<Vec<_>>());
             writeln!(
                 text,
-                "| {} | {} | {} {} um, {} sections | {} of {} fF | {} | {:.2} | {:.2} | {:+.2} % | {} | {} | {} |",
+                "| {} | {} | {} | {} of {} fF | {} | {:.2} | {:.2} | {:+.2} % | {} | {} | {} |",
                 case.name,
                 case.stages,
-                case.layer,
-                case.length_um,
-                case.sections,
+                match &case.wire().ok().flatten() {
+                    Some(wire) => format!("{} {} um, {} sections", wire.layer, wire.length_um, wire.sections),
+                    None => "none".to_string(),
+                },
                 case.side_receivers,
                 case.side_load_ff,
                 if figures.start == Edge::Rise { "rising" } else { "falling" },

@@ -1,8 +1,8 @@
-use super::table::PathCase;
-use crate::verilog::{Instance, Netlist};
+use super::table::{PathCase, Wire};
+use crate::verilog::{HIGH, Instance, LOW, Netlist};
 use crate::wires::fit::LayerFit;
 use crate::wires::network::{Network, Pin, Resistor};
-use anyhow::{Result, ensure};
+use anyhow::{Context, Result, ensure};
 
 pub const INPUT: &str = "in";
 pub const OUTPUT: &str = "out";
@@ -11,7 +11,7 @@ pub const OUTPUT: &str = "out";
 pub const JOIN_OHMS: f64 = 1e-3;
 
 /// A path as both tools see it: the gate-level netlist, and the ladder of each stage's output net
-/// in stage order. Instance `u0` is the pre-driver, `u1` to `uN` the stages and `uN+1` the last
+/// in stage order, none where the path has no wire. Instance `u0` is the pre-driver, `u1` to `uN` the stages and `uN+1` the last
 /// cell; `sK_J` is side receiver J of stage K, whose output is the port `yK_J`.
 #[derive(Debug, Clone)]
 pub struct PathCircuit {
@@ -38,15 +38,16 @@ fn side(stage: usize, receiver: usize) -> (String, String) {
 /// The uniform ladder of one stage's net: `sections` equal resistors, the capacitance shared as a
 /// half section at each end and a whole one at each inner node, the next stage's input on the
 /// far node and each side receiver joined to it.
-pub fn ladder(case: &PathCase, fit: &LayerFit, stage: usize) -> Result<Network> {
-    let (ohms, farads) = (fit.ohms.at(case.length_um), fit.farads.at(case.length_um));
-    ensure!(ohms > 0.0 && farads > 0.0, "the {} fit gives {ohms} ohm and {farads} F at {} um", fit.layer, case.length_um);
-    let sections = case.sections;
+pub fn ladder(case: &PathCase, wire: &Wire, fit: &LayerFit, stage: usize) -> Result<Network> {
+    ensure!(fit.layer == wire.layer, "path {} runs on {}, not on the {} fit", case.name, wire.layer, fit.layer);
+    let (ohms, farads) = (fit.ohms.at(wire.length_um), fit.farads.at(wire.length_um));
+    ensure!(ohms > 0.0 && farads > 0.0, "the {} fit gives {ohms} ohm and {farads} F at {} um", fit.layer, wire.length_um);
+    let sections = wire.sections;
     let name = net(stage);
     let mut network = Network { net: name.clone(), ..Default::default() };
     network.nodes = (0..=sections).map(|node| format!("{name}_{node}")).collect();
     for node in 0..sections {
-        network.resistors.push(Resistor { a: node, b: node + 1, ohms: ohms / sections as f64, length_um: Some(case.length_um / sections as f64) });
+        network.resistors.push(Resistor { a: node, b: node + 1, ohms: ohms / sections as f64, length_um: Some(wire.length_um / sections as f64) });
     }
     for node in 0..=sections {
         let share = if node == 0 || node == sections { 0.5 } else { 1.0 };
@@ -63,13 +64,14 @@ pub fn ladder(case: &PathCase, fit: &LayerFit, stage: usize) -> Result<Network> 
     Ok(network)
 }
 
-pub fn circuit(case: &PathCase, cell: &str, fit: &LayerFit) -> Result<PathCircuit> {
-    ensure!(fit.layer == case.layer, "path {} runs on {}, not on the {} fit", case.name, case.layer, fit.layer);
-    let gate = |name: String, input: String, output: String| Instance {
-        name,
-        cell: cell.to_string(),
-        inputs: vec![(case.input.clone(), input)],
-        outputs: vec![(case.output.clone(), Some(output))],
+/// The circuit of a path; `fit` is the fitted line of the path's layer, and none where it has no
+/// wire.
+pub fn circuit(case: &PathCase, cell: &str, fit: Option<&LayerFit>) -> Result<PathCircuit> {
+    let wire = case.wire()?;
+    let gate = |name: String, input: String, output: String| {
+        let mut inputs = vec![(case.input.clone(), input)];
+        inputs.extend(case.sides.iter().map(|(pin, high)| (pin.clone(), if *high { HIGH } else { LOW }.to_string())));
+        Instance { name, cell: cell.to_string(), inputs, outputs: vec![(case.output.clone(), Some(output))] }
     };
     let mut instances = vec![gate(instance(0), INPUT.to_string(), net(0))];
     let mut side_ports = Vec::new();
@@ -81,7 +83,10 @@ pub fn circuit(case: &PathCase, cell: &str, fit: &LayerFit) -> Result<PathCircui
             instances.push(gate(name, net(stage), port.clone()));
             side_ports.push(port);
         }
-        nets.push(ladder(case, fit, stage)?);
+        if let Some(wire) = &wire {
+            let fit = fit.with_context(|| format!("path {} runs on {} and has no fit of it", case.name, wire.layer))?;
+            nets.push(ladder(case, wire, fit, stage)?);
+        }
     }
     instances.push(gate(instance(case.stages + 1), net(case.stages), OUTPUT.to_string()));
     let mut outputs = vec![OUTPUT.to_string()];
@@ -101,10 +106,11 @@ pub mod tests {
             cell: "clkinv_8".into(),
             input: "A".into(),
             output: "Y".into(),
+            sides: Default::default(),
             stages: 2,
-            layer: "met1".into(),
-            length_um: 100.0,
-            sections: 4,
+            layer: Some("met1".into()),
+            length_um: Some(100.0),
+            sections: Some(4),
             side_receivers: 2,
             side_load_ff: 5.0,
             end_load_ff: 0.5,
@@ -118,7 +124,7 @@ pub mod tests {
 
     #[test]
     fn ladder_totals_the_fitted_line_and_joins_each_receiver() {
-        let network = ladder(&case(), &fit(), 1).unwrap();
+        let network = ladder(&case(), &case().wire().unwrap().unwrap(), &fit(), 1).unwrap();
         let joins = 2.0 * JOIN_OHMS;
         assert!((network.total_resistance() - joins - 120.0).abs() < 1e-9);
         assert!((network.total_capacitance() - 15e-15).abs() < 1e-27);
@@ -134,7 +140,7 @@ pub mod tests {
 
     #[test]
     fn circuit_of_two_stages_with_side_receivers() {
-        let circuit = circuit(&case(), "sky130_fd_sc_hd__clkinv_8", &fit()).unwrap();
+        let circuit = circuit(&case(), "sky130_fd_sc_hd__clkinv_8", Some(&fit())).unwrap();
         let names: Vec<&str> = circuit.netlist.instances.iter().map(|instance| instance.name.as_str()).collect();
         assert_eq!(names, ["u0", "u1", "s1_1", "s1_2", "u2", "s2_1", "s2_2", "u3"]);
         assert_eq!(circuit.nets.len(), 2);
@@ -149,9 +155,18 @@ pub mod tests {
     fn a_fit_of_another_layer_or_a_negative_line_fails() {
         let mut other = fit();
         other.layer = "met2".into();
-        assert!(circuit(&case(), "c", &other).is_err());
+        assert!(circuit(&case(), "c", Some(&other)).is_err());
+        assert!(circuit(&case(), "c", None).is_err());
         let mut negative = fit();
         negative.ohms.intercept = -200.0;
-        assert!(circuit(&case(), "c", &negative).is_err());
+        assert!(circuit(&case(), "c", Some(&negative)).is_err());
+    }
+
+    #[test]
+    fn a_path_without_wires_ties_its_side_inputs() {
+        let bare = PathCase { layer: None, length_um: None, sections: None, sides: [("B".to_string(), false)].into(), ..case() };
+        let circuit = circuit(&bare, "sky130_fd_sc_hd__nand2_1", None).unwrap();
+        assert!(circuit.nets.is_empty());
+        assert_eq!(circuit.netlist.instances[1].inputs, vec![("A".to_string(), "n0".to_string()), ("B".to_string(), "1'b0".to_string())]);
     }
 }

@@ -6,15 +6,13 @@ use std::path::Path;
 
 /// OpenSTA times the path from the input port to the path end, rising and then falling, with
 /// every input pin and its slew in the report.
-pub fn script(liberty: &Path, top: &str, input_slew: f64, end_load: f64, side_load: f64, side_ports: &[String]) -> String {
-    let mut lines = vec![
-        format!("read_liberty {}", liberty.display()),
-        format!("read_verilog {top}.v"),
-        format!("link_design {top}"),
-        format!("read_spef {top}.spef"),
-        format!("set_input_transition {input_slew} [get_ports {INPUT}]"),
-        format!("set_load {end_load} [get_ports {OUTPUT}]"),
-    ];
+pub fn script(liberty: &Path, top: &str, spef: bool, input_slew: f64, end_load: f64, side_load: f64, side_ports: &[String]) -> String {
+    let mut lines = vec![format!("read_liberty {}", liberty.display()), format!("read_verilog {top}.v"), format!("link_design {top}")];
+    if spef {
+        lines.push(format!("read_spef {top}.spef"));
+    }
+    lines.push(format!("set_input_transition {input_slew} [get_ports {INPUT}]"));
+    lines.push(format!("set_load {end_load} [get_ports {OUTPUT}]"));
     if !side_ports.is_empty() {
         lines.push(format!("set_load {side_load} [get_ports {{{}}}]", side_ports.join(" ")));
     }
@@ -129,10 +127,12 @@ Endpoint: out (output port)
 
     #[test]
     fn script_loads_the_end_and_every_side_port() {
-        let text = script(Path::new("/lib/sard.lib"), "fanout", 0.1, 0.0005, 0.005, &["y1_1".into(), "y1_2".into()]);
+        let text = script(Path::new("/lib/sard.lib"), "fanout", true, 0.1, 0.0005, 0.005, &["y1_1".into(), "y1_2".into()]);
+        assert!(text.contains("\nread_spef fanout.spef\n"), "{text}");
         assert!(text.contains("\nset_load 0.005 [get_ports {y1_1 y1_2}]\n"), "{text}");
         assert!(text.contains("\nset_load 0.0005 [get_ports out]\n"), "{text}");
         assert!(text.contains("-fall_from [get_ports in] -to [get_ports out]"), "{text}");
-        assert!(!script(Path::new("/lib/sard.lib"), "chain", 0.1, 0.0005, 0.0, &[]).contains("get_ports {"));
+        let bare = script(Path::new("/lib/sard.lib"), "chain", false, 0.1, 0.0005, 0.0, &[]);
+        assert!(!bare.contains("get_ports {") && !bare.contains("read_spef"), "{bare}");
     }
 }

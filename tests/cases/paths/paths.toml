@@ -28,3 +28,36 @@ length_um = 500.0
 sections = 51
 end_load_ff = 0.5
 input_slew_ns = 0.1
+
+# twenty stages with no wire, each driving the next alone
+[[path]]
+name = "chain_fanout1"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 20
+end_load_ff = 0.5
+input_slew_ns = 0.1
+
+# twenty stages with no wire, each with a fanout of four
+[[path]]
+name = "fanout4_no_wire"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 20
+side_receivers = 3
+side_load_ff = 5.0
+end_load_ff = 0.5
+input_slew_ns = 0.1
+
+# twelve a221oi_2 from A1 to Y with no wire, in the slowest side state of A1
+[[path]]
+name = "a221oi_2_chain"
+cell = "a221oi_2"
+input = "A1"
+output = "Y"
+sides = { A2 = true, B1 = true, B2 = false, C1 = false }
+stages = 12
+end_load_ff = 0.5
+input_slew_ns = 0.1

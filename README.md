@@ -213,16 +213,19 @@ CI builds only what its checks need (`sard wires --sample`): the held-back wires
 
 ### Timed paths
 
-`sard paths` times whole paths in OpenSTA on the product library and in ngspice, and holds each path end to the bound of a timed path, 10 % of ngspice's arrival, for both start edges. CI fails when a path misses. The paths are listed in `tests/cases/paths/paths.toml`. Each starts at a port driven with a slew of 0.1 ns into a clkinv_8 pre-driver, whose output goes straight to stage 1. Stage k is a clkinv_8 that drives a uniform ladder of the fitted met1 line (the line of `sard wires`, built from the fit wires of the last wire build) to stage k + 1 and to the side receivers at its far end, each side receiver loaded with its own capacitor. The last ladder ends at a clkinv_8 loaded with 0.5 fF, whose output is the path end. Every side receiver sits on the far end through 1 mohm, so that each pin has a SPEF node of its own.
+`sard paths` times whole paths in OpenSTA on the product library and in ngspice, and holds each path end to the bound of a timed path, 10 % of ngspice's arrival, for both start edges. CI fails when a path misses. The paths are listed in `tests/cases/paths/paths.toml`. Each starts at a port driven with a slew of 0.1 ns into a pre-driver of the path's cell, whose output goes straight to stage 1. Stage k drives a uniform ladder of the fitted met1 line (the line of `sard wires`, built from the fit wires of the last wire build), or no wire, to stage k + 1 and to the side receivers at its far end, each side receiver loaded with its own capacitor. The last stage drives a cell loaded with 0.5 fF, whose output is the path end. Every side receiver sits on the far end of a ladder through 1 mohm, so that each pin has a SPEF node of its own. The other inputs of a cell are tied to the rails in the path's side state, and OpenSTA sees them tied to constants.
 
-OpenSTA reads a Verilog netlist and a SPEF of the same ladders and reports every pin of the path. ngspice runs the extracted cells with a largest time step of 2 ps, the rising start edge first and the falling one after the path has settled, from the input edges that the Liberty names for the pre-driver's input. Measured in `make test` at commit 11d184d (`doc/reports/paths.md`):
+OpenSTA reads a Verilog netlist and a SPEF of the same ladders and reports every pin of the path. ngspice runs the extracted cells with a largest time step of 4 ps, the rising start edge first and the falling one after the path has settled, from the input edges that the Liberty names for the pre-driver's input. Against a step of 2 ps the 4 ps step moved no path end of the first four paths by more than 0.05 %. Measured with `sard paths` at the code of the commit that added the last three paths (`doc/reports/paths.md`):
 
-| path | stages | wire | side receivers | rising start | falling start |
-|---|---|---|---|---|---|
-| `fanout4_met1_100` | 16 | met1 100 um (116.4 ohm, 13.33 fF), 20 sections | three clkinv_8, each driving 5 fF | +3.24 % | +2.59 % |
-| `chain_met1_500` | 24 | met1 500 um (473.7 ohm, 47.50 fF), 51 sections | none | +1.67 % | +1.43 % |
+| path | cell | stages | wire | side receivers | rising start | falling start |
+|---|---|---|---|---|---|---|
+| `fanout4_met1_100` | clkinv_8 | 16 | met1 100 um (116.4 ohm, 13.33 fF), 20 sections | three clkinv_8, each driving 5 fF | +3.24 % | +2.59 % |
+| `chain_met1_500` | clkinv_8 | 24 | met1 500 um (473.7 ohm, 47.50 fF), 51 sections | none | +1.68 % | +1.44 % |
+| `chain_fanout1` | clkinv_8 | 20 | none | none | +8.90 % | +8.26 % |
+| `fanout4_no_wire` | clkinv_8 | 20 | none | three clkinv_8, each driving 5 fF | +7.11 % | +6.52 % |
+| `a221oi_2_chain` | a221oi_2, A1 to Y, A2 and B1 high | 12 | none | none | +2.66 % | +8.12 % |
 
-Inside the fanout path the stages with a falling output are 12 % slow in OpenSTA and those with a rising output 5 % fast. Real receivers draw less charge than their pin capacitance before the driver's 50 % point and more after it, which a capacitor in the tables cannot show.
+OpenSTA is slow on the stages with a falling output, by 12 to 18 % where gates make most of the load, and close on those with a rising output. A real clkinv_8 input that falls draws 15.7 fF up to its 50 % point and 22.1 fF over its whole edge (the driver waveform at 0.1 ns, its output loaded with 22 fF), while a rising one draws 21.0 and 22.2 fF, and the Liberty can give each edge only one capacitance. So paths whose load is mostly gates come out pessimistic.
 
 ### POCV
 
