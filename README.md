@@ -215,7 +215,7 @@ CI builds only what its checks need (`sard wires --sample`): the held-back wires
 
 `sard paths` times whole paths in OpenSTA on the product library and in ngspice, and holds each path end to the bound of a timed path, 10 % of ngspice's arrival, for both start edges. CI fails when a path misses. The paths are listed in `tests/cases/paths/paths.toml`. Each starts at a port driven with a slew of 0.1 ns into a pre-driver of the path's cell, whose output goes straight to stage 1. Stage k drives a uniform ladder of the fitted met1 line (the line of `sard wires`, built from the fit wires of the last wire build), or no wire, to stage k + 1 and to the side receivers at its far end, each side receiver loaded with its own capacitor. The last stage drives a cell loaded with 0.5 fF, whose output is the path end. Every side receiver sits on the far end of a ladder through 1 mohm, so that each pin has a SPEF node of its own. The other inputs of a cell are tied to the rails in the path's side state, and OpenSTA sees them tied to constants.
 
-OpenSTA reads a Verilog netlist and a SPEF of the same ladders and reports every pin of the path. ngspice runs the extracted cells with a largest time step of 4 ps, the rising start edge first and the falling one after the path has settled, from the input edges that the Liberty names for the pre-driver's input. Against a step of 2 ps the 4 ps step moved no path end of the first four paths by more than 0.05 %. Measured with `sard paths` at the code of the commit that added the last three paths (`doc/reports/paths.md`):
+OpenSTA reads a Verilog netlist and a SPEF of the same ladders and reports every pin of the path. ngspice runs the extracted cells with a largest time step of 4 ps, the rising start edge first and the falling one after the path has settled, from the input edges that the Liberty names for the pre-driver's input. Against a step of 2 ps the 4 ps step moved no path end of the first four paths by more than 0.05 %. Measured by `make paths-report` at commit 006cdcb (`doc/reports/paths.md`):
 
 | path | cell | stages | wire | side receivers | rising start | falling start |
 |---|---|---|---|---|---|---|
