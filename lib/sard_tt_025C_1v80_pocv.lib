@@ -1,4 +1,4 @@
-/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is a straight ramp, as the kit declares its own inputs. */
+/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is driven by the driver waveform of this library, the output edges of sky130_fd_sc_hd__clkinv_8 from a ramp of 0.122474 ns into the load that gives it the same slew, scaled in time to each slew. */
 library ("sard_tt_025C_1v80_pocv") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -43,11 +43,47 @@ library ("sard_tt_025C_1v80_pocv") {
     index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.0753715, 1.5000000");
     index_2 ("0.0005000, 0.0012012, 0.0028859, 0.0069333, 0.0166569, 0.0400175, 0.0680789, 0.0961403");
   }
+  lu_table_template ("driver_waveform_template") {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("1, 2");
+    index_2 ("1, 2");
+  }
+  normalized_driver_waveform ("driver_waveform_template") {
+    driver_waveform_name : "sard_rise";
+    index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
+    index_2 ("0.0000000, 0.0500000, 0.1000000, 0.2000000, 0.3000000, 0.4000000, 0.5000000, 0.6000000, 0.7000000, 0.8000000, 0.9000000, 0.9500000, 0.9800000, 1.0000000");
+    values ( \
+      "0.0000000, 0.0018696, 0.0031124, 0.0048918, 0.0062971, 0.0076961, 0.0091743, 0.0107707, 0.0125865, 0.0148918, 0.0184837, 0.0218572, 0.0261733, 0.0325888", \
+      "0.0000000, 0.0043096, 0.0071742, 0.0112760, 0.0145152, 0.0177399, 0.0211473, 0.0248271, 0.0290127, 0.0343266, 0.0426061, 0.0503822, 0.0603310, 0.0751192", \
+      "0.0000000, 0.0099338, 0.0165369, 0.0259918, 0.0334583, 0.0408915, 0.0487457, 0.0572278, 0.0668759, 0.0791247, 0.0982093, 0.1161338, 0.1390663, 0.1731539", \
+      "0.0000000, 0.0228979, 0.0381185, 0.0599124, 0.0771229, 0.0942569, 0.1123613, 0.1319130, 0.1541524, 0.1823864, 0.2263774, 0.2676942, 0.3205548, 0.3991284", \
+      "0.0000000, 0.0527813, 0.0878657, 0.1381022, 0.1777737, 0.2172686, 0.2590006, 0.3040685, 0.3553319, 0.4204132, 0.5218154, 0.6170536, 0.7389008, 0.9200184", \
+      "0.0000000, 0.0872226, 0.1452006, 0.2282179, 0.2937761, 0.3590426, 0.4280059, 0.5024818, 0.5871961, 0.6947449, 0.8623149, 1.0196987, 1.2210547, 1.5203568", \
+      "0.0000000, 0.1216639, 0.2025355, 0.3183335, 0.4097786, 0.5008166, 0.5970112, 0.7008952, 0.8190603, 0.9690765, 1.2028143, 1.4223439, 1.7032085, 2.1206951", \
+      "0.0000000, 0.2010531, 0.3346957, 0.5260553, 0.6771708, 0.8276138, 0.9865782, 1.1582495, 1.3535207, 1.6014268, 1.9876852, 2.3504641, 2.8146010, 3.5045095", \
+      "0.0000000, 0.2804423, 0.4668559, 0.7337770, 0.9445631, 1.1544110, 1.3761451, 1.6156038, 1.8879811, 2.2337770, 2.7725561, 3.2785843, 3.9259935, 4.8883240" );
+  }
+  normalized_driver_waveform ("driver_waveform_template") {
+    driver_waveform_name : "sard_fall";
+    index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
+    index_2 ("0.0000000, 0.0500000, 0.1000000, 0.2000000, 0.3000000, 0.4000000, 0.5000000, 0.6000000, 0.7000000, 0.8000000, 0.9000000, 0.9500000, 0.9800000, 1.0000000");
+    values ( \
+      "0.0000000, 0.0017179, 0.0030211, 0.0049880, 0.0065567, 0.0080446, 0.0095764, 0.0111711, 0.0128934, 0.0149880, 0.0182118, 0.0212392, 0.0251176, 0.0308879", \
+      "0.0000000, 0.0039598, 0.0069638, 0.0114977, 0.0151136, 0.0185432, 0.0220742, 0.0257500, 0.0297201, 0.0345483, 0.0419793, 0.0489577, 0.0578975, 0.0711984", \
+      "0.0000000, 0.0091276, 0.0160519, 0.0265029, 0.0348377, 0.0427432, 0.0508821, 0.0593553, 0.0685066, 0.0796358, 0.0967645, 0.1128501, 0.1334569, 0.1641163", \
+      "0.0000000, 0.0210396, 0.0370005, 0.0610906, 0.0803025, 0.0985251, 0.1172859, 0.1368169, 0.1579111, 0.1835646, 0.2230470, 0.2601252, 0.3076247, 0.3782963", \
+      "0.0000000, 0.0484977, 0.0852886, 0.1408179, 0.1851029, 0.2271072, 0.2703521, 0.3153723, 0.3639959, 0.4231289, 0.5141387, 0.5996065, 0.7090962, 0.8719990", \
+      "0.0000000, 0.0801438, 0.1409419, 0.2327056, 0.3058878, 0.3753011, 0.4467645, 0.5211618, 0.6015136, 0.6992326, 0.8496290, 0.9908668, 1.1718018, 1.4410033", \
+      "0.0000000, 0.1117899, 0.1965952, 0.3245934, 0.4266727, 0.5234950, 0.6231770, 0.7269513, 0.8390313, 0.9753364, 1.1851192, 1.3821272, 1.6345073, 2.0100075", \
+      "0.0000000, 0.1847361, 0.3248792, 0.5363999, 0.7050889, 0.8650906, 1.0298179, 1.2013079, 1.3865234, 1.6117714, 1.9584435, 2.2840049, 2.7010703, 3.3215952", \
+      "0.0000000, 0.2576822, 0.4531632, 0.7482064, 0.9835051, 1.2066861, 1.4364588, 1.6756645, 1.9340154, 2.2482064, 2.7317678, 3.1858826, 3.7676333, 4.6331829" );
+  }
   lu_table_template ("sigma_clkinv_8") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.5930774, 0.7140151, 0.8596137, 1.5000000");
-    index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.3184699, 0.4270979, 0.5727781, 1.3815400");
+    index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
+    index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
   }
   cell ("sky130_fd_sc_hd__clkinv_8") {
     area : 16.2656000;
@@ -71,10 +107,12 @@ library ("sard_tt_025C_1v80_pocv") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0214110;
-      rise_capacitance : 0.0219096;
-      fall_capacitance : 0.0209125;
+      capacitance : 0.0221409;
+      rise_capacitance : 0.0221466;
+      fall_capacitance : 0.0221351;
       max_transition : 1.5000000;
+      driver_waveform_rise : "sard_rise";
+      driver_waveform_fall : "sard_fall";
     }
     pin ("Y") {
       direction : "output";
@@ -88,111 +126,103 @@ library ("sard_tt_025C_1v80_pocv") {
         timing_type : "combinational";
         ocv_sigma_cell_rise ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.5930774, 0.7140151, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.3184699, 0.4270979, 0.5727781, 1.3815400");
-          values ("0.0000904, 0.0001227, 0.0005409, 0.0011806, 0.0015442, 0.0020567, 0.0027060, 0.0064365", \
-"0.0002125, 0.0002229, 0.0005997, 0.0012383, 0.0016153, 0.0021057, 0.0027661, 0.0064920", \
-"0.0010765, 0.0010250, 0.0011159, 0.0015654, 0.0019321, 0.0024135, 0.0031011, 0.0068138", \
-"0.0022563, 0.0019867, 0.0018560, 0.0019717, 0.0022008, 0.0027345, 0.0033693, 0.0070739", \
-"0.0029998, 0.0025007, 0.0022015, 0.0023280, 0.0024129, 0.0028750, 0.0035396, 0.0072239", \
-"0.0038786, 0.0033070, 0.0025835, 0.0027589, 0.0028515, 0.0030327, 0.0036883, 0.0074080", \
-"0.0049578, 0.0041920, 0.0031228, 0.0032730, 0.0033226, 0.0034725, 0.0038664, 0.0076484", \
-"0.0100506, 0.0089676, 0.0055313, 0.0054263, 0.0056391, 0.0056863, 0.0058119, 0.0085250");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0001028, 0.0001281, 0.0005475, 0.0011856, 0.0027338, 0.0064449", \
+"0.0002384, 0.0002754, 0.0006442, 0.0012804, 0.0028143, 0.0065332", \
+"0.0010430, 0.0010209, 0.0014230, 0.0019495, 0.0033430, 0.0070077", \
+"0.0021678, 0.0019241, 0.0020768, 0.0026412, 0.0040247, 0.0074680", \
+"0.0047732, 0.0039035, 0.0033287, 0.0039432, 0.0052384, 0.0085690", \
+"0.0096459, 0.0085081, 0.0054967, 0.0059462, 0.0074716, 0.0105403");
         }
         ocv_sigma_cell_fall ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.5930774, 0.7140151, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.3184699, 0.4270979, 0.5727781, 1.3815400");
-          values ("0.0004366, 0.0005883, 0.0023576, 0.0049692, 0.0065101, 0.0085330, 0.0113041, 0.0265305", \
-"0.0011074, 0.0011562, 0.0027257, 0.0053690, 0.0068967, 0.0089418, 0.0116803, 0.0268961", \
-"0.0050454, 0.0052332, 0.0059748, 0.0073876, 0.0089174, 0.0109864, 0.0137436, 0.0290000", \
-"0.0081666, 0.0085610, 0.0099859, 0.0106347, 0.0108432, 0.0128569, 0.0156230, 0.0309553", \
-"0.0095010, 0.0100576, 0.0119522, 0.0125656, 0.0128587, 0.0137474, 0.0165066, 0.0318754", \
-"0.0111727, 0.0118660, 0.0140986, 0.0149413, 0.0152496, 0.0155396, 0.0175705, 0.0328975", \
-"0.0129947, 0.0138323, 0.0167633, 0.0178443, 0.0181781, 0.0184857, 0.0189292, 0.0342760", \
-"0.0209664, 0.0222695, 0.0278666, 0.0296720, 0.0304705, 0.0308591, 0.0317154, 0.0399507");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0004885, 0.0006229, 0.0023920, 0.0050182, 0.0113406, 0.0265999", \
+"0.0012110, 0.0013509, 0.0029657, 0.0055443, 0.0118723, 0.0271043", \
+"0.0047271, 0.0051177, 0.0070709, 0.0093731, 0.0150740, 0.0299801", \
+"0.0077914, 0.0081178, 0.0108224, 0.0133665, 0.0186400, 0.0326466", \
+"0.0123969, 0.0126961, 0.0169257, 0.0197867, 0.0253216, 0.0389126", \
+"0.0188337, 0.0203723, 0.0270343, 0.0307514, 0.0371408, 0.0503553");
         }
         ocv_sigma_rise_transition ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.5930774, 0.7140151, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.3184699, 0.4270979, 0.5727781, 1.3815400");
-          values ("0.0000542, 0.0000920, 0.0006578, 0.0015096, 0.0020173, 0.0026389, 0.0035348, 0.0085823", \
-"0.0000462, 0.0000464, 0.0006628, 0.0015109, 0.0019868, 0.0026878, 0.0035700, 0.0084609", \
-"0.0003898, 0.0003090, 0.0001716, 0.0012470, 0.0018594, 0.0026779, 0.0035105, 0.0083926", \
-"0.0009745, 0.0008466, 0.0002250, 0.0008140, 0.0014256, 0.0021300, 0.0032801, 0.0083346", \
-"0.0010398, 0.0010663, 0.0003830, 0.0006059, 0.0012226, 0.0020680, 0.0031162, 0.0083778", \
-"0.0013594, 0.0014877, 0.0005405, 0.0004850, 0.0009627, 0.0018147, 0.0028062, 0.0084649", \
-"0.0013904, 0.0018680, 0.0007756, 0.0005617, 0.0008276, 0.0015037, 0.0026252, 0.0085344", \
-"0.0021590, 0.0025683, 0.0023179, 0.0011764, 0.0009023, 0.0007078, 0.0013865, 0.0073460");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0000421, 0.0000889, 0.0006384, 0.0014833, 0.0035373, 0.0085398", \
+"0.0000556, 0.0000889, 0.0006164, 0.0014631, 0.0035466, 0.0085797", \
+"0.0003634, 0.0003378, 0.0006399, 0.0012764, 0.0033016, 0.0084016", \
+"0.0007148, 0.0007861, 0.0006115, 0.0013770, 0.0030274, 0.0083458", \
+"0.0011031, 0.0016346, 0.0008551, 0.0011522, 0.0033568, 0.0079560", \
+"0.0011785, 0.0033507, 0.0021608, 0.0018640, 0.0030239, 0.0073887");
         }
         ocv_sigma_fall_transition ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.5930774, 0.7140151, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.3184699, 0.4270979, 0.5727781, 1.3815400");
-          values ("0.0002272, 0.0003876, 0.0026092, 0.0059883, 0.0079478, 0.0105821, 0.0141121, 0.0337311", \
-"0.0000484, 0.0000184, 0.0026142, 0.0059807, 0.0079380, 0.0105859, 0.0141184, 0.0337119", \
-"0.0003604, 0.0002995, 0.0004886, 0.0044905, 0.0068574, 0.0101769, 0.0141224, 0.0337591", \
-"0.0006985, 0.0008614, 0.0009331, 0.0022964, 0.0046316, 0.0078885, 0.0124073, 0.0337047", \
-"0.0009026, 0.0009846, 0.0011800, 0.0018077, 0.0036427, 0.0068483, 0.0111961, 0.0336646", \
-"0.0009114, 0.0012263, 0.0012998, 0.0014661, 0.0024848, 0.0056968, 0.0100770, 0.0338224", \
-"0.0009679, 0.0012442, 0.0014620, 0.0018988, 0.0013910, 0.0040591, 0.0084637, 0.0325626", \
-"0.0010656, 0.0020917, 0.0028993, 0.0020600, 0.0021519, 0.0025099, 0.0029398, 0.0260520");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0002042, 0.0003710, 0.0026102, 0.0059860, 0.0140954, 0.0337570", \
+"0.0002434, 0.0003447, 0.0024082, 0.0059002, 0.0141303, 0.0337696", \
+"0.0005807, 0.0009019, 0.0024624, 0.0054187, 0.0129911, 0.0334024", \
+"0.0007157, 0.0007970, 0.0022780, 0.0055957, 0.0124350, 0.0322813", \
+"0.0011918, 0.0016041, 0.0032103, 0.0062577, 0.0126002, 0.0305384", \
+"0.0042938, 0.0007749, 0.0045088, 0.0074737, 0.0145448, 0.0301279");
         }
         cell_rise ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0623681, 0.0984538, 0.2336299, 0.3688060, 1.3815400");
           values ( \
-            "0.0161949, 0.0172794, 0.0210963, 0.0340852, 0.0573139, 0.0803031, 0.1660850, 0.2517600, 0.8930783", \
-            "0.0219938, 0.0230020, 0.0266803, 0.0397125, 0.0631024, 0.0861708, 0.1720717, 0.2577996, 0.8994152", \
-            "0.0328981, 0.0344829, 0.0395790, 0.0532696, 0.0766868, 0.0998355, 0.1858947, 0.2716910, 0.9135883", \
-            "0.0497277, 0.0522834, 0.0604635, 0.0819443, 0.1086575, 0.1317519, 0.2178939, 0.3037676, 0.9459017", \
-            "0.0761113, 0.0802496, 0.0935723, 0.1285642, 0.1712404, 0.2027418, 0.2921479, 0.3779937, 1.0202720", \
-            "0.0992142, 0.1046248, 0.1221978, 0.1690033, 0.2262593, 0.2681656, 0.3778025, 0.4638973, 1.1060390", \
-            "0.1190487, 0.1254438, 0.1463324, 0.2026806, 0.2722420, 0.3231276, 0.4550514, 0.5500018, 1.1918910", \
-            "0.1588551, 0.1669762, 0.1937095, 0.2672078, 0.3598677, 0.4281519, 0.6042982, 0.7291041, 1.3900660", \
-            "0.1943312, 0.2037716, 0.2350036, 0.3218503, 0.4330236, 0.5157221, 0.7296465, 0.8804934, 1.5885580" );
+            "0.0177141, 0.0188571, 0.0227833, 0.0357340, 0.0589449, 0.0819306, 0.1677306, 0.2534417, 0.8953650", \
+            "0.0234547, 0.0247853, 0.0292708, 0.0433643, 0.0668718, 0.0899222, 0.1758089, 0.2615440, 0.9035011", \
+            "0.0332445, 0.0350293, 0.0410308, 0.0583384, 0.0845209, 0.1084409, 0.1945129, 0.2802951, 0.9223005", \
+            "0.0492960, 0.0519694, 0.0606982, 0.0847092, 0.1179121, 0.1457873, 0.2375009, 0.3236266, 0.9657254", \
+            "0.0748057, 0.0789695, 0.0924168, 0.1287619, 0.1756358, 0.2131483, 0.3234563, 0.4184103, 1.0659530", \
+            "0.0970411, 0.1024344, 0.1200402, 0.1673161, 0.2278469, 0.2737610, 0.4060856, 0.5128787, 1.1815680", \
+            "0.1161765, 0.1224894, 0.1432707, 0.1999268, 0.2715137, 0.3260996, 0.4775446, 0.5963033, 1.2965750", \
+            "0.1547776, 0.1627305, 0.1889391, 0.2621853, 0.3555974, 0.4259278, 0.6161569, 0.7619659, 1.5410190", \
+            "0.1891050, 0.1983751, 0.2289838, 0.3147821, 0.4263851, 0.5099337, 0.7356494, 0.9022084, 1.7624230" );
         }
         rise_transition ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0623681, 0.0984538, 0.2336299, 0.3688060, 1.3815400");
           values ( \
-            "0.0094514, 0.0107113, 0.0154835, 0.0333580, 0.0667739, 0.1001683, 0.2252232, 0.3502646, 1.2870380", \
-            "0.0100489, 0.0110928, 0.0155074, 0.0333568, 0.0667740, 0.1001682, 0.2252223, 0.3502641, 1.2870370", \
-            "0.0165415, 0.0176536, 0.0205730, 0.0347187, 0.0667746, 0.1001680, 0.2252213, 0.3502623, 1.2870300", \
-            "0.0271889, 0.0286934, 0.0336749, 0.0480227, 0.0728319, 0.1022877, 0.2252233, 0.3502622, 1.2870390", \
-            "0.0467002, 0.0491333, 0.0569247, 0.0776832, 0.1052238, 0.1280362, 0.2315788, 0.3505616, 1.2870290", \
-            "0.0643821, 0.0676943, 0.0783381, 0.1059945, 0.1404110, 0.1673055, 0.2572810, 0.3634222, 1.2870410", \
-            "0.0796173, 0.0836230, 0.0966078, 0.1305424, 0.1716441, 0.2026969, 0.2930163, 0.3884012, 1.2870440", \
-            "0.1103604, 0.1155409, 0.1326131, 0.1785793, 0.2340031, 0.2743287, 0.3834417, 0.4699669, 1.2897250", \
-            "0.1380790, 0.1440886, 0.1641703, 0.2195997, 0.2876544, 0.3367082, 0.4649246, 0.5618461, 1.3161360" );
+            "0.0101664, 0.0113161, 0.0158158, 0.0333709, 0.0667749, 0.1001686, 0.2252235, 0.3502648, 1.2870330", \
+            "0.0124874, 0.0136605, 0.0181241, 0.0348033, 0.0671685, 0.1002113, 0.2252232, 0.3502645, 1.2870300", \
+            "0.0177209, 0.0191418, 0.0238820, 0.0408063, 0.0716145, 0.1030240, 0.2255036, 0.3502647, 1.2870370", \
+            "0.0279087, 0.0296575, 0.0354603, 0.0546866, 0.0861593, 0.1165931, 0.2327041, 0.3535162, 1.2870390", \
+            "0.0464805, 0.0490117, 0.0575111, 0.0816334, 0.1183531, 0.1503501, 0.2649188, 0.3790810, 1.2882580", \
+            "0.0634477, 0.0668796, 0.0779907, 0.1084894, 0.1499283, 0.1864045, 0.3049024, 0.4186934, 1.3013690", \
+            "0.0780032, 0.0821156, 0.0955658, 0.1315996, 0.1790754, 0.2179981, 0.3433167, 0.4589076, 1.3244920", \
+            "0.1073684, 0.1126038, 0.1300022, 0.1776254, 0.2379525, 0.2847577, 0.4263333, 0.5478070, 1.4024950", \
+            "0.1339894, 0.1399440, 0.1601112, 0.2170677, 0.2886185, 0.3436061, 0.4989626, 0.6322230, 1.4936270" );
         }
         cell_fall ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0623681, 0.0984538, 0.2336299, 0.3688060, 1.3815400");
           values ( \
-            "0.0174332, 0.0185622, 0.0225679, 0.0361976, 0.0604078, 0.0843152, 0.1734518, 0.2624578, 0.9287731", \
-            "0.0214433, 0.0225371, 0.0265109, 0.0403800, 0.0648848, 0.0889208, 0.1782305, 0.2673024, 0.9338207", \
-            "0.0286783, 0.0303388, 0.0358011, 0.0508551, 0.0755400, 0.0997376, 0.1893122, 0.2784841, 0.9453294", \
-            "0.0372153, 0.0397755, 0.0481804, 0.0713138, 0.1010926, 0.1253105, 0.2150735, 0.3043698, 0.9715056", \
-            "0.0446241, 0.0486187, 0.0617296, 0.0977209, 0.1438167, 0.1787420, 0.2753242, 0.3645462, 1.0318190", \
-            "0.0458153, 0.0510011, 0.0680577, 0.1150389, 0.1752268, 0.2207216, 0.3427945, 0.4346335, 1.1014830", \
-            "0.0436497, 0.0497843, 0.0699918, 0.1258758, 0.1976966, 0.2519789, 0.3972728, 0.5037528, 1.1713250", \
-            "0.0325874, 0.0404200, 0.0662953, 0.1383849, 0.2318326, 0.3026957, 0.4921591, 0.6304060, 1.3329650", \
-            "0.0170953, 0.0262514, 0.0565694, 0.1414564, 0.2522634, 0.3366520, 0.5626784, 0.7274091, 1.4954420" );
+            "0.0190055, 0.0201781, 0.0242609, 0.0378521, 0.0620411, 0.0859424, 0.1750916, 0.2641270, 0.9308989", \
+            "0.0230726, 0.0244369, 0.0291683, 0.0440233, 0.0686731, 0.0926821, 0.1819663, 0.2710388, 0.9378595", \
+            "0.0292745, 0.0310789, 0.0371666, 0.0555413, 0.0831927, 0.1082929, 0.1979615, 0.2870991, 0.9539968", \
+            "0.0372967, 0.0399021, 0.0485023, 0.0734544, 0.1087300, 0.1381739, 0.2344673, 0.3243848, 0.9913205", \
+            "0.0448874, 0.0487576, 0.0616740, 0.0980672, 0.1469557, 0.1859322, 0.3031845, 0.4031072, 1.0776840", \
+            "0.0468358, 0.0518755, 0.0684748, 0.1148683, 0.1761517, 0.2244936, 0.3638532, 0.4771118, 1.1776960", \
+            "0.0455356, 0.0514841, 0.0711181, 0.1256605, 0.1978280, 0.2535711, 0.4120507, 0.5391470, 1.2751720", \
+            "0.0367165, 0.0442748, 0.0693276, 0.1394190, 0.2311637, 0.3024499, 0.4995828, 0.6514367, 1.4757210", \
+            "0.0237559, 0.0325314, 0.0617534, 0.1441417, 0.2520660, 0.3356211, 0.5654479, 0.7411785, 1.6510820" );
         }
         fall_transition ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");
           index_2 ("0.0005000, 0.0018730, 0.0070162, 0.0262825, 0.0623681, 0.0984538, 0.2336299, 0.3688060, 1.3815400");
           values ( \
-            "0.0087458, 0.0099494, 0.0145166, 0.0317034, 0.0639566, 0.0962212, 0.2171057, 0.3379932, 1.2437060", \
-            "0.0092079, 0.0102562, 0.0145198, 0.0317021, 0.0639560, 0.0962221, 0.2171047, 0.3379964, 1.2437010", \
-            "0.0148319, 0.0159888, 0.0198064, 0.0333462, 0.0639563, 0.0962217, 0.2171068, 0.3379957, 1.2437010", \
-            "0.0248059, 0.0265103, 0.0320848, 0.0478031, 0.0718968, 0.0995867, 0.2171060, 0.3379975, 1.2437040", \
-            "0.0423662, 0.0450533, 0.0536962, 0.0768730, 0.1072277, 0.1315371, 0.2276625, 0.3396266, 1.2437110", \
-            "0.0586390, 0.0621696, 0.0735487, 0.1037542, 0.1420554, 0.1717962, 0.2612938, 0.3594443, 1.2437140", \
-            "0.0729743, 0.0771681, 0.0907435, 0.1268967, 0.1722230, 0.2067961, 0.3046077, 0.3925690, 1.2437160", \
-            "0.1023826, 0.1077412, 0.1252213, 0.1724653, 0.2316535, 0.2760311, 0.3972835, 0.4910320, 1.2540430", \
-            "0.1291312, 0.1353600, 0.1558259, 0.2118602, 0.2826692, 0.3355790, 0.4776974, 0.5850353, 1.2974060" );
+            "0.0092124, 0.0103552, 0.0147430, 0.0317108, 0.0639564, 0.0962224, 0.2171072, 0.3379958, 1.2437100", \
+            "0.0112214, 0.0123971, 0.0167696, 0.0330868, 0.0643631, 0.0962978, 0.2171055, 0.3379947, 1.2437100", \
+            "0.0157696, 0.0172142, 0.0222849, 0.0390358, 0.0691130, 0.0994692, 0.2175506, 0.3379959, 1.2437020", \
+            "0.0247483, 0.0266348, 0.0330263, 0.0526613, 0.0841416, 0.1141322, 0.2261866, 0.3422494, 1.2437100", \
+            "0.0408544, 0.0436210, 0.0526862, 0.0784221, 0.1155990, 0.1488471, 0.2615896, 0.3721563, 1.2461280", \
+            "0.0560118, 0.0594917, 0.0709455, 0.1027819, 0.1467210, 0.1831186, 0.3032297, 0.4146673, 1.2628170", \
+            "0.0692635, 0.0734534, 0.0869220, 0.1241823, 0.1737099, 0.2145944, 0.3426861, 0.4569189, 1.2916290", \
+            "0.0960046, 0.1013495, 0.1188758, 0.1662113, 0.2282952, 0.2767244, 0.4220317, 0.5478700, 1.3827030", \
+            "0.1201351, 0.1263332, 0.1468222, 0.2029496, 0.2753771, 0.3315990, 0.4945101, 0.6279777, 1.4824410" );
         }
       }
     }

@@ -281,7 +281,7 @@ Path Type: max
             nets: flat.nets.keys().map(|name| (name.clone(), depth)).collect(),
         };
         let script = format!("depth{depth}.tcl");
-        std::fs::write(folder.join(&script), derate_script(&every, derates)?)?;
+        std::fs::write(folder.join(&script), derate_script(&every, derates, "sard_tt_025C_1v80_ramp")?)?;
         let queries = endpoint_queries(&[endpoint.to_string()]);
         let report = crate::opensta::run(folder, &format!("derated{depth}"), &sta_script(design, Some(Path::new(&script)), &queries))?;
         let paths = parse_paths(&report, &queries)?;

@@ -50,10 +50,11 @@ impl Derates {
 /// `-cell_delay` and `-net_delay` together on instances, hence the separate commands on cells and
 /// on nets. Instances and nets go in name order; values are written to nine significant digits.
 /// A name holding a brace, a space or a backslash, which a Tcl brace word cannot hold as it is,
-/// fails, as do derates that `Derates::check` refuses.
-pub fn derate_script(depths: &Depths, derates: &Derates) -> Result<String> {
+/// fails, as do derates that `Derates::check` refuses. The first line names the library that the
+/// derates were fitted on, because they hold only for timing on it.
+pub fn derate_script(depths: &Depths, derates: &Derates, library: &str) -> Result<String> {
     derates.check()?;
-    let mut text = String::from("# AOCV derates by depth, written by sard\n");
+    let mut text = format!("# AOCV derates by depth, written by sard for timing on the Liberty {library}\n");
     for (kind, option, getter, members) in [("cells", "-cell_delay", "get_cells", &depths.instances), ("nets", "-net_delay", "get_nets", &depths.nets)] {
         writeln!(text, "# {kind}").unwrap();
         for (name, depth) in members {
@@ -92,7 +93,8 @@ mod tests {
 
     #[test]
     fn each_instance_and_net_by_its_depth() {
-        let text = derate_script(&depths(), &derates()).unwrap();
+        let text = derate_script(&depths(), &derates(), "sard_tt_025C_1v80_ramp").unwrap();
+        assert!(text.starts_with("# AOCV derates by depth, written by sard for timing on the Liberty sard_tt_025C_1v80_ramp\n"), "{text}");
         let lines: Vec<&str> = text.lines().filter(|line| !line.starts_with('#')).collect();
         assert_eq!(
             lines,
@@ -126,7 +128,7 @@ mod tests {
         let fails = |change: &dyn Fn(&mut Derates), why: &str| {
             let mut derates = derates();
             change(&mut derates);
-            assert!(derate_script(&depths(), &derates).is_err(), "{why}");
+            assert!(derate_script(&depths(), &derates, "sard_tt_025C_1v80_ramp").is_err(), "{why}");
         };
         fails(&|derates| { derates.early.pop(); }, "15 early values");
         fails(&|derates| derates.late.push(1.2), "17 late values");
@@ -134,11 +136,11 @@ mod tests {
         fails(&|derates| derates.early[0] = 0.0, "zero");
         fails(&|derates| derates.early[0] = -0.9, "negative");
         fails(&|derates| derates.late[15] = f64::INFINITY, "infinite");
-        assert!(derate_script(&depths(), &Derates::flat(0.9, 1.1)).is_ok());
+        assert!(derate_script(&depths(), &Derates::flat(0.9, 1.1), "sard_tt_025C_1v80_ramp").is_ok());
         for name in ["a b", "a}", "a{b", "a\\b", ""] {
             let mut depths = depths();
             depths.nets.insert(name.into(), 2);
-            assert!(derate_script(&depths, &derates()).is_err(), "net '{name}'");
+            assert!(derate_script(&depths, &derates(), "sard_tt_025C_1v80_ramp").is_err(), "net '{name}'");
         }
     }
 }

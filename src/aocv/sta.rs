@@ -285,7 +285,8 @@ pub struct Derated<'a> {
 pub fn check(folder: &Path, liberty: &Path, wire: &Network, stage_cell: &StageCell, input_slew_ns: f64, run: &Derated, derates: &Derates) -> Result<Arrivals> {
     let Derated { name, script: script_name, deck, chains, depths } = *run;
     write_chains(folder, wire, stage_cell, deck)?;
-    std::fs::write(folder.join(script_name), derate_script(depths, derates)?)?;
+    let library = liberty.file_stem().and_then(|stem| stem.to_str()).context("a Liberty path without a name")?;
+    std::fs::write(folder.join(script_name), derate_script(depths, derates, library)?)?;
     let liberty = liberty.canonicalize().with_context(|| format!("no Liberty {}", liberty.display()))?;
     let (verilog, spef) = (format!("{}.v", stem(deck)), format!("{}.spef", stem(deck)));
     let design = design(&liberty, Path::new(&verilog), Path::new(&spef), deck, input_slew_ns);
@@ -449,7 +450,7 @@ Path Type: max
             instances: BTreeMap::from([("u1".to_string(), 1), ("u2".to_string(), 1)]),
             nets: BTreeMap::from([("w".to_string(), 2)]),
         };
-        std::fs::write(folder.join("derates.tcl"), derate_script(&depths, &derates).unwrap()).unwrap();
+        std::fs::write(folder.join("derates.tcl"), derate_script(&depths, &derates, "sard_tt_025C_1v80_ramp").unwrap()).unwrap();
         let liberty = liberty();
         let design = Design { liberty: &liberty, verilog: Path::new("two_inverters.v"), spef: Some(Path::new("two.spef")), top: "two_inverters", input_slew_ns: 0.1 };
         let queries: Vec<Query> =

@@ -179,6 +179,32 @@ pub fn pin_edge(library: &Group, header: &Header, cell: &str, pin: &str, rising:
     Ok(shape.points.iter().map(|(share, time)| (*time, *share)).collect())
 }
 
+/// The driver waveform that a library names `RISE_NAME` and `FALL_NAME`, as the shape that its
+/// first row takes in units of that row's slew; none where the library names neither. A library
+/// with one of them alone fails, as does one whose rows are not one shape scaled to their slews.
+pub fn library_waveform(library: &Group, header: &Header) -> Result<Option<DriverWaveform>> {
+    let named = read(library)?;
+    let find = |name: &str| named.iter().find(|waveform| waveform.name == name);
+    let (rise, fall) = match (find(RISE_NAME), find(FALL_NAME)) {
+        (None, None) => return Ok(None),
+        (Some(rise), Some(fall)) => (rise, fall),
+        _ => bail!("library {} names one of {RISE_NAME} and {FALL_NAME} alone", library.name()),
+    };
+    let shape = |waveform: &NamedWaveform| -> Result<EdgeShape> {
+        let unit = |row: usize| waveform.slews[row] * header.slew_derate_from_library;
+        let first: Vec<f64> = waveform.times.first().with_context(|| format!("driver waveform {} has no row", waveform.name))?.iter().map(|time| time / unit(0)).collect();
+        for (row, times) in waveform.times.iter().enumerate() {
+            for (time, shaped) in times.iter().zip(&first) {
+                ensure!((time / unit(row) - shaped).abs() <= 1e-3 * shaped.abs().max(1e-3), "driver waveform {} changes its shape at slew {}", waveform.name, waveform.slews[row]);
+            }
+        }
+        EdgeShape::new(waveform.shares.iter().copied().zip(first).collect())
+    };
+    let waveform = DriverWaveform { rise: shape(rise)?, fall: shape(fall)? };
+    waveform.check(header)?;
+    Ok(Some(waveform))
+}
+
 /// The rising and the falling input edge of a pin, each as seconds from its start and share of
 /// its swing.
 #[derive(Debug, Clone, PartialEq)]
@@ -197,6 +223,11 @@ impl InputEdges {
     /// falls back by the falling edge at `fall_start` (seconds), swinging `vdd`. An edge that does
     /// not start at its start, end at the full swing or rise in time fails, as do edges that overlap.
     pub fn pwl(&self, name: &str, node: &str, vdd: f64, rise_start: f64, fall_start: f64) -> Result<String> {
+        Ok(format!("{name} {node} 0 pwl({})", self.points(vdd, rise_start, fall_start)?))
+    }
+
+    /// The time and voltage pairs of `pwl`, from 0 s, as ngspice's `alter` of a PWL source takes them.
+    pub fn points(&self, vdd: f64, rise_start: f64, fall_start: f64) -> Result<String> {
         for edge in [&self.rise, &self.fall] {
             ensure!(edge.len() >= 2, "an input edge of {} points", edge.len());
             ensure!(edge[0] == (0.0, 0.0), "an input edge starts at {:?}, not at 0 s and 0 %", edge[0]);
@@ -214,7 +245,7 @@ impl InputEdges {
                 points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
             }
         }
-        Ok(format!("{name} {node} 0 pwl({})", points.join(" ")))
+        Ok(points.join(" "))
     }
 }
 
@@ -331,6 +362,24 @@ mod tests {
                 assert!((between - slew * header.slew_derate_from_library).abs() <= 1e-3 * slew, "{} at {slew}: {between}", waveform.name);
             }
         }
+    }
+
+    #[test]
+    fn the_waveform_of_a_library_is_read_back_as_its_shape() {
+        let header = header();
+        let mut text = String::from("library (demo) {\n");
+        write(&mut text, &waveform(), &[0.01, 0.1, 1.0], header.slew_derate_from_library);
+        text.push_str("}\n");
+        let back = library_waveform(&crate::liberty::read::parse(&text).unwrap(), &header).unwrap().unwrap();
+        for (read, written) in back.rise.points.iter().zip(&waveform().rise.points) {
+            assert!((read.0 - written.0).abs() < 1e-12 && (read.1 - written.1).abs() < 1e-6, "{read:?} {written:?}");
+        }
+        assert!(library_waveform(&crate::liberty::read::parse("library (demo) {\n}\n").unwrap(), &header).unwrap().is_none());
+        // one edge alone, and a row of another shape
+        let alone = text.replacen(FALL_NAME, "other", 1);
+        assert!(library_waveform(&crate::liberty::read::parse(&alone).unwrap(), &header).is_err());
+        let bent = text.replacen("0.0050000, ", "0.0060000, ", 1);
+        assert!(library_waveform(&crate::liberty::read::parse(&bent).unwrap(), &header).is_err());
     }
 
     #[test]

@@ -1,4 +1,5 @@
 use crate::char::{Bench, CellSetup, Edge};
+use crate::liberty::waveform::InputEdges;
 use crate::function::SideState;
 use crate::runner::Job;
 use crate::template::{self, Values};
@@ -88,6 +89,25 @@ fn load_name(output: &str) -> String {
     format!("cload_{}", output.to_ascii_lowercase())
 }
 
+fn edge_length(edge: &[(f64, f64)]) -> f64 {
+    edge.last().map_or(0.0, |point| point.0)
+}
+
+/// Both input edges at a slew (seconds), from the bench's driver waveform where it has one, else
+/// straight ramps between the library's thresholds.
+pub fn input_edges(bench: &Bench, slew: f64) -> Result<InputEdges> {
+    let header = bench.header;
+    let threshold_time = slew * header.slew_derate_from_library;
+    match bench.waveform {
+        Some(waveform) => Ok(InputEdges { rise: waveform.rise.scaled(threshold_time), fall: waveform.fall.scaled(threshold_time) }),
+        None => {
+            let rise = crate::char::ramp_time(slew, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)?;
+            let fall = crate::char::ramp_time(slew, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, header.slew_derate_from_library)?;
+            Ok(InputEdges { rise: vec![(0.0, 0.0), (rise, 1.0)], fall: vec![(0.0, 0.0), (fall, 1.0)] })
+        }
+    }
+}
+
 /// One transient at one point after `changes`, measured under `tag`. The arc's output carries
 /// the point's load and every other output of the deck none, as in the nominal benches.
 pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, changes: &[Change], tag: &str, label: &str, outputs: &[String]) -> Result<String> {
@@ -97,8 +117,8 @@ pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, c
     ensure!(point.slew > 0.0 && point.load >= 0.0, "a point at slew {} s and load {} F", point.slew, point.load);
     ensure!(point.estimate.iter().all(|value| value.is_finite()), "a point without its nominal figures");
     ensure!(point.estimate[2] > 0.0 && point.estimate[3] > 0.0, "a point whose nominal transitions are {} and {} s", point.estimate[2], point.estimate[3]);
-    let rise_ramp = crate::char::ramp_time(point.slew, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise, header.slew_derate_from_library)?;
-    let fall_ramp = crate::char::ramp_time(point.slew, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall, header.slew_derate_from_library)?;
+    let edges = input_edges(bench, point.slew)?;
+    let (rise_length, fall_length) = (edge_length(&edges.rise), edge_length(&edges.fall));
 
     // each edge gets three times its nominal delay and transition to settle; a slow input edge
     // into a small load can give a negative delay, which counts as none
@@ -109,19 +129,14 @@ pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, c
         Edge::Fall => 3.0 * (cell_fall + fall_transition),
     };
     let delay = 10e-12;
-    let width = settle(arc.first) + fall_ramp;
-    let stop = delay + rise_ramp + width + fall_ramp + settle(arc.second());
+    let width = settle(arc.first) + fall_length;
+    let stop = delay + rise_length + width + fall_length + settle(arc.second());
     let (first_level, first_start, first_end) = bench.output_levels(arc.first);
     let (second_level, second_start, second_end) = bench.output_levels(arc.second());
     let values = Values::from([
         ("label", label.to_string()),
         ("changes", change_lines(devices, changes)?),
-        ("vdd", number(vdd)),
-        ("delay", number(delay)),
-        ("rise_ramp", number(rise_ramp)),
-        ("fall_ramp", number(fall_ramp)),
-        ("width", number(width)),
-        ("period", number(2.0 * stop)),
+        ("source", edges.points(vdd, delay, delay + rise_length + width)?),
         ("loads", outputs.iter().map(|output| format!("alter {} = {}", load_name(output), number(if *output == arc.output { point.load } else { 0.0 }))).collect::<Vec<_>>().join("\n")),
         ("step", number(stop / 1000.0)),
         ("stop", number(stop)),
@@ -153,7 +168,6 @@ fn deck(bench: &Bench, cell: &CellSetup, input: &str, state: &SideState, outputs
     values.insert("loads", outputs.iter().map(|output| format!("{} {output} 0 1f", load_name(output))).collect::<Vec<_>>().join("\n"));
     values.insert("state", state.label());
     values.insert("sides", crate::char::side_sources(state, bench.corner.vdd));
-    values.insert("vdd", number(bench.corner.vdd));
     values.insert("runs", runs.join("\n"));
     template::render(&template::load(bench.templates, "spice/pocv.sp")?, &values)
 }
@@ -445,6 +459,33 @@ mod tests {
         assert_ne!(run([50e-12, 4e-12, 60e-12, 60e-12]).unwrap(), run([50e-12, 0.0, 60e-12, 60e-12]).unwrap());
         assert!(run([50e-12, f64::NAN, 60e-12, 60e-12]).is_err() && run([50e-12, 5e-12, 0.0, 60e-12]).is_err());
         assert!(run_stanza(&bench, &devices(), &arc, &Point { slew: 1.5e-9, load: 0.5e-15, estimate: [5e-12; 4] }, &[], "r", "r", &["Z".to_string()]).is_err());
+    }
+
+    #[test]
+    fn each_run_takes_both_edges_of_the_bench_source() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let header = crate::char::testing::kit_header();
+        let corner = crate::char::Corner { name: "tt_025C_1v80".into(), section: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let arc = Arc { input: "A".into(), output: "Y".into(), state: SideState { levels: Vec::new() }, first: Edge::Fall };
+        let point = Point { slew: 0.1e-9, load: 10e-15, estimate: [50e-12, 40e-12, 60e-12, 30e-12] };
+        let outputs = ["Y".to_string()];
+
+        // a ramp of 100 ps between 20 and 80 % takes 166.7 ps; the input falls three times the
+        // falling output's delay and transition (210 ps) and one ramp after its rise ends
+        let ramp = Bench::new(&root, root.join("nokit.spice"), &header, &corner);
+        let text = run_stanza(&ramp, &devices(), &arc, &point, &[], "r", "r", &outputs).unwrap();
+        assert!(text.contains("alter @vin[pwl] = [ 0 0 1.000000000e-11 0.000000000e0 1.766666667e-10 1.800000000e0 5.533333333e-10 1.800000000e0 7.200000000e-10 0.000000000e0 ]"), "{text}");
+
+        // a made-up waveform whose edges end at 2.5 slews
+        let shares = [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0];
+        let times = [0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.95, 1.1, 1.3, 1.7, 2.5];
+        let shape = crate::liberty::waveform::EdgeShape::new(shares.iter().copied().zip(times).collect()).unwrap();
+        let waveform = crate::liberty::waveform::DriverWaveform { rise: shape.clone(), fall: shape };
+        let shaped = Bench { waveform: Some(&waveform), ..Bench::new(&root, root.join("nokit.spice"), &header, &corner) };
+        let text = run_stanza(&shaped, &devices(), &arc, &point, &[], "w", "w", &outputs).unwrap();
+        assert!(text.contains(" 2.600000000e-10 1.800000000e0 "), "{text}");
+        assert!(text.contains(" 9.700000000e-10 0.000000000e0 ]"), "{text}");
+        assert_eq!(input_edges(&shaped, 0.1e-9).unwrap().rise.len(), 12);
     }
 
     #[test]

@@ -2,7 +2,7 @@ use crate::char::{Bench, Corner};
 use crate::kit::Kit;
 use crate::runner::{self, Runner};
 use crate::{cards, liberty, report};
-use anyhow::Result;
+use anyhow::{Context, Result};
 use std::path::Path;
 use std::sync::atomic::Ordering;
 use std::time::Instant;
@@ -31,15 +31,17 @@ pub fn run(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: 
     let Variation { corner, kit_liberty, header, nominal, mismatch } = variation(kit, corner_name)?;
     let runner = Runner::new(build)?;
     let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
-    let bench = Bench::new(root, kit.model_library(), &header, &corner);
+    // every bench takes the driver waveform of the library the sigma goes onto
+    let files = crate::char::run::LibraryFiles::of(build, corner_name);
+    let nominal_liberty = files.nominal;
+    let waveform = liberty::waveform::library_waveform(&liberty::read::read_file(&nominal_liberty)?, &header)?
+        .with_context(|| format!("{} names no driver waveform", nominal_liberty.display()))?;
+    let bench = Bench { waveform: Some(&waveform), ..Bench::new(root, kit.model_library(), &header, &corner) };
     let mut setups = Vec::new();
     for short in cells {
         setups.push(crate::char::run::extracted_cell(root, build, &runner, kit, &kit_liberty, short)?);
     }
     let runs: Vec<super::CellRun> = setups.iter().map(|(setup, netlist)| super::CellRun { setup, netlist: netlist.clone() }).collect();
-    // the POCV benches take straight ramps, so sigma goes onto the ramp library
-    let files = crate::char::run::LibraryFiles::of(build, corner_name);
-    let nominal_liberty = files.ramp;
     let pocv_liberty = build.join("lib").join(corner_name).join(format!("sard_{corner_name}_pocv.lib"));
     let mut command = format!("sard pocv {}", cells.join(" "));
     if corner_name != crate::char::run::SAMPLE_CORNER {
@@ -48,7 +50,7 @@ pub fn run(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: 
     if samples != super::SAMPLES {
         command.push_str(&format!(" --samples {samples}"));
     }
-    let conditional_liberty = files.conditional_ramp;
+    let conditional_liberty = files.conditional;
     let request = super::Request {
         bench: &bench,
         nominal_liberty: &nominal_liberty,

@@ -7,7 +7,7 @@
 * SUPPLIES AND INPUTS
 {{supplies}}
 {{sides}}
-vin {{input}} 0 pulse(0 {{vdd}} 10p 10p 10p 1n 2n)
+vin {{input}} 0 pwl(0 0 1 0)
 
 * CELL AND LOAD
 xdut {{ports}} {{cell}}

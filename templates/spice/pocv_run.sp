@@ -1,6 +1,6 @@
 * {{label}}
 {{changes}}
-alter @vin[pulse] = [ 0 {{vdd}} {{delay}} {{rise_ramp}} {{fall_ramp}} {{width}} {{period}} ]
+alter @vin[pwl] = [ {{source}} ]
 {{loads}}
 tran {{step}} {{stop}} 0 {{max_step}}
 meas tran {{tag}}_d{{first}} trig v({{input}}) val={{input_rise_level}} rise=1 targ v({{output}}) val={{first_level}} {{first}}=1

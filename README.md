@@ -2,7 +2,7 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Each library is written twice from the same decks: the product library, whose benches are driven by a driver waveform shaped like a cell's output, and its ramp twin, whose benches are driven by straight ramps as the kit's own tables are. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in both written libraries. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. Whole timed paths of clkinv_8 on met1 are timed in OpenSTA on the product library and in ngspice. POCV is built for clkinv_8 on the ramp library, whose sigma tables go into a POCV Liberty of their own. AOCV derates are built for clkinv_8 on the ramp library, and the chains of a221oi_2 and mux2i_1 are run and left out. The further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
+The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in both written libraries. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. Whole timed paths of clkinv_8 and a221oi_2 are timed in OpenSTA on the product library and in ngspice. POCV is built for clkinv_8 on the product library, whose sigma tables go into a POCV Liberty of their own. AOCV derates are built for clkinv_8 on the ramp library, for timing on that library, and the chains of a221oi_2 and mux2i_1 are run and left out. The further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
@@ -85,12 +85,12 @@ A cell inside a netlist is driven by another cell's output, whose edge matches a
 
 | library | input of every bench | used by |
 |---|---|---|
-| `sard_CORNER.lib`, `sard_CORNER_conditional.lib` | the driver waveform, named by `normalized_driver_waveform` (`sard_rise`, `sard_fall`) and by `driver_waveform_rise` and `driver_waveform_fall` on every input pin | the sign-off's arcs check, whose direct runs take the library's waveform; the wire stage check; the timed paths; `sard groups`; mapping |
-| `sard_CORNER_ramp.lib`, `sard_CORNER_conditional_ramp.lib` | a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`, as the kit declares its own | the sign-off's reference check against the kit; POCV and AOCV, whose benches take straight ramps |
+| `sard_CORNER.lib`, `sard_CORNER_conditional.lib` | the driver waveform, named by `normalized_driver_waveform` (`sard_rise`, `sard_fall`) and by `driver_waveform_rise` and `driver_waveform_fall` on every input pin | timing; the sign-off's arcs check, whose direct runs take the library's waveform; the wire stage check; the timed paths; POCV; `sard groups`; mapping |
+| `sard_CORNER_ramp.lib`, `sard_CORNER_conditional_ramp.lib` | a straight ramp whose full swing takes `slew * derate / ((upper - lower) / 100)`, as the kit declares its own | the sign-off's reference check against the kit; AOCV, whose chain decks take straight ramps |
 
 The driver waveform is the output edge of the extracted clkinv_8, driven by a ramp of 0.1224745 ns (the middle of the kit's slew index of that cell) into the capacitor that gives its output the same slew, found in eight passes. Each edge is read at 14 shares of its swing, from 0.5 % (its start) to 99.5 % (its end), the library's thresholds among them, and is scaled so that its time between the slew thresholds is the index slew. One shape of each edge serves every slew. A rising input takes the rising output, and a falling input the falling one. In `make test` at commit 11d184d the loads were 121.7 fF (rising output) and 126.2 fF (falling), and the edges end 3.26 and 3.09 slews after they start, where a ramp ends after 1.67.
 
-Side states are screened on the delays of both sources, so both libraries take the same states. The ramp library's tables are those that the library had before the driver waveform, to the last printed digit, so its kit median is unchanged and the stored AOCV Monte Carlo stays valid. The product library's sign-off configurations set `unlike_kit`, because its tables are not comparable with the kit's. The benches of flip-flops and three-state outputs take straight ramps only, so ebufn_2 and sdfxtp_1, when built with `--with-left-out`, go into the ramp library alone. The grid refinement judges ramp tables only. Every OpenSTA script keeps OpenSTA's default delay calculator.
+Side states are screened on the delays of both sources, so both libraries take the same states. The ramp library's tables are those that the library had before the driver waveform, to the last printed digit, so its kit median is unchanged and the stored AOCV Monte Carlo stays valid. The ramp library is no timing model: the first two timed paths below come to -10.2 to -11.7 % on it. The product library's sign-off configurations set `unlike_kit`, because its tables are not comparable with the kit's. The benches of flip-flops and three-state outputs take straight ramps only, so ebufn_2 and sdfxtp_1, when built with `--with-left-out`, go into the ramp library alone. The grid refinement judges ramp tables only. Every OpenSTA script keeps OpenSTA's default delay calculator.
 
 ### Early delays and conditional groups
 
@@ -229,17 +229,17 @@ OpenSTA is slow on the stages with a falling output, by 12 to 18 % where gates m
 
 ### POCV
 
-`sard pocv CELLS` gives each timing group of a cell of the ramp library a sigma for `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`: the root sum of squares over the cell's devices of the change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The standard deviations are those of `sard cards --mismatch` (the kit's `delvto` at a variate of 1 less at 0, and `sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines and its 1.8 V models leave commented out). A threshold is moved with `alter` on the device's `delvto` and an oxide with `altermod` on its `toxe`. ngspice expands each device subcircuit of the kit with its own copy of the card that its size takes, so `altermod` on one instance moves that device alone. One transient times both edges of the arc from a rising and then a falling input, and one deck holds every run of up to four points, each run writing only the parameters that differ from the run before it. Each deck also prints the `delvto` that ngspice loaded for every device, which must be the card reader's nominal shift (-14 mV for `pfet_01v8_hvt`).
+`sard pocv CELLS` gives each timing group of a cell of the product library a sigma for `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, every bench driven by that library's driver waveform: the root sum of squares over the cell's devices of the change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The standard deviations are those of `sard cards --mismatch` (the kit's `delvto` at a variate of 1 less at 0, and `sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines and its 1.8 V models leave commented out). A threshold is moved with `alter` on the device's `delvto` and an oxide with `altermod` on its `toxe`. ngspice expands each device subcircuit of the kit with its own copy of the card that its size takes, so `altermod` on one instance moves that device alone. One transient times both edges of the arc from a rising and then a falling input, and one deck holds every run of up to four points, each run writing only the parameters that differ from the run before it. Each deck also prints the `delvto` that ngspice loaded for every device, which must be the card reader's nominal shift (-14 mV for `pfet_01v8_hvt`).
 
 The Monte Carlo runs 200 samples of section tt_mm in blocks of 25 per ngspice process. Sample k is drawn with `setseed` 4001 + k and `mc_source`, which is the kit's own threshold draw, and each device's oxide is drawn from a SplitMix64 stream seeded with the same number (ngspice's `sgauss` gave another value each time it was asked after the same seed). Every sample measures all four compared points from its one draw and prints every device's drawn `delvto` and `toxe`. The paired sigma evaluates the sensitivity model on those same draws, so the ratio of the Monte Carlo sigma to it shows whether a difference is the model or the draw.
 
-`sard pocv` takes every timing group of the ramp library, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the ramp library's conditional twin, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
+`sard pocv` takes every timing group of the product library, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
 
 The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, and at one point between grid values, read through the table. That point is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
 
-The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the ramp library's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's ramp library, and CI's sign-off compares it with the one just built.
+The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the product library's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's product library, and CI's sign-off compares it with the one just built.
 
-In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run`), only clkinv_8 is accepted, and a221oi_2, mux2i_1 and fa_1 are left out with their figures in `signoff/pending`. Of 304 compared figures, 288 are within the bound, and the Monte Carlo is 0.89 to 1.31 of the paired sigma, with a median of 1.00 in every arc class.
+In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run`, at commit d07685d, before the driver waveform, whose benches took straight ramps; not run again since), only clkinv_8 is accepted, and a221oi_2, mux2i_1 and fa_1 are left out with their figures in `signoff/pending`. Of 304 compared figures, 288 are within the bound, and the Monte Carlo is 0.89 to 1.31 of the paired sigma, with a median of 1.00 in every arc class.
 - a221oi_2 misses on 15 rising-output figures, 13 to 19 % above the Monte Carlo with paired ratios of 0.93 to 1.01. The fixed draw gives the PMOS pair of C1, through which every rising output passes, 0.946 and 0.873 of the model's threshold spread, so these misses are the draw and not the sensitivity model.
 - fa_1 misses once (B to SUM `cell_rise` at the largest point, -10.4 %, paired ratio 0.999).
 - mux2i_1 passes every comparison, and a221oi_2, mux2i_1 and fa_1 miss the common-shift check only at the slowest input slew of 1.5 ns, where the devices' effects on the delay no longer add (fa_1 B to COUT, `vth0` of the NMOS devices on `cell_fall`, 3.24 ps summed against 2.66 ps moved together).
@@ -253,7 +253,7 @@ OpenSTA times the same chains with the ramp library, whose benches take straight
 
 OpenSTA times a clkinv_8 stage inside the chain about 9 % faster than ngspice (stage 8: 58.2 against 67.6 ps with a falling input, 56.7 against 61.3 ps with a rising one, measured with hand-made benches that are not committed). Our tables are measured with linear input ramps, and inside the chain the input reaches 90 % of its swing 14 to 16 ps later than a ramp of the same 20-80 % slew, which adds 9 to 12 % to the cell delay at the same slew and load (design review row 50). Without the hold over depth the late derate would grow with depth, and with it the late derate of clkinv_8 is 1.116 at depths 1 to 15 (`doc/reports/aocv.md`).
 
-The script (`build/aocv/CORNER/CELL/derates.tcl`) derates each instance with `set_timing_derate -early` and `-late` `-cell_delay` on `get_cells`, and each net with `-net_delay` on `get_nets`, in separate commands, by the depth of the shortest path through it. `derates.csv` beside it holds the table, and is written only for a cell that passes its checks. OpenSTA then times the check chain with the script, and at depths 3 and 12 the late arrival must be at least ngspice's mean plus 3 sigma and at most 10 % above it, and the early arrival at most the mean less 3 sigma and at most 10 % below it. A copy that exchanges the early and late derates (`tests/faults/derate_columns_swapped.patch`, a `[[fault]]` of `signoff/sample.toml`) fails this check.
+The script (`build/aocv/CORNER/CELL/derates.tcl`), whose first line names the ramp library it holds for, derates each instance with `set_timing_derate -early` and `-late` `-cell_delay` on `get_cells`, and each net with `-net_delay` on `get_nets`, in separate commands, by the depth of the shortest path through it. `derates.csv` beside it holds the table, and is written only for a cell that passes its checks. OpenSTA then times the check chain with the script, and at depths 3 and 12 the late arrival must be at least ngspice's mean plus 3 sigma and at most 10 % above it, and the early arrival at most the mean less 3 sigma and at most 10 % below it. A copy that exchanges the early and late derates (`tests/faults/derate_columns_swapped.patch`, a `[[fault]]` of `signoff/sample.toml`) fails this check.
 
 Two more cases run on clkinv_8:
 
