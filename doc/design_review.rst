@@ -289,5 +289,20 @@ Before design work started, the plan and the requirements went to reviewers who 
      - high
      - None yet. A Liberty pin has one capacitance an edge. The charge up to the upper slew threshold over that voltage would take out the part of the edge that no delay or transition of the driver sees, and CCS receiver models would carry both halves; neither is built. The review's port-driven case is not in the path table.
      - ``sard paths`` in CI on the three paths without wire (``chain_fanout1`` +8.90 % and +8.26 %, ``fanout4_no_wire`` +7.11 % and +6.52 %, ``a221oi_2_chain`` behind a pre-driver +2.66 % and +8.12 %), in ``doc/reports/paths.md``.
+   * - 56
+     - From the review of the product library. The POCV Liberty and the AOCV derate scripts had kept the ramp tables, whose whole paths are up to 11.7 % fast. Timed with the product library instead, the derates of the clkinv_8 check chain miss the depth 3 and 12 bound (late +13.8 to +14.2 % above mean plus 3 sigma, early above mean less 3 sigma).
+     - high
+     - Every POCV bench, sensitivity and Monte Carlo, takes the product library's driver waveform, and the POCV Liberty carries the product tables. The AOCV chains stay on the ramp library, whose benches take straight ramps like the chain decks, each derate script names that library in its first line, and AOCV on the product library is listed as not built.
+     - Unit tests ``each_run_takes_both_edges_of_the_bench_source``, ``the_waveform_of_a_library_is_read_back_as_its_shape`` and ``each_instance_and_net_by_its_depth`` (the script's first line), the sign-off of ``signoff/pocv_sample.toml`` in CI, and the pending row ``item5:aocv:product-library``.
+   * - 57
+     - From the review of the product library. The second source of every arc deck, the waveform job and the timed paths were estimated to take CI to 3,204 to 3,750 s on two cores, over 50 minutes, and no two-core time had been measured.
+     - medium
+     - Measured instead: ``.ci/run`` of a36a51a took 2350 s on two cores (``taskset -c 0,1``), and the README gives each stage's time.
+     - The CI table of the README, and the two-core time of each final commit.
+   * - 58
+     - The POCV table of clkinv_8 read at 0.15 ns and 50 fF, between its slew points 0.0531 and 0.2823 ns, gave a fall transition sigma of 0.879 ps against 0.283 ps from the Monte Carlo, because the sigma axes lacked the delay axes' 0.1225 ns.
+     - high
+     - Not mended yet. Points listed in ``tests/cases/pocv/points.toml`` are compared with the Monte Carlo in CI, and ``sard pocv --centres`` holds every table at the centre of each grid cell to a direct run. Taking the delay table's axes for the sigma tables (13 by 13 points for clkinv_8 after refinement) cost about twice CI's POCV time and still missed at slow slews, so the grid is unchanged.
+     - The listed point of clkinv_8 in CI's ``sard pocv``, the pending row ``item4:pocv:between-grid-values``, and unit tests ``a_point_of_one_group_in_library_units``, ``a_point_past_its_table_or_a_garbled_table_fails`` and ``centres_are_the_middles_of_every_cell``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod command;
+pub mod points;
 pub mod report;
 pub mod sigma;
 pub mod sta;
@@ -64,6 +65,39 @@ impl Comparison {
             self.ratio()
         )
     }
+}
+
+/// The table of one figure read at the centre of a grid cell against a direct sensitivity run there.
+#[derive(Debug, Clone)]
+pub struct CentreCheck {
+    pub slew: f64,
+    pub load: f64,
+    pub figure: &'static str,
+    pub table: f64,
+    pub direct: f64,
+    pub error: Option<String>,
+}
+
+impl CentreCheck {
+    pub fn describe(&self) -> String {
+        format!(
+            "{} at the centre ({:.5} ns, {:.6} pF): the table gives {:.3} ps and a direct run {:.3} ps ({:+.1} %)",
+            self.figure,
+            self.slew,
+            self.load,
+            self.table * 1e12,
+            self.direct * 1e12,
+            (self.table - self.direct) / self.direct * 100.0
+        )
+    }
+}
+
+/// The centre of every cell of a grid, where a bilinear reading lies furthest from the grid: the
+/// middle of each slew interval against the middle of each load interval, as the grid refinement
+/// takes them.
+pub fn centres(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    let (slew_middles, load_middles) = (crate::char::refine::midpoints(slews), crate::char::refine::midpoints(loads));
+    slew_middles.iter().flat_map(|slew| load_middles.iter().map(move |load| (*slew, *load))).collect()
 }
 
 /// The common-shift figures of one delay at one sigma point.
@@ -136,6 +170,8 @@ pub struct ArcSigma {
     /// in seconds, `tables[figure][slew][load]`
     pub tables: BTreeMap<&'static str, Vec<Vec<f64>>>,
     pub comparisons: Vec<Comparison>,
+    /// where the run asked for them, the table at the centre of every grid cell
+    pub centre_checks: Vec<CentreCheck>,
     pub shifts: Vec<Shift>,
     /// each round of sigma points added around the point between, and why
     pub refinements: Vec<String>,
@@ -152,7 +188,9 @@ impl ArcSigma {
     }
 
     pub fn accepted(&self) -> bool {
-        self.comparisons.iter().all(|comparison| comparison.error.is_none()) && self.shifts.iter().all(|shift| shift.error.is_none())
+        self.comparisons.iter().all(|comparison| comparison.error.is_none())
+            && self.shifts.iter().all(|shift| shift.error.is_none())
+            && self.centre_checks.iter().all(|check| check.error.is_none())
     }
 }
 
@@ -206,16 +244,16 @@ pub fn sigma_axes(slews: &[f64], loads: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> 
 /// The compared points: the smallest, middle and largest of the sigma grid, and the middle of its
 /// first or last interval in both axes.
 pub fn compared_points(slews: &[f64], loads: &[f64], interval: Interval) -> Result<Vec<(&'static str, Place, f64, f64)>> {
-    let (last, middle) = (slews.len() - 1, slews.len() / 2);
-    ensure!(loads.len() == slews.len(), "the sigma grid is not square");
+    let (last_slew, last_load) = (slews.len() - 1, loads.len() - 1);
+    let (middle_slew, middle_load) = (slews.len() / 2, loads.len() / 2);
     let between = |axis: &[f64]| match interval {
         Interval::First => sigma::first_interval_middle(axis),
         Interval::Last => sigma::last_interval_middle(axis),
     };
     Ok(vec![
         ("smallest", Place::Grid(0, 0), slews[0], loads[0]),
-        ("middle", Place::Grid(middle, middle), slews[middle], loads[middle]),
-        ("largest", Place::Grid(last, last), slews[last], loads[last]),
+        ("middle", Place::Grid(middle_slew, middle_load), slews[middle_slew], loads[middle_load]),
+        ("largest", Place::Grid(last_slew, last_load), slews[last_slew], loads[last_load]),
         ("between", Place::Between, between(slews)?, between(loads)?),
     ])
 }
@@ -519,6 +557,8 @@ pub struct CellRequest<'a> {
     pub devices: &'a [Device],
     pub mismatch_section: &'a str,
     pub samples: usize,
+    /// also hold the table at the centre of every grid cell to a direct sensitivity run there
+    pub centres: bool,
 }
 
 type Key = (usize, usize, u64, u64);
@@ -534,13 +574,18 @@ struct Progress {
     compared: Vec<(&'static str, Place, f64, f64)>,
     refinements: Vec<String>,
     settled: bool,
+    /// also run the centre of every cell of the grid
+    centres: bool,
 }
 
 impl Progress {
-    /// Every sigma point and the point between.
+    /// Every sigma point, the point between and the listed points.
     fn points(&self) -> Vec<(f64, f64)> {
         let mut points: Vec<(f64, f64)> = self.slews.iter().flat_map(|slew| self.loads.iter().map(move |load| (*slew, *load))).collect();
-        points.push((self.compared[3].2, self.compared[3].3));
+        points.extend(self.compared.iter().filter(|(_, place, ..)| *place == Place::Between).map(|(_, _, slew, load)| (*slew, *load)));
+        if self.centres {
+            points.extend(centres(&self.slews, &self.loads));
+        }
         points
     }
 }
@@ -554,7 +599,9 @@ struct Drawn<'a> {
 /// Monte Carlo at the four compared points of every group, then the sensitivity of every sigma
 /// point, each from the side state that is slowest there, with points added around the point
 /// between of each group while it misses, and the comparison.
-pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -> Result<(Vec<ArcSigma>, Vec<DeviceDraw>)> {
+/// The listed points of each group (library units) are compared beside its own.
+pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan], listed: &[Vec<(f64, f64)>]) -> Result<(Vec<ArcSigma>, Vec<DeviceDraw>)> {
+    ensure!(listed.len() == plans.len(), "listed points for {} groups of {}", listed.len(), plans.len());
     let CellRequest { bench, cell, devices, .. } = *request;
     crate::runner::fills_blocks(request.samples, BLOCK)?;
     let (time_unit, load_unit) = (bench.header.time_unit_s, bench.header.capacitance_unit_f);
@@ -564,8 +611,9 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -
     let mut progress = Vec::new();
     for plan in plans {
         let (slews, loads) = sigma_axes(&plan.group.cell_rise.slews, &plan.group.cell_rise.loads)?;
-        let compared = compared_points(&slews, &loads, plan.interval)?;
-        progress.push(Progress { slews, loads, compared, refinements: Vec::new(), settled: false });
+        let mut compared = compared_points(&slews, &loads, plan.interval)?;
+        compared.extend(listed[progress.len()].iter().map(|(slew, load)| ("listed", Place::Between, *slew, *load)));
+        progress.push(Progress { slews, loads, compared, refinements: Vec::new(), settled: false, centres: request.centres });
     }
 
     // MONTE CARLO
@@ -735,6 +783,20 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -
             }
         }
 
+        let mut centre_checks = Vec::new();
+        if current.centres {
+            for (slew, load) in centres(&current.slews, &current.loads) {
+                for (figure_index, figure) in FIGURES.iter().enumerate() {
+                    let state = plan.slowest_state(slew, load, figure_index % 2)?;
+                    let (run, _) = known.get(&key(index, state, slew, load)).context("a centre without its run")?;
+                    let direct = sensitivity_sigmas(run)?[figure_index];
+                    let table = crate::liberty::table::interpolate(&grid.table(figure), slew, load)?;
+                    let error = sigma::sigma_agrees(table, direct).err().map(|error| error.to_string());
+                    centre_checks.push(CentreCheck { slew, load, figure, table, direct, error });
+                }
+            }
+        }
+
         // the Monte Carlo seconds of a shared deck go to its transients in equal parts
         let mut monte_carlo_seconds = 0.0;
         for ((plan_index, _, _), (deck, _)) in &transient_of {
@@ -762,6 +824,7 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan]) -
             loads: current.loads.clone(),
             tables: grid.tables,
             comparisons,
+            centre_checks,
             shifts,
             refinements: current.refinements.clone(),
             devices: devices.len(),
@@ -871,6 +934,17 @@ mod tests {
         assert!(first[3].2 > slews[0] && first[3].2 < slews[1] && first[3].3 > loads[0] && first[3].3 < loads[1], "{first:?}");
         assert_eq!(first[..3].iter().map(|point| (point.2, point.3)).collect::<Vec<_>>(), points[..3].iter().map(|point| (point.2, point.3)).collect::<Vec<_>>());
         assert!(sigma_axes(&[], &[0.1, 1.0]).is_err());
+        // a grid that grew more points on one axis keeps its middle on each
+        let uneven = compared_points(&[0.01, 0.1, 0.5, 1.5], &[0.0005, 0.01, 1.3815], Interval::Last).unwrap();
+        assert_eq!(uneven[1].1, Place::Grid(2, 1));
+        assert_eq!(uneven[2].1, Place::Grid(3, 2));
+    }
+
+    #[test]
+    fn centres_are_the_middles_of_every_cell() {
+        let found = centres(&[0.0, 1.0, 3.0], &[10.0, 20.0]);
+        assert_eq!(found, vec![(0.5, 15.0), (2.0, 15.0)]);
+        assert!(centres(&[1.0], &[1.0, 2.0]).is_empty());
     }
 
     fn state(levels: &[(&str, bool)]) -> SideState {
@@ -990,6 +1064,10 @@ pub struct Request<'a> {
     pub command: String,
     pub commit: String,
     pub sta_folder: &'a std::path::Path,
+    /// points of the listed groups compared beside those that each group picks
+    pub points: &'a [points::ListedPoint],
+    /// hold every table at the centre of each grid cell to a direct sensitivity run
+    pub centres: bool,
 }
 
 /// The open item of a cell left out of the POCV Liberty.
@@ -1023,8 +1101,19 @@ pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[Cell
             plans.len(),
             plans.iter().filter(|plan| plan.states.len() > 1).count()
         );
-        let cell_request = CellRequest { bench, cell: cell.setup, devices: &devices, mismatch_section: &format!("{}_mm", bench.corner.section), samples: request.samples };
-        let (found, draws) = cell_sigma(runner, &cell_request, &plans).with_context(|| format!("POCV of {}", cell.setup.name))?;
+        let cell_request = CellRequest {
+            bench,
+            cell: cell.setup,
+            devices: &devices,
+            mismatch_section: &format!("{}_mm", bench.corner.section),
+            samples: request.samples,
+            centres: request.centres,
+        };
+        let listed = plans
+            .iter()
+            .map(|plan| points::of_group(request.points, &cell.setup.name, &plan.group.related_pin, &plan.output, &plan.group.cell_rise.slews, &plan.group.cell_rise.loads, header.time_unit_s, header.capacitance_unit_f))
+            .collect::<Result<Vec<_>>>()?;
+        let (found, draws) = cell_sigma(runner, &cell_request, &plans, &listed).with_context(|| format!("POCV of {}", cell.setup.name))?;
         cell_draws.push((cell.setup.name.clone(), draws));
         for arc in &found {
             for comparison in &arc.comparisons {
@@ -1033,6 +1122,9 @@ pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[Cell
                 if let Some(error) = &comparison.error {
                     misses.push((arc.cell.clone(), format!("{} {}: {error}", arc.label(), comparison.describe())));
                 }
+            }
+            for check in arc.centre_checks.iter().filter(|check| check.error.is_some()) {
+                misses.push((arc.cell.clone(), format!("{} {}: {}", arc.label(), check.describe(), check.error.as_ref().unwrap())));
             }
             for shift in arc.shifts.iter().filter(|shift| shift.error.is_some()) {
                 misses.push((arc.cell.clone(), format!("{} {}: {}", arc.label(), shift.describe(), shift.error.as_ref().unwrap())));

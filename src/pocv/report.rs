@@ -1,4 +1,4 @@
-use super::{ArcSigma, BASE_SEED, BLOCK, Comparison, DeviceDraw, Place};
+use super::{FIGURES, ArcSigma, BASE_SEED, BLOCK, Comparison, DeviceDraw, Place};
 use crate::report::histogram::Bins;
 use std::fmt::Write;
 
@@ -59,8 +59,9 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
          every transient of one input and side state, so each draw serves every arc measured under that state. The paired sigma \
          is the sensitivity model evaluated on each sample's own draws, so the ratio of the Monte Carlo sigma to it carries almost \
          no sampling noise. The sensitivity sigma, read through its table, must be within 10 % or 0.5 ps of the Monte Carlo sigma \
-         at each compared point: the smallest, middle and largest point of the sigma grid, and the middle of its last interval in \
-         both axes for the first group of a cell, of its first interval for the second, and so on alternately.\n\n\
+         at each compared point: the smallest, middle and largest point of the sigma grid, the middle of its last interval in \
+         both axes for the first group of a cell, of its first interval for the second, and so on alternately, and each point \
+         listed for the group in the table of points that the command names. The sigma grid takes the axes of the delay table.\n\n\
          Where several side states sensitise a group, the unconditional table holds at each point the slowest of them, so each \
          sigma entry comes from the state whose delay of that output edge is the greatest there in the conditional Liberty, and \
          each compared point is simulated in that state.\n"
@@ -122,6 +123,28 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
             verdict(arc)
         );
     }
+    // CENTRES
+    if arcs.iter().any(|arc| !arc.centre_checks.is_empty()) {
+        text.push_str(
+            "\n## Between grid values\n\nEach table read at the centre of every cell of its grid against a direct sensitivity run \
+             there, held to 10 % or 0.5 ps.\n\n| cell | arc | sense | centres | figures within | worst |\n|---|---|---|---|---|---|\n",
+        );
+        for arc in arcs.iter().filter(|arc| !arc.centre_checks.is_empty()) {
+            let worst = arc.centre_checks.iter().max_by(|a, b| ((a.table - a.direct) / a.direct).abs().total_cmp(&((b.table - b.direct) / b.direct).abs()));
+            let _ = writeln!(
+                text,
+                "| {} | {} to {} | {} | {} | {} of {} | {} |",
+                short(&arc.cell),
+                arc.input,
+                arc.output,
+                arc.timing_sense,
+                arc.centre_checks.len() / FIGURES.len(),
+                arc.centre_checks.iter().filter(|check| check.error.is_none()).count(),
+                arc.centre_checks.len(),
+                worst.map_or("none".to_string(), |check| check.describe())
+            );
+        }
+    }
     for arc in arcs.iter().filter(|arc| !arc.refinements.is_empty()) {
         let _ = writeln!(text, "\n{}: sigma points were added around the point between the grid values, because {}.", arc.label(), arc.refinements.join(", and then "));
     }
@@ -129,9 +152,13 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
     // MISSES
     let misses: Vec<(&ArcSigma, &Comparison)> = arcs.iter().flat_map(|arc| arc.comparisons.iter().filter(|comparison| comparison.error.is_some()).map(move |comparison| (arc, comparison))).collect();
     let shift_misses: Vec<(&ArcSigma, &super::Shift)> = arcs.iter().flat_map(|arc| arc.shifts.iter().filter(|shift| shift.error.is_some()).map(move |shift| (arc, shift))).collect();
+    let centre_misses: Vec<(&ArcSigma, &super::CentreCheck)> = arcs.iter().flat_map(|arc| arc.centre_checks.iter().filter(|check| check.error.is_some()).map(move |check| (arc, check))).collect();
     text.push_str("\n## Misses\n\n");
-    if misses.is_empty() && shift_misses.is_empty() {
-        text.push_str("Every compared point and every common shift is within its bound.\n");
+    if misses.is_empty() && shift_misses.is_empty() && centre_misses.is_empty() {
+        text.push_str("Every compared point, every common shift and every centre that was run is within its bound.\n");
+    }
+    for (arc, check) in &centre_misses {
+        let _ = writeln!(text, "- {} {}.", arc.label(), check.describe());
     }
     for (arc, comparison) in &misses {
         let _ = writeln!(text, "- {} {}.", arc.label(), comparison.describe());
@@ -260,6 +287,7 @@ mod tests {
             loads: vec![0.001, 0.1],
             tables: BTreeMap::new(),
             comparisons,
+            centre_checks: Vec::new(),
             shifts: Vec::new(),
             refinements: Vec::new(),
             devices: 2,

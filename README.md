@@ -235,7 +235,7 @@ The Monte Carlo runs 200 samples of section tt_mm in blocks of 25 per ngspice pr
 
 `sard pocv` takes every timing group of the product library, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
 
-The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, and at one point between grid values, read through the table. That point is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
+The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, at one point between grid values, and at every point that `tests/cases/pocv/points.toml` lists for the group, each read through the table. The point between is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. With `--centres` every table is also read at the centre of each cell of its grid and held to a direct sensitivity run there, within the same bound, and a miss leaves the cell out like any other. Neither CI nor `make run` gives it, because its misses stand open (row `item4:pocv:between-grid-values` of `signoff/pending`). Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
 
 The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the product library's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's product library, and CI's sign-off compares it with the one just built.
 
