@@ -791,7 +791,7 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan], l
                     let (run, _) = known.get(&key(index, state, slew, load)).context("a centre without its run")?;
                     let direct = sensitivity_sigmas(run)?[figure_index];
                     let table = crate::liberty::table::interpolate(&grid.table(figure), slew, load)?;
-                    let error = sigma::sigma_agrees(table, direct).err().map(|error| error.to_string());
+                    let error = sigma::sigma_agrees(table, direct).is_err().then(|| "the table misses the direct run by more than 10 % and 0.5 ps".to_string());
                     centre_checks.push(CentreCheck { slew, load, figure, table, direct, error });
                 }
             }
