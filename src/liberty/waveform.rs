@@ -285,6 +285,12 @@ mod tests {
         assert!(slow.check(&header).is_err());
         let swapped = DriverWaveform { rise: waveform().fall, fall: waveform().rise };
         assert!(swapped.check(&header).is_err());
+        // one slew within 0.1 %, just inside and just past on either side
+        for (time, passes) in [(1.1009, true), (1.1011, false), (1.0991, true), (1.0989, false)] {
+            let mut near = waveform();
+            near.rise.points[9].1 = time;
+            assert_eq!(near.check(&header).is_ok(), passes, "{time}");
+        }
     }
 
     #[test]
@@ -380,6 +386,12 @@ mod tests {
         assert!(library_waveform(&crate::liberty::read::parse(&alone).unwrap(), &header).is_err());
         let bent = text.replacen("0.0050000, ", "0.0060000, ", 1);
         assert!(library_waveform(&crate::liberty::read::parse(&bent).unwrap(), &header).is_err());
+        // a row may leave the shape of the first by 0.1 %, in either direction
+        assert_eq!(text.matches("0.2500000").count(), 1);
+        for (value, passes) in [("0.2502250", true), ("0.2502750", false), ("0.2497750", true), ("0.2497250", false)] {
+            let near = text.replace("0.2500000", value);
+            assert_eq!(library_waveform(&crate::liberty::read::parse(&near).unwrap(), &header).is_ok(), passes, "{value}");
+        }
     }
 
     #[test]

@@ -72,6 +72,9 @@ mod tests {
     fn a_point_past_its_table_or_a_garbled_table_fails() {
         let points = parse(ONE).unwrap();
         assert!(of_group(&points, "sky130_fd_sc_hd__clkinv_8", "A", "Y", &[0.01, 0.1], &[0.0005, 1.38], 1e-9, 1e-12).is_err());
+        // on the last slew of the table, and just past it
+        assert!(of_group(&points, "sky130_fd_sc_hd__clkinv_8", "A", "Y", &[0.01, 0.150001], &[0.0005, 1.38], 1e-9, 1e-12).is_ok());
+        assert!(of_group(&points, "sky130_fd_sc_hd__clkinv_8", "A", "Y", &[0.01, 0.149999], &[0.0005, 1.38], 1e-9, 1e-12).is_err());
         assert!(of_group(&points, "sky130_fd_sc_hd__clkinv_8", "A", "Y", &[0.01, 1.5], &[0.06, 1.38], 1e-9, 1e-12).is_err());
         assert!(parse(&ONE.replace("0.15", "-0.15")).is_err());
         assert!(parse(&ONE.replace("load_pf = 0.05\n", "")).is_err());
