@@ -300,9 +300,9 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Measured instead: ``.ci/run`` of a36a51a took 2350 s on two cores (``taskset -c 0,1``), and the README gives each stage's time.
      - The CI table of the README, and the two-core time of each final commit.
    * - 58
-     - The POCV table of clkinv_8 read at 0.15 ns and 50 fF, between its slew points 0.0531 and 0.2823 ns, gave a fall transition sigma of 0.879 ps against 0.283 ps from the Monte Carlo, because the sigma axes lacked the delay axes' 0.1225 ns.
+     - clkinv_8 POCV fall_transition sigma at 0.15 ns, 50 fF: 0.879 against 0.283 ps Monte Carlo.
      - high
-     - Not mended yet. Points listed in ``tests/cases/pocv/points.toml`` are compared with the Monte Carlo in CI, and ``sard pocv --centres`` holds every table at the centre of each grid cell to a direct run. Taking the delay table's axes for the sigma tables (13 by 13 points for clkinv_8 after refinement) cost about twice CI's POCV time and still missed at slow slews, so the grid is unchanged.
-     - The listed point of clkinv_8 in CI's ``sard pocv``, the pending row ``item4:pocv:between-grid-values``, and unit tests ``a_point_of_one_group_in_library_units``, ``a_point_past_its_table_or_a_garbled_table_fails`` and ``centres_are_the_middles_of_every_cell``.
+     - Step at most 1/20 transition; each centre held to a direct run, missed intervals split.
+     - CI's ``sard pocv clkinv_8``.
 
 A pending row is a row of ``signoff/pending``, which CI prints, and it stays until its part passes.

@@ -82,8 +82,8 @@ library ("sard_tt_025C_1v80_pocv") {
   lu_table_template ("sigma_clkinv_8") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
-    index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+    index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.1798069, 1.5000000");
+    index_2 ("0.0005000, 0.0070162, 0.0298756, 0.0527350, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
   }
   cell ("sky130_fd_sc_hd__clkinv_8") {
     area : 16.2656000;
@@ -126,47 +126,51 @@ library ("sard_tt_025C_1v80_pocv") {
         timing_type : "combinational";
         ocv_sigma_cell_rise ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
-          values ("0.0001028, 0.0001281, 0.0005475, 0.0011856, 0.0027338, 0.0064449", \
-"0.0002384, 0.0002754, 0.0006442, 0.0012804, 0.0028143, 0.0065332", \
-"0.0010430, 0.0010209, 0.0014230, 0.0019495, 0.0033430, 0.0070077", \
-"0.0021678, 0.0019241, 0.0020768, 0.0026412, 0.0040247, 0.0074680", \
-"0.0047732, 0.0039035, 0.0033287, 0.0039432, 0.0052384, 0.0085690", \
-"0.0096459, 0.0085081, 0.0054967, 0.0059462, 0.0074716, 0.0105403");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.1798069, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0298756, 0.0527350, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0001034, 0.0001277, 0.0002340, 0.0003376, 0.0005495, 0.0011883, 0.0027323, 0.0064403", \
+"0.0002385, 0.0002756, 0.0003632, 0.0004579, 0.0006461, 0.0012731, 0.0028223, 0.0065106", \
+"0.0010520, 0.0010176, 0.0011103, 0.0012040, 0.0014183, 0.0019495, 0.0033470, 0.0070277", \
+"0.0021881, 0.0019448, 0.0018102, 0.0019154, 0.0020741, 0.0026561, 0.0040398, 0.0074343", \
+"0.0046302, 0.0039925, 0.0032692, 0.0031558, 0.0033035, 0.0039165, 0.0052426, 0.0085454", \
+"0.0070640, 0.0060730, 0.0048054, 0.0044012, 0.0044135, 0.0048872, 0.0062873, 0.0095655", \
+"0.0096190, 0.0084077, 0.0065651, 0.0058311, 0.0055065, 0.0059679, 0.0074442, 0.0105377");
         }
         ocv_sigma_cell_fall ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
-          values ("0.0004885, 0.0006229, 0.0023920, 0.0050182, 0.0113406, 0.0265999", \
-"0.0012110, 0.0013509, 0.0029657, 0.0055443, 0.0118723, 0.0271043", \
-"0.0047271, 0.0051177, 0.0070709, 0.0093731, 0.0150740, 0.0299801", \
-"0.0077914, 0.0081178, 0.0108224, 0.0133665, 0.0186400, 0.0326466", \
-"0.0123969, 0.0126961, 0.0169257, 0.0197867, 0.0253216, 0.0389126", \
-"0.0188337, 0.0203723, 0.0270343, 0.0307514, 0.0371408, 0.0503553");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.1798069, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0298756, 0.0527350, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0004877, 0.0006230, 0.0010850, 0.0015271, 0.0023957, 0.0050158, 0.0113455, 0.0265922", \
+"0.0012127, 0.0013548, 0.0017665, 0.0021627, 0.0029679, 0.0055398, 0.0118813, 0.0271347", \
+"0.0047370, 0.0050703, 0.0056823, 0.0062389, 0.0070876, 0.0093752, 0.0150895, 0.0299560", \
+"0.0076325, 0.0081094, 0.0091446, 0.0097143, 0.0107570, 0.0133489, 0.0186404, 0.0326256", \
+"0.0121035, 0.0129840, 0.0144855, 0.0156264, 0.0167941, 0.0196072, 0.0253271, 0.0389111", \
+"0.0156749, 0.0168870, 0.0190738, 0.0202996, 0.0221112, 0.0254307, 0.0314957, 0.0443057", \
+"0.0190614, 0.0205849, 0.0233992, 0.0248283, 0.0271194, 0.0307247, 0.0370949, 0.0504137");
         }
         ocv_sigma_rise_transition ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
-          values ("0.0000421, 0.0000889, 0.0006384, 0.0014833, 0.0035373, 0.0085398", \
-"0.0000556, 0.0000889, 0.0006164, 0.0014631, 0.0035466, 0.0085797", \
-"0.0003634, 0.0003378, 0.0006399, 0.0012764, 0.0033016, 0.0084016", \
-"0.0007148, 0.0007861, 0.0006115, 0.0013770, 0.0030274, 0.0083458", \
-"0.0011031, 0.0016346, 0.0008551, 0.0011522, 0.0033568, 0.0079560", \
-"0.0011785, 0.0033507, 0.0021608, 0.0018640, 0.0030239, 0.0073887");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.1798069, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0298756, 0.0527350, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0000461, 0.0000821, 0.0002284, 0.0003704, 0.0006571, 0.0014850, 0.0034926, 0.0084929", \
+"0.0000680, 0.0001046, 0.0001978, 0.0003390, 0.0006173, 0.0014639, 0.0034767, 0.0083503", \
+"0.0003606, 0.0002839, 0.0002606, 0.0003927, 0.0006021, 0.0013592, 0.0033460, 0.0084074", \
+"0.0008070, 0.0007845, 0.0005637, 0.0005274, 0.0006519, 0.0013631, 0.0032809, 0.0083342", \
+"0.0013247, 0.0015455, 0.0014051, 0.0011931, 0.0008785, 0.0012250, 0.0032514, 0.0080478", \
+"0.0016522, 0.0019997, 0.0021306, 0.0019032, 0.0014533, 0.0016555, 0.0031447, 0.0073577", \
+"0.0018706, 0.0024324, 0.0029835, 0.0026641, 0.0021742, 0.0016909, 0.0030330, 0.0076859");
         }
         ocv_sigma_fall_transition ("sigma_clkinv_8") {
           sigma_type : "early_and_late";
-          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.5000000");
-          index_2 ("0.0005000, 0.0070162, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
-          values ("0.0002042, 0.0003710, 0.0026102, 0.0059860, 0.0140954, 0.0337570", \
-"0.0002434, 0.0003447, 0.0024082, 0.0059002, 0.0141303, 0.0337696", \
-"0.0005807, 0.0009019, 0.0024624, 0.0054187, 0.0129911, 0.0334024", \
-"0.0007157, 0.0007970, 0.0022780, 0.0055957, 0.0124350, 0.0322813", \
-"0.0011918, 0.0016041, 0.0032103, 0.0062577, 0.0126002, 0.0305384", \
-"0.0042938, 0.0007749, 0.0045088, 0.0074737, 0.0145448, 0.0301279");
+          index_1 ("0.0100000, 0.0531329, 0.2823108, 0.4926238, 0.8596137, 1.1798069, 1.5000000");
+          index_2 ("0.0005000, 0.0070162, 0.0298756, 0.0527350, 0.0984538, 0.2374703, 0.5727781, 1.3815400");
+          values ("0.0002008, 0.0003647, 0.0009413, 0.0014967, 0.0026076, 0.0059760, 0.0141263, 0.0337142", \
+"0.0002352, 0.0003680, 0.0008213, 0.0013291, 0.0024259, 0.0059116, 0.0141109, 0.0337228", \
+"0.0005401, 0.0006867, 0.0011058, 0.0015584, 0.0025524, 0.0054175, 0.0130859, 0.0333990", \
+"0.0008870, 0.0010805, 0.0013913, 0.0020029, 0.0026881, 0.0054224, 0.0126664, 0.0323839", \
+"0.0014657, 0.0017753, 0.0022565, 0.0025106, 0.0036282, 0.0063045, 0.0128451, 0.0305919", \
+"0.0017812, 0.0023291, 0.0029422, 0.0033256, 0.0039759, 0.0061623, 0.0132263, 0.0302450", \
+"0.0019795, 0.0027781, 0.0034616, 0.0040664, 0.0045591, 0.0068388, 0.0132619, 0.0306701");
         }
         cell_rise ("delay_clkinv_8") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.4665270, 0.6507430, 1.0753715, 1.5000000");

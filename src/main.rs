@@ -196,9 +196,6 @@ enum Command {
         /// Points between grid values to compare with the Monte Carlo beside each group's own
         #[arg(long, default_value = "tests/cases/pocv/points.toml")]
         points: PathBuf,
-        /// Also hold every sigma table at the centre of each grid cell to a direct sensitivity run
-        #[arg(long)]
-        centres: bool,
     },
     /// Monte Carlo of cell chains with met2 wires, derates against depth, their set_timing_derate
     /// script, and OpenSTA's derated arrivals at depths 3 and 12 against ngspice; on clkinv_8 also
@@ -900,8 +897,8 @@ fn main() -> Result<()> {
             let request = wires::Request { table, sample, stored, only, checks, liberty, corner, out, command };
             wires::run(&kit, &cli.build, &root, &request)?;
         }
-        Command::Pocv { cells, corner, samples, report, points, centres } => {
-            pocv::command::run(&root, &kit, &cli.build, &cells, &corner, samples, (&report, &points, centres))?;
+        Command::Pocv { cells, corner, samples, report, points } => {
+            pocv::command::run(&root, &kit, &cli.build, &cells, &corner, samples, (&report, &points))?;
         }
         Command::Aocv { cells, corner, paths, shared, results_from, results_to, samples, report } => {
             let stored = match (&results_from, &results_to) {

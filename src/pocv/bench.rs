@@ -38,6 +38,19 @@ pub struct Arc {
     pub first: Edge,
 }
 
+/// The largest time step of a run is 1/500 of the run, or 1/20 of the smaller nominal output
+/// transition of the point, whichever is less. A sensitivity sigma is the root sum of squares of
+/// some eighty differences between runs that differ by one device's standard deviation, each a
+/// few tenths of a percent of a transition, so a step that is coarse against the measured edge
+/// (a slow input edge into a small load) puts its error into every term.
+pub const RUN_STEPS: f64 = 500.0;
+pub const TRANSITION_STEPS: f64 = 20.0;
+
+/// The largest time step of a run of length `stop` whose output transitions are `rise` and `fall`.
+pub fn max_step(stop: f64, rise: f64, fall: f64) -> f64 {
+    (stop / RUN_STEPS).min(rise.min(fall) / TRANSITION_STEPS)
+}
+
 /// A grid point with the nominal figures the stop time is set from, in seconds and farads.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Point {
@@ -120,8 +133,9 @@ pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, c
     let edges = input_edges(bench, point.slew)?;
     let (rise_length, fall_length) = (edge_length(&edges.rise), edge_length(&edges.fall));
 
-    // each edge gets three times its nominal delay and transition to settle; a slow input edge
-    // into a small load can give a negative delay, which counts as none
+    // each input edge ends, and then its output gets three times its nominal delay and transition
+    // to settle before the next edge starts or the run stops; a slow input edge into a small load
+    // can give a negative delay, which counts as none
     let [cell_rise, cell_fall, rise_transition, fall_transition] = point.estimate;
     let (cell_rise, cell_fall) = (cell_rise.max(0.0), cell_fall.max(0.0));
     let settle = |edge: Edge| match edge {
@@ -129,7 +143,7 @@ pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, c
         Edge::Fall => 3.0 * (cell_fall + fall_transition),
     };
     let delay = 10e-12;
-    let width = settle(arc.first) + fall_length;
+    let width = settle(arc.first);
     let stop = delay + rise_length + width + fall_length + settle(arc.second());
     let (first_level, first_start, first_end) = bench.output_levels(arc.first);
     let (second_level, second_start, second_end) = bench.output_levels(arc.second());
@@ -140,7 +154,7 @@ pub fn run_stanza(bench: &Bench, devices: &[Device], arc: &Arc, point: &Point, c
         ("loads", outputs.iter().map(|output| format!("alter {} = {}", load_name(output), number(if *output == arc.output { point.load } else { 0.0 }))).collect::<Vec<_>>().join("\n")),
         ("step", number(stop / 1000.0)),
         ("stop", number(stop)),
-        ("max_step", number(stop / 500.0)),
+        ("max_step", number(max_step(stop, rise_transition, fall_transition))),
         ("tag", tag.to_string()),
         ("input", arc.input.clone()),
         ("output", arc.output.clone()),
@@ -471,10 +485,14 @@ mod tests {
         let outputs = ["Y".to_string()];
 
         // a ramp of 100 ps between 20 and 80 % takes 166.7 ps; the input falls three times the
-        // falling output's delay and transition (210 ps) and one ramp after its rise ends
+        // falling output's delay and transition (210 ps) after its rise ends
         let ramp = Bench::new(&root, root.join("nokit.spice"), &header, &corner);
         let text = run_stanza(&ramp, &devices(), &arc, &point, &[], "r", "r", &outputs).unwrap();
-        assert!(text.contains("alter @vin[pwl] = [ 0 0 1.000000000e-11 0.000000000e0 1.766666667e-10 1.800000000e0 5.533333333e-10 1.800000000e0 7.200000000e-10 0.000000000e0 ]"), "{text}");
+        assert!(text.contains("alter @vin[pwl] = [ 0 0 1.000000000e-11 0.000000000e0 1.766666667e-10 1.800000000e0 3.866666667e-10 1.800000000e0 5.533333333e-10 0.000000000e0 ]"), "{text}");
+        // the run stops three times the rising output's delay and transition (330 ps) after the
+        // falling input ends, at 883.3 ps, whose 1/500 (1.77 ps) is coarser than 1/20 of the
+        // faster nominal transition, 30 ps
+        assert!(text.contains("tran 8.833333333e-13 8.833333333e-10 0 1.500000000e-12"), "{text}");
 
         // a made-up waveform whose edges end at 2.5 slews
         let shares = [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0];
@@ -484,8 +502,18 @@ mod tests {
         let shaped = Bench { waveform: Some(&waveform), ..Bench::new(&root, root.join("nokit.spice"), &header, &corner) };
         let text = run_stanza(&shaped, &devices(), &arc, &point, &[], "w", "w", &outputs).unwrap();
         assert!(text.contains(" 2.600000000e-10 1.800000000e0 "), "{text}");
-        assert!(text.contains(" 9.700000000e-10 0.000000000e0 ]"), "{text}");
+        assert!(text.contains(" 7.200000000e-10 0.000000000e0 ]"), "{text}");
         assert_eq!(input_edges(&shaped, 0.1e-9).unwrap().rise.len(), 12);
+    }
+
+    #[test]
+    fn the_largest_step_is_the_finer_of_the_run_and_the_transition_share() {
+        // a run of 1 ns: 2 ps against 1/20 of a transition, just below and past 40 ps
+        assert!((max_step(1e-9, 39.9e-12, 80e-12) - 1.995e-12).abs() < 1e-18);
+        assert!((max_step(1e-9, 40.1e-12, 80e-12) - 2e-12).abs() < 1e-18);
+        // the faster of the two transitions rules, in either order
+        assert!((max_step(1e-9, 30e-12, 80e-12) - 1.5e-12).abs() < 1e-18);
+        assert!((max_step(1e-9, 80e-12, 30e-12) - 1.5e-12).abs() < 1e-18);
     }
 
     #[test]

@@ -26,7 +26,7 @@ pub fn variation(kit: &Kit, corner_name: &str) -> Result<Variation> {
 }
 
 /// POCV of the cells at a corner, from the nominal Liberty of that corner under `build`.
-pub fn run(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str, samples: usize, (report_path, points_path, centres): (&Path, &Path, bool)) -> Result<()> {
+pub fn run(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: &str, samples: usize, (report_path, points_path): (&Path, &Path)) -> Result<()> {
     let listed = super::points::read(points_path)?;
     let start = Instant::now();
     let Variation { corner, kit_liberty, header, nominal, mismatch } = variation(kit, corner_name)?;
@@ -51,9 +51,6 @@ pub fn run(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: 
     if samples != super::SAMPLES {
         command.push_str(&format!(" --samples {samples}"));
     }
-    if centres {
-        command.push_str(" --centres");
-    }
     let conditional_liberty = files.conditional;
     let request = super::Request {
         bench: &bench,
@@ -67,7 +64,6 @@ pub fn run(root: &Path, kit: &Kit, build: &Path, cells: &[String], corner_name: 
         commit: report::working_tree_commit(root)?,
         sta_folder: &build.join("pocv").join(corner_name),
         points: &listed,
-        centres,
     };
     let result = super::run(&runner, &nominal, &mismatch, &runs, &request);
     let jobs = runner.simulated.load(Ordering::Relaxed) - before.0 + runner.cached.load(Ordering::Relaxed) - before.1;

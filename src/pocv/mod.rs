@@ -532,6 +532,53 @@ pub fn loaded_shift_agrees(loaded: f64, reader: f64) -> Result<()> {
     Ok(())
 }
 
+/// The midpoints of the edges of grid cell (`slew`, `load`): the first two lie across its slew
+/// interval at its two loads, the last two across its load interval at its two slews.
+pub fn edge_midpoints(slews: &[f64], loads: &[f64], (slew, load): (usize, usize)) -> Result<[(f64, f64); 4]> {
+    ensure!(slew + 1 < slews.len() && load + 1 < loads.len(), "no grid cell ({slew}, {load}) on {} by {} points", slews.len(), loads.len());
+    let (slew_middle, load_middle) = ((slews[slew] + slews[slew + 1]) / 2.0, (loads[load] + loads[load + 1]) / 2.0);
+    Ok([(slew_middle, loads[load]), (slew_middle, loads[load + 1]), (slews[slew], load_middle), (slews[slew + 1], load_middle)])
+}
+
+/// A grid cell whose centre missed its direct run, and whether a table read at the midpoint of
+/// an edge across its slew interval, or across its load interval, missed too.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct MissedCell {
+    pub cell: (usize, usize),
+    pub slew_edge: bool,
+    pub load_edge: bool,
+}
+
+/// The axes split at the middle of every interval that a missed cell names: its slew interval
+/// where an edge across it missed, its load interval where an edge across that missed, and both
+/// where neither edge missed. An interval named by several cells is split once.
+pub fn split_cells(slews: &[f64], loads: &[f64], missed: &[MissedCell]) -> Result<(Vec<f64>, Vec<f64>)> {
+    let mut slew_intervals: Vec<usize> = Vec::new();
+    let mut load_intervals: Vec<usize> = Vec::new();
+    for cell in missed {
+        let (slew, load) = cell.cell;
+        ensure!(slew + 1 < slews.len() && load + 1 < loads.len(), "no grid cell ({slew}, {load}) on {} by {} points", slews.len(), loads.len());
+        let neither = !cell.slew_edge && !cell.load_edge;
+        if (cell.slew_edge || neither) && !slew_intervals.contains(&slew) {
+            slew_intervals.push(slew);
+        }
+        if (cell.load_edge || neither) && !load_intervals.contains(&load) {
+            load_intervals.push(load);
+        }
+    }
+    let split = |axis: &[f64], intervals: &[usize]| -> Vec<f64> {
+        let mut refined = Vec::new();
+        for (index, value) in axis.iter().enumerate() {
+            refined.push(*value);
+            if intervals.contains(&index) {
+                refined.push((axis[index] + axis[index + 1]) / 2.0);
+            }
+        }
+        refined
+    };
+    Ok((split(slews, &slew_intervals), split(loads, &load_intervals)))
+}
+
 /// Two points that split the interval holding `value` in three equal ratios, so that `value`, at
 /// the interval's geometric middle, falls between them and on neither.
 pub fn split_around(axis: &[f64], value: f64) -> Result<Vec<f64>> {
@@ -544,9 +591,10 @@ pub fn split_around(axis: &[f64], value: f64) -> Result<Vec<f64>> {
     Ok(refined)
 }
 
-/// Sigma points added around a missed point between the grid values, and the same point
-/// compared again, at most this many times.
-pub const REFINEMENTS: usize = 2;
+/// Rounds of points added around the point between while it misses its Monte Carlo, at most this
+/// many, and then rounds of splitting the grid where a centre misses its direct run.
+pub const BETWEEN_REFINEMENTS: usize = 2;
+pub const CENTRE_REFINEMENTS: usize = 3;
 /// Sensitivity points in one ngspice run, so the model library is loaded once for several.
 pub const POINTS_PER_DECK: usize = 4;
 
@@ -557,8 +605,6 @@ pub struct CellRequest<'a> {
     pub devices: &'a [Device],
     pub mismatch_section: &'a str,
     pub samples: usize,
-    /// also hold the table at the centre of every grid cell to a direct sensitivity run there
-    pub centres: bool,
 }
 
 type Key = (usize, usize, u64, u64);
@@ -567,25 +613,27 @@ fn key(plan: usize, state: usize, slew: f64, load: f64) -> Key {
     (plan, state, slew.to_bits(), load.to_bits())
 }
 
-/// The sigma grid of one group as it stands, and whether its point between still needs work.
+/// The sigma grid of one group as it stands, and whether its centres still need work.
 struct Progress {
     slews: Vec<f64>,
     loads: Vec<f64>,
     compared: Vec<(&'static str, Place, f64, f64)>,
     refinements: Vec<String>,
+    between_refinements: usize,
+    centre_refinements: usize,
+    /// the edge midpoints of the cells whose centres missed on the current grid
+    edges: Vec<(f64, f64)>,
     settled: bool,
-    /// also run the centre of every cell of the grid
-    centres: bool,
 }
 
 impl Progress {
-    /// Every sigma point, the point between and the listed points.
+    /// Every sigma point, the points between and listed, the centre of every grid cell and the
+    /// edge midpoints asked for.
     fn points(&self) -> Vec<(f64, f64)> {
         let mut points: Vec<(f64, f64)> = self.slews.iter().flat_map(|slew| self.loads.iter().map(move |load| (*slew, *load))).collect();
         points.extend(self.compared.iter().filter(|(_, place, ..)| *place == Place::Between).map(|(_, _, slew, load)| (*slew, *load)));
-        if self.centres {
-            points.extend(centres(&self.slews, &self.loads));
-        }
+        points.extend(centres(&self.slews, &self.loads));
+        points.extend(self.edges.iter().copied());
         points
     }
 }
@@ -613,7 +661,7 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan], l
         let (slews, loads) = sigma_axes(&plan.group.cell_rise.slews, &plan.group.cell_rise.loads)?;
         let mut compared = compared_points(&slews, &loads, plan.interval)?;
         compared.extend(listed[progress.len()].iter().map(|(slew, load)| ("listed", Place::Between, *slew, *load)));
-        progress.push(Progress { slews, loads, compared, refinements: Vec::new(), settled: false, centres: request.centres });
+        progress.push(Progress { slews, loads, compared, refinements: Vec::new(), between_refinements: 0, centre_refinements: 0, edges: Vec::new(), settled: false });
     }
 
     // MONTE CARLO
@@ -709,7 +757,9 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan], l
             }
         }
 
-        // each unsettled group's point between against its Monte Carlo
+        // each unsettled group's point between against its Monte Carlo, and points added around
+        // it while it misses; then its centres against their direct runs, the cells that miss
+        // having their edge midpoints run, and the intervals along which an edge misses split
         let mut open = false;
         for (index, plan) in plans.iter().enumerate() {
             if progress[index].settled {
@@ -725,14 +775,70 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan], l
                     missed.push(*name);
                 }
             }
-            let current = &mut progress[index];
-            if missed.is_empty() || current.refinements.len() == REFINEMENTS {
-                current.settled = true;
+            if !missed.is_empty() && progress[index].between_refinements < BETWEEN_REFINEMENTS {
+                let current = &mut progress[index];
+                current.refinements.push(format!(
+                    "the {} by {} table missed the Monte Carlo at the point between in {}, so two points were added to each axis around it",
+                    current.slews.len(),
+                    current.loads.len(),
+                    missed.join(", ")
+                ));
+                current.slews = split_around(&current.slews, slew)?;
+                current.loads = split_around(&current.loads, load)?;
+                current.between_refinements += 1;
+                current.edges.clear();
+                open = true;
                 continue;
             }
-            current.refinements.push(format!("the {} by {} table missed there in {}", current.slews.len(), current.loads.len(), missed.join(", ")));
-            current.slews = split_around(&current.slews, slew)?;
-            current.loads = split_around(&current.loads, load)?;
+            let current = &progress[index];
+            let misses_at = |slew: f64, load: f64| table_misses(plan, index, &grid, &known, slew, load);
+            let mut missed_cells = Vec::new();
+            let mut words = Vec::new();
+            for (i, slew) in crate::char::refine::midpoints(&current.slews).into_iter().enumerate() {
+                for (j, load) in crate::char::refine::midpoints(&current.loads).into_iter().enumerate() {
+                    let figures = misses_at(slew, load)?;
+                    if !figures.is_empty() {
+                        missed_cells.push((i, j));
+                        words.push(format!("{} at ({slew:.5} ns, {load:.6} pF)", figures.join(" and ")));
+                    }
+                }
+            }
+            if missed_cells.is_empty() || current.centre_refinements == CENTRE_REFINEMENTS {
+                progress[index].settled = true;
+                continue;
+            }
+            let mut edges = Vec::new();
+            for cell in &missed_cells {
+                edges.extend(edge_midpoints(&current.slews, &current.loads, *cell)?);
+            }
+            if edges.iter().any(|(slew, load)| (0..2).any(|edge| plan.slowest_state(*slew, *load, edge).map_or(true, |state| !known.contains_key(&key(index, state, *slew, *load))))) {
+                progress[index].edges = edges;
+                open = true;
+                continue;
+            }
+            let mut found = Vec::new();
+            for cell in &missed_cells {
+                let [first, second, third, fourth] = edge_midpoints(&current.slews, &current.loads, *cell)?;
+                let slew_edge = !misses_at(first.0, first.1)?.is_empty() || !misses_at(second.0, second.1)?.is_empty();
+                let load_edge = !misses_at(third.0, third.1)?.is_empty() || !misses_at(fourth.0, fourth.1)?.is_empty();
+                found.push(MissedCell { cell: *cell, slew_edge, load_edge });
+            }
+            let (slews, loads) = split_cells(&current.slews, &current.loads, &found)?;
+            let current = &mut progress[index];
+            current.refinements.push(format!(
+                "the {} by {} table missed its direct runs at {} of its {} centres ({}), so it was split there to {} by {}",
+                current.slews.len(),
+                current.loads.len(),
+                missed_cells.len(),
+                (current.slews.len() - 1) * (current.loads.len() - 1),
+                words.join(", "),
+                slews.len(),
+                loads.len()
+            ));
+            current.slews = slews;
+            current.loads = loads;
+            current.centre_refinements += 1;
+            current.edges.clear();
             open = true;
         }
         if !open {
@@ -784,16 +890,11 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan], l
         }
 
         let mut centre_checks = Vec::new();
-        if current.centres {
-            for (slew, load) in centres(&current.slews, &current.loads) {
-                for (figure_index, figure) in FIGURES.iter().enumerate() {
-                    let state = plan.slowest_state(slew, load, figure_index % 2)?;
-                    let (run, _) = known.get(&key(index, state, slew, load)).context("a centre without its run")?;
-                    let direct = sensitivity_sigmas(run)?[figure_index];
-                    let table = crate::liberty::table::interpolate(&grid.table(figure), slew, load)?;
-                    let error = sigma::sigma_agrees(table, direct).is_err().then(|| "the table misses the direct run by more than 10 % and 0.5 ps".to_string());
-                    centre_checks.push(CentreCheck { slew, load, figure, table, direct, error });
-                }
+        for (slew, load) in centres(&current.slews, &current.loads) {
+            for (figure_index, figure) in FIGURES.iter().enumerate() {
+                let (table, direct) = table_and_direct(plan, index, &grid, &known, (slew, load), figure_index)?;
+                let error = sigma::sigma_agrees(table, direct).is_err().then(|| "the table misses the direct run by more than 10 % and 0.5 ps".to_string());
+                centre_checks.push(CentreCheck { slew, load, figure, table, direct, error });
             }
         }
 
@@ -836,6 +937,29 @@ pub fn cell_sigma(runner: &Runner, request: &CellRequest, plans: &[GroupPlan], l
     // every deck of a cell draws the same samples, so the first one speaks for all
     let first = drawn.first().context("a cell without a Monte Carlo deck")?;
     Ok((found, device_draws(devices, first)?))
+}
+
+/// The figures whose table, read at a point, misses the direct sensitivity run there by more than
+/// 10 % and 0.5 ps.
+fn table_misses(plan: &GroupPlan, index: usize, grid: &GroupGrid, known: &BTreeMap<Key, (Swings, f64)>, slew: f64, load: f64) -> Result<Vec<&'static str>> {
+    let mut missed = Vec::new();
+    for (figure_index, figure) in FIGURES.iter().enumerate() {
+        let (table, direct) = table_and_direct(plan, index, grid, known, (slew, load), figure_index)?;
+        if sigma::sigma_agrees(table, direct).is_err() {
+            missed.push(*figure);
+        }
+    }
+    Ok(missed)
+}
+
+/// One figure of a group's table read at a point, and the direct sensitivity run there in the
+/// state slowest at the point for the figure's edge.
+fn table_and_direct(plan: &GroupPlan, index: usize, grid: &GroupGrid, known: &BTreeMap<Key, (Swings, f64)>, (slew, load): (f64, f64), figure_index: usize) -> Result<(f64, f64)> {
+    let state = plan.slowest_state(slew, load, figure_index % 2)?;
+    let (run, _) = known.get(&key(index, state, slew, load)).with_context(|| format!("no direct run at ({slew} ns, {load} pF)"))?;
+    let direct = sensitivity_sigmas(run)?[figure_index];
+    let table = crate::liberty::table::interpolate(&grid.table(FIGURES[figure_index]), slew, load)?;
+    Ok((table, direct))
 }
 
 /// The sigma tables of one group on its current grid, each figure from the state slowest there.
@@ -910,6 +1034,35 @@ mod tests {
         assert!(loaded_shift_agrees(-0.014 + 0.9e-6, -0.014).is_ok() && loaded_shift_agrees(-0.014 - 0.9e-6, -0.014).is_ok());
         assert!(loaded_shift_agrees(-0.014 + 1.1e-6, -0.014).is_err() && loaded_shift_agrees(-0.014 - 1.1e-6, -0.014).is_err());
         assert!(loaded_shift_agrees(0.0, -0.014).is_err() && loaded_shift_agrees(f64::NAN, 0.0).is_err());
+    }
+
+    #[test]
+    fn edges_of_a_cell_cross_its_slew_and_its_load_interval() {
+        let (slews, loads) = ([0.25, 0.5, 1.5], [1.0, 3.0, 9.0]);
+        assert_eq!(edge_midpoints(&slews, &loads, (1, 0)).unwrap(), [(1.0, 1.0), (1.0, 3.0), (0.5, 2.0), (1.5, 2.0)]);
+        assert_eq!(edge_midpoints(&slews, &loads, (0, 1)).unwrap(), [(0.375, 3.0), (0.375, 9.0), (0.25, 6.0), (0.5, 6.0)]);
+        // the last cell is (1, 1); a cell past it has no edges
+        assert!(edge_midpoints(&slews, &loads, (1, 1)).is_ok());
+        assert!(edge_midpoints(&slews, &loads, (2, 1)).is_err() && edge_midpoints(&slews, &loads, (1, 2)).is_err());
+    }
+
+    #[test]
+    fn a_missed_cell_splits_the_interval_whose_edge_missed() {
+        let (slews, loads) = ([0.25, 0.5, 1.5], [1.0, 3.0, 9.0]);
+        let cell = |cell, slew_edge, load_edge| MissedCell { cell, slew_edge, load_edge };
+        // along the slew axis only, along the load axis only, and both where no edge missed
+        assert_eq!(split_cells(&slews, &loads, &[cell((1, 0), true, false)]).unwrap(), (vec![0.25, 0.5, 1.0, 1.5], loads.to_vec()));
+        assert_eq!(split_cells(&slews, &loads, &[cell((1, 0), false, true)]).unwrap(), (slews.to_vec(), vec![1.0, 2.0, 3.0, 9.0]));
+        assert_eq!(split_cells(&slews, &loads, &[cell((0, 1), false, false)]).unwrap(), (vec![0.25, 0.375, 0.5, 1.5], vec![1.0, 3.0, 6.0, 9.0]));
+        assert_eq!(split_cells(&slews, &loads, &[cell((0, 1), true, true)]).unwrap(), (vec![0.25, 0.375, 0.5, 1.5], vec![1.0, 3.0, 6.0, 9.0]));
+        // two cells of one slew interval split it once, in either order
+        let two = [cell((1, 0), true, false), cell((1, 1), true, false)];
+        let expected = (vec![0.25, 0.5, 1.0, 1.5], loads.to_vec());
+        assert_eq!(split_cells(&slews, &loads, &two).unwrap(), expected);
+        assert_eq!(split_cells(&slews, &loads, &[two[1], two[0]]).unwrap(), expected);
+        // no miss leaves the grid, and a cell off the grid fails
+        assert_eq!(split_cells(&slews, &loads, &[]).unwrap(), (slews.to_vec(), loads.to_vec()));
+        assert!(split_cells(&slews, &loads, &[cell((2, 0), true, false)]).is_err());
     }
 
     #[test]
@@ -1066,8 +1219,6 @@ pub struct Request<'a> {
     pub sta_folder: &'a std::path::Path,
     /// points of the listed groups compared beside those that each group picks
     pub points: &'a [points::ListedPoint],
-    /// hold every table at the centre of each grid cell to a direct sensitivity run
-    pub centres: bool,
 }
 
 /// The open item of a cell left out of the POCV Liberty.
@@ -1107,7 +1258,6 @@ pub fn run(runner: &Runner, nominal: &Library, mismatch: &Library, cells: &[Cell
             devices: &devices,
             mismatch_section: &format!("{}_mm", bench.corner.section),
             samples: request.samples,
-            centres: request.centres,
         };
         let listed = plans
             .iter()

@@ -61,7 +61,13 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
          no sampling noise. The sensitivity sigma, read through its table, must be within 10 % or 0.5 ps of the Monte Carlo sigma \
          at each compared point: the smallest, middle and largest point of the sigma grid, the middle of its last interval in \
          both axes for the first group of a cell, of its first interval for the second, and so on alternately, and each point \
-         listed for the group in the table of points that the command names. The sigma grid takes the axes of the delay table.\n\n\
+         listed for the group in the table of points that the command names. The sigma grid starts as 4 by 4 points in equal \
+         ratios over the span of the delay table's axes. Where the point between misses, two points are added to each axis at a \
+         third and two thirds of the interval around it, at most twice. Then each table, read at the centre of every cell of its \
+         grid, must be within 10 % or 0.5 ps of a direct sensitivity run there. Where a centre misses, the midpoints of the cell's four edges \
+         are run too, and the cell's slew interval is split at its middle where a table read at an edge across it misses, its \
+         load interval where an edge across that misses, and both where no edge misses, at most three times. The largest time \
+         step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less.\n\n\
          Where several side states sensitise a group, the unconditional table holds at each point the slowest of them, so each \
          sigma entry comes from the state whose delay of that output edge is the greatest there in the conditional Liberty, and \
          each compared point is simulated in that state.\n"
@@ -124,7 +130,7 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
         );
     }
     // CENTRES
-    if arcs.iter().any(|arc| !arc.centre_checks.is_empty()) {
+    {
         text.push_str(
             "\n## Between grid values\n\nEach table read at the centre of every cell of its grid against a direct sensitivity run \
              there, held to 10 % or 0.5 ps.\n\n| cell | arc | sense | centres | figures within | worst |\n|---|---|---|---|---|---|\n",
@@ -146,7 +152,7 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
         }
     }
     for arc in arcs.iter().filter(|arc| !arc.refinements.is_empty()) {
-        let _ = writeln!(text, "\n{}: sigma points were added around the point between the grid values, because {}.", arc.label(), arc.refinements.join(", and then "));
+        let _ = writeln!(text, "\n{}: {}.", arc.label(), arc.refinements.join(", and then "));
     }
 
     // MISSES
@@ -155,7 +161,7 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
     let centre_misses: Vec<(&ArcSigma, &super::CentreCheck)> = arcs.iter().flat_map(|arc| arc.centre_checks.iter().filter(|check| check.error.is_some()).map(move |check| (arc, check))).collect();
     text.push_str("\n## Misses\n\n");
     if misses.is_empty() && shift_misses.is_empty() && centre_misses.is_empty() {
-        text.push_str("Every compared point, every common shift and every centre that was run is within its bound.\n");
+        text.push_str("Every compared point, every common shift and every centre is within its bound.\n");
     }
     for (arc, check) in &centre_misses {
         let _ = writeln!(text, "- {} {}.", arc.label(), check.describe());

@@ -2,7 +2,7 @@
 .lib "{{model_library}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp}}
-.option noinit
+.option noinit klu
 
 * SUPPLIES AND INPUTS
 {{supplies}}

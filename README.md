@@ -229,13 +229,13 @@ OpenSTA is slow on the stages with a falling output, by 12 to 18 % where gates m
 
 ### POCV
 
-`sard pocv CELLS` gives each timing group of a cell of the product library a sigma for `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, every bench driven by that library's driver waveform: the root sum of squares over the cell's devices of the change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The standard deviations are those of `sard cards --mismatch` (the kit's `delvto` at a variate of 1 less at 0, and `sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines and its 1.8 V models leave commented out). A threshold is moved with `alter` on the device's `delvto` and an oxide with `altermod` on its `toxe`. ngspice expands each device subcircuit of the kit with its own copy of the card that its size takes, so `altermod` on one instance moves that device alone. One transient times both edges of the arc from a rising and then a falling input, and one deck holds every run of up to four points, each run writing only the parameters that differ from the run before it. Each deck also prints the `delvto` that ngspice loaded for every device, which must be the card reader's nominal shift (-14 mV for `pfet_01v8_hvt`).
+`sard pocv CELLS` gives each timing group of a cell of the product library a sigma for `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, every bench driven by that library's driver waveform: the root sum of squares over the cell's devices of the change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The standard deviations are those of `sard cards --mismatch` (the kit's `delvto` at a variate of 1 less at 0, and `sw_mm_tox_lv / sqrt(l w mult)`, which the kit defines and its 1.8 V models leave commented out). A threshold is moved with `alter` on the device's `delvto` and an oxide with `altermod` on its `toxe`. ngspice expands each device subcircuit of the kit with its own copy of the card that its size takes, so `altermod` on one instance moves that device alone. One transient times both edges of the arc from a rising and then a falling input, and one deck holds every run of up to four points, each run writing only the parameters that differ from the run before it. Each deck also prints the `delvto` that ngspice loaded for every device, which must be the card reader's nominal shift (-14 mV for `pfet_01v8_hvt`). The decks use the KLU solver: on 21 transients of clkinv_8 at 1.18 ns, taken from a sensitivity deck and run by hand (not committed), it printed the same delays and transitions to seven digits as ngspice's default solver and took a quarter less time.
 
 The Monte Carlo runs 200 samples of section tt_mm in blocks of 25 per ngspice process. Sample k is drawn with `setseed` 4001 + k and `mc_source`, which is the kit's own threshold draw, and each device's oxide is drawn from a SplitMix64 stream seeded with the same number (ngspice's `sgauss` gave another value each time it was asked after the same seed). Every sample measures all four compared points from its one draw and prints every device's drawn `delvto` and `toxe`. The paired sigma evaluates the sensitivity model on those same draws, so the ratio of the Monte Carlo sigma to it shows whether a difference is the model or the draw.
 
 `sard pocv` takes every timing group of the product library, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
 
-The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, at one point between grid values, and at every point that `tests/cases/pocv/points.toml` lists for the group, each read through the table. The point between is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. With `--centres` every table is also read at the centre of each cell of its grid and held to a direct sensitivity run there, within the same bound, and a miss leaves the cell out like any other. Neither CI nor `make run` gives it, because its misses stand open (row `item4:pocv:between-grid-values` of `signoff/pending`). Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
+The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, at one point between grid values, and at every point that `tests/cases/pocv/points.toml` lists for the group, each read through the table. The point between is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. Then every table is read at the centre of each cell of its grid and held to a direct sensitivity run there, within the same bound. Where a centre misses, the midpoints of the cell's four edges are run as well; the cell's slew interval is split at its middle where a table read at an edge across it misses, its load interval where an edge across that misses, and both where no edge misses. This is done at most three times, and a centre that still misses leaves the cell out like any other miss. The largest time step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less: a sensitivity sigma is the root sum of squares of some eighty small differences between runs, and a step that is coarse against the measured edge, as at a slow input edge into a small load, puts its error into each of them. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
 
 The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the product library's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's product library, and CI's sign-off compares it with the one just built.
 
