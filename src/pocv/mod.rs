@@ -1143,6 +1143,30 @@ mod tests {
         assert_eq!(single.slowest_state(2.0, 0.002, 0).unwrap(), 0);
     }
 
+    #[test]
+    fn a_centre_just_inside_and_past_its_direct_run_in_both_directions() {
+        let plan = GroupPlan { output: "Y".into(), group: group(None, 0.004, 0.003), class: "unate", states: vec![state(&[])], conditions: Vec::new(), interval: Interval::Last };
+        let run = |sigma: f64| (Swings { threshold: vec![[sigma; 4]], oxide: vec![[0.0; 4]], threshold_together: [[0.0; 4]; 2], oxide_together: [[0.0; 4]; 2] }, 0.0);
+        let (slews, loads) = (vec![0.1, 0.3], vec![0.01, 0.03]);
+        // corners of 8, 9, 11 and 12 ps read 10 ps at the centre
+        let corners = vec![vec![8e-12, 9e-12], vec![11e-12, 12e-12]];
+        let grid = GroupGrid { slews: slews.clone(), loads: loads.clone(), tables: FIGURES.iter().map(|figure| (*figure, corners.clone())).collect() };
+        let misses = |direct: Option<f64>| {
+            let mut known = BTreeMap::new();
+            if let Some(direct) = direct {
+                known.insert(key(0, 0, 0.2, 0.02), run(direct));
+            }
+            table_misses(&plan, 0, &grid, &known, 0.2, 0.02).map(|missed| missed.len())
+        };
+        assert_eq!(misses(Some(9.1e-12)).unwrap(), 0);
+        assert_eq!(misses(Some(9.09e-12)).unwrap(), 4);
+        assert_eq!(misses(Some(11.1e-12)).unwrap(), 0);
+        assert_eq!(misses(Some(11.12e-12)).unwrap(), 4);
+        // a centre without its run, or with a run that is not a number, fails
+        assert!(misses(None).is_err());
+        assert!(misses(Some(f64::NAN)).is_err());
+    }
+
     /// A timing group of Y from `pin` whose four corners all differ, `offset` added, under `when`.
     fn timing(pin: &str, when: Option<&str>, offset: f64) -> String {
         let values = format!("values (\"{}, {}\", \"{}, {}\");", 0.02 + offset, 0.31 + offset, 0.17 + offset, 0.52 + offset);

@@ -287,7 +287,8 @@ Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash 
 | 2120406 | the same, with the AOCV cases of clkinv_8, and its AOCV Monte Carlo from the stored results of `make run` with the nominal runs simulated again | 2 (`taskset -c 0,1`), nothing else running | 3291 s |
 | a36a51a | the same, with both libraries from one set of decks, their sign-offs, and the timed paths | 2 (`taskset -c 0,1`), with ngspice runs of other work on four of the other six cores | 2350 s |
 | c4bced6 | the same, with five timed paths, POCV on the product library and its listed point | 2 (`taskset -c 0,1`), with ngspice runs of other work on the other six cores | 2015 s |
+| 4a5527f | the same, with every POCV table held at the centre of each cell of its grid, and its grid split where a centre missed | 2 (`taskset -c 0,1`), with the library's POCV run on the other six cores | 2470 s |
 
-At c4bced6 on two cores, cargo and the unit tests took about 300 s, the characterisation of the sample in both libraries 488 s (clkinv_8 126 s, a221oi_2 361 s), `sard wires --sample` 119 s, `sard paths` 176 s for its five paths, `sard pocv clkinv_8` 585 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 268 s. At a36a51a on two cores, cargo and the unit tests took about 310 s, the characterisation of the sample in both libraries 510 s (clkinv_8 150 s, whose grid is one deck of 324 transients, and a221oi_2 360 s), `sard wires --sample` 105 s, `sard paths` 182 s, `sard pocv clkinv_8` 894 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 267 s. At 2120406 on two cores, cargo and the unit tests took 439 s, the characterisation of the sample 528 s, `sard wires --sample` 256 s, `sard pocv clkinv_8` 1579 s, `sard aocv --paths --shared` 25 s (2 of its 10 jobs simulated) and the sign-off's three fault runs 330 s. The same steps took longer on the machine that day than at 3659104: a run of 39dfab0 earlier the same day, on two cores while other work ran on the other six, took 4596 s, and a run of 164fab5 with the chain Monte Carlo still in CI was stopped during `sard pocv` after its cargo and unit tests had taken 459 s against 360 s for 39dfab0. At 3659104 on two cores, the characterisation of the sample took 426 s, `sard wires --sample` 179 s, `sard pocv clkinv_8` 1037 s, `sard aocv` 1107 s (9 jobs, 3,335 ngspice seconds of Monte Carlo when the same decks ran 8 at once) and the sign-off's three fault runs of `signoff/sample.toml` 243 s, so CI ends 41 s inside its hour on two cores. On eight cores `sard aocv` took 436 s. At 0d926de on two cores, the characterisation of the sample took 371 s, `sard wires --sample` 162 s, `sard pocv clkinv_8` 1219 s (25 decks, 1932 ngspice seconds of sensitivity and 246 of Monte Carlo) and the sign-off's fault runs 159 s for the two wire faults and 81 s for the POCV fault. On eight cores `sard pocv` took 508 s. At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+At 4a5527f on two cores, cargo and the unit tests took about 250 s, the characterisation of the sample in both libraries 371 s, `sard wires --sample` 103 s, `sard paths` 161 s, `sard pocv clkinv_8` 1344 s (a 7 by 8 sigma grid and its 42 centres), `sard aocv --paths --shared` 13 s and the sign-off's four fault runs 205 s. At c4bced6 on two cores, cargo and the unit tests took about 300 s, the characterisation of the sample in both libraries 488 s (clkinv_8 126 s, a221oi_2 361 s), `sard wires --sample` 119 s, `sard paths` 176 s for its five paths, `sard pocv clkinv_8` 585 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 268 s. At a36a51a on two cores, cargo and the unit tests took about 310 s, the characterisation of the sample in both libraries 510 s (clkinv_8 150 s, whose grid is one deck of 324 transients, and a221oi_2 360 s), `sard wires --sample` 105 s, `sard paths` 182 s, `sard pocv clkinv_8` 894 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 267 s. At 2120406 on two cores, cargo and the unit tests took 439 s, the characterisation of the sample 528 s, `sard wires --sample` 256 s, `sard pocv clkinv_8` 1579 s, `sard aocv --paths --shared` 25 s (2 of its 10 jobs simulated) and the sign-off's three fault runs 330 s. The same steps took longer on the machine that day than at 3659104: a run of 39dfab0 earlier the same day, on two cores while other work ran on the other six, took 4596 s, and a run of 164fab5 with the chain Monte Carlo still in CI was stopped during `sard pocv` after its cargo and unit tests had taken 459 s against 360 s for 39dfab0. At 3659104 on two cores, the characterisation of the sample took 426 s, `sard wires --sample` 179 s, `sard pocv clkinv_8` 1037 s, `sard aocv` 1107 s (9 jobs, 3,335 ngspice seconds of Monte Carlo when the same decks ran 8 at once) and the sign-off's three fault runs of `signoff/sample.toml` 243 s, so CI ends 41 s inside its hour on two cores. On eight cores `sard aocv` took 436 s. At 0d926de on two cores, the characterisation of the sample took 371 s, `sard wires --sample` 162 s, `sard pocv clkinv_8` 1219 s (25 decks, 1932 ngspice seconds of sensitivity and 246 of Monte Carlo) and the sign-off's fault runs 159 s for the two wire faults and 81 s for the POCV fault. On eight cores `sard pocv` took 508 s. At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
