@@ -40,9 +40,9 @@ pub struct Arc {
 
 /// The largest time step of a run is 1/500 of the run, or 1/20 of the smaller nominal output
 /// transition of the point, whichever is less. A sensitivity sigma is the root sum of squares of
-/// some eighty differences between runs that differ by one device's standard deviation, each a
-/// few tenths of a percent of a transition, so a step that is coarse against the measured edge
-/// (a slow input edge into a small load) puts its error into every term.
+/// four differences a device (80 for clkinv_8) between runs that differ by one standard deviation
+/// of one device, each a few tenths of a percent of a transition, so a step that is coarse against
+/// the measured edge (a slow input edge into a small load) puts its error into every term.
 pub const RUN_STEPS: f64 = 500.0;
 pub const TRANSITION_STEPS: f64 = 20.0;
 

@@ -2,13 +2,13 @@
 
 SARD derives sigma-aware on-chip variation derates for long unbuffered nets on sky130A with sky130_fd_sc_hd. It extracts cells from the kit layout with Magic, checks them with netgen LVS, characterises them with its own ngspice runs, and writes Liberty that OpenSTA and Yosys read. Each library is written twice from the same decks: the product library, whose benches are driven by a driver waveform shaped like a cell's output, and its ramp twin, whose benches are driven by straight ramps as the kit's own tables are. Every number in the written models comes from our own ngspice runs. The kit's typical Liberty is read for its header (units, thresholds, slew derate), for the index range of each cell's tables, and as the reference that the sign-off compares our tables with.
 
-The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in both written libraries. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. Whole timed paths of clkinv_8 and a221oi_2 are timed in OpenSTA on the product library and in ngspice. POCV is built for clkinv_8 on the product library, whose sigma tables go into a POCV Liberty of their own. AOCV derates are built for clkinv_8 on the ramp library, for timing on that library, and the chains of a221oi_2 and mux2i_1 are run and left out. The further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
+The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2, mux2i_1 and fa_1 are in both written libraries. ebufn_2 is extracted and characterised, but it misses the kit median and is left out. sdfxtp_1 is characterised and passes the sign-off, but its setup and hold tables miss the bound between grid points, and it is left out too. The wire stage builds met1 and met2 wires with their SPEF, Elmore delays and moment-matched pi models. Whole timed paths of clkinv_8 and a221oi_2 are timed in OpenSTA on the product library and in ngspice. POCV is built for clkinv_8 and mux2i_1 on the product library, whose sigma tables go into a POCV Liberty of their own; a221oi_2 misses it, and fa_1 has not been run with the present grid. AOCV derates are built for clkinv_8 on the ramp library, for timing on that library, and the chains of a221oi_2 and mux2i_1 are run and left out. The further temperature corners are not built yet. Everything of the requirements that is not built or not met stands in `signoff/pending`, which CI prints.
 
 ## Commands on a fresh machine
 
 | what | command |
 |---|---|
-| main job: every built cell on the default kit (sky130A), its product, ramp and conditional Liberty signed off, the POCV of clkinv_8, every wire of the table, the timed paths, and the AOCV chains of clkinv_8, a221oi_2 and mux2i_1 with the tapped and shared-instance cases | `make run` |
+| main job: every built cell on the default kit (sky130A), its product, ramp and conditional Liberty signed off, the POCV of clkinv_8, a221oi_2, mux2i_1 and fa_1 with the sign-off of the cells it accepts, every wire of the table, the timed paths, and the AOCV chains of clkinv_8, a221oi_2 and mux2i_1 with the tapped and shared-instance cases | `make run` |
 | tests: unit tests, the CI sample built afresh in both libraries with the conditional groups of one pin, the model cards against showmod, the sample wires with their stage and pi checks, the timed paths, the POCV of clkinv_8, the AOCV of clkinv_8 with its cases, mapping, sign-off of the four libraries with the wire, POCV and AOCV faults, report, open items | `make test` |
 
 `make cards` writes the model-card summary, `make pocv` writes the committed POCV report of the library after `make run`, `make paths-report` the committed report of the timed paths, `make aocv` the committed AOCV report and `make aocv-results` the stored results of the shared-instance deck after `make run`, `make variants` runs the resistance study described under Method, `make three-state` and `make flip-flop` characterise ebufn_2 and sdfxtp_1 again and judge them, and `make refine` runs the grid refinement pass, which rewrites the axes in `cells/`. None of them is part of CI.
@@ -42,7 +42,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | `signoff/three_state.toml` | `make three-state` | ebufn_2 in the ramp library, which is left out and does not pass | `tt_025C_1v80` |
 | `signoff/flip_flop.toml` | `make flip-flop` | sdfxtp_1 in the ramp library, which is left out | `tt_025C_1v80` |
 | `signoff/pocv_sample.toml` | CI (`make test`) | clkinv_8 in the POCV Liberty | `tt_025C_1v80` |
-| `signoff/pocv.toml` | `make run` | clkinv_8, the one cell of the POCV Liberty of the library | `tt_025C_1v80` |
+| `signoff/pocv.toml` | `make run` | clkinv_8 and mux2i_1, the cells of the POCV Liberty of the library | `tt_025C_1v80` |
 | `signoff/variants.toml` | `make variants` | clkinv_8, a221oi_2 in the ramp library, one run for each netlist variant (`-D variant=NAME`) | `tt_025C_1v80` |
 
 mux2i_1 and fa_1 are in the full build and not in the CI sample, because the later stages need most of CI's hour on two cores (27 s and 134 s on eight cores in the `make run` just before commit f0ab9cc, whose decks that commit runs unchanged).
@@ -235,15 +235,14 @@ The Monte Carlo runs 200 samples of section tt_mm in blocks of 25 per ngspice pr
 
 `sard pocv` takes every timing group of the product library, split unate groups included. Where several side states sensitise a group, its nominal table holds at each point the slowest of them, so each sigma entry is taken from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state. The Monte Carlo holds one deck for each input and side state, and every transient that any group needs in that state runs on each draw, so the arcs of one cell and state share their samples. Other outputs in such a deck carry no load, as in the nominal benches.
 
-The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, at one point between grid values, and at every point that `tests/cases/pocv/points.toml` lists for the group, each read through the table. The point between is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. Then every table is read at the centre of each cell of its grid and held to a direct sensitivity run there, within the same bound. Where a centre misses, the midpoints of the cell's four edges are run as well; the cell's slew interval is split at its middle where a table read at an edge across it misses, its load interval where an edge across that misses, and both where no edge misses. This is done at most three times, and a centre that still misses leaves the cell out like any other miss. The largest time step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less: a sensitivity sigma is the root sum of squares of some eighty small differences between runs, and a step that is coarse against the measured edge, as at a slow input edge into a small load, puts its error into each of them. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
+The sigma tables start as 4 by 4 points in equal ratios over the span of the delay table. The sensitivity sigma must be within 10 % or 0.5 ps of the Monte Carlo sigma at the smallest, the middle and the largest point, at one point between grid values, and at every point that `tests/cases/pocv/points.toml` lists for the group, each read through the table. The point between is the middle of the last interval of both axes for the first group of a cell, of the first interval for the second, and so on alternately. Where it misses, two points are added to each axis at a third and two thirds of the interval around it, never on it, and it is compared again, at most twice. Then every table is read at the centre of each cell of its grid and held to a direct sensitivity run there, within the same bound. Where a centre misses, the midpoints of the cell's four edges are run as well; the cell's slew interval is split at its middle where a table read at an edge across it misses, its load interval where an edge across that misses, and both where no edge misses. This is done at most three times, and a centre that still misses leaves the cell out like any other miss. The largest time step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less: a sensitivity sigma is the root sum of squares of four small differences between runs for each device (80 for clkinv_8), and a step that is coarse against the measured edge, as at a slow input edge into a small load, puts its error into each of them. A common-shift check holds the sum of the per-device swings of each delay to the swing of every device moved together within 5 %, over the device type that drives the edge (PMOS on `cell_rise`, NMOS on `cell_fall`), because at slow input edges the two types cancel. A copy that gives only NMOS devices a `toxe` sensitivity (`tests/faults/tox_nmos_only.patch`, a `[[fault]]` of `signoff/pocv_sample.toml`) fails it.
 
 The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the product library's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's product library, and CI's sign-off compares it with the one just built.
 
-In the library run that `doc/reports/pocv.md` gives (`make pocv` after `make run`, at commit d07685d, before the driver waveform, whose benches took straight ramps; not run again since), only clkinv_8 is accepted, and a221oi_2, mux2i_1 and fa_1 are left out with their figures in `signoff/pending`. Of 304 compared figures, 288 are within the bound, and the Monte Carlo is 0.89 to 1.31 of the paired sigma, with a median of 1.00 in every arc class.
-- a221oi_2 misses on 15 rising-output figures, 13 to 19 % above the Monte Carlo with paired ratios of 0.93 to 1.01. The fixed draw gives the PMOS pair of C1, through which every rising output passes, 0.946 and 0.873 of the model's threshold spread, so these misses are the draw and not the sensitivity model.
-- fa_1 misses once (B to SUM `cell_rise` at the largest point, -10.4 %, paired ratio 0.999).
-- mux2i_1 passes every comparison, and a221oi_2, mux2i_1 and fa_1 miss the common-shift check only at the slowest input slew of 1.5 ns, where the devices' effects on the delay no longer add (fa_1 B to COUT, `vth0` of the NMOS devices on `cell_fall`, 3.24 ps summed against 2.66 ps moved together).
-- The sensitivity runs at the compared points took 0.48 of the Monte Carlo's ngspice seconds at the same points, and the whole sensitivity tables 3.9 times the Monte Carlo.
+In the library run that `doc/reports/pocv.md` gives (`sard pocv clkinv_8 a221oi_2 mux2i_1` at commit 9017681, whose working tree differed from it only in a code comment and this README, on the product library of `sard run`), clkinv_8 and mux2i_1 are accepted and a221oi_2 is left out with its figures in `signoff/pending`. fa_1 was not in that run: a run of all four cells was stopped unfinished in fa_1, whose 9 groups of 28 devices take 121 runs a sigma point, so its row keeps the figures of the run at d07685d. Of 164 compared figures, 150 are within the bound, every centre of every table is within, and the Monte Carlo is 0.97 to 1.09 of the paired sigma, with a median of 1.00 in every arc class.
+- a221oi_2 misses on 14 rising-output figures, 13 to 19 % above the Monte Carlo with paired ratios of 0.993 to 1.006. The fixed draw gives the PMOS pair of C1, through which every rising output passes, 0.946 and 0.873 of the model's threshold spread, so these misses are the draw and not the sensitivity model.
+- mux2i_1 passes every comparison, centre and common shift. Its common-shift misses at the slowest input slew of 1.5 ns in the run at d07685d, and those of a221oi_2, are gone in this run.
+- The grids grew to 8 by 8 points for A1, B1 and C1 of a221oi_2, each by the points around its point between, and to 7 by 8 for clkinv_8. The sensitivity runs at the compared points took 0.41 of the Monte Carlo's ngspice seconds at the same points, and the whole sensitivity tables 8.3 times the Monte Carlo.
 
 ### AOCV
 
