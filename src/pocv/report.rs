@@ -130,26 +130,24 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
         );
     }
     // CENTRES
-    {
-        text.push_str(
-            "\n## Between grid values\n\nEach table read at the centre of every cell of its grid against a direct sensitivity run \
-             there, held to 10 % or 0.5 ps.\n\n| cell | arc | sense | centres | figures within | worst |\n|---|---|---|---|---|---|\n",
+    text.push_str(
+        "\n## Between grid values\n\nEach table read at the centre of every cell of its grid against a direct sensitivity run \
+         there, held to 10 % or 0.5 ps.\n\n| cell | arc | sense | centres | figures within | worst |\n|---|---|---|---|---|---|\n",
+    );
+    for arc in arcs.iter().filter(|arc| !arc.centre_checks.is_empty()) {
+        let worst = arc.centre_checks.iter().max_by(|a, b| ((a.table - a.direct) / a.direct).abs().total_cmp(&((b.table - b.direct) / b.direct).abs()));
+        let _ = writeln!(
+            text,
+            "| {} | {} to {} | {} | {} | {} of {} | {} |",
+            short(&arc.cell),
+            arc.input,
+            arc.output,
+            arc.timing_sense,
+            arc.centre_checks.len() / FIGURES.len(),
+            arc.centre_checks.iter().filter(|check| check.error.is_none()).count(),
+            arc.centre_checks.len(),
+            worst.map_or("none".to_string(), |check| check.describe())
         );
-        for arc in arcs.iter().filter(|arc| !arc.centre_checks.is_empty()) {
-            let worst = arc.centre_checks.iter().max_by(|a, b| ((a.table - a.direct) / a.direct).abs().total_cmp(&((b.table - b.direct) / b.direct).abs()));
-            let _ = writeln!(
-                text,
-                "| {} | {} to {} | {} | {} | {} of {} | {} |",
-                short(&arc.cell),
-                arc.input,
-                arc.output,
-                arc.timing_sense,
-                arc.centre_checks.len() / FIGURES.len(),
-                arc.centre_checks.iter().filter(|check| check.error.is_none()).count(),
-                arc.centre_checks.len(),
-                worst.map_or("none".to_string(), |check| check.describe())
-            );
-        }
     }
     for arc in arcs.iter().filter(|arc| !arc.refinements.is_empty()) {
         let _ = writeln!(text, "\n{}: {}.", arc.label(), arc.refinements.join(", and then "));
