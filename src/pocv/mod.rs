@@ -92,6 +92,25 @@ impl CentreCheck {
     }
 }
 
+impl CentreCheck {
+    /// The error over the bound of 10 % or 0.5 ps, above 1 where the table misses.
+    pub fn share_of_bound(&self) -> f64 {
+        (self.table - self.direct).abs() / (sigma::RELATIVE_BOUND * self.direct.abs()).max(sigma::ABSOLUTE_BOUND_S)
+    }
+}
+
+/// The centre furthest over its bound rather than the one of the largest relative error, so a
+/// large share of a tenth of a picosecond cannot hide a miss of several; of equal shares the first.
+pub fn worst_centre(checks: &[CentreCheck]) -> Option<&CentreCheck> {
+    let mut worst: Option<&CentreCheck> = None;
+    for check in checks {
+        if worst.is_none_or(|found| check.share_of_bound() > found.share_of_bound()) {
+            worst = Some(check);
+        }
+    }
+    worst
+}
+
 /// The centre of every cell of a grid, where a bilinear reading lies furthest from the grid: the
 /// middle of each slew interval against the middle of each load interval, as the grid refinement
 /// takes them.
@@ -566,17 +585,7 @@ pub fn split_cells(slews: &[f64], loads: &[f64], missed: &[MissedCell]) -> Resul
             load_intervals.push(load);
         }
     }
-    let split = |axis: &[f64], intervals: &[usize]| -> Vec<f64> {
-        let mut refined = Vec::new();
-        for (index, value) in axis.iter().enumerate() {
-            refined.push(*value);
-            if intervals.contains(&index) {
-                refined.push((axis[index] + axis[index + 1]) / 2.0);
-            }
-        }
-        refined
-    };
-    Ok((split(slews, &slew_intervals), split(loads, &load_intervals)))
+    Ok((crate::char::refine::refined_axis(slews, &slew_intervals)?, crate::char::refine::refined_axis(loads, &load_intervals)?))
 }
 
 /// Two points that split the interval holding `value` in three equal ratios, so that `value`, at
@@ -1091,6 +1100,22 @@ mod tests {
         let uneven = compared_points(&[0.01, 0.1, 0.5, 1.5], &[0.0005, 0.01, 1.3815], Interval::Last).unwrap();
         assert_eq!(uneven[1].1, Place::Grid(2, 1));
         assert_eq!(uneven[2].1, Place::Grid(3, 2));
+    }
+
+    #[test]
+    fn the_worst_centre_is_the_furthest_over_its_bound_in_either_order() {
+        let check = |table: f64, direct: f64| CentreCheck { slew: 0.1, load: 0.01, figure: "cell_rise", table, direct, error: None };
+        // +72.8 % of 0.118 ps is 0.17 of the 0.5 ps bound; 1 ps of 5 ps is 2 of its 0.5 ps bound,
+        // and 1.1 ps of 20 ps is 0.55 of its 2 ps bound
+        let checks = vec![check(0.204e-12, 0.118e-12), check(6e-12, 5e-12), check(21.1e-12, 20e-12)];
+        assert!((checks[0].share_of_bound() - 0.172).abs() < 1e-9 && (checks[1].share_of_bound() - 2.0).abs() < 1e-9);
+        assert_eq!(worst_centre(&checks).unwrap().direct, 5e-12);
+        let reversed: Vec<CentreCheck> = checks.iter().rev().cloned().collect();
+        assert_eq!(worst_centre(&reversed).unwrap().direct, 5e-12);
+        // equal shares keep the first, and no centre gives none
+        let equal = vec![check(6e-12, 5e-12), check(4e-12, 5e-12)];
+        assert_eq!(worst_centre(&equal).unwrap().table, 6e-12);
+        assert!(worst_centre(&[]).is_none());
     }
 
     #[test]

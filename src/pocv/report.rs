@@ -132,10 +132,10 @@ pub fn render(arcs: &[ArcSigma], draws: &[(String, Vec<DeviceDraw>)], command: &
     // CENTRES
     text.push_str(
         "\n## Between grid values\n\nEach table read at the centre of every cell of its grid against a direct sensitivity run \
-         there, held to 10 % or 0.5 ps.\n\n| cell | arc | sense | centres | figures within | worst |\n|---|---|---|---|---|---|\n",
+         there, held to 10 % or 0.5 ps. The worst is the figure furthest over, or nearest to, that bound.\n\n| cell | arc | sense | centres | figures within | worst |\n|---|---|---|---|---|---|\n",
     );
     for arc in arcs.iter().filter(|arc| !arc.centre_checks.is_empty()) {
-        let worst = arc.centre_checks.iter().max_by(|a, b| ((a.table - a.direct) / a.direct).abs().total_cmp(&((b.table - b.direct) / b.direct).abs()));
+        let worst = super::worst_centre(&arc.centre_checks);
         let _ = writeln!(
             text,
             "| {} | {} to {} | {} | {} | {} of {} | {} |",
