@@ -1,6 +1,6 @@
 # POCV
 
-Written by `sard pocv clkinv_8 a221oi_2 mux2i_1` at commit 9017681-dirty, at tt_025C_1v80. Sigma is the root sum of squares over the devices of the delay change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The Monte Carlo draws 200 samples in blocks of 25 per ngspice process, sample k with `setseed` 4001 + k and `mc_source` (the kit's threshold draw of section tt_mm) and an oxide drawn for each device from the same seed, for every cell. One deck holds every transient of one input and side state, so each draw serves every arc measured under that state. The paired sigma is the sensitivity model evaluated on each sample's own draws, so the ratio of the Monte Carlo sigma to it carries almost no sampling noise. The sensitivity sigma, read through its table, must be within 10 % or 0.5 ps of the Monte Carlo sigma at each compared point: the smallest, middle and largest point of the sigma grid, the middle of its last interval in both axes for the first group of a cell, of its first interval for the second, and so on alternately, and each point listed for the group in the table of points that the command names. The sigma grid starts as 4 by 4 points in equal ratios over the span of the delay table's axes. Where the point between misses, two points are added to each axis at a third and two thirds of the interval around it, at most twice. Then each table, read at the centre of every cell of its grid, must be within 10 % or 0.5 ps of a direct sensitivity run there. Where a centre misses, the midpoints of the cell's four edges are run too, and the cell's slew interval is split at its middle where a table read at an edge across it misses, its load interval where an edge across that misses, and both where no edge misses, at most three times. The largest time step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less.
+Written by `sard pocv clkinv_8 a221oi_2 mux2i_1` at commit 24f8f5b, at tt_025C_1v80. Sigma is the root sum of squares over the devices of the delay change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The Monte Carlo draws 200 samples in blocks of 25 per ngspice process, sample k with `setseed` 4001 + k and `mc_source` (the kit's threshold draw of section tt_mm) and an oxide drawn for each device from the same seed, for every cell. One deck holds every transient of one input and side state, so each draw serves every arc measured under that state. The paired sigma is the sensitivity model evaluated on each sample's own draws, so the ratio of the Monte Carlo sigma to it carries almost no sampling noise. The sensitivity sigma, read through its table, must be within 10 % or 0.5 ps of the Monte Carlo sigma at each compared point: the smallest, middle and largest point of the sigma grid, the middle of its last interval in both axes for the first group of a cell, of its first interval for the second, and so on alternately, and each point listed for the group in the table of points that the command names. The sigma grid starts as 4 by 4 points in equal ratios over the span of the delay table's axes. Where the point between misses, two points are added to each axis at a third and two thirds of the interval around it, at most twice. Then each table, read at the centre of every cell of its grid, must be within 10 % or 0.5 ps of a direct sensitivity run there. Where a centre misses, the midpoints of the cell's four edges are run too, and the cell's slew interval is split at its middle where a table read at an edge across it misses, its load interval where an edge across that misses, and both where no edge misses, at most three times. The largest time step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less.
 
 Where several side states sensitise a group, the unconditional table holds at each point the slowest of them, so each sigma entry comes from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state.
 
@@ -43,20 +43,20 @@ Error of the sensitivity sigma against the Monte Carlo sigma, in percent, over e
 
 ## Between grid values
 
-Each table read at the centre of every cell of its grid against a direct sensitivity run there, held to 10 % or 0.5 ps.
+Each table read at the centre of every cell of its grid against a direct sensitivity run there, held to 10 % or 0.5 ps. The worst is the figure furthest over, or nearest to, that bound.
 
 | cell | arc | sense | centres | figures within | worst |
 |---|---|---|---|---|---|
-| clkinv_8 | A to Y | negative_unate | 42 | 168 of 168 | rise_transition at the centre (0.16772 ns, 0.003758 pF): the table gives 0.204 ps and a direct run 0.118 ps (+72.8 %) |
-| a221oi_2 | A1 to Y | negative_unate | 49 | 196 of 196 | rise_transition at the centre (1.17981 ns, 0.009771 pF): the table gives 2.669 ps and a direct run 2.437 ps (+9.5 %) |
-| a221oi_2 | A2 to Y | negative_unate | 9 | 36 of 36 | fall_transition at the centre (0.89116 ns, 0.009771 pF): the table gives 2.123 ps and a direct run 1.904 ps (+11.5 %) |
-| a221oi_2 | B1 to Y | negative_unate | 49 | 196 of 196 | rise_transition at the centre (0.78681 ns, 0.009771 pF): the table gives 2.743 ps and a direct run 2.464 ps (+11.3 %) |
-| a221oi_2 | B2 to Y | negative_unate | 16 | 64 of 64 | fall_transition at the centre (0.16772 ns, 0.009771 pF): the table gives 1.681 ps and a direct run 1.529 ps (+9.9 %) |
-| a221oi_2 | C1 to Y | negative_unate | 49 | 196 of 196 | fall_transition at the centre (0.54285 ns, 0.009771 pF): the table gives 2.140 ps and a direct run 1.888 ps (+13.3 %) |
+| clkinv_8 | A to Y | negative_unate | 42 | 168 of 168 | fall_transition at the centre (1.33990 ns, 0.167962 pF): the table gives 5.384 ps and a direct run 5.925 ps (-9.1 %) |
+| a221oi_2 | A1 to Y | negative_unate | 49 | 196 of 196 | fall_transition at the centre (1.17981 ns, 0.048854 pF): the table gives 6.324 ps and a direct run 5.957 ps (+6.2 %) |
+| a221oi_2 | A2 to Y | negative_unate | 9 | 36 of 36 | fall_transition at the centre (0.89116 ns, 0.056399 pF): the table gives 6.012 ps and a direct run 5.474 ps (+9.8 %) |
+| a221oi_2 | B1 to Y | negative_unate | 49 | 196 of 196 | fall_transition at the centre (1.17981 ns, 0.048854 pF): the table gives 6.374 ps and a direct run 5.884 ps (+8.3 %) |
+| a221oi_2 | B2 to Y | negative_unate | 16 | 64 of 64 | rise_transition at the centre (1.19558 ns, 0.009771 pF): the table gives 3.408 ps and a direct run 3.190 ps (+6.8 %) |
+| a221oi_2 | C1 to Y | negative_unate | 49 | 196 of 196 | fall_transition at the centre (1.17981 ns, 0.048854 pF): the table gives 4.946 ps and a direct run 5.235 ps (-5.5 %) |
 | mux2i_1 | A0 to Y | negative_unate | 25 | 100 of 100 | rise_transition at the centre (0.67612 ns, 0.007945 pF): the table gives 4.695 ps and a direct run 4.302 ps (+9.1 %) |
 | mux2i_1 | A1 to Y | negative_unate | 12 | 48 of 48 | rise_transition at the centre (0.58673 ns, 0.007945 pF): the table gives 4.617 ps and a direct run 4.241 ps (+8.8 %) |
-| mux2i_1 | S to Y | positive_unate | 9 | 36 of 36 | fall_transition at the centre (0.89116 ns, 0.001540 pF): the table gives 0.880 ps and a direct run 0.567 ps (+55.2 %) |
-| mux2i_1 | S to Y | negative_unate | 20 | 80 of 80 | fall_transition at the centre (0.16772 ns, 0.005262 pF): the table gives 2.132 ps and a direct run 1.934 ps (+10.2 %) |
+| mux2i_1 | S to Y | positive_unate | 9 | 36 of 36 | cell_fall at the centre (0.89116 ns, 0.040992 pF): the table gives 17.366 ps and a direct run 16.018 ps (+8.4 %) |
+| mux2i_1 | S to Y | negative_unate | 20 | 80 of 80 | fall_transition at the centre (0.58673 ns, 0.040992 pF): the table gives 11.432 ps and a direct run 10.756 ps (+6.3 %) |
 
 sky130_fd_sc_hd__clkinv_8 A to Y (negative_unate): the 4 by 4 table missed the Monte Carlo at the point between in rise_transition, fall_transition, so two points were added to each axis around it, and then the 6 by 6 table missed its direct runs at 1 of its 25 centres (cell_rise at (1.17981 ns, 0.052735 pF)), so it was split there to 6 by 7, and then the 6 by 7 table missed its direct runs at 1 of its 30 centres (cell_rise at (1.17981 ns, 0.029876 pF)), so it was split there to 7 by 8.
 
