@@ -1,5 +1,6 @@
-# Whole timed paths of clkinv_8 on the fitted met1 line. Each starts at a port with a 0.1 ns
-# input slew through a pre-driver, and ends at a last clkinv_8 loaded with 0.5 fF.
+# Whole timed paths of clkinv_8 and a221oi_2, on the fitted met1 line or with no wire. Each starts
+# at a port with the slew of its input_slew_ns through a pre-driver, and ends at a last cell loaded
+# with 0.5 fF.
 
 # sixteen stages, each on 100 um with a fanout of four at its far end
 [[path]]
@@ -61,3 +62,42 @@ sides = { A2 = true, B1 = true, B2 = false, C1 = false }
 stages = 12
 end_load_ff = 0.5
 input_slew_ns = 0.1
+
+# short chains from slow ports, where the pre-driver's stage weighs most
+[[path]]
+name = "chain2_from_1500ps"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 2
+end_load_ff = 0.5
+input_slew_ns = 1.5
+
+[[path]]
+name = "chain8_from_500ps"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 8
+end_load_ff = 0.5
+input_slew_ns = 0.5
+
+[[path]]
+name = "chain8_from_1500ps"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 8
+end_load_ff = 0.5
+input_slew_ns = 1.5
+
+[[path]]
+name = "fanout4_chain8_from_1500ps"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 8
+side_receivers = 3
+side_load_ff = 5.0
+end_load_ff = 0.5
+input_slew_ns = 1.5
