@@ -106,7 +106,7 @@ Before design work started, the plan and the requirements went to reviewers who 
    * - 19
      - Found by characterising mux2i_1. Pin capacitance was the charge over the whole transient, which counts the Miller charge that flows after the input has finished its swing, while the constant-current bench sees only the swing. For mux2i_1 A0 falling the two gave 2.443 and 1.937 fF (a factor of 1.261, and the cross-check allows 1.25), in a run of the code before the fix, which was not committed.
      - medium
-     - Pin capacitance is the charge drawn while the input swings, from the start to the end of its ramp, in every bench that measures it. The two measures now agree within 7 % on every cell (mux2i_1 A0 falling 1.949 and 1.949 fF in ``make run`` at 1af4e37), and the limit of 25 % is unchanged. Against the kit, clkinv_8 A falling moved from +17.5 % (extraction report at ed8a1bd) to +7.2 % (extraction report at 1af4e37).
+     - Pin capacitance is the charge drawn while the input swings, from the start to the end of its ramp, in every ramp bench that measures it. The two measures now agree within 7 % on every cell (mux2i_1 A0 falling 1.949 and 1.949 fF in ``make run`` at 1af4e37), and the limit of 25 % is unchanged. Against the kit, clkinv_8 A falling moved from +17.5 % (extraction report at ed8a1bd) to +7.2 % (extraction report at 1af4e37).
      - The cross-check in every characterisation (``sard run`` prints both figures), and the unit test ``capacitance_cross_check_limits_in_both_orders``.
    * - 20
      - Found by signing off ebufn_2. The sign-off's arcs check loads a three-state output with the whole load index (in ``make three-state``, A to Z at index 6.218 fF is simulated with 6.218 fF on Z, where our bench had 6.218 less 4.963 fF), while OpenSTA adds the pin's own capacitance to the net. Tables built for OpenSTA's load (row 2) are therefore below the sign-off's ngspice at small loads (delays by 11 to 21 %, slews by 5 to 52 % in ``make three-state``), and tables built for the sign-off's bench would be timed with Z's capacitance counted twice by OpenSTA.
@@ -285,10 +285,10 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Every ngspice bench compared with OpenSTA on the product library takes the input edges that the Liberty names for the driven pin (``liberty::waveform::pin_edges``): the wire stage check and the timed paths. The pi check compares two ngspice models and keeps straight ramps.
      - Unit tests ``written_waveform_is_read_back_at_any_slew`` and ``a_pin_without_a_waveform_takes_the_ramp_and_a_missing_name_fails``, and the wire stage check in CI, where met2_75 is +8.3 % falling and +0.9 % rising at commit 11d184d, and the ``spef-kilohm`` fault of ``signoff/sample.toml``.
    * - 55
-     - From the review of the product library. Where gates make most of a stage's load, OpenSTA on the product library is 12 to 18 % slow on the stages with a falling output, because a falling clkinv_8 input draws 15.7 fF up to its 50 % point against 22.1 fF over its whole edge. A path of twelve a221oi_2 from A1, in the slowest side state, driven straight from a port with the driver waveform, came to +10.29 % from a falling input in the review's own decks.
+     - Gate-loaded clkinv_8 paths from slow ports: OpenSTA up to +11.9 % (two stages, 1.5 ns port).
      - high
-     - None yet. A Liberty pin has one capacitance an edge. The charge up to the upper slew threshold over that voltage would take out the part of the edge that no delay or transition of the driver sees, and CCS receiver models would carry both halves; neither is built. The review's port-driven case is not in the path table.
-     - ``sard paths`` in CI on the three paths without wire (``chain_fanout1`` +8.90 % and +8.26 %, ``fanout4_no_wire`` +7.11 % and +6.52 %, ``a221oi_2_chain`` behind a pre-driver +2.66 % and +8.12 %), in ``doc/reports/paths.md``.
+     - Product pin capacitance: charge between the slew thresholds over their voltage. Path decks start each edge from its operating point.
+     - CI's ``sard paths``.
    * - 56
      - From the review of the product library. The POCV Liberty and the AOCV derate scripts had kept the ramp tables, whose whole paths are up to 11.7 % fast. Timed with the product library instead, the derates of the clkinv_8 check chain miss the depth 3 and 12 bound (late +13.8 to +14.2 % above mean plus 3 sigma, early above mean less 3 sigma).
      - high

@@ -93,9 +93,9 @@ library ("sard_tt_025C_1v80_conditional") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0045276;
-      rise_capacitance : 0.0045872;
-      fall_capacitance : 0.0044681;
+      capacitance : 0.0041994;
+      rise_capacitance : 0.0042537;
+      fall_capacitance : 0.0041451;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -104,9 +104,9 @@ library ("sard_tt_025C_1v80_conditional") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0048441;
-      rise_capacitance : 0.0049185;
-      fall_capacitance : 0.0047696;
+      capacitance : 0.0047406;
+      rise_capacitance : 0.0049379;
+      fall_capacitance : 0.0045432;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -115,9 +115,9 @@ library ("sard_tt_025C_1v80_conditional") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0045360;
-      rise_capacitance : 0.0046174;
-      fall_capacitance : 0.0044547;
+      capacitance : 0.0042014;
+      rise_capacitance : 0.0043591;
+      fall_capacitance : 0.0040437;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -126,9 +126,9 @@ library ("sard_tt_025C_1v80_conditional") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0048764;
-      rise_capacitance : 0.0049889;
-      fall_capacitance : 0.0047638;
+      capacitance : 0.0047424;
+      rise_capacitance : 0.0050585;
+      fall_capacitance : 0.0044263;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -137,9 +137,9 @@ library ("sard_tt_025C_1v80_conditional") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0046982;
-      rise_capacitance : 0.0047656;
-      fall_capacitance : 0.0046308;
+      capacitance : 0.0044622;
+      rise_capacitance : 0.0049780;
+      fall_capacitance : 0.0039464;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";

@@ -107,9 +107,9 @@ library ("sard_tt_025C_1v80_pocv") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0221409;
-      rise_capacitance : 0.0221466;
-      fall_capacitance : 0.0221351;
+      capacitance : 0.0211767;
+      rise_capacitance : 0.0223140;
+      fall_capacitance : 0.0200394;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";

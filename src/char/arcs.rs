@@ -211,6 +211,7 @@ impl<'a> Bench<'a> {
                 };
                 let edge = self.input_edge(cell, i, arc.input_edge, source)?;
                 let length = edge.last().map_or(0.0, |point| point.0);
+                let window = self.charge_window(cell, i, arc.input_edge, source)?;
                 let point = Values::from([
                     ("id", id.clone()),
                     ("prefix", prefix.to_string()),
@@ -223,7 +224,8 @@ impl<'a> Bench<'a> {
                     ("source_points", source_points(&edge, from, to)),
                     ("delay", num(INPUT_DELAY_S)),
                     ("edge_length", num(length)),
-                    ("swing_end", num(INPUT_DELAY_S + length)),
+                    ("charge_from", num(INPUT_DELAY_S + window.start_s)),
+                    ("charge_to", num(INPUT_DELAY_S + window.end_s)),
                     ("load_ratio", num(load_ratio)),
                     ("reference", reference),
                     ("input", arc.input.clone()),
@@ -564,9 +566,11 @@ mod tests {
             job.measures,
             ["d_r_0_0", "t_r_0_0", "q_r_0_0", "wd_r_0_0", "wt_r_0_0", "wq_r_0_0", "d_r_1_1", "t_r_1_1", "q_r_1_1", "wd_r_1_1", "wt_r_1_1", "wq_r_1_1"]
         );
-        // at 100 ps the edge ends 250 ps after it starts, and its charge is taken until then
+        // at 100 ps the edge ends 250 ps after it starts, and its charge is taken between the slew
+        // thresholds, 30 and 130 ps after it starts; the ramp's is taken over its whole swing
         assert!(job.deck.contains(" 2.700000000e-10 1.800000000e0 ]"), "{}", job.deck);
-        assert!(job.deck.contains("meas tran wq_r_1_1 integ i(vin) from=2.000000000e-11 to=2.700000000e-10"), "{}", job.deck);
+        assert!(job.deck.contains("meas tran wq_r_1_1 integ i(vin) from=5.000000000e-11 to=1.500000000e-10"), "{}", job.deck);
+        assert!(job.deck.contains("meas tran q_r_1_1 integ i(vin) from=2.000000000e-11 to=1.866666667e-10"), "{}", job.deck);
         // each source keeps its own stop-time chain
         assert!(job.deck.contains("4 * 1.000000000e1 * $est_wr_0_0"), "{}", job.deck);
         assert!(job.deck.contains("4 * 1.000000000e1 * $est_r_0_0"), "{}", job.deck);

@@ -23,7 +23,7 @@ use std::path::{Path, PathBuf};
 pub(crate) use arcs::side_sources;
 use arcs::{ArcJob, candidate_label, grid_order, point_id, screen_points, slowest_per_point, slowest_states};
 use groups::{Candidate, conditional_groups, sense_groups, unconditional_groups};
-use capacitance::capacitance_agrees;
+use capacitance::{ChargeWindow, capacitance_agrees};
 #[cfg(test)]
 pub use sequential::ConstraintKind;
 pub use sequential::{ConstraintModel, criterion, FlipFlopModel, FlipFlopTable, PulseWidthModel};
@@ -483,13 +483,15 @@ impl<'a> Bench<'a> {
         let (screened, screen_jobs) = self.run_arcs(runner, cell, &planned, "screen")?;
         jobs += screen_jobs;
 
-        // pin capacitance: charge over swing at the centre point, largest over side states
+        // pin capacitance: charge over the swing of its window at the centre point, largest over
+        // side states
         for (arc, values) in planned.iter().zip(&screened) {
             if driver_off.contains(&arc.input) {
                 continue;
             }
             let charge = values[&self.measure("q", &point_id(arc.input_edge, slews / 2, loads_of(&arc.output) / 2))].abs();
-            let farads = charge / self.corner.vdd / header.capacitance_unit_f;
+            let window = self.charge_window(cell, slews / 2, arc.input_edge, self.source)?;
+            let farads = charge / window.swing(self.corner.vdd) / header.capacitance_unit_f;
             let entry = capacitance.entry(arc.input.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
             match arc.input_edge {
                 Edge::Rise => entry.rise = entry.rise.max(farads),
@@ -498,7 +500,7 @@ impl<'a> Bench<'a> {
         }
 
         // second measure of capacitance on the first input, both edges, first side state, one deck
-        let mut checks: Vec<(&ArcJob, f64, f64, f64)> = Vec::new();
+        let mut checks: Vec<(&ArcJob, f64, f64, ChargeWindow)> = Vec::new();
         for (arc, values) in planned.iter().zip(&screened) {
             if arc.input != cell.inputs[0]
                 || checks.iter().any(|(other, ..)| other.input_edge == arc.input_edge || other.state != arc.state)
@@ -506,21 +508,21 @@ impl<'a> Bench<'a> {
                 continue;
             }
             let (i, j) = (slews / 2, loads_of(&arc.output) / 2);
-            let length = self.input_edge(cell, i, arc.input_edge, self.source)?.last().map_or(0.0, |point| point.0);
+            let window = self.charge_window(cell, i, arc.input_edge, self.source)?;
             let charge = values[&self.measure("q", &point_id(arc.input_edge, i, j))].abs();
-            checks.push((arc, charge / self.corner.vdd, charge / length, length));
+            checks.push((arc, charge / window.swing(self.corner.vdd), charge / window.time(), window));
         }
-        let segments: Vec<(&ArcJob, f64, f64)> = checks.iter().map(|&(arc, _, current, ramp)| (arc, current, ramp)).collect();
+        let segments: Vec<(&ArcJob, f64, ChargeWindow)> = checks.iter().map(|&(arc, _, current, window)| (arc, current, window)).collect();
         let check_job = self.capacitance_job(cell, &segments, true)?;
         let check_values = runner.run(&check_job).with_context(|| format!("capacitance job {}", check_job.name))?;
-        for (arc, by_charge, current, _) in &checks {
+        for (arc, by_charge, current, window) in &checks {
             let edge = arc.input_edge.word();
             let swing = check_values[&format!("cap_{edge}_end")] - check_values[&format!("cap_{edge}_start")];
-            let by_current = current * swing / self.corner.vdd;
+            let by_current = current * swing / window.swing(self.corner.vdd);
             capacitance_agrees(*by_charge, by_current)
                 .with_context(|| format!("{} pin {} {edge}", cell.name, arc.input))?;
             notes.push(format!(
-                "pin {} {edge} capacitance {:.3} fF by charge over swing, {:.3} fF by constant current (side state {})",
+                "pin {} {edge} capacitance {:.3} fF by charge over the swing of its window, {:.3} fF by constant current (side state {})",
                 arc.input,
                 by_charge * 1e15,
                 by_current * 1e15,

@@ -2,7 +2,7 @@ use super::arcs::{
     ArcJob, estimate_reference, every_state, grid_order, point_id, screen_points, side_sources,
     slowest_per_point, slowest_states,
 };
-use super::capacitance::capacitance_agrees;
+use super::capacitance::{ChargeWindow, capacitance_agrees};
 use super::search::{
     CaseKey, ConstraintRecord, ConstraintSeed, Outcome, PulseKey, PulseValue, SearchWindow, Start,
     search_measures, search_outcome,
@@ -1258,10 +1258,10 @@ impl<'a> Bench<'a> {
                 kind: ArcKind::Combinational,
                 points: Vec::new(),
             };
-            segments.push((arc, charge / ramps[index], ramps[index]));
+            segments.push((arc, charge / ramps[index], ChargeWindow::whole(ramps[index])));
             figures.push((edge, charge / vdd, charge / ramps[index]));
         }
-        let borrowed: Vec<(&ArcJob, f64, f64)> = segments.iter().map(|(arc, current, ramp)| (arc, *current, *ramp)).collect();
+        let borrowed: Vec<(&ArcJob, f64, ChargeWindow)> = segments.iter().map(|(arc, current, window)| (arc, *current, *window)).collect();
         let check = runner.run(&self.capacitance_job(cell, &borrowed, true)?).context("capacitance check")?;
         for (edge, by_charge, current) in figures {
             let word = edge.word();

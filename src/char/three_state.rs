@@ -1,6 +1,6 @@
 use super::arcs::{ArcJob, edge_levels, every_state, side_sources};
 use crate::liberty::table::Table;
-use super::capacitance::capacitance_agrees;
+use super::capacitance::{ChargeWindow, capacitance_agrees};
 use super::{ArcKind, ArcModel, Bench, CellSetup, Edge, EdgeTables, PinCap, num};
 use crate::function::{Sense, SideState, TruthTable};
 use crate::runner::{Job, Measurements, Runner};
@@ -208,10 +208,10 @@ impl<'a> Bench<'a> {
                     kind: ArcKind::Combinational,
                     points: Vec::new(),
                 };
-                segments.push((arc, charge / ramps[index], ramps[index]));
+                segments.push((arc, charge / ramps[index], ChargeWindow::whole(ramps[index])));
                 figures.push((edge, charge / self.corner.vdd, charge / ramps[index]));
             }
-            let borrowed: Vec<(&ArcJob, f64, f64)> = segments.iter().map(|(arc, current, ramp)| (arc, *current, *ramp)).collect();
+            let borrowed: Vec<(&ArcJob, f64, ChargeWindow)> = segments.iter().map(|(arc, current, window)| (arc, *current, *window)).collect();
             checks.push(self.capacitance_job(cell, &borrowed, false)?);
             checked.push((pin.clone(), held.label(), figures));
         }

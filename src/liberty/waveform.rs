@@ -226,8 +226,7 @@ impl InputEdges {
         Ok(format!("{name} {node} 0 pwl({})", self.points(vdd, rise_start, fall_start)?))
     }
 
-    /// The time and voltage pairs of `pwl`, from 0 s, as ngspice's `alter` of a PWL source takes them.
-    pub fn points(&self, vdd: f64, rise_start: f64, fall_start: f64) -> Result<String> {
+    fn check(&self) -> Result<()> {
         for edge in [&self.rise, &self.fall] {
             ensure!(edge.len() >= 2, "an input edge of {} points", edge.len());
             ensure!(edge[0] == (0.0, 0.0), "an input edge starts at {:?}, not at 0 s and 0 %", edge[0]);
@@ -236,6 +235,26 @@ impl InputEdges {
                 bail!("an input edge goes from {:?} to {:?}", pair[0], pair[1]);
             }
         }
+        Ok(())
+    }
+
+    /// The time and voltage pairs of one edge alone, from 0 s: the level before the edge until
+    /// `start` (seconds), then the edge, swinging `vdd`.
+    pub fn edge_points(&self, vdd: f64, start: f64, rising: bool) -> Result<String> {
+        self.check()?;
+        ensure!(start > 0.0, "an input edge that starts at {start} s");
+        let edge = if rising { &self.rise } else { &self.fall };
+        let level = |share: f64| if rising { share } else { 1.0 - share };
+        let mut points = vec![format!("0 {:.9e}", level(0.0) * vdd)];
+        for (time, share) in edge {
+            points.push(format!("{:.9e} {:.9e}", start + time, level(*share) * vdd));
+        }
+        Ok(points.join(" "))
+    }
+
+    /// The time and voltage pairs of `pwl`, from 0 s, as ngspice's `alter` of a PWL source takes them.
+    pub fn points(&self, vdd: f64, rise_start: f64, fall_start: f64) -> Result<String> {
+        self.check()?;
         let rise_end = rise_start + self.rise.last().map_or(0.0, |point| point.0);
         ensure!(rise_start > 0.0 && fall_start > rise_end, "a falling edge at {fall_start} s inside a rising one from {rise_start} s to {rise_end} s");
         let mut points = vec!["0 0".to_string()];
@@ -271,6 +290,16 @@ mod tests {
         let fall_times = [0.0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.25, 2.5];
         let shape = |times: [f64; 11]| EdgeShape::new(shares.iter().copied().zip(times).collect()).unwrap();
         DriverWaveform { rise: shape(rise_times), fall: shape(fall_times) }
+    }
+
+    #[test]
+    fn one_edge_alone_holds_its_first_rail_until_it_starts() {
+        let edges = InputEdges { rise: vec![(0.0, 0.0), (1e-11, 0.5), (3e-11, 1.0)], fall: vec![(0.0, 0.0), (2e-11, 0.25), (3e-11, 1.0)] };
+        assert_eq!(edges.edge_points(2.0, 1e-10, true).unwrap(), "0 0.000000000e0 1.000000000e-10 0.000000000e0 1.100000000e-10 1.000000000e0 1.300000000e-10 2.000000000e0");
+        assert_eq!(edges.edge_points(2.0, 1e-10, false).unwrap(), "0 2.000000000e0 1.000000000e-10 2.000000000e0 1.200000000e-10 1.500000000e0 1.300000000e-10 0.000000000e0");
+        assert!(edges.edge_points(2.0, 0.0, true).is_err());
+        let short = InputEdges { fall: vec![(0.0, 0.0), (3e-11, 0.9)], ..edges };
+        assert!(short.edge_points(2.0, 1e-10, true).is_err());
     }
 
     #[test]

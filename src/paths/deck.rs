@@ -9,10 +9,10 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-/// The rising start edge begins after this delay, seconds.
+/// Each start edge begins after this delay, seconds.
 const START_S: f64 = 0.1e-9;
 /// Each start edge runs for this many times OpenSTA's longer arrival after its source edge ends,
-/// so a path up to half again as slow as OpenSTA's still settles before the next edge ...
+/// so a path up to half again as slow as OpenSTA's still settles ...
 const SETTLE_FACTOR: f64 = 1.5;
 /// ... rounded up to a whole number of these, so that a Liberty that moves OpenSTA's arrival a
 /// little leaves the deck, and its cached result, as it was.
@@ -61,18 +61,20 @@ fn ladder_nodes(circuit: &PathCircuit) -> BTreeMap<(String, String), String> {
     nodes
 }
 
-/// The input port's source: the rising edge from `START_S`, and the falling edge `settle` later,
-/// scaled to the supply.
-pub fn source(edges: &InputEdges, vdd: f64, settle: f64) -> Result<String> {
-    edges.pwl("vin", INPUT, vdd, START_S, START_S + settle)
+/// The input port's source of each start edge: the edge alone from `START_S`, scaled to the
+/// supply, the rising one as a source and the falling one as ngspice's `alter` of it takes it.
+pub fn source(edges: &InputEdges, vdd: f64) -> Result<(String, String)> {
+    Ok((format!("vin {INPUT} 0 pwl({})", edges.edge_points(vdd, START_S, true)?), edges.edge_points(vdd, START_S, false)?))
 }
 
 /// The ngspice deck of a path: every cell from its extracted netlist, every ladder, the loads,
-/// and one transient in which the input rises and, `settle` later, falls.
+/// and one transient for each start edge, from the operating point before it, that runs for
+/// `settle` after the edge starts.
 pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, corner: &Corner, header: &Header, edges: &InputEdges, settle: f64) -> Result<Job> {
     let case = &circuit.case;
     let ladders = ladder_nodes(circuit);
     let node_of = |instance: &str, pin: &str, net_name: &str| ladders.get(&(instance.to_string(), pin.to_string())).cloned().unwrap_or_else(|| net_name.to_string());
+    let (rising, falling) = source(edges, corner.vdd)?;
     let wire = match case.wire()? {
         Some(wire) => format!("on {} {} um in {} sections", wire.layer, wire.length_um, wire.sections),
         None => "with no wire".to_string(),
@@ -91,7 +93,7 @@ pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, cor
         cell.path,
         corner.temp,
         corner.vdd,
-        source(edges, corner.vdd, settle)?,
+        rising,
     );
     for gate in &circuit.netlist.instances {
         let Some((input_pin, input_net)) = gate.inputs.first() else { bail!("instance {} has no input", gate.name) };
@@ -132,10 +134,16 @@ pub fn deck(circuit: &PathCircuit, cell: &CellNetlist, model_library: &Path, cor
     }
 
     // RUN AND MEASURES
-    let stop = START_S + 2.0 * settle;
-    write!(text, "\n.control\ntran {MAX_STEP_S:.3e} {stop:.9e} 0 {MAX_STEP_S:.3e}\n").unwrap();
+    // the falling start edge runs from its own operating point, so no internal node keeps a
+    // charge that the rising one left
+    let stop = START_S + settle;
+    text.push_str("\n.control\n");
     let mut measures = Vec::new();
     for start in [Edge::Rise, Edge::Fall] {
+        if start == Edge::Fall {
+            writeln!(text, "alter @vin[pwl] = [ {falling} ]").unwrap();
+        }
+        writeln!(text, "tran {MAX_STEP_S:.3e} {stop:.9e} 0 {MAX_STEP_S:.3e}").unwrap();
         let trigger = format!("trig v({INPUT}) val={:.6} {}=1", threshold(header, start, true) / 100.0 * corner.vdd, start.word());
         let mut targets = Vec::new();
         for stage in 1..=case.stages + 1 {
@@ -194,7 +202,14 @@ mod tests {
         assert!(text.contains("meas tran at3_fall trig v(in) val=0.990000 fall=1 targ v(n2_4) val=0.810000 rise=1\n"), "{text}");
         assert!(text.contains("meas tran arrival_fall trig v(in) val=0.990000 fall=1 targ v(out) val=0.936000 fall=1\n"), "{text}");
         assert_eq!(job.measures.len(), 2 * 4);
-        assert!(text.contains("tran 4.000e-12 4.100000000e-9 0 4.000e-12"), "{text}");
+        // each start edge from its own operating point: the falling source replaces the rising one
+        // between the two transients, ahead of the falling measures
+        let run = "tran 4.000e-12 2.100000000e-9 0 4.000e-12\n";
+        assert_eq!(text.matches(run).count(), 2, "{text}");
+        assert!(text.contains("\nvin in 0 pwl(0 0.000000000e0 1.000000000e-10 0.000000000e0 2.000000000e-10 1.800000000e0)\n"), "{text}");
+        let alter = text.find("alter @vin[pwl] = [ 0 1.800000000e0 1.000000000e-10 1.800000000e0 2.000000000e-10 0.000000000e0 ]\n").unwrap();
+        assert!(text.rfind(run).unwrap() > alter && text.find("meas tran at1_fall").unwrap() > alter, "{text}");
+        assert!(text.find("meas tran arrival_rise").unwrap() < alter, "{text}");
     }
 
     #[test]
@@ -223,26 +238,22 @@ mod tests {
     }
 
     #[test]
-    fn source_rises_then_falls_with_each_edge_shape() {
+    fn each_start_edge_has_its_own_source_from_its_own_rail() {
         let edges = InputEdges { rise: vec![(0.0, 0.0), (10e-12, 0.25), (30e-12, 1.0)], fall: vec![(0.0, 0.0), (20e-12, 0.5), (30e-12, 1.0)] };
-        let text = source(&edges, 2.0, 1e-9).unwrap();
-        assert_eq!(
-            text,
-            "vin in 0 pwl(0 0 1.000000000e-10 0.000000000e0 1.100000000e-10 5.000000000e-1 1.300000000e-10 2.000000000e0 \
-             1.100000000e-9 2.000000000e0 1.120000000e-9 1.000000000e0 1.130000000e-9 0.000000000e0)"
-        );
+        let (rising, falling) = source(&edges, 2.0).unwrap();
+        assert_eq!(rising, "vin in 0 pwl(0 0.000000000e0 1.000000000e-10 0.000000000e0 1.100000000e-10 5.000000000e-1 1.300000000e-10 2.000000000e0)");
+        assert_eq!(falling, "0 2.000000000e0 1.000000000e-10 2.000000000e0 1.200000000e-10 1.000000000e0 1.300000000e-10 0.000000000e0");
     }
 
     #[test]
     fn a_garbled_edge_or_short_settling_fails() {
-        assert!(source(&both(&[(0.0, 0.0)]), 1.8, 1e-9).is_err());
-        assert!(source(&both(&[(1e-12, 0.0), (2e-11, 1.0)]), 1.8, 1e-9).is_err());
-        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.9)]), 1.8, 1e-9).is_err());
-        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.6), (2e-11, 1.0)]), 1.8, 1e-9).is_err());
-        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.6), (1e-11, 0.5), (3e-11, 1.0)]), 1.8, 1e-9).is_err());
-        assert!(source(&both(&[(0.0, 0.0), (2e-9, 1.0)]), 1.8, 1e-9).is_err());
+        assert!(source(&both(&[(0.0, 0.0)]), 1.8).is_err());
+        assert!(source(&both(&[(1e-12, 0.0), (2e-11, 1.0)]), 1.8).is_err());
+        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.9)]), 1.8).is_err());
+        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.6), (2e-11, 1.0)]), 1.8).is_err());
+        assert!(source(&both(&[(0.0, 0.0), (2e-11, 0.6), (1e-11, 0.5), (3e-11, 1.0)]), 1.8).is_err());
         let bad_fall = InputEdges { rise: vec![(0.0, 0.0), (1e-11, 1.0)], fall: vec![(0.0, 0.0), (1e-11, 0.5)] };
-        assert!(source(&bad_fall, 1.8, 1e-9).is_err());
+        assert!(source(&bad_fall, 1.8).is_err());
         let ramp = both(&[(0.0, 0.0), (1e-10, 1.0)]);
         assert!(settle_time(&ramp, f64::NAN).is_err());
         assert!((settle_time(&ramp, 1.9e-9).unwrap() - 3e-9).abs() < 1e-18);
