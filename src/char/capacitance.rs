@@ -60,10 +60,10 @@ fn window_on(edge: &[(f64, f64)], from_share: f64, to_share: f64) -> Result<Char
 impl<'a> Bench<'a> {
 
     /// The part of an input edge at slew index `i` over which the pin's capacitance is taken. The
-    /// ramp library takes the whole swing, as the kit's charge over swing does. The product
-    /// library takes the swing between the slew thresholds: an input that switches its cell draws
-    /// much of its charge late, through the gate to drain capacitance of the moving output, where
-    /// neither its driver's delay nor most of its transition sees it.
+    /// ramp library takes the whole swing. The product library takes the swing between the slew
+    /// thresholds: an input that switches its cell draws much of its charge late in its edge,
+    /// through the gate to drain capacitance of the moving output, where its driver's delay no
+    /// longer sees it and its driver's transition sees only part of it.
     pub(super) fn charge_window(&self, cell: &CellSetup, i: usize, edge: Edge, source: Source) -> Result<ChargeWindow> {
         let points = self.input_edge(cell, i, edge, source)?;
         let (from_share, to_share) = match source {
