@@ -243,10 +243,10 @@ The sigma tables start as 4 by 4 points in equal ratios over the span of the del
 
 The POCV Liberty, `build/lib/CORNER/sard_CORNER_pocv.lib`, is the product library's text with only the cells whose every timing group is accepted, each group carrying `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : "early_and_late"` and its own sigma index, and each distinct index of a cell having a template. The file is checked to hold a sigma table beside every delay and transition table, and every cell of the run is in it or listed in `signoff/pending` under `item4:pocv:cell:NAME`. A cell that misses without that row, or passes with it, fails the run. OpenSTA then reads the file with no warning and times two of the cell in a row in POCV mode for every group that is the only one of its pin (a split pin gives OpenSTA two arcs) (`sta::set_pocv_mode normal`; `set sta_pocv_mode normal` crashes OpenSTA 3.1 at the next report). Each stage's sigma must be our table read at the stage's nominal slew and load within 1 %, and the path sigma the root sum of squares of the stages. In POCV mode the slew that OpenSTA prints carries its own 3 sigma. The committed `lib/sard_tt_025C_1v80_pocv.lib` is CI's, written on the sample's product library, and CI's sign-off compares it with the one just built.
 
-In the library run that `doc/reports/pocv.md` gives (`sard pocv clkinv_8 a221oi_2 mux2i_1` on the product library of `sard run`, its decks run at commit 9017681 and the report written from their cache at 24f8f5b, whose decks are the same), clkinv_8 and mux2i_1 are accepted and a221oi_2 is left out with its figures in `signoff/pending`. fa_1 was not in that run: a run of all four cells was stopped unfinished in fa_1, whose 9 groups of 28 devices take 121 runs a sigma point, so its row keeps the figures of the run at d07685d. Of 164 compared figures, 150 are within the bound, every centre of every table is within, and the Monte Carlo is 0.97 to 1.09 of the paired sigma, with a median of 1.00 in every arc class.
+In the library run that `doc/reports/pocv.md` gives (`sard pocv clkinv_8 a221oi_2 mux2i_1` on the product library of `sard run`, at commit 31cf336), clkinv_8 and mux2i_1 are accepted and a221oi_2 is left out with its figures in `signoff/pending`. fa_1 was not in that run: a run of all four cells was stopped unfinished in fa_1, whose 9 groups of 28 devices take 121 runs a sigma point, so its row keeps the figures of the run at d07685d. Of 164 compared figures, 150 are within the bound, every centre of every table is within, and the Monte Carlo is 0.97 to 1.09 of the paired sigma, with a median of 1.00 in every arc class.
 - a221oi_2 misses on 14 rising-output figures, 13 to 19 % above the Monte Carlo with paired ratios of 0.993 to 1.006. The fixed draw gives the PMOS pair of C1, through which every rising output passes, 0.946 and 0.873 of the model's threshold spread, so these misses are the draw and not the sensitivity model.
 - mux2i_1 passes every comparison, centre and common shift. Its common-shift misses at the slowest input slew of 1.5 ns in the run at d07685d, and those of a221oi_2, are gone in this run.
-- The grids grew to 8 by 8 points for A1, B1 and C1 of a221oi_2, each by the points around its point between, and to 7 by 8 for clkinv_8. The sensitivity runs at the compared points took 0.41 of the Monte Carlo's ngspice seconds at the same points, and the whole sensitivity tables 8.3 times the Monte Carlo.
+- The grids grew to 8 by 8 points for A1, B1 and C1 of a221oi_2, each by the points around its point between, and to 7 by 8 for clkinv_8. The sensitivity runs at the compared points took 0.42 of the Monte Carlo's ngspice seconds at the same points, and the whole sensitivity tables 9.2 times the Monte Carlo.
 
 ### AOCV
 

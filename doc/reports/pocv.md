@@ -1,6 +1,6 @@
 # POCV
 
-Written by `sard pocv clkinv_8 a221oi_2 mux2i_1` at commit 24f8f5b, at tt_025C_1v80. Sigma is the root sum of squares over the devices of the delay change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The Monte Carlo draws 200 samples in blocks of 25 per ngspice process, sample k with `setseed` 4001 + k and `mc_source` (the kit's threshold draw of section tt_mm) and an oxide drawn for each device from the same seed, for every cell. One deck holds every transient of one input and side state, so each draw serves every arc measured under that state. The paired sigma is the sensitivity model evaluated on each sample's own draws, so the ratio of the Monte Carlo sigma to it carries almost no sampling noise. The sensitivity sigma, read through its table, must be within 10 % or 0.5 ps of the Monte Carlo sigma at each compared point: the smallest, middle and largest point of the sigma grid, the middle of its last interval in both axes for the first group of a cell, of its first interval for the second, and so on alternately, and each point listed for the group in the table of points that the command names. The sigma grid starts as 4 by 4 points in equal ratios over the span of the delay table's axes. Where the point between misses, two points are added to each axis at a third and two thirds of the interval around it, at most twice. Then each table, read at the centre of every cell of its grid, must be within 10 % or 0.5 ps of a direct sensitivity run there. Where a centre misses, the midpoints of the cell's four edges are run too, and the cell's slew interval is split at its middle where a table read at an edge across it misses, its load interval where an edge across that misses, and both where no edge misses, at most three times. The largest time step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less.
+Written by `sard pocv clkinv_8 a221oi_2 mux2i_1` at commit 31cf336, at tt_025C_1v80. Sigma is the root sum of squares over the devices of the delay change over plus and minus one standard deviation of `vth0` and of `toxe`, halved. The Monte Carlo draws 200 samples in blocks of 25 per ngspice process, sample k with `setseed` 4001 + k and `mc_source` (the kit's threshold draw of section tt_mm) and an oxide drawn for each device from the same seed, for every cell. One deck holds every transient of one input and side state, so each draw serves every arc measured under that state. The paired sigma is the sensitivity model evaluated on each sample's own draws, so the ratio of the Monte Carlo sigma to it carries almost no sampling noise. The sensitivity sigma, read through its table, must be within 10 % or 0.5 ps of the Monte Carlo sigma at each compared point: the smallest, middle and largest point of the sigma grid, the middle of its last interval in both axes for the first group of a cell, of its first interval for the second, and so on alternately, and each point listed for the group in the table of points that the command names. The sigma grid starts as 4 by 4 points in equal ratios over the span of the delay table's axes. Where the point between misses, two points are added to each axis at a third and two thirds of the interval around it, at most twice. Then each table, read at the centre of every cell of its grid, must be within 10 % or 0.5 ps of a direct sensitivity run there. Where a centre misses, the midpoints of the cell's four edges are run too, and the cell's slew interval is split at its middle where a table read at an edge across it misses, its load interval where an edge across that misses, and both where no edge misses, at most three times. The largest time step of every run is 1/500 of the run or 1/20 of the point's smaller nominal output transition, whichever is less.
 
 Where several side states sensitise a group, the unconditional table holds at each point the slowest of them, so each sigma entry comes from the state whose delay of that output edge is the greatest there in the conditional Liberty, and each compared point is simulated in that state.
 
@@ -150,13 +150,13 @@ The standard deviation of each device's drawn `delvto` and `toxe` over the sampl
 
 ## Cost
 
-Over the 10 timing groups, the sensitivity runs at the compared points took 736 ngspice seconds and the Monte Carlo at the same points 1777 seconds, a ratio of 0.41. The whole sensitivity tables took 14687 seconds. Seconds are each job's own ngspice time, taken when it ran, so a job from the cache keeps the time of the run that made it, and a Monte Carlo deck shared by several transients is shared out equally among them.
+Over the 10 timing groups, the sensitivity runs at the compared points took 745 ngspice seconds and the Monte Carlo at the same points 1775 seconds, a ratio of 0.42. The whole sensitivity tables took 16346 seconds. Seconds are each job's own ngspice time, taken when it ran, so a job from the cache keeps the time of the run that made it, and a Monte Carlo deck shared by several transients is shared out equally among them.
 
-OpenSTA read the POCV Liberty with no warning, and with `sta::set_pocv_mode normal` two sky130_fd_sc_hd__clkinv_8 A to Y in a row from a 0.1 ns input slew into 0.01 pF have a path sigma of 2.428 ps from a rising and 1.381 ps from a falling input. Each stage's sigma is our table read at OpenSTA's slew and load within 1 %, and the path sigma the root sum of squares of the stages.
+OpenSTA read the POCV Liberty with no warning, and with `sta::set_pocv_mode normal` two sky130_fd_sc_hd__clkinv_8 A to Y in a row from a 0.1 ns input slew into 0.01 pF have a path sigma of 2.386 ps from a rising and 1.383 ps from a falling input. Each stage's sigma is our table read at OpenSTA's slew and load within 1 %, and the path sigma the root sum of squares of the stages.
 
-OpenSTA read the POCV Liberty with no warning, and with `sta::set_pocv_mode normal` two sky130_fd_sc_hd__mux2i_1 A0 to Y in a row from a 0.1 ns input slew into 0.01 pF have a path sigma of 6.613 ps from a rising and 7.375 ps from a falling input. Each stage's sigma is our table read at OpenSTA's slew and load within 1 %, and the path sigma the root sum of squares of the stages.
+OpenSTA read the POCV Liberty with no warning, and with `sta::set_pocv_mode normal` two sky130_fd_sc_hd__mux2i_1 A0 to Y in a row from a 0.1 ns input slew into 0.01 pF have a path sigma of 6.594 ps from a rising and 7.230 ps from a falling input. Each stage's sigma is our table read at OpenSTA's slew and load within 1 %, and the path sigma the root sum of squares of the stages.
 
-OpenSTA read the POCV Liberty with no warning, and with `sta::set_pocv_mode normal` two sky130_fd_sc_hd__mux2i_1 A1 to Y in a row from a 0.1 ns input slew into 0.01 pF have a path sigma of 6.751 ps from a rising and 7.619 ps from a falling input. Each stage's sigma is our table read at OpenSTA's slew and load within 1 %, and the path sigma the root sum of squares of the stages.
+OpenSTA read the POCV Liberty with no warning, and with `sta::set_pocv_mode normal` two sky130_fd_sc_hd__mux2i_1 A1 to Y in a row from a 0.1 ns input slew into 0.01 pF have a path sigma of 6.719 ps from a rising and 7.459 ps from a falling input. Each stage's sigma is our table read at OpenSTA's slew and load within 1 %, and the path sigma the root sum of squares of the stages.
 
 ## Compared points
 
