@@ -243,13 +243,18 @@ impl InputEdges {
     pub fn edge_points(&self, vdd: f64, start: f64, rising: bool) -> Result<String> {
         self.check()?;
         ensure!(start > 0.0, "an input edge that starts at {start} s");
-        let edge = if rising { &self.rise } else { &self.fall };
-        let level = |share: f64| if rising { share } else { 1.0 - share };
-        let mut points = vec![format!("0 {:.9e}", level(0.0) * vdd)];
-        for (time, share) in edge {
-            points.push(format!("{:.9e} {:.9e}", start + time, level(*share) * vdd));
-        }
+        let before = if rising { 0.0 } else { vdd };
+        let mut points = vec![format!("0 {before:.9e}")];
+        points.extend(self.pairs(vdd, start, rising));
         Ok(points.join(" "))
+    }
+
+    /// Each point of one edge from `start` (seconds) as a time and voltage pair.
+    fn pairs(&self, vdd: f64, start: f64, rising: bool) -> Vec<String> {
+        let edge = if rising { &self.rise } else { &self.fall };
+        edge.iter()
+            .map(|(time, share)| format!("{:.9e} {:.9e}", start + time, (if rising { *share } else { 1.0 - share }) * vdd))
+            .collect()
     }
 
     /// The time and voltage pairs of `pwl`, from 0 s, as ngspice's `alter` of a PWL source takes them.
@@ -258,12 +263,8 @@ impl InputEdges {
         let rise_end = rise_start + self.rise.last().map_or(0.0, |point| point.0);
         ensure!(rise_start > 0.0 && fall_start > rise_end, "a falling edge at {fall_start} s inside a rising one from {rise_start} s to {rise_end} s");
         let mut points = vec!["0 0".to_string()];
-        for (start, edge, rising) in [(rise_start, &self.rise, true), (fall_start, &self.fall, false)] {
-            for (time, share) in edge {
-                let level = if rising { *share } else { 1.0 - share };
-                points.push(format!("{:.9e} {:.9e}", start + time, level * vdd));
-            }
-        }
+        points.extend(self.pairs(vdd, rise_start, true));
+        points.extend(self.pairs(vdd, fall_start, false));
         Ok(points.join(" "))
     }
 }
