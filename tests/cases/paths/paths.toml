@@ -101,3 +101,27 @@ side_receivers = 3
 side_load_ff = 5.0
 end_load_ff = 0.5
 input_slew_ns = 1.5
+
+# two stages with a fanout of four from a slow port, where no rising-output stage offsets the
+# falling-output stages, with side receivers of 5 fF and of 20 fF
+[[path]]
+name = "fanout4_chain2_from_1500ps"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 2
+side_receivers = 3
+side_load_ff = 5.0
+end_load_ff = 0.5
+input_slew_ns = 1.5
+
+[[path]]
+name = "fanout4_chain2_20ff_from_1500ps"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 2
+side_receivers = 3
+side_load_ff = 20.0
+end_load_ff = 0.5
+input_slew_ns = 1.5
