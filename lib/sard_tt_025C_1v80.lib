@@ -1,4 +1,4 @@
-/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is driven by the driver waveform of this library, the output edges of sky130_fd_sc_hd__clkinv_8 from a ramp of 0.122474 ns into the load that gives it the same slew, scaled in time to each slew. */
+/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is driven by the driver waveform of this library, the output edges of sky130_fd_sc_hd__clkinv_8 from a ramp of 0.122474 ns into the load that gives it the same slew, scaled in time to each slew. Each input's capacitance is the lumped load that gives sky130_fd_sc_hd__clkinv_8, driving the pin, and the pin's cell the arrival at its output that the pin itself gives them. */
 library ("sard_tt_025C_1v80") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -101,9 +101,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0211767;
-      rise_capacitance : 0.0223140;
-      fall_capacitance : 0.0200394;
+      capacitance : 0.0192017;
+      rise_capacitance : 0.0203692;
+      fall_capacitance : 0.0180343;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -199,9 +199,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0041994;
-      rise_capacitance : 0.0042537;
-      fall_capacitance : 0.0041451;
+      capacitance : 0.0039987;
+      rise_capacitance : 0.0040538;
+      fall_capacitance : 0.0039435;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -210,9 +210,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0047406;
-      rise_capacitance : 0.0049379;
-      fall_capacitance : 0.0045432;
+      capacitance : 0.0045607;
+      rise_capacitance : 0.0047578;
+      fall_capacitance : 0.0043635;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -221,9 +221,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0042014;
-      rise_capacitance : 0.0043591;
-      fall_capacitance : 0.0040437;
+      capacitance : 0.0039469;
+      rise_capacitance : 0.0040489;
+      fall_capacitance : 0.0038449;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -232,9 +232,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0047424;
-      rise_capacitance : 0.0050585;
-      fall_capacitance : 0.0044263;
+      capacitance : 0.0045042;
+      rise_capacitance : 0.0047562;
+      fall_capacitance : 0.0042522;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";
@@ -243,9 +243,9 @@ library ("sard_tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0044622;
-      rise_capacitance : 0.0049780;
-      fall_capacitance : 0.0039464;
+      capacitance : 0.0040408;
+      rise_capacitance : 0.0042458;
+      fall_capacitance : 0.0038358;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";

@@ -1,4 +1,4 @@
-/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is driven by the driver waveform of this library, the output edges of sky130_fd_sc_hd__clkinv_8 from a ramp of 0.122474 ns into the load that gives it the same slew, scaled in time to each slew. */
+/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is driven by the driver waveform of this library, the output edges of sky130_fd_sc_hd__clkinv_8 from a ramp of 0.122474 ns into the load that gives it the same slew, scaled in time to each slew. Each input's capacitance is the lumped load that gives sky130_fd_sc_hd__clkinv_8, driving the pin, and the pin's cell the arrival at its output that the pin itself gives them. */
 library ("sard_tt_025C_1v80_pocv") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -107,9 +107,9 @@ library ("sard_tt_025C_1v80_pocv") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0211767;
-      rise_capacitance : 0.0223140;
-      fall_capacitance : 0.0200394;
+      capacitance : 0.0192017;
+      rise_capacitance : 0.0203692;
+      fall_capacitance : 0.0180343;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
       driver_waveform_fall : "sard_fall";

@@ -1,11 +1,12 @@
-use super::arcs::{ArcJob, edge_levels, side_sources};
+use super::arcs::{ArcJob, edge_levels, side_sources, source_points};
 use super::{Bench, CellSetup, Edge, INPUT_DELAY_S, Source, num};
 use crate::function::SideState;
 use crate::liberty::table::interpolate_axis;
 use crate::liberty::waveform::threshold_shares;
 use crate::runner::Job;
 use crate::template::{self, Values};
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
 
 // Both measures take the charge drawn over the same part of the input's swing, so they differ
 // only by the shape of the input waveform, and must agree within 25 %.
@@ -15,6 +16,15 @@ pub const CROSS_CHECK_RATIO: f64 = 1.25;
 const CROSS_CHECK_WINDOW: f64 = 4.0;
 // share of the swing inside each rail at which the current bench times a whole swing
 const RAIL_SHARE: f64 = 0.001;
+/// Lumped loads of the matched-pair bench, as shares of the pin's capacitance over its charge
+/// window; the pin's own arrival must lie between the first and the last.
+pub(super) const PAIR_SHARES: [f64; 4] = [0.6, 0.8, 1.0, 1.2];
+// The pairs' run lasts as long as its longest bench needs: the input edge and this many times the
+// centre point's delay and transition. Its step is this share of the run, and ngspice takes
+// shorter ones where the nodes move: the copies share its time points, so the step moves their
+// arrivals and the pin's together.
+const PAIR_RUN: f64 = 3.0;
+const PAIR_STEP: f64 = 1.0 / 100.0;
 
 /// The stretch of an input edge over which a pin's capacitance is taken: seconds from the start
 /// of the edge, and shares of the swing.
@@ -168,6 +178,170 @@ impl<'a> Bench<'a> {
         Ok(Job { name, deck, measures })
     }
 
+    /// The matched-pair benches of one input edge of a cell, in one deck. In each bench the
+    /// generator, driven by this bench's source at the centre slew, drives one pin in its side
+    /// state, and the pin's cell drives the centre load of the arc's output. Beside them, copies of
+    /// the generator each drive a lumped load, a share of the pin's `window_farads` (F), whose
+    /// voltage a controlled source gives a copy of the cell. The pin's capacitance is the load
+    /// whose copy's output reaches its threshold when the pin's own does. Each bench is an arc, its
+    /// capacitance over its charge window and an estimate of its delay (s); each bench's nets are
+    /// its own, and only the supplies are shared. It returns the job and each bench's loads.
+    pub(super) fn pair_job(&self, cell: &CellSetup, benches: &[(&ArcJob, f64, f64)]) -> Result<(Job, Vec<Vec<f64>>)> {
+        let generator = self.generator.context("the matched-pair bench has no generator cell")?;
+        let ([generator_input], [generator_output]) = (&generator.inputs[..], &generator.outputs[..]) else {
+            bail!("the matched-pair bench takes a generator of one input and one output, not {}", generator.name);
+        };
+        let Some((first, _, _)) = benches.first() else { bail!("a pair deck needs at least one bench") };
+        if benches.iter().any(|(arc, _, _)| arc.input_edge != first.input_edge) {
+            bail!("the benches of one pair deck must share their input edge");
+        }
+        let vdd = self.corner.vdd;
+        let bench_stanza = template::load(self.templates, "spice/pin_pair_bench.sp")?;
+        let copy_stanza = template::load(self.templates, "spice/pin_pair_copy.sp")?;
+        let mut rendered = Vec::new();
+        let mut loads = Vec::new();
+        let mut measures = Vec::new();
+        let mut lines = Vec::new();
+        let mut stop: f64 = 0.0;
+        for (b, (arc, window_farads, estimate_s)) in benches.iter().enumerate() {
+            if !(*window_farads > 0.0 && *estimate_s > 0.0) {
+                bail!("a matched pair needs a positive capacitance and delay estimate, not {window_farads:e} F and {estimate_s:e} s");
+            }
+            let cell = &cell.for_output(&arc.output);
+            let centre = cell.axes.slews.len() / 2;
+            // the generator inverts, so its input takes the other edge
+            let edge = self.input_edge(cell, centre, arc.input_edge.opposite(), self.source)?;
+            let length = edge.last().map_or(0.0, |point| point.0);
+            stop = stop.max(INPUT_DELAY_S + length + PAIR_RUN * estimate_s);
+            let (from, to) = edge_levels(arc.input_edge.opposite(), vdd);
+            let load = cell.bench_load(&arc.output, cell.axes.loads.len() / 2, self.header.capacitance_unit_f)?;
+            let (output_level, _, _) = self.output_levels(arc.output_edge);
+            let net = |port: &str| format!("p{b}_{port}");
+            let generator_in = net("generator_in");
+            let generator_ports = |node: &str| -> String {
+                let renamed = generator.ports.iter().map(|port| match port {
+                    port if port == generator_input => generator_in.clone(),
+                    port if port == generator_output => node.to_string(),
+                    port => port.clone(),
+                });
+                renamed.collect::<Vec<_>>().join(" ")
+            };
+            let signal = |port: &String| cell.inputs.contains(port) || cell.outputs.contains(port) || cell.idle_outputs.contains(port);
+            // a copy has its own pin and outputs, and shares the bench's side inputs
+            let ports = |copy: Option<usize>| -> String {
+                let renamed = cell.ports.iter().map(|port| match copy {
+                    Some(k) if *port == arc.input || cell.outputs.contains(port) || cell.idle_outputs.contains(port) => format!("p{b}_{k}_{port}"),
+                    _ if signal(port) => net(port),
+                    _ => port.clone(),
+                });
+                renamed.collect::<Vec<_>>().join(" ")
+            };
+            let measure = |name: String, node: String| format!("meas tran {name} when v({node})={} {}=1", num(output_level), arc.output_edge.word());
+            measures.push(format!("p{b}_arrival"));
+            lines.push(measure(format!("p{b}_arrival"), net(&arc.output)));
+            let mut copies = Vec::new();
+            let mut farads = Vec::new();
+            for (k, share) in PAIR_SHARES.iter().enumerate() {
+                let node = format!("p{b}_lumped_{k}");
+                copies.push(template::render(
+                    &copy_stanza,
+                    &Values::from([
+                        ("b", b.to_string()),
+                        ("k", k.to_string()),
+                        ("farads", num(share * window_farads)),
+                        ("generator_ports", generator_ports(&node)),
+                        ("generator", generator.name.clone()),
+                        ("node", node.clone()),
+                        ("pin_copy", format!("p{b}_{k}_{}", arc.input)),
+                        ("ports", ports(Some(k))),
+                        ("cell", cell.name.clone()),
+                        ("output_copy", format!("p{b}_{k}_{}", arc.output)),
+                        ("load", num(load)),
+                    ]),
+                )?);
+                measures.push(format!("p{b}_arrival_{k}"));
+                lines.push(measure(format!("p{b}_arrival_{k}"), format!("p{b}_{k}_{}", arc.output)));
+                farads.push(share * window_farads);
+            }
+            let sides = arc.state.levels.iter().map(|(pin, high)| format!("v_{b}_{} {} 0 {}", pin.to_lowercase(), net(pin), num(if *high { vdd } else { 0.0 })));
+            rendered.push(template::render(
+                &bench_stanza,
+                &Values::from([
+                    ("b", b.to_string()),
+                    ("pin", arc.input.clone()),
+                    ("edge", arc.input_edge.word().to_string()),
+                    ("state", arc.state.label()),
+                    ("sides", sides.collect::<Vec<_>>().join("\n")),
+                    ("generator_in", generator_in.clone()),
+                    ("source_points", source_points(&edge, from, to)),
+                    ("generator_ports", generator_ports(&net(&arc.input))),
+                    ("generator", generator.name.clone()),
+                    ("ports", ports(None)),
+                    ("cell", cell.name.clone()),
+                    ("output", net(&arc.output)),
+                    ("load", num(load)),
+                    ("copies", copies.join("\n")),
+                ]),
+            )?);
+            loads.push(farads);
+        }
+        let mut values = self.header_values(cell)?;
+        values.remove("ports");
+        values.insert("edge", first.input_edge.word().to_string());
+        values.insert("generator", generator.name.clone());
+        values.insert(
+            "generator_netlist",
+            if generator.netlist == cell.netlist { format!("* {} is the cell itself", generator.name) } else { format!(".include \"{}\"", generator.netlist.display()) },
+        );
+        values.insert("benches", rendered.join("\n"));
+        values.insert("step", num(stop * PAIR_STEP));
+        values.insert("stop", num(stop));
+        values.insert("measures", lines.join("\n"));
+        let deck = template::render(&template::load(self.templates, "spice/pin_pair.sp")?, &values)?;
+        let name = format!("{}/{}/pair", cell.name, first.input_edge.word());
+        Ok((Job { name, deck, measures }, loads))
+    }
+}
+
+/// The lumped capacitance whose copy reaches the output threshold when the pin itself does,
+/// interpolated between the two copies around the pin's arrival. Each copy is its capacitance (F)
+/// and arrival (s). Arrivals must rise with capacitance, and the pin's must lie between the
+/// first and the last copy's: no capacitance is extrapolated.
+pub fn matched_capacitance(arrival: f64, copies: &[(f64, f64)]) -> Result<f64> {
+    if copies.len() < 2 {
+        bail!("a matched pair needs at least two lumped copies, not {}", copies.len());
+    }
+    let farads: Vec<f64> = copies.iter().map(|copy| copy.0).collect();
+    let arrivals: Vec<f64> = copies.iter().map(|copy| copy.1).collect();
+    if let Some(pair) = copies.windows(2).find(|pair| !(pair[1].0 > pair[0].0 && pair[1].1 > pair[0].1)) {
+        bail!(
+            "the copies' arrival goes from {:e} s at {:e} F to {:e} s at {:e} F, and must rise with the lumped load",
+            pair[0].1, pair[0].0, pair[1].1, pair[1].0
+        );
+    }
+    let (first, last) = (arrivals[0], arrivals[arrivals.len() - 1]);
+    if !(first <= arrival && arrival <= last) {
+        bail!("the pin's arrival {arrival:e} s lies outside its copies' {first:e} to {last:e} s, and no capacitance is extrapolated");
+    }
+    interpolate_axis(&arrivals, &farads, arrival)
+
+}
+
+/// For each pin and input edge, the arc whose capacitance is largest, and that capacitance. Each
+/// entry is an arc's pin, edge and capacitance, or none for an arc that is not measured; ties keep
+/// the first. A capacitance that is not positive fails.
+pub fn largest_per_pin(arcs: &[Option<(String, Edge, f64)>]) -> Result<BTreeMap<(String, Edge), (usize, f64)>> {
+    let mut largest: BTreeMap<(String, Edge), (usize, f64)> = BTreeMap::new();
+    for (index, (pin, edge, farads)) in arcs.iter().enumerate().filter_map(|(index, arc)| arc.as_ref().map(|arc| (index, arc))) {
+        if !(*farads > 0.0 && farads.is_finite()) {
+            bail!("pin {pin} {} capacitance {farads:e} F is not positive", edge.word());
+        }
+        let entry = largest.entry((pin.clone(), *edge)).or_insert((index, *farads));
+        if *farads > entry.1 {
+            *entry = (index, *farads);
+        }
+    }
+    Ok(largest)
 }
 
 /// Pin capacitance by charge over swing against the constant-current figure.
@@ -255,6 +429,114 @@ mod tests {
         let other_state = ArcJob { state: SideState { levels: vec![("B".into(), false)] }, ..falling };
         assert!(bench.capacitance_job(&cell, &[(&rising, 2e-4, ChargeWindow::whole(1e-10)), (&other_state, 1e-4, ChargeWindow::whole(1e-10))], true).is_err());
         assert!(bench.capacitance_job(&cell, &[], true).is_err());
+    }
+
+    #[test]
+    fn matched_capacitance_by_hand() {
+        // copies at 10, 12 and 14 fF reach the threshold at 100, 110 and 130 ps
+        let copies = [(10e-15, 100e-12), (12e-15, 110e-12), (14e-15, 130e-12)];
+        // 105 ps lies half way into the first interval, 125 ps three quarters into the last
+        assert!((matched_capacitance(105e-12, &copies).unwrap() - 11e-15).abs() < 1e-21);
+        assert!((matched_capacitance(125e-12, &copies).unwrap() - 13.5e-15).abs() < 1e-21);
+        assert!((matched_capacitance(100e-12, &copies).unwrap() - 10e-15).abs() < 1e-21);
+        assert!((matched_capacitance(130e-12, &copies).unwrap() - 14e-15).abs() < 1e-21);
+
+        // just past either end, not a number, arrivals that stand still or fall, loads out of
+        // order, and a single copy
+        assert!(matched_capacitance(99.9e-12, &copies).is_err());
+        assert!(matched_capacitance(130.1e-12, &copies).is_err());
+        assert!(matched_capacitance(f64::NAN, &copies).is_err());
+        assert!(matched_capacitance(115e-12, &[(10e-15, 100e-12), (12e-15, 100e-12), (14e-15, 130e-12)]).is_err());
+        assert!(matched_capacitance(115e-12, &[(10e-15, 110e-12), (12e-15, 100e-12), (14e-15, 130e-12)]).is_err());
+        assert!(matched_capacitance(105e-12, &[(12e-15, 100e-12), (10e-15, 110e-12)]).is_err());
+        assert!(matched_capacitance(100e-12, &[(10e-15, 100e-12)]).is_err());
+    }
+
+    #[test]
+    fn largest_capacitance_of_each_pin_and_edge_in_both_orders() {
+        let a = |edge, farads| Some(("A".to_string(), edge, farads));
+        let largest = largest_per_pin(&[a(Edge::Rise, 2e-15), a(Edge::Rise, 3e-15), None, a(Edge::Fall, 4e-15)]).unwrap();
+        assert_eq!(largest[&("A".to_string(), Edge::Rise)], (1, 3e-15));
+        assert_eq!(largest[&("A".to_string(), Edge::Fall)], (3, 4e-15));
+        let largest = largest_per_pin(&[a(Edge::Rise, 3e-15), a(Edge::Rise, 2e-15)]).unwrap();
+        assert_eq!(largest[&("A".to_string(), Edge::Rise)], (0, 3e-15));
+        // a tie keeps the first
+        assert_eq!(largest_per_pin(&[a(Edge::Rise, 3e-15), a(Edge::Rise, 3e-15)]).unwrap()[&("A".to_string(), Edge::Rise)], (0, 3e-15));
+        assert!(largest_per_pin(&[a(Edge::Rise, 2e-15), a(Edge::Rise, f64::NAN)]).is_err());
+        assert!(largest_per_pin(&[a(Edge::Rise, 0.0)]).is_err());
+        assert!(largest_per_pin(&[None]).unwrap().is_empty());
+    }
+
+    #[test]
+    fn pair_deck_drives_each_pin_and_each_lumped_copy_from_the_generator() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (header, corner) = (kit_header(), typical());
+        let shape = crate::liberty::waveform::EdgeShape::ramp(0.2, 0.8).unwrap();
+        let waveform = crate::liberty::waveform::DriverWaveform { rise: shape.clone(), fall: shape };
+        let generator = CellSetup {
+            name: "sky130_fd_sc_hd__generator_1".into(),
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect(),
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+            netlist: "generator.spice".into(),
+            ..Default::default()
+        };
+        let bench = Bench {
+            waveform: Some(&waveform),
+            source: Source::Waveform,
+            generator: Some(&generator),
+            ..Bench::new(root, "models.lib".into(), &header, &corner)
+        };
+        // A rises with B high, and B rises with A high; Y falls, and the centre point is 100 ps into 10 fF
+        let cell = demo_cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"], &["A", "B"]);
+        let on_a = demo_arc(vec![]);
+        let on_b = ArcJob { input: "B".into(), state: SideState { levels: vec![("A".into(), true)] }, ..on_a.clone() };
+        let (job, loads) = bench.pair_job(&cell, &[(&on_a, 20e-15, 100e-12), (&on_b, 10e-15, 200e-12)]).unwrap();
+        let deck = &job.deck;
+        assert_eq!(loads.len(), 2);
+        assert_eq!(loads[0].len(), PAIR_SHARES.len());
+        assert!((loads[0][0] - 12e-15).abs() < 1e-24 && (loads[0][3] - 24e-15).abs() < 1e-24, "{loads:?}");
+        assert!((loads[1][0] - 6e-15).abs() < 1e-24 && (loads[1][3] - 12e-15).abs() < 1e-24, "{loads:?}");
+
+        // each generator's input falls over 1/0.6 of the slew, so that its output rises into the pin
+        assert!(deck.contains("vin_0 p0_generator_in 0 pwl(0 1.800000000e0 2.000000000e-11 1.800000000e0 "), "{deck}");
+        assert!(deck.contains(" 1.866666667e-10 0.000000000e0)"), "{deck}");
+        assert!(deck.contains(".include \"generator.spice\""), "{deck}");
+        assert!(deck.contains("vvpwr VPWR 0 1.800000000e0"), "{deck}");
+        // bench 0 drives A with B high, on nets of its own
+        assert!(deck.contains("v_0_b p0_B 0 1.800000000e0"), "{deck}");
+        assert!(deck.contains("xgenerator_0 p0_generator_in VGND VNB VPB VPWR p0_A sky130_fd_sc_hd__generator_1"), "{deck}");
+        assert!(deck.contains("xdut_0 p0_A p0_B VGND VNB VPB VPWR p0_Y sky130_fd_sc_hd__demo_1\ncload_0 p0_Y 0 1.000000000e-14"), "{deck}");
+        // its first copy: 12 fF in the pin's place, its voltage given to a copy of the cell
+        assert!(deck.contains("xgenerator_0_0 p0_generator_in VGND VNB VPB VPWR p0_lumped_0 sky130_fd_sc_hd__generator_1"), "{deck}");
+        assert!(deck.contains("cpin_0_0 p0_lumped_0 0 1.200000000e-14\nepin_0_0 p0_0_A 0 p0_lumped_0 0 1"), "{deck}");
+        assert!(deck.contains("xdut_0_0 p0_0_A p0_B VGND VNB VPB VPWR p0_0_Y sky130_fd_sc_hd__demo_1\ncload_0_0 p0_0_Y 0 1.000000000e-14"), "{deck}");
+        // bench 1 drives B with A high
+        assert!(deck.contains("v_1_a p1_A 0 1.800000000e0"), "{deck}");
+        assert!(deck.contains("xdut_1_3 p1_A p1_3_B VGND VNB VPB VPWR p1_3_Y sky130_fd_sc_hd__demo_1"), "{deck}");
+        assert!(deck.contains("cpin_1_3 p1_lumped_3 0 1.200000000e-14"), "{deck}");
+        // the run lasts the edge and three of the longer estimate
+        assert!(deck.contains("tran 7.866666667e-12 7.866666667e-10\n"), "{deck}");
+        assert!(deck.contains("meas tran p0_arrival when v(p0_Y)=9.000000000e-1 fall=1"), "{deck}");
+        assert!(deck.contains("meas tran p1_arrival_3 when v(p1_3_Y)=9.000000000e-1 fall=1"), "{deck}");
+        assert_eq!(job.measures.len(), 2 * (1 + PAIR_SHARES.len()));
+        assert_eq!(job.measures[..3], ["p0_arrival", "p0_arrival_0", "p0_arrival_1"]);
+
+        // the generator as the cell itself is not included twice
+        let own = CellSetup { netlist: "generator.spice".into(), ..cell.clone() };
+        assert!(bench.pair_job(&own, &[(&on_a, 20e-15, 100e-12)]).unwrap().0.deck.contains("* sky130_fd_sc_hd__generator_1 is the cell itself"));
+        // benches of both edges, no bench, no generator, a generator of two inputs, and a
+        // capacitance or estimate that is not positive
+        let falling = ArcJob { input_edge: Edge::Fall, output_edge: Edge::Rise, ..on_b.clone() };
+        assert!(bench.pair_job(&cell, &[(&on_a, 20e-15, 100e-12), (&falling, 10e-15, 100e-12)]).is_err());
+        assert!(bench.pair_job(&cell, &[]).is_err());
+        let alone = Bench { generator: None, ..Bench::new(root, "models.lib".into(), &header, &corner) };
+        assert!(alone.pair_job(&cell, &[(&on_a, 20e-15, 100e-12)]).is_err());
+        let two = CellSetup { inputs: vec!["A".into(), "B".into()], ..generator.clone() };
+        let with_two = Bench { waveform: Some(&waveform), source: Source::Waveform, generator: Some(&two), ..Bench::new(root, "models.lib".into(), &header, &corner) };
+        assert!(with_two.pair_job(&cell, &[(&on_a, 20e-15, 100e-12)]).is_err());
+        assert!(bench.pair_job(&cell, &[(&on_a, 0.0, 100e-12)]).is_err());
+        assert!(bench.pair_job(&cell, &[(&on_a, 20e-15, f64::NAN)]).is_err());
     }
 
 }

@@ -14,7 +14,7 @@ use crate::liberty::read::{Axes, ConstraintAxes, Header};
 use crate::liberty::table::Table;
 use crate::liberty::waveform::DriverWaveform;
 use crate::function::TruthTable;
-use crate::runner::{Measurements, Runner};
+use crate::runner::{Job, Measurements, Runner};
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -23,7 +23,7 @@ use std::path::{Path, PathBuf};
 pub(crate) use arcs::side_sources;
 use arcs::{ArcJob, candidate_label, grid_order, point_id, screen_points, slowest_per_point, slowest_states};
 use groups::{Candidate, conditional_groups, sense_groups, unconditional_groups};
-use capacitance::{ChargeWindow, capacitance_agrees};
+use capacitance::{ChargeWindow, capacitance_agrees, largest_per_pin, matched_capacitance};
 #[cfg(test)]
 pub use sequential::ConstraintKind;
 pub use sequential::{ConstraintModel, criterion, FlipFlopModel, FlipFlopTable, PulseWidthModel};
@@ -296,6 +296,9 @@ pub struct Bench<'a> {
     pub waveform: Option<&'a DriverWaveform>,
     /// the input source whose runs a model is built from
     pub source: Source,
+    /// the cell whose output edges are the driver waveform, which drives each pin in the
+    /// matched-pair bench of the product library's pin capacitance
+    pub generator: Option<&'a CellSetup>,
 }
 
 /// The input source of a library's benches: a straight ramp, as the kit declares its own, or the
@@ -347,7 +350,7 @@ pub fn ramp_time(slew: f64, lower_pct: f64, upper_pct: f64, derate: f64) -> Resu
 impl<'a> Bench<'a> {
     /// Benches driven by a straight ramp alone.
     pub fn new(templates: &'a Path, model_library: PathBuf, header: &'a Header, corner: &'a Corner) -> Bench<'a> {
-        Bench { templates, model_library, header, corner, waveform: None, source: Source::Ramp }
+        Bench { templates, model_library, header, corner, waveform: None, source: Source::Ramp, generator: None }
     }
 
     /// The sources that an arc deck runs each point from.
@@ -483,19 +486,69 @@ impl<'a> Bench<'a> {
         let (screened, screen_jobs) = self.run_arcs(runner, cell, &planned, "screen")?;
         jobs += screen_jobs;
 
-        // pin capacitance: charge over the swing of its window at the centre point, largest over
-        // side states
+        // pin capacitance: charge over the swing of its window at the centre point, in the side
+        // state where it is largest
+        let mut charges = Vec::new();
         for (arc, values) in planned.iter().zip(&screened) {
             if driver_off.contains(&arc.input) {
+                charges.push(None);
                 continue;
             }
             let charge = values[&self.measure("q", &point_id(arc.input_edge, slews / 2, loads_of(&arc.output) / 2))].abs();
             let window = self.charge_window(cell, slews / 2, arc.input_edge, self.source)?;
-            let farads = charge / window.swing(self.corner.vdd) / header.capacitance_unit_f;
-            let entry = capacitance.entry(arc.input.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
-            match arc.input_edge {
-                Edge::Rise => entry.rise = entry.rise.max(farads),
-                Edge::Fall => entry.fall = entry.fall.max(farads),
+            charges.push(Some((arc.input.clone(), arc.input_edge, charge / window.swing(self.corner.vdd))));
+        }
+        let widest = largest_per_pin(&charges).with_context(|| cell.name.clone())?;
+        // The ramp library keeps that charge. The product library takes, in the same side state,
+        // the lumped load that gives the pin's driver and the pin's cell together the arrival
+        // that the pin itself gives them.
+        let mut by_pair = Vec::new();
+        if self.source == Source::Waveform {
+            let mut pair_jobs = Vec::new();
+            for edge in [Edge::Rise, Edge::Fall] {
+                let members: Vec<(usize, f64)> = widest.iter().filter(|((_, of), _)| *of == edge).map(|(_, &member)| member).collect();
+                if members.is_empty() {
+                    continue;
+                }
+                let mut benches = Vec::new();
+                for &(index, farads) in &members {
+                    let arc = &planned[index];
+                    let id = point_id(arc.input_edge, slews / 2, loads_of(&arc.output) / 2);
+                    let estimate = screened[index][&self.measure("d", &id)] + screened[index][&self.measure("t", &id)];
+                    benches.push((arc, farads, estimate));
+                }
+                let (job, loads) = self.pair_job(cell, &benches)?;
+                pair_jobs.push((job, loads, members));
+            }
+            let jobs_only: Vec<Job> = pair_jobs.iter().map(|(job, _, _)| job.clone()).collect();
+            jobs += jobs_only.len();
+            for ((job, loads, members), result) in pair_jobs.iter().zip(runner.run_all("pair", &jobs_only)) {
+                let values = result.with_context(|| format!("pair job {}", job.name))?;
+                for (b, (copies, &(index, _))) in loads.iter().zip(members).enumerate() {
+                    let arrivals = (0..copies.len()).map(|k| values[&format!("p{b}_arrival_{k}")]);
+                    let lumped: Vec<(f64, f64)> = copies.iter().copied().zip(arrivals).collect();
+                    let matched = matched_capacitance(values[&format!("p{b}_arrival")], &lumped)
+                        .with_context(|| format!("{} pin {} {}", cell.name, planned[index].input, planned[index].input_edge.word()))?;
+                    by_pair.push((index, matched));
+                }
+            }
+        }
+        for (&(ref pin, edge), &(index, farads)) in &widest {
+            let matched = by_pair.iter().find(|(other, _)| *other == index).map(|(_, matched)| *matched);
+            let chosen = matched.unwrap_or(farads) / header.capacitance_unit_f;
+            let entry = capacitance.entry(pin.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
+            match edge {
+                Edge::Rise => entry.rise = chosen,
+                Edge::Fall => entry.fall = chosen,
+            }
+            if let Some(matched) = matched {
+                notes.push(format!(
+                    "pin {pin} {} capacitance {:.3} fF by matched pair, {:.3} fF by charge over the swing of its window (side state {})",
+                    edge.word(),
+                    matched * 1e15,
+                    farads * 1e15,
+                    planned[index].state.label()
+                ));
             }
         }
 

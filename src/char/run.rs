@@ -88,8 +88,8 @@ pub fn extracted_cell(root: &Path, build: &Path, runner: &Runner, kit: &Kit, kit
 
 /// The driver waveform of a corner: the output edges of the generator cell, extracted under
 /// `build`, from a ramp of the middle slew of the kit's index of that cell. It returns the
-/// waveform and the slew.
-pub fn driver_waveform(root: &Path, kit: &Kit, build: &Path, runner: &Runner, bench: &Bench, kit_liberty: &liberty::read::Group) -> Result<(DriverWaveform, f64)> {
+/// waveform, the slew and the generator cell.
+pub fn driver_waveform(root: &Path, kit: &Kit, build: &Path, runner: &Runner, bench: &Bench, kit_liberty: &liberty::read::Group) -> Result<(DriverWaveform, f64, CellSetup)> {
     let name = kit.cell_name(waveform::GENERATOR);
     let table = read_cell_table(&root.join("cells").join(format!("{}.toml", waveform::GENERATOR)))?;
     let (setup, _) = cell_setup(build, runner, kit_liberty, &name, table).with_context(|| format!("the driver waveform needs {name} extracted"))?;
@@ -107,7 +107,7 @@ pub fn driver_waveform(root: &Path, kit: &Kit, build: &Path, runner: &Runner, be
         found.rise.length(),
         found.fall.length()
     );
-    Ok((found, slew))
+    Ok((found, slew, setup))
 }
 
 /// The benches of a flip-flop or a three-state output take a straight ramp only.
@@ -179,7 +179,8 @@ pub fn characterise(
             let start = Instant::now();
             let before = (runner.simulated.load(Ordering::Relaxed), runner.cached.load(Ordering::Relaxed));
             let bench = Bench {
-                waveform: if ramp_only(setup) { None } else { waveform.as_ref().map(|(shape, _)| shape) },
+                waveform: if ramp_only(setup) { None } else { waveform.as_ref().map(|(shape, _, _)| shape) },
+                generator: waveform.as_ref().map(|(_, _, generator)| generator),
                 source,
                 ..Bench::new(root, kit.model_library(), &header, &corner)
             };
@@ -224,13 +225,14 @@ pub fn characterise(
     let ramp_comment = format!("{comment} Every input of every bench is a straight ramp, as the kit declares its own inputs.");
     write_pair(&folder, &files.ramp, &files.conditional_ramp, &ramp_models, &header, &corner, &ramp_comment, None)?;
     match &waveform {
-        Some((shape, slew)) if !waveform_models.is_empty() => {
+        Some((shape, slew, generator)) if !waveform_models.is_empty() => {
             let kept: Vec<&str> = waveform_models.iter().map(|(model, _)| model.name.as_str()).collect();
             let ramp_only: Vec<&str> = ramp_models.iter().map(|(model, _)| model.name.as_str()).filter(|name| !kept.contains(name)).collect();
             let mut text = format!(
-                "{comment} Every input of every bench is driven by the driver waveform of this library, the output edges of {} from a ramp of \
-                 {slew} ns into the load that gives it the same slew, scaled in time to each slew.",
-                kit.cell_name(waveform::GENERATOR)
+                "{comment} Every input of every bench is driven by the driver waveform of this library, the output edges of {generator} from a ramp of \
+                 {slew} ns into the load that gives it the same slew, scaled in time to each slew. Each input's capacitance is the lumped load \
+                 that gives {generator}, driving the pin, and the pin's cell the arrival at its output that the pin itself gives them.",
+                generator = generator.name
             );
             if !ramp_only.is_empty() {
                 text.push_str(&format!(" {} are in the ramp library alone, because their benches take a straight ramp only.", ramp_only.join(", ")));
