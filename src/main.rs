@@ -914,7 +914,8 @@ fn main() -> Result<()> {
             }
             let command = format!("sard paths --table {} --liberty {}", table.display(), liberty.display());
             let commit = report::working_tree_commit(&root)?;
-            let request = paths::Request { table, wires, liberty, corner: char::run::corner(&corner_name)?, out, command, commit };
+            let kit_liberty = kit.liberty(&corner_name);
+            let request = paths::Request { table, wires, liberty, kit_liberty, corner: char::run::corner(&corner_name)?, out, command, commit };
             paths::run(&kit, &cli.build, &request)?;
         }
         Command::Char { cells, corner, with_left_out } => {

@@ -17,6 +17,9 @@ pub struct Request {
     /// the wire table whose fit wires give each layer's line
     pub wires: PathBuf,
     pub liberty: PathBuf,
+    /// the kit's own library of the corner, timed on the same paths against the same ngspice runs
+    /// and reported beside the Liberty, not held to the bound
+    pub kit_liberty: PathBuf,
     pub corner: Corner,
     pub out: PathBuf,
     /// the command line and the commit, as the report names them
@@ -25,12 +28,14 @@ pub struct Request {
 }
 
 /// One start edge of one path: the arrival at the path end and at each stage's input pin
-/// (stage 1 to the last cell), in seconds, OpenSTA's and ngspice's.
+/// (stage 1 to the last cell), in seconds, OpenSTA's and ngspice's, and OpenSTA's arrival at the
+/// path end on the kit's library.
 #[derive(Debug, Clone, PartialEq)]
 pub struct EdgeFigures {
     pub start: Edge,
     pub sta: f64,
     pub spice: f64,
+    pub kit: f64,
     pub sta_pins: Vec<f64>,
     pub spice_pins: Vec<f64>,
 }
@@ -38,6 +43,10 @@ pub struct EdgeFigures {
 impl EdgeFigures {
     pub fn error(&self) -> f64 {
         (self.sta - self.spice) / self.spice
+    }
+
+    pub fn kit_error(&self) -> f64 {
+        (self.kit - self.spice) / self.spice
     }
 
     /// Relative error of the delay of each stage, cell and wire, from its input pin to the next
@@ -59,8 +68,8 @@ pub struct PathResult {
 }
 
 /// The arrivals of one start edge from both tools, every pin of the path present in each.
-fn figures(case: &table::PathCase, start: Edge, sta: &sta::Arrivals, spice: &crate::runner::Measurements, time_unit_s: f64) -> Result<EdgeFigures> {
-    ensure!(sta.start == start, "OpenSTA's report of the {} start edge is of the other edge", start.word());
+fn figures(case: &table::PathCase, start: Edge, sta: &sta::Arrivals, spice: &crate::runner::Measurements, time_unit_s: f64, kit: (&sta::Arrivals, f64)) -> Result<EdgeFigures> {
+    ensure!(sta.start == start && kit.0.start == start, "OpenSTA's report of the {} start edge is of the other edge", start.word());
     let mut sta_pins = Vec::new();
     let mut spice_pins = Vec::new();
     for stage in 1..=case.stages + 1 {
@@ -69,7 +78,8 @@ fn figures(case: &table::PathCase, start: Edge, sta: &sta::Arrivals, spice: &cra
         spice_pins.push(spice[&deck::pin_arrival_name(stage, start)]);
     }
     let end = sta.pins.get(netlist::OUTPUT).with_context(|| format!("OpenSTA's path misses port {}", netlist::OUTPUT))?;
-    Ok(EdgeFigures { start, sta: end * time_unit_s, spice: spice[&deck::arrival_name(start)], sta_pins, spice_pins })
+    let kit_end = kit.0.pins.get(netlist::OUTPUT).with_context(|| format!("OpenSTA's path on the kit's library misses port {}", netlist::OUTPUT))?;
+    Ok(EdgeFigures { start, sta: end * time_unit_s, spice: spice[&deck::arrival_name(start)], kit: kit_end * kit.1, sta_pins, spice_pins })
 }
 
 /// Times every path of the table in OpenSTA on the Liberty and its SPEF, and in ngspice on the
@@ -81,12 +91,14 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
     let library = crate::liberty::read::read_file(&request.liberty)?;
     let header = crate::liberty::read::header(&library)?;
     let liberty = request.liberty.canonicalize().with_context(|| format!("no Liberty {}", request.liberty.display()))?;
+    let kit_library = crate::liberty::read::read_file(&request.kit_liberty)?;
+    let kit_header = crate::liberty::read::header(&kit_library)?;
     let fits = if cases.iter().any(|case| case.layer.is_some()) { crate::wires::stored_fits(build, &request.wires)? } else { Vec::new() };
     let runner = Runner::new(build)?;
     let before = (runner.simulated.load(std::sync::atomic::Ordering::Relaxed), runner.cached.load(std::sync::atomic::Ordering::Relaxed));
 
     // OPENSTA
-    let timed: Vec<Result<(netlist::PathCircuit, [sta::Arrivals; 2])>> = cases
+    let timed: Vec<Result<(netlist::PathCircuit, [sta::Arrivals; 2], [sta::Arrivals; 2])>> = cases
         .par_iter()
         .map(|case| {
             let fit = match case.wire()? {
@@ -112,19 +124,23 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
             if spef {
                 std::fs::write(folder.join(format!("{}.spef", case.name)), crate::wires::spef::write_nets(&circuit.nets, &case.name, &cells)?)?;
             }
-            let unit_f = header.capacitance_unit_f;
-            let script = sta::script(
-                &liberty,
-                &case.name,
-                spef,
-                case.input_slew_ns * 1e-9 / header.time_unit_s,
-                case.end_load_ff * 1e-15 / unit_f,
-                case.side_load_ff * 1e-15 / unit_f,
-                &circuit.side_ports,
-            );
-            let report = crate::opensta::run(&folder, "sta", &script)?;
-            let arrivals = sta::parse(&report).with_context(|| format!("OpenSTA on path {}, see {}", case.name, folder.join("sta.log").display()))?;
-            Ok((circuit, arrivals))
+            let timing = |liberty: &Path, header: &crate::liberty::read::Header, name: &str| -> Result<[sta::Arrivals; 2]> {
+                let unit_f = header.capacitance_unit_f;
+                let script = sta::script(
+                    liberty,
+                    &case.name,
+                    spef,
+                    case.input_slew_ns * 1e-9 / header.time_unit_s,
+                    case.end_load_ff * 1e-15 / unit_f,
+                    case.side_load_ff * 1e-15 / unit_f,
+                    &circuit.side_ports,
+                );
+                let report = crate::opensta::run(&folder, name, &script)?;
+                sta::parse(&report).with_context(|| format!("OpenSTA on path {}, see {}", case.name, folder.join(format!("{name}.log")).display()))
+            };
+            let arrivals = timing(&liberty, &header, "sta")?;
+            let kit_arrivals = timing(&request.kit_liberty, &kit_header, "sta_kit")?;
+            Ok((circuit, arrivals, kit_arrivals))
         })
         .collect();
     let timed = timed.into_iter().collect::<Result<Vec<_>>>()?;
@@ -132,7 +148,7 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
     // NGSPICE
     let model_library = kit.model_library();
     let mut jobs = Vec::new();
-    for (circuit, arrivals) in &timed {
+    for (circuit, arrivals, _) in &timed {
         let path = build.join("extract").join(format!("{}.spice", circuit.cell));
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {} (run sard extract first)", path.display()))?;
         let cell = deck::CellNetlist { path: runner.deck_path(&path)?, ports: crate::extract::subckt_ports(&text, &circuit.cell)? };
@@ -148,11 +164,11 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
     // CHECK
     let mut results = Vec::new();
     let mut misses = Vec::new();
-    for ((circuit, arrivals), (job, values)) in timed.iter().zip(jobs.iter().zip(simulated)) {
+    for ((circuit, arrivals, kit_arrivals), (job, values)) in timed.iter().zip(jobs.iter().zip(simulated)) {
         let values = values.with_context(|| format!("job {}", job.name))?;
         let mut edges = Vec::new();
-        for (arrival, start) in arrivals.iter().zip([Edge::Rise, Edge::Fall]) {
-            let figures = figures(&circuit.case, start, arrival, &values, header.time_unit_s)?;
+        for ((arrival, kit_arrival), start) in arrivals.iter().zip(kit_arrivals).zip([Edge::Rise, Edge::Fall]) {
+            let figures = figures(&circuit.case, start, arrival, &values, header.time_unit_s, (kit_arrival, kit_header.time_unit_s))?;
             if let Err(error) = crate::wires::sta_agrees(figures.sta, figures.spice) {
                 misses.push(format!("path {} from a {} input: {error}", circuit.case.name, if start == Edge::Rise { "rising" } else { "falling" }));
             }
@@ -162,17 +178,19 @@ pub fn run(kit: &Kit, build: &Path, request: &Request) -> Result<Vec<PathResult>
     }
 
     // REPORT
-    std::fs::write(&request.out, render(&results, &request.liberty, &request.command, &request.commit))?;
+    std::fs::write(&request.out, render(&results, &request.liberty, &request.kit_liberty, &request.command, &request.commit))?;
     println!("paths: wrote {}", request.out.display());
     for result in &results {
         for figures in &result.edges {
             println!(
-                "path {} from a {} input: OpenSTA {:.2} ps, ngspice {:.2} ps, {:+.2} %",
+                "path {} from a {} input: OpenSTA {:.2} ps, ngspice {:.2} ps, {:+.2} %; on the kit's library {:.2} ps, {:+.2} %",
                 result.case.name,
                 if figures.start == Edge::Rise { "rising" } else { "falling" },
                 figures.sta * 1e12,
                 figures.spice * 1e12,
-                figures.error() * 100.0
+                figures.error() * 100.0,
+                figures.kit * 1e12,
+                figures.kit_error() * 100.0
             );
         }
     }
@@ -191,25 +209,28 @@ fn percent(value: Option<f64>) -> String {
     value.map(|value| format!("{:+.1} %", value * 100.0)).unwrap_or_else(|| "none".to_string())
 }
 
-pub fn render(results: &[PathResult], liberty: &Path, command: &str, commit: &str) -> String {
+pub fn render(results: &[PathResult], liberty: &Path, kit_liberty: &Path, command: &str, commit: &str) -> String {
     let mut text = String::from("# Timed paths\n\n");
+    let kit_file = kit_liberty.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
     writeln!(
         text,
-        "Written by `{command}` at commit {commit}. OpenSTA times each path on `{}` and its SPEF, and ngspice on the extracted cells and the same ladders. The figure is the arrival at the path end from the input port, and the bound is {:.0} % of ngspice's. A stage is a cell and the wire it drives, from its input pin to the next stage's, and its errors are the means over the stages after the first, by the stage's output edge.\n",
+        "Written by `{command}` at commit {commit}. OpenSTA times each path on `{}` and its SPEF, and ngspice on the extracted cells and the same ladders. The figure is the arrival at the path end from the input port, and the bound is {:.0} % of ngspice's. A stage is a cell and the wire it drives, from its input pin to the next stage's, and its errors are the means over the stages after the first, by the stage's output edge. OpenSTA also times each path on the kit's own library, `{kit_file}`, against the same ngspice runs; its figures are given beside, and are not held to the bound.\n",
         liberty.display(),
         crate::wires::STA_AGREEMENT * 100.0
     )
     .unwrap();
-    text.push_str("| path | stages | wire | side receivers | input | OpenSTA ps | ngspice ps | error | stage 1 | stages with a rising output | stages with a falling output |\n");
-    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("| path | stages | wire | side receivers | input | OpenSTA ps | ngspice ps | error | stage 1 | stages with a rising output | stages with a falling output | kit's library, OpenSTA ps | kit's library, error |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
+    let mut kit_misses = Vec::new();
     for result in results {
         let case = &result.case;
         for figures in &result.edges {
             let stages = figures.stage_errors();
             let by_edge = |edge: Edge| mean(&stages.iter().skip(1).filter(|(output, _)| *output == edge).map(|(_, error)| *error).collect::<Vec<_>>());
+            let input = if figures.start == Edge::Rise { "rising" } else { "falling" };
             writeln!(
                 text,
-                "| {} | {} | {} | {} of {} fF | {} | {:.2} | {:.2} | {:+.2} % | {} | {} | {} |",
+                "| {} | {} | {} | {} of {} fF | {} | {:.2} | {:.2} | {:+.2} % | {} | {} | {} | {:.2} | {:+.2} % |",
                 case.name,
                 case.stages,
                 match &case.wire().ok().flatten() {
@@ -218,16 +239,26 @@ pub fn render(results: &[PathResult], liberty: &Path, command: &str, commit: &st
                 },
                 case.side_receivers,
                 case.side_load_ff,
-                if figures.start == Edge::Rise { "rising" } else { "falling" },
+                input,
                 figures.sta * 1e12,
                 figures.spice * 1e12,
                 figures.error() * 100.0,
                 percent(stages.first().map(|(_, error)| *error)),
                 percent(by_edge(Edge::Rise)),
                 percent(by_edge(Edge::Fall)),
+                figures.kit * 1e12,
+                figures.kit_error() * 100.0,
             )
             .unwrap();
+            if crate::wires::sta_agrees(figures.kit, figures.spice).is_err() {
+                kit_misses.push(format!("{} from a {input} input ({:+.2} %)", case.name, figures.kit_error() * 100.0));
+            }
         }
+    }
+    if kit_misses.is_empty() {
+        writeln!(text, "\nThe kit's library holds the bound on every path.").unwrap();
+    } else {
+        writeln!(text, "\nThe kit's library misses the bound on: {}.", kit_misses.join(", ")).unwrap();
     }
     text
 }
@@ -237,7 +268,7 @@ mod tests {
     use super::*;
 
     fn figures_of(sta_pins: Vec<f64>, spice_pins: Vec<f64>) -> EdgeFigures {
-        EdgeFigures { start: Edge::Rise, sta: *sta_pins.last().unwrap(), spice: *spice_pins.last().unwrap(), sta_pins, spice_pins }
+        EdgeFigures { start: Edge::Rise, sta: *sta_pins.last().unwrap(), spice: *spice_pins.last().unwrap(), kit: 1.2 * spice_pins.last().unwrap(), sta_pins, spice_pins }
     }
 
     #[test]
@@ -263,20 +294,36 @@ mod tests {
             spice.insert(deck::pin_arrival_name(stage, Edge::Rise), 1e-10 * stage as f64);
         }
         spice.insert(deck::arrival_name(Edge::Rise), 4e-10);
-        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9).is_err());
+        // the kit's library in picoseconds, 450 ps at the path end
+        let mut kit = sta::Arrivals { start: Edge::Rise, pins: [("out".to_string(), 450.0)].into() };
+        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9, (&kit, 1e-12)).is_err());
         sta.pins.insert("out".into(), 0.4);
-        let figures_rise = figures(&case, Edge::Rise, &sta, &spice, 1e-9).unwrap();
+        let figures_rise = figures(&case, Edge::Rise, &sta, &spice, 1e-9, (&kit, 1e-12)).unwrap();
         assert!((figures_rise.sta - 4e-10).abs() < 1e-22 && (figures_rise.spice - 4e-10).abs() < 1e-22);
-        assert!(figures(&case, Edge::Fall, &sta, &spice, 1e-9).is_err());
+        assert!((figures_rise.kit - 4.5e-10).abs() < 1e-22 && (figures_rise.kit_error() - 0.125).abs() < 1e-12);
+        assert!(figures(&case, Edge::Fall, &sta, &spice, 1e-9, (&kit, 1e-12)).is_err());
+        kit.start = Edge::Fall;
+        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9, (&kit, 1e-12)).is_err());
+        kit.start = Edge::Rise;
+        kit.pins.clear();
+        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9, (&kit, 1e-12)).is_err());
+        kit.pins.insert("out".into(), 450.0);
         sta.pins.remove("u2/A");
-        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9).is_err());
+        assert!(figures(&case, Edge::Rise, &sta, &spice, 1e-9, (&kit, 1e-12)).is_err());
     }
 
     #[test]
-    fn report_gives_each_start_edge_with_its_stage_means() {
+    fn report_gives_each_start_edge_with_its_stage_means_and_the_kit_beside() {
         let result = PathResult { case: netlist::tests::case(), edges: vec![figures_of(vec![10e-12, 21e-12, 29e-12], vec![10e-12, 20e-12, 30e-12])] };
-        let text = render(&[result], Path::new("build/lib/sard.lib"), "sard paths", "0000000");
+        let text = render(&[result], Path::new("build/lib/sard.lib"), Path::new("/kit/nokit_tt.lib"), "sard paths", "0000000");
         assert!(text.contains("Written by `sard paths` at commit 0000000."), "{text}");
-        assert!(text.contains("| demo | 2 | met1 100 um, 4 sections | 2 of 5 fF | rising | 29.00 | 30.00 | -3.33 % | +10.0 % | none | -20.0 % |"), "{text}");
+        assert!(text.contains("on the kit's own library, `nokit_tt.lib`"), "{text}");
+        assert!(text.contains("| demo | 2 | met1 100 um, 4 sections | 2 of 5 fF | rising | 29.00 | 30.00 | -3.33 % | +10.0 % | none | -20.0 % | 36.00 | +20.00 % |"), "{text}");
+        assert!(text.contains("The kit's library misses the bound on: demo from a rising input (+20.00 %)."), "{text}");
+        // just inside the bound on the kit's library
+        let mut holding = figures_of(vec![10e-12, 21e-12, 29e-12], vec![10e-12, 20e-12, 30e-12]);
+        holding.kit = 32.99e-12;
+        let text = render(&[PathResult { case: netlist::tests::case(), edges: vec![holding] }], Path::new("a.lib"), Path::new("nokit.lib"), "sard paths", "0");
+        assert!(text.contains("The kit's library holds the bound on every path."), "{text}");
     }
 }

@@ -17,6 +17,35 @@ side_load_ff = 5.0
 end_load_ff = 0.5
 input_slew_ns = 0.1
 
+# sixteen stages, each on 500 um and on 700 um with a fanout of four at its far end
+[[path]]
+name = "fanout4_met1_500"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 16
+layer = "met1"
+length_um = 500.0
+sections = 51
+side_receivers = 3
+side_load_ff = 5.0
+end_load_ff = 0.5
+input_slew_ns = 0.1
+
+[[path]]
+name = "fanout4_met1_700"
+cell = "clkinv_8"
+input = "A"
+output = "Y"
+stages = 16
+layer = "met1"
+length_um = 700.0
+sections = 71
+side_receivers = 3
+side_load_ff = 5.0
+end_load_ff = 0.5
+input_slew_ns = 0.1
+
 # twenty-four stages, each on 500 um with no fanout
 [[path]]
 name = "chain_met1_500"
