@@ -285,10 +285,10 @@ Before design work started, the plan and the requirements went to reviewers who 
      - Every ngspice bench compared with OpenSTA on the product library takes the input edges that the Liberty names for the driven pin (``liberty::waveform::pin_edges``): the wire stage check and the timed paths. The pi check compares two ngspice models and keeps straight ramps.
      - Unit tests ``written_waveform_is_read_back_at_any_slew`` and ``a_pin_without_a_waveform_takes_the_ramp_and_a_missing_name_fails``, and the wire stage check in CI, where met2_75 is +8.3 % falling and +0.9 % rising at commit 11d184d, and the ``spef-kilohm`` fault of ``signoff/sample.toml``.
    * - 55
-     - Short clkinv_8 paths from slow ports, fanout of four among them: OpenSTA up to +11.9 %.
+     - clkinv_8 fanout-of-four paths: slow ports up to +11.9 %, 500 um of met1 -10.7 %.
      - high
-     - Product pin capacitance: the lumped load giving the pin's own arrival through its driver and cell.
-     - CI's ``sard paths``; unit test ``matched_capacitance_by_hand``.
+     - Product pin capacitance: the larger lumped load matching the pin's arrival at the pin or its cell's output.
+     - CI's ``sard paths``; unit test ``pair_match_takes_the_larger_of_pin_and_output_in_both_orders``.
    * - 56
      - From the review of the product library. The POCV Liberty and the AOCV derate scripts had kept the ramp tables, whose whole paths are up to 11.7 % fast. Timed with the product library instead, the derates of the clkinv_8 check chain miss the depth 3 and 12 bound (late +13.8 to +14.2 % above mean plus 3 sigma, early above mean less 3 sigma).
      - high

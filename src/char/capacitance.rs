@@ -182,10 +182,11 @@ impl<'a> Bench<'a> {
     /// generator, driven by this bench's source at the centre slew, drives one pin in its side
     /// state, and the pin's cell drives the centre load of the arc's output. Beside them, copies of
     /// the generator each drive a lumped load, a share of the pin's `window_farads` (F), whose
-    /// voltage a controlled source gives a copy of the cell. The pin's capacitance is the load
-    /// whose copy's output reaches its threshold when the pin's own does. Each bench is an arc, its
-    /// capacitance over its charge window and an estimate of its delay (s); each bench's nets are
-    /// its own, and only the supplies are shared. It returns the job and each bench's loads.
+    /// voltage a controlled source gives a copy of the cell. Each bench measures when the pin and
+    /// each lumped load reach the input threshold, and when the cell's output and each copy's
+    /// reach the output threshold. Each bench is an arc, its capacitance over its charge window
+    /// and an estimate of its delay (s); each bench's nets are its own, and only the supplies are
+    /// shared. It returns the job and each bench's loads.
     pub(super) fn pair_job(&self, cell: &CellSetup, benches: &[(&ArcJob, f64, f64)]) -> Result<(Job, Vec<Vec<f64>>)> {
         let generator = self.generator.context("the matched-pair bench has no generator cell")?;
         let ([generator_input], [generator_output]) = (&generator.inputs[..], &generator.outputs[..]) else {
@@ -237,8 +238,11 @@ impl<'a> Bench<'a> {
                 renamed.collect::<Vec<_>>().join(" ")
             };
             let measure = |name: String, node: String| format!("meas tran {name} when v({node})={} {}=1", num(output_level), arc.output_edge.word());
+            let at_pin = |name: String, node: String| format!("meas tran {name} when v({node})={} {}=1", num(self.input_level(arc.input_edge)), arc.input_edge.word());
             measures.push(format!("p{b}_arrival"));
             lines.push(measure(format!("p{b}_arrival"), net(&arc.output)));
+            let mut pin_lines = vec![at_pin(format!("p{b}_pin_arrival"), net(&arc.input))];
+            let mut pin_measures = vec![format!("p{b}_pin_arrival")];
             let mut copies = Vec::new();
             let mut farads = Vec::new();
             for (k, share) in PAIR_SHARES.iter().enumerate() {
@@ -261,8 +265,12 @@ impl<'a> Bench<'a> {
                 )?);
                 measures.push(format!("p{b}_arrival_{k}"));
                 lines.push(measure(format!("p{b}_arrival_{k}"), format!("p{b}_{k}_{}", arc.output)));
+                pin_measures.push(format!("p{b}_pin_arrival_{k}"));
+                pin_lines.push(at_pin(format!("p{b}_pin_arrival_{k}"), node.clone()));
                 farads.push(share * window_farads);
             }
+            measures.extend(pin_measures);
+            lines.extend(pin_lines);
             let sides = arc.state.levels.iter().map(|(pin, high)| format!("v_{b}_{} {} 0 {}", pin.to_lowercase(), net(pin), num(if *high { vdd } else { 0.0 })));
             rendered.push(template::render(
                 &bench_stanza,
@@ -325,6 +333,42 @@ pub fn matched_capacitance(arrival: f64, copies: &[(f64, f64)]) -> Result<f64> {
     }
     interpolate_axis(&arrivals, &farads, arrival)
 
+}
+
+/// A pin's capacitance by matched pair: the lumped load whose copy reaches the input threshold at
+/// the pin when the pin itself does, which gives the pin's driver its delay, and the one whose
+/// copy of the cell reaches the output threshold when the pin's cell does, which gives the cell
+/// its delay from the pin's edge (F each).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PairMatch {
+    pub at_pin: f64,
+    pub at_output: f64,
+}
+
+impl PairMatch {
+    /// Bench `b` of a pair job's measurements, on its copies' loads (F).
+    pub fn of_bench(values: &crate::runner::Measurements, b: usize, loads: &[f64]) -> Result<PairMatch> {
+        let copies = |prefix: &str| -> Result<Vec<(f64, f64)>> {
+            loads
+                .iter()
+                .enumerate()
+                .map(|(k, &farads)| {
+                    let name = format!("p{b}_{prefix}_{k}");
+                    values.get(&name).map(|&arrival| (farads, arrival)).with_context(|| format!("the pair job has no measure {name}"))
+                })
+                .collect()
+        };
+        let own = |name: String| values.get(&name).copied().with_context(|| format!("the pair job has no measure {name}"));
+        let at_pin = matched_capacitance(own(format!("p{b}_pin_arrival"))?, &copies("pin_arrival")?).context("at the pin")?;
+        let at_output = matched_capacitance(own(format!("p{b}_arrival"))?, &copies("arrival")?).context("at the cell's output")?;
+        Ok(PairMatch { at_pin, at_output })
+    }
+
+    /// The larger of the two, so that neither the driver's delay nor the cell's comes out short:
+    /// the load errs on the slow side.
+    pub fn chosen(&self) -> f64 {
+        self.at_pin.max(self.at_output)
+    }
 }
 
 /// For each pin and input edge, the arc whose capacitance is largest, and that capacitance. Each
@@ -453,6 +497,34 @@ mod tests {
     }
 
     #[test]
+    fn pair_match_takes_the_larger_of_pin_and_output_in_both_orders() {
+        let loads = [10e-15, 12e-15, 14e-15];
+        let mut values = crate::runner::Measurements::new();
+        for (k, (pin, output)) in [(50e-12, 100e-12), (60e-12, 110e-12), (70e-12, 130e-12)].iter().enumerate() {
+            values.insert(format!("p0_pin_arrival_{k}"), *pin);
+            values.insert(format!("p0_arrival_{k}"), *output);
+        }
+        // the pin arrives with 13 fF and the output with 11 fF: the pin's figure is chosen
+        values.insert("p0_pin_arrival".into(), 65e-12);
+        values.insert("p0_arrival".into(), 105e-12);
+        let matched = PairMatch::of_bench(&values, 0, &loads).unwrap();
+        assert!((matched.at_pin - 13e-15).abs() < 1e-21 && (matched.at_output - 11e-15).abs() < 1e-21, "{matched:?}");
+        assert_eq!(matched.chosen(), matched.at_pin);
+        // the other order: the pin with 11 fF and the output with 13.5 fF
+        values.insert("p0_pin_arrival".into(), 55e-12);
+        values.insert("p0_arrival".into(), 125e-12);
+        let matched = PairMatch::of_bench(&values, 0, &loads).unwrap();
+        assert!((matched.chosen() - 13.5e-15).abs() < 1e-21 && (matched.at_pin - 11e-15).abs() < 1e-21, "{matched:?}");
+        // a pin arrival past its copies, a missing measure, and another bench's number
+        values.insert("p0_pin_arrival".into(), 70.1e-12);
+        assert!(PairMatch::of_bench(&values, 0, &loads).is_err());
+        values.insert("p0_pin_arrival".into(), 55e-12);
+        values.remove("p0_arrival_1");
+        assert!(PairMatch::of_bench(&values, 0, &loads).is_err());
+        assert!(PairMatch::of_bench(&values, 1, &loads).is_err());
+    }
+
+    #[test]
     fn largest_capacitance_of_each_pin_and_edge_in_both_orders() {
         let a = |edge, farads| Some(("A".to_string(), edge, farads));
         let largest = largest_per_pin(&[a(Edge::Rise, 2e-15), a(Edge::Rise, 3e-15), None, a(Edge::Fall, 4e-15)]).unwrap();
@@ -519,8 +591,12 @@ mod tests {
         assert!(deck.contains("tran 7.866666667e-12 7.866666667e-10\n"), "{deck}");
         assert!(deck.contains("meas tran p0_arrival when v(p0_Y)=9.000000000e-1 fall=1"), "{deck}");
         assert!(deck.contains("meas tran p1_arrival_3 when v(p1_3_Y)=9.000000000e-1 fall=1"), "{deck}");
-        assert_eq!(job.measures.len(), 2 * (1 + PAIR_SHARES.len()));
+        // and when the pin and each lumped load pass the input threshold, in the pin's own edge
+        assert!(deck.contains("meas tran p0_pin_arrival when v(p0_A)=9.000000000e-1 rise=1"), "{deck}");
+        assert!(deck.contains("meas tran p1_pin_arrival_2 when v(p1_lumped_2)=9.000000000e-1 rise=1"), "{deck}");
+        assert_eq!(job.measures.len(), 2 * 2 * (1 + PAIR_SHARES.len()));
         assert_eq!(job.measures[..3], ["p0_arrival", "p0_arrival_0", "p0_arrival_1"]);
+        assert_eq!(job.measures[5..7], ["p0_pin_arrival", "p0_pin_arrival_0"]);
 
         // the generator as the cell itself is not included twice
         let own = CellSetup { netlist: "generator.spice".into(), ..cell.clone() };

@@ -23,7 +23,7 @@ use std::path::{Path, PathBuf};
 pub(crate) use arcs::side_sources;
 use arcs::{ArcJob, candidate_label, grid_order, point_id, screen_points, slowest_per_point, slowest_states};
 use groups::{Candidate, conditional_groups, sense_groups, unconditional_groups};
-use capacitance::{ChargeWindow, capacitance_agrees, largest_per_pin, matched_capacitance};
+use capacitance::{ChargeWindow, PairMatch, capacitance_agrees, largest_per_pin};
 #[cfg(test)]
 pub use sequential::ConstraintKind;
 pub use sequential::{ConstraintModel, criterion, FlipFlopModel, FlipFlopTable, PulseWidthModel};
@@ -500,8 +500,9 @@ impl<'a> Bench<'a> {
         }
         let widest = largest_per_pin(&charges).with_context(|| cell.name.clone())?;
         // The ramp library keeps that charge. The product library takes, in the same side state,
-        // the lumped load that gives the pin's driver and the pin's cell together the arrival
-        // that the pin itself gives them.
+        // the lumped load that gives the pin's driver the pin's own arrival at the pin, or the one
+        // that gives the pin's cell the arrival at its output that the pin itself gives it,
+        // whichever is larger.
         let mut by_pair = Vec::new();
         if self.source == Source::Waveform {
             let mut pair_jobs = Vec::new();
@@ -525,9 +526,7 @@ impl<'a> Bench<'a> {
             for ((job, loads, members), result) in pair_jobs.iter().zip(runner.run_all("pair", &jobs_only)) {
                 let values = result.with_context(|| format!("pair job {}", job.name))?;
                 for (b, (copies, &(index, _))) in loads.iter().zip(members).enumerate() {
-                    let arrivals = (0..copies.len()).map(|k| values[&format!("p{b}_arrival_{k}")]);
-                    let lumped: Vec<(f64, f64)> = copies.iter().copied().zip(arrivals).collect();
-                    let matched = matched_capacitance(values[&format!("p{b}_arrival")], &lumped)
+                    let matched = PairMatch::of_bench(&values, b, copies)
                         .with_context(|| format!("{} pin {} {}", cell.name, planned[index].input, planned[index].input_edge.word()))?;
                     by_pair.push((index, matched));
                 }
@@ -535,7 +534,7 @@ impl<'a> Bench<'a> {
         }
         for (&(ref pin, edge), &(index, farads)) in &widest {
             let matched = by_pair.iter().find(|(other, _)| *other == index).map(|(_, matched)| *matched);
-            let chosen = matched.unwrap_or(farads) / header.capacitance_unit_f;
+            let chosen = matched.map_or(farads, |matched| matched.chosen()) / header.capacitance_unit_f;
             let entry = capacitance.entry(pin.clone()).or_insert(PinCap { rise: 0.0, fall: 0.0 });
             match edge {
                 Edge::Rise => entry.rise = chosen,
@@ -543,9 +542,11 @@ impl<'a> Bench<'a> {
             }
             if let Some(matched) = matched {
                 notes.push(format!(
-                    "pin {pin} {} capacitance {:.3} fF by matched pair, {:.3} fF by charge over the swing of its window (side state {})",
+                    "pin {pin} {} capacitance {:.3} fF by matched pair, the larger of {:.3} fF at the pin and {:.3} fF at the cell's output, {:.3} fF by charge over the swing of its window (side state {})",
                     edge.word(),
-                    matched * 1e15,
+                    matched.chosen() * 1e15,
+                    matched.at_pin * 1e15,
+                    matched.at_output * 1e15,
                     farads * 1e15,
                     planned[index].state.label()
                 ));

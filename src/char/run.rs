@@ -230,8 +230,9 @@ pub fn characterise(
             let ramp_only: Vec<&str> = ramp_models.iter().map(|(model, _)| model.name.as_str()).filter(|name| !kept.contains(name)).collect();
             let mut text = format!(
                 "{comment} Every input of every bench is driven by the driver waveform of this library, the output edges of {generator} from a ramp of \
-                 {slew} ns into the load that gives it the same slew, scaled in time to each slew. Each input's capacitance is the lumped load \
-                 that gives {generator}, driving the pin, and the pin's cell the arrival at its output that the pin itself gives them.",
+                 {slew} ns into the load that gives it the same slew, scaled in time to each slew. Each input's capacitance is the larger of two lumped \
+                 loads, with {generator} driving the pin: the one that reaches the pin's input threshold when the pin does, and the one that gives the \
+                 pin's cell the arrival at its output that the pin itself gives it.",
                 generator = generator.name
             );
             if !ramp_only.is_empty() {
