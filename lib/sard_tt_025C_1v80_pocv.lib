@@ -1,4 +1,4 @@
-/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is driven by the driver waveform of this library, the output edges of sky130_fd_sc_hd__clkinv_8 from a ramp of 0.122474 ns into the load that gives it the same slew, scaled in time to each slew. Each input's capacitance is the lumped load that gives sky130_fd_sc_hd__clkinv_8, driving the pin, and the pin's cell the arrival at its output that the pin itself gives them. */
+/* Written by sard from its own ngspice runs (** ngspice-45 : Circuit level simulation program) on netlists of the sky130A cells, variant interconnect: poly, local interconnect, metal and via resistance; no diffusion, diffusion contact or well resistance, corner tt_025C_1v80. Every input of every bench is driven by the driver waveform of this library, the output edges of sky130_fd_sc_hd__clkinv_8 from a ramp of 0.122474 ns into the load that gives it the same slew, scaled in time to each slew. Each input's capacitance is the larger of two lumped loads, with sky130_fd_sc_hd__clkinv_8 driving the pin: the one that reaches the pin's input threshold when the pin does, and the one that gives the pin's cell the arrival at its output that the pin itself gives it. */
 library ("sard_tt_025C_1v80_pocv") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -107,8 +107,8 @@ library ("sard_tt_025C_1v80_pocv") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0192017;
-      rise_capacitance : 0.0203692;
+      capacitance : 0.0195999;
+      rise_capacitance : 0.0211654;
       fall_capacitance : 0.0180343;
       max_transition : 1.5000000;
       driver_waveform_rise : "sard_rise";
