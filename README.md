@@ -25,7 +25,7 @@ The first stage is built for its six cells at `tt_025C_1v80`. clkinv_8, a221oi_2
 | Magic 8.3 | extraction: an LVS netlist, a C-only netlist and an RC netlist with coupling capacitance and `extresist` |
 | netgen 1.5 | LVS of each extraction against the kit CDL |
 | Yosys | maps a small design of ours (`tests/cases/map/`) onto each written Liberty |
-| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, times each wire's stage on its SPEF, times two cells in a row in POCV mode on the POCV Liberty, times the AOCV chains and their cases with and without the derate scripts, and in unit tests shows that it adds a three-state pin's capacitance to its net and reads setup tables by clock and then data transition |
+| OpenSTA | reads each written Liberty, in the sign-off's `liberty` check, times each wire's stage on its SPEF, times whole paths on the product library and on the kit's own library, times two cells in a row in POCV mode on the POCV Liberty, times the AOCV chains and their cases with and without the derate scripts, and in unit tests shows that it adds a three-state pin's capacitance to its net and reads setup tables by clock and then data transition |
 | `signoff` | the project's sign-off, installed on the machine |
 | Rust (cargo) | clap, nom, nalgebra, rayon, serde, toml, sha2, indicatif, anyhow; every named crate was served |
 
@@ -77,7 +77,7 @@ After `extresist`, Magic keeps every coupling capacitor and also adds it to the 
 
 Characterisation reads the units, the input and output thresholds, the slew thresholds and `slew_derate_from_library` from the kit's Liberty header. Every input edge is run twice, from the driver waveform and from a straight ramp (see Input waveform below). Output transition is the time between the slew thresholds divided by the derate. The grid starts from the kit's 7 by 7 axes of each cell, and the refinement pass (below) adds points where the table misses between them. The function comes from a DC truth table of the RC netlist. Each side state that lets an input switch the output is screened at the four corners and the centre of the grid, and only the states that are slowest at one of those points run the full grid. A pin whose side states give both senses (S of mux2i_1, every input to SUM of fa_1) is written as two timing groups, `positive_unate` and `negative_unate`, as the kit's Liberty writes it, and each table of a group holds at each point the slowest of that group's own states. Screening picks the slowest states of each sense apart. Unate pins have one group, as before. The characterisation stops when a side state and input edge that the truth table says gives an output edge was not screened.
 
-Pin capacitance is taken at the centre of the grid, for rise and fall apart, the largest over side states. In the ramp library it is the charge drawn from the input source while the input swings (from the start to the end of its ramp), over the swing. In the product library it is the charge drawn between the slew thresholds of the driver waveform, over the voltage between them. A pin that switches its cell draws much of its charge late in its edge, through the gate to drain capacitance of its moving output, where its driver's delay no longer sees it and its driver's transition sees only part of it. Because the sign-off compares pin capacitance only roughly, a second bench charges the first input of each cell with a constant current equal to that charge over the time of its window, and the two figures must agree within 25 %. In the ramp library of the `make run` of commit 5fd8fc2, on the axes now in `cells/` and the run that the extraction report reads, they were 21.91 and 21.92 fF rising and 20.91 and 21.83 fF falling (clkinv_8 A), 4.30 and 4.35 fF, 4.11 and 4.13 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). In the product library of `make test` at commit 31cf336 they are 22.31 and 21.74 fF rising and 20.04 and 20.24 fF falling (clkinv_8 A), and 4.24 and 4.17 fF, 4.13 and 4.13 fF (a221oi_2 A1). Area is the `SIZE` of the kit LEF.
+Pin capacitance is taken at the centre of the grid, for rise and fall apart, the largest over side states. In the ramp library it is the charge drawn from the input source while the input swings (from the start to the end of its ramp), over the swing. In the product library the same charge is taken between the slew thresholds of the driver waveform, over the voltage between them, and the written capacitance comes from a matched pair in the same side state. clkinv_8, its input driven at the centre slew as the driver waveform's benches drive it, drives the pin while the pin's cell drives the centre load of its output. Beside it, copies of clkinv_8 each drive a lumped load of 0.6, 0.8, 1.0 or 1.2 times the charge figure, whose voltage a controlled source gives a copy of the cell. Interpolated between the copies, two loads come out: the one that reaches the input threshold when the pin does, which gives the pin's driver its delay, and the one whose copy of the cell reaches the output threshold when the cell itself does. The larger of the two is written, so that neither the driver's delay nor the cell's comes out short. A pin that switches its cell draws much of its charge late in its edge, through the gate to drain capacitance of its moving output, where its driver's delay no longer sees it and its driver's transition sees only part of it, so both loads lie below the charge figure. Because the sign-off compares pin capacitance only roughly, a second bench charges the first input of each cell with a constant current equal to the charge figure over the time of its window, and the two figures must agree within 25 %. In the ramp library of the `make run` of commit 5fd8fc2, on the axes now in `cells/` and the run that the extraction report reads, they were 21.91 and 21.92 fF rising and 20.91 and 21.83 fF falling (clkinv_8 A), 4.30 and 4.35 fF, 4.11 and 4.13 fF (a221oi_2 A1), 2.13 and 2.12 fF, 1.95 and 1.95 fF (mux2i_1 A0), and 6.90 and 6.91 fF, 6.81 and 6.84 fF (fa_1 A). In the product library of the full `sard run` at commit 8319471 they are 22.31 and 21.74 fF rising and 20.04 and 20.24 fF falling (clkinv_8 A), and 4.24 and 4.17 fF, 4.13 and 4.13 fF (a221oi_2 A1). The same run writes clkinv_8 A as 21.165 fF rising (at the pin; 20.369 fF at the cell's output) and 18.034 fF falling (at the output; 15.939 fF at the pin), and a221oi_2 A1 as 4.175 fF rising (at the pin) and 3.943 fF falling (at the output). Every written pin is 1.9 % (a221oi_2 A1 rising) to 14.7 % (a221oi_2 C1 rising) below its charge figure. A hand deck (not committed) that drives the clkinv_8 generator with a straight ramp at the centre slew gave 21.088 fF at the pin and 20.338 fF at the output rising, and 15.860 and 18.029 fF falling. Area is the `SIZE` of the kit LEF.
 
 ### Input waveform
 
@@ -205,7 +205,7 @@ The kit's cards give every reported value. CI instantiates every card of `nfet_0
 
 `sard wires` builds the wires of `wires/wires.toml` (met1 and met2, 50 to 2000 um for the fit, and 75, 350 and 1500 um held back, driven by clkinv_8 into a clkinv_8, and one held-back met1 wire of 350 um driven by a221oi_2 from A1 in the side state that its Liberty table holds for Y rising (A2 and B1 high, B2 and C1 low)). A Magic template (`templates/magic/wire.tcl`) places both cells from the kit's GDS, paints a straight minimum-width run from the driver's Y to the receiver's A with the via stacks the pins need, flattens the cells without their labels, and extracts the layout with coupling and `extresist` under the cells' resistance rule. A wire fails when the driver's output and the receiver's input are not one net. Magic returns the run as one resistor, and every resistor longer than 10 um is split into equal sections sharing its capacitance (20 at least on a held-back wire), which is the full RC that the SPEF and every check use. Coupling to the rails is written as capacitance to ground in the SPEF, because the rails are no nets of the timing netlist, and coupling to signal nets stays coupling.
 
-OpenSTA reads each held-back wire's SPEF with the product library and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the input edges that the Liberty names for the driver's input pin at that slew, which are its driver waveform. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 100.6 and 101.9 ps where the transistors give 103.4 and 115.0 ps (falling and rising wire, `make test` at commit 31cf336), while the stages agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the longest held-back ladder (met2 1500 um) driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %.
+OpenSTA reads each held-back wire's SPEF with the product library and a Verilog netlist of the two cells, with no warning, and times the stage from the driver's input to the receiver pin from an input slew of 0.1 ns. ngspice drives the same ladder with the driver's extracted transistor netlist into the receiver's, from the input edges that the Liberty names for the driver's input pin at that slew, which are its driver waveform. The two stage delays must agree within 10 %, the bound of a whole timed path, for both edges. The wire delay alone, from the driver's output pin, is reported beside it without a bound: OpenSTA puts the driver pin's 50 % point on a modelled waveform, and on met2 1500 um it gives 98.1 and 100.5 ps where the transistors give 103.4 and 115.0 ps (falling and rising wire, `make check-wires` after the full `sard run` at commit 8319471, `doc/reports/wires.md`), while the stages of the held-back wires agree within 5 %. A SPEF in kilohms under an ohm header (`tests/faults/spef_kilohm.patch`, a `[[fault]]` of `signoff/sample.toml`) halves the stage delay of the 1500 um wires and fails the check. As a second reference, the longest held-back ladder (met2 1500 um) driven by a step into 2 fF is held to the distributed line, 0.377 R C + 0.693 R Cload, within 5 %.
 
 Each ladder is reduced by nodal analysis, with coupling to ground, to the Elmore delay of every node and the first three moments of its driving-point admittance. Nodal analysis is used instead of a tree walk because the receiver's two via stacks form a parallel path. A straight line in length, with its intercept, is fitted by least squares to the uniform line with the same first two moments (C = y1, R = -3 y2 / y1^2) over the wires of the fit for each layer (0.8932 ohm/um and 0.0854 fF/um on met1, 0.8933 ohm/um and 0.0786 fF/um on met2). The pi of a held-back length is the moment-matched pi of the fitted line (C2 = y2^2 / y3, C1 = y1 - C2, R = -y3^2 / y2^3). No tool reads these pi models, so ngspice plays them back. The driver's transistor netlist drives the pi and the wire's own ladder at the smallest, middle and largest input slew of its index, the three slews in one deck for each model, and the delay and slew at its output must agree within 5 % or 2 ps. This is an accuracy gate, and a miss fails the run. A copy that drops the far half of each fit ladder before its moments are taken (`tests/faults/ladder_far_half.patch`) fails it on the 1500 um wires. `doc/reports/wires.md` gives every wire of the table with the run that wrote it.
 
@@ -213,23 +213,27 @@ CI builds only what its checks need (`sard wires --sample`): the held-back wires
 
 ### Timed paths
 
-`sard paths` times whole paths in OpenSTA on the product library and in ngspice, and holds each path end to the bound of a timed path, 10 % of ngspice's arrival, for both start edges. CI fails when a path misses. The paths are listed in `tests/cases/paths/paths.toml`. Each starts at a port driven with its own slew (0.1, 0.5 or 1.5 ns) into a pre-driver of the path's cell, whose output goes straight to stage 1. Stage k drives a uniform ladder of the fitted met1 line (the line of `sard wires`, built from the fit wires of the last wire build), or no wire, to stage k + 1 and to the side receivers at its far end, each side receiver loaded with its own capacitor. The last stage drives a cell loaded with 0.5 fF, whose output is the path end. Every side receiver sits on the far end of a ladder through 1 mohm, so that each pin has a SPEF node of its own. The other inputs of a cell are tied to the rails in the path's side state, and OpenSTA sees them tied to constants.
+`sard paths` times whole paths in OpenSTA on the product library and in ngspice, and holds each path end to the bound of a timed path, 10 % of ngspice's arrival, for both start edges. CI fails when a path misses. OpenSTA also times every path on the kit's own library of the corner, `sky130_fd_sc_hd__tt_025C_1v80.lib`, against the same ngspice runs, and the report gives its figures beside ours without a bound. A class of paths on which the kit's library itself missed 10 % would have that as the measured reason for a wider bound of its own. The kit's library is within 10 % on every path of the table, so every path keeps the bound of 10 %. The paths are listed in `tests/cases/paths/paths.toml`. Each starts at a port driven with its own slew (0.1, 0.5 or 1.5 ns) into a pre-driver of the path's cell, whose output goes straight to stage 1. Stage k drives a uniform ladder of the fitted met1 line (the line of `sard wires`, built from the fit wires of the last wire build), or no wire, to stage k + 1 and to the side receivers at its far end, each side receiver loaded with its own capacitor. The last stage drives a cell loaded with 0.5 fF, whose output is the path end. Every side receiver sits on the far end of a ladder through 1 mohm, so that each pin has a SPEF node of its own. The other inputs of a cell are tied to the rails in the path's side state, and OpenSTA sees them tied to constants.
 
-OpenSTA reads a Verilog netlist and a SPEF of the same ladders and reports every pin of the path. ngspice runs the extracted cells with a largest time step of 4 ps, from the input edges that the Liberty names for the pre-driver's input. Each start edge runs in a transient of its own from the operating point before it, as every bench of the tables does, so no internal node of a cell starts with the charge that the other edge left. In a copy of commit 31cf336 with a step of 2 ps (not committed), no path end moved by more than 0.05 %. Measured by `make paths-report` at commit 31cf336 (`doc/reports/paths.md`):
+OpenSTA reads a Verilog netlist and a SPEF of the same ladders and reports every pin of the path. ngspice runs the extracted cells with a largest time step of 4 ps, from the input edges that the Liberty names for the pre-driver's input. Each start edge runs in a transient of its own from the operating point before it, as every bench of the tables does, so no internal node of a cell starts with the charge that the other edge left. In a copy of commit 31cf336 with a step of 2 ps (not committed), no path end of its nine paths moved by more than 0.05 %, and in a copy of commit ef264c0 with a step of 2 ps (not committed), the ends of `fanout4_met1_500` and `fanout4_met1_700` moved by at most 0.005 %. Measured by `make paths-report` at commit 8319471 (`doc/reports/paths.md`):
 
-| path | cell | stages | port slew | wire | side receivers | rising start | falling start |
-|---|---|---|---|---|---|---|---|
-| `fanout4_met1_100` | clkinv_8 | 16 | 0.1 ns | met1 100 um (116.4 ohm, 13.33 fF), 20 sections | three clkinv_8, each driving 5 fF | +0.09 % | -0.45 % |
-| `chain_met1_500` | clkinv_8 | 24 | 0.1 ns | met1 500 um (473.7 ohm, 47.50 fF), 51 sections | none | +0.18 % | +0.08 % |
-| `chain_fanout1` | clkinv_8 | 20 | 0.1 ns | none | none | +5.71 % | +5.48 % |
-| `fanout4_no_wire` | clkinv_8 | 20 | 0.1 ns | none | three clkinv_8, each driving 5 fF | +2.83 % | +2.36 % |
-| `a221oi_2_chain` | a221oi_2, A1 to Y, A2 and B1 high | 12 | 0.1 ns | none | none | +0.71 % | +0.96 % |
-| `chain2_from_1500ps` | clkinv_8 | 2 | 1.5 ns | none | none | +7.02 % | +2.43 % |
-| `chain8_from_500ps` | clkinv_8 | 8 | 0.5 ns | none | none | +6.76 % | +5.30 % |
-| `chain8_from_1500ps` | clkinv_8 | 8 | 1.5 ns | none | none | +6.59 % | +3.76 % |
-| `fanout4_chain8_from_1500ps` | clkinv_8 | 8 | 1.5 ns | none | three clkinv_8, each driving 5 fF | +5.68 % | +3.84 % |
+| path | cell | stages | port slew | wire | side receivers | rising start | falling start | kit's library, rising start | kit's library, falling start |
+|---|---|---|---|---|---|---|---|---|---|
+| `fanout4_met1_100` | clkinv_8 | 16 | 0.1 ns | met1 100 um (116.4 ohm, 13.33 fF), 20 sections | three clkinv_8, each driving 5 fF | -5.67 % | -6.11 % | -4.38 % | -4.91 % |
+| `fanout4_met1_500` | clkinv_8 | 16 | 0.1 ns | met1 500 um (473.7 ohm, 47.50 fF), 51 sections | three clkinv_8, each driving 5 fF | -9.20 % | -9.65 % | -8.83 % | -9.36 % |
+| `fanout4_met1_700` | clkinv_8 | 16 | 0.1 ns | met1 700 um (652.4 ohm, 64.59 fF), 71 sections | three clkinv_8, each driving 5 fF | -8.97 % | -9.42 % | -8.66 % | -9.18 % |
+| `chain_met1_500` | clkinv_8 | 24 | 0.1 ns | met1 500 um (473.7 ohm, 47.50 fF), 51 sections | none | -2.09 % | -2.13 % | -1.82 % | -1.94 % |
+| `chain_fanout1` | clkinv_8 | 20 | 0.1 ns | none | none | +1.00 % | +0.99 % | +3.83 % | +3.71 % |
+| `fanout4_no_wire` | clkinv_8 | 20 | 0.1 ns | none | three clkinv_8, each driving 5 fF | -3.77 % | -4.14 % | -1.46 % | -1.91 % |
+| `a221oi_2_chain` | a221oi_2, A1 to Y, A2 and B1 high | 12 | 0.1 ns | none | none | +0.03 % | +0.29 % | -5.89 % | -5.12 % |
+| `chain2_from_1500ps` | clkinv_8 | 2 | 1.5 ns | none | none | +1.54 % | -0.07 % | +7.20 % | +5.48 % |
+| `chain8_from_500ps` | clkinv_8 | 8 | 0.5 ns | none | none | +2.02 % | +1.54 % | +5.24 % | +4.87 % |
+| `chain8_from_1500ps` | clkinv_8 | 8 | 1.5 ns | none | none | +1.40 % | +0.41 % | +5.64 % | +4.92 % |
+| `fanout4_chain8_from_1500ps` | clkinv_8 | 8 | 1.5 ns | none | three clkinv_8, each driving 5 fF | -0.89 % | -1.55 % | +1.47 % | +1.22 % |
+| `fanout4_chain2_from_1500ps` | clkinv_8 | 2 | 1.5 ns | none | three clkinv_8, each driving 5 fF | +4.59 % | +1.44 % | +8.03 % | +5.50 % |
+| `fanout4_chain2_20ff_from_1500ps` | clkinv_8 | 2 | 1.5 ns | none | three clkinv_8, each driving 20 fF | +5.28 % | +2.07 % | +8.74 % | +6.15 % |
 
-Stage by stage, OpenSTA is 9 to 18 % slow on the stages with a falling output inside the clkinv_8 chains without wire, and between 4.7 % fast and 10.9 % slow on those with a rising output, so the errors largely cancel over each pair of stages. A pin whose charge arrives late cannot be one capacitance for both its driver's delay and its driver's transition. The first stage after the pre-driver errs most, up to +22.9 % from a falling start edge.
+Stage by stage, over the stages after the first, OpenSTA is fast on the stages with a rising output and a fanout of four: 8.2 to 10.4 % in the chains without wire of eight stages or more (0.4 and 2.9 % on the one such stage of the two-stage paths), 11.6 and 11.9 % on 100 um of met1, and 14.1 to 14.9 % on 500 and 700 um. On the other stages with a rising output it is between 4.0 % fast and 6.9 % slow. On the stages with a falling output it is 3.8 to 4.2 % fast on 500 and 700 um of met1 with a fanout of four, within 0.4 % on 100 um of met1 and on the 500 um chain, 2.8 to 6.0 % slow in the chains without wire of eight stages or more, and 10.6 to 13.5 % slow on the one falling-output stage of the two-stage paths from a 1.5 ns port. The first stage after the pre-driver errs up to +15.7 %, from a falling start edge after a 1.5 ns port. A pin whose charge arrives late cannot be one capacitance for both its driver's delay and its driver's transition, nor for both a pin behind a long wire and one driven directly.
 
 ### POCV
 
@@ -292,7 +296,8 @@ Measured on this machine with `env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash 
 | c4bced6 | the same, with five timed paths, POCV on the product library and its listed point | 2 (`taskset -c 0,1`), with ngspice runs of other work on the other six cores | 2015 s |
 | 4a5527f | the same, with every POCV table held at the centre of each cell of its grid, and its grid split where a centre missed | 2 (`taskset -c 0,1`), with the library's POCV run on the other six cores | 2470 s |
 | 31cf336 | the same, with nine timed paths, four of them from ports of 0.5 and 1.5 ns, each start edge in a transient of its own | 2 (`taskset -c 0,1`), with the library's characterisation and POCV run on the other six cores | 2866 s |
+| 8319471 | the same, with thirteen timed paths, each also timed on the kit's library, and the product pin capacitance by the larger of two matched loads | 2 (`taskset -c 0,1`), with a one-minute cached run of the library's flow on the other six cores at its start | 2266 s |
 
-At 31cf336 on two cores, the characterisation of the sample in both libraries took 440 s, `sard wires --sample` 122 s, `sard paths` 310 s for its nine paths (474 ngspice seconds, 111 of them for the four paths from slow ports), `sard pocv clkinv_8` 1475 s, `sard aocv --paths --shared` 13 s and the sign-off's four fault runs 226 s. At 4a5527f on two cores, cargo and the unit tests took about 250 s, the characterisation of the sample in both libraries 371 s, `sard wires --sample` 103 s, `sard paths` 161 s, `sard pocv clkinv_8` 1344 s (a 7 by 8 sigma grid and its 42 centres), `sard aocv --paths --shared` 13 s and the sign-off's four fault runs 205 s. At c4bced6 on two cores, cargo and the unit tests took about 300 s, the characterisation of the sample in both libraries 488 s (clkinv_8 126 s, a221oi_2 361 s), `sard wires --sample` 119 s, `sard paths` 176 s for its five paths, `sard pocv clkinv_8` 585 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 268 s. At a36a51a on two cores, cargo and the unit tests took about 310 s, the characterisation of the sample in both libraries 510 s (clkinv_8 150 s, whose grid is one deck of 324 transients, and a221oi_2 360 s), `sard wires --sample` 105 s, `sard paths` 182 s, `sard pocv clkinv_8` 894 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 267 s. At 2120406 on two cores, cargo and the unit tests took 439 s, the characterisation of the sample 528 s, `sard wires --sample` 256 s, `sard pocv clkinv_8` 1579 s, `sard aocv --paths --shared` 25 s (2 of its 10 jobs simulated) and the sign-off's three fault runs 330 s. The same steps took longer on the machine that day than at 3659104: a run of 39dfab0 earlier the same day, on two cores while other work ran on the other six, took 4596 s, and a run of 164fab5 with the chain Monte Carlo still in CI was stopped during `sard pocv` after its cargo and unit tests had taken 459 s against 360 s for 39dfab0. At 3659104 on two cores, the characterisation of the sample took 426 s, `sard wires --sample` 179 s, `sard pocv clkinv_8` 1037 s, `sard aocv` 1107 s (9 jobs, 3,335 ngspice seconds of Monte Carlo when the same decks ran 8 at once) and the sign-off's three fault runs of `signoff/sample.toml` 243 s, so CI ends 41 s inside its hour on two cores. On eight cores `sard aocv` took 436 s. At 0d926de on two cores, the characterisation of the sample took 371 s, `sard wires --sample` 162 s, `sard pocv clkinv_8` 1219 s (25 decks, 1932 ngspice seconds of sensitivity and 246 of Monte Carlo) and the sign-off's fault runs 159 s for the two wire faults and 81 s for the POCV fault. On eight cores `sard pocv` took 508 s. At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
+At 8319471 on two cores, the unit tests took 48 s after their build, the characterisation of the sample in both libraries 365 s, `sard wires --sample` 84 s, `sard paths` 306 s for its thirteen paths, `sard pocv clkinv_8` 1099 s, `sard aocv --paths --shared` 10 s and the sign-off's four fault runs 176 s. At 31cf336 on two cores, the characterisation of the sample in both libraries took 440 s, `sard wires --sample` 122 s, `sard paths` 310 s for its nine paths (474 ngspice seconds, 111 of them for the four paths from slow ports), `sard pocv clkinv_8` 1475 s, `sard aocv --paths --shared` 13 s and the sign-off's four fault runs 226 s. At 4a5527f on two cores, cargo and the unit tests took about 250 s, the characterisation of the sample in both libraries 371 s, `sard wires --sample` 103 s, `sard paths` 161 s, `sard pocv clkinv_8` 1344 s (a 7 by 8 sigma grid and its 42 centres), `sard aocv --paths --shared` 13 s and the sign-off's four fault runs 205 s. At c4bced6 on two cores, cargo and the unit tests took about 300 s, the characterisation of the sample in both libraries 488 s (clkinv_8 126 s, a221oi_2 361 s), `sard wires --sample` 119 s, `sard paths` 176 s for its five paths, `sard pocv clkinv_8` 585 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 268 s. At a36a51a on two cores, cargo and the unit tests took about 310 s, the characterisation of the sample in both libraries 510 s (clkinv_8 150 s, whose grid is one deck of 324 transients, and a221oi_2 360 s), `sard wires --sample` 105 s, `sard paths` 182 s, `sard pocv clkinv_8` 894 s, `sard aocv --paths --shared` 15 s and the sign-off's four fault runs 267 s. At 2120406 on two cores, cargo and the unit tests took 439 s, the characterisation of the sample 528 s, `sard wires --sample` 256 s, `sard pocv clkinv_8` 1579 s, `sard aocv --paths --shared` 25 s (2 of its 10 jobs simulated) and the sign-off's three fault runs 330 s. The same steps took longer on the machine that day than at 3659104: a run of 39dfab0 earlier the same day, on two cores while other work ran on the other six, took 4596 s, and a run of 164fab5 with the chain Monte Carlo still in CI was stopped during `sard pocv` after its cargo and unit tests had taken 459 s against 360 s for 39dfab0. At 3659104 on two cores, the characterisation of the sample took 426 s, `sard wires --sample` 179 s, `sard pocv clkinv_8` 1037 s, `sard aocv` 1107 s (9 jobs, 3,335 ngspice seconds of Monte Carlo when the same decks ran 8 at once) and the sign-off's three fault runs of `signoff/sample.toml` 243 s, so CI ends 41 s inside its hour on two cores. On eight cores `sard aocv` took 436 s. At 0d926de on two cores, the characterisation of the sample took 371 s, `sard wires --sample` 162 s, `sard pocv clkinv_8` 1219 s (25 decks, 1932 ngspice seconds of sensitivity and 246 of Monte Carlo) and the sign-off's fault runs 159 s for the two wire faults and 81 s for the POCV fault. On eight cores `sard pocv` took 508 s. At bd7dd83 on two cores, the characterisation of the sample took 444 s (clkinv_8 88 s, a221oi_2 357 s with 31 jobs, one more than before for the three states of A1), `sard wires --sample` 215 s and the sign-off's fault runs 150 s. At 54efe50 on two cores, `sard run --sample` took 314 s, `sard wires --sample` 208 s (16 Magic runs and 13 ngspice jobs) and the sign-off's two fault runs 113 s, of which the patched cargo builds are most. Six helper processes ran ngspice on the other six cores during that run. `make variants` is not part of CI. In its first run (the product code of commit 25cabf7), with an empty cache on 8 cores, the six characterisations took 729 s in all (78 to 163 s each).
 
 Each ngspice run must have one thread. ngspice starts two OpenMP threads for device evaluation unless `.spiceinit` sets `num_threads`, whatever `OMP_NUM_THREADS` says, and two such runs on two cores took 102 s each against 7 s alone (the five-point screening deck of clkinv_8, run twice at once under `taskset -c 0,1`). The runner writes `set num_threads=1` into every run folder.
