@@ -325,5 +325,10 @@ mod tests {
         holding.kit = 32.99e-12;
         let text = render(&[PathResult { case: netlist::tests::case(), edges: vec![holding] }], Path::new("a.lib"), Path::new("nokit.lib"), "sard paths", "0");
         assert!(text.contains("The kit's library holds the bound on every path."), "{text}");
+        // just past the bound on the kit's library, on the fast side
+        let mut missing = figures_of(vec![10e-12, 21e-12, 29e-12], vec![10e-12, 20e-12, 30e-12]);
+        missing.kit = 26.99e-12;
+        let text = render(&[PathResult { case: netlist::tests::case(), edges: vec![missing] }], Path::new("a.lib"), Path::new("nokit.lib"), "sard paths", "0");
+        assert!(text.contains("The kit's library misses the bound on: demo from a rising input (-10.03 %)."), "{text}");
     }
 }
